@@ -1,0 +1,3 @@
+from mostrain.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,156 @@
+import argparse
+import concurrent.futures
+import os
+import sys
+import time
+from pathlib import Path
+
+from mostrain import kit as kits
+from mostrain.errors import Failure
+
+HOOKS = ("nominal", "mulu0", "delvto", "idmult")
+BUILT_HOOKS = ("nominal",)
+NOT_BUILT = {
+    "size": "mostrain:derate:size",
+    "derate": "mostrain:derate",
+    "devices": "mostrain:hooks:devices",
+    "calibrate": "mostrain:hooks:calibrate",
+    "hook": "mostrain:hooks",
+    "paths": "mostrain:paths",
+    "report": "mostrain:studies",
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="mostrain", description="Layout-dependent PMOS derates carried into NLDM Liberty.")
+    parser.add_argument("--build", default="build", type=Path, help="the build folder (default: build)")
+    parser.add_argument("--cells-file", default=kits.CELLS, type=Path, help="the cell table (default: cells.toml)")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="parallel jobs (default: all cores)")
+    steps = parser.add_subparsers(dest="step", required=True, metavar="STEP")
+
+    def step(name, text, cells=True, corners=False, hooks=False):
+        one = steps.add_parser(name, help=text, description=text)
+        one.add_argument("--library", action="append", help="hd or hdll (default: both)")
+        if cells:
+            one.add_argument("--cell", action="append", help="a cell's short name, such as inv_8 (default: the step's cells)")
+        if corners:
+            one.add_argument("--corner", action="append", help="a corner, such as tt_025 (default: all four)")
+        if hooks:
+            one.add_argument("--hook", action="append", choices=HOOKS, help="default: every hook built")
+        return one
+
+    step("run", "every built step in order", corners=True, hooks=True)
+    step("twins", "check that each cell is in both kits", cells=False)
+    step("measure", "fingers, LOD and well distance from the kit GDS (KLayout)")
+    step("extract", "C-only netlists from the kit GDS (Magic)")
+    step("join", "each finger to its extracted device")
+    step("characterise", "NLDM tables by ngspice", corners=True, hooks=True)
+    step("liberty", "Liberty files from the tables", cells=False, corners=True, hooks=True)
+    for name in NOT_BUILT:
+        step(name, f"{name} (not built yet)")
+    arguments = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        kit = kits.load(arguments.cells_file)
+        if arguments.step in NOT_BUILT:
+            raise Failure(f"step {arguments.step} is not built yet; it stands in signoff/pending as {NOT_BUILT[arguments.step]}")
+        Flow(kit, arguments).run(arguments.step)
+    except Failure as error:
+        print(f"mostrain: {error}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print("mostrain: interrupted", file=sys.stderr)
+        return 130
+    print(f"mostrain {arguments.step}: done in {time.monotonic() - started:.1f} s", flush=True)
+    return 0
+
+
+class Flow:
+    def __init__(self, kit, arguments):
+        self.kit = kit
+        self.build = arguments.build
+        self.jobs = max(1, arguments.jobs or 1)
+        self.libraries = [kit.library(name) for name in (arguments.library or kit.libraries)]
+        self.chosen = getattr(arguments, "cell", None)
+        for name in self.chosen or ():
+            kit.cell(name)
+        self.hooks = getattr(arguments, "hook", None) or list(BUILT_HOOKS)
+        for hook in self.hooks:
+            if hook not in BUILT_HOOKS:
+                raise Failure(f"hook {hook} is not built yet; it stands in signoff/pending as mostrain:hooks:{hook}")
+        self.corner_names = getattr(arguments, "corner", None)
+
+    def cells(self, characterised=False):
+        every = list(self.kit.characterised if characterised else self.kit.cells)
+        if not self.chosen:
+            return every
+        if characterised:
+            for name in self.chosen:
+                if name not in every:
+                    raise Failure(f"cell {name} is not characterised in this release (characterised: {', '.join(every)})")
+        return list(self.chosen)
+
+    def corners(self, library):
+        known = kits.corners(library.name)
+        for name in self.corner_names or ():
+            if name not in known:
+                raise Failure(f"unknown corner {name} (known: {', '.join(known)})")
+        return [known[name] for name in (self.corner_names or known)]
+
+    def run(self, step):
+        order = ["twins", "measure", "extract", "join", "characterise", "liberty"] if step == "run" else [step]
+        for name in order:
+            began = time.monotonic()
+            getattr(self, name)()
+            print(f"{name}: {time.monotonic() - began:.1f} s", flush=True)
+
+    def parallel(self, title, work):
+        """Run (label, function, arguments) items on the pool. Every item runs; the first failure is raised after all end."""
+        failures = []
+        with concurrent.futures.ProcessPoolExecutor(max_workers=self.jobs) as pool:
+            futures = {pool.submit(function, *arguments): label for label, function, arguments in work}
+            for future in concurrent.futures.as_completed(futures):
+                label = futures[future]
+                try:
+                    said = future.result()
+                    print(f"{title} {label}: {said}", flush=True)
+                except Failure as error:
+                    failures.append(f"{title} {label}: {error}")
+                    print(f"{title} {label}: FAILED: {error}", flush=True)
+        if failures:
+            raise Failure(failures[0] + (f" (and {len(failures) - 1} more failures)" if len(failures) > 1 else ""))
+
+    def twins(self):
+        names = kits.twins(self.kit, [library.name for library in self.libraries])
+        print(f"twins: {len(names)} cells present in GDS, netlist and Liberty", flush=True)
+
+    def measure(self):
+        from mostrain import layout
+        self.parallel("measure", [(f"{library.name} {cell}", layout.measure, (self.kit, library, cell, self.build))
+                                  for library in self.libraries for cell in self.cells()])
+
+    def extract(self):
+        from mostrain import extract
+        self.parallel("extract", [(f"{library.name} {cell}", extract.extract, (self.kit, library, cell, self.build))
+                                  for library in self.libraries for cell in self.cells()])
+
+    def join(self):
+        from mostrain import join
+        self.parallel("join", [(f"{library.name} {cell}", join.join, (self.kit, library, cell, self.build))
+                               for library in self.libraries for cell in self.cells()])
+
+    def characterise(self):
+        from mostrain import characterise
+        self.parallel("characterise", [(f"{library.name} {cell} {hook} {corner.name}", characterise.characterise,
+                                        (self.kit, library, cell, hook, corner, self.build))
+                                       for library in self.libraries for cell in self.cells(characterised=True)
+                                       for hook in self.hooks for corner in self.corners(library)])
+
+    def liberty(self):
+        from mostrain import liberty
+        for library in self.libraries:
+            for hook in self.hooks:
+                for corner in self.corners(library):
+                    path = liberty.write(self.kit, library, hook, corner, self.build)
+                    print(f"liberty {library.name} {hook} {corner.name}: {path}", flush=True)

@@ -1,0 +1,157 @@
+import dataclasses
+import gzip
+import os
+import re
+import tomllib
+from pathlib import Path
+
+from mostrain.errors import Failure
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells.toml"
+
+
+@dataclasses.dataclass(frozen=True)
+class Library:
+    name: str
+    prefix: str
+    gds: str
+    netlist: str
+    liberty: str
+    header: str
+    shipped: dict
+
+    def full(self, cell):
+        return f"{self.prefix}__{cell}"
+
+    def path(self, template, **fields):
+        text = template.format(**fields)
+        if "$PDK_ROOT" in text and not os.environ.get("PDK_ROOT"):
+            raise Failure("PDK_ROOT is not set, so the kit cannot be found")
+        return Path(os.path.expandvars(text))
+
+    def gds_path(self):
+        return self.path(self.gds)
+
+    def netlist_path(self):
+        return self.path(self.netlist)
+
+    def liberty_path(self, kit_corner):
+        return self.path(self.liberty, corner=kit_corner)
+
+    def header_path(self):
+        return self.liberty_path(self.header)
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple
+    outputs: dict
+    three_state: dict
+    clock: str
+    ff: dict
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Kit:
+    libraries: dict
+    cells: dict
+    characterised: tuple
+
+    def library(self, name):
+        if name not in self.libraries:
+            raise Failure(f"unknown library {name} (known: {', '.join(self.libraries)})")
+        return self.libraries[name]
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise Failure(f"unknown cell {name} (known: {', '.join(self.cells)})")
+        return self.cells[name]
+
+
+def load(path=CELLS):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise Failure(f"{path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise Failure(f"{path} cannot be read: {error}") from None
+    try:
+        libraries = {name: Library(name=name, **entry) for name, entry in table["library"].items()}
+        cells = {name: Cell(name=name, inputs=tuple(entry["inputs"]), outputs=dict(entry["outputs"]),
+                            three_state=dict(entry.get("three_state", {})), clock=entry.get("clock", ""), ff=dict(entry.get("ff", {})))
+                 for name, entry in table["cell"].items()}
+        characterised = tuple(table["characterised"])
+    except (KeyError, TypeError) as error:
+        raise Failure(f"{path} lacks or misstates {error}") from None
+    for name in characterised:
+        if name not in cells:
+            raise Failure(f"{path}: characterised names {name}, which is no cell")
+    return Kit(libraries, cells, characterised)
+
+
+def corners(library, root=ROOT):
+    """The corners of the locked limits file of this library's sign-off."""
+    path = Path(root, "signoff", f"{library}.limits.toml")
+    try:
+        entries = tomllib.loads(path.read_text())["corner"]
+        return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])) for entry in entries}
+    except FileNotFoundError:
+        raise Failure(f"{path} is missing, so library {library} has no corners") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise Failure(f"{path} does not state its corners: {error}") from None
+
+
+def read_text(path):
+    path = Path(path)
+    if path.suffix == ".gz":
+        with gzip.open(path, "rt") as stream:
+            return stream.read()
+    return path.read_text()
+
+
+def gds_cells(path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise Failure(f"{path} cannot be read as GDS: {str(error).splitlines()[0]}") from None
+    return {cell.name for cell in layout.each_cell()}
+
+
+def twins(kit, names=None):
+    """Each cell in every library's GDS, netlist and shipped Liberty. Raises one Failure naming every gap."""
+    gaps = []
+    for library in (kit.library(name) for name in (names or kit.libraries)):
+        views = {"GDS": library.gds_path(), "netlist": library.netlist_path(), "Liberty": library.header_path()}
+        found = {}
+        for view, path in views.items():
+            if not path.is_file():
+                gaps.append(f"{library.name} has no {view} file {path}")
+                continue
+            if view == "GDS":
+                found[view] = gds_cells(path)
+            elif view == "netlist":
+                found[view] = {name for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", read_text(path))}
+            else:
+                found[view] = set(re.findall(r'(?m)^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', read_text(path)))
+        for view, present in found.items():
+            lowered = {name.lower() for name in present}
+            missing = [cell for cell in kit.cells if library.full(cell).lower() not in lowered]
+            if missing:
+                gaps.append(f"{library.name} {view} lacks {', '.join(missing)}")
+    if gaps:
+        raise Failure("twin check: " + "; ".join(gaps))
+    return [library.full(cell) for library in (kit.library(name) for name in (names or kit.libraries)) for cell in kit.cells]
