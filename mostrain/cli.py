@@ -3,6 +3,7 @@ import concurrent.futures
 import os
 import sys
 import time
+import traceback
 from pathlib import Path
 
 from mostrain import kit as kits
@@ -45,7 +46,7 @@ def main(argv=None):
     step("extract", "C-only netlists from the kit GDS (Magic)")
     step("join", "each finger to its extracted device")
     step("characterise", "NLDM tables by ngspice", corners=True, hooks=True)
-    step("liberty", "Liberty files from the tables", cells=False, corners=True, hooks=True)
+    step("liberty", "Liberty files from the tables", corners=True, hooks=True)
     for name in NOT_BUILT:
         step(name, f"{name} (not built yet)")
     arguments = parser.parse_args(argv)
@@ -118,6 +119,10 @@ class Flow:
                 except Failure as error:
                     failures.append(f"{title} {label}: {error}")
                     print(f"{title} {label}: FAILED: {error}", flush=True)
+                except Exception as error:
+                    failures.append(f"{title} {label}: crashed with {type(error).__name__}: {error}")
+                    print(f"{title} {label}: CRASHED:", flush=True)
+                    traceback.print_exception(error)
         if failures:
             raise Failure(failures[0] + (f" (and {len(failures) - 1} more failures)" if len(failures) > 1 else ""))
 
@@ -152,5 +157,7 @@ class Flow:
         for library in self.libraries:
             for hook in self.hooks:
                 for corner in self.corners(library):
-                    path = liberty.write(self.kit, library, hook, corner, self.build)
-                    print(f"liberty {library.name} {hook} {corner.name}: {path}", flush=True)
+                    path, kept, left = liberty.write(self.kit, library, hook, corner, self.build, self.chosen)
+                    print(f"liberty {library.name} {hook} {corner.name}: {path} ({', '.join(kept)})", flush=True)
+                    for cell in left:
+                        print(f"liberty {library.name} {hook} {corner.name}: left out {cell}", flush=True)

@@ -66,6 +66,7 @@ class Kit:
     libraries: dict
     cells: dict
     characterised: tuple
+    grid: dict
 
     def library(self, name):
         if name not in self.libraries:
@@ -92,24 +93,42 @@ def load(path=CELLS):
                             three_state=dict(entry.get("three_state", {})), clock=entry.get("clock", ""), ff=dict(entry.get("ff", {})))
                  for name, entry in table["cell"].items()}
         characterised = tuple(table["characterised"])
-    except (KeyError, TypeError) as error:
+        grid = {key: float(table["grid"][key]) for key in ("fastest_ns", "max_transition_ns", "lightest_pf")}
+        grid |= {key: int(table["grid"][key]) for key in ("slews", "loads")}
+    except (KeyError, TypeError, ValueError) as error:
         raise Failure(f"{path} lacks or misstates {error}") from None
     for name in characterised:
         if name not in cells:
             raise Failure(f"{path}: characterised names {name}, which is no cell")
-    return Kit(libraries, cells, characterised)
+    return Kit(libraries, cells, characterised, grid)
+
+
+def locked(library, root=ROOT):
+    """The locked limits file of this library's sign-off."""
+    path = Path(root, "signoff", f"{library}.limits.toml")
+    try:
+        return path, tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise Failure(f"{path} is missing, so library {library} has no corners or limits") from None
+    except tomllib.TOMLDecodeError as error:
+        raise Failure(f"{path} cannot be read: {error}") from None
 
 
 def corners(library, root=ROOT):
-    """The corners of the locked limits file of this library's sign-off."""
-    path = Path(root, "signoff", f"{library}.limits.toml")
+    path, table = locked(library, root)
     try:
-        entries = tomllib.loads(path.read_text())["corner"]
-        return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])) for entry in entries}
-    except FileNotFoundError:
-        raise Failure(f"{path} is missing, so library {library} has no corners") from None
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])) for entry in table["corner"]}
+    except (KeyError, TypeError, ValueError) as error:
         raise Failure(f"{path} does not state its corners: {error}") from None
+
+
+def arc_bound(library, root=ROOT):
+    """(percent, seconds) of the sign-off's arc bound: an entry passes within either."""
+    path, table = locked(library, root)
+    try:
+        return float(table["limits"]["arc_error_pct"]), float(table["limits"]["arc_error_ps"]) * 1e-12
+    except (KeyError, TypeError, ValueError) as error:
+        raise Failure(f"{path} does not state the arc bound: {error}") from None
 
 
 def read_text(path):

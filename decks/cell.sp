@@ -1,0 +1,8 @@
+* mostrain {library} {cell} {hook} {corner}
+{models}
+.include "{netlist}"
+.temp {temp}
+.option seed={seed} klu method=gear reltol=1e-5 chgtol=1e-16
+xdut {ports} {cell}
+{sources}
+.end

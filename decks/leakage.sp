@@ -1,0 +1,7 @@
+{levels}
+option gmin=1e-15
+op
+let {id}_power = -i(vvpwr)*{vdd}
+print {id}_power
+option gmin=1e-12
+destroy all

@@ -1,0 +1,207 @@
+import json
+from pathlib import Path
+
+import numpy as np
+
+from mostrain import files
+from mostrain.errors import Failure
+
+BOUNDARY = (236, 0)
+WAVEFORM = "mostrain_ramp"
+SUPPLIES = (("VGND", "primary_ground", "0"), ("VNB", "pwell", "0"), ("VPB", "nwell", "vdd"), ("VPWR", "primary_power", "vdd"))
+
+
+def library_name(library, hook, corner):
+    return f"mostrain_{library.name}_{hook}__{corner.name}"
+
+
+def target(build, library, hook, corner):
+    return Path(build, "lib", library.name, hook, f"{library_name(library, hook, corner)}.lib")
+
+
+def area(library, cell):
+    """The placement boundary of the cell in the kit GDS, in square micrometres."""
+    import klayout.db as db
+
+    path = library.gds_path()
+    layers = db.LayerMap()
+    layers.map(db.LayerInfo(*BOUNDARY), 0)
+    options = db.LoadLayoutOptions()
+    options.layer_map = layers
+    options.create_other_layers = False
+    layout = db.Layout()
+    try:
+        layout.read(str(path), options)
+    except RuntimeError as error:
+        raise Failure(f"{path} cannot be read as GDS: {str(error).splitlines()[0]}") from None
+    found = layout.cell(library.full(cell))
+    if found is None:
+        raise Failure(f"{path} has no cell {library.full(cell)}")
+    box = found.dbbox_per_layer(layout.find_layer(*BOUNDARY))
+    if box.empty():
+        raise Failure(f"{library.full(cell)} has no placement boundary on {BOUNDARY[0]}/{BOUNDARY[1]}")
+    return round(box.width() * box.height(), 6)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def row(values):
+    return ", ".join(number(value) for value in values)
+
+
+def values_lines(table, indent):
+    rows = [f'"{row(entries)}"' for entries in table]
+    return f"{indent}values(" + f", \\\n{indent}       ".join(rows) + ");"
+
+
+class Writer:
+    def __init__(self, conventions, corner):
+        self.conventions, self.corner = conventions, corner
+        self.templates = {}
+
+    def template(self, kind, slews, loads):
+        key = (kind, tuple(slews), tuple(loads))
+        if key not in self.templates:
+            prefix = "delay" if kind == "lu_table_template" else "energy"
+            self.templates[key] = f"{prefix}_{len(slews)}x{len(loads)}_{len([one for one in self.templates if one[0] == kind]) + 1}"
+        return self.templates[key]
+
+    def times(self, values):
+        return [value / self.conventions.time for value in values]
+
+    def loads(self, values):
+        return [value / self.conventions.capacitance for value in values]
+
+    def table(self, name, kind, slews, loads, values, scale, indent):
+        template = self.template(kind, slews, loads)
+        return [f"{indent}{name} (\"{template}\") {{",
+                f'{indent}    index_1("{row(self.times(slews))}");',
+                f'{indent}    index_2("{row(self.loads(loads))}");',
+                values_lines([[value / scale for value in entries] for entries in values], indent + "    "),
+                f"{indent}}}"]
+
+    def cell(self, name, cell, tables, cell_area):
+        energy = self.conventions.capacitance * self.conventions.voltage ** 2
+        lines = [f'    cell ("{name}") {{', f"        area : {number(cell_area)};",
+                 f'        driver_waveform_rise : "{WAVEFORM}";', f'        driver_waveform_fall : "{WAVEFORM}";']
+        leakages = [entry["power"] / self.conventions.leakage for entry in tables["leakage"]]
+        lines.append(f"        cell_leakage_power : {number(float(np.mean(leakages)))};")
+        for entry, value in zip(tables["leakage"], leakages):
+            lines += ["        leakage_power () {", f'            when : "{entry["when"]}";', f"            value : {number(value)};", "        }"]
+        for pin, kind, voltage in SUPPLIES:
+            lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pin}";', "        }"]
+        for pin in cell.inputs:
+            capacitance = tables["capacitance"][pin]
+            farads = {edge: capacitance[edge] / self.conventions.capacitance for edge in ("rise", "fall")}
+            lines += [f'        pin ("{pin}") {{', '            direction : "input";',
+                      f"            capacitance : {number((farads['rise'] + farads['fall']) / 2)};",
+                      f"            rise_capacitance : {number(farads['rise'])};",
+                      f"            fall_capacitance : {number(farads['fall'])};",
+                      f"            max_transition : {number(tables['outputs'][next(iter(cell.outputs))]['slews'][-1] / self.conventions.time)};",
+                      '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";', "        }"]
+        for pin, function in cell.outputs.items():
+            axes = tables["outputs"][pin]
+            lines += [f'        pin ("{pin}") {{', '            direction : "output";', f'            function : "{function}";',
+                      f"            max_capacitance : {number(axes['max_capacitance'] / self.conventions.capacitance)};",
+                      '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+            for arc in (arc for arc in tables["arcs"] if arc["pin"] == pin):
+                lines += ["            timing () {", f'                related_pin : "{arc["related_pin"]}";',
+                          f'                timing_sense : "{arc["timing_sense"]}";', f'                timing_type : "{arc["timing_type"]}";']
+                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    lines += self.table(name, "lu_table_template", axes["slews"], axes["loads"], arc[name], self.conventions.time, " " * 16)
+                lines.append("            }")
+                lines += ["            internal_power () {", f'                related_pin : "{arc["related_pin"]}";']
+                for name in ("rise_power", "fall_power"):
+                    lines += self.table(name, "power_lut_template", axes["slews"], axes["loads"], arc[name], energy, " " * 16)
+                lines.append("            }")
+            lines.append("        }")
+        return lines + ["    }"]
+
+    def header(self, name, source):
+        conventions, corner = self.conventions, self.corner
+        time_unit = {1e-9: "1ns", 1e-12: "1ps"}.get(conventions.time)
+        load_unit = {1e-12: "pf", 1e-15: "ff"}.get(conventions.capacitance)
+        leakage_unit = {1e-9: "1nW", 1e-12: "1pW", 1e-6: "1uW"}.get(conventions.leakage)
+        if not (time_unit and load_unit and leakage_unit and conventions.voltage == 1.0):
+            raise Failure(f"the units of {conventions.source} are not ones this writer spells")
+        lines = [f'library ("{name}") {{',
+                 f'    comment : "Written by mostrain liberty from {source}. Generated; do not edit.";',
+                 '    technology ("cmos");', '    delay_model : "table_lookup";',
+                 f'    time_unit : "{time_unit}";', '    voltage_unit : "1V";', '    current_unit : "1mA";',
+                 f'    leakage_power_unit : "{leakage_unit}";', '    pulling_resistance_unit : "1kohm";',
+                 f"    capacitive_load_unit (1, {load_unit});",
+                 f"    nom_process : 1;", f"    nom_temperature : {number(corner.temp)};", f"    nom_voltage : {number(corner.vdd)};",
+                 f'    operating_conditions ("{corner.name}") {{', "        process : 1;",
+                 f"        temperature : {number(corner.temp)};", f"        voltage : {number(corner.vdd)};", "    }",
+                 f'    default_operating_conditions : "{corner.name}";']
+        for edge in ("rise", "fall"):
+            lines += [f"    input_threshold_pct_{edge} : {number(100 * conventions.input_threshold[edge])};",
+                      f"    output_threshold_pct_{edge} : {number(100 * conventions.output_threshold[edge])};",
+                      f"    slew_lower_threshold_pct_{edge} : {number(100 * conventions.slew_lower[edge])};",
+                      f"    slew_upper_threshold_pct_{edge} : {number(100 * conventions.slew_upper[edge])};"]
+        lines.append(f"    slew_derate_from_library : {number(conventions.slew_derate)};")
+        for pin, _, voltage in SUPPLIES:
+            lines.append(f'    voltage_map ("{pin}", {number(corner.vdd if voltage == "vdd" else 0.0)});')
+        return lines
+
+    def waveform(self, slews):
+        """The straight ramp that the characterisation drove: share v of the swing at v times the full ramp."""
+        shares = [0.0, 0.5, 1.0]
+        rows = [[share * self.conventions.ramp(slew, "rise") / self.conventions.time for share in shares] for slew in slews]
+        return ['    lu_table_template ("mostrain_waveform_template") {', '        variable_1 : "input_net_transition";',
+                '        variable_2 : "normalized_voltage";', "    }",
+                '    normalized_driver_waveform ("mostrain_waveform_template") {', f'        driver_waveform_name : "{WAVEFORM}";',
+                f'        index_1("{row(self.times(slews))}");', f'        index_2("{row(shares)}");',
+                values_lines(rows, " " * 8), "    }"]
+
+    def templates_lines(self):
+        lines = []
+        for (kind, slews, loads), name in self.templates.items():
+            variable = "input_net_transition" if kind == "lu_table_template" else "input_transition_time"
+            lines += [f'    {kind} ("{name}") {{', f'        variable_1 : "{variable}";',
+                      '        variable_2 : "total_output_net_capacitance";',
+                      f'        index_1("{row(self.times(slews))}");', f'        index_2("{row(self.loads(loads))}");', "    }"]
+        return lines
+
+
+def read_tables(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise Failure(f"{path} is missing; run mostrain characterise first") from None
+    except json.JSONDecodeError as error:
+        raise Failure(f"{path} is not a table file: {error}") from None
+
+
+def write(kit, library, hook, corner, build, cells=None):
+    """One Liberty file of the characterised cells. A cell whose centres miss the arc bound is left out and named."""
+    from mostrain import conventions as reader
+
+    conventions = reader.read(library)
+    writer = Writer(conventions, corner)
+    body, slews, kept, left = [], None, [], []
+    for cell in cells or kit.characterised:
+        path = Path(build, "tables", library.name, hook, corner.name, f"{library.full(cell)}.json")
+        tables = read_tables(path)
+        if tables.get("cell") != library.full(cell) or tables.get("corner", {}).get("name") != corner.name or tables.get("hook") != hook:
+            raise Failure(f"{path} holds another cell, corner or hook")
+        if tables["misses"]:
+            worst = max(tables["misses"], key=lambda miss: abs(miss["direct"] - miss["interpolated"]))
+            left.append(f"{cell} (interpolation misses a direct run by {abs(worst['direct'] - worst['interpolated']) * 1e12:.3g} ps)")
+            continue
+        try:
+            body += writer.cell(library.full(cell), kit.cell(cell), tables, area(library, cell))
+        except KeyError as error:
+            raise Failure(f"{path} lacks {error}") from None
+        slews = slews or tables["outputs"][next(iter(kit.cell(cell).outputs))]["slews"]
+        kept.append(cell)
+    if not kept:
+        raise Failure(f"no cell of {library.name} {hook} {corner.name} can be written: {'; '.join(left)}")
+    name = library_name(library, hook, corner)
+    source = f"build/tables/{library.name}/{hook}/{corner.name}"
+    lines = writer.header(name, source) + writer.templates_lines() + writer.waveform(slews) + body + ["}"]
+    path = target(build, library, hook, corner)
+    files.replace(path, "\n".join(lines) + "\n")
+    return path, kept, left
