@@ -1,4 +1,5 @@
 {levels}
+* the default gmin of 1e-12 S on every node would outweigh the devices' own leakage
 option gmin=1e-15
 op
 let {id}_power = -i(vvpwr)*{vdd}
