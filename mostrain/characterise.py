@@ -65,6 +65,12 @@ def misses(direct, interpolated, percent, seconds):
     return abs(interpolated - direct) > max(percent / 200 * abs(direct), seconds / 2)
 
 
+def largest(values):
+    """The largest of the side states' values and the index of the state that gave it (the first on a tie)."""
+    at = int(np.argmax(values))
+    return values[at], at
+
+
 def subckt_ports(netlist, name):
     try:
         text = netlist.read_text()
@@ -147,6 +153,8 @@ class Job:
                 else:
                     self.cache[point] = result
             waiting = unsettled
+        if not waiting:
+            return
         sensitisation, output_edge, slew, load = waiting[0]
         raise Failure(f"{sensitisation.pin} to {sensitisation.output} {output_edge} at slew {slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF "
                       f"did not settle within {WIDENINGS} widenings of its window")
@@ -298,10 +306,10 @@ class Job:
                         row, picks = [], []
                         for load in axes["loads"]:
                             values = [self.value(one, edge, quantity, slew, load) for one in group]
-                            pick = int(np.argmax([self.value(one, edge, "delay", slew, load) for one in group]))
+                            _, pick = largest([self.value(one, edge, "delay", slew, load) for one in group])
                             if quantity == "energy":
                                 values = [value - mean_leakage * self.cache[(one, edge, slew, load)]["stop"] for one, value in zip(group, values)]
-                            row.append(values[pick] if quantity == "energy" else max(values))
+                            row.append(values[pick] if quantity == "energy" else largest(values)[0])
                             picks.append(pick)
                         table.append(row)
                         chosen.append(picks)

@@ -13,6 +13,8 @@ VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:[0-9.]+(?:e[-+]?\d+)?|
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|undefined parameter|too (few|many) parameters|could not find|unknown subckt|"
                    r"interrupted due to error|is not a valid .* line", re.I)
+# a 'when', 'find at' or 'trig' that never happens inside the run; the caller sees no value and widens the window
+UNCROSSED = re.compile(r"^\s*error: measure\s+\S+\s+\S+\s*:\s*out of interval\s*$", re.I)
 MARKER = "mostrain-block-end"
 
 
@@ -71,6 +73,8 @@ class Session:
             self.log.write(line)
             if line.strip() == marker:
                 break
+            if UNCROSSED.match(line):
+                continue
             if ERROR.search(line):
                 errors.append(line.strip())
             elif match := VALUE.match(line):

@@ -27,7 +27,7 @@ def test_netlist_reads_devices_capacitors_and_continued_lines():
     assert [(device.name, device.type, device.w_um, device.l_um, device.gate, device.drain, device.source, device.bulk)
             for device in netlist.devices] == [("X0", "pmos", 1.0, 0.15, "A", "Y", "VPWR", "VPB"),
                                                ("X1", "nmos", 0.65, 0.15, "A", "Y", "VGND", "VNB")]
-    assert [element.value for element in netlist.capacitors] == pytest.approx([0.1019e-15, 0, 0.08522e-15])
+    assert [element.value for element in netlist.capacitors] == pytest.approx([0.1019e-15, 0, 0.08522e-15], rel=1e-9, abs=0)
     text = netlist.text("* inv")
     assert "FLOATING" not in text and text.count(".subckt") == 1 and text.rstrip().endswith(".ends")
 
