@@ -1,0 +1,208 @@
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from mostrain import characterise, conventions, liberty
+from mostrain import kit as kits
+from mostrain.errors import Failure
+
+CASES = Path(__file__).parent / "cases"
+TABLES = CASES / "tables"
+KIT = kits.load()
+DERATES = {"hd": 1.0, "hdll": 0.75}
+COMPLAINT = re.compile(r"warning|error", re.I)
+
+
+def corner(library):
+    return kits.corners(library)["tt_025"]
+
+
+def place(build, library, case, cell="inv_8"):
+    path = Path(build, "tables", library, "nominal", "tt_025", f"{KIT.library(library).full(cell)}.json")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(TABLES / case, path)
+    return path
+
+
+def write(build, library, cells=None):
+    return liberty.write(KIT, KIT.library(library), "nominal", corner(library), build, cells)
+
+
+def opensta(path, folder):
+    """OpenSTA's exit code, its complaints on reading the library, and the number of cells it then lists."""
+    script = Path(folder, "read.tcl")
+    script.write_text(f'read_liberty "{path}"\nputs "cells read [llength [get_lib_cells */*]]"\n')
+    done = subprocess.run(["sta", "-no_splash", "-no_init", "-exit", str(script)], capture_output=True, text=True, cwd=folder)
+    output = done.stdout + done.stderr
+    counted = re.search(r"^cells read (\d+)$", output, re.M)
+    return done.returncode, [line for line in output.splitlines() if COMPLAINT.search(line)], int(counted[1]) if counted else None
+
+
+def yosys(path, folder):
+    """Yosys's exit code, its complaints on reading the library, and the number of cells it imported."""
+    done = subprocess.run(["yosys", "-p", f'read_liberty -lib "{path}"'], capture_output=True, text=True, cwd=folder)
+    output = done.stdout + done.stderr
+    imported = re.search(r"Imported (\d+) cell types from liberty file", output)
+    return done.returncode, [line for line in output.splitlines() if COMPLAINT.search(line)], int(imported[1]) if imported else None
+
+
+def text(value):
+    return str(value).strip('"')
+
+
+@pytest.fixture(params=["hd", "hdll"])
+def written(request, tmp_path):
+    place(tmp_path / "build", request.param, f"{KIT.library(request.param).full('inv_8')}.json")
+    path, kept, left = write(tmp_path / "build", request.param)
+    assert (kept, left) == (["inv_8"], [])
+    return request.param, path
+
+
+def test_opensta_reads_the_written_library_without_complaint(written, tmp_path):
+    _, path = written
+    assert opensta(path, tmp_path) == (0, [], 1)
+
+
+def test_yosys_reads_the_written_library_without_complaint(written, tmp_path):
+    _, path = written
+    assert yosys(path, tmp_path) == (0, [], 1)
+
+
+# OpenSTA warns on a function that names no pin (and this build then ends on a
+# signal); Yosys stops on an output without a direction and reads the other.
+def test_the_readers_report_libraries_they_complain_about(tmp_path):
+    _, complaints, _ = opensta((CASES / "liberty" / "unknown_port.lib").resolve(), tmp_path)
+    assert any("function references unknown port B" in line for line in complaints)
+    code, complaints, imported = yosys((CASES / "liberty" / "no_direction.lib").resolve(), tmp_path)
+    assert code != 0 and imported is None
+    assert any("Missing or invalid direction for pin Y" in line for line in complaints)
+
+
+def test_written_figures_are_in_the_header_units(written):
+    library, path = written
+    group = parse_liberty(path.read_text())
+    tables = json.loads((TABLES / f"{KIT.library(library).full('inv_8')}.json").read_text())
+    cell = group.get_groups("cell")[0]
+    pin = {text(one.args[0]): one for one in cell.get_groups("pin")}
+    assert float(pin["A"]["rise_capacitance"]) == pytest.approx(tables["capacitance"]["A"]["rise"] / 1e-12, rel=1e-5, abs=0)
+    assert float(pin["A"]["fall_capacitance"]) == pytest.approx(tables["capacitance"]["A"]["fall"] / 1e-12, rel=1e-5, abs=0)
+    assert float(pin["Y"]["max_capacitance"]) == pytest.approx(1.1e-12 / 1e-12, rel=1e-5, abs=0)
+    leakages = {text(one["when"]): float(one["value"]) for one in cell.get_groups("leakage_power")}
+    assert leakages == pytest.approx({"!A": 1.66e-12 / 1e-9, "A": 2.17e-11 / 1e-9}, rel=1e-5, abs=0)
+    timing = pin["Y"].get_groups("timing")[0]
+    power = pin["Y"].get_groups("internal_power")[0]
+    # energy is written in the capacitance unit times the voltage unit squared, pF times V squared
+    for name, parent, scale in (("cell_rise", timing, 1e-9), ("rise_transition", timing, 1e-9), ("cell_fall", timing, 1e-9),
+                                ("fall_transition", timing, 1e-9), ("rise_power", power, 1e-12), ("fall_power", power, 1e-12)):
+        found = parent.get_groups(name)[0]
+        assert found.get_array("values") == pytest.approx(np.array(tables["arcs"][0][name]) / scale, rel=1e-5, abs=0)
+        assert found.get_array("index_1")[0] == pytest.approx(np.array(tables["outputs"]["Y"]["slews"]) / 1e-9, rel=1e-5, abs=0)
+        assert found.get_array("index_2")[0] == pytest.approx(np.array(tables["outputs"]["Y"]["loads"]) / 1e-12, rel=1e-5, abs=0)
+
+
+def crossing(times, levels, level):
+    """The first time a piecewise-linear waveform passes a level, as in a simulator's 'when'."""
+    for (t0, v0), (t1, v1) in zip(zip(times, levels), zip(times[1:], levels[1:])):
+        if min(v0, v1) <= level <= max(v0, v1) and v0 != v1:
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    raise AssertionError(f"the waveform never reaches {level}")
+
+
+def test_driver_waveform_has_the_derated_20_to_80_time_at_every_index(written):
+    library, path = written
+    group = parse_liberty(path.read_text())
+    (waveform,) = group.get_groups("normalized_driver_waveform")
+    assert text(waveform["driver_waveform_name"]) == "mostrain_ramp"
+    cell = group.get_groups("cell")[0]
+    assert text(cell["driver_waveform_rise"]) == text(cell["driver_waveform_fall"]) == "mostrain_ramp"
+    slews = waveform.get_array("index_1")[0]
+    voltages = waveform.get_array("index_2")[0]
+    rows = waveform.get_array("values")
+    assert list(slews) == pytest.approx([0.01, 0.12, 1.5], rel=1e-6, abs=0)
+    for slew, times in zip(slews, rows):
+        middle = crossing(times, voltages, 0.8) - crossing(times, voltages, 0.2)
+        assert middle == pytest.approx(DERATES[library] * slew, rel=1e-5, abs=0)
+
+
+def test_deck_ramp_has_the_same_20_to_80_time_as_the_waveform(written):
+    library, path = written
+    (waveform,) = parse_liberty(path.read_text()).get_groups("normalized_driver_waveform")
+    voltages = waveform.get_array("index_2")[0]
+    found = conventions.read(KIT.library(library))
+    vdd = corner(library).vdd
+    job = characterise.Job(None, KIT.cell("inv_8"), found, corner(library), KIT.grid, (5.0, 2e-12))
+    (sensitisation,) = job.sensitisations
+    for slew, row in zip(waveform.get_array("index_1")[0], waveform.get_array("values")):
+        declared = crossing(row, voltages, 0.8) - crossing(row, voltages, 0.2)
+        for output_edge in ("rise", "fall"):
+            block = job.block("p0", sensitisation, output_edge, slew * 1e-9, 1e-15, 5e-9)
+            (numbers,) = re.findall(r"alter @va\[pwl\] = \[ ([^\]]*) \]", block)
+            numbers = [float(number) for number in numbers.split()]
+            times, levels = numbers[0::2], numbers[1::2]
+            assert (levels[-1] > levels[0]) == (output_edge == "fall")
+            driven = abs(crossing(times, levels, 0.8 * vdd) - crossing(times, levels, 0.2 * vdd))
+            assert driven == pytest.approx(DERATES[library] * slew * 1e-9, rel=1e-5, abs=0)
+            assert driven == pytest.approx(declared * 1e-9, rel=1e-5, abs=0)
+
+
+def test_cell_whose_table_lists_misses_is_left_out_and_named(tmp_path):
+    build = tmp_path / "build"
+    place(build, "hd", "sky130_fd_sc_hd__inv_8.json")
+    place(build, "hd", "sky130_fd_sc_hd__xnor2_1.json", cell="xnor2_1")
+    path, kept, left = write(build, "hd", ["inv_8", "xnor2_1"])
+    assert kept == ["inv_8"]
+    assert left == ["xnor2_1 (interpolation misses a direct run by 35 ps)"]
+    text = path.read_text()
+    assert "sky130_fd_sc_hd__inv_8" in text and "xnor2_1" not in text
+
+
+def test_left_out_cell_is_named_with_its_worst_miss_in_either_order(tmp_path):
+    build = tmp_path / "build"
+    path = place(build, "hd", "sky130_fd_sc_hd__xnor2_1.json", cell="xnor2_1")
+    tables = json.loads(path.read_text())
+    for misses in (tables["misses"], tables["misses"][::-1]):
+        path.write_text(json.dumps(tables | {"misses": misses}))
+        with pytest.raises(Failure, match=re.escape("no cell of hd nominal tt_025 can be written: xnor2_1 (interpolation misses a direct run by 35 ps)")):
+            write(build, "hd", ["xnor2_1"])
+    assert not (build / "lib").exists()
+
+
+def earlier_library(build, library):
+    path = liberty.target(build, KIT.library(library), "nominal", corner(library))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("earlier\n")
+    return path
+
+
+@pytest.mark.parametrize("case, message", [
+    (None, "sky130_fd_sc_hd__inv_8.json is missing; run mostrain characterise first"),
+    ("garbled.json", "sky130_fd_sc_hd__inv_8.json is not a table file"),
+    ("sky130_fd_sc_hdll__inv_8.json", "sky130_fd_sc_hd__inv_8.json holds another cell, corner or hook"),
+])
+def test_missing_or_garbled_table_fails_and_keeps_the_earlier_library(tmp_path, case, message):
+    build = tmp_path / "build"
+    if case:
+        place(build, "hd", case)
+    earlier = earlier_library(build, "hd")
+    with pytest.raises(Failure, match=re.escape(message)) as caught:
+        write(build, "hd")
+    assert "\n" not in str(caught.value)
+    assert earlier.read_text() == "earlier\n"
+
+
+def test_table_that_lacks_a_figure_fails(tmp_path):
+    build = tmp_path / "build"
+    path = place(build, "hd", "sky130_fd_sc_hd__inv_8.json")
+    tables = json.loads(path.read_text())
+    del tables["capacitance"]
+    path.write_text(json.dumps(tables))
+    earlier = earlier_library(build, "hd")
+    with pytest.raises(Failure, match="sky130_fd_sc_hd__inv_8.json lacks 'capacitance'"):
+        write(build, "hd")
+    assert earlier.read_text() == "earlier\n"
