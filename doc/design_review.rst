@@ -1,0 +1,105 @@
+Design review findings
+======================
+
+The plan was reviewed twice before it was built. The first review's findings are DR1 to DR11, and the cases of the second review, which were found by reading alone, are R1 to R4. Each row states the failing case in short, the fix that the design now carries, and the test or run that covers it. A row whose part is not built yet names the part that will carry its test and the row of ``signoff/pending`` that keeps it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - The derate audit failed a correct build, because on slow input edges a weaker pull-up lets a fall arc finish early and the delvto hook slows a rise beyond its calibrated loss, and some fall delays there are negative.
+     - high
+     - The audit judges each arc at the entry where the output stage sets the delay (smallest slew, largest load), never on a delay under 2 ps. Slow-slew entries are study results.
+     - Not built. The derate audit carries the tests (``mostrain:checks:audit``).
+   * - DR2
+     - The audit took the derated device type from the derate file, which the NMOS fault rewrites, so the fault passed.
+     - high
+     - The device class comes from the finger's own type. The measure step takes it from the n-well and the join step checks it against the extracted device name.
+     - The join tests fail on a type mismatch (``tests/test_join.py``). The audit and fault F2 are not built (``mostrain:checks:audit``, ``mostrain:faults:derate_on_nmos``).
+   * - DR3
+     - Yosys cannot map onto the six cells with ``abc -liberty``, because none is a buffer.
+     - high
+     - ``abc -g`` to generic gates, a techmap onto the six cells and ``dfflibmap``; mapping fails when a generic cell remains or a cell is missing.
+     - Not built. The path step carries the mapping test (``mostrain:paths:design``).
+   * - DR4
+     - Yosys drops einvp_2's enable or leaves an unmapped ``$_TBUF_``.
+     - medium
+     - einvp_2 is instantiated in the design, under the same failure rule as DR3.
+     - Not built (``mostrain:paths:design``).
+   * - DR5
+     - The idmult replica on the finger's own nodes made the drain carry 1.9 times the current.
+     - medium
+     - The replica sits on voltage-controlled copies of the terminal voltages.
+     - Not built. Hook playback carries the test (``mostrain:checks:playback``).
+   * - DR6
+     - The replica kept the gate-edge sidewall junction and moved Cdd by 3.4 %.
+     - high
+     - Every junction capacitance and saturation current of the replica's bins is zeroed, and its Cgg, Cdd and Css are shown to be zero.
+     - Not built (``mostrain:checks:capacitance``).
+   * - DR7
+     - Three hooked runs under one name emptied each other's report folder, and a CI configuration would share a full one's pending key.
+     - medium
+     - Hooked configurations are named per hook, and the CI sample has its own configurations and locked limits.
+     - The nominal CI configurations ``ci_hd`` and ``ci_hdll`` run in CI under their own names. The hooked ones are not written yet (``mostrain:hooks:configurations``).
+   * - DR8
+     - A LOD fault read as an exchange of sides moves no arc under the symmetric model, and a re-sized K would hide a far-edge fault.
+     - high
+     - The planted fault is the far-edge reading. K is sized by its own command and read from the committed file. The labelled asymmetric finger drives its arc alone in a CI cell.
+     - The labelled fingers of hd inv_8 and hdll xnor2_1 are compared with the measurement to 5 nm, with cases past the limit and with exchanged sides (``tests/test_measure.py``). The asymmetric finger is hdll xnor2_1 F10. The size command, the arc check and fault F3 are not built (``mostrain:derate:size``, ``mostrain:checks:labelled_arc``, ``mostrain:faults:lod_wrong_edge``).
+   * - DR9
+     - Nothing checked einvp_2's disable tables or Z's capacitance with the driver off.
+     - medium
+     - The disable delay is defined against a stated pull resistor and checked against direct runs, and Z's capacitance against a second simulation.
+     - Not built (``mostrain:checks:disable``).
+   * - DR10
+     - ``write_path_spice`` builds its ramp from the thresholds alone and ignores the slew derate, so an hdll deck drives a ramp 33 % slower than the table means.
+     - medium
+     - Every written library declares a ``normalized_driver_waveform`` for the ramp actually simulated.
+     - ``tests/test_liberty.py`` checks the written hdll waveform and the characterisation deck's ramp against 0.75 times the slew. The path deck's ramp is checked when the path step is built (``mostrain:paths:step``).
+   * - DR11
+     - dfrtp_1 hooked in CI alone would take 80 minutes on two cores.
+     - high
+     - The hooked CI sample holds inv_8 and xnor2_1 only, and the decks are made faster until CI fits 30 minutes on two cores.
+     - Per-transient and per-job times and the CI estimate are in ``reports/timing.md``. The hooked sample is not built (``mostrain:hooks:configurations``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Every check takes the derate from the same code, so a wrong unit in the well term, absorbed by a re-sized K, would pass everything.
+     - high
+     - One labelled finger's derate, with both loss terms non-zero, is compared with a hand calculation from the declared parameters, and any PMOS derate above 1 fails.
+     - Not built, and not simulated, since there is no derate yet. It comes with the derate model (``mostrain:derate:hand``).
+   * - R2
+     - CI times nominal paths only, and a 10 % path bound would not notice a hook left out of a path.
+     - high
+     - CI times a path of inv_8 and xnor2_1 for each hook and compares its change from nominal in ngspice with the change in OpenSTA.
+     - Not built, and not simulated, since there are no hooks or paths yet (``mostrain:paths:hooked``).
+   * - R3
+     - The audit rejects correct arcs that have a derated inner stage or unequal pull-up fingers, such as xnor2_1 with B high and A falling.
+     - high
+     - The audit takes d from the fingers that conduct on the arc in its state and adds the expected shift of each derated inner stage.
+     - Not built, and not simulated, since there is no derate yet (``mostrain:checks:audit``).
+   * - R4
+     - OpenSTA's delay for an arc without ``when`` comes from the slowest side state, while a path deck may hold another state, such as a2bb2oi_1 A1_N to Y with B1 and B2 both low.
+     - medium
+     - The table file records which side state gave each value, and the path deck holds each stage's side inputs in that state.
+     - The case holds. On hd a2bb2oi_1 at tt_025, A1_N rising into 30.4 fF at a 10 ps slew, Y rises after 407 ps with B1 and B2 low and after 563 ps with B2 high, the state that the table holds. These figures are from the transients of ``tests/test_side_states.py`` run on 2026-12-19, which keeps the case as a test. The table files record which state gave each value (``cell_rise_state`` and ``cell_fall_state``). The path deck is not built (``mostrain:paths:step``).
