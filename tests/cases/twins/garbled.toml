@@ -1,0 +1,2 @@
+characterised = ["inv_8"
+[grid

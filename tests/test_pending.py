@@ -1,0 +1,30 @@
+from pathlib import Path
+
+import pytest
+
+from mostrain import pending
+from mostrain.errors import Failure
+
+CASES = Path(__file__).resolve().parent / "cases" / "pending"
+
+
+def test_the_project_list_holds_no_accuracy_gate():
+    rows = pending.rows()
+    assert rows
+    assert all(key.split(":")[1] not in pending.ACCURACY for key, _ in rows if not key.startswith("mostrain:"))
+
+
+def test_liberty_rows_and_project_rows_are_read():
+    assert [key for key, _ in pending.rows(CASES / "clean")] == ["hd:liberty:sky130_fd_sc_hd__a2bb2oi_1/*/present", "mostrain:arcs:when"]
+
+
+@pytest.mark.parametrize("case", ["accuracy_arcs", "accuracy_reference"])
+def test_an_accuracy_gate_on_the_list_fails(case):
+    with pytest.raises(Failure, match="accuracy gate"):
+        pending.rows(CASES / case)
+
+
+@pytest.mark.parametrize("case, message", [("short_reason", "three words"), ("garbled_key", "is not NAME:CHECK"), ("absent", "is missing")])
+def test_a_garbled_or_missing_list_fails(case, message):
+    with pytest.raises(Failure, match=message):
+        pending.rows(CASES / case)
