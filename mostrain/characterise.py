@@ -102,7 +102,6 @@ class Job:
         self.vdd = corner.vdd
         self.sensitisations = arcs(cell)
         self.cache = {}
-        self.windows = {}
         self.transients = 0
 
     def levels(self, sensitisation):
@@ -212,23 +211,19 @@ class Job:
         points = self.output_points(output)
         quantities = ("delay", "transition")
 
-        def missed(where, low, high, share):
-            found = []
-            for (sensitisation, edge), quantity in itertools.product(points, quantities):
-                direct = self.value(sensitisation, edge, quantity, *where)
-                guess = (1 - share) * self.value(sensitisation, edge, quantity, *low) + share * self.value(sensitisation, edge, quantity, *high)
-                if misses(direct, guess, self.percent, self.seconds):
-                    found.append({"pin": sensitisation.pin, "output": output, "when": sensitisation.when, "edge": edge, "quantity": quantity,
-                                  "slew": where[0], "load": where[1], "direct": direct, "interpolated": guess})
-            return found
+        def bent(where, low, high):
+            """Whether a run halfway between two index points misses their mean by more than half the bound."""
+            return any(misses(self.value(one, edge, quantity, *where),
+                              (self.value(one, edge, quantity, *low) + self.value(one, edge, quantity, *high)) / 2, self.percent, self.seconds)
+                       for (one, edge), quantity in itertools.product(points, quantities))
 
         for _ in range(ROUNDS):
             self.tables(output, slews, loads)
             along_slew = {((slews[i] + slews[i + 1]) / 2, load): ((slews[i], load), (slews[i + 1], load)) for i in range(len(slews) - 1) for load in loads}
             along_load = {(slew, (loads[j] + loads[j + 1]) / 2): ((slew, loads[j]), (slew, loads[j + 1])) for j in range(len(loads) - 1) for slew in slews}
             self.simulate([(sensitisation, edge, *where) for where in [*along_slew, *along_load] for sensitisation, edge in points])
-            added_slews = sorted({rounded(where[0]) for where, (low, high) in along_slew.items() if missed(where, low, high, 0.5)} - set(slews))
-            added_loads = sorted({rounded(where[1]) for where, (low, high) in along_load.items() if missed(where, low, high, 0.5)} - set(loads))
+            added_slews = sorted({rounded(where[0]) for where, (low, high) in along_slew.items() if bent(where, low, high)} - set(slews))
+            added_loads = sorted({rounded(where[1]) for where, (low, high) in along_load.items() if bent(where, low, high)} - set(loads))
             if not (added_slews or added_loads):
                 break
             if len(slews) + len(added_slews) > MOST_INDICES or len(loads) + len(added_loads) > MOST_INDICES:
