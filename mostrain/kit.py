@@ -140,14 +140,9 @@ def read_text(path):
 
 
 def gds_cells(path):
-    import klayout.db as db
+    from mostrain import layout
 
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Failure(f"{path} cannot be read as GDS: {str(error).splitlines()[0]}") from None
-    return {cell.name for cell in layout.each_cell()}
+    return {cell.name for cell in layout.read(path, ()).each_cell()}
 
 
 def twins(kit, names=None):

@@ -32,8 +32,8 @@ def target(build, library, cell):
     return Path(build, "fingers", library.name, f"{library.full(cell)}.csv")
 
 
-def read(path):
-    """The poly, diffusion and n-well layers of a GDS file."""
+def read(path, wanted=(NWELL, DIFF, POLY)):
+    """The given layers of a GDS file, the poly, diffusion and n-well by default."""
     path = Path(path)
     if not path.is_file():
         raise Failure(f"GDS file {path} is missing")
@@ -42,9 +42,9 @@ def read(path):
     if opening != GDS_OPENING:
         raise Failure(f"{path} is not a GDS file (it does not open with a GDS HEADER record)")
 
-    # only the three layers are loaded, which makes a kit GDS read about twenty times faster
+    # only the layers wanted are loaded, which makes a kit GDS read about twenty times faster
     layers = db.LayerMap()
-    for index, (number, datatype) in enumerate((NWELL, DIFF, POLY)):
+    for index, (number, datatype) in enumerate(wanted):
         layers.map(db.LayerInfo(number, datatype), index)
     options = db.LoadLayoutOptions()
     options.layer_map = layers

@@ -21,19 +21,10 @@ def target(build, library, hook, corner):
 
 def area(library, cell):
     """The placement boundary of the cell in the kit GDS, in square micrometres."""
-    import klayout.db as db
+    from mostrain import layout as layouts
 
     path = library.gds_path()
-    layers = db.LayerMap()
-    layers.map(db.LayerInfo(*BOUNDARY), 0)
-    options = db.LoadLayoutOptions()
-    options.layer_map = layers
-    options.create_other_layers = False
-    layout = db.Layout()
-    try:
-        layout.read(str(path), options)
-    except RuntimeError as error:
-        raise Failure(f"{path} cannot be read as GDS: {str(error).splitlines()[0]}") from None
+    layout = layouts.read(path, (BOUNDARY,))
     found = layout.cell(library.full(cell))
     if found is None:
         raise Failure(f"{path} has no cell {library.full(cell)}")
