@@ -1,6 +1,9 @@
 import os
 import tempfile
+import tomllib
 from pathlib import Path
+
+from mostrain.errors import Failure
 
 
 def replace(path, text):
@@ -15,3 +18,13 @@ def replace(path, text):
     except BaseException:
         os.unlink(temporary)
         raise
+
+
+def toml(path, what="file"):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise Failure(f"{what} {path} is missing") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise Failure(f"{what} {path} cannot be read: {error}") from None

@@ -2,9 +2,9 @@ import dataclasses
 import gzip
 import os
 import re
-import tomllib
 from pathlib import Path
 
+from mostrain import files
 from mostrain.errors import Failure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,12 +81,7 @@ class Kit:
 
 def load(path=CELLS):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise Failure(f"{path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise Failure(f"{path} cannot be read: {error}") from None
+    table = files.toml(path, "cell table")
     try:
         libraries = {name: Library(name=name, **entry) for name, entry in table["library"].items()}
         cells = {name: Cell(name=name, inputs=tuple(entry["inputs"]), outputs=dict(entry["outputs"]),
@@ -106,12 +101,7 @@ def load(path=CELLS):
 def locked(library, root=ROOT):
     """The locked limits file of this library's sign-off."""
     path = Path(root, "signoff", f"{library}.limits.toml")
-    try:
-        return path, tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise Failure(f"{path} is missing, so library {library} has no corners or limits") from None
-    except tomllib.TOMLDecodeError as error:
-        raise Failure(f"{path} cannot be read: {error}") from None
+    return path, files.toml(path, f"the locked limits of library {library},")
 
 
 def corners(library, root=ROOT):

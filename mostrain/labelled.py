@@ -1,8 +1,7 @@
 import dataclasses
-import tomllib
 from pathlib import Path
 
-from mostrain import layout
+from mostrain import files, layout
 from mostrain.errors import Failure
 
 LIMIT_UM = 0.005
@@ -22,12 +21,7 @@ class Labels:
 def load(path):
     """A labelled-finger file. `asymmetric` is empty where the file names no asymmetric finger."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise Failure(f"labelled file {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise Failure(f"labelled file {path} cannot be read: {error}") from None
+    table = files.toml(path, "labelled file")
     try:
         library, cell, method = (text(table[key], key) for key in ("library", "cell", "method"))
         asymmetric = text(table["asymmetric"], "asymmetric") if "asymmetric" in table else ""
