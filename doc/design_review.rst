@@ -97,7 +97,7 @@ Second review
      - The audit rejects correct arcs that have a derated inner stage or unequal pull-up fingers, such as xnor2_1 with B high and A falling.
      - high
      - The audit takes d from the fingers that conduct on the arc in its state and adds the expected shift of each derated inner stage.
-     - Not built, and not simulated, since there is no derate yet (``mostrain:checks:audit``).
+     - The case holds. With the inner NAND's pull-up on A made 7 % narrower in place of a derate, hd xnor2_1 A falling with B high gives a Y fall delay of 466.3 ps against 461.6 ps at the audit's entry (10 ps, 68.9 fF), a move of 1.0 %, past the 0.5 % or 0.5 ps that the audit allows. These figures are from ``tests/test_inner_stage.py`` run on 2026-12-19, which keeps the case as a test. The audit is not built (``mostrain:checks:audit``).
    * - R4
      - OpenSTA's delay for an arc without ``when`` comes from the slowest side state, while a path deck may hold another state, such as a2bb2oi_1 A1_N to Y with B1 and B2 both low.
      - medium
