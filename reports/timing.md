@@ -4,20 +4,20 @@
 
 | run | what | wall time |
 |---|---|---|
-| CI run of commit 075f2f4, 2026-12-19 | `.ci/run` in a fresh clone with an empty HOME and `JOBS=2`, on this machine while other work used up to four of its eight cores | 313 s in all |
+| CI run of commit 3d38540, 2026-12-19 | `.ci/run` in a fresh clone with an empty HOME and `JOBS=2`, the README's test command `make check` after the install | 383 s in all |
+| main job of commit 3d38540, 2026-12-19 | `make` in a fresh clone on all eight cores of this machine, with nothing else running | 75 s, of which `mostrain run` took 53 s |
 
-| stage of that CI run | time |
+| stage of the CI run | time |
 |---|---|
 | install (venv and PyPI packages) | 31 s |
-| build the CI sample (`mostrain -j 2 run`) | 230 s |
-| of which extraction of twelve cells | 18.7 s |
-| of which characterisation of eight inv_8 jobs | 208.5 s |
-| tests (`pytest`, 87 tests then) | 41 s |
-| sign-off of `ci_hd` and `ci_hdll` | 11 s |
+| build the CI sample (`mostrain -j 2 run`) | 236 s |
+| of which extraction of twelve cells | 18.6 s |
+| tests (`pytest`, 222 tests) | 107 s |
+| sign-off of `ci_hd` and `ci_hdll` | 9 s |
 
 ## inv_8 jobs
 
-A job loads the models once, which took 8 s in an ngspice session on this machine, and then runs 1054 to 1352 transients (see the inv_8 report). Per job this gave 46.8 to 59.4 s, so about 38 ms a transient after the model load.
+A job loads the models once, which took 8 s in an ngspice session on this machine, and then runs 1054 to 1352 transients (see the inv_8 report). In the CI run above a job took 50.0 to 58.3 s, so about 37 ms a transient after the model load.
 
 The time step was chosen by one comparison on hd inv_8 at tt_025, run in one ngspice session per setting on 2026-12-19, at nine points of slew (10 ps, 150 ps, 1.5 ns) and load (0.5 fF, 20 fF, 1 pF) for each output edge. The reference is a largest step of a three-thousandth of the run with `reltol=1e-4`.
 
@@ -36,7 +36,7 @@ With `reltol=1e-5` the truncation error sets the step nearly everywhere, so halv
 
 ## Estimate for the CI sample on two cores
 
-The CI sample of the design holds all six cells nominal in both libraries at four corners (48 jobs) and inv_8 and xnor2_1 hooked three ways (48 jobs). Only inv_8 is built. The estimate scales the measured cost per sensitised arc edge, about 600 transients each including grid refinement, at 38 ms a transient plus 8 s of model load per job. hd a2bb2oi_1 at tt_025, run once on 2026-12-19 with twelve sensitisations, took 6178 transients in 250 s, which fits that scale. The dfrtp_1 figure is the design's budget of 0.3 s a transient and about 960 transients, not a measurement.
+The CI sample of the design holds all six cells nominal in both libraries at four corners (48 jobs) and inv_8 and xnor2_1 hooked three ways (48 jobs). Only inv_8 is built. The estimate scales the measured cost per sensitised arc edge, about 600 transients each including grid refinement, at 37 ms a transient plus 8 s of model load per job. hd a2bb2oi_1 at tt_025, run once on 2026-12-19 with twelve sensitisations, took 6178 transients in 250 s, which fits that scale. The dfrtp_1 figure is the design's budget of 0.3 s a transient and about 960 transients, not a measurement.
 
 | cell | sensitisations | estimated job |
 |---|---|---|
