@@ -317,6 +317,17 @@ class Job:
                 "misses": [entry for entry in loose if entry["beyond_bound"]], "transients": self.transients}
 
 
+def cell_deck(library, cell, hook, corner, netlist, ports):
+    """The circuit of one job: models, the cell's netlist, supplies, a source on each input and a load on each output."""
+    sources = [f"vvpwr vpwr 0 {corner.vdd:g}", "vvpb vpb vpwr 0", "vvgnd vgnd 0 0", "vvnb vnb vgnd 0"]
+    sources += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+    sources += [f"c{pin.lower()} {pin.lower()} 0 1f" for pin in cell.outputs]
+    return spice.template("cell.sp").format(
+        library=library.name, cell=library.full(cell.name), hook=hook, corner=corner.name, models=spice.models(corner),
+        netlist=Path(netlist).resolve(), temp=f"{corner.temp:g}", seed=SEED, ports=" ".join(port.lower() for port in ports),
+        sources="\n".join(sources))
+
+
 def characterise(kit, library, cell, hook, corner, build):
     if hook != "nominal":
         raise Failure(f"hook {hook} is not built yet")
@@ -331,12 +342,7 @@ def characterise(kit, library, cell, hook, corner, build):
         raise Failure(f"{netlist}: ports {' '.join(ports)} are not the cell's pins and supplies {' '.join(sorted(expected))}")
     found = conventions.read(library)
     bound = kits.arc_bound(library.name)
-    sources = [f"vvpwr vpwr 0 {corner.vdd:g}", "vvpb vpb vpwr 0", "vvgnd vgnd 0 0", "vvnb vnb vgnd 0"]
-    sources += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in spec.inputs]
-    sources += [f"c{pin.lower()} {pin.lower()} 0 1f" for pin in spec.outputs]
-    deck = spice.template("cell.sp").format(
-        library=library.name, cell=full, hook=hook, corner=corner.name, models=spice.models(corner), netlist=netlist.resolve(),
-        temp=f"{corner.temp:g}", seed=SEED, ports=" ".join(port.lower() for port in ports), sources="\n".join(sources))
+    deck = cell_deck(library, spec, hook, corner, netlist, ports)
     folder = build / "work" / "characterise" / library.name / hook / corner.name / full
     shutil.rmtree(folder, ignore_errors=True)
     with spice.Session(folder, deck) as session:

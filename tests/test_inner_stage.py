@@ -1,5 +1,4 @@
 import re
-from pathlib import Path
 
 import pytest
 
@@ -7,14 +6,9 @@ from mostrain import characterise, conventions, extract, spice
 from mostrain import kit as kits
 
 
-def session(folder, netlist, full, cell, corner):
-    ports = characterise.subckt_ports(netlist, full)
-    sources = ["vvpwr vpwr 0 1.8", "vvpb vpb vpwr 0", "vvgnd vgnd 0 0", "vvnb vnb vgnd 0", "cy y 0 1f"]
-    sources += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
-    deck = spice.template("cell.sp").format(
-        library="hd", cell=full, hook="nominal", corner=corner.name, models=spice.models(corner), netlist=netlist,
-        temp="25", seed=1, ports=" ".join(port.lower() for port in ports), sources="\n".join(sources))
-    return spice.Session(folder, deck)
+def session(folder, library, netlist, cell, corner):
+    ports = characterise.subckt_ports(netlist, library.full(cell.name))
+    return spice.Session(folder, characterise.cell_deck(library, cell, "nominal", corner, netlist, ports))
 
 
 @pytest.mark.flow
@@ -36,7 +30,7 @@ def test_xnor2_fall_arc_moves_with_a_weaker_inner_pull_up(tmp_path):
 
     delays = {}
     for name, netlist in (("plain", plain), ("weaker", weaker)):
-        with session(tmp_path / name, netlist, full, cell, corner) as running:
+        with session(tmp_path / name, library, netlist, cell, corner) as running:
             job = characterise.Job(running, cell, conventions.read(library), corner, kit.grid, kits.arc_bound("hd"))
             heaviest = job.heaviest("Y")
             state = next(one for one in job.sensitisations if one.pin == "A" and dict(one.state) == {"B": 1})

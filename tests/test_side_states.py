@@ -1,11 +1,7 @@
-from pathlib import Path
-
 import pytest
 
 from mostrain import characterise, conventions, extract, spice
 from mostrain import kit as kits
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.mark.flow
@@ -17,11 +13,7 @@ def test_a2bb2oi_side_states_differ(tmp_path):
     extract.extract(kit, library, "a2bb2oi_1", tmp_path)
     netlist = tmp_path / "extracted" / "hd" / f"{library.full('a2bb2oi_1')}.spice"
     ports = characterise.subckt_ports(netlist, library.full("a2bb2oi_1"))
-    sources = ["vvpwr vpwr 0 1.8", "vvpb vpb vpwr 0", "vvgnd vgnd 0 0", "vvnb vnb vgnd 0", "cy y 0 1f"]
-    sources += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
-    deck = spice.template("cell.sp").format(
-        library="hd", cell=library.full("a2bb2oi_1"), hook="nominal", corner=corner.name, models=spice.models(corner),
-        netlist=netlist, temp="25", seed=1, ports=" ".join(port.lower() for port in ports), sources="\n".join(sources))
+    deck = characterise.cell_deck(library, cell, "nominal", corner, netlist, ports)
 
     with spice.Session(tmp_path / "run", deck) as session:
         job = characterise.Job(session, cell, conventions.read(library), corner, kit.grid, kits.arc_bound("hd"))
