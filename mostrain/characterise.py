@@ -102,14 +102,15 @@ class Job:
         self.vdd = corner.vdd
         self.sensitisations = arcs(cell)
         self.cache = {}
+        self.raws = {}
         self.transients = 0
 
-    def levels(self, sensitisation):
-        return "\n".join(f"alter @v{pin.lower()}[pwl] = [ 0 {self.vdd * level:g} 1 {self.vdd * level:g} ]" for pin, level in sensitisation.state)
+    def levels(self, state):
+        return "\n".join(f"alter @v{pin.lower()}[pwl] = [ 0 {self.vdd * level:g} 1 {self.vdd * level:g} ]" for pin, level in state)
 
     def window(self, sensitisation, output_edge, slew, load):
         """A first guess of the run length: the input ramp and six 20-80 % output times, from the runs made so far."""
-        known = [(point[3], result["raw"]) for point, result in self.cache.items() if point[:2] == (sensitisation, output_edge)]
+        known = self.raws.get((sensitisation, output_edge), [])
         if len(known) >= 2:
             loads, raws = np.array(known).T
             slope, offset = np.polyfit(loads, raws, 1) if np.ptp(loads) > 0 else (0.0, raws.max())
@@ -125,7 +126,7 @@ class Job:
         ramp = conventions.ramp(slew, input_edge)
         start, end = (0.0, self.vdd) if input_edge == "rise" else (self.vdd, 0.0)
         return spice.template("edge.sp").format(
-            levels=self.levels(sensitisation), pin=pin, output=output, id=name,
+            levels=self.levels(sensitisation.state), pin=pin, output=output, id=name,
             ramp=f"0 {start:g} {LEAD:.6g} {start:g} {LEAD + ramp:.6g} {end:g} {stop * 2:.6g} {end:g}",
             load=f"{load:.6g}", step=f"{stop / STEPS:.6g}", stop=f"{stop:.6g}", last=f"{stop * (1 - 0.5 / STEPS):.6g}",
             input_middle=f"{self.vdd * conventions.input_threshold[input_edge]:.6g}", input_edge=input_edge,
@@ -151,6 +152,7 @@ class Job:
                     stops[point] *= 2
                 else:
                     self.cache[point] = result
+                    self.raws.setdefault(point[:2], []).append((point[3], result["raw"]))
             waiting = unsettled
         if not waiting:
             return
@@ -265,8 +267,7 @@ class Job:
         found = []
         for at, levels in enumerate(itertools.product((0, 1), repeat=len(self.cell.inputs))):
             state = dict(zip(self.cell.inputs, levels))
-            lines = "\n".join(f"alter @v{pin.lower()}[pwl] = [ 0 {self.vdd * level:g} 1 {self.vdd * level:g} ]" for pin, level in state.items())
-            values = self.session.send(spice.template("leakage.sp").format(levels=lines, id=f"l{at}", vdd=f"{self.vdd:g}"))
+            values = self.session.send(spice.template("leakage.sp").format(levels=self.levels(state.items()), id=f"l{at}", vdd=f"{self.vdd:g}"))
             power = values.get(f"l{at}_power")
             if power is None or not np.isfinite(power):
                 raise Failure(f"{self.cell.name}: no leakage figure for state {logic.when(state)}")
