@@ -2,8 +2,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 MOSTRAIN := $(PYTHON) -m mostrain
 JOBS ?= $(shell nproc)
+HOOKS := mulu0 delvto idmult
 
-.PHONY: all build check test ci-sample ci-signoff signoff pending clean
+.PHONY: all build check test ci-sample ci-signoff signoff pending audit audit-rebuild clean
 
 all: build
 
@@ -25,10 +26,27 @@ test: $(VENV)/installed
 ci-signoff:
 	signoff run signoff/ci_hd.toml
 	signoff run signoff/ci_hdll.toml
+	for hook in $(HOOKS); do \
+	    signoff run signoff/ci_hd_hooked.toml -D hook=$$hook && signoff run signoff/ci_hdll_hooked.toml -D hook=$$hook || exit 1; \
+	done
 
 signoff:
 	signoff run signoff/hd.toml
 	signoff run signoff/hdll.toml
+	for hook in $(HOOKS); do \
+	    signoff run signoff/hd_hooked.toml -D hook=$$hook && signoff run signoff/hdll_hooked.toml -D hook=$$hook || exit 1; \
+	done
+
+# what the derate audit reads, remade after a planted fault: one library, one hook, inv_8 at 25 C
+# (no venv prerequisite, since a fault copy shares the venv of the checkout)
+audit-rebuild:
+	$(MOSTRAIN) -j $(JOBS) derate --library $(LIBRARY)
+	$(MOSTRAIN) -j $(JOBS) calibrate --library $(LIBRARY)
+	$(MOSTRAIN) -j $(JOBS) hook --library $(LIBRARY)
+	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell inv_8 --hook $(HOOK) --corner tt_025
+
+audit:
+	$(MOSTRAIN) audit --library $(LIBRARY) --hook $(HOOK)
 
 pending: $(VENV)/installed
 	$(MOSTRAIN) pending

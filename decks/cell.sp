@@ -1,5 +1,6 @@
 * mostrain {library} {cell} {hook} {corner}
 {models}
+{includes}
 .include "{netlist}"
 .temp {temp}
 .option seed={seed} klu method=gear reltol=1e-5 chgtol=1e-16

@@ -19,12 +19,12 @@ First review
      - The derate audit failed a correct build, because on slow input edges a weaker pull-up lets a fall arc finish early and the delvto hook slows a rise beyond its calibrated loss, and some fall delays there are negative.
      - high
      - The audit judges each arc at the entry where the output stage sets the delay (smallest slew, largest load), never on a delay under 2 ps. Slow-slew entries are study results.
-     - Not built. The derate audit carries the tests (``mostrain:checks:audit``).
+     - ``tests/test_audit.py`` holds a case just inside and just past each bound, delays under 2 ps and a negative delay. Every build runs ``mostrain audit``, and the clean build passes it on inv_8 of both libraries for all three hooks. Faults F1 and F2 are caught in every hooked configuration. The slow-slew entries are study figures in ``reports/hooks.md``.
    * - DR2
      - The audit took the derated device type from the derate file, which the NMOS fault rewrites, so the fault passed.
      - high
      - The device class comes from the finger's own type. The measure step takes it from the n-well and the join step checks it against the extracted device name.
-     - The join tests fail on a type mismatch (``tests/test_join.py``). The audit and fault F2 are not built (``mostrain:checks:audit``, ``mostrain:faults:derate_on_nmos``).
+     - The audit takes the class from the finger table and fails where the extracted model disagrees. ``tests/test_audit.py`` shows that a derate table calling a PMOS finger nmos changes nothing. Fault F2 rewrites the derate table and is caught on inv_8 A to Y fall in every hooked configuration.
    * - DR3
      - Yosys cannot map onto the six cells with ``abc -liberty``, because none is a buffer.
      - high
@@ -39,22 +39,22 @@ First review
      - The idmult replica on the finger's own nodes made the drain carry 1.9 times the current.
      - medium
      - The replica sits on voltage-controlled copies of the terminal voltages.
-     - Not built. Hook playback carries the test (``mostrain:checks:playback``).
+     - Hook playback runs in every build on each hooked finger of inv_8. ``tests/test_playback.py`` plants the replica on the finger's own nodes, and every finger then carries between 1.8 and 2.0 times its current and fails.
    * - DR6
      - The replica kept the gate-edge sidewall junction and moved Cdd by 3.4 %.
      - high
      - Every junction capacitance and saturation current of the replica's bins is zeroed, and its Cgg, Cdd and Css are shown to be zero.
-     - Not built (``mostrain:checks:capacitance``).
+     - The capacitance check runs in every build. The replica alone shows no capacitance at any device size of the six cells, and idmult equals the plain finger within 0.1 %. ``tests/test_capacitance.py`` gives the replica 0.1 fF per micrometre of overlap capacitance, and the check then fails.
    * - DR7
      - Three hooked runs under one name emptied each other's report folder, and a CI configuration would share a full one's pending key.
      - medium
      - Hooked configurations are named per hook, and the CI sample has its own configurations and locked limits.
-     - The nominal CI configurations ``ci_hd`` and ``ci_hdll`` run in CI under their own names. The hooked ones are not written yet (``mostrain:hooks:configurations``).
+     - The nominal CI configurations ``ci_hd`` and ``ci_hdll`` and the hooked ``ci_hd_hooked`` and ``ci_hdll_hooked`` run in CI under their own names, the hooked ones once per hook as ``ci_LIB_hooked-HOOK``.
    * - DR8
      - A LOD fault read as an exchange of sides moves no arc under the symmetric model, and a re-sized K would hide a far-edge fault.
      - high
      - The planted fault is the far-edge reading. K is sized by its own command and read from the committed file. The labelled asymmetric finger drives its arc alone in a CI cell.
-     - The labelled fingers of hd inv_8 and hdll xnor2_1 are compared with the measurement to 5 nm, with cases past the limit and with exchanged sides (``tests/test_measure.py``). The asymmetric finger is hdll xnor2_1 F10. The size command, the arc check and fault F3 are not built (``mostrain:derate:size``, ``mostrain:checks:labelled_arc``, ``mostrain:faults:lod_wrong_edge``).
+     - The labelled fingers of hd inv_8 and hdll xnor2_1 are compared with the measurement to 5 nm, with cases past the limit and with exchanged sides (``tests/test_measure.py``). The asymmetric finger is hdll xnor2_1 F10. K is sized by ``mostrain size`` and committed in ``models/derate.toml``. Under the far-edge reading F10's derate moves from 0.9657 to 0.9786 with the committed K, worked by hand from its labelled distances (SA 2.70, SB 0.37, L 0.18, D 0.18 um): the stress falls from 0.8517 to 0.2185 per um. The arc check and fault F3 need xnor2_1's hooked tables (``mostrain:checks:labelled_arc``, ``mostrain:faults:lod_wrong_edge``).
    * - DR9
      - Nothing checked einvp_2's disable tables or Z's capacitance with the driver off.
      - medium
@@ -69,7 +69,7 @@ First review
      - dfrtp_1 hooked in CI alone would take 80 minutes on two cores.
      - high
      - The hooked CI sample holds inv_8 and xnor2_1 only, and the decks are made faster until CI fits 30 minutes on two cores.
-     - Per-transient and per-job times and the CI estimate are in ``reports/timing.md``. The hooked sample is not built (``mostrain:hooks:configurations``).
+     - Per-transient and per-job times and the CI times are in ``reports/timing.md``. The hooked CI configurations hold inv_8 and xnor2_1, and xnor2_1 stands on the pending list until it is characterised.
 
 Second review
 -------------
@@ -87,7 +87,7 @@ Second review
      - Every check takes the derate from the same code, so a wrong unit in the well term, absorbed by a re-sized K, would pass everything.
      - high
      - One labelled finger's derate, with both loss terms non-zero, is compared with a hand calculation from the declared parameters, and any PMOS derate above 1 fails.
-     - Not built, and not simulated, since there is no derate yet. It comes with the derate model (``mostrain:derate:hand``).
+     - ``tests/test_derate.py`` works hdll xnor2_1 F10 by hand from its labelled distances, with both terms above zero, to a derate of 0.9657252, and a PMOS derate above 1 fails the derate step.
    * - R2
      - CI times nominal paths only, and a 10 % path bound would not notice a hook left out of a path.
      - high
@@ -97,7 +97,7 @@ Second review
      - The audit rejects correct arcs that have a derated inner stage or unequal pull-up fingers, such as xnor2_1 with B high and A falling.
      - high
      - The audit takes d from the fingers that conduct on the arc in its state and adds the expected shift of each derated inner stage.
-     - The case holds. With the inner NAND's pull-up on A made 7 % narrower in place of a derate, hd xnor2_1 A falling with B high gives a Y fall delay of 466.3 ps against 461.6 ps at the audit's entry (10 ps, 68.9 fF), a move of 1.0 %, past the 0.5 % or 0.5 ps that the audit allows. These figures are from ``tests/test_inner_stage.py`` run on 2026-12-19, which keeps the case as a test. The audit is not built (``mostrain:checks:audit``).
+     - The case holds. With the inner NAND's pull-up on A made 7 % narrower in place of a derate, hd xnor2_1 A falling with B high gives a Y fall delay of 466.3 ps against 461.6 ps at the audit's entry (10 ps, 68.9 fF), a move of 1.0 %, past the 0.5 % or 0.5 ps that the audit allows. These figures are from ``tests/test_inner_stage.py`` run on 2026-12-19, which keeps the case as a test. The audit is built for inv_8 only, whose pull-up fingers all conduct on the rise. Its extension to the gate cells stands as ``mostrain:checks:audit``.
    * - R4
      - OpenSTA's delay for an arc without ``when`` comes from the slowest side state, while a path deck may hold another state, such as a2bb2oi_1 A1_N to Y with B1 and B2 both low.
      - medium

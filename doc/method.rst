@@ -1,12 +1,12 @@
 Characterisation and Liberty
 ============================
 
-This release characterises the nominal hook, which is the extracted netlist as it is. One job covers one library, cell, hook and corner. It runs in its own folder, ``build/work/characterise/LIB/HOOK/CORNER/CELL/``, as one ngspice process in pipe mode with one thread. The process loads the kit's combined device models once and then receives one control block after another, so the grid can grow between blocks without a second model load. The deck templates are in ``decks/``.
+One job covers one library, cell, hook and corner, and simulates the netlist that the hook step wrote for that hook, ``build/netlists/LIB/HOOK/CELL.spice``. The nominal netlist is the extracted one as it is, and the hooked ones are described in ``doc/hooks.rst``. A job runs in its own folder, ``build/work/characterise/LIB/HOOK/CORNER/CELL/``, as one ngspice process in pipe mode with one thread. The process loads the kit's combined device models once and then receives one control block after another, so the grid can grow between blocks without a second model load. The deck templates are in ``decks/``.
 
 =============== ==========================================================
 template        content
 =============== ==========================================================
-``cell.sp``     models, the extracted cell, supplies, one source per input, one capacitor per output
+``cell.sp``     models, the hooked devices for a hooked job, the cell, supplies, one source per input, one capacitor per output
 ``edge.sp``     one transient with its measurements
 ``leakage.sp``  one operating point with the supply power
 =============== ==========================================================
@@ -49,6 +49,8 @@ The project's own index values come from ``cells.toml``. Slews run geometrically
 
 Interpolation between neighbours must not miss a direct run by more than half the arc bound of the locked limits. In each of at most three rounds, every point halfway along one axis is run, and the axis gets a new index value where linear interpolation misses. The centre of every cell of the final table is then run. A centre beyond half the bound is recorded in the table file as loose. A centre beyond the whole bound is recorded as a miss, and the Liberty step leaves that cell out of the library. An axis of more than sixteen values stops the job.
 
+A hooked job does not grow its own grid. It takes the nominal job's index values at the same corner and runs the centre check on them, as ``doc/hooks.rst`` describes.
+
 An arc whose output depends on other inputs is run in every sensitising state of those inputs. Its table holds the slowest state at each point, and the table file records which state that was.
 
 Liberty
@@ -62,7 +64,7 @@ attribute            source
 ``area``             the cell's placement boundary (GDS layer 236/0) in the kit GDS
 pin capacitance      rise and fall as measured, and their mean
 ``max_transition``   the last slew of the grid, on inputs
-``max_capacitance``  the heaviest load, on outputs
+``max_capacitance``  the heaviest load of a nominal job, on outputs; a hooked job reads it from its own table
 ``function``         ``cells.toml``
 timing tables        the characterised tables, with the axes of their output
 ``internal_power``   the internal energy tables of each arc

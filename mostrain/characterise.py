@@ -199,6 +199,20 @@ class Job:
             errors.append(slowest(loads[-1]) - target)
         raise Failure(f"{output}: no load within {SECANT_STEPS} secant steps gives the maximum transition")
 
+    def reach(self, output, slews, loads):
+        """The load at which the slowest output edge on the fastest input reaches the maximum transition, read from a run table.
+
+        It interpolates between the two loads around the crossing, and gives the heaviest load where no load reaches it."""
+        target = self.grid["max_transition_ns"] * 1e-9
+        slowest = [max(self.value(one, edge, "transition", slews[0], load) for one, edge in self.output_points(output)) for load in loads]
+        for at in range(1, len(loads)):
+            if slowest[at] >= target > slowest[at - 1]:
+                share = (target - slowest[at - 1]) / (slowest[at] - slowest[at - 1])
+                return rounded(loads[at - 1] + share * (loads[at] - loads[at - 1]))
+        if slowest[0] >= target:
+            raise Failure(f"{output}: the output transition passes the maximum at the lightest load")
+        return loads[-1]
+
     def tables(self, output, slews, loads):
         self.simulate([(sensitisation, edge, slew, load) for sensitisation, edge in self.output_points(output)
                        for slew in slews for load in loads])
@@ -231,8 +245,13 @@ class Job:
             if len(slews) + len(added_slews) > MOST_INDICES or len(loads) + len(added_loads) > MOST_INDICES:
                 raise Failure(f"{output}: interpolation still misses with {MOST_INDICES} index points on an axis")
             slews, loads = sorted(slews + added_slews), sorted(loads + added_loads)
-        self.tables(output, slews, loads)
+        return slews, loads, self.centres(output, slews, loads)
 
+    def centres(self, output, slews, loads):
+        """The centres of table cells where interpolation misses a direct run by more than half the arc bound."""
+        points = self.output_points(output)
+        quantities = ("delay", "transition")
+        self.tables(output, slews, loads)
         centres = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2, i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
         self.simulate([(sensitisation, edge, slew, load) for slew, load, _, _ in centres for sensitisation, edge in points])
         found = []
@@ -245,7 +264,7 @@ class Job:
                     found.append({"pin": sensitisation.pin, "output": output, "when": sensitisation.when, "edge": edge, "quantity": quantity,
                                   "slew": slew, "load": load, "direct": direct, "interpolated": guess,
                                   "beyond_bound": misses(direct, guess, 2 * self.percent, 2 * self.seconds)})
-        return slews, loads, found
+        return found
 
     def capacitance(self, pin, slews, loads):
         """Charge drawn from the input's source over its swing, on a mid-grid slew into the lightest load; the largest over side states."""
@@ -274,14 +293,20 @@ class Job:
             found.append({"when": logic.when(state), "power": power})
         return found
 
-    def run(self):
+    def run(self, fixed=None):
+        """Characterise the cell, on its own refined grid or on the index values and max_capacitance that fixed gives per output."""
         fastest, slowest = self.grid["fastest_ns"] * 1e-9, self.grid["max_transition_ns"] * 1e-9
         outputs, loose = {}, []
         for output in self.cell.outputs:
-            heaviest = self.heaviest(output)
-            slews = geometric(fastest, slowest, int(self.grid["slews"]))
-            loads = geometric(self.grid["lightest_pf"] * 1e-12, heaviest, int(self.grid["loads"]))
-            slews, loads, missed = self.refine(output, slews, loads)
+            if fixed:
+                slews, loads = list(fixed[output]["slews"]), list(fixed[output]["loads"])
+                missed = self.centres(output, slews, loads)
+                heaviest = self.reach(output, slews, loads)
+            else:
+                heaviest = self.heaviest(output)
+                slews = geometric(fastest, slowest, int(self.grid["slews"]))
+                loads = geometric(self.grid["lightest_pf"] * 1e-12, heaviest, int(self.grid["loads"]))
+                slews, loads, missed = self.refine(output, slews, loads)
             outputs[output] = {"slews": slews, "loads": loads, "max_capacitance": heaviest}
             loose += missed
         pins = {pin: self.capacitance(pin, outputs[self.sensitisations[0].output]["slews"], outputs[self.sensitisations[0].output]["loads"])
@@ -318,41 +343,65 @@ class Job:
                 "misses": [entry for entry in loose if entry["beyond_bound"]], "transients": self.transients}
 
 
-def cell_deck(library, cell, hook, corner, netlist, ports):
+def cell_deck(library, cell, hook, corner, netlist, ports, includes=()):
     """The circuit of one job: models, the cell's netlist, supplies, a source on each input and a load on each output."""
     sources = [f"vvpwr vpwr 0 {corner.vdd:g}", "vvpb vpb vpwr 0", "vvgnd vgnd 0 0", "vvnb vnb vgnd 0"]
     sources += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     sources += [f"c{pin.lower()} {pin.lower()} 0 1f" for pin in cell.outputs]
     return spice.template("cell.sp").format(
         library=library.name, cell=library.full(cell.name), hook=hook, corner=corner.name, models=spice.models(corner),
+        includes="\n".join(f'.include "{Path(path).resolve()}"' for path in includes),
         netlist=Path(netlist).resolve(), temp=f"{corner.temp:g}", seed=SEED, ports=" ".join(port.lower() for port in ports),
         sources="\n".join(sources))
 
 
+def table_path(build, library, hook, corner, cell):
+    return Path(build, "tables", library.name, hook, corner.name, f"{library.full(cell)}.json")
+
+
+def netlist_path(build, library, hook, cell):
+    return Path(build, "netlists", library.name, hook, f"{library.full(cell)}.spice")
+
+
+def nominal_axes(build, library, corner, cell):
+    """The nominal table's index values, which a hooked job keeps so that every hooked entry has a nominal run at the same point."""
+    path = table_path(build, library, "nominal", corner, cell)
+    try:
+        tables = json.loads(path.read_text())
+        return {output: {key: axes[key] for key in ("slews", "loads", "max_capacitance")} for output, axes in tables["outputs"].items()}
+    except FileNotFoundError:
+        raise Failure(f"{path} is missing; a hooked job takes its index values from the nominal job") from None
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise Failure(f"{path} holds no index values ({error})") from None
+
+
 def characterise(kit, library, cell, hook, corner, build):
-    if hook != "nominal":
-        raise Failure(f"hook {hook} is not built yet")
     began = time.monotonic()
     spec = kit.cell(cell)
     full = library.full(cell)
     build = Path(build)
-    netlist = build / "extracted" / library.name / f"{full}.spice"
+    netlist = netlist_path(build, library, hook, cell)
     ports = subckt_ports(netlist, full)
     expected = set(spec.inputs) | set(spec.outputs) | set(SUPPLIES)
     if {port.upper() for port in ports} != {port.upper() for port in expected}:
         raise Failure(f"{netlist}: ports {' '.join(ports)} are not the cell's pins and supplies {' '.join(sorted(expected))}")
+    fixed, includes = None, ()
+    if hook != "nominal":
+        fixed = nominal_axes(build, library, corner, cell)
+        includes = (build / "devices" / "hooks.spice",)
+        if not includes[0].is_file():
+            raise Failure(f"{includes[0]} is missing; run mostrain devices first")
     found = conventions.read(library)
     bound = kits.arc_bound(library.name)
-    deck = cell_deck(library, spec, hook, corner, netlist, ports)
+    deck = cell_deck(library, spec, hook, corner, netlist, ports, includes)
     folder = build / "work" / "characterise" / library.name / hook / corner.name / full
     shutil.rmtree(folder, ignore_errors=True)
     with spice.Session(folder, deck) as session:
-        result = Job(session, spec, found, corner, kit.grid, bound).run()
+        result = Job(session, spec, found, corner, kit.grid, bound).run(fixed)
     result |= {"library": library.name, "cell": full, "hook": hook, "netlist": str(netlist), "seed": SEED,
                "corner": dataclasses.asdict(corner), "conventions": dataclasses.asdict(found),
                "seconds": round(time.monotonic() - began, 1)}
-    path = build / "tables" / library.name / hook / corner.name / f"{full}.json"
-    files.replace(path, json.dumps(result, indent=1) + "\n")
+    files.replace(table_path(build, library, hook, corner, cell), json.dumps(result, indent=1) + "\n")
     loose = f", {len(result['loose_centres'])} centres beyond half the arc bound" if result["loose_centres"] else ""
     left = f", {len(result['misses'])} centres beyond the arc bound" if result["misses"] else ""
     return f"{result['transients']} transients in {result['seconds']} s{loose}{left}"

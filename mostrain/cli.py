@@ -10,16 +10,12 @@ from mostrain import kit as kits
 from mostrain.errors import Failure
 
 HOOKS = ("nominal", "mulu0", "delvto", "idmult")
-BUILT_HOOKS = ("nominal",)
+BUILT_HOOKS = HOOKS
 NOT_BUILT = {
-    "size": "mostrain:derate:size",
-    "derate": "mostrain:derate",
-    "devices": "mostrain:hooks:devices",
-    "calibrate": "mostrain:hooks:calibrate",
-    "hook": "mostrain:hooks",
     "paths": "mostrain:paths",
-    "report": "mostrain:studies",
 }
+ORDER = ("twins", "measure", "extract", "join", "derate", "devices", "calibrate", "hook", "characterise", "liberty",
+         "playback", "capacitance", "audit", "report")
 
 
 def main(argv=None):
@@ -46,8 +42,17 @@ def main(argv=None):
     step("measure", "fingers, LOD and well distance from the kit GDS (KLayout)")
     step("extract", "C-only netlists from the kit GDS (Magic)")
     step("join", "each finger to its extracted device")
+    step("size", "size K of the derate model on the fingers of all twelve cells and write it into models/derate.toml", cells=False)
+    step("derate", "per-finger derates and their histograms")
+    step("devices", "hooked copies of the kit's device subcircuits", cells=False)
+    step("calibrate", "mulu0 and added delvto per finger at the calibration point", cells=False)
+    step("hook", "the nominal and hooked netlists of each cell")
     step("characterise", "NLDM tables by ngspice", corners=True, hooks=True)
     step("liberty", "Liberty files from the tables", corners=True, hooks=True)
+    step("playback", "each hooked finger's current against its derate", hooks=True)
+    step("capacitance", "Cgg, Cgd, Cdd and Css of each hook by AC analysis", cells=False)
+    step("audit", "each hooked arc's delay change against its derate", hooks=True)
+    step("report", "the delay change of each hook against nominal per arc and corner")
     for name in NOT_BUILT:
         step(name, f"{name} (not built yet)")
     arguments = parser.parse_args(argv)
@@ -114,8 +119,7 @@ class Flow:
         return [known[name] for name in (self.corner_names or known)]
 
     def run(self, step):
-        order = ["twins", "measure", "extract", "join", "characterise", "liberty"] if step == "run" else [step]
-        for name in order:
+        for name in ORDER if step == "run" else [step]:
             began = time.monotonic()
             getattr(self, name)()
             print(f"{name}: {time.monotonic() - began:.1f} s", flush=True)
@@ -159,12 +163,58 @@ class Flow:
         self.parallel("join", [(f"{library.name} {cell}", join.join, (self.kit, library, cell, self.build))
                                for library in self.libraries for cell in self.cells()])
 
+    def size(self):
+        from mostrain import derate
+        print(f"size: {derate.size(self.kit, self.build)}", flush=True)
+
+    def derate(self):
+        from mostrain import derate
+        for library in self.libraries:
+            for cell in self.cells():
+                print(f"derate {library.name} {cell}: {derate.derate(self.kit, library, cell, self.build)}", flush=True)
+                print("\n".join(derate.histogram(derate.read(self.build, library, cell), library.full(cell))), flush=True)
+            print(f"derate {library.name}: {derate.picture(self.kit, library, self.build)}", flush=True)
+
+    def devices(self):
+        from mostrain import devices
+        print(f"devices: {devices.devices(self.kit, self.build)}", flush=True)
+
+    def calibrate(self):
+        from mostrain import calibrate
+        self.parallel("calibrate", [(library.name, calibrate.calibrate, (self.kit, library, self.build)) for library in self.libraries]
+                      + [("ten percent", calibrate.ten_percent, (self.kit, self.build))])
+
+    def hook(self):
+        from mostrain import hook
+        for library in self.libraries:
+            for cell in self.cells():
+                print(f"hook {library.name} {cell}: {hook.hook(self.kit, library, cell, self.build)}", flush=True)
+
     def characterise(self):
         from mostrain import characterise
-        self.parallel("characterise", [(f"{library.name} {cell} {hook} {corner.name}", characterise.characterise,
-                                        (self.kit, library, cell, hook, corner, self.build))
-                                       for library in self.libraries for cell in self.cells(characterised=True)
-                                       for hook in self.hooks for corner in self.corners(library)])
+
+        # a hooked job takes the nominal job's index values, so nominal runs first
+        for hooks in ([hook for hook in self.hooks if hook == "nominal"], [hook for hook in self.hooks if hook != "nominal"]):
+            self.parallel("characterise", [(f"{library.name} {cell} {hook} {corner.name}", characterise.characterise,
+                                            (self.kit, library, cell, hook, corner, self.build))
+                                           for library in self.libraries for cell in self.cells(characterised=True)
+                                           for hook in hooks for corner in self.corners(library)])
+
+    def playback(self):
+        from mostrain import playback
+        playback.run(self.kit, self.libraries, self.cells(characterised=True), [hook for hook in self.hooks if hook != "nominal"], self.build)
+
+    def capacitance(self):
+        from mostrain import capacitance
+        capacitance.run(self.kit, self.build)
+
+    def report(self):
+        from mostrain import report
+        report.run(self.kit, self.libraries, self.cells(characterised=True), self.build)
+
+    def audit(self):
+        from mostrain import audit
+        audit.run(self.kit, self.libraries, self.cells(characterised=True), [hook for hook in self.hooks if hook != "nominal"], self.build)
 
     def liberty(self):
         from mostrain import liberty

@@ -85,3 +85,9 @@ def nearest(thing, others):
     if best is None:
         return "none"
     return f"{best.get('finger') or best.get('device')} at {math.dist((x, y), centre(best)):.3f} um"
+
+
+def read(path):
+    """{finger: row} of a joined table."""
+    rows = files.table(path, "joined table", JOINED_COLUMNS, key="finger")
+    return {row["finger"]: row for row in rows}

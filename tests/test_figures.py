@@ -47,9 +47,9 @@ def built(library):
     path = BUILD / "tables" / library / "nominal" / CORNER / f"{KIT.library(library).full('inv_8')}.json"
     assert path.is_file(), f"{path} is missing; the flow tests read the tables that the build wrote"
     tables = json.loads(path.read_text())
-    netlist = BUILD / "extracted" / library / f"{KIT.library(library).full('inv_8')}.spice"
+    netlist = BUILD / "netlists" / library / "nominal" / f"{KIT.library(library).full('inv_8')}.spice"
     assert netlist.is_file(), f"{netlist} is missing"
-    assert Path(tables["netlist"]).parts[-3:] == netlist.parts[-3:]
+    assert Path(tables["netlist"]).parts[-4:] == netlist.parts[-4:]
     return tables, netlist
 
 

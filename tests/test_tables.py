@@ -181,3 +181,36 @@ def test_job_keeps_the_slowest_side_state_and_the_largest_figures(slow_state, sl
     for pin in ("A", "B"):
         assert result["capacitance"][pin]["rise"] == pytest.approx(bench.capacitance(1 - slow_state, "rise"), rel=1e-9, abs=0)
         assert result["capacitance"][pin]["fall"] == pytest.approx(bench.capacitance(1 - slow_state, "fall"), rel=1e-9, abs=0)
+
+
+def reaching(transitions_ns):
+    """A job on inv_8 whose cache holds the given rise and fall transitions at the fastest slew, one list per edge."""
+    job = characterise.Job.__new__(characterise.Job)
+    job.grid, job.cell = GRID, KIT.cell("inv_8")
+    job.sensitisations = characterise.arcs(job.cell)
+    job.cache = {}
+    for edge, values in transitions_ns.items():
+        for load, value in zip(LOADS, values):
+            job.cache[(job.sensitisations[0], edge, SLEWS[0], load)] = {"transition": value * 1e-9}
+    return job
+
+
+@pytest.mark.parametrize("rise, fall, load", [
+    # the fall edge is the slower one and crosses 1.5 ns in the last interval, a quarter of the way: 50 + 0.25 * 50
+    ([0.2, 0.4, 0.8, 1.2], [0.3, 0.6, 1.3, 2.1], 62.5),
+    # the same with the edges exchanged
+    ([0.3, 0.6, 1.3, 2.1], [0.2, 0.4, 0.8, 1.2], 62.5),
+    # a crossing in the first interval, at 0.3 of the way: 10 + 0.3 * 10
+    ([1.2, 2.2, 3.0, 4.0], [0.1, 0.2, 0.3, 0.4], 13.0),
+    # no load reaches the maximum, so the heaviest load stands
+    ([0.2, 0.4, 0.8, 1.2], [0.3, 0.6, 1.0, 1.49], 100.0),
+])
+def test_a_fixed_grid_reads_max_capacitance_from_its_own_table(rise, fall, load):
+    job = reaching({"rise": rise, "fall": fall})
+    assert job.reach("Y", SLEWS, LOADS) == pytest.approx(load, rel=1e-9)
+
+
+def test_a_transition_past_the_maximum_at_the_lightest_load_fails():
+    job = reaching({"rise": [1.6, 2.0, 3.0, 4.0], "fall": [0.1, 0.2, 0.3, 0.4]})
+    with pytest.raises(characterise.Failure, match="lightest load"):
+        job.reach("Y", SLEWS, LOADS)

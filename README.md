@@ -2,7 +2,7 @@
 
 mostrain is a study kit for reliability and library engineers who must decide how layout-dependent device shifts go into cell timing. It measures every gate finger of sky130 hd and hdll cells in KLayout, derates PMOS current with one declared model, realises the derate in ngspice 45 through three per-instance hooks, writes NLDM Liberty per hook at -40, 25, 100 and 125 C, and times paths through OpenSTA and ngspice.
 
-This release carries inv_8 of both libraries from the kit GDS to a nominal Liberty at the four corners. The fingers of all twelve cells are measured, extracted and joined to their devices. Everything not built yet stands in `signoff/pending`, one row each.
+This release carries inv_8 of both libraries from the kit GDS to Liberty at the four corners, nominal and under each of the three hooks. The fingers of all twelve cells are measured, extracted, joined to their devices, derated and calibrated, and their hooked netlists are written. Everything not built yet stands in `signoff/pending`, one row each.
 
 ## Fresh machine
 
@@ -17,7 +17,7 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 
 | tool | used for |
 |---|---|
-| Python 3.11 with the packages of `pyproject.toml` (numpy, klayout 0.30, liberty-parser, pytest) | the flow and its tests |
+| Python 3.11 with the packages of `pyproject.toml` (numpy, klayout 0.30, liberty-parser, matplotlib, pytest) | the flow and its tests |
 | Magic 8.3 | C-only extraction |
 | ngspice 45 | characterisation and the own checks |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty in tests |
@@ -36,11 +36,20 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | measure | `mostrain measure` | `build/fingers/LIB/CELL.csv` |
 | extract | `mostrain extract` | `build/extracted/LIB/CELL.spice` and `CELL.devices.csv` |
 | join | `mostrain join` | `build/joined/LIB/CELL.csv` |
+| derate | `mostrain derate` | `build/derates/LIB/CELL.csv` and `build/derates/LIB.png`; prints a histogram per cell |
+| devices | `mostrain devices` | `build/devices/hooks.spice` |
+| calibrate | `mostrain calibrate` | `build/calibration/LIB.csv`, `ten_percent.csv` and `summary.md` |
+| hook | `mostrain hook` | `build/netlists/LIB/HOOK/CELL.spice` |
 | characterise | `mostrain characterise` | `build/tables/LIB/HOOK/CORNER/CELL.json` |
 | liberty | `mostrain liberty` | `build/lib/LIB/HOOK/mostrain_LIB_HOOK__CORNER.lib` |
+| playback | `mostrain playback` | `build/checks/playback/LIB.json`; fails when a hooked finger misses its derate |
+| capacitance | `mostrain capacitance` | `build/checks/capacitance.json` and `.md`; fails when idmult or the replica carries capacitance |
+| audit | `mostrain audit` | `build/audit/LIB/HOOK.json`; fails when a hooked arc moves against its derate |
+| report | `mostrain report` | `build/report/hooks.md`, the delay change of each hook per arc and corner |
+| size | `mostrain size` | K in `models/derate.toml`; not part of `mostrain run` |
 | pending | `mostrain pending` | prints the open items and fails if an accuracy gate stands among them |
 
-The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, and `-j` sets the number of parallel jobs. CELL in a file name is the kit's full name, such as `sky130_fd_sc_hd__inv_8`. The steps size, derate, devices, calibrate, hook, paths and report exist as commands that say they are not built yet.
+The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, and `-j` sets the number of parallel jobs. CELL in a file name is the kit's full name, such as `sky130_fd_sc_hd__inv_8`. The paths step exists as a command that says it is not built yet.
 
 ## Sign-off
 
@@ -48,14 +57,17 @@ The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, and `-
 |---|---|---|
 | `signoff/hd.toml`, `signoff/hdll.toml` | the nominal libraries of all six cells | `make signoff` |
 | `signoff/ci_hd.toml`, `signoff/ci_hdll.toml` | the CI sample, which is the same six cells | `make check` |
+| `signoff/hd_hooked.toml`, `signoff/hdll_hooked.toml`, with `-D hook=mulu0`, `delvto` or `idmult` | the hooked libraries of all six cells, with the planted faults | `make signoff` |
+| `signoff/ci_hd_hooked.toml`, `signoff/ci_hdll_hooked.toml`, with `-D hook=...` | the hooked CI sample, inv_8 and xnor2_1, with the planted faults | `make check` |
 
-Each includes its locked limits file, which is copied unchanged from the shared lock. Each names the extracted netlist, so `signoff` simulates the very netlist that was characterised. A cell that is not characterised yet is left out of the written library and stands in `signoff/pending` by name.
+Each includes its locked limits file, which is copied unchanged from the shared lock. Each names the netlist of its hook under `build/netlists/`, so `signoff` simulates the very netlist that was characterised. A cell that is not characterised yet is left out of the written library and stands in `signoff/pending` by name.
 
 ## Documents
 
 | document | content |
 |---|---|
 | `doc/method.rst` | characterisation and Liberty conventions of this release |
+| `doc/hooks.rst` | the derate model, the hooks, their calibration and checks, and the planted faults |
 | `doc/fingers.rst` | the finger table and how its distances are measured |
 | `doc/design_review.rst` | the findings of the design reviews and what covers each |
 | `reports/` | short measured summaries, each naming the run that made it |
