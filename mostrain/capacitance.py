@@ -45,7 +45,7 @@ def ten_percent(build):
     return found
 
 
-def bins(kit, build):
+def sizes(kit, build):
     """{(model, w_um, l_um): parameters} of every device in the six cells of both libraries.
 
     Each bin gets the largest drain and source areas and perimeters of its fingers, so the area and perimeter
@@ -87,7 +87,7 @@ def voltages(model, bias, rail):
 def circuits(kit, build):
     """The rows to measure, each with the instance lines of its device."""
     calibration = ten_percent(build)
-    in_use = bins(kit, build)
+    in_use = sizes(kit, build)
     wanted = []
     for device, (w_um, l_um) in DESIGN.items():
         model = devices.PREFIX + device
@@ -260,7 +260,7 @@ def table(rows):
         if row.get("kind") == "replica":
             sizes.setdefault(row["device"], set()).add((row["w_um"], row["l_um"]))
             values.setdefault(row["device"], []).extend(row.get(f"{quantity}_f") for quantity in QUANTITIES)
-    lines += ["", "| replica of | bins | largest magnitude (fF) |", "|---|---:|---:|"]
+    lines += ["", "| replica of | device sizes | largest magnitude (fF) |", "|---|---:|---:|"]
     for device in sorted(sizes):
         largest = f"{max(abs(value) for value in values[device]) * 1e15:.3g}" if all(map(finite, values[device])) else "none"
         lines.append(f"| {device} | {len(sizes[device])} | {largest} |")

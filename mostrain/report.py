@@ -71,7 +71,7 @@ def rows(kit, libraries, cells, build):
 
 
 def markdown(found, run):
-    lines = [f"Delay change of each hook against nominal, hooked over nominal less one, at every table entry whose nominal delay "
+    lines = ["# Delay change by hook", "", f"Delay change of each hook against nominal, hooked over nominal less one, at every table entry whose nominal delay "
              f"is 2 ps or more. The entry column is the smallest slew into the largest load, where the output stage sets the delay. "
              f"Written by `mostrain report` from the tables of {run}.", "",
              "| library | cell | arc | edge | hook | corner | median % | least % | greatest % | entry % |",

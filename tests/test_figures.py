@@ -25,6 +25,7 @@ VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.I | re.M)
 # characterisation uses gear, so the two runs do not share an integration error.
 DECK = """* {cell} at {corner}: figures checked against the built tables
 .lib "{models}" {process}
+{includes}
 .include "{netlist}"
 .temp {temp}
 .option seed=1 reltol=1e-5 method=trap
@@ -42,12 +43,12 @@ cload y 0 1f
 """
 
 
-def built(library):
+def built(library, hook):
     """The built table file of inv_8 at tt_025 and the netlist that it was characterised on."""
-    path = BUILD / "tables" / library / "nominal" / CORNER / f"{KIT.library(library).full('inv_8')}.json"
+    path = BUILD / "tables" / library / hook / CORNER / f"{KIT.library(library).full('inv_8')}.json"
     assert path.is_file(), f"{path} is missing; the flow tests read the tables that the build wrote"
     tables = json.loads(path.read_text())
-    netlist = BUILD / "netlists" / library / "nominal" / f"{KIT.library(library).full('inv_8')}.spice"
+    netlist = BUILD / "netlists" / library / hook / f"{KIT.library(library).full('inv_8')}.spice"
     assert netlist.is_file(), f"{netlist} is missing"
     assert Path(tables["netlist"]).parts[-4:] == netlist.parts[-4:]
     return tables, netlist
@@ -100,11 +101,12 @@ def control(library, tables):
     return "\n".join(lines)
 
 
-@pytest.fixture(scope="module", params=["hd", "hdll"])
+# nominal in both libraries, and two hooks whose devices differ from the kit's
+@pytest.fixture(scope="module", params=[("hd", "nominal"), ("hdll", "nominal"), ("hd", "delvto"), ("hdll", "idmult")])
 def simulated(request, tmp_path_factory):
-    """The built tables of one library's inv_8 at tt_025, and the figures of this file's own simulation."""
-    library = request.param
-    tables, netlist = built(library)
+    """The built tables of one library's inv_8 at tt_025 under one hook, and the figures of this file's own simulation."""
+    library, hook = request.param
+    tables, netlist = built(library, hook)
     corner = kits.corners(library)[CORNER]
     assert tables["corner"]["vdd"] == corner.vdd and tables["corner"]["temp"] == corner.temp
     root = os.environ.get("PDK_ROOT")
@@ -114,10 +116,15 @@ def simulated(request, tmp_path_factory):
     name = KIT.library(library).full("inv_8")
     ports = re.search(rf"(?im)^\s*\.subckt\s+{name}\s+([^\n]*)", netlist.read_text())[1].split()
     assert {port.lower() for port in ports} == {"vnb", "vpb", "vgnd", "vpwr", "y", "a"}
-    folder = tmp_path_factory.mktemp(library)
+    includes = ""
+    if hook != "nominal":
+        devices = BUILD / "devices" / "hooks.spice"
+        assert devices.is_file(), f"{devices} is missing"
+        includes = f'.include "{devices}"'
+    folder = tmp_path_factory.mktemp(f"{library}_{hook}")
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "figures.sp").write_text(DECK.format(
-        cell=name, corner=CORNER, models=models, process=corner.process, netlist=netlist, temp=f"{corner.temp:g}",
+        cell=name, corner=CORNER, models=models, process=corner.process, includes=includes, netlist=netlist, temp=f"{corner.temp:g}",
         nodes=" ".join(port.lower() for port in ports), vdd=f"{corner.vdd:g}", control=control(library, tables)))
     done = subprocess.run(["ngspice", "-b", "figures.sp"], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
@@ -129,7 +136,7 @@ def simulated(request, tmp_path_factory):
               "raw_rise", "raw_fall", "settled_rise", "settled_fall"]
     missing = [key for key in wanted if key not in values]
     assert not missing, f"ngspice gave no {', '.join(missing)}; see {folder / 'figures.log'}"
-    return library, tables, values
+    return library, hook, tables, values
 
 
 # pytest.approx keeps an absolute tolerance of 1e-12 unless it is given one, which
@@ -141,7 +148,7 @@ def simulated(request, tmp_path_factory):
 # charge on a rising and a falling input, so inv_8's two figures are alike and an
 # exchange of them cannot be told apart; each is compared with its own edge.
 def test_input_capacitance_on_each_edge(simulated):
-    library, tables, values = simulated
+    library, _, tables, values = simulated
     vdd = tables["corner"]["vdd"]
     found = tables["capacitance"]["A"]
     assert values["charge_rise"] < 0 < values["charge_fall"]
@@ -153,7 +160,7 @@ def test_input_capacitance_on_each_edge(simulated):
 # solver's convergence tolerance, far below 1 %; the states differ by a factor of
 # more than two, so an exchange of them fails.
 def test_leakage_in_each_input_state(simulated):
-    library, tables, values = simulated
+    library, _, tables, values = simulated
     found = {entry["when"]: entry["power"] for entry in tables["leakage"]}
     assert set(found) == {"!A", "A"}
     assert found["!A"] == pytest.approx(values["leakage_0"], rel=0.01, abs=0)
@@ -169,7 +176,7 @@ def test_leakage_in_each_input_state(simulated):
 # in. An output rise draws about 50 fJ and a fall a small negative figure (the
 # input's coupling drives charge back into VPWR), so an exchange of edges fails.
 def test_internal_energy_of_each_output_edge(simulated):
-    library, tables, values = simulated
+    library, _, tables, values = simulated
     vdd = tables["corner"]["vdd"]
     axes = tables["outputs"]["Y"]
     (arc,) = tables["arcs"]
@@ -186,14 +193,21 @@ def test_internal_energy_of_each_output_edge(simulated):
 # load to four digits; this run differs from it only in its integration, so the
 # 2 % of the check holds with room.
 def test_max_capacitance_gives_the_maximum_transition(simulated):
-    library, tables, values = simulated
+    library, _, tables, values = simulated
     vdd = tables["corner"]["vdd"]
     assert values["settled_rise"] == pytest.approx(vdd, abs=0.01 * vdd)
     assert values["settled_fall"] == pytest.approx(0.0, abs=0.01 * vdd)
     axes = tables["outputs"]["Y"]
-    assert axes["slews"][0] == pytest.approx(KIT.grid["fastest_ns"] * 1e-9, rel=1e-6, abs=0) and axes["loads"][-1] == axes["max_capacitance"]
+    assert axes["slews"][0] == pytest.approx(KIT.grid["fastest_ns"] * 1e-9, rel=1e-6, abs=0)
     transitions = {edge: values[f"raw_{edge}"] / DERATES[library] for edge in ("rise", "fall")}
     assert max(transitions.values()) == pytest.approx(KIT.grid["max_transition_ns"] * 1e-9, rel=0.02, abs=0)
+
+    # a hooked job reads max_capacitance between two loads of its nominal grid, so the table is read there too
+    loads, heaviest = axes["loads"], axes["max_capacitance"]
+    assert loads[0] < heaviest <= loads[-1]
     (arc,) = tables["arcs"]
+    at = next(index for index, load in enumerate(loads) if load >= heaviest)
+    share = (heaviest - loads[at - 1]) / (loads[at] - loads[at - 1])
     for edge in ("rise", "fall"):
-        assert arc[f"{edge}_transition"][0][-1] == pytest.approx(transitions[edge], rel=0.02, abs=0)
+        row = arc[f"{edge}_transition"][0]
+        assert row[at - 1] + share * (row[at] - row[at - 1]) == pytest.approx(transitions[edge], rel=0.02, abs=0)
