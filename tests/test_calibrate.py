@@ -11,7 +11,7 @@ from mostrain import calibrate, devices, hook, spice
 from mostrain import kit as kits
 from mostrain.errors import Failure
 
-CASE = Path(__file__).resolve().parent / "cases" / "calibrate" / "build"
+CASE = Path(__file__).resolve().parent / "cases" / "calibrate" / "tree"
 KIT = kits.load()
 INV_8 = dataclasses.replace(KIT, cells={"inv_8": KIT.cell("inv_8")})
 LIBRARY = KIT.library("hd")
