@@ -48,7 +48,7 @@ def ten_percent(build):
 def sizes(kit, build):
     """{(model, w_um, l_um): parameters} of every device in the six cells of both libraries.
 
-    Each bin gets the largest drain and source areas and perimeters of its fingers, so the area and perimeter
+    Each size gets the largest drain and source areas and perimeters of its fingers, so the area and perimeter
     junction terms are exercised as the netlists exercise them."""
     found = {}
     for library in kit.libraries.values():
@@ -133,7 +133,7 @@ def deck(wanted, corner, hooks):
 
 
 def measure(kit, build):
-    """The rows of the check: Cgg, Cgd, Cdd and Css in farads of each design finger and hook and of each replica bin."""
+    """The rows of the check: Cgg, Cgd, Cdd and Css in farads of each design finger and hook and of each replica size."""
     build = Path(build)
     corner = kits.corners("hd")[CORNER]
     wanted = circuits(kit, build)

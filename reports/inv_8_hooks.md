@@ -1,6 +1,6 @@
 # inv_8 under the three hooks
 
-The tables and checks below come from the main job of commit f0b523c (`make build` with `JOBS=6` on six cores of this machine, while a CI run used the other two). The sign-off figures come from the CI run of commit 993c659 in a fresh clone, whose product code equals that of f0b523c. The derate model, the calibration and the hooks are described in `doc/hooks.rst`.
+The tables and checks below come from the main job of commit f0b523c (`make build` with `JOBS=6` on six cores of this machine, while a CI run used the other two). The sign-off figures come from the CI run of commit b5c59ec in a fresh clone (`.ci/run` on two cores with `JOBS=2` and an empty HOME), whose product code equals that of f0b523c. The derate model, the calibration and the hooks are described in `doc/hooks.rst`.
 
 ## Derates
 
@@ -15,6 +15,21 @@ K is 0.02031780551, sized on hd einvp_2 F6, the worst of the 84 PMOS fingers of 
 | derate audit | passes on both edges for every library and hook (`reports/hooks.md`) |
 
 At the audit's entry (10 ps into the heaviest load) the three hooks slow the rise by 2.43 to 2.63 %, against 2.45 to 2.57 % expected, and move the fall by 0.04 % at most. Away from that entry they part. At the largest slew into the lightest load the delvto hook slows the rise by 4.58 % in hd, close to twice its calibrated loss, and idmult by 1.15 %. On slow inputs into light loads the weaker pull-up lets the fall finish early, by up to 11.9 % under delvto at tt_m40. These are study figures and gate nothing.
+
+## Sign-off
+
+Every hooked CI run ended in SIGNOFF OPEN, open only on the rows of xnor2_1, which is not characterised yet. The full configurations `hd_hooked` and `hdll_hooked`, run on this machine for each hook on the build of f0b523c, ended the same way, open only on the five cells not yet characterised.
+
+| configuration | arcs items passed | largest arc error | faults caught |
+|---|---|---|---|
+| ci_hd_hooked-mulu0 | 52 of 52 | 2.41 % (tt_125, rise slew between points) | 2 of 2 |
+| ci_hd_hooked-delvto | 52 of 52 | 2.27 % (tt_125, rise slew between points) | 2 of 2 |
+| ci_hd_hooked-idmult | 52 of 52 | 2.38 % (tt_125, rise slew between points) | 2 of 2 |
+| ci_hdll_hooked-mulu0 | 52 of 52 | 1.87 % (tt_100, fall delay between points) | 2 of 2 |
+| ci_hdll_hooked-delvto | 52 of 52 | 1.93 % (tt_100, fall delay between points) | 2 of 2 |
+| ci_hdll_hooked-idmult | 52 of 52 | 1.86 % (tt_100, fall delay between points) | 2 of 2 |
+
+Under fault F1 the audit's command printed the inv_8 A to Y rise failure, and under F2 the fall failure, for each library and hook. The kit median is not judged on the hooked libraries, since their locked limits mark every corner with a kit table as unlike the kit.
 
 ## Hooked tables
 
