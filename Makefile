@@ -37,8 +37,8 @@ signoff:
 	    signoff run signoff/hd_hooked.toml -D hook=$$hook && signoff run signoff/hdll_hooked.toml -D hook=$$hook || exit 1; \
 	done
 
-# what the derate audit reads, remade after a planted fault: one library, one hook, inv_8 at 25 C
-# (no venv prerequisite, since a fault copy shares the venv of the checkout)
+# the derate audit's inputs, remade after a planted fault for one library and hook
+# These two targets name no venv prerequisite, since a fault's copy of the project shares the checkout's venv.
 audit-rebuild:
 	$(MOSTRAIN) -j $(JOBS) derate --library $(LIBRARY)
 	$(MOSTRAIN) -j $(JOBS) calibrate --library $(LIBRARY)

@@ -19,7 +19,7 @@ First review
      - The derate audit failed a correct build, because on slow input edges a weaker pull-up lets a fall arc finish early and the delvto hook slows a rise beyond its calibrated loss, and some fall delays there are negative.
      - high
      - The audit judges each arc at the entry where the output stage sets the delay (smallest slew, largest load), never on a delay under 2 ps. Slow-slew entries are study results.
-     - ``tests/test_audit.py`` holds a case just inside and just past each bound, delays under 2 ps and a negative delay. Every build runs ``mostrain audit``, and the clean build passes it on inv_8 of both libraries for all three hooks. Faults F1 and F2 are caught in every hooked configuration. The slow-slew entries are study figures in ``reports/hooks.md``.
+     - ``tests/test_audit.py`` holds a case just inside and just past each bound, delays under 2 ps and a negative delay. Every build runs ``mostrain audit``, and the clean build passes it on inv_8 of both libraries for all three hooks, which ``test_the_clean_build_passes_the_audit`` asserts on the built tables. Faults F1 and F2 are caught in every hooked configuration. The slow-slew entries are study figures in ``reports/hooks.md``.
    * - DR2
      - The audit took the derated device type from the derate file, which the NMOS fault rewrites, so the fault passed.
      - high

@@ -294,7 +294,7 @@ class Job:
         return found
 
     def run(self, fixed=None):
-        """Characterise the cell, on its own refined grid or on the index values and max_capacitance that fixed gives per output."""
+        """Characterise the cell, on its own refined grid or on the index values that fixed gives per output."""
         fastest, slowest = self.grid["fastest_ns"] * 1e-9, self.grid["max_transition_ns"] * 1e-9
         outputs, loose = {}, []
         for output in self.cell.outputs:
@@ -368,7 +368,7 @@ def nominal_axes(build, library, corner, cell):
     path = table_path(build, library, "nominal", corner, cell)
     try:
         tables = json.loads(path.read_text())
-        return {output: {key: axes[key] for key in ("slews", "loads", "max_capacitance")} for output, axes in tables["outputs"].items()}
+        return {output: {key: axes[key] for key in ("slews", "loads")} for output, axes in tables["outputs"].items()}
     except FileNotFoundError:
         raise Failure(f"{path} is missing; a hooked job takes its index values from the nominal job") from None
     except (ValueError, KeyError, TypeError, AttributeError) as error:

@@ -10,7 +10,6 @@ from mostrain import kit as kits
 from mostrain.errors import Failure
 
 HOOKS = ("nominal", "mulu0", "delvto", "idmult")
-BUILT_HOOKS = HOOKS
 NOT_BUILT = {
     "paths": "mostrain:paths",
 }
@@ -33,7 +32,7 @@ def main(argv=None):
         if corners:
             one.add_argument("--corner", action="append", help="a corner, such as tt_025 (default: all four)")
         if hooks:
-            one.add_argument("--hook", action="append", choices=HOOKS, help="default: every hook built")
+            one.add_argument("--hook", action="append", choices=HOOKS, help="default: all four")
         return one
 
     step("run", "every built step in order", corners=True, hooks=True)
@@ -52,7 +51,7 @@ def main(argv=None):
     step("playback", "each hooked finger's current against its derate", hooks=True)
     step("capacitance", "Cgg, Cgd, Cdd and Css of each hook by AC analysis", cells=False)
     step("audit", "each hooked arc's delay change against its derate", hooks=True)
-    step("report", "the delay change of each hook against nominal per arc and corner")
+    step("report", "the delay change of each hook against nominal per arc and corner", hooks=True)
     for name in NOT_BUILT:
         step(name, f"{name} (not built yet)")
     arguments = parser.parse_args(argv)
@@ -95,10 +94,7 @@ class Flow:
         self.chosen = getattr(arguments, "cell", None)
         for name in self.chosen or ():
             kit.cell(name)
-        self.hooks = getattr(arguments, "hook", None) or list(BUILT_HOOKS)
-        for hook in self.hooks:
-            if hook not in BUILT_HOOKS:
-                raise Failure(f"hook {hook} is not built yet; it stands in signoff/pending as mostrain:hooks:{hook}")
+        self.hooks = getattr(arguments, "hook", None) or list(HOOKS)
         self.corner_names = getattr(arguments, "corner", None)
 
     def cells(self, characterised=False):
@@ -200,9 +196,17 @@ class Flow:
                                            for library in self.libraries for cell in self.cells(characterised=True)
                                            for hook in hooks for corner in self.corners(library)])
 
+    def hooked(self, step):
+        """The hooks other than nominal that were asked for; a step that judges hooks says so when there are none."""
+        found = [hook for hook in self.hooks if hook != "nominal"]
+        if not found:
+            print(f"{step}: no hook other than nominal was asked for, so there is nothing to judge", flush=True)
+        return found
+
     def playback(self):
         from mostrain import playback
-        playback.run(self.kit, self.libraries, self.cells(characterised=True), [hook for hook in self.hooks if hook != "nominal"], self.build)
+        if hooks := self.hooked("playback"):
+            playback.run(self.kit, self.libraries, self.cells(characterised=True), hooks, self.build)
 
     def capacitance(self):
         from mostrain import capacitance
@@ -210,11 +214,13 @@ class Flow:
 
     def report(self):
         from mostrain import report
-        report.run(self.kit, self.libraries, self.cells(characterised=True), self.build)
+        if hooks := self.hooked("report"):
+            report.run(self.kit, self.libraries, self.cells(characterised=True), self.build, hooks)
 
     def audit(self):
         from mostrain import audit
-        audit.run(self.kit, self.libraries, self.cells(characterised=True), [hook for hook in self.hooks if hook != "nominal"], self.build)
+        if hooks := self.hooked("audit"):
+            audit.run(self.kit, self.libraries, self.cells(characterised=True), hooks, self.build)
 
     def liberty(self):
         from mostrain import liberty

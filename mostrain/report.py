@@ -48,14 +48,14 @@ def derates(nominal, hooked, where):
     return changes, (hooked[0][-1] / entry - 1) if entry >= SHORTEST_DELAY else None
 
 
-def rows(kit, libraries, cells, build):
+def rows(kit, libraries, cells, build, hooks=HOOKED):
     found = []
     for library in libraries:
         for cell in cells:
             full = library.full(cell)
             for corner in kits.corners(library.name):
                 nominal, nominal_axes = arc_tables(tables(build, library.name, "nominal", corner, full), f"{full} nominal {corner}")
-                for hook in HOOKED:
+                for hook in hooks:
                     hooked, hooked_axes = arc_tables(tables(build, library.name, hook, corner, full), f"{full} {hook} {corner}")
                     for key, arc in nominal.items():
                         if key not in hooked:
@@ -83,14 +83,14 @@ def markdown(found, run):
     return "\n".join(lines) + "\n"
 
 
-def audited(libraries, build):
+def audited(libraries, build, hooks=HOOKED):
     """The audit's judged entries and its slow-input study entries, as Markdown lines."""
     lines = ["", "Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew into the largest load. "
              "The slow-input entries take the largest slew and gate nothing.", "",
              "| library | hook | cell | arc | edge | d | judged % | expected % | verdict | slew, lightest load % | slew, heaviest load % |",
              "|---|---|---|---|---|---:|---:|---:|---|---:|---:|"]
     for library in libraries:
-        for hook in HOOKED:
+        for hook in hooks:
             path = Path(build, "audit", library.name, f"{hook}.json")
             try:
                 results = json.loads(path.read_text())["results"]
@@ -107,9 +107,9 @@ def audited(libraries, build):
     return lines
 
 
-def run(kit, libraries, cells, build):
-    found = rows(kit, libraries, cells, build)
-    text = markdown(found, f"the build{files.revision()}") + "\n".join(audited(libraries, build)) + "\n"
+def run(kit, libraries, cells, build, hooks=HOOKED):
+    found = rows(kit, libraries, cells, build, hooks)
+    text = markdown(found, f"the build{files.revision()}") + "\n".join(audited(libraries, build, hooks)) + "\n"
     path = Path(build, "report", "hooks.md")
     files.replace(path, text)
     files.replace(path.with_suffix(".json"), json.dumps(found, indent=1) + "\n")

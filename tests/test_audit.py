@@ -266,3 +266,18 @@ def test_run_fails_after_printing_every_line(tmp_path, capsys):
 def test_run_with_nothing_to_audit_fails(tmp_path):
     with pytest.raises(Failure, match="nothing to audit"):
         audit.run(KIT, ["hd"], [], ["mulu0"], tmp_path)
+
+
+@pytest.mark.flow
+def test_the_clean_build_passes_the_audit(tmp_path):
+    """Design review DR1: the audit passes a correct build, on both edges of inv_8 for every library and hook."""
+    build = Path(__file__).resolve().parent.parent / "build"
+    parts = ["tables", "fingers", "joined", "extracted", "derates"]
+    for part in parts:
+        assert (build / part).is_dir(), f"{build / part} is missing; the flow tests read what the build wrote"
+        shutil.copytree(build / part, tmp_path / part, ignore=shutil.ignore_patterns("*.spice", "*.ext", "*.sim"))
+    results = audit.run(KIT, ["hd", "hdll"], ["inv_8"], ["mulu0", "delvto", "idmult"], tmp_path)
+    assert len(results) == 2 * 3 * 2
+    assert all(result["verdict"] == "pass" for result in results)
+    rises = [result for result in results if result["edge"] == "rise"]
+    assert all(0 < result["expected"] and result["change"] > 0 for result in rises)

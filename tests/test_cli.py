@@ -66,3 +66,9 @@ def test_failing_ngspice_run(tmp_path):
     done = mostrain("--build", str(tmp_path), "-j", "1", "characterise", "--library", "hd", "--cell", "inv_8", "--corner", "tt_025")
     assert_failed(done, "characterise hd inv_8 nominal tt_025: ngspice: ", contents)
     assert "sky130_fd_pr__pfet_nosuch" in done.stderr
+
+
+def test_a_hook_check_with_only_nominal_asked_for_says_so(tmp_path):
+    done = mostrain("--build", str(tmp_path), "audit", "--hook", "nominal")
+    assert done.returncode == 0
+    assert "audit: no hook other than nominal was asked for, so there is nothing to judge" in done.stdout
