@@ -87,16 +87,18 @@ def hook(kit, library, cell, build, calibration=None):
     if hooked and calibration is None:
         calibration = read_calibration(build / "calibration" / f"{library.name}.csv")
     fingers = {device: finger for finger, device in joined.items()}
+    for instance in hooked:
+        if instance not in found:
+            raise Failure(f"{source} has no device {instance}")
 
+    # devices are replaced from the last line up, so the earlier line numbers stay valid
     written = []
     for hook_name in HOOKS:
         out = list(lines)
         for instance, factor in sorted(hooked.items(), key=lambda item: found[item[0]][0], reverse=True):
-            if instance not in found:
-                raise Failure(f"{source} has no device {instance}")
-            number, nodes, model, parameters = found[instance]
             if hook_name == "nominal":
-                continue
+                break
+            number, nodes, model, parameters = found[instance]
             if hook_name == "idmult":
                 replaced = idmult(instance, nodes, model, parameters, factor)
             else:

@@ -75,8 +75,9 @@ def gather(kit, library, cells, hooks, build):
     return wanted
 
 
-def deck(points, corner):
-    lines = [f"* mostrain playback at {corner.name}", spice.models(corner), ".temp 25", ".option seed=1"]
+def deck(points, corner, includes):
+    lines = [f"* mostrain playback at {corner.name}", spice.models(corner), f'.include "{includes}"', f".temp {corner.temp:g}",
+             ".option seed=1"]
     for at, point in enumerate(points):
         words = point["plain"][0].split()
         nodes, model = words[1:5], words[5]
@@ -100,8 +101,7 @@ def measure(kit, library, cells, hooks, build):
     includes = Path(build, "devices", "hooks.spice").resolve()
     if not includes.is_file():
         raise Failure(f"{includes} is missing; run mostrain devices first")
-    text = deck(points, corner).replace(spice.models(corner), f'{spice.models(corner)}\n.include "{includes}"', 1)
-    with spice.Session(folder, text) as session:
+    with spice.Session(folder, deck(points, corner, includes)) as session:
         prints = "\n".join(f"let plain_{at} = i(vplain_{at}_d)\nlet hooked_{at} = i(vhooked_{at}_d)\nprint plain_{at} hooked_{at}"
                            for at in range(len(points)))
         values = session.send(f"op\n{prints}")
