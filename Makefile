@@ -36,6 +36,7 @@ signoff:
 	for hook in $(HOOKS); do \
 	    signoff run signoff/hd_hooked.toml -D hook=$$hook && signoff run signoff/hdll_hooked.toml -D hook=$$hook || exit 1; \
 	done
+	$(MOSTRAIN) summary
 
 # the derate audit's inputs, remade after a planted fault for one library and hook
 # These two targets name no venv prerequisite, since a fault's copy of the project shares the checkout's venv.

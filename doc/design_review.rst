@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before it was built. The first review's findings are DR1 to DR11, and the cases of the second review, which were found by reading alone, are R1 to R4. Each row states the failing case in short, the fix that the design now carries, and the test or run that covers it. A row whose part is not built yet names the part that will carry its test and the row of ``signoff/pending`` that keeps it open.
+The plan was reviewed twice before it was built and once when it was revised for cost. The first review's findings are DR1 to DR11, the cases of the second review, which were found by reading alone, are R1 to R4, and those of the review of the cost revision are RC1 to RC5. Each row states the failing case in short, the fix that the design now carries, and the test or run that covers it. A row whose part is not built yet names the part that will carry its test and the row of ``signoff/pending`` that keeps it open.
 
 First review
 ------------
@@ -97,9 +97,43 @@ Second review
      - The audit rejects correct arcs that have a derated inner stage or unequal pull-up fingers, such as xnor2_1 with B high and A falling.
      - high
      - The audit takes d from the fingers that conduct on the arc in its state and adds the expected shift of each derated inner stage.
-     - The case holds. With the inner NAND's pull-up on A made 7 % narrower in place of a derate, hd xnor2_1 A falling with B high gives a Y fall delay of 466.3 ps against 461.6 ps at the audit's entry (10 ps, 68.9 fF), a move of 1.0 %, past the 0.5 % or 0.5 ps that the audit allows. These figures are from ``tests/test_inner_stage.py`` run on 2026-12-19, which keeps the case as a test. The audit is built for inv_8 only, whose pull-up fingers all conduct on the rise. Its extension to the gate cells stands as ``mostrain:checks:audit``.
+     - The case holds. With the inner NAND's pull-up on A made 7 % narrower in place of a derate, hd xnor2_1 A falling with B high gives a Y fall delay of 466.3 ps against 461.6 ps at the audit's entry (10 ps, 68.9 fF), a move of 1.0 %, past the 0.5 % or 0.5 ps that the audit allows. These figures are from ``tests/test_inner_stage.py`` run on 2026-12-19, which keeps the case as a test. xnor2_1 is now characterised nominal, but the audit is built for inv_8 only, whose pull-up fingers all conduct on the rise, since the gate cells carry no hooks yet. Its extension to the gate cells stands as ``mostrain:checks:audit``.
    * - R4
      - OpenSTA's delay for an arc without ``when`` comes from the slowest side state, while a path deck may hold another state, such as a2bb2oi_1 A1_N to Y with B1 and B2 both low.
      - medium
      - The table file records which side state gave each value, and the path deck holds each stage's side inputs in that state.
-     - The case holds. On hd a2bb2oi_1 at tt_025, A1_N rising into 30.4 fF at a 10 ps slew, Y rises after 407 ps with B1 and B2 low and after 563 ps with B2 high, the state that the table holds. These figures are from the transients of ``tests/test_side_states.py`` run on 2026-12-19, which keeps the case as a test. The table files record which state gave each value (``cell_rise_state`` and ``cell_fall_state``). The path deck is not built (``mostrain:paths:step``).
+     - The case holds. On hd a2bb2oi_1 at tt_025, A1_N rising into 30.4 fF at a 10 ps slew, Y rises after 407 ps with B1 and B2 low and after 563 ps with B2 high, the state that the table holds. These figures are from the transients of ``tests/test_side_states.py`` run on 2026-12-19, which keeps the case as a test. Screening keeps the state with B2 high for this arc, and the table files record the kept states (``kept_rise`` and ``kept_fall``) and which of them gave each value (``cell_rise_state`` and ``cell_fall_state``). The path deck is not built (``mostrain:paths:step``).
+
+Review of the cost revision
+---------------------------
+
+After inv_8 was built, characterisation cost about four transients per written entry, and the plan was revised to screen side states, place index values and share the hooked grids. The cases of this review are RC1 to RC5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - RC1
+     - Timing groups split per sense with one ``internal_power`` group per timing group put two power groups under one related pin with no ``when``, and ``signoff`` adds them, so a correct build reads about twice its energy.
+     - One ``internal_power`` group per related pin, as the kit writes it, holding the energy of the state that the timing table keeps at each entry.
+     - ``tests/test_liberty.py`` writes xnor2_1 with four timing groups and reads back one power group for each of A and B, and ``tests/test_tables.py`` checks that the power group of mux2i_1 S holds the slower of its two senses.
+   * - RC2
+     - A centre-only check passes a cell whose edges miss, since curvatures of opposite sign cancel at the centre, and the check judged each state's table instead of the written one.
+     - Second differences estimate each cell's miss along each axis, edge middles are run where an estimate passes a quarter of the bound or opposite curvatures may hide a miss, new cells are checked, and the checks judge the written table.
+     - ``tests/test_grid.py`` plants f = c (s² − l²), whose centre misses by nothing, and finds its edges run and judged just past a quarter of the bound and not just below it. A kink that second differences underestimate is found on its edges where the centre and the smaller estimate together pass half the bound. A gate-like surface placed from five values per axis meets half the bound at nine unseen points in every cell.
+   * - RC3
+     - A hooked job that adds an index value has no nominal run there, and grids placed per corner mix grid changes into the drift figures.
+     - Nominal and the three hooks share identical index values, and drift figures come from one fixed set of points.
+     - Hooked jobs take the nominal index values unchanged, and the audit fails a hooked table whose index values differ. The shared grid of the gate cells is not built (their hooks are not built).
+   * - RC4
+     - A centre in every cell costs about 1.85 transients per entry, so targets of 1.5 and 1.3 could not be met, and the CI estimate left out fault rebuilds and tests.
+     - Bounds of 2.2 (nominal) and 2.0 (hooked) transients per entry, goals that need estimates with spot checks, and an estimate that counts everything CI runs.
+     - Every table file records its transients by purpose, its written entries and their ratio, and ``reports/cells.md`` gives them per job. The estimate in ``reports/timing.md`` counts the builds, the tests, every sign-off run and every fault's rebuild.
+   * - RC5
+     - The LOD fault moves hdll xnor2_1 F10 only if the declared SAREF exceeds about 0.69 um.
+     - The model is never changed for the fault.
+     - With the declared SAREF of 1.1 um, F10 moves from a derate of 0.9657 to 0.9786 under the far-edge reading (the hand calculation under R1). The fault is not planted yet (``mostrain:faults:lod_wrong_edge``).

@@ -98,7 +98,7 @@ The idmult replica never touches the cell's nodes. Tied to them, it would add it
 Hooked tables
 -------------
 
-A hooked job of one library, cell and corner takes the index values of the nominal job at the same corner, so that every hooked entry has a nominal run at the same point. It runs the whole table and the centre of every cell, and records loose centres and misses as the nominal job does. Its ``max_capacitance`` is read from its own table, by linear interpolation between the two loads where the slowest output edge on the fastest input crosses the maximum transition. Where no load of the table reaches that transition, the heaviest load stands. Hooked jobs run after the nominal jobs of the same build.
+A hooked job of one library, cell and corner takes the index values of the nominal job at the same corner, so that every hooked entry has a nominal run at the same point. It screens its own side states, runs the whole table, the centre of every cell and the edge middles that its own estimates ask for, and records loose checks and misses as the nominal job does, but it adds no index value. Its ``max_capacitance`` is read from its own table, by linear interpolation between the two loads where the slowest output edge on the fastest input crosses the maximum transition. Where no load of the table reaches that transition, the heaviest load stands. Hooked jobs run after the nominal jobs of the same build.
 
 Checks
 ------

@@ -1,7 +1,7 @@
 Characterisation and Liberty
 ============================
 
-One job covers one library, cell, hook and corner, and simulates the netlist that the hook step wrote for that hook, ``build/netlists/LIB/HOOK/CELL.spice``. The nominal netlist is the extracted one as it is, and the hooked ones are described in ``doc/hooks.rst``. A job runs in its own folder, ``build/work/characterise/LIB/HOOK/CORNER/CELL/``, as one ngspice process in pipe mode with one thread. The process loads the kit's combined device models once and then receives one control block after another, so the grid can grow between blocks without a second model load. The deck templates are in ``decks/``.
+One job covers one library, cell and hook at all four corners, and simulates the netlist that the hook step wrote for that hook, ``build/netlists/LIB/HOOK/CELL.spice``. The nominal netlist is the extracted one as it is, and the hooked ones are described in ``doc/hooks.rst``. A job runs in its own folder, ``build/work/characterise/LIB/HOOK/CELL/``, as one ngspice process in pipe mode with one thread. The process loads the kit's combined device models once and then receives one control block after another, so the grid can grow between blocks without a second model load. It runs the corners in turn and moves from one to the next with ``option temp``, which makes ngspice evaluate every device again at the new temperature before the next analysis. A flow test compares a corner run after another in one session with a fresh session at that corner and requires 0.1 %. The four corners share their process and supply, and a job whose corners differ in either stops. The deck templates are in ``decks/``.
 
 =============== ==========================================================
 template        content
@@ -37,21 +37,33 @@ figure                        definition
 ============================= ===============================================================
 input capacitance             charge drawn from the input's source over the whole run, divided by the supply, at the middle slew of the grid into the lightest load; the largest over side states, rising and falling inputs apart
 internal energy               energy from VPWR over the run, less the mean leakage over the run, less C times the square of the supply on a rising output
-leakage                       power from VPWR in each input state, at a gmin of 1e-15 S, because the default 1e-12 S on every node would outweigh the devices' own leakage
+leakage                       power delivered by VPWR and by every input source held high, in each input state, at a gmin of 1e-15 S, because the default 1e-12 S on every node would outweigh the devices' own leakage
 ============================= ===============================================================
 
 VPB is tied to VPWR and VNB to VGND through zero-volt sources, so VPWR's source carries all the current of the upper rail.
 
+Side states
+-----------
+
+An arc whose output depends on other inputs is sensitised by every state of those inputs in which the input changes the output. The states of one pin pair and one sense form a timing group, which Liberty writes with no ``when``, as the kit does. xnor2_1 thus has a ``negative_unate`` and a ``positive_unate`` group for each of A and B, and mux2i_1 has two for S. A group whose states all give the same sense, such as mux2i_1 A0 or a2bb2oi_1 B1, holds the slowest of its states at each entry.
+
+A group with more than one state is screened before its table is run. Every state runs at the four corners of the first grid and at its middle entry, for each output edge. The state that is slowest at the most of these points is kept, and another state is added while some state is slower than every kept one by more than a tenth of the arc bound at some point. States that differ by less give the same delay within the measurement, as a2bb2oi_1 B1's states with A1_N or A2_N high do to 0.01 ps. Only the kept states are run on the grid and in its checks. At each entry the table holds the delay, the transition and the energy of the kept state with the largest delay, and the table file records which state that was. Input capacitance is the largest over every state, the dropped ones too.
+
 Grid
 ----
 
-The project's own index values come from ``cells.toml``. Slews run geometrically over eight points from 10 ps to the maximum transition of 1.5 ns. Loads run geometrically over seven points from 0.5 fF to the heaviest load, which is the load at which the slowest output edge on the fastest input reaches the maximum transition. The heaviest load is found by a secant search of at most eight steps to 1 % and is written as ``max_capacitance``.
+The project's own index values start from ``cells.toml``. Slews run geometrically over five points from 10 ps to the maximum transition of 1.5 ns. Loads run geometrically over five points from 0.5 fF to the heaviest load, which is the load at which the slowest output edge on the fastest input reaches the maximum transition. The heaviest load is found by a secant search of at most eight steps to 1 % and is written as ``max_capacitance``.
 
-Interpolation between neighbours must not miss a direct run by more than half the arc bound of the locked limits. In each of at most three rounds, every point halfway along one axis is run, and the axis gets a new index value where linear interpolation misses. The centre of every cell of the final table is then run. A centre beyond half the bound is recorded in the table file as loose. A centre beyond the whole bound is recorded as a miss, and the Liberty step leaves that cell out of the library. An axis of more than sixteen values stops the job.
+Interpolation in the written table must not miss a direct run by more than half the arc bound of the locked limits, anywhere in a cell of the table. Each value is judged as a share of the bound, its miss over the larger of 5 % of the figure and 2 ps. The grid is placed and checked in rounds, at most six.
 
-A hooked job does not grow its own grid. It takes the nominal job's index values at the same corner and runs the centre check on them, as ``doc/hooks.rst`` describes.
+1. Every entry of the grid is run. For each table, the second differences of the entries along each axis give the curvature at every index value, and the miss at the middle of each interval is estimated as h²f''/8, with f'' the larger of the interval's two ends. This costs no run.
+2. An interval whose estimate passes a quarter of the bound on some table is split into equal ratios, into as many parts as bring the estimate within a quarter, since the miss falls with the square of the step. The new rows and columns are run and the step is repeated.
+3. When no estimate passes a quarter, the centre of every cell is run. The middle of a cell edge is run along an axis whose estimate passes a quarter of the bound. It is also run along both axes where the two curvatures differ in sign and the centre's miss together with the smaller estimate passes half the bound, because the centre then holds the difference of two misses (design review RC2).
+4. A centre or edge that misses half the bound splits its interval, a centre along the axis with the larger estimate or along both where neither estimate passes a twentieth of the bound. The new cells are then placed and checked from step 1.
 
-An arc whose output depends on other inputs is run in every sensitising state of those inputs. Its table holds the slowest state at each point, and the table file records which state that was.
+An axis holds at most sixteen values. A check beyond half the bound on the final grid is recorded in the table file as loose, and one beyond the whole bound as a miss, and the Liberty step leaves that cell out of the library. Every check is kept in the table file with the estimate it was judged against. A job records its transients by purpose (heaviest load, screening, grid, centres, edges, widening and capacitance), the entries it writes (one per slew, load and output edge of every timing group) and their ratio.
+
+A hooked job does not grow its own grid. It takes the nominal job's index values at the same corner, screens its own side states, and runs the centre and edge checks on them, as ``doc/hooks.rst`` describes.
 
 Liberty
 -------
@@ -67,7 +79,8 @@ pin capacitance      rise and fall as measured, and their mean
 ``max_capacitance``  the heaviest load of a nominal job, on outputs; a hooked job reads it from its own table
 ``function``         ``cells.toml``
 timing tables        the characterised tables, with the axes of their output
-``internal_power``   the internal energy tables of each arc
+``timing``           one group per pin pair and sense with no ``when``, its ``timing_sense`` that of its states
+``internal_power``   one group per related pin, as the kit writes it, holding the energy of the state that the timing table keeps at each entry; ``signoff`` adds every table under one related pin and ``when``, so a second group would count the energy twice
 ``leakage_power``    one group per input state, and their mean as ``cell_leakage_power``
 ==================== =========================================================
 

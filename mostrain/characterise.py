@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mostrain import conventions, files, logic, spice
+from mostrain import conventions, files, grid, logic, spice, states
 from mostrain import kit as kits
 from mostrain.errors import Failure
 
@@ -18,57 +18,9 @@ LEAD = 10e-12
 STEPS = 50
 SETTLED = 0.01
 WIDENINGS = 4
-ROUNDS = 3
-MOST_INDICES = 16
 SECANT_STEPS = 8
-DIGITS = 4
-
-
-@dataclasses.dataclass(frozen=True)
-class Sensitisation:
-    """One side state of one arc, with the input edge that makes each output edge."""
-
-    output: str
-    pin: str
-    state: tuple
-    sense: str
-
-    def input_edge(self, output_edge):
-        same = self.sense == "positive_unate"
-        return output_edge if same else ("fall" if output_edge == "rise" else "rise")
-
-    @property
-    def when(self):
-        return logic.when(dict(self.state))
-
-
-def rounded(value):
-    return float(f"{value:.{DIGITS}g}")
-
-
-def geometric(low, high, count):
-    return [rounded(value) for value in np.geomspace(low, high, count)]
-
-
-def interpolate(slews, loads, table, slew, load):
-    """Bilinear in the index values, as OpenSTA and signoff read a table."""
-    i = min(max(np.searchsorted(slews, slew) - 1, 0), len(slews) - 2)
-    j = min(max(np.searchsorted(loads, load) - 1, 0), len(loads) - 2)
-    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    v = (load - loads[j]) / (loads[j + 1] - loads[j])
-    return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]
-            + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
-
-
-def misses(direct, interpolated, percent, seconds):
-    """Whether interpolation misses a direct run by more than half the arc bound."""
-    return abs(interpolated - direct) > max(percent / 200 * abs(direct), seconds / 2)
-
-
-def largest(values):
-    """The largest of the side states' values and the index of the state that gave it (the first on a tie)."""
-    at = int(np.argmax(values))
-    return values[at], at
+QUANTITIES = ("delay", "transition")
+CHECK_FIELDS = ("related_pin", "timing_sense", "edge", "quantity", "at", "axis", "slew", "load", "direct", "interpolated", "estimated")
 
 
 def subckt_ports(netlist, name):
@@ -82,28 +34,33 @@ def subckt_ports(netlist, name):
     return match[1].split()
 
 
-def arcs(cell):
-    if cell.three_state or cell.ff:
-        raise Failure(f"{cell.name}: three-state and sequential arcs are not built yet")
-    found = []
-    for output, function in cell.outputs.items():
-        for pin in cell.inputs:
-            states = list(logic.sensitising(function, cell.inputs, pin))
-            found += [Sensitisation(output, pin, tuple(state.items()), sense) for state, sense in states]
-    if not found:
-        raise Failure(f"{cell.name}: no input changes any output")
-    return found
+class Written:
+    """The written tables of one output: for each timing group and output edge, the figures of its slowest kept side state."""
+
+    def __init__(self, job, kept):
+        self.job, self.kept = job, kept
+        self.keys = [(index, edge, quantity) for index, edge in kept for quantity in QUANTITIES]
+
+    def run(self, points, purpose):
+        self.job.simulate([(member, edge, slew, load) for (index, edge), members in self.kept.items()
+                           for member in members for slew, load in points], purpose)
+
+    def value(self, key, slew, load):
+        index, edge, quantity = key
+        return self.job.value(self.job.slowest(self.kept[(index, edge)], edge, slew, load), edge, quantity, slew, load)
 
 
 class Job:
-    def __init__(self, session, cell, conventions, corner, grid, bound):
-        self.session, self.cell, self.conventions, self.corner, self.grid = session, cell, conventions, corner, grid
-        self.percent, self.seconds = bound
+    def __init__(self, session, cell, conventions, corner, settings, bound):
+        self.session, self.cell, self.conventions, self.corner, self.settings = session, cell, conventions, corner, settings
+        self.bound = bound
         self.vdd = corner.vdd
-        self.sensitisations = arcs(cell)
+        self.sensitisations = states.sensitisations(cell)
+        self.groups = states.groups(self.sensitisations)
         self.cache = {}
         self.raws = {}
         self.transients = 0
+        self.spent = {}
 
     def levels(self, state):
         return "\n".join(f"alter @v{pin.lower()}[pwl] = [ 0 {self.vdd * level:g} 1 {self.vdd * level:g} ]" for pin, level in state)
@@ -134,15 +91,18 @@ class Job:
             output_lower=f"{self.vdd * conventions.slew_lower[output_edge]:.6g}",
             output_upper=f"{self.vdd * conventions.slew_upper[output_edge]:.6g}")
 
-    def simulate(self, points):
+    def simulate(self, points, purpose):
         """Run each (sensitisation, output edge, slew, load) not yet run, widening the window of any that does not settle."""
         waiting = [point for point in dict.fromkeys(points) if point not in self.cache]
+        self.spent[purpose] = self.spent.get(purpose, 0) + len(waiting)
         stops = {point: self.window(*point) for point in waiting}
         for widening in range(WIDENINGS + 1):
             if not waiting:
                 return
             names = {point: f"p{self.transients + at}" for at, point in enumerate(waiting)}
             self.transients += len(waiting)
+            if widening:
+                self.spent["widening"] = self.spent.get("widening", 0) + len(waiting)
             values = self.session.send("\n".join(self.block(names[point], *point, stops[point]) for point in waiting))
             unsettled = []
             for point in waiting:
@@ -175,96 +135,60 @@ class Job:
                 "energy": energy, "charge": abs(found["charge"]), "stop": stop}
 
     def output_points(self, output):
-        return [(sensitisation, edge) for sensitisation in self.sensitisations if sensitisation.output == output for edge in ("rise", "fall")]
+        return [(sensitisation, edge) for sensitisation in self.sensitisations if sensitisation.output == output for edge in states.EDGES]
 
     def heaviest(self, output):
         """The load at which the slowest output edge on the fastest input reaches the maximum transition (secant search)."""
-        fastest, target = self.grid["fastest_ns"] * 1e-9, self.grid["max_transition_ns"] * 1e-9
-        lightest = self.grid["lightest_pf"] * 1e-12
+        fastest, target = self.settings["fastest_ns"] * 1e-9, self.settings["max_transition_ns"] * 1e-9
+        lightest = self.settings["lightest_pf"] * 1e-12
 
         def slowest(load):
             points = [(sensitisation, edge, fastest, load) for sensitisation, edge in self.output_points(output)]
-            self.simulate(points)
+            self.simulate(points, "heaviest load")
             return max(self.cache[point]["transition"] for point in points)
 
-        loads = [lightest, lightest * 200]
+        loads = [lightest, grid.rounded(lightest * 200)]
         errors = [slowest(load) - target for load in loads]
         for _ in range(SECANT_STEPS):
             if abs(errors[-1]) <= 0.01 * target:
-                return rounded(loads[-1])
+                return loads[-1]
             slope = (errors[-1] - errors[-2]) / (loads[-1] - loads[-2])
             if slope <= 0:
                 raise Failure(f"{output}: the output transition does not grow with load")
-            loads.append(max(lightest * 2, loads[-1] - errors[-1] / slope))
+            loads.append(grid.rounded(max(lightest * 2, loads[-1] - errors[-1] / slope)))
             errors.append(slowest(loads[-1]) - target)
         raise Failure(f"{output}: no load within {SECANT_STEPS} secant steps gives the maximum transition")
 
-    def reach(self, output, slews, loads):
-        """The load at which the slowest output edge on the fastest input reaches the maximum transition, read from a run table.
+    def reach(self, written, slews, loads):
+        """The load at which the slowest written transition on the fastest input reaches the maximum transition.
 
         It interpolates between the two loads around the crossing, and gives the heaviest load where no load reaches it."""
-        target = self.grid["max_transition_ns"] * 1e-9
-        slowest = [max(self.value(one, edge, "transition", slews[0], load) for one, edge in self.output_points(output)) for load in loads]
+        target = self.settings["max_transition_ns"] * 1e-9
+        slowest = [max(written.value(key, slews[0], load) for key in written.keys if key[2] == "transition") for load in loads]
         for at in range(1, len(loads)):
             if slowest[at] >= target > slowest[at - 1]:
                 share = (target - slowest[at - 1]) / (slowest[at] - slowest[at - 1])
-                return rounded(loads[at - 1] + share * (loads[at] - loads[at - 1]))
+                return grid.rounded(loads[at - 1] + share * (loads[at] - loads[at - 1]))
         if slowest[0] >= target:
-            raise Failure(f"{output}: the output transition passes the maximum at the lightest load")
+            raise Failure("the output transition passes the maximum at the lightest load")
         return loads[-1]
-
-    def tables(self, output, slews, loads):
-        self.simulate([(sensitisation, edge, slew, load) for sensitisation, edge in self.output_points(output)
-                       for slew in slews for load in loads])
 
     def value(self, sensitisation, edge, quantity, slew, load):
         return self.cache[(sensitisation, edge, slew, load)][quantity]
 
-    def refine(self, output, slews, loads):
-        """Add an index point wherever a run halfway along one axis misses interpolation, then check the centre of every cell.
-
-        Returns the axes and the centres that still miss."""
-        points = self.output_points(output)
-        quantities = ("delay", "transition")
-
-        def bent(where, low, high):
-            """Whether a run halfway between two index points misses their mean by more than half the bound."""
-            return any(misses(self.value(one, edge, quantity, *where),
-                              (self.value(one, edge, quantity, *low) + self.value(one, edge, quantity, *high)) / 2, self.percent, self.seconds)
-                       for (one, edge), quantity in itertools.product(points, quantities))
-
-        for _ in range(ROUNDS):
-            self.tables(output, slews, loads)
-            along_slew = {((slews[i] + slews[i + 1]) / 2, load): ((slews[i], load), (slews[i + 1], load)) for i in range(len(slews) - 1) for load in loads}
-            along_load = {(slew, (loads[j] + loads[j + 1]) / 2): ((slew, loads[j]), (slew, loads[j + 1])) for j in range(len(loads) - 1) for slew in slews}
-            self.simulate([(sensitisation, edge, *where) for where in [*along_slew, *along_load] for sensitisation, edge in points])
-            added_slews = sorted({rounded(where[0]) for where, (low, high) in along_slew.items() if bent(where, low, high)} - set(slews))
-            added_loads = sorted({rounded(where[1]) for where, (low, high) in along_load.items() if bent(where, low, high)} - set(loads))
-            if not (added_slews or added_loads):
-                break
-            if len(slews) + len(added_slews) > MOST_INDICES or len(loads) + len(added_loads) > MOST_INDICES:
-                raise Failure(f"{output}: interpolation still misses with {MOST_INDICES} index points on an axis")
-            slews, loads = sorted(slews + added_slews), sorted(loads + added_loads)
-        return slews, loads, self.centres(output, slews, loads)
-
-    def centres(self, output, slews, loads):
-        """The centres of table cells where interpolation misses a direct run by more than half the arc bound."""
-        points = self.output_points(output)
-        quantities = ("delay", "transition")
-        self.tables(output, slews, loads)
-        centres = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2, i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
-        self.simulate([(sensitisation, edge, slew, load) for slew, load, _, _ in centres for sensitisation, edge in points])
-        found = []
-        for slew, load, i, j in centres:
-            for (sensitisation, edge), quantity in itertools.product(points, quantities):
-                table = [[self.value(sensitisation, edge, quantity, slews[a], loads[b]) for b in (j, j + 1)] for a in (i, i + 1)]
-                guess = interpolate(slews[i:i + 2], loads[j:j + 2], table, slew, load)
-                direct = self.value(sensitisation, edge, quantity, slew, load)
-                if misses(direct, guess, self.percent, self.seconds):
-                    found.append({"pin": sensitisation.pin, "output": output, "when": sensitisation.when, "edge": edge, "quantity": quantity,
-                                  "slew": slew, "load": load, "direct": direct, "interpolated": guess,
-                                  "beyond_bound": misses(direct, guess, 2 * self.percent, 2 * self.seconds)})
-        return found
+    def screen(self, output, slews, loads):
+        """The kept side states of each timing group and output edge of one output."""
+        points = states.screening_points(slews, loads)
+        kept = {}
+        for index, group in enumerate(self.groups):
+            if group.output != output:
+                continue
+            for edge in states.EDGES:
+                if len(group.members) > 1:
+                    self.simulate([(member, edge, slew, load) for member in group.members for slew, load in points], "screening")
+                kept[(index, edge)] = states.screen(group.members, lambda member, slew, load: self.value(member, edge, "delay", slew, load),
+                                                    points, self.bound)
+        return kept
 
     def capacitance(self, pin, slews, loads):
         """Charge drawn from the input's source over its swing, on a mid-grid slew into the lightest load; the largest over side states."""
@@ -273,9 +197,9 @@ class Job:
         for sensitisation in self.sensitisations:
             if sensitisation.pin != pin:
                 continue
-            for output_edge in ("rise", "fall"):
+            for output_edge in states.EDGES:
                 point = (sensitisation, output_edge, slew, load)
-                self.simulate([point])
+                self.simulate([point], "capacitance")
                 edge = sensitisation.input_edge(output_edge)
                 found[edge] = max(found.get(edge, 0.0), self.cache[point]["charge"] / self.vdd)
         if set(found) != {"rise", "fall"}:
@@ -286,61 +210,92 @@ class Job:
         found = []
         for at, levels in enumerate(itertools.product((0, 1), repeat=len(self.cell.inputs))):
             state = dict(zip(self.cell.inputs, levels))
-            values = self.session.send(spice.template("leakage.sp").format(levels=self.levels(state.items()), id=f"l{at}", vdd=f"{self.vdd:g}"))
+            # the power that every source delivers, since an input held high feeds gate leakage of its own
+            power = " ".join([f"-i(vvpwr)*{self.vdd:g}"] + [f"-i(v{pin.lower()})*{self.vdd:g}" for pin, level in state.items() if level])
+            values = self.session.send(spice.template("leakage.sp").format(levels=self.levels(state.items()), id=f"l{at}", power=power))
             power = values.get(f"l{at}_power")
             if power is None or not np.isfinite(power):
                 raise Failure(f"{self.cell.name}: no leakage figure for state {logic.when(state)}")
             found.append({"when": logic.when(state), "power": power})
         return found
 
+    def finding(self, found):
+        index, edge, quantity = found["key"]
+        group = self.groups[index]
+        return {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense, "edge": edge, "quantity": quantity,
+                **{key: found[key] for key in ("at", "axis", "slew", "load", "direct", "interpolated", "estimated", "share")}}
+
+    def slowest(self, members, edge, slew, load):
+        """The member with the largest delay at an entry (the first on a tie)."""
+        return members[states.largest([self.value(member, edge, "delay", slew, load) for member in members])[1]]
+
     def run(self, fixed=None):
-        """Characterise the cell, on its own refined grid or on the index values that fixed gives per output."""
-        fastest, slowest = self.grid["fastest_ns"] * 1e-9, self.grid["max_transition_ns"] * 1e-9
-        outputs, loose = {}, []
+        """Characterise the cell, on index values placed here or on the ones that fixed gives per output."""
+        outputs, kept, findings = {}, {}, []
         for output in self.cell.outputs:
             if fixed:
                 slews, loads = list(fixed[output]["slews"]), list(fixed[output]["loads"])
-                missed = self.centres(output, slews, loads)
-                heaviest = self.reach(output, slews, loads)
             else:
                 heaviest = self.heaviest(output)
-                slews = geometric(fastest, slowest, int(self.grid["slews"]))
-                loads = geometric(self.grid["lightest_pf"] * 1e-12, heaviest, int(self.grid["loads"]))
-                slews, loads, missed = self.refine(output, slews, loads)
+                slews = grid.geometric(self.settings["fastest_ns"] * 1e-9, self.settings["max_transition_ns"] * 1e-9, int(self.settings["slews"]))
+                loads = grid.geometric(self.settings["lightest_pf"] * 1e-12, heaviest, int(self.settings["loads"]))
+            mine = self.screen(output, slews, loads)
+            kept |= mine
+            written = Written(self, mine)
+            placer = grid.Grid(written, self.bound)
+            if fixed:
+                found = placer.judge(slews, loads)
+                heaviest = self.reach(written, slews, loads)
+            else:
+                slews, loads, found = placer.refine(slews, loads)
             outputs[output] = {"slews": slews, "loads": loads, "max_capacitance": heaviest}
-            loose += missed
-        pins = {pin: self.capacitance(pin, outputs[self.sensitisations[0].output]["slews"], outputs[self.sensitisations[0].output]["loads"])
-                for pin in self.cell.inputs}
+            findings += [self.finding(one) for one in found]
+
+        first = outputs[self.sensitisations[0].output]
+        pins = {pin: self.capacitance(pin, first["slews"], first["loads"]) for pin in self.cell.inputs}
         leakage = self.leakage()
         mean_leakage = float(np.mean([entry["power"] for entry in leakage]))
-        arcs_found = []
-        for (output, pin), group in itertools.groupby(self.sensitisations, key=lambda one: (one.output, one.pin)):
-            group = list(group)
-            senses = {one.sense for one in group}
+
+        arcs, entries = [], 0
+        for index, group in enumerate(self.groups):
+            axes = outputs[group.output]
+            arc = {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense, "timing_type": "combinational",
+                   "states": [member.when for member in group.members]}
+            for edge in states.EDGES:
+                members = kept[(index, edge)]
+                arc[f"kept_{edge}"] = [member.when for member in members]
+                picked = [[self.slowest(members, edge, slew, load) for load in axes["loads"]] for slew in axes["slews"]]
+                for name, quantity in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition")):
+                    arc[name] = [[self.value(member, edge, quantity, slew, load) for member, load in zip(row, axes["loads"])]
+                                 for row, slew in zip(picked, axes["slews"])]
+                arc[f"cell_{edge}_state"] = [[group.members.index(member) for member in row] for row in picked]
+                entries += len(axes["slews"]) * len(axes["loads"])
+            arcs.append(arc)
+
+        power = []
+        for output, pin in dict.fromkeys((group.output, group.pin) for group in self.groups):
             axes = outputs[output]
-            arc = {"pin": output, "related_pin": pin, "timing_sense": senses.pop() if len(senses) == 1 else "non_unate",
-                   "timing_type": "combinational", "states": [one.when for one in group]}
-            for edge in ("rise", "fall"):
-                for name, quantity in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition"), (f"{edge}_power", "energy")):
-                    table, chosen = [], []
-                    for slew in axes["slews"]:
-                        row, picks = [], []
-                        for load in axes["loads"]:
-                            values = [self.value(one, edge, quantity, slew, load) for one in group]
-                            _, pick = largest([self.value(one, edge, "delay", slew, load) for one in group])
-                            if quantity == "energy":
-                                values = [value - mean_leakage * self.cache[(one, edge, slew, load)]["stop"] for one, value in zip(group, values)]
-                            row.append(values[pick] if quantity == "energy" else largest(values)[0])
-                            picks.append(pick)
-                        table.append(row)
-                        chosen.append(picks)
-                    arc[name] = table
-                    if quantity == "delay":
-                        arc[f"{name}_state"] = chosen
-            arcs_found.append(arc)
-        return {"outputs": outputs, "capacitance": pins, "leakage": leakage, "arcs": arcs_found,
-                "loose_centres": [entry for entry in loose if not entry["beyond_bound"]],
-                "misses": [entry for entry in loose if entry["beyond_bound"]], "transients": self.transients}
+            related = [index for index, group in enumerate(self.groups) if (group.output, group.pin) == (output, pin)]
+            every = [member for index in related for member in self.groups[index].members]
+            entry = {"pin": output, "related_pin": pin, "states": [{"sense": member.sense, "when": member.when} for member in every]}
+            for edge in states.EDGES:
+                members = [member for index in related for member in kept[(index, edge)]]
+                table, chosen = [], []
+                for slew in axes["slews"]:
+                    picked = [self.slowest(members, edge, slew, load) for load in axes["loads"]]
+                    table.append([self.value(member, edge, "energy", slew, load) - mean_leakage * self.cache[(member, edge, slew, load)]["stop"]
+                                  for member, load in zip(picked, axes["loads"])])
+                    chosen.append([every.index(member) for member in picked])
+                entry[f"{edge}_power"] = table
+                entry[f"{edge}_power_state"] = chosen
+            power.append(entry)
+
+        return {"outputs": outputs, "capacitance": pins, "leakage": leakage, "arcs": arcs, "power": power,
+                "loose": [entry for entry in findings if grid.HALF < entry["share"] <= 1],
+                "misses": [entry for entry in findings if entry["share"] > 1],
+                "checks": [[entry[key] for key in CHECK_FIELDS] for entry in findings],
+                "transients": self.transients, "spent": self.spent, "entries": entries,
+                "transients_per_entry": round(self.transients / entries, 3)}
 
 
 def cell_deck(library, cell, hook, corner, netlist, ports, includes=()):
@@ -375,33 +330,46 @@ def nominal_axes(build, library, corner, cell):
         raise Failure(f"{path} holds no index values ({error})") from None
 
 
-def characterise(kit, library, cell, hook, corner, build):
+def characterise(kit, library, cell, hook, corners, build):
+    """One ngspice session that runs the corners in turn, writing each corner's table as it is done.
+
+    The corners must share their process and supply, since the models and sources are loaded once; the session moves
+    from one temperature to the next with option temp, which re-evaluates every device before the next analysis."""
     began = time.monotonic()
     spec = kit.cell(cell)
     full = library.full(cell)
     build = Path(build)
+    if len({(corner.process, corner.vdd) for corner in corners}) != 1:
+        raise Failure(f"corners {', '.join(corner.name for corner in corners)} differ in process or supply, so they cannot share a session")
     netlist = netlist_path(build, library, hook, cell)
     ports = subckt_ports(netlist, full)
     expected = set(spec.inputs) | set(spec.outputs) | set(SUPPLIES)
     if {port.upper() for port in ports} != {port.upper() for port in expected}:
         raise Failure(f"{netlist}: ports {' '.join(ports)} are not the cell's pins and supplies {' '.join(sorted(expected))}")
-    fixed, includes = None, ()
+    fixed, includes = {corner.name: None for corner in corners}, ()
     if hook != "nominal":
-        fixed = nominal_axes(build, library, corner, cell)
+        fixed = {corner.name: nominal_axes(build, library, corner, cell) for corner in corners}
         includes = (build / "devices" / "hooks.spice",)
         if not includes[0].is_file():
             raise Failure(f"{includes[0]} is missing; run mostrain devices first")
     found = conventions.read(library)
     bound = kits.arc_bound(library.name)
-    deck = cell_deck(library, spec, hook, corner, netlist, ports, includes)
-    folder = build / "work" / "characterise" / library.name / hook / corner.name / full
+    deck = cell_deck(library, spec, hook, corners[0], netlist, ports, includes)
+    folder = build / "work" / "characterise" / library.name / hook / full
     shutil.rmtree(folder, ignore_errors=True)
+    said = []
     with spice.Session(folder, deck) as session:
-        result = Job(session, spec, found, corner, kit.grid, bound).run(fixed)
-    result |= {"library": library.name, "cell": full, "hook": hook, "netlist": str(netlist), "seed": SEED,
-               "corner": dataclasses.asdict(corner), "conventions": dataclasses.asdict(found),
-               "seconds": round(time.monotonic() - began, 1)}
-    files.replace(table_path(build, library, hook, corner, cell), json.dumps(result, indent=1) + "\n")
-    loose = f", {len(result['loose_centres'])} centres beyond half the arc bound" if result["loose_centres"] else ""
-    left = f", {len(result['misses'])} centres beyond the arc bound" if result["misses"] else ""
-    return f"{result['transients']} transients in {result['seconds']} s{loose}{left}"
+        loaded = round(time.monotonic() - began, 1)
+        for corner in corners:
+            started = time.monotonic()
+            session.send(f"option temp={corner.temp:g}")
+            result = Job(session, spec, found, corner, kit.grid, bound).run(fixed[corner.name])
+            result |= {"library": library.name, "cell": full, "hook": hook, "netlist": str(netlist), "seed": SEED,
+                       "corner": dataclasses.asdict(corner), "conventions": dataclasses.asdict(found),
+                       "seconds": round(time.monotonic() - started, 1), "model_load_seconds": loaded}
+            files.replace(table_path(build, library, hook, corner, cell), json.dumps(result, indent=1) + "\n")
+            loose = f", {len(result['loose'])} checks beyond half the arc bound" if result["loose"] else ""
+            left = f", {len(result['misses'])} checks beyond the arc bound" if result["misses"] else ""
+            said.append(f"{corner.name} {result['transients']} transients for {result['entries']} entries "
+                        f"({result['transients_per_entry']:.2f} each) in {result['seconds']} s{loose}{left}")
+    return f"models loaded in {loaded} s; " + "; ".join(said)

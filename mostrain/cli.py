@@ -52,6 +52,7 @@ def main(argv=None):
     step("capacitance", "Cgg, Cgd, Cdd and Css of each hook by AC analysis", cells=False)
     step("audit", "each hooked arc's delay change against its derate", hooks=True)
     step("report", "the delay change of each hook against nominal per arc and corner", hooks=True)
+    step("summary", "kit medians, arc errors, transients per entry and job times of the nominal cells, read after sign-off")
     for name in NOT_BUILT:
         step(name, f"{name} (not built yet)")
     arguments = parser.parse_args(argv)
@@ -97,15 +98,15 @@ class Flow:
         self.hooks = getattr(arguments, "hook", None) or list(HOOKS)
         self.corner_names = getattr(arguments, "corner", None)
 
-    def cells(self, characterised=False):
-        every = list(self.kit.characterised if characterised else self.kit.cells)
+    def cells(self, kind=None):
+        """The cells of a step: every cell, or those that this release characterises or hooks, narrowed by --cell."""
+        every = list({None: self.kit.cells, "characterised": self.kit.characterised, "hooked": self.kit.hooked}[kind])
         if not self.chosen:
             return every
-        if characterised:
-            for name in self.chosen:
-                if name not in every:
-                    raise Failure(f"cell {name} is not characterised in this release (characterised: {', '.join(every)})")
-        return list(self.chosen)
+        outside = [name for name in self.chosen if name not in every]
+        if outside:
+            print(f"{', '.join(outside)}: not {kind} in this release ({kind}: {', '.join(every)}), so left out here", flush=True)
+        return [name for name in self.chosen if name in every]
 
     def corners(self, library):
         known = kits.corners(library.name)
@@ -190,11 +191,13 @@ class Flow:
         from mostrain import characterise
 
         # a hooked job takes the nominal job's index values, so nominal runs first
-        for hooks in ([hook for hook in self.hooks if hook == "nominal"], [hook for hook in self.hooks if hook != "nominal"]):
-            self.parallel("characterise", [(f"{library.name} {cell} {hook} {corner.name}", characterise.characterise,
-                                            (self.kit, library, cell, hook, corner, self.build))
-                                           for library in self.libraries for cell in self.cells(characterised=True)
-                                           for hook in hooks for corner in self.corners(library)])
+        for kind, hooks in (("characterised", [hook for hook in self.hooks if hook == "nominal"]),
+                            ("hooked", [hook for hook in self.hooks if hook != "nominal"])):
+            if not hooks:
+                continue
+            self.parallel("characterise", [(f"{library.name} {cell} {hook}", characterise.characterise,
+                                            (self.kit, library, cell, hook, self.corners(library), self.build))
+                                           for library in self.libraries for cell in self.cells(kind) for hook in hooks])
 
     def hooked(self, step):
         """The hooks other than nominal that were asked for; a step that judges hooks says so when there are none."""
@@ -206,7 +209,7 @@ class Flow:
     def playback(self):
         from mostrain import playback
         if hooks := self.hooked("playback"):
-            playback.run(self.kit, self.libraries, self.cells(characterised=True), hooks, self.build)
+            playback.run(self.kit, self.libraries, self.cells("hooked"), hooks, self.build)
 
     def capacitance(self):
         from mostrain import capacitance
@@ -215,19 +218,24 @@ class Flow:
     def report(self):
         from mostrain import report
         if hooks := self.hooked("report"):
-            report.run(self.kit, self.libraries, self.cells(characterised=True), self.build, hooks)
+            report.run(self.kit, self.libraries, self.cells("hooked"), self.build, hooks)
+
+    def summary(self):
+        from mostrain import summary
+        summary.run(self.kit, self.libraries, self.cells("characterised"), self.build)
 
     def audit(self):
         from mostrain import audit
         if hooks := self.hooked("audit"):
-            audit.run(self.kit, self.libraries, self.cells(characterised=True), hooks, self.build)
+            audit.run(self.kit, self.libraries, self.cells("hooked"), hooks, self.build)
 
     def liberty(self):
         from mostrain import liberty
         for library in self.libraries:
             for hook in self.hooks:
                 for corner in self.corners(library):
-                    path, kept, left = liberty.write(self.kit, library, hook, corner, self.build, self.chosen)
+                    cells = self.cells("characterised" if hook == "nominal" else "hooked")
+                    path, kept, left = liberty.write(self.kit, library, hook, corner, self.build, cells)
                     print(f"liberty {library.name} {hook} {corner.name}: {path} ({', '.join(kept)})", flush=True)
                     for cell in left:
                         print(f"liberty {library.name} {hook} {corner.name}: left out {cell}", flush=True)

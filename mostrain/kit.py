@@ -66,6 +66,7 @@ class Kit:
     libraries: dict
     cells: dict
     characterised: tuple
+    hooked: tuple
     grid: dict
 
     def library(self, name):
@@ -88,6 +89,7 @@ def load(path=CELLS):
                             three_state=dict(entry.get("three_state", {})), clock=entry.get("clock", ""), ff=dict(entry.get("ff", {})))
                  for name, entry in table["cell"].items()}
         characterised = tuple(table["characterised"])
+        hooked = tuple(table["hooked"])
         grid = {key: float(table["grid"][key]) for key in ("fastest_ns", "max_transition_ns", "lightest_pf")}
         grid |= {key: int(table["grid"][key]) for key in ("slews", "loads")}
     except (KeyError, TypeError, ValueError) as error:
@@ -95,7 +97,10 @@ def load(path=CELLS):
     for name in characterised:
         if name not in cells:
             raise Failure(f"{path}: characterised names {name}, which is no cell")
-    return Kit(libraries, cells, characterised, grid)
+    for name in hooked:
+        if name not in characterised:
+            raise Failure(f"{path}: hooked names {name}, which is not characterised")
+    return Kit(libraries, cells, characterised, hooked, grid)
 
 
 def locked(library, root=ROOT):

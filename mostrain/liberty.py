@@ -103,9 +103,10 @@ class Writer:
                 for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     lines += self.table(name, "lu_table_template", axes["slews"], axes["loads"], arc[name], self.conventions.time, " " * 16)
                 lines.append("            }")
-                lines += ["            internal_power () {", f'                related_pin : "{arc["related_pin"]}";']
+            for entry in (entry for entry in tables["power"] if entry["pin"] == pin):
+                lines += ["            internal_power () {", f'                related_pin : "{entry["related_pin"]}";']
                 for name in ("rise_power", "fall_power"):
-                    lines += self.table(name, "power_lut_template", axes["slews"], axes["loads"], arc[name], energy, " " * 16)
+                    lines += self.table(name, "power_lut_template", axes["slews"], axes["loads"], entry[name], energy, " " * 16)
                 lines.append("            }")
             lines.append("        }")
         return lines + ["    }"]

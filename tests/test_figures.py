@@ -179,13 +179,13 @@ def test_internal_energy_of_each_output_edge(simulated):
     library, _, tables, values = simulated
     vdd = tables["corner"]["vdd"]
     axes = tables["outputs"]["Y"]
-    (arc,) = tables["arcs"]
+    (power,) = tables["power"]
     i, j = len(axes["slews"]) // 2, len(axes["loads"]) // 2
     load = axes["loads"][j]
     rise = -(values["supply_rise"] + values["well_rise"]) * vdd - load * vdd ** 2
     fall = -(values["supply_fall"] + values["well_fall"]) * vdd
-    assert arc["rise_power"][i][j] == pytest.approx(rise, rel=0.01, abs=0)
-    assert arc["fall_power"][i][j] == pytest.approx(fall, rel=0.01, abs=0)
+    assert power["rise_power"][i][j] == pytest.approx(rise, rel=0.01, abs=0)
+    assert power["fall_power"][i][j] == pytest.approx(fall, rel=0.01, abs=0)
     assert abs(rise - fall) > 0.5 * abs(rise)
 
 

@@ -35,7 +35,7 @@ def test_xnor2_fall_arc_moves_with_a_weaker_inner_pull_up(tmp_path):
             heaviest = job.heaviest("Y")
             state = next(one for one in job.sensitisations if one.pin == "A" and dict(one.state) == {"B": 1})
             point = (state, "fall", kit.grid["fastest_ns"] * 1e-9, heaviest)
-            job.simulate([point])
+            job.simulate([point], "grid")
             delays[name] = job.cache[point]["delay"]
 
     # the design's audit allows a fall arc to move by 0.5 % or 0.5 ps at this entry

@@ -30,8 +30,8 @@ def place(build, library, case, cell="inv_8"):
     return path
 
 
-def write(build, library, cells=None):
-    return liberty.write(KIT, KIT.library(library), "nominal", corner(library), build, cells)
+def write(build, library, cells=("inv_8",)):
+    return liberty.write(KIT, KIT.library(library), "nominal", corner(library), build, list(cells))
 
 
 def opensta(path, folder):
@@ -101,7 +101,8 @@ def test_written_figures_are_in_the_header_units(written):
     for name, parent, scale in (("cell_rise", timing, 1e-9), ("rise_transition", timing, 1e-9), ("cell_fall", timing, 1e-9),
                                 ("fall_transition", timing, 1e-9), ("rise_power", power, 1e-12), ("fall_power", power, 1e-12)):
         found = parent.get_groups(name)[0]
-        assert found.get_array("values") == pytest.approx(np.array(tables["arcs"][0][name]) / scale, rel=1e-5, abs=0)
+        source = tables["power" if parent is power else "arcs"][0]
+        assert found.get_array("values") == pytest.approx(np.array(source[name]) / scale, rel=1e-5, abs=0)
         assert found.get_array("index_1")[0] == pytest.approx(np.array(tables["outputs"]["Y"]["slews"]) / 1e-9, rel=1e-5, abs=0)
         assert found.get_array("index_2")[0] == pytest.approx(np.array(tables["outputs"]["Y"]["loads"]) / 1e-12, rel=1e-5, abs=0)
 
@@ -206,3 +207,31 @@ def test_table_that_lacks_a_figure_fails(tmp_path):
     with pytest.raises(Failure, match="sky130_fd_sc_hd__inv_8.json lacks 'capacitance'"):
         write(build, "hd")
     assert earlier.read_text() == "earlier\n"
+
+
+def xnor2_tables():
+    """Tables of xnor2_1 in its four timing groups and two power groups, with inv_8's figures in each."""
+    tables = json.loads((TABLES / "sky130_fd_sc_hd__inv_8.json").read_text())
+    (arc,), (power,) = tables["arcs"], tables["power"]
+    tables |= {"cell": KIT.library("hd").full("xnor2_1"), "capacitance": {pin: tables["capacitance"]["A"] for pin in ("A", "B")},
+               "leakage": [{"when": when, "power": 1e-12} for when in ("!A&!B", "!A&B", "A&!B", "A&B")]}
+    tables["arcs"] = [arc | {"related_pin": pin, "timing_sense": sense} for pin in ("A", "B") for sense in ("negative_unate", "positive_unate")]
+    tables["power"] = [power | {"related_pin": pin} for pin in ("A", "B")]
+    return tables
+
+
+def test_senses_are_split_and_each_related_pin_has_one_power_group(tmp_path):
+    build = tmp_path / "build"
+    path = place(build, "hd", "sky130_fd_sc_hd__inv_8.json", cell="xnor2_1")
+    path.write_text(json.dumps(xnor2_tables()))
+    written, kept, _ = write(build, "hd", ["xnor2_1"])
+    assert kept == ["xnor2_1"]
+    (cell,) = parse_liberty(written.read_text()).get_groups("cell")
+    (output,) = [pin for pin in cell.get_groups("pin") if text(pin.args[0]) == "Y"]
+    timing = [(text(group["related_pin"]), text(group["timing_sense"])) for group in output.get_groups("timing")]
+    assert timing == [("A", "negative_unate"), ("A", "positive_unate"), ("B", "negative_unate"), ("B", "positive_unate")]
+    assert all(group.get("when") is None for group in output.get_groups("timing"))
+    # signoff adds every power table under one related pin and when, so a second group would count the energy twice
+    assert [text(group["related_pin"]) for group in output.get_groups("internal_power")] == ["A", "B"]
+    assert opensta(written, tmp_path) == (0, [], 1)
+    assert yosys(written, tmp_path) == (0, [], 1)

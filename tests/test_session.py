@@ -50,7 +50,7 @@ def run(folder, series, divider=""):
         point = (job.sensitisations[0], "rise", SLEW, LOAD)
         first = job.window(*point)
         try:
-            job.simulate([point])
+            job.simulate([point], "grid")
             job.failure = None
         except Failure as error:
             job.failure = error

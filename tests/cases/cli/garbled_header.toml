@@ -1,6 +1,7 @@
 # The hd library of cells.toml with a shipped header that is not Liberty.
 # The header path is relative to the repository, where mostrain is run.
 characterised = ["inv_8"]
+hooked = []
 
 [grid]
 fastest_ns = 0.01

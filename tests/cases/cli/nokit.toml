@@ -1,5 +1,6 @@
 # A cell table whose one library is a kit that does not exist.
 characterised = ["inv_8"]
+hooked = []
 
 [grid]
 fastest_ns = 0.01

@@ -1,5 +1,6 @@
 # Two libraries of one cell, so that the derate tests can place a finger table in each.
 characterised = ["inv_8"]
+hooked = []
 
 [grid]
 fastest_ns = 0.01

@@ -1,2 +1,3 @@
 characterised = ["inv_8"
+hooked = []
 [grid

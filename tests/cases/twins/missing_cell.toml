@@ -1,5 +1,6 @@
 # A cell table that names a cell, inv_99, which no kit library holds.
 characterised = ["inv_8"]
+hooked = []
 
 [grid]
 fastest_ns = 0.01

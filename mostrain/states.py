@@ -1,0 +1,94 @@
+import dataclasses
+import itertools
+
+from mostrain import logic
+from mostrain.errors import Failure
+
+EDGES = ("rise", "fall")
+TIE = 0.1
+
+
+@dataclasses.dataclass(frozen=True)
+class Sensitisation:
+    """One side state of one arc, with the input edge that makes each output edge."""
+
+    output: str
+    pin: str
+    state: tuple
+    sense: str
+
+    def input_edge(self, output_edge):
+        same = self.sense == "positive_unate"
+        return output_edge if same else ("fall" if output_edge == "rise" else "rise")
+
+    @property
+    def when(self):
+        return logic.when(dict(self.state))
+
+
+@dataclasses.dataclass(frozen=True)
+class Group:
+    """The side states of one pin pair and sense, which Liberty writes as one timing group with no when."""
+
+    output: str
+    pin: str
+    sense: str
+    members: tuple
+
+
+def sensitisations(cell):
+    if cell.three_state or cell.ff:
+        raise Failure(f"{cell.name}: three-state and sequential arcs are not built yet")
+    found = []
+    for output, function in cell.outputs.items():
+        for pin in cell.inputs:
+            states = list(logic.sensitising(function, cell.inputs, pin))
+            found += [Sensitisation(output, pin, tuple(state.items()), sense) for state, sense in states]
+    if not found:
+        raise Failure(f"{cell.name}: no input changes any output")
+    return found
+
+
+def groups(found):
+    """One group per output, input pin and sense, in the order of the sensitisations."""
+    keyed = {}
+    for one in found:
+        keyed.setdefault((one.output, one.pin, one.sense), []).append(one)
+    return [Group(output, pin, sense, tuple(members)) for (output, pin, sense), members in keyed.items()]
+
+
+def largest(values):
+    """The largest value and the index of the one that gave it (the first on a tie)."""
+    at = max(range(len(values)), key=lambda index: (values[index], -index))
+    return values[at], at
+
+
+def screening_points(slews, loads):
+    """The four corners of the grid and its middle entry."""
+    corners = list(itertools.product((slews[0], slews[-1]), (loads[0], loads[-1])))
+    return corners + [(slews[len(slews) // 2], loads[len(loads) // 2])]
+
+
+def screen(members, value, points, bound):
+    """The side states that the table keeps, from their delays at the screening points.
+
+    The state that is slowest at the most points is kept first. Another is added while some state is slower than every
+    kept one by more than a tenth of the arc bound at some point, the one with the largest excess first, since states
+    that differ by less are the same delay within the measurement. value(member, slew, load) reads a state's delay."""
+    if len(members) == 1:
+        return list(members)
+    delays = [[value(member, slew, load) for slew, load in points] for member in members]
+    wins = [0] * len(members)
+    for at in range(len(points)):
+        wins[largest([row[at] for row in delays])[1]] += 1
+    kept = [largest(wins)[1]]
+    while True:
+        excess = []
+        for one, row in enumerate(delays):
+            margins = [(row[at] - max(delays[other][at] for other in kept)) / max(bound[0] / 100 * abs(row[at]), bound[1])
+                       for at in range(len(points))]
+            excess.append(max(margins) if one not in kept else float("-inf"))
+        largest_excess, one = largest(excess)
+        if largest_excess <= TIE:
+            return [member for at, member in enumerate(members) if at in kept]
+        kept.append(one)

@@ -1,0 +1,114 @@
+import json
+import statistics
+from pathlib import Path
+
+from mostrain import files
+from mostrain import kit as kits
+from mostrain.errors import Failure
+
+HOOK = "nominal"
+KIT_CORNERS = ("tt_025", "tt_100")
+
+
+def job(build, library, corner, full):
+    path = Path(build, "tables", library, HOOK, corner, f"{full}.json")
+    try:
+        found = json.loads(path.read_text())
+        return {key: found[key] for key in ("transients", "entries", "transients_per_entry", "seconds", "model_load_seconds", "spent",
+                                            "loose", "misses", "outputs", "arcs")}
+    except FileNotFoundError:
+        raise Failure(f"table file {path} is missing") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise Failure(f"table file {path} cannot be read ({error})") from None
+
+
+def kit_medians(build, library, corner):
+    """The median error against the kit's tables of each cell, from signoff's reference table of the full configuration."""
+    path = Path(build, "signoff", library, "models", f"reference.{corner}.csv")
+    errors = {}
+    for row in files.table(path, "reference table", ("cell",), ("own_ps", "kit_ps")):
+        if row["kit_ps"] == 0:
+            raise Failure(f"{path}: a kit figure of zero gives no relative error")
+        errors.setdefault(row["cell"], []).append(abs(row["own_ps"] - row["kit_ps"]) / abs(row["kit_ps"]) * 100)
+    return {cell: statistics.median(values) for cell, values in errors.items()}
+
+
+def arc_errors(build, library):
+    """The largest arc error of each cell over signoff's arc items: the table against the slowest ngspice figure, in percent and ps."""
+    path = Path(build, "signoff", library, "report.json")
+    try:
+        items = json.loads(path.read_text())["checks"]["arcs"]["items"]
+    except FileNotFoundError:
+        raise Failure(f"sign-off report {path} is missing; run signoff run signoff/{library}.toml first") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise Failure(f"sign-off report {path} holds no arcs check ({error})") from None
+    worst = {}
+    for item in items:
+        if "table_ps" not in item:
+            continue
+        try:
+            cell, corner, kind = item["name"].split("/")[:3]
+            table, simulated = float(item["table_ps"]), max(float(value) for value in item["ngspice_ps"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise Failure(f"{path}: arc item {item.get('name')!r} cannot be read ({error})") from None
+        error = (abs(table - simulated) / abs(simulated) * 100 if simulated else float("inf"), abs(table - simulated), item["name"])
+        worst[cell] = max(worst.get(cell, error), error)
+    return worst
+
+
+def rows(kit, libraries, cells, build):
+    found = []
+    for library in libraries:
+        corners = kits.corners(library.name)
+        medians = {corner: kit_medians(build, library.name, corner) for corner in KIT_CORNERS if corner in library.shipped}
+        errors = arc_errors(build, library.name)
+        for cell in cells:
+            full = library.full(cell)
+            jobs = {corner: job(build, library.name, corner, full) for corner in corners}
+            if full not in errors:
+                raise Failure(f"the sign-off report of {library.name} judges no arc of {full}")
+            for corner, median in medians.items():
+                if full not in median:
+                    raise Failure(f"the reference table of {library.name} at {corner} holds no entry of {full}")
+            found.append({"library": library.name, "cell": cell, "jobs": jobs, "error": errors[full],
+                          "medians": {corner: median[full] for corner, median in medians.items()}})
+    return found
+
+
+def markdown(found, run):
+    lines = ["# Gate cells, nominal", "",
+             f"Written by `mostrain summary` from the nominal tables and the sign-off reports of `signoff/hd.toml` and `signoff/hdll.toml` of {run}.",
+             "The kit median is the median relative error of the cell's delay and slew entries against the kit's own tables, "
+             "from `signoff`'s reference table. The largest arc error is the largest relative difference between a table figure "
+             "and `signoff`'s own ngspice run over every arc item of the four corners.", "",
+             "| library | cell | kit median tt_025 % | kit median tt_100 % | largest arc error | transients per entry | job time |",
+             "|---|---|---:|---:|---|---:|---:|"]
+    for row in found:
+        percent, seconds, item = row["error"]
+        ratios = [one["transients_per_entry"] for one in row["jobs"].values()]
+        load = {one["model_load_seconds"] for one in row["jobs"].values()}
+        time = sum(one["seconds"] for one in row["jobs"].values()) + max(load)
+        medians = [f"{row['medians'][corner]:.2f}" if corner in row["medians"] else "no kit table" for corner in KIT_CORNERS]
+        lines.append(f"| {row['library']} | {row['cell']} | {' | '.join(medians)} | {percent:.2f} % ({seconds:.2f} ps, {item}) | "
+                     f"{min(ratios):.2f} to {max(ratios):.2f} | {time:.0f} s |")
+    lines += ["", "Each job runs one session of the four corners, whose models load once. The job time is the sum of the corners and the load.", "",
+              "| library | cell | corner | grid | transients | entries | per entry | screening | centres | edges | seconds | loose checks | kept side states |",
+              "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
+    for row in found:
+        for corner, one in row["jobs"].items():
+            grid = " ".join(f"{len(axes['slews'])} x {len(axes['loads'])}" for axes in one["outputs"].values())
+            kept = "; ".join(f"{arc['related_pin']} {edge} {', '.join(arc[f'kept_{edge}'])}" for arc in one["arcs"]
+                             for edge in ("rise", "fall") if len(arc["states"]) > 1)
+            spent = one["spent"]
+            lines.append(f"| {row['library']} | {row['cell']} | {corner} | {grid} | {one['transients']} | {one['entries']} | "
+                         f"{one['transients_per_entry']:.2f} | {spent.get('screening', 0)} | {spent.get('centres', 0)} | {spent.get('edges', 0)} | "
+                         f"{one['seconds']:.1f} | {len(one['loose'])} | {kept or 'one state per group'} |")
+    return "\n".join(lines) + "\n"
+
+
+def run(kit, libraries, cells, build):
+    text = markdown(rows(kit, libraries, cells, build), f"the build{files.revision()}")
+    path = Path(build, "report", "cells.md")
+    files.replace(path, text)
+    print(text, end="", flush=True)
+    return path

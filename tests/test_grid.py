@@ -1,0 +1,226 @@
+import itertools
+import math
+
+import pytest
+
+from mostrain import grid
+
+BOUND = (5.0, 2e-12)
+
+SLEWS = [1.0, 2.0, 4.0]
+LOADS = [10.0, 20.0, 50.0, 100.0]
+TABLE = [[1.0, 2.0, 3.0, 4.0],
+         [5.0, 7.0, 11.0, 13.0],
+         [17.0, 19.0, 23.0, 29.0]]
+
+
+# Worked by hand from the four corners around each point, with u the share
+# along the slew axis and v the share along the load axis.
+@pytest.mark.parametrize("slew, load, value", [
+    # last interval of both axes, u 0.75, v 0.2: 0.25*0.8*11 + 0.75*0.8*23 + 0.25*0.2*13 + 0.75*0.2*29
+    (3.5, 60.0, 21.0),
+    # first interval of both axes, u 0.5, v 0.2: 0.5*0.8*1 + 0.5*0.8*5 + 0.5*0.2*2 + 0.5*0.2*7
+    (1.5, 12.0, 3.3),
+    # last slew interval, first load interval, u 0.25, v 0.5: 0.75*0.5*5 + 0.25*0.5*17 + 0.75*0.5*7 + 0.25*0.5*19
+    (2.5, 15.0, 9.0),
+    # on grid points
+    (2.0, 50.0, 11.0),
+    (4.0, 100.0, 29.0),
+    (1.0, 10.0, 1.0),
+    # past the last slew, u 1.5 on the last load: -0.5*13 + 1.5*29
+    (5.0, 100.0, 37.0),
+    # before the first slew, u -0.5 on the first load: 1.5*1 - 0.5*5
+    (0.5, 10.0, -1.0),
+])
+def test_interpolate_is_bilinear_in_the_index_values(slew, load, value):
+    assert grid.interpolate(SLEWS, LOADS, TABLE, slew, load) == pytest.approx(value, rel=1e-12, abs=1e-12)
+
+
+# Half the arc bound is the larger of 2.5 % of the direct value and 1 ps.
+@pytest.mark.parametrize("direct, interpolated, missed", [
+    (1000e-12, 1025.01e-12, True),
+    (1000e-12, 1024.99e-12, False),
+    (1000e-12, 974.99e-12, True),
+    (1000e-12, 975.01e-12, False),
+    (-100e-12, -102.51e-12, True),
+    (-100e-12, -102.49e-12, False),
+    (10e-12, 11.01e-12, True),
+    (10e-12, 10.99e-12, False),
+    (10e-12, 8.99e-12, True),
+    (10e-12, 9.01e-12, False),
+    (0.0, 1.01e-12, True),
+    (0.0, 0.99e-12, False),
+])
+def test_misses_takes_half_of_the_larger_bound(direct, interpolated, missed):
+    assert grid.misses(direct, interpolated, BOUND) is missed
+
+
+# A parabola's second difference is exact on any spacing, so the estimated
+# miss at an interval's middle is -h^2 f''/8 there: f = 3 x^2 has f'' = 6.
+def test_interval_errors_of_a_parabola_are_exact():
+    axis = [1.0, 2.0, 4.0, 7.0]
+    values = [3 * x * x for x in axis]
+    errors = grid.interval_errors(axis, values)
+    assert errors == pytest.approx([-6 * h * h / 8 for h in (1.0, 2.0, 3.0)], rel=1e-12, abs=0)
+    middle = 3.0
+    assert errors[1] == pytest.approx(3 * middle ** 2 - (values[1] + values[2]) / 2, rel=1e-12, abs=0)
+
+
+def test_interval_error_takes_the_larger_curvature_of_its_ends_in_either_order():
+    axis = [0.0, 1.0, 2.0, 3.0, 4.0]
+    bent_left = [0.0, 0.0, 0.0, 1.0, 2.0]
+    bent_right = [2.0, 1.0, 0.0, 0.0, 0.0]
+    # one node bends by a second difference of 1 over unit steps, f'' = 1, so h^2 f''/8 = 0.125
+    assert grid.interval_errors(axis, bent_left) == pytest.approx([0.0, -0.125, -0.125, 0.0], abs=1e-12)
+    assert grid.interval_errors(axis, bent_right) == pytest.approx([0.0, -0.125, -0.125, 0.0][::-1], abs=1e-12)
+
+
+def test_second_differences_need_three_values():
+    with pytest.raises(ValueError):
+        grid.second_derivatives([1.0, 2.0], [1.0, 2.0])
+
+
+class Surface:
+    """A table source from a function of slew and load, counting runs by purpose."""
+
+    def __init__(self, function, keys=("delay",)):
+        self.function = function
+        self.keys = [("arc", "rise", key) for key in keys]
+        self.ran = {}
+
+    def run(self, points, purpose):
+        for point in points:
+            self.ran.setdefault(point, purpose)
+
+    def value(self, key, slew, load):
+        assert (slew, load) in self.ran, f"{slew}, {load} was read before it was run"
+        return self.function(slew, load)
+
+    def count(self, purpose):
+        return sum(1 for one in self.ran.values() if one == purpose)
+
+
+# The figures below stay under 40 ps, where the 2 ps floor of the bound holds,
+# so a quarter of the bound is 0.5 ps everywhere. Index values are positive, as
+# slews and loads are, since new values split an interval geometrically. On unit steps f = a s^2 has an
+# estimated miss of a/4 at every interval's middle.
+@pytest.mark.parametrize("curvature, split", [
+    (1.96e-12, False),
+    (2.04e-12, True),
+])
+def test_place_splits_an_interval_just_past_a_quarter_of_the_bound(curvature, split):
+    surface = Surface(lambda slew, load: curvature * slew ** 2)
+    placer = grid.Grid(surface, BOUND)
+    slews, loads = [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]
+    placer.run(slews, loads)
+    placed = placer.place(slews, loads)
+    # each interval is split in two parts of equal ratio
+    if split:
+        assert placed == ([1.0, 1.414, 2.0, 2.449, 3.0], loads)
+    else:
+        assert placed == (slews, loads)
+
+
+def test_subdivide_and_widen_keep_the_count_limit():
+    assert grid.subdivide(1.0, 16.0, 4) == [2.0, 4.0, 8.0]
+    axis = [1.0, 16.0, 256.0]
+    assert grid.widen(axis, {0: 4, 1: 2}, 16) == [1.0, 2.0, 4.0, 8.0, 16.0, 64.0, 256.0]
+    # the interval that needs the most parts comes first; one that would pass the limit is left
+    assert grid.widen(axis, {0: 2, 1: 4}, 6) == [1.0, 16.0, 32.0, 64.0, 128.0, 256.0]
+    assert grid.widen(axis, {0: 4, 1: 2}, 6) == [1.0, 2.0, 4.0, 8.0, 16.0, 256.0]
+
+
+# The case of the design review (RC2): curvatures of opposite sign along slew
+# and load cancel at a cell's centre, so a centre alone passes while the edge
+# middles miss. On unit steps f = c (s^2 - l^2) misses by nothing at a centre,
+# by c/4 at each edge middle, and its estimate along either axis is c/4.
+@pytest.mark.parametrize("curvature, edges", [
+    (1.96e-12, False),
+    (2.04e-12, True),
+])
+def test_edges_are_run_where_an_estimate_passes_a_quarter_of_the_bound(curvature, edges):
+    surface = Surface(lambda slew, load: curvature * (slew ** 2 - load ** 2))
+    placer = grid.Grid(surface, BOUND)
+    slews, loads = [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]
+    placer.run(slews, loads)
+    findings, _ = placer.check(slews, loads)
+    centres = [one for one in findings if one["at"] == "centre"]
+    assert len(centres) == 4 and all(abs(one["direct"] - one["interpolated"]) < 1e-18 for one in centres)
+    middles = [one for one in findings if one["at"] == "edge"]
+    if edges:
+        # every cell runs its two slew edges and its two load edges, each c/4 off
+        assert len(middles) == 16
+        assert all(abs(abs(one["direct"] - one["interpolated"]) - curvature / 4) < 1e-18 for one in middles)
+        assert surface.count("edges") == 12
+    else:
+        assert middles == [] and surface.count("edges") == 0
+
+
+# A kink at s = 1.5 ps hides from second differences, which put a quarter of
+# its true miss on the slew axis, while a load curvature of the other sign
+# cancels part of the centre's miss. On unit steps f = k |s - 1.5| - 1.6 ps l^2
+# misses by -k/2 at a slew edge middle, estimated -k/8, and by +0.4 ps at a
+# load edge middle; the centre holds -k/2 + 0.4 ps. With k = 2.4 ps the centre
+# (0.4 of the bound) and the smaller estimate (0.15) pass half the bound
+# together, so the edges are run and the slew edge misses by 0.6 of the bound.
+@pytest.mark.parametrize("kink, edges", [
+    (2.0e-12, False),
+    (2.4e-12, True),
+])
+def test_edges_are_run_where_opposite_curvatures_may_hide_a_miss(kink, edges):
+    surface = Surface(lambda slew, load: kink * abs(slew - 1.5) - 1.6e-12 * load ** 2)
+    placer = grid.Grid(surface, BOUND)
+    slews, loads = [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]
+    placer.run(slews, loads)
+    findings, _ = placer.check(slews, loads)
+    first = [one for one in findings if one["cell"] == (0, 0)]
+    (centre,) = [one for one in first if one["at"] == "centre"]
+    assert centre["direct"] - centre["interpolated"] == pytest.approx(-kink / 2 + 0.4e-12, rel=1e-9, abs=0)
+    slew_edges = [one for one in first if one["at"] == "edge" and one["axis"] == "slew"]
+    if edges:
+        assert [one["share"] for one in slew_edges] == pytest.approx([0.6, 0.6], rel=1e-9, abs=0)
+        assert placer.mend(slews, loads, findings, placer.estimates(slews, loads))[0] == [1.0, 1.414, 2.0, 3.0]
+    else:
+        assert slew_edges == []
+
+
+def test_a_centre_miss_splits_the_axis_whose_estimate_is_larger():
+    surface = Surface(lambda slew, load: 0.0)
+    placer = grid.Grid(surface, BOUND)
+    slews, loads = [1.0, 2.0, 4.0], [1.0, 2.0, 4.0]
+    placer.run(slews, loads)
+    estimates = {surface.keys[0]: grid.Estimates(along_slew=[[0.1, 0.1, 0.1], [0.0, 0.0, 0.0]],
+                                                 along_load=[[0.3, 0.0], [0.3, 0.0], [0.0, 0.0]])}
+    miss = {"key": surface.keys[0], "cell": (0, 0), "at": "centre", "axis": None, "share": 0.6}
+    assert placer.mend(slews, loads, [miss], estimates) == (slews, [1.0, 1.414, 2.0, 4.0])
+    estimates[surface.keys[0]] = grid.Estimates(along_slew=[[0.3, 0.3, 0.0], [0.0, 0.0, 0.0]],
+                                                along_load=[[0.1, 0.0], [0.1, 0.0], [0.0, 0.0]])
+    assert placer.mend(slews, loads, [miss], estimates) == ([1.0, 1.414, 2.0, 4.0], loads)
+    # where neither estimate says which axis bends, both are split
+    estimates[surface.keys[0]] = grid.Estimates(along_slew=[[0.01, 0.01, 0.0], [0.0, 0.0, 0.0]],
+                                                along_load=[[0.02, 0.0], [0.02, 0.0], [0.0, 0.0]])
+    assert placer.mend(slews, loads, [miss], estimates) == ([1.0, 1.414, 2.0, 4.0], [1.0, 1.414, 2.0, 4.0])
+    # a check within half the bound splits nothing
+    assert placer.mend(slews, loads, [miss | {"share": 0.5}], estimates) == (slews, loads)
+
+
+def delay(slew, load):
+    """A gate-like delay: intrinsic, a share of the input ramp, the load over a drive, and a bend where slow inputs meet light loads."""
+    return 15e-12 + 0.35 * slew + 4e3 * load + 2e-12 * math.sqrt(slew / 1e-12 * load / 1e-15) / (1 + load / 2e-14)
+
+
+def test_refine_meets_half_the_bound_between_all_its_values():
+    surface = Surface(delay)
+    placer = grid.Grid(surface, BOUND)
+    slews, loads, findings = placer.refine(grid.geometric(1e-11, 1.5e-9, 5), grid.geometric(5e-16, 1e-13, 5))
+    assert all(one["share"] <= grid.HALF for one in findings)
+    assert len(slews) <= grid.MOST_INDICES and len(loads) <= grid.MOST_INDICES
+    table = [[delay(slew, load) for load in loads] for slew in slews]
+
+    # unseen points: nine in every cell, none of them a point that the grid ran
+    worst = 0.0
+    for i, j in itertools.product(range(len(slews) - 1), range(len(loads) - 1)):
+        for u, v in itertools.product((0.2, 0.5, 0.8), (0.3, 0.5, 0.7)):
+            slew, load = slews[i] + u * (slews[i + 1] - slews[i]), loads[j] + v * (loads[j + 1] - loads[j])
+            worst = max(worst, grid.share(delay(slew, load) - grid.interpolate(slews, loads, table, slew, load), delay(slew, load), BOUND))
+    assert worst <= grid.HALF

@@ -1,0 +1,59 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from mostrain import summary
+from mostrain.errors import Failure
+
+CASES = Path(__file__).parent / "cases" / "summary"
+
+
+@pytest.fixture
+def build(tmp_path):
+    shutil.copytree(CASES, tmp_path, dirs_exist_ok=True)
+    return tmp_path
+
+
+# inv_8's relative errors are 10 %, 10 % and 25 %, so the median is 10 %; xnor2_1 has one entry at 5 %.
+def test_kit_median_per_cell(build):
+    assert summary.kit_medians(build, "hd", "tt_025") == pytest.approx({"sky130_fd_sc_hd__inv_8": 10.0, "sky130_fd_sc_hd__xnor2_1": 5.0},
+                                                                       rel=1e-12, abs=0)
+
+
+# inv_8 misses by 2 % and 3 %; xnor2_1's table is judged against its slower state, 200 ps, so 5 %.
+def test_largest_arc_error_per_cell_in_either_order(build):
+    path = build / "signoff" / "hd" / "report.json"
+    found = json.loads(path.read_text())
+    for items in (found["checks"]["arcs"]["items"], found["checks"]["arcs"]["items"][::-1]):
+        found["checks"]["arcs"]["items"] = items
+        path.write_text(json.dumps(found))
+        errors = summary.arc_errors(build, "hd")
+        assert errors["sky130_fd_sc_hd__inv_8"][:2] == pytest.approx((3.0, 3.0), rel=1e-12)
+        assert errors["sky130_fd_sc_hd__inv_8"][2] == "sky130_fd_sc_hd__inv_8/tt_m40/slew/A-Y/rise"
+        assert errors["sky130_fd_sc_hd__xnor2_1"][:2] == pytest.approx((5.0, 10.0), rel=1e-12)
+
+
+@pytest.mark.parametrize("part, old, new, message", [
+    ("models/reference.tt_025.csv", ",11,10", ",11,ten", "kit_ps 'ten' is no number"),
+    ("models/reference.tt_025.csv", ",11,10", ",11,0", "a kit figure of zero"),
+    ("models/reference.tt_025.csv", "own_ps", "own", "has no column own_ps"),
+    ("report.json", '"arcs"', '"arks"', "holds no arcs check"),
+    ("report.json", '"ngspice_ps": [100.0]', '"ngspice_ps": "fast"', "cannot be read"),
+])
+def test_garbled_input_fails(build, part, old, new, message):
+    path = build / "signoff" / "hd" / part
+    path.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(Failure, match=message):
+        summary.kit_medians(build, "hd", "tt_025")
+        summary.arc_errors(build, "hd")
+
+
+@pytest.mark.parametrize("part, message", [("models/reference.tt_025.csv", "reference table .* is missing"),
+                                           ("report.json", "sign-off report .* is missing")])
+def test_missing_input_fails(build, part, message):
+    (build / "signoff" / "hd" / part).unlink()
+    with pytest.raises(Failure, match=message):
+        summary.kit_medians(build, "hd", "tt_025")
+        summary.arc_errors(build, "hd")

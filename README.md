@@ -2,7 +2,7 @@
 
 mostrain is a study kit for reliability and library engineers who must decide how layout-dependent device shifts go into cell timing. It measures every gate finger of sky130 hd and hdll cells in KLayout, derates PMOS current with one declared model, realises the derate in ngspice 45 through three per-instance hooks, writes NLDM Liberty per hook at -40, 25, 100 and 125 C, and times paths through OpenSTA and ngspice.
 
-This release carries inv_8 of both libraries from the kit GDS to Liberty at the four corners, nominal and under each of the three hooks. The fingers of all twelve cells are measured, extracted, joined to their devices, derated and calibrated, and their hooked netlists are written. Everything not built yet stands in `signoff/pending`, one row each.
+This release carries inv_8, xnor2_1, a2bb2oi_1 and mux2i_1 of both libraries from the kit GDS to nominal Liberty at the four corners, and inv_8 under each of the three hooks. The fingers of all twelve cells are measured, extracted, joined to their devices, derated and calibrated, and their hooked netlists are written. Everything not built yet stands in `signoff/pending`, one row each.
 
 ## Fresh machine
 
@@ -40,12 +40,13 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | devices | `mostrain devices` | `build/devices/hooks.spice` |
 | calibrate | `mostrain calibrate` | `build/calibration/LIB.csv`, `ten_percent.csv` and `summary.md` |
 | hook | `mostrain hook` | `build/netlists/LIB/HOOK/CELL.spice` |
-| characterise | `mostrain characterise` | `build/tables/LIB/HOOK/CORNER/CELL.json` |
+| characterise | `mostrain characterise` | `build/tables/LIB/HOOK/CORNER/CELL.json`, one ngspice session per library, cell and hook |
 | liberty | `mostrain liberty` | `build/lib/LIB/HOOK/mostrain_LIB_HOOK__CORNER.lib` |
 | playback | `mostrain playback` | `build/checks/playback/LIB.json`; fails when a hooked finger misses its derate |
 | capacitance | `mostrain capacitance` | `build/checks/capacitance.json` and `.md`; fails when idmult or the replica carries capacitance |
 | audit | `mostrain audit` | `build/audit/LIB/HOOK.json`; fails when a hooked arc moves against its derate |
 | report | `mostrain report` | `build/report/hooks.md`, the delay change of each hook per arc and corner |
+| summary | `mostrain summary` | `build/report/cells.md`, kit medians, arc errors, transients per entry and job times of the nominal cells; reads the reports of `make signoff` and is not part of `mostrain run` |
 | size | `mostrain size` | K in `models/derate.toml`; not part of `mostrain run` |
 | pending | `mostrain pending` | prints the open items and fails if an accuracy gate stands among them |
 
@@ -55,7 +56,7 @@ The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, and `-
 
 | configuration | judges | run by |
 |---|---|---|
-| `signoff/hd.toml`, `signoff/hdll.toml` | the nominal libraries of all six cells | `make signoff` |
+| `signoff/hd.toml`, `signoff/hdll.toml` | the nominal libraries of all six cells | `make signoff`, which then writes `build/report/cells.md` |
 | `signoff/ci_hd.toml`, `signoff/ci_hdll.toml` | the CI sample, which is the same six cells | `make check` |
 | `signoff/hd_hooked.toml`, `signoff/hdll_hooked.toml`, with `-D hook=mulu0`, `delvto` or `idmult` | the hooked libraries of all six cells, with the planted faults | `make signoff` |
 | `signoff/ci_hd_hooked.toml`, `signoff/ci_hdll_hooked.toml`, with `-D hook=...` | the hooked CI sample, inv_8 and xnor2_1, with the planted faults | `make check` |
