@@ -132,7 +132,7 @@ After inv_8 was built, characterisation cost about four transients per written e
    * - RC4
      - A centre in every cell costs about 1.85 transients per entry, so targets of 1.5 and 1.3 could not be met, and the CI estimate left out fault rebuilds and tests.
      - Bounds of 2.2 (nominal) and 2.0 (hooked) transients per entry, goals that need estimates with spot checks, and an estimate that counts everything CI runs.
-     - Every table file records its transients by purpose, its written entries and their ratio, and ``reports/cells.md`` gives them per job. The estimate in ``reports/timing.md`` counts the builds, the tests, every sign-off run and every fault's rebuild.
+     - A centre is run where its estimate passes 0.18 of the bound and at a spot check in every fourth cell, and every centre is run when a spot check is more than 0.32 of the bound off its estimate (``doc/method.rst``, Grid, with the run that set both figures). ``tests/test_grid.py`` checks each rule just below and just past its figure. Every table file records its transients by purpose, its written entries and their ratio, and ``reports/cells.md`` gives them per job. The estimate in ``reports/timing.md`` counts the builds, the tests, every sign-off run and every fault's rebuild.
    * - RC5
      - The LOD fault moves hdll xnor2_1 F10 only if the declared SAREF exceeds about 0.69 um.
      - The model is never changed for the fault.

@@ -1,7 +1,7 @@
 Characterisation and Liberty
 ============================
 
-One job covers one library, cell and hook at all four corners, and simulates the netlist that the hook step wrote for that hook, ``build/netlists/LIB/HOOK/CELL.spice``. The nominal netlist is the extracted one as it is, and the hooked ones are described in ``doc/hooks.rst``. A job runs in its own folder, ``build/work/characterise/LIB/HOOK/CELL/``, as one ngspice process in pipe mode with one thread. The process loads the kit's combined device models once and then receives one control block after another, so the grid can grow between blocks without a second model load. It runs the corners in turn and moves from one to the next with ``option temp``, which makes ngspice evaluate every device again at the new temperature before the next analysis. A flow test compares a corner run after another in one session with a fresh session at that corner and requires 0.1 %. The four corners share their process and supply, and a job whose corners differ in either stops. The deck templates are in ``decks/``.
+One job covers one library, cell and hook at all four corners, and simulates the netlist that the hook step wrote for that hook, ``build/netlists/LIB/HOOK/CELL.spice``. The nominal netlist is the extracted one as it is, and the hooked ones are described in ``doc/hooks.rst``. A job runs in its own folder, ``build/work/characterise/LIB/HOOK/CELL/``, as one ngspice process in pipe mode with one thread. The process loads the kit's combined device models once and then receives one control block after another, so the grid can grow between blocks without a second model load. It runs the corners in turn. Before each corner it sends ``reset`` and then ``option temp``, which makes ngspice evaluate every device again at the new temperature before the next analysis. ``option temp`` alone gave the same transients as a fresh session, but one leakage state of hdll a2bb2oi_1 (A1_N and B1 and B2 high, A2_N low) came out at 0.163 pW after a change of temperature against 0.0875 pW in a fresh session at 25 C, and ``reset`` brings it back. A flow test runs that cell at tt_025 after tt_m40 in one session and requires every figure within 0.1 % of a fresh session's. The four corners share their process and supply, and a job whose corners differ in either stops. The deck templates are in ``decks/``.
 
 =============== ==========================================================
 template        content
@@ -58,8 +58,10 @@ Interpolation in the written table must not miss a direct run by more than half 
 
 1. Every entry of the grid is run. For each table, the second differences of the entries along each axis give the curvature at every index value, and the miss at the middle of each interval is estimated as h²f''/8, with f'' the larger of the interval's two ends. This costs no run.
 2. An interval whose estimate passes a quarter of the bound on some table is split into equal ratios, into as many parts as bring the estimate within a quarter, since the miss falls with the square of the step. The new rows and columns are run and the step is repeated.
-3. When no estimate passes a quarter, the centre of every cell is run. The middle of a cell edge is run along an axis whose estimate passes a quarter of the bound. It is also run along both axes where the two curvatures differ in sign and the centre's miss together with the smaller estimate passes half the bound, because the centre then holds the difference of two misses (design review RC2).
+3. When no estimate passes a quarter, the centres are checked. The estimated miss at a cell's centre is the mean of its two edge estimates along each axis, summed. A centre is run where that estimate passes 0.18 of the bound on some table, and at every fourth cell along the diagonals (i + j divisible by four) as a spot check. If a run centre differs from its estimate by more than 0.32 of the bound on some table, the estimates of that output are not trusted and every centre is run. The middle of a cell edge is run along an axis whose estimate passes a quarter of the bound. It is also run along both axes where the two curvatures differ in sign and the centre's miss, run or estimated, together with the smaller estimate passes half the bound, because the centre then holds the difference of two misses (design review RC2).
 4. A centre or edge that misses half the bound splits its interval, a centre along the axis with the larger estimate or along both where neither estimate passes a twentieth of the bound. The new cells are then placed and checked from step 1.
+
+The two figures of step 3 come from the CI run of commit d2783bf, which ran the centre of every cell of its 56 tables, 68992 centre checks in all. No check differed from its estimate by more than 0.317 of the bound, so 0.32 is taken as the trust in an estimate and 0.18 is what it leaves of half the bound. In that run 59 % of the cells had estimates of 0.18 or less, and the largest miss among them was 0.397 of the bound. The spot checks watch the estimates in every job, since a table that bends where its neighbours do not can fool second differences (``tests/test_grid.py`` plants such a kink).
 
 An axis holds at most sixteen values. A check beyond half the bound on the final grid is recorded in the table file as loose, and one beyond the whole bound as a miss, and the Liberty step leaves that cell out of the library. Every check is kept in the table file with the estimate it was judged against. A job records its transients by purpose (heaviest load, screening, grid, centres, edges, widening and capacitance), the entries it writes (one per slew, load and output edge of every timing group) and their ratio.
 

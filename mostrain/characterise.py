@@ -248,7 +248,8 @@ class Job:
                 heaviest = self.reach(written, slews, loads)
             else:
                 slews, loads, found = placer.refine(slews, loads)
-            outputs[output] = {"slews": slews, "loads": loads, "max_capacitance": heaviest}
+            outputs[output] = {"slews": slews, "loads": loads, "max_capacitance": heaviest,
+                               "estimated_centres": placer.estimated, "untrusted_estimates": placer.untrusted}
             findings += [self.finding(one) for one in found]
 
         first = outputs[self.sensitisations[0].output]
@@ -330,11 +331,18 @@ def nominal_axes(build, library, corner, cell):
         raise Failure(f"{path} holds no index values ({error})") from None
 
 
+def at_corner(session, corner):
+    """Bring a session to a corner's temperature as a fresh session would start there.
+
+    option temp alone gives the same transients, but on hdll a2bb2oi_1 an operating point after a change of
+    temperature came out 86 % off a fresh session's in one leakage state, so the circuit is reset first."""
+    session.send(f"reset\noption temp={corner.temp:g}")
+
+
 def characterise(kit, library, cell, hook, corners, build):
     """One ngspice session that runs the corners in turn, writing each corner's table as it is done.
 
-    The corners must share their process and supply, since the models and sources are loaded once; the session moves
-    from one temperature to the next with option temp, which re-evaluates every device before the next analysis."""
+    The corners must share their process and supply, since the models and sources are loaded once."""
     began = time.monotonic()
     spec = kit.cell(cell)
     full = library.full(cell)
@@ -362,7 +370,7 @@ def characterise(kit, library, cell, hook, corners, build):
         loaded = round(time.monotonic() - began, 1)
         for corner in corners:
             started = time.monotonic()
-            session.send(f"option temp={corner.temp:g}")
+            at_corner(session, corner)
             result = Job(session, spec, found, corner, kit.grid, bound).run(fixed[corner.name])
             result |= {"library": library.name, "cell": full, "hook": hook, "netlist": str(netlist), "seed": SEED,
                        "corner": dataclasses.asdict(corner), "conventions": dataclasses.asdict(found),

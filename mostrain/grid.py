@@ -11,6 +11,14 @@ ROUNDS = 6
 MOST_INDICES = 16
 MOST_PARTS = 4
 
+# Centres whose estimate passes RUN are run, and every SPOT-th cell is run as a
+# spot check. TRUST is the largest difference between a check and its estimate
+# over every check of the main job of commit d2783bf, which ran every centre,
+# rounded up to 0.32 of the bound; RUN is what it leaves of half the bound.
+RUN = 0.18
+TRUST = 0.32
+SPOT = 4
+
 # A cell whose estimated errors along both axes stay below this share of the
 # arc bound is split along both axes when its centre misses, since neither
 # estimate then points at the axis that bends.
@@ -141,6 +149,7 @@ class Grid:
 
     def __init__(self, source, bound, rounds=ROUNDS, most=MOST_INDICES):
         self.source, self.bound, self.rounds, self.most = source, bound, rounds, most
+        self.estimated, self.untrusted = 0, 0
 
     def table(self, key, slews, loads):
         return [[self.source.value(key, slew, load) for load in loads] for slew in slews]
@@ -163,23 +172,41 @@ class Grid:
         return (widen(slews, {i: parts_needed(value) for i, value in slew_shares.items() if value > QUARTER}, self.most),
                 widen(loads, {j: parts_needed(value) for j, value in load_shares.items() if value > QUARTER}, self.most))
 
+    def measured(self, key, slews, loads, i, j):
+        """The miss of interpolation at the centre of cell (i, j), signed as direct less interpolated, as a share of the bound."""
+        at = centre(slews, loads, i, j)
+        direct = self.source.value(key, *at)
+        error = direct - interpolate(slews[i:i + 2], loads[j:j + 2], self.table(key, slews[i:i + 2], loads[j:j + 2]), *at)
+        return math.copysign(share(error, direct, self.bound), error)
+
     def check(self, slews, loads):
-        """Run the centre of every cell and the edge middles that the estimates ask for, and judge the written tables there.
+        """Run the centres and edge middles that the estimates ask for, and judge the written tables there.
+
+        A centre is run where some table's estimated centre miss passes RUN, and at every SPOT-th cell along the
+        diagonals as a spot check. Where a run centre differs from its estimate by more than TRUST on some table, the
+        estimates are not trusted and every centre is run. RUN and TRUST add up to half the bound, so a centre that is
+        not run misses by at most half the bound while its estimate holds as well as it held in every check of the
+        study behind TRUST (doc/method.rst, Grid).
 
         An edge middle is run along an axis whose estimate passes a quarter of the bound, and along both axes where the
         curvatures differ in sign and the centre's miss together with the smaller estimate passes half the bound, because
         the centre then holds the difference of the two errors."""
         estimates = self.estimates(slews, loads)
         cells = list(itertools.product(range(len(slews) - 1), range(len(loads) - 1)))
-        self.source.run([centre(slews, loads, i, j) for i, j in cells], "centres")
+        run = [(i, j) for i, j in cells
+               if (i + j) % SPOT == 0 or max(abs(found.centre(i, j)) for found in estimates.values()) > RUN]
+        self.source.run([centre(slews, loads, i, j) for i, j in run], "centres")
+        if any(abs(self.measured(key, slews, loads, i, j) - estimates[key].centre(i, j)) > TRUST for key in self.source.keys for i, j in run):
+            self.untrusted += 1
+            run = cells
+            self.source.run([centre(slews, loads, i, j) for i, j in run], "centres")
+        self.estimated += len(cells) - len(run)
+
         wanted = {}
         for key, found in estimates.items():
             for i, j in cells:
                 along = dict(zip(("slew", "load"), found.cell(i, j)))
-                at = centre(slews, loads, i, j)
-                table = self.table(key, slews[i:i + 2], loads[j:j + 2])
-                direct = self.source.value(key, *at)
-                middle = share(direct - interpolate(slews[i:i + 2], loads[j:j + 2], table, *at), direct, self.bound)
+                middle = abs(self.measured(key, slews, loads, i, j)) if (i, j) in run else abs(found.centre(i, j))
                 crossed = along["slew"] * along["load"] < 0 and middle + min(map(abs, along.values())) > HALF
                 for axis, value in along.items():
                     if abs(value) > QUARTER or crossed:
@@ -191,7 +218,7 @@ class Grid:
         for key in self.source.keys:
             for i, j in cells:
                 found = estimates[key]
-                points = [("centre", None, centre(slews, loads, i, j), found.centre(i, j))]
+                points = [("centre", None, centre(slews, loads, i, j), found.centre(i, j))] if (i, j) in run else []
                 points += [("edge", axis, point, found.edge(i, j, axis, side)) for axis in ("slew", "load")
                            for side, point in enumerate(edges.get(((i, j), axis), ()))]
                 table = self.table(key, slews[i:i + 2], loads[j:j + 2])

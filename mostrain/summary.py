@@ -1,8 +1,10 @@
 import json
+import math
 import statistics
 from pathlib import Path
 
-from mostrain import files
+from mostrain import files, grid
+from mostrain.characterise import CHECK_FIELDS
 from mostrain import kit as kits
 from mostrain.errors import Failure
 
@@ -11,15 +13,24 @@ KIT_CORNERS = ("tt_025", "tt_100")
 
 
 def job(build, library, corner, full):
+    """A job's figures, with its largest check and the largest difference between a check and its estimate, as shares of the bound."""
     path = Path(build, "tables", library, HOOK, corner, f"{full}.json")
+    bound = kits.arc_bound(library)
     try:
         found = json.loads(path.read_text())
-        return {key: found[key] for key in ("transients", "entries", "transients_per_entry", "seconds", "model_load_seconds", "spent",
-                                            "loose", "misses", "outputs", "arcs")}
+        figures = {key: found[key] for key in ("transients", "entries", "transients_per_entry", "seconds", "model_load_seconds", "spent",
+                                               "loose", "misses", "outputs", "arcs")}
+        checks = [dict(zip(CHECK_FIELDS, row)) for row in found["checks"]]
+        measured = [math.copysign(grid.share(one["direct"] - one["interpolated"], one["direct"], bound), one["direct"] - one["interpolated"])
+                    for one in checks]
     except FileNotFoundError:
         raise Failure(f"table file {path} is missing") from None
     except (ValueError, KeyError, TypeError) as error:
         raise Failure(f"table file {path} cannot be read ({error})") from None
+    if not checks:
+        raise Failure(f"table file {path} records no check")
+    return figures | {"checks": len(checks), "largest_check": max(map(abs, measured)),
+                      "off_estimate": max(abs(value - one["estimated"]) for value, one in zip(measured, checks))}
 
 
 def kit_medians(build, library, corner):
@@ -92,8 +103,11 @@ def markdown(found, run):
         lines.append(f"| {row['library']} | {row['cell']} | {' | '.join(medians)} | {percent:.2f} % ({seconds:.2f} ps, {item}) | "
                      f"{min(ratios):.2f} to {max(ratios):.2f} | {time:.0f} s |")
     lines += ["", "Each job runs one session of the four corners, whose models load once. The job time is the sum of the corners and the load.", "",
-              "| library | cell | corner | grid | transients | entries | per entry | screening | centres | edges | seconds | loose checks | kept side states |",
-              "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
+              "The checks are the centres and edge middles that the grid ran, judged on the written table. The largest check is the largest "
+              "miss as a share of the arc bound, and off estimate is the largest difference between a check and the miss that second "
+              "differences estimated for it, in the same share.", "",
+              "| library | cell | corner | grid | transients | entries | per entry | screening | centres | edges | centres estimated | seconds | checks | largest check | off estimate | kept side states |",
+              "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
     for row in found:
         for corner, one in row["jobs"].items():
             grid = " ".join(f"{len(axes['slews'])} x {len(axes['loads'])}" for axes in one["outputs"].values())
@@ -102,7 +116,8 @@ def markdown(found, run):
             spent = one["spent"]
             lines.append(f"| {row['library']} | {row['cell']} | {corner} | {grid} | {one['transients']} | {one['entries']} | "
                          f"{one['transients_per_entry']:.2f} | {spent.get('screening', 0)} | {spent.get('centres', 0)} | {spent.get('edges', 0)} | "
-                         f"{one['seconds']:.1f} | {len(one['loose'])} | {kept or 'one state per group'} |")
+                         f"{sum(axes.get('estimated_centres', 0) for axes in one['outputs'].values())} | "
+                         f"{one['seconds']:.1f} | {one['checks']} | {one['largest_check']:.2f} | {one['off_estimate']:.2f} | {kept or 'one state per group'} |")
     return "\n".join(lines) + "\n"
 
 

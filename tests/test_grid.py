@@ -144,8 +144,9 @@ def test_edges_are_run_where_an_estimate_passes_a_quarter_of_the_bound(curvature
     slews, loads = [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]
     placer.run(slews, loads)
     findings, _ = placer.check(slews, loads)
+    # the centres are estimated to miss by nothing, so only the spot check of the first cell runs
     centres = [one for one in findings if one["at"] == "centre"]
-    assert len(centres) == 4 and all(abs(one["direct"] - one["interpolated"]) < 1e-18 for one in centres)
+    assert [one["cell"] for one in centres] == [(0, 0)] and abs(centres[0]["direct"] - centres[0]["interpolated"]) < 1e-18
     middles = [one for one in findings if one["at"] == "edge"]
     if edges:
         # every cell runs its two slew edges and its two load edges, each c/4 off
@@ -224,3 +225,37 @@ def test_refine_meets_half_the_bound_between_all_its_values():
             slew, load = slews[i] + u * (slews[i + 1] - slews[i]), loads[j] + v * (loads[j + 1] - loads[j])
             worst = max(worst, grid.share(delay(slew, load) - grid.interpolate(slews, loads, table, slew, load), delay(slew, load), BOUND))
     assert worst <= grid.HALF
+
+
+FIVE = [1.0, 2.0, 3.0, 4.0, 5.0]
+SPOTS = [(0, 0), (1, 3), (2, 2), (3, 1)]
+
+
+# On unit steps f = a s^2 misses by -a/4 at every centre, which is also its
+# estimate; under the 2 ps floor that is a/8 ps of the bound, and RUN (0.18)
+# lies at a = 1.44 ps. Below it only the spot checks run.
+@pytest.mark.parametrize("curvature, centres", [(1.40e-12, SPOTS), (1.48e-12, [(i, j) for i in range(4) for j in range(4)])])
+def test_centres_run_where_estimated_past_run_and_at_the_spot_checks(curvature, centres):
+    surface = Surface(lambda slew, load: curvature * slew ** 2)
+    placer = grid.Grid(surface, BOUND)
+    placer.run(FIVE, FIVE)
+    findings, _ = placer.check(FIVE, FIVE)
+    assert [one["cell"] for one in findings if one["at"] == "centre"] == centres
+    assert surface.count("centres") == len(centres)
+    assert (placer.estimated, placer.untrusted) == (16 - len(centres), 0)
+    assert all(one["share"] == pytest.approx(abs(one["estimated"]), rel=1e-6) for one in findings)
+
+
+# A kink at s = 1.5 misses by -k/2 at the centres of the first slew interval,
+# where second differences estimate -k/8; the spot check of the first cell is
+# then off its estimate by 0.1875 k per ps of the bound's 2 ps floor, which
+# passes TRUST (0.32) at k = 1.707 ps. Past it every centre is run.
+@pytest.mark.parametrize("kink, untrusted", [(1.68e-12, 0), (1.74e-12, 1)])
+def test_a_spot_check_off_its_estimate_runs_every_centre(kink, untrusted):
+    surface = Surface(lambda slew, load: kink * abs(slew - 1.5))
+    placer = grid.Grid(surface, BOUND)
+    placer.run(FIVE, FIVE)
+    findings, _ = placer.check(FIVE, FIVE)
+    centres = [one["cell"] for one in findings if one["at"] == "centre"]
+    assert placer.untrusted == untrusted
+    assert centres == ([(i, j) for i in range(4) for j in range(4)] if untrusted else SPOTS)

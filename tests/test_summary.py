@@ -57,3 +57,24 @@ def test_missing_input_fails(build, part, message):
     with pytest.raises(Failure, match=message):
         summary.kit_medians(build, "hd", "tt_025")
         summary.arc_errors(build, "hd")
+
+
+# The first check misses by 2 ps of 100 ps, 0.4 of the 5 % bound, against an
+# estimate of 0.1; the second by -0.5 ps under the 2 ps floor, -0.25 of the
+# bound, against -0.5. So the largest check is 0.4 and the largest difference 0.3.
+def test_job_figures_take_the_largest_check_and_distance_from_its_estimate_in_either_order(build):
+    path = build / "tables" / "hd" / "nominal" / "tt_025" / "sky130_fd_sc_hd__inv_8.json"
+    found = json.loads(path.read_text())
+    for checks in (found["checks"], found["checks"][::-1]):
+        path.write_text(json.dumps(found | {"checks": checks}))
+        figures = summary.job(build, "hd", "tt_025", "sky130_fd_sc_hd__inv_8")
+        assert (figures["checks"], figures["largest_check"], figures["off_estimate"]) == (2, pytest.approx(0.4, rel=1e-9), pytest.approx(0.3, rel=1e-9))
+
+
+@pytest.mark.parametrize("change, message", [({"checks": []}, "records no check"), ({"checks": [["A"]]}, "cannot be read"),
+                                             ({"checks": None}, "cannot be read")])
+def test_a_job_without_readable_checks_fails(build, change, message):
+    path = build / "tables" / "hd" / "nominal" / "tt_025" / "sky130_fd_sc_hd__inv_8.json"
+    path.write_text(json.dumps(json.loads(path.read_text()) | change))
+    with pytest.raises(Failure, match=message):
+        summary.job(build, "hd", "tt_025", "sky130_fd_sc_hd__inv_8")

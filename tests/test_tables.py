@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from mostrain import characterise, grid, states
+from mostrain import characterise
 from mostrain import kit as kits
 from mostrain.conventions import Conventions
 
