@@ -49,6 +49,8 @@ An arc whose output depends on other inputs is sensitised by every state of thos
 
 A group with more than one state is screened before its table is run. Every state runs at the four corners of the first grid and at its middle entry, for each output edge. The state that is slowest at the most of these points is kept, and another state is added while some state is slower than every kept one by more than a tenth of the arc bound at some point. States that differ by less give the same delay within the measurement, as a2bb2oi_1 B1's states with A1_N or A2_N high do to 0.01 ps. Only the kept states are run on the grid and in its checks. At each entry the table holds the delay, the transition and the energy of the kept state with the largest delay, and the table file records which state that was. Input capacitance is the largest over every state, the dropped ones too.
 
+In the CI run of commit f93cb10 every screened group of a2bb2oi_1 and mux2i_1 kept one state for each output edge at every corner of both libraries, so no two states crossed inside a grid by more than the margin there. Which of a2bb2oi_1 B1's near-equal states is kept changes from corner to corner. ``tests/test_states.py`` plants states that cross, in both orders, and cases just inside and just past the margin.
+
 Grid
 ----
 

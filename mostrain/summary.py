@@ -45,7 +45,10 @@ def kit_medians(build, library, corner):
 
 
 def arc_errors(build, library):
-    """The largest arc error of each cell over signoff's arc items: the table against the slowest ngspice figure, in percent and ps."""
+    """The largest arc error of each cell over signoff's arc items, in percent and ps, with the item that gave it.
+
+    signoff runs every side state that the arc allows. A delay is judged against the slowest state's, and any other
+    figure against the range of the states' figures, so its error is its distance from that range."""
     path = Path(build, "signoff", library, "report.json")
     try:
         items = json.loads(path.read_text())["checks"]["arcs"]["items"]
@@ -59,10 +62,11 @@ def arc_errors(build, library):
             continue
         try:
             cell, corner, kind = item["name"].split("/")[:3]
-            table, simulated = float(item["table_ps"]), max(float(value) for value in item["ngspice_ps"])
+            table, simulated = float(item["table_ps"]), [float(value) for value in item["ngspice_ps"]]
+            nearest = max(simulated) if kind == "delay" else min(max(table, min(simulated)), max(simulated))
         except (KeyError, TypeError, ValueError) as error:
             raise Failure(f"{path}: arc item {item.get('name')!r} cannot be read ({error})") from None
-        error = (abs(table - simulated) / abs(simulated) * 100 if simulated else float("inf"), abs(table - simulated), item["name"])
+        error = (abs(table - nearest) / abs(nearest) * 100 if nearest else float("inf"), abs(table - nearest), item["name"])
         worst[cell] = max(worst.get(cell, error), error)
     return worst
 
@@ -88,10 +92,11 @@ def rows(kit, libraries, cells, build):
 
 def markdown(found, run):
     lines = ["# Gate cells, nominal", "",
-             f"Written by `mostrain summary` from the nominal tables and the sign-off reports of `signoff/hd.toml` and `signoff/hdll.toml` of {run}.",
+             f"Written by `mostrain summary`{run} from the nominal tables under build/ and the sign-off reports of `signoff/hd.toml` and `signoff/hdll.toml` there.",
              "The kit median is the median relative error of the cell's delay and slew entries against the kit's own tables, "
              "from `signoff`'s reference table. The largest arc error is the largest relative difference between a table figure "
-             "and `signoff`'s own ngspice run over every arc item of the four corners.", "",
+             "and `signoff`'s own ngspice runs over every arc item of the four corners: a delay against the slowest side state "
+             "that `signoff` ran, a slew against the range of the side states' slews.", "",
              "| library | cell | kit median tt_025 % | kit median tt_100 % | largest arc error | transients per entry | job time |",
              "|---|---|---:|---:|---|---:|---:|"]
     for row in found:
@@ -122,7 +127,7 @@ def markdown(found, run):
 
 
 def run(kit, libraries, cells, build):
-    text = markdown(rows(kit, libraries, cells, build), f"the build{files.revision()}")
+    text = markdown(rows(kit, libraries, cells, build), files.revision())
     path = Path(build, "report", "cells.md")
     files.replace(path, text)
     print(text, end="", flush=True)

@@ -22,7 +22,9 @@ def test_kit_median_per_cell(build):
                                                                        rel=1e-12, abs=0)
 
 
-# inv_8 misses by 2 % and 3 %; xnor2_1's table is judged against its slower state, 200 ps, so 5 %.
+# inv_8 misses by 2 % and 3 %. xnor2_1's delay is judged against its slower
+# state, 200 ps, so 5 %, and its slews against the range of 125 to 160 ps, so
+# 130 ps inside it misses by nothing and 119 ps by 6 ps, 4.8 % of 125 ps.
 def test_largest_arc_error_per_cell_in_either_order(build):
     path = build / "signoff" / "hd" / "report.json"
     found = json.loads(path.read_text())
@@ -33,6 +35,11 @@ def test_largest_arc_error_per_cell_in_either_order(build):
         assert errors["sky130_fd_sc_hd__inv_8"][:2] == pytest.approx((3.0, 3.0), rel=1e-12)
         assert errors["sky130_fd_sc_hd__inv_8"][2] == "sky130_fd_sc_hd__inv_8/tt_m40/slew/A-Y/rise"
         assert errors["sky130_fd_sc_hd__xnor2_1"][:2] == pytest.approx((5.0, 10.0), rel=1e-12)
+        found["checks"]["arcs"]["items"] = [item for item in items if "delay/A-Y/rise" not in item["name"]]
+        path.write_text(json.dumps(found))
+        errors = summary.arc_errors(build, "hd")
+        assert errors["sky130_fd_sc_hd__xnor2_1"][:2] == pytest.approx((4.8, 6.0), rel=1e-12)
+        assert errors["sky130_fd_sc_hd__xnor2_1"][2] == "sky130_fd_sc_hd__xnor2_1/tt_100/slew/A-Y/rise"
 
 
 @pytest.mark.parametrize("part, old, new, message", [
