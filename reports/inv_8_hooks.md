@@ -47,3 +47,7 @@ A hooked job runs on the index values of the nominal job of the same library and
 | hdll | idmult | 476 to 576 | 32.7 to 40.4 s | 0.7750 to 0.7863 pF | 7 to 10 |
 
 The idmult jobs take about 40 % longer than the other hooked jobs, for the eight replicas and their controlled sources. No centre of the 32 tables lies beyond the whole arc bound. The 267 centres beyond half the bound reach at most 0.79 of the whole bound.
+
+## Rebuilt on placed index values
+
+The hooked inv_8 tables were rebuilt on the index values that the nominal jobs place since commit f93cb10, 16 slews by 16 loads in each library and corner. In the main job of commit f93cb10 (`make build` with `JOBS=6` on six cores of this machine) every hooked table met half the arc bound at every check, and the audit passed on both edges for every library and hook. `signoff run` on `hd_hooked` and `hdll_hooked` for each hook, on that build, ended in SIGNOFF OPEN, open only on the cells not characterised under the hooks, and caught both faults in each run. The delay changes of the main job of commit 024433f, whose tables equal these, are in `reports/hooks.md`.

@@ -4,26 +4,33 @@
 
 | run | what | wall time |
 |---|---|---|
-| CI run of commit b5c59ec | `.ci/run` in a fresh clone with an empty HOME and `JOBS=2`, held to two cores with `taskset -c 0,1` while other work ran on the remaining six | 1184 s in all |
-| main job of commit f0b523c | `make` with `JOBS=6` on six cores, beside the CI run of commit 993c659 on the other two | 256 s, nearly all of it `mostrain run` |
-| CI run of commit 3d38540 | `.ci/run` in a fresh clone with an empty HOME and `JOBS=2`, nominal inv_8 only | 383 s in all |
+| CI run of commit f93cb10 | `.ci/run` in a fresh clone with an empty HOME and `JOBS=2`, held to two cores with `taskset -c 0,1` while other work ran on the remaining six | 2191 s in all, green |
+| CI run of commit d2783bf | the same, before centres were estimated and before each corner started from a reset; it ended in SIGNOFF FAIL on one leakage state of hdll a2bb2oi_1, which the reset mends | 1649 s to build the sample, 216 s of tests |
+| main job of commit 024433f | `make` in a fresh clone with an empty HOME on all eight cores of this machine, with the default `JOBS` of eight | 540 s, of which `mostrain run` took 507 s |
 
-| stage of the CI run of b5c59ec | time |
+| stage of the CI run of f93cb10 | time |
 |---|---|
-| install (venv and PyPI packages) | 38 s |
-| build the CI sample (`mostrain -j 2 run`) | 578 s |
-| of which extraction of twelve cells | 17.8 s |
-| of which calibration of both libraries and the ten-percent points | 14.0 s |
-| of which 8 nominal and 24 hooked inv_8 jobs | 521 s |
-| of which playback and capacitance checks | 19.2 s |
-| tests (`pytest`, 460 tests) | 209 s |
-| sign-off of `ci_hd`, `ci_hdll` and the hooked CI configurations for three hooks, with their faults | 359 s |
+| install (venv and PyPI packages) | 30 s |
+| build the CI sample (`mostrain -j 2 run`) | 1331 s |
+| of which extraction of twelve cells | 14.8 s |
+| of which calibration of both libraries and the ten-percent points | 10.8 s |
+| of which 8 nominal sessions (four cells, two libraries) and 6 hooked inv_8 sessions, 56 tables in all | 1274 s |
+| of which playback and capacitance checks | 23.7 s |
+| tests (`pytest`, 517 tests) | 252 s |
+| sign-off of `ci_hd`, `ci_hdll` and the hooked CI configurations for three hooks, with their faults | 577 s |
 
-Each hooked sign-off run took about 75 to 100 s, of which the faults check took 46 to 61 s. Each fault rebuilds the derates, the calibration and the netlists of one library and the one inv_8 job at tt_025 that the audit reads.
+## Sessions
 
-## inv_8 jobs
+A job is one ngspice session for one library, cell and hook, which loads the models once (5 to 9 s) and runs the four corners in turn. The session times of the CI run of f93cb10 on two cores, with the model load, were:
 
-A job loads the models once, which took 8 s in an ngspice session on this machine, and then runs 1054 to 1352 transients (see the inv_8 report). In the CI run above a job took 50.0 to 58.3 s, so about 37 ms a transient after the model load.
+| cell | hd nominal | hdll nominal | hd hooked, mulu0, delvto, idmult | hdll hooked, mulu0, delvto, idmult |
+|---|---:|---:|---:|---:|
+| inv_8 | 116 s | 95 s | 119, 121, 209 s | 131, 146, 177 s |
+| xnor2_1 | 211 s | 157 s | not hooked yet | not hooked yet |
+| a2bb2oi_1 | 258 s | 197 s | not in the hooked sample | not in the hooked sample |
+| mux2i_1 | 213 s | 188 s | not in the hooked sample | not in the hooked sample |
+
+The 56 tables of that run took 61854 transients in 2249 s of corner time, 36 ms a transient. Transients per written entry ran from 1.34 to 1.71 in the nominal jobs and from 1.47 to 1.70 in the hooked ones, against 4.1 on the first inv_8 build; `reports/cells.md` gives them per job. The CI run of d2783bf, which ran the centre of every cell, took 1649 s to build the same sample.
 
 The time step was chosen by one comparison on hd inv_8 at tt_025, run in one ngspice session per setting on 2026-12-19, at nine points of slew (10 ps, 150 ps, 1.5 ns) and load (0.5 fF, 20 fF, 1 pF) for each output edge. The reference is a largest step of a three-thousandth of the run with `reltol=1e-4`.
 
@@ -40,26 +47,20 @@ The time step was chosen by one comparison on hd inv_8 at tt_025, run in one ngs
 
 With `reltol=1e-5` the truncation error sets the step nearly everywhere, so halving the largest step changes little. The characterisation uses a fiftieth of the run with `reltol=1e-5`, which keeps every figure within 0.4 % of the reference at less than a third of the time of the first setting.
 
-## Estimate for the CI sample on two cores
+## Estimate for the CI sample of the design
 
-The CI sample of the design holds all six cells nominal in both libraries at four corners (48 jobs) and inv_8 and xnor2_1 hooked three ways (48 jobs). Only inv_8 is built. The nominal figures of the other cells scale the measured cost per sensitised arc edge, about 600 transients each including grid refinement, at 37 ms a transient plus 8 s of model load per job. hd a2bb2oi_1 at tt_025, run once with twelve sensitisations, took 6178 transients in 250 s, which fits that scale. The dfrtp_1 figure is the design's budget of 0.3 s a transient and about 960 transients, not a measurement. A hooked job runs on the nominal index values and cost 0.6 of its nominal job for inv_8 in the CI run of b5c59ec, and xnor2_1's hooked jobs are taken at the same share.
+The CI sample of the design holds all six cells nominal in both libraries at four corners and inv_8 and xnor2_1 under each hook. The estimate below adds, to the measured sessions above, the parts that are not built. einvp_2 is taken at three quarters of xnor2_1's nominal session, since it has three timing groups (A to Z, enable, disable) against xnor2_1's four; this is a scaling, not a measurement. dfrtp_1 is the design's figure of 300 s per corner, not a measurement. The hooked xnor2_1 sessions are xnor2_1's nominal session times the ratio of inv_8's hooked sessions to its nominal one in the same library (1.29 for hd, 1.59 for hdll).
 
-| cell | sensitisations | nominal job | hooked job |
-|---|---|---|---|
-| inv_8 | 2 | 47 s (mean of the CI run of b5c59ec) | 28 s (the same run's mean over the three hooks) |
-| a2bb2oi_1 | 12 | 250 s (measured at hd tt_025) | not in the hooked sample |
-| mux2i_1 | 6 | 130 s | not in the hooked sample |
-| xnor2_1 | 4 | 90 s | 54 s |
-| einvp_2 | 3 | 70 s | not in the hooked sample |
-| dfrtp_1 | sequential | 300 s | not in the hooked sample |
+| part of CI | core time | on two cores |
+|---|---:|---:|
+| install | | 0.5 min (measured) |
+| 8 nominal sessions of the four built cells | 1435 s (measured) | 12.0 min |
+| 2 nominal sessions of einvp_2 | 275 s (scaled) | 2.3 min |
+| 2 nominal sessions of dfrtp_1 | 2400 s (design figure) | 20.0 min |
+| 6 hooked sessions of inv_8 | 903 s (measured) | 7.5 min |
+| 6 hooked sessions of xnor2_1 | 1566 s (scaled) | 13.1 min |
+| extraction, calibration and the checks of the build | | 1.0 min (measured) |
+| tests | | 4.2 min (measured) |
+| sign-off of the eight CI runs with their faults | | 9.6 min measured; about 14 min with the cells not built and the rebuild of the far-edge fault |
 
-| part of CI | estimate on two cores |
-|---|---|
-| install | 1 minute (measured) |
-| 48 nominal jobs, 887 s per library and corner | 59 minutes |
-| 48 hooked jobs | 16 minutes |
-| extraction, calibration and the checks of the build | 1 minute (measured) |
-| tests | 4 minutes (measured with inv_8 alone) |
-| sign-off of the eight CI runs with their faults | 7 minutes (measured with inv_8 alone; more cells add simulation) |
-
-The sample would take about 88 minutes on two cores, over the 60 minutes allowed, and the nominal jobs hold it up. Slowest-state screening and placed index values, which the next cells issue brings, must bring the nominal cost per written entry down from about 4 transients.
+The sample would take about 75 minutes on two cores, over the 45 minutes that the design aims at. dfrtp_1 holds it up first, at 20 minutes from the design's figure of 960 transients of 0.3 s per corner, and the hooked xnor2_1 sessions next, at about 13 minutes. Without those two parts the sample comes to about 42 minutes.
