@@ -1,7 +1,7 @@
 Characterisation and Liberty
 ============================
 
-One job covers one library, cell and hook at all four corners, and simulates the netlist that the hook step wrote for that hook, ``build/netlists/LIB/HOOK/CELL.spice``. The nominal netlist is the extracted one as it is, and the hooked ones are described in ``doc/hooks.rst``. A job runs in its own folder, ``build/work/characterise/LIB/HOOK/CELL/``, as one ngspice process in pipe mode with one thread. The process loads the kit's combined device models once and then receives one control block after another, so the grid can grow between blocks without a second model load. It runs the corners in turn. Before each corner it sends ``reset`` and then ``option temp``, which makes ngspice evaluate every device again at the new temperature before the next analysis. ``option temp`` alone gave the same transients as a fresh session, but one leakage state of hdll a2bb2oi_1 (A1_N and B1 and B2 high, A2_N low) came out at 0.163 pW after a change of temperature against 0.0875 pW in a fresh session at 25 C, and ``reset`` brings it back. A flow test runs that cell at tt_025 after tt_m40 in one session and requires every figure within 0.1 % of a fresh session's. The four corners share their process and supply, and a job whose corners differ in either stops. The deck templates are in ``decks/``.
+One job covers one library, cell and hook at all four corners, and simulates the netlist that the hook step wrote for that hook, ``build/netlists/LIB/HOOK/CELL.spice``. The nominal netlist is the extracted one as it is, and the hooked ones are described in ``doc/hooks.rst``. A job runs in its own folder, ``build/work/characterise/LIB/HOOK/CELL/``, as one ngspice process in pipe mode with one thread. The process loads the kit's combined device models once and then receives one control block after another, so the grid can grow between blocks without a second model load. It runs the corners in turn. Before each corner it sends ``reset`` and then ``option temp``, which makes ngspice evaluate every device again at the new temperature before the next analysis. ``option temp`` alone gave the same transients as a fresh session, but in the CI run of commit d2783bf one leakage state of hdll a2bb2oi_1 at tt_025 (A1_N, B1 and B2 high, A2_N low), run after tt_m40 in the same session, was written as 0.163 pW where ``signoff``'s fresh run gave 0.0874 pW, and the sign-off failed on it. ``reset`` brings it back. A flow test runs that cell at tt_025 after tt_m40 in one session and requires every figure within 0.1 % of a fresh session's. The four corners share their process and supply, and a job whose corners differ in either stops. The deck templates are in ``decks/``.
 
 =============== ==========================================================
 template        content
@@ -47,7 +47,7 @@ Side states
 
 An arc whose output depends on other inputs is sensitised by every state of those inputs in which the input changes the output. The states of one pin pair and one sense form a timing group, which Liberty writes with no ``when``, as the kit does. xnor2_1 thus has a ``negative_unate`` and a ``positive_unate`` group for each of A and B, and mux2i_1 has two for S. A group whose states all give the same sense, such as mux2i_1 A0 or a2bb2oi_1 B1, holds the slowest of its states at each entry.
 
-A group with more than one state is screened before its table is run. Every state runs at the four corners of the first grid and at its middle entry, for each output edge. The state that is slowest at the most of these points is kept, and another state is added while some state is slower than every kept one by more than a tenth of the arc bound at some point. States that differ by less give the same delay within the measurement, as a2bb2oi_1 B1's states with A1_N or A2_N high do to 0.01 ps. Only the kept states are run on the grid and in its checks. At each entry the table holds the delay, the transition and the energy of the kept state with the largest delay, and the table file records which state that was. Input capacitance is the largest over every state, the dropped ones too.
+A group with more than one state is screened before its table is run. Every state runs at the four corners of the first grid and at its middle entry, for each output edge. The state that is slowest at the most of these points is kept, and another state is added while some state is slower than every kept one by more than a tenth of the arc bound at some point. States that differ by less give the same delay within the measurement. Only the kept states are run on the grid and in its checks. At each entry the table holds the delay, the transition and the energy of the kept state with the largest delay, and the table file records which state that was. Input capacitance is the largest over every state, the dropped ones too.
 
 In the CI run of commit f93cb10 every screened group of a2bb2oi_1 and mux2i_1 kept one state for each output edge at every corner of both libraries, so no two states crossed inside a grid by more than the margin there. Which of a2bb2oi_1 B1's near-equal states is kept changes from corner to corner. ``tests/test_states.py`` plants states that cross, in both orders, and cases just inside and just past the margin.
 

@@ -13,7 +13,7 @@ MOST_PARTS = 4
 
 # Centres whose estimate passes RUN are run, and every SPOT-th cell is run as a
 # spot check. TRUST is the largest difference between a check and its estimate
-# over every check of the main job of commit d2783bf, which ran every centre,
+# over every check of the CI run of commit d2783bf, which ran every centre,
 # rounded up to 0.32 of the bound; RUN is what it leaves of half the bound.
 RUN = 0.18
 TRUST = 0.32
