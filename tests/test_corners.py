@@ -41,3 +41,10 @@ def test_a_corner_after_another_in_one_session_equals_a_fresh_session(tmp_path):
     assert turned == pytest.approx(fresh, rel=1e-3, abs=0)
     # 65 C apart, the corners differ by far more than the 0.1 % allowed, so a session that kept its first temperature fails
     assert max(abs(one / other - 1) for one, other in zip(turned, stayed)) > 0.05
+
+
+# A session loads one process's models and one supply, so corners that differ in either cannot share it.
+@pytest.mark.parametrize("other", [kits.Corner("tt_180", "tt", 1.95, 25.0), kits.Corner("ss_025", "ss", 1.8, 25.0)])
+def test_corners_of_another_process_or_supply_cannot_share_a_session(tmp_path, other):
+    with pytest.raises(characterise.Failure, match="differ in process or supply"):
+        characterise.characterise(KIT, KIT.library("hd"), "inv_8", "nominal", [kits.corners("hd")["tt_025"], other], tmp_path)

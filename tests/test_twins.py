@@ -37,3 +37,14 @@ def test_a_missing_cell_is_named_in_each_view():
 def test_a_garbled_or_missing_cell_table_fails(case):
     with pytest.raises(Failure, match="cannot be read|is missing"):
         kits.load(CASES / "twins" / case)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("hooked = []", 'hooked = ["xnor2_1"]', "hooked names xnor2_1, which is not characterised"),
+    ("hooked = []\n", "", "lacks or misstates 'hooked'"),
+])
+def test_a_hooked_cell_must_be_characterised(tmp_path, old, new, message):
+    table = tmp_path / "cells.toml"
+    table.write_text((CASES / "twins" / "missing_cell.toml").read_text().replace(old, new, 1))
+    with pytest.raises(Failure, match=message):
+        kits.load(table)

@@ -21,7 +21,7 @@
 
 ## Sessions
 
-A job is one ngspice session for one library, cell and hook, which loads the models once (5 to 9 s) and runs the four corners in turn. The session times of the CI run of f93cb10 on two cores, with the model load, were:
+A job is one ngspice session for one library, cell and hook, which loads the models once and runs the four corners in turn. In the CI run of f93cb10 on two cores the model load took 4.8 to 7.8 s, and the session times, with the load, were:
 
 | cell | hd nominal | hdll nominal | hd hooked, mulu0, delvto, idmult | hdll hooked, mulu0, delvto, idmult |
 |---|---:|---:|---:|---:|
