@@ -3,8 +3,10 @@ PYTHON := $(VENV)/bin/python
 MOSTRAIN := $(PYTHON) -m mostrain
 JOBS ?= $(shell nproc)
 HOOKS := mulu0 delvto idmult
+# --sample in the CI configurations, whose build hooks only the sample's cells
+SAMPLE ?=
 
-.PHONY: all build check test ci-sample ci-signoff signoff pending audit audit-rebuild clean
+.PHONY: all build check test ci-sample ci-signoff signoff pending audit audit-rebuild labelled labelled-rebuild clean
 
 all: build
 
@@ -18,25 +20,30 @@ build: $(VENV)/installed
 
 ci-sample: $(VENV)/installed
 	rm -rf build
-	$(MOSTRAIN) -j $(JOBS) run
+	$(MOSTRAIN) -j $(JOBS) --sample run
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
+# the two libraries are signed off side by side, each with its output held until it ends
 ci-signoff:
-	signoff run signoff/ci_hd.toml
-	signoff run signoff/ci_hdll.toml
+	$(MAKE) --no-print-directory -j 2 --output-sync=target ci-signoff-hd ci-signoff-hdll
+
+ci-signoff-hd ci-signoff-hdll: ci-signoff-%:
+	signoff run signoff/ci_$*.toml
 	for hook in $(HOOKS); do \
-	    signoff run signoff/ci_hd_hooked.toml -D hook=$$hook && signoff run signoff/ci_hdll_hooked.toml -D hook=$$hook || exit 1; \
+	    signoff run signoff/ci_$*_hooked.toml -D hook=$$hook || exit 1; \
 	done
 
 signoff:
-	signoff run signoff/hd.toml
-	signoff run signoff/hdll.toml
-	for hook in $(HOOKS); do \
-	    signoff run signoff/hd_hooked.toml -D hook=$$hook && signoff run signoff/hdll_hooked.toml -D hook=$$hook || exit 1; \
-	done
+	$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-hd signoff-hdll
 	$(MOSTRAIN) summary
+
+signoff-hd signoff-hdll: signoff-%:
+	signoff run signoff/$*.toml
+	for hook in $(HOOKS); do \
+	    signoff run signoff/$*_hooked.toml -D hook=$$hook || exit 1; \
+	done
 
 # the derate audit's inputs, remade after a planted fault for one library and hook
 # These two targets name no venv prerequisite, since a fault's copy of the project shares the checkout's venv.
@@ -47,7 +54,18 @@ audit-rebuild:
 	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell inv_8 --hook $(HOOK) --corner tt_025
 
 audit:
-	$(MOSTRAIN) audit --library $(LIBRARY) --hook $(HOOK)
+	$(MOSTRAIN) $(SAMPLE) audit --library $(LIBRARY) --hook $(HOOK)
+
+# the labelled-arc check's inputs, remade after a planted fault like the audit's and with no venv prerequisite for the same reason
+labelled-rebuild:
+	$(MOSTRAIN) -j $(JOBS) measure --library $(LIBRARY) --cell xnor2_1
+	$(MOSTRAIN) -j $(JOBS) derate --library $(LIBRARY) --cell xnor2_1
+	$(MOSTRAIN) -j $(JOBS) calibrate --library $(LIBRARY)
+	$(MOSTRAIN) -j $(JOBS) hook --library $(LIBRARY) --cell xnor2_1
+	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell xnor2_1 --hook $(HOOK) --corner tt_025
+
+labelled:
+	$(MOSTRAIN) labelled --library $(LIBRARY) --hook $(HOOK)
 
 pending: $(VENV)/installed
 	$(MOSTRAIN) pending

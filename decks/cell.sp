@@ -3,7 +3,7 @@
 {includes}
 .include "{netlist}"
 .temp {temp}
-.option seed={seed} klu method=gear reltol=1e-5 chgtol=1e-16
+.option seed={seed} {solver}method=gear reltol=1e-5 chgtol=1e-16
 xdut {ports} {cell}
 {sources}
 .end

@@ -96,8 +96,8 @@ Second review
    * - R3
      - The audit rejects correct arcs that have a derated inner stage or unequal pull-up fingers, such as xnor2_1 with B high and A falling.
      - high
-     - The audit takes d from the fingers that conduct on the arc in its state and adds the expected shift of each derated inner stage.
-     - The case holds. With the inner NAND's pull-up on A made 7 % narrower in place of a derate, hd xnor2_1 A falling with B high gives a Y fall delay of 466.3 ps against 461.6 ps at the audit's entry (10 ps, 68.9 fF), a move of 1.0 %, past the 0.5 % or 0.5 ps that the audit allows. These figures are from ``tests/test_inner_stage.py`` run on 2026-12-19, which keeps the case as a test. xnor2_1 is now characterised nominal, but the audit is built for inv_8 only, whose pull-up fingers all conduct on the rise, since the gate cells carry no hooks yet. Its extension to the gate cells stands as ``mostrain:checks:audit``.
+     - The audit takes d from the fingers that conduct on the arc's output edge in the state that the table kept, as the conductance of that network derated over plain, and adds the shift of the inner stage that drives the output stage, measured on the inner net's own crossing in the same runs.
+     - With the inner NAND's pull-up on A made 7 % narrower in place of a derate, hd xnor2_1 A falling with B high gives a Y fall delay of 466.27 ps against 461.58 ps at the audit's entry (10 ps, 68.9 fF), a move of 1.02 %, past the 0.5 % or 0.5 ps that the audit allows an output fall. The inner net a_47_47# crosses 3.20 ps later (55.86 against 52.66 ps), so the audit expects 464.78 ps and passes the arc within 2.32 ps. These figures were printed on 2026-12-20 from the same transients that ``tests/test_inner_stage.py`` runs, and the test keeps the case: it fails the arc without the inner shift and passes it with it. ``tests/test_switching.py`` and ``tests/test_audit.py`` hold a series stack and a parallel pair with unequal derates in both orders, the choice of the inner net in both orders, cases just past each bound and missing or garbled inputs. Every build audits the four hooked cells (AUDIT_RUN).
    * - R4
      - OpenSTA's delay for an arc without ``when`` comes from the slowest side state, while a path deck may hold another state, such as a2bb2oi_1 A1_N to Y with B1 and B2 both low.
      - medium

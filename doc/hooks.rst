@@ -98,7 +98,9 @@ The idmult replica never touches the cell's nodes. Tied to them, it would add it
 Hooked tables
 -------------
 
-A hooked job of one library, cell and corner takes the index values of the nominal job at the same corner, so that every hooked entry has a nominal run at the same point. It screens its own side states, runs the whole table, the centre of every cell and the edge middles that its own estimates ask for, and records loose checks and misses as the nominal job does, but it adds no index value. Its ``max_capacitance`` is read from its own table, by linear interpolation between the two loads where the slowest output edge on the fastest input crosses the maximum transition. Where no load of the table reaches that transition, the heaviest load stands. Hooked jobs run after the nominal jobs of the same build.
+Nominal and the three hooks of one cell run as the variants of one job, which sends every point to each of them (``doc/method.rst``). Their tables of one library, cell and corner therefore carry identical index values, and a hook's delay derate at any entry is the ratio of two runs at the same point, never an interpolation (design review RC3). Each variant screens its own side states and records its own kept states, checks, loose checks and misses. A hook characterised alone, as in the rebuilds of the planted faults, runs on the index values of the nominal table already written and adds none. Its ``max_capacitance`` is then read from its own table, by linear interpolation between the two loads where the slowest output edge on the fastest input crosses the maximum transition, and where no load of the table reaches that transition, the heaviest load stands.
+
+The drift study reads the fixed points that every job of nominal and hooks runs at each corner (``[drift]`` in ``cells.toml``), not the tables, whose index values may differ from corner to corner.
 
 Checks
 ------
@@ -119,14 +121,33 @@ Checks
      - each hooked arc's delay at 25 C against nominal, at the smallest slew into the largest load
      - see below
 
-The audit takes d as the width-weighted derate of the output pull-up fingers, which are the PMOS fingers with drain or source on the output. Their class comes from the n-well in the finger table and must agree with the extracted device's model. Only the derate values come from the derate table. An output-rise arc must slow by 1/d - 1 within a quarter of that figure. An output-fall arc may move by at most 0.5 % or 0.5 ps. An entry whose nominal or hooked delay is under 2 ps cannot be judged and fails. The audit also records the change at the slow-input entries, the largest slew into the lightest and into the heaviest load, where a weaker pull-up lets a fall arc finish early and delvto slows a rise beyond its calibrated loss. These figures gate nothing. The audit reads one cell per library today, inv_8, whose pull-up fingers all conduct on the rise.
+The audit judges each arc and output edge at the entry where the output stage sets the delay, the smallest slew into the largest load, in the side state that the hooked table kept there. It works out the final level of every net by switch-level evaluation of the finger table, with the inputs at that state and the switching pin at its final level. For an output rise, the pull-up network is every PMOS finger whose gate ends low, between the output and VPWR, and d is the network's conductance with each finger at W/L times its derate over its conductance at W/L alone. Parallel fingers thus give their width-weighted derate and a series stack its series combination. A finger's class comes from the n-well in the finger table and must agree with the extracted device's model, and only the derate values come from the derate table.
 
-``mostrain report`` writes ``build/report/hooks.md`` with the delay change of each hook against nominal per arc, edge and corner: median, least and greatest over every entry whose nominal delay is 2 ps or more, and the change at the audit's entry.
+An arc may pass through an inner stage before the output stage, such as xnor2_1's input NAND, whose output drives the pull-up F10 of hdll xnor2_1. The stage that drives the output stage is the inner net that gates a finger of the network driving the output's edge and crosses last before the output in the nominal run. Its shift is its hooked crossing time less its nominal one, both measured in the runs behind the judged entries (``doc/method.rst``). The output stage's delay is the nominal delay less that net's nominal time, or the whole delay where no such net crossed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - expected hooked delay
+     - bound
+   * - output rise
+     - nominal + inner shift + (1/d - 1) x output stage delay
+     - a quarter of the expected change
+   * - output fall
+     - nominal + inner shift
+     - 0.5 % of the expected delay or 0.5 ps
+
+An entry whose nominal or hooked delay, or a rise's output stage delay, is under 2 ps cannot be judged and fails, and so does an inner net that crossed in the nominal run but not in the hooked one. The audit also records the change at the slow-input entries, the largest slew into the lightest and into the heaviest load, where a weaker pull-up lets a fall arc finish early and delvto slows a rise beyond its calibrated loss. These figures gate nothing. Every build audits the hooked cells of both libraries under each hook.
+
+The labelled-arc check (``mostrain labelled``) compares the labelled fingers of ``tests/cases/labelled/`` with the measured ones to 5 nm. For hdll xnor2_1 it also builds the cell's hooked netlist from derates worked out from the labelled distances with the committed model, calibrating mulu0 and delvto for them in its own session, and re-simulates the arcs that the asymmetric finger F10 drives alone (Y rises through F10 alone when A rises with B high and when B rises with A high). It compares them at every load of the fastest slew and at the middle slew into the heaviest load with the hooked table at 25 C, within 1 %, and writes ``build/labelled/LIB/HOOK.json``.
+
+``mostrain report`` writes ``build/report/hooks.md`` with the delay change of each hook against nominal per arc, edge and corner: median, least and greatest over every entry whose nominal delay is 2 ps or more, and the change at the audit's entry. It writes ``build/report/drift.md`` with each hook's derate at the drift points per corner and its drift from 25 C.
 
 Faults
 ------
 
-Each planted fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry of every hooked configuration. The fault's build remakes what the audit reads, for one library and one hook: derates, calibration, netlists and the inv_8 job at tt_025 (``make audit-rebuild``). Its command runs the audit (``make audit``), and ``says`` names the arc that must fail.
+Each planted fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry of the hooked configurations. Its build remakes only what its check reads, for one library and one hook, and runs that hook alone on the nominal index values already written. F1 and F2 remake derates, calibration, netlists and the inv_8 job at tt_025 (``make audit-rebuild``) and run the audit (``make audit``). F3 remakes the measurement, derates, calibration and netlists of hdll xnor2_1 and its job at tt_025 (``make labelled-rebuild``) and runs the labelled-arc check (``make labelled``). K stays the committed value under every fault. ``says`` names the arc that must fail.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +161,9 @@ Each planted fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry 
    * - ``derate_on_nmos``
      - the derate step derates the NMOS fingers and leaves the PMOS fingers at 1
      - inv_8 A to Y fall
+   * - ``lod_wrong_edge``
+     - the measurement takes each LOD length from the far gate edge, SA + L and SB + L (hdll configurations only)
+     - hdll xnor2_1 A to Y positive_unate rise in the labelled-arc check
 
 Sign-off
 --------

@@ -1,12 +1,12 @@
 Characterisation and Liberty
 ============================
 
-One job covers one library, cell and hook at all four corners, and simulates the netlist that the hook step wrote for that hook, ``build/netlists/LIB/HOOK/CELL.spice``. The nominal netlist is the extracted one as it is, and the hooked ones are described in ``doc/hooks.rst``. A job runs in its own folder, ``build/work/characterise/LIB/HOOK/CELL/``, as one ngspice process in pipe mode with one thread. The process loads the kit's combined device models once and then receives one control block after another, so the grid can grow between blocks without a second model load. It runs the corners in turn. Before each corner it sends ``reset`` and then ``option temp``, which makes ngspice evaluate every device again at the new temperature before the next analysis. ``option temp`` alone gave the same transients as a fresh session, but in the CI run of commit d2783bf one leakage state of hdll a2bb2oi_1 at tt_025 (A1_N, B1 and B2 high, A2_N low), run after tt_m40 in the same session, was written as 0.163 pW where ``signoff``'s fresh run gave 0.0874 pW, and the sign-off failed on it. ``reset`` brings it back. A flow test runs that cell at tt_025 after tt_m40 in one session and requires every figure within 0.1 % of a fresh session's. The four corners share their process and supply, and a job whose corners differ in either stops. The deck templates are in ``decks/``.
+One job covers one library and cell at all four corners, for each variant that the build asks of it: nominal, and for a hooked cell the three hooks beside it (``cells.toml``, ``hooked``). Each variant simulates the netlist that the hook step wrote for it, ``build/netlists/LIB/HOOK/CELL.spice``. The nominal netlist is the extracted one as it is, and the hooked ones are described in ``doc/hooks.rst``. Each variant runs in its own folder, ``build/work/characterise/LIB/HOOK/CELL/``, as one ngspice process in pipe mode with one thread. The process loads the kit's combined device models once and then receives one control block after another, so the grid can grow between blocks without a second model load. The job sends every block to each of its processes in turn, so every point is run for every variant and the variants share their index values (design review RC3). The job takes one core, as separate jobs per variant would, and its variants cost what separate jobs cost. The job runs the corners in turn. Before each corner it sends ``reset`` and then ``option temp``, which makes ngspice evaluate every device again at the new temperature before the next analysis. ``option temp`` alone gave the same transients as a fresh session, but in the CI run of commit d2783bf one leakage state of hdll a2bb2oi_1 at tt_025 (A1_N, B1 and B2 high, A2_N low), run after tt_m40 in the same session, was written as 0.163 pW where ``signoff``'s fresh run gave 0.0874 pW, and the sign-off failed on it. ``reset`` brings it back. A flow test runs that cell at tt_025 after tt_m40 in one session and requires every figure within 0.1 % of a fresh session's. The four corners share their process and supply, and a job whose corners differ in either stops. The deck templates are in ``decks/``.
 
 =============== ==========================================================
 template        content
 =============== ==========================================================
-``cell.sp``     models, the hooked devices for a hooked job, the cell, supplies, one source per input, one capacitor per output
+``cell.sp``     models, the hooked devices for a hooked variant, the cell, supplies, one source per input, one capacitor per output
 ``edge.sp``     one transient with its measurements
 ``leakage.sp``  one operating point with the supply power
 =============== ==========================================================
@@ -30,7 +30,9 @@ An input edge is a straight ramp whose threshold-to-threshold time is the table'
 Measurements
 ------------
 
-Each transient starts from the operating point of the state before the edge and runs until the output has settled. Its first length is the input ramp plus six 20 % to 80 % times of the output, estimated from the runs already made on that arc. A run whose output ends more than 1 % of the supply away from its rail is run again with twice the length, at most four times, and then fails the job. The largest time step is a fiftieth of the run with ``reltol=1e-5``.
+Each transient starts from the operating point of the state before the edge and runs until the output has settled. Its first length is the input ramp plus six 20 % to 80 % times of the output, estimated from the runs already made on that arc. A run whose output ends more than 1 % of the supply away from its rail is run again with twice the length, at most four times, and then fails the job. The largest time step is a fiftieth of the run with ``reltol=1e-5``. The circuits use the KLU solver, except those of the idmult hook, which take ngspice's default sparse solver. With KLU, transients of hd a2bb2oi_1 and mux2i_1 under idmult at tt_m40 stopped on a time step too small at a node of a pull-up stack or at a replica's sense source, and the sparse solver runs the same blocks.
+
+Every transient also measures each inner net of the cell, an internal net of the extracted netlist that drives a gate, such as the output of xnor2_1's input NAND. The table file keeps, for the state and the run behind each entry, the time from the input's threshold crossing to the inner net's crossing of half the supply (``inner_rise`` and ``inner_fall``, null where the net did not cross). The derate audit reads these times (``doc/hooks.rst``).
 
 ============================= ===============================================================
 figure                        definition
@@ -65,9 +67,11 @@ Interpolation in the written table must not miss a direct run by more than half 
 
 The two figures of step 3 come from the CI run of commit d2783bf, which ran the centre of every cell of its 56 tables, 68992 centre checks in all. No check differed from its estimate by more than 0.317 of the bound, so 0.32 is taken as the trust in an estimate and 0.18 is what it leaves of half the bound. In that run 59 % of the cells had estimates of 0.18 or less, and the largest miss among them was 0.397 of the bound. The spot checks watch the estimates in every job, since a table that bends where its neighbours do not can fool second differences (``tests/test_grid.py`` plants such a kink).
 
-An axis holds at most sixteen values. A check beyond half the bound on the final grid is recorded in the table file as loose, and one beyond the whole bound as a miss, and the Liberty step leaves that cell out of the library. Every check is kept in the table file with the estimate it was judged against. A job records its transients by purpose (heaviest load, screening, grid, centres, edges, widening and capacitance), the entries it writes (one per slew, load and output edge of every timing group) and their ratio.
+An axis holds at most sixteen values. A check beyond half the bound on the final grid is recorded in the table file as loose, and one beyond the whole bound as a miss, and the Liberty step leaves that cell out of the library. Every check is kept in the table file with the estimate it was judged against. A job records its transients by purpose (heaviest load, screening, grid, centres, edges, widening, capacitance and drift), the entries it writes (one per slew, load and output edge of every timing group) and their ratio, in which the drift runs are not counted. The count is per variant, since every variant runs every point.
 
-A hooked job does not grow its own grid. It takes the nominal job's index values at the same corner, screens its own side states, and runs the centre and edge checks on them, as ``doc/hooks.rst`` describes.
+The variants of a job share the grid. Each screens its own side states, since a derate on one finger of a stack can change which state is slowest. Every variant's written tables are sources of the placement and of the checks, so a value that any variant needs is added for all of them, and the heaviest load is where the slowest variant reaches the maximum transition. A hook asked for without nominal, as in the rebuilds of the planted faults, runs on the index values of the nominal table already written and adds none. Its checks judge its table there, and its ``max_capacitance`` is read from its own table by linear interpolation between the two loads around the crossing of the maximum transition.
+
+A job that holds nominal and hooks also runs the points of the drift study, ``[drift]`` in ``cells.toml``, three slews by three loads that are the same at every corner, for every state of every group. The table file keeps the slowest state at each point (``drift``), so that the drift of a hook's derate with temperature never mixes with a change of index values.
 
 Liberty
 -------

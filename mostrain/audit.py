@@ -1,8 +1,9 @@
+import fnmatch
 import json
 import math
 from pathlib import Path
 
-from mostrain import extract, files, join, layout
+from mostrain import extract, files, join, layout, pending, switching
 from mostrain.errors import Failure
 
 CORNER = "tt_025"
@@ -12,6 +13,9 @@ RISE_SHARE = 0.25
 FALL_SHARE = 0.005
 FALL_FLOOR = 0.5e-12
 EDGES = ("rise", "fall")
+LISTED = "mostrain:audit:"
+SENSES = ("positive_unate", "negative_unate")
+LEVELS = {0: "low", 1: "high", None: "floating"}
 
 # The output stage sets the delay at the fastest input slew and the heaviest
 # load. The slow-input entries are kept as study figures and gate nothing.
@@ -23,7 +27,7 @@ def audit(kit, library, cell, hook, build):
     """One result for each arc and output edge of a cell, its hooked delay against the nominal one at the audit corner."""
     if hook == REFERENCE:
         raise Failure(f"hook {REFERENCE} is the reference of the derate audit, not a hook")
-    kit.cell(cell)
+    described = kit.cell(cell)
     full = library.full(cell)
     build = Path(build)
 
@@ -35,17 +39,20 @@ def audit(kit, library, cell, hook, build):
     for key in nominal["arcs"]:
         if key not in hooked["arcs"]:
             raise Failure(f"{hooked_path} has no arc {arc_name(key)}, which {nominal_path} has")
-    for key in hooked["arcs"]:
+    for key, tables in hooked["arcs"].items():
         if key not in nominal["arcs"]:
             raise Failure(f"{hooked_path} has arc {arc_name(key)}, which {nominal_path} lacks")
+        for edge in EDGES:
+            if set(tables[f"inner_{edge}"]) != set(nominal["arcs"][key][f"inner_{edge}"]):
+                raise Failure(f"{hooked_path} and {nominal_path} name different inner nets in inner_{edge} of arc {arc_name(key)}")
     for pin, axes in nominal["outputs"].items():
         for axis, values in axes.items():
             if hooked["outputs"].get(pin, {}).get(axis) != values:
                 raise Failure(f"{hooked_path} differs from {nominal_path} in the {axis} of output {pin}, "
                               f"and the audit compares entry with entry")
 
-    # pull-up fingers
-    fingers = classed_fingers(build, library, full)
+    # fingers and derates
+    fingers = classed_fingers(build, library, full, described.inputs)
     derates_path = build / "derates" / library.name / f"{full}.csv"
     derates = read_derates(derates_path)
     unknown = [name for name in derates if name not in {row["finger"] for row in fingers}]
@@ -53,37 +60,57 @@ def audit(kit, library, cell, hook, build):
         raise Failure(f"{derates_path} derates {', '.join(unknown)}, which the finger table of {full} lacks")
 
     results = []
-    for (pin, related), tables in nominal["arcs"].items():
-        used, d = pull_up(fingers, derates, derates_path, full, pin)
+    for key, before in nominal["arcs"].items():
+        pin, related, sense = key
+        after = hooked["arcs"][key]
         slews, loads = nominal["outputs"][pin]["slews"], nominal["outputs"][pin]["loads"]
         for edge in EDGES:
-            before, after = tables[edge], hooked["arcs"][(pin, related)][edge]
-            verdict, change, expected, bound, reason = judge(edge, at(before, JUDGED), at(after, JUDGED), d)
-            study = [{"entry": entry, "slew": slews[place[0]], "load": loads[place[1]], "nominal": at(before, place),
-                      "hooked": at(after, place), "change": relative(at(before, place), at(after, place))}
+            states = {"nominal": before["states"][at(before[f"cell_{edge}_state"], JUDGED)],
+                      "hooked": after["states"][at(after[f"cell_{edge}_state"], JUDGED)]}
+            inputs = {name: side_levels(when, described.inputs, related, f"{full} arc {arc_name(key)}")
+                      for name, when in states.items()}
+            rising = (sense == "positive_unate") == (edge == "rise")
+            final = {**inputs["hooked"], related.upper(): int(rising)}
+            levels = final_levels(fingers, final, pin, edge, f"{full} arc {arc_name(key)} {edge} in state {states['hooked']!r}")
+
+            d, used = None, []
+            if edge == "rise":
+                d, used = pull_up(fingers, levels, pin, set(final), derates, derates_path, full)
+            driving = driving_gates(fingers, levels, pin, set(final), edge, full)
+
+            delay = at(before[f"cell_{edge}"], JUDGED)
+            inner = inner_stage(before[f"inner_{edge}"], after[f"inner_{edge}"], delay, driving)
+            result = judge(edge, delay, at(after[f"cell_{edge}"], JUDGED), d, inner)
+            if states["nominal"] != states["hooked"]:
+                result["reason"] += f", nominal state {states['nominal']}, hooked state {states['hooked']}"
+            study = [{"entry": entry, "slew": slews[place[0]], "load": loads[place[1]], "nominal": at(before[f"cell_{edge}"], place),
+                      "hooked": at(after[f"cell_{edge}"], place),
+                      "change": relative(at(before[f"cell_{edge}"], place), at(after[f"cell_{edge}"], place))}
                      for entry, place in STUDIED.items()]
             results.append({"library": library.name, "hook": hook, "corner": CORNER, "cell": cell, "pin": pin, "related_pin": related,
-                            "edge": edge, "slew": slews[JUDGED[0]], "load": loads[JUDGED[1]], "nominal": at(before, JUDGED),
-                            "hooked": at(after, JUDGED), "change": change, "expected": expected, "bound": bound,
-                            "verdict": verdict, "reason": reason, "d": d, "fingers": used, "study": study})
+                            "timing_sense": sense, "edge": edge, "slew": slews[JUDGED[0]], "load": loads[JUDGED[1]],
+                            "states": states, "d": d, "fingers": used, **result, "study": study})
     return results
 
 
 def line(result):
     return (f"audit {result['library']} {result['hook']} {result['cell']} {result['related_pin']} to {result['pin']} "
-            f"{result['edge']}: {result['verdict']}, {result['reason']}")
+            f"{result['timing_sense']} {result['edge']}: {result['verdict']}, {result['reason']}")
 
 
-def run(kit, libraries, cells, hooks, build):
+def run(kit, libraries, cells, hooks, build, listed=None):
     """Audit every library, cell and hook, print a line for each arc edge and write build/audit/LIB/HOOK.json.
 
-    Libraries are Library objects or their names. Every audit runs and prints
-    before a Failure names the count of failed arc edges and of audits that
-    could not run.
+    Libraries are Library objects or their names. An arc edge that fails and is listed on the pending list under
+    mostrain:audit:LIB/HOOK/CELL/RELATED/PIN/SENSE/EDGE (wildcards allowed) is printed as a listed miss. Every audit
+    runs and prints before a Failure names the count of unlisted failed arc edges, of audits that could not run and of
+    listed rows under which nothing failed among the cells audited.
     """
     if not (libraries and cells and hooks):
         raise Failure("derate audit: nothing to audit, since no library, cell or hook was given")
-    results, unaudited, audits = [], [], 0
+    if listed is None:
+        listed = [(key.removeprefix(LISTED), reason) for key, reason in pending.rows() if key.startswith(LISTED)]
+    results, unaudited, audits, audited = [], [], 0, []
     for library in libraries:
         library = kit.library(library) if isinstance(library, str) else library
         for hook in hooks:
@@ -96,7 +123,10 @@ def run(kit, libraries, cells, hooks, build):
                     print(f"audit {library.name} {hook} {cell}: fail, {error}", flush=True)
                     left.append({"cell": cell, "reason": str(error)})
                     continue
+                audited.append(f"{library.name}/{hook}/{cell}")
                 for result in found:
+                    if result["verdict"] != "pass" and any(fnmatch.fnmatchcase(item(result), pattern) for pattern, _ in listed):
+                        result["verdict"] = "listed miss"
                     print(line(result), flush=True)
                 kept += found
             record = {"library": library.name, "hook": hook, "corner": CORNER, "results": kept, "not_audited": left}
@@ -104,39 +134,93 @@ def run(kit, libraries, cells, hooks, build):
             results += kept
             unaudited += [f"{library.name} {hook} {entry['cell']}" for entry in left]
 
-    failed = [result for result in results if result["verdict"] != "pass"]
+    failed = [result for result in results if result["verdict"] == "fail"]
+    missed = [item(result) for result in results if result["verdict"] == "listed miss"]
+    stale = [pattern for pattern, _ in listed
+             if any(fnmatch.fnmatchcase(scope, "/".join(pattern.split("/")[:3])) for scope in audited)
+             and not any(fnmatch.fnmatchcase(one, pattern) for one in missed)]
     faults = []
     if failed:
         first = failed[0]
         faults.append(f"{len(failed)} of {len(results)} arc edges failed (first {first['library']} {first['hook']} {first['cell']} "
-                      f"{first['related_pin']} to {first['pin']} {first['edge']})")
+                      f"{first['related_pin']} to {first['pin']} {first['timing_sense']} {first['edge']})")
     if unaudited:
         faults.append(f"{len(unaudited)} of {audits} cell audits could not run (first {unaudited[0]})")
+    if stale:
+        faults.append(f"nothing failed under the listed miss {LISTED}{stale[0]}, so its row must go"
+                      + (f" (and {len(stale) - 1} more)" if len(stale) > 1 else ""))
     if faults:
         raise Failure("derate audit: " + " and ".join(faults))
+    if missed:
+        print(f"audit: {len(missed)} of {len(results)} arc edges are listed misses on the pending list", flush=True)
     return results
 
 
-def judge(edge, nominal, hooked, d):
-    """(verdict, change, expected, bound, reason) of one table entry. Change, expected and bound are fractions of the nominal delay."""
-    for label, delay in (("nominal", nominal), ("hooked", hooked)):
+def item(result):
+    return "/".join(str(result[key]) for key in ("library", "hook", "cell", "related_pin", "pin", "timing_sense", "edge"))
+
+
+def inner_stage(nominal, hooked, delay, driving):
+    """The inner net that crosses last before the output in the nominal run, at the judged entry, among those that gate
+    a finger of the network that drives the output's edge, with its nominal and hooked times and the shift between
+    them; None where no such net crosses before the output."""
+    crossed = {net: at(table, JUDGED) for net, table in nominal.items()
+               if net.upper() in driving and at(table, JUDGED) is not None and at(table, JUDGED) < delay}
+    if not crossed:
+        return None
+    net = max(sorted(crossed), key=crossed.get)
+    later = at(hooked[net], JUDGED)
+    return {"net": net, "nominal": crossed[net], "hooked": later, "shift": None if later is None else later - crossed[net]}
+
+
+def judge(edge, nominal, hooked, d, inner):
+    """The judgement of one table entry. Change, expected and bound are fractions of the nominal delay, and the expected
+    and stage delays are in seconds.
+
+    The output stage is the part of the nominal delay after the inner net crossed, or the whole delay where no inner net
+    crossed. A rise is expected to move by the inner net's shift and by 1/d - 1 of the output stage, a fall by the
+    inner net's shift alone.
+    """
+    stage = nominal - (inner["nominal"] if inner else 0.0)
+    found = {"nominal": nominal, "hooked": hooked, "inner": inner, "stage": stage, "expected_delay": None, "expected": None,
+             "bound": None, "change": None}
+    if inner and inner["hooked"] is None:
+        return found | {"verdict": "fail", "reason": f"inner net {inner['net']} crossed at {inner['nominal'] * 1e12:.1f} ps "
+                                                      f"in the nominal run but has no time in the hooked one"}
+    delays = [("nominal", nominal), ("hooked", hooked)] + ([("output stage", stage)] if inner and edge == "rise" else [])
+    for label, delay in delays:
         if delay < SHORTEST_DELAY:
-            return "fail", None, None, None, f"cannot be judged, {label} delay {delay * 1e12:.3g} ps is under {SHORTEST_DELAY * 1e12:g} ps"
+            return found | {"verdict": "fail", "reason": f"cannot be judged, {label} delay {delay * 1e12:.3g} ps "
+                                                          f"is under {SHORTEST_DELAY * 1e12:g} ps"}
+
+    shift = inner["shift"] if inner else 0.0
     change = hooked / nominal - 1
     if edge == "rise":
-        # Where no pull-up finger is derated, d is 1 and the band closes, so the rise may not move at all.
-        expected = 1 / d - 1
+        expected_delay = nominal + shift + (1 / d - 1) * stage
+        expected = expected_delay / nominal - 1
+        # Where no pull-up finger is derated and no inner net moved, the band closes, so the rise may not move at all.
         bound = abs(expected) * RISE_SHARE
         passed = abs(change - expected) <= bound
-        reason = f"{change * 100:+.2f} % against 1/d - 1 = {expected * 100:+.2f} % within {bound * 100:.2f} %"
+        if inner:
+            reason = (f"{change * 100:+.2f} % against {expected * 100:+.2f} % within {bound * 100:.2f} %, "
+                      f"from inner net {inner['net']} {shift * 1e12:+.1f} ps and 1/d - 1 = {(1 / d - 1) * 100:+.2f} % "
+                      f"of the output stage's {stage * 1e12:.1f} ps")
+        else:
+            reason = f"{change * 100:+.2f} % against 1/d - 1 = {expected * 100:+.2f} % within {bound * 100:.2f} %"
     else:
-        expected = 0.0
-        allowed = max(FALL_SHARE * nominal, FALL_FLOOR)
+        expected_delay = nominal + shift
+        expected = expected_delay / nominal - 1
+        allowed = max(FALL_SHARE * expected_delay, FALL_FLOOR)
         bound = allowed / nominal
-        passed = abs(hooked - nominal) <= allowed
-        reason = (f"{change * 100:+.2f} % ({(hooked - nominal) * 1e12:.1f} ps) "
-                  f"against at most {FALL_SHARE * 100:g} % or {FALL_FLOOR * 1e12:g} ps")
-    return "pass" if passed else "fail", change, expected, bound, reason
+        passed = abs(hooked - expected_delay) <= allowed
+        reason = f"{change * 100:+.2f} % ({(hooked - nominal) * 1e12:.1f} ps) against "
+        if inner:
+            reason += f"{shift * 1e12:+.1f} ps from inner net {inner['net']} within "
+        else:
+            reason += "at most "
+        reason += f"{FALL_SHARE * 100:g} % or {FALL_FLOOR * 1e12:g} ps"
+    return found | {"expected_delay": expected_delay, "expected": expected, "bound": bound, "change": change,
+                    "verdict": "pass" if passed else "fail", "reason": reason}
 
 
 def at(table, place):
@@ -151,8 +235,8 @@ def relative(nominal, hooked):
 
 
 def arc_name(key):
-    pin, related = key
-    return f"{related} to {pin}"
+    pin, related, sense = key
+    return f"{related} to {pin} {sense}"
 
 
 def table_path(build, library, hook, full):
@@ -160,7 +244,8 @@ def table_path(build, library, hook, full):
 
 
 def read_tables(path, full, hook):
-    """The index values of each output and the cell_rise and cell_fall tables of each arc, keyed by (pin, related_pin)."""
+    """The index values of each output and, for each arc keyed by (pin, related_pin, timing_sense), its side states and
+    its cell, state and inner tables for both edges."""
     try:
         found = json.loads(path.read_text())
     except FileNotFoundError:
@@ -176,13 +261,30 @@ def read_tables(path, full, hook):
                    for pin, axes in found["outputs"].items()}
         arcs = {}
         for arc in found["arcs"]:
-            key = (arc["pin"], arc["related_pin"])
+            key = (arc["pin"], arc["related_pin"], arc["timing_sense"])
+            name = arc_name(key)
             if key in arcs:
-                raise Failure(f"table file {path} holds arc {arc_name(key)} twice")
+                raise Failure(f"table file {path} holds arc {name} twice")
+            if arc["timing_sense"] not in SENSES:
+                raise Failure(f"table file {path} has arc {name}, and the audit knows no sense {arc['timing_sense']!r}")
             if arc["pin"] not in outputs:
-                raise Failure(f"table file {path} has arc {arc_name(key)}, but no index values for output {arc['pin']}")
+                raise Failure(f"table file {path} has arc {name}, but no index values for output {arc['pin']}")
             axes = outputs[arc["pin"]]
-            arcs[key] = {edge: grid(arc[f"cell_{edge}"], axes, f"{path}: cell_{edge} of arc {arc_name(key)}") for edge in EDGES}
+            states = arc["states"]
+            if not isinstance(states, list) or not states or not all(isinstance(state, str) for state in states):
+                raise Failure(f"table file {path}: states of arc {name} is no list of when strings")
+            tables = {"states": states}
+            for edge in EDGES:
+                if f"inner_{edge}" not in arc:
+                    raise Failure(f"table file {path} has no inner_{edge} for arc {name}, so its inner stages cannot be told")
+                if not isinstance(arc[f"inner_{edge}"], dict):
+                    raise Failure(f"table file {path}: inner_{edge} of arc {name} is no table per inner net")
+                tables[f"cell_{edge}"] = grid(arc[f"cell_{edge}"], axes, f"{path}: cell_{edge} of arc {name}")
+                tables[f"cell_{edge}_state"] = indices(arc[f"cell_{edge}_state"], axes, len(states),
+                                                       f"{path}: cell_{edge}_state of arc {name}")
+                tables[f"inner_{edge}"] = {net: grid(table, axes, f"{path}: inner_{edge} {net} of arc {name}", crossing=True)
+                                           for net, table in arc[f"inner_{edge}"].items()}
+            arcs[key] = tables
     except (KeyError, TypeError, AttributeError) as error:
         raise Failure(f"table file {path} lacks or misstates {error}") from None
     if not arcs:
@@ -190,24 +292,53 @@ def read_tables(path, full, hook):
     return {"outputs": outputs, "arcs": arcs}
 
 
-def numbers(values, where):
+def numbers(values, where, crossing=False):
+    """The values as floats. Where crossing is set, a null stands for a net that did not cross and is kept as None."""
     if not isinstance(values, list) or not values:
         raise Failure(f"{where} is no list of numbers")
     for value in values:
+        if value is None and crossing:
+            continue
         if type(value) not in (int, float) or not math.isfinite(value):
-            raise Failure(f"{where} holds {value!r}, which is no finite number")
-    return [float(value) for value in values]
+            raise Failure(f"{where} holds {'null' if value is None else repr(value)}, which is no finite number")
+    return [None if value is None else float(value) for value in values]
 
 
-def grid(table, axes, where):
+def grid(table, axes, where, crossing=False):
     shape = (len(axes["slews"]), len(axes["loads"]))
     if not isinstance(table, list) or len(table) != shape[0] or any(not isinstance(row, list) or len(row) != shape[1] for row in table):
         raise Failure(f"{where} is not {shape[0]} slews by {shape[1]} loads")
-    return [numbers(row, where) for row in table]
+    return [numbers(row, where, crossing) for row in table]
 
 
-def classed_fingers(build, library, full):
-    """Each finger with its class from the n-well, checked against its extracted device's model, and the nets on its drain and source."""
+def indices(table, axes, count, where):
+    shape = (len(axes["slews"]), len(axes["loads"]))
+    if not isinstance(table, list) or len(table) != shape[0] or any(not isinstance(row, list) or len(row) != shape[1] for row in table):
+        raise Failure(f"{where} is not {shape[0]} slews by {shape[1]} loads")
+    for row in table:
+        for value in row:
+            if type(value) is not int or not 0 <= value < count:
+                raise Failure(f"{where} holds {value!r}, which names none of the arc's {count} states")
+    return table
+
+
+def side_levels(when, inputs, related, where):
+    """The level of every input but the related pin in a state written by mostrain.logic.when, keyed by net."""
+    levels = {}
+    for term in when.split("&") if when else []:
+        name = term[1:] if term.startswith("!") else term
+        if name not in inputs or name == related or name.upper() in levels:
+            raise Failure(f"{where}: state {when!r} names {name!r}, which is no side input or comes twice")
+        levels[name.upper()] = 0 if term.startswith("!") else 1
+    left = [name for name in inputs if name != related and name.upper() not in levels]
+    if left:
+        raise Failure(f"{where}: state {when!r} gives input {left[0]} no level")
+    return levels
+
+
+def classed_fingers(build, library, full, inputs):
+    """Each finger with its class from the n-well, checked against its extracted device's model, its width and length,
+    and its gate, drain and source nets."""
     fingers_path = build / "fingers" / library.name / f"{full}.csv"
     joined_path = build / "joined" / library.name / f"{full}.csv"
     devices_path = build / "extracted" / library.name / f"{full}.devices.csv"
@@ -231,11 +362,37 @@ def classed_fingers(build, library, full):
         kind = "pmos" if "pfet" in model else "nmos" if "nfet" in model else None
         if kind != finger["type"]:
             raise Failure(f"{full}: finger {name} is {finger['type']} by the n-well, but its device {device} is a {model}")
-        if not (math.isfinite(finger["w_um"]) and finger["w_um"] > 0):
-            raise Failure(f"{fingers_path}: finger {name} has no positive width")
-        found.append({"finger": name, "type": finger["type"], "w_um": finger["w_um"],
-                      "nets": {joined[name]["drain"].upper(), joined[name]["source"].upper()}})
+        for size in ("w_um", "l_um"):
+            if not (math.isfinite(finger[size]) and finger[size] > 0):
+                raise Failure(f"{fingers_path}: finger {name} has no positive {size}")
+        found.append({"finger": name, "type": finger["type"], "w_um": finger["w_um"], "l_um": finger["l_um"],
+                      **{terminal: joined[name][terminal].upper() for terminal in ("gate", "drain", "source")}})
+
+    # every gate net needs a driver
+    drivers = set(switching.SUPPLIES) | {name.upper() for name in inputs}
+    drivers |= {row[terminal] for row in found for terminal in ("drain", "source")}
+    for row in found:
+        if row["gate"] not in drivers:
+            raise Failure(f"{joined_path}: finger {row['finger']} has gate net {row['gate']!r}, "
+                          f"which no input, supply or finger drives")
     return found
+
+
+def final_levels(fingers, inputs, pin, edge, where):
+    """The level of every net at the end of an edge, where every gate net has a level and the output ends as the edge
+    does."""
+    try:
+        levels = switching.settle(fingers, inputs)
+    except Failure as error:
+        raise Failure(f"{where}: {error}") from None
+    floating = [row for row in fingers if levels[row["gate"]] is None]
+    if floating:
+        raise Failure(f"{where}: the gate net {floating[0]['gate']} of finger {floating[0]['finger']} has no level")
+    ending = int(edge == "rise")
+    if levels.get(pin.upper()) != ending:
+        raise Failure(f"{where}: switch-level evaluation leaves {pin} {LEVELS[levels.get(pin.upper())]}, "
+                      f"where the {edge} ends {LEVELS[ending]}")
+    return levels
 
 
 def read_derates(path):
@@ -248,14 +405,26 @@ def read_derates(path):
     return derates
 
 
-def pull_up(fingers, derates, derates_path, full, pin):
-    """The pmos fingers with drain or source on the output net, and their mean derate weighted by width."""
-    chosen = [row for row in fingers if row["type"] == "pmos" and pin.upper() in row["nets"]]
-    if not chosen:
-        raise Failure(f"{full}: output {pin} has no pull-up finger, since no pmos finger has its drain or source on net {pin}")
-    missing = [row["finger"] for row in chosen if row["finger"] not in derates]
+def driving_gates(fingers, levels, pin, inputs, edge, full):
+    """The gate nets of the fingers that drive the output's edge at the final levels: the pull-up for a rise, the
+    pull-down for a fall. An inner net outside them does not lie on the edge's path."""
+    try:
+        found = switching.network(fingers, levels, pin.upper(), inputs, "pmos" if edge == "rise" else "nmos")
+    except Failure as error:
+        raise Failure(f"{full}: {error}") from None
+    return {row["gate"].upper() for row in found}
+
+
+def pull_up(fingers, levels, pin, inputs, derates, derates_path, full):
+    """d of an output rise: the conductance of the pull-up network with each finger at W/L times its derate, over its
+    conductance at W/L alone, and the fingers that carry its current."""
+    try:
+        network = switching.pull_up(fingers, levels, pin.upper(), inputs)
+    except Failure as error:
+        raise Failure(f"{full}: {error}") from None
+    missing = [row["finger"] for row in network if row["finger"] not in derates]
     if missing:
         raise Failure(f"{derates_path} has no derate for pull-up finger {', '.join(missing)} of output {pin}")
-    width = sum(row["w_um"] for row in chosen)
-    d = sum(row["w_um"] * derates[row["finger"]] for row in chosen) / width
-    return [row["finger"] for row in chosen], d
+    plain, used = switching.conductance(network, pin.upper())
+    derated, _ = switching.conductance(network, pin.upper(), derates)
+    return derated / plain, used

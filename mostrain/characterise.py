@@ -1,3 +1,4 @@
+import contextlib
 import dataclasses
 import itertools
 import json
@@ -11,6 +12,7 @@ import numpy as np
 from mostrain import conventions, files, grid, logic, spice, states
 from mostrain import kit as kits
 from mostrain.errors import Failure
+from mostrain.hook import instances
 
 SEED = 1
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
@@ -35,25 +37,34 @@ def subckt_ports(netlist, name):
 
 
 class Written:
-    """The written tables of one output: for each timing group and output edge, the figures of its slowest kept side state."""
+    """The written tables of one output: for each variant, timing group and output edge, the figures of its slowest kept side state."""
 
     def __init__(self, job, kept):
         self.job, self.kept = job, kept
-        self.keys = [(index, edge, quantity) for index, edge in kept for quantity in QUANTITIES]
+        self.keys = [(variant, index, edge, quantity) for variant, found in kept.items() for index, edge in found for quantity in QUANTITIES]
 
     def run(self, points, purpose):
-        self.job.simulate([(member, edge, slew, load) for (index, edge), members in self.kept.items()
-                           for member in members for slew, load in points], purpose)
+        members = {(member, edge): None for found in self.kept.values() for (index, edge), chosen in found.items() for member in chosen}
+        self.job.simulate([(member, edge, slew, load) for member, edge in members for slew, load in points], purpose)
 
     def value(self, key, slew, load):
-        index, edge, quantity = key
-        return self.job.value(self.job.slowest(self.kept[(index, edge)], edge, slew, load), edge, quantity, slew, load)
+        variant, index, edge, quantity = key
+        chosen = self.job.slowest(self.kept[variant][(index, edge)], edge, slew, load, variant)
+        return self.job.value(chosen, edge, quantity, slew, load, variant)
 
 
 class Job:
-    def __init__(self, session, cell, conventions, corner, settings, bound):
-        self.session, self.cell, self.conventions, self.corner, self.settings = session, cell, conventions, corner, settings
+    """The runs of one cell at one corner, on one ngspice session per variant (nominal or a hook).
+
+    Every point is run on every variant, so the variants share their index values and each hooked entry has a
+    nominal run at the same point (design review RC3). A bare session stands for the single variant nominal."""
+
+    def __init__(self, sessions, cell, conventions, corner, settings, bound, inner=()):
+        self.sessions = sessions if isinstance(sessions, dict) else {"nominal": sessions}
+        self.variants = list(self.sessions)
+        self.cell, self.conventions, self.corner, self.settings = cell, conventions, corner, settings
         self.bound = bound
+        self.inner = list(inner)
         self.vdd = corner.vdd
         self.sensitisations = states.sensitisations(cell)
         self.groups = states.groups(self.sensitisations)
@@ -89,7 +100,9 @@ class Job:
             input_middle=f"{self.vdd * conventions.input_threshold[input_edge]:.6g}", input_edge=input_edge,
             output_middle=f"{self.vdd * conventions.output_threshold[output_edge]:.6g}", output_edge=output_edge,
             output_lower=f"{self.vdd * conventions.slew_lower[output_edge]:.6g}",
-            output_upper=f"{self.vdd * conventions.slew_upper[output_edge]:.6g}")
+            output_upper=f"{self.vdd * conventions.slew_upper[output_edge]:.6g}",
+            inner="\n".join(f"meas tran {name}_inner{at} when v(xdut.{net.lower()})={self.vdd / 2:.6g} cross=1"
+                             for at, net in enumerate(self.inner)))
 
     def simulate(self, points, purpose):
         """Run each (sensitisation, output edge, slew, load) not yet run, widening the window of any that does not settle."""
@@ -103,16 +116,17 @@ class Job:
             self.transients += len(waiting)
             if widening:
                 self.spent["widening"] = self.spent.get("widening", 0) + len(waiting)
-            values = self.session.send("\n".join(self.block(names[point], *point, stops[point]) for point in waiting))
+            text = "\n".join(self.block(names[point], *point, stops[point]) for point in waiting)
+            values = {variant: session.send(text) for variant, session in self.sessions.items()}
             unsettled = []
             for point in waiting:
-                result = self.result(point, names[point], values, stops[point])
-                if result is None:
+                results = {variant: self.result(point, names[point], values[variant], stops[point]) for variant in self.variants}
+                if any(result is None for result in results.values()):
                     unsettled.append(point)
                     stops[point] *= 2
                 else:
-                    self.cache[point] = result
-                    self.raws.setdefault(point[:2], []).append((point[3], result["raw"]))
+                    self.cache[point] = results
+                    self.raws.setdefault(point[:2], []).append((point[3], max(result["raw"] for result in results.values())))
             waiting = unsettled
         if not waiting:
             return
@@ -131,8 +145,12 @@ class Job:
             raise Failure(f"{sensitisation.pin} to {sensitisation.output} {output_edge}: ngspice gave a value that is not finite")
         raw = abs(found["upper"] - found["lower"])
         energy = -found["supply"] * self.vdd - (load * self.vdd ** 2 if output_edge == "rise" else 0.0)
+        inner = {}
+        for at, net in enumerate(self.inner):
+            crossing = values.get(f"{name}_inner{at}")
+            inner[net] = None if crossing is None or not np.isfinite(crossing) else crossing - found["input"]
         return {"delay": found["middle"] - found["input"], "transition": raw / self.conventions.slew_derate, "raw": raw,
-                "energy": energy, "charge": abs(found["charge"]), "stop": stop}
+                "energy": energy, "charge": abs(found["charge"]), "stop": stop, "inner": inner}
 
     def output_points(self, output):
         return [(sensitisation, edge) for sensitisation in self.sensitisations if sensitisation.output == output for edge in states.EDGES]
@@ -145,7 +163,7 @@ class Job:
         def slowest(load):
             points = [(sensitisation, edge, fastest, load) for sensitisation, edge in self.output_points(output)]
             self.simulate(points, "heaviest load")
-            return max(self.cache[point]["transition"] for point in points)
+            return max(result["transition"] for point in points for result in self.cache[point].values())
 
         loads = [lightest, grid.rounded(lightest * 200)]
         errors = [slowest(load) - target for load in loads]
@@ -164,7 +182,7 @@ class Job:
 
         It interpolates between the two loads around the crossing, and gives the heaviest load where no load reaches it."""
         target = self.settings["max_transition_ns"] * 1e-9
-        slowest = [max(written.value(key, slews[0], load) for key in written.keys if key[2] == "transition") for load in loads]
+        slowest = [max(written.value(key, slews[0], load) for key in written.keys if key[3] == "transition") for load in loads]
         for at in range(1, len(loads)):
             if slowest[at] >= target > slowest[at - 1]:
                 share = (target - slowest[at - 1]) / (slowest[at] - slowest[at - 1])
@@ -173,24 +191,25 @@ class Job:
             raise Failure("the output transition passes the maximum at the lightest load")
         return loads[-1]
 
-    def value(self, sensitisation, edge, quantity, slew, load):
-        return self.cache[(sensitisation, edge, slew, load)][quantity]
+    def value(self, sensitisation, edge, quantity, slew, load, variant=None):
+        return self.cache[(sensitisation, edge, slew, load)][variant or self.variants[0]][quantity]
 
     def screen(self, output, slews, loads):
-        """The kept side states of each timing group and output edge of one output."""
+        """The kept side states of each variant, timing group and output edge of one output, screened per variant."""
         points = states.screening_points(slews, loads)
-        kept = {}
+        kept = {variant: {} for variant in self.variants}
         for index, group in enumerate(self.groups):
             if group.output != output:
                 continue
             for edge in states.EDGES:
                 if len(group.members) > 1:
                     self.simulate([(member, edge, slew, load) for member in group.members for slew, load in points], "screening")
-                kept[(index, edge)] = states.screen(group.members, lambda member, slew, load: self.value(member, edge, "delay", slew, load),
-                                                    points, self.bound)
+                for variant in self.variants:
+                    kept[variant][(index, edge)] = states.screen(
+                        group.members, lambda member, slew, load: self.value(member, edge, "delay", slew, load, variant), points, self.bound)
         return kept
 
-    def capacitance(self, pin, slews, loads):
+    def capacitance(self, pin, slews, loads, variant):
         """Charge drawn from the input's source over its swing, on a mid-grid slew into the lightest load; the largest over side states."""
         slew, load = slews[len(slews) // 2], loads[0]
         found = {}
@@ -201,37 +220,70 @@ class Job:
                 point = (sensitisation, output_edge, slew, load)
                 self.simulate([point], "capacitance")
                 edge = sensitisation.input_edge(output_edge)
-                found[edge] = max(found.get(edge, 0.0), self.cache[point]["charge"] / self.vdd)
+                found[edge] = max(found.get(edge, 0.0), self.value(*point[:2], "charge", slew, load, variant) / self.vdd)
         if set(found) != {"rise", "fall"}:
             raise Failure(f"{self.cell.name}: input {pin} drives no arc, so its capacitance was not measured")
         return found
 
     def leakage(self):
-        found = []
+        found = {variant: [] for variant in self.variants}
         for at, levels in enumerate(itertools.product((0, 1), repeat=len(self.cell.inputs))):
             state = dict(zip(self.cell.inputs, levels))
             # the power that every source delivers, since an input held high feeds gate leakage of its own
             power = " ".join([f"-i(vvpwr)*{self.vdd:g}"] + [f"-i(v{pin.lower()})*{self.vdd:g}" for pin, level in state.items() if level])
-            values = self.session.send(spice.template("leakage.sp").format(levels=self.levels(state.items()), id=f"l{at}", power=power))
-            power = values.get(f"l{at}_power")
-            if power is None or not np.isfinite(power):
-                raise Failure(f"{self.cell.name}: no leakage figure for state {logic.when(state)}")
-            found.append({"when": logic.when(state), "power": power})
+            text = spice.template("leakage.sp").format(levels=self.levels(state.items()), id=f"l{at}", power=power)
+            for variant, session in self.sessions.items():
+                value = session.send(text).get(f"l{at}_power")
+                if value is None or not np.isfinite(value):
+                    raise Failure(f"{self.cell.name} {variant}: no leakage figure for state {logic.when(state)}")
+                found[variant].append({"when": logic.when(state), "power": value})
         return found
 
     def finding(self, found):
-        index, edge, quantity = found["key"]
+        variant, index, edge, quantity = found["key"]
         group = self.groups[index]
-        return {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense, "edge": edge, "quantity": quantity,
-                **{key: found[key] for key in ("at", "axis", "slew", "load", "direct", "interpolated", "estimated", "share")}}
+        return variant, {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense, "edge": edge, "quantity": quantity,
+                         **{key: found[key] for key in ("at", "axis", "slew", "load", "direct", "interpolated", "estimated", "share")}}
 
-    def slowest(self, members, edge, slew, load):
+    def slowest(self, members, edge, slew, load, variant=None):
         """The member with the largest delay at an entry (the first on a tie)."""
-        return members[states.largest([self.value(member, edge, "delay", slew, load) for member in members])[1]]
+        return members[states.largest([self.value(member, edge, "delay", slew, load, variant) for member in members])[1]]
 
-    def run(self, fixed=None):
-        """Characterise the cell, on index values placed here or on the ones that fixed gives per output."""
-        outputs, kept, findings = {}, {}, []
+    def arc_tables(self, variant, group, members, edge, slews, loads):
+        """The delay, transition and inner-net tables of one group and output edge, from the slowest of members at each entry."""
+        picked = [[self.slowest(members, edge, slew, load, variant) for load in loads] for slew in slews]
+        found = {}
+        for name, quantity in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition")):
+            found[name] = [[self.value(member, edge, quantity, slew, load, variant) for member, load in zip(row, loads)]
+                           for row, slew in zip(picked, slews)]
+        found[f"cell_{edge}_state"] = [[group.members.index(member) for member in row] for row in picked]
+        found[f"inner_{edge}"] = {net: [[self.value(member, edge, "inner", slew, load, variant)[net] for member, load in zip(row, loads)]
+                                        for row, slew in zip(picked, slews)] for net in self.inner}
+        return found
+
+    def drift(self, points):
+        """Each variant's slowest side state of every group on fixed points, which are the same at every corner."""
+        slews, loads = points
+        self.simulate([(member, edge, slew, load) for group in self.groups for member in group.members for edge in states.EDGES
+                       for slew in slews for load in loads], "drift")
+        found = {}
+        for variant in self.variants:
+            arcs = []
+            for group in self.groups:
+                arc = {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense}
+                for edge in states.EDGES:
+                    tables = self.arc_tables(variant, group, group.members, edge, slews, loads)
+                    arc |= {key: tables[key] for key in (f"cell_{edge}", f"cell_{edge}_state")}
+                arcs.append(arc)
+            found[variant] = {"slews": list(slews), "loads": list(loads), "arcs": arcs}
+        return found
+
+    def run(self, fixed=None, drift=None):
+        """Characterise the cell for every variant, on index values placed here or on the ones that fixed gives per output.
+
+        drift, a (slews, loads) pair, adds the runs of the drift study. Returns one result per variant."""
+        outputs, kept, findings = {}, {variant: {} for variant in self.variants}, {variant: [] for variant in self.variants}
+        maximum = {variant: {} for variant in self.variants}
         for output in self.cell.outputs:
             if fixed:
                 slews, loads = list(fixed[output]["slews"]), list(fixed[output]["loads"])
@@ -240,63 +292,73 @@ class Job:
                 slews = grid.geometric(self.settings["fastest_ns"] * 1e-9, self.settings["max_transition_ns"] * 1e-9, int(self.settings["slews"]))
                 loads = grid.geometric(self.settings["lightest_pf"] * 1e-12, heaviest, int(self.settings["loads"]))
             mine = self.screen(output, slews, loads)
-            kept |= mine
+            for variant in self.variants:
+                kept[variant] |= mine[variant]
             written = Written(self, mine)
             placer = grid.Grid(written, self.bound)
             if fixed:
                 found = placer.judge(slews, loads)
-                heaviest = self.reach(written, slews, loads)
             else:
                 slews, loads, found = placer.refine(slews, loads)
-            outputs[output] = {"slews": slews, "loads": loads, "max_capacitance": heaviest,
-                               "estimated_centres": placer.estimated, "untrusted_estimates": placer.untrusted}
-            findings += [self.finding(one) for one in found]
+            for variant in self.variants:
+                # a placed grid ends where the slowest variant reaches the maximum transition
+                maximum[variant][output] = self.reach(Written(self, {variant: mine[variant]}), slews, loads) if fixed else heaviest
+            outputs[output] = {"slews": slews, "loads": loads, "estimated_centres": placer.estimated, "untrusted_estimates": placer.untrusted}
+            for one in found:
+                variant, finding = self.finding(one)
+                findings[variant].append(finding)
 
         first = outputs[self.sensitisations[0].output]
-        pins = {pin: self.capacitance(pin, first["slews"], first["loads"]) for pin in self.cell.inputs}
         leakage = self.leakage()
-        mean_leakage = float(np.mean([entry["power"] for entry in leakage]))
+        drifted = self.drift(drift) if drift else {}
+        table_transients = self.transients - self.spent.get("drift", 0)
+        results = {}
+        for variant in self.variants:
+            pins = {pin: self.capacitance(pin, first["slews"], first["loads"], variant) for pin in self.cell.inputs}
+            mean_leakage = float(np.mean([entry["power"] for entry in leakage[variant]]))
 
-        arcs, entries = [], 0
-        for index, group in enumerate(self.groups):
-            axes = outputs[group.output]
-            arc = {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense, "timing_type": "combinational",
-                   "states": [member.when for member in group.members]}
-            for edge in states.EDGES:
-                members = kept[(index, edge)]
-                arc[f"kept_{edge}"] = [member.when for member in members]
-                picked = [[self.slowest(members, edge, slew, load) for load in axes["loads"]] for slew in axes["slews"]]
-                for name, quantity in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition")):
-                    arc[name] = [[self.value(member, edge, quantity, slew, load) for member, load in zip(row, axes["loads"])]
-                                 for row, slew in zip(picked, axes["slews"])]
-                arc[f"cell_{edge}_state"] = [[group.members.index(member) for member in row] for row in picked]
-                entries += len(axes["slews"]) * len(axes["loads"])
-            arcs.append(arc)
+            arcs, entries = [], 0
+            for index, group in enumerate(self.groups):
+                axes = outputs[group.output]
+                arc = {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense, "timing_type": "combinational",
+                       "states": [member.when for member in group.members]}
+                for edge in states.EDGES:
+                    members = kept[variant][(index, edge)]
+                    arc[f"kept_{edge}"] = [member.when for member in members]
+                    arc |= self.arc_tables(variant, group, members, edge, axes["slews"], axes["loads"])
+                    entries += len(axes["slews"]) * len(axes["loads"])
+                arcs.append(arc)
 
-        power = []
-        for output, pin in dict.fromkeys((group.output, group.pin) for group in self.groups):
-            axes = outputs[output]
-            related = [index for index, group in enumerate(self.groups) if (group.output, group.pin) == (output, pin)]
-            every = [member for index in related for member in self.groups[index].members]
-            entry = {"pin": output, "related_pin": pin, "states": [{"sense": member.sense, "when": member.when} for member in every]}
-            for edge in states.EDGES:
-                members = [member for index in related for member in kept[(index, edge)]]
-                table, chosen = [], []
-                for slew in axes["slews"]:
-                    picked = [self.slowest(members, edge, slew, load) for load in axes["loads"]]
-                    table.append([self.value(member, edge, "energy", slew, load) - mean_leakage * self.cache[(member, edge, slew, load)]["stop"]
-                                  for member, load in zip(picked, axes["loads"])])
-                    chosen.append([every.index(member) for member in picked])
-                entry[f"{edge}_power"] = table
-                entry[f"{edge}_power_state"] = chosen
-            power.append(entry)
+            power = []
+            for output, pin in dict.fromkeys((group.output, group.pin) for group in self.groups):
+                axes = outputs[output]
+                related = [index for index, group in enumerate(self.groups) if (group.output, group.pin) == (output, pin)]
+                every = [member for index in related for member in self.groups[index].members]
+                entry = {"pin": output, "related_pin": pin, "states": [{"sense": member.sense, "when": member.when} for member in every]}
+                for edge in states.EDGES:
+                    members = [member for index in related for member in kept[variant][(index, edge)]]
+                    table, chosen = [], []
+                    for slew in axes["slews"]:
+                        picked = [self.slowest(members, edge, slew, load, variant) for load in axes["loads"]]
+                        table.append([self.value(member, edge, "energy", slew, load, variant)
+                                      - mean_leakage * self.value(member, edge, "stop", slew, load, variant)
+                                      for member, load in zip(picked, axes["loads"])])
+                        chosen.append([every.index(member) for member in picked])
+                    entry[f"{edge}_power"] = table
+                    entry[f"{edge}_power_state"] = chosen
+                power.append(entry)
 
-        return {"outputs": outputs, "capacitance": pins, "leakage": leakage, "arcs": arcs, "power": power,
-                "loose": [entry for entry in findings if grid.HALF < entry["share"] <= 1],
-                "misses": [entry for entry in findings if entry["share"] > 1],
-                "checks": [[entry[key] for key in CHECK_FIELDS] for entry in findings],
+            found = findings[variant]
+            results[variant] = {
+                "outputs": {output: {**axes, "max_capacitance": maximum[variant][output]} for output, axes in outputs.items()},
+                "variants": self.variants, "capacitance": pins, "leakage": leakage[variant], "arcs": arcs, "power": power,
+                **({"drift": drifted[variant]} if drifted else {}),
+                "loose": [entry for entry in found if grid.HALF < entry["share"] <= 1],
+                "misses": [entry for entry in found if entry["share"] > 1],
+                "checks": [[entry[key] for key in CHECK_FIELDS] for entry in found],
                 "transients": self.transients, "spent": self.spent, "entries": entries,
-                "transients_per_entry": round(self.transients / entries, 3)}
+                "transients_per_entry": round(table_transients / entries, 3)}
+        return results
 
 
 def cell_deck(library, cell, hook, corner, netlist, ports, includes=()):
@@ -304,8 +366,11 @@ def cell_deck(library, cell, hook, corner, netlist, ports, includes=()):
     sources = [f"vvpwr vpwr 0 {corner.vdd:g}", "vvpb vpb vpwr 0", "vvgnd vgnd 0 0", "vvnb vnb vgnd 0"]
     sources += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     sources += [f"c{pin.lower()} {pin.lower()} 0 1f" for pin in cell.outputs]
+    # KLU stopped idmult transients of hd a2bb2oi_1 and mux2i_1 at -40 C on a time step too small, where the default
+    # sparse solver runs them; it is slower, so only the idmult circuits take it
+    solver = "" if hook == "idmult" else "klu "
     return spice.template("cell.sp").format(
-        library=library.name, cell=library.full(cell.name), hook=hook, corner=corner.name, models=spice.models(corner),
+        library=library.name, cell=library.full(cell.name), hook=hook, corner=corner.name, models=spice.models(corner), solver=solver,
         includes="\n".join(f'.include "{Path(path).resolve()}"' for path in includes),
         netlist=Path(netlist).resolve(), temp=f"{corner.temp:g}", seed=SEED, ports=" ".join(port.lower() for port in ports),
         sources="\n".join(sources))
@@ -339,45 +404,81 @@ def at_corner(session, corner):
     session.send(f"reset\noption temp={corner.temp:g}")
 
 
-def characterise(kit, library, cell, hook, corners, build):
-    """One ngspice session that runs the corners in turn, writing each corner's table as it is done.
+def inner_nets(netlist, full, ports):
+    """The internal nets of a cell that drive a gate, in the order of the netlist: the outputs of its inner stages."""
+    try:
+        text = netlist.read_text()
+    except FileNotFoundError:
+        raise Failure(f"{netlist} is missing; run mostrain hook first") from None
+    found = instances(text, full, netlist)
+    outside = {port.upper() for port in ports}
+    return list(dict.fromkeys(nodes[1] for _, nodes, _, _ in sorted(found.values()) if nodes[1].upper() not in outside))
 
-    The corners must share their process and supply, since the models and sources are loaded once."""
+
+def drift_points(kit):
+    """The fixed (slews, loads) of the drift study, in seconds and farads."""
+    if not kit.drift:
+        raise Failure("the cell table has no [drift] points, which a job of nominal and hooks runs")
+    return [grid.rounded(value * 1e-9) for value in kit.drift["slews_ns"]], [grid.rounded(value * 1e-12) for value in kit.drift["loads_pf"]]
+
+
+def characterise(kit, library, cell, hooks, corners, build):
+    """One ngspice session per variant, nominal or hook, that runs the corners in turn, writing each corner's tables as they are done.
+
+    The variants run every point together and so share their index values. Without nominal among them, they run on the
+    index values of the nominal tables already written. The corners must share their process and supply, since the models
+    and sources are loaded once."""
     began = time.monotonic()
     spec = kit.cell(cell)
     full = library.full(cell)
     build = Path(build)
+    hooks = list(hooks)
     if len({(corner.process, corner.vdd) for corner in corners}) != 1:
         raise Failure(f"corners {', '.join(corner.name for corner in corners)} differ in process or supply, so they cannot share a session")
-    netlist = netlist_path(build, library, hook, cell)
-    ports = subckt_ports(netlist, full)
-    expected = set(spec.inputs) | set(spec.outputs) | set(SUPPLIES)
-    if {port.upper() for port in ports} != {port.upper() for port in expected}:
-        raise Failure(f"{netlist}: ports {' '.join(ports)} are not the cell's pins and supplies {' '.join(sorted(expected))}")
-    fixed, includes = {corner.name: None for corner in corners}, ()
-    if hook != "nominal":
+    decks = {}
+    for hook in hooks:
+        netlist = netlist_path(build, library, hook, cell)
+        ports = subckt_ports(netlist, full)
+        expected = set(spec.inputs) | set(spec.outputs) | set(SUPPLIES)
+        if {port.upper() for port in ports} != {port.upper() for port in expected}:
+            raise Failure(f"{netlist}: ports {' '.join(ports)} are not the cell's pins and supplies {' '.join(sorted(expected))}")
+        includes = ()
+        if hook != "nominal":
+            includes = (build / "devices" / "hooks.spice",)
+            if not includes[0].is_file():
+                raise Failure(f"{includes[0]} is missing; run mostrain devices first")
+        decks[hook] = (netlist, cell_deck(library, spec, hook, corners[0], netlist, ports, includes))
+    inner = inner_nets(netlist_path(build, library, "nominal", cell), full, ports)
+    fixed = {corner.name: None for corner in corners}
+    if "nominal" not in hooks:
         fixed = {corner.name: nominal_axes(build, library, corner, cell) for corner in corners}
-        includes = (build / "devices" / "hooks.spice",)
-        if not includes[0].is_file():
-            raise Failure(f"{includes[0]} is missing; run mostrain devices first")
+    drift = drift_points(kit) if "nominal" in hooks and len(hooks) > 1 else None
     found = conventions.read(library)
     bound = kits.arc_bound(library.name)
-    deck = cell_deck(library, spec, hook, corners[0], netlist, ports, includes)
-    folder = build / "work" / "characterise" / library.name / hook / full
-    shutil.rmtree(folder, ignore_errors=True)
     said = []
-    with spice.Session(folder, deck) as session:
+    with contextlib.ExitStack() as stack:
+        sessions = {}
+        for hook, (netlist, deck) in decks.items():
+            folder = build / "work" / "characterise" / library.name / hook / full
+            shutil.rmtree(folder, ignore_errors=True)
+            sessions[hook] = stack.enter_context(spice.Session(folder, deck))
         loaded = round(time.monotonic() - began, 1)
         for corner in corners:
             started = time.monotonic()
-            at_corner(session, corner)
-            result = Job(session, spec, found, corner, kit.grid, bound).run(fixed[corner.name])
-            result |= {"library": library.name, "cell": full, "hook": hook, "netlist": str(netlist), "seed": SEED,
-                       "corner": dataclasses.asdict(corner), "conventions": dataclasses.asdict(found),
-                       "seconds": round(time.monotonic() - started, 1), "model_load_seconds": loaded}
-            files.replace(table_path(build, library, hook, corner, cell), json.dumps(result, indent=1) + "\n")
-            loose = f", {len(result['loose'])} checks beyond half the arc bound" if result["loose"] else ""
-            left = f", {len(result['misses'])} checks beyond the arc bound" if result["misses"] else ""
-            said.append(f"{corner.name} {result['transients']} transients for {result['entries']} entries "
-                        f"({result['transients_per_entry']:.2f} each) in {result['seconds']} s{loose}{left}")
-    return f"models loaded in {loaded} s; " + "; ".join(said)
+            for session in sessions.values():
+                at_corner(session, corner)
+            results = Job(sessions, spec, found, corner, kit.grid, bound, inner).run(fixed[corner.name], drift)
+            seconds = round(time.monotonic() - started, 1)
+            for hook, result in results.items():
+                result |= {"library": library.name, "cell": full, "hook": hook, "netlist": str(decks[hook][0]), "seed": SEED,
+                           "corner": dataclasses.asdict(corner), "conventions": dataclasses.asdict(found),
+                           "seconds": seconds, "model_load_seconds": loaded}
+                files.replace(table_path(build, library, hook, corner, cell), json.dumps(result, indent=1) + "\n")
+            first = results[hooks[0]]
+            loose = sum(len(result["loose"]) for result in results.values())
+            left = sum(len(result["misses"]) for result in results.values())
+            said.append(f"{corner.name} {first['transients']} transients a variant for {first['entries']} entries "
+                        f"({first['transients_per_entry']:.2f} each) in {seconds} s"
+                        + (f", {loose} checks beyond half the arc bound" if loose else "")
+                        + (f", {left} checks beyond the arc bound" if left else ""))
+    return f"{len(hooks)} variants, models loaded in {loaded} s; " + "; ".join(said)

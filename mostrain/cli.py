@@ -14,13 +14,14 @@ NOT_BUILT = {
     "paths": "mostrain:paths",
 }
 ORDER = ("twins", "measure", "extract", "join", "derate", "devices", "calibrate", "hook", "characterise", "liberty",
-         "playback", "capacitance", "audit", "report")
+         "playback", "capacitance", "audit", "labelled", "report")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="mostrain", description="Layout-dependent PMOS derates carried into NLDM Liberty.")
     parser.add_argument("--build", default="build", type=Path, help="the build folder (default: build)")
     parser.add_argument("--cells-file", default=kits.CELLS, type=Path, help="the cell table (default: cells.toml)")
+    parser.add_argument("--sample", action="store_true", help="the CI sample: hook only the cells that the cell table's [sample] names")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="parallel jobs (default: all cores)")
     steps = parser.add_subparsers(dest="step", required=True, metavar="STEP")
 
@@ -51,6 +52,8 @@ def main(argv=None):
     step("playback", "each hooked finger's current against its derate", hooks=True)
     step("capacitance", "Cgg, Cgd, Cdd and Css of each hook by AC analysis", cells=False)
     step("audit", "each hooked arc's delay change against its derate", hooks=True)
+    step("labelled", "labelled fingers against the measurement, and the arcs of the labelled asymmetric finger re-simulated",
+         cells=False, hooks=True)
     step("report", "the delay change of each hook against nominal per arc and corner", hooks=True)
     step("summary", "kit medians, arc errors, transients per entry and job times of the nominal cells, read after sign-off")
     for name in NOT_BUILT:
@@ -97,10 +100,12 @@ class Flow:
             kit.cell(name)
         self.hooks = getattr(arguments, "hook", None) or list(HOOKS)
         self.corner_names = getattr(arguments, "corner", None)
+        self.sample = arguments.sample
 
     def cells(self, kind=None):
         """The cells of a step: every cell, or those that this release characterises or hooks, narrowed by --cell."""
-        every = list({None: self.kit.cells, "characterised": self.kit.characterised, "hooked": self.kit.hooked}[kind])
+        hooked = self.kit.sample if self.sample else self.kit.hooked
+        every = list({None: self.kit.cells, "characterised": self.kit.characterised, "hooked": hooked}[kind])
         if not self.chosen:
             return every
         outside = [name for name in self.chosen if name not in every]
@@ -190,14 +195,17 @@ class Flow:
     def characterise(self):
         from mostrain import characterise
 
-        # a hooked job takes the nominal job's index values, so nominal runs first
-        for kind, hooks in (("characterised", [hook for hook in self.hooks if hook == "nominal"]),
-                            ("hooked", [hook for hook in self.hooks if hook != "nominal"])):
-            if not hooks:
-                continue
-            self.parallel("characterise", [(f"{library.name} {cell} {hook}", characterise.characterise,
-                                            (self.kit, library, cell, hook, self.corners(library), self.build))
-                                           for library in self.libraries for cell in self.cells(kind) for hook in hooks])
+        # a hooked cell runs nominal and its hooks side by side, so they share index values; the longest jobs go first
+        hooked = set(self.cells("hooked"))
+        work = []
+        for library in self.libraries:
+            for cell in self.cells("characterised"):
+                variants = [hook for hook in self.hooks if hook == "nominal" or cell in hooked]
+                if variants:
+                    work.append((f"{library.name} {cell} {'+'.join(variants)}", characterise.characterise,
+                                 (self.kit, library, cell, variants, self.corners(library), self.build)))
+        work.sort(key=lambda item: -len(item[2][3]))
+        self.parallel("characterise", work)
 
     def hooked(self, step):
         """The hooks other than nominal that were asked for; a step that judges hooks says so when there are none."""
@@ -228,6 +236,10 @@ class Flow:
         from mostrain import audit
         if hooks := self.hooked("audit"):
             audit.run(self.kit, self.libraries, self.cells("hooked"), hooks, self.build)
+
+    def labelled(self):
+        from mostrain import labelled
+        labelled.run(self.kit, self.libraries, [hook for hook in self.hooks if hook != "nominal"], self.build)
 
     def liberty(self):
         from mostrain import liberty

@@ -41,6 +41,10 @@ def delvto(instance, nodes, model, parameters, value):
     return [f"{instance} {' '.join(nodes)} {devices.HOOKED}{device_name(model)} {parameters} added_delvto={value:.{DIGITS}g}".replace("  ", " ")]
 
 
+WRITERS = {"idmult": idmult, "mulu0": mulu0, "delvto": delvto}
+PARAMETERS = {"mulu0": "mulu0", "delvto": "added_delvto_v"}
+
+
 def read_calibration(path):
     """{(cell, finger): row} of a calibration table, values as floats."""
     rows = {}
@@ -77,7 +81,6 @@ def hook(kit, library, cell, build, calibration=None):
         text = source.read_text()
     except FileNotFoundError:
         raise Failure(f"{source} is missing; run mostrain extract first") from None
-    lines = text.splitlines()
     found = instances(text, full, source)
     joined = {finger: row["device"] for finger, row in join.read(build / "joined" / library.name / f"{full}.csv").items()}
     derates = derate.read(build, library, cell)
@@ -91,28 +94,38 @@ def hook(kit, library, cell, build, calibration=None):
         if instance not in found:
             raise Failure(f"{source} has no device {instance}")
 
-    # devices are replaced from the last line up, so the earlier line numbers stay valid
     written = []
     for hook_name in HOOKS:
-        out = list(lines)
-        for instance, factor in sorted(hooked.items(), key=lambda item: found[item[0]][0], reverse=True):
-            if hook_name == "nominal":
-                break
-            number, nodes, model, parameters = found[instance]
-            if hook_name == "idmult":
-                replaced = idmult(instance, nodes, model, parameters, factor)
-            else:
-                row = calibration.get((full, fingers[instance]))
-                if row is None:
-                    raise Failure(f"the calibration table has no row for {full} {fingers[instance]}")
-                if abs(row["derate"] - factor) > 1e-7:
-                    raise Failure(f"{full} {fingers[instance]}: calibrated for derate {row['derate']:.7g}, "
-                                  f"but the derate table now gives {factor:.7g}; run mostrain calibrate again")
-                replaced = (mulu0 if hook_name == "mulu0" else delvto)(instance, nodes, model, parameters,
-                                                                        row["mulu0" if hook_name == "mulu0" else "added_delvto_v"])
-            out[number:number + 1] = replaced
-        head = f"* {full} hooked by mostrain hook ({hook_name}); written from {source}"
+        if hook_name == "nominal":
+            values = {}
+        elif hook_name == "idmult":
+            values = dict(hooked)
+        else:
+            values = {instance: calibrated(calibration, full, fingers[instance], factor)[PARAMETERS[hook_name]]
+                      for instance, factor in hooked.items()}
         path = build / "netlists" / library.name / hook_name / f"{full}.spice"
-        files.replace(path, "\n".join([head, *out]) + "\n")
+        write(path, f"* {full} hooked by mostrain hook ({hook_name}); written from {source}", text, found, hook_name, values)
         written.append(path)
     return f"{len(hooked)} hooked fingers, {len(written)} netlists"
+
+
+def calibrated(calibration, full, finger, factor):
+    row = calibration.get((full, finger))
+    if row is None:
+        raise Failure(f"the calibration table has no row for {full} {finger}")
+    if abs(row["derate"] - factor) > 1e-7:
+        raise Failure(f"{full} {finger}: calibrated for derate {row['derate']:.7g}, "
+                      f"but the derate table now gives {factor:.7g}; run mostrain calibrate again")
+    return row
+
+
+def write(path, head, text, found, hook_name, values):
+    """Write a cell's netlist under a head line with each instance in values hooked. A value is the finger's derate for idmult,
+    or its mulu0 or added delvto; nominal takes no values."""
+    lines = text.splitlines()
+
+    # devices are replaced from the last line up, so the earlier line numbers stay valid
+    for instance in sorted(values, key=lambda name: found[name][0], reverse=True):
+        number, nodes, model, parameters = found[instance]
+        lines[number:number + 1] = WRITERS[hook_name](instance, nodes, model, parameters, values[instance])
+    files.replace(path, "\n".join([head, *lines]) + "\n")

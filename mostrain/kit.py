@@ -68,6 +68,8 @@ class Kit:
     characterised: tuple
     hooked: tuple
     grid: dict
+    sample: tuple = ()
+    drift: dict = dataclasses.field(default_factory=dict)
 
     def library(self, name):
         if name not in self.libraries:
@@ -92,6 +94,8 @@ def load(path=CELLS):
         hooked = tuple(table["hooked"])
         grid = {key: float(table["grid"][key]) for key in ("fastest_ns", "max_transition_ns", "lightest_pf")}
         grid |= {key: int(table["grid"][key]) for key in ("slews", "loads")}
+        sample = tuple(table.get("sample", {}).get("hooked", hooked))
+        drift = {key: [float(value) for value in table["drift"][key]] for key in ("slews_ns", "loads_pf")} if "drift" in table else {}
     except (KeyError, TypeError, ValueError) as error:
         raise Failure(f"{path} lacks or misstates {error}") from None
     for name in characterised:
@@ -100,7 +104,10 @@ def load(path=CELLS):
     for name in hooked:
         if name not in characterised:
             raise Failure(f"{path}: hooked names {name}, which is not characterised")
-    return Kit(libraries, cells, characterised, hooked, grid)
+    for name in sample:
+        if name not in hooked:
+            raise Failure(f"{path}: the sample's hooked names {name}, which is not hooked")
+    return Kit(libraries, cells, characterised, hooked, grid, sample, drift)
 
 
 def locked(library, root=ROOT):

@@ -10,6 +10,7 @@ from mostrain.errors import Failure
 HOOKED = ("mulu0", "delvto", "idmult")
 SHORTEST_DELAY = 2e-12
 EDGES = {"rise": "cell_rise", "fall": "cell_fall"}
+REFERENCE = "tt_025"
 
 
 def tables(build, library, hook, corner, full):
@@ -22,30 +23,80 @@ def tables(build, library, hook, corner, full):
         raise Failure(f"table file {path} is no JSON: {error}") from None
 
 
-def arc_tables(found, path_hint):
+def arc_name(key):
+    related_pin, pin, sense = key
+    return f"{related_pin} to {pin} {sense}"
+
+
+def keyed(arcs, where):
+    """The arcs of one table by (related_pin, pin, timing_sense), since xnor2_1 and mux2i_1 carry both senses on one pin pair."""
+    found = {}
     try:
-        return {(arc["related_pin"], arc["pin"]): arc for arc in found["arcs"]}, found["outputs"]
+        for arc in arcs:
+            key = (arc["related_pin"], arc["pin"], arc["timing_sense"])
+            if key in found:
+                raise Failure(f"{where} holds the arc {arc_name(key)} twice")
+            found[key] = arc
     except (KeyError, TypeError) as error:
-        raise Failure(f"{path_hint} holds no arcs ({error})") from None
+        raise Failure(f"{where} holds no arcs ({error})") from None
+    return found
 
 
-def derates(nominal, hooked, where):
-    """The hooked over nominal delay, less one, at every entry of one table whose nominal delay is at least 2 ps.
+def arc_tables(found, where):
+    try:
+        return keyed(found["arcs"], where), found["outputs"]
+    except (KeyError, TypeError) as error:
+        raise Failure(f"{where} holds no arcs ({error})") from None
+
+
+def paired(nominal, hooked, where):
+    """Fail unless the nominal and the hooked side hold the same arcs."""
+    if missing := sorted(nominal.keys() ^ hooked.keys()):
+        side = "hooked" if missing[0] in nominal else "nominal"
+        raise Failure(f"{where}: the {side} side has no arc {arc_name(missing[0])}")
+
+
+def index_values(nominal, hooked, pin, where):
+    """The (slews, loads) of one output, which the nominal and hooked tables share."""
+    try:
+        found = [(outputs[pin]["slews"], outputs[pin]["loads"]) for outputs in (nominal, hooked)]
+    except (KeyError, TypeError) as error:
+        raise Failure(f"{where}: output {pin} has no index values ({error})") from None
+    if found[0] != found[1]:
+        raise Failure(f"{where}: index values differ from the nominal table")
+    return found[0]
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def changes(nominal, hooked, where, axes=None):
+    """The hooked over nominal delay, less one, at every entry of one table, and None where the nominal delay is under 2 ps."""
+    for table in (nominal, hooked):
+        if not isinstance(table, list) or not all(isinstance(row, list) for row in table):
+            raise Failure(f"{where}: a delay table is missing or no list of rows")
+    if [len(row) for row in nominal] != [len(row) for row in hooked]:
+        raise Failure(f"{where}: the hooked table differs in shape from the nominal one")
+    if axes and [len(row) for row in nominal] != [len(axes[1])] * len(axes[0]):
+        raise Failure(f"{where}: the table does not span its {len(axes[0])} slews and {len(axes[1])} loads")
+    found = []
+    for nominal_row, hooked_row in zip(nominal, hooked):
+        if not all(finite(value) for value in nominal_row + hooked_row):
+            raise Failure(f"{where}: a delay is no finite number")
+        found.append([derated / plain - 1 if plain >= SHORTEST_DELAY else None for plain, derated in zip(nominal_row, hooked_row)])
+    return found
+
+
+def derates(nominal, hooked, where, axes=None):
+    """The changes of one table at every entry whose nominal delay is at least 2 ps.
 
     Returns the changes and the change at the entry of the smallest slew and the largest load."""
-    if len(nominal) != len(hooked) or any(len(one) != len(other) for one, other in zip(nominal, hooked)):
-        raise Failure(f"{where}: the hooked table differs in shape from the nominal one")
-    changes = []
-    for nominal_row, hooked_row in zip(nominal, hooked):
-        for plain, derated in zip(nominal_row, hooked_row):
-            if not (math.isfinite(plain) and math.isfinite(derated)):
-                raise Failure(f"{where}: a delay is no finite number")
-            if plain >= SHORTEST_DELAY:
-                changes.append(derated / plain - 1)
-    if not changes:
+    table = changes(nominal, hooked, where, axes)
+    found = [change for row in table for change in row if change is not None]
+    if not found:
         raise Failure(f"{where}: no entry has a nominal delay of 2 ps or more")
-    entry = nominal[0][-1]
-    return changes, (hooked[0][-1] / entry - 1) if entry >= SHORTEST_DELAY else None
+    return found, table[0][-1]
 
 
 def rows(kit, libraries, cells, build, hooks=HOOKED):
@@ -56,17 +107,16 @@ def rows(kit, libraries, cells, build, hooks=HOOKED):
             for corner in kits.corners(library.name):
                 nominal, nominal_axes = arc_tables(tables(build, library.name, "nominal", corner, full), f"{full} nominal {corner}")
                 for hook in hooks:
-                    hooked, hooked_axes = arc_tables(tables(build, library.name, hook, corner, full), f"{full} {hook} {corner}")
+                    where = f"{full} {hook} {corner}"
+                    hooked, hooked_axes = arc_tables(tables(build, library.name, hook, corner, full), where)
+                    paired(nominal, hooked, where)
                     for key, arc in nominal.items():
-                        if key not in hooked:
-                            raise Failure(f"{full} {hook} {corner} has no arc {key[0]} to {key[1]}")
-                        if hooked_axes[key[1]]["slews"] != nominal_axes[key[1]]["slews"] or hooked_axes[key[1]]["loads"] != nominal_axes[key[1]]["loads"]:
-                            raise Failure(f"{full} {hook} {corner}: index values differ from the nominal table")
+                        axes = index_values(nominal_axes, hooked_axes, key[1], where)
                         for edge, name in EDGES.items():
-                            changes, entry = derates(arc[name], hooked[key][name], f"{full} {hook} {corner} {key[0]} to {key[1]} {edge}")
+                            changed, entry = derates(arc.get(name), hooked[key].get(name), f"{where} {arc_name(key)} {edge}", axes)
                             found.append({"library": library.name, "cell": cell, "hook": hook, "corner": corner,
-                                          "arc": f"{key[0]} to {key[1]}", "edge": edge, "median": statistics.median(changes),
-                                          "least": min(changes), "greatest": max(changes), "entry": entry, "entries": len(changes)})
+                                          "arc": arc_name(key), "edge": edge, "median": statistics.median(changed),
+                                          "least": min(changed), "greatest": max(changed), "entry": entry, "entries": len(changed)})
     return found
 
 
@@ -83,12 +133,139 @@ def markdown(found, run):
     return "\n".join(lines) + "\n"
 
 
+def drift_block(found, where):
+    """The points and the arcs of one table's drift study."""
+    try:
+        block = found["drift"]
+        points, arcs = (block["slews"], block["loads"]), keyed(block["arcs"], f"{where} drift study")
+    except (KeyError, TypeError) as error:
+        raise Failure(f"{where} holds no drift study ({error})") from None
+    if not all(isinstance(axis, list) and axis and all(finite(value) for value in axis) for axis in points):
+        raise Failure(f"{where}: the drift points are no lists of finite numbers")
+    return points, arcs
+
+
+def kept_states(arc, name, points, where):
+    """The index of the side state that gave each entry, as a table over the drift points."""
+    table = arc.get(f"{name}_state")
+    spans = isinstance(table, list) and [len(row) if isinstance(row, list) else None for row in table] == [len(points[1])] * len(points[0])
+    if not spans:
+        raise Failure(f"{where}: the {name}_state table is missing or does not span the drift points")
+    if not all(isinstance(state, int) and not isinstance(state, bool) and state >= 0 for row in table for state in row):
+        raise Failure(f"{where}: a kept state is no index")
+    return table
+
+
+def summary(points, where):
+    """Median, least and greatest derate of each edge, with the median size of the drifts and the drift largest in size."""
+    found = {}
+    for edge in EDGES:
+        mine = [point for point in points if point["edge"] == edge]
+        changed = [point["derate"] for point in mine if point["derate"] is not None]
+        drifted = [point["drift"] for point in mine if point["drift"] is not None]
+        if not changed or not drifted:
+            raise Failure(f"{where} {edge}: no drift point has a nominal delay of 2 ps or more both here and at {REFERENCE}")
+        found[edge] = {"median": statistics.median(changed), "least": min(changed), "greatest": max(changed),
+                       "drift_median": statistics.median(abs(drift) for drift in drifted), "largest_drift": max(drifted, key=abs),
+                       "points": len(mine), "under_2ps": len(mine) - len(changed), "no_drift": len(mine) - len(drifted)}
+    return found
+
+
+def drifts(kit, libraries, cells, build, hooks=HOOKED):
+    """The drift study's rows, one per library, cell, hook and corner, and every point behind them."""
+    found, every = [], []
+    for library in libraries:
+        corners = list(kits.corners(library.name))
+        if REFERENCE not in corners:
+            raise Failure(f"{library.name} has no corner {REFERENCE}, from which the drift is taken")
+        for cell in cells:
+            full = library.full(cell)
+            blocks = {(hook, corner): drift_block(tables(build, library.name, hook, corner, full), f"{full} {hook} {corner}")
+                      for corner in corners for hook in ("nominal", *hooks)}
+
+            # same points and arcs everywhere
+            points, arcs = blocks["nominal", REFERENCE]
+            for (hook, corner), (other, found_arcs) in blocks.items():
+                if other != points:
+                    raise Failure(f"{full} {hook} {corner}: the drift points differ from those of nominal at {REFERENCE}")
+                paired(arcs, found_arcs, f"{full} {hook} {corner} drift study")
+
+            # derate at every point
+            derate, states = {}, {}
+            for (hook, corner), (_, found_arcs) in blocks.items():
+                for key in arcs:
+                    for edge, name in EDGES.items():
+                        where = f"{full} {hook} {corner} drift study {arc_name(key)} {edge}"
+                        states[hook, corner, key, edge] = kept_states(found_arcs[key], name, points, where)
+                        if hook != "nominal":
+                            derate[hook, corner, key, edge] = changes(blocks["nominal", corner][1][key].get(name),
+                                                                      found_arcs[key].get(name), where, points)
+
+            # drift from the reference corner
+            for hook in hooks:
+                for corner in corners:
+                    mine = []
+                    for key in arcs:
+                        for edge, name in EDGES.items():
+                            here, there = derate[hook, corner, key, edge], derate[hook, REFERENCE, key, edge]
+                            nominal, hooked = blocks["nominal", corner][1][key][name], blocks[hook, corner][1][key][name]
+                            kept = states["nominal", corner, key, edge], states[hook, corner, key, edge]
+                            for row, slew in enumerate(points[0]):
+                                for column, load in enumerate(points[1]):
+                                    change, reference = here[row][column], there[row][column]
+                                    mine.append({"library": library.name, "cell": cell, "hook": hook, "corner": corner,
+                                                 "arc": arc_name(key), "edge": edge, "slew": slew, "load": load,
+                                                 "nominal": nominal[row][column], "hooked": hooked[row][column],
+                                                 "nominal_state": kept[0][row][column], "hooked_state": kept[1][row][column],
+                                                 "derate": change, "drift": None if change is None or reference is None else change - reference})
+                    found.append({"library": library.name, "cell": cell, "hook": hook, "corner": corner, "slews": points[0],
+                                  "loads": points[1], **summary(mine, f"{full} {hook} {corner}")})
+                    every += mine
+    return found, every
+
+
+def listed(values):
+    words = [f"{value:g}" for value in values]
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else words[0]
+
+
+def drift_markdown(found, run):
+    sets = {(tuple(row["slews"]), tuple(row["loads"])) for row in found}
+    if len(sets) == 1:
+        slews, loads = sets.pop()
+        points = (f"each of the slews {listed(slew * 1e9 for slew in slews)} ns into each of the loads "
+                  f"{listed(load * 1e15 for load in loads)} fF")
+    else:
+        points = "points that differ between cells and are listed in drift.json"
+    lines = ["# Delay derate drift with temperature", "",
+             f"Delay derate of each hook against nominal, hooked over nominal less one, on the fixed points of the drift study. "
+             f"Every corner runs the same points directly, {points}. The drift of a derate is its value at the corner less its value "
+             f"at {REFERENCE} on the same arc, edge and point, so drifts are differences of percentages. Median, least and greatest are taken over "
+             f"every arc and point of one edge. The drift median is the median size of the drifts, and the largest drift is the "
+             f"one largest in size, with its sign. A point whose nominal delay is under 2 ps gives no derate, and a point without a "
+             f"derate at the corner or at {REFERENCE} gives no drift. The last two columns count these points over both edges. "
+             f"Written by `mostrain report` from the tables of {run}.", "",
+             "| library | cell | hook | corner | rise median % | rise least % | rise greatest % | rise drift median % "
+             "| rise largest drift % | fall median % | fall least % | fall greatest % | fall drift median % | fall largest drift % "
+             "| under 2 ps | no drift |",
+             "|---|---|---|---|" + "---:|" * 12]
+    for row in found:
+        figures = []
+        for edge in EDGES:
+            figures += [f"{row[edge][key] * 100:+.2f}" for key in ("median", "least", "greatest")]
+            figures += [f"{row[edge]['drift_median'] * 100:.2f}", f"{row[edge]['largest_drift'] * 100:+.2f}"]
+        counts = [str(sum(row[edge][key] for edge in EDGES)) for key in ("under_2ps", "no_drift")]
+        lines.append(f"| {row['library']} | {row['cell']} | {row['hook']} | {row['corner']} | {' | '.join(figures + counts)} |")
+    return "\n".join(lines) + "\n"
+
+
 def audited(libraries, build, hooks=HOOKED):
     """The audit's judged entries and its slow-input study entries, as Markdown lines."""
     lines = ["", "Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew into the largest load. "
              "The slow-input entries take the largest slew and gate nothing.", "",
-             "| library | hook | cell | arc | edge | d | judged % | expected % | verdict | slew, lightest load % | slew, heaviest load % |",
-             "|---|---|---|---|---|---:|---:|---:|---|---:|---:|"]
+             "| library | hook | cell | arc | edge | d | inner net | inner shift ps | judged % | expected % | verdict "
+             "| slew, lightest load % | slew, heaviest load % |",
+             "|---|---|---|---|---|---:|---|---:|---:|---:|---|---:|---:|"]
     for library in libraries:
         for hook in hooks:
             path = Path(build, "audit", library.name, f"{hook}.json")
@@ -99,19 +276,30 @@ def audited(libraries, build, hooks=HOOKED):
             except (ValueError, KeyError, TypeError) as error:
                 raise Failure(f"audit file {path} cannot be read ({error})") from None
             for result in results:
+                d = "" if result["d"] is None else f"{result['d']:.4f}"
+                inner = result["inner"] or {"net": "", "shift": None}
+                shift = "" if inner["shift"] is None else f"{inner['shift'] * 1e12:+.1f}"
                 judged = "" if result["change"] is None else f"{result['change'] * 100:+.2f}"
                 expected = "" if result["expected"] is None else f"{result['expected'] * 100:+.2f}"
                 study = ["under 2 ps" if entry["change"] is None else f"{entry['change'] * 100:+.2f}" for entry in result["study"]]
-                lines.append(f"| {library.name} | {hook} | {result['cell']} | {result['related_pin']} to {result['pin']} | "
-                             f"{result['edge']} | {result['d']:.4f} | {judged} | {expected} | {result['verdict']} | {' | '.join(study)} |")
+                lines.append(f"| {library.name} | {hook} | {result['cell']} | "
+                             f"{result['related_pin']} to {result['pin']} {result['timing_sense']} | {result['edge']} | {d} | "
+                             f"{inner['net']} | {shift} | {judged} | {expected} | {result['verdict']} | {' | '.join(study)} |")
     return lines
 
 
 def run(kit, libraries, cells, build, hooks=HOOKED):
+    made = f"the build{files.revision()}"
     found = rows(kit, libraries, cells, build, hooks)
-    text = markdown(found, f"the build{files.revision()}") + "\n".join(audited(libraries, build, hooks)) + "\n"
+    text = markdown(found, made) + "\n".join(audited(libraries, build, hooks)) + "\n"
+    drifted, points = drifts(kit, libraries, cells, build, hooks)
+    drift_text = drift_markdown(drifted, made)
+
     path = Path(build, "report", "hooks.md")
     files.replace(path, text)
     files.replace(path.with_suffix(".json"), json.dumps(found, indent=1) + "\n")
-    print(text, end="", flush=True)
+    drift_path = path.with_name("drift.md")
+    files.replace(drift_path, drift_text)
+    files.replace(drift_path.with_suffix(".json"), json.dumps({"rows": drifted, "points": points}, indent=1) + "\n")
+    print(text + "\n" + drift_text, end="", flush=True)
     return path

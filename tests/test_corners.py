@@ -11,8 +11,8 @@ def figures(session, library, cell, corner):
     job = characterise.Job(session, cell, conventions.read(library), corner, KIT.grid, kits.arc_bound(library.name))
     points = [(sensitisation, edge, slew, load) for sensitisation in job.sensitisations[:2] for edge, slew, load in POINTS]
     job.simulate(points, "grid")
-    found = [job.cache[point][quantity] for point in points for quantity in ("delay", "transition", "energy")]
-    return found + [entry["power"] for entry in job.leakage()]
+    found = [job.cache[point]["nominal"][quantity] for point in points for quantity in ("delay", "transition", "energy")]
+    return found + [entry["power"] for entry in job.leakage()["nominal"]]
 
 
 # A job session runs its corners in turn; each corner must give what a session
@@ -47,4 +47,4 @@ def test_a_corner_after_another_in_one_session_equals_a_fresh_session(tmp_path):
 @pytest.mark.parametrize("other", [kits.Corner("tt_180", "tt", 1.95, 25.0), kits.Corner("ss_025", "ss", 1.8, 25.0)])
 def test_corners_of_another_process_or_supply_cannot_share_a_session(tmp_path, other):
     with pytest.raises(characterise.Failure, match="differ in process or supply"):
-        characterise.characterise(KIT, KIT.library("hd"), "inv_8", "nominal", [kits.corners("hd")["tt_025"], other], tmp_path)
+        characterise.characterise(KIT, KIT.library("hd"), "inv_8", ["nominal"], [kits.corners("hd")["tt_025"], other], tmp_path)

@@ -191,16 +191,20 @@ def test_internal_energy_of_each_output_edge(simulated):
 
 # The build's search stops within 1 % of the maximum transition and rounds the
 # load to four digits; this run differs from it only in its integration, so the
-# 2 % of the check holds with room.
+# 2 % of the check holds with room. The search follows the slowest variant of the
+# job, a hook here, so nominal reaches the load with a shorter transition.
 def test_max_capacitance_gives_the_maximum_transition(simulated):
-    library, _, tables, values = simulated
+    library, hook, tables, values = simulated
     vdd = tables["corner"]["vdd"]
     assert values["settled_rise"] == pytest.approx(vdd, abs=0.01 * vdd)
     assert values["settled_fall"] == pytest.approx(0.0, abs=0.01 * vdd)
     axes = tables["outputs"]["Y"]
     assert axes["slews"][0] == pytest.approx(KIT.grid["fastest_ns"] * 1e-9, rel=1e-6, abs=0)
     transitions = {edge: values[f"raw_{edge}"] / DERATES[library] for edge in ("rise", "fall")}
-    assert max(transitions.values()) == pytest.approx(KIT.grid["max_transition_ns"] * 1e-9, rel=0.02, abs=0)
+    if hook == "nominal":
+        assert max(transitions.values()) <= 1.02 * KIT.grid["max_transition_ns"] * 1e-9
+    else:
+        assert max(transitions.values()) == pytest.approx(KIT.grid["max_transition_ns"] * 1e-9, rel=0.02, abs=0)
 
     # a hooked job reads max_capacitance between two loads of its nominal grid, so the table is read there too
     loads, heaviest = axes["loads"], axes["max_capacitance"]

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from mostrain import characterise, conventions, extract, spice
+from mostrain import audit, characterise, conventions, extract, spice
 from mostrain import kit as kits
 
 
@@ -12,7 +12,10 @@ def session(folder, library, netlist, cell, corner):
 
 
 @pytest.mark.flow
-def test_xnor2_fall_arc_moves_with_a_weaker_inner_pull_up(tmp_path):
+def test_the_audit_predicts_the_fall_arc_behind_a_weaker_inner_pull_up(tmp_path):
+    """Design review R3: xnor2_1's fall arc with B high passes through the inner NAND, whose output rises through its
+    pull-up on A. Narrowed by 7 %, that pull-up moves the fall arc by more than the audit's 0.5 % or 0.5 ps, and the
+    audit predicts the move from the inner net's own crossing in the same runs."""
     kit = kits.load()
     library = kit.library("hd")
     corner = kits.corners("hd")["tt_025"]
@@ -21,23 +24,32 @@ def test_xnor2_fall_arc_moves_with_a_weaker_inner_pull_up(tmp_path):
     extract.extract(kit, library, "xnor2_1", tmp_path)
     plain = tmp_path / "extracted" / "hd" / f"{full}.spice"
 
-    # the inner NAND's pull-up on A, 7 % narrower, stands in for a 7 % derate until the hooks exist
+    # the inner NAND's pull-up on A, 7 % narrower
     text = plain.read_text()
     inner = re.search(r"(?m)^(X\d+) VPWR A (\S+) VPB sky130_fd_pr__pfet_01v8_hvt .*\bw=1 ", text)
     assert inner, "the inner NAND's pull-up on A was not found"
+    net = inner[2]
     weaker = tmp_path / "weaker.spice"
     weaker.write_text(text.replace(inner[0], inner[0].replace("w=1 ", "w=0.93 ")))
 
-    delays = {}
+    found = {}
     for name, netlist in (("plain", plain), ("weaker", weaker)):
         with session(tmp_path / name, library, netlist, cell, corner) as running:
-            job = characterise.Job(running, cell, conventions.read(library), corner, kit.grid, kits.arc_bound("hd"))
+            job = characterise.Job(running, cell, conventions.read(library), corner, kit.grid, kits.arc_bound("hd"), [net])
             heaviest = job.heaviest("Y")
             state = next(one for one in job.sensitisations if one.pin == "A" and dict(one.state) == {"B": 1})
             point = (state, "fall", kit.grid["fastest_ns"] * 1e-9, heaviest)
             job.simulate([point], "grid")
-            delays[name] = job.cache[point]["delay"]
+            found[name] = job.cache[point]["nominal"]
 
-    # the design's audit allows a fall arc to move by 0.5 % or 0.5 ps at this entry
-    shift = delays["weaker"] - delays["plain"]
-    assert shift > 0.5e-12 and shift > 0.005 * delays["plain"]
+    # the move alone is past the audit's allowance for a fall
+    plain_delay, weaker_delay = found["plain"]["delay"], found["weaker"]["delay"]
+    assert weaker_delay - plain_delay > max(audit.FALL_SHARE * plain_delay, audit.FALL_FLOOR)
+    assert audit.judge("fall", plain_delay, weaker_delay, None, None)["verdict"] == "fail"
+
+    # with the inner net's measured shift, the audit expects it
+    times = {name: found[name]["inner"][net] for name in found}
+    assert None not in times.values()
+    stage = audit.inner_stage({net: [[times["plain"]]]}, {net: [[times["weaker"]]]}, plain_delay, {net.upper()})
+    judged = audit.judge("fall", plain_delay, weaker_delay, None, stage)
+    assert judged["verdict"] == "pass", judged["reason"]

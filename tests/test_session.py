@@ -61,7 +61,7 @@ def test_fake_cell_settles_in_its_first_window(tmp_path):
     job, point, recorder, first = run(tmp_path, "1k")
     assert job.failure is None
     assert job.transients == 1 and recorder.stops() == [pytest.approx(first, rel=1e-5, abs=0)]
-    result = job.cache[point]
+    result = job.cache[point]["nominal"]
     # 1 kohm into 1 pF after a 167 ps ramp: the 50 % point comes 0.694 ns after the
     # ramp's middle and the 20-80 % time is ln 4 time constants. The run's largest
     # step is a fiftieth of its 31 ns window, so the crossings are good to about 1 %.
@@ -78,8 +78,8 @@ def test_unsettled_point_is_widened_until_it_settles(tmp_path):
     assert characterise.WIDENINGS == 4
     assert job.transients == 5
     assert recorder.stops() == pytest.approx([first * 2 ** count for count in range(5)], rel=1e-5, abs=0)
-    assert job.cache[point]["stop"] == pytest.approx(16 * first, rel=1e-5, abs=0)
-    assert job.cache[point]["delay"] == pytest.approx(69.3e-9, rel=0.01, abs=0)
+    assert job.cache[point]["nominal"]["stop"] == pytest.approx(16 * first, rel=1e-5, abs=0)
+    assert job.cache[point]["nominal"]["delay"] == pytest.approx(69.3e-9, rel=0.01, abs=0)
 
 
 def test_point_that_needs_one_widening_too_many_fails(tmp_path):

@@ -20,7 +20,7 @@ def test_a2bb2oi_side_states_differ(tmp_path):
         states = {one.when: one for one in job.sensitisations if one.pin == "A1_N"}
         points = {when: (one, "rise", 10e-12, 30.4e-15) for when, one in states.items()}
         job.simulate(list(points.values()), "screening")
-        delays = {when: job.cache[point]["delay"] for when, point in points.items()}
+        delays = {when: job.cache[point]["nominal"]["delay"] for when, point in points.items()}
 
     # with B1 and B2 low two parallel pull-ups feed the series one; with B2 high only one does
     assert set(delays) == {"!A2_N&!B1&!B2", "!A2_N&!B1&B2", "!A2_N&B1&!B2"}

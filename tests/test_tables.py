@@ -99,7 +99,7 @@ GRID = {"fastest_ns": 0.01, "max_transition_ns": 1.5, "lightest_pf": 0.0005, "sl
 def test_job_keeps_the_slowest_side_state_and_its_figures(slow_state, slow_edge, derate):
     found = conventions(derate)
     bench = Bench(CORNER.vdd, slow_state, slow_edge)
-    result = characterise.Job(bench, KIT.cell("mux2i_1"), found, CORNER, GRID, (PERCENT, SECONDS)).run()
+    result = characterise.Job(bench, KIT.cell("mux2i_1"), found, CORNER, GRID, (PERCENT, SECONDS)).run()["nominal"]
     assert result["misses"] == [] and result["loose"] == []
 
     # the heaviest load: the faster state's 15 ps base on the slow edge's 1.5 kohm slope reaches 1.5 ns first
@@ -155,12 +155,12 @@ class Reading:
     """A written source of one timing group whose rise and fall transitions at the fastest slew are given in ns."""
 
     def __init__(self, transitions_ns):
-        self.keys = [(0, edge, quantity) for edge in transitions_ns for quantity in ("delay", "transition")]
+        self.keys = [("nominal", 0, edge, quantity) for edge in transitions_ns for quantity in ("delay", "transition")]
         self.transitions = transitions_ns
 
     def value(self, key, slew, load):
         assert slew == SLEWS[0]
-        return self.transitions[key[1]][LOADS.index(load)] * 1e-9 if key[2] == "transition" else 0.0
+        return self.transitions[key[2]][LOADS.index(load)] * 1e-9 if key[3] == "transition" else 0.0
 
 
 SLEWS = [1e-11, 1e-10, 1e-9]
@@ -186,3 +186,44 @@ def test_a_transition_past_the_maximum_at_the_lightest_load_fails():
     job = characterise.Job(None, KIT.cell("inv_8"), conventions(1.0), CORNER, GRID, (PERCENT, SECONDS))
     with pytest.raises(characterise.Failure, match="lightest load"):
         job.reach(Reading({"rise": [1.6, 2.0, 3.0, 4.0], "fall": [0.1, 0.2, 0.3, 0.4]}), SLEWS, LOADS)
+
+
+class Bent(Bench):
+    """The mux2i_1 bench with a delay that bends with the input ramp, as a hook that changes the curve's shape might."""
+
+    def delay(self, levels, edge, ramp, load):
+        return super().delay(levels, edge, ramp, load) + 4e8 * ramp ** 2
+
+
+class Counted:
+    def __init__(self, bench):
+        self.bench, self.blocks = bench, []
+
+    def send(self, commands):
+        self.blocks.append(commands)
+        return self.bench.send(commands)
+
+
+def test_nominal_and_a_hook_share_every_index_value_that_either_needs():
+    """Design review RC3: the hook's bent delay needs more slews than the straight nominal one, and nominal runs them too."""
+    found = conventions(1.0)
+    plain = characterise.Job(Bench(CORNER.vdd, 0, "rise"), KIT.cell("mux2i_1"), found, CORNER, GRID, (PERCENT, SECONDS)).run()["nominal"]
+    sessions = {"nominal": Counted(Bench(CORNER.vdd, 0, "rise")), "delvto": Counted(Bent(CORNER.vdd, 0, "rise"))}
+    results = characterise.Job(sessions, KIT.cell("mux2i_1"), found, CORNER, GRID, (PERCENT, SECONDS)).run()
+
+    alone = plain["outputs"]["Y"]
+    nominal, hooked = (results[variant]["outputs"]["Y"] for variant in ("nominal", "delvto"))
+    assert len(alone["slews"]) == GRID["slews"]
+    assert len(hooked["slews"]) > GRID["slews"]
+    assert (nominal["slews"], nominal["loads"]) == (hooked["slews"], hooked["loads"])
+    assert sessions["nominal"].blocks == sessions["delvto"].blocks
+    assert results["nominal"]["transients"] == results["delvto"]["transients"]
+    assert results["nominal"]["variants"] == results["delvto"]["variants"] == ["nominal", "delvto"]
+
+    # every entry of both tables is a run of its own at the shared index values
+    bench = Bent(CORNER.vdd, 0, "rise")
+    arc = next(arc for arc in results["delvto"]["arcs"] if arc["related_pin"] == "A0")
+    for i, slew in enumerate(hooked["slews"]):
+        ramp = found.ramp(slew, "rise")
+        for j, load in enumerate(hooked["loads"]):
+            assert arc["cell_rise"][i][j] == pytest.approx(bench.delay({"a1": 0}, "rise", ramp, load), rel=1e-5, abs=0)

@@ -31,8 +31,23 @@ through the licon (66/44), li1 (67/20), mcon (67/44) and met1 (68/20) records wi
 of the cell. Its gate is the output of the input NAND, which also joins the nmos gate F5, and its diffusions \
 are VPWR on the right and Y on the left, so it is the device MMPaoi20 (Y inand VPWR) of the kit netlist. \
 When A rises with B high, or B rises with A high, the NAND output falls and Y rises through F10 alone, \
-because the series pull-up F8 (gate A) and F9 (gate B) is then off.
+because the series pull-up F8 (gate A) and F9 (gate B) is then off. Both are output-rise arcs of positive sense, \
+A to Y with B high and B to Y with A high, and they are listed under arc below with the side state of each.
 """
+
+[[arc]]
+pin = "Y"
+related_pin = "A"
+timing_sense = "positive_unate"
+edge = "rise"
+when = "B"
+
+[[arc]]
+pin = "Y"
+related_pin = "B"
+timing_sense = "positive_unate"
+edge = "rise"
+when = "A"
 
 [records]
 nwell = [

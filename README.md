@@ -2,7 +2,7 @@
 
 mostrain is a study kit for reliability and library engineers who must decide how layout-dependent device shifts go into cell timing. It measures every gate finger of sky130 hd and hdll cells in KLayout, derates PMOS current with one declared model, realises the derate in ngspice 45 through three per-instance hooks, writes NLDM Liberty per hook at -40, 25, 100 and 125 C, and times paths through OpenSTA and ngspice.
 
-This release carries inv_8, xnor2_1, a2bb2oi_1 and mux2i_1 of both libraries from the kit GDS to nominal Liberty at the four corners, and inv_8 under each of the three hooks. The fingers of all twelve cells are measured, extracted, joined to their devices, derated and calibrated, and their hooked netlists are written. Everything not built yet stands in `signoff/pending`, one row each.
+This release carries inv_8, xnor2_1, a2bb2oi_1 and mux2i_1 of both libraries from the kit GDS to Liberty at the four corners, nominal and under each of the three hooks. The fingers of all twelve cells are measured, extracted, joined to their devices, derated and calibrated, and their hooked netlists are written. Everything not built yet stands in `signoff/pending`, one row each.
 
 ## Fresh machine
 
@@ -11,7 +11,7 @@ This release carries inv_8, xnor2_1, a2bb2oi_1 and mux2i_1 of both libraries fro
 | the main job on the built-in default (both libraries, all corners) | `make` |
 | the tests, as CI runs them | `make check` |
 
-Both create `.venv` and install the package into it on first use. `.ci/run` installs the system packages that are missing and then runs `make check`.
+Both create `.venv` and install the package into it on first use. `.ci/run` installs the system packages that are missing and then runs `make check`, which builds the CI sample (`mostrain --sample run`, with only inv_8 and xnor2_1 under the hooks), runs the tests, signs the sample off and prints the pending list.
 
 ## Tools
 
@@ -40,17 +40,18 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | devices | `mostrain devices` | `build/devices/hooks.spice` |
 | calibrate | `mostrain calibrate` | `build/calibration/LIB.csv`, `ten_percent.csv` and `summary.md` |
 | hook | `mostrain hook` | `build/netlists/LIB/HOOK/CELL.spice` |
-| characterise | `mostrain characterise` | `build/tables/LIB/HOOK/CORNER/CELL.json`, one ngspice session per library, cell and hook |
+| characterise | `mostrain characterise` | `build/tables/LIB/HOOK/CORNER/CELL.json`; one job per library and cell runs nominal and its hooks side by side on shared index values |
 | liberty | `mostrain liberty` | `build/lib/LIB/HOOK/mostrain_LIB_HOOK__CORNER.lib` |
 | playback | `mostrain playback` | `build/checks/playback/LIB.json`; fails when a hooked finger misses its derate |
 | capacitance | `mostrain capacitance` | `build/checks/capacitance.json` and `.md`; fails when idmult or the replica carries capacitance |
-| audit | `mostrain audit` | `build/audit/LIB/HOOK.json`; fails when a hooked arc moves against its derate |
-| report | `mostrain report` | `build/report/hooks.md`, the delay change of each hook per arc and corner |
+| audit | `mostrain audit` | `build/audit/LIB/HOOK.json`; fails when a hooked arc moves against its derate and inner stages |
+| labelled | `mostrain labelled` | `build/labelled/LIB/HOOK.json`; fails when a labelled finger's distances or the arc of the labelled asymmetric finger miss |
+| report | `mostrain report` | `build/report/hooks.md`, the delay change of each hook per arc and corner, and `build/report/drift.md`, the drift study |
 | summary | `mostrain summary` | `build/report/cells.md`, kit medians, arc errors, transients per entry and job times of the nominal cells; reads the reports of `make signoff` and is not part of `mostrain run` |
 | size | `mostrain size` | K in `models/derate.toml`; not part of `mostrain run` |
 | pending | `mostrain pending` | prints the open items and fails if an accuracy gate stands among them |
 
-The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, and `-j` sets the number of parallel jobs. CELL in a file name is the kit's full name, such as `sky130_fd_sc_hd__inv_8`. The paths step exists as a command that says it is not built yet.
+The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, `-j` sets the number of parallel jobs, and `--sample` hooks only the cells that `cells.toml` names under `[sample]`. CELL in a file name is the kit's full name, such as `sky130_fd_sc_hd__inv_8`. The paths step exists as a command that says it is not built yet.
 
 ## Sign-off
 
