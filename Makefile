@@ -48,9 +48,9 @@ signoff-hd signoff-hdll: signoff-%:
 # the derate audit's inputs, remade after a planted fault for one library and hook
 # These two targets name no venv prerequisite, since a fault's copy of the project shares the checkout's venv.
 audit-rebuild:
-	$(MOSTRAIN) -j $(JOBS) derate --library $(LIBRARY)
+	$(MOSTRAIN) -j $(JOBS) derate --library $(LIBRARY) --cell inv_8
 	$(MOSTRAIN) -j $(JOBS) calibrate --library $(LIBRARY)
-	$(MOSTRAIN) -j $(JOBS) hook --library $(LIBRARY)
+	$(MOSTRAIN) -j $(JOBS) hook --library $(LIBRARY) --cell inv_8
 	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell inv_8 --hook $(HOOK) --corner tt_025
 
 audit:

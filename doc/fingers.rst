@@ -61,4 +61,4 @@ The step stops with one line naming the file or the cell in each of these cases.
 Labelled fingers
 ----------------
 
-The files in ``tests/cases/labelled/`` hold fingers whose values were labelled by reading each layout record of a kit cell. Each file states how its labels were made and lists the records it read. A finger entry gives ``name``, ``type``, ``gate_um`` (x0, y0, x1, y1) and the five lengths under the column names above. ``asymmetric`` names the finger whose arc the LOD fault check re-simulates, where the cell holds it. The comparison finds each labelled finger by its gate box and fails on a missing finger, a different type or any length outside the limit of the labelled-finger check in the section "Checks the project writes" of the mostrain architecture.
+The files in ``tests/cases/labelled/`` hold fingers whose values were labelled by reading each layout record of a kit cell. Each file states how its labels were made and lists the records it read. A finger entry gives ``name``, ``type``, ``gate_um`` (x0, y0, x1, y1) and the five lengths under the column names above. ``asymmetric`` names the finger whose arcs the labelled-arc check re-simulates, where the cell holds it, and each ``[[arc]]`` entry names one arc that the finger drives alone, by output, related pin, sense, output edge and side state (``when``). The comparison finds each labelled finger by its gate box and fails on a missing finger, a different type or any length outside the limit of the labelled-finger check in the section "Checks the project writes" of the mostrain architecture.

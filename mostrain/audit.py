@@ -243,9 +243,8 @@ def table_path(build, library, hook, full):
     return Path(build, "tables", library.name, hook, CORNER, f"{full}.json")
 
 
-def read_tables(path, full, hook):
-    """The index values of each output and, for each arc keyed by (pin, related_pin, timing_sense), its side states and
-    its cell, state and inner tables for both edges."""
+def opened(path, full, hook):
+    """A table file of the audit corner that states the given cell and hook, and the index values of each output."""
     try:
         found = json.loads(path.read_text())
     except FileNotFoundError:
@@ -259,6 +258,16 @@ def read_tables(path, full, hook):
                           f"not {full}, {hook} and {CORNER}")
         outputs = {pin: {axis: numbers(axes[axis], f"{path}: {axis} of output {pin}") for axis in ("slews", "loads")}
                    for pin, axes in found["outputs"].items()}
+    except (KeyError, TypeError, AttributeError) as error:
+        raise Failure(f"table file {path} lacks or misstates {error}") from None
+    return found, outputs
+
+
+def read_tables(path, full, hook):
+    """The index values of each output and, for each arc keyed by (pin, related_pin, timing_sense), its side states and
+    its cell, state and inner tables for both edges."""
+    found, outputs = opened(path, full, hook)
+    try:
         arcs = {}
         for arc in found["arcs"]:
             key = (arc["pin"], arc["related_pin"], arc["timing_sense"])

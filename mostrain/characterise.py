@@ -204,9 +204,12 @@ class Job:
             for edge in states.EDGES:
                 if len(group.members) > 1:
                     self.simulate([(member, edge, slew, load) for member in group.members for slew, load in points], "screening")
+                preferred = None
                 for variant in self.variants:
                     kept[variant][(index, edge)] = states.screen(
-                        group.members, lambda member, slew, load: self.value(member, edge, "delay", slew, load, variant), points, self.bound)
+                        group.members, lambda member, slew, load: self.value(member, edge, "delay", slew, load, variant), points, self.bound,
+                        preferred)
+                    preferred = preferred or kept[variant][(index, edge)][0]
         return kept
 
     def capacitance(self, pin, slews, loads, variant):

@@ -4,7 +4,7 @@ import math
 import shutil
 from pathlib import Path
 
-from mostrain import calibrate, characterise, conventions, derate, extract, files, hook, join, layout, spice, states
+from mostrain import audit, calibrate, characterise, conventions, derate, extract, files, hook, join, layout, spice, states
 from mostrain import kit as kits
 from mostrain.errors import Failure
 
@@ -172,32 +172,12 @@ def line(result):
 
 def read_table(path, full, hook_name):
     """The index values of each output and the arcs of a table file."""
+    found, outputs = audit.opened(path, full, hook_name)
     try:
-        found = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise Failure(f"table file {path} is missing") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise Failure(f"table file {path} cannot be read as JSON: {error}") from None
-    try:
-        stated = (found["cell"], found["hook"], found["corner"]["name"])
-        if stated != (full, hook_name, CORNER):
-            raise Failure(f"table file {path} states cell {stated[0]}, hook {stated[1]} and corner {stated[2]}, "
-                          f"not {full}, {hook_name} and {CORNER}")
-        outputs = {pin: {axis: numbers(axes[axis], f"{path}: {axis} of output {pin}") for axis in ("slews", "loads")}
-                   for pin, axes in found["outputs"].items()}
         arcs = list(found["arcs"])
-    except (KeyError, TypeError, AttributeError) as error:
+    except (KeyError, TypeError) as error:
         raise Failure(f"table file {path} lacks or misstates {error}") from None
     return {"outputs": outputs, "arcs": arcs}
-
-
-def numbers(values, what):
-    if not isinstance(values, list) or not values:
-        raise Failure(f"{what} is no list of numbers")
-    for value in values:
-        if type(value) not in (int, float) or not math.isfinite(value):
-            raise Failure(f"{what} holds {value!r}, which is no finite number")
-    return [float(value) for value in values]
 
 
 def locate(table, labelled, path):

@@ -116,8 +116,61 @@ def rows(kit, libraries, cells, build, hooks=HOOKED):
                             changed, entry = derates(arc.get(name), hooked[key].get(name), f"{where} {arc_name(key)} {edge}", axes)
                             found.append({"library": library.name, "cell": cell, "hook": hook, "corner": corner,
                                           "arc": arc_name(key), "edge": edge, "median": statistics.median(changed),
-                                          "least": min(changed), "greatest": max(changed), "entry": entry, "entries": len(changed)})
+                                          "least": min(changed), "greatest": max(changed), "entry": entry, "entries": len(changed),
+                                          "changes": changed})
     return found
+
+
+def totals(found):
+    """One row per library, cell, hook and corner: the median, least and greatest change over every entry of every arc,
+    rise and fall apart."""
+    grouped = {}
+    for row in found:
+        grouped.setdefault(tuple(row[key] for key in ("library", "cell", "hook", "corner")), {}).setdefault(row["edge"], []).extend(row["changes"])
+    rows = []
+    for key, edges in grouped.items():
+        row = dict(zip(("library", "cell", "hook", "corner"), key))
+        for edge in EDGES:
+            if edge not in edges:
+                raise Failure(f"{' '.join(key)}: no {edge} entry of 2 ps or more")
+            row |= {f"{edge}_median": statistics.median(edges[edge]), f"{edge}_least": min(edges[edge]),
+                    f"{edge}_greatest": max(edges[edge]), f"{edge}_entries": len(edges[edge])}
+        rows.append(row)
+    return rows
+
+
+def totals_markdown(rows, run):
+    lines = ["# Delay derate by hook", "", "Delay change of each hook against nominal, hooked over nominal less one, at every table entry of every "
+             "arc whose nominal delay is 2 ps or more. Nominal and the hook share their index values, so every change is the ratio of two "
+             f"runs at the same point. Written by `mostrain report` from the tables of {run}; the figures per arc are in "
+             "build/report/arcs.md.", "",
+             "| library | cell | hook | corner | rise median % | rise least % | rise greatest % | fall median % | fall least % | fall greatest % | entries |",
+             "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
+    for row in rows:
+        figures = " | ".join(f"{row[f'{edge}_{name}'] * 100:+.2f}" for edge in EDGES for name in ("median", "least", "greatest"))
+        lines.append(f"| {row['library']} | {row['cell']} | {row['hook']} | {row['corner']} | {figures} | "
+                     f"{row['rise_entries'] + row['fall_entries']} |")
+    return "\n".join(lines) + "\n"
+
+
+def labelled(libraries, build, hooks=HOOKED):
+    """The labelled-arc check's results, as Markdown lines; a library with no labelled arc has no file and gives no line."""
+    lines = ["", "Labelled-arc check at 25 C (`mostrain labelled`): the arcs that the labelled asymmetric finger drives alone, "
+             "re-simulated with hooks built from the labelled distances, against the hooked table.", "",
+             "| library | hook | cell | arc | edge | entries | verdict | largest difference |", "|---|---|---|---|---|---:|---|---|"]
+    for library in libraries:
+        for hook in hooks:
+            path = Path(build, "labelled", library.name, f"{hook}.json")
+            if not path.is_file():
+                continue
+            try:
+                arcs = json.loads(path.read_text())["arcs"]
+                for arc in arcs:
+                    lines.append(f"| {library.name} | {hook} | {arc['cell']} | {arc['related_pin']} to {arc['pin']} {arc['timing_sense']} | "
+                                 f"{arc['edge']} | {len(arc['entries'])} | {arc['verdict']} | {arc['reason']} |")
+            except (ValueError, KeyError, TypeError) as error:
+                raise Failure(f"labelled file {path} cannot be read ({error})") from None
+    return lines
 
 
 def markdown(found, run):
@@ -291,13 +344,17 @@ def audited(libraries, build, hooks=HOOKED):
 def run(kit, libraries, cells, build, hooks=HOOKED):
     made = f"the build{files.revision()}"
     found = rows(kit, libraries, cells, build, hooks)
-    text = markdown(found, made) + "\n".join(audited(libraries, build, hooks)) + "\n"
+    summed = totals(found)
+    for row in found:
+        del row["changes"]
+    text = totals_markdown(summed, made) + "\n".join(audited(libraries, build, hooks) + labelled(libraries, build, hooks)) + "\n"
     drifted, points = drifts(kit, libraries, cells, build, hooks)
     drift_text = drift_markdown(drifted, made)
 
     path = Path(build, "report", "hooks.md")
     files.replace(path, text)
-    files.replace(path.with_suffix(".json"), json.dumps(found, indent=1) + "\n")
+    files.replace(path.with_suffix(".json"), json.dumps({"totals": summed, "arcs": found}, indent=1) + "\n")
+    files.replace(path.with_name("arcs.md"), markdown(found, made))
     drift_path = path.with_name("drift.md")
     files.replace(drift_path, drift_text)
     files.replace(drift_path.with_suffix(".json"), json.dumps({"rows": drifted, "points": points}, indent=1) + "\n")

@@ -69,19 +69,21 @@ def screening_points(slews, loads):
     return corners + [(slews[len(slews) // 2], loads[len(loads) // 2])]
 
 
-def screen(members, value, points, bound):
+def screen(members, value, points, bound, preferred=None):
     """The side states that the table keeps, from their delays at the screening points.
 
-    The state that is slowest at the most points is kept first. Another is added while some state is slower than every
-    kept one by more than a tenth of the arc bound at some point, the one with the largest excess first, since states
-    that differ by less are the same delay within the measurement. value(member, slew, load) reads a state's delay."""
+    The state that is slowest at the most points is kept first, or the preferred one where it is given. Another is added
+    while some state is slower than every kept one by more than a tenth of the arc bound at some point, the one with the
+    largest excess first, since states that differ by less are the same delay within the measurement. value(member,
+    slew, load) reads a state's delay. A hook prefers the state that nominal kept first, so that near-equal states do
+    not make the variants of one job keep different states, each of which every variant then runs."""
     if len(members) == 1:
         return list(members)
     delays = [[value(member, slew, load) for slew, load in points] for member in members]
     wins = [0] * len(members)
     for at in range(len(points)):
         wins[largest([row[at] for row in delays])[1]] += 1
-    kept = [largest(wins)[1]]
+    kept = [list(members).index(preferred) if preferred in members else largest(wins)[1]]
     while True:
         excess = []
         for one, row in enumerate(delays):

@@ -292,8 +292,9 @@ def test_the_report_writes_and_prints_the_drift_study_beside_the_hooks(tmp_path,
     assert "| hd | inv_8 | delvto | tt_100 | +0.00 |" in text
     assert len(json.loads((tmp_path / "report" / "drift.json").read_text())["points"]) == 3 * 4 * 2 * 4
     assert (tmp_path / "report" / "hooks.md").is_file()
+    assert (tmp_path / "report" / "arcs.md").read_text().startswith("# Delay change by hook")
     printed = capsys.readouterr().out
-    assert "# Delay change by hook" in printed and text in printed
+    assert "# Delay derate by hook" in printed and text in printed
 
 
 @pytest.mark.flow
@@ -323,3 +324,24 @@ def test_a_drift_derate_equals_a_second_simulation(tmp_path):
             job.simulate([(member, "rise", slews[row], loads[column])], "drift")
             delays[hook] = job.value(member, "rise", "delay", slews[row], loads[column])
     assert delays["delvto"] / delays["nominal"] - 1 == pytest.approx(expected, abs=0.002)
+
+
+def total_rows(first, second):
+    common = {"library": "hd", "cell": "xnor2_1", "hook": "mulu0", "corner": "tt_025"}
+    return [{**common, "arc": "A to Y negative_unate", "edge": "rise", "changes": first},
+            {**common, "arc": "A to Y positive_unate", "edge": "rise", "changes": second},
+            {**common, "arc": "A to Y negative_unate", "edge": "fall", "changes": [0.001]}]
+
+
+@pytest.mark.parametrize("first, second", [([0.01, 0.05], [0.02, -0.01, 0.03]), ([0.02, -0.01, 0.03], [0.01, 0.05])])
+def test_totals_take_every_entry_of_every_arc_in_either_order(first, second):
+    (row,) = report.totals(total_rows(first, second))
+    # the five changes -1, 1, 2, 3 and 5 % have the median 2 %
+    assert row["rise_median"] == pytest.approx(0.02) and row["rise_least"] == pytest.approx(-0.01)
+    assert row["rise_greatest"] == pytest.approx(0.05) and row["rise_entries"] == 5
+    assert row["fall_median"] == pytest.approx(0.001) and row["fall_entries"] == 1
+
+
+def test_totals_without_an_edge_fail():
+    with pytest.raises(Failure, match="no fall entry"):
+        report.totals(total_rows([0.01], [0.02])[:2])

@@ -93,3 +93,23 @@ def test_each_state_of_a_group_moves_the_output_in_the_group_sense(cell):
 def test_three_state_and_sequential_cells_are_refused(cell):
     with pytest.raises(states.Failure, match="not built yet"):
         states.sensitisations(KIT.cell(cell))
+
+
+def preferred_screen(delays, preferred):
+    members = list(range(len(delays)))
+    return states.screen(members, lambda member, slew, load: delays[member][POINTS.index((slew, load))], POINTS, BOUND, preferred)
+
+
+# At 100 ps a tenth of the bound is 0.5 ps. The state preferred (the one that nominal kept) stands alone while no other
+# state is slower than it by more than that anywhere, even where the other is slower at more points.
+@pytest.mark.parametrize("delays, preferred, kept", [
+    ([[100e-12] * 5, [100.49e-12] * 5], 0, [0]),
+    ([[100.49e-12] * 5, [100e-12] * 5], 1, [1]),
+    ([[100e-12] * 5, [100.51e-12] * 5], 0, [0, 1]),
+    ([[100.51e-12] * 5, [100e-12] * 5], 1, [0, 1]),
+    # a preferred state that the group does not hold is no preference
+    ([[100e-12] * 5, [100.49e-12] * 5], 7, [1]),
+    ([[100.49e-12] * 5, [100e-12] * 5], None, [0]),
+])
+def test_a_preferred_state_stands_while_no_state_passes_it_by_the_margin(delays, preferred, kept):
+    assert preferred_screen(delays, preferred) == kept
