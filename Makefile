@@ -6,7 +6,7 @@ HOOKS := mulu0 delvto idmult
 # --sample in the CI configurations, whose build hooks only the sample's cells
 SAMPLE ?=
 
-.PHONY: all build check test ci-sample ci-signoff signoff pending audit audit-rebuild labelled labelled-rebuild clean
+.PHONY: all build check check-tests check-signoff test ci-sample ci-signoff signoff pending audit audit-rebuild labelled labelled-rebuild clean
 
 all: build
 
@@ -49,7 +49,7 @@ signoff-hd signoff-hdll: signoff-%:
 # These two targets name no venv prerequisite, since a fault's copy of the project shares the checkout's venv.
 audit-rebuild:
 	$(MOSTRAIN) -j $(JOBS) derate --library $(LIBRARY) --cell inv_8
-	$(MOSTRAIN) -j $(JOBS) calibrate --library $(LIBRARY)
+	$(MOSTRAIN) -j $(JOBS) calibrate --library $(LIBRARY) --cell inv_8
 	$(MOSTRAIN) -j $(JOBS) hook --library $(LIBRARY) --cell inv_8
 	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell inv_8 --hook $(HOOK) --corner tt_025
 
@@ -60,7 +60,7 @@ audit:
 labelled-rebuild:
 	$(MOSTRAIN) -j $(JOBS) measure --library $(LIBRARY) --cell xnor2_1
 	$(MOSTRAIN) -j $(JOBS) derate --library $(LIBRARY) --cell xnor2_1
-	$(MOSTRAIN) -j $(JOBS) calibrate --library $(LIBRARY)
+	$(MOSTRAIN) -j $(JOBS) calibrate --library $(LIBRARY) --cell xnor2_1
 	$(MOSTRAIN) -j $(JOBS) hook --library $(LIBRARY) --cell xnor2_1
 	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell xnor2_1 --hook $(HOOK) --corner tt_025
 
@@ -70,11 +70,18 @@ labelled:
 pending: $(VENV)/installed
 	$(MOSTRAIN) pending
 
+# The tests and the sign-off only read the build, so they run side by side: the tests take one core and the two
+# sign-off chains share the cores with them.
 check:
 	.ci/stage "build the CI sample" $(MAKE) --no-print-directory ci-sample
-	.ci/stage "tests" $(MAKE) --no-print-directory test
-	.ci/stage "sign-off" $(MAKE) --no-print-directory ci-signoff
+	$(MAKE) --no-print-directory -j 2 --output-sync=target check-tests check-signoff
 	.ci/stage "pending list" $(MAKE) --no-print-directory pending
+
+check-tests:
+	.ci/stage "tests" $(MAKE) --no-print-directory test
+
+check-signoff:
+	.ci/stage "sign-off" $(MAKE) --no-print-directory ci-signoff
 
 clean:
 	rm -rf build

@@ -203,11 +203,11 @@ def search(session, points, names=None):
             for number in numbers]
 
 
-def fingers(kit, library, build):
-    """Every finger of the library's cells whose derate is not 1, with its device, model and size."""
+def fingers(kit, library, build, cells=None):
+    """Every finger of the library's cells, or of the given ones, whose derate is not 1, with its device, model and size."""
     build = Path(build)
     rows = []
-    for cell in kit.cells:
+    for cell in cells or kit.cells:
         full = library.full(cell)
         joined = {finger: row["device"] for finger, row in join.read(build / "joined" / library.name / f"{full}.csv").items()}
         table = build / "extracted" / library.name / f"{full}.devices.csv"
@@ -226,10 +226,19 @@ def fingers(kit, library, build):
     return rows
 
 
-def calibrate(kit, library, build):
-    """Write build/calibration/LIB.csv, the mulu0 and the added delvto of every finger whose derate is not 1."""
+def calibrate(kit, library, build, cells=None):
+    """Write build/calibration/LIB.csv, the mulu0 and the added delvto of every finger whose derate is not 1.
+
+    Given cells, only their fingers are calibrated again, and the rows of the other cells stay as the table holds them."""
     build = Path(build)
-    rows = fingers(kit, library, build)
+    path = build / "calibration" / f"{library.name}.csv"
+    rows = fingers(kit, library, build, cells)
+    kept = []
+    if cells:
+        hook.read_calibration(path)
+        chosen = {library.full(cell) for cell in cells}
+        with open(path, newline="") as stream:
+            kept = [line for line in list(csv.reader(stream))[1:] if line[0] not in chosen]
     points = sorted({(row["model"], row["w_um"], row["l_um"], row["derate"]) for row in rows})
     names = {}
     for row in rows:
@@ -244,13 +253,14 @@ def calibrate(kit, library, build):
     stream = io.StringIO()
     writer = csv.writer(stream, lineterminator="\n")
     writer.writerow(COLUMNS)
+    writer.writerows(kept)
     for row in rows:
         result = results[row["model"], row["w_um"], row["l_um"], row["derate"]]
         writer.writerow([row["cell"], row["finger"], row["device"], row["model"], f"{row['w_um']:.4f}", f"{row['l_um']:.4f}",
                          figure(row["derate"]), figure(result["mulu0"]), figure(result["added_delvto_v"]),
                          figure(result["mulu0_ratio"], RATIO_DIGITS), figure(result["delvto_ratio"], RATIO_DIGITS),
                          result["mulu0_steps"], result["delvto_steps"]])
-    files.replace(build / "calibration" / f"{library.name}.csv", stream.getvalue())
+    files.replace(path, stream.getvalue())
     if not rows:
         return f"{library.name}: no finger has a derate other than 1"
     mulu0 = [result["mulu0"] for result in results.values()]

@@ -45,7 +45,7 @@ def main(argv=None):
     step("size", "size K of the derate model on the fingers of all twelve cells and write it into models/derate.toml", cells=False)
     step("derate", "per-finger derates and their histograms")
     step("devices", "hooked copies of the kit's device subcircuits", cells=False)
-    step("calibrate", "mulu0 and added delvto per finger at the calibration point", cells=False)
+    step("calibrate", "mulu0 and added delvto per finger at the calibration point; --cell calibrates only its fingers again")
     step("hook", "the nominal and hooked netlists of each cell")
     step("characterise", "NLDM tables by ngspice", corners=True, hooks=True)
     step("liberty", "Liberty files from the tables", corners=True, hooks=True)
@@ -183,8 +183,10 @@ class Flow:
 
     def calibrate(self):
         from mostrain import calibrate
-        self.parallel("calibrate", [(library.name, calibrate.calibrate, (self.kit, library, self.build)) for library in self.libraries]
-                      + [("ten percent", calibrate.ten_percent, (self.kit, self.build))])
+        # narrowed to some cells, as the fault rebuilds are, the ten-percent study is not run again
+        cells = self.cells() if self.chosen else None
+        self.parallel("calibrate", [(library.name, calibrate.calibrate, (self.kit, library, self.build, cells)) for library in self.libraries]
+                      + ([] if cells else [("ten percent", calibrate.ten_percent, (self.kit, self.build))]))
 
     def hook(self):
         from mostrain import hook
@@ -193,18 +195,20 @@ class Flow:
                 print(f"hook {library.name} {cell}: {hook.hook(self.kit, library, cell, self.build)}", flush=True)
 
     def characterise(self):
-        from mostrain import characterise
+        from mostrain import characterise, states
 
-        # a hooked cell runs nominal and its hooks side by side, so they share index values; the longest jobs go first
+        # A hooked cell runs nominal and its hooks side by side, so they share index values. The jobs with the most
+        # variants and side states go first, which keeps the pool busy to the end.
         hooked = set(self.cells("hooked"))
-        work = []
+        work, size = [], {}
         for library in self.libraries:
             for cell in self.cells("characterised"):
                 variants = [hook for hook in self.hooks if hook == "nominal" or cell in hooked]
                 if variants:
-                    work.append((f"{library.name} {cell} {'+'.join(variants)}", characterise.characterise,
-                                 (self.kit, library, cell, variants, self.corners(library), self.build)))
-        work.sort(key=lambda item: -len(item[2][3]))
+                    label = f"{library.name} {cell} {'+'.join(variants)}"
+                    size[label] = (len(variants), len(states.sensitisations(self.kit.cell(cell))))
+                    work.append((label, characterise.characterise, (self.kit, library, cell, variants, self.corners(library), self.build)))
+        work.sort(key=lambda item: size[item[0]], reverse=True)
         self.parallel("characterise", work)
 
     def hooked(self, step):

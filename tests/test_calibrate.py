@@ -274,3 +274,22 @@ def test_search_that_does_not_move_fails():
     one.record(one.next("the point"), 1.0)
     with pytest.raises(Failure, match="the point: the current ratio does not move with mulu0"):
         one.next("the point")
+
+
+@pytest.mark.flow
+def test_calibrating_one_cell_again_keeps_the_rows_of_the_others(calibrated, tmp_path):
+    build = tmp_path / "build"
+    shutil.copytree(calibrated[0], build)
+    path = build / "calibration" / "hd.csv"
+    before = path.read_text().splitlines()
+    other = before[1].replace("sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__xnor2_1", 1)
+    path.write_text("\n".join(before[:1] + [other] + before[1:]) + "\n")
+    calibrate.calibrate(INV_8, LIBRARY, build, ["inv_8"])
+    assert path.read_text().splitlines() == before[:1] + [other] + before[1:]
+
+
+def test_calibrating_one_cell_again_needs_the_table_of_the_others(tmp_path):
+    build = Path(tmp_path, "build")
+    shutil.copytree(CASE, build)
+    with pytest.raises(Failure, match=r"calibration table .*hd.csv is missing"):
+        calibrate.calibrate(INV_8, LIBRARY, build, ["inv_8"])
