@@ -51,7 +51,7 @@ audit-rebuild:
 	$(MOSTRAIN) -j $(JOBS) derate --library $(LIBRARY) --cell inv_8
 	$(MOSTRAIN) -j $(JOBS) calibrate --library $(LIBRARY) --cell inv_8
 	$(MOSTRAIN) -j $(JOBS) hook --library $(LIBRARY) --cell inv_8
-	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell inv_8 --hook $(HOOK) --corner tt_025
+	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell inv_8 --hook $(HOOK) --corner tt_025 --no-checks
 
 audit:
 	$(MOSTRAIN) $(SAMPLE) audit --library $(LIBRARY) --hook $(HOOK)
@@ -62,7 +62,7 @@ labelled-rebuild:
 	$(MOSTRAIN) -j $(JOBS) derate --library $(LIBRARY) --cell xnor2_1
 	$(MOSTRAIN) -j $(JOBS) calibrate --library $(LIBRARY) --cell xnor2_1
 	$(MOSTRAIN) -j $(JOBS) hook --library $(LIBRARY) --cell xnor2_1
-	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell xnor2_1 --hook $(HOOK) --corner tt_025
+	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell xnor2_1 --hook $(HOOK) --corner tt_025 --no-checks
 
 labelled:
 	$(MOSTRAIN) labelled --library $(LIBRARY) --hook $(HOOK)

@@ -281,10 +281,13 @@ class Job:
             found[variant] = {"slews": list(slews), "loads": list(loads), "arcs": arcs}
         return found
 
-    def run(self, fixed=None, drift=None):
+    def run(self, fixed=None, drift=None, checks=True):
         """Characterise the cell for every variant, on index values placed here or on the ones that fixed gives per output.
 
-        drift, a (slews, loads) pair, adds the runs of the drift study. Returns one result per variant."""
+        drift, a (slews, loads) pair, adds the runs of the drift study. On fixed index values the centre and edge checks
+        may be left out (checks false), which changes no entry of the tables. Returns one result per variant."""
+        if not (checks or fixed):
+            raise Failure("index values can only be placed with their checks")
         outputs, kept, findings = {}, {variant: {} for variant in self.variants}, {variant: [] for variant in self.variants}
         maximum = {variant: {} for variant in self.variants}
         for output in self.cell.outputs:
@@ -299,7 +302,10 @@ class Job:
                 kept[variant] |= mine[variant]
             written = Written(self, mine)
             placer = grid.Grid(written, self.bound)
-            if fixed:
+            if fixed and not checks:
+                placer.run(slews, loads)
+                found = []
+            elif fixed:
                 found = placer.judge(slews, loads)
             else:
                 slews, loads, found = placer.refine(slews, loads)
@@ -358,7 +364,7 @@ class Job:
                 **({"drift": drifted[variant]} if drifted else {}),
                 "loose": [entry for entry in found if grid.HALF < entry["share"] <= 1],
                 "misses": [entry for entry in found if entry["share"] > 1],
-                "checks": [[entry[key] for key in CHECK_FIELDS] for entry in found],
+                "checks": [[entry[key] for key in CHECK_FIELDS] for entry in found] if checks else None,
                 "transients": self.transients, "spent": self.spent, "entries": entries,
                 "transients_per_entry": round(table_transients / entries, 3)}
         return results
@@ -425,12 +431,12 @@ def drift_points(kit):
     return [grid.rounded(value * 1e-9) for value in kit.drift["slews_ns"]], [grid.rounded(value * 1e-12) for value in kit.drift["loads_pf"]]
 
 
-def characterise(kit, library, cell, hooks, corners, build):
+def characterise(kit, library, cell, hooks, corners, build, checks=True):
     """One ngspice session per variant, nominal or hook, that runs the corners in turn, writing each corner's tables as they are done.
 
     The variants run every point together and so share their index values. Without nominal among them, they run on the
-    index values of the nominal tables already written. The corners must share their process and supply, since the models
-    and sources are loaded once."""
+    index values of the nominal tables already written, and checks false leaves out their centre and edge checks, whose
+    table files then say so. The corners must share their process and supply, since the models and sources are loaded once."""
     began = time.monotonic()
     spec = kit.cell(cell)
     full = library.full(cell)
@@ -455,6 +461,8 @@ def characterise(kit, library, cell, hooks, corners, build):
     fixed = {corner.name: None for corner in corners}
     if "nominal" not in hooks:
         fixed = {corner.name: nominal_axes(build, library, corner, cell) for corner in corners}
+    elif not checks:
+        raise Failure(f"{library.full(cell)}: nominal places the index values, which it cannot do without its checks")
     drift = drift_points(kit) if "nominal" in hooks and len(hooks) > 1 else None
     found = conventions.read(library)
     bound = kits.arc_bound(library.name)
@@ -470,7 +478,7 @@ def characterise(kit, library, cell, hooks, corners, build):
             started = time.monotonic()
             for session in sessions.values():
                 at_corner(session, corner)
-            results = Job(sessions, spec, found, corner, kit.grid, bound, inner).run(fixed[corner.name], drift)
+            results = Job(sessions, spec, found, corner, kit.grid, bound, inner).run(fixed[corner.name], drift, checks)
             seconds = round(time.monotonic() - started, 1)
             for hook, result in results.items():
                 result |= {"library": library.name, "cell": full, "hook": hook, "netlist": str(decks[hook][0]), "seed": SEED,

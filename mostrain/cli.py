@@ -47,7 +47,10 @@ def main(argv=None):
     step("devices", "hooked copies of the kit's device subcircuits", cells=False)
     step("calibrate", "mulu0 and added delvto per finger at the calibration point; --cell calibrates only its fingers again")
     step("hook", "the nominal and hooked netlists of each cell")
-    step("characterise", "NLDM tables by ngspice", corners=True, hooks=True)
+    characterise = step("characterise", "NLDM tables by ngspice", corners=True, hooks=True)
+    characterise.add_argument("--no-checks", dest="checks", action="store_false",
+                              help="leave out the centre and edge checks of hooks run alone on the nominal index values, as the fault "
+                                   "rebuilds do; such tables are not written to Liberty")
     step("liberty", "Liberty files from the tables", corners=True, hooks=True)
     step("playback", "each hooked finger's current against its derate", hooks=True)
     step("capacitance", "Cgg, Cgd, Cdd and Css of each hook by AC analysis", cells=False)
@@ -101,6 +104,7 @@ class Flow:
         self.hooks = getattr(arguments, "hook", None) or list(HOOKS)
         self.corner_names = getattr(arguments, "corner", None)
         self.sample = arguments.sample
+        self.checks = getattr(arguments, "checks", True)
 
     def cells(self, kind=None):
         """The cells of a step: every cell, or those that this release characterises or hooks, narrowed by --cell."""
@@ -207,7 +211,8 @@ class Flow:
                 if variants:
                     label = f"{library.name} {cell} {'+'.join(variants)}"
                     size[label] = (len(variants), len(states.sensitisations(self.kit.cell(cell))))
-                    work.append((label, characterise.characterise, (self.kit, library, cell, variants, self.corners(library), self.build)))
+                    work.append((label, characterise.characterise,
+                                 (self.kit, library, cell, variants, self.corners(library), self.build, self.checks)))
         work.sort(key=lambda item: size[item[0]], reverse=True)
         self.parallel("characterise", work)
 

@@ -179,6 +179,8 @@ def write(kit, library, hook, corner, build, cells=None):
         tables = read_tables(path)
         if tables.get("cell") != library.full(cell) or tables.get("corner", {}).get("name") != corner.name or tables.get("hook") != hook:
             raise Failure(f"{path} holds another cell, corner or hook")
+        if tables.get("checks", []) is None:
+            raise Failure(f"{path} was characterised without its centre and edge checks (--no-checks), so it is not written to Liberty")
         if tables["misses"]:
             worst = max(tables["misses"], key=lambda miss: abs(miss["direct"] - miss["interpolated"]))
             left.append(f"{cell} (interpolation misses a direct run by {abs(worst['direct'] - worst['interpolated']) * 1e12:.3g} ps)")

@@ -188,11 +188,12 @@ def test_missing_device_table_fails(tmp_path):
         capacitance.measure(KIT, tmp_path)
 
 
+# the rows that the build's capacitance step measured and wrote, judged and checked again here
 @pytest.fixture(scope="module")
 def measured():
-    path = BUILD / "calibration" / "ten_percent.csv"
-    assert path.is_file(), f"{path} is missing; the flow tests read the calibration that the build wrote"
-    return capacitance.measure(KIT, BUILD)
+    path = BUILD / "checks" / "capacitance.json"
+    assert path.is_file(), f"{path} is missing; the flow tests read what the build wrote"
+    return json.loads(path.read_text())
 
 
 @pytest.mark.flow

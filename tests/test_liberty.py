@@ -235,3 +235,12 @@ def test_senses_are_split_and_each_related_pin_has_one_power_group(tmp_path):
     assert [text(group["related_pin"]) for group in output.get_groups("internal_power")] == ["A", "B"]
     assert opensta(written, tmp_path) == (0, [], 1)
     assert yosys(written, tmp_path) == (0, [], 1)
+
+
+def test_a_table_written_without_its_checks_is_refused(tmp_path):
+    build = tmp_path / "build"
+    path = place(build, "hd", "sky130_fd_sc_hd__inv_8.json")
+    path.write_text(json.dumps(json.loads(path.read_text()) | {"checks": None}))
+    with pytest.raises(Failure, match="without its centre and edge checks"):
+        write(build, "hd")
+    assert not (build / "lib").exists()

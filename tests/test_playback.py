@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 from pathlib import Path
@@ -54,11 +55,14 @@ def copied(tmp_path, library, cell):
     return full
 
 
+# The build's playback step ran every hooked finger of its hooked cells; its rows are judged again here rather than
+# simulated a second time.
 @pytest.mark.flow
 @pytest.mark.parametrize("library", ["hd", "hdll"])
-def test_every_hooked_inv_8_finger_plays_back_its_derate(tmp_path, library):
-    copied(tmp_path, library, "inv_8")
-    rows = playback.measure(KIT, KIT.library(library), ["inv_8"], ["mulu0", "delvto", "idmult"], tmp_path)
+def test_every_hooked_inv_8_finger_plays_back_its_derate(library):
+    path = BUILD / "checks" / "playback" / f"{library}.json"
+    assert path.is_file(), f"{path} is missing; the flow tests read what the build wrote"
+    rows = [row for row in json.loads(path.read_text()) if row["cell"] == KIT.library(library).full("inv_8")]
     assert len(rows) == 3 * 8
     assert playback.judge(rows) == []
 

@@ -227,3 +227,23 @@ def test_nominal_and_a_hook_share_every_index_value_that_either_needs():
         ramp = found.ramp(slew, "rise")
         for j, load in enumerate(hooked["loads"]):
             assert arc["cell_rise"][i][j] == pytest.approx(bench.delay({"a1": 0}, "rise", ramp, load), rel=1e-5, abs=0)
+
+
+def test_a_hook_on_fixed_index_values_without_checks_runs_the_table_alone():
+    """The fault rebuilds leave out the centre and edge checks, which judge a table but change none of its entries."""
+    found = conventions(1.0)
+    placed = characterise.Job(Counted(Bench(CORNER.vdd, 0, "rise")), KIT.cell("mux2i_1"), found, CORNER, GRID, (PERCENT, SECONDS)).run()["nominal"]
+    fixed = {"Y": {"slews": placed["outputs"]["Y"]["slews"], "loads": placed["outputs"]["Y"]["loads"]}}
+    results = {}
+    for checks in (True, False):
+        results[checks] = characterise.Job(Bench(CORNER.vdd, 0, "rise"), KIT.cell("mux2i_1"), found, CORNER, GRID,
+                                           (PERCENT, SECONDS)).run(fixed, checks=checks)["nominal"]
+    assert results[False]["checks"] is None and results[True]["checks"]
+    assert "centres" in results[True]["spent"] and "centres" not in results[False]["spent"]
+    assert results[False]["arcs"] == results[True]["arcs"]
+
+
+def test_index_values_are_never_placed_without_their_checks():
+    job = characterise.Job(Bench(CORNER.vdd, 0, "rise"), KIT.cell("mux2i_1"), conventions(1.0), CORNER, GRID, (PERCENT, SECONDS))
+    with pytest.raises(characterise.Failure, match="only be placed with their checks"):
+        job.run(checks=False)
