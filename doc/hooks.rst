@@ -147,7 +147,7 @@ The labelled-arc check (``mostrain labelled``) compares the labelled fingers of 
 Faults
 ------
 
-Each planted fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry of the hooked configurations. Its build remakes only what its check reads, for one library and one hook, and runs that hook alone on the nominal index values already written. F1 and F2 remake derates, calibration, netlists and the inv_8 job at tt_025 (``make audit-rebuild``) and run the audit (``make audit``). F3 remakes the measurement, derates, calibration and netlists of hdll xnor2_1 and its job at tt_025 (``make labelled-rebuild``) and runs the labelled-arc check (``make labelled``). K stays the committed value under every fault. ``says`` names the arc that must fail.
+Each planted fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry of the hooked configurations. Its build remakes only what its check reads, for one library, one cell and one hook. It calibrates that cell's fingers again and keeps the other rows of the calibration table (``mostrain calibrate --cell``), and it runs the hook alone on the nominal index values already written, without the centre and edge checks, which judge a table but change none of its entries (``mostrain characterise --no-checks``). The table files of such a job record that their checks were not run, and the Liberty step refuses them. F1 and F2 remake the derates, calibration and netlists of inv_8 and its job at tt_025 (``make audit-rebuild``) and run the audit (``make audit``). F3 remakes the measurement, derates, calibration and netlists of hdll xnor2_1 and its job at tt_025 (``make labelled-rebuild``) and runs the labelled-arc check (``make labelled``). K stays the committed value under every fault. ``says`` names the arc that must fail.
 
 .. list-table::
    :header-rows: 1

@@ -51,7 +51,7 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | size | `mostrain size` | K in `models/derate.toml`; not part of `mostrain run` |
 | pending | `mostrain pending` | prints the open items and fails if an accuracy gate stands among them |
 
-The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, `-j` sets the number of parallel jobs, and `--sample` hooks only the cells that `cells.toml` names under `[sample]`. CELL in a file name is the kit's full name, such as `sky130_fd_sc_hd__inv_8`. The paths step exists as a command that says it is not built yet.
+The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, `-j` sets the number of parallel jobs, and `--sample` hooks only the cells that `cells.toml` names under `[sample]`. `mostrain calibrate --cell` calibrates the fingers of the named cells again and keeps the other rows of the table, and `mostrain characterise --no-checks` runs hooks alone on the nominal index values without their centre and edge checks, as the rebuilds of the planted faults do; Liberty is not written from such tables. CELL in a file name is the kit's full name, such as `sky130_fd_sc_hd__inv_8`. The paths step exists as a command that says it is not built yet.
 
 ## Sign-off
 
