@@ -54,7 +54,7 @@ First review
      - A LOD fault read as an exchange of sides moves no arc under the symmetric model, and a re-sized K would hide a far-edge fault.
      - high
      - The planted fault is the far-edge reading. K is sized by its own command and read from the committed file. The labelled asymmetric finger drives its arc alone in a CI cell.
-     - The labelled fingers of hd inv_8 and hdll xnor2_1 are compared with the measurement to 5 nm, with cases past the limit and with exchanged sides (``tests/test_measure.py``). The asymmetric finger is hdll xnor2_1 F10. K is sized by ``mostrain size`` and committed in ``models/derate.toml``. Under the far-edge reading F10's derate moves from 0.9657 to 0.9786 with the committed K, worked by hand from its labelled distances (SA 2.70, SB 0.37, L 0.18, D 0.18 um): the stress falls from 0.8517 to 0.2185 per um. The labelled-arc check (``mostrain labelled``) re-simulates the two arcs that F10 drives alone, hdll xnor2_1 A to Y and B to Y positive_unate rise, with hooks built from the labelled distances, and compares them with the hooked table within 1 %. On the clean main job of commit a029b06 its largest difference was 0.076 % under any hook. Fault F3 (``tests/faults/lod_wrong_edge.patch``) is a ``[[fault]]`` entry of ``signoff/hdll_hooked.toml`` and ``signoff/ci_hdll_hooked.toml``. Its rebuild measures hdll xnor2_1 again and remakes its derates, calibration, netlists and hooked job at tt_025 with the committed K, and the check then fails both arcs under every hook (figures under RC5).
+     - The labelled fingers of hd inv_8 and hdll xnor2_1 are compared with the measurement to 5 nm, with cases past the limit and with exchanged sides (``tests/test_measure.py``). The asymmetric finger is hdll xnor2_1 F10. K is sized by ``mostrain size`` and committed in ``models/derate.toml``. Under the far-edge reading F10's derate moves from 0.9657 to 0.9786 with the committed K, worked by hand from its labelled distances (SA 2.70, SB 0.37, L 0.18, D 0.18 um): the stress falls from 0.8517 to 0.2185 per um. The labelled-arc check (``mostrain labelled``) re-simulates the two arcs that F10 drives alone, hdll xnor2_1 A to Y and B to Y positive_unate rise, with hooks built from the labelled distances, and compares them with the hooked table within 1 %. On the clean main job of commit 34b4b0d its largest difference was 0.076 % under any hook. Fault F3 (``tests/faults/lod_wrong_edge.patch``) is a ``[[fault]]`` entry of ``signoff/hdll_hooked.toml`` and ``signoff/ci_hdll_hooked.toml``. Its rebuild measures hdll xnor2_1 again and remakes its derates, calibration, netlists and hooked job at tt_025 with the committed K, and the check then fails both arcs under every hook (figures under RC5).
    * - DR9
      - Nothing checked einvp_2's disable tables or Z's capacitance with the driver off.
      - medium
@@ -97,7 +97,7 @@ Second review
      - The audit rejects correct arcs that have a derated inner stage or unequal pull-up fingers, such as xnor2_1 with B high and A falling.
      - high
      - The audit takes d from the fingers that conduct on the arc's output edge in the state that the table kept, as the conductance of that network derated over plain, and adds the shift of the inner stage that drives the output stage, measured on the inner net's own crossing in the same runs.
-     - With the inner NAND's pull-up on A made 7 % narrower in place of a derate, hd xnor2_1 A falling with B high gives a Y fall delay of 466.27 ps against 461.58 ps at the audit's entry (10 ps, 68.9 fF), a move of 1.02 %, past the 0.5 % or 0.5 ps that the audit allows an output fall. The inner net a_47_47# crosses 3.20 ps later (55.86 against 52.66 ps), so the audit expects 464.78 ps and passes the arc within 2.32 ps. These figures were printed on 2026-12-20 from the same transients that ``tests/test_inner_stage.py`` runs, and the test keeps the case: it fails the arc without the inner shift and passes it with it. ``tests/test_switching.py`` and ``tests/test_audit.py`` hold a series stack and a parallel pair with unequal derates in both orders, the choice of the inner net in both orders, cases just past each bound and missing or garbled inputs. Every build audits the four hooked cells (AUDIT_RUN).
+     - With the inner NAND's pull-up on A made 7 % narrower in place of a derate, hd xnor2_1 A falling with B high gives a Y fall delay of 466.27 ps against 461.58 ps at the audit's entry (10 ps, 68.9 fF), a move of 1.02 %, past the 0.5 % or 0.5 ps that the audit allows an output fall. The inner net a_47_47# crosses 3.20 ps later (55.86 against 52.66 ps), so the audit expects 464.78 ps and passes the arc within 2.32 ps. These figures were printed on 2026-12-20 from the same transients that ``tests/test_inner_stage.py`` runs, and the test keeps the case: it fails the arc without the inner shift and passes it with it. ``tests/test_switching.py`` and ``tests/test_audit.py`` hold a series stack and a parallel pair with unequal derates in both orders, the choice of the inner net in both orders, cases just past each bound and missing or garbled inputs. Every build audits the hooked cells. On the main job of commit 34b4b0d, 142 of the 156 arc edges of the four cells passed under the three hooks. The other 14 are fall arcs of a2bb2oi_1 A1_N and A2_N in both libraries and of hdll mux2i_1 S, positive_unate, which pass through a derated inner stage whose slower edge also slows the output stage: Y moves by up to 1.2 % more than the inner net's measured shift accounts for, against the 0.5 % that the audit allows. They stand in ``signoff/pending`` as listed misses with their figures, and the audit fails a row under which nothing fails any more.
    * - R4
      - OpenSTA's delay for an arc without ``when`` comes from the slowest side state, while a path deck may hold another state, such as a2bb2oi_1 A1_N to Y with B1 and B2 both low.
      - medium
@@ -136,4 +136,4 @@ After inv_8 was built, characterisation cost about four transients per written e
    * - RC5
      - The LOD fault moves hdll xnor2_1 F10 only if the declared SAREF exceeds about 0.69 um.
      - The model is never changed for the fault. If F10 does not move, another asymmetric PMOS finger that drives an arc alone is taken, or the miss is listed.
-     - With the declared SAREF of 1.1 um F10 moves, so it stays the finger of F3. Its derate is 0.9657 clean and 0.9786 under the far-edge reading (the hand calculation under R1, and a flow test of ``tests/test_labelled.py`` that measures a patched copy). In ``make signoff`` on the main job of commit a029b06, F3 made the A to Y arc re-simulated from the labels differ from the rebuilt table by +1.154 % (mulu0), +1.159 % (delvto) and IDMULT_F3 (idmult) at 10 ps into 44.6 fF, against 1 %, and the B to Y arc by +1.146 % under mulu0 and delvto. Every hook's derate moves, so F3 turns the passing check into a failing one under all three. The margin is small, about 0.15 % past the bound, and lies at the heaviest load.
+     - With the declared SAREF of 1.1 um F10 moves, so it stays the finger of F3. Its derate is 0.9657 clean and 0.9786 under the far-edge reading (the hand calculation under R1, and a flow test of ``tests/test_labelled.py`` that measures a patched copy). In ``make signoff`` on the main job of commit 34b4b0d, F3 made the A to Y arc re-simulated from the labels differ from the rebuilt table by +1.154 % (mulu0), +1.159 % (delvto) and +1.152 % (idmult) at 10 ps into 44.6 fF, against 1 %, and the B to Y arc by +1.142 to +1.146 %. Every hook's derate moves, so F3 turns the passing check into a failing one under all three. The margin is small, about 0.15 % past the bound, and lies at the heaviest load.

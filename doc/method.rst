@@ -30,7 +30,7 @@ An input edge is a straight ramp whose threshold-to-threshold time is the table'
 Measurements
 ------------
 
-Each transient starts from the operating point of the state before the edge and runs until the output has settled. Its first length is the input ramp plus six 20 % to 80 % times of the output, estimated from the runs already made on that arc. A run whose output ends more than 1 % of the supply away from its rail is run again with twice the length, at most four times, and then fails the job. The largest time step is a fiftieth of the run with ``reltol=1e-5``. The circuits use the KLU solver, except those of the idmult hook, which take ngspice's default sparse solver. With KLU, transients of hd a2bb2oi_1 and mux2i_1 under idmult at tt_m40 stopped on a time step too small at a node of a pull-up stack or at a replica's sense source, and the sparse solver runs the same blocks.
+Each transient starts from the operating point of the state before the edge and runs until the output has settled. Its first length is the input ramp plus six 20 % to 80 % times of the output, estimated from the runs already made on that arc. A run whose output ends more than 1 % of the supply away from its rail is run again with twice the length, at most four times, and then fails the job. The largest time step is a fiftieth of the run with ``reltol=1e-5``. The circuits use the KLU solver, except the idmult circuits of the cells that ``[idmult]`` in ``cells.toml`` names, a2bb2oi_1 and mux2i_1, which take ngspice's default sparse solver. With KLU, their transients at tt_m40 (hd a2bb2oi_1 and mux2i_1, hdll mux2i_1) stopped on a time step too small at a node of a pull-up stack or at a replica's sense source, and the sparse solver runs the same blocks. In the main job of commit 34b4b0d every idmult circuit took the sparse solver, and runs of each hook alone on hdll xnor2_1 at tt_025 with ``--no-checks`` at commit 5aa4943, 982 transients each, took 68.7 s under idmult with the sparse solver against 49.8 s and 51.0 s under delvto and mulu0 with KLU.
 
 Every transient also measures each inner net of the cell, an internal net of the extracted netlist that drives a gate, such as the output of xnor2_1's input NAND. The table file keeps, for the state and the run behind each entry, the time from the input's threshold crossing to the inner net's crossing of half the supply (``inner_rise`` and ``inner_fall``, null where the net did not cross). The derate audit reads these times (``doc/hooks.rst``).
 
@@ -69,7 +69,7 @@ The two figures of step 3 come from the CI run of commit d2783bf, which ran the 
 
 An axis holds at most sixteen values. A check beyond half the bound on the final grid is recorded in the table file as loose, and one beyond the whole bound as a miss, and the Liberty step leaves that cell out of the library. Every check is kept in the table file with the estimate it was judged against. A job records its transients by purpose (heaviest load, screening, grid, centres, edges, widening, capacitance and drift), the entries it writes (one per slew, load and output edge of every timing group) and their ratio, in which the drift runs are not counted. The count is per variant, since every variant runs every point.
 
-The variants of a job share the grid. Each screens its own side states, since a derate on one finger of a stack can change which state is slowest. Every variant's written tables are sources of the placement and of the checks, so a value that any variant needs is added for all of them, and the heaviest load is where the slowest variant reaches the maximum transition. A hook asked for without nominal, as in the rebuilds of the planted faults, runs on the index values of the nominal table already written and adds none. Its checks judge its table there, and its ``max_capacitance`` is read from its own table by linear interpolation between the two loads around the crossing of the maximum transition.
+The variants of a job share the grid. Each screens its own side states, since a derate on one finger of a stack can change which state is slowest. A hook starts from the state that nominal kept first and adds another only where one is slower than it by more than the margin, so that near-equal states do not make the variants keep different states, each of which every variant would then run. Without that start, the variants of a2bb2oi_1 kept different ones of its near-equal B1 and B2 states, and its jobs took up to 2.21 transients per entry in the main job run on commit a029b06, against at most 1.67 in the main job of commit 34b4b0d. Every variant's written tables are sources of the placement and of the checks, so a value that any variant needs is added for all of them, and the heaviest load is where the slowest variant reaches the maximum transition. A hook asked for without nominal runs on the index values of the nominal table already written and adds none. Its checks judge its table there, unless ``--no-checks`` leaves them out as the rebuilds of the planted faults do, and its ``max_capacitance`` is read from its own table by linear interpolation between the two loads around the crossing of the maximum transition.
 
 A job that holds nominal and hooks also runs the points of the drift study, ``[drift]`` in ``cells.toml``, three slews by three loads that are the same at every corner, for every state of every group. The table file keeps the slowest state at each point (``drift``), so that the drift of a hook's derate with temperature never mixes with a change of index values.
 

@@ -70,6 +70,7 @@ class Kit:
     grid: dict
     sample: tuple = ()
     drift: dict = dataclasses.field(default_factory=dict)
+    sparse: tuple = ()
 
     def library(self, name):
         if name not in self.libraries:
@@ -96,6 +97,7 @@ def load(path=CELLS):
         grid |= {key: int(table["grid"][key]) for key in ("slews", "loads")}
         sample = tuple(table.get("sample", {}).get("hooked", hooked))
         drift = {key: [float(value) for value in table["drift"][key]] for key in ("slews_ns", "loads_pf")} if "drift" in table else {}
+        sparse = tuple(table.get("idmult", {}).get("sparse", ()))
     except (KeyError, TypeError, ValueError) as error:
         raise Failure(f"{path} lacks or misstates {error}") from None
     for name in characterised:
@@ -107,7 +109,10 @@ def load(path=CELLS):
     for name in sample:
         if name not in hooked:
             raise Failure(f"{path}: the sample's hooked names {name}, which is not hooked")
-    return Kit(libraries, cells, characterised, hooked, grid, sample, drift)
+    for name in sparse:
+        if name not in hooked:
+            raise Failure(f"{path}: [idmult] sparse names {name}, which is not hooked")
+    return Kit(libraries, cells, characterised, hooked, grid, sample, drift, sparse)
 
 
 def locked(library, root=ROOT):
