@@ -100,18 +100,13 @@ def load(path=CELLS):
         sparse = tuple(table.get("idmult", {}).get("sparse", ()))
     except (KeyError, TypeError, ValueError) as error:
         raise Failure(f"{path} lacks or misstates {error}") from None
-    for name in characterised:
-        if name not in cells:
-            raise Failure(f"{path}: characterised names {name}, which is no cell")
-    for name in hooked:
-        if name not in characterised:
-            raise Failure(f"{path}: hooked names {name}, which is not characterised")
-    for name in sample:
-        if name not in hooked:
-            raise Failure(f"{path}: the sample's hooked names {name}, which is not hooked")
-    for name in sparse:
-        if name not in hooked:
-            raise Failure(f"{path}: [idmult] sparse names {name}, which is not hooked")
+    for names, within, label, reason in ((characterised, cells, "characterised", "is no cell"),
+                                         (hooked, characterised, "hooked", "is not characterised"),
+                                         (sample, hooked, "the sample's hooked", "is not hooked"),
+                                         (sparse, hooked, "[idmult] sparse", "is not hooked")):
+        for name in names:
+            if name not in within:
+                raise Failure(f"{path}: {label} names {name}, which {reason}")
     return Kit(libraries, cells, characterised, hooked, grid, sample, drift, sparse)
 
 
