@@ -247,3 +247,23 @@ def test_index_values_are_never_placed_without_their_checks():
     job = characterise.Job(Bench(CORNER.vdd, 0, "rise"), KIT.cell("mux2i_1"), conventions(1.0), CORNER, GRID, (PERCENT, SECONDS))
     with pytest.raises(characterise.Failure, match="only be placed with their checks"):
         job.run(checks=False)
+
+
+NETLIST = """.subckt cell VGND VPWR A B VPB VNB Y
+X0 Y B mid VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 inner A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X2 VPWR inner Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X3 mid A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X4 Y inner VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+"""
+
+
+def test_inner_nets_are_the_internal_nets_that_drive_a_gate(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(NETLIST)
+    ports = ["VGND", "VPWR", "A", "B", "VPB", "VNB", "Y"]
+    # mid is internal but drives no gate, and the ports are no inner nets
+    assert characterise.inner_nets(path, "cell", ports) == ["inner"]
+    with pytest.raises(characterise.Failure, match="is missing"):
+        characterise.inner_nets(tmp_path / "absent.spice", "cell", ports)
