@@ -370,12 +370,14 @@ class Job:
         return results
 
 
-def cell_deck(library, cell, hook, corner, netlist, ports, includes=(), sparse=False):
+def cell_deck(library, cell, hook, corner, netlist, ports, includes=()):
     """The circuit of one job: models, the cell's netlist, supplies, a source on each input and a load on each output."""
     sources = [f"vvpwr vpwr 0 {corner.vdd:g}", "vvpb vpb vpwr 0", "vvgnd vgnd 0 0", "vvnb vnb vgnd 0"]
     sources += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     sources += [f"c{pin.lower()} {pin.lower()} 0 1f" for pin in cell.outputs]
-    solver = "" if sparse else "klu "
+    # KLU stopped idmult transients of hooked stacks on a time step too small and gave one wrong leakage state
+    # (doc/method.rst, Measurements), so the idmult circuits take ngspice's default sparse solver
+    solver = "" if hook == "idmult" else "klu "
     return spice.template("cell.sp").format(
         library=library.name, cell=library.full(cell.name), hook=hook, corner=corner.name, models=spice.models(corner), solver=solver,
         includes="\n".join(f'.include "{Path(path).resolve()}"' for path in includes),
@@ -454,8 +456,7 @@ def characterise(kit, library, cell, hooks, corners, build, checks=True):
             includes = (build / "devices" / "hooks.spice",)
             if not includes[0].is_file():
                 raise Failure(f"{includes[0]} is missing; run mostrain devices first")
-        sparse = hook == "idmult" and cell in kit.sparse
-        decks[hook] = (netlist, cell_deck(library, spec, hook, corners[0], netlist, ports, includes, sparse))
+        decks[hook] = (netlist, cell_deck(library, spec, hook, corners[0], netlist, ports, includes))
     inner = inner_nets(netlist_path(build, library, "nominal", cell), full, ports)
     fixed = {corner.name: None for corner in corners}
     if "nominal" not in hooks:

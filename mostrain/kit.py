@@ -70,7 +70,6 @@ class Kit:
     grid: dict
     sample: tuple = ()
     drift: dict = dataclasses.field(default_factory=dict)
-    sparse: tuple = ()
 
     def library(self, name):
         if name not in self.libraries:
@@ -97,17 +96,15 @@ def load(path=CELLS):
         grid |= {key: int(table["grid"][key]) for key in ("slews", "loads")}
         sample = tuple(table.get("sample", {}).get("hooked", hooked))
         drift = {key: [float(value) for value in table["drift"][key]] for key in ("slews_ns", "loads_pf")} if "drift" in table else {}
-        sparse = tuple(table.get("idmult", {}).get("sparse", ()))
     except (KeyError, TypeError, ValueError) as error:
         raise Failure(f"{path} lacks or misstates {error}") from None
     for names, within, label, reason in ((characterised, cells, "characterised", "is no cell"),
                                          (hooked, characterised, "hooked", "is not characterised"),
-                                         (sample, hooked, "the sample's hooked", "is not hooked"),
-                                         (sparse, hooked, "[idmult] sparse", "is not hooked")):
+                                         (sample, hooked, "the sample's hooked", "is not hooked")):
         for name in names:
             if name not in within:
                 raise Failure(f"{path}: {label} names {name}, which {reason}")
-    return Kit(libraries, cells, characterised, hooked, grid, sample, drift, sparse)
+    return Kit(libraries, cells, characterised, hooked, grid, sample, drift)
 
 
 def locked(library, root=ROOT):

@@ -43,7 +43,6 @@ def test_a_garbled_or_missing_cell_table_fails(case):
     ("hooked = []", 'hooked = ["xnor2_1"]', "hooked names xnor2_1, which is not characterised"),
     ("hooked = []\n", "", "lacks or misstates 'hooked'"),
     ("hooked = []\n", 'hooked = []\n[sample]\nhooked = ["inv_8"]\n', "the sample's hooked names inv_8, which is not hooked"),
-    ("hooked = []\n", 'hooked = []\n[idmult]\nsparse = ["inv_8"]\n', r"\[idmult\] sparse names inv_8, which is not hooked"),
 ])
 def test_a_hooked_cell_must_be_characterised(tmp_path, old, new, message):
     table = tmp_path / "cells.toml"
