@@ -25,25 +25,20 @@ ci-sample: $(VENV)/installed
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# the two libraries are signed off side by side, each with its output held until it ends
-ci-signoff:
-	$(MAKE) --no-print-directory -j 2 --output-sync=target ci-signoff-hd ci-signoff-hdll
+CI_CONFIGS := ci_hd ci_hdll $(addprefix ci_hdll_hooked-,$(HOOKS))
+FULL_CONFIGS := hd hdll $(addprefix hd_hooked-,$(HOOKS)) $(addprefix hdll_hooked-,$(HOOKS))
 
-ci-signoff-hd ci-signoff-hdll: ci-signoff-%:
-	signoff run signoff/ci_$*.toml
-	for hook in $(HOOKS); do \
-	    signoff run signoff/ci_$*_hooked.toml -D hook=$$hook || exit 1; \
-	done
+# Configurations are signed off two at a time, each with its output held until it ends, and every one runs before a
+# failure stops the target. A name CONFIG-HOOK runs signoff/CONFIG.toml with that hook.
+ci-signoff:
+	$(MAKE) --no-print-directory -k -j 2 --output-sync=target $(addprefix signoff-run-,$(CI_CONFIGS))
 
 signoff:
-	$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-hd signoff-hdll
+	$(MAKE) --no-print-directory -k -j 2 --output-sync=target $(addprefix signoff-run-,$(FULL_CONFIGS))
 	$(MOSTRAIN) summary
 
-signoff-hd signoff-hdll: signoff-%:
-	signoff run signoff/$*.toml
-	for hook in $(HOOKS); do \
-	    signoff run signoff/$*_hooked.toml -D hook=$$hook || exit 1; \
-	done
+signoff-run-%:
+	signoff run signoff/$(word 1,$(subst -, ,$*)).toml $(if $(word 2,$(subst -, ,$*)),-D hook=$(word 2,$(subst -, ,$*)))
 
 # the derate audit's inputs, remade after a planted fault for one library and hook
 # These two targets name no venv prerequisite, since a fault's copy of the project shares the checkout's venv.
@@ -51,7 +46,7 @@ audit-rebuild:
 	$(MOSTRAIN) -j $(JOBS) derate --library $(LIBRARY) --cell inv_8
 	$(MOSTRAIN) -j $(JOBS) calibrate --library $(LIBRARY) --cell inv_8
 	$(MOSTRAIN) -j $(JOBS) hook --library $(LIBRARY) --cell inv_8
-	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell inv_8 --hook $(HOOK) --corner tt_025 --no-checks
+	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell inv_8 --hook $(HOOK) --corner tt_025 --no-checks --entries audit
 
 audit:
 	$(MOSTRAIN) $(SAMPLE) audit --library $(LIBRARY) --hook $(HOOK)
@@ -62,7 +57,7 @@ labelled-rebuild:
 	$(MOSTRAIN) -j $(JOBS) derate --library $(LIBRARY) --cell xnor2_1
 	$(MOSTRAIN) -j $(JOBS) calibrate --library $(LIBRARY) --cell xnor2_1
 	$(MOSTRAIN) -j $(JOBS) hook --library $(LIBRARY) --cell xnor2_1
-	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell xnor2_1 --hook $(HOOK) --corner tt_025 --no-checks
+	$(MOSTRAIN) -j $(JOBS) characterise --library $(LIBRARY) --cell xnor2_1 --hook $(HOOK) --corner tt_025 --no-checks --entries labelled
 
 labelled:
 	$(MOSTRAIN) labelled --library $(LIBRARY) --hook $(HOOK)

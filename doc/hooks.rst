@@ -98,7 +98,7 @@ The idmult replica never touches the cell's nodes. Tied to them, it would add it
 Hooked tables
 -------------
 
-Nominal and the three hooks of one cell run as the variants of one job, which sends every point to each of them (``doc/method.rst``). Their tables of one library, cell and corner therefore carry identical index values, and a hook's delay derate at any entry is the ratio of two runs at the same point, never an interpolation (design review RC3). Each variant screens its own side states and records its own kept states, checks, loose checks and misses. A hook characterised alone, as in the rebuilds of the planted faults, runs on the index values of the nominal table already written and adds none. Its ``max_capacitance`` is then read from its own table, by linear interpolation between the two loads where the slowest output edge on the fastest input crosses the maximum transition, and where no load of the table reaches that transition, the heaviest load stands.
+Nominal and the three hooks of one cell run as the variants of one job, which sends every point to each of them (``doc/method.rst``). Their tables of one library, cell and corner therefore carry identical index values for every related pin and output edge, and a hook's delay derate at any entry is the ratio of two runs at the same point, never an interpolation (design review RC3). Each variant screens its own side states and records its own kept states, checks, loose checks and misses. A hook characterised alone, as in the rebuilds of the planted faults, runs on the index values of the nominal table already written and adds none. Its ``max_capacitance`` is then read from its own tables, by linear interpolation between the two loads where the slowest output edge on the fastest input crosses the maximum transition, and where no load of a table reaches that transition, the heaviest load stands. The related pin and edge that cross first set the figure.
 
 The drift study reads the fixed points that every job of nominal and hooks runs at each corner (``[drift]`` in ``cells.toml``), not the tables, whose index values may differ from corner to corner.
 
@@ -140,14 +140,14 @@ An arc may pass through an inner stage before the output stage, such as xnor2_1'
 
 An entry whose nominal or hooked delay, or a rise's output stage delay, is under 2 ps cannot be judged and fails, and so does an inner net that crossed in the nominal run but not in the hooked one. The audit also records the change at the slow-input entries, the largest slew into the lightest and into the heaviest load, where a weaker pull-up lets a fall arc finish early and delvto slows a rise beyond its calibrated loss. These figures gate nothing. Every build audits the hooked cells of both libraries under each hook.
 
-The labelled-arc check (``mostrain labelled``) compares the labelled fingers of ``tests/cases/labelled/`` with the measured ones to 5 nm. For hdll xnor2_1 it also builds the cell's hooked netlist from derates worked out from the labelled distances with the committed model, calibrating mulu0 and delvto for them in its own session, and re-simulates the arcs that the asymmetric finger F10 drives alone (Y rises through F10 alone when A rises with B high and when B rises with A high). It compares them at every load of the fastest slew and at the middle slew into the heaviest load with the hooked table at 25 C, within 1 %, and writes ``build/labelled/LIB/HOOK.json``.
+The labelled-arc check (``mostrain labelled``) compares the labelled fingers of ``tests/cases/labelled/`` with the measured ones to 5 nm. For hdll xnor2_1 it also builds the cell's hooked netlist from derates worked out from the labelled distances with the committed model, calibrating mulu0 and delvto for them in its own session, and re-simulates the arcs that the asymmetric finger F10 drives alone (Y rises through F10 alone when A rises with B high and when B rises with A high). It compares them at every load of the fastest slew and at the middle slew into the heaviest load with the hooked table at 25 C, within 0.4 %, and writes ``build/labelled/LIB/HOOK.json``.
 
 ``mostrain report`` writes ``build/report/hooks.md`` with the delay change of each hook against nominal per arc, edge and corner: median, least and greatest over every entry whose nominal delay is 2 ps or more, and the change at the audit's entry. It writes ``build/report/drift.md`` with each hook's derate at the drift points per corner and its drift from 25 C.
 
 Faults
 ------
 
-Each planted fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry of the hooked configurations. Its build remakes only what its check reads, for one library, one cell and one hook. It calibrates that cell's fingers again and keeps the other rows of the calibration table (``mostrain calibrate --cell``), and it runs the hook alone on the nominal index values already written, without the centre and edge checks, which judge a table but change none of its entries (``mostrain characterise --no-checks``). The table files of such a job record that their checks were not run, and the Liberty step refuses them. F1 and F2 remake the derates, calibration and netlists of inv_8 and its job at tt_025 (``make audit-rebuild``) and run the audit (``make audit``). F3 remakes the measurement, derates, calibration and netlists of hdll xnor2_1 and its job at tt_025 (``make labelled-rebuild``) and runs the labelled-arc check (``make labelled``). K stays the committed value under every fault. ``says`` names the arc that must fail.
+Each planted fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry of the hooked configurations. Its build remakes only what its check reads, for one library, one cell and one hook. It calibrates that cell's fingers again and keeps the other rows of the calibration table (``mostrain calibrate --cell``). It then runs the hook alone at tt_025 on the nominal index values already written, without the centre and edge checks, which judge a table but change none of its entries, and only at the entries that its check reads (``mostrain characterise --no-checks --entries audit`` or ``--entries labelled``). Every other entry of the rebuilt tables is left empty, and the table files name the check in ``partial``, so the Liberty step refuses them. The audit's entries are the judged entry and the two studied ones of every related pin and output edge, and the labelled-arc check's are every load of the fastest slew and the middle slew at the heaviest load. F1 and F2 remake the derates, calibration and netlists of inv_8 and its entries (``make audit-rebuild``) and run the audit (``make audit``). F3 remakes the measurement, derates, calibration and netlists of hdll xnor2_1 and its entries (``make labelled-rebuild``) and runs the labelled-arc check (``make labelled``). K stays the committed value under every fault. ``says`` names the arc that must fail.
 
 .. list-table::
    :header-rows: 1
@@ -168,4 +168,4 @@ Each planted fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry 
 Sign-off
 --------
 
-``signoff/hd_hooked.toml`` and ``signoff/hdll_hooked.toml`` judge the hooked libraries of the six cells, and ``signoff/ci_hd_hooked.toml`` and ``signoff/ci_hdll_hooked.toml`` the CI sample of inv_8 and xnor2_1. Each runs once per hook with ``-D hook=mulu0``, ``delvto`` or ``idmult``, under the name ``LIB_hooked-HOOK``, so that each hook has its own report folder and pending key. Each names ``build/netlists/LIB/HOOK/{cell}.spice`` as the netlist and includes ``build/devices/hooks.spice`` in every deck.
+``signoff/hd_hooked.toml`` and ``signoff/hdll_hooked.toml`` judge the hooked libraries of the six cells, and ``signoff/ci_hdll_hooked.toml`` the hooked CI sample, inv_8 and xnor2_1 of hdll, which carry all three planted faults. Each runs once per hook with ``-D hook=mulu0``, ``delvto`` or ``idmult``, under the name ``LIB_hooked-HOOK``, so that each hook has its own report folder and pending key. Each names ``build/netlists/LIB/HOOK/{cell}.spice`` as the netlist and includes ``build/devices/hooks.spice`` in every deck.

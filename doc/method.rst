@@ -1,7 +1,9 @@
 Characterisation and Liberty
 ============================
 
-One job covers one library and cell at all four corners, for each variant that the build asks of it: nominal, and for a hooked cell the three hooks beside it (``cells.toml``, ``hooked``). Each variant simulates the netlist that the hook step wrote for it, ``build/netlists/LIB/HOOK/CELL.spice``. The nominal netlist is the extracted one as it is, and the hooked ones are described in ``doc/hooks.rst``. Each variant runs in its own folder, ``build/work/characterise/LIB/HOOK/CELL/``, as one ngspice process in pipe mode with one thread. The process loads the kit's combined device models once and then receives one control block after another, so the grid can grow between blocks without a second model load. The job sends every block to each of its processes in turn, so every point is run for every variant and the variants share their index values (design review RC3). The job takes one core, as separate jobs per variant would, and its variants cost what separate jobs cost. The job runs the corners in turn. Before each corner it sends ``reset`` and then ``option temp``, which makes ngspice evaluate every device again at the new temperature before the next analysis. ``option temp`` alone gave the same transients as a fresh session, but in the CI run of commit d2783bf one leakage state of hdll a2bb2oi_1 at tt_025 (A1_N, B1 and B2 high, A2_N low), run after tt_m40 in the same session, was written as 0.163 pW where ``signoff``'s fresh run gave 0.0874 pW, and the sign-off failed on it. ``reset`` brings it back. A flow test runs that cell at tt_025 after tt_m40 in one session and requires every figure within 0.1 % of a fresh session's. The four corners share their process and supply, and a job whose corners differ in either stops. The deck templates are in ``decks/``.
+One job covers one library, cell and corner, for each variant that the build asks of it: nominal, and for a hooked cell the three hooks beside it (``cells.toml``, ``hooked``). Each variant simulates the netlist that the hook step wrote for it, ``build/netlists/LIB/HOOK/CELL.spice``. The nominal netlist is the extracted one as it is, and the hooked ones are described in ``doc/hooks.rst``. Each variant runs in its own folder, ``build/work/characterise/LIB/CORNER/HOOK/CELL/``, as one ngspice process in pipe mode with one thread. The process loads the kit's combined device models once, at the corner's temperature, and then receives one control block after another, so the grid can grow between blocks without a second model load. The job sends every block to each of its processes, so every point is run for every variant and the variants share their index values (design review RC3).
+
+The processes of one job run side by side on the cores that the job was given, and a block ends when the slowest variant has run it. ``mostrain characterise`` counts processes, not jobs, against ``-j``. It starts the jobs in turn, the dearest first by the number of side states times the cost of a transient of each variant (``COST`` in ``mostrain/cli.py``), and gives each as many of the free cores as it has variants. A job that finds fewer cores free than it has variants shares them among its processes for its whole run. The next job waits for a free core even where a cheaper one would fit, so that the dearest jobs never wait behind cheap ones.
 
 =============== ==========================================================
 template        content
@@ -56,20 +58,22 @@ In the CI run of commit f93cb10 every screened group of a2bb2oi_1 and mux2i_1 ke
 Grid
 ----
 
+Each related pin and output edge has index values of its own, written as ``index_1`` and ``index_2`` inside each table. Every table of that pin and edge shares them: the delay and transition tables of both senses of a non-unate pin, and the ``rise_power`` or ``fall_power`` table of the pin's ``internal_power`` group. Other pins and edges keep their own, so one arc's bend no longer adds rows to every other arc. Each pin and edge is placed and checked on its own by the rules below, from the same first grid.
+
 The project's own index values start from ``cells.toml``. Slews run geometrically over five points from 10 ps to the maximum transition of 1.5 ns. Loads run geometrically over five points from 0.5 fF to the heaviest load, which is the load at which the slowest output edge on the fastest input reaches the maximum transition. The heaviest load is found by a secant search of at most eight steps to 1 % and is written as ``max_capacitance``.
 
 Interpolation in the written table must not miss a direct run by more than half the arc bound of the locked limits, anywhere in a cell of the table. Each value is judged as a share of the bound, its miss over the larger of 5 % of the figure and 2 ps. The grid is placed and checked in rounds, at most six.
 
 1. Every entry of the grid is run. For each table, the second differences of the entries along each axis give the curvature at every index value, and the miss at the middle of each interval is estimated as h²f''/8, with f'' the larger of the interval's two ends. This costs no run.
 2. An interval whose estimate passes a quarter of the bound on some table is split into equal ratios, into as many parts as bring the estimate within a quarter, since the miss falls with the square of the step. The new rows and columns are run and the step is repeated.
-3. When no estimate passes a quarter, the centres are checked. The estimated miss at a cell's centre is the mean of its two edge estimates along each axis, summed. A centre is run where that estimate passes 0.18 of the bound on some table, and at every fourth cell along the diagonals (i + j divisible by four) as a spot check. If a run centre differs from its estimate by more than 0.32 of the bound on some table, the estimates of that output are not trusted and every centre is run. The middle of a cell edge is run along an axis whose estimate passes a quarter of the bound. It is also run along both axes where the two curvatures differ in sign and the centre's miss, run or estimated, together with the smaller estimate passes half the bound, because the centre then holds the difference of two misses (design review RC2).
+3. When no estimate passes a quarter, the centres are checked. The estimated miss at a cell's centre is the mean of its two edge estimates along each axis, summed. A centre is run where that estimate passes 0.18 of the bound on some table, and at every fourth cell along the diagonals (i + j divisible by four) as a spot check. If a run centre differs from its estimate by more than 0.32 of the bound on some table, the estimates of that related pin and edge are not trusted and every centre is run. The middle of a cell edge is run along an axis whose estimate passes a quarter of the bound. It is also run along both axes where the two curvatures differ in sign and the centre's miss, run or estimated, together with the smaller estimate passes half the bound, because the centre then holds the difference of two misses (design review RC2).
 4. A centre or edge that misses half the bound splits its interval, a centre along the axis with the larger estimate or along both where neither estimate passes a twentieth of the bound. The new cells are then placed and checked from step 1.
 
 The two figures of step 3 come from the CI run of commit d2783bf, which ran the centre of every cell of its 56 tables, 68992 centre checks in all. No check differed from its estimate by more than 0.317 of the bound, so 0.32 is taken as the trust in an estimate and 0.18 is what it leaves of half the bound. In that run 59 % of the cells had estimates of 0.18 or less, and the largest miss among them was 0.397 of the bound. The spot checks watch the estimates in every job, since a table that bends where its neighbours do not can fool second differences (``tests/test_grid.py`` plants such a kink).
 
-An axis holds at most sixteen values. A check beyond half the bound on the final grid is recorded in the table file as loose, and one beyond the whole bound as a miss, and the Liberty step leaves that cell out of the library. Every check is kept in the table file with the estimate it was judged against. A job records its transients by purpose (heaviest load, screening, grid, centres, edges, widening, capacitance and drift), the entries it writes (one per slew, load and output edge of every timing group) and their ratio, in which the drift runs are not counted. The count is per variant, since every variant runs every point.
+An axis holds at most sixteen values. A check beyond half the bound on the final grid is recorded in the table file as loose, and one beyond the whole bound as a miss, and the Liberty step leaves that cell out of the library. Every check is kept in the table file with the estimate it was judged against. A job records its transients by purpose (heaviest load, screening, grid, centres, edges, widening, capacitance, entries and drift), the entries it writes (one per slew and load of every table of a timing group and output edge) and their ratio, in which the drift runs are not counted. The count is per variant, since every variant runs every point.
 
-The variants of a job share the grid. Each screens its own side states, since a derate on one finger of a stack can change which state is slowest. A hook starts from the state that nominal kept first and adds another only where one is slower than it by more than the margin, so that near-equal states do not make the variants keep different states, each of which every variant would then run. Without that start, the variants of a2bb2oi_1 kept different ones of its near-equal B1 and B2 states, and its jobs took up to 2.21 transients per entry in the main job run on commit a029b06, against at most 1.67 in the main job of commit 34b4b0d. Every variant's written tables are sources of the placement and of the checks, so a value that any variant needs is added for all of them, and the heaviest load is where the slowest variant reaches the maximum transition. A hook asked for without nominal runs on the index values of the nominal table already written and adds none. Its checks judge its table there, unless ``--no-checks`` leaves them out as the rebuilds of the planted faults do, and its ``max_capacitance`` is read from its own table by linear interpolation between the two loads around the crossing of the maximum transition.
+The variants of a job share the grid. Each screens its own side states, since a derate on one finger of a stack can change which state is slowest. A hook starts from the state that nominal kept first and adds another only where one is slower than it by more than the margin, so that near-equal states do not make the variants keep different states, each of which every variant would then run. Without that start, the variants of a2bb2oi_1 kept different ones of its near-equal B1 and B2 states, and its jobs took up to 2.21 transients per entry in the main job run on commit a029b06, against at most 1.67 in the main job of commit 34b4b0d. Every variant's written tables are sources of the placement and of the checks, so a value that any variant needs is added for all of them, and the heaviest load is where the slowest variant reaches the maximum transition. A hook asked for without nominal runs on the index values of the nominal table already written and adds none. Its checks judge its table there, unless ``--no-checks`` leaves them out. Its ``max_capacitance`` is read from its own tables by linear interpolation between the two loads around the crossing of the maximum transition on the fastest input, and the related pin and edge that cross first set it. With ``--entries audit`` or ``--entries labelled`` as well, the job runs only the entries that the derate audit or the labelled-arc check reads and leaves every other entry of its tables empty, as the rebuilds of the planted faults do (``doc/hooks.rst``). The table file names the check in ``partial``, and the Liberty step refuses it.
 
 A job that holds nominal and hooks also runs the points of the drift study, ``[drift]`` in ``cells.toml``, three slews by three loads that are the same at every corner, for every state of every group. The table file keeps the slowest state at each point (``drift``), so that the drift of a hook's derate with temperature never mixes with a change of index values.
 
@@ -83,10 +87,10 @@ attribute            source
 ==================== =========================================================
 ``area``             the cell's placement boundary (GDS layer 236/0) in the kit GDS
 pin capacitance      rise and fall as measured, and their mean
-``max_transition``   the last slew of the grid, on inputs
-``max_capacitance``  the heaviest load of a nominal job, on outputs; a hooked job reads it from its own table
+``max_transition``   the largest slew of the cell's tables, on inputs
+``max_capacitance``  the heaviest load of a nominal job, on outputs; a hook run alone reads it from its own tables
 ``function``         ``cells.toml``
-timing tables        the characterised tables, with the axes of their output
+timing tables        the characterised tables, each with the index values of its related pin and output edge
 ``timing``           one group per pin pair and sense with no ``when``, its ``timing_sense`` that of its states
 ``internal_power``   one group per related pin, as the kit writes it, holding the energy of the state that the timing table keeps at each entry; ``signoff`` adds every table under one related pin and ``when``, so a second group would count the energy twice
 ``leakage_power``    one group per input state, and their mean as ``cell_leakage_power``

@@ -45,10 +45,9 @@ def audit(kit, library, cell, hook, build):
         for edge in EDGES:
             if set(tables[f"inner_{edge}"]) != set(nominal["arcs"][key][f"inner_{edge}"]):
                 raise Failure(f"{hooked_path} and {nominal_path} name different inner nets in inner_{edge} of arc {arc_name(key)}")
-    for pin, axes in nominal["outputs"].items():
-        for axis, values in axes.items():
-            if hooked["outputs"].get(pin, {}).get(axis) != values:
-                raise Failure(f"{hooked_path} differs from {nominal_path} in the {axis} of output {pin}, "
+        for edge in EDGES:
+            if tables[f"index_{edge}"] != nominal["arcs"][key][f"index_{edge}"]:
+                raise Failure(f"{hooked_path} differs from {nominal_path} in the index values of arc {arc_name(key)} {edge}, "
                               f"and the audit compares entry with entry")
 
     # fingers and derates
@@ -63,8 +62,10 @@ def audit(kit, library, cell, hook, build):
     for key, before in nominal["arcs"].items():
         pin, related, sense = key
         after = hooked["arcs"][key]
-        slews, loads = nominal["outputs"][pin]["slews"], nominal["outputs"][pin]["loads"]
         for edge in EDGES:
+            slews, loads = before[f"index_{edge}"]["slews"], before[f"index_{edge}"]["loads"]
+            if None in (at(before[f"cell_{edge}"], JUDGED), at(after[f"cell_{edge}"], JUDGED)):
+                raise Failure(f"{full} arc {arc_name(key)} {edge}: the judged entry was not run")
             states = {"nominal": before["states"][at(before[f"cell_{edge}_state"], JUDGED)],
                       "hooked": after["states"][at(after[f"cell_{edge}_state"], JUDGED)]}
             inputs = {name: side_levels(when, described.inputs, related, f"{full} arc {arc_name(key)}")
@@ -93,6 +94,11 @@ def audit(kit, library, cell, hook, build):
     return results
 
 
+def entries(slews, loads):
+    """The (slew, load) index pairs that the audit reads: the judged entry and the studied ones."""
+    return list(dict.fromkeys((place[0] % len(slews), place[1] % len(loads)) for place in (JUDGED, *STUDIED.values())))
+
+
 def line(result):
     return (f"audit {result['library']} {result['hook']} {result['cell']} {result['related_pin']} to {result['pin']} "
             f"{result['timing_sense']} {result['edge']}: {result['verdict']}, {result['reason']}")
@@ -101,12 +107,12 @@ def line(result):
 def run(kit, libraries, cells, hooks, build, listed=None):
     """Audit every library, cell and hook, print a line for each arc edge and write build/audit/LIB/HOOK.json.
 
-    Libraries are Library objects or their names. An arc edge that fails and is listed on the pending list under
+    Libraries are Library objects or their names, and cells maps each library's name to its cells. An arc edge that fails and is listed on the pending list under
     mostrain:audit:LIB/HOOK/CELL/RELATED/PIN/SENSE/EDGE (wildcards allowed) is printed as a listed miss. Every audit
     runs and prints before a Failure names the count of unlisted failed arc edges, of audits that could not run and of
     listed rows under which nothing failed among the cells audited.
     """
-    if not (libraries and cells and hooks):
+    if not (libraries and any(cells.values()) and hooks):
         raise Failure("derate audit: nothing to audit, since no library, cell or hook was given")
     if listed is None:
         listed = [(key.removeprefix(LISTED), reason) for key, reason in pending.rows() if key.startswith(LISTED)]
@@ -115,7 +121,7 @@ def run(kit, libraries, cells, hooks, build, listed=None):
         library = kit.library(library) if isinstance(library, str) else library
         for hook in hooks:
             kept, left = [], []
-            for cell in cells:
+            for cell in cells.get(library.name, ()):
                 audits += 1
                 try:
                     found = audit(kit, library, cell, hook, build)
@@ -229,7 +235,7 @@ def at(table, place):
 
 
 def relative(nominal, hooked):
-    if nominal < SHORTEST_DELAY:
+    if nominal is None or hooked is None or nominal < SHORTEST_DELAY:
         return None
     return hooked / nominal - 1
 
@@ -244,7 +250,7 @@ def table_path(build, library, hook, full):
 
 
 def opened(path, full, hook):
-    """A table file of the audit corner that states the given cell and hook, and the index values of each output."""
+    """A table file of the audit corner that states the given cell and hook."""
     try:
         found = json.loads(path.read_text())
     except FileNotFoundError:
@@ -256,17 +262,25 @@ def opened(path, full, hook):
         if stated != (full, hook, CORNER):
             raise Failure(f"table file {path} states cell {stated[0]}, hook {stated[1]} and corner {stated[2]}, "
                           f"not {full}, {hook} and {CORNER}")
-        outputs = {pin: {axis: numbers(axes[axis], f"{path}: {axis} of output {pin}") for axis in ("slews", "loads")}
-                   for pin, axes in found["outputs"].items()}
     except (KeyError, TypeError, AttributeError) as error:
         raise Failure(f"table file {path} lacks or misstates {error}") from None
-    return found, outputs
+    return found
+
+
+def index(arc, edge, where):
+    """The index values of one arc's tables of one output edge."""
+    try:
+        axes = arc["index"][edge]
+        return {axis: numbers(axes[axis], f"{where}: {axis} of {edge}") for axis in ("slews", "loads")}
+    except (KeyError, TypeError) as error:
+        raise Failure(f"{where} has no index values of its {edge} tables ({error})") from None
 
 
 def read_tables(path, full, hook):
-    """The index values of each output and, for each arc keyed by (pin, related_pin, timing_sense), its side states and
-    its cell, state and inner tables for both edges."""
-    found, outputs = opened(path, full, hook)
+    """For each arc keyed by (pin, related_pin, timing_sense), its side states and its index values, cell, state and inner
+    tables for both edges. A table of some entries alone (a fault rebuild's) holds null at every other entry."""
+    found = opened(path, full, hook)
+    partial = bool(found.get("partial"))
     try:
         arcs = {}
         for arc in found["arcs"]:
@@ -276,21 +290,19 @@ def read_tables(path, full, hook):
                 raise Failure(f"table file {path} holds arc {name} twice")
             if arc["timing_sense"] not in SENSES:
                 raise Failure(f"table file {path} has arc {name}, and the audit knows no sense {arc['timing_sense']!r}")
-            if arc["pin"] not in outputs:
-                raise Failure(f"table file {path} has arc {name}, but no index values for output {arc['pin']}")
-            axes = outputs[arc["pin"]]
             states = arc["states"]
             if not isinstance(states, list) or not states or not all(isinstance(state, str) for state in states):
                 raise Failure(f"table file {path}: states of arc {name} is no list of when strings")
             tables = {"states": states}
             for edge in EDGES:
+                axes = tables[f"index_{edge}"] = index(arc, edge, f"table file {path}: arc {name}")
                 if f"inner_{edge}" not in arc:
                     raise Failure(f"table file {path} has no inner_{edge} for arc {name}, so its inner stages cannot be told")
                 if not isinstance(arc[f"inner_{edge}"], dict):
                     raise Failure(f"table file {path}: inner_{edge} of arc {name} is no table per inner net")
-                tables[f"cell_{edge}"] = grid(arc[f"cell_{edge}"], axes, f"{path}: cell_{edge} of arc {name}")
+                tables[f"cell_{edge}"] = grid(arc[f"cell_{edge}"], axes, f"{path}: cell_{edge} of arc {name}", partial)
                 tables[f"cell_{edge}_state"] = indices(arc[f"cell_{edge}_state"], axes, len(states),
-                                                       f"{path}: cell_{edge}_state of arc {name}")
+                                                       f"{path}: cell_{edge}_state of arc {name}", partial)
                 tables[f"inner_{edge}"] = {net: grid(table, axes, f"{path}: inner_{edge} {net} of arc {name}", crossing=True)
                                            for net, table in arc[f"inner_{edge}"].items()}
             arcs[key] = tables
@@ -298,7 +310,7 @@ def read_tables(path, full, hook):
         raise Failure(f"table file {path} lacks or misstates {error}") from None
     if not arcs:
         raise Failure(f"table file {path} holds no arc")
-    return {"outputs": outputs, "arcs": arcs}
+    return {"arcs": arcs}
 
 
 def numbers(values, where, crossing=False):
@@ -320,12 +332,14 @@ def grid(table, axes, where, crossing=False):
     return [numbers(row, where, crossing) for row in table]
 
 
-def indices(table, axes, count, where):
+def indices(table, axes, count, where, partial=False):
     shape = (len(axes["slews"]), len(axes["loads"]))
     if not isinstance(table, list) or len(table) != shape[0] or any(not isinstance(row, list) or len(row) != shape[1] for row in table):
         raise Failure(f"{where} is not {shape[0]} slews by {shape[1]} loads")
     for row in table:
         for value in row:
+            if value is None and partial:
+                continue
             if type(value) is not int or not 0 <= value < count:
                 raise Failure(f"{where} holds {value!r}, which names none of the arc's {count} states")
     return table

@@ -1,3 +1,4 @@
+import concurrent.futures
 import contextlib
 import dataclasses
 import itertools
@@ -59,8 +60,9 @@ class Job:
     Every point is run on every variant, so the variants share their index values and each hooked entry has a
     nominal run at the same point (design review RC3). A bare session stands for the single variant nominal."""
 
-    def __init__(self, sessions, cell, conventions, corner, settings, bound, inner=()):
+    def __init__(self, sessions, cell, conventions, corner, settings, bound, inner=(), lanes=1, windows=None):
         self.sessions = sessions if isinstance(sessions, dict) else {"nominal": sessions}
+        self.lanes = max(1, min(lanes, len(self.sessions)))
         self.variants = list(self.sessions)
         self.cell, self.conventions, self.corner, self.settings = cell, conventions, corner, settings
         self.bound = bound
@@ -72,12 +74,25 @@ class Job:
         self.raws = {}
         self.transients = 0
         self.spent = {}
+        self.windows = windows or {}
+
+    def send(self, text):
+        """{variant: values} of one control block sent to every variant's session, up to lanes of them at once."""
+        if self.lanes == 1:
+            return {variant: session.send(text) for variant, session in self.sessions.items()}
+        with concurrent.futures.ThreadPoolExecutor(self.lanes) as pool:
+            return dict(zip(self.variants, pool.map(lambda session: session.send(text), self.sessions.values())))
 
     def levels(self, state):
         return "\n".join(f"alter @v{pin.lower()}[pwl] = [ 0 {self.vdd * level:g} 1 {self.vdd * level:g} ]" for pin, level in state)
 
     def window(self, sensitisation, output_edge, slew, load):
-        """A first guess of the run length: the input ramp and six 20-80 % output times, from the runs made so far."""
+        """A first guess of the run length: the input ramp and six 20-80 % output times, from the runs made so far.
+
+        A point whose window an earlier job recorded takes that window, so that its run repeats the earlier one."""
+        recorded = self.windows.get(window_key(sensitisation, output_edge, slew, load))
+        if recorded:
+            return recorded
         known = self.raws.get((sensitisation, output_edge), [])
         if len(known) >= 2:
             loads, raws = np.array(known).T
@@ -117,7 +132,7 @@ class Job:
             if widening:
                 self.spent["widening"] = self.spent.get("widening", 0) + len(waiting)
             text = "\n".join(self.block(names[point], *point, stops[point]) for point in waiting)
-            values = {variant: session.send(text) for variant, session in self.sessions.items()}
+            values = self.send(text)
             unsettled = []
             for point in waiting:
                 results = {variant: self.result(point, names[point], values[variant], stops[point]) for variant in self.variants}
@@ -194,32 +209,34 @@ class Job:
     def value(self, sensitisation, edge, quantity, slew, load, variant=None):
         return self.cache[(sensitisation, edge, slew, load)][variant or self.variants[0]][quantity]
 
-    def screen(self, output, slews, loads):
-        """The kept side states of each variant, timing group and output edge of one output, screened per variant."""
+    def screen(self, output, pin, edge, slews, loads):
+        """The kept side states of each variant for the timing groups of one related pin and output edge, screened per variant."""
         points = states.screening_points(slews, loads)
         kept = {variant: {} for variant in self.variants}
         for index, group in enumerate(self.groups):
-            if group.output != output:
+            if (group.output, group.pin) != (output, pin):
                 continue
-            for edge in states.EDGES:
-                if len(group.members) > 1:
-                    self.simulate([(member, edge, slew, load) for member in group.members for slew, load in points], "screening")
-                preferred = None
-                for variant in self.variants:
-                    kept[variant][(index, edge)] = states.screen(
-                        group.members, lambda member, slew, load: self.value(member, edge, "delay", slew, load, variant), points, self.bound,
-                        preferred)
-                    preferred = preferred or kept[variant][(index, edge)][0]
+            if len(group.members) > 1:
+                self.simulate([(member, edge, slew, load) for member in group.members for slew, load in points], "screening")
+            preferred = None
+            for variant in self.variants:
+                kept[variant][(index, edge)] = states.screen(
+                    group.members, lambda member, slew, load: self.value(member, edge, "delay", slew, load, variant), points, self.bound,
+                    preferred)
+                preferred = preferred or kept[variant][(index, edge)][0]
         return kept
 
-    def capacitance(self, pin, slews, loads, variant):
-        """Charge drawn from the input's source over its swing, on a mid-grid slew into the lightest load; the largest over side states."""
-        slew, load = slews[len(slews) // 2], loads[0]
+    def capacitance(self, pin, grids, variant):
+        """Charge drawn from the input's source over its swing, on the middle slew of the arc's grid into the lightest load.
+
+        The largest over side states and output edges is kept for each input edge."""
         found = {}
         for sensitisation in self.sensitisations:
             if sensitisation.pin != pin:
                 continue
             for output_edge in states.EDGES:
+                axes = grids[(sensitisation.output, pin, output_edge)]
+                slew, load = axes["slews"][len(axes["slews"]) // 2], axes["loads"][0]
                 point = (sensitisation, output_edge, slew, load)
                 self.simulate([point], "capacitance")
                 edge = sensitisation.input_edge(output_edge)
@@ -235,8 +252,8 @@ class Job:
             # the power that every source delivers, since an input held high feeds gate leakage of its own
             power = " ".join([f"-i(vvpwr)*{self.vdd:g}"] + [f"-i(v{pin.lower()})*{self.vdd:g}" for pin, level in state.items() if level])
             text = spice.template("leakage.sp").format(levels=self.levels(state.items()), id=f"l{at}", power=power)
-            for variant, session in self.sessions.items():
-                value = session.send(text).get(f"l{at}_power")
+            for variant, values in self.send(text).items():
+                value = values.get(f"l{at}_power")
                 if value is None or not np.isfinite(value):
                     raise Failure(f"{self.cell.name} {variant}: no leakage figure for state {logic.when(state)}")
                 found[variant].append({"when": logic.when(state), "power": value})
@@ -252,16 +269,23 @@ class Job:
         """The member with the largest delay at an entry (the first on a tie)."""
         return members[states.largest([self.value(member, edge, "delay", slew, load, variant) for member in members])[1]]
 
-    def arc_tables(self, variant, group, members, edge, slews, loads):
-        """The delay, transition and inner-net tables of one group and output edge, from the slowest of members at each entry."""
-        picked = [[self.slowest(members, edge, slew, load, variant) for load in loads] for slew in slews]
+    def arc_tables(self, variant, group, members, edge, slews, loads, wanted=None):
+        """The delay, transition and inner-net tables of one group and output edge, from the slowest of members at each entry.
+
+        wanted, a set of (slew, load) index pairs, leaves every other entry empty (None)."""
+        picked = [[self.slowest(members, edge, slew, load, variant) if wanted is None or (i, j) in wanted else None
+                   for j, load in enumerate(loads)] for i, slew in enumerate(slews)]
+
+        def table(read):
+            return [[None if member is None else read(member, slew, load) for member, load in zip(row, loads)] for row, slew in zip(picked, slews)]
+
         found = {}
         for name, quantity in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition")):
-            found[name] = [[self.value(member, edge, quantity, slew, load, variant) for member, load in zip(row, loads)]
-                           for row, slew in zip(picked, slews)]
-        found[f"cell_{edge}_state"] = [[group.members.index(member) for member in row] for row in picked]
-        found[f"inner_{edge}"] = {net: [[self.value(member, edge, "inner", slew, load, variant)[net] for member, load in zip(row, loads)]
-                                        for row, slew in zip(picked, slews)] for net in self.inner}
+            found[name] = table(lambda member, slew, load: self.value(member, edge, quantity, slew, load, variant))
+        found[f"cell_{edge}_state"] = table(lambda member, slew, load: group.members.index(member))
+        found[f"window_{edge}"] = table(lambda member, slew, load: self.value(member, edge, "stop", slew, load, variant))
+        found[f"inner_{edge}"] = {net: table(lambda member, slew, load: self.value(member, edge, "inner", slew, load, variant)[net])
+                                  for net in self.inner}
         return found
 
     def drift(self, points):
@@ -281,93 +305,144 @@ class Job:
             found[variant] = {"slews": list(slews), "loads": list(loads), "arcs": arcs}
         return found
 
-    def run(self, fixed=None, drift=None, checks=True):
-        """Characterise the cell for every variant, on index values placed here or on the ones that fixed gives per output.
+    def pins(self):
+        """(output, related pin) of every timing group, in the order of the groups."""
+        return list(dict.fromkeys((group.output, group.pin) for group in self.groups))
 
+    def run(self, fixed=None, drift=None, checks=True, entries=None):
+        """Characterise the cell for every variant, on index values placed here or on the ones that fixed gives.
+
+        Each related pin and output edge has index values of its own, which every table of that pin and edge shares:
+        both senses, delay, transition and power. fixed maps (output, related pin, output edge) to its slews and loads.
         drift, a (slews, loads) pair, adds the runs of the drift study. On fixed index values the centre and edge checks
-        may be left out (checks false), which changes no entry of the tables. Returns one result per variant."""
+        may be left out (checks false), which changes no entry of the tables, and entries, a pair of a name and a function
+        that gives the (slew, load) index pairs to run from the slews and loads, leaves every other entry empty. Returns one
+        result per variant."""
         if not (checks or fixed):
             raise Failure("index values can only be placed with their checks")
-        outputs, kept, findings = {}, {variant: {} for variant in self.variants}, {variant: [] for variant in self.variants}
-        maximum = {variant: {} for variant in self.variants}
+        if entries and checks:
+            raise Failure("a table of some entries alone has no centre and edge checks")
+        kept = {variant: {} for variant in self.variants}
+        findings = {variant: [] for variant in self.variants}
+        grids, wanted, maximum = {}, {}, {variant: {} for variant in self.variants}
         for output in self.cell.outputs:
-            if fixed:
-                slews, loads = list(fixed[output]["slews"]), list(fixed[output]["loads"])
-            else:
+            reaches = {variant: [] for variant in self.variants}
+            if not fixed:
                 heaviest = self.heaviest(output)
-                slews = grid.geometric(self.settings["fastest_ns"] * 1e-9, self.settings["max_transition_ns"] * 1e-9, int(self.settings["slews"]))
-                loads = grid.geometric(self.settings["lightest_pf"] * 1e-12, heaviest, int(self.settings["loads"]))
-            mine = self.screen(output, slews, loads)
+                first = (grid.geometric(self.settings["fastest_ns"] * 1e-9, self.settings["max_transition_ns"] * 1e-9, int(self.settings["slews"])),
+                         grid.geometric(self.settings["lightest_pf"] * 1e-12, heaviest, int(self.settings["loads"])))
+            for (_, pin), edge in itertools.product((one for one in self.pins() if one[0] == output), states.EDGES):
+                key = (output, pin, edge)
+                if fixed:
+                    if key not in fixed:
+                        raise Failure(f"the fixed index values have none for {pin} to {output} {edge}")
+                    slews, loads = list(fixed[key]["slews"]), list(fixed[key]["loads"])
+                else:
+                    slews, loads = first
+                mine = self.screen(output, pin, edge, slews, loads)
+                for variant in self.variants:
+                    kept[variant] |= mine[variant]
+                written = Written(self, mine)
+                placer = grid.Grid(written, self.bound)
+                if entries:
+                    wanted[key] = set(entries[1](slews, loads))
+                    written.run([(slews[i], loads[j]) for i, j in sorted(wanted[key])], "entries")
+                    found = []
+                elif fixed and not checks:
+                    placer.run(slews, loads)
+                    found = []
+                elif fixed:
+                    found = placer.judge(slews, loads)
+                else:
+                    slews, loads, found = placer.refine(slews, loads)
+                grids[key] = {"slews": slews, "loads": loads, "estimated_centres": placer.estimated, "untrusted_estimates": placer.untrusted}
+                for variant in self.variants:
+                    if fixed and not entries:
+                        reaches[variant].append(self.reach(Written(self, {variant: mine[variant]}), slews, loads))
+                for one in found:
+                    variant, finding = self.finding(one)
+                    findings[variant].append(finding)
             for variant in self.variants:
-                kept[variant] |= mine[variant]
-            written = Written(self, mine)
-            placer = grid.Grid(written, self.bound)
-            if fixed and not checks:
-                placer.run(slews, loads)
-                found = []
-            elif fixed:
-                found = placer.judge(slews, loads)
-            else:
-                slews, loads, found = placer.refine(slews, loads)
-            for variant in self.variants:
-                # a placed grid ends where the slowest variant reaches the maximum transition
-                maximum[variant][output] = self.reach(Written(self, {variant: mine[variant]}), slews, loads) if fixed else heaviest
-            outputs[output] = {"slews": slews, "loads": loads, "estimated_centres": placer.estimated, "untrusted_estimates": placer.untrusted}
-            for one in found:
-                variant, finding = self.finding(one)
-                findings[variant].append(finding)
+                # placed grids end where the slowest variant reaches the maximum transition, and on fixed ones the
+                # first related pin and edge to reach it sets the output's figure
+                maximum[variant][output] = heaviest if not fixed else min(reaches[variant]) if reaches[variant] else None
 
-        first = outputs[self.sensitisations[0].output]
         leakage = self.leakage()
         drifted = self.drift(drift) if drift else {}
         table_transients = self.transients - self.spent.get("drift", 0)
         results = {}
         for variant in self.variants:
-            pins = {pin: self.capacitance(pin, first["slews"], first["loads"], variant) for pin in self.cell.inputs}
+            pins = {pin: self.capacitance(pin, grids, variant) for pin in self.cell.inputs}
             mean_leakage = float(np.mean([entry["power"] for entry in leakage[variant]]))
 
-            arcs, entries = [], 0
+            arcs, entries_written = [], 0
             for index, group in enumerate(self.groups):
-                axes = outputs[group.output]
                 arc = {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense, "timing_type": "combinational",
-                       "states": [member.when for member in group.members]}
+                       "states": [member.when for member in group.members], "index": {}}
                 for edge in states.EDGES:
+                    key = (group.output, group.pin, edge)
+                    axes = grids[key]
                     members = kept[variant][(index, edge)]
+                    arc["index"][edge] = {"slews": axes["slews"], "loads": axes["loads"]}
                     arc[f"kept_{edge}"] = [member.when for member in members]
-                    arc |= self.arc_tables(variant, group, members, edge, axes["slews"], axes["loads"])
-                    entries += len(axes["slews"]) * len(axes["loads"])
+                    arc |= self.arc_tables(variant, group, members, edge, axes["slews"], axes["loads"], wanted.get(key))
+                    entries_written += len(wanted[key]) if key in wanted else len(axes["slews"]) * len(axes["loads"])
                 arcs.append(arc)
 
             power = []
-            for output, pin in dict.fromkeys((group.output, group.pin) for group in self.groups):
-                axes = outputs[output]
+            for output, pin in self.pins():
                 related = [index for index, group in enumerate(self.groups) if (group.output, group.pin) == (output, pin)]
                 every = [member for index in related for member in self.groups[index].members]
-                entry = {"pin": output, "related_pin": pin, "states": [{"sense": member.sense, "when": member.when} for member in every]}
+                entry = {"pin": output, "related_pin": pin, "states": [{"sense": member.sense, "when": member.when} for member in every],
+                         "index": {}}
                 for edge in states.EDGES:
+                    key = (output, pin, edge)
+                    axes = grids[key]
+                    entry["index"][edge] = {"slews": axes["slews"], "loads": axes["loads"]}
                     members = [member for index in related for member in kept[variant][(index, edge)]]
                     table, chosen = [], []
-                    for slew in axes["slews"]:
-                        picked = [self.slowest(members, edge, slew, load, variant) for load in axes["loads"]]
-                        table.append([self.value(member, edge, "energy", slew, load, variant)
+                    for i, slew in enumerate(axes["slews"]):
+                        picked = [self.slowest(members, edge, slew, load, variant) if key not in wanted or (i, j) in wanted[key] else None
+                                  for j, load in enumerate(axes["loads"])]
+                        table.append([None if member is None else self.value(member, edge, "energy", slew, load, variant)
                                       - mean_leakage * self.value(member, edge, "stop", slew, load, variant)
                                       for member, load in zip(picked, axes["loads"])])
-                        chosen.append([every.index(member) for member in picked])
+                        chosen.append([None if member is None else every.index(member) for member in picked])
                     entry[f"{edge}_power"] = table
                     entry[f"{edge}_power_state"] = chosen
                 power.append(entry)
 
             found = findings[variant]
             results[variant] = {
-                "outputs": {output: {**axes, "max_capacitance": maximum[variant][output]} for output, axes in outputs.items()},
+                "grids": [{"pin": output, "related_pin": pin, "edge": edge, **axes} for (output, pin, edge), axes in grids.items()],
+                "outputs": {output: {"max_capacitance": maximum[variant][output]} for output in self.cell.outputs},
                 "variants": self.variants, "capacitance": pins, "leakage": leakage[variant], "arcs": arcs, "power": power,
                 **({"drift": drifted[variant]} if drifted else {}),
                 "loose": [entry for entry in found if grid.HALF < entry["share"] <= 1],
                 "misses": [entry for entry in found if entry["share"] > 1],
                 "checks": [[entry[key] for key in CHECK_FIELDS] for entry in found] if checks else None,
-                "transients": self.transients, "spent": self.spent, "entries": entries,
-                "transients_per_entry": round(table_transients / entries, 3)}
+                "partial": entries[0] if entries else None,
+                "transients": self.transients, "spent": self.spent, "entries": entries_written,
+                "transients_per_entry": round(table_transients / entries_written, 3)}
         return results
+
+
+def window_key(sensitisation, output_edge, slew, load):
+    return (sensitisation.output, sensitisation.pin, sensitisation.sense, sensitisation.when, output_edge, slew, load)
+
+
+def recorded_windows(tables):
+    """The window of every entry of a table file, keyed as Job.window looks it up, from the state that gave the entry."""
+    found = {}
+    for arc in tables["arcs"]:
+        for edge in states.EDGES:
+            index = arc["index"][edge]
+            for i, slew in enumerate(index["slews"]):
+                for j, load in enumerate(index["loads"]):
+                    state, window = arc[f"cell_{edge}_state"][i][j], arc[f"window_{edge}"][i][j]
+                    if window is not None:
+                        found[(arc["pin"], arc["related_pin"], arc["timing_sense"], arc["states"][state], edge, slew, load)] = window
+    return found
 
 
 def cell_deck(library, cell, hook, corner, netlist, ports, includes=()):
@@ -394,23 +469,19 @@ def netlist_path(build, library, hook, cell):
 
 
 def nominal_axes(build, library, corner, cell):
-    """The nominal table's index values, which a hooked job keeps so that every hooked entry has a nominal run at the same point."""
+    """The nominal table's index values per (output, related pin, output edge), which a hooked job keeps so that every
+    hooked entry has a nominal run at the same point, and the window of each of its entries."""
     path = table_path(build, library, "nominal", corner, cell)
     try:
         tables = json.loads(path.read_text())
-        return {output: {key: axes[key] for key in ("slews", "loads")} for output, axes in tables["outputs"].items()}
+        if tables.get("partial"):
+            raise ValueError(f"it holds the {tables['partial']} entries alone")
+        axes = {(axes["pin"], axes["related_pin"], axes["edge"]): {key: axes[key] for key in ("slews", "loads")} for axes in tables["grids"]}
+        return axes, recorded_windows(tables)
     except FileNotFoundError:
         raise Failure(f"{path} is missing; a hooked job takes its index values from the nominal job") from None
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise Failure(f"{path} holds no index values ({error})") from None
-
-
-def at_corner(session, corner):
-    """Bring a session to a corner's temperature as a fresh session would start there.
-
-    option temp alone gives the same transients, but on hdll a2bb2oi_1 an operating point after a change of
-    temperature came out 86 % off a fresh session's in one leakage state, so the circuit is reset first."""
-    session.send(f"reset\noption temp={corner.temp:g}")
 
 
 def inner_nets(netlist, full, ports):
@@ -431,19 +502,18 @@ def drift_points(kit):
     return [grid.rounded(value * 1e-9) for value in kit.drift["slews_ns"]], [grid.rounded(value * 1e-12) for value in kit.drift["loads_pf"]]
 
 
-def characterise(kit, library, cell, hooks, corners, build, checks=True):
-    """One ngspice session per variant, nominal or hook, that runs the corners in turn, writing each corner's tables as they are done.
+def characterise(kit, library, cell, hooks, corner, build, checks=True, entries=None, lanes=1):
+    """One ngspice session per variant, nominal or hook, at one corner, run side by side on up to lanes cores.
 
     The variants run every point together and so share their index values. Without nominal among them, they run on the
-    index values of the nominal tables already written, and checks false leaves out their centre and edge checks, whose
-    table files then say so. The corners must share their process and supply, since the models and sources are loaded once."""
+    index values of the nominal table already written, each point in the window that nominal ran it in. checks false then
+    leaves out their centre and edge checks, and entries, a (name, function) pair, runs only the entries that the function
+    picks, as the fault rebuilds do. The table files of such a job say so."""
     began = time.monotonic()
     spec = kit.cell(cell)
     full = library.full(cell)
     build = Path(build)
     hooks = list(hooks)
-    if len({(corner.process, corner.vdd) for corner in corners}) != 1:
-        raise Failure(f"corners {', '.join(corner.name for corner in corners)} differ in process or supply, so they cannot share a session")
     decks = {}
     for hook in hooks:
         netlist = netlist_path(build, library, hook, cell)
@@ -456,40 +526,46 @@ def characterise(kit, library, cell, hooks, corners, build, checks=True):
             includes = (build / "devices" / "hooks.spice",)
             if not includes[0].is_file():
                 raise Failure(f"{includes[0]} is missing; run mostrain devices first")
-        decks[hook] = (netlist, cell_deck(library, spec, hook, corners[0], netlist, ports, includes))
+        decks[hook] = (netlist, cell_deck(library, spec, hook, corner, netlist, ports, includes))
     inner = inner_nets(netlist_path(build, library, "nominal", cell), full, ports)
-    fixed = {corner.name: None for corner in corners}
+    fixed, windows = None, None
     if "nominal" not in hooks:
-        fixed = {corner.name: nominal_axes(build, library, corner, cell) for corner in corners}
-    elif not checks:
-        raise Failure(f"{library.full(cell)}: nominal places the index values, which it cannot do without its checks")
+        fixed, windows = nominal_axes(build, library, corner, cell)
+    elif not checks or entries:
+        raise Failure(f"{full}: nominal places the index values, which it cannot do without its checks or on some entries alone")
     drift = drift_points(kit) if "nominal" in hooks and len(hooks) > 1 else None
     found = conventions.read(library)
     bound = kits.arc_bound(library.name)
-    said = []
+    def start(hook):
+        folder = build / "work" / "characterise" / library.name / corner.name / hook / full
+        shutil.rmtree(folder, ignore_errors=True)
+        return spice.Session(folder, decks[hook][1])
+
     with contextlib.ExitStack() as stack:
-        sessions = {}
-        for hook, (netlist, deck) in decks.items():
-            folder = build / "work" / "characterise" / library.name / hook / full
-            shutil.rmtree(folder, ignore_errors=True)
-            sessions[hook] = stack.enter_context(spice.Session(folder, deck))
+        # the sessions load their models side by side; each one that started is closed however the others end
+        sessions, failed = {}, None
+        with concurrent.futures.ThreadPoolExecutor(max(1, lanes)) as pool:
+            for hook, future in [(hook, pool.submit(start, hook)) for hook in decks]:
+                try:
+                    sessions[hook] = stack.enter_context(future.result())
+                except Failure as error:
+                    failed = failed or error
+        if failed:
+            raise failed
         loaded = round(time.monotonic() - began, 1)
-        for corner in corners:
-            started = time.monotonic()
-            for session in sessions.values():
-                at_corner(session, corner)
-            results = Job(sessions, spec, found, corner, kit.grid, bound, inner).run(fixed[corner.name], drift, checks)
-            seconds = round(time.monotonic() - started, 1)
-            for hook, result in results.items():
-                result |= {"library": library.name, "cell": full, "hook": hook, "netlist": str(decks[hook][0]), "seed": SEED,
-                           "corner": dataclasses.asdict(corner), "conventions": dataclasses.asdict(found),
-                           "seconds": seconds, "model_load_seconds": loaded}
-                files.replace(table_path(build, library, hook, corner, cell), json.dumps(result, indent=1) + "\n")
-            first = results[hooks[0]]
-            loose = sum(len(result["loose"]) for result in results.values())
-            left = sum(len(result["misses"]) for result in results.values())
-            said.append(f"{corner.name} {first['transients']} transients a variant for {first['entries']} entries "
-                        f"({first['transients_per_entry']:.2f} each) in {seconds} s"
-                        + (f", {loose} checks beyond half the arc bound" if loose else "")
-                        + (f", {left} checks beyond the arc bound" if left else ""))
-    return f"{len(hooks)} variants, models loaded in {loaded} s; " + "; ".join(said)
+        started = time.monotonic()
+        job = Job(sessions, spec, found, corner, kit.grid, bound, inner, lanes, windows)
+        results = job.run(fixed, drift, checks, entries)
+        seconds = round(time.monotonic() - started, 1)
+    for hook, result in results.items():
+        result |= {"library": library.name, "cell": full, "hook": hook, "netlist": str(decks[hook][0]), "seed": SEED,
+                   "corner": dataclasses.asdict(corner), "conventions": dataclasses.asdict(found),
+                   "seconds": seconds, "model_load_seconds": loaded, "lanes": lanes}
+        files.replace(table_path(build, library, hook, corner, cell), json.dumps(result, indent=1) + "\n")
+    first = results[hooks[0]]
+    loose = sum(len(result["loose"]) for result in results.values())
+    left = sum(len(result["misses"]) for result in results.values())
+    return (f"{len(hooks)} variants on {lanes} cores, models loaded in {loaded} s; {first['transients']} transients a variant for "
+            f"{first['entries']} entries ({first['transients_per_entry']:.2f} each) in {seconds} s"
+            + (f", {loose} checks beyond half the arc bound" if loose else "")
+            + (f", {left} checks beyond the arc bound" if left else ""))

@@ -13,6 +13,8 @@ HOOKS = ("nominal", "mulu0", "delvto", "idmult")
 NOT_BUILT = {
     "paths": "mostrain:paths",
 }
+# milliseconds per transient of each variant alone on one core (reports/timing.md, Jobs), which rank the jobs
+COST = {"nominal": 48, "mulu0": 51, "delvto": 51, "idmult": 70}
 ORDER = ("twins", "measure", "extract", "join", "derate", "devices", "calibrate", "hook", "characterise", "liberty",
          "playback", "capacitance", "audit", "labelled", "report")
 
@@ -51,6 +53,9 @@ def main(argv=None):
     characterise.add_argument("--no-checks", dest="checks", action="store_false",
                               help="leave out the centre and edge checks of hooks run alone on the nominal index values, as the fault "
                                    "rebuilds do; such tables are not written to Liberty")
+    characterise.add_argument("--entries", choices=("audit", "labelled"),
+                              help="with --no-checks, run only the entries that the derate audit or the labelled-arc check reads, as "
+                                   "the fault rebuilds do")
     step("liberty", "Liberty files from the tables", corners=True, hooks=True)
     step("playback", "each hooked finger's current against its derate", hooks=True)
     step("capacitance", "Cgg, Cgd, Cdd and Css of each hook by AC analysis", cells=False)
@@ -82,6 +87,19 @@ def main(argv=None):
     return 0
 
 
+def cost(cell, variants):
+    from mostrain import states
+
+    return len(states.sensitisations(cell)) * sum(COST[variant] for variant in variants)
+
+
+def chosen_entries(name):
+    """The name and the entry picker of a check whose entries a fault rebuild runs alone."""
+    from mostrain import audit, labelled
+
+    return name, {"audit": audit.entries, "labelled": labelled.entries}[name]
+
+
 def show_pending():
     from mostrain import pending
 
@@ -105,17 +123,23 @@ class Flow:
         self.corner_names = getattr(arguments, "corner", None)
         self.sample = arguments.sample
         self.checks = getattr(arguments, "checks", True)
+        self.entries = getattr(arguments, "entries", None)
 
-    def cells(self, kind=None):
-        """The cells of a step: every cell, or those that this release characterises or hooks, narrowed by --cell."""
-        hooked = self.kit.sample if self.sample else self.kit.hooked
-        every = list({None: self.kit.cells, "characterised": self.kit.characterised, "hooked": hooked}[kind])
+    def cells(self, kind=None, library=None):
+        """The cells of a step: every cell, or those of a library that this release (or its CI sample) characterises or
+        hooks, narrowed by --cell."""
+        every = list(self.kit.cells) if kind is None else self.kit.chosen(kind, library.name, self.sample)
         if not self.chosen:
             return every
         outside = [name for name in self.chosen if name not in every]
         if outside:
-            print(f"{', '.join(outside)}: not {kind} in this release ({kind}: {', '.join(every)}), so left out here", flush=True)
+            where = f" in {library.name}" if library else ""
+            print(f"{', '.join(outside)}: not {kind}{where} in this release ({kind}: {', '.join(every) or 'none'}), so left out here",
+                  flush=True)
         return [name for name in self.chosen if name in every]
+
+    def per_library(self, kind):
+        return {library.name: self.cells(kind, library) for library in self.libraries}
 
     def corners(self, library):
         known = kits.corners(library.name)
@@ -136,19 +160,26 @@ class Flow:
         with concurrent.futures.ProcessPoolExecutor(max_workers=self.jobs) as pool:
             futures = {pool.submit(function, *arguments): label for label, function, arguments in work}
             for future in concurrent.futures.as_completed(futures):
-                label = futures[future]
-                try:
-                    said = future.result()
-                    print(f"{title} {label}: {said}", flush=True)
-                except Failure as error:
-                    failures.append(f"{title} {label}: {error}")
-                    print(f"{title} {label}: FAILED: {error}", flush=True)
-                except Exception as error:
-                    failures.append(f"{title} {label}: crashed with {type(error).__name__}: {error}")
-                    print(f"{title} {label}: CRASHED:", flush=True)
-                    traceback.print_exception(error)
+                failure = self.reported(title, futures[future], future)
+                if failure:
+                    failures.append(failure)
         if failures:
             raise Failure(failures[0] + (f" (and {len(failures) - 1} more failures)" if len(failures) > 1 else ""))
+
+    @staticmethod
+    def reported(title, label, future):
+        """Print what an ended item said, and return its failure, if any."""
+        try:
+            said = future.result()
+        except Failure as error:
+            print(f"{title} {label}: FAILED: {error}", flush=True)
+            return f"{title} {label}: {error}"
+        except Exception as error:
+            print(f"{title} {label}: CRASHED:", flush=True)
+            traceback.print_exception(error)
+            return f"{title} {label}: crashed with {type(error).__name__}: {error}"
+        print(f"{title} {label}: {said}", flush=True)
+        return None
 
     def twins(self):
         names = kits.twins(self.kit, [library.name for library in self.libraries])
@@ -199,22 +230,50 @@ class Flow:
                 print(f"hook {library.name} {cell}: {hook.hook(self.kit, library, cell, self.build)}", flush=True)
 
     def characterise(self):
-        from mostrain import characterise, states
+        from mostrain import characterise
 
-        # A hooked cell runs nominal and its hooks side by side, so they share index values. The jobs with the most
-        # variants and side states go first, which keeps the pool busy to the end.
-        hooked = set(self.cells("hooked"))
-        work, size = [], {}
+        # A job is one library, cell and corner. A hooked cell runs nominal and its hooks side by side, so they share
+        # index values, and each variant's session counts against -j.
+        work = []
+        entries = chosen_entries(self.entries) if self.entries else None
         for library in self.libraries:
-            for cell in self.cells("characterised"):
+            hooked = set(self.cells("hooked", library))
+            for cell in self.cells("characterised", library):
                 variants = [hook for hook in self.hooks if hook == "nominal" or cell in hooked]
-                if variants:
-                    label = f"{library.name} {cell} {'+'.join(variants)}"
-                    size[label] = (len(variants), len(states.sensitisations(self.kit.cell(cell))))
-                    work.append((label, characterise.characterise,
-                                 (self.kit, library, cell, variants, self.corners(library), self.build, self.checks)))
-        work.sort(key=lambda item: size[item[0]], reverse=True)
-        self.parallel("characterise", work)
+                if not variants:
+                    continue
+                for corner in self.corners(library):
+                    label = f"{library.name} {cell} {corner.name} {'+'.join(variants)}"
+                    work.append((label, characterise.characterise, (self.kit, library, cell, variants, corner, self.build, self.checks,
+                                                                    entries), len(variants), cost(self.kit.cell(cell), variants)))
+        self.scheduled("characterise", work)
+
+    def scheduled(self, title, work):
+        """Run (label, function, arguments, sessions, cost) items in turn, the dearest first, with their sessions counted
+        against -j.
+
+        The next item starts whenever a core is free, and takes as many of the free cores as it has sessions; it is told
+        how many it has as its last argument, and its sessions share them. Strict order keeps the dearest items from
+        waiting behind cheaper ones that would take every core as it frees. Every item runs; the first failure is raised
+        after all end."""
+        waiting = sorted(work, key=lambda item: -item[4])
+        failures, running, free = [], {}, self.jobs
+        with concurrent.futures.ProcessPoolExecutor(max_workers=self.jobs) as pool:
+            while waiting or running:
+                while waiting and free:
+                    item = waiting.pop(0)
+                    lanes = min(item[3], free)
+                    running[pool.submit(item[1], *item[2], lanes)] = (item[0], lanes)
+                    free -= lanes
+                done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+                for future in done:
+                    label, lanes = running.pop(future)
+                    free += lanes
+                    failure = self.reported(title, label, future)
+                    if failure:
+                        failures.append(failure)
+        if failures:
+            raise Failure(failures[0] + (f" (and {len(failures) - 1} more failures)" if len(failures) > 1 else ""))
 
     def hooked(self, step):
         """The hooks other than nominal that were asked for; a step that judges hooks says so when there are none."""
@@ -226,7 +285,7 @@ class Flow:
     def playback(self):
         from mostrain import playback
         if hooks := self.hooked("playback"):
-            playback.run(self.kit, self.libraries, self.cells("hooked"), hooks, self.build)
+            playback.run(self.kit, self.libraries, self.per_library("hooked"), hooks, self.build)
 
     def capacitance(self):
         from mostrain import capacitance
@@ -235,16 +294,16 @@ class Flow:
     def report(self):
         from mostrain import report
         if hooks := self.hooked("report"):
-            report.run(self.kit, self.libraries, self.cells("hooked"), self.build, hooks)
+            report.run(self.kit, self.libraries, self.per_library("hooked"), self.build, hooks)
 
     def summary(self):
         from mostrain import summary
-        summary.run(self.kit, self.libraries, self.cells("characterised"), self.build)
+        summary.run(self.kit, self.libraries, self.per_library("characterised"), self.build)
 
     def audit(self):
         from mostrain import audit
         if hooks := self.hooked("audit"):
-            audit.run(self.kit, self.libraries, self.cells("hooked"), hooks, self.build)
+            audit.run(self.kit, self.libraries, self.per_library("hooked"), hooks, self.build)
 
     def labelled(self):
         from mostrain import labelled
@@ -255,7 +314,9 @@ class Flow:
         for library in self.libraries:
             for hook in self.hooks:
                 for corner in self.corners(library):
-                    cells = self.cells("characterised" if hook == "nominal" else "hooked")
+                    cells = self.cells("characterised" if hook == "nominal" else "hooked", library)
+                    if not cells:
+                        continue
                     path, kept, left = liberty.write(self.kit, library, hook, corner, self.build, cells)
                     print(f"liberty {library.name} {hook} {corner.name}: {path} ({', '.join(kept)})", flush=True)
                     for cell in left:

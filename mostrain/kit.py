@@ -68,7 +68,7 @@ class Kit:
     characterised: tuple
     hooked: tuple
     grid: dict
-    sample: tuple = ()
+    sample: dict = dataclasses.field(default_factory=dict)
     drift: dict = dataclasses.field(default_factory=dict)
 
     def library(self, name):
@@ -80,6 +80,13 @@ class Kit:
         if name not in self.cells:
             raise Failure(f"unknown cell {name} (known: {', '.join(self.cells)})")
         return self.cells[name]
+
+    def chosen(self, kind, library, sample=False):
+        """The cells of a library that this release characterises or hooks, or those of them in the CI sample."""
+        every = {"characterised": self.characterised, "hooked": self.hooked}[kind]
+        if not sample:
+            return list(every)
+        return [name for name in every if name in self.sample.get(kind, {}).get(library, ())]
 
 
 def load(path=CELLS):
@@ -94,13 +101,19 @@ def load(path=CELLS):
         hooked = tuple(table["hooked"])
         grid = {key: float(table["grid"][key]) for key in ("fastest_ns", "max_transition_ns", "lightest_pf")}
         grid |= {key: int(table["grid"][key]) for key in ("slews", "loads")}
-        sample = tuple(table.get("sample", {}).get("hooked", hooked))
+        sample = {kind: {library: tuple(names) for library, names in table["sample"][kind].items()}
+                  for kind in ("characterised", "hooked")} if "sample" in table else {}
         drift = {key: [float(value) for value in table["drift"][key]] for key in ("slews_ns", "loads_pf")} if "drift" in table else {}
     except (KeyError, TypeError, ValueError) as error:
         raise Failure(f"{path} lacks or misstates {error}") from None
-    for names, within, label, reason in ((characterised, cells, "characterised", "is no cell"),
-                                         (hooked, characterised, "hooked", "is not characterised"),
-                                         (sample, hooked, "the sample's hooked", "is not hooked")):
+    named = [(characterised, cells, "characterised", "is no cell"), (hooked, characterised, "hooked", "is not characterised")]
+    for kind, libraries_named in sample.items():
+        for library, names in libraries_named.items():
+            if library not in libraries:
+                raise Failure(f"{path}: the sample's {kind} cells name library {library}, which the cell table lacks")
+            named.append((names, {"characterised": characterised, "hooked": hooked}[kind], f"the sample's {kind} cells of {library}",
+                           f"is not {kind}"))
+    for names, within, label, reason in named:
         for name in names:
             if name not in within:
                 raise Failure(f"{path}: {label} names {name}, which {reason}")

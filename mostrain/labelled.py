@@ -14,7 +14,7 @@ BOX = ("x0_um", "y0_um", "x1_um", "y1_um")
 QUANTITIES = ("w_um", "l_um", "lod_left_um", "lod_right_um", "well_um")
 ARC_KEYS = ("pin", "related_pin", "timing_sense", "edge", "when")
 SENSES = ("positive_unate", "negative_unate")
-ARC_LIMIT = 0.01
+ARC_LIMIT = 0.004
 CORNER = "tt_025"
 
 
@@ -171,13 +171,13 @@ def line(result):
 
 
 def read_table(path, full, hook_name):
-    """The index values of each output and the arcs of a table file."""
-    found, outputs = audit.opened(path, full, hook_name)
+    """The arcs of a table file."""
+    found = audit.opened(path, full, hook_name)
     try:
         arcs = list(found["arcs"])
     except (KeyError, TypeError) as error:
         raise Failure(f"table file {path} lacks or misstates {error}") from None
-    return {"outputs": outputs, "arcs": arcs}
+    return {"arcs": arcs}
 
 
 def locate(table, labelled, path):
@@ -188,9 +188,7 @@ def locate(table, labelled, path):
     if len(matches) != 1:
         raise Failure(f"table file {path} holds {name} {len(matches)} times, not once")
     found = matches[0]
-    axes = table["outputs"].get(labelled["pin"])
-    if axes is None:
-        raise Failure(f"table file {path} has {name}, but no index values for output {labelled['pin']}")
+    axes = audit.index(found, labelled["edge"], f"table file {path}: {name}")
     delays, chosen = f"cell_{labelled['edge']}", f"cell_{labelled['edge']}_state"
     try:
         if labelled["when"] not in found["states"]:
@@ -319,7 +317,6 @@ def resimulate(kit, labels, hook_name, build, results):
     ports = characterise.subckt_ports(hooked, full)
     deck = characterise.cell_deck(library, spec, hook_name, corner, hooked, ports, includes)
     with spice.Session(folder / "characterise", deck) as session:
-        characterise.at_corner(session, corner)
         job = characterise.Job(session, spec, conventions.read(library), corner, kit.grid, kits.arc_bound(library.name))
         chosen = []
         for result, compared in located:

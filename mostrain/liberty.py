@@ -90,7 +90,7 @@ class Writer:
                       f"            capacitance : {number((farads['rise'] + farads['fall']) / 2)};",
                       f"            rise_capacitance : {number(farads['rise'])};",
                       f"            fall_capacitance : {number(farads['fall'])};",
-                      f"            max_transition : {number(tables['outputs'][next(iter(cell.outputs))]['slews'][-1] / self.conventions.time)};",
+                      f"            max_transition : {number(largest_slew(tables) / self.conventions.time)};",
                       '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";', "        }"]
         for pin, function in cell.outputs.items():
             axes = tables["outputs"][pin]
@@ -100,13 +100,18 @@ class Writer:
             for arc in (arc for arc in tables["arcs"] if arc["pin"] == pin):
                 lines += ["            timing () {", f'                related_pin : "{arc["related_pin"]}";',
                           f'                timing_sense : "{arc["timing_sense"]}";', f'                timing_type : "{arc["timing_type"]}";']
-                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    lines += self.table(name, "lu_table_template", axes["slews"], axes["loads"], arc[name], self.conventions.time, " " * 16)
+                for edge in ("rise", "fall"):
+                    index = arc["index"][edge]
+                    for name in (f"cell_{edge}", f"{edge}_transition"):
+                        lines += self.table(name, "lu_table_template", index["slews"], index["loads"], arc[name], self.conventions.time,
+                                            " " * 16)
                 lines.append("            }")
             for entry in (entry for entry in tables["power"] if entry["pin"] == pin):
                 lines += ["            internal_power () {", f'                related_pin : "{entry["related_pin"]}";']
-                for name in ("rise_power", "fall_power"):
-                    lines += self.table(name, "power_lut_template", axes["slews"], axes["loads"], entry[name], energy, " " * 16)
+                for edge in ("rise", "fall"):
+                    index = entry["index"][edge]
+                    lines += self.table(f"{edge}_power", "power_lut_template", index["slews"], index["loads"], entry[f"{edge}_power"],
+                                        energy, " " * 16)
                 lines.append("            }")
             lines.append("        }")
         return lines + ["    }"]
@@ -158,6 +163,10 @@ class Writer:
         return lines
 
 
+def largest_slew(tables):
+    return max(value for arc in tables["arcs"] for index in arc["index"].values() for value in index["slews"])
+
+
 def read_tables(path):
     try:
         return json.loads(Path(path).read_text())
@@ -167,18 +176,20 @@ def read_tables(path):
         raise Failure(f"{path} is not a table file: {error}") from None
 
 
-def write(kit, library, hook, corner, build, cells=None):
+def write(kit, library, hook, corner, build, cells):
     """One Liberty file of the characterised cells. A cell whose centres miss the arc bound is left out and named."""
     from mostrain import conventions as reader
 
     conventions = reader.read(library)
     writer = Writer(conventions, corner)
     body, slews, kept, left = [], None, [], []
-    for cell in cells or kit.characterised:
+    for cell in cells:
         path = Path(build, "tables", library.name, hook, corner.name, f"{library.full(cell)}.json")
         tables = read_tables(path)
         if tables.get("cell") != library.full(cell) or tables.get("corner", {}).get("name") != corner.name or tables.get("hook") != hook:
             raise Failure(f"{path} holds another cell, corner or hook")
+        if tables.get("partial"):
+            raise Failure(f"{path} holds the entries that the {tables['partial']} reads alone (--entries), so it is not written to Liberty")
         if tables.get("checks", []) is None:
             raise Failure(f"{path} was characterised without its centre and edge checks (--no-checks), so it is not written to Liberty")
         if tables["misses"]:
@@ -189,7 +200,7 @@ def write(kit, library, hook, corner, build, cells=None):
             body += writer.cell(library.full(cell), kit.cell(cell), tables, area(library, cell))
         except KeyError as error:
             raise Failure(f"{path} lacks {error}") from None
-        slews = slews or tables["outputs"][next(iter(kit.cell(cell).outputs))]["slews"]
+        slews = sorted(set(slews or ()) | {value for arc in tables["arcs"] for index in arc["index"].values() for value in index["slews"]})
         kept.append(cell)
     if not kept:
         raise Failure(f"no cell of {library.name} {hook} {corner.name} can be written: {'; '.join(left)}")

@@ -118,7 +118,7 @@ def measure(kit, library, cells, hooks, build):
 def run(kit, libraries, cells, hooks, build):
     failures, count = [], 0
     for library in libraries:
-        rows = measure(kit, library, cells, hooks, build)
+        rows = measure(kit, library, cells.get(library.name, ()), hooks, build)
         files.replace(Path(build, "checks", "playback", f"{library.name}.json"), json.dumps(rows, indent=1) + "\n")
         for row in rows:
             print(f"playback {row['library']} {row['hook']} {row['cell']} {row['finger']}: ratio {row['ratio']:.6f}, "

@@ -44,7 +44,7 @@ def keyed(arcs, where):
 
 def arc_tables(found, where):
     try:
-        return keyed(found["arcs"], where), found["outputs"]
+        return keyed(found["arcs"], where)
     except (KeyError, TypeError) as error:
         raise Failure(f"{where} holds no arcs ({error})") from None
 
@@ -56,12 +56,12 @@ def paired(nominal, hooked, where):
         raise Failure(f"{where}: the {side} side has no arc {arc_name(missing[0])}")
 
 
-def index_values(nominal, hooked, pin, where):
-    """The (slews, loads) of one output, which the nominal and hooked tables share."""
+def index_values(nominal, hooked, edge, where):
+    """The (slews, loads) of one arc's tables of one output edge, which the nominal and hooked tables share."""
     try:
-        found = [(outputs[pin]["slews"], outputs[pin]["loads"]) for outputs in (nominal, hooked)]
+        found = [(arc["index"][edge]["slews"], arc["index"][edge]["loads"]) for arc in (nominal, hooked)]
     except (KeyError, TypeError) as error:
-        raise Failure(f"{where}: output {pin} has no index values ({error})") from None
+        raise Failure(f"{where}: no index values of the {edge} tables ({error})") from None
     if found[0] != found[1]:
         raise Failure(f"{where}: index values differ from the nominal table")
     return found[0]
@@ -102,17 +102,17 @@ def derates(nominal, hooked, where, axes=None):
 def rows(kit, libraries, cells, build, hooks=HOOKED):
     found = []
     for library in libraries:
-        for cell in cells:
+        for cell in cells.get(library.name, ()):
             full = library.full(cell)
             for corner in kits.corners(library.name):
-                nominal, nominal_axes = arc_tables(tables(build, library.name, "nominal", corner, full), f"{full} nominal {corner}")
+                nominal = arc_tables(tables(build, library.name, "nominal", corner, full), f"{full} nominal {corner}")
                 for hook in hooks:
                     where = f"{full} {hook} {corner}"
-                    hooked, hooked_axes = arc_tables(tables(build, library.name, hook, corner, full), where)
+                    hooked = arc_tables(tables(build, library.name, hook, corner, full), where)
                     paired(nominal, hooked, where)
                     for key, arc in nominal.items():
-                        axes = index_values(nominal_axes, hooked_axes, key[1], where)
                         for edge, name in EDGES.items():
+                            axes = index_values(arc, hooked[key], edge, f"{where} {arc_name(key)}")
                             changed, entry = derates(arc.get(name), hooked[key].get(name), f"{where} {arc_name(key)} {edge}", axes)
                             found.append({"library": library.name, "cell": cell, "hook": hook, "corner": corner,
                                           "arc": arc_name(key), "edge": edge, "median": statistics.median(changed),
@@ -231,7 +231,7 @@ def drifts(kit, libraries, cells, build, hooks=HOOKED):
         corners = list(kits.corners(library.name))
         if REFERENCE not in corners:
             raise Failure(f"{library.name} has no corner {REFERENCE}, from which the drift is taken")
-        for cell in cells:
+        for cell in cells.get(library.name, ()):
             full = library.full(cell)
             blocks = {(hook, corner): drift_block(tables(build, library.name, hook, corner, full), f"{full} {hook} {corner}")
                       for corner in corners for hook in ("nominal", *hooks)}

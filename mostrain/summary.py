@@ -19,7 +19,7 @@ def job(build, library, corner, full):
     try:
         found = json.loads(path.read_text())
         figures = {key: found[key] for key in ("transients", "entries", "transients_per_entry", "seconds", "model_load_seconds", "spent",
-                                               "loose", "misses", "outputs", "arcs")}
+                                               "loose", "misses", "grids", "arcs")}
         checks = [dict(zip(CHECK_FIELDS, row)) for row in found["checks"]]
         measured = [math.copysign(grid.share(one["direct"] - one["interpolated"], one["direct"], bound), one["direct"] - one["interpolated"])
                     for one in checks]
@@ -77,7 +77,7 @@ def rows(kit, libraries, cells, build):
         corners = kits.corners(library.name)
         medians = {corner: kit_medians(build, library.name, corner) for corner in KIT_CORNERS if corner in library.shipped}
         errors = arc_errors(build, library.name)
-        for cell in cells:
+        for cell in cells.get(library.name, ()):
             full = library.full(cell)
             jobs = {corner: job(build, library.name, corner, full) for corner in corners}
             if full not in errors:
@@ -102,12 +102,11 @@ def markdown(found, run):
     for row in found:
         percent, seconds, item = row["error"]
         ratios = [one["transients_per_entry"] for one in row["jobs"].values()]
-        load = {one["model_load_seconds"] for one in row["jobs"].values()}
-        time = sum(one["seconds"] for one in row["jobs"].values()) + max(load)
+        time = sum(one["seconds"] + one["model_load_seconds"] for one in row["jobs"].values())
         medians = [f"{row['medians'][corner]:.2f}" if corner in row["medians"] else "no kit table" for corner in KIT_CORNERS]
         lines.append(f"| {row['library']} | {row['cell']} | {' | '.join(medians)} | {percent:.2f} % ({seconds:.2f} ps, {item}) | "
                      f"{min(ratios):.2f} to {max(ratios):.2f} | {time:.0f} s |")
-    lines += ["", "Each job runs one session of the four corners, whose models load once. The job time is the sum of the corners and the load.", "",
+    lines += ["", "A job is one corner of a cell, whose session loads the models. The time of a cell is the sum of its four jobs with their loads.", "",
               "The checks are the centres and edge middles that the grid ran, judged on the written table. The largest check is the largest "
               "miss as a share of the arc bound, and off estimate is the largest difference between a check and the miss that second "
               "differences estimated for it, in the same share.", "",
@@ -115,13 +114,13 @@ def markdown(found, run):
               "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
     for row in found:
         for corner, one in row["jobs"].items():
-            grid = " ".join(f"{len(axes['slews'])} x {len(axes['loads'])}" for axes in one["outputs"].values())
+            grid = ", ".join(dict.fromkeys(f"{len(axes['slews'])} x {len(axes['loads'])}" for axes in one["grids"]))
             kept = "; ".join(f"{arc['related_pin']} {edge} {', '.join(arc[f'kept_{edge}'])}" for arc in one["arcs"]
                              for edge in ("rise", "fall") if len(arc["states"]) > 1)
             spent = one["spent"]
             lines.append(f"| {row['library']} | {row['cell']} | {corner} | {grid} | {one['transients']} | {one['entries']} | "
                          f"{one['transients_per_entry']:.2f} | {spent.get('screening', 0)} | {spent.get('centres', 0)} | {spent.get('edges', 0)} | "
-                         f"{sum(axes.get('estimated_centres', 0) for axes in one['outputs'].values())} | "
+                         f"{sum(axes.get('estimated_centres', 0) for axes in one['grids'])} | "
                          f"{one['seconds']:.1f} | {one['checks']} | {one['largest_check']:.2f} | {one['off_estimate']:.2f} | {kept or 'one state per group'} |")
     return "\n".join(lines) + "\n"
 

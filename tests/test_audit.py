@@ -249,8 +249,9 @@ def test_missing_file_fails(tmp_path, left_out, pattern):
 
 @pytest.mark.parametrize("name, old, new, pattern", [
     ("hooked.json", '"related_pin": "A"', '"related_pin": "B"', r"has no arc A to Y negative_unate"),
-    ("hooked.json", "[5e-16, 5e-14]", "[5e-16, 5.1e-14]", r"differs from .* in the loads of output Y"),
-    ("hooked.json", "[1e-11, 1.5e-09]", "[1.01e-11, 1.5e-09]", r"differs from .* in the slews of output Y"),
+    ("hooked.json", "[5e-16, 5e-14]", "[5e-16, 5.1e-14]", r"differs from .* in the index values of arc A to Y negative_unate rise"),
+    ("hooked.json", '"fall": {"slews": [1e-11', '"fall": {"slews": [1.01e-11', r"differs from .* index values of arc A to Y negative_unate fall"),
+    ("hooked.json", '"index": {"rise"', '"index": {"high"', r"arc A to Y negative_unate has no index values of its rise tables"),
     ("hooked.json", '"hook": "mulu0"', '"hook": "nominal"', r"states cell .*, hook nominal and corner tt_025, not .*, mulu0 and tt_025"),
     ("hooked.json", "[8.8e-11, 1.81e-10]", "[8.8e-11, NaN]", r"cell_fall of arc A to Y negative_unate holds nan, which is no finite number"),
     ("hooked.json", ", [8.8e-11, 1.81e-10]]", "]", r"cell_fall of arc A to Y negative_unate is not 2 slews by 2 loads"),
@@ -537,7 +538,7 @@ def test_the_report_shows_the_audits_fields(tmp_path):
             shutil.copytree(tmp_path / "tables" / "hd" / "mulu0", tmp_path / "tables" / "hd" / hook)
             for path in (tmp_path / "tables" / "hd" / hook).rglob("*.json"):
                 edit(path, '"hook": "mulu0"', f'"hook": "{hook}"')
-    audit.run(KIT, ["hd"], ["xnor2_1"], ["mulu0", "delvto", "idmult"], tmp_path)
+    audit.run(KIT, ["hd"], {"hd": ["xnor2_1"]}, ["mulu0", "delvto", "idmult"], tmp_path)
     shown = report.audited([LIBRARY], tmp_path)
     assert "| hd | mulu0 | xnor2_1 | A to Y negative_unate | rise | 0.8471 |  |  | +18.13 | +18.06 | pass | +15.63 | +17.24 |" in shown
     assert "| hd | idmult | xnor2_1 | A to Y positive_unate | rise | 0.9500 | a_47_47# | +2.0 | +6.83 | +6.84 | pass | +5.56 | +6.45 |" in shown
@@ -546,7 +547,7 @@ def test_the_report_shows_the_audits_fields(tmp_path):
 
 def test_run_prints_every_line_and_writes_the_results(tmp_path, capsys):
     placed(tmp_path)
-    found = audit.run(KIT, ["hd"], ["inv_8"], ["mulu0"], tmp_path)
+    found = audit.run(KIT, ["hd"], {"hd": ["inv_8"]}, ["mulu0"], tmp_path)
     assert capsys.readouterr().out.splitlines() == [audit.line(result) for result in found]
     written = json.loads((tmp_path / "audit" / "hd" / "mulu0.json").read_text())
     assert (written["library"], written["hook"], written["corner"], written["not_audited"]) == ("hd", "mulu0", "tt_025", [])
@@ -557,7 +558,7 @@ def test_run_fails_after_printing_every_line(tmp_path, capsys):
     judged(placed(tmp_path)["hooked.json"], "rise", NOMINAL_RISE * D)
     with pytest.raises(Failure, match=re.escape("derate audit: 1 of 2 arc edges failed (first hd mulu0 inv_8 A to Y negative_unate rise) "
                                                 "and 1 of 2 cell audits could not run (first hd delvto inv_8)")):
-        audit.run(KIT, [LIBRARY], ["inv_8"], ["mulu0", "delvto"], tmp_path)
+        audit.run(KIT, [LIBRARY], {LIBRARY.name: ["inv_8"]}, ["mulu0", "delvto"], tmp_path)
     printed = capsys.readouterr().out.splitlines()
     assert printed[:2] == [RISE + "fail, -12.00 % against 1/d - 1 = +13.64 % within 3.41 %",
                            FALL + "pass, +0.25 % (0.1 ps) against at most 0.5 % or 0.5 ps"]
@@ -569,7 +570,7 @@ def test_run_fails_after_printing_every_line(tmp_path, capsys):
 
 def test_run_with_nothing_to_audit_fails(tmp_path):
     with pytest.raises(Failure, match="nothing to audit"):
-        audit.run(KIT, ["hd"], [], ["mulu0"], tmp_path)
+        audit.run(KIT, ["hd"], {"hd": []}, ["mulu0"], tmp_path)
 
 
 @pytest.mark.flow
@@ -578,15 +579,17 @@ def test_the_clean_build_passes_the_audit(tmp_path):
     library and hook."""
     build = Path(__file__).resolve().parent.parent / "build"
     # the CI sample hooks fewer cells than the main job
-    cells = [cell for cell in KIT.hooked if (build / "tables" / "hd" / "mulu0" / "tt_025" / f"{LIBRARY.full(cell)}.json").is_file()]
-    assert set(KIT.sample) <= set(cells)
+    cells = {library: [cell for cell in KIT.hooked if audit.table_path(build, KIT.library(library), "mulu0", KIT.library(library).full(cell)).is_file()]
+             for library in ("hd", "hdll")}
+    for library, found in cells.items():
+        assert set(KIT.chosen("hooked", library, sample=True)) <= set(found)
     parts = ["tables", "fingers", "joined", "extracted", "derates"]
     for part in parts:
         assert (build / part).is_dir(), f"{build / part} is missing; the flow tests read what the build wrote"
         shutil.copytree(build / part, tmp_path / part, ignore=shutil.ignore_patterns("*.spice", "*.ext", "*.sim"))
     found = audit.run(KIT, ["hd", "hdll"], cells, ["mulu0", "delvto", "idmult"], tmp_path)
     for library in ("hd", "hdll"):
-        for cell in cells:
+        for cell in cells[library]:
             tables = json.loads(audit.table_path(tmp_path, KIT.library(library), "nominal", KIT.library(library).full(cell)).read_text())
             for hook in ("mulu0", "delvto", "idmult"):
                 mine = [result for result in found if (result["library"], result["cell"], result["hook"]) == (library, cell, hook)]
@@ -600,7 +603,7 @@ def test_the_clean_build_passes_the_audit(tmp_path):
 
 def test_a_listed_miss_is_printed_and_does_not_fail(tmp_path, capsys):
     judged(placed(tmp_path)["hooked.json"], "rise", NOMINAL_RISE * D)
-    results = audit.run(KIT, ["hd"], ["inv_8"], ["mulu0"], tmp_path, listed=[("hd/*/inv_8/A/Y/negative_unate/rise", "a reason")])
+    results = audit.run(KIT, ["hd"], {"hd": ["inv_8"]}, ["mulu0"], tmp_path, listed=[("hd/*/inv_8/A/Y/negative_unate/rise", "a reason")])
     assert [result["verdict"] for result in results] == ["listed miss", "pass"]
     assert capsys.readouterr().out.splitlines()[0].startswith(RISE + "listed miss, -12.00 %")
 
@@ -609,16 +612,51 @@ def test_a_listed_miss_is_printed_and_does_not_fail(tmp_path, capsys):
 def test_a_miss_listed_under_another_item_fails(tmp_path, pattern):
     judged(placed(tmp_path)["hooked.json"], "rise", NOMINAL_RISE * D)
     with pytest.raises(Failure, match="1 of 2 arc edges failed"):
-        audit.run(KIT, ["hd"], ["inv_8"], ["mulu0"], tmp_path, listed=[(pattern, "a reason")])
+        audit.run(KIT, ["hd"], {"hd": ["inv_8"]}, ["mulu0"], tmp_path, listed=[(pattern, "a reason")])
 
 
 def test_a_listed_row_under_which_nothing_fails_must_go(tmp_path):
     placed(tmp_path)
     with pytest.raises(Failure, match=re.escape("nothing failed under the listed miss mostrain:audit:hd/mulu0/inv_8/A/Y/negative_unate/rise")):
-        audit.run(KIT, ["hd"], ["inv_8"], ["mulu0"], tmp_path, listed=[("hd/mulu0/inv_8/A/Y/negative_unate/rise", "a reason")])
+        audit.run(KIT, ["hd"], {"hd": ["inv_8"]}, ["mulu0"], tmp_path, listed=[("hd/mulu0/inv_8/A/Y/negative_unate/rise", "a reason")])
 
 
 def test_a_listed_row_of_a_cell_not_audited_is_not_judged(tmp_path):
     placed(tmp_path)
-    results = audit.run(KIT, ["hd"], ["inv_8"], ["mulu0"], tmp_path, listed=[("hd/*/a2bb2oi_1/A1_N/Y/positive_unate/fall", "a reason")])
+    results = audit.run(KIT, ["hd"], {"hd": ["inv_8"]}, ["mulu0"], tmp_path, listed=[("hd/*/a2bb2oi_1/A1_N/Y/positive_unate/fall", "a reason")])
     assert [result["verdict"] for result in results] == ["pass", "pass"]
+
+
+def test_the_slow_input_study_takes_the_last_of_three_slews(tmp_path, monkeypatch):
+    """The study entry "largest slew, smallest load" reads the last slew, not the second, on an axis of three.
+
+    The tables come from a stand-in for read_tables in the form that it returns, beside the clean case's finger, joined,
+    device and derate files."""
+    slews, loads = [1e-11, 2e-10, 1.5e-9], [5e-16, 5e-15, 5e-14]
+    # nominal, then hooked; every entry differs, and the judged entry (smallest slew, largest load) is the clean case's
+    cells = {"rise": ([[12e-12, 30e-12, 44e-12], [80e-12, 120e-12, 160e-12], [150e-12, 210e-12, 260e-12]],
+                      [[13.6e-12, 34e-12, 50e-12], [91e-12, 137e-12, 182e-12], [171e-12, 239e-12, 296e-12]]),
+             "fall": ([[10e-12, 25e-12, 40e-12], [50e-12, 90e-12, 130e-12], [90e-12, 140e-12, 180e-12]],
+                      [[10.1e-12, 25.1e-12, 40.1e-12], [51e-12, 91e-12, 131e-12], [99e-12, 141e-12, 181e-12]])}
+
+    def read_tables(path, full, hook):
+        assert full == FULL
+        which = 0 if hook == audit.REFERENCE else 1
+        arc = {"states": [""], "inner_rise": {}, "inner_fall": {}}
+        for edge, tables in cells.items():
+            arc |= {f"index_{edge}": {"slews": slews, "loads": loads}, f"cell_{edge}": tables[which],
+                    f"cell_{edge}_state": [[0] * len(loads) for _ in slews]}
+        return {"arcs": {("Y", "A", "negative_unate"): arc}}
+
+    placed(tmp_path, leave_out=("nominal.json", "hooked.json"))
+    monkeypatch.setattr(audit, "read_tables", read_tables)
+    rise, fall = audit.audit(KIT, LIBRARY, "inv_8", "mulu0", tmp_path)
+    assert (rise["slew"], rise["load"], rise["nominal"], rise["hooked"], rise["verdict"]) == (1e-11, 5e-14, 44e-12, 50e-12, "pass")
+    for result, (nominal, hooked) in ((rise, (150e-12, 171e-12)), (fall, (90e-12, 99e-12))):
+        smallest, largest = result["study"]
+        assert (smallest["entry"], smallest["slew"], smallest["load"]) == ("largest slew, smallest load", 1.5e-9, 5e-16)
+        assert (smallest["nominal"], smallest["hooked"]) == (nominal, hooked)
+        assert smallest["change"] == pytest.approx(hooked / nominal - 1)
+        assert (largest["entry"], largest["slew"], largest["load"]) == ("largest slew, largest load", 1.5e-9, 5e-14)
+    assert (rise["study"][1]["nominal"], rise["study"][1]["hooked"]) == (260e-12, 296e-12)
+    assert (fall["study"][1]["nominal"], fall["study"][1]["hooked"]) == (180e-12, 181e-12)

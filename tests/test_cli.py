@@ -64,7 +64,7 @@ def test_failing_ngspice_run(tmp_path):
     netlist = Path("netlists", "hd", "nominal", "sky130_fd_sc_hd__inv_8.spice")
     contents = earlier(tmp_path, (netlist, CASES / "cli" / "broken_inv_8.spice"))
     done = mostrain("--build", str(tmp_path), "-j", "1", "characterise", "--library", "hd", "--cell", "inv_8", "--corner", "tt_025", "--hook", "nominal")
-    assert_failed(done, "characterise hd inv_8 nominal: ngspice: ", contents)
+    assert_failed(done, "characterise hd inv_8 tt_025 nominal: ngspice: ", contents)
     assert "sky130_fd_pr__pfet_nosuch" in done.stderr
 
 

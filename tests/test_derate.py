@@ -342,3 +342,19 @@ def test_one_labelled_finger_by_hand():
     assert found["wpe_term"] / model.k == pytest.approx(0.835270, abs=2e-6)
     assert found["loss"] == pytest.approx(0.0342748, abs=2e-7)
     assert found["derate"] == pytest.approx(0.9657252, abs=2e-7)
+
+
+@pytest.mark.parametrize("count, rows", [(2, 1), (4, 2)])
+def test_picture_lays_the_cells_out_three_across_in_as_few_rows_as_hold_them(tmp_path, count, rows):
+    """Each histogram takes 3.4 by 2.4 inches at 120 dpi, so the picture is 408 pixels wide per column and 288 high per row."""
+    names = [f"inv_{number}" for number in range(count)]
+    kit = dataclasses.replace(KIT, cells={name: KIT.cells["inv_8"] for name in names})
+    derated(tmp_path, HD, "worse.csv")
+    table = tmp_path / "derates" / "hd" / f"{HD.full('inv_8')}.csv"
+    for name in names:
+        shutil.copyfile(table, tmp_path / "derates" / "hd" / f"{HD.full(name)}.csv")
+    assert derate.picture(kit, HD, tmp_path) == f"wrote {tmp_path / 'derates' / 'hd.png'} ({count} cells)"
+    header = (tmp_path / "derates" / "hd.png").read_bytes()[:24]
+    assert header[12:16] == b"IHDR"
+    width, height = int.from_bytes(header[16:20], "big"), int.from_bytes(header[20:24], "big")
+    assert (width, height) == (408 * min(count, 3), 288 * rows)

@@ -9,6 +9,8 @@ import pytest
 from mostrain import extract, kit as kits
 from mostrain.errors import Failure
 
+BUILD = Path(__file__).resolve().parent.parent / "build"
+
 CASES = Path(__file__).parent / "cases" / "extract"
 KIT = kits.load()
 UNIT_UM = 0.005
@@ -102,28 +104,20 @@ def test_missing_magic_fails_and_keeps_earlier_results(tmp_path, monkeypatch):
     assert [path.read_text() for path in paths] == ["earlier\n"] * 2
 
 
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    done = {}
-
-    def one(library, cell):
-        if (library, cell) not in done:
-            said = extract.extract(KIT, KIT.library(library), cell, build)
-            full = KIT.library(library).full(cell)
-            folder = build / "extracted" / library
-            with open(folder / f"{full}.devices.csv") as stream:
-                rows = list(csv.DictReader(stream))
-            netlist = extract.Netlist.read(folder / f"{full}.spice", full)
-            done[library, cell] = said, rows, netlist
-        return done[library, cell]
-
-    return one
+def extracted(build, library, cell):
+    """The device table and netlist that extraction wrote for one cell."""
+    full = KIT.library(library).full(cell)
+    folder = Path(build, "extracted", library)
+    assert (folder / f"{full}.spice").is_file(), f"{folder / full}.spice is missing; the flow tests read what the build wrote"
+    with open(folder / f"{full}.devices.csv") as stream:
+        rows = list(csv.DictReader(stream))
+    return rows, extract.Netlist.read(folder / f"{full}.spice", full)
 
 
 @pytest.mark.flow
-def test_hd_inv_8_from_the_kit_gds(extracted):
-    said, rows, netlist = extracted("hd", "inv_8")
+def test_hd_inv_8_from_the_kit_gds(tmp_path):
+    said = extract.extract(KIT, KIT.library("hd"), "inv_8", tmp_path)
+    rows, netlist = extracted(tmp_path, "hd", "inv_8")
     assert re.fullmatch(r"16 devices, \d+ capacitors", said)
     assert sorted(netlist.ports) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert [row["device"] for row in rows] == [f"X{number}" for number in range(16)]
@@ -172,8 +166,8 @@ TWELVE = [(library, cell) for library in KIT.libraries for cell in KIT.cells]
 
 @pytest.mark.flow
 @pytest.mark.parametrize("library, cell", TWELVE)
-def test_extraction_matches_the_schematic_in_type_w_and_l(extracted, library, cell):
-    _, rows, netlist = extracted(library, cell)
+def test_extraction_matches_the_schematic_in_type_w_and_l(library, cell):
+    rows, netlist = extracted(BUILD, library, cell)
     ports, devices = schematic(KIT.library(library), cell)
     assert sorted(netlist.ports) == sorted(ports)
     wanted = Counter()
@@ -184,8 +178,8 @@ def test_extraction_matches_the_schematic_in_type_w_and_l(extracted, library, ce
 
 @pytest.mark.flow
 @pytest.mark.parametrize("library, cell", TWELVE)
-def test_extracted_models_differ_from_the_schematic_only_as_stated(extracted, library, cell):
-    _, rows, _ = extracted(library, cell)
+def test_extracted_models_differ_from_the_schematic_only_as_stated(library, cell):
+    rows, _ = extracted(BUILD, library, cell)
     _, devices = schematic(KIT.library(library), cell)
     found = Counter((row["model"], float(row["w_um"]), float(row["l_um"])) for row in rows)
     assert (dict(devices - found), dict(found - devices)) == MODEL_DIFFERENCES.get((library, cell), ({}, {}))

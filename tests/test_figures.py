@@ -66,8 +66,8 @@ def edges(first, vdd, ramp, hold):
 def control(library, tables):
     vdd = tables["corner"]["vdd"]
     derate = DERATES[library]
-    axes = tables["outputs"]["Y"]
-    slews, loads = axes["slews"], axes["loads"]
+    (arc,) = tables["arcs"]
+    index = arc["index"]
     lines = []
 
     # leakage in each input state, at the same gmin as the build
@@ -78,23 +78,26 @@ def control(library, tables):
     lines.append("option gmin=1e-12")
 
     # input charge on each edge at the middle slew into the lightest load
+    slews, loads = index["rise"]["slews"], index["rise"]["loads"]
     middle_ramp = slews[len(slews) // 2] * derate / (UPPER - LOWER)
     pwl, second = edges("rise", vdd, middle_ramp, 5e-9)
     lines += [f"alter @va[pwl] = [ {pwl} ]", f"alter cload = {loads[0]:.6g}", f"tran 1e-12 {second * 2:.6g} 0 2e-12",
               f"meas tran charge_rise integ i(va) from=0.5e-9 to={second - 0.5e-9:.6g}",
               f"meas tran charge_fall integ i(va) from={second - 0.5e-9:.6g} to={2 * second - 0.5e-9:.6g}"]
 
-    # supply energy of each output edge at the table's middle point; the output rises first
-    pwl, second = edges("fall", vdd, middle_ramp, 5e-9)
-    lines += [f"alter @va[pwl] = [ {pwl} ]", f"alter cload = {loads[len(loads) // 2]:.6g}", f"tran 1e-12 {second * 2:.6g} 0 2e-12"]
-    for edge, start, stop in (("rise", 0.5e-9, second - 0.5e-9), ("fall", second - 0.5e-9, 2 * second - 0.5e-9)):
-        lines += [f"meas tran supply_{edge} integ i(vpwr) from={start:.6g} to={stop:.6g}",
-                  f"meas tran well_{edge} integ i(vpb) from={start:.6g} to={stop:.6g}"]
+    # supply energy of each output edge at the middle point of its own table, each edge in a run of its own that
+    # ends before the input returns
+    for edge, first in (("rise", "fall"), ("fall", "rise")):
+        slews, loads = index[edge]["slews"], index[edge]["loads"]
+        pwl, second = edges(first, vdd, slews[len(slews) // 2] * derate / (UPPER - LOWER), 5e-9)
+        lines += [f"alter @va[pwl] = [ {pwl} ]", f"alter cload = {loads[len(loads) // 2]:.6g}", f"tran 1e-12 {second:.6g} 0 2e-12",
+                  f"meas tran supply_{edge} integ i(vpwr) from=0.5e-9 to={second - 0.5e-9:.6g}",
+                  f"meas tran well_{edge} integ i(vpb) from=0.5e-9 to={second - 0.5e-9:.6g}"]
 
     # output transitions at max_capacitance on the fastest slew
-    pwl, second = edges("fall", vdd, slews[0] * derate / (UPPER - LOWER), 12e-9)
+    pwl, second = edges("fall", vdd, index["rise"]["slews"][0] * derate / (UPPER - LOWER), 12e-9)
     lower, upper = LOWER * vdd, UPPER * vdd
-    lines += [f"alter @va[pwl] = [ {pwl} ]", f"alter cload = {axes['max_capacitance']:.6g}", f"tran 1e-12 {second * 2:.6g} 0 2e-12",
+    lines += [f"alter @va[pwl] = [ {pwl} ]", f"alter cload = {tables['outputs']['Y']['max_capacitance']:.6g}", f"tran 1e-12 {second * 2:.6g} 0 2e-12",
               f"meas tran raw_rise trig v(y) val={lower:g} rise=1 targ v(y) val={upper:g} rise=1",
               f"meas tran raw_fall trig v(y) val={upper:g} fall=1 targ v(y) val={lower:g} fall=1",
               f"meas tran settled_rise find v(y) at={second:.6g}", f"meas tran settled_fall find v(y) at={2 * second - 1e-9:.6g}"]
@@ -102,7 +105,7 @@ def control(library, tables):
 
 
 # nominal in both libraries, and two hooks whose devices differ from the kit's
-@pytest.fixture(scope="module", params=[("hd", "nominal"), ("hdll", "nominal"), ("hd", "delvto"), ("hdll", "idmult")])
+@pytest.fixture(scope="module", params=[("hd", "nominal"), ("hdll", "nominal"), ("hdll", "delvto"), ("hdll", "idmult")])
 def simulated(request, tmp_path_factory):
     """The built tables of one library's inv_8 at tt_025 under one hook, and the figures of this file's own simulation."""
     library, hook = request.param
@@ -178,14 +181,16 @@ def test_leakage_in_each_input_state(simulated):
 def test_internal_energy_of_each_output_edge(simulated):
     library, _, tables, values = simulated
     vdd = tables["corner"]["vdd"]
-    axes = tables["outputs"]["Y"]
     (power,) = tables["power"]
-    i, j = len(axes["slews"]) // 2, len(axes["loads"]) // 2
-    load = axes["loads"][j]
-    rise = -(values["supply_rise"] + values["well_rise"]) * vdd - load * vdd ** 2
-    fall = -(values["supply_fall"] + values["well_fall"]) * vdd
-    assert power["rise_power"][i][j] == pytest.approx(rise, rel=0.01, abs=0)
-    assert power["fall_power"][i][j] == pytest.approx(fall, rel=0.01, abs=0)
+    found = {}
+    for edge in ("rise", "fall"):
+        slews, loads = power["index"][edge]["slews"], power["index"][edge]["loads"]
+        i, j = len(slews) // 2, len(loads) // 2
+        found[edge] = power[f"{edge}_power"][i][j]
+        delivered = -(values[f"supply_{edge}"] + values[f"well_{edge}"]) * vdd
+        simulated = delivered - (loads[j] * vdd ** 2 if edge == "rise" else 0.0)
+        assert found[edge] == pytest.approx(simulated, rel=0.01, abs=0)
+    rise, fall = found["rise"], found["fall"]
     assert abs(rise - fall) > 0.5 * abs(rise)
 
 
@@ -198,20 +203,20 @@ def test_max_capacitance_gives_the_maximum_transition(simulated):
     vdd = tables["corner"]["vdd"]
     assert values["settled_rise"] == pytest.approx(vdd, abs=0.01 * vdd)
     assert values["settled_fall"] == pytest.approx(0.0, abs=0.01 * vdd)
-    axes = tables["outputs"]["Y"]
-    assert axes["slews"][0] == pytest.approx(KIT.grid["fastest_ns"] * 1e-9, rel=1e-6, abs=0)
+    (arc,) = tables["arcs"]
+    assert all(arc["index"][edge]["slews"][0] == pytest.approx(KIT.grid["fastest_ns"] * 1e-9, rel=1e-6, abs=0) for edge in ("rise", "fall"))
     transitions = {edge: values[f"raw_{edge}"] / DERATES[library] for edge in ("rise", "fall")}
     if hook == "nominal":
         assert max(transitions.values()) <= 1.02 * KIT.grid["max_transition_ns"] * 1e-9
     else:
         assert max(transitions.values()) == pytest.approx(KIT.grid["max_transition_ns"] * 1e-9, rel=0.02, abs=0)
 
-    # a hooked job reads max_capacitance between two loads of its nominal grid, so the table is read there too
-    loads, heaviest = axes["loads"], axes["max_capacitance"]
-    assert loads[0] < heaviest <= loads[-1]
-    (arc,) = tables["arcs"]
-    at = next(index for index, load in enumerate(loads) if load >= heaviest)
-    share = (heaviest - loads[at - 1]) / (loads[at] - loads[at - 1])
+    # a hooked job reads max_capacitance between two loads of its nominal grid, so each table is read there too
+    heaviest = tables["outputs"]["Y"]["max_capacitance"]
     for edge in ("rise", "fall"):
+        loads = arc["index"][edge]["loads"]
+        assert loads[0] < heaviest <= loads[-1]
+        at = next(index for index, load in enumerate(loads) if load >= heaviest)
+        share = (heaviest - loads[at - 1]) / (loads[at] - loads[at - 1])
         row = arc[f"{edge}_transition"][0]
         assert row[at - 1] + share * (row[at] - row[at - 1]) == pytest.approx(transitions[edge], rel=0.02, abs=0)

@@ -259,3 +259,31 @@ def test_a_spot_check_off_its_estimate_runs_every_centre(kink, untrusted):
     centres = [one["cell"] for one in findings if one["at"] == "centre"]
     assert placer.untrusted == untrusted
     assert centres == ([(i, j) for i in range(4) for j in range(4)] if untrusted else SPOTS)
+
+
+# Every estimate differs, so each edge can only be read from its own place: the
+# two slew edges of cell (i, j) lie on loads j and j + 1, as edge_middles puts
+# them, and its two load edges on slews i and i + 1.
+ALONG_SLEW = [[0.01, 0.02, 0.03, 0.04],
+              [0.11, 0.12, 0.13, 0.14]]
+ALONG_LOAD = [[-0.21, -0.22, -0.23],
+              [-0.31, -0.32, -0.33],
+              [-0.41, -0.42, -0.43]]
+
+
+@pytest.mark.parametrize("cell, slew_edges, load_edges", [
+    ((0, 0), [0.01, 0.02], [-0.21, -0.31]),
+    ((0, 2), [0.03, 0.04], [-0.23, -0.33]),
+    ((1, 0), [0.11, 0.12], [-0.31, -0.41]),
+    ((1, 1), [0.12, 0.13], [-0.32, -0.42]),
+    ((1, 2), [0.13, 0.14], [-0.33, -0.43]),
+])
+def test_each_edge_takes_the_estimate_of_its_own_side(cell, slew_edges, load_edges):
+    found = grid.Estimates(along_slew=ALONG_SLEW, along_load=ALONG_LOAD)
+    assert [found.edge(*cell, "slew", side) for side in (0, 1)] == slew_edges
+    assert [found.edge(*cell, "load", side) for side in (0, 1)] == load_edges
+    # the same sides as the edge middles that the checks run
+    slews, loads = [1.0, 2.0, 4.0], [1.0, 2.0, 4.0, 8.0]
+    i, j = cell
+    assert [at[1] for at in grid.edge_middles(slews, loads, i, j, "slew")] == [loads[j], loads[j + 1]]
+    assert [at[0] for at in grid.edge_middles(slews, loads, i, j, "load")] == [slews[i], slews[i + 1]]

@@ -1,9 +1,13 @@
+import json
 import re
+from pathlib import Path
 
 import pytest
 
-from mostrain import audit, characterise, conventions, extract, spice
+from mostrain import audit, characterise, conventions, spice
 from mostrain import kit as kits
+
+BUILD = Path(__file__).resolve().parent.parent / "build"
 
 
 def session(folder, library, netlist, cell, corner):
@@ -21,8 +25,10 @@ def test_the_audit_predicts_the_fall_arc_behind_a_weaker_inner_pull_up(tmp_path)
     corner = kits.corners("hd")["tt_025"]
     cell = kit.cell("xnor2_1")
     full = library.full("xnor2_1")
-    extract.extract(kit, library, "xnor2_1", tmp_path)
-    plain = tmp_path / "extracted" / "hd" / f"{full}.spice"
+    plain = BUILD / "extracted" / "hd" / f"{full}.spice"
+    tables = characterise.table_path(BUILD, library, "nominal", corner, "xnor2_1")
+    assert plain.is_file() and tables.is_file(), "the flow tests read what the build wrote"
+    heaviest = json.loads(tables.read_text())["outputs"]["Y"]["max_capacitance"]
 
     # the inner NAND's pull-up on A, 7 % narrower
     text = plain.read_text()
@@ -36,7 +42,6 @@ def test_the_audit_predicts_the_fall_arc_behind_a_weaker_inner_pull_up(tmp_path)
     for name, netlist in (("plain", plain), ("weaker", weaker)):
         with session(tmp_path / name, library, netlist, cell, corner) as running:
             job = characterise.Job(running, cell, conventions.read(library), corner, kit.grid, kits.arc_bound("hd"), [net])
-            heaviest = job.heaviest("Y")
             state = next(one for one in job.sensitisations if one.pin == "A" and dict(one.state) == {"B": 1})
             point = (state, "fall", kit.grid["fastest_ns"] * 1e-9, heaviest)
             job.simulate([point], "grid")

@@ -4,11 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from mostrain import extract, join, kit as kits, layout
+from mostrain import join, kit as kits
 from mostrain.errors import Failure
 
 CASES = Path(__file__).parent / "cases" / "join"
 KIT = kits.load()
+BUILD = Path(__file__).resolve().parent.parent / "build"
 LIBRARY = KIT.library("hd")
 FULL = LIBRARY.full("inv_8")
 
@@ -82,9 +83,14 @@ def test_empty_device_table_fails(tmp_path):
 @pytest.mark.flow
 @pytest.mark.parametrize("library", ["hd", "hdll"])
 def test_measured_fingers_join_the_extracted_inv_8(tmp_path, library):
+    """The join of the fingers and devices that the build measured and extracted."""
     chosen = KIT.library(library)
-    layout.measure(KIT, chosen, "inv_8", tmp_path)
-    extract.extract(KIT, chosen, "inv_8", tmp_path)
+    full = chosen.full("inv_8")
+    for part in (Path("fingers", library, f"{full}.csv"), Path("extracted", library, f"{full}.spice"),
+                 Path("extracted", library, f"{full}.devices.csv")):
+        assert (BUILD / part).is_file(), f"{BUILD / part} is missing; the flow tests read what the build wrote"
+        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(BUILD / part, tmp_path / part)
     assert join.join(KIT, chosen, "inv_8", tmp_path) == "16 fingers joined to 16 devices (8 pmos, 8 nmos)"
     lines = (tmp_path / "joined" / library / f"{chosen.full('inv_8')}.csv").read_text().splitlines()
     assert len(lines) == 17 and len({line.split(",")[1] for line in lines[1:]}) == 16

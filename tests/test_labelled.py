@@ -37,23 +37,23 @@ def entry(table, simulated, slew=1e-11, load=5e-16):
     return {"slew": slew, "load": load, "table": table, "simulated": simulated}
 
 
-@pytest.mark.parametrize("share", [0.0099, -0.0099])
-def test_an_arc_passes_just_inside_one_percent(share):
+@pytest.mark.parametrize("share", [0.00399, -0.00399])
+def test_an_arc_passes_just_inside_the_bound(share):
     verdict, largest, reason = labelled.judge([entry(100e-12, 100e-12 * (1 + share))])
     assert (verdict, largest) == ("pass", 0)
     assert f"{share * 100:+.3f} %" in reason
 
 
-@pytest.mark.parametrize("share", [0.0101, -0.0101])
-def test_an_arc_fails_just_past_one_percent(share):
+@pytest.mark.parametrize("share", [0.00401, -0.00401])
+def test_an_arc_fails_just_past_the_bound(share):
     verdict, largest, reason = labelled.judge([entry(100e-12, 100e-12 * (1 + share))])
     assert (verdict, largest) == ("fail", 0)
     assert f"{share * 100:+.3f} %" in reason
 
 
-@pytest.mark.parametrize("shares, verdict", [((0.005, -0.008), "pass"), ((-0.008, 0.005), "pass"),
-                                             ((0.005, 0.012), "fail"), ((0.012, 0.005), "fail"),
-                                             ((-0.003, -0.011), "fail"), ((-0.011, -0.003), "fail")])
+@pytest.mark.parametrize("shares, verdict", [((0.002, -0.0035), "pass"), ((-0.0035, 0.002), "pass"),
+                                             ((0.002, 0.005), "fail"), ((0.005, 0.002), "fail"),
+                                             ((-0.001, -0.0045), "fail"), ((-0.0045, -0.001), "fail")])
 def test_the_largest_difference_is_picked_in_either_order(shares, verdict):
     compared = [entry(100e-12, 100e-12 * (1 + share), load=load) for share, load in zip(shares, (5e-16, 5e-14))]
     found, largest, reason = labelled.judge(compared)
@@ -166,8 +166,8 @@ def garble(path, change):
 @pytest.mark.parametrize("change, words", [
     (lambda found: found.update(hook="delvto"), "states cell sky130_fd_sc_hdll__xnor2_1, hook delvto and corner tt_025"),
     (lambda found: found["corner"].update(name="tt_100"), "corner tt_100"),
-    (lambda found: found.pop("outputs"), "lacks or misstates 'outputs'"),
-    (lambda found: found["outputs"]["Y"].update(loads=[5e-16, "heavy"]), "holds 'heavy', which is no finite number"),
+    (lambda found: found["arcs"][1].pop("index"), "arc A to Y positive_unate has no index values of its rise tables"),
+    (lambda found: found["arcs"][1]["index"]["rise"].update(loads=[5e-16, "heavy"]), "holds 'heavy', which is no finite number"),
     (lambda found: found["arcs"][1].update(states=["!B"]), "has no side state 'B'"),
     (lambda found: found["arcs"][1]["cell_rise_state"][0].__setitem__(2, 1), "comes from side state 1, not 'B'"),
     (lambda found: found["arcs"][1]["cell_rise"].pop(), "cell_rise of arc A to Y positive_unate is not 3 slews by 3 loads"),

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from mostrain import characterise, conventions, liberty
+from mostrain import characterise, conventions, grid, liberty
 from mostrain import kit as kits
 from mostrain.errors import Failure
 
@@ -84,6 +84,41 @@ def test_the_readers_report_libraries_they_complain_about(tmp_path):
     assert any("Missing or invalid direction for pin Y" in line for line in complaints)
 
 
+NETLIST = """module top (a, y);
+  input a;
+  output y;
+  sky130_fd_sc_hd__inv_8 u (.A(a), .Y(y));
+endmodule
+"""
+
+
+def test_opensta_interpolates_each_table_on_its_own_index_values(tmp_path):
+    """The hd case's fall tables carry other loads than its rise tables. At 0.5 ns and 0.5 pF, off the grid in both axes and
+    in the last interval of each, OpenSTA's delay and slew equal the project's bilinear interpolation of each table."""
+    build = tmp_path / "build"
+    place(build, "hd", "sky130_fd_sc_hd__inv_8.json")
+    path, _, _ = write(build, "hd")
+    tables = json.loads((TABLES / "sky130_fd_sc_hd__inv_8.json").read_text())
+    (arc,) = tables["arcs"]
+    assert arc["index"]["rise"]["loads"] != arc["index"]["fall"]["loads"]
+    (tmp_path / "top.v").write_text(NETLIST)
+    script = tmp_path / "dcalc.tcl"
+    script.write_text(f'read_liberty "{path}"\nread_verilog top.v\nlink_design top\nset_input_transition 0.5 [get_ports a]\n'
+                      "set_load 0.5 [get_ports y]\nreport_dcalc -from u/A -to u/Y -digits 6\n")
+    done = subprocess.run(["sta", "-no_splash", "-no_init", "-exit", str(script)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0 and not COMPLAINT.search(done.stdout + done.stderr)
+    for edge, mark in (("fall", "A ^ -> Y v"), ("rise", "A v -> Y ^")):
+        section = done.stdout.split(mark, 1)[1]
+        delay, slew = (float(re.search(rf"^{name} = (\S+)$", section, re.M)[1]) for name in ("Delay", "Slew"))
+        index = arc["index"][edge]
+        slews, loads = np.array(index["slews"]) / 1e-9, np.array(index["loads"]) / 1e-12
+        assert slews[-2] < 0.5 < slews[-1] and loads[-2] < 0.5 < loads[-1]
+        for found, name in ((delay, f"cell_{edge}"), (slew, f"{edge}_transition")):
+            expected = grid.interpolate(slews, loads, np.array(arc[name]) / 1e-9, 0.5, 0.5)
+            assert found == pytest.approx(expected, rel=1e-5, abs=0)
+    assert yosys(path, tmp_path) == (0, [], 1)
+
+
 def test_written_figures_are_in_the_header_units(written):
     library, path = written
     group = parse_liberty(path.read_text())
@@ -103,8 +138,9 @@ def test_written_figures_are_in_the_header_units(written):
         found = parent.get_groups(name)[0]
         source = tables["power" if parent is power else "arcs"][0]
         assert found.get_array("values") == pytest.approx(np.array(source[name]) / scale, rel=1e-5, abs=0)
-        assert found.get_array("index_1")[0] == pytest.approx(np.array(tables["outputs"]["Y"]["slews"]) / 1e-9, rel=1e-5, abs=0)
-        assert found.get_array("index_2")[0] == pytest.approx(np.array(tables["outputs"]["Y"]["loads"]) / 1e-12, rel=1e-5, abs=0)
+        index = source["index"][name.split("_")[1] if name.startswith("cell_") else name.split("_")[0]]
+        assert found.get_array("index_1")[0] == pytest.approx(np.array(index["slews"]) / 1e-9, rel=1e-5, abs=0)
+        assert found.get_array("index_2")[0] == pytest.approx(np.array(index["loads"]) / 1e-12, rel=1e-5, abs=0)
 
 
 def crossing(times, levels, level):
@@ -242,5 +278,14 @@ def test_a_table_written_without_its_checks_is_refused(tmp_path):
     path = place(build, "hd", "sky130_fd_sc_hd__inv_8.json")
     path.write_text(json.dumps(json.loads(path.read_text()) | {"checks": None}))
     with pytest.raises(Failure, match="without its centre and edge checks"):
+        write(build, "hd")
+    assert not (build / "lib").exists()
+
+
+def test_a_table_of_some_entries_alone_is_refused(tmp_path):
+    build = tmp_path / "build"
+    path = place(build, "hd", "sky130_fd_sc_hd__inv_8.json")
+    path.write_text(json.dumps(json.loads(path.read_text()) | {"partial": "audit", "checks": None}))
+    with pytest.raises(Failure, match="entries that the audit reads alone"):
         write(build, "hd")
     assert not (build / "lib").exists()

@@ -56,9 +56,9 @@ def copied(tmp_path, library, cell):
 
 
 # The build's playback step ran every hooked finger of its hooked cells; its rows are judged again here rather than
-# simulated a second time.
+# simulated a second time. The CI sample hooks inv_8 of hdll alone.
 @pytest.mark.flow
-@pytest.mark.parametrize("library", ["hd", "hdll"])
+@pytest.mark.parametrize("library", ["hdll"])
 def test_every_hooked_inv_8_finger_plays_back_its_derate(library):
     path = BUILD / "checks" / "playback" / f"{library}.json"
     assert path.is_file(), f"{path} is missing; the flow tests read what the build wrote"

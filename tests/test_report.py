@@ -56,7 +56,8 @@ def arc(rise, fall, sense="negative_unate", related="A"):
 def write(build, hook, corner, arcs, drift, cell="inv_8", loads=LOADS, points=(SLEWS, LOADS)):
     path = build / "tables" / "hd" / hook / corner / f"{KIT.library('hd').full(cell)}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"outputs": {"Y": {"slews": SLEWS, "loads": list(loads)}}, "arcs": arcs,
+    index = {edge: {"slews": SLEWS, "loads": list(loads)} for edge in ("rise", "fall")}
+    path.write_text(json.dumps({"arcs": [{**one, "index": index} for one in arcs],
                                 "drift": {"slews": list(points[0]), "loads": list(points[1]), "arcs": drift}}))
 
 
@@ -82,7 +83,7 @@ def placed(build, nominal, hooked, loads=LOADS):
 ])
 def test_median_least_and_greatest_in_both_orders(tmp_path, nominal, hooked):
     placed(tmp_path, nominal, hooked)
-    found = report.rows(KIT, [KIT.library("hd")], ["inv_8"], tmp_path)
+    found = report.rows(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
     assert len(found) == 3 * 4 * 2
     changed = next(row for row in found if row["hook"] == "delvto" and row["corner"] == "tt_025" and row["edge"] == "fall")
     assert (changed["median"], changed["least"], changed["greatest"]) == pytest.approx((0.05, 0.05, 0.10))
@@ -95,14 +96,14 @@ def test_median_least_and_greatest_in_both_orders(tmp_path, nominal, hooked):
 def test_unequal_index_values_fail(tmp_path):
     placed(tmp_path, NOMINAL, HOOKED, loads=(1e-15, 3e-15))
     with pytest.raises(Failure, match="index values differ"):
-        report.rows(KIT, [KIT.library("hd")], ["inv_8"], tmp_path)
+        report.rows(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
 
 
 def test_a_missing_hooked_table_fails(tmp_path):
     for corner in CORNERS:
         write(tmp_path, "nominal", corner, [arc(NOMINAL, NOMINAL)], [arc(DRIFT_NOMINAL, DRIFT_NOMINAL)])
     with pytest.raises(Failure, match="is missing"):
-        report.rows(KIT, [KIT.library("hd")], ["inv_8"], tmp_path)
+        report.rows(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
 
 
 # an arc that only one side holds: added to nominal, the hooked side lacks it, and the other way round
@@ -111,14 +112,14 @@ def test_an_arc_missing_on_either_side_fails(tmp_path, hook, side):
     placed(tmp_path, NOMINAL, HOOKED)
     edit(tmp_path, hook, "tt_025", lambda found: found["arcs"].append(arc(NOMINAL, NOMINAL, "positive_unate")))
     with pytest.raises(Failure, match=f"the {side} side has no arc A to Y positive_unate"):
-        report.rows(KIT, [KIT.library("hd")], ["inv_8"], tmp_path)
+        report.rows(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
 
 
 def test_an_arc_written_twice_fails(tmp_path):
     placed(tmp_path, NOMINAL, HOOKED)
     edit(tmp_path, "delvto", "tt_025", lambda found: found["arcs"].append(found["arcs"][0]))
     with pytest.raises(Failure, match="holds the arc A to Y negative_unate twice"):
-        report.rows(KIT, [KIT.library("hd")], ["inv_8"], tmp_path)
+        report.rows(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
 
 
 def test_arcs_of_one_pin_pair_with_two_senses_are_kept_apart(tmp_path):
@@ -136,11 +137,11 @@ def test_arcs_of_one_pin_pair_with_two_senses_are_kept_apart(tmp_path):
                 drift = [arc(DRIFT_NOMINAL, DRIFT_NOMINAL), arc(DRIFT_NOMINAL, DRIFT_NOMINAL, "positive_unate")]
             write(tmp_path, hook, corner, arcs, drift, cell="xnor2_1")
 
-    found = report.rows(KIT, [KIT.library("hd")], ["xnor2_1"], tmp_path)
+    found = report.rows(KIT, [KIT.library("hd")], {"hd": ["xnor2_1"]}, tmp_path)
     medians = {row["arc"]: row["median"] for row in found if (row["hook"], row["corner"], row["edge"]) == ("delvto", "tt_025", "rise")}
     assert medians == pytest.approx({"A to Y negative_unate": 0.05, "A to Y positive_unate": 0.20})
 
-    _, points = report.drifts(KIT, [KIT.library("hd")], ["xnor2_1"], tmp_path)
+    _, points = report.drifts(KIT, [KIT.library("hd")], {"hd": ["xnor2_1"]}, tmp_path)
     derates = {(point["arc"], point["slew"], point["load"]): point["derate"] for point in points
                if (point["hook"], point["corner"], point["edge"]) == ("delvto", "tt_025", "rise")}
     assert derates == pytest.approx({("A to Y negative_unate", 1e-11, 1e-15): 0.10, ("A to Y negative_unate", 1e-11, 2e-15): 0.10,
@@ -159,7 +160,7 @@ def drift_case(build, rises, points=(SLEWS, LOADS), nominal=DRIFT_NOMINAL):
 
 
 def drift_row(build, corner, hook="delvto"):
-    found, _ = report.drifts(KIT, [KIT.library("hd")], ["inv_8"], build)
+    found, _ = report.drifts(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, build)
     return next(row for row in found if (row["hook"], row["corner"]) == (hook, corner))
 
 
@@ -168,7 +169,7 @@ def test_derate_and_drift_by_hand(tmp_path):
     # and 40 to 42.4 ps give +20 %, +4 % and +6 %, so the drifts are +10, -1 and +1 and their median size is 1; the 1 ps
     # entry gives neither derate nor drift on either edge
     drift_case(tmp_path, {"tt_025": [[11e-12, 21e-12], [1e-12, 42e-12]], "tt_100": [[12e-12, 20.8e-12], [1e-12, 42.4e-12]]})
-    found, points = report.drifts(KIT, [KIT.library("hd")], ["inv_8"], tmp_path)
+    found, points = report.drifts(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
     assert len(found) == 3 * 4
     assert len(points) == 3 * 4 * 2 * 4
 
@@ -212,7 +213,7 @@ def test_drift_points_that_differ_between_corners_fail(tmp_path, hook):
     drift_case(tmp_path, HAND)
     edit(tmp_path, hook, "tt_100", lambda found: found["drift"].update(loads=[1e-15, 3e-15]))
     with pytest.raises(Failure, match=f"{hook} tt_100: the drift points differ from those of nominal at tt_025"):
-        report.drifts(KIT, [KIT.library("hd")], ["inv_8"], tmp_path)
+        report.drifts(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
 
 
 def test_drift_points_that_differ_between_nominal_and_a_hook_fail(tmp_path):
@@ -220,7 +221,7 @@ def test_drift_points_that_differ_between_nominal_and_a_hook_fail(tmp_path):
     for corner in CORNERS:
         edit(tmp_path, "mulu0", corner, lambda found: found["drift"].update(slews=[1e-11, 3e-11]))
     with pytest.raises(Failure, match="mulu0 tt_m40: the drift points differ"):
-        report.drifts(KIT, [KIT.library("hd")], ["inv_8"], tmp_path)
+        report.drifts(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
 
 
 @pytest.mark.parametrize("hook", ["nominal", "idmult"])
@@ -228,7 +229,7 @@ def test_a_missing_drift_block_fails(tmp_path, hook):
     drift_case(tmp_path, HAND)
     edit(tmp_path, hook, "tt_125", lambda found: found.pop("drift"))
     with pytest.raises(Failure, match=f"{hook} tt_125 holds no drift study"):
-        report.drifts(KIT, [KIT.library("hd")], ["inv_8"], tmp_path)
+        report.drifts(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
 
 
 def garble(value):
@@ -253,14 +254,14 @@ def test_a_garbled_drift_table_fails(tmp_path, change, message):
     drift_case(tmp_path, HAND)
     edit(tmp_path, "delvto", "tt_100", change)
     with pytest.raises(Failure, match=message):
-        report.drifts(KIT, [KIT.library("hd")], ["inv_8"], tmp_path)
+        report.drifts(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
 
 
 def test_an_edge_without_a_derate_fails(tmp_path):
     short = [[1e-12, 1.5e-12], [1e-12, 1.9e-12]]
     drift_case(tmp_path, {"tt_025": short}, nominal=short)
     with pytest.raises(Failure, match="rise: no drift point has a nominal delay of 2 ps or more"):
-        report.drifts(KIT, [KIT.library("hd")], ["inv_8"], tmp_path)
+        report.drifts(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
 
 
 def audit_result():
@@ -287,7 +288,7 @@ def test_the_audit_table_shows_short_study_delays_and_fails_without_the_audit(tm
 def test_the_report_writes_and_prints_the_drift_study_beside_the_hooks(tmp_path, capsys):
     placed(tmp_path, NOMINAL, HOOKED)
     audited(tmp_path)
-    report.run(KIT, [KIT.library("hd")], ["inv_8"], tmp_path)
+    report.run(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
     text = (tmp_path / "report" / "drift.md").read_text()
     assert "| hd | inv_8 | delvto | tt_100 | +0.00 |" in text
     assert len(json.loads((tmp_path / "report" / "drift.json").read_text())["points"]) == 3 * 4 * 2 * 4
@@ -299,14 +300,14 @@ def test_the_report_writes_and_prints_the_drift_study_beside_the_hooks(tmp_path,
 
 @pytest.mark.flow
 def test_a_drift_derate_equals_a_second_simulation(tmp_path):
-    """The delvto derate of hd inv_8's A to Y rise at 100 C, at the middle drift slew into the heaviest drift load, re-run
+    """The delvto derate of hdll inv_8's A to Y rise at 100 C, at the middle drift slew into the heaviest drift load, re-run
     in fresh ngspice sessions of the nominal and delvto netlists, is the report's within 0.2 percentage points."""
-    library, cell, corner = KIT.library("hd"), KIT.cell("inv_8"), kits.corners("hd")["tt_100"]
+    library, cell, corner = KIT.library("hdll"), KIT.cell("inv_8"), kits.corners("hdll")["tt_100"]
     full = library.full("inv_8")
     key = ("A", "Y", "negative_unate")
-    blocks = {hook: report.drift_block(report.tables(BUILD, "hd", hook, "tt_100", full), f"{full} {hook} tt_100")[1]
+    blocks = {hook: report.drift_block(report.tables(BUILD, "hdll", hook, "tt_100", full), f"{full} {hook} tt_100")[1]
               for hook in ("nominal", "delvto")}
-    (slews, loads), _ = report.drift_block(report.tables(BUILD, "hd", "nominal", "tt_100", full), full)
+    (slews, loads), _ = report.drift_block(report.tables(BUILD, "hdll", "nominal", "tt_100", full), full)
     row, column = len(slews) // 2, loads.index(max(loads))
     expected = report.changes(blocks["nominal"][key]["cell_rise"], blocks["delvto"][key]["cell_rise"], "case")[row][column]
     assert expected is not None
@@ -318,7 +319,7 @@ def test_a_drift_derate_equals_a_second_simulation(tmp_path):
         includes = () if hook == "nominal" else (BUILD / "devices" / "hooks.spice",)
         deck = characterise.cell_deck(library, cell, hook, corner, netlist, ports, includes)
         with spice.Session(tmp_path / hook, deck) as session:
-            job = characterise.Job(session, cell, conventions.read(library), corner, KIT.grid, kits.arc_bound("hd"))
+            job = characterise.Job(session, cell, conventions.read(library), corner, KIT.grid, kits.arc_bound("hdll"))
             group = next(group for group in job.groups if (group.pin, group.output, group.sense) == key)
             member = group.members[blocks[hook][key]["cell_rise_state"][row][column]]
             job.simulate([(member, "rise", slews[row], loads[column])], "drift")

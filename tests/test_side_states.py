@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
-from mostrain import characterise, conventions, extract, spice
+from mostrain import characterise, conventions, spice
 from mostrain import kit as kits
+
+BUILD = Path(__file__).resolve().parent.parent / "build"
 
 
 @pytest.mark.flow
@@ -10,8 +14,8 @@ def test_a2bb2oi_side_states_differ(tmp_path):
     library = kit.library("hd")
     corner = kits.corners("hd")["tt_025"]
     cell = kit.cell("a2bb2oi_1")
-    extract.extract(kit, library, "a2bb2oi_1", tmp_path)
-    netlist = tmp_path / "extracted" / "hd" / f"{library.full('a2bb2oi_1')}.spice"
+    netlist = BUILD / "extracted" / "hd" / f"{library.full('a2bb2oi_1')}.spice"
+    assert netlist.is_file(), f"{netlist} is missing; the flow tests read what the build wrote"
     ports = characterise.subckt_ports(netlist, library.full("a2bb2oi_1"))
     deck = characterise.cell_deck(library, cell, "nominal", corner, netlist, ports)
 

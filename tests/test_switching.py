@@ -113,3 +113,18 @@ def test_a_finger_on_a_dead_end_carries_no_current_and_leaves_d_alone():
     network = [finger("P1", "pmos", "A", "Y", "VPWR"), finger("P2", "pmos", "A", "Y", "E"), finger("P3", "pmos", "A", "E", "Y")]
     assert d(network, {"P1": 0.9, "P2": 0.5, "P3": 0.5}) == pytest.approx(0.9)
     assert switching.conductance(network, "Y")[1] == ["P1"]
+
+
+# A bridge P5 across two equal paths carries nothing; widen the lower finger of
+# one path by e and the bridge takes g e / (8 + 3 e) of a total near g, a share of
+# e / 8 of the output's current to within 1e-8. IDLE is 1e-9 of the total, so e
+# of 7.2e-9 leaves the bridge idle at 0.9 IDLE and 8.8e-9 makes it carry at 1.1.
+@pytest.mark.parametrize("widened, carrying", [(7.2e-9, ["P1", "P2", "P3", "P4"]),
+                                               (8.8e-9, ["P1", "P2", "P3", "P4", "P5"])])
+def test_a_finger_carries_current_just_past_the_idle_share(widened, carrying):
+    network = [finger("P1", "pmos", "A", "Y", "M"), finger("P2", "pmos", "A", "M", "VPWR"),
+               finger("P3", "pmos", "A", "Y", "N"), finger("P4", "pmos", "A", "N", "VPWR", width=1.0 + widened),
+               finger("P5", "pmos", "A", "M", "N")]
+    total, used = switching.conductance(network, "Y")
+    assert total == pytest.approx(1 / L, rel=1e-8)
+    assert used == carrying

@@ -56,6 +56,7 @@ class Bench:
                     levels[pin] = round(numbers[1] / self.vdd)
                 else:
                     ramp, input_edge = numbers[4] - numbers[2], "rise" if numbers[5] > numbers[1] else "fall"
+                    self.ramped = pin
             if leakage := re.search(r"let (\w+)_power", block):
                 values[f"{leakage[1]}_power"] = self.leakage(levels)
                 continue
@@ -105,11 +106,13 @@ def test_job_keeps_the_slowest_side_state_and_its_figures(slow_state, slow_edge,
     # the heaviest load: the faster state's 15 ps base on the slow edge's 1.5 kohm slope reaches 1.5 ns first
     fastest_ramp = found.ramp(10e-12, "rise")
     heaviest = (1.5e-9 * derate - 15e-12 - 0.2 * fastest_ramp) / 1.5e3
-    axes = result["outputs"]["Y"]
-    assert axes["max_capacitance"] == pytest.approx(heaviest, rel=1e-3, abs=0)
-    assert axes["loads"][-1] == axes["max_capacitance"]
-    # the model is linear in ramp and load, so the first index values stand
-    assert (len(axes["slews"]), len(axes["loads"])) == (GRID["slews"], GRID["loads"])
+    largest = result["outputs"]["Y"]["max_capacitance"]
+    assert largest == pytest.approx(heaviest, rel=1e-3, abs=0)
+    # the model is linear in ramp and load, so the first index values stand for every related pin and edge
+    assert len(result["grids"]) == 3 * 2
+    for axes in result["grids"]:
+        assert axes["loads"][-1] == largest
+        assert (len(axes["slews"]), len(axes["loads"])) == (GRID["slews"], GRID["loads"])
 
     assert [(entry["when"], entry["power"]) for entry in result["leakage"]] == [
         ("!A0&!A1&!S", 1e-12), ("!A0&!A1&S", 2e-12), ("!A0&A1&!S", 3e-12), ("!A0&A1&S", 4e-12),
@@ -126,6 +129,7 @@ def test_job_keeps_the_slowest_side_state_and_its_figures(slow_state, slow_edge,
             assert arc["kept_rise"] == arc["kept_fall"] == [when for when in arc["states"] if slow in when.split("&")]
             levels = {side.lower(): slow_state}
         for edge in ("rise", "fall"):
+            axes = arc["index"][edge]
             for i, slew in enumerate(axes["slews"]):
                 ramp = found.ramp(slew, "rise")
                 for j, load in enumerate(axes["loads"]):
@@ -211,11 +215,12 @@ def test_nominal_and_a_hook_share_every_index_value_that_either_needs():
     sessions = {"nominal": Counted(Bench(CORNER.vdd, 0, "rise")), "delvto": Counted(Bent(CORNER.vdd, 0, "rise"))}
     results = characterise.Job(sessions, KIT.cell("mux2i_1"), found, CORNER, GRID, (PERCENT, SECONDS)).run()
 
-    alone = plain["outputs"]["Y"]
-    nominal, hooked = (results[variant]["outputs"]["Y"] for variant in ("nominal", "delvto"))
+    alone = plain["grids"][0]
+    nominal, hooked = (results[variant]["grids"][0] for variant in ("nominal", "delvto"))
+    assert (alone["related_pin"], alone["edge"]) == (hooked["related_pin"], hooked["edge"]) == ("A0", "rise")
     assert len(alone["slews"]) == GRID["slews"]
     assert len(hooked["slews"]) > GRID["slews"]
-    assert (nominal["slews"], nominal["loads"]) == (hooked["slews"], hooked["loads"])
+    assert results["nominal"]["grids"] == results["delvto"]["grids"]
     assert sessions["nominal"].blocks == sessions["delvto"].blocks
     assert results["nominal"]["transients"] == results["delvto"]["transients"]
     assert results["nominal"]["variants"] == results["delvto"]["variants"] == ["nominal", "delvto"]
@@ -229,11 +234,37 @@ def test_nominal_and_a_hook_share_every_index_value_that_either_needs():
             assert arc["cell_rise"][i][j] == pytest.approx(bench.delay({"a1": 0}, "rise", ramp, load), rel=1e-5, abs=0)
 
 
+class Selected(Bench):
+    """The mux2i_1 bench whose delays from the select input alone bend with the input ramp, on its rise edge only."""
+
+    def delay(self, levels, edge, ramp, load):
+        bend = 4e8 * ramp ** 2 if self.ramped == "s" and edge == "rise" else 0.0
+        return super().delay(levels, edge, ramp, load) + bend
+
+
+def test_each_related_pin_and_output_edge_has_index_values_of_its_own():
+    result = characterise.Job(Selected(CORNER.vdd, 0, "rise"), KIT.cell("mux2i_1"), conventions(1.0), CORNER, GRID,
+                              (PERCENT, SECONDS)).run()["nominal"]
+    grids = {(axes["related_pin"], axes["edge"]): (axes["slews"], axes["loads"]) for axes in result["grids"]}
+    assert len(grids["S", "rise"][0]) > GRID["slews"]
+    assert grids["A0", "rise"] == grids["A1", "rise"] == grids["S", "fall"] != grids["S", "rise"]
+    assert len(grids["A0", "rise"][0]) == GRID["slews"]
+
+    # both senses of S, and its power group, carry the index values of S on each edge
+    arcs = [arc for arc in result["arcs"] if arc["related_pin"] == "S"]
+    power = next(entry for entry in result["power"] if entry["related_pin"] == "S")
+    assert [arc["timing_sense"] for arc in arcs] == ["negative_unate", "positive_unate"]
+    for edge in ("rise", "fall"):
+        for holder in (*arcs, power):
+            assert (holder["index"][edge]["slews"], holder["index"][edge]["loads"]) == grids["S", edge]
+        assert len(arcs[0][f"cell_{edge}"]) == len(grids["S", edge][0])
+
+
 def test_a_hook_on_fixed_index_values_without_checks_runs_the_table_alone():
     """The fault rebuilds leave out the centre and edge checks, which judge a table but change none of its entries."""
     found = conventions(1.0)
     placed = characterise.Job(Counted(Bench(CORNER.vdd, 0, "rise")), KIT.cell("mux2i_1"), found, CORNER, GRID, (PERCENT, SECONDS)).run()["nominal"]
-    fixed = {"Y": {"slews": placed["outputs"]["Y"]["slews"], "loads": placed["outputs"]["Y"]["loads"]}}
+    fixed = {(axes["pin"], axes["related_pin"], axes["edge"]): axes for axes in placed["grids"]}
     results = {}
     for checks in (True, False):
         results[checks] = characterise.Job(Bench(CORNER.vdd, 0, "rise"), KIT.cell("mux2i_1"), found, CORNER, GRID,
@@ -267,3 +298,24 @@ def test_inner_nets_are_the_internal_nets_that_drive_a_gate(tmp_path):
     assert characterise.inner_nets(path, "cell", ports) == ["inner"]
     with pytest.raises(characterise.Failure, match="is missing"):
         characterise.inner_nets(tmp_path / "absent.spice", "cell", ports)
+
+
+def test_a_hook_on_fixed_index_values_runs_the_entries_that_a_check_reads_alone():
+    """The fault rebuilds run the entries that their check reads and leave every other entry empty."""
+    found = conventions(1.0)
+    placed = characterise.Job(Bench(CORNER.vdd, 0, "rise"), KIT.cell("mux2i_1"), found, CORNER, GRID, (PERCENT, SECONDS)).run()["nominal"]
+    fixed = {(axes["pin"], axes["related_pin"], axes["edge"]): axes for axes in placed["grids"]}
+    corners = ("corners", lambda slews, loads: [(0, len(loads) - 1), (len(slews) - 1, 0)])
+    result = characterise.Job(Bench(CORNER.vdd, 0, "rise"), KIT.cell("mux2i_1"), found, CORNER, GRID,
+                              (PERCENT, SECONDS)).run(fixed, checks=False, entries=corners)["nominal"]
+    assert result["partial"] == "corners" and result["checks"] is None
+    assert result["entries"] == 4 * 2 * 2
+    for whole, alone in zip(placed["arcs"], result["arcs"]):
+        for edge in ("rise", "fall"):
+            for name in (f"cell_{edge}", f"{edge}_transition", f"cell_{edge}_state"):
+                wanted = [[whole[name][i][j] if (i, j) in ((0, 2), (2, 0)) else None for j in range(3)] for i in range(3)]
+                assert alone[name] == wanted
+    assert result["outputs"]["Y"]["max_capacitance"] is None
+    with pytest.raises(characterise.Failure, match="no centre and edge checks"):
+        characterise.Job(Bench(CORNER.vdd, 0, "rise"), KIT.cell("mux2i_1"), found, CORNER, GRID, (PERCENT, SECONDS)).run(
+            fixed, checks=True, entries=corners)

@@ -42,7 +42,13 @@ def test_a_garbled_or_missing_cell_table_fails(case):
 @pytest.mark.parametrize("old, new, message", [
     ("hooked = []", 'hooked = ["xnor2_1"]', "hooked names xnor2_1, which is not characterised"),
     ("hooked = []\n", "", "lacks or misstates 'hooked'"),
-    ("hooked = []\n", 'hooked = []\n[sample]\nhooked = ["inv_8"]\n', "the sample's hooked names inv_8, which is not hooked"),
+    ("hooked = []\n", 'hooked = []\n[sample]\ncharacterised = { hd = ["inv_8"] }\nhooked = { hd = ["inv_8"] }\n',
+     "the sample's hooked cells of hd names inv_8, which is not hooked"),
+    ("hooked = []\n", 'hooked = []\n[sample]\ncharacterised = { hd = ["xnor2_1"] }\nhooked = {}\n',
+     "the sample's characterised cells of hd names xnor2_1, which is not characterised"),
+    ("hooked = []\n", 'hooked = []\n[sample]\ncharacterised = { nokit = ["inv_8"] }\nhooked = {}\n',
+     "the sample's characterised cells name library nokit, which the cell table lacks"),
+    ("hooked = []\n", 'hooked = []\n[sample]\ncharacterised = { hd = ["inv_8"] }\n', "lacks or misstates 'hooked'"),
 ])
 def test_a_hooked_cell_must_be_characterised(tmp_path, old, new, message):
     table = tmp_path / "cells.toml"

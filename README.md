@@ -11,7 +11,7 @@ This release carries inv_8, xnor2_1, a2bb2oi_1 and mux2i_1 of both libraries fro
 | the main job on the built-in default (both libraries, all corners) | `make` |
 | the tests, as CI runs them | `make check` |
 
-Both create `.venv` and install the package into it on first use. `.ci/run` installs the system packages that are missing and then runs `make check`, which builds the CI sample (`mostrain --sample run`, with only inv_8 and xnor2_1 under the hooks), runs the tests, signs the sample off and prints the pending list.
+Both create `.venv` and install the package into it on first use. `.ci/run` installs the system packages that are missing and then runs `make check`, which builds the CI sample (`mostrain --sample run`), runs the tests, signs the sample off and prints the pending list. The CI sample holds the characterised cells of hd nominal, and inv_8 and xnor2_1 of hdll nominal and under the three hooks. `make signoff` signs off the rest, the full libraries of both kits, on the main job.
 
 ## Tools
 
@@ -40,7 +40,7 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | devices | `mostrain devices` | `build/devices/hooks.spice` |
 | calibrate | `mostrain calibrate` | `build/calibration/LIB.csv`, `ten_percent.csv` and `summary.md` |
 | hook | `mostrain hook` | `build/netlists/LIB/HOOK/CELL.spice` |
-| characterise | `mostrain characterise` | `build/tables/LIB/HOOK/CORNER/CELL.json`; one job per library and cell runs nominal and its hooks side by side on shared index values |
+| characterise | `mostrain characterise` | `build/tables/LIB/HOOK/CORNER/CELL.json`; one job per library, cell and corner runs nominal and its hooks side by side on shared index values |
 | liberty | `mostrain liberty` | `build/lib/LIB/HOOK/mostrain_LIB_HOOK__CORNER.lib` |
 | playback | `mostrain playback` | `build/checks/playback/LIB.json`; fails when a hooked finger misses its derate |
 | capacitance | `mostrain capacitance` | `build/checks/capacitance.json` and `.md`; fails when idmult or the replica carries capacitance |
@@ -51,18 +51,19 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | size | `mostrain size` | K in `models/derate.toml`; not part of `mostrain run` |
 | pending | `mostrain pending` | prints the open items and fails if an accuracy gate stands among them |
 
-The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, `-j` sets the number of parallel jobs, and `--sample` hooks only the cells that `cells.toml` names under `[sample]`. `mostrain calibrate --cell` calibrates the fingers of the named cells again and keeps the other rows of the table, and `mostrain characterise --no-checks` runs hooks alone on the nominal index values without their centre and edge checks, as the rebuilds of the planted faults do; Liberty is not written from such tables. CELL in a file name is the kit's full name, such as `sky130_fd_sc_hd__inv_8`. The paths step exists as a command that says it is not built yet.
+The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, and `--sample` takes the cells of the CI sample that `cells.toml` names under `[sample]`. `-j` sets the number of cores, against which `mostrain characterise` counts each ngspice process of a job. `mostrain calibrate --cell` calibrates the fingers of the named cells again and keeps the other rows of the table. `mostrain characterise --no-checks` runs hooks alone on the nominal index values without their centre and edge checks, and with `--entries audit` or `--entries labelled` it runs only the entries that that check reads, as the rebuilds of the planted faults do. Liberty is not written from such tables. CELL in a file name is the kit's full name, such as `sky130_fd_sc_hd__inv_8`. The paths step exists as a command that says it is not built yet.
 
 ## Sign-off
 
 | configuration | judges | run by |
 |---|---|---|
 | `signoff/hd.toml`, `signoff/hdll.toml` | the nominal libraries of all six cells | `make signoff`, which then writes `build/report/cells.md` |
-| `signoff/ci_hd.toml`, `signoff/ci_hdll.toml` | the CI sample, which is the same six cells | `make check` |
+| `signoff/ci_hd.toml` | the CI sample of hd, all six cells | `make check` |
+| `signoff/ci_hdll.toml` | the CI sample of hdll, inv_8 and xnor2_1 | `make check` |
 | `signoff/hd_hooked.toml`, `signoff/hdll_hooked.toml`, with `-D hook=mulu0`, `delvto` or `idmult` | the hooked libraries of all six cells, with the planted faults | `make signoff` |
-| `signoff/ci_hd_hooked.toml`, `signoff/ci_hdll_hooked.toml`, with `-D hook=...` | the hooked CI sample, inv_8 and xnor2_1, with the planted faults | `make check` |
+| `signoff/ci_hdll_hooked.toml`, with `-D hook=...` | the hooked CI sample, inv_8 and xnor2_1 of hdll, with the three planted faults | `make check` |
 
-Each includes its locked limits file, which is copied unchanged from the shared lock. Each names the netlist of its hook under `build/netlists/`, so `signoff` simulates the very netlist that was characterised. A cell that is not characterised yet is left out of the written library and stands in `signoff/pending` by name.
+Each includes its locked limits file, which is copied unchanged from the shared lock. The lock still holds `signoff/ci_hd_hooked.limits.toml`, which no configuration includes since the hooked CI sample left hd. Each names the netlist of its hook under `build/netlists/`, so `signoff` simulates the very netlist that was characterised. A cell that is not characterised yet is left out of the written library and stands in `signoff/pending` by name.
 
 ## Documents
 
