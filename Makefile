@@ -23,7 +23,7 @@ ci-sample: $(VENV)/installed
 	$(MOSTRAIN) -j $(JOBS) --sample run
 
 test: $(VENV)/installed
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q --durations=10 tests
 
 CI_CONFIGS := ci_hd ci_hdll $(addprefix ci_hdll_hooked-,$(HOOKS))
 FULL_CONFIGS := hd hdll $(addprefix hd_hooked-,$(HOOKS)) $(addprefix hdll_hooked-,$(HOOKS))

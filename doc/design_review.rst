@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before it was built and once when it was revised for cost. The first review's findings are DR1 to DR11, the cases of the second review, which were found by reading alone, are R1 to R4, and those of the review of the cost revision are RC1 to RC5. Each row states the failing case in short, the fix that the design now carries, and the test or run that covers it. A row whose part is not built yet names the part that will carry its test and the row of ``signoff/pending`` that keeps it open.
+The plan was reviewed twice before it was built and twice when it was revised for cost. The first review's findings are DR1 to DR11, the cases of the second review, which were found by reading alone, are R1 to R4, those of the review of the cost revision are RC1 to RC5, and those of the review of the second cost revision are RB1 to RB4. Each row states the failing case in short, the fix that the design now carries, and the test or run that covers it. A row whose part is not built yet names the part that will carry its test and the row of ``signoff/pending`` that keeps it open.
 
 First review
 ------------
@@ -137,3 +137,34 @@ After inv_8 was built, characterisation cost about four transients per written e
      - The LOD fault moves hdll xnor2_1 F10 only if the declared SAREF exceeds about 0.69 um.
      - The model is never changed for the fault. If F10 does not move, another asymmetric PMOS finger that drives an arc alone is taken, or the miss is listed.
      - With the declared SAREF of 1.1 um F10 moves, so it stays the finger of F3. Its derate is 0.9657 clean and 0.9786 under the far-edge reading (the hand calculation under R1, and a flow test of ``tests/test_labelled.py`` that measures a patched copy). In ``make signoff`` on the main job of commit 34b4b0d, F3 made the A to Y arc re-simulated from the labels differ from the rebuilt table by +1.154 % (mulu0), +1.159 % (delvto) and +1.152 % (idmult) at 10 ps into 44.6 fF, against 1 %, and the B to Y arc by +1.142 to +1.146 %. Every hook's derate moves, so F3 turns the passing check into a failing one under all three. The margin is small, about 0.15 % past the bound, and lies at the heaviest load.
+
+Review of the second cost revision
+----------------------------------
+
+The CI run of the four combinational cells took 74 minutes on two cores, and the plan was revised again: index values per related pin and output edge, jobs per corner, a smaller hooked CI sample and faster tests. The three-state and sequential rows were made concrete at the same time. The cases of this review are RB1 to RB4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - RB1
+     - Recomputed from the plan's own figures, the revised CI sample with einvp_2 and dfrtp_1 came to 57 to 65 minutes on two cores, the time-step study saved nothing, and the full build was quoted in wall time.
+     - The levers counted are the hooked sample in one library, grids per related pin and output edge, fault rebuilds of the entries their checks read, tests that read the build, and a nominal sample of hd's cells with inv_8 and xnor2_1 of hdll, each measured. Jobs are split per corner and run their variants side by side.
+     - The CI run of commit e99e0af took 38.4 minutes on two cores, and its stage times are in ``reports/timing.md`` with the estimate for the design's CI sample, about 45.8 minutes, which stays on ``signoff/pending`` (``mostrain:budget:ci``). On the main job of the same commit the entries fell by 27 % against commit 34b4b0d on the same cells, every check within half the bound. ``tests/test_tables.py`` gives two pins of mux2i_1 different curvatures and finds different index values for them and shared ones for both senses of S, ``tests/test_liberty.py`` has OpenSTA read a table with its own index values and interpolate off its grid in the last interval of both axes, and ``tests/test_rebuild.py`` shows that the fault rebuilds give the full build's entries within 0.01 %.
+   * - RB2
+     - A hooked CI sample of inv_8 in hd and xnor2_1 in hdll holds no library with both cells under one hook, so the hooked CI path cannot be timed.
+     - The hooked CI sample is inv_8 and xnor2_1 of hdll, which carry F1, F2 and F3.
+     - ``cells.toml`` (``[sample]``) and ``signoff/ci_hdll_hooked.toml``, whose three faults were caught under every hook in the CI run named under RB1. ``signoff/ci_hd_hooked.toml`` is gone. The mapping of every written library and the hooked CI path are not built yet (``mostrain:paths:design`` and ``mostrain:paths:hooked``).
+   * - RB3
+     - dfrtp_1 lost its own step study, and a step chosen on the combinational cells would fail its own bisection check.
+     - dfrtp_1's step is chosen by its own figure, the bisection answers at the corners of its 3 by 3 tables against a fine reference.
+     - Not built. dfrtp_1 and its study stand on ``signoff/pending`` (``mostrain:arcs:sequential``).
+   * - RB4
+     - F3 was caught on the arc by 0.154 % past a 1 % bound, so a small change of options or grid could hide it.
+     - The labelled-arc bound is 0.4 %.
+     - ``tests/test_labelled.py`` passes differences of ±0.399 % and fails ±0.401 %. On the main job of commit e99e0af the check differed from the hooked table by at most 0.076 % clean, and under F3 by +1.158 to +1.165 % (A to Y) and +1.073 to +1.091 % (B to Y) under the three hooks (``reports/faults.md``), so both keep at least 0.32 % from the bound.
+

@@ -298,7 +298,7 @@ class Flow:
 
     def summary(self):
         from mostrain import summary
-        summary.run(self.kit, self.libraries, self.per_library("characterised"), self.build)
+        summary.run(self.kit, self.libraries, self.per_library("characterised"), self.build, self.per_library("hooked"))
 
     def audit(self):
         from mostrain import audit
@@ -307,7 +307,7 @@ class Flow:
 
     def labelled(self):
         from mostrain import labelled
-        labelled.run(self.kit, self.libraries, [hook for hook in self.hooks if hook != "nominal"], self.build)
+        labelled.run(self.kit, self.libraries, [hook for hook in self.hooks if hook != "nominal"], self.build, jobs=self.jobs)
 
     def liberty(self):
         from mostrain import liberty

@@ -1,3 +1,4 @@
+import concurrent.futures
 import dataclasses
 import json
 import math
@@ -349,11 +350,11 @@ def arcs(kit, labels, hook_name, build):
     return results
 
 
-def run(kit, libraries, hooks, build, folder=FOLDER):
+def run(kit, libraries, hooks, build, folder=FOLDER, jobs=1):
     """Compare every labelled file of the given libraries with the measurement, and re-simulate its arcs under each hook.
 
-    Prints a line for each file and each arc, writes build/labelled/LIB/HOOK.json for each hook, and raises one Failure
-    after every part has run and printed."""
+    The hooks of one file run side by side, up to jobs at a time. Prints a line for each file and each arc, writes
+    build/labelled/LIB/HOOK.json for each hook, and raises one Failure after every part has run and printed."""
     names = [library.name for library in libraries]
     paths = sorted(Path(folder).glob("*.toml"))
     records = {(name, hook_name): {"library": name, "hook": hook_name, "corner": CORNER, "limit": ARC_LIMIT, "distances": [], "arcs": []}
@@ -376,10 +377,12 @@ def run(kit, libraries, hooks, build, folder=FOLDER):
             verdict, reason = "fail", str(error)
             disagree.append(f"{labels.library} {labels.cell}")
         print(f"labelled fingers {labels.library} {labels.cell}: {verdict}, {reason}", flush=True)
-        for hook_name in hooks:
+        with concurrent.futures.ProcessPoolExecutor(max(1, min(jobs, len(hooks) or 1))) as pool:
+            found = list(pool.map(arcs, *zip(*[(kit, labels, hook_name, build) for hook_name in hooks]))) if hooks else []
+        for hook_name, hooked in zip(hooks, found):
             records[labels.library, hook_name]["distances"].append(
                 {"file": str(path), "cell": labels.cell, "verdict": verdict, "reason": reason})
-            for result in arcs(kit, labels, hook_name, build):
+            for result in hooked:
                 print(line(result), flush=True)
                 records[labels.library, hook_name]["arcs"].append(result)
                 results.append(result)

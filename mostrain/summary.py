@@ -9,12 +9,14 @@ from mostrain import kit as kits
 from mostrain.errors import Failure
 
 HOOK = "nominal"
+HOOKED = ("mulu0", "delvto", "idmult")
 KIT_CORNERS = ("tt_025", "tt_100")
 
 
-def job(build, library, corner, full):
-    """A job's figures, with its largest check and the largest difference between a check and its estimate, as shares of the bound."""
-    path = Path(build, "tables", library, HOOK, corner, f"{full}.json")
+def job(build, library, corner, full, hook=HOOK):
+    """A job's figures for one variant, with its largest check and the largest difference between a check and its estimate,
+    as shares of the bound."""
+    path = Path(build, "tables", library, hook, corner, f"{full}.json")
     bound = kits.arc_bound(library)
     try:
         found = json.loads(path.read_text())
@@ -71,7 +73,8 @@ def arc_errors(build, library):
     return worst
 
 
-def rows(kit, libraries, cells, build):
+def rows(kit, libraries, cells, build, hooked=None):
+    """One row per characterised cell, with its nominal jobs and, for a cell that hooked names, the jobs of each hook."""
     found = []
     for library in libraries:
         corners = kits.corners(library.name)
@@ -85,7 +88,9 @@ def rows(kit, libraries, cells, build):
             for corner, median in medians.items():
                 if full not in median:
                     raise Failure(f"the reference table of {library.name} at {corner} holds no entry of {full}")
-            found.append({"library": library.name, "cell": cell, "jobs": jobs, "error": errors[full],
+            hooks = {(hook, corner): job(build, library.name, corner, full, hook)
+                     for hook in HOOKED if cell in (hooked or {}).get(library.name, ()) for corner in corners}
+            found.append({"library": library.name, "cell": cell, "jobs": jobs, "hooks": hooks, "error": errors[full],
                           "medians": {corner: median[full] for corner, median in medians.items()}})
     return found
 
@@ -122,11 +127,18 @@ def markdown(found, run):
                          f"{one['transients_per_entry']:.2f} | {spent.get('screening', 0)} | {spent.get('centres', 0)} | {spent.get('edges', 0)} | "
                          f"{sum(axes.get('estimated_centres', 0) for axes in one['grids'])} | "
                          f"{one['seconds']:.1f} | {one['checks']} | {one['largest_check']:.2f} | {one['off_estimate']:.2f} | {kept or 'one state per group'} |")
+    hooked = [(row, key, one) for row in found for key, one in row.get("hooks", {}).items()]
+    if hooked:
+        lines += ["", "The hooks run in the jobs of nominal, on its points, and each judges its own tables at the same checks.", "",
+                  "| library | cell | hook | corner | checks | largest check | off estimate |", "|---|---|---|---|---:|---:|---:|"]
+        for row, (hook, corner), one in hooked:
+            lines.append(f"| {row['library']} | {row['cell']} | {hook} | {corner} | {one['checks']} | {one['largest_check']:.2f} | "
+                         f"{one['off_estimate']:.2f} |")
     return "\n".join(lines) + "\n"
 
 
-def run(kit, libraries, cells, build):
-    text = markdown(rows(kit, libraries, cells, build), files.revision())
+def run(kit, libraries, cells, build, hooked=None):
+    text = markdown(rows(kit, libraries, cells, build, hooked), files.revision())
     path = Path(build, "report", "cells.md")
     files.replace(path, text)
     print(text, end="", flush=True)

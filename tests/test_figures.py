@@ -95,7 +95,8 @@ def control(library, tables):
                   f"meas tran well_{edge} integ i(vpb) from=0.5e-9 to={second - 0.5e-9:.6g}"]
 
     # output transitions at max_capacitance on the fastest slew
-    pwl, second = edges("fall", vdd, index["rise"]["slews"][0] * derate / (UPPER - LOWER), 12e-9)
+    # at the maximum transition the time constant is about 1.1 ns, so 8 ns settles the output far within 1 %
+    pwl, second = edges("fall", vdd, index["rise"]["slews"][0] * derate / (UPPER - LOWER), 8e-9)
     lower, upper = LOWER * vdd, UPPER * vdd
     lines += [f"alter @va[pwl] = [ {pwl} ]", f"alter cload = {tables['outputs']['Y']['max_capacitance']:.6g}", f"tran 1e-12 {second * 2:.6g} 0 2e-12",
               f"meas tran raw_rise trig v(y) val={lower:g} rise=1 targ v(y) val={upper:g} rise=1",
@@ -104,8 +105,8 @@ def control(library, tables):
     return "\n".join(lines)
 
 
-# nominal in both libraries, and two hooks whose devices differ from the kit's
-@pytest.fixture(scope="module", params=[("hd", "nominal"), ("hdll", "nominal"), ("hdll", "delvto"), ("hdll", "idmult")])
+# nominal in hd, and two hooks of hdll whose devices differ from the kit's, which read hdll's conventions
+@pytest.fixture(scope="module", params=[("hd", "nominal"), ("hdll", "delvto"), ("hdll", "idmult")])
 def simulated(request, tmp_path_factory):
     """The built tables of one library's inv_8 at tt_025 under one hook, and the figures of this file's own simulation."""
     library, hook = request.param

@@ -85,3 +85,16 @@ def test_a_job_without_readable_checks_fails(build, change, message):
     path.write_text(json.dumps(json.loads(path.read_text()) | change))
     with pytest.raises(Failure, match=message):
         summary.job(build, "hd", "tt_025", "sky130_fd_sc_hd__inv_8")
+
+
+def test_a_hooks_job_is_read_from_its_own_table(build):
+    """The hook's table holds only the second check of the nominal case, -0.25 of the bound against an estimate of -0.5."""
+    nominal = build / "tables" / "hd" / "nominal" / "tt_025" / "sky130_fd_sc_hd__inv_8.json"
+    hooked = build / "tables" / "hd" / "mulu0" / "tt_025" / "sky130_fd_sc_hd__inv_8.json"
+    with pytest.raises(Failure, match="mulu0/tt_025/sky130_fd_sc_hd__inv_8.json is missing"):
+        summary.job(build, "hd", "tt_025", "sky130_fd_sc_hd__inv_8", "mulu0")
+    hooked.parent.mkdir(parents=True)
+    found = json.loads(nominal.read_text())
+    hooked.write_text(json.dumps(found | {"checks": found["checks"][1:]}))
+    figures = summary.job(build, "hd", "tt_025", "sky130_fd_sc_hd__inv_8", "mulu0")
+    assert (figures["checks"], figures["largest_check"], figures["off_estimate"]) == (1, pytest.approx(0.25, rel=1e-9), pytest.approx(0.25, rel=1e-9))

@@ -1,105 +1,105 @@
 # Delay derate by hook
 
-Delay change of each hook against nominal, hooked over nominal less one, at every table entry of every arc whose nominal delay is 2 ps or more. Nominal and the hook share their index values, so every change is the ratio of two runs at the same point. Written by `mostrain report` from the tables of the build at commit fd992de; the figures per arc are in build/report/arcs.md.
+Delay change of each hook against nominal, hooked over nominal less one, at every table entry of every arc whose nominal delay is 2 ps or more. Nominal and the hook share their index values, so every change is the ratio of two runs at the same point. Written by `mostrain report` from the tables of the build at commit e99e0af; the figures per arc are in build/report/arcs.md.
 
 | library | cell | hook | corner | rise median % | rise least % | rise greatest % | fall median % | fall least % | fall greatest % | entries |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|
-| hd | inv_8 | mulu0 | tt_m40 | +1.25 | +1.12 | +2.71 | +0.01 | -1.26 | +0.17 | 501 |
-| hd | inv_8 | delvto | tt_m40 | +2.62 | +1.67 | +4.77 | -0.02 | -9.22 | +0.09 | 501 |
-| hd | inv_8 | idmult | tt_m40 | +0.98 | +0.81 | +2.57 | +0.01 | -0.79 | +0.14 | 501 |
-| hd | inv_8 | mulu0 | tt_025 | +1.63 | +1.23 | +2.67 | +0.00 | -7.00 | +0.19 | 497 |
-| hd | inv_8 | delvto | tt_025 | +2.36 | +1.49 | +4.58 | -0.06 | -26.34 | +0.04 | 497 |
-| hd | inv_8 | idmult | tt_025 | +1.18 | +1.08 | +2.60 | +0.00 | -4.70 | +0.15 | 497 |
-| hd | inv_8 | mulu0 | tt_100 | +1.98 | +1.37 | +2.62 | -0.00 | -50.04 | +0.21 | 503 |
-| hd | inv_8 | delvto | tt_100 | +2.01 | +1.35 | +4.84 | -0.07 | -109.89 | +0.06 | 503 |
-| hd | inv_8 | idmult | tt_100 | +1.55 | +1.24 | +2.65 | -0.00 | -35.05 | +0.17 | 503 |
-| hd | inv_8 | mulu0 | tt_125 | +2.05 | +1.39 | +3.06 | -0.00 | -29.21 | +0.21 | 506 |
-| hd | inv_8 | delvto | tt_125 | +1.91 | +1.29 | +5.12 | -0.10 | -56.04 | +0.05 | 506 |
-| hd | inv_8 | idmult | tt_125 | +1.67 | +1.27 | +2.61 | -0.00 | -20.40 | +0.17 | 506 |
-| hd | xnor2_1 | mulu0 | tt_m40 | +1.65 | +0.74 | +3.73 | +0.20 | -0.20 | +3.34 | 1120 |
-| hd | xnor2_1 | delvto | tt_m40 | +2.07 | +1.05 | +4.48 | +0.20 | -0.42 | +5.77 | 1120 |
-| hd | xnor2_1 | idmult | tt_m40 | +1.44 | +0.60 | +3.54 | +0.17 | -0.16 | +3.16 | 1120 |
-| hd | xnor2_1 | mulu0 | tt_025 | +1.51 | +0.45 | +3.61 | +0.17 | -0.49 | +3.10 | 1344 |
-| hd | xnor2_1 | delvto | tt_025 | +1.71 | -0.97 | +3.60 | +0.12 | -2.45 | +5.88 | 1344 |
-| hd | xnor2_1 | idmult | tt_025 | +1.32 | +0.39 | +3.55 | +0.15 | -0.32 | +3.00 | 1344 |
-| hd | xnor2_1 | mulu0 | tt_100 | +1.48 | -0.67 | +3.49 | +0.14 | -2.24 | +3.50 | 1344 |
-| hd | xnor2_1 | delvto | tt_100 | +1.44 | -3.07 | +2.88 | +0.07 | -5.26 | +5.74 | 1344 |
-| hd | xnor2_1 | idmult | tt_100 | +1.30 | -0.39 | +3.53 | +0.13 | -1.60 | +2.83 | 1344 |
-| hd | xnor2_1 | mulu0 | tt_125 | +1.52 | -1.02 | +3.39 | +0.13 | -2.76 | +3.86 | 1248 |
-| hd | xnor2_1 | delvto | tt_125 | +1.37 | -3.34 | +2.75 | +0.06 | -5.47 | +5.81 | 1248 |
-| hd | xnor2_1 | idmult | tt_125 | +1.33 | -0.65 | +3.52 | +0.12 | -2.01 | +2.81 | 1248 |
-| hd | a2bb2oi_1 | mulu0 | tt_m40 | +4.54 | +1.81 | +6.61 | +1.34 | -0.87 | +7.26 | 1040 |
-| hd | a2bb2oi_1 | delvto | tt_m40 | +5.71 | +1.69 | +8.15 | +1.76 | -2.89 | +9.43 | 1040 |
-| hd | a2bb2oi_1 | idmult | tt_m40 | +3.91 | +1.29 | +5.75 | +1.09 | -0.76 | +6.31 | 1040 |
-| hd | a2bb2oi_1 | mulu0 | tt_025 | +4.49 | +1.40 | +6.54 | +1.28 | -1.41 | +7.00 | 1040 |
-| hd | a2bb2oi_1 | delvto | tt_025 | +4.74 | -0.58 | +9.59 | +1.26 | -5.30 | +10.16 | 1040 |
-| hd | a2bb2oi_1 | idmult | tt_025 | +3.87 | +1.26 | +5.74 | +1.08 | -0.97 | +6.15 | 1040 |
-| hd | a2bb2oi_1 | mulu0 | tt_100 | +4.59 | +0.01 | +6.43 | +1.18 | -3.26 | +6.71 | 1040 |
-| hd | a2bb2oi_1 | delvto | tt_100 | +3.81 | -3.16 | +8.91 | +0.84 | -7.41 | +8.82 | 1040 |
-| hd | a2bb2oi_1 | idmult | tt_100 | +3.85 | +0.24 | +5.72 | +1.01 | -2.38 | +5.99 | 1040 |
-| hd | a2bb2oi_1 | mulu0 | tt_125 | +4.62 | -0.51 | +6.39 | +1.14 | -3.94 | +6.62 | 1040 |
-| hd | a2bb2oi_1 | delvto | tt_125 | +3.59 | -3.64 | +8.62 | +0.74 | -7.64 | +8.50 | 1040 |
-| hd | a2bb2oi_1 | idmult | tt_125 | +3.94 | -0.15 | +5.72 | +0.98 | -2.90 | +5.94 | 1040 |
-| hd | mux2i_1 | mulu0 | tt_m40 | +2.39 | +0.87 | +6.21 | -0.01 | -0.92 | +7.02 | 1040 |
-| hd | mux2i_1 | delvto | tt_m40 | +3.43 | +0.52 | +7.57 | -0.17 | -2.64 | +12.98 | 1040 |
-| hd | mux2i_1 | idmult | tt_m40 | +1.90 | +0.73 | +5.38 | -0.01 | -0.78 | +6.63 | 1040 |
-| hd | mux2i_1 | mulu0 | tt_025 | +2.60 | -0.16 | +6.15 | -0.02 | -1.65 | +6.30 | 1040 |
-| hd | mux2i_1 | delvto | tt_025 | +3.23 | -3.38 | +8.81 | -0.16 | -6.69 | +13.08 | 1040 |
-| hd | mux2i_1 | idmult | tt_025 | +2.17 | +0.02 | +5.38 | -0.01 | -1.15 | +6.07 | 1040 |
-| hd | mux2i_1 | mulu0 | tt_100 | +2.77 | -2.45 | +6.06 | -0.03 | -3.46 | +7.19 | 1040 |
-| hd | mux2i_1 | delvto | tt_100 | +2.99 | -7.25 | +8.40 | -0.15 | -7.96 | +12.07 | 1040 |
-| hd | mux2i_1 | idmult | tt_100 | +2.36 | -1.63 | +5.38 | -0.02 | -2.53 | +5.50 | 1040 |
-| hd | mux2i_1 | mulu0 | tt_125 | +2.80 | -3.22 | +6.02 | -0.03 | -3.86 | +7.76 | 1040 |
-| hd | mux2i_1 | delvto | tt_125 | +2.88 | -7.78 | +8.07 | -0.15 | -7.65 | +11.86 | 1040 |
-| hd | mux2i_1 | idmult | tt_125 | +2.40 | -2.21 | +5.38 | -0.02 | -2.83 | +5.74 | 1040 |
-| hdll | inv_8 | mulu0 | tt_m40 | +1.02 | +0.85 | +2.39 | +0.02 | -1.33 | +0.14 | 509 |
-| hdll | inv_8 | delvto | tt_m40 | +2.13 | +1.33 | +3.52 | -0.02 | -17.99 | +0.07 | 509 |
-| hdll | inv_8 | idmult | tt_m40 | +0.98 | +0.70 | +2.45 | +0.02 | -1.02 | +0.13 | 509 |
-| hdll | inv_8 | mulu0 | tt_025 | +1.19 | +1.02 | +2.45 | +0.01 | -12.32 | +0.17 | 504 |
-| hdll | inv_8 | delvto | tt_025 | +2.03 | +1.31 | +3.42 | -0.05 | -58.21 | +0.04 | 504 |
-| hdll | inv_8 | idmult | tt_025 | +1.06 | +0.92 | +2.44 | +0.01 | -10.13 | +0.15 | 504 |
-| hdll | inv_8 | mulu0 | tt_100 | +1.46 | +1.13 | +2.47 | +0.00 | -30.84 | +0.18 | 505 |
-| hdll | inv_8 | delvto | tt_100 | +1.86 | +1.21 | +3.25 | -0.07 | -84.66 | +0.03 | 505 |
-| hdll | inv_8 | idmult | tt_100 | +1.26 | +1.07 | +2.45 | +0.00 | -26.10 | +0.16 | 505 |
-| hdll | inv_8 | mulu0 | tt_125 | +1.55 | +1.18 | +2.51 | +0.00 | -18.57 | +0.17 | 508 |
-| hdll | inv_8 | delvto | tt_125 | +1.80 | +1.22 | +3.27 | -0.07 | -45.35 | +0.05 | 508 |
-| hdll | inv_8 | idmult | tt_125 | +1.35 | +1.11 | +2.47 | +0.00 | -15.74 | +0.16 | 508 |
-| hdll | xnor2_1 | mulu0 | tt_m40 | +1.44 | +0.58 | +3.06 | +0.19 | -0.18 | +2.86 | 960 |
-| hdll | xnor2_1 | delvto | tt_m40 | +1.76 | +0.82 | +3.54 | +0.21 | -0.34 | +3.80 | 960 |
-| hdll | xnor2_1 | idmult | tt_m40 | +1.44 | +0.53 | +3.11 | +0.19 | -0.18 | +2.95 | 960 |
-| hdll | xnor2_1 | mulu0 | tt_025 | +1.48 | +0.59 | +3.07 | +0.20 | -0.20 | +2.83 | 960 |
-| hdll | xnor2_1 | delvto | tt_025 | +1.59 | +0.26 | +3.10 | +0.17 | -0.59 | +3.96 | 960 |
-| hdll | xnor2_1 | idmult | tt_025 | +1.44 | +0.53 | +3.06 | +0.19 | -0.20 | +2.86 | 960 |
-| hdll | xnor2_1 | mulu0 | tt_100 | +1.46 | +0.24 | +3.09 | +0.20 | -0.49 | +2.74 | 1040 |
-| hdll | xnor2_1 | delvto | tt_100 | +1.42 | -0.81 | +2.69 | +0.12 | -1.79 | +3.87 | 1040 |
-| hdll | xnor2_1 | idmult | tt_100 | +1.40 | +0.23 | +3.05 | +0.19 | -0.43 | +2.74 | 1040 |
-| hdll | xnor2_1 | mulu0 | tt_125 | +1.50 | +0.09 | +3.07 | +0.19 | -0.73 | +2.70 | 960 |
-| hdll | xnor2_1 | delvto | tt_125 | +1.37 | -1.08 | +2.55 | +0.11 | -2.16 | +3.83 | 960 |
-| hdll | xnor2_1 | idmult | tt_125 | +1.44 | +0.10 | +3.01 | +0.18 | -0.63 | +2.69 | 960 |
-| hdll | a2bb2oi_1 | mulu0 | tt_m40 | +3.95 | +1.32 | +5.60 | +1.08 | -0.86 | +5.75 | 936 |
-| hdll | a2bb2oi_1 | delvto | tt_m40 | +4.93 | +1.90 | +6.62 | +1.48 | -1.86 | +6.32 | 936 |
-| hdll | a2bb2oi_1 | idmult | tt_m40 | +3.92 | +1.15 | +5.66 | +1.03 | -0.86 | +5.82 | 936 |
-| hdll | a2bb2oi_1 | mulu0 | tt_025 | +4.04 | +1.67 | +5.70 | +1.18 | -0.90 | +5.76 | 864 |
-| hdll | a2bb2oi_1 | delvto | tt_025 | +4.47 | +1.16 | +6.21 | +1.29 | -2.70 | +6.81 | 864 |
-| hdll | a2bb2oi_1 | idmult | tt_025 | +3.96 | +1.47 | +5.66 | +1.14 | -0.89 | +5.73 | 864 |
-| hdll | a2bb2oi_1 | mulu0 | tt_100 | +4.07 | +1.39 | +5.76 | +1.23 | -1.26 | +5.69 | 864 |
-| hdll | a2bb2oi_1 | delvto | tt_100 | +3.93 | -0.03 | +6.82 | +1.06 | -3.45 | +6.57 | 864 |
-| hdll | a2bb2oi_1 | idmult | tt_100 | +3.91 | +1.38 | +5.66 | +1.18 | -1.11 | +5.61 | 864 |
-| hdll | a2bb2oi_1 | mulu0 | tt_125 | +4.07 | +1.20 | +5.76 | +1.24 | -1.58 | +5.65 | 864 |
-| hdll | a2bb2oi_1 | delvto | tt_125 | +3.74 | -0.38 | +6.72 | +0.99 | -3.79 | +6.27 | 864 |
-| hdll | a2bb2oi_1 | idmult | tt_125 | +3.93 | +1.20 | +5.65 | +1.20 | -1.40 | +5.58 | 864 |
-| hdll | mux2i_1 | mulu0 | tt_m40 | +1.84 | +0.73 | +4.88 | -0.02 | -0.74 | +6.00 | 936 |
-| hdll | mux2i_1 | delvto | tt_m40 | +2.65 | +0.74 | +5.74 | -0.17 | -1.57 | +8.69 | 936 |
-| hdll | mux2i_1 | idmult | tt_m40 | +1.79 | +0.66 | +4.94 | -0.01 | -0.73 | +6.20 | 936 |
-| hdll | mux2i_1 | mulu0 | tt_025 | +2.05 | +0.61 | +4.99 | -0.02 | -0.78 | +5.79 | 1008 |
-| hdll | mux2i_1 | delvto | tt_025 | +2.49 | -0.46 | +5.74 | -0.18 | -2.48 | +8.99 | 1008 |
-| hdll | mux2i_1 | idmult | tt_025 | +1.95 | +0.62 | +4.95 | -0.02 | -0.76 | +5.87 | 1008 |
-| hdll | mux2i_1 | mulu0 | tt_100 | +2.23 | -0.15 | +5.05 | -0.03 | -1.23 | +5.43 | 864 |
-| hdll | mux2i_1 | delvto | tt_100 | +2.40 | -2.37 | +6.30 | -0.17 | -3.77 | +8.59 | 864 |
-| hdll | mux2i_1 | idmult | tt_100 | +2.13 | -0.03 | +4.97 | -0.03 | -1.06 | +5.46 | 864 |
-| hdll | mux2i_1 | mulu0 | tt_125 | +2.26 | -0.48 | +5.06 | -0.04 | -1.47 | +5.30 | 864 |
-| hdll | mux2i_1 | delvto | tt_125 | +2.32 | -2.86 | +6.24 | -0.17 | -3.91 | +8.40 | 864 |
-| hdll | mux2i_1 | idmult | tt_125 | +2.16 | -0.32 | +4.97 | -0.03 | -1.28 | +5.32 | 864 |
+| hd | inv_8 | mulu0 | tt_m40 | +1.37 | +1.12 | +2.71 | +0.01 | -1.26 | +0.17 | 388 |
+| hd | inv_8 | delvto | tt_m40 | +2.57 | +1.67 | +4.77 | -0.02 | -9.22 | +0.09 | 388 |
+| hd | inv_8 | idmult | tt_m40 | +1.20 | +0.81 | +2.57 | +0.01 | -0.79 | +0.14 | 388 |
+| hd | inv_8 | mulu0 | tt_025 | +1.67 | +1.23 | +2.67 | +0.00 | -7.00 | +0.19 | 397 |
+| hd | inv_8 | delvto | tt_025 | +2.33 | +1.49 | +4.58 | -0.06 | -26.34 | +0.04 | 397 |
+| hd | inv_8 | idmult | tt_025 | +1.42 | +1.09 | +2.60 | +0.00 | -4.70 | +0.15 | 397 |
+| hd | inv_8 | mulu0 | tt_100 | +2.00 | +1.37 | +2.62 | -0.00 | -50.04 | +0.21 | 400 |
+| hd | inv_8 | delvto | tt_100 | +1.99 | +1.35 | +4.84 | -0.08 | -109.89 | +0.06 | 400 |
+| hd | inv_8 | idmult | tt_100 | +1.67 | +1.24 | +2.65 | -0.00 | -35.05 | +0.17 | 400 |
+| hd | inv_8 | mulu0 | tt_125 | +2.05 | +1.39 | +3.06 | -0.01 | -29.21 | +0.21 | 403 |
+| hd | inv_8 | delvto | tt_125 | +1.88 | +1.28 | +5.12 | -0.11 | -56.04 | +0.05 | 403 |
+| hd | inv_8 | idmult | tt_125 | +1.76 | +1.27 | +2.61 | -0.01 | -20.40 | +0.17 | 403 |
+| hd | xnor2_1 | mulu0 | tt_m40 | +1.54 | +0.74 | +3.73 | +0.20 | -0.20 | +3.34 | 856 |
+| hd | xnor2_1 | delvto | tt_m40 | +2.00 | +1.05 | +4.48 | +0.20 | -0.42 | +5.77 | 856 |
+| hd | xnor2_1 | idmult | tt_m40 | +1.34 | +0.60 | +3.54 | +0.17 | -0.16 | +3.16 | 856 |
+| hd | xnor2_1 | mulu0 | tt_025 | +1.58 | +0.45 | +3.61 | +0.17 | -0.49 | +3.10 | 934 |
+| hd | xnor2_1 | delvto | tt_025 | +1.73 | -0.97 | +3.60 | +0.12 | -2.45 | +5.88 | 934 |
+| hd | xnor2_1 | idmult | tt_025 | +1.36 | +0.39 | +3.55 | +0.15 | -0.32 | +3.00 | 934 |
+| hd | xnor2_1 | mulu0 | tt_100 | +1.57 | -0.67 | +3.49 | +0.14 | -2.24 | +3.50 | 992 |
+| hd | xnor2_1 | delvto | tt_100 | +1.45 | -3.07 | +2.88 | +0.07 | -5.26 | +5.74 | 992 |
+| hd | xnor2_1 | idmult | tt_100 | +1.40 | -0.39 | +3.53 | +0.13 | -1.60 | +2.83 | 992 |
+| hd | xnor2_1 | mulu0 | tt_125 | +1.55 | -1.02 | +3.39 | +0.13 | -2.76 | +3.86 | 944 |
+| hd | xnor2_1 | delvto | tt_125 | +1.38 | -3.34 | +2.75 | +0.06 | -5.47 | +5.81 | 944 |
+| hd | xnor2_1 | idmult | tt_125 | +1.40 | -0.65 | +3.52 | +0.12 | -2.01 | +2.81 | 944 |
+| hd | a2bb2oi_1 | mulu0 | tt_m40 | +4.08 | +1.81 | +6.61 | -0.02 | -0.87 | +7.26 | 611 |
+| hd | a2bb2oi_1 | delvto | tt_m40 | +5.57 | +1.69 | +8.15 | -0.17 | -2.89 | +9.43 | 611 |
+| hd | a2bb2oi_1 | idmult | tt_m40 | +3.49 | +1.29 | +5.75 | -0.01 | -0.76 | +6.31 | 611 |
+| hd | a2bb2oi_1 | mulu0 | tt_025 | +4.15 | +1.40 | +6.54 | -0.02 | -1.41 | +7.00 | 635 |
+| hd | a2bb2oi_1 | delvto | tt_025 | +4.65 | -0.58 | +9.59 | -0.14 | -5.30 | +10.16 | 635 |
+| hd | a2bb2oi_1 | idmult | tt_025 | +3.54 | +1.26 | +5.74 | -0.02 | -0.97 | +6.15 | 635 |
+| hd | a2bb2oi_1 | mulu0 | tt_100 | +4.43 | +0.01 | +6.43 | -0.03 | -3.26 | +6.71 | 636 |
+| hd | a2bb2oi_1 | delvto | tt_100 | +3.80 | -3.16 | +8.91 | -0.12 | -7.41 | +8.82 | 636 |
+| hd | a2bb2oi_1 | idmult | tt_100 | +3.71 | +0.24 | +5.72 | -0.02 | -2.38 | +5.99 | 636 |
+| hd | a2bb2oi_1 | mulu0 | tt_125 | +4.41 | -0.51 | +6.39 | -0.03 | -3.94 | +6.62 | 636 |
+| hd | a2bb2oi_1 | delvto | tt_125 | +3.56 | -3.64 | +8.62 | -0.12 | -7.64 | +8.50 | 636 |
+| hd | a2bb2oi_1 | idmult | tt_125 | +3.78 | -0.15 | +5.72 | -0.02 | -2.90 | +5.94 | 636 |
+| hd | mux2i_1 | mulu0 | tt_m40 | +2.39 | +0.87 | +6.21 | -0.01 | -0.92 | +7.02 | 804 |
+| hd | mux2i_1 | delvto | tt_m40 | +3.42 | +0.52 | +7.57 | -0.17 | -2.64 | +12.98 | 804 |
+| hd | mux2i_1 | idmult | tt_m40 | +1.90 | +0.73 | +5.38 | -0.01 | -0.78 | +6.63 | 804 |
+| hd | mux2i_1 | mulu0 | tt_025 | +2.60 | -0.16 | +6.15 | -0.02 | -1.65 | +6.30 | 820 |
+| hd | mux2i_1 | delvto | tt_025 | +3.25 | -3.38 | +8.81 | -0.17 | -6.69 | +13.08 | 820 |
+| hd | mux2i_1 | idmult | tt_025 | +2.18 | +0.02 | +5.38 | -0.01 | -1.15 | +6.07 | 820 |
+| hd | mux2i_1 | mulu0 | tt_100 | +3.53 | -2.45 | +6.06 | -0.03 | -3.46 | +7.19 | 815 |
+| hd | mux2i_1 | delvto | tt_100 | +3.55 | -7.25 | +8.40 | -0.16 | -7.96 | +12.07 | 815 |
+| hd | mux2i_1 | idmult | tt_100 | +2.92 | -1.63 | +5.38 | -0.02 | -2.53 | +5.50 | 815 |
+| hd | mux2i_1 | mulu0 | tt_125 | +2.84 | -3.22 | +6.02 | -0.03 | -3.86 | +7.76 | 838 |
+| hd | mux2i_1 | delvto | tt_125 | +2.92 | -7.78 | +8.07 | -0.15 | -7.65 | +11.86 | 838 |
+| hd | mux2i_1 | idmult | tt_125 | +2.43 | -2.21 | +5.38 | -0.02 | -2.83 | +5.74 | 838 |
+| hdll | inv_8 | mulu0 | tt_m40 | +1.29 | +0.87 | +2.39 | +0.02 | -1.33 | +0.14 | 396 |
+| hdll | inv_8 | delvto | tt_m40 | +2.12 | +1.33 | +3.52 | -0.02 | -17.99 | +0.07 | 396 |
+| hdll | inv_8 | idmult | tt_m40 | +1.27 | +0.73 | +2.45 | +0.02 | -1.02 | +0.13 | 396 |
+| hdll | inv_8 | mulu0 | tt_025 | +1.37 | +1.02 | +2.44 | +0.01 | -12.32 | +0.17 | 391 |
+| hdll | inv_8 | delvto | tt_025 | +2.02 | +1.31 | +3.42 | -0.05 | -58.21 | +0.04 | 391 |
+| hdll | inv_8 | idmult | tt_025 | +1.34 | +0.95 | +2.44 | +0.01 | -10.13 | +0.15 | 391 |
+| hdll | inv_8 | mulu0 | tt_100 | +1.53 | +1.13 | +2.47 | +0.00 | -30.84 | +0.18 | 428 |
+| hdll | inv_8 | delvto | tt_100 | +1.86 | +1.21 | +3.25 | -0.08 | -84.66 | +0.03 | 428 |
+| hdll | inv_8 | idmult | tt_100 | +1.46 | +1.07 | +2.45 | +0.00 | -26.10 | +0.16 | 428 |
+| hdll | inv_8 | mulu0 | tt_125 | +1.62 | +1.22 | +2.51 | +0.00 | -24.79 | +0.17 | 445 |
+| hdll | inv_8 | delvto | tt_125 | +1.82 | +1.25 | +3.27 | -0.08 | -60.46 | +0.05 | 445 |
+| hdll | inv_8 | idmult | tt_125 | +1.48 | +1.15 | +2.47 | +0.00 | -21.07 | +0.16 | 445 |
+| hdll | xnor2_1 | mulu0 | tt_m40 | +1.35 | +0.59 | +3.06 | +0.19 | -0.18 | +2.86 | 758 |
+| hdll | xnor2_1 | delvto | tt_m40 | +1.70 | +0.82 | +3.54 | +0.21 | -0.34 | +3.80 | 758 |
+| hdll | xnor2_1 | idmult | tt_m40 | +1.34 | +0.53 | +3.11 | +0.19 | -0.18 | +2.95 | 758 |
+| hdll | xnor2_1 | mulu0 | tt_025 | +1.38 | +0.59 | +3.07 | +0.20 | -0.20 | +2.83 | 772 |
+| hdll | xnor2_1 | delvto | tt_025 | +1.55 | +0.26 | +3.10 | +0.17 | -0.59 | +3.96 | 772 |
+| hdll | xnor2_1 | idmult | tt_025 | +1.35 | +0.53 | +3.06 | +0.19 | -0.20 | +2.86 | 772 |
+| hdll | xnor2_1 | mulu0 | tt_100 | +1.40 | +0.24 | +3.09 | +0.20 | -0.49 | +2.74 | 792 |
+| hdll | xnor2_1 | delvto | tt_100 | +1.40 | -0.81 | +2.69 | +0.12 | -1.79 | +3.87 | 792 |
+| hdll | xnor2_1 | idmult | tt_100 | +1.33 | +0.23 | +3.05 | +0.19 | -0.43 | +2.74 | 792 |
+| hdll | xnor2_1 | mulu0 | tt_125 | +1.41 | +0.09 | +3.07 | +0.19 | -0.73 | +2.70 | 758 |
+| hdll | xnor2_1 | delvto | tt_125 | +1.36 | -1.08 | +2.55 | +0.11 | -2.16 | +3.83 | 758 |
+| hdll | xnor2_1 | idmult | tt_125 | +1.35 | +0.10 | +3.01 | +0.18 | -0.63 | +2.69 | 758 |
+| hdll | a2bb2oi_1 | mulu0 | tt_m40 | +3.63 | +1.32 | +5.60 | -0.02 | -0.86 | +5.75 | 571 |
+| hdll | a2bb2oi_1 | delvto | tt_m40 | +4.77 | +1.90 | +6.62 | -0.18 | -1.86 | +6.32 | 571 |
+| hdll | a2bb2oi_1 | idmult | tt_m40 | +3.57 | +1.15 | +5.66 | -0.02 | -0.86 | +5.82 | 571 |
+| hdll | a2bb2oi_1 | mulu0 | tt_025 | +3.80 | +1.70 | +5.70 | -0.03 | -0.90 | +5.76 | 562 |
+| hdll | a2bb2oi_1 | delvto | tt_025 | +4.35 | +1.16 | +6.21 | -0.17 | -2.70 | +6.81 | 562 |
+| hdll | a2bb2oi_1 | idmult | tt_025 | +3.66 | +1.48 | +5.66 | -0.03 | -0.89 | +5.73 | 562 |
+| hdll | a2bb2oi_1 | mulu0 | tt_100 | +3.88 | +1.39 | +5.76 | -0.04 | -1.26 | +5.69 | 553 |
+| hdll | a2bb2oi_1 | delvto | tt_100 | +3.87 | -0.03 | +6.82 | -0.16 | -3.45 | +6.57 | 553 |
+| hdll | a2bb2oi_1 | idmult | tt_100 | +3.76 | +1.38 | +5.66 | -0.04 | -1.11 | +5.61 | 553 |
+| hdll | a2bb2oi_1 | mulu0 | tt_125 | +3.91 | +1.20 | +5.76 | -0.04 | -1.58 | +5.65 | 553 |
+| hdll | a2bb2oi_1 | delvto | tt_125 | +3.69 | -0.38 | +6.72 | -0.16 | -3.79 | +6.27 | 553 |
+| hdll | a2bb2oi_1 | idmult | tt_125 | +3.74 | +1.20 | +5.65 | -0.04 | -1.40 | +5.58 | 553 |
+| hdll | mux2i_1 | mulu0 | tt_m40 | +1.84 | +0.73 | +4.88 | -0.02 | -0.74 | +6.00 | 712 |
+| hdll | mux2i_1 | delvto | tt_m40 | +2.65 | +0.74 | +5.74 | -0.17 | -1.57 | +8.69 | 712 |
+| hdll | mux2i_1 | idmult | tt_m40 | +1.79 | +0.66 | +4.94 | -0.01 | -0.73 | +6.20 | 712 |
+| hdll | mux2i_1 | mulu0 | tt_025 | +2.03 | +0.61 | +4.99 | -0.02 | -0.78 | +5.79 | 736 |
+| hdll | mux2i_1 | delvto | tt_025 | +2.45 | -0.46 | +5.74 | -0.18 | -2.48 | +8.99 | 736 |
+| hdll | mux2i_1 | idmult | tt_025 | +1.95 | +0.62 | +4.95 | -0.02 | -0.76 | +5.87 | 736 |
+| hdll | mux2i_1 | mulu0 | tt_100 | +1.84 | -0.15 | +5.05 | -0.03 | -1.23 | +5.43 | 686 |
+| hdll | mux2i_1 | delvto | tt_100 | +1.67 | -2.37 | +6.30 | -0.17 | -3.77 | +8.59 | 686 |
+| hdll | mux2i_1 | idmult | tt_100 | +1.80 | -0.03 | +4.97 | -0.03 | -1.06 | +5.46 | 686 |
+| hdll | mux2i_1 | mulu0 | tt_125 | +1.84 | -0.48 | +5.06 | -0.04 | -1.47 | +5.30 | 686 |
+| hdll | mux2i_1 | delvto | tt_125 | +1.63 | -2.86 | +6.24 | -0.17 | -3.91 | +8.40 | 686 |
+| hdll | mux2i_1 | idmult | tt_125 | +1.80 | -0.32 | +4.97 | -0.03 | -1.28 | +5.32 | 686 |
 
 Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew into the largest load. The slow-input entries take the largest slew and gate nothing.
 
@@ -266,9 +266,9 @@ Labelled-arc check at 25 C (`mostrain labelled`): the arcs that the labelled asy
 
 | library | hook | cell | arc | edge | entries | verdict | largest difference |
 |---|---|---|---|---|---:|---|---|
-| hdll | mulu0 | xnor2_1 | A to Y positive_unate | rise | 11 | pass | largest difference +0.017 % at slew 0.01 ns and load 0.04455 pF (table 455.948 ps, re-simulated 456.028 ps) against 1 % |
-| hdll | mulu0 | xnor2_1 | B to Y positive_unate | rise | 11 | pass | largest difference -0.073 % at slew 0.01 ns and load 0.04455 pF (table 454.809 ps, re-simulated 454.479 ps) against 1 % |
-| hdll | delvto | xnor2_1 | A to Y positive_unate | rise | 11 | pass | largest difference -0.048 % at slew 0.2823 ns and load 0.04455 pF (table 510.482 ps, re-simulated 510.236 ps) against 1 % |
-| hdll | delvto | xnor2_1 | B to Y positive_unate | rise | 11 | pass | largest difference -0.065 % at slew 0.01 ns and load 0.04455 pF (table 454.827 ps, re-simulated 454.532 ps) against 1 % |
-| hdll | idmult | xnor2_1 | A to Y positive_unate | rise | 11 | pass | largest difference +0.019 % at slew 0.2823 ns and load 0.04455 pF (table 510.002 ps, re-simulated 510.100 ps) against 1 % |
-| hdll | idmult | xnor2_1 | B to Y positive_unate | rise | 11 | pass | largest difference -0.076 % at slew 0.01 ns and load 0.04455 pF (table 454.774 ps, re-simulated 454.426 ps) against 1 % |
+| hdll | mulu0 | xnor2_1 | A to Y positive_unate | rise | 8 | pass | largest difference +0.017 % at slew 0.01 ns and load 0.04455 pF (table 455.948 ps, re-simulated 456.028 ps) against 0.4 % |
+| hdll | mulu0 | xnor2_1 | B to Y positive_unate | rise | 9 | pass | largest difference -0.073 % at slew 0.01 ns and load 0.04455 pF (table 454.809 ps, re-simulated 454.479 ps) against 0.4 % |
+| hdll | delvto | xnor2_1 | A to Y positive_unate | rise | 8 | pass | largest difference +0.009 % at slew 0.01 ns and load 0.04455 pF (table 456.093 ps, re-simulated 456.134 ps) against 0.4 % |
+| hdll | delvto | xnor2_1 | B to Y positive_unate | rise | 9 | pass | largest difference -0.065 % at slew 0.01 ns and load 0.04455 pF (table 454.827 ps, re-simulated 454.532 ps) against 0.4 % |
+| hdll | idmult | xnor2_1 | A to Y positive_unate | rise | 8 | pass | largest difference +0.017 % at slew 0.01 ns and load 0.04455 pF (table 455.917 ps, re-simulated 455.993 ps) against 0.4 % |
+| hdll | idmult | xnor2_1 | B to Y positive_unate | rise | 9 | pass | largest difference -0.076 % at slew 0.01 ns and load 0.04455 pF (table 454.774 ps, re-simulated 454.426 ps) against 0.4 % |
