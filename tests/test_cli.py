@@ -72,3 +72,46 @@ def test_a_hook_check_with_only_nominal_asked_for_says_so(tmp_path):
     done = mostrain("--build", str(tmp_path), "audit", "--hook", "nominal")
     assert done.returncode == 0
     assert "audit: no hook other than nominal was asked for, so there is nothing to judge" in done.stdout
+
+
+def waited(folder, label, seconds, lanes):
+    """A scheduled item that records when it ran and on how many cores, and fails where its label says so."""
+    import time
+
+    from mostrain.errors import Failure
+
+    began = time.monotonic()
+    time.sleep(seconds)
+    Path(folder, label).write_text(f"{began} {time.monotonic()} {lanes}\n")
+    if label.startswith("failing"):
+        raise Failure(f"{label} failed")
+    return "done"
+
+
+def scheduler(jobs):
+    from mostrain import cli
+
+    class Arguments:
+        build, sample, library = Path("build"), False, None
+
+    Arguments.jobs = jobs
+    return cli.Flow(cli.kits.load(), Arguments)
+
+
+def test_the_scheduler_gives_the_dearest_item_the_free_cores_first_and_counts_sessions(tmp_path):
+    work = [("cheap", waited, (tmp_path, "cheap", 0.1), 1, 5), ("dear", waited, (tmp_path, "dear", 0.6), 4, 10),
+            ("middle", waited, (tmp_path, "middle", 0.1), 2, 7)]
+    scheduler(3).scheduled("test", work)
+    ran = {label: [float(word) for word in (tmp_path / label).read_text().split()] for label in ("cheap", "dear", "middle")}
+    # the dear item takes all three cores, and the other two share them only after it ends
+    assert ran["dear"][2] == 3 and ran["middle"][2] == 2 and ran["cheap"][2] == 1
+    assert ran["dear"][1] <= min(ran["middle"][0], ran["cheap"][0])
+
+
+def test_a_scheduled_failure_is_raised_after_every_item_ran(tmp_path):
+    from mostrain.errors import Failure
+
+    work = [("failing", waited, (tmp_path, "failing", 0.1), 1, 10), ("later", waited, (tmp_path, "later", 0.3), 1, 5)]
+    with pytest.raises(Failure, match="test failing: failing failed"):
+        scheduler(1).scheduled("test", work)
+    assert (tmp_path / "later").is_file()

@@ -4,53 +4,87 @@
 
 | run | what | wall time |
 |---|---|---|
-| CI run of commit 4316cf2 | `.ci/run` in a fresh clone with an empty HOME and `JOBS=2`, held to two cores with `taskset -c 0,1` while the other six cores stood nearly idle | 4413 s, about 74 minutes; it ended in SIGNOFF FAIL on one leakage state of hd xnor2_1 under idmult with the KLU solver, which the next commit gives back to the sparse solver (doc/method.rst, Measurements) |
-| main job of commit 34b4b0d | the steps of `mostrain run` on six cores (`taskset -c 2-7`, `-j 6`), built in two parts: the characterisation of the working tree that became commit a029b06, then the jobs of a2bb2oi_1 and mux2i_1 again with the code of 34b4b0d, which changes only the screening of groups of several side states and so leaves inv_8 and xnor2_1 as they were | 2853 s for the first characterisation, 2122 s for the second on four cores |
-| `make signoff` of commit 34b4b0d | the eight full configurations with their faults, two chains side by side on six cores (`JOBS=3`) | about 13 minutes |
+| CI run of commit e99e0af on two cores | `.ci/run` in a fresh clone with an empty HOME and `JOBS=2`, held to two cores with `taskset -c 0,1` while the main job below ran on the other six | 2306 s, about 38 minutes, green |
+| CI run of commit 321319e on eight cores | the same, on all eight cores with `JOBS=8` and nothing else running | 881 s, about 15 minutes, green |
+| main job of commit e99e0af | `make build` on six cores (`taskset -c 2-7`, `JOBS=6`) while the CI run above held the other two | 2040 s, of which characterisation 1904 s |
+| `make signoff` of commit e99e0af | the eight full configurations with their faults, two at a time on six cores | about 6.4 minutes |
 
-| stage of the CI run of 4316cf2 | time |
-|---|---|
-| install (venv and PyPI packages) | 55 s |
-| build the CI sample (`mostrain -j 2 --sample run`) | 3366 s |
-| of which characterisation, eight jobs two at a time | 3228 s |
-| of which extraction, calibration, playback, capacitance, the labelled-arc check and the rest | 138 s, of which the labelled-arc check took 43.5 s |
-| tests (`pytest`, 701 tests), beside the sign-off | 724 s |
-| sign-off of `ci_hd`, `ci_hdll` and the hooked CI configurations for three hooks, with their faults, in two chains beside the tests | 980 s, of which the faults of ci_hdll_hooked-mulu0 took 364 s |
+| stage | CI of e99e0af, two cores | CI of 321319e, eight cores |
+|---|---:|---:|
+| install (venv and PyPI packages) | 61 s | 50 s |
+| build the CI sample (`mostrain -j 2 --sample run`) | 1717 s | 525 s |
+| of which characterisation, 24 jobs | 1573 s | 445 s |
+| of which the other steps, the labelled-arc check taking 54 s of them | 144 s | 80 s |
+| tests (`pytest`, 717 and 714 tests), beside the sign-off | 527 s | 305 s |
+| sign-off of `ci_hd`, `ci_hdll` and `ci_hdll_hooked` for three hooks, with their faults, two at a time beside the tests | 513 s | 210 s |
+| in all | 2306 s | 881 s |
 
-The tests and the sign-off ran side by side after the build, so their stage times overlap.
+The tests and the sign-off run side by side after the build, so their stage times overlap. Between the two commits the labelled-arc check came to run its hooks side by side (54 s on two cores before, 21 s on eight after), and the figure test dropped its nominal hdll case.
 
 ## Jobs
 
-A job is one library and cell at the four corners, with one ngspice session per variant that loads the models once. In the CI run of 4316cf2 the jobs took, with their model loads:
+A job is one library, cell and corner. Its variants run in ngspice sessions of their own, side by side on the cores that the job was given, and each session loads the models once (`doc/method.rst`). `mostrain characterise` gives the dearest job the free cores first. In the CI run of e99e0af on two cores the 24 jobs held their cores for 3113 core-seconds, models loads included, and the characterisation took 1573 s, 1 % over half of that. The critical path on two cores is therefore the whole of the work over two. The longest job, a hdll inv_8 corner with its four variants on one core, took 206 s. On eight cores, in the CI run of 321319e, the jobs held their cores for 3240 core-seconds, 405 s over eight, and the characterisation took 445 s. Its critical path was the four hdll inv_8 corners. Each started when one core was free and ran its four variants on that core for 199 to 212 s, where the same jobs took 64 to 117 s on two to four cores in the main job.
 
-| job | CI run of 4316cf2 | main job of 34b4b0d |
+| job in the CI run of e99e0af | cores | seconds a corner, with the model loads |
 |---|---:|---:|
-| hd inv_8, nominal and three hooks | 934 s | 921 s |
-| hdll inv_8, nominal and three hooks | 896 s | 888 s |
-| hd xnor2_1, nominal and three hooks | 1660 s | 1714 s |
-| hdll xnor2_1, nominal and three hooks | 1304 s | 1350 s |
-| hd a2bb2oi_1 | 443 s, nominal only | 2121 s, nominal and three hooks |
-| hdll a2bb2oi_1 | 372 s, nominal only | 1766 s, nominal and three hooks |
-| hd mux2i_1 | 373 s, nominal only | 1746 s, nominal and three hooks |
-| hdll mux2i_1 | 299 s, nominal only | 1538 s, nominal and three hooks |
+| hd a2bb2oi_1, nominal | 1 | 62 to 69 |
+| hd mux2i_1, nominal | 1 | 68 to 76 |
+| hd xnor2_1, nominal | 1 | 72 to 79 |
+| hd inv_8, nominal | 1 | 46 to 51 |
+| hdll xnor2_1, nominal and three hooks | 2 | 147 to 169 |
+| hdll inv_8, nominal and three hooks | 1 | 198 to 206 |
 
-In the main job every cell is hooked, and its jobs ran six at a time on six cores. In the CI run, a2bb2oi_1 and mux2i_1 are nominal only and two jobs ran at a time.
+A session loads the models in 8 to 10 s, and the sessions of one job load side by side. The split into corners costs three more loads per session than one job per cell did, 324 core-seconds in the CI sample, and on two cores that is about 2.7 minutes of the build. On larger machines it buys the critical path.
 
-One transient costs more under a hook than without one. Runs of each hook alone on hdll xnor2_1 at tt_025 with `--no-checks` at commit 5aa4943, 982 transients each and one core each, took 51.0 s under mulu0 and 49.8 s under delvto with KLU, and 68.7 s under idmult with the sparse solver. A nominal run of the same cell at tt_025 alone, on the working tree before commit a029b06, took 64.8 s for 1362 transients. A transient thus costs about 48 ms nominal, 51 to 52 ms under mulu0 and delvto and 70 ms under idmult, so the four variants of a job cost about 4.5 nominal jobs. In the CI run of 4316cf2 idmult took KLU for inv_8 and xnor2_1, and the hdll xnor2_1 job took 1304 s against 1398 s with the sparse solver in the CI run of a029b06, which ran while other builds shared the machine. KLU saved little there and gave one wrong leakage state, so every idmult circuit takes the sparse solver again.
+One transient costs more under a hook than without one. Runs of each hook alone on hdll xnor2_1 at tt_025 with `--no-checks` at commit 5aa4943, 982 transients each and one core each, took 51.0 s under mulu0 and 49.8 s under delvto with KLU, and 68.7 s under idmult with the sparse solver. A nominal run of the same cell at tt_025 alone, on the working tree before commit a029b06, took 64.8 s for 1362 transients. A transient thus costs about 48 ms nominal, 51 to 52 ms under mulu0 and delvto and 70 ms under idmult, and these figures rank the jobs (`COST` in `mostrain/cli.py`).
 
-Transients per written entry, counted per variant and without the drift runs, ran from 1.31 to 1.93 over the 32 corner runs of the main job of 34b4b0d, 1.59 over all of them. That meets the bound of 2.0 for hooked tables and misses the goal of 1.2. inv_8, whose grid is held at 16 by 16, is the dearest per entry, because its checks run more centres where any of the sixteen tables of its four variants asks for one.
+## Entries per job
+
+Index values per related pin and output edge replaced one grid per cell. On the same cells, in the main job of commit 34b4b0d before and in the main job of commit e99e0af after, with nominal and the three hooks in every job, the entries and transients of the four corners summed, transients counted per variant without the drift runs:
+
+| library | cell | entries before | entries after | change | transients before | transients after | change | per entry before | per entry after | largest check before, nominal | largest check after, nominal | largest check after, hooks |
+|---|---|---:|---:|---:|---:|---:|---:|---|---|---:|---:|---:|
+| hd | a2bb2oi_1 | 4160 | 2518 | -39 % | 7388 | 4795 | -35 % | 1.55 to 1.60 | 1.57 to 1.58 | 0.26 | 0.36 | 0.36 |
+| hd | inv_8 | 2048 | 1629 | -20 % | 3426 | 2663 | -22 % | 1.57 to 1.72 | 1.55 to 1.65 | 0.40 | 0.40 | 0.40 |
+| hd | mux2i_1 | 4160 | 3277 | -21 % | 6632 | 5109 | -23 % | 1.48 to 1.51 | 1.42 to 1.45 | 0.29 | 0.29 | 0.30 |
+| hd | xnor2_1 | 5056 | 3726 | -26 % | 7048 | 5224 | -26 % | 1.31 to 1.37 | 1.31 to 1.35 | 0.29 | 0.29 | 0.29 |
+| hdll | a2bb2oi_1 | 3528 | 2239 | -37 % | 6544 | 4356 | -33 % | 1.57 to 1.67 | 1.54 to 1.59 | 0.30 | 0.30 | 0.34 |
+| hdll | inv_8 | 2048 | 1684 | -18 % | 3378 | 2562 | -24 % | 1.50 to 1.93 | 1.44 to 1.54 | 0.45 | 0.28 | 0.29 |
+| hdll | mux2i_1 | 3672 | 2820 | -23 % | 5880 | 4408 | -25 % | 1.44 to 1.54 | 1.40 to 1.44 | 0.24 | 0.27 | 0.28 |
+| hdll | xnor2_1 | 3920 | 3080 | -21 % | 5688 | 4354 | -23 % | 1.35 to 1.42 | 1.32 to 1.35 | 0.32 | 0.32 | 0.33 |
+
+Over all 32 jobs the entries fell from 28592 to 20973 (-27 %) and the transients from 45984 to 33471 (-27 %). The largest check is the largest miss of a centre or edge check as a share of the arc bound, over the four corners. Before, the hooks' largest check was 0.411 over all jobs, and per job it was not kept. After, no job has a check past half the bound (0.5), and the largest is 0.40 (hd inv_8 at tt_m40). The per-job figures are in `reports/cells.md`, which `mostrain summary` writes.
+
+## Tests
+
+Tests that need transients read the build or run a handful of points, and no test repeats a whole job. In the CI run of 321319e on eight cores the 714 tests took 304 s on one process beside the sign-off. The ten slowest there:
+
+| test | seconds |
+|---|---:|
+| test_calibrate.py::test_ten_percent_figures_hold_at_100_c_in_an_independent_sweep | 22.8 |
+| test_report.py::test_a_drift_derate_equals_a_second_simulation | 22.0 |
+| test_inner_stage.py::test_the_audit_predicts_the_fall_arc_behind_a_weaker_inner_pull_up | 19.5 |
+| test_calibrate.py::test_case_calibrates_three_fingers_at_two_points (its fixture) | 17.1 |
+| test_rebuild.py::test_a_fault_rebuild_of_the_clean_tree_gives_the_full_builds_entries[xnor2_1-labelled] | 16.0 |
+| test_figures.py, the second simulation of hdll delvto inv_8 (its fixture) | 15.8 |
+| test_figures.py, the second simulation of hdll idmult inv_8 (its fixture) | 13.9 |
+| test_cli.py::test_failing_ngspice_run | 13.4 |
+| test_capacitance.py::test_replica_with_overlap_capacitance_fails | 13.2 |
+| test_figures.py, the second simulation of hd nominal inv_8 (its fixture) | 12.9 |
+
+Most of each is one or two model loads of 8 to 10 s.
 
 ## Budget
 
-The CI run of 4316cf2 took about 74 minutes on two cores, over the 45 minutes that the design aims at and over the 60 minutes within which `.ci/run` must end. The hooked jobs of xnor2_1 take most of it: 1660 s (hd) and 1304 s (hdll) of the 6281 s that the eight jobs took on the two cores. No fault acts on hd xnor2_1, and its hooked job alone takes about 22 core-minutes, so a hooked sample of inv_8 in hd and of inv_8 and xnor2_1 in hdll would take about 11 minutes off the CI run, while running check points only on the variants whose own estimates ask for them would take a smaller share off every hooked job. Neither is built (`mostrain:budget:ci`).
+The CI run of e99e0af took 38.4 minutes on two cores, within the 40 that this release aims at and the 60 within which `.ci/run` must end.
 
-The CI sample of the design adds the nominal jobs of einvp_2 and dfrtp_1. einvp_2 is taken at three quarters of xnor2_1's nominal job, since it has three timing groups against xnor2_1's four, and dfrtp_1 at the design's figure of 300 s a corner. Both are scalings and figures of the design, not measurements.
+The design's CI sample adds the nominal jobs of einvp_2 and dfrtp_1 in hd. einvp_2 is taken at three quarters of hd xnor2_1's nominal jobs in the CI run of e99e0af, since it has three timing groups against xnor2_1's four, and dfrtp_1 at the design's figure of about 150 s a corner (about 1500 transients of about 0.1 s). Both are scalings and figures of the design, not measurements.
 
-| part of CI | on two cores |
-|---|---:|
-| the CI run of 4316cf2 | 74 min (measured) |
-| 2 nominal jobs of einvp_2 | about 4 min (scaled) |
-| 2 nominal jobs of dfrtp_1 | 20 min (design figure) |
-| the sign-off of the two cells | about 2 min (scaled from the sign-off of the built cells) |
+| part of CI | core-seconds | on two cores |
+|---|---:|---:|
+| the CI run of e99e0af | | 38.4 min (measured) |
+| 4 nominal jobs of einvp_2 in hd | 225 | 1.9 min (scaled) |
+| 4 nominal jobs of dfrtp_1 in hd | 600 | 5.0 min (design figure) |
+| the sign-off of the two cells in `ci_hd` | about 60 | 0.5 min (scaled from its four cells) |
 
-The design's CI sample would take about 100 minutes on two cores.
+The design's CI sample would take about 45.8 minutes on two cores, 0.8 minutes over the 45 that the design aims at. What holds it up is the model load of every session, 8 to 10 s, paid once per corner and variant (about 2.7 minutes of the two-core build, against one load per cell before), and the sign-off and the tests after the build, which take 8.6 minutes together on two cores. `mostrain:budget:ci` stays on the pending list with these figures.
