@@ -96,8 +96,8 @@ def rows(kit, libraries, cells, build, hooked=None):
 
 
 def markdown(found, run):
-    lines = ["# Gate cells, nominal", "",
-             f"Written by `mostrain summary`{run} from the nominal tables under build/ and the sign-off reports of `signoff/hd.toml` and `signoff/hdll.toml` there.",
+    lines = ["# Gate cells", "",
+             f"Written by `mostrain summary`{run} from the tables under build/ and the sign-off reports of `signoff/hd.toml` and `signoff/hdll.toml` there.",
              "The kit median is the median relative error of the cell's delay and slew entries against the kit's own tables, "
              "from `signoff`'s reference table. The largest arc error is the largest relative difference between a table figure "
              "and `signoff`'s own ngspice runs over every arc item of the four corners: a delay against the slowest side state "

@@ -47,7 +47,7 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | audit | `mostrain audit` | `build/audit/LIB/HOOK.json`; fails when a hooked arc moves against its derate and inner stages |
 | labelled | `mostrain labelled` | `build/labelled/LIB/HOOK.json`; fails when a labelled finger's distances or the arc of the labelled asymmetric finger miss |
 | report | `mostrain report` | `build/report/hooks.md`, the delay change of each hook per arc and corner, and `build/report/drift.md`, the drift study |
-| summary | `mostrain summary` | `build/report/cells.md`, kit medians, arc errors, transients per entry and job times of the nominal cells; reads the reports of `make signoff` and is not part of `mostrain run` |
+| summary | `mostrain summary` | `build/report/cells.md`, kit medians, arc errors, transients per entry and job times of the characterised cells, and the checks of each hook's jobs; reads the reports of `make signoff` and is not part of `mostrain run` |
 | size | `mostrain size` | K in `models/derate.toml`; not part of `mostrain run` |
 | pending | `mostrain pending` | prints the open items and fails if an accuracy gate stands among them |
 
