@@ -73,7 +73,7 @@ The two figures of step 3 come from the CI run of commit d2783bf, which ran the 
 
 An axis holds at most sixteen values. A check beyond half the bound on the final grid is recorded in the table file as loose, and one beyond the whole bound as a miss, and the Liberty step leaves that cell out of the library. Every check is kept in the table file with the estimate it was judged against. A job records its transients by purpose (heaviest load, screening, grid, centres, edges, widening, capacitance, entries and drift), the entries it writes (one per slew and load of every table of a timing group and output edge) and their ratio, in which the drift runs are not counted. The count is per variant, since every variant runs every point.
 
-The variants of a job share the grid. Each screens its own side states, since a derate on one finger of a stack can change which state is slowest. A hook starts from the state that nominal kept first and adds another only where one is slower than it by more than the margin, so that near-equal states do not make the variants keep different states, each of which every variant would then run. Without that start, the variants of a2bb2oi_1 kept different ones of its near-equal B1 and B2 states, and its jobs took up to 2.21 transients per entry in the main job run on commit a029b06, against at most 1.67 in the main job of commit 34b4b0d. Every variant's written tables are sources of the placement and of the checks, so a value that any variant needs is added for all of them, and the heaviest load is where the slowest variant reaches the maximum transition. A hook asked for without nominal runs on the index values of the nominal table already written and adds none. Its checks judge its table there, unless ``--no-checks`` leaves them out. Its ``max_capacitance`` is read from its own tables by linear interpolation between the two loads around the crossing of the maximum transition on the fastest input, and the related pin and edge that cross first set it. With ``--entries audit`` or ``--entries labelled`` as well, the job runs only the entries that the derate audit or the labelled-arc check reads and leaves every other entry of its tables empty, as the rebuilds of the planted faults do (``doc/hooks.rst``). The table file names the check in ``partial``, and the Liberty step refuses it.
+The variants of a job share the grid. Each screens its own side states, since a derate on one finger of a stack can change which state is slowest. A hook starts from the state that nominal kept first and adds another only where one is slower than it by more than the margin, so that near-equal states do not make the variants keep different states, each of which every variant would then run. Without that start, the variants of a2bb2oi_1 kept different ones of its near-equal B1 and B2 states, and its jobs took up to 2.21 transients per entry in the main job run on commit a029b06, against at most 1.67 in the main job of commit 34b4b0d. Every variant's written tables are sources of the placement and of the checks, so a value that any variant needs is added for all of them, and the heaviest load is where the slowest variant reaches the maximum transition. A hook asked for without nominal runs on the index values of the nominal table already written and adds none. It runs each point in the window that nominal ran it in, which the table file keeps for every entry (``window_rise`` and ``window_fall``), because a window of another length moves a slow-slew delay. Runs of hdll inv_8 under mulu0 at a 1.5 ns slew into 0.5 fF, with windows of one to two times the first guess, on the working tree that became commit e99e0af, moved the rise delay by up to 0.014 % and its transition by up to 0.042 %, and the fastest slews not at all. Its checks judge its table there, unless ``--no-checks`` leaves them out. Its ``max_capacitance`` is read from its own tables by linear interpolation between the two loads around the crossing of the maximum transition on the fastest input, and the related pin and edge that cross first set it. With ``--entries audit`` or ``--entries labelled`` as well, the job runs only the entries that the derate audit or the labelled-arc check reads and leaves every other entry of its tables empty, as the rebuilds of the planted faults do (``doc/hooks.rst``). The table file names the check in ``partial``, and the Liberty step refuses it.
 
 A job that holds nominal and hooks also runs the points of the drift study, ``[drift]`` in ``cells.toml``, three slews by three loads that are the same at every corner, for every state of every group. The table file keeps the slowest state at each point (``drift``), so that the drift of a hook's derate with temperature never mixes with a change of index values.
 
@@ -95,6 +95,21 @@ timing tables        the characterised tables, each with the index values of its
 ``internal_power``   one group per related pin, as the kit writes it, holding the energy of the state that the timing table keeps at each entry; ``signoff`` adds every table under one related pin and ``when``, so a second group would count the energy twice
 ``leakage_power``    one group per input state, and their mean as ``cell_leakage_power``
 ==================== =========================================================
+
+CI sample
+---------
+
+CI builds and signs off a fixed sample, which ``cells.toml`` names under ``[sample]`` and ``mostrain --sample`` builds. The sample is the same method on fewer cells, with its own configurations and locked limits.
+
+======================================= ==========================================================
+configuration                           cells
+======================================= ==========================================================
+``signoff/ci_hd.toml``                  all six cells of hd, nominal; einvp_2 and dfrtp_1 are pending
+``signoff/ci_hdll.toml``                inv_8 and xnor2_1 of hdll, nominal
+``signoff/ci_hdll_hooked.toml``         inv_8 and xnor2_1 of hdll under each hook, with F1, F2 and F3
+======================================= ==========================================================
+
+``make signoff`` signs off the rest on the main job: the full libraries of both kits, nominal and under each hook, with the full configurations of ``README.md``.
 
 Failures
 --------

@@ -11,6 +11,7 @@ from mostrain import calibrate, devices, hook, spice
 from mostrain import kit as kits
 from mostrain.errors import Failure
 
+BUILD = Path(__file__).resolve().parent.parent / "build"
 CASE = Path(__file__).resolve().parent / "cases" / "calibrate" / "tree"
 KIT = kits.load()
 INV_8 = dataclasses.replace(KIT, cells={"inv_8": KIT.cell("inv_8")})
@@ -191,18 +192,23 @@ def test_search_fails_one_step_short_of_its_count(tmp_path, monkeypatch):
 
 @pytest.mark.flow
 def test_ten_percent_figures_hold_at_100_c_in_an_independent_sweep(calibrated, tmp_path):
-    build, _ = calibrated
-    calibrate.ten_percent(INV_8, build)
-    with open(build / "calibration" / "ten_percent.csv") as stream:
+    """The build's ten-percent table, written by the calibrate step, against a sweep of its own at 100 C."""
+    path = BUILD / "calibration" / "ten_percent.csv"
+    assert path.is_file(), f"{path} is missing; the flow tests read what the build wrote"
+    with open(path) as stream:
         rows = list(csv.DictReader(stream))
     assert [(row["device"], row["w_um"], row["l_um"]) for row in rows] == [
         ("pfet_01v8_hvt", "1.0000", "0.1500"), ("pfet_01v8_hvt", "1.0000", "0.1800"), ("nfet_01v8", "0.6500", "0.1500")]
     row = rows[0]
+    build, _ = calibrated
     hot = swept(tmp_path / "hot", build, PFET, 1.0, 0.15, float(row["mulu0"]), float(row["added_delvto_v"]), temp=100)
     kit, mulu0, delvto = hot[1.8]
     assert mulu0 / kit == pytest.approx(float(row["mulu0_ratio_100c"]), rel=BOUND, abs=0)
     assert delvto / kit == pytest.approx(float(row["delvto_ratio_100c"]), rel=BOUND, abs=0)
-    text = (build / "calibration" / "summary.md").read_text()
+
+    # the summary of the case's build, which holds an hd table alone
+    results = [{key: float(one[key]) for key in calibrate.TEN_PERCENT_COLUMNS[3:]} for one in rows]
+    text = calibrate.summary(INV_8, build, results)
     assert "Written by `mostrain calibrate` in the build" in text
     assert "| hd | 3 | 2 |" in text and "No calibration table was found for hdll." in text
 

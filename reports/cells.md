@@ -1,6 +1,6 @@
-# Gate cells, nominal
+# Gate cells
 
-Written by `mostrain summary` at commit e99e0af from the nominal tables under build/ and the sign-off reports of `signoff/hd.toml` and `signoff/hdll.toml` there.
+Written by `mostrain summary` at commit 30f2a14 from the tables under build/ and the sign-off reports of `signoff/hd.toml` and `signoff/hdll.toml` there.
 The kit median is the median relative error of the cell's delay and slew entries against the kit's own tables, from `signoff`'s reference table. The largest arc error is the largest relative difference between a table figure and `signoff`'s own ngspice runs over every arc item of the four corners: a delay against the slowest side state that `signoff` ran, a slew against the range of the side states' slews.
 
 | library | cell | kit median tt_025 % | kit median tt_100 % | largest arc error | transients per entry | job time |
@@ -52,3 +52,104 @@ The checks are the centres and edge middles that the grid ran, judged on the wri
 | hdll | mux2i_1 | tt_025 | 10 x 8, 13 x 9, 9 x 7, 12 x 9 | 1142 | 736 | 1.42 | 40 | 244 | 0 | 257 | 83.2 | 488 | 0.24 | 0.14 | A0 rise A1&!S; A0 fall !A1&!S; A1 rise A0&S; A1 fall !A0&S |
 | hdll | mux2i_1 | tt_100 | 9 x 8, 12 x 9, 10 x 8, 9 x 7, 12 x 8 | 1086 | 686 | 1.44 | 40 | 238 | 0 | 226 | 141.4 | 476 | 0.27 | 0.21 | A0 rise A1&!S; A0 fall !A1&!S; A1 rise A0&S; A1 fall !A0&S |
 | hdll | mux2i_1 | tt_125 | 9 x 8, 12 x 9, 10 x 8, 9 x 7, 12 x 8 | 1080 | 686 | 1.43 | 40 | 232 | 0 | 231 | 81.6 | 464 | 0.26 | 0.23 | A0 rise A1&!S; A0 fall !A1&!S; A1 rise A0&S; A1 fall !A0&S |
+
+The hooks run in the jobs of nominal, on its points, and each judges its own tables at the same checks.
+
+| library | cell | hook | corner | checks | largest check | off estimate |
+|---|---|---|---|---:|---:|---:|
+| hd | inv_8 | mulu0 | tt_m40 | 500 | 0.40 | 0.31 |
+| hd | inv_8 | mulu0 | tt_025 | 560 | 0.35 | 0.17 |
+| hd | inv_8 | mulu0 | tt_100 | 472 | 0.33 | 0.18 |
+| hd | inv_8 | mulu0 | tt_125 | 444 | 0.31 | 0.16 |
+| hd | inv_8 | delvto | tt_m40 | 500 | 0.40 | 0.31 |
+| hd | inv_8 | delvto | tt_025 | 560 | 0.37 | 0.16 |
+| hd | inv_8 | delvto | tt_100 | 472 | 0.34 | 0.18 |
+| hd | inv_8 | delvto | tt_125 | 444 | 0.31 | 0.16 |
+| hd | inv_8 | idmult | tt_m40 | 500 | 0.40 | 0.31 |
+| hd | inv_8 | idmult | tt_025 | 560 | 0.35 | 0.17 |
+| hd | inv_8 | idmult | tt_100 | 472 | 0.34 | 0.18 |
+| hd | inv_8 | idmult | tt_125 | 444 | 0.31 | 0.16 |
+| hd | xnor2_1 | mulu0 | tt_m40 | 544 | 0.29 | 0.10 |
+| hd | xnor2_1 | mulu0 | tt_025 | 592 | 0.25 | 0.15 |
+| hd | xnor2_1 | mulu0 | tt_100 | 560 | 0.21 | 0.10 |
+| hd | xnor2_1 | mulu0 | tt_125 | 580 | 0.22 | 0.14 |
+| hd | xnor2_1 | delvto | tt_m40 | 544 | 0.29 | 0.10 |
+| hd | xnor2_1 | delvto | tt_025 | 592 | 0.25 | 0.15 |
+| hd | xnor2_1 | delvto | tt_100 | 560 | 0.21 | 0.10 |
+| hd | xnor2_1 | delvto | tt_125 | 580 | 0.23 | 0.15 |
+| hd | xnor2_1 | idmult | tt_m40 | 544 | 0.29 | 0.11 |
+| hd | xnor2_1 | idmult | tt_025 | 592 | 0.24 | 0.15 |
+| hd | xnor2_1 | idmult | tt_100 | 560 | 0.21 | 0.10 |
+| hd | xnor2_1 | idmult | tt_125 | 580 | 0.22 | 0.13 |
+| hd | a2bb2oi_1 | mulu0 | tt_m40 | 380 | 0.26 | 0.20 |
+| hd | a2bb2oi_1 | mulu0 | tt_025 | 396 | 0.25 | 0.20 |
+| hd | a2bb2oi_1 | mulu0 | tt_100 | 410 | 0.34 | 0.27 |
+| hd | a2bb2oi_1 | mulu0 | tt_125 | 400 | 0.35 | 0.24 |
+| hd | a2bb2oi_1 | delvto | tt_m40 | 380 | 0.31 | 0.18 |
+| hd | a2bb2oi_1 | delvto | tt_025 | 396 | 0.26 | 0.21 |
+| hd | a2bb2oi_1 | delvto | tt_100 | 410 | 0.33 | 0.27 |
+| hd | a2bb2oi_1 | delvto | tt_125 | 400 | 0.36 | 0.23 |
+| hd | a2bb2oi_1 | idmult | tt_m40 | 380 | 0.26 | 0.19 |
+| hd | a2bb2oi_1 | idmult | tt_025 | 396 | 0.25 | 0.20 |
+| hd | a2bb2oi_1 | idmult | tt_100 | 410 | 0.34 | 0.26 |
+| hd | a2bb2oi_1 | idmult | tt_125 | 400 | 0.35 | 0.23 |
+| hd | mux2i_1 | mulu0 | tt_m40 | 578 | 0.29 | 0.20 |
+| hd | mux2i_1 | mulu0 | tt_025 | 616 | 0.27 | 0.24 |
+| hd | mux2i_1 | mulu0 | tt_100 | 602 | 0.28 | 0.21 |
+| hd | mux2i_1 | mulu0 | tt_125 | 572 | 0.24 | 0.13 |
+| hd | mux2i_1 | delvto | tt_m40 | 578 | 0.30 | 0.19 |
+| hd | mux2i_1 | delvto | tt_025 | 616 | 0.30 | 0.24 |
+| hd | mux2i_1 | delvto | tt_100 | 602 | 0.28 | 0.19 |
+| hd | mux2i_1 | delvto | tt_125 | 572 | 0.24 | 0.14 |
+| hd | mux2i_1 | idmult | tt_m40 | 578 | 0.29 | 0.19 |
+| hd | mux2i_1 | idmult | tt_025 | 616 | 0.27 | 0.24 |
+| hd | mux2i_1 | idmult | tt_100 | 602 | 0.29 | 0.19 |
+| hd | mux2i_1 | idmult | tt_125 | 572 | 0.24 | 0.13 |
+| hdll | inv_8 | mulu0 | tt_m40 | 374 | 0.26 | 0.17 |
+| hdll | inv_8 | mulu0 | tt_025 | 422 | 0.28 | 0.17 |
+| hdll | inv_8 | mulu0 | tt_100 | 400 | 0.28 | 0.15 |
+| hdll | inv_8 | mulu0 | tt_125 | 388 | 0.29 | 0.21 |
+| hdll | inv_8 | delvto | tt_m40 | 374 | 0.26 | 0.14 |
+| hdll | inv_8 | delvto | tt_025 | 422 | 0.28 | 0.17 |
+| hdll | inv_8 | delvto | tt_100 | 400 | 0.28 | 0.15 |
+| hdll | inv_8 | delvto | tt_125 | 388 | 0.28 | 0.20 |
+| hdll | inv_8 | idmult | tt_m40 | 374 | 0.26 | 0.18 |
+| hdll | inv_8 | idmult | tt_025 | 422 | 0.27 | 0.17 |
+| hdll | inv_8 | idmult | tt_100 | 400 | 0.28 | 0.15 |
+| hdll | inv_8 | idmult | tt_125 | 388 | 0.28 | 0.21 |
+| hdll | xnor2_1 | mulu0 | tt_m40 | 440 | 0.26 | 0.15 |
+| hdll | xnor2_1 | mulu0 | tt_025 | 488 | 0.32 | 0.12 |
+| hdll | xnor2_1 | mulu0 | tt_100 | 452 | 0.25 | 0.15 |
+| hdll | xnor2_1 | mulu0 | tt_125 | 448 | 0.33 | 0.15 |
+| hdll | xnor2_1 | delvto | tt_m40 | 440 | 0.26 | 0.15 |
+| hdll | xnor2_1 | delvto | tt_025 | 488 | 0.32 | 0.12 |
+| hdll | xnor2_1 | delvto | tt_100 | 452 | 0.25 | 0.15 |
+| hdll | xnor2_1 | delvto | tt_125 | 448 | 0.33 | 0.15 |
+| hdll | xnor2_1 | idmult | tt_m40 | 440 | 0.26 | 0.13 |
+| hdll | xnor2_1 | idmult | tt_025 | 488 | 0.32 | 0.12 |
+| hdll | xnor2_1 | idmult | tt_100 | 452 | 0.25 | 0.15 |
+| hdll | xnor2_1 | idmult | tt_125 | 448 | 0.33 | 0.15 |
+| hdll | a2bb2oi_1 | mulu0 | tt_m40 | 294 | 0.23 | 0.17 |
+| hdll | a2bb2oi_1 | mulu0 | tt_025 | 326 | 0.23 | 0.13 |
+| hdll | a2bb2oi_1 | mulu0 | tt_100 | 324 | 0.34 | 0.23 |
+| hdll | a2bb2oi_1 | mulu0 | tt_125 | 314 | 0.31 | 0.20 |
+| hdll | a2bb2oi_1 | delvto | tt_m40 | 294 | 0.23 | 0.14 |
+| hdll | a2bb2oi_1 | delvto | tt_025 | 326 | 0.24 | 0.12 |
+| hdll | a2bb2oi_1 | delvto | tt_100 | 324 | 0.33 | 0.23 |
+| hdll | a2bb2oi_1 | delvto | tt_125 | 314 | 0.31 | 0.19 |
+| hdll | a2bb2oi_1 | idmult | tt_m40 | 294 | 0.23 | 0.17 |
+| hdll | a2bb2oi_1 | idmult | tt_025 | 326 | 0.23 | 0.13 |
+| hdll | a2bb2oi_1 | idmult | tt_100 | 324 | 0.33 | 0.22 |
+| hdll | a2bb2oi_1 | idmult | tt_125 | 314 | 0.31 | 0.19 |
+| hdll | mux2i_1 | mulu0 | tt_m40 | 452 | 0.27 | 0.12 |
+| hdll | mux2i_1 | mulu0 | tt_025 | 488 | 0.24 | 0.16 |
+| hdll | mux2i_1 | mulu0 | tt_100 | 476 | 0.28 | 0.22 |
+| hdll | mux2i_1 | mulu0 | tt_125 | 464 | 0.27 | 0.23 |
+| hdll | mux2i_1 | delvto | tt_m40 | 452 | 0.27 | 0.12 |
+| hdll | mux2i_1 | delvto | tt_025 | 488 | 0.25 | 0.16 |
+| hdll | mux2i_1 | delvto | tt_100 | 476 | 0.28 | 0.24 |
+| hdll | mux2i_1 | delvto | tt_125 | 464 | 0.27 | 0.24 |
+| hdll | mux2i_1 | idmult | tt_m40 | 452 | 0.27 | 0.12 |
+| hdll | mux2i_1 | idmult | tt_025 | 488 | 0.24 | 0.15 |
+| hdll | mux2i_1 | idmult | tt_100 | 476 | 0.27 | 0.22 |
+| hdll | mux2i_1 | idmult | tt_125 | 464 | 0.27 | 0.24 |

@@ -57,22 +57,22 @@ Over all 32 jobs the entries fell from 28592 to 20973 (-27 %) and the transients
 
 ## Tests
 
-Tests that need transients read the build or run a handful of points, and no test repeats a whole job. In the CI run of 321319e on eight cores the 714 tests took 304 s on one process beside the sign-off. The ten slowest there:
+Tests that need transients read the build or run a handful of points, and no test repeats a whole job. On one core (`taskset -c 7`) beside the CI run of commit 47bcfd4 on two others, the 716 tests as this commit holds them took 296 s on the CI sample build, within the five minutes that this release aims at. The ten slowest:
 
 | test | seconds |
 |---|---:|
-| test_calibrate.py::test_ten_percent_figures_hold_at_100_c_in_an_independent_sweep | 22.8 |
-| test_report.py::test_a_drift_derate_equals_a_second_simulation | 22.0 |
+| test_report.py::test_a_drift_derate_equals_a_second_simulation | 22.1 |
 | test_inner_stage.py::test_the_audit_predicts_the_fall_arc_behind_a_weaker_inner_pull_up | 19.5 |
-| test_calibrate.py::test_case_calibrates_three_fingers_at_two_points (its fixture) | 17.1 |
-| test_rebuild.py::test_a_fault_rebuild_of_the_clean_tree_gives_the_full_builds_entries[xnor2_1-labelled] | 16.0 |
-| test_figures.py, the second simulation of hdll delvto inv_8 (its fixture) | 15.8 |
-| test_figures.py, the second simulation of hdll idmult inv_8 (its fixture) | 13.9 |
-| test_cli.py::test_failing_ngspice_run | 13.4 |
-| test_capacitance.py::test_replica_with_overlap_capacitance_fails | 13.2 |
-| test_figures.py, the second simulation of hd nominal inv_8 (its fixture) | 12.9 |
+| test_rebuild.py::test_a_fault_rebuild_of_the_clean_tree_gives_the_full_builds_entries[xnor2_1-labelled] | 18.2 |
+| test_figures.py, the second simulation of hdll idmult inv_8 (its fixture) | 16.9 |
+| test_figures.py, the second simulation of hd nominal inv_8 (its fixture) | 14.9 |
+| test_figures.py, the second simulation of hdll delvto inv_8 (its fixture) | 13.7 |
+| test_capacitance.py::test_replica_with_overlap_capacitance_fails | 13.0 |
+| test_cli.py::test_failing_ngspice_run | 12.3 |
+| test_devices.py::test_hooked_copies_at_their_defaults_equal_the_kit_devices | 11.9 |
+| test_side_states.py::test_a2bb2oi_side_states_differ | 11.5 |
 
-Most of each is one or two model loads of 8 to 10 s.
+Most of each is one or two model loads of 8 to 10 s. In the CI run of 321319e on eight cores the 714 tests of that commit took 304 s on one process beside the sign-off, and the ten-percent test, which then ran its own calibration, was the slowest at 22.8 s. It now reads the build's ten-percent table and runs only its own sweep.
 
 ## Budget
 
