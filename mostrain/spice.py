@@ -16,6 +16,8 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 # a 'when', 'find at' or 'trig' that never happens inside the run; the caller sees no value and widens the window
 UNCROSSED = re.compile(r"^\s*error: measure\s+\S+\s+\S+\s*:\s*out of interval\s*$", re.I)
 MARKER = "mostrain-block-end"
+# the files of the kit's library section that the cells' devices need
+KEPT = re.compile(r"continuous/(parameters_\w+|models_global|models_fet)\.spice")
 
 
 def template(name):
@@ -27,13 +29,51 @@ def template(name):
 
 
 def models(corner):
+    """The kit's device models of a process corner, each file included where it lies in the kit.
+
+    The kit's library section of the process also loads its legacy discrete, RF, resistor, capacitor, diode and bipolar
+    models, which takes 8 to 12 s a session and which no device of the cells uses. The deck takes the section's
+    parameters, its global options and its continuous FET models, and the special nfet's model and mismatch files that
+    the section's corner file includes, which load in a fifth of a second and give the same figures
+    (doc/method.rst, Measurements)."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise Failure("PDK_ROOT is not set, so the device models cannot be found")
-    path = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not path.is_file():
-        raise Failure(f"the kit's combined models {path} are missing")
-    return f'.lib "{path}" {corner.process}'
+    folder = Path(root, "sky130A/libs.tech/combined")
+    path = folder / "sky130.lib.spice"
+    try:
+        section = re.search(rf"(?ims)^\.lib\s+{re.escape(corner.process)}\s*$(.*?)^\.endl\b", path.read_text())
+    except FileNotFoundError:
+        raise Failure(f"the kit's combined models {path} are missing") from None
+    if not section:
+        raise Failure(f"{path} has no library section {corner.process}")
+    lines, included = [], []
+    for line in section[1].splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            lines.append(line.strip())
+        elif len(words) == 2 and words[0].lower() == ".include":
+            name = words[1].strip('"')
+            if KEPT.fullmatch(name):
+                lines.append(f'.include "{folder / name}"')
+                included.append(name)
+            elif name == f"corners/{corner.process}.spice":
+                lines += special(folder / name)
+    if "continuous/models_fet.spice" not in included:
+        raise Failure(f"the library section {corner.process} of {path} includes no continuous FET models")
+    return "\n".join(lines)
+
+
+def special(path):
+    """The includes of a corner file that hold the special nfet, each resolved to where it lies."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise Failure(f"the kit's corner file {path} is missing") from None
+    found = [Path(path.parent, name).resolve() for name in re.findall(r'(?im)^\.include\s+"?([^"\s]*special_nfet_01v8__[^"\s]*)"?', text)]
+    if not found:
+        raise Failure(f"{path} includes no model of the special nfet")
+    return [f'.include "{one}"' for one in found]
 
 
 class Session:
