@@ -154,7 +154,7 @@ The CI run of the four combinational cells took 74 minutes on two cores, and the
    * - RB1
      - Recomputed from the plan's own figures, the revised CI sample with einvp_2 and dfrtp_1 came to 57 to 65 minutes on two cores, the time-step study saved nothing, and the full build was quoted in wall time.
      - The levers counted are the hooked sample in one library, grids per related pin and output edge, fault rebuilds of the entries their checks read, tests that read the build, and a nominal sample of hd's cells with inv_8 and xnor2_1 of hdll, each measured. Jobs are split per corner and run their variants side by side.
-     - The CI run of commit e99e0af took 38.4 minutes on two cores, and its stage times are in ``reports/timing.md`` with the estimate for the design's CI sample, about 45.8 minutes, which stays on ``signoff/pending`` (``mostrain:budget:ci``). On the main job of the same commit the entries fell by 27 % against commit 34b4b0d on the same cells, every check within half the bound. ``tests/test_tables.py`` gives two pins of mux2i_1 different curvatures and finds different index values for them and shared ones for both senses of S, ``tests/test_liberty.py`` has OpenSTA read a table with its own index values and interpolate off its grid in the last interval of both axes, and ``tests/test_rebuild.py`` shows that the fault rebuilds give the full build's entries within 0.01 %.
+     - The CI run of commit f5a60f4 took 31.7 minutes on two cores, and its stage times are in ``reports/timing.md`` with the estimate for the design's CI sample, about 39.2 minutes. Most of the gain over the 38.4 minutes of commit e99e0af came from loading the parts of the kit's library section that the cells use, with the same figures (``doc/method.rst``, Measurements). On the main job of the same commit the entries fell by 27 % against commit 34b4b0d on the same cells, every check within half the bound. ``tests/test_tables.py`` gives two pins of mux2i_1 different curvatures and finds different index values for them and shared ones for both senses of S, ``tests/test_liberty.py`` has OpenSTA read a table with its own index values and interpolate off its grid in the last interval of both axes, and ``tests/test_rebuild.py`` shows that the fault rebuilds give the full build's entries within 0.01 %.
    * - RB2
      - A hooked CI sample of inv_8 in hd and xnor2_1 in hdll holds no library with both cells under one hook, so the hooked CI path cannot be timed.
      - The hooked CI sample is inv_8 and xnor2_1 of hdll, which carry F1, F2 and F3.

@@ -32,7 +32,7 @@ An input edge is a straight ramp whose threshold-to-threshold time is the table'
 Measurements
 ------------
 
-Every deck loads the kit's device models of the corner's process from the files of the kit's library section, where they lie: the section's parameters, its global options and its continuous FET models, and the special nfet's model and mismatch files that the section's corner file names. The whole section also loads the kit's legacy discrete, RF, resistor, capacitor, diode and bipolar models, which no device of the cells uses, and took 10 to 12 s a session on this machine against 0.2 s for the parts. In runs of hdll xnor2_1 under nominal and the three hooks at tt_m40, tt_025 and tt_125, on the working tree of commit 1d502cb with this loading, 24 transients of each variant and every leakage state came out the same to every printed digit either way, and ``tests/test_models.py`` compares the three devices' currents with the whole section on every test run. ``signoff`` loads the whole section.
+Every deck loads the kit's device models of the corner's process from the files of the kit's library section, where they lie: the section's parameters, its global options and its continuous FET models, and the special nfet's model and mismatch files that the section's corner file names. The whole section also loads the kit's legacy discrete, RF, resistor, capacitor, diode and bipolar models, which no device of the cells uses. It took 10 to 12 s a session in the CI run of commit 47bcfd4, and the parts alone load in 0.3 to 1.8 s in the CI run of commit f5a60f4. In runs of hdll xnor2_1 under nominal and the three hooks at tt_m40, tt_025 and tt_125, on the working tree of commit 1d502cb with this loading, 24 transients of each variant and every leakage state came out the same to every printed digit either way, and ``tests/test_models.py`` compares the three devices' currents with the whole section on every test run. ``signoff`` loads the whole section.
 
 Each transient starts from the operating point of the state before the edge and runs until the output has settled. Its first length is the input ramp plus six 20 % to 80 % times of the output, estimated from the runs already made on that arc. A run whose output ends more than 1 % of the supply away from its rail is run again with twice the length, at most four times, and then fails the job. The largest time step is a fiftieth of the run with ``reltol=1e-5``. The circuits use the KLU solver, except the idmult circuits, which take ngspice's default sparse solver. With KLU, idmult transients of hd a2bb2oi_1 and mux2i_1 and hdll mux2i_1 at tt_m40 stopped on a time step too small at a node of a pull-up stack or at a replica's sense source, and the sparse solver runs the same blocks. The CI run of commit 4316cf2 gave idmult KLU for inv_8 and xnor2_1, and ``signoff`` failed one leakage state of hd xnor2_1 at tt_025 (A low, B high) written as 10 pW, where its own runs gave 20.25 pW at its gmin and 5.54 pW at 1e-15 S. The main job of commit 34b4b0d ran every idmult circuit with the sparse solver, and ``make signoff`` passed every leakage state there. Runs of each hook alone on hdll xnor2_1 at tt_025 with ``--no-checks`` at commit 5aa4943, 982 transients each, took 68.7 s under idmult with the sparse solver against 49.8 s and 51.0 s under delvto and mulu0 with KLU.
 
