@@ -1,5 +1,6 @@
 import concurrent.futures
 import dataclasses
+import itertools
 import json
 import math
 import shutil
@@ -377,8 +378,8 @@ def run(kit, libraries, hooks, build, folder=FOLDER, jobs=1):
             verdict, reason = "fail", str(error)
             disagree.append(f"{labels.library} {labels.cell}")
         print(f"labelled fingers {labels.library} {labels.cell}: {verdict}, {reason}", flush=True)
-        with concurrent.futures.ProcessPoolExecutor(max(1, min(jobs, len(hooks) or 1))) as pool:
-            found = list(pool.map(arcs, *zip(*[(kit, labels, hook_name, build) for hook_name in hooks]))) if hooks else []
+        with concurrent.futures.ProcessPoolExecutor(max(1, min(jobs, len(hooks)))) as pool:
+            found = list(pool.map(arcs, itertools.repeat(kit), itertools.repeat(labels), hooks, itertools.repeat(build)))
         for hook_name, hooked in zip(hooks, found):
             records[labels.library, hook_name]["distances"].append(
                 {"file": str(path), "cell": labels.cell, "verdict": verdict, "reason": reason})

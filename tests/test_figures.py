@@ -105,8 +105,8 @@ def control(library, tables):
     return "\n".join(lines)
 
 
-# nominal in hd, and two hooks of hdll whose devices differ from the kit's, which read hdll's conventions
-@pytest.fixture(scope="module", params=[("hd", "nominal"), ("hdll", "delvto"), ("hdll", "idmult")])
+# nominal in both libraries, and two hooks whose devices differ from the kit's
+@pytest.fixture(scope="module", params=[("hd", "nominal"), ("hdll", "nominal"), ("hdll", "delvto"), ("hdll", "idmult")])
 def simulated(request, tmp_path_factory):
     """The built tables of one library's inv_8 at tt_025 under one hook, and the figures of this file's own simulation."""
     library, hook = request.param

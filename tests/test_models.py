@@ -59,3 +59,36 @@ def test_a_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(Failure, match="combined models .* are missing"):
         spice.models(CORNER)
+
+
+SECTION = """.lib tt
+.param mismatch_factor=1
+.include continuous/parameters_fet_tt.spice
+{fet}
+.include corners/tt.spice
+.endl tt
+"""
+
+
+@pytest.mark.parametrize("fet, corner, message", [
+    ("", '.include "../x/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice"', "includes no continuous FET models"),
+    (".include continuous/models_fet.spice", '.include "all.spice"', "includes no model of the special nfet"),
+    (".include continuous/models_fet.spice", None, "corner file .* is missing"),
+])
+def test_a_library_section_without_the_devices_models_fails(tmp_path, monkeypatch, fet, corner, message):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined"
+    (folder / "corners").mkdir(parents=True)
+    (folder / "sky130.lib.spice").write_text(SECTION.format(fet=fet))
+    if corner is not None:
+        (folder / "corners" / "tt.spice").write_text(corner + "\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(Failure, match=message):
+        spice.models(CORNER)
+
+
+def test_the_decks_models_keep_the_sections_parameters_and_its_fet_files():
+    text = spice.models(CORNER)
+    assert ".param mismatch_factor=1" in text
+    assert re.search(r'\.include ".*/continuous/models_fet\.spice"', text)
+    assert re.search(r'\.include ".*/sky130_fd_pr__special_nfet_01v8__tt\.pm3\.spice"', text)
+    assert "corners/tt.spice" not in text and "models_bjt" not in text

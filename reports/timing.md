@@ -73,7 +73,7 @@ Tests that need transients read the build or run a handful of points, and no tes
 | test_report.py::test_a_drift_derate_equals_a_second_simulation | 1.1 |
 | test_cli.py::test_garbled_shipped_header | 1.1 |
 
-The three figure tests and the model test load the kit's whole library section on purpose, as the sign-off does, and that load is most of their time. Before the decks loaded the parts alone, the 716 tests of commit 1d502cb took 296 s on one core beside a CI run on two others, most of it in model loads of 8 to 12 s.
+The three figure tests and the model test load the kit's whole library section on purpose, as the sign-off does, and that load is most of their time. The figure test has since taken back its nominal hdll case, which adds one more such load of about 12 s. Before the decks loaded the parts alone, the 716 tests of commit 1d502cb took 296 s on one core beside a CI run on two others, most of it in model loads of 8 to 12 s.
 
 ## Budget
 
