@@ -1,4 +1,5 @@
 {levels}
+{pull}
 alter @v{pin}[pwl] = [ {ramp} ]
 alter c{output} = {load}
 tran {step} {stop} 0 {step}
@@ -11,3 +12,4 @@ meas tran {id}_final find v({output}) at={last}
 meas tran {id}_supply integ i(vvpwr) from=0 to={stop}
 meas tran {id}_charge integ i(v{pin}) from=0 to={stop}
 destroy all
+{release}

@@ -48,6 +48,39 @@ leakage                       power delivered by VPWR and by every input source 
 
 VPB is tied to VPWR and VNB to VGND through zero-volt sources, so VPWR's source carries all the current of the upper rail.
 
+Stress cards
+------------
+
+``mostrain stress`` reads what the kit's device models would do with the layout of the cells. For each library it loads the models of corner tt_025 as the decks do, includes the nominal netlists of all six cells with every port on ground, and runs an operating point, because ngspice sets BSIM4's defaults only when an analysis sets the circuit up. ``showmod`` then prints the model parameters of the first instance of every device size in use, and ``show`` prints the instance parameters with which every instance ends. The kit's subcircuits pass sa, sb and sd to the BSIM4 device, each from the subcircuit's own default unless the netlist line gives it.
+
+================ ==========================================================================================================
+read             parameters
+================ ==========================================================================================================
+LOD              saref, sbref, wlod, ku0, kvth0, lku0, wku0, pku0, llodku0, wlodku0, kvsat, steta0, stk2, lodk2, lodeta0
+well proximity   web, wec, kvth0we, k2we, ku0we, scref, and the switch wpemod
+bin              lmin, lmax, wmin, wmax, which name the bin among the kit's cards
+instance         sa, sb, sd, nf, sc, sca, scb and scc as ngspice ends with them, and the same words on the netlist line
+================ ==========================================================================================================
+
+A term is active on an instance when BSIM4 lets it shift that instance. A LOD term needs sa and sb above zero, and sd above zero where nf is above one. A well-proximity term needs wpemod 1 and sc, sca, scb or scc above zero. Each also needs its coefficient to be non-zero.
+
+========== ===================== ======================
+term       coefficient           shifts
+========== ===================== ======================
+ku0        ku0                   mobility
+kvsat      kvsat and ku0         saturation velocity
+kvth0      kvth0                 threshold
+stk2       stk2                  k2
+steta0     steta0                eta0
+kvth0we    kvth0we               threshold
+k2we       k2we                  k2
+ku0we      ku0we                 mobility
+========== ===================== ======================
+
+One bin is read a second time from the kit's text. For pfet_01v8_hvt W 1 L 0.15, the design finger of the derated device, the step chooses the card whose bounds hold the width and length in metres, each lower bound inside the bin and each upper bound in the next. It reads every parameter of the first table except the instance ones as a plain number, or as BSIM4's default where the card leaves it out, and each must agree with ngspice's figure within a relative 1e-6. showmod prints six significant digits, and the kit writes these parameters in three at most. The bounds are compared too, because neighbouring bins of one device carry the same stress parameters and differ only there.
+
+The step writes ``build/checks/stress_cards.json`` and ``.md``, with the figures of every bin in use, the values of every instance, the active terms of every device size and whether the kit models any layout-dependent shift in the cells as extracted. It fails when a model file or a netlist is missing, when ngspice prints a line that is not understood or leaves out a parameter, when the compared card gives a parameter as an expression, or when the second reading differs. The terms themselves gate nothing. In the CI sample build on the working tree of commit f48e48b, no instance of the six cells carried sa, sb or sc, every bin in use had wpemod 0 and zero well-proximity coefficients, and the non-zero ku0, kvsat and kvth0 of the bins therefore moved nothing (``reports/stress_cards.md``).
+
 Side states
 -----------
 
@@ -56,6 +89,52 @@ An arc whose output depends on other inputs is sensitised by every state of thos
 A group with more than one state is screened before its table is run. Every state runs at the four corners of the first grid and at its middle entry, for each output edge. The state that is slowest at the most of these points is kept, and another state is added while some state is slower than every kept one by more than a tenth of the arc bound at some point. States that differ by less give the same delay within the measurement. Only the kept states are run on the grid and in its checks. At each entry the table holds the delay, the transition and the energy of the kept state with the largest delay, and the table file records which state that was. Input capacitance is the largest over every state, the dropped ones too.
 
 In the CI run of commit f93cb10 every screened group of a2bb2oi_1 and mux2i_1 kept one state for each output edge at every corner of both libraries, so no two states crossed inside a grid by more than the margin there. Which of a2bb2oi_1 B1's near-equal states is kept changes from corner to corner. ``tests/test_states.py`` plants states that cross, in both orders, and cases just inside and just past the margin.
+
+Three-state outputs
+-------------------
+
+einvp_2 drives Z from A while TE is high and lets it go while TE is low (``three_state`` in ``cells.toml``). Its arcs follow the kit. A to Z is ``combinational`` with TE high. TE to Z has a ``three_state_enable`` group (``positive_unate``) and a ``three_state_disable`` group (``negative_unate``), and each holds one side state for each output edge, since A sets the level that Z is driven to. Following Liberty, the disable's ``cell_rise`` lets go of a low Z and its ``cell_fall`` of a high one. The TE grids of an output edge carry the enable and the disable of that edge.
+
+The cell deck holds two pulls on Z, each toward a source of its own at the rail opposite the level that the arc drives or lets go. Both stand open outside the runs of the three-state arcs.
+
+================ ===================== ==========================================================================================
+pull             value                 use
+================ ===================== ==========================================================================================
+pull resistor    1 MΩ                  the disable moves Z against it
+hold             1 kΩ for 5 ns         brings Z from the operating point with the driver off to the opposite rail before an enable
+================ ===================== ==========================================================================================
+
+================================= ================================================================================================
+arc                               definition
+================================= ================================================================================================
+``three_state_enable``            from TE at its input threshold to Z at its output threshold; the run starts from the operating point with the driver off and Z undriven, the hold brings Z to the opposite rail and lets go of it over 0.1 ns, which ends 10 ps before the ramp starts, and Z drives the loads of the combinational arc; transitions as for a combinational arc
+``three_state_disable``           from TE at its input threshold to Z moved 10 % of the swing from the level it stood at before the ramp, against the pull resistor; the transitions are a scalar zero, as in the kit, since a Z let go has none
+================================= ================================================================================================
+
+The pull resistor must be weak enough that the driver holds Z at its rail. In runs of hd einvp_2 at tt_025 on the working tree of commit f48e48b, the pull-up held Z within 0.43 % of the supply against 1 MΩ, 4.3 % against 100 kΩ and 43 % against 10 kΩ. Against 1 MΩ the disable delay is mostly the resistor's time constant with all the capacitance on Z, about 0.105 R C, 1.0 to 1.7 ns at the lightest load and 15 to 16 ns at the heaviest in hd at tt_025. It tells when Z has moved against a weak keeper, not when the driver stopped.
+
+The enable needs a pull that can bring Z to the rail in a few nanoseconds, so the two pulls differ. The enable delay depends on how long Z stood at the opposite rail before the edge, because the node between a data device and an enable device creeps after Z through the data device in subthreshold. For hd einvp_2 falling at tt_100 (slew 685.6 ps, load 4.932 fF) the delay is 71.20 ps after 5 ns of hold, 73.03 ps after 50 ns, 74.40 ps after 500 ns and 76.21 ps from the operating point with Z held at its rail, and for hdll einvp_2 falling at tt_125 (slew 507.4 ps, load 1.391 fF) 43.01, 44.99, 46.40 and 47.48 ps. ``signoff`` pulls Z to the rail for a few nanoseconds from an operating point where it floats and lets it go before the edge. It gave 71.49 and 43.44 ps at these points, where a first build held Z at its rail from the operating point on and missed it by 6.5 and 7.8 %. The 5 ns hold stands for a bus handed over within a few cycles. Both figures come from runs on the working tree of commit f48e48b. An enable run's largest time step is a fiftieth of the whole run, the hold included. Against runs with a step of a five-thousandth, that gave delays within 0.33 % and transitions within 0.23 % at eight points of hd einvp_2 at tt_100 on the same working tree.
+
+Z's capacitance with the driver off is the charge through the pull resistor, set to 1 Ω, from a ramp of its source over the whole swing, at the middle slew of Z's first index values and with no load, divided by the supply. The largest over the input states that turn the driver off is kept for each edge, and ``capacitance`` is their mean. It holds the inner nodes that follow Z through conducting devices, which is why it is about twice the kit's figure. The disable check below compares it with a second simulation.
+
+The enable's energy is TE's ``internal_power``, with the state that the enable's table keeps at each entry. A disable lets its output go, and the one group per related pin holds no energy of it. Leakage with TE low leaves Z undriven and unpulled, where the leakage of the off devices sets it.
+
+``signoff`` simulates the enable arcs but not the disable arcs, and it judges the capacitance of inputs alone (design review DR9). ``mostrain disable`` checks both in every written library that holds a three-state cell, and writes ``build/checks/disable.json`` and ``.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - compares
+     - bound
+   * - disable delay
+     - each disable table of the written library, at its middle grid point and at the geometric middle of the next interval on both axes, against a run of the definition above in a session of its own
+     - the arc bound, 5 % or 2 ps
+   * - Z capacitance
+     - ``rise_capacitance`` and ``fall_capacitance`` of Z in the written library against the charge from a source of its own on Z, with no pull resistor, over a 1 ns ramp, the largest over the states that turn the driver off
+     - 5 %
+
+Two planted faults of the Liberty step guard the check, each a patch under ``tests/faults/`` and a ``[[fault]]`` entry of ``signoff/ci_hd.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. ``disable_doubled`` writes every disable delay at twice its value, and ``disable_exchanged`` writes each disable table under the other output edge. Their build rewrites the library at tt_025 (``make disable-rebuild``) and their command runs the check there (``make disable``).
 
 Grid
 ----
@@ -73,7 +152,7 @@ Interpolation in the written table must not miss a direct run by more than half 
 
 The two figures of step 3 come from the CI run of commit d2783bf, which ran the centre of every cell of its 56 tables, 68992 centre checks in all. No check differed from its estimate by more than 0.317 of the bound, so 0.32 is taken as the trust in an estimate and 0.18 is what it leaves of half the bound. In that run 59 % of the cells had estimates of 0.18 or less, and the largest miss among them was 0.397 of the bound. The spot checks watch the estimates in every job, since a table that bends where its neighbours do not can fool second differences (``tests/test_grid.py`` plants such a kink).
 
-An axis holds at most sixteen values. A check beyond half the bound on the final grid is recorded in the table file as loose, and one beyond the whole bound as a miss, and the Liberty step leaves that cell out of the library. Every check is kept in the table file with the estimate it was judged against. A job records its transients by purpose (heaviest load, screening, grid, centres, edges, widening, capacitance, entries and drift), the entries it writes (one per slew and load of every table of a timing group and output edge) and their ratio, in which the drift runs are not counted. The count is per variant, since every variant runs every point.
+An axis holds at most 24 values. At sixteen, the TE fall grid of hd einvp_2 at tt_125 reached the limit on both axes and kept 16 checks beyond half the bound, the largest 0.92 of it, at the slowest slews, where the enable's delay falls through zero and the bound is 2 ps. With 24 it took 17 slews and 21 loads and kept none (runs on the working tree of commit f48e48b). A check beyond half the bound on the final grid is recorded in the table file as loose, and one beyond the whole bound as a miss, and the Liberty step leaves that cell out of the library. Every check is kept in the table file with the estimate it was judged against. A job records its transients by purpose (heaviest load, screening, grid, centres, edges, widening, capacitance, entries and drift), the entries it writes (one per slew and load of every table of a timing group and output edge) and their ratio, in which the drift runs are not counted. The count is per variant, since every variant runs every point.
 
 The variants of a job share the grid. Each screens its own side states, since a derate on one finger of a stack can change which state is slowest. A hook starts from the state that nominal kept first and adds another only where one is slower than it by more than the margin, so that near-equal states do not make the variants keep different states, each of which every variant would then run. Without that start, the variants of a2bb2oi_1 kept different ones of its near-equal B1 and B2 states, and its jobs took up to 2.21 transients per entry in the main job run on commit a029b06, against at most 1.67 in the main job of commit 34b4b0d. Every variant's written tables are sources of the placement and of the checks, so a value that any variant needs is added for all of them, and the heaviest load is where the slowest variant reaches the maximum transition. A hook asked for without nominal runs on the index values of the nominal table already written and adds none. It runs each point in the window that nominal ran it in, which the table file keeps for every entry (``window_rise`` and ``window_fall``), because a window of another length moves a slow-slew delay. Runs of hdll inv_8 under mulu0 at a 1.5 ns slew into 0.5 fF, with windows of one to two times the first guess, on the working tree that became commit e99e0af, moved the rise delay by up to 0.014 % and its transition by up to 0.042 %, and the fastest slews not at all. Its checks judge its table there, unless ``--no-checks`` leaves them out. Its ``max_capacitance`` is read from its own tables by linear interpolation between the two loads around the crossing of the maximum transition on the fastest input, and the related pin and edge that cross first set it. With ``--entries audit`` or ``--entries labelled`` as well, the job runs only the entries that the derate audit or the labelled-arc check reads and leaves every other entry of its tables empty, as the rebuilds of the planted faults do (``doc/hooks.rst``). The table file names the check in ``partial``, and the Liberty step refuses it.
 
@@ -82,7 +161,7 @@ A job that holds nominal and hooks also runs the points of the drift study, ``[d
 Liberty
 -------
 
-The library ``mostrain_LIB_HOOK__CORNER`` keeps the kit's cell names. Its header repeats the conventions above and the corner's process, voltage and temperature. Every cell names the driver waveform ``mostrain_ramp``, whose ``normalized_driver_waveform`` states the straight ramp that was simulated at each slew, so that readers that build their own input edges drive the same ramp.
+The library ``mostrain_LIB_HOOK__CORNER`` keeps the kit's cell names. Its header repeats the conventions above and the corner's process, voltage and temperature. A library that holds a three-state cell states the pull resistor and the definitions of the three-state arcs in a comment of its header. Every cell names the driver waveform ``mostrain_ramp``, whose ``normalized_driver_waveform`` states the straight ramp that was simulated at each slew, so that readers that build their own input edges drive the same ramp.
 
 ==================== =========================================================
 attribute            source
@@ -91,9 +170,10 @@ attribute            source
 pin capacitance      rise and fall as measured, and their mean
 ``max_transition``   the largest slew of the cell's tables, on inputs
 ``max_capacitance``  the heaviest load of a nominal job, on outputs; a hook run alone reads it from its own tables
-``function``         ``cells.toml``
+``function``         ``cells.toml``, in parentheses
+``three_state``      ``cells.toml``, on a three-state output, with the output's capacitance with the driver off (Three-state outputs)
 timing tables        the characterised tables, each with the index values of its related pin and output edge
-``timing``           one group per pin pair and sense with no ``when``, its ``timing_sense`` that of its states
+``timing``           one group per pin pair, sense and ``timing_type`` with no ``when``, its ``timing_sense`` that of its states
 ``internal_power``   one group per related pin, as the kit writes it, holding the energy of the state that the timing table keeps at each entry; ``signoff`` adds every table under one related pin and ``when``, so a second group would count the energy twice
 ``leakage_power``    one group per input state, and their mean as ``cell_leakage_power``
 ==================== =========================================================
@@ -106,7 +186,7 @@ CI builds and signs off a fixed sample, which ``cells.toml`` names under ``[samp
 ======================================= ==========================================================
 configuration                           cells
 ======================================= ==========================================================
-``signoff/ci_hd.toml``                  all six cells of hd, nominal; einvp_2 and dfrtp_1 are pending
+``signoff/ci_hd.toml``                  all six cells of hd, nominal, with the disable check's planted faults; dfrtp_1 is pending
 ``signoff/ci_hdll.toml``                inv_8 and xnor2_1 of hdll, nominal
 ``signoff/ci_hdll_hooked.toml``         inv_8 and xnor2_1 of hdll under each hook, with F1, F2 and F3
 ======================================= ==========================================================

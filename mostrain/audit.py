@@ -15,6 +15,7 @@ FALL_FLOOR = 0.5e-12
 EDGES = ("rise", "fall")
 LISTED = "mostrain:audit:"
 SENSES = ("positive_unate", "negative_unate")
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 LEVELS = {0: "low", 1: "high", None: "floating"}
 
 # The output stage sets the delay at the fastest input slew and the heaviest
@@ -70,8 +71,7 @@ def audit(kit, library, cell, hook, build):
                       "hooked": after["states"][at(after[f"cell_{edge}_state"], JUDGED)]}
             inputs = {name: side_levels(when, described.inputs, related, f"{full} arc {arc_name(key)}")
                       for name, when in states.items()}
-            rising = (sense == "positive_unate") == (edge == "rise")
-            final = {**inputs["hooked"], related.upper(): int(rising)}
+            final = {**inputs["hooked"], related.upper(): related_level(before["timing_type"], sense, edge)}
             levels = final_levels(fingers, final, pin, edge, f"{full} arc {arc_name(key)} {edge} in state {states['hooked']!r}")
 
             d, used = None, []
@@ -92,6 +92,13 @@ def audit(kit, library, cell, hook, build):
                             "timing_sense": sense, "edge": edge, "slew": slews[JUDGED[0]], "load": loads[JUDGED[1]],
                             "states": states, "d": d, "fingers": used, **result, "study": study})
     return results
+
+
+def related_level(timing_type, sense, edge):
+    """The level at which the related pin ends for an output edge. An enable's pin moves the same way for both edges."""
+    if timing_type == "three_state_enable":
+        return int(sense == "positive_unate")
+    return int((sense == "positive_unate") == (edge == "rise"))
 
 
 def entries(slews, loads):
@@ -285,6 +292,11 @@ def read_tables(path, full, hook):
         arcs = {}
         for arc in found["arcs"]:
             key = (arc["pin"], arc["related_pin"], arc["timing_sense"])
+            if arc["timing_type"] not in TIMING_TYPES:
+                raise Failure(f"table file {path} has arc {arc_name(key)}, and the audit knows no timing type {arc['timing_type']!r}")
+            # a disable lets its output go, so no pull-up sets its delay
+            if arc["timing_type"] == "three_state_disable":
+                continue
             name = arc_name(key)
             if key in arcs:
                 raise Failure(f"table file {path} holds arc {name} twice")
@@ -293,7 +305,7 @@ def read_tables(path, full, hook):
             states = arc["states"]
             if not isinstance(states, list) or not states or not all(isinstance(state, str) for state in states):
                 raise Failure(f"table file {path}: states of arc {name} is no list of when strings")
-            tables = {"states": states}
+            tables = {"states": states, "timing_type": arc["timing_type"]}
             for edge in EDGES:
                 axes = tables[f"index_{edge}"] = index(arc, edge, f"table file {path}: arc {name}")
                 if f"inner_{edge}" not in arc:

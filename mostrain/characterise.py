@@ -23,6 +23,15 @@ SETTLED = 0.01
 WIDENINGS = 4
 SECANT_STEPS = 8
 QUANTITIES = ("delay", "transition")
+# The pull resistor of a three-state output, against which a disable moves it, and the hold that brings an undriven
+# output to the rail before an enable (doc/method.rst, Three-state outputs). Between those runs both stand open.
+PULL = 1e6
+OPEN = 1e15
+MOVE = 0.1
+HOLD_SIEMENS = 1e-3
+HOLD = 5e-9
+HOLD_EDGE = 0.1e-9
+HELD = HOLD + 2 * HOLD_EDGE
 CHECK_FIELDS = ("related_pin", "timing_sense", "edge", "quantity", "at", "axis", "slew", "load", "direct", "interpolated", "estimated")
 
 
@@ -42,7 +51,8 @@ class Written:
 
     def __init__(self, job, kept):
         self.job, self.kept = job, kept
-        self.keys = [(variant, index, edge, quantity) for variant, found in kept.items() for index, edge in found for quantity in QUANTITIES]
+        self.keys = [(variant, index, edge, quantity) for variant, found in kept.items() for index, edge in found
+                     for quantity in job.quantities(index)]
 
     def run(self, points, purpose):
         members = {(member, edge): None for found in self.kept.values() for (index, edge), chosen in found.items() for member in chosen}
@@ -83,6 +93,10 @@ class Job:
         with concurrent.futures.ThreadPoolExecutor(self.lanes) as pool:
             return dict(zip(self.variants, pool.map(lambda session: session.send(text), self.sessions.values())))
 
+    def quantities(self, index):
+        """A disable leaves its output undriven, so its arc has a delay and no transition."""
+        return ("delay",) if self.groups[index].kind == states.DISABLE else QUANTITIES
+
     def levels(self, state):
         return "\n".join(f"alter @v{pin.lower()}[pwl] = [ 0 {self.vdd * level:g} 1 {self.vdd * level:g} ]" for pin, level in state)
 
@@ -93,31 +107,66 @@ class Job:
         recorded = self.windows.get(window_key(sensitisation, output_edge, slew, load))
         if recorded:
             return recorded
+        disable = sensitisation.kind == states.DISABLE
         known = self.raws.get((sensitisation, output_edge), [])
         if len(known) >= 2:
             loads, raws = np.array(known).T
             slope, offset = np.polyfit(loads, raws, 1) if np.ptp(loads) > 0 else (0.0, raws.max())
             raw = max(offset + slope * load, raws.max() if load >= loads.max() else raws.min())
+        elif disable:
+            raw = MOVE * PULL * (load + 20e-15)
         else:
             raw = 200e-12 + load * 5e3
         ramp = self.conventions.ramp(slew, sensitisation.input_edge(output_edge))
-        return LEAD + ramp + 6 * max(raw, 5e-12) + 20e-12
+        # a disable's raw figure is its own delay, and its run ends soon after the move
+        return self.lead(sensitisation) + ramp + (2 if disable else 6) * max(raw, 5e-12) + 20e-12
+
+    @staticmethod
+    def lead(sensitisation):
+        """The time before the input's ramp starts, which holds an enable's output at its rail first."""
+        return LEAD + (HELD if sensitisation.kind == states.ENABLE else 0.0)
+
+    def pull(self, sensitisation, output_edge):
+        """The control lines that pull a three-state arc's output toward the rail opposite the level that an enable
+        drives or that a disable lets go, before its run, and that open the pull after it.
+
+        A disable runs against the pull resistor. An enable starts from the operating point with its output undriven,
+        which the hold then brings to the rail and keeps there until just before the input's ramp."""
+        if sensitisation.kind == "combinational":
+            return "", ""
+        output = sensitisation.output.lower()
+        high = (output_edge == "rise") == (sensitisation.kind == states.DISABLE)
+        level = self.vdd if high else 0.0
+        lines = [f"alter @vpull{output}[pwl] = [ 0 {level:g} 1 {level:g} ]"]
+        if sensitisation.kind == states.DISABLE:
+            return "\n".join(lines + [f"alter rpull{output} = {PULL:g}"]), f"alter rpull{output} = {OPEN:g}"
+        lines.append(f"alter @vhold{output}[pwl] = [ 0 0 {HOLD_EDGE:g} {HOLD_SIEMENS:g} {HOLD + HOLD_EDGE:g} {HOLD_SIEMENS:g} "
+                     f"{HELD:g} 0 1 0 ]")
+        return "\n".join(lines), f"alter @vhold{output}[pwl] = [ 0 0 1 0 ]"
 
     def block(self, name, sensitisation, output_edge, slew, load, stop):
         conventions, output, pin = self.conventions, sensitisation.output.lower(), sensitisation.pin.lower()
         input_edge = sensitisation.input_edge(output_edge)
         ramp = conventions.ramp(slew, input_edge)
         start, end = (0.0, self.vdd) if input_edge == "rise" else (self.vdd, 0.0)
-        return spice.template("edge.sp").format(
-            levels=self.levels(sensitisation.state), pin=pin, output=output, id=name,
-            ramp=f"0 {start:g} {LEAD:.6g} {start:g} {LEAD + ramp:.6g} {end:g} {stop * 2:.6g} {end:g}",
-            load=f"{load:.6g}", step=f"{stop / STEPS:.6g}", stop=f"{stop:.6g}", last=f"{stop * (1 - 0.5 / STEPS):.6g}",
-            input_middle=f"{self.vdd * conventions.input_threshold[input_edge]:.6g}", input_edge=input_edge,
-            output_middle=f"{self.vdd * conventions.output_threshold[output_edge]:.6g}", output_edge=output_edge,
-            output_lower=f"{self.vdd * conventions.slew_lower[output_edge]:.6g}",
-            output_upper=f"{self.vdd * conventions.slew_upper[output_edge]:.6g}",
+        pull, release = self.pull(sensitisation, output_edge)
+        lead = self.lead(sensitisation)
+        common = dict(
+            levels=self.levels(sensitisation.state), pin=pin, output=output, id=name, pull=pull, release=release,
+            ramp=f"0 {start:g} {lead:.6g} {start:g} {lead + ramp:.6g} {end:g} {stop * 2:.6g} {end:g}",
+            load=f"{load:.6g}", step=f"{stop / STEPS:.6g}", stop=f"{stop:.6g}",
+            input_middle=f"{self.vdd * conventions.input_threshold[input_edge]:.6g}", input_edge=input_edge, output_edge=output_edge,
             inner="\n".join(f"meas tran {name}_inner{at} when v(xdut.{net.lower()})={self.vdd / 2:.6g} cross=1"
                              for at, net in enumerate(self.inner)))
+        if sensitisation.kind == states.DISABLE:
+            move = MOVE * self.vdd
+            return spice.template("disable.sp").format(**common, driven_at=f"{LEAD / 2:.6g}",
+                                                       move=f"+ {move:.6g}" if output_edge == "rise" else f"- {move:.6g}")
+        return spice.template("edge.sp").format(
+            **common, last=f"{stop * (1 - 0.5 / STEPS):.6g}",
+            output_middle=f"{self.vdd * conventions.output_threshold[output_edge]:.6g}",
+            output_lower=f"{self.vdd * conventions.slew_lower[output_edge]:.6g}",
+            output_upper=f"{self.vdd * conventions.slew_upper[output_edge]:.6g}")
 
     def simulate(self, points, purpose):
         """Run each (sensitisation, output edge, slew, load) not yet run, widening the window of any that does not settle."""
@@ -151,6 +200,8 @@ class Job:
 
     def result(self, point, name, values, stop):
         sensitisation, output_edge, slew, load = point
+        if sensitisation.kind == states.DISABLE:
+            return self.disabled(point, name, values, stop)
         wanted = ("input", "middle", "lower", "upper", "final", "supply", "charge")
         found = {key: values.get(f"{name}_{key}") for key in wanted}
         target = self.vdd if output_edge == "rise" else 0.0
@@ -160,15 +211,37 @@ class Job:
             raise Failure(f"{sensitisation.pin} to {sensitisation.output} {output_edge}: ngspice gave a value that is not finite")
         raw = abs(found["upper"] - found["lower"])
         energy = -found["supply"] * self.vdd - (load * self.vdd ** 2 if output_edge == "rise" else 0.0)
+        return {"delay": found["middle"] - found["input"], "transition": raw / self.conventions.slew_derate, "raw": raw,
+                "energy": energy, "charge": abs(found["charge"]), "stop": stop, "inner": self.crossings(name, values, found["input"])}
+
+    def disabled(self, point, name, values, stop):
+        """A disable's delay, from the input at its threshold to the output moved by a tenth of the swing from its driven
+        level, or None where the output has not moved that far within the run."""
+        sensitisation, output_edge, slew, load = point
+        found = {key: values.get(f"{name}_{key}") for key in ("input", "driven", "moved", "supply", "charge")}
+        if found["moved"] is None:
+            return None
+        if any(value is None or not np.isfinite(value) for value in found.values()):
+            raise Failure(f"{sensitisation.pin} to {sensitisation.output} disable {output_edge}: ngspice gave no figure or one that is not finite")
+        held = 0.0 if output_edge == "rise" else self.vdd
+        if abs(found["driven"] - held) > SETTLED * self.vdd:
+            raise Failure(f"{sensitisation.pin} to {sensitisation.output} disable {output_edge}: the output stood at {found['driven']:.4g} V "
+                          f"before the disable, not driven to {held:g} V")
+        delay = found["moved"] - found["input"]
+        return {"delay": delay, "transition": None, "raw": delay, "energy": -found["supply"] * self.vdd, "charge": abs(found["charge"]),
+                "stop": stop, "inner": self.crossings(name, values, found["input"])}
+
+    def crossings(self, name, values, start):
         inner = {}
         for at, net in enumerate(self.inner):
             crossing = values.get(f"{name}_inner{at}")
-            inner[net] = None if crossing is None or not np.isfinite(crossing) else crossing - found["input"]
-        return {"delay": found["middle"] - found["input"], "transition": raw / self.conventions.slew_derate, "raw": raw,
-                "energy": energy, "charge": abs(found["charge"]), "stop": stop, "inner": inner}
+            inner[net] = None if crossing is None or not np.isfinite(crossing) else crossing - start
+        return inner
 
     def output_points(self, output):
-        return [(sensitisation, edge) for sensitisation in self.sensitisations if sensitisation.output == output for edge in states.EDGES]
+        """The points whose transitions set an output's heaviest load: every arc that drives it, and no disable."""
+        return [(sensitisation, edge) for sensitisation in self.sensitisations
+                if sensitisation.output == output and sensitisation.kind != states.DISABLE for edge in sensitisation.edges]
 
     def heaviest(self, output):
         """The load at which the slowest output edge on the fastest input reaches the maximum transition (secant search)."""
@@ -216,12 +289,13 @@ class Job:
         for index, group in enumerate(self.groups):
             if (group.output, group.pin) != (output, pin):
                 continue
-            if len(group.members) > 1:
-                self.simulate([(member, edge, slew, load) for member in group.members for slew, load in points], "screening")
+            members = group.making(edge)
+            if len(members) > 1:
+                self.simulate([(member, edge, slew, load) for member in members for slew, load in points], "screening")
             preferred = None
             for variant in self.variants:
                 kept[variant][(index, edge)] = states.screen(
-                    group.members, lambda member, slew, load: self.value(member, edge, "delay", slew, load, variant), points, self.bound,
+                    members, lambda member, slew, load: self.value(member, edge, "delay", slew, load, variant), points, self.bound,
                     preferred)
                 preferred = preferred or kept[variant][(index, edge)][0]
         return kept
@@ -234,7 +308,7 @@ class Job:
         for sensitisation in self.sensitisations:
             if sensitisation.pin != pin:
                 continue
-            for output_edge in states.EDGES:
+            for output_edge in sensitisation.edges:
                 axes = grids[(sensitisation.output, pin, output_edge)]
                 slew, load = axes["slews"][len(axes["slews"]) // 2], axes["loads"][0]
                 point = (sensitisation, output_edge, slew, load)
@@ -245,7 +319,39 @@ class Job:
             raise Failure(f"{self.cell.name}: input {pin} drives no arc, so its capacitance was not measured")
         return found
 
+    def off_capacitance(self, output, grids):
+        """The capacitance of a three-state output with its driver off, by charge over swing, as the inputs' is taken.
+
+        The pull resistor, set to one ohm, carries a ramp of the middle slew of the output's first index values onto the
+        output with no load. The largest over the states that turn the driver off is kept for each edge."""
+        off = logic.Expression(self.cell.three_state[output])
+        slews = next(axes["slews"] for key, axes in grids.items() if key[0] == output)
+        slew = slews[len(slews) // 2]
+        found = {variant: {} for variant in self.variants}
+        for at, levels in enumerate(itertools.product((0, 1), repeat=len(self.cell.inputs))):
+            state = dict(zip(self.cell.inputs, levels))
+            if not off(state):
+                continue
+            for edge in states.EDGES:
+                ramp = self.conventions.ramp(slew, edge)
+                stop = LEAD + ramp + 100e-12
+                start, end = (0.0, self.vdd) if edge == "rise" else (self.vdd, 0.0)
+                name = f"o{at}{edge[0]}"
+                text = spice.template("off.sp").format(
+                    levels=self.levels(state.items()), pull=f"pull{output.lower()}", output=output.lower(), id=name, ohms=1,
+                    open=f"{OPEN:g}", ramp=f"0 {start:g} {LEAD:.6g} {start:g} {LEAD + ramp:.6g} {end:g} {stop * 2:.6g} {end:g}",
+                    step=f"{stop / STEPS:.6g}", stop=f"{stop:.6g}", last=f"{stop * (1 - 0.5 / STEPS):.6g}")
+                for variant, values in self.send(text).items():
+                    final, charge = values.get(f"{name}_final"), values.get(f"{name}_charge")
+                    if final is None or charge is None or not np.isfinite([final, charge]).all() or abs(final - end) > SETTLED * self.vdd:
+                        raise Failure(f"{self.cell.name} {variant}: no off capacitance of {output} for state {logic.when(state)} {edge}")
+                    found[variant][edge] = max(found[variant].get(edge, 0.0), abs(charge) / self.vdd)
+        return found
+
     def leakage(self):
+        # A session that had run the transients of hdll einvp_2 at tt_m40 solved every state's operating point at about
+        # 80 pW, where a fresh one gives 0.01 to 3.4 pW. The circuit is therefore set up anew first.
+        self.send("reset")
         found = {variant: [] for variant in self.variants}
         for at, levels in enumerate(itertools.product((0, 1), repeat=len(self.cell.inputs))):
             state = dict(zip(self.cell.inputs, levels))
@@ -281,7 +387,8 @@ class Job:
 
         found = {}
         for name, quantity in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition")):
-            found[name] = table(lambda member, slew, load: self.value(member, edge, quantity, slew, load, variant))
+            if quantity in self.quantities(self.groups.index(group)):
+                found[name] = table(lambda member, slew, load: self.value(member, edge, quantity, slew, load, variant))
         found[f"cell_{edge}_state"] = table(lambda member, slew, load: group.members.index(member))
         found[f"window_{edge}"] = table(lambda member, slew, load: self.value(member, edge, "stop", slew, load, variant))
         found[f"inner_{edge}"] = {net: table(lambda member, slew, load: self.value(member, edge, "inner", slew, load, variant)[net])
@@ -291,15 +398,15 @@ class Job:
     def drift(self, points):
         """Each variant's slowest side state of every group on fixed points, which are the same at every corner."""
         slews, loads = points
-        self.simulate([(member, edge, slew, load) for group in self.groups for member in group.members for edge in states.EDGES
+        self.simulate([(member, edge, slew, load) for group in self.groups for member in group.members for edge in member.edges
                        for slew in slews for load in loads], "drift")
         found = {}
         for variant in self.variants:
             arcs = []
             for group in self.groups:
-                arc = {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense}
+                arc = {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense, "timing_type": group.kind}
                 for edge in states.EDGES:
-                    tables = self.arc_tables(variant, group, group.members, edge, slews, loads)
+                    tables = self.arc_tables(variant, group, group.making(edge), edge, slews, loads)
                     arc |= {key: tables[key] for key in (f"cell_{edge}", f"cell_{edge}_state")}
                 arcs.append(arc)
             found[variant] = {"slews": list(slews), "loads": list(loads), "arcs": arcs}
@@ -368,6 +475,7 @@ class Job:
                 maximum[variant][output] = heaviest if not fixed else min(reaches[variant]) if reaches[variant] else None
 
         leakage = self.leakage()
+        undriven = {output: self.off_capacitance(output, grids) for output in self.cell.three_state}
         drifted = self.drift(drift) if drift else {}
         table_transients = self.transients - self.spent.get("drift", 0)
         results = {}
@@ -377,7 +485,7 @@ class Job:
 
             arcs, entries_written = [], 0
             for index, group in enumerate(self.groups):
-                arc = {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense, "timing_type": "combinational",
+                arc = {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense, "timing_type": group.kind,
                        "states": [member.when for member in group.members], "index": {}}
                 for edge in states.EDGES:
                     key = (group.output, group.pin, edge)
@@ -391,7 +499,9 @@ class Job:
 
             power = []
             for output, pin in self.pins():
-                related = [index for index, group in enumerate(self.groups) if (group.output, group.pin) == (output, pin)]
+                # a disable lets its output go, so the pin's energy is that of the arcs that drive it
+                related = [index for index, group in enumerate(self.groups)
+                           if (group.output, group.pin) == (output, pin) and group.kind != states.DISABLE]
                 every = [member for index in related for member in self.groups[index].members]
                 entry = {"pin": output, "related_pin": pin, "states": [{"sense": member.sense, "when": member.when} for member in every],
                          "index": {}}
@@ -418,6 +528,7 @@ class Job:
                 "outputs": {output: {"max_capacitance": maximum[variant][output]} for output in self.cell.outputs},
                 "variants": self.variants, "capacitance": pins, "leakage": leakage[variant], "arcs": arcs, "power": power,
                 **({"drift": drifted[variant]} if drifted else {}),
+                **({"off_capacitance": {output: measured[variant] for output, measured in undriven.items()}, "pulls": pulls()} if undriven else {}),
                 "loose": [entry for entry in found if grid.HALF < entry["share"] <= 1],
                 "misses": [entry for entry in found if entry["share"] > 1],
                 "checks": [[entry[key] for key in CHECK_FIELDS] for entry in found] if checks else None,
@@ -425,6 +536,11 @@ class Job:
                 "transients": self.transients, "spent": self.spent, "entries": entries_written,
                 "transients_per_entry": round(table_transients / entries_written, 3)}
         return results
+
+
+def pulls():
+    """The pulls of a three-state output, which the written library states."""
+    return {"pull_ohms": PULL, "hold_ohms": 1 / HOLD_SIEMENS, "hold_seconds": HOLD}
 
 
 def window_key(sensitisation, output_edge, slew, load):
@@ -450,6 +566,10 @@ def cell_deck(library, cell, hook, corner, netlist, ports, includes=()):
     sources = [f"vvpwr vpwr 0 {corner.vdd:g}", "vvpb vpb vpwr 0", "vvgnd vgnd 0 0", "vvnb vnb vgnd 0"]
     sources += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     sources += [f"c{pin.lower()} {pin.lower()} 0 1f" for pin in cell.outputs]
+    # the hold is a conductance that its source sets in siemens, so that it can rise and fall within a run
+    for pin in (pin.lower() for pin in cell.three_state):
+        sources += [f"rpull{pin} {pin} pull{pin} {OPEN:g}", f"vpull{pin} pull{pin} 0 pwl(0 0 1 0)",
+                    f"bhold{pin} {pin} 0 i=v(hold{pin})*(v({pin})-v(pull{pin}))", f"vhold{pin} hold{pin} 0 pwl(0 0 1 0)"]
     # KLU stopped idmult transients of hooked stacks on a time step too small and gave one wrong leakage state
     # (doc/method.rst, Measurements), so the idmult circuits take ngspice's default sparse solver
     solver = "" if hook == "idmult" else "klu "

@@ -15,8 +15,8 @@ NOT_BUILT = {
 }
 # milliseconds per transient of each variant alone on one core (reports/timing.md, Jobs), which rank the jobs
 COST = {"nominal": 48, "mulu0": 51, "delvto": 51, "idmult": 70}
-ORDER = ("twins", "measure", "extract", "join", "derate", "devices", "calibrate", "hook", "characterise", "liberty",
-         "playback", "capacitance", "audit", "labelled", "report")
+ORDER = ("twins", "measure", "extract", "join", "derate", "devices", "calibrate", "hook", "characterise", "liberty", "disable",
+         "playback", "capacitance", "stress", "audit", "labelled", "report")
 
 
 def main(argv=None):
@@ -57,8 +57,11 @@ def main(argv=None):
                               help="with --no-checks, run only the entries that the derate audit or the labelled-arc check reads, as "
                                    "the fault rebuilds do")
     step("liberty", "Liberty files from the tables", corners=True, hooks=True)
+    step("disable", "three-state disable tables against direct runs, and the output's capacitance with the driver off against a "
+                    "second simulation", corners=True, hooks=True)
     step("playback", "each hooked finger's current against its derate", hooks=True)
     step("capacitance", "Cgg, Cgd, Cdd and Css of each hook by AC analysis", cells=False)
+    step("stress", "the LOD and well-proximity parameters of each model bin in use, read by ngspice", cells=False)
     step("audit", "each hooked arc's delay change against its derate", hooks=True)
     step("labelled", "labelled fingers against the measurement, and the arcs of the labelled asymmetric finger re-simulated",
          cells=False, hooks=True)
@@ -290,6 +293,16 @@ class Flow:
     def capacitance(self):
         from mostrain import capacitance
         capacitance.run(self.kit, self.build)
+
+    def disable(self):
+        from mostrain import disable
+        cells = {(library.name, hook): self.cells("characterised" if hook == "nominal" else "hooked", library)
+                 for library in self.libraries for hook in self.hooks}
+        print(f"disable: {disable.run(self.kit, self.libraries, cells, self.corners, self.build, self.jobs)}", flush=True)
+
+    def stress(self):
+        from mostrain import stress
+        stress.run(self.kit, self.libraries, self.build)
 
     def report(self):
         from mostrain import report

@@ -8,7 +8,7 @@ DIGITS = 4
 HALF = 0.5
 QUARTER = 0.25
 ROUNDS = 6
-MOST_INDICES = 16
+MOST_INDICES = 24
 MOST_PARTS = 4
 
 # Centres whose estimate passes RUN are run, and every SPOT-th cell is run as a

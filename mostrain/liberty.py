@@ -8,6 +8,7 @@ from mostrain.errors import Failure
 
 BOUNDARY = (236, 0)
 WAVEFORM = "mostrain_ramp"
+DISABLE = "three_state_disable"
 SUPPLIES = (("VGND", "primary_ground", "0"), ("VNB", "pwell", "0"), ("VPB", "nwell", "vdd"), ("VPWR", "primary_power", "vdd"))
 
 
@@ -94,17 +95,28 @@ class Writer:
                       '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";', "        }"]
         for pin, function in cell.outputs.items():
             axes = tables["outputs"][pin]
-            lines += [f'        pin ("{pin}") {{', '            direction : "output";', f'            function : "{function}";',
+            lines += [f'        pin ("{pin}") {{', '            direction : "output";', f'            function : "({function})";',
                       f"            max_capacitance : {number(axes['max_capacitance'] / self.conventions.capacitance)};",
                       '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+            if pin in cell.three_state:
+                farads = {edge: tables["off_capacitance"][pin][edge] / self.conventions.capacitance for edge in ("rise", "fall")}
+                lines += [f'            three_state : "({cell.three_state[pin]})";',
+                          f"            capacitance : {number((farads['rise'] + farads['fall']) / 2)};",
+                          f"            rise_capacitance : {number(farads['rise'])};",
+                          f"            fall_capacitance : {number(farads['fall'])};"]
             for arc in (arc for arc in tables["arcs"] if arc["pin"] == pin):
                 lines += ["            timing () {", f'                related_pin : "{arc["related_pin"]}";',
                           f'                timing_sense : "{arc["timing_sense"]}";', f'                timing_type : "{arc["timing_type"]}";']
                 for edge in ("rise", "fall"):
                     index = arc["index"][edge]
-                    for name in (f"cell_{edge}", f"{edge}_transition"):
-                        lines += self.table(name, "lu_table_template", index["slews"], index["loads"], arc[name], self.conventions.time,
-                                            " " * 16)
+                    lines += self.table(f"cell_{edge}", "lu_table_template", index["slews"], index["loads"], arc[f"cell_{edge}"],
+                                        self.conventions.time, " " * 16)
+                    if arc["timing_type"] == DISABLE:
+                        # an output let go has no transition, which the kit writes as a scalar zero
+                        lines += [f'                {edge}_transition ("scalar") {{', '                    values("0");', "                }"]
+                    else:
+                        lines += self.table(f"{edge}_transition", "lu_table_template", index["slews"], index["loads"],
+                                            arc[f"{edge}_transition"], self.conventions.time, " " * 16)
                 lines.append("            }")
             for entry in (entry for entry in tables["power"] if entry["pin"] == pin):
                 lines += ["            internal_power () {", f'                related_pin : "{entry["related_pin"]}";']
@@ -116,7 +128,7 @@ class Writer:
             lines.append("        }")
         return lines + ["    }"]
 
-    def header(self, name, source):
+    def header(self, name, source, pulls=None):
         conventions, corner = self.conventions, self.corner
         time_unit = {1e-9: "1ns", 1e-12: "1ps"}.get(conventions.time)
         load_unit = {1e-12: "pf", 1e-15: "ff"}.get(conventions.capacitance)
@@ -125,6 +137,7 @@ class Writer:
             raise Failure(f"the units of {conventions.source} are not ones this writer spells")
         lines = [f'library ("{name}") {{',
                  f'    comment : "Written by mostrain liberty from {source}. Generated; do not edit.";',
+                 *(three_state_comment(pulls) if pulls else []),
                  '    technology ("cmos");', '    delay_model : "table_lookup";',
                  f'    time_unit : "{time_unit}";', '    voltage_unit : "1V";', '    current_unit : "1mA";',
                  f'    leakage_power_unit : "{leakage_unit}";', '    pulling_resistance_unit : "1kohm";',
@@ -163,6 +176,15 @@ class Writer:
         return lines
 
 
+def three_state_comment(pulls):
+    return ["    /* Three-state arcs. three_state_enable runs from the enable pin at its input threshold to the output crossing its",
+            f"       output threshold. Before the edge a {pulls['hold_ohms'] / 1e3:g} kohm hold brings the undriven output to the opposite rail",
+            f"       for {pulls['hold_seconds'] * 1e9:g} ns and then lets it go. three_state_disable runs from the enable pin at its input threshold",
+            "       to the output moving 10 % of the swing from its driven level against a "
+            f"{pulls['pull_ohms'] / 1e6:g} Mohm pull resistor to",
+            "       the opposite rail; its cell_rise lets go of a low output and its cell_fall of a high one. */"]
+
+
 def largest_slew(tables):
     return max(value for arc in tables["arcs"] for index in arc["index"].values() for value in index["slews"])
 
@@ -182,7 +204,7 @@ def write(kit, library, hook, corner, build, cells):
 
     conventions = reader.read(library)
     writer = Writer(conventions, corner)
-    body, slews, kept, left = [], None, [], []
+    body, slews, kept, left, pulls = [], None, [], [], set()
     for cell in cells:
         path = Path(build, "tables", library.name, hook, corner.name, f"{library.full(cell)}.json")
         tables = read_tables(path)
@@ -201,12 +223,16 @@ def write(kit, library, hook, corner, build, cells):
         except KeyError as error:
             raise Failure(f"{path} lacks {error}") from None
         slews = sorted(set(slews or ()) | {value for arc in tables["arcs"] for index in arc["index"].values() for value in index["slews"]})
+        if "pulls" in tables:
+            pulls.add(tuple(sorted(tables["pulls"].items())))
         kept.append(cell)
     if not kept:
         raise Failure(f"no cell of {library.name} {hook} {corner.name} can be written: {'; '.join(left)}")
     name = library_name(library, hook, corner)
     source = f"build/tables/{library.name}/{hook}/{corner.name}"
-    lines = writer.header(name, source) + writer.templates_lines() + writer.waveform(slews) + body + ["}"]
+    if len(pulls) > 1:
+        raise Failure(f"the three-state cells of {name} were characterised with different pulls")
+    lines = writer.header(name, source, dict(pulls.pop()) if pulls else None) + writer.templates_lines() + writer.waveform(slews) + body + ["}"]
     path = target(build, library, hook, corner)
     files.replace(path, "\n".join(lines) + "\n")
     return path, kept, left

@@ -29,10 +29,15 @@ def arc_name(key):
 
 
 def keyed(arcs, where):
-    """The arcs of one table by (related_pin, pin, timing_sense), since xnor2_1 and mux2i_1 carry both senses on one pin pair."""
+    """The arcs of one table by (related_pin, pin, timing_sense), since xnor2_1 and mux2i_1 carry both senses on one pin pair.
+
+    A three-state disable is left out. Its delay is mostly the time constant of the pull resistor with the output's
+    capacitance, which no hook moves (doc/method.rst, Three-state outputs)."""
     found = {}
     try:
         for arc in arcs:
+            if arc["timing_type"] == "three_state_disable":
+                continue
             key = (arc["related_pin"], arc["pin"], arc["timing_sense"])
             if key in found:
                 raise Failure(f"{where} holds the arc {arc_name(key)} twice")

@@ -6,18 +6,27 @@ from mostrain.errors import Failure
 
 EDGES = ("rise", "fall")
 TIE = 0.1
+ENABLE, DISABLE = "three_state_enable", "three_state_disable"
 
 
 @dataclasses.dataclass(frozen=True)
 class Sensitisation:
-    """One side state of one arc, with the input edge that makes each output edge."""
+    """One side state of one arc, with the input edge that makes each output edge.
+
+    A three-state arc has one output edge per state and one input edge for both. A disable's output edges follow
+    Liberty: rise is the driven low level let go, fall the driven high level."""
 
     output: str
     pin: str
     state: tuple
     sense: str
+    kind: str = "combinational"
+    edges: tuple = EDGES
+    toward: str = None
 
     def input_edge(self, output_edge):
+        if self.toward:
+            return self.toward
         same = self.sense == "positive_unate"
         return output_edge if same else ("fall" if output_edge == "rise" else "rise")
 
@@ -34,27 +43,62 @@ class Group:
     pin: str
     sense: str
     members: tuple
+    kind: str = "combinational"
+
+    def making(self, edge):
+        """The members that make the given output edge."""
+        return [member for member in self.members if edge in member.edges]
 
 
 def sensitisations(cell):
-    if cell.three_state or cell.ff:
-        raise Failure(f"{cell.name}: three-state and sequential arcs are not built yet")
+    if cell.ff:
+        raise Failure(f"{cell.name}: sequential arcs are not built yet")
     found = []
     for output, function in cell.outputs.items():
+        off = cell.three_state.get(output)
         for pin in cell.inputs:
             states = list(logic.sensitising(function, cell.inputs, pin))
-            found += [Sensitisation(output, pin, tuple(state.items()), sense) for state, sense in states]
+            found += [Sensitisation(output, pin, tuple(state.items()), sense) for state, sense in states
+                      if not off or not logic.Expression(off)(state | {pin: 0})]
+        if off:
+            found += three_state(cell, output, function, off)
     if not found:
         raise Failure(f"{cell.name}: no input changes any output")
     return found
 
 
+def three_state(cell, output, function, off):
+    """The enable and disable states of a three-state output: for each pin of its off function and each state of the
+    other inputs in which that pin alone turns the driver on or off, the level that the output is driven to."""
+    expression, value = logic.Expression(off), logic.Expression(function)
+    found = {ENABLE: [], DISABLE: []}
+    for pin in expression.names():
+        others = [name for name in cell.inputs if name != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, levels))
+            if expression(state | {pin: 0}) == expression(state | {pin: 1}):
+                continue
+            on = 1 if expression(state | {pin: 0}) else 0
+            if value(state | {pin: on}) != value(state | {pin: 1 - on}):
+                raise Failure(f"{cell.name}: the function of {output} depends on its enable {pin}")
+            level = EDGES[0] if value(state | {pin: on}) else EDGES[1]
+            toward = EDGES[0] if on else EDGES[1]
+            found[ENABLE].append(Sensitisation(output, pin, tuple(state.items()), "positive_unate" if on else "negative_unate",
+                                               ENABLE, (level,), toward))
+            let_go = EDGES[1] if level == EDGES[0] else EDGES[0]
+            found[DISABLE].append(Sensitisation(output, pin, tuple(state.items()), "negative_unate" if on else "positive_unate",
+                                                DISABLE, (let_go,), EDGES[1] if on else EDGES[0]))
+    if not found[ENABLE]:
+        raise Failure(f"{cell.name}: no input turns the driver of {output} on or off")
+    return found[ENABLE] + found[DISABLE]
+
+
 def groups(found):
-    """One group per output, input pin and sense, in the order of the sensitisations."""
+    """One group per output, input pin, sense and kind, in the order of the sensitisations."""
     keyed = {}
     for one in found:
-        keyed.setdefault((one.output, one.pin, one.sense), []).append(one)
-    return [Group(output, pin, sense, tuple(members)) for (output, pin, sense), members in keyed.items()]
+        keyed.setdefault((one.output, one.pin, one.sense, one.kind), []).append(one)
+    return [Group(output, pin, sense, tuple(members), kind) for (output, pin, sense, kind), members in keyed.items()]
 
 
 def largest(values):

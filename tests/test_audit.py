@@ -324,6 +324,31 @@ def test_a_sense_that_the_audit_does_not_know_fails(tmp_path):
         results(tmp_path)
 
 
+def test_a_timing_type_that_the_audit_does_not_know_fails(tmp_path):
+    tables = xnor(tmp_path)
+    for name in ("nominal.json", "hooked.json"):
+        edit(tables[name], '"timing_type": "combinational"', '"timing_type": "clear"')
+    with pytest.raises(Failure, match="the audit knows no timing type 'clear'"):
+        results(tmp_path)
+
+
+def test_a_disable_arc_is_left_out(tmp_path):
+    tables = xnor(tmp_path)
+    for name in ("nominal.json", "hooked.json"):
+        changed(tables[name], lambda arc: arc.update(timing_type="three_state_disable"), "positive_unate")
+    assert sorted(results(tmp_path)) == [("negative_unate", "fall"), ("negative_unate", "rise")]
+
+
+@pytest.mark.parametrize("timing_type, sense, edge, level", [
+    ("combinational", "positive_unate", "rise", 1), ("combinational", "positive_unate", "fall", 0),
+    ("combinational", "negative_unate", "rise", 0), ("combinational", "negative_unate", "fall", 1),
+    ("three_state_enable", "positive_unate", "rise", 1), ("three_state_enable", "positive_unate", "fall", 1),
+    ("three_state_enable", "negative_unate", "rise", 0), ("three_state_enable", "negative_unate", "fall", 0),
+])
+def test_an_enable_pin_ends_at_one_level_for_both_output_edges(timing_type, sense, edge, level):
+    assert audit.related_level(timing_type, sense, edge) == level
+
+
 @pytest.mark.parametrize("first, second", [("0.9000", "0.8000"), ("0.8000", "0.9000")])
 @pytest.mark.parametrize("reversed_files", [(), ("joined.csv", "fingers.csv", "derates.csv")])
 def test_a_stack_gives_the_series_combination_in_both_orders(tmp_path, first, second, reversed_files):
@@ -642,7 +667,7 @@ def test_the_slow_input_study_takes_the_last_of_three_slews(tmp_path, monkeypatc
     def read_tables(path, full, hook):
         assert full == FULL
         which = 0 if hook == audit.REFERENCE else 1
-        arc = {"states": [""], "inner_rise": {}, "inner_fall": {}}
+        arc = {"states": [""], "timing_type": "combinational", "inner_rise": {}, "inner_fall": {}}
         for edge, tables in cells.items():
             arc |= {f"index_{edge}": {"slews": slews, "loads": loads}, f"cell_{edge}": tables[which],
                     f"cell_{edge}_state": [[0] * len(loads) for _ in slews]}

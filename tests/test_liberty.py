@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import re
 import shutil
@@ -289,3 +290,53 @@ def test_a_table_of_some_entries_alone_is_refused(tmp_path):
     with pytest.raises(Failure, match="entries that the audit reads alone"):
         write(build, "hd")
     assert not (build / "lib").exists()
+
+
+def einvp_2_tables(pull=1e6):
+    """Tables of einvp_2, a combinational, an enable and a disable group on Z, with inv_8's figures in each."""
+    tables = json.loads((TABLES / "sky130_fd_sc_hd__inv_8.json").read_text())
+    (arc,), (power,) = tables["arcs"], tables["power"]
+    tables |= {"cell": KIT.library("hd").full("einvp_2"), "capacitance": {pin: tables["capacitance"]["A"] for pin in ("A", "TE")},
+               "leakage": [{"when": when, "power": 1e-12} for when in ("!A&!TE", "!A&TE", "A&!TE", "A&TE")],
+               "outputs": {"Z": tables["outputs"]["Y"]}, "off_capacitance": {"Z": {"rise": 4.8e-15, "fall": 4.2e-15}},
+               "pulls": {"pull_ohms": pull, "hold_ohms": 1e3, "hold_seconds": 5e-9}}
+    disable = {key: value for key, value in arc.items() if not key.endswith("_transition")}
+    tables["arcs"] = [arc | {"pin": "Z"}, arc | {"pin": "Z", "related_pin": "TE", "timing_sense": "positive_unate", "timing_type": "three_state_enable"},
+                      disable | {"pin": "Z", "related_pin": "TE", "timing_type": "three_state_disable"}]
+    tables["power"] = [power | {"pin": "Z", "related_pin": pin} for pin in ("A", "TE")]
+    return tables
+
+
+def test_a_three_state_output_is_written_as_the_kit_writes_it(tmp_path):
+    build = tmp_path / "build"
+    path = place(build, "hd", "sky130_fd_sc_hd__inv_8.json", cell="einvp_2")
+    path.write_text(json.dumps(einvp_2_tables()))
+    written, kept, _ = write(build, "hd", ["einvp_2"])
+    assert kept == ["einvp_2"]
+    content = written.read_text()
+    assert "1 Mohm pull resistor" in content and "1 kohm hold" in content and "for 5 ns" in content
+    (cell,) = parse_liberty(content).get_groups("cell")
+    (output,) = [pin for pin in cell.get_groups("pin") if text(pin.args[0]) == "Z"]
+    assert (text(output["function"]), text(output["three_state"])) == ("(!A)", "(!TE)")
+    assert [float(output[name]) for name in ("capacitance", "rise_capacitance", "fall_capacitance")] == pytest.approx([0.0045, 0.0048, 0.0042], rel=1e-9)
+    timing = output.get_groups("timing")
+    assert [(text(group["related_pin"]), text(group["timing_type"]), text(group["timing_sense"])) for group in timing] == [
+        ("A", "combinational", "negative_unate"), ("TE", "three_state_enable", "positive_unate"),
+        ("TE", "three_state_disable", "negative_unate")]
+    for edge in ("rise", "fall"):
+        (scalar,) = timing[2].get_groups(f"{edge}_transition")
+        assert (text(scalar.args[0]), scalar.get_array("values").tolist()) == ("scalar", [[0.0]])
+    assert timing[2].get_groups("cell_fall")[0].get_array("values")[0][0] == pytest.approx(0.008, rel=1e-9)
+    assert opensta(written, tmp_path) == (0, [], 1)
+    assert yosys(written, tmp_path) == (0, [], 1)
+
+
+def test_three_state_cells_of_other_pull_resistors_are_refused(tmp_path):
+    build = tmp_path / "build"
+    # einvp_4 stands in for a second three-state cell, with einvp_2's pins
+    kit = dataclasses.replace(KIT, cells=KIT.cells | {"einvp_4": dataclasses.replace(KIT.cell("einvp_2"), name="einvp_4")})
+    for cell, pull in (("einvp_2", 1e6), ("einvp_4", 1e5)):
+        place(build, "hd", "sky130_fd_sc_hd__inv_8.json", cell=cell).write_text(json.dumps(
+            einvp_2_tables(pull) | {"cell": KIT.library("hd").full(cell)}))
+    with pytest.raises(Failure, match="different pulls"):
+        liberty.write(kit, KIT.library("hd"), "nominal", corner("hd"), build, ["einvp_2", "einvp_4"])

@@ -49,7 +49,7 @@ def test_a_table_of_short_delays_alone_fails():
 
 
 def arc(rise, fall, sense="negative_unate", related="A"):
-    return {"pin": "Y", "related_pin": related, "timing_sense": sense, "cell_rise": rise, "cell_fall": fall,
+    return {"pin": "Y", "related_pin": related, "timing_sense": sense, "timing_type": "combinational", "cell_rise": rise, "cell_fall": fall,
             "cell_rise_state": [[0] * len(row) for row in rise], "cell_fall_state": [[0] * len(row) for row in fall]}
 
 
@@ -113,6 +113,16 @@ def test_an_arc_missing_on_either_side_fails(tmp_path, hook, side):
     edit(tmp_path, hook, "tt_025", lambda found: found["arcs"].append(arc(NOMINAL, NOMINAL, "positive_unate")))
     with pytest.raises(Failure, match=f"the {side} side has no arc A to Y positive_unate"):
         report.rows(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
+
+
+def test_a_disable_arc_is_left_out_on_either_side(tmp_path):
+    placed(tmp_path, NOMINAL, HOOKED)
+    disable = arc(NOMINAL, NOMINAL, "positive_unate", "TE") | {"timing_type": "three_state_disable"}
+    for hook in ("nominal", "delvto"):
+        edit(tmp_path, hook, "tt_025", lambda found: found["arcs"].append(disable))
+    edit(tmp_path, "mulu0", "tt_100", lambda found: found["arcs"].append(disable))
+    found = report.rows(KIT, [KIT.library("hd")], {"hd": ["inv_8"]}, tmp_path)
+    assert {row["arc"] for row in found} == {"A to Y negative_unate"}
 
 
 def test_an_arc_written_twice_fails(tmp_path):

@@ -1,3 +1,5 @@
+import dataclasses
+
 import pytest
 
 from mostrain import logic, states
@@ -89,10 +91,36 @@ def test_each_state_of_a_group_moves_the_output_in_the_group_sense(cell):
             assert member.input_edge("rise") == ("rise" if group.sense == "positive_unate" else "fall")
 
 
-@pytest.mark.parametrize("cell", ["einvp_2", "dfrtp_1"])
-def test_three_state_and_sequential_cells_are_refused(cell):
+def test_sequential_cells_are_refused():
     with pytest.raises(states.Failure, match="not built yet"):
-        states.sensitisations(KIT.cell(cell))
+        states.sensitisations(KIT.cell("dfrtp_1"))
+
+
+def test_three_state_groups_follow_the_kit():
+    found = states.groups(states.sensitisations(KIT.cell("einvp_2")))
+    assert [(group.pin, group.kind, group.sense, [(member.when, member.edges, member.input_edge(member.edges[0]))
+                                                  for member in group.members]) for group in found] == [
+        ("A", "combinational", "negative_unate", [("TE", ("rise", "fall"), "fall")]),
+        ("TE", "three_state_enable", "positive_unate", [("!A", ("rise",), "rise"), ("A", ("fall",), "rise")]),
+        ("TE", "three_state_disable", "negative_unate", [("!A", ("fall",), "fall"), ("A", ("rise",), "fall")])]
+    assert [member.when for member in found[1].making("fall")] == ["A"]
+
+
+def test_an_active_low_enable_turns_the_senses_and_edges_round():
+    spec = KIT.cell("einvp_2")
+    found = states.groups(states.sensitisations(dataclasses.replace(spec, three_state={"Z": "TE"})))
+    assert [(group.pin, group.kind, group.sense, [(member.when, member.edges, member.toward) for member in group.members])
+            for group in found] == [
+        ("A", "combinational", "negative_unate", [("!TE", ("rise", "fall"), None)]),
+        ("TE", "three_state_enable", "negative_unate", [("!A", ("rise",), "fall"), ("A", ("fall",), "fall")]),
+        ("TE", "three_state_disable", "positive_unate", [("!A", ("fall",), "rise"), ("A", ("rise",), "rise")])]
+
+
+@pytest.mark.parametrize("three_state, message", [({"Z": "!A"}, "depends on its enable"), ({"Z": "0"}, "turns the driver")])
+def test_a_three_state_output_whose_enable_cannot_be_told_fails(three_state, message):
+    spec = dataclasses.replace(KIT.cell("einvp_2"), three_state=three_state)
+    with pytest.raises(states.Failure, match=message):
+        states.sensitisations(spec)
 
 
 def preferred_screen(delays, preferred):

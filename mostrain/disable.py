@@ -1,0 +1,246 @@
+import concurrent.futures
+import itertools
+import json
+import math
+import shutil
+from pathlib import Path
+
+from mostrain import characterise, conventions, files, grid, liberty, logic, spice, states
+from mostrain import kit as kits
+from mostrain.errors import Failure
+
+# Z's capacitance with the driver off against the second simulation (design, Checks the project writes)
+CAPACITANCE_BOUND = 0.05
+# The second simulation drives the output from a source of its own, with no pull resistor, over a 0 to 100 % ramp of
+# this length. A ramp is taken rather than an AC analysis, since the library states the charge over the whole swing,
+# which a small signal at one bias does not give.
+RAMP = 1e-9
+LEAD = 20e-12
+TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12}
+LOAD_UNITS = {"pf": 1e-12, "ff": 1e-15}
+
+
+def text(value):
+    return str(value).strip('"')
+
+
+def units(library, where):
+    """The time and load units of a library, in seconds and farads."""
+    try:
+        size, unit = library.get_attribute("capacitive_load_unit")
+        return TIME_UNITS[text(library["time_unit"])], float(size) * LOAD_UNITS[text(unit).lower()]
+    except (KeyError, TypeError, ValueError) as error:
+        raise Failure(f"{where} states no time or load unit that this check reads ({error})") from None
+
+
+def read_table(group, time, load, where):
+    """(slews, loads, values) of a two-index table, in seconds and farads."""
+    try:
+        slews = [float(value) * time for value in group.get_array("index_1")[0]]
+        loads = [float(value) * load for value in group.get_array("index_2")[0]]
+        rows = [[float(value) * time for value in row] for row in group.get_array("values")]
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        raise Failure(f"{where} lacks or garbles index_1, index_2 or values ({error})") from None
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise Failure(f"{where} is not {len(slews)} slews by {len(loads)} loads")
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise Failure(f"{where} holds a value that is not finite")
+    return slews, loads, rows
+
+
+def one(groups, name, where):
+    if len(groups) != 1:
+        raise Failure(f"{where} holds {len(groups)} {name} where one was expected")
+    return groups[0]
+
+
+def read_cell(path, full, output, related):
+    """The disable tables by output edge and the output's capacitances with the driver off, from a written library."""
+    from liberty.parser import parse_liberty
+
+    try:
+        content = Path(path).read_text()
+    except FileNotFoundError:
+        raise Failure(f"{path} is missing; run mostrain liberty first") from None
+    try:
+        library = parse_liberty(content)
+    except Exception as error:
+        raise Failure(f"{path} cannot be read as Liberty ({type(error).__name__}: {error})") from None
+    time, load = units(library, str(path))
+    cell = one([group for group in library.get_groups("cell") if text(group.args[0]) == full], f"cell {full}", str(path))
+    where = f"{path} {full} pin {output}"
+    pin = one([group for group in cell.get_groups("pin") if text(group.args[0]) == output], f"pin {output}", f"{path} {full}")
+    disables = [group for group in pin.get_groups("timing")
+                if text(group.get("timing_type")) == states.DISABLE and text(group.get("related_pin")) == related]
+    disable = one(disables, f"three_state_disable group from {related}", where)
+    tables = {edge: read_table(one(disable.get_groups(f"cell_{edge}"), f"cell_{edge}", where), time, load, f"{where} disable cell_{edge}")
+              for edge in states.EDGES}
+    try:
+        capacitance = {edge: float(pin[f"{edge}_capacitance"]) * load for edge in states.EDGES}
+    except (KeyError, TypeError, ValueError) as error:
+        raise Failure(f"{where} states no rise_capacitance or fall_capacitance ({error})") from None
+    return tables, capacitance
+
+
+def points(slews, loads):
+    """A grid point at the middle of the table and a point between the index values of the interval after it on both axes."""
+    i, j = len(slews) // 2, len(loads) // 2
+    i, j = min(i, len(slews) - 2), min(j, len(loads) - 2)
+    return {"grid": (slews[i], loads[j]),
+            "between": (grid.rounded(math.sqrt(slews[i] * slews[i + 1])), grid.rounded(math.sqrt(loads[j] * loads[j + 1])))}
+
+
+def judge_delay(interpolated, direct, bound):
+    error = interpolated - direct
+    share = grid.share(error, direct, bound)
+    return {"table": interpolated, "direct": direct, "error": error, "share": share, "passed": share <= 1}
+
+
+def judge_capacitance(written, simulated):
+    error = written / simulated - 1
+    return {"written": written, "simulated": simulated, "error": error, "passed": abs(error) <= CAPACITANCE_BOUND}
+
+
+def deck(library, spec, hook, corner, build, sources):
+    """A deck of the cell's netlist for one variant with the given sources, as characterise builds its own."""
+    full = library.full(spec.name)
+    netlist = characterise.netlist_path(build, library, hook, spec.name)
+    ports = characterise.subckt_ports(netlist, full)
+    includes = []
+    if hook != "nominal":
+        includes.append(Path(build, "devices", "hooks.spice"))
+        if not includes[0].is_file():
+            raise Failure(f"{includes[0]} is missing; run mostrain devices first")
+    supplies = [f"vvpwr vpwr 0 {corner.vdd:g}", "vvpb vpb vpwr 0", "vvgnd vgnd 0 0", "vvnb vnb vgnd 0"]
+    return spice.template("cell.sp").format(
+        library=library.name, cell=full, hook=hook, corner=corner.name, models=spice.models(corner), solver="",
+        includes="\n".join(f'.include "{Path(path).resolve()}"' for path in includes), netlist=Path(netlist).resolve(),
+        temp=f"{corner.temp:g}", seed=characterise.SEED, ports=" ".join(port.lower() for port in ports),
+        sources="\n".join(supplies + sources))
+
+
+def direct_delays(kit, library, spec, hook, corner, build, output, related, tables, folder):
+    """Each disable table at its two points against a run of the same definition in a session of its own."""
+    bound = kits.arc_bound(library.name)
+    full = library.full(spec.name)
+    netlist = characterise.netlist_path(build, library, hook, spec.name)
+    ports = characterise.subckt_ports(netlist, full)
+    includes = (Path(build, "devices", "hooks.spice"),) if hook != "nominal" else ()
+    text = characterise.cell_deck(library, spec, hook, corner, netlist, ports, includes)
+    found = []
+    with spice.Session(folder / "delays", text) as session:
+        job = characterise.Job(session, spec, conventions.read(library), corner, kit.grid, bound)
+        members = [one for one in job.sensitisations if one.kind == states.DISABLE and (one.output, one.pin) == (output, related)]
+        for edge in states.EDGES:
+            making = [member for member in members if edge in member.edges]
+            if not making:
+                raise Failure(f"{full} has no disable state that lets {output} go from {'low' if edge == 'rise' else 'high'}")
+            slews, loads, values = tables[edge]
+            for name, (slew, load) in points(slews, loads).items():
+                job.simulate([(member, edge, slew, load) for member in making], "disable check")
+                direct = max(job.value(member, edge, "delay", slew, load) for member in making)
+                found.append({"edge": edge, "point": name, "slew": slew, "load": load,
+                              **judge_delay(grid.interpolate(slews, loads, values, slew, load), direct, bound)})
+    return found
+
+
+def second_capacitance(library, spec, hook, corner, build, output, folder):
+    """The output's charge over swing with the driver off, from a source of its own on a ramp of RAMP, the largest over
+    the states that turn the driver off, for each edge."""
+    off = logic.Expression(spec.three_state[output])
+    net = output.lower()
+    sources = [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in spec.inputs] + [f"vdrive{net} {net} 0 pwl(0 0 1 0)"]
+    vdd = corner.vdd
+    stop = LEAD + RAMP + 100e-12
+    found = {}
+    with spice.Session(folder / "capacitance", deck(library, spec, hook, corner, build, sources)) as session:
+        for at, levels in enumerate(itertools.product((0, 1), repeat=len(spec.inputs))):
+            state = dict(zip(spec.inputs, levels))
+            if not off(state):
+                continue
+            for edge in states.EDGES:
+                start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+                name = f"s{at}{edge[0]}"
+                lines = [f"alter @v{pin.lower()}[pwl] = [ 0 {vdd * level:g} 1 {vdd * level:g} ]" for pin, level in state.items()]
+                lines += [f"alter @vdrive{net}[pwl] = [ 0 {start:g} {LEAD:g} {start:g} {LEAD + RAMP:g} {end:g} 1 {end:g} ]",
+                          f"tran {stop / 200:g} {stop:g} 0 {stop / 200:g}",
+                          f"meas tran {name}_charge integ i(vdrive{net}) from=0 to={stop:g}", "destroy all"]
+                charge = session.send("\n".join(lines)).get(f"{name}_charge")
+                if charge is None or not math.isfinite(charge):
+                    raise Failure(f"{spec.name} {hook}: no charge of {output} in state {logic.when(state)} {edge}")
+                found[edge] = max(found.get(edge, 0.0), abs(charge) / vdd)
+    if set(found) != set(states.EDGES):
+        raise Failure(f"{spec.name}: no state turns the driver of {output} off")
+    return found
+
+
+def check(kit, library, cell, hook, corner, build, path=None):
+    """The disable tables and the off capacitance of one three-state cell in one written library, the build's own unless
+    path names another."""
+    spec = kit.cell(cell)
+    full = library.full(cell)
+    path = path or liberty.target(build, library, hook, corner)
+    folder = Path(build, "work", "disable", library.name, hook, corner.name, full)
+    shutil.rmtree(folder, ignore_errors=True)
+    found = {"library": library.name, "hook": hook, "corner": corner.name, "cell": cell, "liberty": str(path), "delays": [],
+             "capacitance": []}
+    for output, off in spec.three_state.items():
+        for related in logic.Expression(off).names():
+            tables, written = read_cell(path, full, output, related)
+            found["delays"] += [{"pin": output, "related_pin": related, **one}
+                                for one in direct_delays(kit, library, spec, hook, corner, build, output, related, tables, folder)]
+        simulated = second_capacitance(library, spec, hook, corner, build, output, folder)
+        found["capacitance"] += [{"pin": output, "edge": edge, **judge_capacitance(written[edge], simulated[edge])} for edge in states.EDGES]
+    return found
+
+
+def lines(result):
+    said = []
+    head = f"disable {result['library']} {result['hook']} {result['corner']} {result['cell']}"
+    for one in result["delays"]:
+        said.append(f"{head} {one['related_pin']} to {one['pin']} {one['edge']} at the {one['point']} point: {'pass' if one['passed'] else 'fail'}, "
+                    f"table {one['table'] * 1e12:.4g} ps against {one['direct'] * 1e12:.4g} ps run directly at slew "
+                    f"{one['slew'] * 1e12:.4g} ps and load {one['load'] * 1e15:.4g} fF, {one['share']:.2f} of the arc bound")
+    for one in result["capacitance"]:
+        said.append(f"{head} {one['pin']} {one['edge']}_capacitance with the driver off: {'pass' if one['passed'] else 'fail'}, "
+                    f"written {one['written'] * 1e15:.4g} fF against {one['simulated'] * 1e15:.4g} fF in the second simulation, "
+                    f"{one['error'] * 100:+.2f} %")
+    return said
+
+
+def report(results):
+    rows = ["# Disable check", "",
+            "Written by `mostrain disable`. Each disable table is read from the written library at a grid point and a point "
+            "between index values and compared with a run of the same definition, within the arc bound. Each capacitance of "
+            "the output with the driver off is compared with a second simulation, within 5 %.", "",
+            "| library | hook | corner | cell | item | slew (ps) | load (fF) | written | second run | share or error | verdict |",
+            "|---|---|---|---|---|---:|---:|---:|---:|---:|---|"]
+    for result in results:
+        head = f"| {result['library']} | {result['hook']} | {result['corner']} | {result['cell']} "
+        for one in result["delays"]:
+            rows.append(head + f"| {one['related_pin']} to {one['pin']} {one['edge']}, {one['point']} | {one['slew'] * 1e12:.4g} | "
+                        f"{one['load'] * 1e15:.4g} | {one['table'] * 1e12:.4g} ps | {one['direct'] * 1e12:.4g} ps | "
+                        f"{one['share']:.2f} of the bound | {'pass' if one['passed'] else 'fail'} |")
+        for one in result["capacitance"]:
+            rows.append(head + f"| {one['pin']} {one['edge']}_capacitance | | | {one['written'] * 1e15:.4g} fF | "
+                        f"{one['simulated'] * 1e15:.4g} fF | {one['error'] * 100:+.2f} % | {'pass' if one['passed'] else 'fail'} |")
+    return "\n".join(rows) + "\n"
+
+
+def run(kit, libraries, cells, corners, build, jobs=1):
+    """Check every written library of the three-state cells, write build/checks/disable.json and .md, and fail naming
+    each failure. cells maps (library name, hook) to the cells written for that hook."""
+    work = [(library, cell, hook, corner) for library in libraries for (name, hook), names in cells.items() if name == library.name
+            for cell in names if kit.cell(cell).three_state for corner in corners(library)]
+    if not work:
+        return "no three-state cell is written here, so there is nothing to judge"
+    with concurrent.futures.ProcessPoolExecutor(max(1, jobs)) as pool:
+        results = list(pool.map(check, *zip(*[(kit, library, cell, hook, corner, build) for library, cell, hook, corner in work])))
+    said = [line for result in results for line in lines(result)]
+    print("\n".join(said), flush=True)
+    files.replace(Path(build, "checks", "disable.json"), json.dumps(results, indent=1) + "\n")
+    files.replace(Path(build, "checks", "disable.md"), report(results))
+    failed = [line for line in said if ": fail, " in line]
+    if failed:
+        raise Failure(f"the disable check fails {len(failed)} of {len(said)} items, first {failed[0]}")
+    return f"{len(said)} items pass"

@@ -1,0 +1,157 @@
+import math
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from mostrain import disable, liberty
+from mostrain import kit as kits
+from mostrain.errors import Failure
+
+CASES = Path(__file__).parent / "cases" / "disable"
+LIBRARY = CASES / "mostrain_hd_nominal__tt_025.lib"
+FULL = "sky130_fd_sc_hd__einvp_2"
+BOUND = (5.0, 2e-12)
+KIT = kits.load()
+BUILD = Path(__file__).parent.parent / "build"
+
+
+def read(path=LIBRARY):
+    return disable.read_cell(path, FULL, "Z", "TE")
+
+
+def changed(tmp_path, change, source=LIBRARY):
+    """A copy of a library whose three_state_disable group the given function rewrites."""
+    content = Path(source).read_text()
+    at = content.index('timing_type : "three_state_disable"')
+    start, end = content.rindex("timing () {", 0, at), content.index("\n            }\n", at)
+    path = tmp_path / Path(source).name
+    path.write_text(content[:start] + change(content[start:end]) + content[end:])
+    return path
+
+
+def doubled(group):
+    def scale(match):
+        return re.sub(r"-?\d+(?:\.\d*)?(?:e[-+]?\d+)?", lambda number: f"{2 * float(number[0]):.6g}", match[0])
+
+    return re.sub(r'values\("[^;]*\);', scale, group)
+
+
+def exchanged(group):
+    return group.replace("cell_rise", "cell_swap").replace("cell_fall", "cell_rise").replace("cell_swap", "cell_fall")
+
+
+def test_the_disable_tables_and_the_off_capacitance_are_read_in_seconds_and_farads():
+    tables, capacitance = read()
+    slews, loads, values = tables["rise"]
+    assert slews[0] == pytest.approx(10e-12, rel=1e-9, abs=0)
+    assert loads[0] == pytest.approx(0.5e-15, rel=1e-9, abs=0)
+    assert len(values) == len(slews) and len(values[0]) == len(loads)
+    # against 1 Mohm the disable delay is mostly the resistor's time constant with Z's whole capacitance
+    assert 0.5e-9 < values[0][0] < 5e-9 < values[0][-1]
+    assert 1e-15 < capacitance["fall"] < capacitance["rise"] < 20e-15
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda group: group.replace("three_state_disable", "three_state_enable"), "0 three_state_disable group"),
+    (lambda group: group.replace('related_pin : "TE"', 'related_pin : "A"'), "0 three_state_disable group"),
+    (lambda group: group.replace("cell_rise", "rise_constraint"), "0 cell_rise"),
+    (lambda group: re.sub(r'values\("', 'values("fast, ', group, count=1), "garbles"),
+    (lambda group: re.sub(r'values\("[^"]*"', 'values("1, 2"', group, count=1), "garbles"),
+    (lambda group: re.sub(r'values\("[^,"]*', 'values("nan', group, count=1), "not finite"),
+])
+def test_a_garbled_disable_group_fails(tmp_path, change, message):
+    with pytest.raises(Failure, match=message):
+        read(changed(tmp_path, change))
+
+
+def on_z(change):
+    """A change of the text of pin Z alone."""
+    def apply(content):
+        at = content.index('pin ("Z")')
+        return content[:at] + change(content[at:])
+
+    return apply
+
+
+@pytest.mark.parametrize("change, message", [
+    (on_z(lambda pin: pin.replace("rise_capacitance", "rise_capacitance_off", 1)), "rise_capacitance or fall_capacitance"),
+    (lambda content: content.replace('time_unit : "1ns"', 'time_unit : "1us"'), "time or load unit"),
+    (lambda content: content[:-4], "cannot be read as Liberty"),
+    (lambda content: content.replace(FULL, "sky130_fd_sc_hd__einvp_1"), "0 cell"),
+])
+def test_a_garbled_library_fails(tmp_path, change, message):
+    path = tmp_path / LIBRARY.name
+    path.write_text(change(LIBRARY.read_text()))
+    with pytest.raises(Failure, match=message):
+        read(path)
+
+
+def test_a_missing_library_fails(tmp_path):
+    with pytest.raises(Failure, match="missing"):
+        read(tmp_path / LIBRARY.name)
+
+
+@pytest.mark.parametrize("table, direct, passed", [
+    (104.99e-12, 100e-12, True), (105.01e-12, 100e-12, False), (95.01e-12, 100e-12, True), (94.99e-12, 100e-12, False),
+    (11.99e-12, 10e-12, True), (12.01e-12, 10e-12, False), (8.01e-12, 10e-12, True), (7.99e-12, 10e-12, False),
+])
+def test_a_delay_passes_within_the_arc_bound_and_fails_just_past_it(table, direct, passed):
+    assert disable.judge_delay(table, direct, BOUND)["passed"] is passed
+
+
+@pytest.mark.parametrize("written, passed", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
+def test_a_capacitance_passes_within_five_percent_and_fails_just_past_it(written, passed):
+    assert disable.judge_capacitance(written * 4e-15, 4e-15)["passed"] is passed
+
+
+def test_the_points_are_a_middle_grid_point_and_one_between_on_both_axes():
+    found = disable.points([1.0, 2.0, 4.0, 8.0], [1.0, 3.0, 9.0])
+    assert found["grid"] == (4.0, 3.0)
+    assert found["between"] == pytest.approx((math.sqrt(32), math.sqrt(27)), rel=1e-3)
+    assert disable.points([1.0, 4.0], [1.0, 9.0])["between"] == pytest.approx((2.0, 3.0), rel=1e-3)
+
+
+def built():
+    library = KIT.library("hd")
+    path = liberty.target(BUILD, library, "nominal", kits.corners("hd")["tt_025"])
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; the flow tests read the build")
+    return library, path
+
+
+def check(tmp_path, path):
+    library, _ = built()
+    build = tmp_path / "build"
+    for folder in ("netlists", "devices"):
+        shutil.copytree(BUILD / folder, build / folder)
+    return disable.check(KIT, library, "einvp_2", "nominal", kits.corners("hd")["tt_025"], build, path)
+
+
+@pytest.mark.flow
+def test_the_clean_build_passes(tmp_path):
+    _, path = built()
+    result = check(tmp_path, path)
+    assert len(result["delays"]) == 4 and len(result["capacitance"]) == 2
+    assert all(item["passed"] for item in result["delays"] + result["capacitance"])
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("change", [doubled, exchanged], ids=["scaled by two", "rise and fall exchanged"])
+def test_a_wrong_disable_table_fails(tmp_path, change):
+    _, path = built()
+    result = check(tmp_path, changed(tmp_path, change, path))
+    assert not all(item["passed"] for item in result["delays"])
+    assert all(item["passed"] for item in result["capacitance"])
+
+
+@pytest.mark.flow
+def test_exchanged_off_capacitances_fail(tmp_path):
+    _, path = built()
+    swap = on_z(lambda pin: pin.replace("rise_capacitance", "swap", 1).replace("fall_capacitance", "rise_capacitance", 1)
+                .replace("swap", "fall_capacitance", 1))
+    copy = tmp_path / path.name
+    copy.write_text(swap(path.read_text()))
+    result = check(tmp_path, copy)
+    assert [item["passed"] for item in result["capacitance"]] == [False, False]
