@@ -561,8 +561,9 @@ def recorded_windows(tables):
     return found
 
 
-def cell_deck(library, cell, hook, corner, netlist, ports, includes=()):
-    """The circuit of one job: models, the cell's netlist, supplies, a source on each input and a load on each output."""
+def cell_deck(library, cell, hook, corner, netlist, ports, includes=(), extra=()):
+    """The circuit of one job: models, the cell's netlist, supplies, a source on each input and a load on each output, and
+    the extra source lines given."""
     sources = [f"vvpwr vpwr 0 {corner.vdd:g}", "vvpb vpb vpwr 0", "vvgnd vgnd 0 0", "vvnb vnb vgnd 0"]
     sources += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     sources += [f"c{pin.lower()} {pin.lower()} 0 1f" for pin in cell.outputs]
@@ -570,6 +571,7 @@ def cell_deck(library, cell, hook, corner, netlist, ports, includes=()):
     for pin in (pin.lower() for pin in cell.three_state):
         sources += [f"rpull{pin} {pin} pull{pin} {OPEN:g}", f"vpull{pin} pull{pin} 0 pwl(0 0 1 0)",
                     f"bhold{pin} {pin} 0 i=v(hold{pin})*(v({pin})-v(pull{pin}))", f"vhold{pin} hold{pin} 0 pwl(0 0 1 0)"]
+    sources += list(extra)
     # KLU stopped idmult transients of hooked stacks on a time step too small and gave one wrong leakage state
     # (doc/method.rst, Measurements), so the idmult circuits take ngspice's default sparse solver
     solver = "" if hook == "idmult" else "klu "

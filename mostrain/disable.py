@@ -101,34 +101,23 @@ def judge_capacitance(written, simulated):
     return {"written": written, "simulated": simulated, "error": error, "passed": abs(error) <= CAPACITANCE_BOUND}
 
 
-def deck(library, spec, hook, corner, build, sources):
-    """A deck of the cell's netlist for one variant with the given sources, as characterise builds its own."""
-    full = library.full(spec.name)
+def deck(library, spec, hook, corner, build, extra=()):
+    """The deck of a job of the cell and variant, as characterise builds it, with the extra sources given."""
     netlist = characterise.netlist_path(build, library, hook, spec.name)
-    ports = characterise.subckt_ports(netlist, full)
-    includes = []
+    ports = characterise.subckt_ports(netlist, library.full(spec.name))
+    includes = ()
     if hook != "nominal":
-        includes.append(Path(build, "devices", "hooks.spice"))
+        includes = (Path(build, "devices", "hooks.spice"),)
         if not includes[0].is_file():
             raise Failure(f"{includes[0]} is missing; run mostrain devices first")
-    supplies = [f"vvpwr vpwr 0 {corner.vdd:g}", "vvpb vpb vpwr 0", "vvgnd vgnd 0 0", "vvnb vnb vgnd 0"]
-    return spice.template("cell.sp").format(
-        library=library.name, cell=full, hook=hook, corner=corner.name, models=spice.models(corner), solver="",
-        includes="\n".join(f'.include "{Path(path).resolve()}"' for path in includes), netlist=Path(netlist).resolve(),
-        temp=f"{corner.temp:g}", seed=characterise.SEED, ports=" ".join(port.lower() for port in ports),
-        sources="\n".join(supplies + sources))
+    return characterise.cell_deck(library, spec, hook, corner, netlist, ports, includes, extra)
 
 
 def direct_delays(kit, library, spec, hook, corner, build, output, related, tables, folder):
     """Each disable table at its two points against a run of the same definition in a session of its own."""
     bound = kits.arc_bound(library.name)
-    full = library.full(spec.name)
-    netlist = characterise.netlist_path(build, library, hook, spec.name)
-    ports = characterise.subckt_ports(netlist, full)
-    includes = (Path(build, "devices", "hooks.spice"),) if hook != "nominal" else ()
-    text = characterise.cell_deck(library, spec, hook, corner, netlist, ports, includes)
     found = []
-    with spice.Session(folder / "delays", text) as session:
+    with spice.Session(folder / "delays", deck(library, spec, hook, corner, build)) as session:
         job = characterise.Job(session, spec, conventions.read(library), corner, kit.grid, bound)
         members = [one for one in job.sensitisations if one.kind == states.DISABLE and (one.output, one.pin) == (output, related)]
         for edge in states.EDGES:
@@ -149,11 +138,12 @@ def second_capacitance(library, spec, hook, corner, build, output, folder):
     the states that turn the driver off, for each edge."""
     off = logic.Expression(spec.three_state[output])
     net = output.lower()
-    sources = [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in spec.inputs] + [f"vdrive{net} {net} 0 pwl(0 0 1 0)"]
     vdd = corner.vdd
     stop = LEAD + RAMP + 100e-12
     found = {}
-    with spice.Session(folder / "capacitance", deck(library, spec, hook, corner, build, sources)) as session:
+    with spice.Session(folder / "capacitance", deck(library, spec, hook, corner, build, [f"vdrive{net} {net} 0 pwl(0 0 1 0)"])) as session:
+        # the load stands on the driven output and would add its own charge
+        session.send(f"alter c{net} = 0")
         for at, levels in enumerate(itertools.product((0, 1), repeat=len(spec.inputs))):
             state = dict(zip(spec.inputs, levels))
             if not off(state):
@@ -209,21 +199,22 @@ def lines(result):
 
 
 def report(results):
+    """One row per written library: the delay item furthest from its direct run as a share of the arc bound, and the
+    capacitance furthest from the second simulation."""
     rows = ["# Disable check", "",
-            "Written by `mostrain disable`. Each disable table is read from the written library at a grid point and a point "
-            "between index values and compared with a run of the same definition, within the arc bound. Each capacitance of "
-            "the output with the driver off is compared with a second simulation, within 5 %.", "",
-            "| library | hook | corner | cell | item | slew (ps) | load (fF) | written | second run | share or error | verdict |",
-            "|---|---|---|---|---|---:|---:|---:|---:|---:|---|"]
+            "Written by `mostrain disable`. Each disable table of a written library is read at its middle grid point and at a point "
+            "between index values on both axes and compared with a run of the same definition, within the arc bound. Each "
+            "capacitance of the output with the driver off is compared with a second simulation, within 5 %. Every item is in "
+            "disable.json.", "",
+            "| library | hook | corner | cell | delay items | furthest delay | share of the bound | capacitance furthest | error | verdict |",
+            "|---|---|---|---|---:|---|---:|---|---:|---|"]
     for result in results:
-        head = f"| {result['library']} | {result['hook']} | {result['corner']} | {result['cell']} "
-        for one in result["delays"]:
-            rows.append(head + f"| {one['related_pin']} to {one['pin']} {one['edge']}, {one['point']} | {one['slew'] * 1e12:.4g} | "
-                        f"{one['load'] * 1e15:.4g} | {one['table'] * 1e12:.4g} ps | {one['direct'] * 1e12:.4g} ps | "
-                        f"{one['share']:.2f} of the bound | {'pass' if one['passed'] else 'fail'} |")
-        for one in result["capacitance"]:
-            rows.append(head + f"| {one['pin']} {one['edge']}_capacitance | | | {one['written'] * 1e15:.4g} fF | "
-                        f"{one['simulated'] * 1e15:.4g} fF | {one['error'] * 100:+.2f} % | {'pass' if one['passed'] else 'fail'} |")
+        delay = max(result["delays"], key=lambda one: one["share"])
+        capacitance = max(result["capacitance"], key=lambda one: abs(one["error"]))
+        passed = all(one["passed"] for one in result["delays"] + result["capacitance"])
+        rows.append(f"| {result['library']} | {result['hook']} | {result['corner']} | {result['cell']} | {len(result['delays'])} | "
+                    f"{delay['related_pin']} to {delay['pin']} {delay['edge']}, {delay['point']} | {delay['share']:.3f} | "
+                    f"{capacitance['pin']} {capacitance['edge']} | {capacitance['error'] * 100:+.2f} % | {'pass' if passed else 'fail'} |")
     return "\n".join(rows) + "\n"
 
 

@@ -155,3 +155,13 @@ def test_exchanged_off_capacitances_fail(tmp_path):
     copy.write_text(swap(path.read_text()))
     result = check(tmp_path, copy)
     assert [item["passed"] for item in result["capacitance"]] == [False, False]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_report_names_the_furthest_items_in_either_order(order):
+    delays = [{"related_pin": "TE", "pin": "Z", "edge": edge, "point": "grid", "share": share, "passed": True}
+              for edge, share in (("rise", 0.12), ("fall", 0.31))][::order]
+    capacitance = [{"pin": "Z", "edge": edge, "error": error, "passed": True} for edge, error in (("rise", -0.031), ("fall", 0.02))][::order]
+    row = disable.report([{"library": "hd", "hook": "nominal", "corner": "tt_025", "cell": "einvp_2", "delays": delays,
+                           "capacitance": capacitance}]).splitlines()[-1]
+    assert row == "| hd | nominal | tt_025 | einvp_2 | 2 | TE to Z fall, grid | 0.310 | Z rise | -3.10 % | pass |"
