@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import re
 import time
 from pathlib import Path
@@ -38,6 +39,14 @@ RELATIVE = 1e-6
 SECTION = "mostrain-stress-item"
 ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def kit_relative(path):
+    """A path under the kit, written from $PDK_ROOT so that the report names no one machine's folders."""
+    root = os.environ.get("PDK_ROOT")
+    if root and Path(path).is_relative_to(root):
+        return str(Path("$PDK_ROOT", Path(path).relative_to(root)))
+    return str(path)
 
 
 def assignments(text, where):
@@ -172,11 +181,16 @@ def instances(name, path):
     return netlist.ports, found
 
 
-def parse(lines, wanted, where):
-    """{name: value} of what one show or showmod command printed; any line that is not understood fails."""
+def parse(lines, wanted, where, command):
+    """{name: value} of what one show or showmod command printed; any line that is not understood fails.
+
+    ngspice echoes the command after its prompt. Without a terminal type it echoes a long command on a line of its own,
+    cut to its last words behind a '<', and that line is passed over too."""
     values = {}
     for line in lines:
         if not line.strip() or re.match(r"ngspice \d+ ->", line):
+            continue
+        if line.startswith("<") and command.endswith(line[1:].rstrip()):
             continue
         if re.fullmatch(r"\s*\w+(: | models \().*", line) or re.fullmatch(r"\s*(device|model)\s+\S+\s*", line):
             continue
@@ -188,6 +202,14 @@ def parse(lines, wanted, where):
     if missing:
         raise Failure(f"{where}: ngspice printed no {', '.join(missing)}")
     return values
+
+
+def showmod(device):
+    return f"showmod {device['instance']} : {' '.join(MODEL)}"
+
+
+def show(device):
+    return f"show {device['instance']} : {' '.join(INSTANCE)}"
 
 
 def printed(session, commands):
@@ -245,10 +267,10 @@ def read(corner, netlists, work):
     commands, items = ["op"], []
     for key, found in sorted(sizes.items()):
         items.append(("model", key, found[0]))
-        commands += [f"echo {SECTION}-{len(items) - 1}", f"showmod {found[0]['instance']} : {' '.join(MODEL)}"]
+        commands += [f"echo {SECTION}-{len(items) - 1}", showmod(found[0])]
         for device in found:
             items.append(("instance", key, device))
-            commands += [f"echo {SECTION}-{len(items) - 1}", f"show {device['instance']} : {' '.join(INSTANCE)}"]
+            commands += [f"echo {SECTION}-{len(items) - 1}", show(device)]
     with spice.Session(work, "\n".join(lines + [".end"]) + "\n") as session:
         output = printed(session, "\n".join(commands))
     where = f"ngspice at {corner.name} (see {Path(work) / 'ngspice.log'})"
@@ -256,11 +278,11 @@ def read(corner, netlists, work):
     rows = {}
     for (kind, key, device), section in zip(items, sections(output, len(items), where)):
         if kind == "model":
-            figures = parse(section, MODEL, f"{where}, showmod {device['instance']}")
+            figures = parse(section, MODEL, f"{where}, showmod {device['instance']}", showmod(device))
             rows[key] = {"device": key[0], "w_um": key[1], "l_um": key[2], "bin": named(kinds[key[0]], figures),
                          "figures": figures, "instances": []}
             continue
-        values = parse(section, INSTANCE, f"{where}, show {device['instance']}")
+        values = parse(section, INSTANCE, f"{where}, show {device['instance']}", show(device))
         rows[key]["instances"].append({"cell": device["cell"], "device": device["device"], "given": device["given"],
                                        **values, "shifts": shifts(rows[key]["figures"], values)})
     return list(rows.values()), kinds
@@ -373,7 +395,7 @@ def report(result, seconds, failures):
         outcome = f"{len(failures)} failures.\n\n" + "\n".join(f"- {failure}" for failure in failures)
     else:
         outcome = (f"The second reading took {second['bin']} for {second['device']} W {second['w_um']:g} L {second['l_um']:g} "
-                   f"by the bounds of the cards in `{second['path']}`. Every parameter above that its card gives, or leaves "
+                   f"by the bounds of the cards in `{kit_relative(second['path'])}`. Every parameter above that its card gives, or leaves "
                    f"at BSIM4's default, is within a relative {RELATIVE:g} of ngspice's figure.")
     return (f"# Stress cards\n\nWritten by `mostrain stress` in the build{files.revision()}. ngspice read the model of each "
             f"device size of the cells' nominal netlists at corner {result['corner']} of each library, with showmod after "

@@ -15,8 +15,11 @@ INVERTER = {"inverter": ("stress_inverter", CASES / "carries_sa.spice")}
 SHOWMOD = (CASES / "showmod_pfet_01v8_hvt.txt").read_text()
 
 
+COMMAND = stress.showmod({"instance": "m.xa2bb2oi_1.x0.msky130_fd_pr__pfet_01v8_hvt"})
+
+
 def figures(text=SHOWMOD):
-    return stress.parse(text.splitlines(), stress.MODEL, "the captured showmod")
+    return stress.parse(text.splitlines(), stress.MODEL, "the captured showmod", COMMAND)
 
 
 def test_the_captured_showmod_is_read():
@@ -33,6 +36,17 @@ def test_the_captured_showmod_is_read():
 def test_a_garbled_or_missing_parameter_fails(garbled, message):
     with pytest.raises(Failure, match=message):
         figures(garbled)
+
+
+# without a terminal type ngspice echoes a long command cut to its tail on a line of its own, as in CI
+@pytest.mark.parametrize("echo, understood", [("<kvth0we k2we ku0we scref wpemod lmin lmax wmin wmax", True),
+                                              ("<kvth0we k2we ku0we scref wpemod lmin lmax", False)])
+def test_the_echo_of_the_command_is_passed_over_and_no_other_line(echo, understood):
+    if understood:
+        assert figures(echo + "\n" + SHOWMOD) == figures()
+    else:
+        with pytest.raises(Failure, match="not understood: <kvth0we"):
+            figures(echo + "\n" + SHOWMOD)
 
 
 def test_an_expression_in_a_card_fails():
