@@ -202,7 +202,7 @@ def report(results):
     """One row per written library: the delay item furthest from its direct run as a share of the arc bound, and the
     capacitance furthest from the second simulation."""
     rows = ["# Disable check", "",
-            "Written by `mostrain disable`. Each disable table of a written library is read at its middle grid point and at a point "
+            f"Written by `mostrain disable` in the build{files.revision()}. Each disable table of a written library is read at its middle grid point and at a point "
             "between index values on both axes and compared with a run of the same definition, within the arc bound. Each "
             "capacitance of the output with the driver off is compared with a second simulation, within 5 %. Every item is in "
             "disable.json.", "",

@@ -11,6 +11,7 @@ from mostrain.errors import Failure
 HOOK = "nominal"
 HOOKED = ("mulu0", "delvto", "idmult")
 KIT_CORNERS = ("tt_025", "tt_100")
+KINDS = {"combinational": "", "three_state_enable": " enable", "three_state_disable": " disable"}
 
 
 def job(build, library, corner, full, hook=HOOK):
@@ -119,8 +120,8 @@ def markdown(found, run):
               "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
     for row in found:
         for corner, one in row["jobs"].items():
-            grid = ", ".join(dict.fromkeys(f"{len(axes['slews'])} x {len(axes['loads'])}" for axes in one["grids"]))
-            kept = "; ".join(f"{arc['related_pin']} {edge} {', '.join(arc[f'kept_{edge}'])}" for arc in one["arcs"]
+            grid = ", ".join(f"{axes['related_pin']} {axes['edge']} {len(axes['slews'])} x {len(axes['loads'])}" for axes in one["grids"])
+            kept = "; ".join(f"{arc['related_pin']}{KINDS[arc['timing_type']]} {edge} {', '.join(arc[f'kept_{edge}'])}" for arc in one["arcs"]
                              for edge in ("rise", "fall") if len(arc["states"]) > 1)
             spent = one["spent"]
             lines.append(f"| {row['library']} | {row['cell']} | {corner} | {grid} | {one['transients']} | {one['entries']} | "

@@ -1,6 +1,6 @@
 # Stress cards
 
-Written by `mostrain stress` in the build at commit f48e48b with local changes. ngspice read the model of each device size of the cells' nominal netlists at corner tt_025 of each library, with showmod after an operating point, which took 1.7 s.
+Written by `mostrain stress` in the build at commit 06e2f34. ngspice read the model of each device size of the cells' nominal netlists at corner tt_025 of each library, with showmod after an operating point, which took 1.5 s.
 
 In BSIM4 a LOD coefficient (ku0, kvsat together with ku0, kvth0, stk2 or steta0) shifts an instance only when it is not zero and the instance has sa and sb above zero (and sd above zero where nf is above one), and a well-proximity coefficient (kvth0we, k2we or ku0we) only when it is not zero, the model's wpemod is 1 and the instance has sc, sca, scb or scc above zero.
 
@@ -66,4 +66,4 @@ The parameters of each bin in use as ngspice printed them, lengths in m.
 | wmin | 5.5e-07 | 4.2e-07 | 1e-06 | 1e-06 | 5.5e-07 | 5.5e-07 | 4.2e-07 | 4.2e-07 | 3.6e-07 |
 | wmax | 1e-06 | 5.5e-07 | 3e-06 | 3e-06 | 1e-06 | 1e-06 | 5.5e-07 | 5.5e-07 | 3.9e-07 |
 
-The second reading took phighvt_model.32 for pfet_01v8_hvt W 1 L 0.15 by the bounds of the cards in `/opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice`. Every parameter above that its card gives, or leaves at BSIM4's default, is within a relative 1e-06 of ngspice's figure.
+The second reading took phighvt_model.32 for pfet_01v8_hvt W 1 L 0.15 by the bounds of the cards in `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`. Every parameter above that its card gives, or leaves at BSIM4's default, is within a relative 1e-06 of ngspice's figure.
