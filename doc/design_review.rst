@@ -59,7 +59,7 @@ First review
      - Nothing checked einvp_2's disable tables or Z's capacitance with the driver off.
      - medium
      - The disable delay is defined against a stated pull resistor and checked against direct runs, and Z's capacitance against a second simulation.
-     - ``mostrain disable`` reads each ``three_state_disable`` table of every written library that holds einvp_2 at its middle grid point and at a point between index values on both axes and compares it with a run of the project's definition in a session of its own, within the arc bound. It compares Z's ``rise_capacitance`` and ``fall_capacitance`` with a second simulation from a source of its own on Z over a 1 ns ramp, within 5 % (``doc/method.rst``, Three-state outputs). ``tests/test_disable.py`` holds cases just past both bounds, a table scaled by two, one with rise and fall exchanged, exchanged capacitances, and garbled or missing libraries. The Liberty-step faults ``disable_doubled`` and ``disable_exchanged`` are ``[[fault]]`` entries of ``signoff/ci_hd.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. On the tables of the main job of commit a2b29eb, with the check run at commit 06e2f34, all 192 items of the 32 libraries passed: the furthest disable delay was 0.017 of the arc bound and the furthest capacitance 2.99 % below the second simulation (``reports/disable.md``).
+     - ``mostrain disable`` reads each ``three_state_disable`` table of every written library that holds einvp_2 at its middle grid point and at a point between index values on both axes and compares it with a run of the project's definition in a session of its own, within the arc bound. It compares Z's ``rise_capacitance`` and ``fall_capacitance`` with a second simulation from a source of its own on Z over a 1 ns ramp, within 5 % (``doc/method.rst``, Three-state outputs). ``tests/test_disable.py`` holds cases just past both bounds, a table scaled by two, one with rise and fall exchanged, exchanged capacitances, and garbled or missing libraries. The Liberty-step faults ``disable_doubled`` and ``disable_exchanged`` are ``[[fault]]`` entries of ``signoff/ci_hd.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. On the tables of the main job of commit a2b29eb, with the check run at commit 9bd9b66, all 192 items of the 32 libraries passed: the furthest disable delay was 0.017 of the arc bound and the furthest capacitance 2.99 % below the second simulation (``reports/disable.md``).
    * - DR10
      - ``write_path_spice`` builds its ramp from the thresholds alone and ignores the slew derate, so an hdll deck drives a ramp 33 % slower than the table means.
      - medium

@@ -8,8 +8,10 @@ The processes of one job run side by side on the cores that the job was given, a
 =============== ==========================================================
 template        content
 =============== ==========================================================
-``cell.sp``     models, the hooked devices for a hooked variant, the cell, supplies, one source per input, one capacitor per output
+``cell.sp``     models, the hooked devices for a hooked variant, the cell, supplies, one source per input, one capacitor per output, and the pulls of a three-state output
 ``edge.sp``     one transient with its measurements
+``disable.sp``  one transient of a three-state disable with its measurements
+``off.sp``      one ramp on a three-state output with its driver off, for its capacitance
 ``leakage.sp``  one operating point with the supply power
 =============== ==========================================================
 
@@ -47,6 +49,8 @@ leakage                       power delivered by VPWR and by every input source 
 ============================= ===============================================================
 
 VPB is tied to VPWR and VNB to VGND through zero-volt sources, so VPWR's source carries all the current of the upper rail.
+
+A job sets its circuit up anew (ngspice ``reset``) before its leakage states. On the working tree of commit f48e48b, a session that had run the transients of hdll einvp_2 at tt_m40 solved the operating points of its four states at 75 to 103 pW, where a fresh session gave 0.01 to 3.4 pW and ``signoff`` 2.16 and 3.34 pW for the two states that it ran, while the states of hd xnor2_1, a2bb2oi_1 and mux2i_1 and of hdll xnor2_1 and inv_8 at tt_m40, and of einvp_2 at the other corners, came out the same in both.
 
 Stress cards
 ------------
@@ -174,7 +178,7 @@ pin capacitance      rise and fall as measured, and their mean
 ``three_state``      ``cells.toml``, on a three-state output, with the output's capacitance with the driver off (Three-state outputs)
 timing tables        the characterised tables, each with the index values of its related pin and output edge
 ``timing``           one group per pin pair, sense and ``timing_type`` with no ``when``, its ``timing_sense`` that of its states
-``internal_power``   one group per related pin, as the kit writes it, holding the energy of the state that the timing table keeps at each entry; ``signoff`` adds every table under one related pin and ``when``, so a second group would count the energy twice
+``internal_power``   one group per related pin, holding the energy of the state that the timing table keeps at each entry; ``signoff`` adds every table under one related pin and ``when``, so a second group would count the energy twice; the kit splits einvp_2's TE into two groups with a ``when`` on A, and this release keeps one
 ``leakage_power``    one group per input state, and their mean as ``cell_leakage_power``
 ==================== =========================================================
 

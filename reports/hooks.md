@@ -1,21 +1,21 @@
 # Delay derate by hook
 
-Delay change of each hook against nominal, hooked over nominal less one, at every table entry of every arc whose nominal delay is 2 ps or more. Nominal and the hook share their index values, so every change is the ratio of two runs at the same point. Written by `mostrain report` from the tables of the build at commit e99e0af; the figures per arc are in build/report/arcs.md.
+Delay change of each hook against nominal, hooked over nominal less one, at every table entry of every arc whose nominal delay is 2 ps or more. Nominal and the hook share their index values, so every change is the ratio of two runs at the same point. Written by `mostrain report` from the tables of the build at commit a2b29eb; the figures per arc are in build/report/arcs.md.
 
 | library | cell | hook | corner | rise median % | rise least % | rise greatest % | fall median % | fall least % | fall greatest % | entries |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|
-| hd | inv_8 | mulu0 | tt_m40 | +1.37 | +1.12 | +2.71 | +0.01 | -1.26 | +0.17 | 388 |
-| hd | inv_8 | delvto | tt_m40 | +2.57 | +1.67 | +4.77 | -0.02 | -9.22 | +0.09 | 388 |
-| hd | inv_8 | idmult | tt_m40 | +1.20 | +0.81 | +2.57 | +0.01 | -0.79 | +0.14 | 388 |
-| hd | inv_8 | mulu0 | tt_025 | +1.67 | +1.23 | +2.67 | +0.00 | -7.00 | +0.19 | 397 |
-| hd | inv_8 | delvto | tt_025 | +2.33 | +1.49 | +4.58 | -0.06 | -26.34 | +0.04 | 397 |
-| hd | inv_8 | idmult | tt_025 | +1.42 | +1.09 | +2.60 | +0.00 | -4.70 | +0.15 | 397 |
-| hd | inv_8 | mulu0 | tt_100 | +2.00 | +1.37 | +2.62 | -0.00 | -50.04 | +0.21 | 400 |
-| hd | inv_8 | delvto | tt_100 | +1.99 | +1.35 | +4.84 | -0.08 | -109.89 | +0.06 | 400 |
-| hd | inv_8 | idmult | tt_100 | +1.67 | +1.24 | +2.65 | -0.00 | -35.05 | +0.17 | 400 |
-| hd | inv_8 | mulu0 | tt_125 | +2.05 | +1.39 | +3.06 | -0.01 | -29.21 | +0.21 | 403 |
-| hd | inv_8 | delvto | tt_125 | +1.88 | +1.28 | +5.12 | -0.11 | -56.04 | +0.05 | 403 |
-| hd | inv_8 | idmult | tt_125 | +1.76 | +1.27 | +2.61 | -0.01 | -20.40 | +0.17 | 403 |
+| hd | inv_8 | mulu0 | tt_m40 | +1.37 | +1.12 | +2.71 | +0.02 | -1.26 | +0.17 | 468 |
+| hd | inv_8 | delvto | tt_m40 | +2.57 | +1.67 | +4.77 | -0.02 | -9.22 | +0.09 | 468 |
+| hd | inv_8 | idmult | tt_m40 | +1.20 | +0.81 | +2.57 | +0.01 | -0.79 | +0.14 | 468 |
+| hd | inv_8 | mulu0 | tt_025 | +1.67 | +1.23 | +2.67 | +0.00 | -7.00 | +0.19 | 531 |
+| hd | inv_8 | delvto | tt_025 | +2.33 | +1.49 | +4.58 | -0.05 | -26.34 | +0.04 | 531 |
+| hd | inv_8 | idmult | tt_025 | +1.42 | +1.09 | +2.60 | +0.00 | -4.70 | +0.15 | 531 |
+| hd | inv_8 | mulu0 | tt_100 | +2.00 | +1.37 | +2.62 | -0.00 | -50.04 | +0.21 | 475 |
+| hd | inv_8 | delvto | tt_100 | +1.99 | +1.35 | +4.84 | -0.08 | -109.89 | +0.06 | 475 |
+| hd | inv_8 | idmult | tt_100 | +1.67 | +1.24 | +2.65 | -0.00 | -35.05 | +0.17 | 475 |
+| hd | inv_8 | mulu0 | tt_125 | +2.05 | +1.39 | +3.06 | -0.01 | -29.21 | +0.21 | 478 |
+| hd | inv_8 | delvto | tt_125 | +1.88 | +1.28 | +5.12 | -0.10 | -56.04 | +0.05 | 478 |
+| hd | inv_8 | idmult | tt_125 | +1.76 | +1.27 | +2.61 | -0.00 | -20.40 | +0.17 | 478 |
 | hd | xnor2_1 | mulu0 | tt_m40 | +1.54 | +0.74 | +3.73 | +0.20 | -0.20 | +3.34 | 856 |
 | hd | xnor2_1 | delvto | tt_m40 | +2.00 | +1.05 | +4.48 | +0.20 | -0.42 | +5.77 | 856 |
 | hd | xnor2_1 | idmult | tt_m40 | +1.34 | +0.60 | +3.54 | +0.17 | -0.16 | +3.16 | 856 |
@@ -52,18 +52,30 @@ Delay change of each hook against nominal, hooked over nominal less one, at ever
 | hd | mux2i_1 | mulu0 | tt_125 | +2.84 | -3.22 | +6.02 | -0.03 | -3.86 | +7.76 | 838 |
 | hd | mux2i_1 | delvto | tt_125 | +2.92 | -7.78 | +8.07 | -0.15 | -7.65 | +11.86 | 838 |
 | hd | mux2i_1 | idmult | tt_125 | +2.43 | -2.21 | +5.38 | -0.02 | -2.83 | +5.74 | 838 |
-| hdll | inv_8 | mulu0 | tt_m40 | +1.29 | +0.87 | +2.39 | +0.02 | -1.33 | +0.14 | 396 |
-| hdll | inv_8 | delvto | tt_m40 | +2.12 | +1.33 | +3.52 | -0.02 | -17.99 | +0.07 | 396 |
-| hdll | inv_8 | idmult | tt_m40 | +1.27 | +0.73 | +2.45 | +0.02 | -1.02 | +0.13 | 396 |
-| hdll | inv_8 | mulu0 | tt_025 | +1.37 | +1.02 | +2.44 | +0.01 | -12.32 | +0.17 | 391 |
-| hdll | inv_8 | delvto | tt_025 | +2.02 | +1.31 | +3.42 | -0.05 | -58.21 | +0.04 | 391 |
-| hdll | inv_8 | idmult | tt_025 | +1.34 | +0.95 | +2.44 | +0.01 | -10.13 | +0.15 | 391 |
-| hdll | inv_8 | mulu0 | tt_100 | +1.53 | +1.13 | +2.47 | +0.00 | -30.84 | +0.18 | 428 |
-| hdll | inv_8 | delvto | tt_100 | +1.86 | +1.21 | +3.25 | -0.08 | -84.66 | +0.03 | 428 |
-| hdll | inv_8 | idmult | tt_100 | +1.46 | +1.07 | +2.45 | +0.00 | -26.10 | +0.16 | 428 |
-| hdll | inv_8 | mulu0 | tt_125 | +1.62 | +1.22 | +2.51 | +0.00 | -24.79 | +0.17 | 445 |
-| hdll | inv_8 | delvto | tt_125 | +1.82 | +1.25 | +3.27 | -0.08 | -60.46 | +0.05 | 445 |
-| hdll | inv_8 | idmult | tt_125 | +1.48 | +1.15 | +2.47 | +0.00 | -21.07 | +0.16 | 445 |
+| hd | einvp_2 | mulu0 | tt_m40 | +3.02 | +1.18 | +4.91 | +0.00 | -4.81 | +0.34 | 722 |
+| hd | einvp_2 | delvto | tt_m40 | +4.31 | +1.08 | +7.58 | -0.01 | -29.47 | +0.08 | 722 |
+| hd | einvp_2 | idmult | tt_m40 | +2.57 | +0.91 | +4.25 | +0.00 | -3.53 | +0.27 | 722 |
+| hd | einvp_2 | mulu0 | tt_025 | +3.11 | +0.43 | +4.86 | +0.00 | -10.53 | +0.33 | 764 |
+| hd | einvp_2 | delvto | tt_025 | +3.93 | -2.30 | +6.91 | -0.04 | -39.80 | +0.02 | 764 |
+| hd | einvp_2 | idmult | tt_025 | +2.62 | +0.38 | +4.24 | -0.00 | -7.29 | +0.29 | 764 |
+| hd | einvp_2 | mulu0 | tt_100 | +3.35 | -1.68 | +4.80 | -0.00 | -97.58 | +0.31 | 858 |
+| hd | einvp_2 | delvto | tt_100 | +3.39 | -6.23 | +6.91 | -0.06 | -210.73 | +0.01 | 858 |
+| hd | einvp_2 | idmult | tt_100 | +2.66 | -1.21 | +4.25 | -0.00 | -71.19 | +0.27 | 858 |
+| hd | einvp_2 | mulu0 | tt_125 | +3.45 | -2.45 | +4.78 | -0.00 | -122.60 | +0.31 | 901 |
+| hd | einvp_2 | delvto | tt_125 | +3.26 | -6.89 | +7.14 | -0.07 | -229.59 | +0.01 | 901 |
+| hd | einvp_2 | idmult | tt_125 | +2.79 | -1.82 | +4.25 | -0.00 | -90.44 | +0.27 | 901 |
+| hdll | inv_8 | mulu0 | tt_m40 | +1.29 | +0.87 | +2.39 | +0.02 | -1.33 | +0.14 | 428 |
+| hdll | inv_8 | delvto | tt_m40 | +2.12 | +1.33 | +3.52 | -0.02 | -17.99 | +0.07 | 428 |
+| hdll | inv_8 | idmult | tt_m40 | +1.27 | +0.73 | +2.45 | +0.02 | -1.02 | +0.13 | 428 |
+| hdll | inv_8 | mulu0 | tt_025 | +1.37 | +1.02 | +2.44 | +0.01 | -12.32 | +0.17 | 455 |
+| hdll | inv_8 | delvto | tt_025 | +2.02 | +1.31 | +3.42 | -0.05 | -58.21 | +0.04 | 455 |
+| hdll | inv_8 | idmult | tt_025 | +1.34 | +0.95 | +2.44 | +0.01 | -10.13 | +0.15 | 455 |
+| hdll | inv_8 | mulu0 | tt_100 | +1.53 | +1.13 | +2.47 | +0.00 | -30.84 | +0.18 | 458 |
+| hdll | inv_8 | delvto | tt_100 | +1.86 | +1.21 | +3.25 | -0.08 | -84.66 | +0.03 | 458 |
+| hdll | inv_8 | idmult | tt_100 | +1.46 | +1.07 | +2.45 | +0.00 | -26.10 | +0.16 | 458 |
+| hdll | inv_8 | mulu0 | tt_125 | +1.62 | +1.22 | +2.51 | +0.00 | -24.79 | +0.17 | 477 |
+| hdll | inv_8 | delvto | tt_125 | +1.82 | +1.25 | +3.27 | -0.08 | -60.46 | +0.05 | 477 |
+| hdll | inv_8 | idmult | tt_125 | +1.48 | +1.15 | +2.47 | +0.00 | -21.07 | +0.16 | 477 |
 | hdll | xnor2_1 | mulu0 | tt_m40 | +1.35 | +0.59 | +3.06 | +0.19 | -0.18 | +2.86 | 758 |
 | hdll | xnor2_1 | delvto | tt_m40 | +1.70 | +0.82 | +3.54 | +0.21 | -0.34 | +3.80 | 758 |
 | hdll | xnor2_1 | idmult | tt_m40 | +1.34 | +0.53 | +3.11 | +0.19 | -0.18 | +2.95 | 758 |
@@ -100,6 +112,18 @@ Delay change of each hook against nominal, hooked over nominal less one, at ever
 | hdll | mux2i_1 | mulu0 | tt_125 | +1.84 | -0.48 | +5.06 | -0.04 | -1.47 | +5.30 | 686 |
 | hdll | mux2i_1 | delvto | tt_125 | +1.63 | -2.86 | +6.24 | -0.17 | -3.91 | +8.40 | 686 |
 | hdll | mux2i_1 | idmult | tt_125 | +1.80 | -0.32 | +4.97 | -0.03 | -1.28 | +5.32 | 686 |
+| hdll | einvp_2 | mulu0 | tt_m40 | +2.38 | +0.94 | +3.66 | +0.01 | -1.10 | +0.23 | 645 |
+| hdll | einvp_2 | delvto | tt_m40 | +3.37 | +1.03 | +5.04 | -0.01 | -12.15 | +0.05 | 645 |
+| hdll | einvp_2 | idmult | tt_m40 | +2.35 | +0.86 | +3.68 | +0.01 | -0.86 | +0.24 | 645 |
+| hdll | einvp_2 | mulu0 | tt_025 | +2.42 | +0.87 | +3.73 | +0.00 | -6.42 | +0.28 | 676 |
+| hdll | einvp_2 | delvto | tt_025 | +3.11 | +0.09 | +4.77 | -0.03 | -32.30 | +0.01 | 676 |
+| hdll | einvp_2 | idmult | tt_025 | +2.35 | +0.82 | +3.68 | +0.00 | -5.31 | +0.26 | 676 |
+| hdll | einvp_2 | mulu0 | tt_100 | +2.47 | +0.14 | +3.76 | -0.00 | -11.95 | +0.25 | 681 |
+| hdll | einvp_2 | delvto | tt_100 | +2.83 | -1.87 | +4.33 | -0.05 | -33.59 | +0.01 | 681 |
+| hdll | einvp_2 | idmult | tt_100 | +2.38 | +0.23 | +3.69 | +0.00 | -10.36 | +0.26 | 681 |
+| hdll | einvp_2 | mulu0 | tt_125 | +2.45 | -0.23 | +3.77 | -0.00 | -63.94 | +0.24 | 695 |
+| hdll | einvp_2 | delvto | tt_125 | +2.75 | -2.44 | +4.33 | -0.05 | -151.11 | +0.01 | 695 |
+| hdll | einvp_2 | idmult | tt_125 | +2.36 | -0.08 | +3.68 | -0.00 | -55.08 | +0.24 | 695 |
 
 Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew into the largest load. The slow-input entries take the largest slew and gate nothing.
 
@@ -131,6 +155,10 @@ Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew i
 | hd | mulu0 | mux2i_1 | S to Y negative_unate | fall |  |  |  | -0.01 | +0.00 | pass | -1.07 | -0.01 |
 | hd | mulu0 | mux2i_1 | S to Y positive_unate | rise | 0.9815 | a_283_205# | +0.0 | +2.09 | +1.85 | pass | -0.16 | +1.76 |
 | hd | mulu0 | mux2i_1 | S to Y positive_unate | fall |  | a_283_205# | +4.2 | +1.41 | +0.97 | pass | +5.78 | +3.45 |
+| hd | mulu0 | einvp_2 | A to Z negative_unate | rise | 0.9590 |  |  | +4.86 | +4.27 | pass | +2.78 | +3.13 |
+| hd | mulu0 | einvp_2 | A to Z negative_unate | fall |  |  |  | +0.01 | +0.00 | pass | under 2 ps | -0.01 |
+| hd | mulu0 | einvp_2 | TE to Z positive_unate | rise | 0.9590 | a_27_47# | +0.0 | +4.70 | +4.18 | pass | +0.43 | +4.06 |
+| hd | mulu0 | einvp_2 | TE to Z positive_unate | fall |  |  |  | -0.00 | +0.00 | pass | under 2 ps | +0.01 |
 | hd | delvto | inv_8 | A to Y negative_unate | rise | 0.9750 |  |  | +2.62 | +2.57 | pass | +4.58 | +1.96 |
 | hd | delvto | inv_8 | A to Y negative_unate | fall |  |  |  | -0.02 | +0.00 | pass | under 2 ps | +0.03 |
 | hd | delvto | xnor2_1 | A to Y negative_unate | rise | 0.9830 |  |  | +1.90 | +1.73 | pass | +2.57 | +1.62 |
@@ -157,6 +185,10 @@ Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew i
 | hd | delvto | mux2i_1 | S to Y negative_unate | fall |  |  |  | -0.11 | +0.00 | pass | -4.08 | -0.09 |
 | hd | delvto | mux2i_1 | S to Y positive_unate | rise | 0.9815 | a_283_205# | -0.1 | +2.05 | +1.84 | pass | -3.38 | +1.20 |
 | hd | delvto | mux2i_1 | S to Y positive_unate | fall |  | a_283_205# | +4.2 | +1.27 | +0.96 | pass | +13.08 | +7.49 |
+| hd | delvto | einvp_2 | A to Z negative_unate | rise | 0.9590 |  |  | +4.78 | +4.27 | pass | +6.91 | +3.67 |
+| hd | delvto | einvp_2 | A to Z negative_unate | fall |  |  |  | -0.03 | +0.00 | pass | under 2 ps | -0.05 |
+| hd | delvto | einvp_2 | TE to Z positive_unate | rise | 0.9590 | a_27_47# | -0.2 | +4.59 | +4.16 | pass | -2.30 | +3.56 |
+| hd | delvto | einvp_2 | TE to Z positive_unate | fall |  |  |  | -0.00 | +0.00 | pass | under 2 ps | +0.01 |
 | hd | idmult | inv_8 | A to Y negative_unate | rise | 0.9750 |  |  | +2.56 | +2.57 | pass | +1.14 | +1.57 |
 | hd | idmult | inv_8 | A to Y negative_unate | fall |  |  |  | +0.00 | +0.00 | pass | under 2 ps | -0.00 |
 | hd | idmult | xnor2_1 | A to Y negative_unate | rise | 0.9830 |  |  | +1.72 | +1.73 | pass | +0.79 | +1.14 |
@@ -183,6 +215,10 @@ Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew i
 | hd | idmult | mux2i_1 | S to Y negative_unate | fall |  |  |  | -0.01 | +0.00 | pass | -0.75 | -0.01 |
 | hd | idmult | mux2i_1 | S to Y positive_unate | rise | 0.9815 | a_283_205# | +0.0 | +1.82 | +1.85 | pass | +0.02 | +1.55 |
 | hd | idmult | mux2i_1 | S to Y positive_unate | fall |  | a_283_205# | +4.1 | +1.35 | +0.94 | pass | +4.12 | +2.49 |
+| hd | idmult | einvp_2 | A to Z negative_unate | rise | 0.9590 |  |  | +4.24 | +4.27 | pass | +2.00 | +2.64 |
+| hd | idmult | einvp_2 | A to Z negative_unate | fall |  |  |  | +0.00 | +0.00 | pass | under 2 ps | -0.00 |
+| hd | idmult | einvp_2 | TE to Z positive_unate | rise | 0.9590 | a_27_47# | +0.0 | +4.10 | +4.18 | pass | +0.38 | +3.55 |
+| hd | idmult | einvp_2 | TE to Z positive_unate | fall |  |  |  | -0.01 | +0.00 | pass | under 2 ps | +0.01 |
 | hdll | mulu0 | inv_8 | A to Y negative_unate | rise | 0.9761 |  |  | +2.44 | +2.45 | pass | +1.16 | +1.53 |
 | hdll | mulu0 | inv_8 | A to Y negative_unate | fall |  |  |  | -0.00 | +0.00 | pass | under 2 ps | -0.02 |
 | hdll | mulu0 | xnor2_1 | A to Y negative_unate | rise | 0.9830 |  |  | +1.74 | +1.73 | pass | +0.86 | +1.18 |
@@ -209,6 +245,10 @@ Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew i
 | hdll | mulu0 | mux2i_1 | S to Y negative_unate | fall |  |  |  | -0.02 | +0.00 | pass | -0.43 | -0.01 |
 | hdll | mulu0 | mux2i_1 | S to Y positive_unate | rise | 0.9822 | a_303_205# | +0.0 | +1.76 | +1.77 | pass | +0.61 | +1.54 |
 | hdll | mulu0 | mux2i_1 | S to Y positive_unate | fall |  | a_303_205# | +4.4 | +1.87 | +1.35 | listed miss | +4.05 | +2.81 |
+| hdll | mulu0 | einvp_2 | A to Z negative_unate | rise | 0.9643 |  |  | +3.73 | +3.70 | pass | +1.81 | +2.34 |
+| hdll | mulu0 | einvp_2 | A to Z negative_unate | fall |  |  |  | -0.00 | +0.00 | pass | under 2 ps | +0.01 |
+| hdll | mulu0 | einvp_2 | TE to Z positive_unate | rise | 0.9643 | a_27_47# | +0.0 | +3.55 | +3.60 | pass | +0.87 | +3.06 |
+| hdll | mulu0 | einvp_2 | TE to Z positive_unate | fall |  |  |  | +0.00 | +0.00 | pass | under 2 ps | -0.01 |
 | hdll | delvto | inv_8 | A to Y negative_unate | rise | 0.9761 |  |  | +2.43 | +2.45 | pass | +3.42 | +1.73 |
 | hdll | delvto | inv_8 | A to Y negative_unate | fall |  |  |  | -0.02 | +0.00 | pass | under 2 ps | -0.03 |
 | hdll | delvto | xnor2_1 | A to Y negative_unate | rise | 0.9830 |  |  | +1.76 | +1.73 | pass | +1.94 | +1.47 |
@@ -235,6 +275,10 @@ Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew i
 | hdll | delvto | mux2i_1 | S to Y negative_unate | fall |  |  |  | -0.15 | +0.00 | pass | -1.76 | -0.09 |
 | hdll | delvto | mux2i_1 | S to Y positive_unate | rise | 0.9822 | a_303_205# | -0.1 | +1.80 | +1.75 | pass | -0.46 | +1.35 |
 | hdll | delvto | mux2i_1 | S to Y positive_unate | fall |  | a_303_205# | +4.4 | +1.69 | +1.32 | pass | +8.99 | +5.98 |
+| hdll | delvto | einvp_2 | A to Z negative_unate | rise | 0.9643 |  |  | +3.86 | +3.70 | pass | +4.77 | +2.89 |
+| hdll | delvto | einvp_2 | A to Z negative_unate | fall |  |  |  | -0.04 | +0.00 | pass | under 2 ps | -0.02 |
+| hdll | delvto | einvp_2 | TE to Z positive_unate | rise | 0.9643 | a_27_47# | -0.2 | +3.64 | +3.58 | pass | +0.09 | +3.00 |
+| hdll | delvto | einvp_2 | TE to Z positive_unate | fall |  |  |  | +0.01 | +0.00 | pass | under 2 ps | -0.01 |
 | hdll | idmult | inv_8 | A to Y negative_unate | rise | 0.9761 |  |  | +2.44 | +2.45 | pass | +0.95 | +1.48 |
 | hdll | idmult | inv_8 | A to Y negative_unate | fall |  |  |  | +0.00 | +0.00 | pass | under 2 ps | -0.02 |
 | hdll | idmult | xnor2_1 | A to Y negative_unate | rise | 0.9830 |  |  | +1.72 | +1.73 | pass | +0.74 | +1.14 |
@@ -261,6 +305,10 @@ Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew i
 | hdll | idmult | mux2i_1 | S to Y negative_unate | fall |  |  |  | -0.02 | +0.00 | pass | -0.37 | -0.01 |
 | hdll | idmult | mux2i_1 | S to Y positive_unate | rise | 0.9822 | a_303_205# | +0.0 | +1.74 | +1.77 | pass | +0.62 | +1.52 |
 | hdll | idmult | mux2i_1 | S to Y positive_unate | fall |  | a_303_205# | +4.4 | +1.90 | +1.35 | listed miss | +3.45 | +2.42 |
+| hdll | idmult | einvp_2 | A to Z negative_unate | rise | 0.9643 |  |  | +3.68 | +3.70 | pass | +1.56 | +2.27 |
+| hdll | idmult | einvp_2 | A to Z negative_unate | fall |  |  |  | -0.00 | +0.00 | pass | under 2 ps | +0.01 |
+| hdll | idmult | einvp_2 | TE to Z positive_unate | rise | 0.9643 | a_27_47# | +0.0 | +3.51 | +3.60 | pass | +0.82 | +3.02 |
+| hdll | idmult | einvp_2 | TE to Z positive_unate | fall |  |  |  | -0.00 | +0.00 | pass | under 2 ps | -0.01 |
 
 Labelled-arc check at 25 C (`mostrain labelled`): the arcs that the labelled asymmetric finger drives alone, re-simulated with hooks built from the labelled distances, against the hooked table.
 

@@ -9,15 +9,18 @@
 | CI run of commit e99e0af on two cores | as the first, while the main job below held the other six cores, and before the decks loaded the parts of the kit's library section alone | 2306 s, about 38 minutes, green |
 | main job of commit e99e0af | `make build` on six cores (`taskset -c 2-7`, `JOBS=6`) while the CI run of e99e0af held the other two | 2040 s, of which characterisation 1904 s |
 | `make signoff` of commit e99e0af | the eight full configurations with their faults, two at a time on six cores | about 6.4 minutes |
+| CI run of commit 06e2f34 on two cores | as the first, while the main job of commit a2b29eb below held the other six cores for its first six minutes and `make signoff` for four more | 1531 s, about 26 minutes, green |
+| main job of commit a2b29eb | `make build` on six cores while a CI run of a2b29eb held the other two; that run failed at the stress step after its build, and commit 06e2f34 mends the step | 1854 s, of which characterisation 1806 s |
+| `make signoff` of commit 06e2f34 | the eight full configurations on the main job of a2b29eb, whose tables no later commit changes | about 3.7 minutes |
 
-| stage | CI of f5a60f4, two cores | CI of f5a60f4, eight cores | CI of e99e0af, two cores |
-|---|---:|---:|---:|
-| install (venv and PyPI packages) | 69 s | 63 s | 61 s |
-| build the CI sample (`mostrain --sample run`) | 1521 s | 426 s | 1717 s |
-| of which characterisation, 24 jobs | 1465 s | 393 s | 1573 s |
-| of which the other steps | 56 s | 33 s | 144 s |
-| tests (`pytest`), beside the sign-off | 266 s, 719 tests | 115 s, 719 tests | 527 s, 717 tests |
-| sign-off of `ci_hd`, `ci_hdll` and `ci_hdll_hooked` for three hooks, with their faults, two at a time beside the tests | 311 s | 103 s | 513 s |
+| stage | CI of f5a60f4, two cores | CI of f5a60f4, eight cores | CI of e99e0af, two cores | CI of 06e2f34, two cores |
+|---|---:|---:|---:|---:|
+| install (venv and PyPI packages) | 69 s | 63 s | 61 s | 46 s |
+| build the CI sample (`mostrain --sample run`) | 1521 s | 426 s | 1717 s | 1247 s |
+| of which characterisation | 1465 s, 24 jobs | 393 s, 24 jobs | 1573 s, 24 jobs | 1205 s, 28 jobs |
+| of which the other steps | 56 s | 33 s | 144 s | 42 s |
+| tests (`pytest`), beside the sign-off | 266 s, 719 tests | 115 s, 719 tests | 527 s, 717 tests | 205 s, 796 tests |
+| sign-off of `ci_hd`, `ci_hdll` and `ci_hdll_hooked` for three hooks, with their faults, two at a time beside the tests | 311 s | 103 s | 513 s | 238 s |
 | in all | 1901 s | 604 s | 2306 s |
 
 The tests and the sign-off run side by side after the build, so their stage times overlap. Between e99e0af and f5a60f4 the decks came to load the parts of the kit's library section that the cells' devices use (doc/method.rst, Measurements), which took each session's model load from 8 to 12 s to 0.3 to 1.8 s, and the labelled-arc check came to run its hooks side by side. The other steps of the build fell from 144 s to 56 s. The transients themselves ran 10 to 20 % slower in the CI run of f5a60f4, on an otherwise idle machine, than in that of e99e0af on the same jobs, so runs on this machine differed by that much from one hour to the next.
@@ -34,6 +37,8 @@ A job is one library, cell and corner. Its variants run in ngspice sessions of t
 | hd inv_8, nominal | 1 | 38 to 48 |
 | hdll xnor2_1, nominal and three hooks | 2 | 132 to 148 |
 | hdll inv_8, nominal and three hooks | 1 | 183 to 211 |
+
+In the CI run of 06e2f34 the four nominal jobs of hd einvp_2 took 60.2, 60.6, 65.2 and 71.7 s on one core each, 258 core-seconds with their loads, and its 28 jobs took 1205 s of characterisation on two cores. In the main job of a2b29eb the four jobs of hd einvp_2 under nominal and the three hooks took 484 s and those of hdll einvp_2 442 s, summed over their corners on two to four cores each (`reports/cells.md`).
 
 A session now loads its models in 0.3 to 1.8 s, so the split into corners costs little. In the CI run of commit 47bcfd4 on two cores, the last with the whole library section, the loads took 10 to 12 s a session and held 547 core-seconds of the characterisation.
 
@@ -56,36 +61,37 @@ Index values per related pin and output edge replaced one grid per cell. On the 
 
 Over all 32 jobs the entries fell from 28592 to 20973 (-27 %) and the transients from 45984 to 33471 (-27 %). The largest check is the largest miss of a centre or edge check as a share of the arc bound, over the four corners. Before, the hooks' largest check was 0.411 over all jobs, and per job it was not kept. After, no job has a check past half the bound (0.5), and the largest is 0.40 (hd inv_8 at tt_m40). The per-job figures are in `reports/cells.md`, which `mostrain summary` writes.
 
+An axis now holds up to 24 index values where it held 16 (`doc/method.rst`, Grid). In the main job of a2b29eb against that of e99e0af this changed inv_8 alone among the cells above, whose fall grids had stopped at sixteen loads. Its entries over the four corners rose from 1629 to 1994 in hd and from 1684 to 1842 in hdll, and its transients from 2663 to 2865 and from 2562 to 2675. The other cells ran the same entries and transients. einvp_2 took 4911 entries and 6850 transients in hd and 3871 and 5395 in hdll, with no check past half the bound.
+
 ## Tests
 
-Tests that need transients read the build or run a handful of points, and no test repeats a whole job. On one core (`taskset -c 7`) with the machine otherwise idle, the 719 tests of commit f5a60f4 took 83 s on the CI sample build, within the five minutes that this release aims at. The ten slowest:
+Tests that need transients read the build or run a handful of points, and no test repeats a whole job. On one core (`taskset -c 7`) with the machine otherwise idle, the 796 tests of commit 06e2f34 took 85 s on the CI sample build of its CI run, within the five minutes that this release aims at. The ten slowest:
 
 | test | seconds |
 |---|---:|
-| test_figures.py, the second simulation of hdll idmult inv_8 (its fixture) | 13.6 |
-| test_figures.py, the second simulation of hdll delvto inv_8 (its fixture) | 13.4 |
-| test_figures.py, the second simulation of hd nominal inv_8 (its fixture) | 11.7 |
-| test_models.py::test_the_decks_models_give_the_kit_librarys_currents | 7.1 |
-| test_extract.py::test_hd_inv_8_from_the_kit_gds | 5.1 |
-| test_rebuild.py::test_a_fault_rebuild_of_the_clean_tree_gives_the_full_builds_entries[xnor2_1-labelled] | 3.6 |
-| test_cli.py::test_failing_ngspice_run | 1.5 |
-| test_capacitance.py::test_replica_with_overlap_capacitance_fails | 1.4 |
-| test_report.py::test_a_drift_derate_equals_a_second_simulation | 1.1 |
-| test_cli.py::test_garbled_shipped_header | 1.1 |
+| test_figures.py, the second simulation behind case simulated2 (its fixture) | 10.8 |
+| test_figures.py, the second simulation behind case simulated3 (its fixture) | 10.4 |
+| test_figures.py, the second simulation behind case simulated1 (its fixture) | 9.6 |
+| test_figures.py, the second simulation behind case simulated0 (its fixture) | 9.3 |
+| test_models.py::test_the_decks_models_give_the_kit_librarys_currents | 6.0 |
+| test_extract.py::test_hd_inv_8_from_the_kit_gds | 4.4 |
+| test_rebuild.py::test_a_fault_rebuild_of_the_clean_tree_gives_the_full_builds_entries[xnor2_1-labelled] | 3.0 |
+| test_stress.py::test_the_clean_build_is_read_and_finds_the_three_devices | 1.8 |
+| test_capacitance.py::test_replica_with_overlap_capacitance_fails | 1.8 |
+| test_derate.py::test_picture_is_written_for_a_library | 1.5 |
 
-The three figure tests and the model test load the kit's whole library section on purpose, as the sign-off does, and that load is most of their time. The figure test has since taken back its nominal hdll case, which adds one more such load of about 12 s. Before the decks loaded the parts alone, the 716 tests of commit 1d502cb took 296 s on one core beside a CI run on two others, most of it in model loads of 8 to 12 s.
+The four figure cases and the model test load the kit's whole library section on purpose, as the sign-off does, and that load is most of their time. Before the decks loaded the parts alone, the 716 tests of commit 1d502cb took 296 s on one core beside a CI run on two others, most of it in model loads of 8 to 12 s, and the 719 tests of commit f5a60f4 took 83 s on one core.
 
 ## Budget
 
-The CI run of f5a60f4 took 31.7 minutes on two cores, within the 40 that this release aims at and the 60 within which `.ci/run` must end.
+The CI run of 06e2f34 took 25.5 minutes on two cores with einvp_2 in the nominal sample of hd, within the 45 that the design aims at and the 60 within which `.ci/run` must end. Its einvp_2 jobs took 258 core-seconds, where the budget of commit 554e861 had scaled 239 from xnor2_1.
 
-The design's CI sample adds the nominal jobs of einvp_2 and dfrtp_1 in hd. einvp_2 is taken at three quarters of hd xnor2_1's nominal jobs in the CI run of f5a60f4, since it has three timing groups against xnor2_1's four, and dfrtp_1 at the design's figure of about 150 s a corner (about 1500 transients of about 0.1 s). Both are scalings and figures of the design, not measurements, and the issues that build the two cells measure them.
+The design's CI sample still lacks the nominal jobs of dfrtp_1 in hd, taken at the design's figure of about 150 s a corner (about 1500 transients of about 0.1 s). That is a figure of the design, not a measurement, and the issue that builds the cell measures it.
 
 | part of CI | core-seconds | on two cores |
 |---|---:|---:|
-| the CI run of f5a60f4 | | 31.7 min (measured) |
-| 4 nominal jobs of einvp_2 in hd | 239 | 2.0 min (scaled) |
+| the CI run of 06e2f34 | | 25.5 min (measured) |
 | 4 nominal jobs of dfrtp_1 in hd | 600 | 5.0 min (design figure) |
-| the sign-off of the two cells in `ci_hd` | about 60 | 0.5 min (scaled from its four cells) |
+| the sign-off of dfrtp_1 in `ci_hd` | about 30 | 0.3 min (scaled from its five cells) |
 
-The design's CI sample would take about 39.2 minutes on two cores, within the 45 that the design aims at. With the whole library section loaded in every session, the CI run of e99e0af took 38.4 minutes and the same estimate came to 45.8.
+The design's CI sample would take about 30.8 minutes on two cores. The CI run of 06e2f34 shared the machine with the main job of a2b29eb for its first six minutes and with `make signoff` for four more, and runs on this machine differ by 10 to 20 % from one hour to the next.
