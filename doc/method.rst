@@ -156,7 +156,7 @@ Interpolation in the written table must not miss a direct run by more than half 
 
 The two figures of step 3 come from the CI run of commit d2783bf, which ran the centre of every cell of its 56 tables, 68992 centre checks in all. No check differed from its estimate by more than 0.317 of the bound, so 0.32 is taken as the trust in an estimate and 0.18 is what it leaves of half the bound. In that run 59 % of the cells had estimates of 0.18 or less, and the largest miss among them was 0.397 of the bound. The spot checks watch the estimates in every job, since a table that bends where its neighbours do not can fool second differences (``tests/test_grid.py`` plants such a kink).
 
-An axis holds at most 24 values. At sixteen, the TE fall grid of hd einvp_2 at tt_125 reached the limit on both axes and kept 16 checks beyond half the bound, the largest 0.92 of it, at the slowest slews, where the enable's delay falls through zero and the bound is 2 ps. With 24 it took 17 slews and 21 loads and kept none. In the main job of commit a2b29eb no job kept a check beyond half the bound, and the longest axis held 23 values, the loads of hd inv_8's fall grid at tt_025. The fall grids of inv_8 stopped at sixteen loads at every corner of both libraries in the CI sample build of commit f48e48b and take 18 to 23 in that main job. A check beyond half the bound on the final grid is recorded in the table file as loose, and one beyond the whole bound as a miss, and the Liberty step leaves that cell out of the library. Every check is kept in the table file with the estimate it was judged against. A job records its transients by purpose (heaviest load, screening, grid, centres, edges, widening, capacitance, entries and drift), the entries it writes (one per slew and load of every table of a timing group and output edge) and their ratio, in which the drift runs are not counted. The count is per variant, since every variant runs every point.
+An axis holds at most 24 values. At sixteen, the TE fall grid of hd einvp_2 at tt_125 reached the limit on both axes and kept 16 checks beyond half the bound, the largest 0.92 of it, at the slowest slews, where the enable's delay falls through zero and the bound is 2 ps. With 24 it took 17 slews and 21 loads and kept none. In the main job of commit a2b29eb no job kept a check beyond half the bound, and the longest axis held 23 values, the loads of hd inv_8's fall grid at tt_025. The fall grids of inv_8 stopped at sixteen loads at every corner of both libraries in the CI sample build of commit f48e48b and take 18 to 23 in that main job. A check beyond half the bound on the final grid is recorded in the table file as loose, and one beyond the whole bound as a miss, and the Liberty step leaves that cell out of the library. Every check is kept in the table file with the estimate it was judged against. A job records its transients by purpose (heaviest load, screening, grid, centres, edges, widening, capacitance, off capacitance, entries and drift), the entries it writes (one per slew and load of every table of a timing group and output edge) and their ratio, in which the drift runs are not counted. The count is per variant, since every variant runs every point.
 
 The variants of a job share the grid. Each screens its own side states, since a derate on one finger of a stack can change which state is slowest. A hook starts from the state that nominal kept first and adds another only where one is slower than it by more than the margin, so that near-equal states do not make the variants keep different states, each of which every variant would then run. Without that start, the variants of a2bb2oi_1 kept different ones of its near-equal B1 and B2 states, and its jobs took up to 2.21 transients per entry in the main job run on commit a029b06, against at most 1.67 in the main job of commit 34b4b0d. Every variant's written tables are sources of the placement and of the checks, so a value that any variant needs is added for all of them, and the heaviest load is where the slowest variant reaches the maximum transition. A hook asked for without nominal runs on the index values of the nominal table already written and adds none. It runs each point in the window that nominal ran it in, which the table file keeps for every entry (``window_rise`` and ``window_fall``), because a window of another length moves a slow-slew delay. Runs of hdll inv_8 under mulu0 at a 1.5 ns slew into 0.5 fF, with windows of one to two times the first guess, on the working tree that became commit e99e0af, moved the rise delay by up to 0.014 % and its transition by up to 0.042 %, and the fastest slews not at all. Its checks judge its table there, unless ``--no-checks`` leaves them out. Its ``max_capacitance`` is read from its own tables by linear interpolation between the two loads around the crossing of the maximum transition on the fastest input, and the related pin and edge that cross first set it. With ``--entries audit`` or ``--entries labelled`` as well, the job runs only the entries that the derate audit or the labelled-arc check reads and leaves every other entry of its tables empty, as the rebuilds of the planted faults do (``doc/hooks.rst``). The table file names the check in ``partial``, and the Liberty step refuses it.
 

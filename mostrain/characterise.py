@@ -341,6 +341,8 @@ class Job:
                     levels=self.levels(state.items()), pull=f"pull{output.lower()}", output=output.lower(), id=name, ohms=1,
                     open=f"{OPEN:g}", ramp=f"0 {start:g} {LEAD:.6g} {start:g} {LEAD + ramp:.6g} {end:g} {stop * 2:.6g} {end:g}",
                     step=f"{stop / STEPS:.6g}", stop=f"{stop:.6g}", last=f"{stop * (1 - 0.5 / STEPS):.6g}")
+                self.transients += 1
+                self.spent["off capacitance"] = self.spent.get("off capacitance", 0) + 1
                 for variant, values in self.send(text).items():
                     final, charge = values.get(f"{name}_final"), values.get(f"{name}_charge")
                     if final is None or charge is None or not np.isfinite([final, charge]).all() or abs(final - end) > SETTLED * self.vdd:
@@ -349,8 +351,8 @@ class Job:
         return found
 
     def leakage(self):
-        # A session that had run the transients of hdll einvp_2 at tt_m40 solved every state's operating point at about
-        # 80 pW, where a fresh one gives 0.01 to 3.4 pW. The circuit is therefore set up anew first.
+        # A session that had run the transients of hdll einvp_2 at tt_m40 solved its states' operating points at 75 to
+        # 103 pW, where a fresh one gives 0.01 to 3.4 pW. The circuit is therefore set up anew first.
         self.send("reset")
         found = {variant: [] for variant in self.variants}
         for at, levels in enumerate(itertools.product((0, 1), repeat=len(self.cell.inputs))):

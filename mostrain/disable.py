@@ -119,11 +119,11 @@ def direct_delays(kit, library, spec, hook, corner, build, output, related, tabl
     found = []
     with spice.Session(folder / "delays", deck(library, spec, hook, corner, build)) as session:
         job = characterise.Job(session, spec, conventions.read(library), corner, kit.grid, bound)
-        members = [one for one in job.sensitisations if one.kind == states.DISABLE and (one.output, one.pin) == (output, related)]
+        members = [member for member in job.sensitisations if member.kind == states.DISABLE and (member.output, member.pin) == (output, related)]
         for edge in states.EDGES:
             making = [member for member in members if edge in member.edges]
             if not making:
-                raise Failure(f"{full} has no disable state that lets {output} go from {'low' if edge == 'rise' else 'high'}")
+                raise Failure(f"{spec.name} has no disable state that lets {output} go from {'low' if edge == 'rise' else 'high'}")
             slews, loads, values = tables[edge]
             for name, (slew, load) in points(slews, loads).items():
                 job.simulate([(member, edge, slew, load) for member in making], "disable check")
