@@ -5,6 +5,7 @@ from pathlib import Path
 
 from mostrain import extract, files, join, layout, pending, switching
 from mostrain.errors import Failure
+from mostrain.states import DISABLE, ENABLE
 
 CORNER = "tt_025"
 REFERENCE = "nominal"
@@ -15,7 +16,7 @@ FALL_FLOOR = 0.5e-12
 EDGES = ("rise", "fall")
 LISTED = "mostrain:audit:"
 SENSES = ("positive_unate", "negative_unate")
-TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+TIMING_TYPES = ("combinational", ENABLE, DISABLE)
 LEVELS = {0: "low", 1: "high", None: "floating"}
 
 # The output stage sets the delay at the fastest input slew and the heaviest
@@ -96,7 +97,7 @@ def audit(kit, library, cell, hook, build):
 
 def related_level(timing_type, sense, edge):
     """The level at which the related pin ends for an output edge. An enable's pin moves the same way for both edges."""
-    if timing_type == "three_state_enable":
+    if timing_type == ENABLE:
         return int(sense == "positive_unate")
     return int((sense == "positive_unate") == (edge == "rise"))
 
@@ -295,7 +296,7 @@ def read_tables(path, full, hook):
             if arc["timing_type"] not in TIMING_TYPES:
                 raise Failure(f"table file {path} has arc {arc_name(key)}, and the audit knows no timing type {arc['timing_type']!r}")
             # a disable lets its output go, so no pull-up sets its delay
-            if arc["timing_type"] == "three_state_disable":
+            if arc["timing_type"] == DISABLE:
                 continue
             name = arc_name(key)
             if key in arcs:

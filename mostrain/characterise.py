@@ -584,6 +584,21 @@ def cell_deck(library, cell, hook, corner, netlist, ports, includes=(), extra=()
         sources="\n".join(sources))
 
 
+def variant_deck(library, spec, hook, corner, build, extra=()):
+    """The netlist, its ports and the deck of one variant of a cell, with the extra source lines given."""
+    netlist = netlist_path(build, library, hook, spec.name)
+    ports = subckt_ports(netlist, library.full(spec.name))
+    expected = set(spec.inputs) | set(spec.outputs) | set(SUPPLIES)
+    if {port.upper() for port in ports} != {port.upper() for port in expected}:
+        raise Failure(f"{netlist}: ports {' '.join(ports)} are not the cell's pins and supplies {' '.join(sorted(expected))}")
+    includes = ()
+    if hook != "nominal":
+        includes = (Path(build, "devices", "hooks.spice"),)
+        if not includes[0].is_file():
+            raise Failure(f"{includes[0]} is missing; run mostrain devices first")
+    return netlist, ports, cell_deck(library, spec, hook, corner, netlist, ports, includes, extra)
+
+
 def table_path(build, library, hook, corner, cell):
     return Path(build, "tables", library.name, hook, corner.name, f"{library.full(cell)}.json")
 
@@ -640,17 +655,8 @@ def characterise(kit, library, cell, hooks, corner, build, checks=True, entries=
     hooks = list(hooks)
     decks = {}
     for hook in hooks:
-        netlist = netlist_path(build, library, hook, cell)
-        ports = subckt_ports(netlist, full)
-        expected = set(spec.inputs) | set(spec.outputs) | set(SUPPLIES)
-        if {port.upper() for port in ports} != {port.upper() for port in expected}:
-            raise Failure(f"{netlist}: ports {' '.join(ports)} are not the cell's pins and supplies {' '.join(sorted(expected))}")
-        includes = ()
-        if hook != "nominal":
-            includes = (build / "devices" / "hooks.spice",)
-            if not includes[0].is_file():
-                raise Failure(f"{includes[0]} is missing; run mostrain devices first")
-        decks[hook] = (netlist, cell_deck(library, spec, hook, corner, netlist, ports, includes))
+        netlist, ports, text = variant_deck(library, spec, hook, corner, build)
+        decks[hook] = (netlist, text)
     inner = inner_nets(netlist_path(build, library, "nominal", cell), full, ports)
     fixed, windows = None, None
     if "nominal" not in hooks:

@@ -101,23 +101,11 @@ def judge_capacitance(written, simulated):
     return {"written": written, "simulated": simulated, "error": error, "passed": abs(error) <= CAPACITANCE_BOUND}
 
 
-def deck(library, spec, hook, corner, build, extra=()):
-    """The deck of a job of the cell and variant, as characterise builds it, with the extra sources given."""
-    netlist = characterise.netlist_path(build, library, hook, spec.name)
-    ports = characterise.subckt_ports(netlist, library.full(spec.name))
-    includes = ()
-    if hook != "nominal":
-        includes = (Path(build, "devices", "hooks.spice"),)
-        if not includes[0].is_file():
-            raise Failure(f"{includes[0]} is missing; run mostrain devices first")
-    return characterise.cell_deck(library, spec, hook, corner, netlist, ports, includes, extra)
-
-
 def direct_delays(kit, library, spec, hook, corner, build, output, related, tables, folder):
     """Each disable table at its two points against a run of the same definition in a session of its own."""
     bound = kits.arc_bound(library.name)
     found = []
-    with spice.Session(folder / "delays", deck(library, spec, hook, corner, build)) as session:
+    with spice.Session(folder / "delays", characterise.variant_deck(library, spec, hook, corner, build)[2]) as session:
         job = characterise.Job(session, spec, conventions.read(library), corner, kit.grid, bound)
         members = [member for member in job.sensitisations if member.kind == states.DISABLE and (member.output, member.pin) == (output, related)]
         for edge in states.EDGES:
@@ -141,7 +129,7 @@ def second_capacitance(library, spec, hook, corner, build, output, folder):
     vdd = corner.vdd
     stop = LEAD + RAMP + 100e-12
     found = {}
-    with spice.Session(folder / "capacitance", deck(library, spec, hook, corner, build, [f"vdrive{net} {net} 0 pwl(0 0 1 0)"])) as session:
+    with spice.Session(folder / "capacitance", characterise.variant_deck(library, spec, hook, corner, build, [f"vdrive{net} {net} 0 pwl(0 0 1 0)"])[2]) as session:
         # the load stands on the driven output and would add its own charge
         session.send(f"alter c{net} = 0")
         for at, levels in enumerate(itertools.product((0, 1), repeat=len(spec.inputs))):

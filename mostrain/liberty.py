@@ -5,10 +5,10 @@ import numpy as np
 
 from mostrain import files
 from mostrain.errors import Failure
+from mostrain.states import DISABLE
 
 BOUNDARY = (236, 0)
 WAVEFORM = "mostrain_ramp"
-DISABLE = "three_state_disable"
 SUPPLIES = (("VGND", "primary_ground", "0"), ("VNB", "pwell", "0"), ("VPB", "nwell", "vdd"), ("VPWR", "primary_power", "vdd"))
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 from mostrain import files
 from mostrain import kit as kits
 from mostrain.errors import Failure
+from mostrain.states import DISABLE
 
 HOOKED = ("mulu0", "delvto", "idmult")
 SHORTEST_DELAY = 2e-12
@@ -36,7 +37,7 @@ def keyed(arcs, where):
     found = {}
     try:
         for arc in arcs:
-            if arc["timing_type"] == "three_state_disable":
+            if arc["timing_type"] == DISABLE:
                 continue
             key = (arc["related_pin"], arc["pin"], arc["timing_sense"])
             if key in found:

@@ -7,11 +7,12 @@ from mostrain import files, grid
 from mostrain.characterise import CHECK_FIELDS
 from mostrain import kit as kits
 from mostrain.errors import Failure
+from mostrain.states import DISABLE, ENABLE
 
 HOOK = "nominal"
 HOOKED = ("mulu0", "delvto", "idmult")
 KIT_CORNERS = ("tt_025", "tt_100")
-KINDS = {"combinational": "", "three_state_enable": " enable", "three_state_disable": " disable"}
+KINDS = {"combinational": "", ENABLE: " enable", DISABLE: " disable"}
 
 
 def job(build, library, corner, full, hook=HOOK):
