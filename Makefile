@@ -6,7 +6,7 @@ HOOKS := mulu0 delvto idmult
 # --sample in the CI configurations, whose build hooks only the sample's cells
 SAMPLE ?=
 
-.PHONY: all build check check-tests check-signoff test ci-sample ci-signoff signoff pending audit audit-rebuild labelled labelled-rebuild disable disable-rebuild clean
+.PHONY: all build check check-tests check-signoff test ci-sample ci-signoff signoff pending audit audit-rebuild labelled labelled-rebuild disable disable-rebuild constraints constraints-rebuild clean
 
 all: build
 
@@ -68,6 +68,13 @@ disable-rebuild:
 
 disable:
 	$(MOSTRAIN) $(SAMPLE) disable --library $(LIBRARY) --hook $(HOOK) --corner tt_025
+
+# the constraint check's input, rewritten after a planted fault, and the check at the corner that the faults read
+constraints-rebuild:
+	$(MOSTRAIN) $(SAMPLE) liberty --library $(LIBRARY) --hook $(HOOK) --corner tt_025
+
+constraints:
+	$(MOSTRAIN) $(SAMPLE) constraints --library $(LIBRARY) --hook $(HOOK) --corner tt_025
 
 pending: $(VENV)/installed
 	$(MOSTRAIN) pending

@@ -138,7 +138,7 @@ An arc may pass through an inner stage before the output stage, such as xnor2_1'
      - nominal + inner shift
      - 0.5 % of the expected delay or 0.5 ps
 
-An entry whose nominal or hooked delay, or a rise's output stage delay, is under 2 ps cannot be judged and fails, and so does an inner net that crossed in the nominal run but not in the hooked one. The audit also records the change at the slow-input entries, the largest slew into the lightest and into the heaviest load, where a weaker pull-up lets a fall arc finish early and delvto slows a rise beyond its calibrated loss. These figures gate nothing. Every build audits the hooked cells of both libraries under each hook. A three-state enable arc is audited as the combinational ones are, with the enable pin at the level that turns the driver on for both output edges. A disable arc is not audited, since against its pull resistor no pull-up or pull-down sets its delay, and ``mostrain report`` leaves it out for the same reason.
+An entry whose nominal or hooked delay, or a rise's output stage delay, is under 2 ps cannot be judged and fails, and so does an inner net that crossed in the nominal run but not in the hooked one. The audit also records the change at the slow-input entries, the largest slew into the lightest and into the heaviest load, where a weaker pull-up lets a fall arc finish early and delvto slows a rise beyond its calibrated loss. These figures gate nothing. Every build audits the hooked cells of both libraries under each hook. A three-state enable arc is audited as the combinational ones are, with the enable pin at the level that turns the driver on for both output edges. A disable arc is not audited, since against its pull resistor no pull-up or pull-down sets its delay, and ``mostrain report`` leaves it out for the same reason. Of a flip-flop, the audit judges both output edges of the clock-to-output arc and leaves the clear arc out, because the design asks for the audit on clock-to-Q. After the clock's edge the latches hold the level at which the output ends, so the nets that they leave floating take the one stable level that keeps the output there, and a state whose data pin does not hold that level fails.
 
 The labelled-arc check (``mostrain labelled``) compares the labelled fingers of ``tests/cases/labelled/`` with the measured ones to 5 nm. For hdll xnor2_1 it also builds the cell's hooked netlist from derates worked out from the labelled distances with the committed model, calibrating mulu0 and delvto for them in its own session, and re-simulates the arcs that the asymmetric finger F10 drives alone (Y rises through F10 alone when A rises with B high and when B rises with A high). It compares them at every load of the fastest slew and at the middle slew into the heaviest load with the hooked table at 25 C, within 0.4 %, and writes ``build/labelled/LIB/HOOK.json``.
 

@@ -140,6 +140,34 @@ The enable's energy is TE's ``internal_power``, with the state that the enable's
 
 Two planted faults of the Liberty step guard the check, each a patch under ``tests/faults/`` and a ``[[fault]]`` entry of ``signoff/ci_hd.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. ``disable_doubled`` writes every disable delay at twice its value, and ``disable_exchanged`` writes each disable table under the other output edge. Their build rewrites the library at tt_025 (``make disable-rebuild``) and their command runs the check there (``make disable``).
 
+Sequential cells
+----------------
+
+dfrtp_1 stores D on the rising edge of CLK and clears while RESET_B is low (``ff`` in ``cells.toml``). Its arcs follow the kit. CLK to Q is ``rising_edge`` (``non_unate``) with one side state per output edge, D high for rise and D low for fall. RESET_B to Q is ``clear`` (``positive_unate``), with a fall table alone. Both tables follow the grid rule of the other cells. Setup, hold, recovery and removal stand on 3 by 3 tables of the related pin's slew (CLK) and the constrained pin's slew, and the pulse widths on the related pin's slew alone. The slews of these tables run geometrically from the fastest slew to the maximum transition, and their runs drive Q into the lightest load of the grid.
+
+An operating point cannot choose between the two states of a latch, so each of the twelve states of the inputs and the stored level is set once by a run of edges. The run starts with RESET_B low, so its operating point is cleared. A state that stores a zero with the clock low only lets RESET_B go. Any other lets RESET_B go, captures the old level on a CLK edge, and then moves D and the clock to the levels of the state, D while the clock is high. The edges come every 0.5 ns on the fastest slew, from 0.1 ns on, and ngspice reports every internal net's voltage 3 ns after the last. Each state then becomes a circuit of its own in every variant's session, the deck with those voltages as nodesets and its sources at the state's levels. A circuit whose operating point does not hold the stored level, or moves a net that the run left at a rail by more than 10 % of the swing, fails the job. Every later run of an arc, a constraint or an input's own edge chooses the circuit of its state (``setcirc``) and starts from that operating point, with its first edge 10 ps in. Setting the state in every run instead cost about half of each run, and left delays up to 0.6 % apart, because subthreshold currents after the setting edges still fall for microseconds.
+
+A clear's side states differ in the clock level alone, since the data pin cannot reach Q while the clock stands still. Their delays cross within the table, and a table that followed the slowest of them would step in its transition where they cross, by the difference of their slews. No index value can follow a step, so the grid would grow to its limit. The clear table therefore keeps the state that the screen puts first, and a job fails when another state is slower than that one by more than half the arc bound at a screening point. The table file records the largest such excess (``unkept_excess``).
+
+================================ ==========================================================================================
+constraint                       a run passes when
+================================ ==========================================================================================
+``setup_rising`` of D            Q crosses its output threshold toward the new level within 10 % of the settled clock-to-Q delay and ends within 10 % of the swing from the new rail, D crossing its input threshold the separation before CLK
+``hold_rising`` of D             Q never moves more than 10 % of the swing from the level it stored, D crossing its input threshold the separation after CLK
+``recovery_rising`` of RESET_B   as setup, with RESET_B letting go of the clear the separation before CLK and D high
+``removal_rising`` of RESET_B    as hold, with RESET_B letting go of the clear the separation after CLK and D high
+``min_pulse_width`` of CLK       Q reaches the new level as for setup, timed from the clock's rising edge, after a high pulse (``rise_constraint``) or a low pulse (``fall_constraint``) of the given width between its two threshold crossings
+``min_pulse_width`` of RESET_B   Q reaches zero as for setup, timed from the falling edge of a low pulse (``fall_constraint``)
+================================ ==========================================================================================
+
+Each entry is found by bisection of the separation. The bracket runs from -2 to 2 ns, and from 0 to 4 ns for a pulse width. Both ends are run first, and a bracket whose passing end fails or whose failing end passes fails the job. The end that stores the new level gives the settled delay. Fourteen halvings follow, and the table holds the passing end, within 0.244 ps of the change of criterion. A pulse shorter than its ramps is the triangle that the two ramps make, and it still crosses the threshold at both asked times. Where an entry has more than one side state, the table holds the largest answer and records the state. The clock's pulse widths take both stored levels, and RESET_B's pulse width both clock levels.
+
+The ends of one entry of every table are run again at a tenth of the largest time step, and a verdict that changes there fails the job, since such a step would move the answer by more than the last interval. The largest step of the constraint runs is chosen by the bisection answers at the corners of the tables against a fine reference (design review RB3). The study and its figures are in ``reports/``.
+
+Leakage is given for every input state and stored level, twelve states, since a cleared flip-flop stores zero. It is read at the operating point of each state's circuit, at a gmin of 1e-14 S and of 1e-13 S, and taken to zero gmin on the line through the two, since gmin's own currents grow with it. At 1e-15 S Newton's method does not converge in some states at -40 C, and the gmin stepping that follows forgets the nodesets and may find the other stored state. An operating point that loses its stored level fails the job.
+
+Energy follows the kit's grouping. Each input pin has an ``internal_power`` of its own edges in the states where they leave the stored level as it is, the largest over those states, on the slews of the arcs that the pin starts (D on those of its constraints). Q's ``internal_power`` from CLK and from RESET_B holds the energy of the runs that move Q, less leakage and the load's charge as for the other cells, less the energy of the related pin's own edge at that slew. An input's capacitance is the charge of its own edges over the swing, from the same runs, at the middle slew.
+
 Grid
 ----
 
@@ -190,7 +218,7 @@ CI builds and signs off a fixed sample, which ``cells.toml`` names under ``[samp
 ======================================= ==========================================================
 configuration                           cells
 ======================================= ==========================================================
-``signoff/ci_hd.toml``                  all six cells of hd, nominal, with the disable check's planted faults; dfrtp_1 is pending
+``signoff/ci_hd.toml``                  all six cells of hd, nominal, with the planted faults of the disable and constraint checks
 ``signoff/ci_hdll.toml``                inv_8 and xnor2_1 of hdll, nominal
 ``signoff/ci_hdll_hooked.toml``         inv_8 and xnor2_1 of hdll under each hook, with F1, F2 and F3
 ======================================= ==========================================================

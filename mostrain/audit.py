@@ -5,7 +5,7 @@ from pathlib import Path
 
 from mostrain import extract, files, join, layout, pending, switching
 from mostrain.errors import Failure
-from mostrain.states import DISABLE, ENABLE
+from mostrain.states import CLEAR, DISABLE, ENABLE, RISING_EDGE, register
 
 CORNER = "tt_025"
 REFERENCE = "nominal"
@@ -15,8 +15,9 @@ FALL_SHARE = 0.005
 FALL_FLOOR = 0.5e-12
 EDGES = ("rise", "fall")
 LISTED = "mostrain:audit:"
-SENSES = ("positive_unate", "negative_unate")
-TIMING_TYPES = ("combinational", ENABLE, DISABLE)
+UNATE = ("positive_unate", "negative_unate")
+SENSES = {"combinational": UNATE, ENABLE: UNATE, RISING_EDGE: ("non_unate",)}
+LEFT_OUT = (DISABLE, CLEAR)
 LEVELS = {0: "low", 1: "high", None: "floating"}
 
 # The output stage sets the delay at the fastest input slew and the heaviest
@@ -44,10 +45,10 @@ def audit(kit, library, cell, hook, build):
     for key, tables in hooked["arcs"].items():
         if key not in nominal["arcs"]:
             raise Failure(f"{hooked_path} has arc {arc_name(key)}, which {nominal_path} lacks")
-        for edge in EDGES:
+        for edge in made(tables):
             if set(tables[f"inner_{edge}"]) != set(nominal["arcs"][key][f"inner_{edge}"]):
                 raise Failure(f"{hooked_path} and {nominal_path} name different inner nets in inner_{edge} of arc {arc_name(key)}")
-        for edge in EDGES:
+        for edge in made(tables):
             if tables[f"index_{edge}"] != nominal["arcs"][key][f"index_{edge}"]:
                 raise Failure(f"{hooked_path} differs from {nominal_path} in the index values of arc {arc_name(key)} {edge}, "
                               f"and the audit compares entry with entry")
@@ -64,7 +65,7 @@ def audit(kit, library, cell, hook, build):
     for key, before in nominal["arcs"].items():
         pin, related, sense = key
         after = hooked["arcs"][key]
-        for edge in EDGES:
+        for edge in made(before):
             slews, loads = before[f"index_{edge}"]["slews"], before[f"index_{edge}"]["loads"]
             if None in (at(before[f"cell_{edge}"], JUDGED), at(after[f"cell_{edge}"], JUDGED)):
                 raise Failure(f"{full} arc {arc_name(key)} {edge}: the judged entry was not run")
@@ -73,7 +74,11 @@ def audit(kit, library, cell, hook, build):
             inputs = {name: side_levels(when, described.inputs, related, f"{full} arc {arc_name(key)}")
                       for name, when in states.items()}
             final = {**inputs["hooked"], related.upper(): related_level(before["timing_type"], sense, edge)}
-            levels = final_levels(fingers, final, pin, edge, f"{full} arc {arc_name(key)} {edge} in state {states['hooked']!r}")
+            where = f"{full} arc {arc_name(key)} {edge} in state {states['hooked']!r}"
+            if before["timing_type"] == RISING_EDGE:
+                levels = stored_levels(fingers, final, described, pin, edge, where)
+            else:
+                levels = final_levels(fingers, final, pin, edge, where)
 
             d, used = None, []
             if edge == "rise":
@@ -96,7 +101,10 @@ def audit(kit, library, cell, hook, build):
 
 
 def related_level(timing_type, sense, edge):
-    """The level at which the related pin ends for an output edge. An enable's pin moves the same way for both edges."""
+    """The level at which the related pin ends for an output edge. An enable's pin moves the same way for both edges,
+    and so does a clock, which ends high after its rising edge."""
+    if timing_type == RISING_EDGE:
+        return 1
     if timing_type == ENABLE:
         return int(sense == "positive_unate")
     return int((sense == "positive_unate") == (edge == "rise"))
@@ -242,6 +250,11 @@ def at(table, place):
     return table[slew][load]
 
 
+def made(tables):
+    """The output edges of an arc as read_tables gives it, in the order rise, fall."""
+    return tuple(edge for edge in EDGES if f"index_{edge}" in tables)
+
+
 def relative(nominal, hooked):
     if nominal is None or hooked is None or nominal < SHORTEST_DELAY:
         return None
@@ -285,29 +298,32 @@ def index(arc, edge, where):
 
 
 def read_tables(path, full, hook):
-    """For each arc keyed by (pin, related_pin, timing_sense), its side states and its index values, cell, state and inner
-    tables for both edges. A table of some entries alone (a fault rebuild's) holds null at every other entry."""
+    """For each arc keyed by (pin, related_pin, timing_sense), its side states and its index values, cell, state and
+    inner tables for each of its output edges. A table of some entries alone (a fault rebuild's) holds null at every
+    other entry."""
     found = opened(path, full, hook)
     partial = bool(found.get("partial"))
     try:
         arcs = {}
         for arc in found["arcs"]:
             key = (arc["pin"], arc["related_pin"], arc["timing_sense"])
-            if arc["timing_type"] not in TIMING_TYPES:
+            if arc["timing_type"] not in (*SENSES, *LEFT_OUT):
                 raise Failure(f"table file {path} has arc {arc_name(key)}, and the audit knows no timing type {arc['timing_type']!r}")
-            # a disable lets its output go, so no pull-up sets its delay
-            if arc["timing_type"] == DISABLE:
+            # A disable lets its output go, so no pull-up sets its delay. A clear is left out because the design asks
+            # for the audit of a flip-flop on its clock-to-output arc.
+            if arc["timing_type"] in LEFT_OUT:
                 continue
             name = arc_name(key)
             if key in arcs:
                 raise Failure(f"table file {path} holds arc {name} twice")
-            if arc["timing_sense"] not in SENSES:
-                raise Failure(f"table file {path} has arc {name}, and the audit knows no sense {arc['timing_sense']!r}")
+            if arc["timing_sense"] not in SENSES[arc["timing_type"]]:
+                raise Failure(f"table file {path} has arc {name}, and the audit knows no sense {arc['timing_sense']!r} "
+                              f"of a {arc['timing_type']} arc")
             states = arc["states"]
             if not isinstance(states, list) or not states or not all(isinstance(state, str) for state in states):
                 raise Failure(f"table file {path}: states of arc {name} is no list of when strings")
             tables = {"states": states, "timing_type": arc["timing_type"]}
-            for edge in EDGES:
+            for edge in edges(arc, f"table file {path}: arc {name}"):
                 axes = tables[f"index_{edge}"] = index(arc, edge, f"table file {path}: arc {name}")
                 if f"inner_{edge}" not in arc:
                     raise Failure(f"table file {path} has no inner_{edge} for arc {name}, so its inner stages cannot be told")
@@ -324,6 +340,17 @@ def read_tables(path, full, hook):
     if not arcs:
         raise Failure(f"table file {path} holds no arc")
     return {"arcs": arcs}
+
+
+def edges(arc, where):
+    """The output edges of an arc, in the order rise, fall. Every arc that the audit judges makes both, so an index
+    without either fails, and so does one that names another edge."""
+    for edge in EDGES:
+        index(arc, edge, where)
+    others = sorted(str(edge) for edge in arc["index"] if edge not in EDGES)
+    if others:
+        raise Failure(f"{where} has index values of the output edge {others[0]!r}, which is neither rise nor fall")
+    return tuple(edge for edge in EDGES if edge in arc["index"])
 
 
 def numbers(values, where, crossing=False):
@@ -414,13 +441,14 @@ def classed_fingers(build, library, full, inputs):
     return found
 
 
-def final_levels(fingers, inputs, pin, edge, where):
+def final_levels(fingers, inputs, pin, edge, where, levels=None):
     """The level of every net at the end of an edge, where every gate net has a level and the output ends as the edge
-    does."""
-    try:
-        levels = switching.settle(fingers, inputs)
-    except Failure as error:
-        raise Failure(f"{where}: {error}") from None
+    does. The levels are found from the inputs unless given."""
+    if levels is None:
+        try:
+            levels = switching.settle(fingers, inputs)
+        except Failure as error:
+            raise Failure(f"{where}: {error}") from None
     floating = [row for row in fingers if levels[row["gate"]] is None]
     if floating:
         raise Failure(f"{where}: the gate net {floating[0]['gate']} of finger {floating[0]['finger']} has no level")
@@ -429,6 +457,22 @@ def final_levels(fingers, inputs, pin, edge, where):
         raise Failure(f"{where}: switch-level evaluation leaves {pin} {LEVELS[levels.get(pin.upper())]}, "
                       f"where the {edge} ends {LEVELS[ending]}")
     return levels
+
+
+def stored_levels(fingers, inputs, cell, pin, edge, where):
+    """The level of every net after a clock edge, where the flip-flop stores the level at which the output ends.
+
+    The data pin must hold that level in the arc's state. The latches that hold it are left floating by the inputs, and
+    switch-level evaluation gives them the one stable level that leaves the output as the edge ends."""
+    data = register(cell).data
+    ending = int(edge == "rise")
+    if inputs.get(data.upper()) != ending:
+        raise Failure(f"{where}: the state holds {data} {LEVELS[inputs.get(data.upper())]}, where the {edge} stores {LEVELS[ending]}")
+    try:
+        levels = switching.stored(fingers, inputs, pin.upper(), ending)
+    except Failure as error:
+        raise Failure(f"{where}: {error}") from None
+    return final_levels(fingers, inputs, pin, edge, where, levels)
 
 
 def read_derates(path):

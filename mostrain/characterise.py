@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mostrain import conventions, files, grid, logic, spice, states
+from mostrain import conventions, files, grid, logic, sequential, spice, states
 from mostrain import kit as kits
 from mostrain.errors import Failure
 from mostrain.hook import instances
@@ -70,15 +70,18 @@ class Job:
     Every point is run on every variant, so the variants share their index values and each hooked entry has a
     nominal run at the same point (design review RC3). A bare session stands for the single variant nominal."""
 
-    def __init__(self, sessions, cell, conventions, corner, settings, bound, inner=(), lanes=1, windows=None):
+    def __init__(self, sessions, cell, conventions, corner, settings, bound, inner=(), lanes=1, windows=None, nets=()):
         self.sessions = sessions if isinstance(sessions, dict) else {"nominal": sessions}
         self.lanes = max(1, min(lanes, len(self.sessions)))
         self.variants = list(self.sessions)
         self.cell, self.conventions, self.corner, self.settings = cell, conventions, corner, settings
         self.bound = bound
         self.inner = list(inner)
+        self.nets = list(nets) or list(inner)
         self.vdd = corner.vdd
         self.sensitisations = states.sensitisations(cell)
+        self.steps = STEPS
+        self.excess = {}
         self.groups = states.groups(self.sensitisations)
         self.cache = {}
         self.raws = {}
@@ -92,6 +95,13 @@ class Job:
             return {variant: session.send(text) for variant, session in self.sessions.items()}
         with concurrent.futures.ThreadPoolExecutor(self.lanes) as pool:
             return dict(zip(self.variants, pool.map(lambda session: session.send(text), self.sessions.values())))
+
+    def send_each(self, texts):
+        """{variant: values} of a control block of each variant's own, up to lanes of them at once."""
+        if self.lanes == 1:
+            return {variant: self.sessions[variant].send(text) for variant, text in texts.items()}
+        with concurrent.futures.ThreadPoolExecutor(self.lanes) as pool:
+            return dict(zip(texts, pool.map(lambda item: self.sessions[item[0]].send(item[1]), texts.items())))
 
     def quantities(self, index):
         """A disable leaves its output undriven, so its arc has a delay and no transition."""
@@ -123,7 +133,10 @@ class Job:
 
     @staticmethod
     def lead(sensitisation):
-        """The time before the input's ramp starts, which holds an enable's output at its rail first."""
+        """The time before the input's ramp starts, which holds an enable's output at its rail first. A flip-flop's runs
+        start from the operating point of a stored state, its constraint runs with no sensitisation."""
+        if sensitisation is None or sensitisation.kind in states.CLOCKED:
+            return LEAD
         return LEAD + (HELD if sensitisation.kind == states.ENABLE else 0.0)
 
     def pull(self, sensitisation, output_edge):
@@ -145,6 +158,8 @@ class Job:
         return "\n".join(lines), f"alter @vhold{output}[pwl] = [ 0 0 1 0 ]"
 
     def block(self, name, sensitisation, output_edge, slew, load, stop):
+        if sensitisation.kind in states.CLOCKED:
+            return sequential.arc_block(self, name, sensitisation, output_edge, slew, load, stop)
         conventions, output, pin = self.conventions, sensitisation.output.lower(), sensitisation.pin.lower()
         input_edge = sensitisation.input_edge(output_edge)
         ramp = conventions.ramp(slew, input_edge)
@@ -211,8 +226,11 @@ class Job:
             raise Failure(f"{sensitisation.pin} to {sensitisation.output} {output_edge}: ngspice gave a value that is not finite")
         raw = abs(found["upper"] - found["lower"])
         energy = -found["supply"] * self.vdd - (load * self.vdd ** 2 if output_edge == "rise" else 0.0)
+        # a flip-flop's energy is counted from the edge on
+        span = stop - (self.lead(sensitisation) if sensitisation.kind in states.CLOCKED else 0.0)
         return {"delay": found["middle"] - found["input"], "transition": raw / self.conventions.slew_derate, "raw": raw,
-                "energy": energy, "charge": abs(found["charge"]), "stop": stop, "inner": self.crossings(name, values, found["input"])}
+                "energy": energy, "charge": abs(found["charge"]), "stop": stop, "span": span,
+                "inner": self.crossings(name, values, found["input"])}
 
     def disabled(self, point, name, values, stop):
         """A disable's delay, from the input at its threshold to the output moved by a tenth of the swing from its driven
@@ -229,7 +247,7 @@ class Job:
                           f"before the disable, not driven to {held:g} V")
         delay = found["moved"] - found["input"]
         return {"delay": delay, "transition": None, "raw": delay, "energy": -found["supply"] * self.vdd, "charge": abs(found["charge"]),
-                "stop": stop, "inner": self.crossings(name, values, found["input"])}
+                "stop": stop, "span": stop, "inner": self.crossings(name, values, found["input"])}
 
     def crossings(self, name, values, start):
         inner = {}
@@ -294,10 +312,21 @@ class Job:
                 self.simulate([(member, edge, slew, load) for member in members for slew, load in points], "screening")
             preferred = None
             for variant in self.variants:
-                kept[variant][(index, edge)] = states.screen(
-                    members, lambda member, slew, load: self.value(member, edge, "delay", slew, load, variant), points, self.bound,
-                    preferred)
+                delay = lambda member, slew, load: self.value(member, edge, "delay", slew, load, variant)
+                kept[variant][(index, edge)] = states.screen(members, delay, points, self.bound, preferred)
                 preferred = preferred or kept[variant][(index, edge)][0]
+                if group.kind == states.CLEAR:
+                    # A clear's states differ in the clock level alone, and their delays cross within the table. A table
+                    # that follows the slowest would step in its transition where they cross, by the difference of their
+                    # slews, which no index value can follow. So it keeps the state that the screen puts first, and a
+                    # state slower than that one by more than half the arc bound fails the job.
+                    first = kept[variant][(index, edge)][0]
+                    kept[variant][(index, edge)] = [first]
+                    share = states.excess(members, delay, points, self.bound, first)
+                    self.excess[(variant, index, edge)] = share
+                    if share > grid.HALF:
+                        raise Failure(f"{self.cell.name} {variant}: a state of the clear from {pin} is slower than the kept one by "
+                                      f"{share:.2f} of the arc bound")
         return kept
 
     def capacitance(self, pin, grids, variant):
@@ -407,7 +436,7 @@ class Job:
             arcs = []
             for group in self.groups:
                 arc = {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense, "timing_type": group.kind}
-                for edge in states.EDGES:
+                for edge in group.edges:
                     tables = self.arc_tables(variant, group, group.making(edge), edge, slews, loads)
                     arc |= {key: tables[key] for key in (f"cell_{edge}", f"cell_{edge}_state")}
                 arcs.append(arc)
@@ -417,6 +446,11 @@ class Job:
     def pins(self):
         """(output, related pin) of every timing group, in the order of the groups."""
         return list(dict.fromkeys((group.output, group.pin) for group in self.groups))
+
+    def edges(self, output, pin):
+        """The output edges that the groups of one output and related pin make, in the order rise, fall."""
+        made = {edge for group in self.groups if (group.output, group.pin) == (output, pin) for edge in group.edges}
+        return [edge for edge in states.EDGES if edge in made]
 
     def run(self, fixed=None, drift=None, checks=True, entries=None):
         """Characterise the cell for every variant, on index values placed here or on the ones that fixed gives.
@@ -429,6 +463,8 @@ class Job:
         result per variant."""
         if not (checks or fixed):
             raise Failure("index values can only be placed with their checks")
+        if self.cell.ff:
+            self.stored = sequential.Stored(self).prepare()
         if entries and checks:
             raise Failure("a table of some entries alone has no centre and edge checks")
         kept = {variant: {} for variant in self.variants}
@@ -440,7 +476,7 @@ class Job:
                 heaviest = self.heaviest(output)
                 first = (grid.geometric(self.settings["fastest_ns"] * 1e-9, self.settings["max_transition_ns"] * 1e-9, int(self.settings["slews"])),
                          grid.geometric(self.settings["lightest_pf"] * 1e-12, heaviest, int(self.settings["loads"])))
-            for (_, pin), edge in itertools.product((one for one in self.pins() if one[0] == output), states.EDGES):
+            for pin, edge in [(pin, edge) for (_, pin) in self.pins() if _ == output for edge in self.edges(output, pin)]:
                 key = (output, pin, edge)
                 if fixed:
                     if key not in fixed:
@@ -476,20 +512,34 @@ class Job:
                 # first related pin and edge to reach it sets the output's figure
                 maximum[variant][output] = heaviest if not fixed else min(reaches[variant]) if reaches[variant] else None
 
-        leakage = self.leakage()
+        flop = bool(self.cell.ff)
+        leakage = self.stored.leakage() if flop else self.leakage()
+        means = {variant: float(np.mean([entry["power"] for entry in leakage[variant]])) for variant in self.variants}
         undriven = {output: self.off_capacitance(output, grids) for output in self.cell.three_state}
         drifted = self.drift(drift) if drift else {}
         table_transients = self.transients - self.spent.get("drift", 0)
+        if flop:
+            # inputs toggled with the stored level left as it is, at the slews of the arcs they start and, for the data
+            # pin, at the slews of its constraints; and the constraints themselves, into the lightest load
+            lightest = self.settings["lightest_pf"] * 1e-12
+            slews = {pin: sorted({value for key, axes in grids.items() if key[1] == pin for value in axes["slews"]})
+                     or sequential.constraint_slews(self.settings) for pin in self.cell.inputs}
+            toggled = sequential.toggles(self, slews, lightest, means)
+            constraints = {} if entries or not checks else sequential.Constraints(self, lightest).run()
         results = {}
         for variant in self.variants:
-            pins = {pin: self.capacitance(pin, grids, variant) for pin in self.cell.inputs}
-            mean_leakage = float(np.mean([entry["power"] for entry in leakage[variant]]))
+            mean_leakage = means[variant]
+            if flop:
+                pins = {pin: {edge: toggled[variant][pin][edge][slews[pin][len(slews[pin]) // 2]][1] / self.vdd for edge in states.EDGES}
+                        for pin in self.cell.inputs}
+            else:
+                pins = {pin: self.capacitance(pin, grids, variant) for pin in self.cell.inputs}
 
             arcs, entries_written = [], 0
             for index, group in enumerate(self.groups):
                 arc = {"pin": group.output, "related_pin": group.pin, "timing_sense": group.sense, "timing_type": group.kind,
                        "states": [member.when for member in group.members], "index": {}}
-                for edge in states.EDGES:
+                for edge in group.edges:
                     key = (group.output, group.pin, edge)
                     axes = grids[key]
                     members = kept[variant][(index, edge)]
@@ -507,7 +557,7 @@ class Job:
                 every = [member for index in related for member in self.groups[index].members]
                 entry = {"pin": output, "related_pin": pin, "states": [{"sense": member.sense, "when": member.when} for member in every],
                          "index": {}}
-                for edge in states.EDGES:
+                for edge in self.edges(output, pin):
                     key = (output, pin, edge)
                     axes = grids[key]
                     entry["index"][edge] = {"slews": axes["slews"], "loads": axes["loads"]}
@@ -516,8 +566,10 @@ class Job:
                     for i, slew in enumerate(axes["slews"]):
                         picked = [self.slowest(members, edge, slew, load, variant) if key not in wanted or (i, j) in wanted[key] else None
                                   for j, load in enumerate(axes["loads"])]
+                        # a flip-flop's input edge has an energy of its own, which its pin's table holds
+                        own = toggled[variant][pin][members[0].input_edge(edge)][slew][0] if flop else 0.0
                         table.append([None if member is None else self.value(member, edge, "energy", slew, load, variant)
-                                      - mean_leakage * self.value(member, edge, "stop", slew, load, variant)
+                                      - mean_leakage * self.value(member, edge, "span", slew, load, variant) - own
                                       for member, load in zip(picked, axes["loads"])])
                         chosen.append([None if member is None else every.index(member) for member in picked])
                     entry[f"{edge}_power"] = table
@@ -531,6 +583,10 @@ class Job:
                 "variants": self.variants, "capacitance": pins, "leakage": leakage[variant], "arcs": arcs, "power": power,
                 **({"drift": drifted[variant]} if drifted else {}),
                 **({"off_capacitance": {output: measured[variant] for output, measured in undriven.items()}, "pulls": pulls()} if undriven else {}),
+                **({"pin_power": pin_power(toggled[variant], slews), "constraints": constraints.get(variant), "register": register_figures(self),
+                    "unkept_excess": [{"related_pin": self.groups[index].pin, "edge": edge, "share": share}
+                                      for (one, index, edge), share in self.excess.items() if one == variant]}
+                   if flop else {}),
                 "loose": [entry for entry in found if grid.HALF < entry["share"] <= 1],
                 "misses": [entry for entry in found if entry["share"] > 1],
                 "checks": [[entry[key] for key in CHECK_FIELDS] for entry in found] if checks else None,
@@ -538,6 +594,23 @@ class Job:
                 "transients": self.transients, "spent": self.spent, "entries": entries_written,
                 "transients_per_entry": round(table_transients / entries_written, 3)}
         return results
+
+
+def pin_power(toggled, slews):
+    """The energy of each input's edges that leave the stored level as it is, on the pin's own slews."""
+    return [{"pin": pin, "index": {"slews": slews[pin]},
+             **{f"{edge}_power": [toggled[pin][edge][slew][0] for slew in slews[pin]] for edge in states.EDGES},
+             **{f"{edge}_power_state": [toggled[pin][edge][slew][2] for slew in slews[pin]] for edge in states.EDGES}}
+            for pin in slews]
+
+
+def register_figures(job):
+    """The settings of a flip-flop's runs, which the written library states."""
+    return {"set_seconds": sequential.SET, "gap_seconds": sequential.GAP, "still_seconds": sequential.STILL,
+            "bracket_seconds": list(sequential.BRACKET), "pulse_bracket_seconds": list(sequential.PULSES),
+            "halvings": sequential.HALVINGS, "push_out": sequential.PUSH_OUT, "move": sequential.MOVE,
+            "constraint_step_seconds": sequential.STEP, "finer": sequential.FINER,
+            "constraint_load": job.settings["lightest_pf"] * 1e-12}
 
 
 def pulls():
@@ -553,8 +626,7 @@ def recorded_windows(tables):
     """The window of every entry of a table file, keyed as Job.window looks it up, from the state that gave the entry."""
     found = {}
     for arc in tables["arcs"]:
-        for edge in states.EDGES:
-            index = arc["index"][edge]
+        for edge, index in arc["index"].items():
             for i, slew in enumerate(index["slews"]):
                 for j, load in enumerate(index["loads"]):
                     state, window = arc[f"cell_{edge}_state"][i][j], arc[f"window_{edge}"][i][j]
@@ -623,6 +695,13 @@ def nominal_axes(build, library, corner, cell):
         raise Failure(f"{path} holds no index values ({error})") from None
 
 
+def internal_nets(netlist, full, ports):
+    """Every net of a cell that is none of its ports, in the order of the netlist."""
+    found = instances(netlist.read_text(), full, netlist)
+    outside = {port.upper() for port in ports}
+    return list(dict.fromkeys(node for _, nodes, _, _ in sorted(found.values()) for node in nodes if node.upper() not in outside))
+
+
 def inner_nets(netlist, full, ports):
     """The internal nets of a cell that drive a gate, in the order of the netlist: the outputs of its inner stages."""
     try:
@@ -658,6 +737,7 @@ def characterise(kit, library, cell, hooks, corner, build, checks=True, entries=
         netlist, ports, text = variant_deck(library, spec, hook, corner, build)
         decks[hook] = (netlist, text)
     inner = inner_nets(netlist_path(build, library, "nominal", cell), full, ports)
+    nets = internal_nets(netlist_path(build, library, "nominal", cell), full, ports)
     fixed, windows = None, None
     if "nominal" not in hooks:
         fixed, windows = nominal_axes(build, library, corner, cell)
@@ -684,7 +764,7 @@ def characterise(kit, library, cell, hooks, corner, build, checks=True, entries=
             raise failed
         loaded = round(time.monotonic() - began, 1)
         started = time.monotonic()
-        job = Job(sessions, spec, found, corner, kit.grid, bound, inner, lanes, windows)
+        job = Job(sessions, spec, found, corner, kit.grid, bound, inner, lanes, windows, nets)
         results = job.run(fixed, drift, checks, entries)
         seconds = round(time.monotonic() - started, 1)
     for hook, result in results.items():

@@ -15,8 +15,10 @@ NOT_BUILT = {
 }
 # milliseconds per transient of each variant alone on one core (reports/timing.md, Jobs), which rank the jobs
 COST = {"nominal": 48, "mulu0": 51, "delvto": 51, "idmult": 70}
+# transients of arcs, checks and pins per side state of hd dfrtp_1 at tt_025, 470 for six states (reports/timing.md, Jobs)
+TRANSIENTS_PER_STATE = 80
 ORDER = ("twins", "measure", "extract", "join", "derate", "devices", "calibrate", "hook", "characterise", "liberty", "disable",
-         "playback", "capacitance", "stress", "audit", "labelled", "report")
+         "constraints", "playback", "capacitance", "stress", "audit", "labelled", "report")
 
 
 def main(argv=None):
@@ -59,6 +61,8 @@ def main(argv=None):
     step("liberty", "Liberty files from the tables", corners=True, hooks=True)
     step("disable", "three-state disable tables against direct runs, and the output's capacitance with the driver off against a "
                     "second simulation", corners=True, hooks=True)
+    step("constraints", "the setup and hold of each flip-flop's data pin at one entry against a sweep of the separation in a second "
+                        "simulation, nominal at tt_025 unless a hook or corner is given", corners=True, hooks=True)
     step("playback", "each hooked finger's current against its derate", hooks=True)
     step("capacitance", "Cgg, Cgd, Cdd and Css of each hook by AC analysis", cells=False)
     step("stress", "the LOD and well-proximity parameters of each model bin in use, read by ngspice", cells=False)
@@ -91,9 +95,14 @@ def main(argv=None):
 
 
 def cost(cell, variants):
-    from mostrain import states
+    """The rank of a job: its side states, and for a flip-flop its constraint runs counted as side states, times the cost
+    of a transient of each variant."""
+    from mostrain import sequential, states
 
-    return len(states.sensitisations(cell)) * sum(COST[variant] for variant in variants)
+    arcs = len(states.sensitisations(cell))
+    if cell.ff:
+        arcs += sequential.runs(cell) / TRANSIENTS_PER_STATE
+    return arcs * sum(COST[variant] for variant in variants)
 
 
 def chosen_entries(name):
@@ -122,7 +131,8 @@ class Flow:
         self.chosen = getattr(arguments, "cell", None)
         for name in self.chosen or ():
             kit.cell(name)
-        self.hooks = getattr(arguments, "hook", None) or list(HOOKS)
+        self.asked_hooks = getattr(arguments, "hook", None)
+        self.hooks = self.asked_hooks or list(HOOKS)
         self.corner_names = getattr(arguments, "corner", None)
         self.sample = arguments.sample
         self.checks = getattr(arguments, "checks", True)
@@ -299,6 +309,19 @@ class Flow:
         cells = {(library.name, hook): self.cells("characterised" if hook == "nominal" else "hooked", library)
                  for library in self.libraries for hook in self.hooks}
         print(f"disable: {disable.run(self.kit, self.libraries, cells, self.corners, self.build, self.jobs)}", flush=True)
+
+    def constraints(self):
+        from mostrain import constraints
+
+        # one setup and one hold entry of each library, nominal at tt_025, unless a hook or corner is asked for
+        hooks = self.hooks if self.asked_hooks else ["nominal"]
+        cells = {(library.name, hook): self.cells("characterised" if hook == "nominal" else "hooked", library)
+                 for library in self.libraries for hook in hooks}
+
+        def corners(library):
+            return self.corners(library) if self.corner_names else [kits.corners(library.name)[constraints.CORNER]]
+
+        print(f"constraints: {constraints.run(self.kit, self.libraries, cells, corners, self.build, self.jobs)}", flush=True)
 
     def stress(self):
         from mostrain import stress

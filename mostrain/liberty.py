@@ -1,15 +1,23 @@
 import json
+import textwrap
 from pathlib import Path
 
 import numpy as np
 
-from mostrain import files
+from mostrain import files, states
 from mostrain.errors import Failure
-from mostrain.states import DISABLE
+from mostrain.states import DISABLE, EDGES
 
 BOUNDARY = (236, 0)
 WAVEFORM = "mostrain_ramp"
 SUPPLIES = (("VGND", "primary_ground", "0"), ("VNB", "pwell", "0"), ("VPB", "nwell", "vdd"), ("VPWR", "primary_power", "vdd"))
+# the template kind and variables of each family of tables, whose names count within the family
+FAMILIES = {"delay": ("lu_table_template", ("input_net_transition", "total_output_net_capacitance")),
+            "energy": ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
+            "constraint": ("lu_table_template", ("related_pin_transition", "constrained_pin_transition")),
+            "pulse": ("lu_table_template", ("related_pin_transition",)),
+            "pin_energy": ("power_lut_template", ("input_transition_time",))}
+PULSE = "min_pulse_width"
 
 
 def library_name(library, hook, corner):
@@ -53,11 +61,11 @@ class Writer:
         self.conventions, self.corner = conventions, corner
         self.templates = {}
 
-    def template(self, kind, slews, loads):
-        key = (kind, tuple(slews), tuple(loads))
+    def template(self, family, axes):
+        key = (family, *(tuple(axis) for axis in axes))
         if key not in self.templates:
-            prefix = "delay" if kind == "lu_table_template" else "energy"
-            self.templates[key] = f"{prefix}_{len(slews)}x{len(loads)}_{len([one for one in self.templates if one[0] == kind]) + 1}"
+            count = len([one for one in self.templates if one[0] == family]) + 1
+            self.templates[key] = f"{family}_{'x'.join(str(len(axis)) for axis in axes)}_{count}"
         return self.templates[key]
 
     def times(self, values):
@@ -66,36 +74,61 @@ class Writer:
     def loads(self, values):
         return [value / self.conventions.capacitance for value in values]
 
-    def table(self, name, kind, slews, loads, values, scale, indent):
-        template = self.template(kind, slews, loads)
-        return [f"{indent}{name} (\"{template}\") {{",
-                f'{indent}    index_1("{row(self.times(slews))}");',
-                f'{indent}    index_2("{row(self.loads(loads))}");',
-                values_lines([[value / scale for value in entries] for entries in values], indent + "    "),
-                f"{indent}}}"]
+    def indexes(self, family, axes):
+        """Each axis in the library's unit: loads where the variable is a capacitance, times otherwise."""
+        variables = FAMILIES[family][1]
+        return [self.loads(axis) if "capacitance" in variable else self.times(axis) for variable, axis in zip(variables, axes)]
+
+    def table(self, name, family, axes, values, scale, indent, where):
+        """One table on one or two axes. values holds its rows, one row for a table of one axis."""
+        rows, columns = (1 if len(axes) == 1 else len(axes[0])), len(axes[-1])
+        if len(values) != rows or any(len(entries) != columns for entries in values):
+            raise ValueError(f"the {name} table of {where} is not {rows} by {columns} as its index values are")
+        if not all(isinstance(value, (int, float)) and np.isfinite(value) for entries in values for value in entries):
+            raise ValueError(f"the {name} table of {where} holds a value that is not a finite number")
+        template = self.template(family, axes)
+        return ([f"{indent}{name} (\"{template}\") {{"]
+                + [f'{indent}    index_{at}("{row(index)}");' for at, index in enumerate(self.indexes(family, axes), 1)]
+                + [values_lines([[value / scale for value in entries] for entries in values], indent + "    "), f"{indent}}}"])
 
     def cell(self, name, cell, tables, cell_area):
         energy = self.conventions.capacitance * self.conventions.voltage ** 2
+        flop = states.register(cell) if cell.ff else None
         lines = [f'    cell ("{name}") {{', f"        area : {number(cell_area)};",
                  f'        driver_waveform_rise : "{WAVEFORM}";', f'        driver_waveform_fall : "{WAVEFORM}";']
         leakages = [entry["power"] / self.conventions.leakage for entry in tables["leakage"]]
         lines.append(f"        cell_leakage_power : {number(float(np.mean(leakages)))};")
         for entry, value in zip(tables["leakage"], leakages):
             lines += ["        leakage_power () {", f'            when : "{entry["when"]}";', f"            value : {number(value)};", "        }"]
+        if flop:
+            named = [entry["pin"] for entry in tables["pin_power"]]
+            named += [pin for entry in tables["constraints"] for pin in (entry["pin"], entry["related_pin"])]
+            if set(named) - set(cell.inputs):
+                raise ValueError(f"its pin_power or constraints name {', '.join(sorted(set(named) - set(cell.inputs)))}, which is no input")
+            stored = ", ".join(f'"{state}"' for state in cell.ff["state"])
+            lines += [f"        ff ({stored}) {{", *(f'            {key} : "{cell.ff[key]}";' for key in ("clocked_on", "next_state", "clear")),
+                      "        }"]
         for pin, kind, voltage in SUPPLIES:
             lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pin}";', "        }"]
         for pin in cell.inputs:
             capacitance = tables["capacitance"][pin]
             farads = {edge: capacitance[edge] / self.conventions.capacitance for edge in ("rise", "fall")}
-            lines += [f'        pin ("{pin}") {{', '            direction : "input";',
-                      f"            capacitance : {number((farads['rise'] + farads['fall']) / 2)};",
+            lines += [f'        pin ("{pin}") {{', '            direction : "input";']
+            if flop and pin == flop.clock:
+                lines.append("            clock : true;")
+            lines += [f"            capacitance : {number((farads['rise'] + farads['fall']) / 2)};",
                       f"            rise_capacitance : {number(farads['rise'])};",
                       f"            fall_capacitance : {number(farads['fall'])};",
                       f"            max_transition : {number(largest_slew(tables) / self.conventions.time)};",
-                      '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";', "        }"]
+                      '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+            if flop:
+                lines += self.pin_power(pin, tables["pin_power"], energy) + self.constraints(pin, tables["constraints"])
+            lines.append("        }")
         for pin, function in cell.outputs.items():
             axes = tables["outputs"][pin]
-            lines += [f'        pin ("{pin}") {{', '            direction : "output";', f'            function : "({function})";',
+            # a stored state is named bare, as the kit names it
+            shown = function if flop and pin == flop.output else f"({function})"
+            lines += [f'        pin ("{pin}") {{', '            direction : "output";', f'            function : "{shown}";',
                       f"            max_capacitance : {number(axes['max_capacitance'] / self.conventions.capacitance)};",
                       '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
             if pin in cell.three_state:
@@ -105,30 +138,62 @@ class Writer:
                           f"            rise_capacitance : {number(farads['rise'])};",
                           f"            fall_capacitance : {number(farads['fall'])};"]
             for arc in (arc for arc in tables["arcs"] if arc["pin"] == pin):
+                where = f"{pin} from {arc['related_pin']}"
                 lines += ["            timing () {", f'                related_pin : "{arc["related_pin"]}";',
                           f'                timing_sense : "{arc["timing_sense"]}";', f'                timing_type : "{arc["timing_type"]}";']
-                for edge in ("rise", "fall"):
+                for edge in edges(arc["index"], where):
                     index = arc["index"][edge]
-                    lines += self.table(f"cell_{edge}", "lu_table_template", index["slews"], index["loads"], arc[f"cell_{edge}"],
-                                        self.conventions.time, " " * 16)
+                    axes = (index["slews"], index["loads"])
+                    lines += self.table(f"cell_{edge}", "delay", axes, arc[f"cell_{edge}"], self.conventions.time, " " * 16, where)
                     if arc["timing_type"] == DISABLE:
                         # an output let go has no transition, which the kit writes as a scalar zero
                         lines += [f'                {edge}_transition ("scalar") {{', '                    values("0");', "                }"]
                     else:
-                        lines += self.table(f"{edge}_transition", "lu_table_template", index["slews"], index["loads"],
-                                            arc[f"{edge}_transition"], self.conventions.time, " " * 16)
+                        lines += self.table(f"{edge}_transition", "delay", axes, arc[f"{edge}_transition"], self.conventions.time,
+                                            " " * 16, where)
                 lines.append("            }")
             for entry in (entry for entry in tables["power"] if entry["pin"] == pin):
+                where = f"{pin} from {entry['related_pin']}"
                 lines += ["            internal_power () {", f'                related_pin : "{entry["related_pin"]}";']
-                for edge in ("rise", "fall"):
+                for edge in edges(entry["index"], where):
                     index = entry["index"][edge]
-                    lines += self.table(f"{edge}_power", "power_lut_template", index["slews"], index["loads"], entry[f"{edge}_power"],
-                                        energy, " " * 16)
+                    lines += self.table(f"{edge}_power", "energy", (index["slews"], index["loads"]), entry[f"{edge}_power"], energy,
+                                        " " * 16, where)
                 lines.append("            }")
             lines.append("        }")
         return lines + ["    }"]
 
-    def header(self, name, source, pulls=None):
+    def pin_power(self, pin, entries, energy):
+        """The energy of an input's own edges, which leave the stored state as it is."""
+        found = [entry for entry in entries if entry["pin"] == pin]
+        if len(found) != 1:
+            raise ValueError(f"pin_power holds {len(found)} entries of {pin}, not one")
+        (entry,) = found
+        lines = ["            internal_power () {"]
+        for edge in EDGES:
+            lines += self.table(f"{edge}_power", "pin_energy", (entry["index"]["slews"],), [entry[f"{edge}_power"]], energy, " " * 16, pin)
+        return lines + ["            }"]
+
+    def constraints(self, pin, entries):
+        """The constraint groups of one pin, one per timing type and related pin, each with the edges that its tables hold."""
+        groups = {}
+        for entry in (entry for entry in entries if entry["pin"] == pin):
+            group = groups.setdefault((entry["timing_type"], entry["related_pin"]), {})
+            if entry["edge"] not in EDGES or entry["edge"] in group:
+                raise ValueError(f"the {entry['timing_type']} constraints of {pin} hold a {entry['edge']} table that is unknown or repeated")
+            group[entry["edge"]] = entry
+        lines = []
+        for (timing_type, related), found in groups.items():
+            where = f"{pin} {timing_type} from {related}"
+            lines += ["            timing () {", f'                related_pin : "{related}";', f'                timing_type : "{timing_type}";']
+            for edge in (edge for edge in EDGES if edge in found):
+                index = found[edge]["index"]
+                family, axes = ("pulse", (index["related"],)) if timing_type == PULSE else ("constraint", (index["related"], index["constrained"]))
+                lines += self.table(f"{edge}_constraint", family, axes, found[edge]["values"], self.conventions.time, " " * 16, where)
+            lines.append("            }")
+        return lines
+
+    def header(self, name, source, pulls=None, register=None):
         conventions, corner = self.conventions, self.corner
         time_unit = {1e-9: "1ns", 1e-12: "1ps"}.get(conventions.time)
         load_unit = {1e-12: "pf", 1e-15: "ff"}.get(conventions.capacitance)
@@ -138,6 +203,7 @@ class Writer:
         lines = [f'library ("{name}") {{',
                  f'    comment : "Written by mostrain liberty from {source}. Generated; do not edit.";',
                  *(three_state_comment(pulls) if pulls else []),
+                 *(register_comment(register) if register else []),
                  '    technology ("cmos");', '    delay_model : "table_lookup";',
                  f'    time_unit : "{time_unit}";', '    voltage_unit : "1V";', '    current_unit : "1mA";',
                  f'    leakage_power_unit : "{leakage_unit}";', '    pulling_resistance_unit : "1kohm";',
@@ -168,11 +234,10 @@ class Writer:
 
     def templates_lines(self):
         lines = []
-        for (kind, slews, loads), name in self.templates.items():
-            variable = "input_net_transition" if kind == "lu_table_template" else "input_transition_time"
-            lines += [f'    {kind} ("{name}") {{', f'        variable_1 : "{variable}";',
-                      '        variable_2 : "total_output_net_capacitance";',
-                      f'        index_1("{row(self.times(slews))}");', f'        index_2("{row(self.loads(loads))}");', "    }"]
+        for (family, *axes), name in self.templates.items():
+            kind, variables = FAMILIES[family]
+            lines += ([f'    {kind} ("{name}") {{'] + [f'        variable_{at} : "{variable}";' for at, variable in enumerate(variables, 1)]
+                      + [f'        index_{at}("{row(index)}");' for at, index in enumerate(self.indexes(family, axes), 1)] + ["    }"])
         return lines
 
 
@@ -183,6 +248,33 @@ def three_state_comment(pulls):
             "       to the output moving 10 % of the swing from its driven level against a "
             f"{pulls['pull_ohms'] / 1e6:g} Mohm pull resistor to",
             "       the opposite rail; its cell_rise lets go of a low output and its cell_fall of a high one. */"]
+
+
+def register_comment(figures):
+    bracket, pulses = figures["bracket_seconds"], figures["pulse_bracket_seconds"]
+    text = (f"Flip-flop arcs and constraints. Each stored state is set once by input edges {figures['gap_seconds'] * 1e9:g} ns apart up "
+            f"to {figures['set_seconds'] * 1e9:g} ns, and the voltages of the cell's nets {figures['still_seconds'] * 1e9:g} ns later are the "
+            "operating point from which every run of that state starts. "
+            f"setup_rising, recovery_rising and min_pulse_width pass where the output reaches the new level within "
+            f"{figures['push_out'] * 100:g} % of the delay that it settles to at the passing end of the bracket, and hold_rising and "
+            f"removal_rising where it never moves more than {figures['move'] * 100:g} % of the swing. Each constraint entry takes "
+            f"{figures['halvings']} {'halving' if figures['halvings'] == 1 else 'halvings'} of the separation from "
+            f"{bracket[0] * 1e9:g} to {bracket[1] * 1e9:g} ns (pulse widths from {pulses[0] * 1e9:g} to {pulses[1] * 1e9:g} ns) and "
+            "keeps the passing end. The constraint runs drive "
+            f"{figures['constraint_load'] * 1e15:g} fF with a largest time step of {figures['constraint_step_seconds'] * 1e12:g} ps, and one "
+            f"entry of each table is run again at a step {figures['finer']:g} times finer. */")
+    return textwrap.wrap(text, 124, initial_indent="    /* ", subsequent_indent="       ", break_on_hyphens=False)
+
+
+def frozen(figures):
+    return tuple(sorted((key, tuple(value) if isinstance(value, list) else value) for key, value in figures.items()))
+
+
+def edges(index, where):
+    """The edges that an arc's or a power group's index holds, in the order rise, fall."""
+    if not index or set(index) - set(EDGES):
+        raise ValueError(f"the index of {where} holds the edges {', '.join(index) or 'none'}, where rise, fall or both belong")
+    return [edge for edge in EDGES if edge in index]
 
 
 def largest_slew(tables):
@@ -204,7 +296,7 @@ def write(kit, library, hook, corner, build, cells):
 
     conventions = reader.read(library)
     writer = Writer(conventions, corner)
-    body, slews, kept, left, pulls = [], None, [], [], set()
+    body, slews, kept, left, pulls, registers = [], None, [], [], set(), set()
     for cell in cells:
         path = Path(build, "tables", library.name, hook, corner.name, f"{library.full(cell)}.json")
         tables = read_tables(path)
@@ -214,14 +306,23 @@ def write(kit, library, hook, corner, build, cells):
             raise Failure(f"{path} holds the entries that the {tables['partial']} reads alone (--entries), so it is not written to Liberty")
         if tables.get("checks", []) is None:
             raise Failure(f"{path} was characterised without its centre and edge checks (--no-checks), so it is not written to Liberty")
+        spec = kit.cell(cell)
+        if spec.ff and not tables.get("constraints"):
+            raise Failure(f"{path} holds no constraint tables, so its flip-flop is not written to Liberty")
         if tables["misses"]:
             worst = max(tables["misses"], key=lambda miss: abs(miss["direct"] - miss["interpolated"]))
             left.append(f"{cell} (interpolation misses a direct run by {abs(worst['direct'] - worst['interpolated']) * 1e12:.3g} ps)")
             continue
         try:
-            body += writer.cell(library.full(cell), kit.cell(cell), tables, area(library, cell))
+            body += writer.cell(library.full(cell), spec, tables, area(library, cell))
+            if spec.ff:
+                # the header states these figures, so each must be there
+                register_comment(tables["register"])
+                registers.add(frozen(tables["register"]))
         except KeyError as error:
             raise Failure(f"{path} lacks {error}") from None
+        except ValueError as error:
+            raise Failure(f"{path}: {error}") from None
         slews = sorted(set(slews or ()) | {value for arc in tables["arcs"] for index in arc["index"].values() for value in index["slews"]})
         if "pulls" in tables:
             pulls.add(tuple(sorted(tables["pulls"].items())))
@@ -232,7 +333,10 @@ def write(kit, library, hook, corner, build, cells):
     source = f"build/tables/{library.name}/{hook}/{corner.name}"
     if len(pulls) > 1:
         raise Failure(f"the three-state cells of {name} were characterised with different pulls")
-    lines = writer.header(name, source, dict(pulls.pop()) if pulls else None) + writer.templates_lines() + writer.waveform(slews) + body + ["}"]
+    if len(registers) > 1:
+        raise Failure(f"the flip-flops of {name} were characterised with different register figures")
+    header = writer.header(name, source, dict(pulls.pop()) if pulls else None, dict(registers.pop()) if registers else None)
+    lines = header + writer.templates_lines() + writer.waveform(slews) + body + ["}"]
     path = target(build, library, hook, corner)
     files.replace(path, "\n".join(lines) + "\n")
     return path, kept, left

@@ -62,6 +62,30 @@ def paired(nominal, hooked, where):
         raise Failure(f"{where}: the {side} side has no arc {arc_name(missing[0])}")
 
 
+def arc_edges(arc, where):
+    """The output edges that an arc of a table makes, in the order rise, fall, from the edges of its index values. A
+    clear makes only the edge toward its cleared level."""
+    try:
+        named = list(arc["index"])
+    except (KeyError, TypeError) as error:
+        raise Failure(f"{where}: no index values ({error})") from None
+    if not named:
+        raise Failure(f"{where}: the index values name no output edge")
+    others = [str(edge) for edge in named if edge not in EDGES]
+    if others:
+        raise Failure(f"{where}: the index values name the output edge {others[0]!r}, which is neither rise nor fall")
+    return [edge for edge in EDGES if edge in named]
+
+
+def paired_edges(nominal, hooked, where):
+    """The output edges of an arc, which its nominal and hooked tables must share."""
+    found, hooked_edges = arc_edges(nominal, where), arc_edges(hooked, where)
+    if hooked_edges != found:
+        raise Failure(f"{where}: the hooked table makes the output edges {' and '.join(hooked_edges)}, "
+                      f"the nominal one {' and '.join(found)}")
+    return found
+
+
 def index_values(nominal, hooked, edge, where):
     """The (slews, loads) of one arc's tables of one output edge, which the nominal and hooked tables share."""
     try:
@@ -117,7 +141,8 @@ def rows(kit, libraries, cells, build, hooks=HOOKED):
                     hooked = arc_tables(tables(build, library.name, hook, corner, full), where)
                     paired(nominal, hooked, where)
                     for key, arc in nominal.items():
-                        for edge, name in EDGES.items():
+                        for edge in paired_edges(arc, hooked[key], f"{where} {arc_name(key)}"):
+                            name = EDGES[edge]
                             axes = index_values(arc, hooked[key], edge, f"{where} {arc_name(key)}")
                             changed, entry = derates(arc.get(name), hooked[key].get(name), f"{where} {arc_name(key)} {edge}", axes)
                             found.append({"library": library.name, "cell": cell, "hook": hook, "corner": corner,
@@ -204,6 +229,21 @@ def drift_block(found, where):
     return points, arcs
 
 
+def drift_edges(found, arcs, where):
+    """The output edges of each arc of a drift study, which are those of the same arc in the table. A drift arc must hold
+    the delays of those edges alone."""
+    tables = arc_tables(found, where)
+    edges = {}
+    for key, arc in arcs.items():
+        if key not in tables:
+            raise Failure(f"{where}: the drift study has the arc {arc_name(key)}, which the tables lack")
+        edges[key] = arc_edges(tables[key], f"{where} {arc_name(key)}")
+        stray = [edge for edge in EDGES if edge not in edges[key] and EDGES[edge] in arc]
+        if stray:
+            raise Failure(f"{where} drift study {arc_name(key)}: a {stray[0]} delay, which the arc's tables do not make")
+    return edges
+
+
 def kept_states(arc, name, points, where):
     """The index of the side state that gave each entry, as a table over the drift points."""
     table = arc.get(f"{name}_state")
@@ -239,21 +279,32 @@ def drifts(kit, libraries, cells, build, hooks=HOOKED):
             raise Failure(f"{library.name} has no corner {REFERENCE}, from which the drift is taken")
         for cell in cells.get(library.name, ()):
             full = library.full(cell)
-            blocks = {(hook, corner): drift_block(tables(build, library.name, hook, corner, full), f"{full} {hook} {corner}")
-                      for corner in corners for hook in ("nominal", *hooks)}
+            blocks, made = {}, {}
+            for corner in corners:
+                for hook in ("nominal", *hooks):
+                    where = f"{full} {hook} {corner}"
+                    written = tables(build, library.name, hook, corner, full)
+                    blocks[hook, corner] = drift_block(written, where)
+                    made[hook, corner] = drift_edges(written, blocks[hook, corner][1], where)
 
-            # same points and arcs everywhere
+            # same points, arcs and edges everywhere
             points, arcs = blocks["nominal", REFERENCE]
+            edges = made["nominal", REFERENCE]
             for (hook, corner), (other, found_arcs) in blocks.items():
                 if other != points:
                     raise Failure(f"{full} {hook} {corner}: the drift points differ from those of nominal at {REFERENCE}")
                 paired(arcs, found_arcs, f"{full} {hook} {corner} drift study")
+                for key in arcs:
+                    if made[hook, corner][key] != edges[key]:
+                        raise Failure(f"{full} {hook} {corner} drift study {arc_name(key)}: the output edges "
+                                      f"{' and '.join(made[hook, corner][key])} differ from those of nominal at {REFERENCE}")
 
             # derate at every point
             derate, states = {}, {}
             for (hook, corner), (_, found_arcs) in blocks.items():
                 for key in arcs:
-                    for edge, name in EDGES.items():
+                    for edge in edges[key]:
+                        name = EDGES[edge]
                         where = f"{full} {hook} {corner} drift study {arc_name(key)} {edge}"
                         states[hook, corner, key, edge] = kept_states(found_arcs[key], name, points, where)
                         if hook != "nominal":
@@ -265,7 +316,8 @@ def drifts(kit, libraries, cells, build, hooks=HOOKED):
                 for corner in corners:
                     mine = []
                     for key in arcs:
-                        for edge, name in EDGES.items():
+                        for edge in edges[key]:
+                            name = EDGES[edge]
                             here, there = derate[hook, corner, key, edge], derate[hook, REFERENCE, key, edge]
                             nominal, hooked = blocks["nominal", corner][1][key][name], blocks[hook, corner][1][key][name]
                             kept = states["nominal", corner, key, edge], states[hook, corner, key, edge]

@@ -7,6 +7,8 @@ from mostrain.errors import Failure
 EDGES = ("rise", "fall")
 TIE = 0.1
 ENABLE, DISABLE = "three_state_enable", "three_state_disable"
+RISING_EDGE, CLEAR = "rising_edge", "clear"
+CLOCKED = (RISING_EDGE, CLEAR)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -49,10 +51,60 @@ class Group:
         """The members that make the given output edge."""
         return [member for member in self.members if edge in member.edges]
 
+    @property
+    def edges(self):
+        """The output edges that some member makes, in the order rise, fall."""
+        return tuple(edge for edge in EDGES if self.making(edge))
+
+
+@dataclasses.dataclass(frozen=True)
+class Register:
+    """The pins of a flip-flop as its ff group names them: the clock, the data pin, the clear pin and the level at which
+    it clears, and the output that shows the stored state."""
+
+    clock: str
+    data: str
+    clear: str
+    clearing: int
+    output: str
+
+    def idle(self):
+        """The levels of the clear pin: (clearing, not clearing)."""
+        return self.clearing, 1 - self.clearing
+
+
+def register(cell):
+    """The flip-flop of a cell, from an ff group whose clock, next state and clear are single pins."""
+    ff = cell.ff
+    state = ff.get("state", [])
+    clear = ff.get("clear", "")
+    pin = clear.lstrip("!").strip()
+    outputs = [output for output, function in cell.outputs.items() if state and function.strip() == state[0]]
+    named = {ff.get("clocked_on"), ff.get("next_state"), pin}
+    if (set(cell.inputs) != named or len(named) != 3 or set(ff) - {"state", "next_state", "clocked_on", "clear"}
+            or len(outputs) != 1 or len(cell.outputs) != 1):
+        raise Failure(f"{cell.name}: this release builds a flip-flop whose clock, next state and clear are single input pins "
+                      f"and whose one output is its stored state")
+    return Register(ff["clocked_on"], ff["next_state"], pin, 0 if clear.strip().startswith("!") else 1, outputs[0])
+
+
+def clocked(cell):
+    """The arcs of a flip-flop: its output from the clock's rising edge, with the data pin at the level that the output
+    takes, and its clearing, in every state of the clock and data pins."""
+    flop = register(cell)
+    clearing, idle = flop.idle()
+    found = [Sensitisation(flop.output, flop.clock, ((flop.data, level), (flop.clear, idle)), "non_unate", RISING_EDGE,
+                           (edge,), "rise") for level, edge in ((1, "rise"), (0, "fall"))]
+    toward = "fall" if clearing == 0 else "rise"
+    sense = "positive_unate" if clearing == 0 else "negative_unate"
+    found += [Sensitisation(flop.output, flop.clear, ((flop.clock, clock), (flop.data, data)), sense, CLEAR, ("fall",), toward)
+              for clock, data in itertools.product((0, 1), repeat=2)]
+    return found
+
 
 def sensitisations(cell):
     if cell.ff:
-        raise Failure(f"{cell.name}: sequential arcs are not built yet")
+        return clocked(cell)
     found = []
     for output, function in cell.outputs.items():
         off = cell.three_state.get(output)
@@ -111,6 +163,14 @@ def screening_points(slews, loads):
     """The four corners of the grid and its middle entry."""
     corners = list(itertools.product((slews[0], slews[-1]), (loads[0], loads[-1])))
     return corners + [(slews[len(slews) // 2], loads[len(loads) // 2])]
+
+
+def excess(members, value, points, bound, kept):
+    """The largest share of the arc bound by which a member that the table does not keep is slower than the kept one, at
+    any screening point."""
+    rows = {member: [value(member, slew, load) for slew, load in points] for member in members}
+    return max([(rows[member][at] - rows[kept][at]) / max(bound[0] / 100 * abs(rows[member][at]), bound[1])
+                for member in members if member != kept for at in range(len(points))], default=0.0)
 
 
 def screen(members, value, points, bound, preferred=None):

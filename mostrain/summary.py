@@ -7,12 +7,12 @@ from mostrain import files, grid
 from mostrain.characterise import CHECK_FIELDS
 from mostrain import kit as kits
 from mostrain.errors import Failure
-from mostrain.states import DISABLE, ENABLE
+from mostrain.states import CLEAR, DISABLE, EDGES, ENABLE, RISING_EDGE
 
 HOOK = "nominal"
 HOOKED = ("mulu0", "delvto", "idmult")
 KIT_CORNERS = ("tt_025", "tt_100")
-KINDS = {"combinational": "", ENABLE: " enable", DISABLE: " disable"}
+KINDS = {"combinational": "", ENABLE: " enable", DISABLE: " disable", RISING_EDGE: " rising_edge", CLEAR: " clear"}
 
 
 def job(build, library, corner, full, hook=HOOK):
@@ -27,14 +27,30 @@ def job(build, library, corner, full, hook=HOOK):
         checks = [dict(zip(CHECK_FIELDS, row)) for row in found["checks"]]
         measured = [math.copysign(grid.share(one["direct"] - one["interpolated"], one["direct"], bound), one["direct"] - one["interpolated"])
                     for one in checks]
+        kept = kept_states(found["arcs"], path)
     except FileNotFoundError:
         raise Failure(f"table file {path} is missing") from None
     except (ValueError, KeyError, TypeError) as error:
         raise Failure(f"table file {path} cannot be read ({error})") from None
     if not checks:
         raise Failure(f"table file {path} records no check")
-    return figures | {"checks": len(checks), "largest_check": max(map(abs, measured)),
+    return figures | {"checks": len(checks), "largest_check": max(map(abs, measured)), "kept": kept,
                       "off_estimate": max(abs(value - one["estimated"]) for value, one in zip(measured, checks))}
+
+
+def kept_states(arcs, path):
+    """The side states that each arc with more than one keeps, for each output edge that the arc makes. A clear makes
+    only the edge toward its cleared level."""
+    found = []
+    for arc in arcs:
+        if len(arc["states"]) < 2:
+            continue
+        edges = list(arc["index"])
+        if not edges or any(edge not in EDGES for edge in edges):
+            raise Failure(f"table file {path}: an arc from {arc['related_pin']} names the output edges "
+                          f"{', '.join(map(str, edges)) or 'none'}, not rise or fall")
+        found += [f"{arc['related_pin']}{KINDS[arc['timing_type']]} {edge} {', '.join(arc[f'kept_{edge}'])}" for edge in edges]
+    return found
 
 
 def kit_medians(build, library, corner):
@@ -122,8 +138,7 @@ def markdown(found, run):
     for row in found:
         for corner, one in row["jobs"].items():
             grid = ", ".join(f"{axes['related_pin']} {axes['edge']} {len(axes['slews'])} x {len(axes['loads'])}" for axes in one["grids"])
-            kept = "; ".join(f"{arc['related_pin']}{KINDS[arc['timing_type']]} {edge} {', '.join(arc[f'kept_{edge}'])}" for arc in one["arcs"]
-                             for edge in ("rise", "fall") if len(arc["states"]) > 1)
+            kept = "; ".join(one["kept"])
             spent = one["spent"]
             lines.append(f"| {row['library']} | {row['cell']} | {corner} | {grid} | {one['transients']} | {one['entries']} | "
                          f"{one['transients_per_entry']:.2f} | {spent.get('screening', 0)} | {spent.get('centres', 0)} | {spent.get('edges', 0)} | "

@@ -1,8 +1,15 @@
+import itertools
+
 import numpy as np
 
 from mostrain.errors import Failure
 
 SUPPLIES = {"VPWR": 1, "VGND": 0}
+WORDS = {0: "low", 1: "high"}
+
+# The most floating gate nets of a stored state whose levels are tried. Every
+# combination is tried, 4096 at this count.
+LOOPED = 12
 
 # A finger whose current is below this share of the network's current lies on a
 # dead end and has no part in the network's conductance.
@@ -42,6 +49,47 @@ def settle(fingers, inputs):
             return levels
         levels = found
     raise Failure(f"the levels of {len(nets)} nets do not settle in {len(nets) + 1} rounds")
+
+
+def stored(fingers, inputs, output, level):
+    """The final level of every net of a cell that stores its state, where the output shows the stored level.
+
+    Evaluation from the inputs leaves the nets of a latch that holds its level floating, since each of its stages is
+    driven by the other. Every assignment of levels to the floating gate nets is tried, and one stands where the
+    fingers that it turns on give every gate net its level from an input or a supply without a fight, and the output
+    the stored level. Exactly one assignment must stand.
+    """
+    levels = settle(fingers, inputs)
+    floating = sorted({finger["gate"] for finger in fingers if levels[finger["gate"]] is None})
+    if len(floating) > LOOPED:
+        raise Failure(f"{len(floating)} gate nets are left floating by the inputs, more than the {LOOPED} whose levels are tried")
+    standing = []
+    for trial in itertools.product((0, 1), repeat=len(floating)):
+        gates = levels | dict(zip(floating, trial))
+        found = joined(fingers, inputs, gates)
+        if found and all(found[finger["gate"]] == gates[finger["gate"]] for finger in fingers) and found.get(output) == level:
+            standing.append(found)
+    if not standing:
+        raise Failure(f"no stable state leaves output {output} {WORDS[level]}"
+                      + (f", with the floating gate nets {', '.join(floating)} tried at both levels" if floating else ""))
+    if len(standing) > 1:
+        differing = sorted(net for net in standing[0] if len({found[net] for found in standing}) > 1)
+        raise Failure(f"output {output} {WORDS[level]} leaves {len(standing)} stable levels of the nets {', '.join(differing)}")
+    return standing[0]
+
+
+def joined(fingers, inputs, gates):
+    """The level of every net that the fingers turned on by the given gate levels join to an input or a supply, None
+    where they join none, or None for the whole where they join a high net to a low one."""
+    driven = {**inputs, **SUPPLIES}
+    levels = {}
+    for group in channel_groups(set(gates) | set(driven), [finger for finger in fingers if conducts(finger, gates[finger["gate"]])]):
+        held = {driven[net] for net in group if net in driven}
+        if len(held) > 1:
+            return None
+        level = held.pop() if held else None
+        levels |= {net: level for net in group}
+    return levels
 
 
 def channel_groups(nets, fingers):

@@ -35,6 +35,14 @@ XNOR_RISE = 60e-12
 XNOR_SHIFT = (2e-12 + 40e-12 * (1 / 0.95 - 1)) / XNOR_RISE
 XNOR_FALL = 53e-12
 
+# In the dfrtp case (hd dfrtp_1) the clock's edge lets Q rise 300 ps after it through F28 (0.90) alone, after
+# a_1283_21# fell at 150 ps nominal and 154 ps hooked, so the rise is expected at 300 + 4 + 150 x (1/0.9 - 1) ps. Q
+# falls 260 ps after the edge, and a_1283_21# rises at 160 ps nominal and 166 ps hooked, so the fall is expected at
+# 266 ps within 1.33 ps.
+FLOP_RISE = 300e-12
+FLOP_SHIFT = (4e-12 + 150e-12 * (1 / 0.9 - 1)) / FLOP_RISE
+FLOP = "audit hd mulu0 dfrtp_1 CLK to Q non_unate "
+
 
 def placed(build, hook="mulu0", leave_out=(), case="clean", cell="inv_8"):
     """A case copied to where the audit looks for it. Returns the copied files by their case name."""
@@ -55,6 +63,14 @@ def placed(build, hook="mulu0", leave_out=(), case="clean", cell="inv_8"):
 
 def xnor(build, **options):
     return placed(build, case="xnor2", cell="xnor2_1", **options)
+
+
+def flop(build, **options):
+    """The dfrtp case, trimmed from what a job of hd dfrtp_1 writes: 2 by 2 tables with made-up figures, no power,
+    leakage, capacitance or constraints, and derates of 0.90 on F28 (the output pull-up), 0.95 on F27 (the pull-up of
+    the output stage's input net a_1283_21#) and 0.97 on every other PMOS finger. Its finger, joined and device tables
+    are the build's."""
+    return placed(build, case="dfrtp", cell="dfrtp_1", **options)
 
 
 def edit(path, old, new):
@@ -327,8 +343,8 @@ def test_a_sense_that_the_audit_does_not_know_fails(tmp_path):
 def test_a_timing_type_that_the_audit_does_not_know_fails(tmp_path):
     tables = xnor(tmp_path)
     for name in ("nominal.json", "hooked.json"):
-        edit(tables[name], '"timing_type": "combinational"', '"timing_type": "clear"')
-    with pytest.raises(Failure, match="the audit knows no timing type 'clear'"):
+        edit(tables[name], '"timing_type": "combinational"', '"timing_type": "falling_edge"')
+    with pytest.raises(Failure, match="the audit knows no timing type 'falling_edge'"):
         results(tmp_path)
 
 
@@ -344,8 +360,9 @@ def test_a_disable_arc_is_left_out(tmp_path):
     ("combinational", "negative_unate", "rise", 0), ("combinational", "negative_unate", "fall", 1),
     ("three_state_enable", "positive_unate", "rise", 1), ("three_state_enable", "positive_unate", "fall", 1),
     ("three_state_enable", "negative_unate", "rise", 0), ("three_state_enable", "negative_unate", "fall", 0),
+    ("rising_edge", "non_unate", "rise", 1), ("rising_edge", "non_unate", "fall", 1),
 ])
-def test_an_enable_pin_ends_at_one_level_for_both_output_edges(timing_type, sense, edge, level):
+def test_an_enable_or_a_clock_ends_at_one_level_for_both_output_edges(timing_type, sense, edge, level):
     assert audit.related_level(timing_type, sense, edge) == level
 
 
@@ -600,8 +617,8 @@ def test_run_with_nothing_to_audit_fails(tmp_path):
 
 @pytest.mark.flow
 def test_the_clean_build_passes_the_audit(tmp_path):
-    """Design review DR1 and R3: the audit passes a correct build, on both edges of every arc of the hooked cells for every
-    library and hook."""
+    """Design review DR1 and R3: the audit passes a correct build, on both edges of every arc that it judges in the hooked
+    cells, for every library and hook."""
     build = Path(__file__).resolve().parent.parent / "build"
     # the CI sample hooks fewer cells than the main job
     cells = {library: [cell for cell in KIT.hooked if audit.table_path(build, KIT.library(library), "mulu0", KIT.library(library).full(cell)).is_file()]
@@ -618,7 +635,8 @@ def test_the_clean_build_passes_the_audit(tmp_path):
             tables = json.loads(audit.table_path(tmp_path, KIT.library(library), "nominal", KIT.library(library).full(cell)).read_text())
             for hook in ("mulu0", "delvto", "idmult"):
                 mine = [result for result in found if (result["library"], result["cell"], result["hook"]) == (library, cell, hook)]
-                assert len(mine) == 2 * len(tables["arcs"]), f"{library} {hook} {cell}"
+                judged = [edge for arc in tables["arcs"] if arc["timing_type"] not in audit.LEFT_OUT for edge in arc["index"]]
+                assert len(mine) == len(judged), f"{library} {hook} {cell}"
     # the fall arcs of signoff/pending's listed misses are the only ones that may miss
     assert all(result["verdict"] in ("pass", "listed miss") for result in found)
     assert all(result["edge"] == "fall" for result in found if result["verdict"] == "listed miss")
@@ -685,3 +703,88 @@ def test_the_slow_input_study_takes_the_last_of_three_slews(tmp_path, monkeypatc
         assert (largest["entry"], largest["slew"], largest["load"]) == ("largest slew, largest load", 1.5e-9, 5e-14)
     assert (rise["study"][1]["nominal"], rise["study"][1]["hooked"]) == (260e-12, 296e-12)
     assert (fall["study"][1]["nominal"], fall["study"][1]["hooked"]) == (180e-12, 181e-12)
+
+
+def flop_results(build):
+    return {(result["related_pin"], result["edge"]): result for result in audit.audit(KIT, LIBRARY, "dfrtp_1", "mulu0", build)}
+
+
+def test_a_flip_flop_is_judged_on_both_edges_of_its_clock_arc_and_its_clear_is_left_out(tmp_path):
+    flop(tmp_path)
+    found = flop_results(tmp_path)
+    assert [audit.line(result) for result in found.values()] == [
+        FLOP + "rise: pass, +6.67 % against +6.89 % within 1.72 %, from inner net a_1283_21# +4.0 ps "
+               "and 1/d - 1 = +11.11 % of the output stage's 150.0 ps",
+        FLOP + "fall: pass, +2.50 % (6.5 ps) against +6.0 ps from inner net a_1283_21# within 0.5 % or 0.5 ps",
+    ]
+    rise, fall = found[("CLK", "rise")], found[("CLK", "fall")]
+    assert (rise["d"], rise["fingers"]) == (pytest.approx(0.9), ["F28"])
+    assert rise["states"] == {"nominal": "D&RESET_B", "hooked": "D&RESET_B"}
+    assert fall["states"] == {"nominal": "!D&RESET_B", "hooked": "!D&RESET_B"}
+    assert fall["inner"] == {"net": "a_1283_21#", "nominal": 160e-12, "hooked": 166e-12, "shift": pytest.approx(6e-12)}
+    assert rise["expected_delay"] == pytest.approx(FLOP_RISE * (1 + FLOP_SHIFT))
+
+
+def test_the_clear_arc_is_left_out_however_far_it_moves(tmp_path):
+    """The hooked clear arc already moves by 8 to 12 %, which no fall arc may. Made faster by half, it is still left out."""
+    hooked = flop(tmp_path)["hooked.json"]
+    changed(hooked, lambda arc: arc.update(cell_fall=[[75e-12, 115e-12], [130e-12, 170e-12]]), "positive_unate")
+    assert sorted(flop_results(tmp_path)) == [("CLK", "fall"), ("CLK", "rise")]
+
+
+@pytest.mark.parametrize("share, verdict", [(1.24, "pass"), (1.26, "fail"), (0.76, "pass"), (0.74, "fail")])
+def test_the_clock_arcs_rise_must_move_by_its_expected_change_within_a_quarter(tmp_path, share, verdict):
+    judged(flop(tmp_path)["hooked.json"], "rise", FLOP_RISE * (1 + FLOP_SHIFT * share), "non_unate")
+    assert audit.line(flop_results(tmp_path)[("CLK", "rise")]).startswith(
+        FLOP + f"rise: {verdict}, {FLOP_SHIFT * share * 100:+.2f} % against +6.89 % within 1.72 %")
+
+
+@pytest.mark.parametrize("hooked, verdict", [(267.32e-12, "pass"), (267.34e-12, "fail"), (264.68e-12, "pass"), (264.66e-12, "fail")])
+def test_the_clock_arcs_fall_may_miss_its_expected_delay_by_half_a_percent(tmp_path, hooked, verdict):
+    judged(flop(tmp_path)["hooked.json"], "fall", hooked, "non_unate")
+    fall = flop_results(tmp_path)[("CLK", "fall")]
+    assert fall["expected_delay"] == pytest.approx(266e-12)
+    assert fall["verdict"] == verdict
+
+
+def test_the_clock_arcs_fall_fails_without_the_shift_of_the_master_and_slave_stages(tmp_path):
+    crossing(flop(tmp_path)["hooked.json"], "fall", "a_1283_21#", 160e-12, "non_unate")
+    assert audit.line(flop_results(tmp_path)[("CLK", "fall")]) == (
+        FLOP + "fall: fail, +2.50 % (6.5 ps) against +0.0 ps from inner net a_1283_21# within 0.5 % or 0.5 ps")
+
+
+@pytest.mark.parametrize("time", [200e-12, 100e-12])
+def test_a_latch_net_that_crosses_later_or_earlier_is_no_stage_of_the_output(tmp_path, time):
+    """a_1108_47#, the slave latch's net, gates no finger of Q's output stage, so a_1283_21# stays the stage before it."""
+    tables = flop(tmp_path)
+    for name in ("nominal.json", "hooked.json"):
+        crossing(tables[name], "rise", "a_1108_47#", time, "non_unate")
+    assert flop_results(tmp_path)[("CLK", "rise")]["inner"]["net"] == "a_1283_21#"
+
+
+@pytest.mark.parametrize("name, old, new, pattern", [
+    ("hooked.json", '"index": {"rise": {"slews": [1e-11, 1.5e-09], "loads": [5e-16, 5e-14]}, "fall"',
+     '"index": {"fall"', r"arc CLK to Q non_unate has no index values of its rise tables"),
+    ("nominal.json", '"index": {"rise": {"slews": [1e-11, 1.5e-09], "loads": [5e-16, 5e-14]}, "fall"',
+     '"index": {"rise": {"slews": [1e-11, 1.5e-09], "loads": [5e-16, 5e-14]}, "rose": {"slews": [1e-11], "loads": [5e-16]}, "fall"',
+     r"arc CLK to Q non_unate has index values of the output edge 'rose', which is neither rise nor fall"),
+    ("hooked.json", '"cell_fall": [[2.04e-10', '"cell_falls": [[2.04e-10', r"lacks or misstates 'cell_fall'"),
+    ("nominal.json", '"inner_rise": {"a_761_289#"', '"inner_rose": {"a_761_289#"', r"has no inner_rise for arc CLK to Q non_unate"),
+    ("hooked.json", '"states": ["D&RESET_B", "!D&RESET_B"]', '"states": ["!D&RESET_B", "D&RESET_B"]',
+     r"arc CLK to Q non_unate rise in state '!D&RESET_B': the state holds D low, where the rise stores high"),
+    ("hooked.json", '"states": ["D&RESET_B", "!D&RESET_B"]', '"states": ["D&!RESET_B", "!D&RESET_B"]',
+     r"in state 'D&!RESET_B': no stable state leaves output Q high$"),
+    ("hooked.json", '"states": ["D&RESET_B", "!D&RESET_B"]', '"states": ["D", "!D&RESET_B"]', r"state 'D' gives input RESET_B no level"),
+    ("nominal.json", '"timing_sense": "non_unate"', '"timing_sense": "positive_unate"',
+     r"the audit knows no sense 'positive_unate' of a rising_edge arc"),
+])
+def test_a_garbled_flip_flop_table_fails(tmp_path, name, old, new, pattern):
+    edit(flop(tmp_path)[name], old, new)
+    with pytest.raises(Failure, match=pattern):
+        flop_results(tmp_path)
+
+
+def test_a_listed_miss_of_the_clock_arc_is_printed_and_does_not_fail(tmp_path):
+    crossing(flop(tmp_path)["hooked.json"], "fall", "a_1283_21#", 160e-12, "non_unate")
+    found = audit.run(KIT, ["hd"], {"hd": ["dfrtp_1"]}, ["mulu0"], tmp_path, listed=[("hd/*/dfrtp_1/CLK/Q/non_unate/fall", "a reason")])
+    assert [(result["edge"], result["verdict"]) for result in found] == [("rise", "pass"), ("fall", "listed miss")]

@@ -250,3 +250,23 @@ def test_the_far_edge_fault_moves_the_asymmetric_finger(tmp_path):
     derates = derate.read(tmp_path / "build", HDLL, "xnor2_1")
     assert derates["F10"]["derate"] == pytest.approx(0.9786, abs=1e-4)
     assert derates["F10"]["derate"] == pytest.approx(derate.finger(measured["F10"], derate.load())["derate"], abs=1e-8)
+
+
+FLOP_TABLE = Path(__file__).parent / "cases" / "audit" / "dfrtp" / "hooked.json"
+
+
+def flop_arc(related, sense, edge, when):
+    return {"pin": "Q", "related_pin": related, "timing_sense": sense, "edge": edge, "when": when}
+
+
+def test_a_table_that_holds_a_flip_flop_is_read_on_the_labelled_arcs_edge_alone():
+    """The audit tests' dfrtp case (hd dfrtp_1 trimmed to 2 by 2 tables with made-up figures) holds a clear arc that makes
+    the fall alone. Only the arc and edge that a label names is read, so the clock arc's fall and the clear's fall are
+    found, and a clear's rise fails as an edge that the table does not make."""
+    table = labelled.read_table(FLOP_TABLE, "sky130_fd_sc_hd__dfrtp_1", "mulu0")
+    compared = labelled.locate(table, flop_arc("CLK", "non_unate", "fall", "!D&RESET_B"), FLOP_TABLE)
+    assert [entry["table"] for entry in compared] == [2.04e-10, 2.665e-10, 3.99e-10]
+    compared = labelled.locate(table, flop_arc("RESET_B", "positive_unate", "fall", "!CLK&!D"), FLOP_TABLE)
+    assert [entry["table"] for entry in compared] == [1.65e-10, 2.484e-10, 3.706e-10]
+    with pytest.raises(Failure, match="arc RESET_B to Q positive_unate has no index values of its rise tables"):
+        labelled.locate(table, flop_arc("RESET_B", "positive_unate", "rise", "!CLK&!D"), FLOP_TABLE)

@@ -1,4 +1,5 @@
 import json
+import shutil
 from pathlib import Path
 
 import pytest
@@ -356,3 +357,119 @@ def test_totals_take_every_entry_of_every_arc_in_either_order(first, second):
 def test_totals_without_an_edge_fail():
     with pytest.raises(Failure, match="no fall entry"):
         report.totals(total_rows([0.01], [0.02])[:2])
+
+
+FLOP_CASE = Path(__file__).parent / "cases" / "audit" / "dfrtp"
+CLOCKED, CLEARED = "CLK to Q non_unate", "RESET_B to Q positive_unate"
+
+
+def flop(build):
+    """The dfrtp case of the audit tests at every corner, its hooked table under each hook. It is hd dfrtp_1 trimmed to
+    2 by 2 tables with made-up figures, and without power, leakage, capacitance or constraints."""
+    for corner in CORNERS:
+        for hook in ("nominal", *report.HOOKED):
+            target = build / "tables" / "hd" / hook / corner / f"{KIT.library('hd').full('dfrtp_1')}.json"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(FLOP_CASE / ("nominal.json" if hook == "nominal" else "hooked.json"), target)
+
+
+def flop_edit(build, hook, corner, change):
+    edit(build, hook, corner, change, cell="dfrtp_1")
+
+
+def clear_arc(found):
+    return next(arc for arc in found["arcs"] if arc["timing_type"] == "clear")
+
+
+def flop_rows(build):
+    return report.rows(KIT, [KIT.library("hd")], {"hd": ["dfrtp_1"]}, build)
+
+
+# The hooked clear moves by +10 and +8 % at the fast slew and +12 and +9 % at the slow one, so its entry (smallest slew,
+# largest load) is +8 %, or +9 % with the slews in the other order.
+@pytest.mark.parametrize("reverse, entry", [(False, 0.08), (True, 0.09)])
+def test_a_flip_flops_clear_arc_is_read_on_its_fall_alone(tmp_path, reverse, entry):
+    flop(tmp_path)
+    if reverse:
+        for corner in CORNERS:
+            for hook in ("nominal", *report.HOOKED):
+                flop_edit(tmp_path, hook, corner, lambda found: clear_arc(found)["cell_fall"].reverse())
+    found = flop_rows(tmp_path)
+    assert {(row["arc"], row["edge"]) for row in found} == {(CLOCKED, "rise"), (CLOCKED, "fall"), (CLEARED, "fall")}
+    assert len(found) == 3 * 4 * 3
+    cleared = next(row for row in found if (row["hook"], row["corner"], row["arc"]) == ("mulu0", "tt_025", CLEARED))
+    assert (cleared["median"], cleared["least"], cleared["greatest"], cleared["entry"]) == pytest.approx((0.095, 0.08, 0.12, entry))
+    (total, *_) = [row for row in report.totals(found) if (row["hook"], row["corner"]) == ("mulu0", "tt_025")]
+    assert (total["rise_entries"], total["fall_entries"]) == (4, 8)
+    assert "| hd | dfrtp_1 | RESET_B to Q positive_unate | fall | mulu0 | tt_025 | +9.50 | +8.00 | +12.00 |" in report.markdown(found, "a case")
+
+
+def test_the_drift_study_reads_the_clock_arcs_points_on_both_edges_and_the_clears_on_its_fall(tmp_path):
+    flop(tmp_path)
+    found, points = report.drifts(KIT, [KIT.library("hd")], {"hd": ["dfrtp_1"]}, tmp_path)
+    assert len(found) == 3 * 4
+    assert len(points) == 3 * 4 * 3 * 4
+    assert {(point["arc"], point["edge"]) for point in points} == {(CLOCKED, "rise"), (CLOCKED, "fall"), (CLEARED, "fall")}
+    rises = {(point["slew"], point["load"]): point["derate"] for point in points
+             if (point["hook"], point["corner"], point["arc"], point["edge"]) == ("idmult", "tt_100", CLOCKED, "rise")}
+    assert rises == pytest.approx({(1e-11, 5e-16): 222 / 210 - 1, (1e-11, 5e-14): 320 / 300 - 1,
+                                   (1.5e-9, 5e-16): 358 / 340 - 1, (1.5e-9, 5e-14): 456 / 430 - 1})
+    states = {point["hooked_state"] for point in points if (point["arc"], point["edge"]) == (CLOCKED, "fall")}
+    assert states == {1}
+
+
+def test_the_report_writes_a_flip_flops_arcs(tmp_path):
+    flop(tmp_path)
+    audited(tmp_path)
+    report.run(KIT, [KIT.library("hd")], {"hd": ["dfrtp_1"]}, tmp_path)
+    arcs = (tmp_path / "report" / "arcs.md").read_text()
+    assert "| hd | dfrtp_1 | RESET_B to Q positive_unate | fall | delvto | tt_m40 | +9.50 |" in arcs
+    assert "| RESET_B to Q positive_unate | rise |" not in arcs
+
+
+def add_rise(arc):
+    arc["index"]["rise"] = arc["index"]["fall"]
+    arc["cell_rise"] = arc["cell_fall"]
+
+
+@pytest.mark.parametrize("hook, change, message", [
+    ("delvto", lambda found: add_rise(clear_arc(found)),
+     f"dfrtp_1 delvto tt_100 {CLEARED}: the hooked table makes the output edges rise and fall, the nominal one fall"),
+    ("nominal", lambda found: add_rise(clear_arc(found)),
+     f"dfrtp_1 mulu0 tt_100 {CLEARED}: the hooked table makes the output edges fall, the nominal one rise and fall"),
+    ("mulu0", lambda found: clear_arc(found)["index"].update(fell=clear_arc(found)["index"].pop("fall")),
+     "the index values name the output edge 'fell', which is neither rise nor fall"),
+    ("nominal", lambda found: clear_arc(found)["index"].clear(), "the index values name no output edge"),
+    ("idmult", lambda found: clear_arc(found).pop("index"), "no index values"),
+    ("delvto", lambda found: clear_arc(found).pop("cell_fall"), f"{CLEARED} fall: a delay table is missing"),
+])
+def test_a_garbled_or_missing_edge_of_a_flip_flop_fails(tmp_path, hook, change, message):
+    flop(tmp_path)
+    flop_edit(tmp_path, hook, "tt_100", change)
+    with pytest.raises(Failure, match=message):
+        flop_rows(tmp_path)
+
+
+def drift_clear(found):
+    return next(arc for arc in found["drift"]["arcs"] if arc["timing_type"] == "clear")
+
+
+def rising_clear(found):
+    """A clear that makes a rise too, in its tables and its drift study alike."""
+    add_rise(clear_arc(found))
+    drift_clear(found).update(cell_rise=drift_clear(found)["cell_fall"], cell_rise_state=drift_clear(found)["cell_fall_state"])
+
+
+@pytest.mark.parametrize("hook, change, message", [
+    ("mulu0", lambda found: drift_clear(found).update(cell_rise=[[1e-10, 1e-10], [1e-10, 1e-10]]),
+     f"mulu0 tt_125 drift study {CLEARED}: a rise delay, which the arc's tables do not make"),
+    ("nominal", lambda found: drift_clear(found).pop("cell_fall"), "missing or no list of rows"),
+    ("idmult", lambda found: drift_clear(found).update(related_pin="SET_B"),
+     "the drift study has the arc SET_B to Q positive_unate, which the tables lack"),
+    ("delvto", rising_clear, f"delvto tt_125 drift study {CLEARED}: the output edges rise and fall differ from those of nominal at tt_025"),
+])
+def test_a_garbled_or_missing_edge_of_a_flip_flops_drift_study_fails(tmp_path, hook, change, message):
+    flop(tmp_path)
+    flop_edit(tmp_path, hook, "tt_125", change)
+    with pytest.raises(Failure, match=message):
+        report.drifts(KIT, [KIT.library("hd")], {"hd": ["dfrtp_1"]}, tmp_path)

@@ -91,9 +91,10 @@ def test_each_state_of_a_group_moves_the_output_in_the_group_sense(cell):
             assert member.input_edge("rise") == ("rise" if group.sense == "positive_unate" else "fall")
 
 
-def test_sequential_cells_are_refused():
-    with pytest.raises(states.Failure, match="not built yet"):
-        states.sensitisations(KIT.cell("dfrtp_1"))
+def test_sequential_cells_take_their_clocked_arcs():
+    found = states.sensitisations(KIT.cell("dfrtp_1"))
+    assert found == states.clocked(KIT.cell("dfrtp_1"))
+    assert {one.kind for one in found} == {states.RISING_EDGE, states.CLEAR}
 
 
 def test_three_state_groups_follow_the_kit():

@@ -98,3 +98,40 @@ def test_a_hooks_job_is_read_from_its_own_table(build):
     hooked.write_text(json.dumps(found | {"checks": found["checks"][1:]}))
     figures = summary.job(build, "hd", "tt_025", "sky130_fd_sc_hd__inv_8", "mulu0")
     assert (figures["checks"], figures["largest_check"], figures["off_estimate"]) == (1, pytest.approx(0.25, rel=1e-9), pytest.approx(0.25, rel=1e-9))
+
+
+FLOP_CASE = Path(__file__).parent / "cases" / "audit" / "dfrtp" / "nominal.json"
+FLOP = "sky130_fd_sc_hd__dfrtp_1"
+
+
+def flop_job(build, change=None):
+    """The inv_8 case's job figures with the arcs of the audit tests' dfrtp case (hd dfrtp_1 trimmed to 2 by 2 tables with
+    made-up figures), whose clear arc makes the fall alone."""
+    inverter = json.loads((build / "tables" / "hd" / "nominal" / "tt_025" / "sky130_fd_sc_hd__inv_8.json").read_text())
+    arcs = json.loads(FLOP_CASE.read_text())["arcs"]
+    if change:
+        change(arcs)
+    (build / "tables" / "hd" / "nominal" / "tt_025" / f"{FLOP}.json").write_text(json.dumps(inverter | {"arcs": arcs}))
+    return summary.job(build, "hd", "tt_025", FLOP)
+
+
+def test_a_flip_flops_kept_states_are_read_on_the_edges_that_each_arc_makes(build):
+    figures = flop_job(build)
+    assert figures["kept"] == ["CLK rising_edge rise D&RESET_B", "CLK rising_edge fall !D&RESET_B", "RESET_B clear fall !CLK&!D"]
+    row = {"library": "hd", "cell": "dfrtp_1", "jobs": {"tt_025": figures}, "hooks": {}, "error": (1.0, 1.0, "an item"), "medians": {}}
+    assert "| CLK rising_edge rise D&RESET_B; CLK rising_edge fall !D&RESET_B; RESET_B clear fall !CLK&!D |" in summary.markdown([row], "")
+
+
+def clear_index(arcs):
+    return next(arc for arc in arcs if arc["timing_type"] == "clear")["index"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arcs: clear_index(arcs).update(fell=clear_index(arcs).pop("fall")), "an arc from RESET_B names the output edges fell, not rise or fall"),
+    (lambda arcs: clear_index(arcs).clear(), "an arc from RESET_B names the output edges none"),
+    (lambda arcs: clear_index(arcs).update(rise=clear_index(arcs)["fall"]), "cannot be read \\('kept_rise'\\)"),
+    (lambda arcs: arcs[0].pop("index"), "cannot be read \\('index'\\)"),
+])
+def test_a_garbled_or_missing_edge_of_a_flip_flop_fails(build, change, message):
+    with pytest.raises(Failure, match=message):
+        flop_job(build, change)

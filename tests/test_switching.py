@@ -128,3 +128,56 @@ def test_a_finger_carries_current_just_past_the_idle_share(widened, carrying):
     total, used = switching.conductance(network, "Y")
     assert total == pytest.approx(1 / L, rel=1e-8)
     assert used == carrying
+
+
+def inverter(name, gate, output):
+    return [finger(f"{name}N", "nmos", gate, output, "VGND"), finger(f"{name}P", "pmos", gate, output, "VPWR")]
+
+
+# a keeper X and XB of two inverters in a loop, and Y = !XB shows X
+KEEPER = inverter("K1", "X", "XB") + inverter("K2", "XB", "X") + inverter("O", "XB", "Y")
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_a_stored_level_sets_the_loop_that_holds_it(level):
+    levels = switching.stored(KEEPER, {}, "Y", level)
+    assert (levels["X"], levels["XB"], levels["Y"]) == (level, 1 - level, level)
+    assert switching.settle(KEEPER, {})["X"] is None
+
+
+def test_a_cell_that_stores_nothing_takes_the_levels_of_its_inputs():
+    assert switching.stored(XNOR, {"A": 1, "B": 0}, "Y", 0) == switching.settle(XNOR, {"A": 1, "B": 0})
+
+
+@pytest.mark.parametrize("data", [1, 0])
+def test_a_stored_level_that_the_loop_cannot_hold_fails(data):
+    # a pass finger on G joins D to X, so the keeper stands only at D's level
+    cell = KEEPER + [finger("T", "nmos", "G", "D", "X")]
+    assert switching.stored(cell, {"D": data, "G": 1}, "Y", data)["X"] == data
+    with pytest.raises(Failure, match=f"no stable state leaves output Y {('low', 'high')[1 - data]}$"):
+        switching.stored(cell, {"D": data, "G": 1}, "Y", 1 - data)
+
+
+def test_a_loop_that_the_output_does_not_show_fails():
+    cell = KEEPER + inverter("L1", "U", "UB") + inverter("L2", "UB", "U")
+    with pytest.raises(Failure, match="output Y high leaves 2 stable levels of the nets U, UB"):
+        switching.stored(cell, {}, "Y", 1)
+
+
+def test_a_ring_of_three_inverters_has_no_stable_state():
+    cell = inverter("R1", "R", "S") + inverter("R2", "S", "T") + inverter("R3", "T", "R") + inverter("O", "T", "Y")
+    with pytest.raises(Failure, match="no stable state leaves output Y high, with the floating gate nets R, S, T tried at both levels"):
+        switching.stored(cell, {}, "Y", 1)
+
+
+# The keeper's two nets and a chain of inverters behind X float until the keeper
+# has a level: ten of them make twelve floating gate nets, eleven make thirteen.
+@pytest.mark.parametrize("chained, floating", [(10, 12), (11, 13)])
+def test_the_floating_gate_nets_tried_stop_just_past_the_limit(chained, floating):
+    nets = ["X"] + [f"C{at}" for at in range(chained)] + ["END"]
+    cell = KEEPER + [one for at in range(chained + 1) for one in inverter(f"C{at}", nets[at], nets[at + 1])]
+    if floating > switching.LOOPED:
+        with pytest.raises(Failure, match=f"{floating} gate nets are left floating by the inputs, more than the 12 whose levels are tried"):
+            switching.stored(cell, {}, "Y", 1)
+    else:
+        assert switching.stored(cell, {}, "Y", 1)[nets[-2]] == 1 - chained % 2

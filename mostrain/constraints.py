@@ -1,0 +1,336 @@
+import concurrent.futures
+import json
+import math
+import re
+import shutil
+from pathlib import Path
+
+from mostrain import characterise, conventions, files, liberty, sequential, spice, states
+from mostrain.disable import LOAD_UNITS, TIME_UNITS, one, text
+from mostrain.errors import Failure
+
+TABLES = (sequential.SETUP, sequential.HOLD)
+CORNER = "tt_025"
+# The sweep runs the separations from REACH before the table's value to REACH after it, SPACING apart, and the settled
+# clock-to-Q delay is that of one run whose data pin leads the clock by SETTLED.
+REACH = 5e-12
+SPACING = 0.5e-12
+SETTLED = 2e-9
+# A right table and a right sweep can be apart by the sweep's spacing and the bisection's last interval, no more.
+BOUND = SPACING + (sequential.BRACKET[1] - sequential.BRACKET[0]) / 2 ** sequential.HALVINGS
+# The runs take a largest time step of their own rather than the bisection's, so that the sweep does not repeat its
+# numerics. Each runs TAIL settled delays past its last edge, and the settled run SETTLED_TAIL.
+TIME_STEP = 1e-12
+TAIL = 3
+SETTLED_TAIL = 2e-9
+# the placed and the simulated crossings of an input agree to rounding on a straight ramp
+PLACED = 1e-15
+
+
+def time_unit(library, where):
+    try:
+        return TIME_UNITS[text(library["time_unit"])]
+    except (KeyError, TypeError) as error:
+        raise Failure(f"{where} states no time unit that this check reads ({error})") from None
+
+
+def stated_load(content):
+    """The load that the header comment of a written library states for the constraint runs ("The constraint runs drive
+    0.5 fF"), in farads, or None."""
+    header = content[:match.start()] if (match := re.search(r"(?m)^\s*cell\s*\(", content)) else content
+    found = re.search(r"constraint\s+runs\s+drive\s+(\d+(?:\.\d*)?(?:e[-+]?\d+)?)\s*(fF|pF)\b", header, re.I)
+    return float(found[1]) * LOAD_UNITS[found[2].lower()] if found else None
+
+
+def middle_entry(group, library, time, where):
+    """(related slew, constrained slew, value) of a constraint table at the middle of both axes, in seconds."""
+    try:
+        template = one([found for found in library.get_groups("lu_table_template") if text(found.args[0]) == text(group.args[0])],
+                       f"template {text(group.args[0])}", where)
+        variables = [text(template.get(f"variable_{axis}")) for axis in (1, 2)]
+        axes = [[float(value) * time for value in group.get_array(f"index_{axis}")[0]] for axis in (1, 2)]
+        rows = [[float(value) * time for value in row] for row in group.get_array("values")]
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        raise Failure(f"{where} lacks or garbles its template, index_1, index_2 or values ({error})") from None
+    if sorted(variables) != ["constrained_pin_transition", "related_pin_transition"]:
+        raise Failure(f"{where} is indexed by {' and '.join(variables)}, not by the related and the constrained pin's transitions")
+    if len(rows) != len(axes[0]) or any(len(row) != len(axes[1]) for row in rows):
+        raise Failure(f"{where} is not {len(axes[0])} by {len(axes[1])}")
+    if not all(math.isfinite(value) for row in rows for value in row + axes[0] + axes[1]):
+        raise Failure(f"{where} holds an index or a value that is not finite")
+    i, j = len(axes[0]) // 2, len(axes[1]) // 2
+    slews = {variables[0]: axes[0][i], variables[1]: axes[1][j]}
+    return slews["related_pin_transition"], slews["constrained_pin_transition"], rows[i][j]
+
+
+def read_cell(path, full, data, clock):
+    """The rise_constraint of the setup and the hold of the data pin at the middle entry, and the stated load or None."""
+    from liberty.parser import parse_liberty
+
+    try:
+        content = Path(path).read_text()
+    except FileNotFoundError:
+        raise Failure(f"{path} is missing; run mostrain liberty first") from None
+    try:
+        library = parse_liberty(content)
+    except Exception as error:
+        raise Failure(f"{path} cannot be read as Liberty ({type(error).__name__}: {error})") from None
+    time = time_unit(library, str(path))
+    cell = one([group for group in library.get_groups("cell") if text(group.args[0]) == full], f"cell {full}", str(path))
+    pin = one([group for group in cell.get_groups("pin") if text(group.args[0]) == data], f"pin {data}", f"{path} {full}")
+    where = f"{path} {full} pin {data}"
+    found = {}
+    for timing_type in TABLES:
+        timing = one([group for group in pin.get_groups("timing")
+                      if text(group.get("timing_type")) == timing_type and text(group.get("related_pin")) == clock],
+                     f"{timing_type} group from {clock}", where)
+        table = one(timing.get_groups("rise_constraint"), "rise_constraint", f"{where} {timing_type}")
+        found[timing_type] = middle_entry(table, library, time, f"{where} {timing_type} rise_constraint")
+    return found, stated_load(content)
+
+
+class Sweep:
+    """The runs of a flip-flop's data pin against its clock, in a session that answers control text with {name: value}."""
+
+    def __init__(self, send, flop, conventions, vdd, fastest, load):
+        self.send, self.flop, self.conventions, self.vdd, self.fastest, self.load = send, flop, conventions, vdd, fastest, load
+        self.begin = characterise.LEAD + sequential.SET
+
+    def ramp(self, slew):
+        return self.conventions.ramp(slew, "rise")
+
+    def block(self, name, timing_type, separation, clock_slew, data_slew, tail):
+        """One run of a rising data pin: it leads the clock's rising edge by separation for a setup and follows it by
+        separation for a hold, both measured between the input threshold crossings. Edges before the events set the
+        flip-flop to store the zero that the data pin leaves, a route to the stored state of its own."""
+        flop, vdd = self.flop, self.vdd
+        _, idle = flop.idle()
+        stimulus = sequential.Stimulus(flop, self.conventions, self.fastest).setting(0, {flop.clock: 0, flop.data: 0, flop.clear: idle})
+        points = {pin: list(wave.points) for pin, wave in stimulus.waves.items()}
+
+        # crossings with the clock's at zero, then the earlier start moved to the beginning of the events
+        share = self.conventions.input_threshold["rise"]
+        data = -separation if timing_type == sequential.SETUP else separation
+        starts = {flop.clock: -share * self.ramp(clock_slew), flop.data: data - share * self.ramp(data_slew)}
+        shift = self.begin - min(starts.values())
+        for pin, slew in ((flop.clock, clock_slew), (flop.data, data_slew)):
+            start = starts[pin] + shift
+            if start < points[pin][-1][0]:
+                raise Failure(f"the edge of {pin} at {start:.4g} s would start before its setting ends")
+            points[pin] += [(start, 0.0), (start + self.ramp(slew), 1.0)]
+        last = max(starts[flop.clock] + self.ramp(clock_slew), starts[flop.data] + self.ramp(data_slew)) + shift
+        stop = last + tail
+        output = flop.output.lower()
+        threshold = self.conventions.input_threshold["rise"] * vdd
+        lines = [f"alter @v{pin.lower()}[pwl] = [ {' '.join(f'{at:.9g} {level * vdd:.6g}' for at, level in wave + [(1.0, wave[-1][1])])} ]"
+                 for pin, wave in points.items()]
+        lines += [f"alter c{output} = {self.load:.6g}", f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g}",
+                  f"meas tran {name}_clock when v({flop.clock.lower()})={threshold:.6g} rise=1 td={self.begin:.6g}",
+                  f"meas tran {name}_data when v({flop.data.lower()})={threshold:.6g} rise=1 td={self.begin:.6g}",
+                  f"meas tran {name}_reached when v({output})={self.conventions.output_threshold['rise'] * vdd:.6g} rise=LAST",
+                  f"meas tran {name}_high max v({output}) from={self.begin:.6g} to={stop:.6g}",
+                  f"meas tran {name}_low min v({output}) from={self.begin:.6g} to={stop:.6g}",
+                  f"meas tran {name}_before find v({output}) at={self.begin:.6g}",
+                  f"meas tran {name}_final find v({output}) at={stop - TIME_STEP / 2:.6g}", "destroy all"]
+        return "\n".join(lines), shift, shift + data
+
+    def figures(self, name, values, clock, data):
+        """The output's figures of one run and the delay from the clock's crossing to the output's last rising crossing.
+        The output must store the zero before the events, and the simulated crossings of both inputs must be the placed
+        ones."""
+        found = {key: values.get(f"{name}_{key}") for key in ("clock", "data", "before", "high", "low", "final")}
+        missing = [key for key, value in found.items() if value is None or not math.isfinite(value)]
+        if missing:
+            raise Failure(f"run {name}: ngspice gave no {', '.join(missing)} figure")
+        if abs(found["before"]) > sequential.MOVE * self.vdd:
+            raise Failure(f"run {name}: the output stood at {found['before']:.4g} V before the events, so the setting stored no zero")
+        for key, placed in (("clock", clock), ("data", data)):
+            if abs(found[key] - placed) > PLACED:
+                raise Failure(f"run {name}: the {key} pin crossed its threshold at {found[key]:.6g} s, not at the placed {placed:.6g} s")
+        reached = values.get(f"{name}_reached")
+        found["delay"] = reached - found["clock"] if reached is not None and math.isfinite(reached) and reached > found["clock"] else None
+        return found
+
+    def judge(self, timing_type, found, settled):
+        """A setup passes when the output reaches the new level within the push-out of the settled delay and ends within
+        the move of the new rail, a hold when the output never moves past the move from the old level."""
+        vdd = self.vdd
+        # the old level is zero
+        if timing_type == sequential.HOLD:
+            return max(abs(found["high"]), abs(found["low"])) <= sequential.MOVE * vdd
+        return (found["delay"] is not None and found["delay"] <= (1 + sequential.PUSH_OUT) * settled
+                and abs(found["final"] - vdd) <= sequential.MOVE * vdd)
+
+    def settled(self, clock_slew, data_slew):
+        """The clock-to-Q delay of a setup run whose data pin leads by SETTLED."""
+        block, clock, data = self.block("settled", sequential.SETUP, SETTLED, clock_slew, data_slew, SETTLED_TAIL)
+        found = self.figures("settled", self.send(block), clock, data)
+        if found["delay"] is None or abs(found["final"] - self.vdd) > sequential.MOVE * self.vdd:
+            raise Failure(f"the run whose data pin leads the clock by {SETTLED * 1e9:g} ns did not store the new level")
+        return found["delay"]
+
+    def run(self, timing_type, table, clock_slew, data_slew, settled):
+        """The separations around a table value, each with its verdict and delay."""
+        separations = [table - REACH + at * SPACING for at in range(round(2 * REACH / SPACING) + 1)]
+        blocks, placed = [], []
+        for at, separation in enumerate(separations):
+            block, clock, data = self.block(f"{timing_type[0]}{at}", timing_type, separation, clock_slew, data_slew, TAIL * settled)
+            blocks.append(block)
+            placed.append((clock, data))
+        values = self.send("\n".join(blocks))
+        sweep = []
+        for at, (separation, (clock, data)) in enumerate(zip(separations, placed)):
+            found = self.figures(f"{timing_type[0]}{at}", values, clock, data)
+            sweep.append({"separation": separation, "passed": self.judge(timing_type, found, settled), "delay": found["delay"]})
+        return sweep
+
+
+def answer(sweep):
+    """(separation, None) where the sweep's verdicts change once from fail to pass, the smallest passing separation above
+    the largest failing one; (None, reason) where they do not."""
+    ordered = sorted(sweep, key=lambda run: run["separation"])
+    verdicts = [run["passed"] for run in ordered]
+    if all(verdicts):
+        return None, "every run passes"
+    if not any(verdicts):
+        return None, "every run fails"
+    changes = sum(before != after for before, after in zip(verdicts, verdicts[1:]))
+    if changes > 1:
+        return None, f"the verdict changes {changes} times"
+    if verdicts[0]:
+        return None, "the runs pass below and fail above"
+    largest = max(run["separation"] for run in ordered if not run["passed"])
+    return min(run["separation"] for run in ordered if run["passed"] and run["separation"] > largest), None
+
+
+def judge(table, sweep):
+    found, reason = answer(sweep)
+    if found is None:
+        return {"answer": None, "difference": None, "passed": False, "reason": reason}
+    return {"answer": found, "difference": table - found, "passed": abs(table - found) <= BOUND, "reason": None}
+
+
+def check(kit, library, cell, hook, corner, build, path=None):
+    """The setup and hold of one flip-flop in one written library, the build's own unless path names another, against a
+    sweep of each around its table value in a session of its own."""
+    spec = kit.cell(cell)
+    flop = states.register(spec)
+    full = library.full(cell)
+    path = path or liberty.target(build, library, hook, corner)
+    tables, load = read_cell(path, full, flop.data, flop.clock)
+    source = "the library's header" if load is not None else "the lightest load of the grid"
+    load = load if load is not None else kit.grid["lightest_pf"] * 1e-12
+    folder = Path(build, "work", "constraints", library.name, hook, corner.name, full)
+    shutil.rmtree(folder, ignore_errors=True)
+    found = {"library": library.name, "hook": hook, "corner": corner.name, "cell": cell, "liberty": str(path), "load": load,
+             "load_from": source, "bound": BOUND, "time_step": TIME_STEP, "items": []}
+    try:
+        with spice.Session(folder, characterise.variant_deck(library, spec, hook, corner, build)[2]) as session:
+            sweep = Sweep(session.send, flop, conventions.read(library), corner.vdd, kit.grid["fastest_ns"] * 1e-9, load)
+            settled = {}
+            for timing_type in TABLES:
+                clock_slew, data_slew, table = tables[timing_type]
+                if (clock_slew, data_slew) not in settled:
+                    settled[(clock_slew, data_slew)] = sweep.settled(clock_slew, data_slew)
+                runs = sweep.run(timing_type, table, clock_slew, data_slew, settled[(clock_slew, data_slew)])
+                found["items"].append({"timing_type": timing_type, "pin": flop.data, "related_pin": flop.clock, "edge": "rise",
+                                       "related_slew": clock_slew, "constrained_slew": data_slew, "table": table,
+                                       "settled": settled[(clock_slew, data_slew)], "sweep": runs, **judge(table, runs)})
+    except Failure as error:
+        raise Failure(f"constraints {library.name} {hook} {corner.name} {cell}: {error}") from None
+    return found
+
+
+def signed(seconds):
+    """Picoseconds to three places with a sign, where a difference that rounds to nothing is +0.000."""
+    return f"{round(seconds * 1e12, 3) or 0.0:+.3f}"
+
+
+def lines(result):
+    said = []
+    head = f"constraints {result['library']} {result['hook']} {result['corner']} {result['cell']}"
+    for item in result["items"]:
+        sweep = item["sweep"]
+        where = (f"table {item['table'] * 1e12:.4g} ps, sweep {sweep[0]['separation'] * 1e12:.4g} to {sweep[-1]['separation'] * 1e12:.4g} ps "
+                 f"at slews {item['related_slew'] * 1e12:.4g} ps ({item['related_pin']}) and {item['constrained_slew'] * 1e12:.4g} ps "
+                 f"({item['pin']})")
+        if item["answer"] is None:
+            outcome = f"{where}, which does not cross the criterion once: {item['reason']}"
+        else:
+            outcome = (f"{where}, which first passes at {item['answer'] * 1e12:.4g} ps; {signed(item['difference'])} ps against "
+                       f"{result['bound'] * 1e12:.3f} ps")
+        said.append(f"{head} {item['timing_type']} {item['pin']} {item['edge']}: {'pass' if item['passed'] else 'fail'}, {outcome}")
+    return said
+
+
+def change(item):
+    """The last failing and the first passing run where the sweep crosses the criterion once, or None."""
+    if item["answer"] is None:
+        return None
+    ordered = sorted(item["sweep"], key=lambda run: run["separation"])
+    at = [run["separation"] for run in ordered].index(item["answer"])
+    return ordered[at - 1], ordered[at]
+
+
+def shown(run):
+    where = f"{run['separation'] * 1e12:.2f} ps, "
+    if run["delay"] is not None:
+        return where + f"Q at {run['delay'] * 1e12:.2f} ps"
+    return where + ("Q stays low" if run["passed"] else "Q does not cross")
+
+
+def report(results):
+    """One row per item of every written library: the table value, the sweep's answer, and the two runs on either side
+    of the change of criterion, which can be read against the settled delay."""
+    rows = ["# Constraint check", "",
+            f"Written by `mostrain constraints` in the build{files.revision()}. The setup and the hold of each flip-flop's data "
+            "pin, rising, are read from every written library at the middle entry of their tables. Each is compared with a "
+            f"sweep of the separation from {REACH * 1e12:g} ps below the table value to {REACH * 1e12:g} ps above it, "
+            f"{SPACING * 1e12:g} ps apart, in a session of its own. A setup run passes where Q crosses its output threshold "
+            f"within {1 + sequential.PUSH_OUT:g} times the settled delay, that of a run whose data pin leads by {SETTLED * 1e9:g} ns, "
+            f"and ends within {sequential.MOVE * 100:g} % of the swing from the high rail. A hold run passes where Q never moves "
+            f"more than {sequential.MOVE * 100:g} % of the swing from low. Q's times run from the clock's crossing of its input "
+            "threshold. The sweep's answer "
+            "is its smallest passing separation above its largest failing one, and the table value must lie within "
+            f"{BOUND * 1e12:.3f} ps of it, the sweep's spacing and the bisection's last interval. Every run is in "
+            "build/constraints/LIB/HOOK.json.", "",
+            "| library | hook | corner | cell | item | table | sweep | difference | last failing run | first passing run | settled delay | verdict |",
+            "|---|---|---|---|---|---:|---:|---:|---|---|---:|---|"]
+    for result in results:
+        for item in result["items"]:
+            found = change(item)
+            if found is None:
+                figures = f"none | {item['reason']} | none | none"
+            else:
+                figures = f"{item['answer'] * 1e12:.2f} ps | {signed(item['difference'])} ps | {shown(found[0])} | {shown(found[1])}"
+            rows.append(f"| {result['library']} | {result['hook']} | {result['corner']} | {result['cell']} | "
+                        f"{item['timing_type']} {item['pin']} {item['edge']} | {item['table'] * 1e12:.2f} ps | {figures} | "
+                        f"{item['settled'] * 1e12:.2f} ps | {'pass' if item['passed'] else 'fail'} |")
+    return "\n".join(rows) + "\n"
+
+
+def write(results, build):
+    """build/constraints/LIB/HOOK.json with the results of each library and hook, and build/checks/constraints.md."""
+    for library, hook in dict.fromkeys((result["library"], result["hook"]) for result in results):
+        files.replace(Path(build, "constraints", library, f"{hook}.json"),
+                      json.dumps([result for result in results if (result["library"], result["hook"]) == (library, hook)], indent=1) + "\n")
+    files.replace(Path(build, "checks", "constraints.md"), report(results))
+
+
+def run(kit, libraries, cells, corners, build, jobs=1):
+    """Check every written library of the flip-flops, write build/constraints/LIB/HOOK.json and
+    build/checks/constraints.md, and fail naming each failure. cells maps (library name, hook) to the cells written for
+    that hook."""
+    work = [(library, cell, hook, corner) for library in libraries for (name, hook), names in cells.items() if name == library.name
+            for cell in names if kit.cell(cell).ff for corner in corners(library)]
+    if not work:
+        return "no flip-flop is written here, so there is nothing to judge"
+    with concurrent.futures.ProcessPoolExecutor(max(1, jobs)) as pool:
+        results = list(pool.map(check, *zip(*[(kit, library, cell, hook, corner, build) for library, cell, hook, corner in work])))
+    said = [line for result in results for line in lines(result)]
+    print("\n".join(said), flush=True)
+    write(results, build)
+    failed = [line for line in said if ": fail, " in line]
+    if failed:
+        raise Failure(f"the constraint check fails {len(failed)} of {len(said)} items, first {failed[0]}")
+    return f"{len(said)} items pass"

@@ -1,0 +1,457 @@
+import json
+import math
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from mostrain import constraints, conventions, liberty, states
+from mostrain import kit as kits
+from mostrain.constraints import BOUND, SPACING
+from mostrain.errors import Failure
+from mostrain.sequential import HOLD, SETUP
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "constraints"
+LIBRARY = CASES / "mostrain_hd_nominal__tt_025.lib"
+BUILD = ROOT / "build"
+KIT = kits.load()
+DFRTP = KIT.cell("dfrtp_1")
+FULL = "sky130_fd_sc_hd__dfrtp_1"
+FLOP = states.register(DFRTP)
+VDD = 1.8
+DELAY = 340e-12
+# the middle entries of the case library
+TABLE = {SETUP: 76.416e-12, HOLD: -55.1758e-12}
+# thresholds away from half the swing and a slew derate of 0.75, so that a ramp is not its slew
+CONVENTIONS = conventions.Conventions(
+    source="made up", time=1e-9, capacitance=1e-12, voltage=1.0, leakage=1e-9,
+    input_threshold={"rise": 0.4, "fall": 0.55}, output_threshold={"rise": 0.45, "fall": 0.6},
+    slew_lower={"rise": 0.2, "fall": 0.3}, slew_upper={"rise": 0.8, "fall": 0.7}, slew_derate=0.75)
+
+
+def sources(block):
+    """{pin: [(time, share of the supply)]} of the piecewise-linear sources that a control block sets."""
+    found = {}
+    for pin, text in re.findall(r"alter @v(\w+)\[pwl\] = \[ ([^\]]*) \]", block):
+        numbers = [float(number) for number in text.split()]
+        found[pin] = list(zip(numbers[::2], [number / VDD for number in numbers[1::2]]))
+    return found
+
+
+def crossing(points, after):
+    """The first rise of a source through the input threshold in a segment that starts at or after after."""
+    level = CONVENTIONS.input_threshold["rise"]
+    for (start, was), (end, becomes) in zip(points, points[1:]):
+        if start >= after and was < level <= becomes:
+            return start + (level - was) / (becomes - was) * (end - start)
+    return None
+
+
+class Flop:
+    """Control text answered as ngspice would on a flip-flop whose rising data pin is taken within the settled delay where
+    it leads the clock by setup or more, is kept out where it follows by hold or more, and is taken late in between."""
+
+    def __init__(self, setup=TABLE[SETUP] - 0.1e-12, hold=TABLE[HOLD] - 0.1e-12, change=None):
+        self.setup, self.hold, self.change = setup, hold, change
+
+    def __call__(self, text):
+        values = {}
+        for block in text.split("destroy all")[:-1]:
+            values |= self.answer(block)
+        return self.change(values) if self.change else values
+
+    def answer(self, block):
+        name = re.search(r"meas tran (\w+)_clock", block)[1]
+        begin = float(re.search(r" td=(\S+)", block)[1])
+        waves = sources(block)
+        clock, data = crossing(waves["clk"], begin - 1e-12), crossing(waves["d"], begin - 1e-12)
+        if clock - data >= self.setup:
+            level, delay = 1, DELAY
+        elif data - clock >= self.hold:
+            level, delay = 0, None
+        else:
+            level, delay = 1, 1.5 * DELAY
+        values = {f"{name}_clock": clock, f"{name}_data": data, f"{name}_before": 0.0, f"{name}_high": level * VDD,
+                  f"{name}_low": 0.0, f"{name}_final": level * VDD}
+        return values | ({f"{name}_reached": clock + delay} if delay else {})
+
+
+def sweep(model=None):
+    return constraints.Sweep(model or Flop(), FLOP, CONVENTIONS, VDD, 10e-12, 0.5e-15)
+
+
+def swept(timing_type, table, model=None):
+    running = sweep(model)
+    runs = running.run(timing_type, table, 122.5e-12, 122.5e-12, running.settled(122.5e-12, 122.5e-12))
+    return runs, constraints.judge(table, runs)
+
+
+def read(path=LIBRARY):
+    return constraints.read_cell(path, FULL, "D", "CLK")
+
+
+def test_the_middle_entries_and_the_stated_load_are_read_in_seconds_and_farads():
+    tables, load = read()
+    for timing_type, value in TABLE.items():
+        related, constrained, table = tables[timing_type]
+        assert related == pytest.approx(122.5e-12) and constrained == pytest.approx(122.5e-12)
+        assert table == pytest.approx(value, rel=1e-9, abs=0)
+    assert load == pytest.approx(0.5e-15)
+
+
+def test_the_axes_are_taken_as_the_template_names_them(tmp_path):
+    # the related pin's slews on the second axis and the constrained pin's on the first
+    content = LIBRARY.read_text().replace('variable_1 : "related_pin_transition";\n        variable_2 : "constrained_pin_transition";',
+                                          'variable_1 : "constrained_pin_transition";\n        variable_2 : "related_pin_transition";')
+    content = content.replace('index_1("0.01, 0.1225, 1.5");\n                    index_2("0.01, 0.1225, 1.5");',
+                              'index_1("0.01, 0.1225, 1.5");\n                    index_2("0.02, 0.25, 3");')
+    path = tmp_path / LIBRARY.name
+    path.write_text(content)
+    related, constrained, _ = read(path)[0][SETUP]
+    assert (related, constrained) == (pytest.approx(0.25e-9), pytest.approx(0.1225e-9))
+
+
+@pytest.mark.parametrize("stated, load", [("runs drive 2 fF", 2e-15), ("runs\n       drive 0.0007 pF", 0.7e-15), ("runs use 2 fF", None)])
+def test_the_load_is_the_one_that_the_header_states(tmp_path, stated, load):
+    path = tmp_path / LIBRARY.name
+    path.write_text(LIBRARY.read_text().replace("runs drive 0.5 fF", stated))
+    assert read(path)[1] == (pytest.approx(load) if load else None)
+
+
+def within(timing_type, change):
+    """A change of the text of one timing group of pin D alone."""
+    def apply(content):
+        at = content.index(f'timing_type : "{timing_type}"')
+        start, end = content.rindex("timing () {", 0, at), content.index("\n            }\n", at)
+        return content[:start] + change(content[start:end]) + content[end:]
+
+    return apply
+
+
+@pytest.mark.parametrize("change, message", [
+    (within(SETUP, lambda group: group.replace(SETUP, "setup_falling")), "0 setup_rising group from CLK"),
+    (within(HOLD, lambda group: group.replace('related_pin : "CLK"', 'related_pin : "RESET_B"')), "0 hold_rising group from CLK"),
+    (within(SETUP, lambda group: group.replace("rise_constraint", "rise_transition")), "0 rise_constraint"),
+    (within(HOLD, lambda group: re.sub(r"\s*index_2\([^)]*\);", "", group, count=1)), "garbles its template, index_1, index_2 or values"),
+    (within(SETUP, lambda group: re.sub(r'values\("', 'values("fast, ', group, count=1)), "garbles"),
+    (within(HOLD, lambda group: re.sub(r'values\("[^"]*"', 'values("1, 2"', group, count=1)), "garbles"),
+    (within(HOLD, lambda group: re.sub(r'values\([^;]*\);', 'values("1, 2, 3", "4, 5, 6");', group, count=1)), "is not 3 by 3"),
+    (within(SETUP, lambda group: group.replace("0.0764160", "nan")), "not finite"),
+    (within(HOLD, lambda group: group.replace('index_1("0.01, 0.1225, 1.5")', 'index_1("0.01, inf, 1.5")', 1)), "not finite"),
+    (within(SETUP, lambda group: group.replace('rise_constraint ("constraint_3x3_1")', 'rise_constraint ("constraint_3x3_9")')),
+     "0 template constraint_3x3_9"),
+    (lambda content: content.replace('variable_2 : "constrained_pin_transition"', 'variable_2 : "total_output_net_capacitance"'),
+     "not by the related and the constrained pin's transitions"),
+    (lambda content: content.replace('time_unit : "1ns"', 'time_unit : "1us"'), "time unit"),
+    (lambda content: content[:-4], "cannot be read as Liberty"),
+    (lambda content: content.replace(FULL, "sky130_fd_sc_hd__dfrtp_2"), "0 cell"),
+])
+def test_a_garbled_library_fails(tmp_path, change, message):
+    path = tmp_path / LIBRARY.name
+    path.write_text(change(LIBRARY.read_text()))
+    with pytest.raises(Failure, match=message):
+        read(path)
+
+
+def test_a_missing_library_fails(tmp_path):
+    with pytest.raises(Failure, match="missing"):
+        read(tmp_path / LIBRARY.name)
+
+
+@pytest.mark.parametrize("timing_type, sign", [(SETUP, -1), (HOLD, 1)])
+@pytest.mark.parametrize("clock_slew, data_slew", [(10e-12, 1.5e-9), (1.5e-9, 10e-12)])
+@pytest.mark.parametrize("separation", [-300e-12, 80e-12])
+def test_the_data_pin_leads_for_a_setup_and_follows_for_a_hold(timing_type, sign, clock_slew, data_slew, separation):
+    running = sweep()
+    block, clock, data = running.block("k0", timing_type, separation, clock_slew, data_slew, 1e-9)
+    waves = sources(block)
+    assert crossing(waves["clk"], running.begin - 1e-12) == pytest.approx(clock, abs=1e-17)
+    assert crossing(waves["d"], running.begin - 1e-12) == pytest.approx(data, abs=1e-17)
+    assert data - clock == pytest.approx(sign * separation, abs=1e-17)
+
+    # each input makes one ramp at its slew after the setting, the earlier of them from where the events begin
+    ramps = {pin: [(start, end) for (start, was), (end, becomes) in zip(waves[pin], waves[pin][1:]) if start >= running.begin - 1e-15
+                   and becomes != was] for pin in ("clk", "d")}
+    assert [end - start for start, end in ramps["clk"]] == [pytest.approx(1.25 * clock_slew)]
+    assert [end - start for start, end in ramps["d"]] == [pytest.approx(1.25 * data_slew)]
+    assert min(ramps["clk"][0][0], ramps["d"][0][0]) == pytest.approx(running.begin, abs=1e-17)
+
+    # the setting leaves the data pin at the zero that the flip-flop stores, and the output is read there as the events begin
+    assert {level for time, level in waves["d"] if time <= ramps["d"][0][0]} == {0.0}
+    assert re.search(rf"meas tran k0_before find v\(q\) at={running.begin:.6g}\n", block)
+
+
+def test_the_sweep_runs_around_the_table_value_at_its_spacing():
+    runs, _ = swept(SETUP, 100e-12, Flop(setup=100e-12))
+    assert [run["separation"] for run in runs] == pytest.approx([95e-12 + at * SPACING for at in range(21)], abs=1e-18)
+    assert [run["passed"] for run in runs] == [False] * 10 + [True] * 11
+    assert [run["delay"] for run in runs] == [pytest.approx(1.5 * DELAY)] * 10 + [pytest.approx(DELAY)] * 11
+
+
+# The sweep's values lie on the table value's grid, so a true separation up to one spacing from the table passes and
+# one beyond fails, on either side.
+@pytest.mark.parametrize("timing_type", [SETUP, HOLD])
+@pytest.mark.parametrize("offset, answer, passed", [
+    (0.4e-12, 0.5e-12, True), (0.6e-12, 1.0e-12, False), (-0.6e-12, -0.5e-12, True), (-1.1e-12, -1.0e-12, False)])
+def test_a_table_value_passes_one_spacing_from_the_sweep_and_fails_two(timing_type, offset, answer, passed):
+    true = {SETUP: TABLE[SETUP], HOLD: TABLE[HOLD]} | {timing_type: TABLE[timing_type] + offset}
+    _, found = swept(timing_type, TABLE[timing_type], Flop(true[SETUP], true[HOLD]))
+    assert found["answer"] == pytest.approx(TABLE[timing_type] + answer, abs=1e-18)
+    assert found["passed"] is passed
+
+
+@pytest.mark.parametrize("timing_type, table, reason", [
+    (SETUP, 2 * TABLE[SETUP], "every run passes"),
+    (SETUP, TABLE[HOLD], "every run fails"),
+    (HOLD, TABLE[SETUP], "every run passes"),
+    (HOLD, 2 * TABLE[HOLD], "every run fails"),
+])
+def test_a_doubled_or_exchanged_table_does_not_cross_and_fails(timing_type, table, reason):
+    _, found = swept(timing_type, table)
+    assert found == {"answer": None, "difference": None, "passed": False, "reason": reason}
+
+
+def runs(verdicts, first=-5e-12):
+    return [{"separation": first + at * SPACING, "passed": passed, "delay": None} for at, passed in enumerate(verdicts)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("verdicts, expected", [
+    ("FFFPPP", (-3.5e-12, None)),
+    ("FPPPPP", (-4.5e-12, None)),
+    ("FFFFFP", (-2.5e-12, None)),
+    ("PPPPPP", (None, "every run passes")),
+    ("FFFFFF", (None, "every run fails")),
+    ("FFPFPP", (None, "the verdict changes 3 times")),
+    ("FPPPFF", (None, "the verdict changes 2 times")),
+    ("PPPFFF", (None, "the runs pass below and fail above")),
+])
+def test_the_answer_is_the_first_pass_of_a_sweep_that_crosses_once_in_either_order(order, verdicts, expected):
+    found = constraints.answer(runs([verdict == "P" for verdict in verdicts])[::order])
+    assert (pytest.approx(found[0], abs=1e-18) if found[0] is not None else None, found[1]) == expected
+
+
+@pytest.mark.parametrize("table, passed", [
+    (-3.5e-12 + BOUND - 1e-16, True), (-3.5e-12 + BOUND + 1e-16, False), (-3.5e-12 - BOUND + 1e-16, True), (-3.5e-12 - BOUND - 1e-16, False)])
+def test_a_table_value_passes_within_the_bound_of_the_answer_and_fails_just_past_it(table, passed):
+    found = constraints.judge(table, runs([False] * 3 + [True] * 3))
+    assert found["passed"] is passed
+    assert found["difference"] == pytest.approx(table + 3.5e-12, abs=1e-18)
+
+
+def test_the_bound_is_the_spacing_and_the_last_interval_of_the_bisection():
+    assert BOUND == pytest.approx(0.5e-12 + 4e-9 / 2 ** 14, rel=1e-12)
+
+
+@pytest.mark.parametrize("delay, final, passed", [
+    (1.1 * DELAY - 1e-16, VDD, True), (1.1 * DELAY + 1e-16, VDD, False), (None, VDD, False),
+    (DELAY, 0.9 * VDD + 1e-6, True), (DELAY, 0.9 * VDD - 1e-6, False), (DELAY, 1.1 * VDD - 1e-6, True), (DELAY, 1.1 * VDD + 1e-6, False)])
+def test_a_setup_passes_within_the_push_out_and_near_the_new_rail(delay, final, passed):
+    assert sweep().judge(SETUP, {"delay": delay, "final": final, "high": VDD, "low": 0.0}, DELAY) is passed
+
+
+@pytest.mark.parametrize("high, low, passed", [
+    (0.1 * VDD - 1e-6, 0.0, True), (0.1 * VDD + 1e-6, 0.0, False), (0.0, -0.1 * VDD + 1e-6, True), (0.0, -0.1 * VDD - 1e-6, False)])
+def test_a_hold_passes_while_the_output_moves_no_more_than_a_tenth(high, low, passed):
+    assert sweep().judge(HOLD, {"delay": None, "final": 0.0, "high": high, "low": low}, DELAY) is passed
+
+
+def changed(name, key, value):
+    def change(values):
+        values = dict(values)
+        if f"{name}_{key}" in values:
+            values.pop(f"{name}_{key}")
+            if value is not None:
+                values[f"{name}_{key}"] = value
+        return values
+
+    return change
+
+
+@pytest.mark.parametrize("name", ["settled", "s7", "h20"])
+@pytest.mark.parametrize("key", ["final", "high", "low", "before", "clock", "data"])
+@pytest.mark.parametrize("value", [None, math.nan, math.inf])
+def test_a_missing_or_infinite_figure_fails(name, key, value):
+    with pytest.raises(Failure, match=f"run {name}: ngspice gave no {key} figure"):
+        swept(HOLD if name[0] == "h" else SETUP, TABLE[HOLD if name[0] == "h" else SETUP], Flop(change=changed(name, key, value)))
+
+
+@pytest.mark.parametrize("key", ["clock", "data"])
+@pytest.mark.parametrize("shift", [2e-15, -2e-15])
+def test_an_input_that_crosses_away_from_its_placed_crossing_fails(key, shift):
+    def move(values):
+        return values | ({f"s3_{key}": values[f"s3_{key}"] + shift} if f"s3_{key}" in values else {})
+
+    with pytest.raises(Failure, match=f"run s3: the {key} pin crossed its threshold at .* not at the placed"):
+        swept(SETUP, TABLE[SETUP], Flop(change=move))
+
+
+@pytest.mark.parametrize("before, fails", [(0.1 * VDD + 1e-6, True), (0.1 * VDD - 1e-6, False), (-0.1 * VDD - 1e-6, True)])
+def test_a_run_whose_output_does_not_stand_at_zero_before_the_events_fails(before, fails):
+    def lift(values):
+        return values | ({"h5_before": before} if "h5_before" in values else {})
+
+    if fails:
+        with pytest.raises(Failure, match="run h5: the output stood at .* V before the events, so the setting stored no zero"):
+            swept(HOLD, TABLE[HOLD], Flop(change=lift))
+    else:
+        assert swept(HOLD, TABLE[HOLD], Flop(change=lift))[1]["passed"]
+
+
+def test_a_settled_run_that_does_not_store_the_new_level_fails():
+    with pytest.raises(Failure, match="the run whose data pin leads the clock by 2 ns did not store the new level"):
+        swept(SETUP, TABLE[SETUP], Flop(setup=2.5e-9, hold=-2.2e-9))
+
+
+@pytest.fixture
+def fake_session(monkeypatch):
+    """check() on a session that the model answers, with the made-up conventions."""
+    model = Flop()
+
+    class Session:
+        def __init__(self, folder, deck):
+            self.send = model
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exception):
+            return False
+
+    monkeypatch.setattr(constraints.spice, "Session", Session)
+    monkeypatch.setattr(constraints.characterise, "variant_deck", lambda *arguments: (None, None, "deck"))
+    monkeypatch.setattr(constraints.conventions, "read", lambda library: CONVENTIONS)
+    return model
+
+
+def checked(tmp_path, path=LIBRARY):
+    return constraints.check(KIT, KIT.library("hd"), "dfrtp_1", "nominal", kits.corners("hd")["tt_025"], tmp_path, path)
+
+
+def test_a_right_library_passes_both_items(tmp_path, fake_session):
+    result = checked(tmp_path)
+    assert [(item["timing_type"], item["passed"], item["settled"]) for item in result["items"]] == [
+        (SETUP, True, pytest.approx(DELAY)), (HOLD, True, pytest.approx(DELAY))]
+    assert result["load"] == pytest.approx(0.5e-15) and result["load_from"] == "the library's header"
+    assert constraints.lines(result) == [
+        "constraints hd nominal tt_025 dfrtp_1 setup_rising D rise: pass, table 76.42 ps, sweep 71.42 to 81.42 ps at slews "
+        "122.5 ps (CLK) and 122.5 ps (D), which first passes at 76.42 ps; +0.000 ps against 0.744 ps",
+        "constraints hd nominal tt_025 dfrtp_1 hold_rising D rise: pass, table -55.18 ps, sweep -60.18 to -50.18 ps at slews "
+        "122.5 ps (CLK) and 122.5 ps (D), which first passes at -55.18 ps; +0.000 ps against 0.744 ps"]
+
+
+def test_a_library_that_states_no_load_is_run_into_the_lightest_load_of_the_grid(tmp_path, fake_session):
+    path = tmp_path / LIBRARY.name
+    path.write_text(LIBRARY.read_text().replace("runs drive 0.5 fF", "runs drive the lightest load"))
+    result = checked(tmp_path, path)
+    assert result["load"] == pytest.approx(KIT.grid["lightest_pf"] * 1e-12) and result["load_from"] == "the lightest load of the grid"
+
+
+def test_a_failure_in_the_session_names_its_library_and_cell(tmp_path, fake_session):
+    fake_session.change = changed("h4", "low", math.nan)
+    with pytest.raises(Failure, match="^constraints hd nominal tt_025 dfrtp_1: run h4: ngspice gave no low figure$"):
+        checked(tmp_path)
+
+
+def doubled(group):
+    def scale(match):
+        return re.sub(r"-?\d+(?:\.\d*)?(?:e[-+]?\d+)?", lambda number: f"{2 * float(number[0]):.6g}", match[0])
+
+    return re.sub(r'values\("[^;]*\);', scale, group)
+
+
+def faulted(tmp_path, name):
+    """The case library as the Liberty step writes it under a planted fault."""
+    content = LIBRARY.read_text()
+    if name == "constraints_doubled":
+        content = within(SETUP, doubled)(content)
+    else:
+        content = content.replace(SETUP, "swap").replace(HOLD, SETUP).replace("swap", HOLD)
+    path = tmp_path / LIBRARY.name
+    path.write_text(content)
+    return path
+
+
+@pytest.mark.parametrize("name, failing", [("constraints_doubled", [SETUP]), ("constraints_exchanged", [SETUP, HOLD])])
+def test_each_planted_fault_fails_with_the_line_that_its_fault_entries_expect(tmp_path, fake_session, name, failing):
+    result = checked(tmp_path, faulted(tmp_path, name))
+    assert [item["timing_type"] for item in result["items"] if not item["passed"]] == failing
+    said = "\n".join(constraints.lines(result))
+    entries = [entry for configuration in ("ci_hd", "hd", "hdll")
+               for entry in tomllib.loads((ROOT / "signoff" / f"{configuration}.toml").read_text()).get("fault", [])
+               if entry.get("patch") == f"tests/faults/{name}.patch"]
+    assert len(entries) == 3
+    # the line of the hdll entry differs in the library's name alone
+    for entry in entries:
+        assert entry["says"].replace(" hdll ", " hd ") in said
+        assert entry["says"].endswith(": fail")
+
+
+def test_the_patches_say_first_that_they_are_deliberate_test_bugs():
+    for name in ("constraints_doubled", "constraints_exchanged"):
+        assert re.match(r"Deliberate test bug", (ROOT / "tests" / "faults" / f"{name}.patch").read_text())
+
+
+def result(library, items):
+    return {"library": library, "hook": "nominal", "corner": "tt_025", "cell": "dfrtp_1", "items": items}
+
+
+def item(timing_type, table, sweep):
+    return {"timing_type": timing_type, "pin": "D", "edge": "rise", "table": table, "settled": DELAY, "sweep": sweep,
+            **constraints.judge(table, sweep)}
+
+
+def delayed(sweep, first, step):
+    return [run | {"delay": first + at * step} for at, run in enumerate(sweep)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_report_shows_the_runs_on_either_side_of_the_change_in_either_order(order):
+    sweep = delayed(runs([False] * 3 + [True] * 3), 380e-12, -1e-12)[::order]
+    rows = constraints.report([result("hd", [item(SETUP, -3.2e-12, sweep)])]).splitlines()
+    assert rows[-1] == ("| hd | nominal | tt_025 | dfrtp_1 | setup_rising D rise | -3.20 ps | -3.50 ps | +0.300 ps | "
+                        "-4.00 ps, Q at 378.00 ps | -3.50 ps, Q at 377.00 ps | 340.00 ps | pass |")
+
+
+def test_a_hold_reports_where_the_output_stays_low():
+    sweep = runs([False] * 2 + [True] * 4)
+    rows = constraints.report([result("hd", [item(HOLD, -3.9e-12, sweep)])]).splitlines()
+    assert rows[-1] == ("| hd | nominal | tt_025 | dfrtp_1 | hold_rising D rise | -3.90 ps | -4.00 ps | +0.100 ps | "
+                        "-4.50 ps, Q does not cross | -4.00 ps, Q stays low | 340.00 ps | pass |")
+
+
+def test_a_sweep_without_an_answer_is_reported_with_its_reason():
+    rows = constraints.report([result("hd", [item(SETUP, 0.0, runs([True] * 6))])]).splitlines()
+    assert rows[-1] == "| hd | nominal | tt_025 | dfrtp_1 | setup_rising D rise | 0.00 ps | none | every run passes | none | none | 340.00 ps | fail |"
+
+
+def test_the_results_are_written_per_library_and_hook(tmp_path):
+    results = [result(library, [item(SETUP, -3.5e-12, runs([False] * 3 + [True] * 3)), item(HOLD, -4e-12, runs([False] * 2 + [True] * 4))])
+               for library in ("hd", "hdll")]
+    constraints.write(results, tmp_path)
+    assert json.loads((tmp_path / "constraints" / "hdll" / "nominal.json").read_text()) == [results[1]]
+    assert len((tmp_path / "checks" / "constraints.md").read_text().splitlines()) == 10
+
+
+def test_a_build_without_a_flip_flop_has_nothing_to_judge(tmp_path):
+    said = constraints.run(KIT, [KIT.library("hd")], {("hd", "nominal"): ["inv_8", "einvp_2"]},
+                               lambda library: list(kits.corners(library.name).values()), tmp_path)
+    assert said == "no flip-flop is written here, so there is nothing to judge"
+
+
+@pytest.mark.flow
+def test_the_built_library_passes_a_short_sweep(tmp_path, monkeypatch):
+    library = KIT.library("hd")
+    path = liberty.target(BUILD, library, "nominal", kits.corners("hd")["tt_025"])
+    if FULL not in (path.read_text() if path.is_file() else ""):
+        pytest.fail(f"{path} is missing or holds no {FULL}; the flow tests read the build")
+    build = tmp_path / "build"
+    shutil.copytree(BUILD / "netlists" / "hd" / "nominal", build / "netlists" / "hd" / "nominal")
+    # two spacings either side of the table value, where a right table crosses
+    monkeypatch.setattr(constraints, "REACH", 2 * SPACING)
+    result = constraints.check(KIT, library, "dfrtp_1", "nominal", kits.corners("hd")["tt_025"], build, path)
+    assert [len(item["sweep"]) for item in result["items"]] == [5, 5]
+    assert all(item["passed"] for item in result["items"]), constraints.lines(result)

@@ -1,0 +1,638 @@
+import dataclasses
+import math
+import re
+import types
+from pathlib import Path
+
+import pytest
+
+from mostrain import characterise, conventions, sequential, spice, states
+from mostrain import kit as kits
+from mostrain.errors import Failure
+from mostrain.sequential import HALVINGS, HOLD, PULSE, RECOVERY, REMOVAL, SETUP
+
+BUILD = Path(__file__).resolve().parent.parent / "build"
+DECK = (Path(__file__).resolve().parent / "cases" / "sequential" / "deck.sp").read_text()
+KIT = kits.load()
+DFRTP = KIT.cell("dfrtp_1")
+# a made-up flip-flop whose clear is active high
+RESET = dataclasses.replace(DFRTP, inputs=("CLK", "D", "RESET"), ff=DFRTP.ff | {"clear": "RESET"})
+FLOP = states.register(DFRTP)
+SHAPES = sequential.shapes(FLOP)
+VDD = 1.8
+LOAD = 0.5e-15
+DELAY = 300e-12
+# thresholds away from half the swing, with a rise whose threshold share (0.4) and ramp (1.25 slews) differ from the
+# fall's (0.45 and 1.875 slews)
+CONVENTIONS = conventions.Conventions(
+    source="made up", time=1e-9, capacitance=1e-12, voltage=1.0, leakage=1e-9,
+    input_threshold={"rise": 0.4, "fall": 0.55}, output_threshold={"rise": 0.45, "fall": 0.6},
+    slew_lower={"rise": 0.2, "fall": 0.3}, slew_upper={"rise": 0.8, "fall": 0.7}, slew_derate=0.75)
+# The separations at which each constraint changes its verdict, and the pulse widths of each side state. On the slowest
+# slew a triangle pulse crosses back only when it is wider than 0.15 of its first ramp (422 ps for a low pulse), since
+# the fall threshold lies above the rise one, so the widths are wider than that.
+SEPARATIONS = {(SETUP, "D", "rise"): 120e-12, (HOLD, "D", "rise"): -30e-12, (SETUP, "D", "fall"): 90e-12,
+               (HOLD, "D", "fall"): 10e-12, (RECOVERY, "RESET_B", "rise"): 200e-12, (REMOVAL, "RESET_B", "rise"): -50e-12}
+WIDTHS = {(PULSE, "CLK", "rise"): (450e-12, 510e-12), (PULSE, "CLK", "fall"): (480e-12, 455e-12),
+          (PULSE, "RESET_B", "fall"): (530e-12, 460e-12)}
+
+
+def crossings(points, after=0.0):
+    """(time, edge) of each crossing of the input threshold by the segments of a source that start at or after after."""
+    found = []
+    for (start, was), (end, becomes) in zip(points, points[1:]):
+        edge = "rise" if becomes > was else "fall"
+        level = CONVENTIONS.input_threshold[edge]
+        if start >= after and becomes != was and min(was, becomes) <= level <= max(was, becomes):
+            found.append((start + (level - was) / (becomes - was) * (end - start), edge))
+    return found
+
+
+def stimulus(old=0, clock=0, data=0, clear=1):
+    return sequential.Stimulus(FLOP, CONVENTIONS, 10e-12).setting(old, {"CLK": clock, "D": data, "RESET_B": clear})
+
+
+def sources(text):
+    """{pin: [(time, share of the supply)]} of the sources that a run's text alters."""
+    found = {}
+    for pin, points in re.findall(r"alter @v(\w+)\[pwl\] = \[ ([^\]]*) \]", text):
+        numbers = [float(number) for number in points.split()]
+        found[pin.upper()] = list(zip(numbers[::2], [number / VDD for number in numbers[1::2]]))
+    return found
+
+
+def numbered(stored):
+    """Stored states numbered as prepare numbers the circuits that it loads, without ngspice."""
+    count = len(stored.states)
+    stored.numbers = {(old, tuple(sorted(levels.items()))): count - at for at, (old, levels) in enumerate(stored.states)}
+    return stored
+
+
+def moves(placed):
+    """(start, pin, edge) of every ramp of the setting, in time order."""
+    return sorted((start, pin, "rise" if becomes > was else "fall") for pin, wave in placed.waves.items()
+                  for (start, was), (_, becomes) in zip(wave.points, wave.points[1:]) if becomes != was)
+
+
+@pytest.mark.parametrize("old, levels, expected", [
+    # cleared at the end: every source starts where it ends
+    (0, {"CLK": 1, "D": 1, "RESET_B": 0}, []),
+    # a zero with the clock low: the clear lets go alone
+    (0, {"CLK": 0, "D": 1, "RESET_B": 1}, [(0, "RESET_B", "rise")]),
+    # any other: the clear lets go, the clock captures the old level, the data pin moves while the clock is high
+    (1, {"CLK": 0, "D": 0, "RESET_B": 1}, [(0, "RESET_B", "rise"), (1, "CLK", "rise"), (2, "D", "fall"), (3, "CLK", "fall")]),
+    (0, {"CLK": 1, "D": 1, "RESET_B": 1}, [(0, "RESET_B", "rise"), (1, "CLK", "rise"), (2, "D", "rise")]),
+])
+def test_setting_makes_the_edges_that_store_the_old_level(old, levels, expected):
+    placed = stimulus(old, levels["CLK"], levels["D"], levels["RESET_B"])
+    assert [(pin, edge) for _, pin, edge in moves(placed)] == [(pin, edge) for _, pin, edge in expected]
+    assert [start for start, _, _ in moves(placed)] == pytest.approx([sequential.FIRST + at * sequential.GAP for at, _, _ in expected])
+    assert {pin: wave.level for pin, wave in placed.waves.items()} == levels
+    assert all(time < sequential.SET for wave in placed.waves.values() for time, _ in wave.points)
+
+
+def test_setting_refuses_a_cleared_one():
+    with pytest.raises(Failure, match="a cleared flip-flop cannot store a one"):
+        stimulus(1, 0, 1, 0)
+
+
+def test_resting_sources_stand_at_their_levels_from_the_start():
+    placed = sequential.Stimulus(FLOP, CONVENTIONS, 10e-12).resting({"CLK": 1, "D": 0, "RESET_B": 1})
+    assert {pin: wave.points for pin, wave in placed.waves.items()} == {"CLK": [(0.0, 1.0)], "D": [(0.0, 0.0)], "RESET_B": [(0.0, 1.0)]}
+    assert placed.sources(VDD).splitlines() == [
+        "alter @vclk[pwl] = [ 0 1.8 1 1.8 ]", "alter @vd[pwl] = [ 0 0 1 0 ]", "alter @vreset_b[pwl] = [ 0 1.8 1 1.8 ]"]
+
+
+@pytest.mark.parametrize("data, edge, ramp", [(0, "rise", 1.25), (1, "fall", 1.875)])
+@pytest.mark.parametrize("slew", [10e-12, 1.5e-9])
+def test_resting_source_keeps_its_level_until_an_edge_that_crosses_where_asked(data, edge, ramp, slew):
+    placed = sequential.Stimulus(FLOP, CONVENTIONS, 10e-12).resting({"CLK": 0, "D": data, "RESET_B": 1})
+    assert placed.edge("D", 5e-9, slew) == edge
+    points = placed.waves["D"].points
+    assert [level for _, level in points] == [data, data, 1 - data]
+    assert points[2][0] - points[1][0] == pytest.approx(ramp * slew)
+    assert crossings(points) == [(pytest.approx(5e-9, abs=1e-18), edge)]
+    assert placed.waves["CLK"].points == [(0.0, 0.0)]
+
+
+@pytest.mark.parametrize("slew", [10e-12, 1.5e-9])
+def test_edges_cross_the_input_threshold_where_asked(slew):
+    placed = stimulus()
+    assert placed.edge("D", 5e-9, slew) == "rise"
+    assert placed.edge("D", 9e-9, slew) == "fall"
+    points = placed.waves["D"].points
+    assert crossings(points, 4e-9) == [(pytest.approx(5e-9, abs=1e-18), "rise"), (pytest.approx(9e-9, abs=1e-18), "fall")]
+    assert points[-3][0] - points[-4][0] == pytest.approx(1.25 * slew)
+    assert points[-1][0] - points[-2][0] == pytest.approx(1.875 * slew)
+
+
+@pytest.mark.parametrize("clock", [0, 1])
+def test_pulse_longer_than_its_ramps_is_a_trapezoid(clock):
+    placed = stimulus(clock=clock)
+    placed.pulse("CLK", 5e-9, 5.5e-9, 100e-12)
+    points = placed.waves["CLK"].points[-4:]
+    away, back = ("rise", "fall") if clock == 0 else ("fall", "rise")
+    assert crossings(points) == [(pytest.approx(5e-9, abs=1e-18), away), (pytest.approx(5.5e-9, abs=1e-18), back)]
+    assert [level for _, level in points] == [clock, 1 - clock, 1 - clock, clock]
+
+
+# the ramps of 100 ps take 125 and 187.5 ps, so a pulse of 50 ps between crossings turns back before its rail
+@pytest.mark.parametrize("clock, peak", [(0, 0.65), (1, 0.33)])
+def test_pulse_shorter_than_its_ramps_is_a_triangle_that_crosses_where_asked(clock, peak):
+    placed = stimulus(clock=clock)
+    placed.pulse("CLK", 5e-9, 5.05e-9, 100e-12)
+    points = placed.waves["CLK"].points[-3:]
+    away, back = ("rise", "fall") if clock == 0 else ("fall", "rise")
+    assert points[1][1] == pytest.approx(peak)
+    assert crossings(points) == [(pytest.approx(5e-9, abs=1e-18), away), (pytest.approx(5.05e-9, abs=1e-18), back)]
+    assert placed.waves["CLK"].level == clock
+
+
+def test_pulse_just_longer_than_its_ramps_is_a_trapezoid_and_just_shorter_a_triangle():
+    up, down = CONVENTIONS.ramp(100e-12, "rise"), CONVENTIONS.ramp(100e-12, "fall")
+    # the second crossing at which the falling ramp starts where the rising one ends
+    limit = 5e-9 - 0.4 * up + up + 0.45 * down
+    for second, count, top in ((limit + 1e-15, 4, 1.0), (limit - 1e-15, 3, pytest.approx(1.0, abs=1e-4))):
+        placed = stimulus()
+        placed.pulse("CLK", 5e-9, second, 100e-12)
+        assert len(placed.waves["CLK"].points) - 1 == count
+        assert max(level for _, level in placed.waves["CLK"].points) == top
+
+
+@pytest.mark.parametrize("place, message", [
+    (lambda placed: placed.edge("CLK", 1.2e-9, 10e-12), "a ramp starting at"),
+    (lambda placed: placed.pulse("CLK", 1.2e-9, 2e-9, 10e-12), "a ramp starting at"),
+    (lambda placed: placed.pulse("CLK", 1.2e-9, 1.21e-9, 100e-12), "a pulse starting at"),
+    (lambda placed: placed.waves["D"].move(1.0e-9, 1, 10e-12), "a ramp starting at"),
+])
+def test_ramp_before_the_last_point_of_its_source_fails(place, message):
+    # the setting of a one moves the clock at 0.6 and 1.6 ns and the data pin at 1.1 ns
+    placed = stimulus(old=1)
+    with pytest.raises(Failure, match=f"{message} .* comes before the source's last point"):
+        place(placed)
+
+
+def test_ramp_may_start_at_the_last_point_of_its_source_and_not_before():
+    wave = sequential.Wave(0)
+    wave.move(1e-9, 1, 100e-12)
+    end = wave.points[-1][0]
+    wave.move(end, 0, 100e-12)
+    assert wave.points == [(0.0, 0.0), (1e-9, 0.0), (end, 1.0), (end, 1.0), (end + 100e-12, 0.0)]
+    with pytest.raises(Failure, match="a ramp starting at 1.2e-09 s comes before the source's last point"):
+        wave.move(end + 100e-12 - 1e-15, 1, 100e-12)
+
+
+def verdict(shape, settled=100e-12, **figures):
+    values = {f"k0_{key}": value for key, value in figures.items() if value is not None}
+    return sequential.verdict(types.SimpleNamespace(vdd=VDD), shape, "k0", values, settled, 3e-9)
+
+
+SETUP_RISE = SHAPES[(SETUP, "D", "rise")][0]
+HOLD_RISE, HOLD_FALL = SHAPES[(HOLD, "D", "rise")][0], SHAPES[(HOLD, "D", "fall")][0]
+REACHED = {"high": VDD, "low": 0.0, "final": VDD}
+
+
+@pytest.mark.parametrize("delay, passes", [(109.9e-12, True), (110.1e-12, False)])
+def test_setup_passes_within_its_push_out(delay, passes):
+    assert verdict(SETUP_RISE, reached=3e-9 + delay, **REACHED) == (passes, pytest.approx(delay))
+    assert verdict(SETUP_RISE, None, reached=3e-9 + delay, **REACHED) == (True, pytest.approx(delay))
+
+
+@pytest.mark.parametrize("final, passes", [
+    (0.9 * VDD + 1e-6, True), (0.9 * VDD - 1e-6, False), (1.1 * VDD - 1e-6, True), (1.1 * VDD + 1e-6, False)])
+def test_setup_fails_where_the_output_ends_away_from_the_new_rail(final, passes):
+    assert verdict(SETUP_RISE, None, reached=3.1e-9, **REACHED | {"final": final})[0] is passes
+
+
+@pytest.mark.parametrize("reached", [None, math.nan])
+def test_setup_without_a_crossing_fails(reached):
+    assert verdict(SETUP_RISE, reached=reached, **REACHED) == (False, None)
+
+
+@pytest.mark.parametrize("shape, old", [(HOLD_RISE, 0.0), (HOLD_FALL, VDD)])
+@pytest.mark.parametrize("key, sign", [("high", 1), ("low", -1)])
+@pytest.mark.parametrize("move, passes", [(0.1 * VDD - 1e-6, True), (0.1 * VDD + 1e-6, False)])
+def test_hold_passes_while_the_output_moves_no_more_than_a_tenth(shape, old, key, sign, move, passes):
+    figures = {"high": old, "low": old, "final": old} | {key: old + sign * move}
+    assert verdict(shape, **figures) == (passes, None)
+
+
+def test_hold_that_fails_gives_the_delay_of_the_new_level():
+    assert verdict(HOLD_RISE, reached=3.3e-9, **REACHED) == (False, pytest.approx(300e-12))
+
+
+@pytest.mark.parametrize("shape", [SETUP_RISE, HOLD_RISE])
+@pytest.mark.parametrize("key", ["high", "low", "final"])
+@pytest.mark.parametrize("value", [None, math.nan, math.inf])
+def test_verdict_without_a_level_fails(shape, key, value):
+    with pytest.raises(Failure, match=f"gave no {key} figure"):
+        verdict(shape, reached=3.3e-9, **REACHED | {key: value})
+
+
+class Flop:
+    """The control text of constraint runs answered as ngspice would on a flip-flop that starts from the circuit of its
+    stored state, takes the new level where the data pin or the clear's release leads the clock by the setup or recovery
+    separation, keeps the old one where it follows by the hold or removal separation, and stands half-way between. A
+    pulse at least as wide as its side state's width makes the new level. At a step finer than sequential.STEP every
+    separation and width grows by shift."""
+
+    def __init__(self, true, stored, shift=0.0):
+        self.true, self.shift = true, shift
+        self.circuits = {number: (old, dict(levels)) for (old, levels), number in stored.numbers.items()}
+
+    def __call__(self, text):
+        values = {}
+        for block in text.split("destroy all")[:-1]:
+            values |= self.answer(block)
+        return values
+
+    def answer(self, block):
+        name = re.search(r"meas tran (\w+)_reached", block)[1]
+        begin = float(re.search(r" from=(\S+)", block)[1])
+        old, levels = self.circuits[int(re.search(r"(?m)^setcirc (\d+)$", block)[1])]
+        shift = self.shift if float(re.search(r"(?m)^tran (\S+)", block)[1]) < sequential.STEP / 2 else 0.0
+        waves = sources(block)
+        # every run starts at rest, at the levels of its circuit's state
+        assert {pin: points[0] for pin, points in waves.items()} == {pin: (0.0, level) for pin, level in levels.items()}
+        moved = {pin: crossings(waves[pin], begin - 1e-12) for pin in DFRTP.inputs}
+        if moved["D"] or (moved["RESET_B"] and moved["CLK"]):
+            pin = "D" if moved["D"] else "RESET_B"
+            reach, keep = (SETUP, HOLD) if pin == "D" else (RECOVERY, REMOVAL)
+            [(timed, _)], [(other, edge)] = moved["CLK"], moved[pin]
+            lead = timed - other
+            new = 1 if lead >= self.true[(reach, pin, edge)] + shift else 0 if -lead >= self.true[(keep, pin, edge)] + shift else 0.5
+        else:
+            pin = "CLK" if moved["CLK"] else "RESET_B"
+            found = moved[pin]
+            member = old if pin == "CLK" else round(waves["CLK"][-1][1])
+            width = found[1][0] - found[0][0] if len(found) == 2 else -1.0
+            new = 1 if width >= self.true[(PULSE, pin, found[0][1])][member] + shift else 0
+            timed = found[-1][0] if pin == "CLK" and found[0][1] == "fall" else found[0][0]
+        level = old + new * (1 - 2 * old)
+        values = {f"{name}_high": max(old, level) * VDD, f"{name}_low": min(old, level) * VDD, f"{name}_final": level * VDD}
+        return values | ({f"{name}_reached": timed + DELAY} if new == 1 else {})
+
+
+def constraints(true, shift=0.0, keys=None):
+    job = types.SimpleNamespace(cell=DFRTP, conventions=CONVENTIONS, settings=KIT.grid, vdd=VDD, variants=["nominal"], transients=0,
+                                spent={}, lead=characterise.Job.lead, send_each=None)
+    job.stored = numbered(sequential.Stored(job))
+    model = Flop(true, job.stored, shift)
+    job.send_each = lambda texts: {variant: model(text) for variant, text in texts.items()}
+    found = sequential.Constraints(job, LOAD)
+    if keys:
+        found.shapes = {key: found.shapes[key] for key in keys}
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bisection_ends_within_its_last_interval_of_the_true_separation(order):
+    true = SEPARATIONS | {key: widths[::order] for key, widths in WIDTHS.items()}
+    running = constraints(true)
+    tables = running.run()["nominal"]
+
+    for bisection in running.found.values():
+        low, high = sequential.PULSES if bisection.shape.timing_type == PULSE else sequential.BRACKET
+        assert bisection.halvings == HALVINGS
+        assert bisection.passing - bisection.failing == pytest.approx((high - low) / 2 ** HALVINGS, rel=1e-6)
+        assert bisection.settled == pytest.approx(DELAY, abs=1e-15)
+    assert len(tables) == len(SHAPES)
+    for table in tables:
+        key = (table["timing_type"], table["pin"], table["edge"])
+        separation, at = states.largest(list(true[key])) if key in WIDTHS else (true[key], 0)
+        passing = [entry for row in table["values"] for entry in row]
+        failing = [entry for row in table["failing"] for entry in row]
+        assert len(passing) == (3 if key in WIDTHS else 9)
+        assert all(low < separation <= high for low, high in zip(failing, passing)), key
+        assert {state for row in table["state"] for state in row} == {at}
+    assert running.job.spent["finer step"] == 2 * len(SHAPES)
+
+
+@pytest.mark.parametrize("key, true, message", [
+    ((SETUP, "D", "rise"), 2.5e-9, "the bracket -2 to 2 ns does not straddle the criterion; its passing end fails"),
+    ((SETUP, "D", "rise"), -2.5e-9, "the bracket -2 to 2 ns does not straddle the criterion; its failing end passes"),
+    ((HOLD, "D", "fall"), 2.5e-9, "the bracket -2 to 2 ns does not straddle the criterion; its passing end fails"),
+    ((PULSE, "CLK", "rise"), (450e-12, 4.5e-9), "the bracket 0 to 4 ns does not straddle the criterion; its passing end fails"),
+])
+def test_bracket_that_does_not_straddle_fails(key, true, message):
+    with pytest.raises(Failure, match=re.escape(message)):
+        constraints(SEPARATIONS | WIDTHS | {key: true}, keys=[key]).run()
+
+
+@pytest.mark.parametrize("key", [(SETUP, "D", "fall"), (PULSE, "CLK", "fall")])
+@pytest.mark.parametrize("shift, end", [(1e-12, "passing end of the bisection .* fails"), (-1e-12, "failing end of the bisection .* passes")])
+def test_finer_step_that_flips_an_end_fails_the_job(key, shift, end):
+    with pytest.raises(Failure, match=f"at a tenth of the time step the {end}"):
+        constraints(SEPARATIONS | WIDTHS, shift, [key]).run()
+
+
+def test_toggles_of_the_clock_find_the_data_pin_at_the_stored_level():
+    found = sequential.toggle_states(FLOP, "CLK")
+    assert {edge: [(old, dict(levels)) for old, levels in members] for edge, members in found.items()} == {
+        "rise": [(0, {"CLK": 0, "D": 0, "RESET_B": 1}), (1, {"CLK": 0, "D": 1, "RESET_B": 1})],
+        "fall": [(0, {"CLK": 1, "D": 0, "RESET_B": 1}), (1, {"CLK": 1, "D": 1, "RESET_B": 1})]}
+
+
+@pytest.mark.parametrize("cell", [DFRTP, RESET])
+def test_toggles_of_the_clear_find_a_zero_stored(cell):
+    flop = states.register(cell)
+    found = sequential.toggle_states(flop, flop.clear)
+    for edge, before in (("rise", 0), ("fall", 1)):
+        assert {old for old, _ in found[edge]} == {0}
+        assert sorted((levels["CLK"], levels["D"]) for levels in (dict(levels) for _, levels in found[edge])) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+        assert {dict(levels)[flop.clear] for _, levels in found[edge]} == {before}
+
+
+@pytest.mark.parametrize("pin", ["CLK", "D", "RESET_B"])
+def test_toggles_store_no_one_while_cleared_and_repeat_no_state(pin):
+    found = sequential.toggle_states(FLOP, pin)
+    for edge, members in found.items():
+        assert len(set(members)) == len(members)
+        assert not [old for old, levels in members if old and dict(levels)["RESET_B"] == 0]
+        assert {dict(levels)[pin] for _, levels in members} == {0 if edge == "rise" else 1}
+    assert len(found["rise"]) == len(found["fall"]) == {"CLK": 2, "D": 4, "RESET_B": 4}[pin]
+
+
+def assert_run_starts_at_rest(job, text, old, levels, pin, slew):
+    """A run chooses the circuit of its state, its sources stand at the state's levels from the start, and pin alone
+    moves, its ramp starting at the lead."""
+    edge = "fall" if levels[pin] else "rise"
+    assert text.splitlines()[0] == job.stored.circuit(old, levels)
+    expected = {name: [(0.0, level), (1.0, level)] for name, level in levels.items()}
+    end = pytest.approx(characterise.LEAD + CONVENTIONS.ramp(slew, edge), abs=1e-18)
+    expected[pin] = [(0.0, levels[pin]), (pytest.approx(characterise.LEAD, abs=1e-18), levels[pin]), (end, 1 - levels[pin]),
+                     (1.0, 1 - levels[pin])]
+    assert sources(text) == expected
+
+
+def blocks_job():
+    job = types.SimpleNamespace(cell=DFRTP, conventions=CONVENTIONS, settings=KIT.grid, vdd=VDD, lead=characterise.Job.lead,
+                                steps=characterise.STEPS, inner=[])
+    job.stored = numbered(sequential.Stored(job))
+    return job
+
+
+@pytest.mark.parametrize("member", states.clocked(DFRTP), ids=lambda member: f"{member.pin}-{member.when}")
+def test_arc_runs_start_from_their_stored_state_and_move_at_the_lead(member):
+    job = blocks_job()
+    edge = member.edges[0]
+    text = sequential.arc_block(job, "a0", member, edge, 100e-12, LOAD, 3e-9)
+    assert_run_starts_at_rest(job, text, 0 if edge == "rise" else 1, {"CLK": 0, "RESET_B": 1} | dict(member.state), member.pin, 100e-12)
+
+
+@pytest.mark.parametrize("pin", DFRTP.inputs)
+def test_toggle_runs_start_from_their_stored_state_and_move_at_the_lead(pin):
+    job = blocks_job()
+    for edge, members in sequential.toggle_states(FLOP, pin).items():
+        for old, levels in members:
+            text, span = sequential.toggle_block(job, "t0", pin, old, levels, 100e-12, LOAD)
+            assert_run_starts_at_rest(job, text, old, dict(levels), pin, 100e-12)
+            assert span == pytest.approx(CONVENTIONS.ramp(100e-12, edge) + sequential.TOGGLE_TAIL)
+
+
+# a made-up flip-flop whose net a stands at the stored level, net b at the other rail and net c half-way between
+NETS = ["a", "b", "c"]
+STATES = sequential.Stored(types.SimpleNamespace(cell=DFRTP)).states
+ONE = STATES.index((1, {"CLK": 0, "D": 0, "RESET_B": 1}))
+ZERO = STATES.index((0, {"CLK": 1, "D": 1, "RESET_B": 1}))
+# the power of state at's operating point is (at + 1) pW and SLOPE watts a siemens of gmin
+SLOPE = 100.0
+# the largest move of a level, in volts
+LIMIT = sequential.MOVE * VDD
+
+
+def captured(waves):
+    """The level that the made-up flip-flop, with its clear active low, stores at the end of its sources."""
+    times = sorted({time for points in waves.values() for time, _ in points})
+
+    def level(pin, time):
+        return [share for at, share in waves[pin] if at <= time][-1]
+
+    stored = 0
+    for before, time in zip(times, times[1:]):
+        if level("RESET_B", time) < 0.5:
+            stored = 0
+        elif level("CLK", before) < 0.5 <= level("CLK", time):
+            stored = round(level("D", before))
+    return stored
+
+
+class Simulator:
+    """ngspice on the made-up flip-flop in each variant's session folder. A setting run stores what its clock captures,
+    and setcirc chooses the circuits that source loaded, numbered from the newest. A circuit stands at its nodesets with
+    Q at net a. wrong maps (variant, name) to a value that replaces a printed one, or to None that leaves it out."""
+
+    def __init__(self, sessions):
+        self.sessions = sessions
+        self.circuits = {variant: ["deck.sp"] for variant in sessions}
+        self.wrong = {}
+
+    def __call__(self, variant, text):
+        folder = self.sessions[variant].folder
+        values, waves, lets, gmin = {}, {}, {}, 1e-12
+        for line in text.splitlines():
+            if line.startswith("alter"):
+                waves |= sources(line)
+            elif match := re.match(r"meas tran (s\d+)_stored ", line):
+                values[f"{match[1]}_stored"] = captured(waves) * VDD
+            elif match := re.match(r"meas tran (s\d+_net\d+) find v\(xdut\.(\w+)\)", line):
+                stored = captured(waves)
+                values[match[1]] = {"a": stored, "b": 1 - stored, "c": 0.5}[match[2]] * VDD
+            elif match := re.match(r"source (\S+)$", line):
+                self.circuits[variant].append(match[1])
+            elif match := re.match(r"setcirc (\d+)$", line):
+                circuit = self.circuits[variant][-int(match[1])]
+                deck = (folder / circuit).read_text()
+                nodes = {net: float(value) for net, value in re.findall(r"(?m)^\.nodeset v\(xdut\.(\w+)\)=(\S+)$", deck)}
+            elif match := re.match(r"option gmin=(\S+)", line):
+                gmin = float(match[1])
+            elif match := re.match(r"let (\w+) = v\((?:xdut\.)?(\w+)\)$", line):
+                lets[match[1]] = nodes["a" if match[2] == "q" else match[2]]
+            elif match := re.match(r"let (\w+_power) = ", line):
+                lets[match[1]] = (int(re.fullmatch(r"state(\d+)\.sp", circuit)[1]) + 1) * 1e-12 + SLOPE * gmin
+            elif match := re.match(r"print (\w+)$", line):
+                values[match[1]] = lets[match[1]]
+        for (where, name), value in self.wrong.items():
+            if where == variant and name in values:
+                values[name] = value
+        return {name: value for name, value in values.items() if value is not None}
+
+
+def stored_job(tmp_path, deck=DECK):
+    sessions = {}
+    for variant in ("nominal", "mulu0"):
+        folder = tmp_path / variant
+        folder.mkdir()
+        (folder / "deck.sp").write_text(deck)
+        sessions[variant] = types.SimpleNamespace(folder=folder)
+    job = types.SimpleNamespace(cell=DFRTP, conventions=CONVENTIONS, settings=KIT.grid, vdd=VDD, nets=NETS, steps=characterise.STEPS,
+                                transients=0, spent={}, sessions=sessions, simulator=Simulator(sessions))
+    job.send = lambda text: {variant: job.simulator(variant, text) for variant in sessions}
+    job.send_each = lambda texts: {variant: job.simulator(variant, text) for variant, text in texts.items()}
+    return job
+
+
+def test_prepare_writes_and_loads_a_circuit_of_every_state(tmp_path):
+    job = stored_job(tmp_path)
+    stored = sequential.Stored(job).prepare()
+    assert len(stored.states) == 12
+    assert job.transients == job.spent["stored states"] == 12
+    for variant, session in job.sessions.items():
+        assert job.simulator.circuits[variant] == ["deck.sp"] + [f"state{at}.sp" for at in range(12)]
+        for at, (old, levels) in enumerate(stored.states):
+            lines = (session.folder / f"state{at}.sp").read_text().splitlines()
+            assert [line for line in lines if line.startswith("v")] == ["vvpwr vpwr 0 1.8", "vvgnd vgnd 0 0"] + [
+                f"v{pin.lower()} {pin.lower()} 0 pwl(0 {level * VDD:g} 1 {level * VDD:g})" for pin, level in levels.items()]
+            assert lines[-4:] == [f".nodeset v(xdut.a)={old * VDD:g}", f".nodeset v(xdut.b)={(1 - old) * VDD:g}", ".nodeset v(xdut.c)=0.9",
+                                  ".end"]
+            assert stored.circuit(old, levels) == f"setcirc {12 - at}"
+
+
+def test_circuits_are_numbered_from_the_newest(tmp_path):
+    stored = sequential.Stored(stored_job(tmp_path))
+    stored.states = stored.states[:3]
+    with pytest.raises(Failure, match="no circuit stores 0 with CLK 0, D 0, RESET_B 0"):
+        stored.circuit(0, {"CLK": 0, "D": 0, "RESET_B": 0})
+    stored.prepare()
+    assert [stored.circuit(old, levels) for old, levels in stored.states] == ["setcirc 3", "setcirc 2", "setcirc 1"]
+    with pytest.raises(Failure, match="no circuit stores 0 with CLK 0, D 1, RESET_B 0"):
+        stored.circuit(*STATES[3])
+    with pytest.raises(Failure, match="no circuit stores 1 with CLK 0, D 0, RESET_B 0"):
+        stored.circuit(1, {"CLK": 0, "D": 0, "RESET_B": 0})
+
+
+SETTING = "the setting run of state {} did not store its level"
+CIRCUIT = "the circuit of state {} does not store its level"
+STANDS = "at the operating point of state {} net {} stands at"
+NO_NET = "the setting run of stored state {} gave no voltage of net {}"
+RAILED = sequential.RAILED * VDD
+
+
+@pytest.mark.parametrize("wrong, message", [
+    ({f"s{ONE}_stored": VDD - LIMIT + 1e-6}, None),
+    ({f"s{ONE}_stored": VDD - LIMIT - 1e-6}, SETTING.format("!CLK&!D&RESET_B&Q")),
+    ({f"s{ZERO}_stored": LIMIT - 1e-6}, None),
+    ({f"s{ZERO}_stored": LIMIT + 1e-6}, SETTING.format("CLK&D&RESET_B&!Q")),
+    ({f"s{ZERO}_stored": None}, SETTING.format("CLK&D&RESET_B&!Q")),
+    ({f"s{ZERO}_stored": math.nan}, SETTING.format("CLK&D&RESET_B&!Q")),
+    ({f"c{ONE}_stored": VDD - LIMIT + 1e-6}, None),
+    ({f"c{ONE}_stored": VDD - LIMIT - 1e-6}, CIRCUIT.format("!CLK&!D&RESET_B&Q")),
+    ({f"c{ZERO}_stored": LIMIT - 1e-6}, None),
+    ({f"c{ZERO}_stored": LIMIT + 1e-6}, CIRCUIT.format("CLK&D&RESET_B&!Q")),
+    ({f"c{ZERO}_stored": None}, CIRCUIT.format("CLK&D&RESET_B&!Q")),
+    # net b stands at the rail that Q does not, net c half-way between
+    ({f"c{ONE}_net1": LIMIT - 1e-6}, None),
+    ({f"c{ONE}_net1": LIMIT + 1e-6}, STANDS.format("!CLK&!D&RESET_B&Q", "b")),
+    ({f"c{ZERO}_net1": VDD - LIMIT + 1e-6}, None),
+    ({f"c{ZERO}_net1": VDD - LIMIT - 1e-6}, STANDS.format("CLK&D&RESET_B&!Q", "b")),
+    ({f"s{ZERO}_net1": VDD - RAILED + 1e-6, f"c{ZERO}_net1": VDD - RAILED - LIMIT - 1e-6}, STANDS.format("CLK&D&RESET_B&!Q", "b")),
+    ({f"s{ZERO}_net1": VDD - RAILED - 1e-6, f"c{ZERO}_net1": VDD / 2}, None),
+    # a net that an edge kicked below ground, as dfrtp_1's a_639_47# at 100 C, creeps back and is not compared
+    ({f"s{ZERO}_net1": -0.179, f"c{ZERO}_net1": 0.037}, None),
+    ({f"c{ZERO}_net2": 0.1}, None),
+    ({f"c{ONE}_net2": 1.7}, None),
+    ({f"c{ZERO}_net2": None}, STANDS.format("CLK&D&RESET_B&!Q", "c")),
+    ({f"c{ZERO}_net2": math.nan}, STANDS.format("CLK&D&RESET_B&!Q", "c")),
+    ({f"s{ZERO}_net2": None}, NO_NET.format(ZERO, "c")),
+    ({f"s{ZERO}_net0": math.inf}, NO_NET.format(ZERO, "a")),
+])
+def test_prepare_checks_each_setting_run_and_operating_point(tmp_path, wrong, message):
+    job = stored_job(tmp_path)
+    job.simulator.wrong = {("mulu0", name): value for name, value in wrong.items()}
+    if message is None:
+        sequential.Stored(job).prepare()
+        return
+    with pytest.raises(Failure, match=re.escape(message)):
+        sequential.Stored(job).prepare()
+
+
+def test_prepare_fails_where_the_operating_point_gives_q_as_nan(tmp_path):
+    job = stored_job(tmp_path)
+    job.simulator.wrong = {("mulu0", f"c{ZERO}_stored"): math.nan}
+    with pytest.raises(Failure, match=re.escape(CIRCUIT.format("CLK&D&RESET_B&!Q"))):
+        sequential.Stored(job).prepare()
+
+
+@pytest.mark.parametrize("deck, message", [
+    (DECK.replace("vd d 0 pwl(0 0 1 0)\n", ""), "holds the source line 'vd d 0 pwl(0 0 1 0)' 0 times, not once"),
+    (DECK.replace("vd d 0 pwl(0 0 1 0)\n", "vd d 0 pwl(0 0 1 0)\n" * 2), "holds the source line 'vd d 0 pwl(0 0 1 0)' 2 times, not once"),
+])
+def test_prepare_fails_on_a_deck_without_one_source_line_for_each_input(tmp_path, deck, message):
+    with pytest.raises(Failure, match=re.escape(message)):
+        sequential.Stored(stored_job(tmp_path, deck)).prepare()
+
+
+def test_prepare_fails_on_a_deck_without_an_end(tmp_path):
+    with pytest.raises(Failure):
+        sequential.Stored(stored_job(tmp_path, DECK.replace(".end\n", ""))).prepare()
+
+
+def test_leakage_of_each_state_is_its_power_taken_to_zero_gmin(tmp_path):
+    job = stored_job(tmp_path)
+    found = sequential.Stored(job).prepare().leakage()
+    for variant in job.sessions:
+        assert [entry["power"] for entry in found[variant]] == pytest.approx([(at + 1) * 1e-12 for at in range(12)], rel=1e-9)
+        assert [entry["when"] for entry in found[variant]][ONE] == "!CLK&!D&RESET_B&Q"
+
+
+LOST = "the operating point of state {} lost its stored level"
+NO_FIGURE = "no leakage figure for state {}"
+
+
+@pytest.mark.parametrize("step", range(len(sequential.GMINS)))
+@pytest.mark.parametrize("key, value, message", [
+    (f"l{ONE}_{{}}_stored", VDD - LIMIT + 1e-6, None),
+    (f"l{ONE}_{{}}_stored", VDD - LIMIT - 1e-6, LOST.format("!CLK&!D&RESET_B&Q")),
+    (f"l{ZERO}_{{}}_stored", LIMIT - 1e-6, None),
+    (f"l{ZERO}_{{}}_stored", LIMIT + 1e-6, LOST.format("CLK&D&RESET_B&!Q")),
+    (f"l{ZERO}_{{}}_stored", None, NO_FIGURE.format("CLK&D&RESET_B&!Q")),
+    (f"l{ZERO}_{{}}_power", None, NO_FIGURE.format("CLK&D&RESET_B&!Q")),
+    (f"l{ZERO}_{{}}_power", math.nan, NO_FIGURE.format("CLK&D&RESET_B&!Q")),
+])
+def test_leakage_fails_where_an_operating_point_loses_its_level_or_its_figure(tmp_path, step, key, value, message):
+    job = stored_job(tmp_path)
+    stored = sequential.Stored(job).prepare()
+    job.simulator.wrong = {("mulu0", key.format(step)): value}
+    if message is None:
+        assert stored.leakage()["mulu0"][ONE]["power"] == pytest.approx((ONE + 1) * 1e-12, rel=1e-9)
+        return
+    with pytest.raises(Failure, match=re.escape(f"dfrtp_1 mulu0: {message}")):
+        stored.leakage()
+
+
+@pytest.mark.parametrize("conductances, powers", [((1e-14, 1e-13), (2.1e-12, 3e-12)), ((1e-13, 1e-14), (3e-12, 2.1e-12))])
+def test_extrapolated_is_the_power_at_zero_on_the_line_through_both_points(conductances, powers):
+    assert sequential.extrapolated(conductances, powers) == pytest.approx(2e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("conductances, powers", [((1e-14,), (2.1e-12,)), ((1e-14, 1e-14), (2.1e-12, 3e-12))])
+def test_extrapolated_fails_without_two_distinct_conductances(conductances, powers):
+    with pytest.raises(Failure):
+        sequential.extrapolated(conductances, powers)
+
+
+@pytest.mark.flow
+def test_setup_of_dfrtp_1_passes_a_nanosecond_early_and_fails_a_nanosecond_late(tmp_path):
+    library = KIT.library("hd")
+    corner = kits.corners("hd")["tt_025"]
+    netlist = BUILD / "netlists" / "hd" / "nominal" / f"{library.full('dfrtp_1')}.spice"
+    assert netlist.is_file(), f"{netlist} is missing; the flow tests read what the build wrote"
+    ports = characterise.subckt_ports(netlist, library.full("dfrtp_1"))
+    deck = characterise.cell_deck(library, DFRTP, "nominal", corner, netlist, ports)
+    fastest = KIT.grid["fastest_ns"] * 1e-9
+
+    nets = characterise.internal_nets(netlist, library.full("dfrtp_1"), ports)
+
+    with spice.Session(tmp_path / "run", deck) as session:
+        job = characterise.Job(session, DFRTP, conventions.read(library), corner, KIT.grid, kits.arc_bound("hd"), nets=nets)
+        job.stored = sequential.Stored(job).prepare()
+        found = {}
+        for at, separation in enumerate((1e-9, -1e-9)):
+            run = sequential.Run(job, SETUP_RISE, separation, fastest, fastest)
+            stop = run.last + sequential.TAIL * 1e-9
+            text = sequential.constraint_block(job, f"k{at}", run, KIT.grid["lightest_pf"] * 1e-12, stop, sequential.STEP)
+            found[separation] = sequential.verdict(job, SETUP_RISE, f"k{at}", job.send(text)["nominal"], None, run.timed)
+
+    assert job.transients == len(job.stored.states) == 12
+    assert found[1e-9][0] and 50e-12 < found[1e-9][1] < 1e-9
+    assert found[-1e-9] == (False, None)

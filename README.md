@@ -2,7 +2,7 @@
 
 mostrain is a study kit for reliability and library engineers who must decide how layout-dependent device shifts go into cell timing. It measures every gate finger of sky130 hd and hdll cells in KLayout, derates PMOS current with one declared model, realises the derate in ngspice 45 through three per-instance hooks, writes NLDM Liberty per hook at -40, 25, 100 and 125 C, and times paths through OpenSTA and ngspice.
 
-This release carries inv_8, xnor2_1, a2bb2oi_1, mux2i_1 and the three-state einvp_2 of both libraries from the kit GDS to Liberty at the four corners, nominal and under each of the three hooks. The fingers of all twelve cells are measured, extracted, joined to their devices, derated and calibrated, and their hooked netlists are written. Everything not built yet stands in `signoff/pending`, one row each.
+This release carries inv_8, xnor2_1, a2bb2oi_1, mux2i_1, the three-state einvp_2 and the flip-flop dfrtp_1 of both libraries from the kit GDS to Liberty at the four corners, nominal and under each of the three hooks. The fingers of all twelve cells are measured, extracted, joined to their devices, derated and calibrated, and their hooked netlists are written. Everything not built yet stands in `signoff/pending`, one row each.
 
 ## Fresh machine
 
@@ -43,6 +43,7 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | characterise | `mostrain characterise` | `build/tables/LIB/HOOK/CORNER/CELL.json`; one job per library, cell and corner runs nominal and its hooks side by side on shared index values |
 | liberty | `mostrain liberty` | `build/lib/LIB/HOOK/mostrain_LIB_HOOK__CORNER.lib` |
 | disable | `mostrain disable` | `build/checks/disable.json` and `.md`; fails when a three-state disable table misses a direct run or the output's capacitance with the driver off misses a second simulation |
+| constraints | `mostrain constraints` | `build/constraints/LIB/HOOK.json`; fails when a flip-flop's setup or hold entry misses a sweep of the separation in a second simulation |
 | playback | `mostrain playback` | `build/checks/playback/LIB.json`; fails when a hooked finger misses its derate |
 | capacitance | `mostrain capacitance` | `build/checks/capacitance.json` and `.md`; fails when idmult or the replica carries capacitance |
 | stress | `mostrain stress` | `build/checks/stress_cards.json` and `.md`, the LOD and well-proximity parameters of each model bin in use and the terms active in the cells as extracted; fails when a model file, netlist or parameter cannot be read, or when the second reading of one bin differs from ngspice |
@@ -59,8 +60,8 @@ The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, and `-
 
 | configuration | judges | run by |
 |---|---|---|
-| `signoff/hd.toml`, `signoff/hdll.toml` | the nominal libraries of all six cells, with the disable check's planted faults | `make signoff`, which then writes `build/report/cells.md` |
-| `signoff/ci_hd.toml` | the CI sample of hd, all six cells, with the disable check's planted faults | `make check` |
+| `signoff/hd.toml`, `signoff/hdll.toml` | the nominal libraries of all six cells, with the planted faults of the disable and constraint checks | `make signoff`, which then writes `build/report/cells.md` |
+| `signoff/ci_hd.toml` | the CI sample of hd, all six cells, with the planted faults of the disable and constraint checks | `make check` |
 | `signoff/ci_hdll.toml` | the CI sample of hdll, inv_8 and xnor2_1 | `make check` |
 | `signoff/hd_hooked.toml`, `signoff/hdll_hooked.toml`, with `-D hook=mulu0`, `delvto` or `idmult` | the hooked libraries of all six cells, with the planted faults | `make signoff` |
 | `signoff/ci_hdll_hooked.toml`, with `-D hook=...` | the hooked CI sample, inv_8 and xnor2_1 of hdll, with the three planted faults | `make check` |
