@@ -153,7 +153,7 @@ A clear's side states differ in the clock level alone, since the data pin cannot
 constraint                       a run passes when
 ================================ ==========================================================================================
 ``setup_rising`` of D            Q crosses its output threshold toward the new level within 10 % of the settled clock-to-Q delay and ends within 10 % of the swing from the new rail, D crossing its input threshold the separation before CLK
-``hold_rising`` of D             Q never moves more than 10 % of the swing from the level it stored, D crossing its input threshold the separation after CLK
+``hold_rising`` of D             D crossing its input threshold the separation after CLK, Q never moves more than 10 % of the swing where it stored the level that D leaves, and reaches that level as for setup where it stored the other; the table holds the larger answer
 ``recovery_rising`` of RESET_B   as setup, with RESET_B letting go of the clear the separation before CLK and D high
 ``removal_rising`` of RESET_B    as hold, with RESET_B letting go of the clear the separation after CLK and D high
 ``min_pulse_width`` of CLK       Q reaches the new level as for setup, timed from the clock's rising edge, after a high pulse (``rise_constraint``) or a low pulse (``fall_constraint``) of the given width between its two threshold crossings

@@ -200,7 +200,11 @@ def shapes(flop):
     for edge, old in (("rise", 0), ("fall", 1)):
         base = {flop.clock: 0, flop.clear: idle, flop.data: old}
         add(SETUP, flop.data, flop.clock, edge, old, base, True)
+        # A hold is taken with the output standing at the level that the clock captures, which it must keep, and from
+        # the other level, to which it must move as a setup's does. The second needs the later edge, because the slave
+        # latch is written from a master that the data pin's edge has begun to move.
         add(HOLD, flop.data, flop.clock, edge, old, base, False)
+        add(HOLD, flop.data, flop.clock, edge, 1 - old, base, True)
     release = "rise" if clearing == 0 else "fall"
     cleared = {flop.clock: 0, flop.clear: clearing, flop.data: 1}
     add(RECOVERY, flop.clear, flop.clock, release, 0, cleared, True)

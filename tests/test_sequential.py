@@ -232,7 +232,8 @@ def test_verdict_without_a_level_fails(shape, key, value):
 class Flop:
     """The control text of constraint runs answered as ngspice would on a flip-flop that starts from the circuit of its
     stored state, takes the new level where the data pin or the clear's release leads the clock by the setup or recovery
-    separation, keeps the old one where it follows by the hold or removal separation, and stands half-way between. A
+    separation, takes the level that the data pin leaves, or stays cleared, where it follows by the hold or removal
+    separation, and stands half-way between. A
     pulse at least as wide as its side state's width makes the new level. At a step finer than sequential.STEP every
     separation and width grows by shift."""
 
@@ -260,7 +261,13 @@ class Flop:
             reach, keep = (SETUP, HOLD) if pin == "D" else (RECOVERY, REMOVAL)
             [(timed, _)], [(other, edge)] = moved["CLK"], moved[pin]
             lead = timed - other
-            new = 1 if lead >= self.true[(reach, pin, edge)] + shift else 0 if -lead >= self.true[(keep, pin, edge)] + shift else 0.5
+            # the clock captures the level that the pin moves to, or the one it leaves, or neither
+            before = levels[pin] if pin == "D" else 1
+            after = 1 - levels[pin] if pin == "D" else 1
+            if pin == "RESET_B":
+                before = 0
+            captured = after if lead >= self.true[(reach, pin, edge)] + shift else before if -lead >= self.true[(keep, pin, edge)] + shift else None
+            new = 0.5 if captured is None else float(captured != old)
         else:
             pin = "CLK" if moved["CLK"] else "RESET_B"
             found = moved[pin]
