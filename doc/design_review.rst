@@ -162,7 +162,7 @@ The CI run of the four combinational cells took 74 minutes on two cores, and the
    * - RB3
      - dfrtp_1 lost its own step study, and a step chosen on the combinational cells would fail its own bisection check.
      - dfrtp_1's step is chosen by its own figure, the bisection answers at the corners of its 3 by 3 tables against a fine reference.
-     - Not built. dfrtp_1 and its study stand on ``signoff/pending`` (``mostrain:arcs:sequential``).
+     - ``python -m mostrain.sequential_study`` bisected the corner entries of every constraint table of hd dfrtp_1 at tt_025 under four settings against a reference at a largest step of 1 ps and reltol 1e-6 (``reports/sequential_step_hd_tt_025.md``, run on the code of commit 16cc5ab, whose holds were taken from one stored level). A largest step of 100 ps with the deck's reltol of 1e-5 kept all 36 answers within the last interval, 0.244 ps, and so did 20 ps, while 50 ps with reltol 1e-4 missed one by 0.73 ps. The constraint runs take 100 ps, and the ends of one entry of every table are run again at 10 ps in every job, which fails when a verdict changes (``doc/method.rst``, Sequential cells). The same study of hdll stopped where the reference run at reltol 1e-6 found its time step too small, so only hd has one. Since runs start from the operating point of a stored state, a run costs about 0.22 s, and the budget of dfrtp_1 follows from the measured jobs in ``reports/timing.md``.
    * - RB4
      - F3 was caught on the arc by 0.154 % past a 1 % bound, so a small change of options or grid could hide it.
      - The labelled-arc bound is 0.4 %.

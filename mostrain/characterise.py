@@ -463,10 +463,10 @@ class Job:
         result per variant."""
         if not (checks or fixed):
             raise Failure("index values can only be placed with their checks")
-        if self.cell.ff:
-            self.stored = sequential.Stored(self).prepare()
         if entries and checks:
             raise Failure("a table of some entries alone has no centre and edge checks")
+        if self.cell.ff:
+            self.stored = sequential.Stored(self).prepare()
         kept = {variant: {} for variant in self.variants}
         findings = {variant: [] for variant in self.variants}
         grids, wanted, maximum = {}, {}, {variant: {} for variant in self.variants}
@@ -476,7 +476,7 @@ class Job:
                 heaviest = self.heaviest(output)
                 first = (grid.geometric(self.settings["fastest_ns"] * 1e-9, self.settings["max_transition_ns"] * 1e-9, int(self.settings["slews"])),
                          grid.geometric(self.settings["lightest_pf"] * 1e-12, heaviest, int(self.settings["loads"])))
-            for pin, edge in [(pin, edge) for (_, pin) in self.pins() if _ == output for edge in self.edges(output, pin)]:
+            for pin, edge in [(pin, edge) for (driven, pin) in self.pins() if driven == output for edge in self.edges(output, pin)]:
                 key = (output, pin, edge)
                 if fixed:
                     if key not in fixed:

@@ -1,4 +1,5 @@
 import concurrent.futures
+import dataclasses
 import json
 import math
 import re
@@ -6,25 +7,27 @@ import shutil
 from pathlib import Path
 
 from mostrain import characterise, conventions, files, liberty, sequential, spice, states
-from mostrain.disable import LOAD_UNITS, TIME_UNITS, one, text
+from mostrain.disable import LOAD_UNITS, TIME_UNITS, one, text, written
 from mostrain.errors import Failure
 
 TABLES = (sequential.SETUP, sequential.HOLD)
 CORNER = "tt_025"
-# The sweep runs the separations from REACH before the table's value to REACH after it, SPACING apart, and the settled
-# clock-to-Q delay is that of one run whose data pin leads the clock by SETTLED.
+# The sweep runs the separations from REACH before the table's value to REACH after it, SPACING apart. The settled
+# clock-to-Q delay of a member that moves Q is that of one run whose data pin leads the clock by SETTLED for a setup and
+# follows it by SETTLED for a hold.
 REACH = 5e-12
 SPACING = 0.5e-12
 SETTLED = 2e-9
 # A right table and a right sweep can be apart by the sweep's spacing and the bisection's last interval, no more.
 BOUND = SPACING + (sequential.BRACKET[1] - sequential.BRACKET[0]) / 2 ** sequential.HALVINGS
 # The runs take a largest time step of their own rather than the bisection's, so that the sweep does not repeat its
-# numerics. Each runs TAIL settled delays past its last edge, and the settled run SETTLED_TAIL.
+# numerics. Each runs TAIL times the table's longest settled delay past its last edge, and a settled run SETTLED_TAIL.
 TIME_STEP = 1e-12
 TAIL = 3
 SETTLED_TAIL = 2e-9
 # the placed and the simulated crossings of an input agree to rounding on a straight ramp
 PLACED = 1e-15
+PASSES = "every run passes"
 
 
 def time_unit(library, where):
@@ -65,18 +68,8 @@ def middle_entry(group, library, time, where):
 
 def read_cell(path, full, data, clock):
     """The rise_constraint of the setup and the hold of the data pin at the middle entry, and the stated load or None."""
-    from liberty.parser import parse_liberty
-
-    try:
-        content = Path(path).read_text()
-    except FileNotFoundError:
-        raise Failure(f"{path} is missing; run mostrain liberty first") from None
-    try:
-        library = parse_liberty(content)
-    except Exception as error:
-        raise Failure(f"{path} cannot be read as Liberty ({type(error).__name__}: {error})") from None
+    content, library, cell = written(path, full)
     time = time_unit(library, str(path))
-    cell = one([group for group in library.get_groups("cell") if text(group.args[0]) == full], f"cell {full}", str(path))
     pin = one([group for group in cell.get_groups("pin") if text(group.args[0]) == data], f"pin {data}", f"{path} {full}")
     where = f"{path} {full} pin {data}"
     found = {}
@@ -89,6 +82,30 @@ def read_cell(path, full, data, clock):
     return found, stated_load(content)
 
 
+@dataclasses.dataclass(frozen=True)
+class Member:
+    """The runs of a table from one stored level, and whether a passing run moves Q to the other level as a setup's does
+    or keeps Q where it stood."""
+
+    timing_type: str
+    stored: int
+    reaches: bool
+
+    @property
+    def new(self):
+        return 1 - self.stored
+
+    @property
+    def prefix(self):
+        return f"{self.timing_type[0]}{self.stored}"
+
+
+# A setup moves Q from the zero to the one that D takes. A hold from a stored zero keeps the zero that D leaves, and from
+# a stored one moves Q to that zero. The table holds the larger answer (doc/method.rst, Sequential cells).
+MEMBERS = {sequential.SETUP: (Member(sequential.SETUP, 0, True),),
+           sequential.HOLD: (Member(sequential.HOLD, 0, False), Member(sequential.HOLD, 1, True))}
+
+
 class Sweep:
     """The runs of a flip-flop's data pin against its clock, in a session that answers control text with {name: value}."""
 
@@ -99,18 +116,20 @@ class Sweep:
     def ramp(self, slew):
         return self.conventions.ramp(slew, "rise")
 
-    def block(self, name, timing_type, separation, clock_slew, data_slew, tail):
+    def block(self, name, member, separation, clock_slew, data_slew, tail):
         """One run of a rising data pin: it leads the clock's rising edge by separation for a setup and follows it by
         separation for a hold, both measured between the input threshold crossings. Edges before the events set the
-        flip-flop to store the zero that the data pin leaves, a route to the stored state of its own."""
+        flip-flop to store the member's level with the data pin at zero, a route to the stored state of its own. Q's
+        crossing is its last one toward the other level."""
         flop, vdd = self.flop, self.vdd
         _, idle = flop.idle()
-        stimulus = sequential.Stimulus(flop, self.conventions, self.fastest).setting(0, {flop.clock: 0, flop.data: 0, flop.clear: idle})
+        stimulus = sequential.Stimulus(flop, self.conventions, self.fastest).setting(member.stored,
+                                                                                     {flop.clock: 0, flop.data: 0, flop.clear: idle})
         points = {pin: list(wave.points) for pin, wave in stimulus.waves.items()}
 
         # crossings with the clock's at zero, then the earlier start moved to the beginning of the events
         share = self.conventions.input_threshold["rise"]
-        data = -separation if timing_type == sequential.SETUP else separation
+        data = -separation if member.timing_type == sequential.SETUP else separation
         starts = {flop.clock: -share * self.ramp(clock_slew), flop.data: data - share * self.ramp(data_slew)}
         shift = self.begin - min(starts.values())
         for pin, slew in ((flop.clock, clock_slew), (flop.data, data_slew)):
@@ -122,28 +141,30 @@ class Sweep:
         stop = last + tail
         output = flop.output.lower()
         threshold = self.conventions.input_threshold["rise"] * vdd
+        toward = "rise" if member.new else "fall"
         lines = [f"alter @v{pin.lower()}[pwl] = [ {' '.join(f'{at:.9g} {level * vdd:.6g}' for at, level in wave + [(1.0, wave[-1][1])])} ]"
                  for pin, wave in points.items()]
         lines += [f"alter c{output} = {self.load:.6g}", f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g}",
                   f"meas tran {name}_clock when v({flop.clock.lower()})={threshold:.6g} rise=1 td={self.begin:.6g}",
                   f"meas tran {name}_data when v({flop.data.lower()})={threshold:.6g} rise=1 td={self.begin:.6g}",
-                  f"meas tran {name}_reached when v({output})={self.conventions.output_threshold['rise'] * vdd:.6g} rise=LAST",
+                  f"meas tran {name}_reached when v({output})={self.conventions.output_threshold[toward] * vdd:.6g} {toward}=LAST",
                   f"meas tran {name}_high max v({output}) from={self.begin:.6g} to={stop:.6g}",
                   f"meas tran {name}_low min v({output}) from={self.begin:.6g} to={stop:.6g}",
                   f"meas tran {name}_before find v({output}) at={self.begin:.6g}",
                   f"meas tran {name}_final find v({output}) at={stop - TIME_STEP / 2:.6g}", "destroy all"]
         return "\n".join(lines), shift, shift + data
 
-    def figures(self, name, values, clock, data):
-        """The output's figures of one run and the delay from the clock's crossing to the output's last rising crossing.
-        The output must store the zero before the events, and the simulated crossings of both inputs must be the placed
-        ones."""
+    def figures(self, name, member, values, clock, data):
+        """The output's figures of one run and the delay from the clock's crossing to the output's last crossing toward
+        the other level. The output must stand at the stored level before the events, and the simulated crossings of both
+        inputs must be the placed ones."""
         found = {key: values.get(f"{name}_{key}") for key in ("clock", "data", "before", "high", "low", "final")}
         missing = [key for key, value in found.items() if value is None or not math.isfinite(value)]
         if missing:
             raise Failure(f"run {name}: ngspice gave no {', '.join(missing)} figure")
-        if abs(found["before"]) > sequential.MOVE * self.vdd:
-            raise Failure(f"run {name}: the output stood at {found['before']:.4g} V before the events, so the setting stored no zero")
+        if abs(found["before"] - member.stored * self.vdd) > sequential.MOVE * self.vdd:
+            raise Failure(f"run {name}: the output stood at {found['before']:.4g} V before the events, so the setting did not store "
+                          f"{member.stored}")
         for key, placed in (("clock", clock), ("data", data)):
             if abs(found[key] - placed) > PLACED:
                 raise Failure(f"run {name}: the {key} pin crossed its threshold at {found[key]:.6g} s, not at the placed {placed:.6g} s")
@@ -151,37 +172,41 @@ class Sweep:
         found["delay"] = reached - found["clock"] if reached is not None and math.isfinite(reached) and reached > found["clock"] else None
         return found
 
-    def judge(self, timing_type, found, settled):
-        """A setup passes when the output reaches the new level within the push-out of the settled delay and ends within
-        the move of the new rail, a hold when the output never moves past the move from the old level."""
+    def judge(self, member, found, settled):
+        """A run that reaches passes when the output crosses toward the other level within the push-out of the settled
+        delay and ends within the move of that rail, one that keeps when the output never moves past the move from the
+        stored level."""
         vdd = self.vdd
-        # the old level is zero
-        if timing_type == sequential.HOLD:
-            return max(abs(found["high"]), abs(found["low"])) <= sequential.MOVE * vdd
+        if not member.reaches:
+            return max(abs(found["high"] - member.stored * vdd), abs(found["low"] - member.stored * vdd)) <= sequential.MOVE * vdd
         return (found["delay"] is not None and found["delay"] <= (1 + sequential.PUSH_OUT) * settled
-                and abs(found["final"] - vdd) <= sequential.MOVE * vdd)
+                and abs(found["final"] - member.new * vdd) <= sequential.MOVE * vdd)
 
-    def settled(self, clock_slew, data_slew):
-        """The clock-to-Q delay of a setup run whose data pin leads by SETTLED."""
-        block, clock, data = self.block("settled", sequential.SETUP, SETTLED, clock_slew, data_slew, SETTLED_TAIL)
-        found = self.figures("settled", self.send(block), clock, data)
-        if found["delay"] is None or abs(found["final"] - self.vdd) > sequential.MOVE * self.vdd:
-            raise Failure(f"the run whose data pin leads the clock by {SETTLED * 1e9:g} ns did not store the new level")
+    def settled(self, member, clock_slew, data_slew):
+        """The clock-to-Q delay of a member's run whose data pin leads the clock by SETTLED for a setup and follows it by
+        SETTLED for a hold, the passing end of the bisection's bracket."""
+        name = f"{member.prefix}_settled"
+        block, clock, data = self.block(name, member, SETTLED, clock_slew, data_slew, SETTLED_TAIL)
+        found = self.figures(name, member, self.send(block), clock, data)
+        if found["delay"] is None or abs(found["final"] - member.new * self.vdd) > sequential.MOVE * self.vdd:
+            moves = "leads" if member.timing_type == sequential.SETUP else "follows"
+            raise Failure(f"run {name}: the {member.timing_type} run whose data pin {moves} the clock by {SETTLED * 1e9:g} ns did not "
+                          f"store {member.new}")
         return found["delay"]
 
-    def run(self, timing_type, table, clock_slew, data_slew, settled):
+    def run(self, member, table, clock_slew, data_slew, settled, tail):
         """The separations around a table value, each with its verdict and delay."""
         separations = [table - REACH + at * SPACING for at in range(round(2 * REACH / SPACING) + 1)]
         blocks, placed = [], []
         for at, separation in enumerate(separations):
-            block, clock, data = self.block(f"{timing_type[0]}{at}", timing_type, separation, clock_slew, data_slew, TAIL * settled)
+            block, clock, data = self.block(f"{member.prefix}_{at}", member, separation, clock_slew, data_slew, tail)
             blocks.append(block)
             placed.append((clock, data))
         values = self.send("\n".join(blocks))
         sweep = []
         for at, (separation, (clock, data)) in enumerate(zip(separations, placed)):
-            found = self.figures(f"{timing_type[0]}{at}", values, clock, data)
-            sweep.append({"separation": separation, "passed": self.judge(timing_type, found, settled), "delay": found["delay"]})
+            found = self.figures(f"{member.prefix}_{at}", member, values, clock, data)
+            sweep.append({"separation": separation, "passed": self.judge(member, found, settled), "delay": found["delay"]})
         return sweep
 
 
@@ -191,7 +216,7 @@ def answer(sweep):
     ordered = sorted(sweep, key=lambda run: run["separation"])
     verdicts = [run["passed"] for run in ordered]
     if all(verdicts):
-        return None, "every run passes"
+        return None, PASSES
     if not any(verdicts):
         return None, "every run fails"
     changes = sum(before != after for before, after in zip(verdicts, verdicts[1:]))
@@ -203,16 +228,27 @@ def answer(sweep):
     return min(run["separation"] for run in ordered if run["passed"] and run["separation"] > largest), None
 
 
-def judge(table, sweep):
+def swept(member, sweep, settled):
     found, reason = answer(sweep)
-    if found is None:
-        return {"answer": None, "difference": None, "passed": False, "reason": reason}
+    return {"stored": member.stored, "reaches": member.reaches, "settled": settled, "sweep": sweep, "answer": found, "reason": reason}
+
+
+def judge(table, members):
+    """The largest answer of the members against the table. A member whose runs all pass stands below the sweep and
+    adds nothing, and any other member without an answer leaves the item without one."""
+    for member in members:
+        if member["answer"] is None and member["reason"] != PASSES:
+            return {"answer": None, "difference": None, "passed": False, "reason": f"{member['reason']} from Q stored {member['stored']}"}
+    answers = [member["answer"] for member in members if member["answer"] is not None]
+    if not answers:
+        return {"answer": None, "difference": None, "passed": False, "reason": PASSES}
+    found = max(answers)
     return {"answer": found, "difference": table - found, "passed": abs(table - found) <= BOUND, "reason": None}
 
 
 def check(kit, library, cell, hook, corner, build, path=None):
-    """The setup and hold of one flip-flop in one written library, the build's own unless path names another, against a
-    sweep of each around its table value in a session of its own."""
+    """The setup and hold of one flip-flop in one written library, the build's own unless path names another, against
+    sweeps around each table value from each stored level of its definition, in a session of its own."""
     spec = kit.cell(cell)
     flop = states.register(spec)
     full = library.full(cell)
@@ -227,15 +263,15 @@ def check(kit, library, cell, hook, corner, build, path=None):
     try:
         with spice.Session(folder, characterise.variant_deck(library, spec, hook, corner, build)[2]) as session:
             sweep = Sweep(session.send, flop, conventions.read(library), corner.vdd, kit.grid["fastest_ns"] * 1e-9, load)
-            settled = {}
             for timing_type in TABLES:
                 clock_slew, data_slew, table = tables[timing_type]
-                if (clock_slew, data_slew) not in settled:
-                    settled[(clock_slew, data_slew)] = sweep.settled(clock_slew, data_slew)
-                runs = sweep.run(timing_type, table, clock_slew, data_slew, settled[(clock_slew, data_slew)])
+                settled = {member: sweep.settled(member, clock_slew, data_slew) for member in MEMBERS[timing_type] if member.reaches}
+                tail = TAIL * max(settled.values())
+                members = [swept(member, sweep.run(member, table, clock_slew, data_slew, settled.get(member), tail), settled.get(member))
+                           for member in MEMBERS[timing_type]]
                 found["items"].append({"timing_type": timing_type, "pin": flop.data, "related_pin": flop.clock, "edge": "rise",
-                                       "related_slew": clock_slew, "constrained_slew": data_slew, "table": table,
-                                       "settled": settled[(clock_slew, data_slew)], "sweep": runs, **judge(table, runs)})
+                                       "related_slew": clock_slew, "constrained_slew": data_slew, "table": table, "members": members,
+                                       **judge(table, members)})
     except Failure as error:
         raise Failure(f"constraints {library.name} {hook} {corner.name} {cell}: {error}") from None
     return found
@@ -246,29 +282,34 @@ def signed(seconds):
     return f"{round(seconds * 1e12, 3) or 0.0:+.3f}"
 
 
+def outcome(member):
+    if member["answer"] is None:
+        return f"{member['reason']} from Q stored {member['stored']}"
+    return f"the sweep first passes at {member['answer'] * 1e12:.4g} ps from Q stored {member['stored']}"
+
+
 def lines(result):
     said = []
     head = f"constraints {result['library']} {result['hook']} {result['corner']} {result['cell']}"
     for item in result["items"]:
-        sweep = item["sweep"]
+        sweep = item["members"][0]["sweep"]
         where = (f"table {item['table'] * 1e12:.4g} ps, sweep {sweep[0]['separation'] * 1e12:.4g} to {sweep[-1]['separation'] * 1e12:.4g} ps "
                  f"at slews {item['related_slew'] * 1e12:.4g} ps ({item['related_pin']}) and {item['constrained_slew'] * 1e12:.4g} ps "
-                 f"({item['pin']})")
+                 f"({item['pin']}), where {' and '.join(outcome(member) for member in item['members'])}")
         if item["answer"] is None:
-            outcome = f"{where}, which does not cross the criterion once: {item['reason']}"
+            ending = f"{where}, so the item has no answer"
         else:
-            outcome = (f"{where}, which first passes at {item['answer'] * 1e12:.4g} ps; {signed(item['difference'])} ps against "
-                       f"{result['bound'] * 1e12:.3f} ps")
-        said.append(f"{head} {item['timing_type']} {item['pin']} {item['edge']}: {'pass' if item['passed'] else 'fail'}, {outcome}")
+            ending = f"{where}; {signed(item['difference'])} ps against {result['bound'] * 1e12:.3f} ps"
+        said.append(f"{head} {item['timing_type']} {item['pin']} {item['edge']}: {'pass' if item['passed'] else 'fail'}, {ending}")
     return said
 
 
-def change(item):
-    """The last failing and the first passing run where the sweep crosses the criterion once, or None."""
-    if item["answer"] is None:
+def change(member):
+    """The last failing and the first passing run where a member's sweep crosses the criterion once, or None."""
+    if member["answer"] is None:
         return None
-    ordered = sorted(item["sweep"], key=lambda run: run["separation"])
-    at = [run["separation"] for run in ordered].index(item["answer"])
+    ordered = sorted(member["sweep"], key=lambda run: run["separation"])
+    at = [run["separation"] for run in ordered].index(member["answer"])
     return ordered[at - 1], ordered[at]
 
 
@@ -280,32 +321,39 @@ def shown(run):
 
 
 def report(results):
-    """One row per item of every written library: the table value, the sweep's answer, and the two runs on either side
-    of the change of criterion, which can be read against the settled delay."""
+    """One row per stored level of each item of every written library: the table value, the sweep's answer, and the two
+    runs on either side of the change of criterion, which can be read against the settled delay."""
     rows = ["# Constraint check", "",
             f"Written by `mostrain constraints` in the build{files.revision()}. The setup and the hold of each flip-flop's data "
             "pin, rising, are read from every written library at the middle entry of their tables. Each is compared with a "
             f"sweep of the separation from {REACH * 1e12:g} ps below the table value to {REACH * 1e12:g} ps above it, "
-            f"{SPACING * 1e12:g} ps apart, in a session of its own. A setup run passes where Q crosses its output threshold "
-            f"within {1 + sequential.PUSH_OUT:g} times the settled delay, that of a run whose data pin leads by {SETTLED * 1e9:g} ns, "
-            f"and ends within {sequential.MOVE * 100:g} % of the swing from the high rail. A hold run passes where Q never moves "
-            f"more than {sequential.MOVE * 100:g} % of the swing from low. Q's times run from the clock's crossing of its input "
-            "threshold. The sweep's answer "
-            "is its smallest passing separation above its largest failing one, and the table value must lie within "
-            f"{BOUND * 1e12:.3f} ps of it, the sweep's spacing and the bisection's last interval. Every run is in "
-            "build/constraints/LIB/HOOK.json.", "",
-            "| library | hook | corner | cell | item | table | sweep | difference | last failing run | first passing run | settled delay | verdict |",
-            "|---|---|---|---|---|---:|---:|---:|---|---|---:|---|"]
+            f"{SPACING * 1e12:g} ps apart, in a session of its own. A setup run starts from Q stored 0. It passes where Q "
+            f"crosses its output threshold within {1 + sequential.PUSH_OUT:g} times the settled delay, that of a run whose data "
+            f"pin leads by {SETTLED * 1e9:g} ns, and ends within {sequential.MOVE * 100:g} % of the swing from the high rail. A "
+            "hold is run from both stored levels. From Q stored 0 a run passes where Q never moves more than "
+            f"{sequential.MOVE * 100:g} % of the swing. From Q stored 1 the clock must capture the 0 that D leaves, "
+            "and a run passes as a setup's does with Q moving to 0, against the settled delay of a run whose data pin follows "
+            f"by {SETTLED * 1e9:g} ns. Q's times run from the clock's crossing of its input threshold.", "",
+            "Each row is one stored level of an item. Its answer is its smallest passing separation above its largest failing "
+            "one, and its difference is the table value less that answer. The item's answer is the largest of its rows', and a "
+            "stored level whose runs all pass lies below the sweep and adds nothing. The table value must lie within "
+            f"{BOUND * 1e12:.3f} ps of the item's answer, the sweep's spacing and the bisection's last interval, and the "
+            "verdict is the item's. Every run is in build/constraints/LIB/HOOK.json.", "",
+            "| library | hook | corner | cell | item | Q stored | table | sweep | difference | last failing run | first passing run | settled delay | verdict |",
+            "|---|---|---|---|---|---:|---:|---:|---:|---|---|---:|---|"]
     for result in results:
         for item in result["items"]:
-            found = change(item)
-            if found is None:
-                figures = f"none | {item['reason']} | none | none"
-            else:
-                figures = f"{item['answer'] * 1e12:.2f} ps | {signed(item['difference'])} ps | {shown(found[0])} | {shown(found[1])}"
-            rows.append(f"| {result['library']} | {result['hook']} | {result['corner']} | {result['cell']} | "
-                        f"{item['timing_type']} {item['pin']} {item['edge']} | {item['table'] * 1e12:.2f} ps | {figures} | "
-                        f"{item['settled'] * 1e12:.2f} ps | {'pass' if item['passed'] else 'fail'} |")
+            for member in item["members"]:
+                found = change(member)
+                if found is None:
+                    figures = f"none | {member['reason']} | none | none"
+                else:
+                    figures = (f"{member['answer'] * 1e12:.2f} ps | {signed(item['table'] - member['answer'])} ps | "
+                               f"{shown(found[0])} | {shown(found[1])}")
+                settled = "none" if member["settled"] is None else f"{member['settled'] * 1e12:.2f} ps"
+                rows.append(f"| {result['library']} | {result['hook']} | {result['corner']} | {result['cell']} | "
+                            f"{item['timing_type']} {item['pin']} {item['edge']} | {member['stored']} | {item['table'] * 1e12:.2f} ps | "
+                            f"{figures} | {settled} | {'pass' if item['passed'] else 'fail'} |")
     return "\n".join(rows) + "\n"
 
 

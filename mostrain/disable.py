@@ -54,8 +54,8 @@ def one(groups, name, where):
     return groups[0]
 
 
-def read_cell(path, full, output, related):
-    """The disable tables by output edge and the output's capacitances with the driver off, from a written library."""
+def written(path, full):
+    """The text of a written library, its parsed form and the group of one of its cells."""
     from liberty.parser import parse_liberty
 
     try:
@@ -66,8 +66,14 @@ def read_cell(path, full, output, related):
         library = parse_liberty(content)
     except Exception as error:
         raise Failure(f"{path} cannot be read as Liberty ({type(error).__name__}: {error})") from None
-    time, load = units(library, str(path))
     cell = one([group for group in library.get_groups("cell") if text(group.args[0]) == full], f"cell {full}", str(path))
+    return content, library, cell
+
+
+def read_cell(path, full, output, related):
+    """The disable tables by output edge and the output's capacitances with the driver off, from a written library."""
+    _, library, cell = written(path, full)
+    time, load = units(library, str(path))
     where = f"{path} {full} pin {output}"
     pin = one([group for group in cell.get_groups("pin") if text(group.args[0]) == output], f"pin {output}", f"{path} {full}")
     disables = [group for group in pin.get_groups("timing")

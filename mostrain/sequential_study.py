@@ -62,7 +62,8 @@ def judged(results):
 def report(library_name, corner_name, results, path):
     rows, interval = judged(results)
     lines = [f"# Time step of the constraint runs of {CELL}", "",
-             f"Written by `python -m mostrain.sequential_study` for {library_name} {corner_name}, nominal. Generated; do not edit.", "",
+             f"Written by `python -m mostrain.sequential_study`{files.revision()} for {library_name} {corner_name}, nominal. Generated; "
+             "do not edit.", "",
              f"Every constraint table's corner entries (pulse widths at both ends of their axis, each side state) were bisected "
              f"under each setting, {results[0]['runs']} runs a setting. The reference runs at a largest step of "
              f"{REFERENCE[1] * 1e12:g} ps with reltol {REFERENCE[2]:g}. A setting is fit when every answer lies within the "

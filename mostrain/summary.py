@@ -13,6 +13,7 @@ HOOK = "nominal"
 HOOKED = ("mulu0", "delvto", "idmult")
 KIT_CORNERS = ("tt_025", "tt_100")
 KINDS = {"combinational": "", ENABLE: " enable", DISABLE: " disable", RISING_EDGE: " rising_edge", CLEAR: " clear"}
+CONSTRAINT = "_constraint"
 
 
 def job(build, library, corner, full, hook=HOOK):
@@ -54,14 +55,46 @@ def kept_states(arcs, path):
 
 
 def kit_medians(build, library, corner):
-    """The median error against the kit's tables of each cell, from signoff's reference table of the full configuration."""
+    """The median error against the kit's tables of each cell's delays and slews, from signoff's reference table of the
+    full configuration. Constraint rows are left to constraint_errors."""
     path = Path(build, "signoff", library, "models", f"reference.{corner}.csv")
     errors = {}
-    for row in files.table(path, "reference table", ("cell",), ("own_ps", "kit_ps")):
+    for row in files.table(path, "reference table", ("cell", "table"), ("own_ps", "kit_ps")):
+        if row["table"].endswith(CONSTRAINT):
+            continue
         if row["kit_ps"] == 0:
             raise Failure(f"{path}: a kit figure of zero gives no relative error")
         errors.setdefault(row["cell"], []).append(abs(row["own_ps"] - row["kit_ps"]) / abs(row["kit_ps"]) * 100)
     return {cell: statistics.median(values) for cell, values in errors.items()}
+
+
+def constraint_errors(build, library, corner):
+    """Each cell's constraint entries against the kit's tables, from the same reference table, in picoseconds, since a
+    constraint near zero gives no useful relative error: the median and the largest difference, and the entry of the
+    largest."""
+    path = Path(build, "signoff", library, "models", f"reference.{corner}.csv")
+    found = {}
+    for row in files.table(path, "reference table", ("cell", "arc", "timing_type", "table", "index"), ("own_ps", "kit_ps")):
+        if row["table"].endswith(CONSTRAINT):
+            where = f"{row['arc']} {row['timing_type']} {row['table']} {row['index']}"
+            found.setdefault(row["cell"], []).append((row["own_ps"] - row["kit_ps"], where))
+    result = {}
+    for cell, differences in found.items():
+        largest = max(range(len(differences)), key=lambda at: (abs(differences[at][0]), -at))
+        result[cell] = {"entries": len(differences), "median_ps": statistics.median(abs(value) for value, _ in differences),
+                        "largest_ps": differences[largest][0], "where": differences[largest][1]}
+    return result
+
+
+def constraint_median(build, library, corner):
+    """signoff's own median relative error of the library's constraints against the kit's at a corner, in percent."""
+    path = Path(build, "signoff", library, "report.json")
+    try:
+        return float(json.loads(path.read_text())["figures"][f"kit_median_error_{corner}_constraints_pct"])
+    except FileNotFoundError:
+        raise Failure(f"sign-off report {path} is missing; run signoff run signoff/{library}.toml first") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise Failure(f"sign-off report {path} holds no constraint median at {corner} ({error})") from None
 
 
 def arc_errors(build, library):
@@ -108,8 +141,16 @@ def rows(kit, libraries, cells, build, hooked=None):
                     raise Failure(f"the reference table of {library.name} at {corner} holds no entry of {full}")
             hooks = {(hook, corner): job(build, library.name, corner, full, hook)
                      for hook in HOOKED if cell in (hooked or {}).get(library.name, ()) for corner in corners}
-            found.append({"library": library.name, "cell": cell, "jobs": jobs, "hooks": hooks, "error": errors[full],
-                          "medians": {corner: median[full] for corner, median in medians.items()}})
+            row = {"library": library.name, "cell": cell, "jobs": jobs, "hooks": hooks, "error": errors[full],
+                   "medians": {corner: median[full] for corner, median in medians.items()}}
+            if kit.cell(cell).ff:
+                row["constraints"] = {}
+                for corner in medians:
+                    found_errors = constraint_errors(build, library.name, corner)
+                    if full not in found_errors:
+                        raise Failure(f"the reference table of {library.name} at {corner} holds no constraint of {full}")
+                    row["constraints"][corner] = found_errors[full] | {"library_pct": constraint_median(build, library.name, corner)}
+            found.append(row)
     return found
 
 
@@ -129,6 +170,17 @@ def markdown(found, run):
         medians = [f"{row['medians'][corner]:.2f}" if corner in row["medians"] else "no kit table" for corner in KIT_CORNERS]
         lines.append(f"| {row['library']} | {row['cell']} | {' | '.join(medians)} | {percent:.2f} % ({seconds:.2f} ps, {item}) | "
                      f"{min(ratios):.2f} to {max(ratios):.2f} | {time:.0f} s |")
+    constrained = [row for row in found if row.get("constraints")]
+    if constrained:
+        lines += ["", "Constraints against the kit's tables, from the same reference table. `signoff`'s median is its own relative figure "
+                      "over the library's constraints at that corner. The differences are the table less the kit's, in ps, since a "
+                      "constraint near zero gives no useful relative error.", "",
+                  "| library | cell | corner | entries | signoff's median % | median difference | largest difference | at |",
+                  "|---|---|---|---:|---:|---:|---:|---|"]
+        for row in constrained:
+            for corner, one in row["constraints"].items():
+                lines.append(f"| {row['library']} | {row['cell']} | {corner} | {one['entries']} | {one['library_pct']:.2f} | "
+                             f"{one['median_ps']:.1f} ps | {one['largest_ps']:+.1f} ps | {one['where']} |")
     lines += ["", "A job is one corner of a cell, whose session loads the models. The time of a cell is the sum of its four jobs with their loads.", "",
               "The checks are the centres and edge middles that the grid ran, judged on the written table. The largest check is the largest "
               "miss as a share of the arc bound, and off estimate is the largest difference between a check and the miss that second "

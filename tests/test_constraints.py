@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from mostrain import constraints, conventions, liberty, states
+from mostrain import constraints, conventions, liberty, sequential, states
 from mostrain import kit as kits
-from mostrain.constraints import BOUND, SPACING
+from mostrain.constraints import BOUND, MEMBERS, SPACING
 from mostrain.errors import Failure
 from mostrain.sequential import HOLD, SETUP
 
@@ -23,8 +23,11 @@ FULL = "sky130_fd_sc_hd__dfrtp_1"
 FLOP = states.register(DFRTP)
 VDD = 1.8
 DELAY = 340e-12
-# the middle entries of the case library
-TABLE = {SETUP: 76.416e-12, HOLD: -55.1758e-12}
+FALL = 290e-12
+# the middle entries of the case library, and the answer of the hold from a stored zero that lies below its sweep
+TABLE = {SETUP: 76.416e-12, HOLD: -47.6074e-12}
+KEPT = -55.2e-12
+SETUP_MEMBER, KEEPING, FALLING = MEMBERS[SETUP][0], *MEMBERS[HOLD]
 # thresholds away from half the swing and a slew derate of 0.75, so that a ramp is not its slew
 CONVENTIONS = conventions.Conventions(
     source="made up", time=1e-9, capacitance=1e-12, voltage=1.0, leakage=1e-9,
@@ -51,11 +54,15 @@ def crossing(points, after):
 
 
 class Flop:
-    """Control text answered as ngspice would on a flip-flop whose rising data pin is taken within the settled delay where
-    it leads the clock by setup or more, is kept out where it follows by hold or more, and is taken late in between."""
+    """Control text answered as ngspice would on a flip-flop that stores the level at which its data pin starts. From a
+    stored zero the rising data pin is taken within the settled delay where it leads the clock by setup or more, is kept
+    out where it follows by kept or more, and is taken late in between. From a stored one Q falls to the zero within its
+    settled delay where the data pin follows by falls or more, keeps the one where it leads by setup or more, and falls
+    after late times the settled delay in between. Q's crossing is answered only where the control text asks for the edge
+    and the threshold of Q's move."""
 
-    def __init__(self, setup=TABLE[SETUP] - 0.1e-12, hold=TABLE[HOLD] - 0.1e-12, change=None):
-        self.setup, self.hold, self.change = setup, hold, change
+    def __init__(self, setup=TABLE[SETUP] - 0.1e-12, kept=KEPT, falls=TABLE[HOLD] - 0.1e-12, late=1.5, change=None):
+        self.setup, self.kept, self.falls, self.late, self.change = setup, kept, falls, late, change
 
     def __call__(self, text):
         values = {}
@@ -67,16 +74,28 @@ class Flop:
         name = re.search(r"meas tran (\w+)_clock", block)[1]
         begin = float(re.search(r" td=(\S+)", block)[1])
         waves = sources(block)
+        stored = round(waves["d"][0][1])
         clock, data = crossing(waves["clk"], begin - 1e-12), crossing(waves["d"], begin - 1e-12)
-        if clock - data >= self.setup:
-            level, delay = 1, DELAY
-        elif data - clock >= self.hold:
-            level, delay = 0, None
+        if stored == 0:
+            if clock - data >= self.setup:
+                level, delay = 1, DELAY
+            elif data - clock >= self.kept:
+                level, delay = 0, None
+            else:
+                level, delay = 1, 1.5 * DELAY
+        elif data - clock >= self.falls:
+            level, delay = 0, FALL
+        elif clock - data >= self.setup:
+            level, delay = 1, None
         else:
-            level, delay = 1, 1.5 * DELAY
-        values = {f"{name}_clock": clock, f"{name}_data": data, f"{name}_before": 0.0, f"{name}_high": level * VDD,
-                  f"{name}_low": 0.0, f"{name}_final": level * VDD}
-        return values | ({f"{name}_reached": clock + delay} if delay else {})
+            level, delay = 0, self.late * FALL
+        values = {f"{name}_clock": clock, f"{name}_data": data, f"{name}_before": stored * VDD, f"{name}_high": max(level, stored) * VDD,
+                  f"{name}_low": min(level, stored) * VDD, f"{name}_final": level * VDD}
+        toward = "rise" if stored == 0 else "fall"
+        asked = re.search(rf"meas tran {name}_reached when v\(q\)=(\S+) {toward}=LAST\n", block)
+        if delay and asked and float(asked[1]) == pytest.approx(CONVENTIONS.output_threshold[toward] * VDD, abs=1e-6):
+            values[f"{name}_reached"] = clock + delay
+        return values
 
 
 def sweep(model=None):
@@ -84,9 +103,13 @@ def sweep(model=None):
 
 
 def swept(timing_type, table, model=None):
+    """The members of one item at the middle slews and the item's verdict."""
     running = sweep(model)
-    runs = running.run(timing_type, table, 122.5e-12, 122.5e-12, running.settled(122.5e-12, 122.5e-12))
-    return runs, constraints.judge(table, runs)
+    settled = {member: running.settled(member, 122.5e-12, 122.5e-12) for member in MEMBERS[timing_type] if member.reaches}
+    tail = constraints.TAIL * max(settled.values())
+    members = [constraints.swept(member, running.run(member, table, 122.5e-12, 122.5e-12, settled.get(member), tail), settled.get(member))
+               for member in MEMBERS[timing_type]]
+    return members, constraints.judge(table, members)
 
 
 def read(path=LIBRARY):
@@ -161,12 +184,20 @@ def test_a_missing_library_fails(tmp_path):
         read(tmp_path / LIBRARY.name)
 
 
-@pytest.mark.parametrize("timing_type, sign", [(SETUP, -1), (HOLD, 1)])
+def test_the_members_are_the_stored_levels_and_criteria_of_the_characterisation():
+    shapes = sequential.shapes(FLOP)
+    for timing_type, members in MEMBERS.items():
+        found = shapes[(timing_type, "D", "rise")]
+        assert [(shape.old, shape.reach) for shape in found] == [(member.stored, member.reaches) for member in members]
+        assert {dict(shape.levels)["D"] for shape in found} == {0}
+
+
+@pytest.mark.parametrize("member, sign", [(SETUP_MEMBER, -1), (KEEPING, 1), (FALLING, 1)])
 @pytest.mark.parametrize("clock_slew, data_slew", [(10e-12, 1.5e-9), (1.5e-9, 10e-12)])
 @pytest.mark.parametrize("separation", [-300e-12, 80e-12])
-def test_the_data_pin_leads_for_a_setup_and_follows_for_a_hold(timing_type, sign, clock_slew, data_slew, separation):
+def test_the_data_pin_leads_for_a_setup_and_follows_for_a_hold(member, sign, clock_slew, data_slew, separation):
     running = sweep()
-    block, clock, data = running.block("k0", timing_type, separation, clock_slew, data_slew, 1e-9)
+    block, clock, data = running.block("k0", member, separation, clock_slew, data_slew, 1e-9)
     waves = sources(block)
     assert crossing(waves["clk"], running.begin - 1e-12) == pytest.approx(clock, abs=1e-17)
     assert crossing(waves["d"], running.begin - 1e-12) == pytest.approx(data, abs=1e-17)
@@ -179,39 +210,85 @@ def test_the_data_pin_leads_for_a_setup_and_follows_for_a_hold(timing_type, sign
     assert [end - start for start, end in ramps["d"]] == [pytest.approx(1.25 * data_slew)]
     assert min(ramps["clk"][0][0], ramps["d"][0][0]) == pytest.approx(running.begin, abs=1e-17)
 
-    # the setting leaves the data pin at the zero that the flip-flop stores, and the output is read there as the events begin
-    assert {level for time, level in waves["d"] if time <= ramps["d"][0][0]} == {0.0}
+    # the setting starts the data pin at the stored level and leaves it at zero, and the output is read as the events begin
+    assert waves["d"][0][1] == member.stored
+    assert [level for time, level in waves["d"] if time <= ramps["d"][0][0]][-1] == 0.0
     assert re.search(rf"meas tran k0_before find v\(q\) at={running.begin:.6g}\n", block)
+
+    # Q's last crossing toward the other level
+    toward = "fall" if member.stored else "rise"
+    assert re.search(rf"meas tran k0_reached when v\(q\)={CONVENTIONS.output_threshold[toward] * VDD:.6g} {toward}=LAST\n", block)
 
 
 def test_the_sweep_runs_around_the_table_value_at_its_spacing():
-    runs, _ = swept(SETUP, 100e-12, Flop(setup=100e-12))
+    [member], _ = swept(SETUP, 100e-12, Flop(setup=100e-12))
+    runs = member["sweep"]
     assert [run["separation"] for run in runs] == pytest.approx([95e-12 + at * SPACING for at in range(21)], abs=1e-18)
     assert [run["passed"] for run in runs] == [False] * 10 + [True] * 11
     assert [run["delay"] for run in runs] == [pytest.approx(1.5 * DELAY)] * 10 + [pytest.approx(DELAY)] * 11
 
 
+def true(member, value):
+    """A model whose answer for member is value, with the other hold member below its sweep."""
+    below = TABLE[HOLD] - 2 * constraints.REACH
+    return {SETUP_MEMBER: Flop(setup=value), KEEPING: Flop(kept=value, falls=below), FALLING: Flop(kept=below, falls=value)}[member]
+
+
 # The sweep's values lie on the table value's grid, so a true separation up to one spacing from the table passes and
 # one beyond fails, on either side.
-@pytest.mark.parametrize("timing_type", [SETUP, HOLD])
+@pytest.mark.parametrize("member", [SETUP_MEMBER, KEEPING, FALLING])
 @pytest.mark.parametrize("offset, answer, passed", [
     (0.4e-12, 0.5e-12, True), (0.6e-12, 1.0e-12, False), (-0.6e-12, -0.5e-12, True), (-1.1e-12, -1.0e-12, False)])
-def test_a_table_value_passes_one_spacing_from_the_sweep_and_fails_two(timing_type, offset, answer, passed):
-    true = {SETUP: TABLE[SETUP], HOLD: TABLE[HOLD]} | {timing_type: TABLE[timing_type] + offset}
-    _, found = swept(timing_type, TABLE[timing_type], Flop(true[SETUP], true[HOLD]))
-    assert found["answer"] == pytest.approx(TABLE[timing_type] + answer, abs=1e-18)
+def test_a_table_value_passes_one_spacing_from_the_sweep_and_fails_two(member, offset, answer, passed):
+    table = TABLE[member.timing_type]
+    members, found = swept(member.timing_type, table, true(member, table + offset))
+    assert found["answer"] == pytest.approx(table + answer, abs=1e-18)
     assert found["passed"] is passed
+    assert [entry["reason"] for entry in members] == [None if entry["stored"] == member.stored else "every run passes" for entry in members]
 
 
 @pytest.mark.parametrize("timing_type, table, reason", [
     (SETUP, 2 * TABLE[SETUP], "every run passes"),
-    (SETUP, TABLE[HOLD], "every run fails"),
+    (SETUP, TABLE[HOLD], "every run fails from Q stored 0"),
     (HOLD, TABLE[SETUP], "every run passes"),
-    (HOLD, 2 * TABLE[HOLD], "every run fails"),
+    (HOLD, 2 * TABLE[HOLD], "every run fails from Q stored 0"),
 ])
 def test_a_doubled_or_exchanged_table_does_not_cross_and_fails(timing_type, table, reason):
     _, found = swept(timing_type, table)
     assert found == {"answer": None, "difference": None, "passed": False, "reason": reason}
+
+
+@pytest.mark.parametrize("kept, falls", [(TABLE[HOLD] - 0.1e-12, TABLE[HOLD] - 2.1e-12), (TABLE[HOLD] - 2.1e-12, TABLE[HOLD] - 0.1e-12)])
+def test_the_hold_is_the_larger_answer_of_its_stored_levels_in_either_order(kept, falls):
+    members, found = swept(HOLD, TABLE[HOLD], Flop(kept=kept, falls=falls))
+    assert [member["answer"] for member in members] == [pytest.approx(kept + 0.1e-12, abs=1e-18), pytest.approx(falls + 0.1e-12, abs=1e-18)]
+    assert found["answer"] == pytest.approx(TABLE[HOLD], abs=1e-18)
+    assert found["passed"]
+
+
+@pytest.mark.parametrize("kept, falls", [(TABLE[HOLD] - 6e-12, TABLE[HOLD] - 0.1e-12), (TABLE[HOLD] - 0.1e-12, TABLE[HOLD] - 6e-12)])
+def test_a_stored_level_whose_runs_all_pass_adds_nothing(kept, falls):
+    members, found = swept(HOLD, TABLE[HOLD], Flop(kept=kept, falls=falls))
+    assert sorted(member["reason"] or "" for member in members) == ["", "every run passes"]
+    assert found["answer"] == pytest.approx(TABLE[HOLD], abs=1e-18)
+    assert found["passed"]
+
+
+@pytest.mark.parametrize("kept, falls, stored", [(TABLE[HOLD] + 6e-12, TABLE[HOLD] - 0.1e-12, 0), (TABLE[HOLD] - 0.1e-12, TABLE[HOLD] + 6e-12, 1),
+                                                  (KEPT, TABLE[HOLD] + 6e-12, 1)])
+def test_a_stored_level_that_fails_at_every_run_fails_the_item(kept, falls, stored):
+    _, found = swept(HOLD, TABLE[HOLD], Flop(kept=kept, falls=falls))
+    assert found == {"answer": None, "difference": None, "passed": False, "reason": f"every run fails from Q stored {stored}"}
+
+
+@pytest.mark.parametrize("late, reason, passed", [(1.1 - 1e-6, "every run passes", False), (1.1 + 1e-6, None, True)])
+def test_a_fall_from_a_stored_one_passes_within_the_push_out_of_its_settled_delay(late, reason, passed):
+    # runs within the push-out pass throughout, so that the answer of the stored zero, two spacings below, is the item's
+    members, found = swept(HOLD, TABLE[HOLD], Flop(kept=TABLE[HOLD] - 1.1e-12, late=late))
+    assert members[1]["settled"] == pytest.approx(FALL)
+    assert members[1]["reason"] == reason
+    assert found["answer"] == pytest.approx(TABLE[HOLD] - (1e-12 if reason else 0.0), abs=1e-18)
+    assert found["passed"] is passed
 
 
 def runs(verdicts, first=-5e-12):
@@ -234,10 +311,34 @@ def test_the_answer_is_the_first_pass_of_a_sweep_that_crosses_once_in_either_ord
     assert (pytest.approx(found[0], abs=1e-18) if found[0] is not None else None, found[1]) == expected
 
 
+def entry(sweep, member=SETUP_MEMBER):
+    return constraints.swept(member, sweep, DELAY if member.reaches else None)
+
+
+def verdicts(text):
+    return runs([verdict == "P" for verdict in text])
+
+
+@pytest.mark.parametrize("keeping, falling, expected", [
+    ("FFFPPP", "FPPPPP", (-3.5e-12, None)),
+    ("FPPPPP", "FFFPPP", (-3.5e-12, None)),
+    ("PPPPPP", "FFFFPP", (-3.0e-12, None)),
+    ("FFFFPP", "PPPPPP", (-3.0e-12, None)),
+    ("PPPPPP", "PPPPPP", (None, "every run passes")),
+    ("FFFFFF", "FFFPPP", (None, "every run fails from Q stored 0")),
+    ("FFFPPP", "FFFFFF", (None, "every run fails from Q stored 1")),
+    ("FFPFPP", "FFFPPP", (None, "the verdict changes 3 times from Q stored 0")),
+    ("PPPPPP", "PPPFFF", (None, "the runs pass below and fail above from Q stored 1")),
+])
+def test_the_answer_of_a_hold_is_the_largest_of_its_stored_levels(keeping, falling, expected):
+    found = constraints.judge(-3.5e-12, [entry(verdicts(keeping), KEEPING), entry(verdicts(falling), FALLING)])
+    assert (pytest.approx(found["answer"], abs=1e-18) if found["answer"] is not None else None, found["reason"]) == expected
+
+
 @pytest.mark.parametrize("table, passed", [
     (-3.5e-12 + BOUND - 1e-16, True), (-3.5e-12 + BOUND + 1e-16, False), (-3.5e-12 - BOUND + 1e-16, True), (-3.5e-12 - BOUND - 1e-16, False)])
 def test_a_table_value_passes_within_the_bound_of_the_answer_and_fails_just_past_it(table, passed):
-    found = constraints.judge(table, runs([False] * 3 + [True] * 3))
+    found = constraints.judge(table, [entry(verdicts("FFFPPP"))])
     assert found["passed"] is passed
     assert found["difference"] == pytest.approx(table + 3.5e-12, abs=1e-18)
 
@@ -250,13 +351,20 @@ def test_the_bound_is_the_spacing_and_the_last_interval_of_the_bisection():
     (1.1 * DELAY - 1e-16, VDD, True), (1.1 * DELAY + 1e-16, VDD, False), (None, VDD, False),
     (DELAY, 0.9 * VDD + 1e-6, True), (DELAY, 0.9 * VDD - 1e-6, False), (DELAY, 1.1 * VDD - 1e-6, True), (DELAY, 1.1 * VDD + 1e-6, False)])
 def test_a_setup_passes_within_the_push_out_and_near_the_new_rail(delay, final, passed):
-    assert sweep().judge(SETUP, {"delay": delay, "final": final, "high": VDD, "low": 0.0}, DELAY) is passed
+    assert sweep().judge(SETUP_MEMBER, {"delay": delay, "final": final, "high": VDD, "low": 0.0}, DELAY) is passed
+
+
+@pytest.mark.parametrize("delay, final, passed", [
+    (1.1 * FALL - 1e-16, 0.0, True), (1.1 * FALL + 1e-16, 0.0, False), (None, 0.0, False),
+    (FALL, 0.1 * VDD - 1e-6, True), (FALL, 0.1 * VDD + 1e-6, False), (FALL, -0.1 * VDD + 1e-6, True), (FALL, -0.1 * VDD - 1e-6, False)])
+def test_a_hold_from_a_stored_one_passes_within_the_push_out_and_near_the_low_rail(delay, final, passed):
+    assert sweep().judge(FALLING, {"delay": delay, "final": final, "high": VDD, "low": 0.0}, FALL) is passed
 
 
 @pytest.mark.parametrize("high, low, passed", [
     (0.1 * VDD - 1e-6, 0.0, True), (0.1 * VDD + 1e-6, 0.0, False), (0.0, -0.1 * VDD + 1e-6, True), (0.0, -0.1 * VDD - 1e-6, False)])
-def test_a_hold_passes_while_the_output_moves_no_more_than_a_tenth(high, low, passed):
-    assert sweep().judge(HOLD, {"delay": None, "final": 0.0, "high": high, "low": low}, DELAY) is passed
+def test_a_hold_from_a_stored_zero_passes_while_the_output_moves_no_more_than_a_tenth(high, low, passed):
+    assert sweep().judge(KEEPING, {"delay": None, "final": 0.0, "high": high, "low": low}, None) is passed
 
 
 def changed(name, key, value):
@@ -271,7 +379,7 @@ def changed(name, key, value):
     return change
 
 
-@pytest.mark.parametrize("name", ["settled", "s7", "h20"])
+@pytest.mark.parametrize("name", ["s0_settled", "h1_settled", "s0_7", "h0_20", "h1_20"])
 @pytest.mark.parametrize("key", ["final", "high", "low", "before", "clock", "data"])
 @pytest.mark.parametrize("value", [None, math.nan, math.inf])
 def test_a_missing_or_infinite_figure_fails(name, key, value):
@@ -279,31 +387,57 @@ def test_a_missing_or_infinite_figure_fails(name, key, value):
         swept(HOLD if name[0] == "h" else SETUP, TABLE[HOLD if name[0] == "h" else SETUP], Flop(change=changed(name, key, value)))
 
 
+@pytest.mark.parametrize("value", [None, math.nan, -math.inf, "early"])
+def test_a_missing_or_garbled_fall_from_a_stored_one_fails_its_runs(value):
+    def garble(values):
+        found = dict(values)
+        for key in [key for key in values if re.fullmatch(r"h1_\d+_reached", key)]:
+            found.pop(key)
+            if value is not None:
+                found[key] = values[key.replace("reached", "clock")] - 1e-12 if value == "early" else value
+        return found
+
+    members, found = swept(HOLD, TABLE[HOLD], Flop(change=garble))
+    assert [run["delay"] for run in members[1]["sweep"]] == [None] * 21
+    assert found == {"answer": None, "difference": None, "passed": False, "reason": "every run fails from Q stored 1"}
+
+
+@pytest.mark.parametrize("name", ["s0_3", "h0_3", "h1_3"])
 @pytest.mark.parametrize("key", ["clock", "data"])
 @pytest.mark.parametrize("shift", [2e-15, -2e-15])
-def test_an_input_that_crosses_away_from_its_placed_crossing_fails(key, shift):
+def test_an_input_that_crosses_away_from_its_placed_crossing_fails(name, key, shift):
     def move(values):
-        return values | ({f"s3_{key}": values[f"s3_{key}"] + shift} if f"s3_{key}" in values else {})
+        return values | ({f"{name}_{key}": values[f"{name}_{key}"] + shift} if f"{name}_{key}" in values else {})
 
-    with pytest.raises(Failure, match=f"run s3: the {key} pin crossed its threshold at .* not at the placed"):
-        swept(SETUP, TABLE[SETUP], Flop(change=move))
+    with pytest.raises(Failure, match=f"run {name}: the {key} pin crossed its threshold at .* not at the placed"):
+        swept(HOLD if name[0] == "h" else SETUP, TABLE[HOLD if name[0] == "h" else SETUP], Flop(change=move))
 
 
-@pytest.mark.parametrize("before, fails", [(0.1 * VDD + 1e-6, True), (0.1 * VDD - 1e-6, False), (-0.1 * VDD - 1e-6, True)])
-def test_a_run_whose_output_does_not_stand_at_zero_before_the_events_fails(before, fails):
+@pytest.mark.parametrize("name, before, fails", [
+    ("h0_5", 0.1 * VDD + 1e-6, True), ("h0_5", 0.1 * VDD - 1e-6, False), ("h0_5", -0.1 * VDD - 1e-6, True),
+    ("h1_5", 0.0, True), ("h1_5", 0.9 * VDD - 1e-6, True), ("h1_5", 0.9 * VDD + 1e-6, False), ("h1_5", 1.1 * VDD + 1e-6, True),
+    ("h1_settled", 0.0, True)])
+def test_a_run_whose_output_does_not_stand_at_its_stored_level_before_the_events_fails(name, before, fails):
     def lift(values):
-        return values | ({"h5_before": before} if "h5_before" in values else {})
+        return values | ({f"{name}_before": before} if f"{name}_before" in values else {})
 
     if fails:
-        with pytest.raises(Failure, match="run h5: the output stood at .* V before the events, so the setting stored no zero"):
+        with pytest.raises(Failure, match=f"run {name}: the output stood at .* V before the events, so the setting did not store {name[1]}$"):
             swept(HOLD, TABLE[HOLD], Flop(change=lift))
     else:
         assert swept(HOLD, TABLE[HOLD], Flop(change=lift))[1]["passed"]
 
 
-def test_a_settled_run_that_does_not_store_the_new_level_fails():
-    with pytest.raises(Failure, match="the run whose data pin leads the clock by 2 ns did not store the new level"):
-        swept(SETUP, TABLE[SETUP], Flop(setup=2.5e-9, hold=-2.2e-9))
+@pytest.mark.parametrize("timing_type, model, message", [
+    (SETUP, Flop(setup=2.5e-9, kept=-2.2e-9), "run s0_settled: the setup_rising run whose data pin leads the clock by 2 ns did not store 1"),
+    (HOLD, Flop(setup=-2.5e-9, falls=2.5e-9), "run h1_settled: the hold_rising run whose data pin follows the clock by 2 ns did not store 0"),
+    (HOLD, Flop(change=changed("h1_settled", "reached", None)), "run h1_settled: .* did not store 0"),
+    (HOLD, Flop(change=changed("h1_settled", "reached", math.nan)), "run h1_settled: .* did not store 0"),
+    (HOLD, Flop(change=changed("h1_settled", "final", 0.1 * VDD + 1e-6)), "run h1_settled: .* did not store 0"),
+])
+def test_a_settled_run_that_does_not_store_the_new_level_fails(timing_type, model, message):
+    with pytest.raises(Failure, match=message):
+        swept(timing_type, TABLE[timing_type], model)
 
 
 @pytest.fixture
@@ -333,14 +467,23 @@ def checked(tmp_path, path=LIBRARY):
 
 def test_a_right_library_passes_both_items(tmp_path, fake_session):
     result = checked(tmp_path)
-    assert [(item["timing_type"], item["passed"], item["settled"]) for item in result["items"]] == [
-        (SETUP, True, pytest.approx(DELAY)), (HOLD, True, pytest.approx(DELAY))]
+    assert [(item["timing_type"], item["passed"], [member["settled"] for member in item["members"]]) for item in result["items"]] == [
+        (SETUP, True, [pytest.approx(DELAY)]), (HOLD, True, [None, pytest.approx(FALL)])]
     assert result["load"] == pytest.approx(0.5e-15) and result["load_from"] == "the library's header"
     assert constraints.lines(result) == [
         "constraints hd nominal tt_025 dfrtp_1 setup_rising D rise: pass, table 76.42 ps, sweep 71.42 to 81.42 ps at slews "
-        "122.5 ps (CLK) and 122.5 ps (D), which first passes at 76.42 ps; +0.000 ps against 0.744 ps",
-        "constraints hd nominal tt_025 dfrtp_1 hold_rising D rise: pass, table -55.18 ps, sweep -60.18 to -50.18 ps at slews "
-        "122.5 ps (CLK) and 122.5 ps (D), which first passes at -55.18 ps; +0.000 ps against 0.744 ps"]
+        "122.5 ps (CLK) and 122.5 ps (D), where the sweep first passes at 76.42 ps from Q stored 0; +0.000 ps against 0.744 ps",
+        "constraints hd nominal tt_025 dfrtp_1 hold_rising D rise: pass, table -47.61 ps, sweep -52.61 to -42.61 ps at slews "
+        "122.5 ps (CLK) and 122.5 ps (D), where every run passes from Q stored 0 and the sweep first passes at -47.61 ps from "
+        "Q stored 1; +0.000 ps against 0.744 ps"]
+
+
+def test_a_stored_level_without_an_answer_is_named_in_the_line(tmp_path, fake_session):
+    fake_session.falls = TABLE[HOLD] + 6e-12
+    [_, hold] = constraints.lines(checked(tmp_path))
+    assert hold == ("constraints hd nominal tt_025 dfrtp_1 hold_rising D rise: fail, table -47.61 ps, sweep -52.61 to -42.61 ps at "
+                    "slews 122.5 ps (CLK) and 122.5 ps (D), where every run passes from Q stored 0 and every run fails from Q stored 1, "
+                    "so the item has no answer")
 
 
 def test_a_library_that_states_no_load_is_run_into_the_lightest_load_of_the_grid(tmp_path, fake_session):
@@ -351,8 +494,8 @@ def test_a_library_that_states_no_load_is_run_into_the_lightest_load_of_the_grid
 
 
 def test_a_failure_in_the_session_names_its_library_and_cell(tmp_path, fake_session):
-    fake_session.change = changed("h4", "low", math.nan)
-    with pytest.raises(Failure, match="^constraints hd nominal tt_025 dfrtp_1: run h4: ngspice gave no low figure$"):
+    fake_session.change = changed("h1_4", "low", math.nan)
+    with pytest.raises(Failure, match="^constraints hd nominal tt_025 dfrtp_1: run h1_4: ngspice gave no low figure$"):
         checked(tmp_path)
 
 
@@ -399,41 +542,48 @@ def result(library, items):
     return {"library": library, "hook": "nominal", "corner": "tt_025", "cell": "dfrtp_1", "items": items}
 
 
-def item(timing_type, table, sweep):
-    return {"timing_type": timing_type, "pin": "D", "edge": "rise", "table": table, "settled": DELAY, "sweep": sweep,
-            **constraints.judge(table, sweep)}
+def item(timing_type, table, members):
+    return {"timing_type": timing_type, "pin": "D", "edge": "rise", "table": table, "members": members, **constraints.judge(table, members)}
 
 
 def delayed(sweep, first, step):
     return [run | {"delay": first + at * step} for at, run in enumerate(sweep)]
 
 
+HEAD = "| hd | nominal | tt_025 | dfrtp_1 |"
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_report_shows_the_runs_on_either_side_of_the_change_in_either_order(order):
-    sweep = delayed(runs([False] * 3 + [True] * 3), 380e-12, -1e-12)[::order]
-    rows = constraints.report([result("hd", [item(SETUP, -3.2e-12, sweep)])]).splitlines()
-    assert rows[-1] == ("| hd | nominal | tt_025 | dfrtp_1 | setup_rising D rise | -3.20 ps | -3.50 ps | +0.300 ps | "
+    sweep = delayed(verdicts("FFFPPP"), 380e-12, -1e-12)[::order]
+    rows = constraints.report([result("hd", [item(SETUP, -3.2e-12, [entry(sweep)])])]).splitlines()
+    assert rows[-1] == (f"{HEAD} setup_rising D rise | 0 | -3.20 ps | -3.50 ps | +0.300 ps | "
                         "-4.00 ps, Q at 378.00 ps | -3.50 ps, Q at 377.00 ps | 340.00 ps | pass |")
 
 
-def test_a_hold_reports_where_the_output_stays_low():
-    sweep = runs([False] * 2 + [True] * 4)
-    rows = constraints.report([result("hd", [item(HOLD, -3.9e-12, sweep)])]).splitlines()
-    assert rows[-1] == ("| hd | nominal | tt_025 | dfrtp_1 | hold_rising D rise | -3.90 ps | -4.00 ps | +0.100 ps | "
-                        "-4.50 ps, Q does not cross | -4.00 ps, Q stays low | 340.00 ps | pass |")
+def test_a_hold_reports_a_row_for_each_stored_level():
+    members = [entry(verdicts("FFPPPP"), KEEPING), entry(delayed(verdicts("FFFFPP"), 400e-12, -2e-12), FALLING)]
+    rows = constraints.report([result("hd", [item(HOLD, -2.9e-12, members)])]).splitlines()
+    assert rows[-2:] == [
+        f"{HEAD} hold_rising D rise | 0 | -2.90 ps | -4.00 ps | +1.100 ps | -4.50 ps, Q does not cross | -4.00 ps, Q stays low | none | pass |",
+        f"{HEAD} hold_rising D rise | 1 | -2.90 ps | -3.00 ps | +0.100 ps | -3.50 ps, Q at 394.00 ps | -3.00 ps, Q at 392.00 ps | 340.00 ps | pass |"]
 
 
 def test_a_sweep_without_an_answer_is_reported_with_its_reason():
-    rows = constraints.report([result("hd", [item(SETUP, 0.0, runs([True] * 6))])]).splitlines()
-    assert rows[-1] == "| hd | nominal | tt_025 | dfrtp_1 | setup_rising D rise | 0.00 ps | none | every run passes | none | none | 340.00 ps | fail |"
+    members = [entry(verdicts("PPPPPP"), KEEPING), entry(verdicts("FFFFFF"), FALLING)]
+    rows = constraints.report([result("hd", [item(HOLD, 0.0, members)])]).splitlines()
+    assert rows[-2:] == [f"{HEAD} hold_rising D rise | 0 | 0.00 ps | none | every run passes | none | none | none | fail |",
+                         f"{HEAD} hold_rising D rise | 1 | 0.00 ps | none | every run fails | none | none | 340.00 ps | fail |"]
 
 
 def test_the_results_are_written_per_library_and_hook(tmp_path):
-    results = [result(library, [item(SETUP, -3.5e-12, runs([False] * 3 + [True] * 3)), item(HOLD, -4e-12, runs([False] * 2 + [True] * 4))])
+    results = [result(library, [item(SETUP, -3.5e-12, [entry(verdicts("FFFPPP"))]),
+                                item(HOLD, -4e-12, [entry(verdicts("FFPPPP"), KEEPING), entry(verdicts("PPPPPP"), FALLING)])])
                for library in ("hd", "hdll")]
     constraints.write(results, tmp_path)
     assert json.loads((tmp_path / "constraints" / "hdll" / "nominal.json").read_text()) == [results[1]]
-    assert len((tmp_path / "checks" / "constraints.md").read_text().splitlines()) == 10
+    rows = (tmp_path / "checks" / "constraints.md").read_text().splitlines()
+    assert len([row for row in rows if row.startswith("| hd")]) == 6
 
 
 def test_a_build_without_a_flip_flop_has_nothing_to_judge(tmp_path):
@@ -453,5 +603,5 @@ def test_the_built_library_passes_a_short_sweep(tmp_path, monkeypatch):
     # two spacings either side of the table value, where a right table crosses
     monkeypatch.setattr(constraints, "REACH", 2 * SPACING)
     result = constraints.check(KIT, library, "dfrtp_1", "nominal", kits.corners("hd")["tt_025"], build, path)
-    assert [len(item["sweep"]) for item in result["items"]] == [5, 5]
+    assert [[len(member["sweep"]) for member in item["members"]] for item in result["items"]] == [[5], [5, 5]]
     assert all(item["passed"] for item in result["items"]), constraints.lines(result)

@@ -16,10 +16,38 @@ def build(tmp_path):
     return tmp_path
 
 
-# inv_8's relative errors are 10 %, 10 % and 25 %, so the median is 10 %; xnor2_1 has one entry at 5 %.
+# inv_8's relative errors are 10 %, 10 % and 25 %, so the median is 10 %; xnor2_1 has one entry at 5 %. dfrtp_1's rows are
+# constraints alone, which the kit median leaves out, one of them with a kit figure of zero.
 def test_kit_median_per_cell(build):
     assert summary.kit_medians(build, "hd", "tt_025") == pytest.approx({"sky130_fd_sc_hd__inv_8": 10.0, "sky130_fd_sc_hd__xnor2_1": 5.0},
                                                                        rel=1e-12, abs=0)
+
+
+# dfrtp_1's constraints differ from the kit's by +20, -30, -10 and 0 ps: the median of the sizes is 15 ps and the largest
+# is the setup fall's -30 ps, in either order of the rows.
+@pytest.mark.parametrize("order", [1, -1])
+def test_constraints_against_the_kit_take_the_largest_difference_in_either_order(build, order):
+    path = build / "signoff" / "hd" / "models" / "reference.tt_025.csv"
+    header, *rows = path.read_text().splitlines()
+    path.write_text("\n".join([header, *rows[::order]]) + "\n")
+    found = summary.constraint_errors(build, "hd", "tt_025")
+    assert set(found) == {"sky130_fd_sc_hd__dfrtp_1"}
+    one = found["sky130_fd_sc_hd__dfrtp_1"]
+    assert (one["entries"], one["median_ps"], one["largest_ps"]) == (4, pytest.approx(15.0), pytest.approx(-30.0))
+    assert one["where"] == "CLK-D setup_rising fall_constraint 0 0"
+
+
+def test_signoffs_constraint_median_is_read_and_a_missing_one_fails(build):
+    path = build / "signoff" / "hd" / "report.json"
+    found = json.loads(path.read_text())
+    found["figures"] = {"kit_median_error_tt_025_constraints_pct": 18.5}
+    path.write_text(json.dumps(found))
+    assert summary.constraint_median(build, "hd", "tt_025") == 18.5
+    with pytest.raises(Failure, match="holds no constraint median at tt_100"):
+        summary.constraint_median(build, "hd", "tt_100")
+    path.write_text("{")
+    with pytest.raises(Failure, match="holds no constraint median at tt_025"):
+        summary.constraint_median(build, "hd", "tt_025")
 
 
 # inv_8 misses by 2 % and 3 %. xnor2_1's delay is judged against its slower

@@ -82,16 +82,16 @@ library ("mostrain_hd_nominal__tt_025") {
                 rise_constraint ("constraint_3x3_1") {
                     index_1("0.01, 0.1225, 1.5");
                     index_2("0.01, 0.1225, 1.5");
-                    values("-0.0456543, -0.0720215, -0.213379", \
-                           "-0.0278320, -0.0551758, -0.195068", \
-                           "0.0209961, -0.00683594, -0.125");
+                    values("-0.0375977, -0.0749512, -0.189453", \
+                           "-0.0102539, -0.0476074, -0.156982", \
+                           "0.0246582, -0.00854492, -0.114746");
                 }
                 fall_constraint ("constraint_3x3_1") {
                     index_1("0.01, 0.1225, 1.5");
                     index_2("0.01, 0.1225, 1.5");
-                    values("-0.0957031, -0.160889, -0.644043", \
-                           "-0.0612793, -0.126221, -0.607178", \
-                           "0.0688477, 0.00415039, -0.45874");
+                    values("-0.0327148, -0.0822754, -0.488037", \
+                           "0.000488281, -0.0478516, -0.467285", \
+                           "0.130127, 0.079834, -0.355225");
                 }
             }
         }
