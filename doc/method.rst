@@ -145,9 +145,9 @@ Sequential cells
 
 dfrtp_1 stores D on the rising edge of CLK and clears while RESET_B is low (``ff`` in ``cells.toml``). Its arcs follow the kit. CLK to Q is ``rising_edge`` (``non_unate``) with one side state per output edge, D high for rise and D low for fall. RESET_B to Q is ``clear`` (``positive_unate``), with a fall table alone. Both tables follow the grid rule of the other cells. Setup, hold, recovery and removal stand on 3 by 3 tables of the related pin's slew (CLK) and the constrained pin's slew, and the pulse widths on the related pin's slew alone. The slews of these tables run geometrically from the fastest slew to the maximum transition, and their runs drive Q into the lightest load of the grid.
 
-An operating point cannot choose between the two states of a latch, so each of the twelve states of the inputs and the stored level is set once by a run of edges. The run starts with RESET_B low, so its operating point is cleared. A state that stores a zero with the clock low only lets RESET_B go. Any other lets RESET_B go, captures the old level on a CLK edge, and then moves D and the clock to the levels of the state, D while the clock is high. The edges come every 0.5 ns on the fastest slew, from 0.1 ns on, and ngspice reports every internal net's voltage 3 ns after the last. Each state then becomes a circuit of its own in every variant's session, the deck with those voltages as nodesets and its sources at the state's levels. A circuit whose operating point does not hold the stored level, or moves a net that the run left at a rail by more than 10 % of the swing, fails the job. Every later run of an arc, a constraint or an input's own edge chooses the circuit of its state (``setcirc``) and starts from that operating point, with its first edge 10 ps in. Setting the state in every run instead cost about half of each run, and left delays up to 0.6 % apart, because subthreshold currents after the setting edges still fall for microseconds.
+An operating point cannot choose between the two states of a latch, so each of the twelve states of the inputs and the stored level is set once by a run of edges. The run starts with RESET_B low, so its operating point is cleared. A state that stores a zero with the clock low only lets RESET_B go. Any other lets RESET_B go, captures the old level on a CLK edge, and then moves D and the clock to the levels of the state, D while the clock is high. The edges come every 0.5 ns on the fastest slew, from 0.1 ns on, and ngspice reports every internal net's voltage 3 ns after the last. Each state then becomes a circuit of its own in every variant's session, the deck with those voltages as nodesets and its sources at the state's levels. A circuit whose operating point does not hold the stored level, or moves a net that the run left within 1 % of the swing from a rail by more than 10 % of the swing, fails the job. A net left elsewhere, such as the node between two devices in series that are both off, which an edge can kick beyond a rail, creeps on and is not compared. Every later run of an arc, a constraint or an input's own edge chooses the circuit of its state (``setcirc``) and starts from that operating point, with its first edge 10 ps in. Setting the state with edges in every run instead cost about half of each run. Constraint runs of hd dfrtp_1 at tt_025 took 0.40 s each that way, in runs on the working tree before commit 16cc5ab, against 0.18 s from stored circuits in the step study below. At tt_m40 it also moved clock-to-Q delays by up to 0.6 %, because subthreshold currents after the setting edges still fall for microseconds.
 
-A clear's side states differ in the clock level alone, since the data pin cannot reach Q while the clock stands still. Their delays cross within the table, and a table that followed the slowest of them would step in its transition where they cross, by the difference of their slews. No index value can follow a step, so the grid would grow to its limit. The clear table therefore keeps the state that the screen puts first, and a job fails when another state is slower than that one by more than half the arc bound at a screening point. The table file records the largest such excess (``unkept_excess``).
+A clear's side states differ in the clock level alone, since the data pin cannot reach Q while the clock stands still. Their delays cross within the table, and a table that followed the slowest of them would step in its transition where they cross, by the difference of their slews. No index value can follow a step, so the grid would grow to its limit. The clear table therefore keeps the state that the screen puts first, and a job fails when another state is slower than that one by more than half the arc bound at a screening point. The table file records the largest such excess (``unkept_excess``). In the main job of commit 9f905fc it was 0.13 to 0.20 of the arc bound over every job of both libraries.
 
 ================================ ==========================================================================================
 constraint                       a run passes when
@@ -162,11 +162,25 @@ constraint                       a run passes when
 
 Each entry is found by bisection of the separation. The bracket runs from -2 to 2 ns, and from 0 to 4 ns for a pulse width. Both ends are run first, and a bracket whose passing end fails or whose failing end passes fails the job. The end that stores the new level gives the settled delay. Fourteen halvings follow, and the table holds the passing end, within 0.244 ps of the change of criterion. A pulse shorter than its ramps is the triangle that the two ramps make, and it still crosses the threshold at both asked times. Where an entry has more than one side state, the table holds the largest answer and records the state. The clock's pulse widths take both stored levels, and RESET_B's pulse width both clock levels.
 
-The ends of one entry of every table are run again at a tenth of the largest time step, and a verdict that changes there fails the job, since such a step would move the answer by more than the last interval. The largest step of the constraint runs is chosen by the bisection answers at the corners of the tables against a fine reference (design review RB3). The study and its figures are in ``reports/``.
+The ends of one entry of every table are run again at a tenth of the largest time step, and a verdict that changes there fails the job, since such a step would move the answer by more than the last interval. The largest step of the constraint runs, 100 ps at the deck's reltol of 1e-5, is chosen by the bisection answers at the corners of the tables against a fine reference (design review RB3). ``python -m mostrain.sequential_study`` runs the study and writes ``reports/sequential_step_hd_tt_025.md``, where every corner answer of hd at tt_025 under the chosen setting lies within the last interval of the reference's.
 
 Leakage is given for every input state and stored level, twelve states, since a cleared flip-flop stores zero. It is read at the operating point of each state's circuit, at a gmin of 1e-14 S and of 1e-13 S, and taken to zero gmin on the line through the two, since gmin's own currents grow with it. At 1e-15 S Newton's method does not converge in some states at -40 C, and the gmin stepping that follows forgets the nodesets and may find the other stored state. An operating point that loses its stored level fails the job.
 
 Energy follows the kit's grouping. Each input pin has an ``internal_power`` of its own edges in the states where they leave the stored level as it is, the largest over those states, on the slews of the arcs that the pin starts (D on those of its constraints). Q's ``internal_power`` from CLK and from RESET_B holds the energy of the runs that move Q, less leakage and the load's charge as for the other cells, less the energy of the related pin's own edge at that slew. An input's capacitance is the charge of its own edges over the swing, from the same runs, at the middle slew.
+
+``signoff`` runs each constraint at one grid point, where the cell must work at the table's value and fail 30 % short of it, so it compares constraints only roughly. ``mostrain constraints`` proves one setup and one hold entry of each library, nominal at tt_025, against a second simulation written apart from the bisection. It reads ``setup_rising`` and ``hold_rising`` of D, rise, at the middle entry of both axes of the written library, and sweeps the separation from 5 ps below the table's value to 5 ps above it, 0.5 ps apart, at a largest time step of 1 ps. Its runs set the stored state with edges rather than from a stored circuit. The hold is swept from both stored levels, and its answer is the larger. The sweep's answer is its smallest passing separation above its largest failing one, and a sweep that does not change its verdict exactly once fails. It writes ``build/constraints/LIB/HOOK.json`` with every run, and ``build/checks/constraints.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - compares
+     - bound
+   * - setup and hold of D, rise
+     - the written table at its middle entry against the sweep's answer
+     - 0.744 ps, the sweep's spacing and the bisection's last interval
+
+Two planted faults of the Liberty step guard the check, each a patch under ``tests/faults/`` and a ``[[fault]]`` entry of ``signoff/ci_hd.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. ``constraints_doubled`` writes every ``setup_rising`` value at twice its value, and ``constraints_exchanged`` writes the setup tables under ``hold_rising`` and the hold tables under ``setup_rising``. Their build rewrites the library at tt_025 (``make constraints-rebuild``) and their command runs the check there (``make constraints``).
 
 Grid
 ----
@@ -193,7 +207,7 @@ A job that holds nominal and hooks also runs the points of the drift study, ``[d
 Liberty
 -------
 
-The library ``mostrain_LIB_HOOK__CORNER`` keeps the kit's cell names. Its header repeats the conventions above and the corner's process, voltage and temperature. A library that holds a three-state cell states the pull resistor and the definitions of the three-state arcs in a comment of its header. Every cell names the driver waveform ``mostrain_ramp``, whose ``normalized_driver_waveform`` states the straight ramp that was simulated at each slew, so that readers that build their own input edges drive the same ramp.
+The library ``mostrain_LIB_HOOK__CORNER`` keeps the kit's cell names. Its header repeats the conventions above and the corner's process, voltage and temperature. A library that holds a three-state cell states the pull resistor and the definitions of the three-state arcs in a comment of its header, and one that holds a flip-flop states how its states are set, the constraint criteria, the bracket, the halvings, the load and the time step. Every cell names the driver waveform ``mostrain_ramp``, whose ``normalized_driver_waveform`` states the straight ramp that was simulated at each slew, so that readers that build their own input edges drive the same ramp.
 
 ==================== =========================================================
 attribute            source
@@ -202,12 +216,14 @@ attribute            source
 pin capacitance      rise and fall as measured, and their mean
 ``max_transition``   the largest slew of the cell's tables, on inputs
 ``max_capacitance``  the heaviest load of a nominal job, on outputs; a hook run alone reads it from its own tables
-``function``         ``cells.toml``, in parentheses
+``function``         ``cells.toml``, in parentheses; a stored state bare (``IQ``), as the kit writes it and Yosys maps it
+``ff``               ``cells.toml``, with ``clock : true`` on the clock pin
 ``three_state``      ``cells.toml``, on a three-state output, with the output's capacitance with the driver off (Three-state outputs)
+constraints          ``setup_rising``, ``hold_rising``, ``recovery_rising``, ``removal_rising`` and ``min_pulse_width`` on the constrained pin, indexed by the related and the constrained pin's transitions (Sequential cells)
 timing tables        the characterised tables, each with the index values of its related pin and output edge
 ``timing``           one group per pin pair, sense and ``timing_type`` with no ``when``, its ``timing_sense`` that of its states
 ``internal_power``   one group per related pin, holding the energy of the state that the timing table keeps at each entry; ``signoff`` adds every table under one related pin and ``when``, so a second group would count the energy twice; the kit splits einvp_2's TE into two groups with a ``when`` on A, and this release keeps one
-``leakage_power``    one group per input state, and their mean as ``cell_leakage_power``
+``leakage_power``    one group per input state, and per stored level of a flip-flop, and their mean as ``cell_leakage_power``
 ==================== =========================================================
 
 CI sample

@@ -1,6 +1,6 @@
 # Gate cells
 
-Written by `mostrain summary` at commit 9bd9b66 from the tables under build/ and the sign-off reports of `signoff/hd.toml` and `signoff/hdll.toml` there.
+Written by `mostrain summary` at commit e4edc5a from the tables under build/ and the sign-off reports of `signoff/hd.toml` and `signoff/hdll.toml` there.
 The kit median is the median relative error of the cell's delay and slew entries against the kit's own tables, from `signoff`'s reference table. The largest arc error is the largest relative difference between a table figure and `signoff`'s own ngspice runs over every arc item of the four corners: a delay against the slowest side state that `signoff` ran, a slew against the range of the side states' slews.
 
 | library | cell | kit median tt_025 % | kit median tt_100 % | largest arc error | transients per entry | job time |
@@ -10,11 +10,21 @@ The kit median is the median relative error of the cell's delay and slew entries
 | hd | a2bb2oi_1 | 6.38 | 5.85 | 0.91 % (4.08 ps, sky130_fd_sc_hd__a2bb2oi_1/tt_125/delay/B2-Y/rise/between) | 1.57 to 1.58 | 436 s |
 | hd | mux2i_1 | 4.68 | 4.57 | 0.83 % (1.80 ps, sky130_fd_sc_hd__mux2i_1/tt_125/slew/A0-Y/rise/between) | 1.42 to 1.45 | 383 s |
 | hd | einvp_2 | 7.44 | 7.62 | 2.59 % (0.30 ps, sky130_fd_sc_hd__einvp_2/tt_125/delay/TE-Z~pos/fall/between) | 1.32 to 1.45 | 484 s |
+| hd | dfrtp_1 | 3.28 | 3.63 | 0.94 % (3.83 ps, sky130_fd_sc_hd__dfrtp_1/tt_025/delay/CLK-Q/rise/between) | 1.57 to 1.62 | 2677 s |
 | hdll | inv_8 | 5.84 | no kit table | 0.96 % (3.95 ps, sky130_fd_sc_hdll__inv_8/tt_025/delay/A-Y/rise/between) | 1.40 to 1.43 | 247 s |
 | hdll | xnor2_1 | 2.30 | no kit table | 1.19 % (0.98 ps, sky130_fd_sc_hdll__xnor2_1/tt_125/delay/B-Y~neg/fall/between) | 1.32 to 1.35 | 309 s |
 | hdll | a2bb2oi_1 | 8.37 | no kit table | 1.40 % (0.85 ps, sky130_fd_sc_hdll__a2bb2oi_1/tt_100/slew/A1_N-Y/fall/between) | 1.54 to 1.59 | 325 s |
 | hdll | mux2i_1 | 5.77 | no kit table | 0.87 % (1.09 ps, sky130_fd_sc_hdll__mux2i_1/tt_025/delay/A1-Y/fall/between) | 1.40 to 1.44 | 390 s |
 | hdll | einvp_2 | 8.10 | no kit table | 1.21 % (0.52 ps, sky130_fd_sc_hdll__einvp_2/tt_125/delay/TE-Z~pos/fall/between) | 1.29 to 1.43 | 442 s |
+| hdll | dfrtp_1 | 3.90 | no kit table | 1.03 % (5.32 ps, sky130_fd_sc_hdll__dfrtp_1/tt_125/delay/CLK-Q/fall/between) | 1.71 to 1.74 | 2600 s |
+
+Constraints against the kit's tables, from the same reference table. `signoff`'s median is its own relative figure over the library's constraints at that corner. The differences are the table less the kit's, in ps, since a constraint near zero gives no useful relative error.
+
+| library | cell | corner | entries | signoff's median % | median difference | largest difference | at |
+|---|---|---|---:|---:|---:|---:|---|
+| hd | dfrtp_1 | tt_025 | 63 | 13.66 | 21.2 ps | -2062.3 ps | CLK-CLK min_pulse_width rise_constraint 2 |
+| hd | dfrtp_1 | tt_100 | 63 | 14.24 | 21.6 ps | -2090.1 ps | CLK-CLK min_pulse_width rise_constraint 2 |
+| hdll | dfrtp_1 | tt_025 | 63 | 11.12 | 19.5 ps | -1465.4 ps | CLK-CLK min_pulse_width rise_constraint 2 |
 
 A job is one corner of a cell, whose session loads the models. The time of a cell is the sum of its four jobs with their loads.
 
@@ -42,6 +52,10 @@ The checks are the centres and edge middles that the grid ran, judged on the wri
 | hd | einvp_2 | tt_025 | A rise 13 x 11, A fall 17 x 16, TE rise 13 x 6, TE fall 17 x 17 | 1580 | 1149 | 1.33 | 0 | 369 | 0 | 411 | 165.5 | 634 | 0.33 | 0.19 | TE enable rise !A; TE enable fall A; TE disable rise A; TE disable fall !A |
 | hd | einvp_2 | tt_100 | A rise 15 x 14, A fall 15 x 16, TE rise 13 x 7, TE fall 17 x 20 | 1801 | 1312 | 1.34 | 0 | 427 | 0 | 469 | 104.3 | 726 | 0.30 | 0.19 | TE enable rise !A; TE enable fall A; TE disable rise A; TE disable fall !A |
 | hd | einvp_2 | tt_125 | A rise 17 x 14, A fall 15 x 16, TE rise 13 x 7, TE fall 17 x 21 | 1865 | 1374 | 1.32 | 0 | 429 | 0 | 511 | 113.9 | 728 | 0.30 | 0.26 | TE enable rise !A; TE enable fall A; TE disable rise A; TE disable fall !A |
+| hd | dfrtp_1 | tt_m40 | CLK rise 8 x 5, CLK fall 8 x 8, RESET_B fall 10 x 10 | 1972 | 204 | 1.62 | 20 | 47 | 0 | 111 | 536.2 | 94 | 0.24 | 0.13 | CLK rising_edge rise D&RESET_B; CLK rising_edge fall !D&RESET_B; RESET_B clear fall !CLK&!D |
+| hd | dfrtp_1 | tt_025 | CLK rise 8 x 5, CLK fall 8 x 8, RESET_B fall 10 x 11 | 1985 | 214 | 1.60 | 20 | 54 | 0 | 113 | 800.5 | 108 | 0.24 | 0.17 | CLK rising_edge rise D&RESET_B; CLK rising_edge fall !D&RESET_B; RESET_B clear fall !CLK&!D |
+| hd | dfrtp_1 | tt_100 | CLK rise 8 x 6, CLK fall 8 x 8, RESET_B fall 9 x 11 | 1973 | 211 | 1.61 | 20 | 54 | 0 | 110 | 448.1 | 108 | 0.25 | 0.23 | CLK rising_edge rise D&RESET_B; CLK rising_edge fall !D&RESET_B; RESET_B clear fall !CLK&!D |
+| hd | dfrtp_1 | tt_125 | CLK rise 8 x 7, CLK fall 8 x 8, RESET_B fall 9 x 11 | 1977 | 219 | 1.57 | 20 | 48 | 0 | 123 | 887.5 | 96 | 0.23 | 0.24 | CLK rising_edge rise D&RESET_B; CLK rising_edge fall !D&RESET_B; RESET_B clear fall !CLK&!D |
 | hdll | inv_8 | tt_m40 | A rise 11 x 13, A fall 16 x 18 | 632 | 431 | 1.43 | 0 | 179 | 0 | 196 | 80.3 | 358 | 0.26 | 0.21 | one state per group |
 | hdll | inv_8 | tt_025 | A rise 11 x 13, A fall 16 x 20 | 671 | 463 | 1.42 | 0 | 186 | 0 | 219 | 45.6 | 372 | 0.27 | 0.19 | one state per group |
 | hdll | inv_8 | tt_100 | A rise 15 x 13, A fall 15 x 18 | 679 | 465 | 1.43 | 0 | 192 | 0 | 214 | 42.0 | 384 | 0.28 | 0.15 | one state per group |
@@ -62,6 +76,10 @@ The checks are the centres and edge middles that the grid ran, judged on the wri
 | hdll | einvp_2 | tt_025 | A rise 14 x 10, A fall 16 x 15, TE rise 12 x 5, TE fall 16 x 15 | 1317 | 980 | 1.29 | 0 | 275 | 0 | 378 | 77.3 | 478 | 0.29 | 0.24 | TE enable rise !A; TE enable fall A; TE disable rise A; TE disable fall !A |
 | hdll | einvp_2 | tt_100 | A rise 15 x 12, A fall 15 x 14, TE rise 12 x 5, TE fall 16 x 15 | 1459 | 990 | 1.43 | 0 | 407 | 0 | 359 | 155.1 | 546 | 0.35 | 0.26 | TE enable rise !A; TE enable fall A; TE disable rise A; TE disable fall !A |
 | hdll | einvp_2 | tt_125 | A rise 15 x 13, A fall 15 x 14, TE rise 12 x 5, TE fall 16 x 15 | 1386 | 1005 | 1.33 | 0 | 319 | 0 | 373 | 79.7 | 550 | 0.34 | 0.20 | TE enable rise !A; TE enable fall A; TE disable rise A; TE disable fall !A |
+| hdll | dfrtp_1 | tt_m40 | CLK rise 7 x 5, CLK fall 6 x 8, RESET_B fall 9 x 10 | 1935 | 173 | 1.74 | 20 | 44 | 0 | 87 | 556.3 | 88 | 0.26 | 0.11 | CLK rising_edge rise D&RESET_B; CLK rising_edge fall !D&RESET_B; RESET_B clear fall !CLK&D |
+| hdll | dfrtp_1 | tt_025 | CLK rise 7 x 5, CLK fall 6 x 8, RESET_B fall 9 x 10 | 1933 | 173 | 1.73 | 20 | 48 | 0 | 83 | 543.8 | 96 | 0.28 | 0.14 | CLK rising_edge rise D&RESET_B; CLK rising_edge fall !D&RESET_B; RESET_B clear fall !CLK&D |
+| hdll | dfrtp_1 | tt_100 | CLK rise 7 x 5, CLK fall 6 x 8, RESET_B fall 9 x 11 | 1945 | 182 | 1.71 | 20 | 53 | 0 | 86 | 915.3 | 106 | 0.27 | 0.17 | CLK rising_edge rise D&RESET_B; CLK rising_edge fall !D&RESET_B; RESET_B clear fall !CLK&!D |
+| hdll | dfrtp_1 | tt_125 | CLK rise 7 x 5, CLK fall 6 x 8, RESET_B fall 10 x 11 | 1972 | 193 | 1.71 | 20 | 59 | 0 | 90 | 580.1 | 118 | 0.27 | 0.20 | CLK rising_edge rise D&RESET_B; CLK rising_edge fall !D&RESET_B; RESET_B clear fall !CLK&!D |
 
 The hooks run in the jobs of nominal, on its points, and each judges its own tables at the same checks.
 
@@ -127,6 +145,18 @@ The hooks run in the jobs of nominal, on its points, and each judges its own tab
 | hd | einvp_2 | idmult | tt_025 | 634 | 0.33 | 0.20 |
 | hd | einvp_2 | idmult | tt_100 | 726 | 0.35 | 0.20 |
 | hd | einvp_2 | idmult | tt_125 | 728 | 0.30 | 0.26 |
+| hd | dfrtp_1 | mulu0 | tt_m40 | 94 | 0.23 | 0.13 |
+| hd | dfrtp_1 | mulu0 | tt_025 | 108 | 0.25 | 0.15 |
+| hd | dfrtp_1 | mulu0 | tt_100 | 108 | 0.25 | 0.20 |
+| hd | dfrtp_1 | mulu0 | tt_125 | 96 | 0.24 | 0.23 |
+| hd | dfrtp_1 | delvto | tt_m40 | 94 | 0.23 | 0.13 |
+| hd | dfrtp_1 | delvto | tt_025 | 108 | 0.24 | 0.15 |
+| hd | dfrtp_1 | delvto | tt_100 | 108 | 0.26 | 0.21 |
+| hd | dfrtp_1 | delvto | tt_125 | 96 | 0.25 | 0.23 |
+| hd | dfrtp_1 | idmult | tt_m40 | 94 | 0.24 | 0.13 |
+| hd | dfrtp_1 | idmult | tt_025 | 108 | 0.24 | 0.16 |
+| hd | dfrtp_1 | idmult | tt_100 | 108 | 0.25 | 0.21 |
+| hd | dfrtp_1 | idmult | tt_125 | 96 | 0.23 | 0.23 |
 | hdll | inv_8 | mulu0 | tt_m40 | 358 | 0.26 | 0.17 |
 | hdll | inv_8 | mulu0 | tt_025 | 372 | 0.27 | 0.19 |
 | hdll | inv_8 | mulu0 | tt_100 | 384 | 0.28 | 0.16 |
@@ -187,3 +217,15 @@ The hooks run in the jobs of nominal, on its points, and each judges its own tab
 | hdll | einvp_2 | idmult | tt_025 | 478 | 0.29 | 0.25 |
 | hdll | einvp_2 | idmult | tt_100 | 546 | 0.35 | 0.26 |
 | hdll | einvp_2 | idmult | tt_125 | 550 | 0.34 | 0.20 |
+| hdll | dfrtp_1 | mulu0 | tt_m40 | 88 | 0.26 | 0.10 |
+| hdll | dfrtp_1 | mulu0 | tt_025 | 96 | 0.27 | 0.13 |
+| hdll | dfrtp_1 | mulu0 | tt_100 | 106 | 0.26 | 0.16 |
+| hdll | dfrtp_1 | mulu0 | tt_125 | 118 | 0.26 | 0.17 |
+| hdll | dfrtp_1 | delvto | tt_m40 | 88 | 0.26 | 0.10 |
+| hdll | dfrtp_1 | delvto | tt_025 | 96 | 0.27 | 0.13 |
+| hdll | dfrtp_1 | delvto | tt_100 | 106 | 0.27 | 0.16 |
+| hdll | dfrtp_1 | delvto | tt_125 | 118 | 0.27 | 0.17 |
+| hdll | dfrtp_1 | idmult | tt_m40 | 88 | 0.26 | 0.10 |
+| hdll | dfrtp_1 | idmult | tt_025 | 96 | 0.27 | 0.13 |
+| hdll | dfrtp_1 | idmult | tt_100 | 106 | 0.26 | 0.16 |
+| hdll | dfrtp_1 | idmult | tt_125 | 118 | 0.26 | 0.17 |

@@ -1,17 +1,17 @@
 # Time step of the constraint runs of dfrtp_1
 
-Written by `python -m mostrain.sequential_study` for hd tt_025, nominal. Generated; do not edit.
+Written by `python -m mostrain.sequential_study` at commit e4edc5a with local changes for hd tt_025, nominal. Generated; do not edit.
 
-Every constraint table's corner entries (pulse widths at both ends of their axis, each side state) were bisected under each setting, 576 runs a setting. The reference runs at a largest step of 1 ps with reltol 1e-06. A setting is fit when every answer lies within the bisection's last interval, 0.244 ps, of the reference's.
+Every constraint table's corner entries (pulse widths at both ends of their axis, each side state) were bisected under each setting, 704 runs a setting. The reference runs at a largest step of 1 ps with reltol 1e-06. A setting is fit when every answer lies within the bisection's last interval, 0.244 ps, of the reference's.
 
 | setting | largest step (ps) | reltol | largest distance (ps) | where | beyond the interval | fit | seconds a run |
 |---|---:|---:|---:|---|---:|---|---:|
-| step 100 ps | 100 | 1e-05 | 0.244 | setup_rising/D/fall/0/2/0 | 0 of 36 | yes | 0.222 |
-| step 20 ps | 20 | 1e-05 | 0.244 | setup_rising/D/fall/0/2/0 | 0 of 36 | yes | 0.251 |
-| step 20 ps, reltol 1e-4 | 20 | 0.0001 | 0.244 | setup_rising/D/fall/0/2/0 | 0 of 36 | yes | 0.252 |
-| step 50 ps, reltol 1e-4 | 50 | 0.0001 | 0.732 | min_pulse_width/RESET_B/fall/2/0/1 | 1 of 36 | no | 0.224 |
+| step 100 ps | 100 | 1e-05 | 0.244 | setup_rising/D/fall/0/2/0 | 0 of 44 | yes | 0.182 |
+| step 20 ps | 20 | 1e-05 | 0.244 | setup_rising/D/fall/0/2/0 | 0 of 44 | yes | 0.194 |
+| step 20 ps, reltol 1e-4 | 20 | 0.0001 | 0.244 | setup_rising/D/fall/0/2/0 | 0 of 44 | yes | 0.202 |
+| step 50 ps, reltol 1e-4 | 50 | 0.0001 | 0.732 | min_pulse_width/RESET_B/fall/2/0/1 | 1 of 44 | no | 0.183 |
 
-The reference took 1.367 s a run. Runs shared the machine, so the seconds compare settings only roughly.
+The reference took 1.025 s a run. Runs shared the machine, so the seconds compare settings only roughly.
 
 | entry | reference | step 100 ps | step 20 ps | step 20 ps, reltol 1e-4 | step 50 ps, reltol 1e-4 |
 |---|---:|---:|---:|---:|---:|
@@ -20,17 +20,25 @@ The reference took 1.367 s a run. Runs shared the machine, so the seconds compar
 | setup_rising/D/rise/2/0/0 | -4.150 | -4.150 | -4.150 | -4.150 | -3.906 |
 | setup_rising/D/rise/2/2/0 | 152.588 | 152.588 | 152.588 | 152.588 | 152.344 |
 | hold_rising/D/rise/0/0/0 | -45.654 | -45.654 | -45.654 | -45.654 | -45.654 |
+| hold_rising/D/rise/0/0/1 | -37.598 | -37.598 | -37.598 | -37.598 | -37.598 |
 | hold_rising/D/rise/0/2/0 | -213.379 | -213.379 | -213.379 | -213.379 | -213.379 |
+| hold_rising/D/rise/0/2/1 | -189.453 | -189.453 | -189.453 | -189.453 | -189.453 |
 | hold_rising/D/rise/2/0/0 | 20.996 | 20.996 | 20.996 | 20.996 | 20.996 |
+| hold_rising/D/rise/2/0/1 | 24.658 | 24.658 | 24.658 | 24.658 | 24.658 |
 | hold_rising/D/rise/2/2/0 | -125.000 | -125.000 | -125.000 | -125.000 | -125.000 |
+| hold_rising/D/rise/2/2/1 | -114.502 | -114.746 | -114.746 | -114.746 | -114.746 |
 | setup_rising/D/fall/0/0/0 | 95.947 | 96.191 | 96.191 | 96.191 | 96.191 |
 | setup_rising/D/fall/0/2/0 | 643.555 | 643.311 | 643.311 | 643.311 | 643.311 |
 | setup_rising/D/fall/2/0/0 | -73.975 | -73.730 | -73.730 | -73.730 | -73.730 |
 | setup_rising/D/fall/2/2/0 | 452.148 | 452.148 | 452.393 | 452.393 | 452.148 |
 | hold_rising/D/fall/0/0/0 | -80.078 | -80.078 | -80.078 | -80.078 | -80.078 |
+| hold_rising/D/fall/0/0/1 | -32.715 | -32.715 | -32.715 | -32.715 | -32.715 |
 | hold_rising/D/fall/0/2/0 | -616.699 | -616.455 | -616.455 | -616.455 | -616.455 |
+| hold_rising/D/fall/0/2/1 | -488.281 | -488.037 | -488.281 | -488.281 | -488.037 |
 | hold_rising/D/fall/2/0/0 | 85.693 | 85.449 | 85.449 | 85.449 | 85.449 |
+| hold_rising/D/fall/2/0/1 | 130.371 | 130.127 | 130.127 | 130.127 | 130.127 |
 | hold_rising/D/fall/2/2/0 | -433.350 | -433.594 | -433.594 | -433.594 | -433.594 |
+| hold_rising/D/fall/2/2/1 | -354.980 | -355.225 | -355.225 | -355.225 | -355.225 |
 | recovery_rising/RESET_B/rise/0/0/0 | -201.660 | -201.660 | -201.660 | -201.660 | -201.660 |
 | recovery_rising/RESET_B/rise/0/2/0 | 263.916 | 263.916 | 263.916 | 263.916 | 263.916 |
 | recovery_rising/RESET_B/rise/2/0/0 | -445.557 | -445.313 | -445.313 | -445.313 | -445.313 |

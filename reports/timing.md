@@ -12,16 +12,19 @@
 | CI run of commit 06e2f34 on two cores | as the first, while the main job of commit a2b29eb below held the other six cores for its first six minutes and `make signoff` for four more | 1531 s, about 26 minutes, green |
 | main job of commit a2b29eb | `make build` on six cores while a CI run of a2b29eb held the other two; that run failed at the stress step after its build, and commit 06e2f34 mends the step | 1854 s, of which characterisation 1806 s |
 | `make signoff` of commit 06e2f34 | the eight full configurations on the main job of a2b29eb, whose tables no later commit changes | about 3.7 minutes |
+| main job of commit 9f905fc | the eight jobs of dfrtp_1 alone (`mostrain -j 6 characterise --cell dfrtp_1`) on six cores, while a CI run of 9f905fc held the other two; the other cells' tables are those of a2b29eb | 2674 s |
+| `make signoff` of commit e4edc5a | the steps after characterisation (`liberty` to `report`, about 1.5 minutes) and then the eight full configurations, on the tables above, while the CI run below held two other cores | about 6.5 minutes for the sign-off |
+| CI run of commit e4edc5a on two cores | as the first, with dfrtp_1 nominal in the sample of hd, while the main job's sign-off and the step study of dfrtp_1 held the other six cores | 2224 s, about 37 minutes, green |
 
-| stage | CI of f5a60f4, two cores | CI of f5a60f4, eight cores | CI of e99e0af, two cores | CI of 06e2f34, two cores |
-|---|---:|---:|---:|---:|
-| install (venv and PyPI packages) | 69 s | 63 s | 61 s | 46 s |
-| build the CI sample (`mostrain --sample run`) | 1521 s | 426 s | 1717 s | 1247 s |
-| of which characterisation | 1465 s, 24 jobs | 393 s, 24 jobs | 1573 s, 24 jobs | 1205 s, 28 jobs |
-| of which the other steps | 56 s | 33 s | 144 s | 42 s |
-| tests (`pytest`), beside the sign-off | 266 s, 719 tests | 115 s, 719 tests | 527 s, 717 tests | 205 s, 796 tests |
-| sign-off of `ci_hd`, `ci_hdll` and `ci_hdll_hooked` for three hooks, with their faults, two at a time beside the tests | 311 s | 103 s | 513 s | 238 s |
-| in all | 1901 s | 604 s | 2306 s |
+| stage | CI of f5a60f4, two cores | CI of f5a60f4, eight cores | CI of e99e0af, two cores | CI of 06e2f34, two cores | CI of e4edc5a, two cores |
+|---|---:|---:|---:|---:|---:|
+| install (venv and PyPI packages) | 69 s | 63 s | 61 s | 46 s | 47 s |
+| build the CI sample (`mostrain --sample run`) | 1521 s | 426 s | 1717 s | 1247 s | 1811 s |
+| of which characterisation | 1465 s, 24 jobs | 393 s, 24 jobs | 1573 s, 24 jobs | 1205 s, 28 jobs | 1691 s, 32 jobs |
+| of which the other steps | 56 s | 33 s | 144 s | 42 s | 120 s, of which the constraint check 76 s |
+| tests (`pytest`), beside the sign-off | 266 s, 719 tests | 115 s, 719 tests | 527 s, 717 tests | 205 s, 796 tests | 253 s, 1265 tests |
+| sign-off of `ci_hd`, `ci_hdll` and `ci_hdll_hooked` for three hooks, with their faults, two at a time beside the tests | 311 s | 103 s | 513 s | 238 s | 366 s |
+| in all | 1901 s | 604 s | 2306 s | 1531 s | 2224 s |
 
 The tests and the sign-off run side by side after the build, so their stage times overlap. Between e99e0af and f5a60f4 the decks came to load the parts of the kit's library section that the cells' devices use (doc/method.rst, Measurements), which took each session's model load from 8 to 12 s to 0.3 to 1.8 s, and the labelled-arc check came to run its hooks side by side. The other steps of the build fell from 144 s to 56 s. The transients themselves ran 10 to 20 % slower in the CI run of f5a60f4, on an otherwise idle machine, than in that of e99e0af on the same jobs, so runs on this machine differed by that much from one hour to the next.
 
@@ -39,6 +42,16 @@ A job is one library, cell and corner. Its variants run in ngspice sessions of t
 | hdll inv_8, nominal and three hooks | 1 | 183 to 211 |
 
 In the CI run of 06e2f34 the four nominal jobs of hd einvp_2 took 60.2, 60.6, 65.2 and 71.7 s on one core each, 258 core-seconds with their loads, and its 28 jobs took 1205 s of characterisation on two cores. In the main job of a2b29eb the four jobs of hd einvp_2 under nominal and the three hooks took 484 s and those of hdll einvp_2 442 s, summed over their corners on two to four cores each (`reports/cells.md`).
+
+dfrtp_1's jobs run 1922 to 1985 transients a variant at each corner: 12 setting runs of its stored states, 287 to 333 runs of its two arcs and their checks, 48 drift runs in a job with hooks, 128 to 136 runs of its inputs' own edges, 1440 constraint runs (90 bisections of 16 runs) and 18 runs at the finer step. The constraint runs are three quarters of the job. Every run starts from the operating point of a stored state, which halved the cost of a run against setting the state with edges in each (`doc/method.rst`, Sequential cells).
+
+| jobs of dfrtp_1 | cores | seconds a corner |
+|---|---:|---|
+| hd, nominal, CI run of 9f905fc (the other six cores ran the main job below) | 1 | 296, 328, 287 and 268 at tt_025, tt_m40, tt_100 and tt_125 |
+| hd, nominal and three hooks, main job of 9f905fc | 2 or 4 | 536 (tt_m40, 4 cores), 800 (tt_025, 2), 448 (tt_100, 4), 888 (tt_125, 2) |
+| hdll, nominal and three hooks, main job of 9f905fc | 2 or 4 | 556 (tt_m40, 4 cores), 544 (tt_025, 4), 915 (tt_100, 2), 580 (tt_125, 4) |
+
+The main job of 9f905fc ran the eight jobs of dfrtp_1 alone (`mostrain -j 6 characterise --cell dfrtp_1`) in 2674 s on six cores, while a CI run held the other two. The other cells' tables are those of the main job of a2b29eb, whose code for them no later commit changes.
 
 A session now loads its models in 0.3 to 1.8 s, so the split into corners costs little. In the CI run of commit 47bcfd4 on two cores, the last with the whole library section, the loads took 10 to 12 s a session and held 547 core-seconds of the characterisation.
 
@@ -84,14 +97,14 @@ The four figure cases and the model test load the kit's whole library section on
 
 ## Budget
 
-The CI run of 06e2f34 took 25.5 minutes on two cores with einvp_2 in the nominal sample of hd, within the 45 that the design aims at and the 60 within which `.ci/run` must end. Its einvp_2 jobs took 258 core-seconds, where the budget of commit 554e861 had scaled 239 from xnor2_1.
-
-The design's CI sample still lacks the nominal jobs of dfrtp_1 in hd, taken at the design's figure of about 150 s a corner (about 1500 transients of about 0.1 s). That is a figure of the design, not a measurement, and the issue that builds the cell measures it.
+The CI run of e4edc5a took 37.1 minutes on two cores with dfrtp_1 nominal in the sample of hd, within the 45 that the design aims at and the 60 within which `.ci/run` must end. Its four jobs of hd dfrtp_1 took 258, 264, 304 and 306 s at tt_m40, tt_025, tt_100 and tt_125, 1131 core-seconds, where the design had put 600 (about 150 s a corner). These measured jobs replace the design's figure. The other jobs took 2206 core-seconds, against about 2400 in the CI run of 06e2f34, and the characterisation took 1691 s, about half of the 3339 core-seconds with their loads.
 
 | part of CI | core-seconds | on two cores |
 |---|---:|---:|
-| the CI run of 06e2f34 | | 25.5 min (measured) |
-| 4 nominal jobs of dfrtp_1 in hd | 600 | 5.0 min (design figure) |
-| the sign-off of dfrtp_1 in `ci_hd` | about 30 | 0.3 min (scaled from its five cells) |
+| the four jobs of hd dfrtp_1 | 1131 | 9.4 min |
+| the other 28 jobs | 2206 | 18.4 min |
+| the constraint check in the build, hd at tt_025 | 76 | 1.3 min, on one core |
+| the tests and the sign-off, side by side | | 6.1 min, the sign-off's 366 s |
+| the CI run of e4edc5a | | 37.1 min (measured) |
 
-The design's CI sample would take about 30.8 minutes on two cores. The CI run of 06e2f34 shared the machine with the main job of a2b29eb for its first six minutes and with `make signoff` for four more, and runs on this machine differ by 10 to 20 % from one hour to the next.
+The CI run of e4edc5a shared the machine with the sign-off of the main job and with the step study of dfrtp_1 on the other six cores, and runs on this machine differ by 10 to 20 % from one hour to the next. The slowest test is the flow test of the constraint check, 57 s, which sweeps the built library's setup and hold at a largest step of 1 ps.
