@@ -164,7 +164,7 @@ Each entry is found by bisection of the separation. The bracket runs from -2 to 
 
 The ends of one entry of every table are run again at a tenth of the largest time step, and a verdict that changes there fails the job, since such a step would move the answer by more than the last interval. The largest step of the constraint runs, 100 ps at the deck's reltol of 1e-5, is chosen by the bisection answers at the corners of the tables against a fine reference (design review RB3). ``python -m mostrain.sequential_study`` runs the study and writes ``reports/sequential_step_hd_tt_025.md``, where every corner answer of hd at tt_025 under the chosen setting lies within the last interval of the reference's.
 
-Leakage is given for every input state and stored level, twelve states, since a cleared flip-flop stores zero. It is read at the operating point of each state's circuit, at a gmin of 1e-14 S and of 1e-13 S, and taken to zero gmin on the line through the two, since gmin's own currents grow with it. At 1e-15 S Newton's method does not converge in some states at -40 C, and the gmin stepping that follows forgets the nodesets and may find the other stored state. An operating point that loses its stored level fails the job.
+Leakage is given for every input state and stored level, twelve states, since a cleared flip-flop stores zero. It is read at the operating point of each state's circuit, at a gmin of 1e-14 S and of 1e-13 S, and taken to zero gmin on the line through the two, since gmin's own currents grow with it. At 1e-15 S Newton's method does not converge in some states at -40 C, and the gmin stepping that follows forgets the nodesets and may find the other stored state. An operating point that loses its stored level fails the job. In the sign-off of hd at commit e4edc5a the written figures lay within 0.5 % of ``signoff``'s own operating points at 1e-15 S in the six states that it ran at tt_m40 and tt_025, for example 23.55 against 23.6 pW for CLK&D&RESET_B&Q at tt_025.
 
 Energy follows the kit's grouping. Each input pin has an ``internal_power`` of its own edges in the states where they leave the stored level as it is, the largest over those states, on the slews of the arcs that the pin starts (D on those of its constraints). Q's ``internal_power`` from CLK and from RESET_B holds the energy of the runs that move Q, less leakage and the load's charge as for the other cells, less the energy of the related pin's own edge at that slew. An input's capacitance is the charge of its own edges over the swing, from the same runs, at the middle slew.
 

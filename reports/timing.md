@@ -15,6 +15,7 @@
 | main job of commit 9f905fc | the eight jobs of dfrtp_1 alone (`mostrain -j 6 characterise --cell dfrtp_1`) on six cores, while a CI run of 9f905fc held the other two; the other cells' tables are those of a2b29eb | 2674 s |
 | `make signoff` of commit e4edc5a | the steps after characterisation (`liberty` to `report`, about 1.5 minutes) and then the eight full configurations, on the tables above, while the CI run below held two other cores | about 6.5 minutes for the sign-off |
 | CI run of commit e4edc5a on two cores | as the first, with dfrtp_1 nominal in the sample of hd, while the main job's sign-off and the step study of dfrtp_1 held the other six cores | 2224 s, about 37 minutes, green |
+| CI run of commit 568db72 on two cores | the same work with its reports and documents written, on an otherwise idle machine | 2438 s, about 41 minutes, green |
 
 | stage | CI of f5a60f4, two cores | CI of f5a60f4, eight cores | CI of e99e0af, two cores | CI of 06e2f34, two cores | CI of e4edc5a, two cores |
 |---|---:|---:|---:|---:|---:|
@@ -107,4 +108,4 @@ The CI run of e4edc5a took 37.1 minutes on two cores with dfrtp_1 nominal in the
 | the tests and the sign-off, side by side | | 6.1 min, the sign-off's 366 s |
 | the CI run of e4edc5a | | 37.1 min (measured) |
 
-The CI run of e4edc5a shared the machine with the sign-off of the main job and with the step study of dfrtp_1 on the other six cores, and runs on this machine differ by 10 to 20 % from one hour to the next. The slowest test is the flow test of the constraint check, 57 s, which sweeps the built library's setup and hold at a largest step of 1 ps.
+The CI run of e4edc5a shared the machine with the sign-off of the main job and with the step study of dfrtp_1 on the other six cores, and runs on this machine differ by 10 to 20 % from one hour to the next. The CI run of 568db72, the same work with its reports and documents written, took 40.6 minutes on an otherwise idle machine: install 47 s, build 1903 s (characterisation 1783 s, the constraint check 72 s), and 1265 tests in 319 s beside a sign-off of 488 s. Its jobs of hd dfrtp_1 took 223 to 266 s a corner, 976 core-seconds. Both runs stay within the 45 minutes, the second by 4.4 minutes. The slowest test is the flow test of the constraint check, 57 s, which sweeps the built library's setup and hold at a largest step of 1 ps.
