@@ -62,7 +62,7 @@ DEVICE is ``nfet_01v8``, ``pfet_01v8_hvt`` or ``special_nfet_01v8``. The first t
 Calibration
 -----------
 
-``mostrain calibrate`` finds, for every finger whose derate is not 1, the ``mulu0`` and, separately, the ``added_delvto`` at which the hooked device carries the derate times the kit device's saturation current. The calibration point is |Vgs| = |Vds| = 1.8 V and Vbs = 0 at 25 C and process tt, with the drain on the first node of the netlist line. Fingers that share model, W, L and derate share one search. All searches of a library run in one ngspice process, one operating point per step for every search still open, by a secant step inside a bracket with bisection as the fallback, to 1e-6 within 30 steps.
+``mostrain calibrate`` finds, for every finger whose derate is not 1, the ``mulu0`` and, separately, the ``added_delvto`` at which the hooked device carries the derate times the kit device's saturation current. The calibration point is Vgs and Vds of magnitude 1.8 V and Vbs = 0 at 25 C and process tt, with the drain on the first node of the netlist line. Fingers that share model, W, L and derate share one search. All searches of a library run in one ngspice process, one operating point per step for every search still open, by a secant step inside a bracket with bisection as the fallback, to 1e-6 within 30 steps.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ Checks
      - the current of each hooked finger's lines, cut from the hooked netlist, against the same finger's nominal line at the calibration point
      - the derate within 0.2 %
    * - capacitance
-     - Cgg, Cgd, Cdd and Css by AC analysis at 1 MHz at |Vgs| and |Vds| of 0 and 1.8 V (off), 1.8 and 1.8 V (saturation) and 1.8 and 0.1 V (linear), for pfet_01v8_hvt W 1 L 0.15 and nfet_01v8 W 0.65 L 0.15, plain and under each hook at 10 % loss
+     - Cgg, Cgd, Cdd and Css by AC analysis at 1 MHz at magnitudes of Vgs and Vds of 0 and 1.8 V (off), 1.8 and 1.8 V (saturation) and 1.8 and 0.1 V (linear), for pfet_01v8_hvt W 1 L 0.15 and nfet_01v8 W 0.65 L 0.15, plain and under each hook at 10 % loss
      - idmult equal to plain within 0.1 %, and the replica alone below 1e-21 F at every device size of the six cells; mulu0 and delvto reported
    * - audit
      - each hooked arc's delay at 25 C against nominal, at the smallest slew into the largest load

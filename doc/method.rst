@@ -99,25 +99,27 @@ Three-state outputs
 
 einvp_2 drives Z from A while TE is high and lets it go while TE is low (``three_state`` in ``cells.toml``). Its arcs follow the kit. A to Z is ``combinational`` with TE high. TE to Z has a ``three_state_enable`` group (``positive_unate``) and a ``three_state_disable`` group (``negative_unate``), and each holds one side state for each output edge, since A sets the level that Z is driven to. Following Liberty, the disable's ``cell_rise`` lets go of a low Z and its ``cell_fall`` of a high one. The TE grids of an output edge carry the enable and the disable of that edge.
 
-The cell deck holds two pulls on Z, each toward a source of its own at the rail opposite the level that the arc drives or lets go. Both stand open outside the runs of the three-state arcs.
+The cell deck holds two pulls on Z, each toward a source of its own. Both stand open outside the runs of the three-state arcs.
 
 ================ ===================== ==========================================================================================
 pull             value                 use
 ================ ===================== ==========================================================================================
-pull resistor    1 MΩ                  the disable moves Z against it
-hold             1 kΩ for 5 ns         brings Z from the operating point with the driver off to the opposite rail before an enable
+pull resistor    10 mΩ                 holds Z at the output threshold of the edge through a disable
+hold             1 kΩ for 5 ns         brings Z from the operating point with the driver off to the rail opposite the level that an enable drives
 ================ ===================== ==========================================================================================
 
 ================================= ================================================================================================
 arc                               definition
 ================================= ================================================================================================
-``three_state_enable``            from TE at its input threshold to Z at its output threshold; the run starts from the operating point with the driver off and Z undriven, the hold brings Z to the opposite rail and lets go of it over 0.1 ns, which ends 10 ps before the ramp starts, and Z drives the loads of the combinational arc; transitions as for a combinational arc
-``three_state_disable``           from TE at its input threshold to Z moved 10 % of the swing from the level it stood at before the ramp, against the pull resistor; the transitions are a scalar zero, as in the kit, since a Z let go has none
+``three_state_enable``            from TE at its input threshold to Z at its output threshold; the run starts from the operating point with the driver off and Z undriven, the hold comes on over 0.1 ns, stands for 5 ns and goes off over 0.1 ns, which ends 10 ps before TE's ramp starts, and Z drives the loads of the combinational arc; transitions as for a combinational arc
+``three_state_disable``           Z held at the output threshold of the edge by the pull resistor; from TE at its input threshold to the last time the current that the driver draws from the held source falls to 10 % of its value before the ramp; the transitions are a scalar zero, as in the kit, since a Z let go has none
 ================================= ================================================================================================
 
-The pull resistor must be weak enough that the driver holds Z at its rail. In runs of hd einvp_2 at tt_025 on the working tree of commit f48e48b, the pull-up held Z within 0.43 % of the supply against 1 MΩ, 4.3 % against 100 kΩ and 43 % against 10 kΩ. Against 1 MΩ the disable delay is mostly the resistor's time constant with all the capacitance on Z, about 0.105 R C, 1.0 to 1.7 ns at the lightest load and 15 to 16 ns at the heaviest in hd at tt_025. It tells when Z has moved against a weak keeper, not when the driver stopped.
+The disable times the driver turning off. A figure read from Z's voltage against a pull resistor always holds the resistor times all the capacitance on Z, R(C_L + C_Z)ln(1/(1-f)) for a move of a share f of the swing. A pull strong enough to make that term small cannot be held near the rail by einvp_2's driver, and the figure then shrinks without end as R and f shrink (design review RD3). With Z held by a stiff source the load carries no current, so the tables are flat in load, as the kit's are. The held level and the share are chosen in a study of 10, 50 and 90 % of each (``reports/disable_definition.md``). At 50 and 90 % of the current the rise comes out negative at slow slews, because TE drives the enable device of the pull-down directly and its current starts to fall well before TE reaches its threshold. At 10 % every figure of the study is positive. The output threshold is where the cell's other arcs are timed.
 
-The enable needs a pull that can bring Z to the rail in a few nanoseconds, so the two pulls differ. The enable delay depends on how long Z stood at the opposite rail before the edge, because the node between a data device and an enable device creeps after Z through the data device in subthreshold. For hd einvp_2 falling at tt_100 (slew 685.6 ps, load 4.932 fF) the delay is 71.20 ps after 5 ns of hold, 73.03 ps after 50 ns, 74.40 ps after 500 ns and 76.21 ps from the operating point with Z held at its rail, and for hdll einvp_2 falling at tt_125 (slew 507.4 ps, load 1.391 fF) 43.01, 44.99, 46.40 and 47.48 ps. ``signoff`` pulls Z to the rail for a few nanoseconds from an operating point where it floats and lets it go before the edge. It gave 71.49 and 43.44 ps at these points, where a first build held Z at its rail from the operating point on and missed it by 6.5 and 7.8 %. The 5 ns hold stands for a bus handed over within a few cycles. Both figures come from runs on the working tree of commit f48e48b. An enable run's largest time step is a fiftieth of the whole run, the hold included. Against runs with a step of a five-thousandth, that gave delays within 0.33 % and transitions within 0.23 % at eight points of hd einvp_2 at tt_100 on the same working tree.
+The enable needs a pull that can bring Z to the rail in a few nanoseconds. The enable delay depends on how long Z stood at the opposite rail before the edge, because the node between a data device and an enable device creeps after Z through the data device in subthreshold. For hd einvp_2 falling at tt_100 (slew 685.6 ps, load 4.932 fF) the delay is 71.20 ps after 5 ns of hold, 73.03 ps after 50 ns, 74.40 ps after 500 ns and 76.21 ps from the operating point with Z held at its rail, and for hdll einvp_2 falling at tt_125 (slew 507.4 ps, load 1.391 fF) 43.01, 44.99, 46.40 and 47.48 ps. ``signoff`` pulls Z to the rail for a few nanoseconds from an operating point where it floats and lets it go before the edge. It gave 71.49 and 43.44 ps at these points, where a first build held Z at its rail from the operating point on and missed it by 6.5 and 7.8 %. The 5 ns hold stands for a bus handed over within a few cycles. Both figures come from runs on the working tree of commit f48e48b. An enable run's largest time step is a fiftieth of the whole run, the hold included. Against runs with a step of a five-thousandth, that gave delays within 0.33 % and transitions within 0.23 % at eight points of hd einvp_2 at tt_100 on the same working tree.
+
+Z's tables are indexed by the load outside the cell, as ``signoff`` simulates them. OpenSTA adds Z's own capacitance with the driver off to the net on top, so a three-state driver's stage reads slow in OpenSTA by the table's slope times that capacitance. The kit's index values start at 0.5 fF plus Z's capacitance, so its tables follow OpenSTA. ``reports/bus_load.md`` gives the figures of a bus of two einvp_2 into inv_8, and the header of every library that holds einvp_2 repeats them.
 
 Z's capacitance with the driver off is the charge through the pull resistor, set to 1 Ω, from a ramp of its source over the whole swing, at the middle slew of Z's first index values and with no load, divided by the supply. The largest over the input states that turn the driver off is kept for each edge, and ``capacitance`` is their mean. It holds the inner nodes that follow Z through conducting devices, which is why it is about twice the kit's figure. The disable check below compares it with a second simulation.
 
@@ -132,8 +134,11 @@ The enable's energy is TE's ``internal_power``, with the state that the enable's
      - compares
      - bound
    * - disable delay
-     - each disable table of the written library, at its middle grid point and at the geometric middle of the next interval on both axes, against a run of the definition above in a session of its own
+     - each disable table of the written library, at its middle grid point and at the geometric middle of the next interval on both axes, against a second simulation of the definition above, with Z held by an ideal source of its own, a fixed window of 2 ns after TE's ramp at a largest step of 1 ps, and the crossing taken in the direction of turning off
      - the arc bound, 5 % or 2 ps
+   * - flatness
+     - every row of each disable table, the difference of its largest and least value along the load axis over its largest magnitude
+     - under 10 %
    * - Z capacitance
      - ``rise_capacitance`` and ``fall_capacitance`` of Z in the written library against the charge from a source of its own on Z, with no pull resistor, over a 1 ns ramp, the largest over the states that turn the driver off
      - 5 %
@@ -145,7 +150,7 @@ Sequential cells
 
 dfrtp_1 stores D on the rising edge of CLK and clears while RESET_B is low (``ff`` in ``cells.toml``). Its arcs follow the kit. CLK to Q is ``rising_edge`` (``non_unate``) with one side state per output edge, D high for rise and D low for fall. RESET_B to Q is ``clear`` (``positive_unate``), with a fall table alone. Both tables follow the grid rule of the other cells. Setup, hold, recovery and removal stand on 3 by 3 tables of the related pin's slew (CLK) and the constrained pin's slew, and the pulse widths on the related pin's slew alone. The slews of these tables run geometrically from the fastest slew to the maximum transition, and their runs drive Q into the lightest load of the grid.
 
-An operating point cannot choose between the two states of a latch, so each of the twelve states of the inputs and the stored level is set once by a run of edges. The run starts with RESET_B low, so its operating point is cleared. A state that stores a zero with the clock low only lets RESET_B go. Any other lets RESET_B go, captures the old level on a CLK edge, and then moves D and the clock to the levels of the state, D while the clock is high. The edges come every 0.5 ns on the fastest slew, from 0.1 ns on, and ngspice reports every internal net's voltage 3 ns after the last. Each state then becomes a circuit of its own in every variant's session, the deck with those voltages as nodesets and its sources at the state's levels. A circuit whose operating point does not hold the stored level, or moves a net that the run left within 1 % of the swing from a rail by more than 10 % of the swing, fails the job. A net left elsewhere, such as the node between two devices in series that are both off, which an edge can kick beyond a rail, creeps on and is not compared. Every later run of an arc, a constraint or an input's own edge chooses the circuit of its state (``setcirc``) and starts from that operating point, with its first edge 10 ps in. Setting the state with edges in every run instead cost about half of each run. Constraint runs of hd dfrtp_1 at tt_025 took 0.40 s each that way, in runs on the working tree before commit 16cc5ab, against 0.18 s from stored circuits in the step study below. At tt_m40 it also moved clock-to-Q delays by up to 0.6 %, because subthreshold currents after the setting edges still fall for microseconds.
+An operating point cannot choose between the two states of a latch, so each of the twelve states of the inputs and the stored level is set once by a run of edges. The run starts with RESET_B low, so its operating point is cleared. A state that stores a zero with the clock low only lets RESET_B go. Any other lets RESET_B go, captures the old level on a CLK edge, and then moves D and the clock to the levels of the state, D while the clock is high. The edges come every 0.5 ns on the fastest slew, from 0.1 ns on, and ngspice reports every internal net's voltage 3 ns after the last. Each state then becomes a circuit of its own in every variant's session, the deck with those voltages as nodesets and its sources at the state's levels. ngspice finds the circuit's DC operating point from those nodesets, so every run starts from the state after an unbounded rest, not from the voltages 3 ns after the setting edges. A circuit whose operating point does not hold the stored level, or moves a net that the run left within 1 % of the swing from a rail by more than 10 % of the swing, fails the job. A net left elsewhere, such as the node between two devices in series that are both off, which an edge can kick beyond a rail, creeps on and is not compared. Every later run of an arc, a constraint or an input's own edge chooses the circuit of its state (``setcirc``) and starts from that operating point, with its first edge 10 ps in. Setting the state with edges in every run instead cost about half of each run. Constraint runs of hd dfrtp_1 at tt_025 took 0.40 s each that way, in runs on the working tree before commit 16cc5ab, against 0.18 s from stored circuits in the step study below. At tt_m40 it also moved clock-to-Q delays by up to 0.6 %, because the internal nets of hd dfrtp_1 still creep long after the setting edges, so a run that rests a finite time before its edge comes out slower than one from the operating point.
 
 A clear's side states differ in the clock level alone, since the data pin cannot reach Q while the clock stands still. Their delays cross within the table, and a table that followed the slowest of them would step in its transition where they cross, by the difference of their slews. No index value can follow a step, so the grid would grow to its limit. The clear table therefore keeps the state that the screen puts first, and a job fails when another state is slower than that one by more than half the arc bound at a screening point. The table file records the largest such excess (``unkept_excess``). In the main job of commit 9f905fc it was 0.13 to 0.20 of the arc bound over every job of both libraries.
 
@@ -207,7 +212,7 @@ A job that holds nominal and hooks also runs the points of the drift study, ``[d
 Liberty
 -------
 
-The library ``mostrain_LIB_HOOK__CORNER`` keeps the kit's cell names. Its header repeats the conventions above and the corner's process, voltage and temperature. A library that holds a three-state cell states the pull resistor and the definitions of the three-state arcs in a comment of its header, and one that holds a flip-flop states how its states are set, the constraint criteria, the bracket, the halvings, the load and the time step. Every cell names the driver waveform ``mostrain_ramp``, whose ``normalized_driver_waveform`` states the straight ramp that was simulated at each slew, so that readers that build their own input edges drive the same ramp.
+The library ``mostrain_LIB_HOOK__CORNER`` keeps the kit's cell names. Its header repeats the conventions above and the corner's process, voltage and temperature. A library that holds a three-state cell states the definitions of the three-state arcs, with the hold, the held level and the share of the current, and what OpenSTA adds to the load of a three-state output, in a comment of its header, and one that holds a flip-flop states how its states are set, the constraint criteria, the bracket, the halvings, the load and the time step. Every cell names the driver waveform ``mostrain_ramp``, whose ``normalized_driver_waveform`` states the straight ramp that was simulated at each slew, so that readers that build their own input edges drive the same ramp.
 
 ==================== =========================================================
 attribute            source

@@ -23,11 +23,12 @@ SETTLED = 0.01
 WIDENINGS = 4
 SECANT_STEPS = 8
 QUANTITIES = ("delay", "transition")
-# The pull resistor of a three-state output, against which a disable moves it, and the hold that brings an undriven
-# output to the rail before an enable (doc/method.rst, Three-state outputs). Between those runs both stand open.
-PULL = 1e6
+# A disable holds its output at the output threshold through the pull resistor set stiff, and runs until the driver's
+# current into the output falls to SHARE of its value before the edge. The hold brings an undriven output to the rail
+# before an enable (doc/method.rst, Three-state outputs). Between those runs both stand open.
+STIFF = 0.01
+SHARE = 0.1
 OPEN = 1e15
-MOVE = 0.1
 HOLD_SIEMENS = 1e-3
 HOLD = 5e-9
 HOLD_EDGE = 0.1e-9
@@ -88,6 +89,7 @@ class Job:
         self.transients = 0
         self.spent = {}
         self.windows = windows or {}
+        self.share = SHARE
 
     def send(self, text):
         """{variant: values} of one control block sent to every variant's session, up to lanes of them at once."""
@@ -124,7 +126,7 @@ class Job:
             slope, offset = np.polyfit(loads, raws, 1) if np.ptp(loads) > 0 else (0.0, raws.max())
             raw = max(offset + slope * load, raws.max() if load >= loads.max() else raws.min())
         elif disable:
-            raw = MOVE * PULL * (load + 20e-15)
+            raw = 100e-12
         else:
             raw = 200e-12 + load * 5e3
         ramp = self.conventions.ramp(slew, sensitisation.input_edge(output_edge))
@@ -143,19 +145,25 @@ class Job:
         """The control lines that pull a three-state arc's output toward the rail opposite the level that an enable
         drives or that a disable lets go, before its run, and that open the pull after it.
 
-        A disable runs against the pull resistor. An enable starts from the operating point with its output undriven,
-        which the hold then brings to the rail and keeps there until just before the input's ramp."""
+        A disable holds its output at the output threshold through the stiff pull. An enable starts from the operating
+        point with its output undriven, which the hold then brings to the rail and keeps there until just before the
+        input's ramp."""
         if sensitisation.kind == "combinational":
             return "", ""
         output = sensitisation.output.lower()
-        high = (output_edge == "rise") == (sensitisation.kind == states.DISABLE)
-        level = self.vdd if high else 0.0
-        lines = [f"alter @vpull{output}[pwl] = [ 0 {level:g} 1 {level:g} ]"]
         if sensitisation.kind == states.DISABLE:
-            return "\n".join(lines + [f"alter rpull{output} = {PULL:g}"]), f"alter rpull{output} = {OPEN:g}"
+            level = self.held(output_edge)
+            return (f"alter @vpull{output}[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]\nalter rpull{output} = {STIFF:g}",
+                    f"alter rpull{output} = {OPEN:g}")
+        level = 0.0 if output_edge == "rise" else self.vdd
+        lines = [f"alter @vpull{output}[pwl] = [ 0 {level:g} 1 {level:g} ]"]
         lines.append(f"alter @vhold{output}[pwl] = [ 0 0 {HOLD_EDGE:g} {HOLD_SIEMENS:g} {HOLD + HOLD_EDGE:g} {HOLD_SIEMENS:g} "
                      f"{HELD:g} 0 1 0 ]")
         return "\n".join(lines), f"alter @vhold{output}[pwl] = [ 0 0 1 0 ]"
+
+    def held(self, output_edge):
+        """The level at which a disable holds its output: the output threshold of the edge."""
+        return self.vdd * self.conventions.output_threshold[output_edge]
 
     def block(self, name, sensitisation, output_edge, slew, load, stop):
         if sensitisation.kind in states.CLOCKED:
@@ -174,9 +182,8 @@ class Job:
             inner="\n".join(f"meas tran {name}_inner{at} when v(xdut.{net.lower()})={self.vdd / 2:.6g} cross=1"
                              for at, net in enumerate(self.inner)))
         if sensitisation.kind == states.DISABLE:
-            move = MOVE * self.vdd
-            return spice.template("disable.sp").format(**common, driven_at=f"{LEAD / 2:.6g}",
-                                                       move=f"+ {move:.6g}" if output_edge == "rise" else f"- {move:.6g}")
+            return spice.template("disable.sp").format(**common, on_at=f"{LEAD / 2:.6g}", share=f"{self.share:g}",
+                                                       last=f"{stop * (1 - 0.5 / STEPS):.6g}")
         return spice.template("edge.sp").format(
             **common, last=f"{stop * (1 - 0.5 / STEPS):.6g}",
             output_middle=f"{self.vdd * conventions.output_threshold[output_edge]:.6g}",
@@ -233,19 +240,22 @@ class Job:
                 "inner": self.crossings(name, values, found["input"])}
 
     def disabled(self, point, name, values, stop):
-        """A disable's delay, from the input at its threshold to the output moved by a tenth of the swing from its driven
-        level, or None where the output has not moved that far within the run."""
+        """A disable's delay, from the input at its threshold to the last time the driver's current into the held output
+        falls to its share of its value before the edge, or None where the current still stands above that at the run's end."""
         sensitisation, output_edge, slew, load = point
-        found = {key: values.get(f"{name}_{key}") for key in ("input", "driven", "moved", "supply", "charge")}
-        if found["moved"] is None:
+        found = {key: values.get(f"{name}_{key}") for key in ("input", "on", "off", "final", "supply", "charge")}
+        if found["off"] is None or found["final"] is None or abs(found["final"]) > self.share * abs(found["on"] or 0.0):
             return None
         if any(value is None or not np.isfinite(value) for value in found.values()):
             raise Failure(f"{sensitisation.pin} to {sensitisation.output} disable {output_edge}: ngspice gave no figure or one that is not finite")
-        held = 0.0 if output_edge == "rise" else self.vdd
-        if abs(found["driven"] - held) > SETTLED * self.vdd:
-            raise Failure(f"{sensitisation.pin} to {sensitisation.output} disable {output_edge}: the output stood at {found['driven']:.4g} V "
-                          f"before the disable, not driven to {held:g} V")
-        delay = found["moved"] - found["input"]
+
+        # a driver that holds the output low draws current from the held source, which ngspice counts negative
+        sign = -1.0 if output_edge == "rise" else 1.0
+        if sign * found["on"] <= 0:
+            raise Failure(f"{sensitisation.pin} to {sensitisation.output} disable {output_edge}: before the edge the driver carried "
+                          f"{found['on'] * 1e6:.4g} uA into the held output, not toward the {'low' if output_edge == 'rise' else 'high'} "
+                          "level that it drives")
+        delay = found["off"] - found["input"]
         return {"delay": delay, "transition": None, "raw": delay, "energy": -found["supply"] * self.vdd, "charge": abs(found["charge"]),
                 "stop": stop, "span": stop, "inner": self.crossings(name, values, found["input"])}
 
@@ -615,7 +625,8 @@ def register_figures(job):
 
 def pulls():
     """The pulls of a three-state output, which the written library states."""
-    return {"pull_ohms": PULL, "hold_ohms": 1 / HOLD_SIEMENS, "hold_seconds": HOLD}
+    return {"stiff_ohms": STIFF, "share": SHARE, "hold_ohms": 1 / HOLD_SIEMENS, "hold_seconds": HOLD, "hold_edge_seconds": HOLD_EDGE,
+            "lead_seconds": LEAD}
 
 
 def window_key(sensitisation, output_edge, slew, load):

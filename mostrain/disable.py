@@ -2,6 +2,7 @@ import concurrent.futures
 import itertools
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -9,13 +10,18 @@ from mostrain import characterise, conventions, files, grid, liberty, logic, spi
 from mostrain import kit as kits
 from mostrain.errors import Failure
 
-# Z's capacitance with the driver off against the second simulation (design, Checks the project writes)
+# Z's capacitance with the driver off against the second simulation, and the spread of a disable table along its load
+# axis (design, Checks the project writes)
 CAPACITANCE_BOUND = 0.05
-# The second simulation drives the output from a source of its own, with no pull resistor, over a 0 to 100 % ramp of
-# this length. A ramp is taken rather than an AC analysis, since the library states the charge over the whole swing,
-# which a small signal at one bias does not give.
+FLATNESS = 0.10
+# The second simulation drives the output from a source of its own, with no pull resistor. For the capacitance it ramps
+# over the whole swing in RAMP, since the library states the charge over the whole swing, which a small signal at one
+# bias does not give. For a disable it holds the output at its output threshold and runs a fixed window at a fixed
+# largest step, where the characterisation widens its window and takes a fiftieth of it.
 RAMP = 1e-9
 LEAD = 20e-12
+WINDOW = 2e-9
+STEP = 1e-12
 TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12}
 LOAD_UNITS = {"pf": 1e-12, "ff": 1e-15}
 
@@ -73,19 +79,59 @@ def written(path, full):
 def read_cell(path, full, output, related):
     """The disable tables by output edge and the output's capacitances with the driver off, from a written library."""
     _, library, cell = written(path, full)
-    time, load = units(library, str(path))
-    where = f"{path} {full} pin {output}"
-    pin = one([group for group in cell.get_groups("pin") if text(group.args[0]) == output], f"pin {output}", f"{path} {full}")
+    return read_group(library, cell, f"{path} {full}", output, related, capacitance=True)
+
+
+def read_group(library, cell, where, output, related, capacitance=False):
+    """The disable tables by output edge of a parsed library's cell, in seconds and farads, and the output's rise and
+    fall capacitance where asked."""
+    time, load = units(library, where)
+    where = f"{where} pin {output}"
+    pin = one([group for group in cell.get_groups("pin") if text(group.args[0]) == output], f"pin {output}", where)
+    # a shipped library may split the disable into three_state_disable_rise and _fall groups
+    kinds = {states.DISABLE, *(f"{states.DISABLE}_{edge}" for edge in states.EDGES)}
     disables = [group for group in pin.get_groups("timing")
-                if text(group.get("timing_type")) == states.DISABLE and text(group.get("related_pin")) == related]
-    disable = one(disables, f"three_state_disable group from {related}", where)
-    tables = {edge: read_table(one(disable.get_groups(f"cell_{edge}"), f"cell_{edge}", where), time, load, f"{where} disable cell_{edge}")
+                if text(group.get("timing_type")) in kinds and text(group.get("related_pin")) == related]
+    if not disables:
+        raise Failure(f"{where} holds 0 three_state_disable group from {related} where one was expected")
+    tables = {edge: read_table(one([table for group in disables for table in group.get_groups(f"cell_{edge}")], f"cell_{edge}", where),
+                               time, load, f"{where} disable cell_{edge}")
               for edge in states.EDGES}
+    if not capacitance:
+        return tables
     try:
-        capacitance = {edge: float(pin[f"{edge}_capacitance"]) * load for edge in states.EDGES}
+        found = {edge: float(pin[f"{edge}_capacitance"]) * load for edge in states.EDGES}
     except (KeyError, TypeError, ValueError) as error:
         raise Failure(f"{where} states no rise_capacitance or fall_capacitance ({error})") from None
-    return tables, capacitance
+    return tables, found
+
+
+def shipped_cell(path, full):
+    """The parsed header and cell group of one cell of a shipped library, which is read alone since the whole library
+    takes long to parse."""
+    from liberty.parser import parse_liberty
+
+    try:
+        content = kits.read_text(path)
+    except FileNotFoundError:
+        raise Failure(f"shipped Liberty {path} is missing") from None
+    first = re.search(r"(?m)^\s*cell\s*\(", content)
+    start = re.search(rf'(?m)^\s*cell\s*\(\s*"?{re.escape(full)}"?\s*\)', content)
+    if not first or not start:
+        raise Failure(f"shipped Liberty {path} holds no cell {full}")
+    depth, end = 0, None
+    for at in range(content.index("{", start.end()), len(content)):
+        depth += {"{": 1, "}": -1}.get(content[at], 0)
+        if depth == 0:
+            end = at + 1
+            break
+    if end is None:
+        raise Failure(f"shipped Liberty {path}: the group of cell {full} does not close")
+    try:
+        library = parse_liberty(content[:first.start()] + content[start.start():end] + "\n}\n")
+    except Exception as error:
+        raise Failure(f"shipped Liberty {path}: cell {full} cannot be parsed ({type(error).__name__})") from None
+    return library, one([group for group in library.get_groups("cell") if text(group.args[0]) == full], f"cell {full}", str(path))
 
 
 def points(slews, loads):
@@ -107,52 +153,94 @@ def judge_capacitance(written, simulated):
     return {"written": written, "simulated": simulated, "error": error, "passed": abs(error) <= CAPACITANCE_BOUND}
 
 
-def direct_delays(kit, library, spec, hook, corner, build, output, related, tables, folder):
-    """Each disable table at its two points against a run of the same definition in a session of its own."""
-    bound = kits.arc_bound(library.name)
+def flatness(tables, where):
+    """The row of each disable table that spreads most along the load axis, as a share of its largest value."""
     found = []
-    with spice.Session(folder / "delays", characterise.variant_deck(library, spec, hook, corner, build)[2]) as session:
-        job = characterise.Job(session, spec, conventions.read(library), corner, kit.grid, bound)
-        members = [member for member in job.sensitisations if member.kind == states.DISABLE and (member.output, member.pin) == (output, related)]
-        for edge in states.EDGES:
-            making = [member for member in members if edge in member.edges]
-            if not making:
-                raise Failure(f"{spec.name} has no disable state that lets {output} go from {'low' if edge == 'rise' else 'high'}")
-            slews, loads, values = tables[edge]
-            for name, (slew, load) in points(slews, loads).items():
-                job.simulate([(member, edge, slew, load) for member in making], "disable check")
-                direct = max(job.value(member, edge, "delay", slew, load) for member in making)
-                found.append({"edge": edge, "point": name, "slew": slew, "load": load,
-                              **judge_delay(grid.interpolate(slews, loads, values, slew, load), direct, bound)})
+    for edge, (slews, loads, rows) in tables.items():
+        spreads = []
+        for slew, values in zip(slews, rows):
+            largest = max(abs(value) for value in values)
+            if largest == 0:
+                raise Failure(f"{where} disable cell_{edge} is zero along the load axis at slew {slew * 1e12:.4g} ps")
+            spreads.append(((max(values) - min(values)) / largest, slew))
+        spread, slew = max(spreads)
+        found.append({"edge": edge, "slew": slew, "spread": spread, "passed": spread < FLATNESS})
     return found
 
 
-def second_capacitance(library, spec, hook, corner, build, output, folder):
+def held_delay(session, vdd, reading, state, pin, net, input_edge, output_edge, slew, name):
+    """A disable's delay in the second simulation: the output held at its output threshold by an ideal source, from
+    the enable pin at its input threshold to the last time the source's current passes SHARE of its value before the
+    edge in the direction of turning off."""
+    ramp = reading.ramp(slew, input_edge)
+    start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    held = vdd * reading.output_threshold[output_edge]
+    stop = LEAD + ramp + WINDOW
+
+    # a driver that holds the output low draws current from the source, which ngspice counts negative, so its
+    # current rises toward zero as it turns off, and a disable's output edge names that direction
+    lines = [f"alter @v{other.lower()}[pwl] = [ 0 {vdd * level:g} 1 {vdd * level:g} ]" for other, level in state]
+    lines += [f"alter @vdrive{net}[pwl] = [ 0 {held:.6g} 1 {held:.6g} ]",
+              f"alter @v{pin}[pwl] = [ 0 {start:g} {LEAD:g} {start:g} {LEAD + ramp:.6g} {end:g} 1 {end:g} ]",
+              f"tran {STEP:g} {stop:.6g} 0 {STEP:g}",
+              f"meas tran {name}_input when v({pin})={vdd * reading.input_threshold[input_edge]:.6g} {input_edge}=1",
+              f"meas tran {name}_on find i(vdrive{net}) at={LEAD / 2:g}",
+              f"let {name}_target = {name}_on * {characterise.SHARE:g}",
+              f"meas tran {name}_off when i(vdrive{net})=$&{name}_target {output_edge}=last",
+              f"meas tran {name}_end find i(vdrive{net}) at={stop:.6g}", "destroy all"]
+    found = session.send("\n".join(lines))
+    values = [found.get(f"{name}_{key}") for key in ("input", "on", "off", "end")]
+    if any(value is None or not math.isfinite(value) for value in values):
+        raise Failure(f"{pin} disable {output_edge} at slew {slew * 1e12:.4g} ps: the second simulation gave no delay")
+    start_time, on, off, ending = values
+    if abs(ending) > characterise.SHARE * abs(on):
+        raise Failure(f"{pin} disable {output_edge} at slew {slew * 1e12:.4g} ps: the driver still carries {abs(ending) / abs(on):.1%} "
+                      f"of its current {WINDOW * 1e9:g} ns after the edge")
+    return off - start_time
+
+
+def direct_delays(library, spec, corner, session, output, related, tables):
+    """Each disable table at its two points against the second simulation, the slowest over the states that make the edge."""
+    bound = kits.arc_bound(library.name)
+    reading = conventions.read(library)
+    members = [member for member in states.sensitisations(spec) if member.kind == states.DISABLE and (member.output, member.pin) == (output, related)]
+    found = []
+    for edge in states.EDGES:
+        making = [member for member in members if edge in member.edges]
+        if not making:
+            raise Failure(f"{spec.name} has no disable state that lets {output} go from {'low' if edge == 'rise' else 'high'}")
+        slews, loads, values = tables[edge]
+        for name, (slew, load) in points(slews, loads).items():
+            direct = max(held_delay(session, corner.vdd, reading, member.state, related.lower(), output.lower(),
+                                    member.input_edge(edge), edge, slew, f"d{edge[0]}{name[0]}{at}")
+                         for at, member in enumerate(making))
+            found.append({"edge": edge, "point": name, "slew": slew, "load": load,
+                          **judge_delay(grid.interpolate(slews, loads, values, slew, load), direct, bound)})
+    return found
+
+
+def second_capacitance(spec, vdd, session, output):
     """The output's charge over swing with the driver off, from a source of its own on a ramp of RAMP, the largest over
     the states that turn the driver off, for each edge."""
     off = logic.Expression(spec.three_state[output])
     net = output.lower()
-    vdd = corner.vdd
     stop = LEAD + RAMP + 100e-12
     found = {}
-    with spice.Session(folder / "capacitance", characterise.variant_deck(library, spec, hook, corner, build, [f"vdrive{net} {net} 0 pwl(0 0 1 0)"])[2]) as session:
-        # the load stands on the driven output and would add its own charge
-        session.send(f"alter c{net} = 0")
-        for at, levels in enumerate(itertools.product((0, 1), repeat=len(spec.inputs))):
-            state = dict(zip(spec.inputs, levels))
-            if not off(state):
-                continue
-            for edge in states.EDGES:
-                start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-                name = f"s{at}{edge[0]}"
-                lines = [f"alter @v{pin.lower()}[pwl] = [ 0 {vdd * level:g} 1 {vdd * level:g} ]" for pin, level in state.items()]
-                lines += [f"alter @vdrive{net}[pwl] = [ 0 {start:g} {LEAD:g} {start:g} {LEAD + RAMP:g} {end:g} 1 {end:g} ]",
-                          f"tran {stop / 200:g} {stop:g} 0 {stop / 200:g}",
-                          f"meas tran {name}_charge integ i(vdrive{net}) from=0 to={stop:g}", "destroy all"]
-                charge = session.send("\n".join(lines)).get(f"{name}_charge")
-                if charge is None or not math.isfinite(charge):
-                    raise Failure(f"{spec.name} {hook}: no charge of {output} in state {logic.when(state)} {edge}")
-                found[edge] = max(found.get(edge, 0.0), abs(charge) / vdd)
+    for at, levels in enumerate(itertools.product((0, 1), repeat=len(spec.inputs))):
+        state = dict(zip(spec.inputs, levels))
+        if not off(state):
+            continue
+        for edge in states.EDGES:
+            start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+            name = f"s{at}{edge[0]}"
+            lines = [f"alter @v{pin.lower()}[pwl] = [ 0 {vdd * level:g} 1 {vdd * level:g} ]" for pin, level in state.items()]
+            lines += [f"alter @vdrive{net}[pwl] = [ 0 {start:g} {LEAD:g} {start:g} {LEAD + RAMP:g} {end:g} 1 {end:g} ]",
+                      f"tran {stop / 200:g} {stop:g} 0 {stop / 200:g}",
+                      f"meas tran {name}_charge integ i(vdrive{net}) from=0 to={stop:g}", "destroy all"]
+            charge = session.send("\n".join(lines)).get(f"{name}_charge")
+            if charge is None or not math.isfinite(charge):
+                raise Failure(f"{spec.name}: no charge of {output} in state {logic.when(state)} {edge}")
+            found[edge] = max(found.get(edge, 0.0), abs(charge) / vdd)
     if set(found) != set(states.EDGES):
         raise Failure(f"{spec.name}: no state turns the driver of {output} off")
     return found
@@ -167,13 +255,20 @@ def check(kit, library, cell, hook, corner, build, path=None):
     folder = Path(build, "work", "disable", library.name, hook, corner.name, full)
     shutil.rmtree(folder, ignore_errors=True)
     found = {"library": library.name, "hook": hook, "corner": corner.name, "cell": cell, "liberty": str(path), "delays": [],
-             "capacitance": []}
+             "flatness": [], "capacitance": []}
     for output, off in spec.three_state.items():
-        for related in logic.Expression(off).names():
-            tables, written = read_cell(path, full, output, related)
-            found["delays"] += [{"pin": output, "related_pin": related, **one}
-                                for one in direct_delays(kit, library, spec, hook, corner, build, output, related, tables, folder)]
-        simulated = second_capacitance(library, spec, hook, corner, build, output, folder)
+        net = output.lower()
+        deck = characterise.variant_deck(library, spec, hook, corner, build, [f"vdrive{net} {net} 0 pwl(0 0 1 0)"])[2]
+        with spice.Session(folder / net, deck) as session:
+            # the load stands on the driven output and would add its own charge
+            session.send(f"alter c{net} = 0")
+            for related in logic.Expression(off).names():
+                tables, written = read_cell(path, full, output, related)
+                found["flatness"] += [{"pin": output, "related_pin": related, **one}
+                                      for one in flatness(tables, f"{path} {full} pin {output}")]
+                found["delays"] += [{"pin": output, "related_pin": related, **one}
+                                    for one in direct_delays(library, spec, corner, session, output, related, tables)]
+            simulated = second_capacitance(spec, corner.vdd, session, output)
         found["capacitance"] += [{"pin": output, "edge": edge, **judge_capacitance(written[edge], simulated[edge])} for edge in states.EDGES]
     return found
 
@@ -185,6 +280,10 @@ def lines(result):
         said.append(f"{head} {one['related_pin']} to {one['pin']} {one['edge']} at the {one['point']} point: {'pass' if one['passed'] else 'fail'}, "
                     f"table {one['table'] * 1e12:.4g} ps against {one['direct'] * 1e12:.4g} ps run directly at slew "
                     f"{one['slew'] * 1e12:.4g} ps and load {one['load'] * 1e15:.4g} fF, {one['share']:.2f} of the arc bound")
+    for one in result["flatness"]:
+        said.append(f"{head} {one['related_pin']} to {one['pin']} {one['edge']} along the load axis: {'pass' if one['passed'] else 'fail'}, "
+                    f"spread {one['spread'] * 100:.3g} % of the largest value at slew {one['slew'] * 1e12:.4g} ps, "
+                    f"against {FLATNESS * 100:g} %")
     for one in result["capacitance"]:
         said.append(f"{head} {one['pin']} {one['edge']}_capacitance with the driver off: {'pass' if one['passed'] else 'fail'}, "
                     f"written {one['written'] * 1e15:.4g} fF against {one['simulated'] * 1e15:.4g} fF in the second simulation, "
@@ -193,21 +292,24 @@ def lines(result):
 
 
 def report(results):
-    """One row per written library: the delay item furthest from its direct run as a share of the arc bound, and the
-    capacitance furthest from the second simulation."""
+    """One row per written library: the delay item furthest from its second simulation as a share of the arc bound, the
+    table that spreads most along its load axis, and the capacitance furthest from the second simulation."""
     rows = ["# Disable check", "",
             f"Written by `mostrain disable` in the build{files.revision()}. Each disable table of a written library is read at its middle grid point and at a point "
-            "between index values on both axes and compared with a run of the same definition, within the arc bound. Each "
-            "capacitance of the output with the driver off is compared with a second simulation, within 5 %. Every item is in "
+            "between index values on both axes and compared with a second simulation of the same definition, within the arc bound. "
+            f"Every row of each disable table must spread less than {FLATNESS * 100:g} % of its largest value along the load axis. "
+            "Each capacitance of the output with the driver off is compared with a second simulation, within 5 %. Every item is in "
             "disable.json.", "",
-            "| library | hook | corner | cell | delay items | furthest delay | share of the bound | capacitance furthest | error | verdict |",
-            "|---|---|---|---|---:|---|---:|---|---:|---|"]
+            "| library | hook | corner | cell | delay items | furthest delay | share of the bound | largest spread | capacitance furthest | error | verdict |",
+            "|---|---|---|---|---:|---|---:|---:|---|---:|---|"]
     for result in results:
         delay = max(result["delays"], key=lambda one: one["share"])
+        spread = max(result["flatness"], key=lambda one: one["spread"])
         capacitance = max(result["capacitance"], key=lambda one: abs(one["error"]))
-        passed = all(one["passed"] for one in result["delays"] + result["capacitance"])
+        passed = all(one["passed"] for one in result["delays"] + result["flatness"] + result["capacitance"])
         rows.append(f"| {result['library']} | {result['hook']} | {result['corner']} | {result['cell']} | {len(result['delays'])} | "
                     f"{delay['related_pin']} to {delay['pin']} {delay['edge']}, {delay['point']} | {delay['share']:.3f} | "
+                    f"{spread['edge']} {spread['spread'] * 100:.3g} % | "
                     f"{capacitance['pin']} {capacitance['edge']} | {capacitance['error'] * 100:+.2f} % | {'pass' if passed else 'fail'} |")
     return "\n".join(rows) + "\n"
 

@@ -18,6 +18,10 @@ FAMILIES = {"delay": ("lu_table_template", ("input_net_transition", "total_outpu
             "pulse": ("lu_table_template", ("related_pin_transition",)),
             "pin_energy": ("power_lut_template", ("input_transition_time",))}
 PULSE = "min_pulse_width"
+# what OpenSTA counts on a three-state bus, from the run of tcl/bus_load.tcl that reports/bus_load.md names
+BUS_LOAD = ("On a bus of two einvp_2 into inv_8 in hd at tt_025 it counts 27.69 fF for Z falling where 23.42 fF lie outside the "
+            "driver, so A rising to Z falling reads 121.9 ps against 110.4 ps, 10.4 % slow, at a 0.1 ns input transition "
+            "(tcl/bus_load.tcl, reports/bus_load.md).")
 
 
 def library_name(library, hook, corner):
@@ -201,7 +205,7 @@ class Writer:
         if not (time_unit and load_unit and leakage_unit and conventions.voltage == 1.0):
             raise Failure(f"the units of {conventions.source} are not ones this writer spells")
         lines = [f'library ("{name}") {{',
-                 f'    comment : "Written by mostrain liberty from {source}. Generated; do not edit.";',
+                 f'    comment : "Written by mostrain liberty{files.revision()} from {source}. Generated; do not edit.";',
                  *(three_state_comment(pulls) if pulls else []),
                  *(register_comment(register) if register else []),
                  '    technology ("cmos");', '    delay_model : "table_lookup";',
@@ -242,19 +246,27 @@ class Writer:
 
 
 def three_state_comment(pulls):
-    return ["    /* Three-state arcs. three_state_enable runs from the enable pin at its input threshold to the output crossing its",
-            f"       output threshold. Before the edge a {pulls['hold_ohms'] / 1e3:g} kohm hold brings the undriven output to the opposite rail",
-            f"       for {pulls['hold_seconds'] * 1e9:g} ns and then lets it go. three_state_disable runs from the enable pin at its input threshold",
-            "       to the output moving 10 % of the swing from its driven level against a "
-            f"{pulls['pull_ohms'] / 1e6:g} Mohm pull resistor to",
-            "       the opposite rail; its cell_rise lets go of a low output and its cell_fall of a high one. */"]
+    gap = pulls["lead_seconds"] * 1e12
+    text = ("Three-state arcs. three_state_enable runs from the enable pin at its input threshold to the output crossing its "
+            f"output threshold. The run starts from the operating point with the driver off, and a {pulls['hold_ohms'] / 1e3:g} kohm "
+            f"hold to the rail opposite the level that the enable drives comes on over {pulls['hold_edge_seconds'] * 1e9:g} ns, "
+            f"stands for {pulls['hold_seconds'] * 1e9:g} ns and goes off over {pulls['hold_edge_seconds'] * 1e9:g} ns, which ends "
+            f"{gap:g} ps before the enable pin's ramp starts. three_state_disable holds the output at its output threshold through "
+            f"{pulls['stiff_ohms'] * 1e3:g} mohm and runs from the enable pin at its input threshold to the last time the driver's current "
+            f"into the output falls to {pulls['share'] * 100:g} % of its value before the edge, so its tables do not depend on the load. "
+            "Its cell_rise lets go of a low output and its cell_fall of a high one. The output's tables are indexed by the load "
+            "outside the cell. OpenSTA adds the output's own capacitance to its net on top. "
+            f"{BUS_LOAD} */")
+    return textwrap.wrap(text, 124, initial_indent="    /* ", subsequent_indent="       ", break_on_hyphens=False)
 
 
 def register_comment(figures):
     bracket, pulses = figures["bracket_seconds"], figures["pulse_bracket_seconds"]
     text = (f"Flip-flop arcs and constraints. Each stored state is set once by input edges {figures['gap_seconds'] * 1e9:g} ns apart up "
-            f"to {figures['set_seconds'] * 1e9:g} ns, and the voltages of the cell's nets {figures['still_seconds'] * 1e9:g} ns later are the "
-            "operating point from which every run of that state starts. "
+            f"to {figures['set_seconds'] * 1e9:g} ns, and the voltages of the cell's nets {figures['still_seconds'] * 1e9:g} ns later are "
+            "nodesets from which ngspice finds the state's DC operating point. Every run of that state starts from that operating "
+            "point, the state after an unbounded rest. A run that rests a finite time after setting edges comes out slower, most "
+            "at low temperature, where internal nets creep long after the edges. "
             f"setup_rising, recovery_rising and min_pulse_width pass where the output reaches the new level within "
             f"{figures['push_out'] * 100:g} % of the delay that it settles to at the passing end of the bracket, and removal_rising "
             f"where it never moves more than {figures['move'] * 100:g} % of the swing. hold_rising is the larger of two answers: the "
@@ -321,6 +333,8 @@ def write(kit, library, hook, corner, build, cells):
                 # the header states these figures, so each must be there
                 register_comment(tables["register"])
                 registers.add(frozen(tables["register"]))
+            if spec.three_state:
+                three_state_comment(tables["pulls"])
         except KeyError as error:
             raise Failure(f"{path} lacks {error}") from None
         except ValueError as error:

@@ -3,7 +3,7 @@ import math
 import statistics
 from pathlib import Path
 
-from mostrain import files, grid
+from mostrain import files, grid, logic
 from mostrain.characterise import CHECK_FIELDS
 from mostrain import kit as kits
 from mostrain.errors import Failure
@@ -97,6 +97,44 @@ def constraint_median(build, library, corner):
         raise Failure(f"sign-off report {path} holds no constraint median at {corner} ({error})") from None
 
 
+def disable_errors(kit, library, corner, build, cell):
+    """The disable tables of a cell in the nominal written library at a corner against the kit's."""
+    from mostrain import liberty
+
+    own_path = liberty.target(build, library, HOOK, kits.corners(library.name)[corner])
+    return compared_disables(own_path, library.liberty_path(library.shipped[corner]), kit.cell(cell), library.full(cell))
+
+
+def compared_disables(own_path, kit_path, spec, full):
+    """Each disable table of a written library against a shipped library's at the shipped index values, per output
+    edge: the median difference in ps and in per cent, and the largest difference with its entry. Both are flat in
+    load, so the shipped load index, which holds the output's own capacitance, is read as it stands."""
+    from mostrain import disable
+
+    _, own_library, own_cell = disable.written(own_path, full)
+    kit_library, kit_cell = disable.shipped_cell(kit_path, full)
+    found = []
+    for output, off in spec.three_state.items():
+        for related in sorted(logic.Expression(off).names()):
+            own = disable.read_group(own_library, own_cell, f"{own_path} {full}", output, related)
+            shipped = disable.read_group(kit_library, kit_cell, f"{kit_path} {full}", output, related)
+            for edge in EDGES:
+                slews, loads, values = shipped[edge]
+                differences = []
+                for i, slew in enumerate(slews):
+                    for j, load in enumerate(loads):
+                        if values[i][j] == 0:
+                            raise Failure(f"{kit_path} {full}: a kit disable figure of zero gives no relative error")
+                        difference = grid.interpolate(*own[edge], slew, load) - values[i][j]
+                        differences.append((difference, difference / abs(values[i][j]) * 100, f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"))
+                largest = max(range(len(differences)), key=lambda at: (abs(differences[at][0]), -at))
+                found.append({"arc": f"{related} to {output} {edge}", "entries": len(differences),
+                              "median_ps": statistics.median(abs(one[0]) for one in differences) * 1e12,
+                              "median_pct": statistics.median(abs(one[1]) for one in differences),
+                              "largest_ps": differences[largest][0] * 1e12, "where": differences[largest][2]})
+    return found
+
+
 def arc_errors(build, library):
     """The largest arc error of each cell over signoff's arc items, in percent and ps, with the item that gave it.
 
@@ -150,6 +188,8 @@ def rows(kit, libraries, cells, build, hooked=None):
                     if full not in found_errors:
                         raise Failure(f"the reference table of {library.name} at {corner} holds no constraint of {full}")
                     row["constraints"][corner] = found_errors[full] | {"library_pct": constraint_median(build, library.name, corner)}
+            if kit.cell(cell).three_state:
+                row["disable"] = {corner: disable_errors(kit, library, corner, build, cell) for corner in medians}
             found.append(row)
     return found
 
@@ -181,6 +221,19 @@ def markdown(found, run):
             for corner, one in row["constraints"].items():
                 lines.append(f"| {row['library']} | {row['cell']} | {corner} | {one['entries']} | {one['library_pct']:.2f} | "
                              f"{one['median_ps']:.1f} ps | {one['largest_ps']:+.1f} ps | {one['where']} |")
+    disabled = [row for row in found if row.get("disable")]
+    if disabled:
+        lines += ["", "Disable tables against the kit's, which `signoff`'s reference table leaves out. Each nominal written table is "
+                      "read at the kit's index values and compared with the kit's figure there. Both tables are flat in load, so the kit's "
+                      "load index, which holds the output's own capacitance, is read as it stands. The largest difference is the table "
+                      "less the kit's.", "",
+                  "| library | cell | corner | arc | entries | median difference | median difference % | largest difference | at |",
+                  "|---|---|---|---|---:|---:|---:|---:|---|"]
+        for row in disabled:
+            for corner, arcs in row["disable"].items():
+                for one in arcs:
+                    lines.append(f"| {row['library']} | {row['cell']} | {corner} | {one['arc']} | {one['entries']} | {one['median_ps']:.1f} ps | "
+                                 f"{one['median_pct']:.1f} | {one['largest_ps']:+.1f} ps | {one['where']} |")
     lines += ["", "A job is one corner of a cell, whose session loads the models. The time of a cell is the sum of its four jobs with their loads.", "",
               "The checks are the centres and edge middles that the grid ran, judged on the written table. The largest check is the largest "
               "miss as a share of the arc bound, and off estimate is the largest difference between a check and the miss that second "

@@ -48,9 +48,61 @@ def test_the_disable_tables_and_the_off_capacitance_are_read_in_seconds_and_fara
     assert slews[0] == pytest.approx(10e-12, rel=1e-9, abs=0)
     assert loads[0] == pytest.approx(0.5e-15, rel=1e-9, abs=0)
     assert len(values) == len(slews) and len(values[0]) == len(loads)
-    # against 1 Mohm the disable delay is mostly the resistor's time constant with Z's whole capacitance
-    assert 0.5e-9 < values[0][0] < 5e-9 < values[0][-1]
+    # the pull-down lets go within tens of picoseconds, and the pull-up behind TE's inverter later
+    assert 5e-12 < values[0][0] < 30e-12 < tables["fall"][2][0][0] < 200e-12
     assert 1e-15 < capacitance["fall"] < capacitance["rise"] < 20e-15
+
+
+def flat(rise, fall):
+    return {"rise": ([1e-11, 1e-10], [1e-15, 1e-14, 1e-13], rise), "fall": ([1e-11, 1e-10], [1e-15, 1e-14, 1e-13], fall)}
+
+
+@pytest.mark.parametrize("largest, passed", [(10.0e-12 / 0.9001, True), (10.0e-12 / 0.8999, False)])
+def test_a_row_passes_below_a_tenth_of_spread_along_the_load_axis_and_fails_just_past_it(largest, passed):
+    rows = [[10e-12, largest, 10.5e-12], [20e-12, 20e-12, 20e-12]]
+    found = {one["edge"]: one for one in disable.flatness(flat(rows, rows[::-1]), "case")}
+    assert found["rise"]["passed"] is passed and found["fall"]["passed"] is passed
+    assert found["rise"]["slew"] == 1e-11 and found["fall"]["slew"] == 1e-10
+
+
+@pytest.mark.parametrize("row", [[10e-12, 12e-12, 11e-12], [12e-12, 10e-12, 11e-12], [11e-12, 11e-12, -11e-12]])
+def test_a_row_that_spreads_fails_in_any_order_and_sign(row):
+    (rise, _) = disable.flatness(flat([row, [1e-12] * 3], [[1e-12] * 3] * 2), "case")
+    assert rise["passed"] is False
+
+
+def test_a_table_of_zeros_fails():
+    with pytest.raises(Failure, match="zero along the load axis"):
+        disable.flatness(flat([[0.0] * 3, [1e-12] * 3], [[1e-12] * 3] * 2), "case")
+
+
+def test_a_disable_split_by_output_edge_is_read_as_one(tmp_path):
+    """A shipped library may write three_state_disable_rise and _fall groups, each with one table."""
+    content = LIBRARY.read_text()
+    at = content.index('timing_type : "three_state_disable"')
+    start, end = content.rindex("timing () {", 0, at), content.index("\n            }\n", at) + len("\n            }")
+    group = content[start:end]
+    rise = re.sub(r"cell_fall \([^)]*\) \{[^}]*\}", "", group).replace('"three_state_disable"', '"three_state_disable_rise"')
+    fall = re.sub(r"cell_rise \([^)]*\) \{[^}]*\}", "", group).replace('"three_state_disable"', '"three_state_disable_fall"')
+    path = tmp_path / LIBRARY.name
+    path.write_text(content[:start] + rise + "\n" + fall + content[end:])
+    split, _ = read(path)
+    whole, _ = read()
+    assert split == whole
+
+
+def test_one_cell_of_a_shipped_library_is_read_alone(tmp_path):
+    library, cell = disable.shipped_cell(LIBRARY, FULL)
+    tables = disable.read_group(library, cell, "case", "Z", "TE")
+    assert tables == read()[0]
+    with pytest.raises(Failure, match="holds no cell"):
+        disable.shipped_cell(LIBRARY, "sky130_fd_sc_hd__einvp_1")
+    with pytest.raises(Failure, match="is missing"):
+        disable.shipped_cell(tmp_path / "nokit.lib", FULL)
+    cut = tmp_path / LIBRARY.name
+    cut.write_text(LIBRARY.read_text()[:-30])
+    with pytest.raises(Failure, match="does not close"):
+        disable.shipped_cell(cut, FULL)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -133,8 +185,8 @@ def check(tmp_path, path):
 def test_the_clean_build_passes(tmp_path):
     _, path = built()
     result = check(tmp_path, path)
-    assert len(result["delays"]) == 4 and len(result["capacitance"]) == 2
-    assert all(item["passed"] for item in result["delays"] + result["capacitance"])
+    assert len(result["delays"]) == 4 and len(result["flatness"]) == 2 and len(result["capacitance"]) == 2
+    assert all(item["passed"] for item in result["delays"] + result["flatness"] + result["capacitance"])
 
 
 @pytest.mark.flow
@@ -162,6 +214,7 @@ def test_the_report_names_the_furthest_items_in_either_order(order):
     delays = [{"related_pin": "TE", "pin": "Z", "edge": edge, "point": "grid", "share": share, "passed": True}
               for edge, share in (("rise", 0.12), ("fall", 0.31))][::order]
     capacitance = [{"pin": "Z", "edge": edge, "error": error, "passed": True} for edge, error in (("rise", -0.031), ("fall", 0.02))][::order]
+    flatness = [{"edge": edge, "spread": spread, "passed": True} for edge, spread in (("rise", 0.004), ("fall", 0.012))][::order]
     row = disable.report([{"library": "hd", "hook": "nominal", "corner": "tt_025", "cell": "einvp_2", "delays": delays,
-                           "capacitance": capacitance}]).splitlines()[-1]
-    assert row == "| hd | nominal | tt_025 | einvp_2 | 2 | TE to Z fall, grid | 0.310 | Z rise | -3.10 % | pass |"
+                           "flatness": flatness, "capacitance": capacitance}]).splitlines()[-1]
+    assert row == "| hd | nominal | tt_025 | einvp_2 | 2 | TE to Z fall, grid | 0.310 | fall 1.2 % | Z rise | -3.10 % | pass |"

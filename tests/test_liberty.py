@@ -120,6 +120,23 @@ def test_opensta_interpolates_each_table_on_its_own_index_values(tmp_path):
     assert yosys(path, tmp_path) == (0, [], 1)
 
 
+def test_templates_are_numbered_from_one_within_each_family_and_size(tmp_path):
+    """The hd case's fall tables carry other loads than its rise tables, so each family of 3 by 3 tables has two templates."""
+    build = tmp_path / "build"
+    place(build, "hd", "sky130_fd_sc_hd__inv_8.json")
+    path, _, _ = write(build, "hd")
+    library = parse_liberty(path.read_text())
+    # the middle load of each template: 0.04 pF on the rise tables, 0.2 pF on the fall ones
+    loads = {text(group.args[0]): float(group.get_array("index_2")[0][1]) for kind in ("lu_table_template", "power_lut_template")
+             for group in library.get_groups(kind) if text(group.args[0]) != "mostrain_waveform_template"}
+    assert loads == pytest.approx({"delay_3x3_1": 0.04, "delay_3x3_2": 0.2, "energy_3x3_1": 0.04, "energy_3x3_2": 0.2}, rel=1e-6, abs=0)
+    (output,) = [pin for pin in library.get_groups("cell")[0].get_groups("pin") if text(pin.args[0]) == "Y"]
+    named = {name: text(group.get_groups(name)[0].args[0]) for group in output.get_groups("timing") + output.get_groups("internal_power")
+             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power") if group.get_groups(name)}
+    assert named == {"cell_rise": "delay_3x3_1", "rise_transition": "delay_3x3_1", "cell_fall": "delay_3x3_2",
+                     "fall_transition": "delay_3x3_2", "rise_power": "energy_3x3_1", "fall_power": "energy_3x3_2"}
+
+
 def test_written_figures_are_in_the_header_units(written):
     library, path = written
     group = parse_liberty(path.read_text())
@@ -292,14 +309,15 @@ def test_a_table_of_some_entries_alone_is_refused(tmp_path):
     assert not (build / "lib").exists()
 
 
-def einvp_2_tables(pull=1e6):
+def einvp_2_tables(share=0.1):
     """Tables of einvp_2, a combinational, an enable and a disable group on Z, with inv_8's figures in each."""
     tables = json.loads((TABLES / "sky130_fd_sc_hd__inv_8.json").read_text())
     (arc,), (power,) = tables["arcs"], tables["power"]
     tables |= {"cell": KIT.library("hd").full("einvp_2"), "capacitance": {pin: tables["capacitance"]["A"] for pin in ("A", "TE")},
                "leakage": [{"when": when, "power": 1e-12} for when in ("!A&!TE", "!A&TE", "A&!TE", "A&TE")],
                "outputs": {"Z": tables["outputs"]["Y"]}, "off_capacitance": {"Z": {"rise": 4.8e-15, "fall": 4.2e-15}},
-               "pulls": {"pull_ohms": pull, "hold_ohms": 1e3, "hold_seconds": 5e-9}}
+               "pulls": {"stiff_ohms": 0.01, "share": share, "hold_ohms": 1e3, "hold_seconds": 5e-9, "hold_edge_seconds": 1e-10,
+                         "lead_seconds": 1e-11}}
     disable = {key: value for key, value in arc.items() if not key.endswith("_transition")}
     tables["arcs"] = [arc | {"pin": "Z"}, arc | {"pin": "Z", "related_pin": "TE", "timing_sense": "positive_unate", "timing_type": "three_state_enable"},
                       disable | {"pin": "Z", "related_pin": "TE", "timing_type": "three_state_disable"}]
@@ -314,7 +332,12 @@ def test_a_three_state_output_is_written_as_the_kit_writes_it(tmp_path):
     written, kept, _ = write(build, "hd", ["einvp_2"])
     assert kept == ["einvp_2"]
     content = written.read_text()
-    assert "1 Mohm pull resistor" in content and "1 kohm hold" in content and "for 5 ns" in content
+    header = " ".join(line.strip(" /*") for line in content.split("technology")[0].splitlines())
+    assert "a 1 kohm hold to the rail opposite the level that the enable drives comes on over 0.1 ns, stands for 5 ns" in header
+    assert "goes off over 0.1 ns, which ends 10 ps before the enable pin's ramp starts" in header
+    assert "holds the output at its output threshold through 10 mohm" in header
+    assert "falls to 10 % of its value before the edge" in header
+    assert "indexed by the load outside the cell" in header and liberty.BUS_LOAD in header
     (cell,) = parse_liberty(content).get_groups("cell")
     (output,) = [pin for pin in cell.get_groups("pin") if text(pin.args[0]) == "Z"]
     assert (text(output["function"]), text(output["three_state"])) == ("(!A)", "(!TE)")
@@ -331,12 +354,21 @@ def test_a_three_state_output_is_written_as_the_kit_writes_it(tmp_path):
     assert yosys(written, tmp_path) == (0, [], 1)
 
 
-def test_three_state_cells_of_other_pull_resistors_are_refused(tmp_path):
+def test_three_state_cells_of_other_shares_are_refused(tmp_path):
     build = tmp_path / "build"
     # einvp_4 stands in for a second three-state cell, with einvp_2's pins
     kit = dataclasses.replace(KIT, cells=KIT.cells | {"einvp_4": dataclasses.replace(KIT.cell("einvp_2"), name="einvp_4")})
-    for cell, pull in (("einvp_2", 1e6), ("einvp_4", 1e5)):
+    for cell, share in (("einvp_2", 0.1), ("einvp_4", 0.5)):
         place(build, "hd", "sky130_fd_sc_hd__inv_8.json", cell=cell).write_text(json.dumps(
-            einvp_2_tables(pull) | {"cell": KIT.library("hd").full(cell)}))
+            einvp_2_tables(share) | {"cell": KIT.library("hd").full(cell)}))
     with pytest.raises(Failure, match="different pulls"):
         liberty.write(kit, KIT.library("hd"), "nominal", corner("hd"), build, ["einvp_2", "einvp_4"])
+
+
+def test_a_three_state_cell_without_its_pulls_is_refused(tmp_path):
+    build = tmp_path / "build"
+    tables = einvp_2_tables()
+    del tables["pulls"]["share"]
+    place(build, "hd", "sky130_fd_sc_hd__inv_8.json", cell="einvp_2").write_text(json.dumps(tables))
+    with pytest.raises(Failure, match="lacks 'share'"):
+        write(build, "hd", ["einvp_2"])

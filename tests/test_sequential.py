@@ -182,6 +182,20 @@ def test_ramp_may_start_at_the_last_point_of_its_source_and_not_before():
         wave.move(end + 100e-12 - 1e-15, 1, 100e-12)
 
 
+def test_triangle_pulse_may_start_at_the_last_point_of_its_source_and_not_before():
+    # the ramps of 100 ps take 125 and 187.5 ps, so crossings 50 ps apart make a triangle; its rise starts 50 ps early
+    start = stimulus().start(5e-9, 100e-12, "rise")
+    placed = stimulus()
+    placed.waves["CLK"].points.append((start, 0.0))
+    placed.pulse("CLK", 5e-9, 5.05e-9, 100e-12)
+    assert placed.waves["CLK"].points[:3] == [(0.0, 0.0), (start, 0.0), (start, 0.0)]
+    assert len(placed.waves["CLK"].points) == 5 and placed.waves["CLK"].level == 0
+    placed = stimulus()
+    placed.waves["CLK"].points.append((start, 0.0))
+    with pytest.raises(Failure, match="a pulse starting at 4.95e-09 s comes before the source's last point"):
+        placed.pulse("CLK", 5e-9 - 1e-15, 5.05e-9, 100e-12)
+
+
 def verdict(shape, settled=100e-12, **figures):
     values = {f"k0_{key}": value for key, value in figures.items() if value is not None}
     return sequential.verdict(types.SimpleNamespace(vdd=VDD), shape, "k0", values, settled, 3e-9)

@@ -1,5 +1,6 @@
 import json
 import shutil
+import statistics
 from pathlib import Path
 
 import pytest
@@ -163,3 +164,59 @@ def clear_index(arcs):
 def test_a_garbled_or_missing_edge_of_a_flip_flop_fails(build, change, message):
     with pytest.raises(Failure, match=message):
         flop_job(build, change)
+
+
+DISABLE = Path(__file__).parent / "cases" / "disable" / "mostrain_hd_nominal__tt_025.lib"
+EINVP_2 = "sky130_fd_sc_hd__einvp_2"
+
+
+def scaled_disable(tmp_path, factor, split=False):
+    """A copy of the disable case whose three_state_disable tables are scaled, and split by output edge as a shipped
+    library may write them."""
+    import re
+
+    content = DISABLE.read_text()
+    at = content.index('timing_type : "three_state_disable"')
+    start, end = content.rindex("timing () {", 0, at), content.index("\n            }\n", at) + len("\n            }")
+    group = re.sub(r'values\("[^;]*\);', lambda match: re.sub(r"-?\d+\.\d+(?:e[-+]?\d+)?", lambda number: f"{factor * float(number[0]):.9g}", match[0]),
+                   content[start:end])
+    if split:
+        rise = re.sub(r"cell_fall \([^)]*\) \{[^}]*\}", "", group).replace('"three_state_disable"', '"three_state_disable_rise"')
+        fall = re.sub(r"cell_rise \([^)]*\) \{[^}]*\}", "", group).replace('"three_state_disable"', '"three_state_disable_fall"')
+        group = rise + "\n" + fall
+    path = tmp_path / f"kit_{factor:g}_{split}.lib"
+    path.write_text(content[:start] + group + content[end:])
+    return path
+
+
+# A kit at twice the table differs by the table's own value at every entry, so the median is 50 % and the largest
+# difference is the table's largest value with its sign turned, at that entry.
+@pytest.mark.parametrize("split", [False, True], ids=["one group", "split by edge"])
+def test_disable_tables_against_a_kit_at_twice_them(tmp_path, split):
+    from mostrain import disable, kit as kits
+
+    own, _ = disable.read_cell(DISABLE, EINVP_2, "Z", "TE")
+    found = summary.compared_disables(DISABLE, scaled_disable(tmp_path, 2, split), kits.load().cell("einvp_2"), EINVP_2)
+    assert [one["arc"] for one in found] == ["TE to Z rise", "TE to Z fall"]
+    for one, edge in zip(found, ("rise", "fall")):
+        slews, loads, values = own[edge]
+        flat = [value for row in values for value in row]
+        assert one["entries"] == len(flat)
+        assert one["median_pct"] == pytest.approx(50.0, rel=1e-6)
+        assert one["median_ps"] == pytest.approx(statistics.median(flat) * 1e12, rel=1e-6)
+        assert one["largest_ps"] == pytest.approx(-max(flat) * 1e12, rel=1e-6)
+
+
+def test_a_kit_disable_figure_of_zero_fails(tmp_path):
+    from mostrain import kit as kits
+
+    with pytest.raises(Failure, match="zero gives no relative error"):
+        summary.compared_disables(DISABLE, scaled_disable(tmp_path, 0), kits.load().cell("einvp_2"), EINVP_2)
+
+
+def test_the_disable_table_stands_in_the_summary(build):
+    figures = flop_job(build)
+    disables = [{"arc": "TE to Z rise", "entries": 49, "median_ps": 5.04, "median_pct": 26.3, "largest_ps": -14.98, "where": "slew 1500 ps, load 137.9 fF"}]
+    row = {"library": "hd", "cell": "einvp_2", "jobs": {"tt_025": figures}, "hooks": {}, "error": (1.0, 1.0, "an item"), "medians": {},
+           "disable": {"tt_025": disables}}
+    assert "| hd | einvp_2 | tt_025 | TE to Z rise | 49 | 5.0 ps | 26.3 | -15.0 ps | slew 1500 ps, load 137.9 fF |" in summary.markdown([row], "")

@@ -42,7 +42,7 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | hook | `mostrain hook` | `build/netlists/LIB/HOOK/CELL.spice` |
 | characterise | `mostrain characterise` | `build/tables/LIB/HOOK/CORNER/CELL.json`; one job per library, cell and corner runs nominal and its hooks side by side on shared index values |
 | liberty | `mostrain liberty` | `build/lib/LIB/HOOK/mostrain_LIB_HOOK__CORNER.lib` |
-| disable | `mostrain disable` | `build/checks/disable.json` and `.md`; fails when a three-state disable table misses a direct run or the output's capacitance with the driver off misses a second simulation |
+| disable | `mostrain disable` | `build/checks/disable.json` and `.md`; fails when a three-state disable table misses a second simulation or spreads along its load axis, or when the output's capacitance with the driver off misses a second simulation |
 | constraints | `mostrain constraints` | `build/constraints/LIB/HOOK.json`; fails when a flip-flop's setup or hold entry misses a sweep of the separation in a second simulation |
 | playback | `mostrain playback` | `build/checks/playback/LIB.json`; fails when a hooked finger misses its derate |
 | capacitance | `mostrain capacitance` | `build/checks/capacitance.json` and `.md`; fails when idmult or the replica carries capacitance |
@@ -55,6 +55,17 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | pending | `mostrain pending` | prints the open items and fails if an accuracy gate stands among them |
 
 The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, and `--sample` takes the cells of the CI sample that `cells.toml` names under `[sample]`. `-j` sets the number of cores, against which `mostrain characterise` counts each ngspice process of a job. `mostrain calibrate --cell` calibrates the fingers of the named cells again and keeps the other rows of the table. `mostrain characterise --no-checks` runs hooks alone on the nominal index values without their centre and edge checks, and with `--entries audit` or `--entries labelled` it runs only the entries that that check reads, as the rebuilds of the planted faults do. Liberty is not written from such tables. CELL in a file name is the kit's full name, such as `sky130_fd_sc_hd__inv_8`. The paths step exists as a command that says it is not built yet.
+
+## Studies
+
+The studies read a main job's build and are not part of `mostrain run`.
+
+| study | command | writes |
+|---|---|---|
+| extraction | `python3 -m mostrain.extraction_study` | prints inv_8's A to Y timing of the C-only and the RC extraction |
+| constraint time step | `python -m mostrain.sequential_study` | `reports/sequential_step_LIB_CORNER.md`, dfrtp_1's bisection answers under four time steps against a fine reference |
+| disable definition | `python -m mostrain.disable_study` | `reports/disable_definition.md`, einvp_2's disable delay at three held levels and three shares of the current |
+| clear with the clock high | `python -m mostrain.clear_study` | `reports/clear_clock_high.md`, every side state of dfrtp_1's clear against the state that its table keeps |
 
 ## Sign-off
 
@@ -77,3 +88,4 @@ Each includes its locked limits file, which is copied unchanged from the shared 
 | `doc/fingers.rst` | the finger table and how its distances are measured |
 | `doc/design_review.rst` | the findings of the design reviews and what covers each |
 | `reports/` | short measured summaries, each naming the run that made it |
+| `samples/` | the hd nominal library at tt_025 as the main job writes it, copied from the build by `make liberty-sample` |
