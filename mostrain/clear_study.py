@@ -51,8 +51,13 @@ def compared(library_name, corner_name, build, folder):
             "slews": slews, "loads": loads, "written_off": max(abs(one["written"] - one["kept_delay"]) for one in found[0]["entries"])}
 
 
-def largest(entries, key):
-    return max(entries, key=lambda one: (abs(one[key]), one["slew"], one["load"]))
+def largest(entries, key, sign=0):
+    """The entry whose figure is largest in size, or most positive or most negative for a sign of 1 or -1."""
+    return max(entries, key=lambda one: ((one[key] * sign) if sign else abs(one[key]), one["slew"], one["load"]))
+
+
+def where(entry):
+    return f"slew {entry['slew'] * 1e12:.4g} ps, load {entry['load'] * 1e15:.4g} fF"
 
 
 def report(results, path):
@@ -63,14 +68,15 @@ def report(results, path):
              "compares it with the kept state. The excess is the delay's difference as a share of the arc bound, positive where "
              "the state is slower. The transition difference is in per cent of the kept state's transition and as a share of the "
              "arc bound.", "",
-             "| library | corner | kept | state | largest delay excess | at | largest transition difference | share of the bound | at |",
-             "|---|---|---|---|---:|---|---:|---:|---|"]
+             "| library | corner | kept | state | most slower | at | most faster | at | largest transition difference | share of the bound | at |",
+             "|---|---|---|---|---:|---|---:|---|---:|---:|---|"]
     for result in results:
         for state in result["states"]:
-            slowest, moved = largest(state["entries"], "excess"), largest(state["entries"], "transition_pct")
-            lines.append(f"| {result['library']} | {result['corner']} | {result['kept']} | {state['state']} | {slowest['excess']:+.3f} | "
-                         f"slew {slowest['slew'] * 1e12:.4g} ps, load {slowest['load'] * 1e15:.4g} fF | {moved['transition_pct']:+.2f} % | "
-                         f"{moved['transition_share']:.2f} | slew {moved['slew'] * 1e12:.4g} ps, load {moved['load'] * 1e15:.4g} fF |")
+            slower, faster = largest(state["entries"], "excess", 1), largest(state["entries"], "excess", -1)
+            moved = largest(state["entries"], "transition_pct")
+            lines.append(f"| {result['library']} | {result['corner']} | {result['kept']} | {state['state']} | {slower['excess']:+.3f} | "
+                         f"{where(slower)} | {faster['excess']:+.3f} | {where(faster)} | {moved['transition_pct']:+.2f} % | "
+                         f"{moved['transition_share']:.2f} | {where(moved)} |")
     worst = max(abs(result["written_off"]) for result in results)
     lines += ["", f"The kept state's runs here lie within {worst * 1e12:.3f} ps of the written table at every entry.", ""]
     files.replace(path, "\n".join(lines) + "\n")

@@ -18,6 +18,11 @@ FAMILIES = {"delay": ("lu_table_template", ("input_net_transition", "total_outpu
             "pulse": ("lu_table_template", ("related_pin_transition",)),
             "pin_energy": ("power_lut_template", ("input_transition_time",))}
 PULSE = "min_pulse_width"
+# how a clear with the clock high differs from the kept state, from the run that reports/clear_clock_high.md names
+CLEAR_CLOCK_HIGH = ("The clear table keeps a side state with CLK low. With CLK high a clear runs up to 0.23 of the arc bound slower "
+                    "(hd tt_125, slew 1.5 ns, 54.7 fF) and up to 0.55 faster at the fastest slew, and its transition differs by up "
+                    "to 11.7 %, 2.3 times the arc bound (hd tt_025, slew 1.5 ns, 31.8 fF), in both libraries at the four corners "
+                    "(python -m mostrain.clear_study, reports/clear_clock_high.md).")
 # what OpenSTA counts on a three-state bus, from the run of tcl/bus_load.tcl that reports/bus_load.md names
 BUS_LOAD = ("On a bus of two einvp_2 into inv_8 in hd at tt_025 it counts 27.69 fF for Z falling where 23.42 fF lie outside the "
             "driver, so A rising to Z falling reads 121.9 ps against 110.4 ps, 10.4 % slow, at a 0.1 ns input transition "
@@ -276,7 +281,7 @@ def register_comment(figures):
             f"{bracket[0] * 1e9:g} to {bracket[1] * 1e9:g} ns (pulse widths from {pulses[0] * 1e9:g} to {pulses[1] * 1e9:g} ns) and "
             "keeps the passing end. The constraint runs drive "
             f"{figures['constraint_load'] * 1e15:g} fF with a largest time step of {figures['constraint_step_seconds'] * 1e12:g} ps, and one "
-            f"entry of each table is run again at a step {figures['finer']:g} times finer. */")
+            f"entry of each table is run again at a step {figures['finer']:g} times finer. {CLEAR_CLOCK_HIGH} */")
     return textwrap.wrap(text, 124, initial_indent="    /* ", subsequent_indent="       ", break_on_hyphens=False)
 
 

@@ -196,7 +196,8 @@ def test_the_header_states_the_flip_flop_definitions(written):
                   f"within {figures['push_out'] * 100:g} % of the delay", f"more than {figures['move'] * 100:g} % of the swing",
                   "takes 1 halving of the separation from -2 to 2 ns", "pulse widths from 0 to 4 ns",
                   f"drive {figures['constraint_load'] * 1e15:g} fF with a largest time step of {figures['constraint_step_seconds'] * 1e12:g} ps",
-                  f"{figures['finer']} times finer"):
+                  f"{figures['finer']} times finer", "nodesets from which ngspice finds the state's DC operating point",
+                  "the state after an unbounded rest", " ".join(liberty.CLEAR_CLOCK_HIGH.split())):
         assert words in comment
 
 

@@ -34,3 +34,5 @@ def test_the_study_report_says_whether_the_stated_share_is_positive(tmp_path, ne
 def test_the_clear_study_takes_the_largest_difference_in_either_order(order):
     entries = [{"slew": 1e-11, "load": 1e-15, "excess": 0.12}, {"slew": 1.5e-9, "load": 1e-13, "excess": -0.16}][::order]
     assert clear_study.largest(entries, "excess")["excess"] == -0.16
+    assert clear_study.largest(entries, "excess", 1)["excess"] == 0.12
+    assert clear_study.largest(entries, "excess", -1)["excess"] == -0.16
