@@ -153,16 +153,13 @@ def judge_capacitance(written, simulated):
     return {"written": written, "simulated": simulated, "error": error, "passed": abs(error) <= CAPACITANCE_BOUND}
 
 
-def flatness(tables, where):
-    """The row of each disable table that spreads most along the load axis, as a share of its largest value."""
+def flatness(tables, bound):
+    """The row of each disable table that spreads most along the load axis, as a share of its largest value. A row
+    near zero, where a share of its value means nothing, is taken against the arc bound's seconds instead."""
     found = []
     for edge, (slews, loads, rows) in tables.items():
-        spreads = []
-        for slew, values in zip(slews, rows):
-            largest = max(abs(value) for value in values)
-            if largest == 0:
-                raise Failure(f"{where} disable cell_{edge} is zero along the load axis at slew {slew * 1e12:.4g} ps")
-            spreads.append(((max(values) - min(values)) / largest, slew))
+        spreads = [((max(values) - min(values)) / max(max(abs(value) for value in values), bound[1]), slew)
+                   for slew, values in zip(slews, rows)]
         spread, slew = max(spreads)
         found.append({"edge": edge, "slew": slew, "spread": spread, "passed": spread < FLATNESS})
     return found
@@ -187,7 +184,7 @@ def held_delay(session, vdd, reading, state, pin, net, input_edge, output_edge, 
               f"meas tran {name}_on find i(vdrive{net}) at={LEAD / 2:g}",
               f"let {name}_target = {name}_on * {characterise.SHARE:g}",
               f"meas tran {name}_off when i(vdrive{net})=$&{name}_target {output_edge}=last",
-              f"meas tran {name}_end find i(vdrive{net}) at={stop:.6g}", "destroy all"]
+              f"meas tran {name}_end find i(vdrive{net}) at={stop - STEP:.6g}", "destroy all"]
     found = session.send("\n".join(lines))
     values = [found.get(f"{name}_{key}") for key in ("input", "on", "off", "end")]
     if any(value is None or not math.isfinite(value) for value in values):
@@ -249,6 +246,13 @@ def second_capacitance(spec, vdd, session, output):
 def check(kit, library, cell, hook, corner, build, path=None):
     """The disable tables and the off capacitance of one three-state cell in one written library, the build's own unless
     path names another."""
+    try:
+        return checked(kit, library, cell, hook, corner, build, path)
+    except Failure as error:
+        raise Failure(f"{library.name} {hook} {corner.name} {cell}: {error}") from None
+
+
+def checked(kit, library, cell, hook, corner, build, path):
     spec = kit.cell(cell)
     full = library.full(cell)
     path = path or liberty.target(build, library, hook, corner)
@@ -264,8 +268,7 @@ def check(kit, library, cell, hook, corner, build, path=None):
             session.send(f"alter c{net} = 0")
             for related in logic.Expression(off).names():
                 tables, written = read_cell(path, full, output, related)
-                found["flatness"] += [{"pin": output, "related_pin": related, **one}
-                                      for one in flatness(tables, f"{path} {full} pin {output}")]
+                found["flatness"] += [{"pin": output, "related_pin": related, **one} for one in flatness(tables, kits.arc_bound(library.name))]
                 found["delays"] += [{"pin": output, "related_pin": related, **one}
                                     for one in direct_delays(library, spec, corner, session, output, related, tables)]
             simulated = second_capacitance(spec, corner.vdd, session, output)
@@ -282,7 +285,7 @@ def lines(result):
                     f"{one['slew'] * 1e12:.4g} ps and load {one['load'] * 1e15:.4g} fF, {one['share']:.2f} of the arc bound")
     for one in result["flatness"]:
         said.append(f"{head} {one['related_pin']} to {one['pin']} {one['edge']} along the load axis: {'pass' if one['passed'] else 'fail'}, "
-                    f"spread {one['spread'] * 100:.3g} % of the largest value at slew {one['slew'] * 1e12:.4g} ps, "
+                    f"spread {one['spread'] * 100:.3g} % of the largest value or the bound's seconds at slew {one['slew'] * 1e12:.4g} ps, "
                     f"against {FLATNESS * 100:g} %")
     for one in result["capacitance"]:
         said.append(f"{head} {one['pin']} {one['edge']}_capacitance with the driver off: {'pass' if one['passed'] else 'fail'}, "
@@ -297,7 +300,8 @@ def report(results):
     rows = ["# Disable check", "",
             f"Written by `mostrain disable` in the build{files.revision()}. Each disable table of a written library is read at its middle grid point and at a point "
             "between index values on both axes and compared with a second simulation of the same definition, within the arc bound. "
-            f"Every row of each disable table must spread less than {FLATNESS * 100:g} % of its largest value along the load axis. "
+            f"Every row of each disable table must spread less than {FLATNESS * 100:g} % of its largest value along the load axis, "
+            "or of the arc bound's seconds where that is larger. "
             "Each capacitance of the output with the driver off is compared with a second simulation, within 5 %. Every item is in "
             "disable.json.", "",
             "| library | hook | corner | cell | delay items | furthest delay | share of the bound | largest spread | capacitance furthest | error | verdict |",

@@ -60,20 +60,23 @@ def flat(rise, fall):
 @pytest.mark.parametrize("largest, passed", [(10.0e-12 / 0.9001, True), (10.0e-12 / 0.8999, False)])
 def test_a_row_passes_below_a_tenth_of_spread_along_the_load_axis_and_fails_just_past_it(largest, passed):
     rows = [[10e-12, largest, 10.5e-12], [20e-12, 20e-12, 20e-12]]
-    found = {one["edge"]: one for one in disable.flatness(flat(rows, rows[::-1]), "case")}
+    found = {one["edge"]: one for one in disable.flatness(flat(rows, rows[::-1]), BOUND)}
     assert found["rise"]["passed"] is passed and found["fall"]["passed"] is passed
     assert found["rise"]["slew"] == 1e-11 and found["fall"]["slew"] == 1e-10
 
 
 @pytest.mark.parametrize("row", [[10e-12, 12e-12, 11e-12], [12e-12, 10e-12, 11e-12], [11e-12, 11e-12, -11e-12]])
 def test_a_row_that_spreads_fails_in_any_order_and_sign(row):
-    (rise, _) = disable.flatness(flat([row, [1e-12] * 3], [[1e-12] * 3] * 2), "case")
+    (rise, _) = disable.flatness(flat([row, [1e-12] * 3], [[1e-12] * 3] * 2), BOUND)
     assert rise["passed"] is False
 
 
-def test_a_table_of_zeros_fails():
-    with pytest.raises(Failure, match="zero along the load axis"):
-        disable.flatness(flat([[0.0] * 3, [1e-12] * 3], [[1e-12] * 3] * 2), "case")
+# a row near zero is taken against the bound's 2 ps, so it may spread by just under 0.2 ps
+@pytest.mark.parametrize("row, passed", [([0.04e-12, 0.04e-12, 0.2e-12], True), ([-0.01e-12, 0.0, 0.1899e-12], True),
+                                         ([0.0, 0.0, 0.2001e-12], False), ([0.2001e-12, 0.0, 0.0], False)])
+def test_a_row_near_zero_is_taken_against_the_bounds_seconds(row, passed):
+    (rise, _) = disable.flatness(flat([row, [0.0] * 3], [[1e-12] * 3] * 2), BOUND)
+    assert rise["passed"] is passed
 
 
 def test_a_disable_split_by_output_edge_is_read_as_one(tmp_path):
