@@ -20,6 +20,7 @@ build: $(VENV)/installed
 
 # the committed Liberty sample, copied from the main job's build
 liberty-sample:
+	mkdir -p samples
 	cp build/lib/hd/nominal/mostrain_hd_nominal__tt_025.lib samples/
 
 ci-sample: $(VENV)/installed

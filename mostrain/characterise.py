@@ -28,6 +28,7 @@ QUANTITIES = ("delay", "transition")
 # before an enable (doc/method.rst, Three-state outputs). Between those runs both stand open.
 STIFF = 0.01
 SHARE = 0.1
+DISABLE_AFTER = 0.4e-9
 OPEN = 1e15
 HOLD_SIEMENS = 1e-3
 HOLD = 5e-9
@@ -113,25 +114,28 @@ class Job:
         return "\n".join(f"alter @v{pin.lower()}[pwl] = [ 0 {self.vdd * level:g} 1 {self.vdd * level:g} ]" for pin, level in state)
 
     def window(self, sensitisation, output_edge, slew, load):
-        """A first guess of the run length: the input ramp and six 20-80 % output times, from the runs made so far.
+        """A first guess of the run length: the input ramp and six 20-80 % output times, from the runs made so far, or
+        for a disable the input ramp and DISABLE_AFTER.
 
         A point whose window an earlier job recorded takes that window, so that its run repeats the earlier one."""
         recorded = self.windows.get(window_key(sensitisation, output_edge, slew, load))
         if recorded:
             return recorded
-        disable = sensitisation.kind == states.DISABLE
+        ramp = self.conventions.ramp(slew, sensitisation.input_edge(output_edge))
+
+        # A disable does not depend on the load, so its window is the same at every load of a slew and its runs there
+        # take the same time steps. A window from the runs so far would differ from load to load and move the figure by
+        # a few tenths of a picosecond.
+        if sensitisation.kind == states.DISABLE:
+            return self.lead(sensitisation) + ramp + DISABLE_AFTER
         known = self.raws.get((sensitisation, output_edge), [])
         if len(known) >= 2:
             loads, raws = np.array(known).T
             slope, offset = np.polyfit(loads, raws, 1) if np.ptp(loads) > 0 else (0.0, raws.max())
             raw = max(offset + slope * load, raws.max() if load >= loads.max() else raws.min())
-        elif disable:
-            raw = 100e-12
         else:
             raw = 200e-12 + load * 5e3
-        ramp = self.conventions.ramp(slew, sensitisation.input_edge(output_edge))
-        # a disable's raw figure is its own delay, and its run ends soon after the move
-        return self.lead(sensitisation) + ramp + (2 if disable else 6) * max(raw, 5e-12) + 20e-12
+        return self.lead(sensitisation) + ramp + 6 * max(raw, 5e-12) + 20e-12
 
     @staticmethod
     def lead(sensitisation):
