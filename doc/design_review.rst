@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before it was built and twice when it was revised for cost. The first review's findings are DR1 to DR11, the cases of the second review, which were found by reading alone, are R1 to R4, those of the review of the cost revision are RC1 to RC5, and those of the review of the second cost revision are RB1 to RB4. Each row states the failing case in short, the fix that the design now carries, and the test or run that covers it. A row whose part is not built yet names the part that will carry its test and the row of ``signoff/pending`` that keeps it open.
+The plan was reviewed twice before it was built and twice when it was revised for cost. The first review's findings are DR1 to DR11, the cases of the second review, which were found by reading alone, are R1 to R4, those of the review of the cost revision are RC1 to RC5, those of the review of the second cost revision are RB1 to RB4, and those of the review of the path plan are RD1 to RD5. Each row states the failing case in short, the fix that the design now carries, and the test or run that covers it. A row whose part is not built yet names the part that will carry its test and the row of ``signoff/pending`` that keeps it open.
 
 First review
 ------------
@@ -58,8 +58,8 @@ First review
    * - DR9
      - Nothing checked einvp_2's disable tables or Z's capacitance with the driver off.
      - medium
-     - The disable delay is defined against a stated pull resistor and checked against direct runs, and Z's capacitance against a second simulation.
-     - ``mostrain disable`` reads each ``three_state_disable`` table of every written library that holds einvp_2 at its middle grid point and at a point between index values on both axes and compares it with a run of the project's definition in a session of its own, within the arc bound. It compares Z's ``rise_capacitance`` and ``fall_capacitance`` with a second simulation from a source of its own on Z over a 1 ns ramp, within 5 % (``doc/method.rst``, Three-state outputs). ``tests/test_disable.py`` holds cases just past both bounds, a table scaled by two, one with rise and fall exchanged, exchanged capacitances, and garbled or missing libraries. The Liberty-step faults ``disable_doubled`` and ``disable_exchanged`` are ``[[fault]]`` entries of ``signoff/ci_hd.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. On the tables of the main job of commit a2b29eb, with the check run at commit 9bd9b66, all 192 items of the 32 libraries passed: the furthest disable delay was 0.017 of the arc bound and the furthest capacitance 2.99 % below the second simulation (``reports/disable.md``).
+     - The disable delay is defined with Z held at a stated level and checked against a second simulation, and Z's capacitance against a second simulation (the definition was revised under RD3).
+     - ``mostrain disable`` reads each ``three_state_disable`` table of every written library that holds einvp_2 at its middle grid point and at a point between index values on both axes and compares it with a second simulation of the project's definition, within the arc bound, and judges every row of each table for flatness along the load axis. It compares Z's ``rise_capacitance`` and ``fall_capacitance`` with a second simulation from a source of its own on Z over a 1 ns ramp, within 5 % (``doc/method.rst``, Three-state outputs). ``tests/test_disable.py`` holds cases just past each bound, a table scaled by two, one with rise and fall exchanged, exchanged capacitances, and garbled or missing libraries. The Liberty-step faults ``disable_doubled`` and ``disable_exchanged`` are ``[[fault]]`` entries of ``signoff/ci_hd.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. The figures of the main job of commit 56650d9 are under RD3 (``reports/disable.md``).
    * - DR10
      - ``write_path_spice`` builds its ramp from the thresholds alone and ignores the slew derate, so an hdll deck drives a ramp 33 % slower than the table means.
      - medium
@@ -168,3 +168,37 @@ The CI run of the four combinational cells took 74 minutes on two cores, and the
      - The labelled-arc bound is 0.4 %.
      - ``tests/test_labelled.py`` passes differences of ±0.399 % and fails ±0.401 %. On the main job of commit e99e0af the check differed from the hooked table by at most 0.076 % clean, and under F3 by +1.158 to +1.165 % (A to Y) and +1.073 to +1.091 % (B to Y) under the three hooks (``reports/faults.md``), so both keep at least 0.32 % from the bound.
 
+
+Review of the path plan
+-----------------------
+
+A probe of the path level on the CI build of commit 9a997b8 mapped a small registered design onto the written libraries and timed it. The plan for the path level was then revised, and the cases of its review are RD1 to RD5. RD3 and RD5 concern the three-state arcs and were repaired before the paths are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - RD1
+     - ABC's mapper stops without a two-input AND-capable gate, and none of the six functions gives one on distinct nets, so a six-cell library could be mapped only through a tied a2bb2oi_1, which the map step refuses.
+     - The design is written from the six functions with independent inputs and no bare AND or OR. A gate library may declare tied coverage gates for ABC that must never be placed, or the logic is mapped by ``techmap`` of Yosys's own gates.
+     - Not built yet. The map step will carry the tests of a tied instance, a generic cell left and a missing einvp_2 (``mostrain:paths:design``).
+   * - RD2
+     - With one ngspice process per stage, each loading the kit's whole section, the CI path decks came to 27 to 63 core-minutes.
+     - A path and its stages run in one process with the lean model load, and the number of paths per library is fixed from a measured run.
+     - Not built yet (``mostrain:paths:step``).
+   * - RD3
+     - The disable arc read Z's voltage against a 1 MΩ pull resistor, so its tables held 1 to 16 ns, R times all the capacitance on Z, and the disable became the worst path of any design with einvp_2. No pull resistor is both strong enough to remove that term and weak enough for the driver to hold Z at its rail.
+     - Z is held at the output threshold of the edge through 10 mΩ, and the delay runs from TE at its input threshold to the last time the driver's current falls to 10 % of its value before the ramp (``doc/method.rst``, Three-state outputs). A disable's window is the same at every load of a slew.
+     - ``python -m mostrain.disable_study`` ran both libraries at tt_025 at commit f7d2a6e with the output held at 10, 50 and 90 % of the swing and the delay at 10, 50 and 90 % of the current (``reports/disable_definition.md``). At 50 and 90 % of the current the rise came out negative at slow slews, down to -948 ps, and at 10 % every figure was positive. ``mostrain disable`` now compares each disable table with a second simulation of its own, an ideal source on Z, a fixed 2 ns window at a 1 ps step and the crossing taken in the direction of turning off, and judges every row of each table for flatness along the load axis, under 10 % of its largest magnitude or of 2 ps. ``tests/test_disable.py`` holds rows just inside and just past that, rows near zero, a table scaled by two and one with rise and fall exchanged. In the main job of commit 56650d9 all 256 items of the 32 libraries passed: the furthest delay lay 0.068 of the arc bound from the second simulation and the largest spread was 0.065 %. The written tables hold 12 to 41 ps for the rise and 110 to 466 ps for the fall of hd at tt_025. Beside the kit's, the median difference is 5.1 and 12.3 ps (26.3 and 11.9 %) for hd at tt_025, 3.2 and 10.4 ps at tt_100, and 4.4 and 21.4 ps for hdll at tt_025 (``reports/cells.md``). ``disable_doubled`` and ``disable_exchanged`` failed the check in the sign-off of ``signoff/hd.toml`` and ``signoff/hdll.toml`` on that main job, and the eight full configurations ended in SIGNOFF PASS.
+   * - RD4
+     - The worst six-cell path was a disable, on which ``write_path_spice`` crashes, and the plan let such a path stand on the pending list.
+     - Disable edges are excluded from data paths with the reason written in the constraints, enable paths are decked by the project's own deck, and no timed path stands on the pending list.
+     - The disable now holds tens to hundreds of picoseconds (RD3). The exclusion and the deck are not built yet (``mostrain:paths:step``).
+   * - RD5
+     - OpenSTA adds a three-state driver's own Z capacitance to its net, so a stage reads slow against the table at the load outside the driver, and a deck that adds every pin that OpenSTA counts holds Z twice.
+     - The tables stay indexed by the load outside the cell, as ``signoff`` simulates them. The Liberty header states that OpenSTA adds Z's capacitance on top, with the figures of a bus. The deck adds no driver pin twice, and the three-state stage runs at both loads.
+     - ``tcl/bus_load.tcl`` at commit 23a8a75 on the main job's hd nominal library at tt_025 counted 27.69 fF on a bus of two einvp_2 into inv_8 where 23.42 fF lie outside the driver, and ``report_dcalc`` gave A rising to Z falling 121.9 ps against 110.4 ps at the outside load, 10.4 % slow (``reports/bus_load.md``). The header of every library that holds einvp_2 gives these figures, and ``tests/test_liberty.py`` checks that it does. The deck side is not built yet (``mostrain:paths:step``).

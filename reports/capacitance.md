@@ -1,6 +1,6 @@
 # Capacitance check
 
-Written by `mostrain capacitance` in the build at commit f0b523c. The capacitances come from one AC analysis at 1 MHz at corner tt_025, which took 6.8 s.
+Written by `mostrain capacitance` in the build at commit 56650d9. The capacitances come from one AC analysis at 1 MHz at corner tt_025, which took 1.3 s.
 
 | device | hook | bias point | Cgg (fF) | Cgd (fF) | Cdd (fF) | Css (fF) | Cgg change (%) | Cgd change (%) | Cdd change (%) | Css change (%) |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|

@@ -1,6 +1,6 @@
 # Constraint check
 
-Written by `mostrain constraints` in the build at commit e4edc5a. The setup and the hold of each flip-flop's data pin, rising, are read from every written library at the middle entry of their tables. Each is compared with a sweep of the separation from 5 ps below the table value to 5 ps above it, 0.5 ps apart, in a session of its own. A setup run starts from Q stored 0. It passes where Q crosses its output threshold within 1.1 times the settled delay, that of a run whose data pin leads by 2 ns, and ends within 10 % of the swing from the high rail. A hold is run from both stored levels. From Q stored 0 a run passes where Q never moves more than 10 % of the swing. From Q stored 1 the clock must capture the 0 that D leaves, and a run passes as a setup's does with Q moving to 0, against the settled delay of a run whose data pin follows by 2 ns. Q's times run from the clock's crossing of its input threshold.
+Written by `mostrain constraints` in the build at commit 56650d9. The setup and the hold of each flip-flop's data pin, rising, are read from every written library at the middle entry of their tables. Each is compared with a sweep of the separation from 5 ps below the table value to 5 ps above it, 0.5 ps apart, in a session of its own. A setup run starts from Q stored 0. It passes where Q crosses its output threshold within 1.1 times the settled delay, that of a run whose data pin leads by 2 ns, and ends within 10 % of the swing from the high rail. A hold is run from both stored levels. From Q stored 0 a run passes where Q never moves more than 10 % of the swing. From Q stored 1 the clock must capture the 0 that D leaves, and a run passes as a setup's does with Q moving to 0, against the settled delay of a run whose data pin follows by 2 ns. Q's times run from the clock's crossing of its input threshold.
 
 Each row is one stored level of an item. Its answer is its smallest passing separation above its largest failing one, and its difference is the table value less that answer. The item's answer is the largest of its rows', and a stored level whose runs all pass lies below the sweep and adds nothing. The table value must lie within 0.744 ps of the item's answer, the sweep's spacing and the bisection's last interval, and the verdict is the item's. Every run is in build/constraints/LIB/HOOK.json.
 

@@ -1,6 +1,6 @@
 # Delay derate drift with temperature
 
-Delay derate of each hook against nominal, hooked over nominal less one, on the fixed points of the drift study. Every corner runs the same points directly, each of the slews 0.01, 0.1 and 1 ns into each of the loads 0.5, 5 and 50 fF. The drift of a derate is its value at the corner less its value at tt_025 on the same arc, edge and point, so drifts are differences of percentages. Median, least and greatest are taken over every arc and point of one edge. The drift median is the median size of the drifts, and the largest drift is the one largest in size, with its sign. A point whose nominal delay is under 2 ps gives no derate, and a point without a derate at the corner or at tt_025 gives no drift. The last two columns count these points over both edges. Written by `mostrain report` from the tables of the build at commit e4edc5a.
+Delay derate of each hook against nominal, hooked over nominal less one, on the fixed points of the drift study. Every corner runs the same points directly, each of the slews 0.01, 0.1 and 1 ns into each of the loads 0.5, 5 and 50 fF. The drift of a derate is its value at the corner less its value at tt_025 on the same arc, edge and point, so drifts are differences of percentages. Median, least and greatest are taken over every arc and point of one edge. The drift median is the median size of the drifts, and the largest drift is the one largest in size, with its sign. A point whose nominal delay is under 2 ps gives no derate, and a point without a derate at the corner or at tt_025 gives no drift. The last two columns count these points over both edges. Written by `mostrain report` from the tables of the build at commit 56650d9.
 
 | library | cell | hook | corner | rise median % | rise least % | rise greatest % | rise drift median % | rise largest drift % | fall median % | fall least % | fall greatest % | fall drift median % | fall largest drift % | under 2 ps | no drift |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|

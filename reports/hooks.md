@@ -1,6 +1,6 @@
 # Delay derate by hook
 
-Delay change of each hook against nominal, hooked over nominal less one, at every table entry of every arc whose nominal delay is 2 ps or more. Nominal and the hook share their index values, so every change is the ratio of two runs at the same point. Written by `mostrain report` from the tables of the build at commit e4edc5a; the figures per arc are in build/report/arcs.md.
+Delay change of each hook against nominal, hooked over nominal less one, at every table entry of every arc whose nominal delay is 2 ps or more. Nominal and the hook share their index values, so every change is the ratio of two runs at the same point. Written by `mostrain report` from the tables of the build at commit 56650d9; the figures per arc are in build/report/arcs.md.
 
 | library | cell | hook | corner | rise median % | rise least % | rise greatest % | fall median % | fall least % | fall greatest % | entries |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|
@@ -52,18 +52,18 @@ Delay change of each hook against nominal, hooked over nominal less one, at ever
 | hd | mux2i_1 | mulu0 | tt_125 | +2.84 | -3.22 | +6.02 | -0.03 | -3.86 | +7.76 | 838 |
 | hd | mux2i_1 | delvto | tt_125 | +2.92 | -7.78 | +8.07 | -0.15 | -7.65 | +11.86 | 838 |
 | hd | mux2i_1 | idmult | tt_125 | +2.43 | -2.21 | +5.38 | -0.02 | -2.83 | +5.74 | 838 |
-| hd | einvp_2 | mulu0 | tt_m40 | +3.02 | +1.18 | +4.91 | +0.00 | -4.81 | +0.34 | 722 |
-| hd | einvp_2 | delvto | tt_m40 | +4.31 | +1.08 | +7.58 | -0.01 | -29.47 | +0.08 | 722 |
-| hd | einvp_2 | idmult | tt_m40 | +2.57 | +0.91 | +4.25 | +0.00 | -3.53 | +0.27 | 722 |
-| hd | einvp_2 | mulu0 | tt_025 | +3.11 | +0.43 | +4.86 | +0.00 | -10.53 | +0.33 | 764 |
-| hd | einvp_2 | delvto | tt_025 | +3.93 | -2.30 | +6.91 | -0.04 | -39.80 | +0.02 | 764 |
-| hd | einvp_2 | idmult | tt_025 | +2.62 | +0.38 | +4.24 | -0.00 | -7.29 | +0.29 | 764 |
-| hd | einvp_2 | mulu0 | tt_100 | +3.35 | -1.68 | +4.80 | -0.00 | -97.58 | +0.31 | 858 |
-| hd | einvp_2 | delvto | tt_100 | +3.39 | -6.23 | +6.91 | -0.06 | -210.73 | +0.01 | 858 |
-| hd | einvp_2 | idmult | tt_100 | +2.66 | -1.21 | +4.25 | -0.00 | -71.19 | +0.27 | 858 |
-| hd | einvp_2 | mulu0 | tt_125 | +3.45 | -2.45 | +4.78 | -0.00 | -122.60 | +0.31 | 901 |
-| hd | einvp_2 | delvto | tt_125 | +3.26 | -6.89 | +7.14 | -0.07 | -229.59 | +0.01 | 901 |
-| hd | einvp_2 | idmult | tt_125 | +2.79 | -1.82 | +4.25 | -0.00 | -90.44 | +0.27 | 901 |
+| hd | einvp_2 | mulu0 | tt_m40 | +3.06 | +1.18 | +4.91 | +0.00 | -4.81 | +0.34 | 697 |
+| hd | einvp_2 | delvto | tt_m40 | +4.48 | +1.08 | +7.58 | -0.01 | -29.47 | +0.08 | 697 |
+| hd | einvp_2 | idmult | tt_m40 | +2.60 | +0.91 | +4.25 | +0.00 | -3.53 | +0.27 | 697 |
+| hd | einvp_2 | mulu0 | tt_025 | +3.11 | +0.43 | +4.86 | +0.00 | -10.53 | +0.33 | 862 |
+| hd | einvp_2 | delvto | tt_025 | +3.62 | -2.30 | +6.91 | -0.04 | -39.80 | +0.02 | 862 |
+| hd | einvp_2 | idmult | tt_025 | +2.65 | +0.38 | +4.24 | -0.00 | -7.29 | +0.29 | 862 |
+| hd | einvp_2 | mulu0 | tt_100 | +3.34 | -1.68 | +4.80 | -0.00 | -97.58 | +0.31 | 872 |
+| hd | einvp_2 | delvto | tt_100 | +3.37 | -6.23 | +6.91 | -0.06 | -210.73 | +0.01 | 872 |
+| hd | einvp_2 | idmult | tt_100 | +2.66 | -1.21 | +4.25 | -0.00 | -71.19 | +0.27 | 872 |
+| hd | einvp_2 | mulu0 | tt_125 | +3.44 | -2.45 | +4.78 | -0.00 | -122.60 | +0.31 | 915 |
+| hd | einvp_2 | delvto | tt_125 | +3.22 | -6.89 | +7.14 | -0.07 | -229.59 | +0.01 | 915 |
+| hd | einvp_2 | idmult | tt_125 | +2.79 | -1.82 | +4.25 | -0.00 | -90.44 | +0.27 | 915 |
 | hd | dfrtp_1 | mulu0 | tt_m40 | +3.08 | +1.28 | +9.15 | +0.94 | +0.43 | +3.92 | 204 |
 | hd | dfrtp_1 | delvto | tt_m40 | +3.49 | +1.31 | +10.87 | +0.83 | +0.40 | +4.34 | 204 |
 | hd | dfrtp_1 | idmult | tt_m40 | +2.77 | +1.11 | +8.64 | +0.89 | +0.39 | +3.66 | 204 |
@@ -124,18 +124,18 @@ Delay change of each hook against nominal, hooked over nominal less one, at ever
 | hdll | mux2i_1 | mulu0 | tt_125 | +1.84 | -0.48 | +5.06 | -0.04 | -1.47 | +5.30 | 686 |
 | hdll | mux2i_1 | delvto | tt_125 | +1.63 | -2.86 | +6.24 | -0.17 | -3.91 | +8.40 | 686 |
 | hdll | mux2i_1 | idmult | tt_125 | +1.80 | -0.32 | +4.97 | -0.03 | -1.28 | +5.32 | 686 |
-| hdll | einvp_2 | mulu0 | tt_m40 | +2.38 | +0.94 | +3.66 | +0.01 | -1.10 | +0.23 | 645 |
-| hdll | einvp_2 | delvto | tt_m40 | +3.37 | +1.03 | +5.04 | -0.01 | -12.15 | +0.05 | 645 |
-| hdll | einvp_2 | idmult | tt_m40 | +2.35 | +0.86 | +3.68 | +0.01 | -0.86 | +0.24 | 645 |
-| hdll | einvp_2 | mulu0 | tt_025 | +2.42 | +0.87 | +3.73 | +0.00 | -6.42 | +0.28 | 676 |
-| hdll | einvp_2 | delvto | tt_025 | +3.11 | +0.09 | +4.77 | -0.03 | -32.30 | +0.01 | 676 |
-| hdll | einvp_2 | idmult | tt_025 | +2.35 | +0.82 | +3.68 | +0.00 | -5.31 | +0.26 | 676 |
-| hdll | einvp_2 | mulu0 | tt_100 | +2.47 | +0.14 | +3.76 | -0.00 | -11.95 | +0.25 | 681 |
-| hdll | einvp_2 | delvto | tt_100 | +2.83 | -1.87 | +4.33 | -0.05 | -33.59 | +0.01 | 681 |
-| hdll | einvp_2 | idmult | tt_100 | +2.38 | +0.23 | +3.69 | +0.00 | -10.36 | +0.26 | 681 |
-| hdll | einvp_2 | mulu0 | tt_125 | +2.45 | -0.23 | +3.77 | -0.00 | -63.94 | +0.24 | 695 |
-| hdll | einvp_2 | delvto | tt_125 | +2.75 | -2.44 | +4.33 | -0.05 | -151.11 | +0.01 | 695 |
-| hdll | einvp_2 | idmult | tt_125 | +2.36 | -0.08 | +3.68 | -0.00 | -55.08 | +0.24 | 695 |
+| hdll | einvp_2 | mulu0 | tt_m40 | +2.32 | +0.94 | +3.66 | +0.01 | -1.10 | +0.23 | 707 |
+| hdll | einvp_2 | delvto | tt_m40 | +3.20 | +1.03 | +5.04 | -0.01 | -12.15 | +0.05 | 707 |
+| hdll | einvp_2 | idmult | tt_m40 | +2.29 | +0.86 | +3.68 | +0.01 | -0.86 | +0.24 | 707 |
+| hdll | einvp_2 | mulu0 | tt_025 | +2.47 | +0.87 | +3.73 | +0.00 | -6.42 | +0.28 | 696 |
+| hdll | einvp_2 | delvto | tt_025 | +3.08 | +0.09 | +4.77 | -0.03 | -32.30 | +0.01 | 696 |
+| hdll | einvp_2 | idmult | tt_025 | +2.40 | +0.82 | +3.68 | +0.00 | -5.31 | +0.26 | 696 |
+| hdll | einvp_2 | mulu0 | tt_100 | +2.47 | +0.14 | +3.76 | -0.00 | -11.95 | +0.25 | 691 |
+| hdll | einvp_2 | delvto | tt_100 | +2.82 | -1.87 | +4.33 | -0.05 | -33.59 | +0.01 | 691 |
+| hdll | einvp_2 | idmult | tt_100 | +2.38 | +0.23 | +3.69 | +0.00 | -10.36 | +0.26 | 691 |
+| hdll | einvp_2 | mulu0 | tt_125 | +2.46 | -0.23 | +3.77 | -0.00 | -63.94 | +0.24 | 710 |
+| hdll | einvp_2 | delvto | tt_125 | +2.73 | -2.44 | +4.33 | -0.05 | -151.11 | +0.01 | 710 |
+| hdll | einvp_2 | idmult | tt_125 | +2.36 | -0.08 | +3.68 | -0.00 | -55.08 | +0.24 | 710 |
 | hdll | dfrtp_1 | mulu0 | tt_m40 | +2.43 | +1.21 | +7.50 | +0.80 | +0.40 | +3.53 | 173 |
 | hdll | dfrtp_1 | delvto | tt_m40 | +2.77 | +1.35 | +8.65 | +0.67 | +0.40 | +3.97 | 173 |
 | hdll | dfrtp_1 | idmult | tt_m40 | +2.43 | +1.19 | +7.63 | +0.81 | +0.38 | +3.47 | 173 |

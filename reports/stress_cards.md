@@ -1,6 +1,6 @@
 # Stress cards
 
-Written by `mostrain stress` in the build at commit 06e2f34. ngspice read the model of each device size of the cells' nominal netlists at corner tt_025 of each library, with showmod after an operating point, which took 1.5 s.
+Written by `mostrain stress` in the build at commit 56650d9. ngspice read the model of each device size of the cells' nominal netlists at corner tt_025 of each library, with showmod after an operating point, which took 1.6 s.
 
 In BSIM4 a LOD coefficient (ku0, kvsat together with ku0, kvth0, stk2 or steta0) shifts an instance only when it is not zero and the instance has sa and sb above zero (and sd above zero where nf is above one), and a well-proximity coefficient (kvth0we, k2we or ku0we) only when it is not zero, the model's wpemod is 1 and the instance has sc, sca, scb or scc above zero.
 
