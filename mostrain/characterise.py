@@ -146,8 +146,7 @@ class Job:
         return LEAD + (HELD if sensitisation.kind == states.ENABLE else 0.0)
 
     def pull(self, sensitisation, output_edge):
-        """The control lines that pull a three-state arc's output toward the rail opposite the level that an enable
-        drives or that a disable lets go, before its run, and that open the pull after it.
+        """The control lines that set the pulls of a three-state arc's output before its run, and that open them after it.
 
         A disable holds its output at the output threshold through the stiff pull. An enable starts from the operating
         point with its output undriven, which the hold then brings to the rail and keeps there until just before the

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 import shutil
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from mostrain import disable, liberty
+from mostrain import conventions, disable, liberty
 from mostrain import kit as kits
 from mostrain.errors import Failure
 
@@ -221,3 +222,41 @@ def test_the_report_names_the_furthest_items_in_either_order(order):
     row = disable.report([{"library": "hd", "hook": "nominal", "corner": "tt_025", "cell": "einvp_2", "delays": delays,
                            "flatness": flatness, "capacitance": capacitance}]).splitlines()[-1]
     assert row == "| hd | nominal | tt_025 | einvp_2 | 2 | TE to Z fall, grid | 0.310 | fall 1.2 % | Z rise | -3.10 % | pass |"
+
+
+class Answering:
+    """A stand-in session that records its control block and answers with the given figures."""
+
+    def __init__(self, **figures):
+        self.figures, self.sent = figures, []
+
+    def send(self, text):
+        self.sent.append(text)
+        return {f"d0_{key}": value for key, value in self.figures.items()}
+
+
+# unequal thresholds, so that a level or a crossing taken from the other edge shows
+READING = dataclasses.replace(conventions.read(KIT.library("hd")), output_threshold={"rise": 0.4, "fall": 0.6})
+
+
+@pytest.mark.parametrize("output_edge, input_edge, level", [("rise", "fall", 0.72), ("fall", "fall", 1.08)])
+def test_the_second_simulation_holds_the_output_and_crosses_in_the_direction_of_turning_off(output_edge, input_edge, level):
+    session = Answering(input=1e-10, on=3e-4, off=1.3e-10, end=1e-6)
+    delay = disable.held_delay(session, 1.8, READING, (("A", 1),), "te", "z", input_edge, output_edge, 100e-12, "d0")
+    assert delay == pytest.approx(30e-12, rel=1e-9)
+    (text,) = session.sent
+    assert f"alter @vdrivez[pwl] = [ 0 {level:g} 1 {level:g} ]" in text and "alter @va[pwl] = [ 0 1.8 1 1.8 ]" in text
+    assert f"meas tran d0_off when i(vdrivez)=$&d0_target {output_edge}=last" in text and "let d0_target = d0_on * 0.1" in text
+
+
+@pytest.mark.parametrize("figures, message", [({"input": 1e-10, "on": 3e-4, "end": 1e-6}, "gave no delay"),
+                                              ({"input": 1e-10, "on": 3e-4, "off": 1.3e-10, "end": 3.01e-5}, "still carries 10.0%"),
+                                              ({"input": 1e-10, "on": 3e-4, "off": float("nan"), "end": 1e-6}, "gave no delay")])
+def test_a_second_simulation_without_a_settled_crossing_fails(figures, message):
+    with pytest.raises(Failure, match=message):
+        disable.held_delay(Answering(**figures), 1.8, READING, (), "te", "z", "fall", "rise", 100e-12, "d0")
+
+
+def test_a_second_simulation_just_below_the_share_at_its_end_passes():
+    assert disable.held_delay(Answering(input=1e-10, on=3e-4, off=1.3e-10, end=2.99e-5), 1.8, READING, (), "te", "z", "fall", "rise",
+                              100e-12, "d0") == pytest.approx(30e-12, rel=1e-9)

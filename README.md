@@ -88,4 +88,4 @@ Each includes its locked limits file, which is copied unchanged from the shared 
 | `doc/fingers.rst` | the finger table and how its distances are measured |
 | `doc/design_review.rst` | the findings of the design reviews and what covers each |
 | `reports/` | short measured summaries, each naming the run that made it |
-| `samples/` | the hd nominal library at tt_025 as the main job writes it, copied from the build by `make liberty-sample` |
+| `samples/` | the hd nominal library at tt_025 as the main job writes it, copied from the build by `make liberty-sample` whenever a change moves its tables; its header names the commit that wrote it |

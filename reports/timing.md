@@ -16,18 +16,22 @@
 | `make signoff` of commit e4edc5a | the steps after characterisation (`liberty` to `report`, about 1.5 minutes) and then the eight full configurations, on the tables above, while the CI run below held two other cores | about 6.5 minutes for the sign-off |
 | CI run of commit e4edc5a on two cores | as the first, with dfrtp_1 nominal in the sample of hd, while the main job's sign-off and the step study of dfrtp_1 held the other six cores | 2224 s, about 37 minutes, green |
 | CI run of commit 568db72 on two cores | the same work with its reports and documents written, on an otherwise idle machine | 2438 s, about 41 minutes, green |
+| main job of commit 9a997b8, all cells but einvp_2 | `mostrain -j 8 characterise` of the other five cells on eight cores, while CI runs and the study runs of this change held two to three of them | 2495 s of characterisation for 40 jobs |
+| CI run of commit f7d2a6e on two cores | as the first, while the main job above held the cores | red after 1611 s: the disable check's second simulation read the held current at the very end of its window, which ngspice found out of interval at tt_m40; commit 23a8a75 mends it |
+| main job of commit 56650d9, einvp_2 | the eight jobs of einvp_2 (`mostrain -j 6 characterise --cell einvp_2`) on six cores, then the steps from `liberty` to `report` and `make signoff`; the other cells' tables are those of 9a997b8, whose code for them no later commit changes | 439 s of characterisation, about 1.5 minutes of steps and about 6 minutes of sign-off |
+| CI run of commit e4a156a on two cores | as the first, on an otherwise idle machine | 1927 s, about 32 minutes, green |
 
-| stage | CI of f5a60f4, two cores | CI of f5a60f4, eight cores | CI of e99e0af, two cores | CI of 06e2f34, two cores | CI of e4edc5a, two cores |
-|---|---:|---:|---:|---:|---:|
-| install (venv and PyPI packages) | 69 s | 63 s | 61 s | 46 s | 47 s |
-| build the CI sample (`mostrain --sample run`) | 1521 s | 426 s | 1717 s | 1247 s | 1811 s |
-| of which characterisation | 1465 s, 24 jobs | 393 s, 24 jobs | 1573 s, 24 jobs | 1205 s, 28 jobs | 1691 s, 32 jobs |
-| of which the other steps | 56 s | 33 s | 144 s | 42 s | 120 s, of which the constraint check 76 s |
-| tests (`pytest`), beside the sign-off | 266 s, 719 tests | 115 s, 719 tests | 527 s, 717 tests | 205 s, 796 tests | 253 s, 1265 tests |
-| sign-off of `ci_hd`, `ci_hdll` and `ci_hdll_hooked` for three hooks, with their faults, two at a time beside the tests | 311 s | 103 s | 513 s | 238 s | 366 s |
-| in all | 1901 s | 604 s | 2306 s | 1531 s | 2224 s |
+| stage | CI of f5a60f4, two cores | CI of f5a60f4, eight cores | CI of e99e0af, two cores | CI of 06e2f34, two cores | CI of e4edc5a, two cores | CI of e4a156a, two cores |
+|---|---:|---:|---:|---:|---:|---:|
+| install (venv and PyPI packages) | 69 s | 63 s | 61 s | 46 s | 47 s | 32 s |
+| build the CI sample (`mostrain --sample run`) | 1521 s | 426 s | 1717 s | 1247 s | 1811 s | 1543 s |
+| of which characterisation | 1465 s, 24 jobs | 393 s, 24 jobs | 1573 s, 24 jobs | 1205 s, 28 jobs | 1691 s, 32 jobs | 1445 s, 32 jobs |
+| of which the other steps | 56 s | 33 s | 144 s | 42 s | 120 s, of which the constraint check 76 s | 98 s, of which the constraint check 67 s |
+| tests (`pytest`), beside the sign-off | 266 s, 719 tests | 115 s, 719 tests | 527 s, 717 tests | 205 s, 796 tests | 253 s, 1265 tests | 249 s, 1301 tests |
+| sign-off of `ci_hd`, `ci_hdll` and `ci_hdll_hooked` for three hooks, with their faults, two at a time beside the tests | 311 s | 103 s | 513 s | 238 s | 366 s | 352 s |
+| in all | 1901 s | 604 s | 2306 s | 1531 s | 2224 s | 1927 s |
 
-The tests and the sign-off run side by side after the build, so their stage times overlap. Between e99e0af and f5a60f4 the decks came to load the parts of the kit's library section that the cells' devices use (doc/method.rst, Measurements), which took each session's model load from 8 to 12 s to 0.3 to 1.8 s, and the labelled-arc check came to run its hooks side by side. The other steps of the build fell from 144 s to 56 s. The transients themselves ran 10 to 20 % slower in the CI run of f5a60f4, on an otherwise idle machine, than in that of e99e0af on the same jobs, so runs on this machine differed by that much from one hour to the next.
+The tests and the sign-off run side by side after the build, so their stage times overlap. The CI run of e4a156a took 21 % less than that of 568db72, both on an otherwise idle machine. Its hd einvp_2 jobs cost the same core-seconds as before, and its hd dfrtp_1 jobs, whose code did not change, took 196 to 237 s a corner against 223 to 266 s, so most of the difference is the machine's speed. Between e99e0af and f5a60f4 the decks came to load the parts of the kit's library section that the cells' devices use (doc/method.rst, Measurements), which took each session's model load from 8 to 12 s to 0.3 to 1.8 s, and the labelled-arc check came to run its hooks side by side. The other steps of the build fell from 144 s to 56 s. The transients themselves ran 10 to 20 % slower in the CI run of f5a60f4, on an otherwise idle machine, than in that of e99e0af on the same jobs, so runs on this machine differed by that much from one hour to the next.
 
 ## Jobs
 
@@ -42,7 +46,7 @@ A job is one library, cell and corner. Its variants run in ngspice sessions of t
 | hdll xnor2_1, nominal and three hooks | 2 | 132 to 148 |
 | hdll inv_8, nominal and three hooks | 1 | 183 to 211 |
 
-In the CI run of 06e2f34 the four nominal jobs of hd einvp_2 took 60.2, 60.6, 65.2 and 71.7 s on one core each, 258 core-seconds with their loads, and its 28 jobs took 1205 s of characterisation on two cores. In the main job of a2b29eb the four jobs of hd einvp_2 under nominal and the three hooks took 484 s and those of hdll einvp_2 442 s, summed over their corners on two to four cores each (`reports/cells.md`).
+In the CI run of 06e2f34 the four nominal jobs of hd einvp_2 took 60.2, 60.6, 65.2 and 71.7 s on one core each, 258 core-seconds with their loads, and its 28 jobs took 1205 s of characterisation on two cores. With the disable that holds Z at the output threshold, the same jobs took 46.1, 55.0, 73.7 and 81.4 s in the CI run of e4a156a, 256 core-seconds, for 1540 to 1928 transients. In the main job of a2b29eb the four jobs of hd einvp_2 under nominal and the three hooks took 484 s and those of hdll einvp_2 442 s, summed over their corners on two to four cores each (`reports/cells.md`).
 
 dfrtp_1's jobs run 1922 to 1985 transients a variant at each corner: 12 setting runs of its stored states, 287 to 333 runs of its two arcs and their checks, 48 drift runs in a job with hooks, 128 to 136 runs of its inputs' own edges, 1440 constraint runs (90 bisections of 16 runs) and 18 runs at the finer step. The constraint runs are three quarters of the job. Every run starts from the operating point of a stored state, which halved the cost of a run against setting the state with edges in each (`doc/method.rst`, Sequential cells).
 
