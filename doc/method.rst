@@ -104,7 +104,7 @@ The cell deck holds two pulls on Z, each toward a source of its own. Both stand 
 ================ ===================== ==========================================================================================
 pull             value                 use
 ================ ===================== ==========================================================================================
-pull resistor    10 mΩ                 holds Z at the output threshold of the edge through a disable
+pull resistor    10 mΩ, 1 Ω            holds Z at the output threshold of the edge through a disable, and carries a ramp for Z's capacitance
 hold             1 kΩ for 5 ns         brings Z from the operating point with the driver off to the rail opposite the level that an enable drives
 ================ ===================== ==========================================================================================
 
@@ -115,7 +115,7 @@ arc                               definition
 ``three_state_disable``           Z held at the output threshold of the edge by the pull resistor; from TE at its input threshold to the last time the current that the driver draws from the held source falls to 10 % of its value before the ramp; the transitions are a scalar zero, as in the kit, since a Z let go has none
 ================================= ================================================================================================
 
-The disable times the driver turning off. A figure read from Z's voltage against a pull resistor always holds the resistor times all the capacitance on Z, R(C_L + C_Z)ln(1/(1-f)) for a move of a share f of the swing. A pull strong enough to make that term small cannot be held near the rail by einvp_2's driver, and the figure then shrinks without end as R and f shrink (design review RD3). With Z held by a stiff source the load carries no current, so the tables are flat in load, as the kit's are. A disable's run ends 0.4 ns after TE's ramp at every load of a slew, and is widened as any run where the current has not fallen by then, so the runs at one slew take the same time steps. The held level and the share are chosen in a study of 10, 50 and 90 % of each (``reports/disable_definition.md``). At 50 and 90 % of the current the rise comes out negative at slow slews, because TE drives the enable device of the pull-down directly and its current starts to fall well before TE reaches its threshold. At 10 % every figure of the study is positive. At tt_m40 the rise still comes out negative at the slowest slews, down to -18.4 ps in hd and -11.4 ps in hdll at 1.5 ns in the main job of commit 56650d9, since the enable device's higher threshold lets it go earlier in TE's fall. The output threshold is where the cell's other arcs are timed.
+The disable times the driver turning off. A figure read from Z's voltage against a pull resistor always holds the resistor times all the capacitance on Z, R(C_L + C_Z)ln(1/(1-f)) for a move of a share f of the swing. A pull strong enough to make that term small cannot be held near the rail by einvp_2's driver, and the figure then shrinks without end as R and f shrink (design review RD3). With Z held by a stiff source the load carries no current, so the tables are flat in load, as the kit's are. A disable's run ends 0.4 ns after TE's ramp at every load of a slew, and is widened as any run where the current has not fallen by then, so the runs at one slew take the same time steps. The held level and the share are chosen in a study of 10, 50 and 90 % of each in both libraries at tt_025, run at commit f7d2a6e (``reports/disable_definition.md``). At 50 and 90 % of the current the rise comes out negative at slow slews, because TE drives the enable device of the pull-down directly and its current starts to fall well before TE reaches its threshold. At 10 % every figure of the study is positive. At tt_m40 the rise still comes out negative at the slowest slews, down to -18.4 ps in hd and -11.4 ps in hdll at 1.5 ns in the main job of commit 56650d9, since the enable device's higher threshold lets it go earlier in TE's fall. The output threshold is where the cell's other arcs are timed.
 
 The enable needs a pull that can bring Z to the rail in a few nanoseconds. The enable delay depends on how long Z stood at the opposite rail before the edge, because the node between a data device and an enable device creeps after Z through the data device in subthreshold. For hd einvp_2 falling at tt_100 (slew 685.6 ps, load 4.932 fF) the delay is 71.20 ps after 5 ns of hold, 73.03 ps after 50 ns, 74.40 ps after 500 ns and 76.21 ps from the operating point with Z held at its rail, and for hdll einvp_2 falling at tt_125 (slew 507.4 ps, load 1.391 fF) 43.01, 44.99, 46.40 and 47.48 ps. ``signoff`` pulls Z to the rail for a few nanoseconds from an operating point where it floats and lets it go before the edge. It gave 71.49 and 43.44 ps at these points, where a first build held Z at its rail from the operating point on and missed it by 6.5 and 7.8 %. The 5 ns hold stands for a bus handed over within a few cycles. Both figures come from runs on the working tree of commit f48e48b. An enable run's largest time step is a fiftieth of the whole run, the hold included. Against runs with a step of a five-thousandth, that gave delays within 0.33 % and transitions within 0.23 % at eight points of hd einvp_2 at tt_100 on the same working tree.
 
