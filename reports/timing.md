@@ -20,6 +20,7 @@
 | CI run of commit f7d2a6e on two cores | as the first, while the main job above held the cores | red after 1611 s: the disable check's second simulation read the held current at the very end of its window, which ngspice found out of interval at tt_m40; commit 23a8a75 mends it |
 | main job of commit 56650d9, einvp_2 | the eight jobs of einvp_2 (`mostrain -j 6 characterise --cell einvp_2`) on six cores, then the steps from `liberty` to `report` and `make signoff`; the other cells' tables are those of 9a997b8, whose code for them no later commit changes | 439 s of characterisation, about 1.5 minutes of steps and about 6 minutes of sign-off |
 | CI run of commit e4a156a on two cores | as the first, on an otherwise idle machine | 1927 s, about 32 minutes, green |
+| CI run of commit 0e0ac33 on two cores | the same code with unit tests of the disable check's second simulation added, on an otherwise idle machine | 1668 s, about 28 minutes, green: install 43 s, build 1338 s (characterisation 1266 s), 1307 tests in 215 s beside a sign-off of 287 s |
 
 | stage | CI of f5a60f4, two cores | CI of f5a60f4, eight cores | CI of e99e0af, two cores | CI of 06e2f34, two cores | CI of e4edc5a, two cores | CI of e4a156a, two cores |
 |---|---:|---:|---:|---:|---:|---:|
