@@ -2,7 +2,7 @@ import argparse
 import json
 from pathlib import Path
 
-from mostrain import characterise, conventions, disable, files, spice, states
+from mostrain import characterise, conventions, disable, files, logic, spice, states
 from mostrain import kit as kits
 
 # The shares of the driver's current before the edge at which a disable is taken to have ended, and the levels at
@@ -25,13 +25,13 @@ class Held(characterise.Job):
         return self.vdd * (self.level if output_edge == "rise" else 1 - self.level)
 
 
-def kit_slews(library, corner):
+def kit_tables(library, corner):
     """The kit's disable tables of the cell by output edge, in seconds and farads."""
     spec, full = kits.load().cell(CELL), library.full(CELL)
     path = library.liberty_path(library.shipped[corner.name])
     shipped_library, cell = disable.shipped_cell(path, full)
     output, off = next(iter(spec.three_state.items()))
-    (related,) = sorted(disable.logic.Expression(off).names())
+    (related,) = sorted(logic.Expression(off).names())
     return disable.read_group(shipped_library, cell, f"{path} {full}", output, related)
 
 
@@ -42,7 +42,7 @@ def delays(library_name, build, folder):
     library = kit.library(library_name)
     corner = kits.corners(library_name)[CORNER]
     spec = kit.cell(CELL)
-    shipped = kit_slews(library, corner)
+    shipped = kit_tables(library, corner)
     load = kit.grid["lightest_pf"] * 1e-12
     rows = []
     with spice.Session(Path(folder, library_name), characterise.variant_deck(library, spec, "nominal", corner, build)[2]) as session:
