@@ -6,7 +6,7 @@ HOOKS := mulu0 delvto idmult
 # --sample in the CI configurations, whose build hooks only the sample's cells
 SAMPLE ?=
 
-.PHONY: all build liberty-sample check check-tests check-signoff test ci-sample ci-signoff signoff pending audit audit-rebuild labelled labelled-rebuild disable disable-rebuild constraints constraints-rebuild clean
+.PHONY: all build paths liberty-sample check check-tests check-signoff test ci-sample ci-signoff signoff pending audit audit-rebuild labelled labelled-rebuild disable disable-rebuild constraints constraints-rebuild clean
 
 all: build
 
@@ -17,6 +17,10 @@ $(VENV)/installed: pyproject.toml
 
 build: $(VENV)/installed
 	$(MOSTRAIN) -j $(JOBS) run
+
+# the path step alone on the main job's build, as the last steps of mostrain run
+paths: $(VENV)/installed
+	$(MOSTRAIN) -j $(JOBS) paths
 
 # the committed Liberty sample, copied from the main job's build
 liberty-sample:

@@ -10,15 +10,13 @@ from mostrain import kit as kits
 from mostrain.errors import Failure
 
 HOOKS = ("nominal", "mulu0", "delvto", "idmult")
-NOT_BUILT = {
-    "paths": "mostrain:paths",
-}
+NOT_BUILT = {}
 # milliseconds per transient of each variant alone on one core (reports/timing.md, Jobs), which rank the jobs
 COST = {"nominal": 48, "mulu0": 51, "delvto": 51, "idmult": 70}
 # transients of arcs, checks and pins per side state of hd dfrtp_1 at tt_025, 470 for six states (reports/timing.md, Jobs)
 TRANSIENTS_PER_STATE = 80
 ORDER = ("twins", "measure", "extract", "join", "derate", "devices", "calibrate", "hook", "characterise", "liberty", "disable",
-         "constraints", "playback", "capacitance", "stress", "audit", "labelled", "report")
+         "constraints", "playback", "capacitance", "stress", "audit", "labelled", "paths", "report")
 
 
 def main(argv=None):
@@ -69,6 +67,8 @@ def main(argv=None):
     step("audit", "each hooked arc's delay change against its derate", hooks=True)
     step("labelled", "labelled fingers against the measurement, and the arcs of the labelled asymmetric finger re-simulated",
          cells=False, hooks=True)
+    step("paths", "both designs mapped onto every written library that holds their cells, and the worst paths of each nominal "
+                  "library timed by OpenSTA and ngspice", cells=False, corners=True, hooks=True)
     step("report", "the delay change of each hook against nominal per arc and corner", hooks=True)
     step("summary", "kit medians, arc errors, transients per entry and job times of the nominal cells, read after sign-off")
     for name in NOT_BUILT:
@@ -322,6 +322,10 @@ class Flow:
             return self.corners(library) if self.corner_names else [kits.corners(library.name)[constraints.CORNER]]
 
         print(f"constraints: {constraints.run(self.kit, self.libraries, cells, corners, self.build, self.jobs)}", flush=True)
+
+    def paths(self):
+        from mostrain import paths
+        print(f"paths: {paths.run(self.kit, self.libraries, self.corners, self.build, self.jobs, self.hooks)}", flush=True)
 
     def stress(self):
         from mostrain import stress

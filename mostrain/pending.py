@@ -23,8 +23,11 @@ def rows(path=PATH):
             raise Failure(f"{path}:{number}: {key!r} is not NAME:CHECK or NAME:CHECK:ITEM")
         if len(reason.split()) < 3:
             raise Failure(f"{path}:{number}: {key} needs its reason, in three words or more")
-        name, check = key.split(":")[:2]
+        name, check, *item = key.split(":", 2)
         if name != "mostrain" and check in ACCURACY:
             raise Failure(f"{path}:{number}: {key} is an accuracy gate, which may not stand on the pending list")
+        # a row of the path level names a part that is not built, never a timed path of a library
+        if name == "mostrain" and check == "paths" and item and "/" in item[0]:
+            raise Failure(f"{path}:{number}: {key} is a timed path, which may not stand on the pending list")
         found.append((key, reason.strip()))
     return found

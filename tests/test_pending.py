@@ -28,3 +28,9 @@ def test_an_accuracy_gate_on_the_list_fails(case):
 def test_a_garbled_or_missing_list_fails(case, message):
     with pytest.raises(Failure, match=message):
         pending.rows(CASES / case)
+
+
+def test_a_timed_path_on_the_list_fails_and_an_unbuilt_part_of_the_path_level_does_not():
+    with pytest.raises(Failure, match="timed path"):
+        pending.rows(CASES / "timed_path")
+    assert [key for key, _ in pending.rows(CASES / "paths_part")] == ["mostrain:paths:hooked"]

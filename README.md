@@ -2,7 +2,7 @@
 
 mostrain is a study kit for reliability and library engineers who must decide how layout-dependent device shifts go into cell timing. It measures every gate finger of sky130 hd and hdll cells in KLayout, derates PMOS current with one declared model, realises the derate in ngspice 45 through three per-instance hooks, writes NLDM Liberty per hook at -40, 25, 100 and 125 C, and times paths through OpenSTA and ngspice.
 
-This release carries inv_8, xnor2_1, a2bb2oi_1, mux2i_1, the three-state einvp_2 and the flip-flop dfrtp_1 of both libraries from the kit GDS to Liberty at the four corners, nominal and under each of the three hooks. The fingers of all twelve cells are measured, extracted, joined to their devices, derated and calibrated, and their hooked netlists are written. Everything not built yet stands in `signoff/pending`, one row each.
+This release carries inv_8, xnor2_1, a2bb2oi_1, mux2i_1, the three-state einvp_2 and the flip-flop dfrtp_1 of both libraries from the kit GDS to Liberty at the four corners, nominal and under each of the three hooks. The fingers of all twelve cells are measured, extracted, joined to their devices, derated and calibrated, and their hooked netlists are written. Two small designs are mapped onto every written library by Yosys, and their worst paths on the nominal libraries are timed by OpenSTA and by ngspice. Everything not built yet stands in `signoff/pending`, one row each.
 
 ## Fresh machine
 
@@ -20,7 +20,7 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | Python 3.11 with the packages of `pyproject.toml` (numpy, klayout 0.30, liberty-parser, matplotlib, pytest) | the flow and its tests |
 | Magic 8.3 | C-only extraction |
 | ngspice 45 | characterisation and the own checks |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty in tests |
+| OpenSTA (`sta`) and Yosys | mapping the designs, timing their paths and writing SDF |
 | `signoff` | the project's sign-off |
 | the sky130A kit in `$PDK_ROOT` with sky130_fd_sc_hd and sky130_fd_sc_hdll | GDS, netlists, device models and the shipped Liberty headers |
 
@@ -49,12 +49,13 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | stress | `mostrain stress` | `build/checks/stress_cards.json` and `.md`, the LOD and well-proximity parameters of each model bin in use and the terms active in the cells as extracted; fails when a model file, netlist or parameter cannot be read, or when the second reading of one bin differs from ngspice |
 | audit | `mostrain audit` | `build/audit/LIB/HOOK.json`; fails when a hooked arc moves against its derate and inner stages |
 | labelled | `mostrain labelled` | `build/labelled/LIB/HOOK.json`; fails when a labelled finger's distances or the arc of the labelled asymmetric finger miss |
+| paths | `mostrain paths` | `build/paths/HOOK/CORNER/LIB/DESIGN/`, `build/paths/paths.json` and `build/report/paths.md`; maps both designs onto every written library that holds their cells, times the worst paths of each nominal library in OpenSTA and ngspice and reads its SDF back (`doc/paths.rst`); fails when a whole path misses OpenSTA by more than 10 % or a stage alone misses `report_dcalc` by more than 5 % and 2 ps |
 | report | `mostrain report` | `build/report/hooks.md`, the delay change of each hook per arc and corner, and `build/report/drift.md`, the drift study |
 | summary | `mostrain summary` | `build/report/cells.md`, kit medians, arc errors, transients per entry and job times of the characterised cells, and the checks of each hook's jobs; reads the reports of `make signoff` and is not part of `mostrain run` |
 | size | `mostrain size` | K in `models/derate.toml`; not part of `mostrain run` |
 | pending | `mostrain pending` | prints the open items and fails if an accuracy gate stands among them |
 
-The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, and `--sample` takes the cells of the CI sample that `cells.toml` names under `[sample]`. `-j` sets the number of cores, against which `mostrain characterise` counts each ngspice process of a job. `mostrain calibrate --cell` calibrates the fingers of the named cells again and keeps the other rows of the table. `mostrain characterise --no-checks` runs hooks alone on the nominal index values without their centre and edge checks, and with `--entries audit` or `--entries labelled` it runs only the entries that that check reads, as the rebuilds of the planted faults do. Liberty is not written from such tables. CELL in a file name is the kit's full name, such as `sky130_fd_sc_hd__inv_8`. The paths step exists as a command that says it is not built yet.
+The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, and `--sample` takes the cells of the CI sample that `cells.toml` names under `[sample]`. `-j` sets the number of cores, against which `mostrain characterise` counts each ngspice process of a job. `mostrain calibrate --cell` calibrates the fingers of the named cells again and keeps the other rows of the table. `mostrain characterise --no-checks` runs hooks alone on the nominal index values without their centre and edge checks, and with `--entries audit` or `--entries labelled` it runs only the entries that that check reads, as the rebuilds of the planted faults do. Liberty is not written from such tables. CELL in a file name is the kit's full name, such as `sky130_fd_sc_hd__inv_8`. `make paths` runs the path step alone on a main job's build.
 
 ## Studies
 
@@ -86,6 +87,7 @@ Each includes its locked limits file, which is copied unchanged from the shared 
 | `doc/method.rst` | characterisation and Liberty conventions of this release |
 | `doc/hooks.rst` | the derate model, the hooks, their calibration and checks, and the planted faults |
 | `doc/fingers.rst` | the finger table and how its distances are measured |
+| `doc/paths.rst` | the designs, their mapping, the path decks, the path checks and the SDF comparison |
 | `doc/design_review.rst` | the findings of the design reviews and what covers each |
 | `reports/` | short measured summaries, each naming the run that made it |
 | `samples/` | the hd nominal library at tt_025 as the main job writes it, copied from the build by `make liberty-sample` whenever a change moves its tables; its header names the commit that wrote it |
