@@ -28,13 +28,13 @@ First review
    * - DR3
      - Yosys cannot map onto the six cells with ``abc -liberty``, because none is a buffer.
      - high
-     - ``abc -g`` to generic gates, a techmap onto the six cells and ``dfflibmap``; mapping fails when a generic cell remains or a cell is missing.
-     - Not built. The path step carries the mapping test (``mostrain:paths:design``).
+     - ``abc -g`` to generic gates, a techmap onto the six cells and ``dfflibmap``; mapping fails when a generic cell remains or a cell is missing. The fix was revised under RD1.
+     - The map step maps the six-cell design by ABC with a gate library from the written functions and the pair design by ``techmap`` (``doc/paths.rst``, Mapping). ``tests/test_paths_map.py`` fails a mapped netlist with a tied instance, one with a generic cell left, one without einvp_2, a constant, an ``assign`` and a coverage gate, and maps both designs onto the committed sample library with Yosys. Every build maps both designs onto every written library that holds their cells, and ``tests/test_paths_flow.py`` checks that it did. In the main job of commit 27b19d4 that was 64 mappings of 32 libraries.
    * - DR4
      - Yosys drops einvp_2's enable or leaves an unmapped ``$_TBUF_``.
      - medium
      - einvp_2 is instantiated in the design, under the same failure rule as DR3.
-     - Not built (``mostrain:paths:design``).
+     - ``designs/six.v`` instantiates both einvp_2 by name, and the map step renames them to the library's cell. A mapped netlist without einvp_2 fails in ``tests/test_paths_map.py``.
    * - DR5
      - The idmult replica on the finger's own nodes made the drain carry 1.9 times the current.
      - medium
@@ -64,7 +64,7 @@ First review
      - ``write_path_spice`` builds its ramp from the thresholds alone and ignores the slew derate, so an hdll deck drives a ramp 33 % slower than the table means.
      - medium
      - Every written library declares a ``normalized_driver_waveform`` for the ramp actually simulated.
-     - ``tests/test_liberty.py`` checks the written hdll waveform and the characterisation deck's ramp against 0.75 times the slew. The path deck's ramp is checked when the path step is built (``mostrain:paths:step``).
+     - ``tests/test_liberty.py`` checks the written hdll waveform and the characterisation deck's ramp against 0.75 times the slew. The path deck drives a path from a port with the declared ramp at OpenSTA's slew, and ``tests/test_paths_flow.py`` checks an hdll deck's ramp at 0.35 ns against 0.75 times the slew over 0.6.
    * - DR11
      - dfrtp_1 hooked in CI alone would take 80 minutes on two cores.
      - high
@@ -102,7 +102,7 @@ Second review
      - OpenSTA's delay for an arc without ``when`` comes from the slowest side state, while a path deck may hold another state, such as a2bb2oi_1 A1_N to Y with B1 and B2 both low.
      - medium
      - The table file records which side state gave each value, and the path deck holds each stage's side inputs in that state.
-     - The case holds. On hd a2bb2oi_1 at tt_025, A1_N rising into 30.4 fF at a 10 ps slew, Y rises after 407 ps with B1 and B2 low and after 563 ps with B2 high, the state that the table holds. These figures are from the transients of ``tests/test_side_states.py`` run on 2026-12-19, which keeps the case as a test. Screening keeps the state with B2 high for this arc, and the table files record the kept states (``kept_rise`` and ``kept_fall``) and which of them gave each value (``cell_rise_state`` and ``cell_fall_state``). The path deck is not built (``mostrain:paths:step``).
+     - The case holds. On hd a2bb2oi_1 at tt_025, A1_N rising into 30.4 fF at a 10 ps slew, Y rises after 407 ps with B1 and B2 low and after 563 ps with B2 high, the state that the table holds. These figures are from the transients of ``tests/test_side_states.py`` run on 2026-12-19, which keeps the case as a test. Screening keeps the state with B2 high for this arc, and the table files record the kept states (``kept_rise`` and ``kept_fall``) and which of them gave each value (``cell_rise_state`` and ``cell_fall_state``). The path deck holds each stage's side inputs in the state that its table kept at the entry nearest to OpenSTA's slew and load (``doc/paths.rst``, Decks), and ``tests/test_paths_units.py`` picks that entry on both axes and picks the table by sense. In the main job of commit 27b19d4 every stage alone of the 96 paths lay within 1.9 ps and 1.3 % of ``report_dcalc`` (``reports/paths.md``).
 
 Review of the cost revision
 ---------------------------
@@ -158,7 +158,7 @@ The CI run of the four combinational cells took 74 minutes on two cores, and the
    * - RB2
      - A hooked CI sample of inv_8 in hd and xnor2_1 in hdll holds no library with both cells under one hook, so the hooked CI path cannot be timed.
      - The hooked CI sample is inv_8 and xnor2_1 of hdll, which carry F1, F2 and F3.
-     - ``cells.toml`` (``[sample]``) and ``signoff/ci_hdll_hooked.toml``, whose three faults were caught under every hook in the CI run named under RB1. ``signoff/ci_hd_hooked.toml`` is gone. The mapping of every written library and the hooked CI path are not built yet (``mostrain:paths:design`` and ``mostrain:paths:hooked``).
+     - ``cells.toml`` (``[sample]``) and ``signoff/ci_hdll_hooked.toml``, whose three faults were caught under every hook in the CI run named under RB1. ``signoff/ci_hd_hooked.toml`` is gone. Every written library is mapped by the path step, the hooked CI libraries onto the pair design (DR3). The hooked CI path is not built yet (``mostrain:paths:hooked``).
    * - RB3
      - dfrtp_1 lost its own step study, and a step chosen on the combinational cells would fail its own bisection check.
      - dfrtp_1's step is chosen by its own figure, the bisection answers at the corners of its 3 by 3 tables against a fine reference.
@@ -172,7 +172,7 @@ The CI run of the four combinational cells took 74 minutes on two cores, and the
 Review of the path plan
 -----------------------
 
-A probe of the path level on the CI build of commit 9a997b8 mapped a small registered design onto the written libraries and timed it. The plan for the path level was then revised, and the cases of its review are RD1 to RD5. RD3 and RD5 concern the three-state arcs and were repaired before the paths are built.
+A probe of the path level on the CI build of commit 9a997b8 mapped a small registered design onto the written libraries and timed it. The plan for the path level was then revised, and the cases of its review are RD1 to RD5. RD3 and RD5 concern the three-state arcs and were repaired before the paths were built, and the path level is described in ``doc/paths.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -185,11 +185,11 @@ A probe of the path level on the CI build of commit 9a997b8 mapped a small regis
    * - RD1
      - ABC's mapper stops without a two-input AND-capable gate, and none of the six functions gives one on distinct nets, so a six-cell library could be mapped only through a tied a2bb2oi_1, which the map step refuses.
      - The design is written from the six functions with independent inputs and no bare AND or OR. A gate library may declare tied coverage gates for ABC that must never be placed, or the logic is mapped by ``techmap`` of Yosys's own gates.
-     - Not built yet. The map step will carry the tests of a tied instance, a generic cell left and a missing einvp_2 (``mostrain:paths:design``).
+     - The six-cell design maps through ABC with coverage gates of area 100000, and a netlist that holds one fails. ABC's mapper also stopped without both constants or without the buffer, so all four are declared. The pair design maps by ``techmap``, since ABC cancelled the two inverters of its chain through the xnor2_1 between them and left an inv_8 driving nothing, which the map step now refuses. ``tests/test_paths_map.py`` holds the tied instance, the generic cell left and the missing einvp_2, and every build maps both designs (DR3).
    * - RD2
      - With one ngspice process per stage, each loading the kit's whole section, the CI path decks came to 27 to 63 core-minutes.
      - A path and its stages run in one process with the lean model load, and the number of paths per library is fixed from a measured run.
-     - Not built yet (``mostrain:paths:step``).
+     - Each path is one ngspice process with one thread that holds the path and each of its stages alone, with the characterisation decks' model load. In the main job of commit 27b19d4 the 96 paths of the 16 nominal libraries and designs took 135 s on six cores, 663 s of processes in all, and a six-cell path of several stages took 6.8 to 13.6 s. The count of 10 paths per design and library was fixed from that run and the CI run in ``reports/timing.md``.
    * - RD3
      - The disable arc read Z's voltage against a 1 MΩ pull resistor, so its tables held 1 to 16 ns, R times all the capacitance on Z, and the disable became the worst path of any design with einvp_2. No pull resistor is both strong enough to remove that term and weak enough for the driver to hold Z at its rail.
      - Z is held at the output threshold of the edge through 10 mΩ, and the delay runs from TE at its input threshold to the last time the driver's current falls to 10 % of its value before the ramp (``doc/method.rst``, Three-state outputs). A disable's window is the same at every load of a slew.
@@ -197,8 +197,8 @@ A probe of the path level on the CI build of commit 9a997b8 mapped a small regis
    * - RD4
      - The worst six-cell path was a disable, on which ``write_path_spice`` crashes, and the plan let such a path stand on the pending list.
      - Disable edges are excluded from data paths with the reason written in the constraints, enable paths are decked by the project's own deck, and no timed path stands on the pending list.
-     - The disable now holds tens to hundreds of picoseconds (RD3). The exclusion and the deck are not built yet (``mostrain:paths:step``).
+     - The disable now holds tens to hundreds of picoseconds (RD3). ``designs/six.sdc`` leaves the disable edges out with ``set_false_path -fall_through`` on TE and gives the reason beside it. A path through a three-state enable is decked from OpenSTA's stage list, and ``tests/test_paths_flow.py`` runs such a path on a bus into inv_8. Its stages alone pass, and its whole path, 11.6 % faster in ngspice than OpenSTA's 327.8 ps because of RD5, is a listed miss of that test. No enable path is among the worst of either design. ``mostrain pending`` fails a row that names a timed path.
    * - RD5
      - OpenSTA adds a three-state driver's own Z capacitance to its net, so a stage reads slow against the table at the load outside the driver, and a deck that adds every pin that OpenSTA counts holds Z twice.
      - The tables stay indexed by the load outside the cell, as ``signoff`` simulates them. The Liberty header states that OpenSTA adds Z's capacitance on top, with the figures of a bus. The deck adds no driver pin twice, and the three-state stage runs at both loads.
-     - ``tcl/bus_load.tcl`` at commit 23a8a75 on the main job's hd nominal library at tt_025 counted 27.69 fF on a bus of two einvp_2 into inv_8 where 23.42 fF lie outside the driver, and ``report_dcalc`` gave A rising to Z falling 121.9 ps against 110.4 ps at the outside load, 10.4 % slow (``reports/bus_load.md``). The header of every library that holds einvp_2 gives these figures, and ``tests/test_liberty.py`` checks that it does. The deck side is not built yet (``mostrain:paths:step``).
+     - ``tcl/bus_load.tcl`` at commit 23a8a75 on the main job's hd nominal library at tt_025 counted 27.69 fF on a bus of two einvp_2 into inv_8 where 23.42 fF lie outside the driver, and ``report_dcalc`` gave A rising to Z falling 121.9 ps against 110.4 ps at the outside load, 10.4 % slow (``reports/bus_load.md``). The header of every library that holds einvp_2 gives these figures, and ``tests/test_liberty.py`` checks that it does. The path deck adds the other pins of a net and never the driving pin again, and ``tests/test_paths_flow.py`` checks a bus path's deck. In the main job of commit 27b19d4 the three-state stage alone at OpenSTA's load gave 156.8 ps against 156.8 ps from ``report_dcalc`` at hd tt_025, and 117.6 ps at that load less its own Z. In the path, where its input is inv_8's real edge, it gave 96.6 ps, and the bus path through it was the worst of every six-cell library, 5.9 to 7.1 % faster in ngspice than in OpenSTA (``reports/paths.md``).

@@ -63,6 +63,8 @@ The step writes its own deck for each path from OpenSTA's report and nets, and c
 * An output that a three-state enable drives is held at its old level through 1 mS until the launch, as the enable tables hold it.
 * Net resistors are 10 mΩ, since the 0.1 mΩ of OpenSTA's deck makes ngspice's operating point singular. The clock is an ideal source on the launching pin, as OpenSTA's clock is ideal.
 
+The largest time step of 2 ps is small against every stage. The deck of the worst hd path at tt_025, run once more at commit 27b19d4 with a largest step of 1 ps and of 0.5 ps, moved the path and every stage alone and in the path by 0.04 ps at most, and took 11, 19 and 29 s.
+
 The deck also holds each stage alone: the same instance driven by the library's ramp at the input slew of ``report_dcalc``, into a capacitor of its load, with the side inputs at the kept levels. A three-state driver's stage is run a second time at that load less its own Z capacitance, since OpenSTA counts the driver's own pin on its net.
 
 ========================= =========== ==============================================================================
@@ -113,3 +115,15 @@ figures rounded to the SDF's last digit              1 fs a point at 6 digits
 ==================================================== ==========================================================================
 
 One IOPATH figure, that of the slowest combinational stage of the worst path, is compared with ``report_dcalc`` of the same arc and edge, within one unit of the SDF's last digit. einvp_2's disable arcs are written as one IOPATH with two triples and stay unannotated.
+
+Against the plan
+----------------
+
+The plan of the path level rests on a probe of the CI build of commit 9a997b8. These of its facts came out otherwise on the runs of this release.
+
+* ABC's mapper stopped without either constant or without the buffer as well as without the two-input AND, so the gate library declares all four coverage gates.
+* OpenSTA writes a split-sense arc as one IOPATH per timing group, not as one IOPATH, and ``read_sdf`` applies the last of them to both senses. The figure read back is that of the negative_unate group, which is faster for some edges: hd xnor2_1 B falling to Y falling goes from 134.0 to 58.8 ps at tt_025, and the two paths through it arrive 75.2 ps earlier after reading.
+* Hold checks come back as the max field, which moves hold times alone and no max arrival. Among the 10 worst hold paths of each library, which all start at ports, no hold time moved.
+* A six-cell path with its stages alone took 6.8 to 13.6 s of one core in the main job of commit 27b19d4, against 16 to 25 s in the probe, which loaded the kit's whole library section.
+
+``write_path_spice`` stopped with a segmentation fault (exit 139) on the enable path of ``designs/bus.v`` at hd tt_025, as the probe found. The SDF figures are from ``reports/paths.md``, run at commit 27b19d4.

@@ -86,7 +86,6 @@ def decks(kit, library, hook, corner, build, netlist, design, own):
     """The worst paths of a netlist on one written library, each with its deck and OpenSTA's figures."""
     where = f"{library.name} {hook} {corner.name} {design.name}"
     written = liberty.target(build, library, hook, corner)
-    mapped = netlist
     for old in own.glob("opensta_*"):
         old.unlink()
     cells = written_cells(kit, library, hook, corner, build)
@@ -97,7 +96,7 @@ def decks(kit, library, hook, corner, build, netlist, design, own):
     reading = conventions_module.Conventions(**first.tables["conventions"])
 
     # the worst paths to distinct endpoints
-    found = time.run(written, mapped, design.top, design.constraints, [f"worst {design.clock} {time.PATHS}"], own, "worst", units)
+    found = time.run(written, netlist, design.top, design.constraints, [f"worst {design.clock} {time.PATHS}"], own, "worst")
     paths = time.paths(found["worst"], units, f"{own / 'worst.log'}")
 
     # each stage's arc, each net of each path and OpenSTA's deck
@@ -116,15 +115,15 @@ def decks(kit, library, hook, corner, build, netlist, design, own):
             arguments = " ".join(time.tcl_word(word) for word in path.arguments())
             requests.append(f"deck {number} {{{arguments}}} {time.tcl_word(str((own / f'opensta_{number}').resolve()))} "
                             f"{time.tcl_word(str(stub_file.resolve()))}")
-    found = time.run(written, mapped, design.top, design.constraints, requests, own, "stages", units)
+    found = time.run(written, netlist, design.top, design.constraints, requests, own, "stages")
 
     # the kit's own library on the same netlist, where the kit ships one at this corner
     kit_arrivals = [None] * len(paths)
     if corner.name in library.shipped:
         shipped = library.liberty_path(library.shipped[corner.name])
-        timed = time.run(shipped, mapped, design.top, design.constraints,
+        timed = time.run(shipped, netlist, design.top, design.constraints,
                          [f"timed {number} {{{' '.join(time.tcl_word(word) for word in path.arguments())}}}"
-                          for number, path in enumerate(paths, 1)], own, "kit", units)
+                          for number, path in enumerate(paths, 1)], own, "kit")
         for number, path in enumerate(paths, 1):
             again = time.paths(timed[f"timed {number}"], units, f"{own / 'kit.log'} path {number}")
             kit_arrivals[number - 1] = again[0].delay
@@ -199,9 +198,14 @@ def run(kit, libraries, corners, build, jobs=1, hooks=("nominal", "mulu0", "delv
     if not work:
         raise Failure("no written nominal library holds the cells of a design")
 
-    # hooked libraries are mapped here and timed by the next release's path step
+    # hooked libraries are mapped and their SDF read back here, and their paths are timed by the next release's path step
+    hooked = []
     for library, hook, corner, design in mapped:
-        mapping.map_design(design, liberty.target(build, library, hook, corner), library, folder(build, hook, corner, library, design))
+        own = folder(build, hook, corner, library, design)
+        written = liberty.target(build, library, hook, corner)
+        netlist = mapping.map_design(design, written, library, own)
+        read_back = sdf.compare(written, netlist, design.top, design.constraints, design.clock, time.PATHS, own / "sdf")
+        hooked.append({"library": library.name, "hook": hook, "corner": corner.name, "design": design.name, "sdf": read_back})
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         prepared = list(pool.map(lambda item: prepare(kit, *item, build), work))
@@ -215,7 +219,8 @@ def run(kit, libraries, corners, build, jobs=1, hooks=("nominal", "mulu0", "delv
         at += len(jobs_of_one)
         table.append({"library": library.name, "hook": hook, "corner": corner.name, "design": design.name,
                       "kit": corner.name in library.shipped, "paths": chunk, "sdf": read_back})
-    summary = {"revision": files.revision(), "paths_per_design": time.PATHS, "mapped_hooked": len(mapped), "results": table}
+    summary = {"revision": files.revision(), "paths_per_design": time.PATHS, "mapped_hooked": len(mapped), "results": table,
+               "hooked": hooked}
     files.replace(Path(build, "paths", "paths.json"), json.dumps(summary, indent=1) + "\n")
     report_path = Path(build, "report", "paths.md")
     report_path.parent.mkdir(parents=True, exist_ok=True)

@@ -90,6 +90,12 @@ def picoseconds(value):
     return "" if value is None else f"{value * 1e12:.1f}"
 
 
+def moved_rows(read_back):
+    """The paths whose arrival or check moved on reading the SDF by more than its rounding."""
+    return [row for row in read_back["paths"] + read_back["holds"]
+            if any(cause["cause"] != ROUNDING for cause in row["causes"]) or row["check"] and row["check"]["cause"]]
+
+
 def report(summary):
     """The path report: a line per library and design, then each library's paths, stages alone and SDF comparison."""
     lines = ["# Paths", "", f"Written by `mostrain paths`{summary['revision']}. Each nominal library holds the worst "
@@ -106,6 +112,14 @@ def report(summary):
         lines.append(f"| {one['library']} | {one['corner']} | {one['design']} | {len(one['paths'])} | "
                      f"{100 * worst['error']:+.2f} % | {(stage['alone'] - stage['dcalc']) * 1e12:+.2f} ps "
                      f"({stage['cell'].split('__')[-1]} {stage['arc']}) | {less} | {sum(path['seconds'] for path in one['paths']):.0f} |")
+    if summary.get("hooked"):
+        lines += ["", "The hooked libraries are mapped and their SDF is read back, and their paths are not timed in this release.", "",
+                  "| library | hook | corner | design | arrivals moved on reading | hand check of one IOPATH |", "|---|---|---|---|---|---|"]
+        for one in summary["hooked"]:
+            moved = moved_rows(one["sdf"])
+            hand = one["sdf"]["hand"]
+            lines.append(f"| {one['library']} | {one['hook']} | {one['corner']} | {one['design']} | {len(moved)} | "
+                         f"{hand['instance']} {hand['arc']} {hand['edge']} {hand['sdf'] * 1e12:.3f} ps against {hand['dcalc'] * 1e12:.3f} ps |")
     for one in summary["results"]:
         lines += ["", f"## {one['library']} {one['corner']} {one['design']}", "",
                   "| startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |", "|---|---|---|---|---|---|---|"]
@@ -131,8 +145,7 @@ def report(summary):
             hand = sdf["hand"]
             lines += ["", f"SDF read back: the IOPATH of {hand['instance']} {hand['arc']} {hand['edge']} is {hand['sdf'] * 1e12:.3f} ps "
                           f"against {hand['dcalc'] * 1e12:.3f} ps from `report_dcalc`."]
-            moved = [row for row in sdf["paths"] + sdf["holds"] if any(cause["cause"] != ROUNDING for cause in row["causes"])
-                     or row["check"] and row["check"]["cause"]]
+            moved = moved_rows(sdf)
             if moved:
                 lines += ["", "| kind | startpoint | endpoint | edge | before | after | cause |", "|---|---|---|---|---|---|---|"]
                 for row in moved:

@@ -179,7 +179,8 @@ class Builder:
 
 
 def deck(path, nets, cells, conventions, corner, library, hook, includes=(), z_capacitance=None):
-    """The ngspice deck of one path and of each of its stages alone, and the names of its measurements.
+    """The ngspice deck of one path and of each of its stages alone, its control block with the measurements, and the
+    start, stop and kept side states of the run.
 
     nets maps each net of the path, by the pin that drives it on the path, to its pins as report_net lists them."""
     vdd = corner.vdd
@@ -201,7 +202,6 @@ def deck(path, nets, cells, conventions, corner, library, hook, includes=(), z_c
         members[stage.instance] = (stage, cell, levels)
 
     # nets of the path: every pin on each net, star-connected from its driver on the path
-    nodes = {instance: {} for instance in members}
     loads = {}
     resistors = 0
     for driver, pins in nets.items():
@@ -225,15 +225,11 @@ def deck(path, nets, cells, conventions, corner, library, hook, includes=(), z_c
             resistors += 1
             build.lines.append(f"rnet{resistors} {driver_node} {node(pin)} {NET_OHMS:g}")
 
-    # the launch
+    # the launch; OpenSTA's clock is ideal, so an ideal source drives the launching pin and the clock net's other pins
+    # are left out
+    middle = LEAD + settle / 2
     if register:
-        build.lines.insert(0, "* launch")
-        clock = node(first.pin)
-        nodes[launch.instance][launch.input] = clock
-        rise, fall = build.edge_ramp(first.slew, "rise"), build.edge_ramp(first.slew, "fall")
-        middle = LEAD + settle / 2
-        build.source(clock, pwl([(0.0, 0.0), (LEAD, 0.0), (LEAD + rise, vdd), (middle, vdd), (middle + fall, 0.0), (start, 0.0),
-                                 (start + rise, vdd)]))
+        build.source(node(first.pin), clocked(build, first.slew, middle, start))
     else:
         port = node(first.pin)
         rising = first.edge == "rise"
@@ -242,13 +238,10 @@ def deck(path, nets, cells, conventions, corner, library, hook, includes=(), z_c
     # the instances of the path with their side inputs
     for number, stage in enumerate(path.stages, 1):
         _, cell, levels = members[stage.instance]
-        own = dict(nodes[stage.instance])
-        own.setdefault(stage.input, node(f"{stage.instance}/{stage.input}"))
-        own[stage.output] = node(f"{stage.instance}/{stage.output}")
-        sides = dict(levels)
+        own = {stage.input: node(f"{stage.instance}/{stage.input}"), stage.output: node(f"{stage.instance}/{stage.output}")}
         if stage is launch:
-            own["D"] = data(build, node(stage.instance, "D"), stage, levels, LEAD + settle / 2 + build.edge_ramp(first.slew, "fall"))
-        build.place(stage.instance, stage.instance, cell, own, sides)
+            own["D"] = data(build, node(stage.instance, "D"), levels, first.slew, middle + build.edge_ramp(first.slew, "fall"), where)
+        build.place(stage.instance, stage.instance, cell, own, levels)
         if enables(cell, stage):
             build.hold(own[stage.output], stage.output_edge, start)
         build.crossing(f"s{number}_in", own[stage.input], conventions.input_threshold[stage.input_edge], stage.input_edge, start)
@@ -281,11 +274,8 @@ def deck(path, nets, cells, conventions, corner, library, hook, includes=(), z_c
             input_node, output_node = node(name, stage.input), node(name, stage.output)
             own = {stage.input: input_node, stage.output: output_node}
             if stage is launch:
-                rise, fall = build.edge_ramp(slew, "rise"), build.edge_ramp(slew, "fall")
-                middle = LEAD + settle / 2
-                build.source(input_node, pwl([(0.0, 0.0), (LEAD, 0.0), (LEAD + rise, vdd), (middle, vdd), (middle + fall, 0.0),
-                                              (start, 0.0), (start + rise, vdd)]))
-                own["D"] = data(build, node(name, "D"), stage, levels, middle + fall)
+                build.source(input_node, clocked(build, slew, middle, start))
+                own["D"] = data(build, node(name, "D"), levels, slew, middle + build.edge_ramp(slew, "fall"), where)
             else:
                 build.source(input_node, pwl(ramp(start, 0.0, vdd, stage.input_edge == "rise", build.edge_ramp(slew, stage.input_edge))))
             build.lines.append(f"c{name} {output_node} 0 {load:.6g}")
@@ -295,7 +285,6 @@ def deck(path, nets, cells, conventions, corner, library, hook, includes=(), z_c
             build.crossing(f"{name}_in", input_node, conventions.input_threshold[stage.input_edge], stage.input_edge, start)
             build.crossing(f"{name}_out", output_node, conventions.output_threshold[stage.output_edge], stage.output_edge, start)
 
-    # OpenSTA's deck drives the launching flop's clock from an ideal source, so the clock net's other pins are left out
     solver = "" if hook == "idmult" else "klu "
     text = "\n".join([f"* mostrain path {path.startpoint} to {path.endpoint}, {library.name} {hook} {corner.name}",
                       spice.models(corner), *(f'.include "{Path(one).resolve()}"' for one in includes),
@@ -305,11 +294,17 @@ def deck(path, nets, cells, conventions, corner, library, hook, includes=(), z_c
     return text, control, {"stop": stop, "start": start, "kept": [entry for _, entry in kept]}
 
 
-def data(build, at, stage, levels, after):
+def clocked(build, slew, middle, start):
+    """A clock that rises once to store the old state, falls at middle and rises again at start to launch."""
+    rise, fall = build.edge_ramp(slew, "rise"), build.edge_ramp(slew, "fall")
+    return pwl([(0.0, 0.0), (LEAD, 0.0), (LEAD + rise, build.vdd), (middle, build.vdd), (middle + fall, 0.0), (start, 0.0),
+                (start + rise, build.vdd)])
+
+
+def data(build, at, levels, slew, after, where):
     """The launching flop's D: the old state until the first clock edge has stored it, then the level that the arc keeps."""
     if "D" not in levels:
-        raise Failure(f"the clock arc of {stage.instance} keeps no level of D")
+        raise Failure(f"{where}: the clock arc of the launching flip-flop keeps no level of D")
     new = levels["D"]
-    ramp_time = build.edge_ramp(stage.slew, "rise" if new else "fall")
-    build.source(at, pwl(ramp(after, 0.0, build.vdd, bool(new), ramp_time)))
+    build.source(at, pwl(ramp(after, 0.0, build.vdd, bool(new), build.edge_ramp(slew, "rise" if new else "fall"))))
     return at

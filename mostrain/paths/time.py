@@ -99,7 +99,7 @@ def tcl_word(text):
     return "{" + text + "}"
 
 
-def run(liberty, netlist, top, constraints, requests, folder, name, units):
+def run(liberty, netlist, top, constraints, requests, folder, name):
     """Run tcl/paths.tcl on the calls in requests and return its reports by name, every line parsed or failed."""
     if not shutil.which("sta"):
         raise Failure("sta (OpenSTA) is not on PATH")
