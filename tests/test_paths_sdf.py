@@ -6,6 +6,8 @@ from mostrain.errors import Failure
 from mostrain.paths import sdf
 
 CASES = Path(__file__).parent / "cases" / "paths_sdf"
+# Yosys's mapping of designs/six.v onto the sample library
+MAPPED = Path(__file__).parent / "cases" / "paths" / "six.v"
 ROOT = Path(__file__).parent.parent
 SAMPLE = ROOT / "samples" / "mostrain_hd_nominal__tt_025.lib"
 # the write session and the cells of its worst path in the SDF, from a run of compare on the sample library and
@@ -247,11 +249,11 @@ def test_a_hold_check_read_back_as_the_max_field_is_named_and_another_move_fails
 
 def test_a_missing_input_fails_before_opensta_runs(tmp_path):
     with pytest.raises(Failure, match="liberty"):
-        sdf.compare(tmp_path / "none.lib", CASES / "six.v", "six", ROOT / "designs" / "six.sdc", "clk", 10, tmp_path)
+        sdf.compare(tmp_path / "none.lib", MAPPED, "six", ROOT / "designs" / "six.sdc", "clk", 10, tmp_path)
 
 
 def test_opensta_reads_back_its_own_sdf_of_the_sample_library_with_every_difference_named(tmp_path):
-    result = sdf.compare(SAMPLE, CASES / "six.v", "six", ROOT / "designs" / "six.sdc", "clk", 10, tmp_path)
+    result = sdf.compare(SAMPLE, MAPPED, "six", ROOT / "designs" / "six.sdc", "clk", 10, tmp_path)
     assert all(Path(log).is_file() for log in result["logs"]) and Path(result["sdf"]).is_file()
     hand = result["hand"]
     assert (hand["cell"], hand["arc"], hand["edge"]) == ("sky130_fd_sc_hd__a2bb2oi_1", "A1_N to Y", "rise")
