@@ -21,16 +21,19 @@
 | main job of commit 56650d9, einvp_2 | the eight jobs of einvp_2 (`mostrain -j 6 characterise --cell einvp_2`) on six cores, then the steps from `liberty` to `report` and `make signoff`; the other cells' tables are those of 9a997b8, whose code for them no later commit changes | 439 s of characterisation, about 1.5 minutes of steps and about 6 minutes of sign-off |
 | CI run of commit e4a156a on two cores | as the first, on an otherwise idle machine | 1927 s, about 32 minutes, green |
 | CI run of commit 0e0ac33 on two cores | the same code with unit tests of the disable check's second simulation added, on an otherwise idle machine | 1668 s, about 28 minutes, green: install 43 s, build 1338 s (characterisation 1266 s), 1307 tests in 215 s beside a sign-off of 287 s |
+| main job of commit 27b19d4, paths | `make paths` on six cores on the build of the main job above, while the CI run below held the other two | 135 s |
+| CI run of commit 27b19d4 on two cores | as the first, with the path step in the build, while the main job's paths held the other six cores for about two of its minutes | 1745 s, about 29 minutes, green |
+| main job of commit 3ce5452, paths | `make paths` on six cores, with the SDF of the 48 hooked mappings read back as well, on an otherwise idle machine | 137 s, which wrote `reports/paths.md` |
 
-| stage | CI of f5a60f4, two cores | CI of f5a60f4, eight cores | CI of e99e0af, two cores | CI of 06e2f34, two cores | CI of e4edc5a, two cores | CI of e4a156a, two cores |
-|---|---:|---:|---:|---:|---:|---:|
-| install (venv and PyPI packages) | 69 s | 63 s | 61 s | 46 s | 47 s | 32 s |
-| build the CI sample (`mostrain --sample run`) | 1521 s | 426 s | 1717 s | 1247 s | 1811 s | 1543 s |
-| of which characterisation | 1465 s, 24 jobs | 393 s, 24 jobs | 1573 s, 24 jobs | 1205 s, 28 jobs | 1691 s, 32 jobs | 1445 s, 32 jobs |
-| of which the other steps | 56 s | 33 s | 144 s | 42 s | 120 s, of which the constraint check 76 s | 98 s, of which the constraint check 67 s |
-| tests (`pytest`), beside the sign-off | 266 s, 719 tests | 115 s, 719 tests | 527 s, 717 tests | 205 s, 796 tests | 253 s, 1265 tests | 249 s, 1301 tests |
-| sign-off of `ci_hd`, `ci_hdll` and `ci_hdll_hooked` for three hooks, with their faults, two at a time beside the tests | 311 s | 103 s | 513 s | 238 s | 366 s | 352 s |
-| in all | 1901 s | 604 s | 2306 s | 1531 s | 2224 s | 1927 s |
+| stage | CI of f5a60f4, two cores | CI of f5a60f4, eight cores | CI of e99e0af, two cores | CI of 06e2f34, two cores | CI of e4edc5a, two cores | CI of e4a156a, two cores | CI of 27b19d4, two cores |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| install (venv and PyPI packages) | 69 s | 63 s | 61 s | 46 s | 47 s | 32 s | 27 s |
+| build the CI sample (`mostrain --sample run`) | 1521 s | 426 s | 1717 s | 1247 s | 1811 s | 1543 s | 1451 s |
+| of which characterisation | 1465 s, 24 jobs | 393 s, 24 jobs | 1573 s, 24 jobs | 1205 s, 28 jobs | 1691 s, 32 jobs | 1445 s, 32 jobs | 1189 s, 32 jobs |
+| of which the other steps | 56 s | 33 s | 144 s | 42 s | 120 s, of which the constraint check 76 s | 98 s, of which the constraint check 67 s | 262 s, of which the paths 177 s and the constraint check 52 s |
+| tests (`pytest`), beside the sign-off | 266 s, 719 tests | 115 s, 719 tests | 527 s, 717 tests | 205 s, 796 tests | 253 s, 1265 tests | 249 s, 1301 tests | 191 s, 1488 tests |
+| sign-off of `ci_hd`, `ci_hdll` and `ci_hdll_hooked` for three hooks, with their faults, two at a time beside the tests | 311 s | 103 s | 513 s | 238 s | 366 s | 352 s | 267 s |
+| in all | 1901 s | 604 s | 2306 s | 1531 s | 2224 s | 1927 s | 1745 s |
 
 The tests and the sign-off run side by side after the build, so their stage times overlap. The CI run of e4a156a took 21 % less than that of 568db72, both on an otherwise idle machine. Its hd einvp_2 jobs cost the same core-seconds as before, and its hd dfrtp_1 jobs, whose code did not change, took 196 to 237 s a corner against 223 to 266 s, so most of the difference is the machine's speed. Between e99e0af and f5a60f4 the decks came to load the parts of the kit's library section that the cells' devices use (doc/method.rst, Measurements), which took each session's model load from 8 to 12 s to 0.3 to 1.8 s, and the labelled-arc check came to run its hooks side by side. The other steps of the build fell from 144 s to 56 s. The transients themselves ran 10 to 20 % slower in the CI run of f5a60f4, on an otherwise idle machine, than in that of e99e0af on the same jobs, so runs on this machine differed by that much from one hour to the next.
 
@@ -81,6 +84,10 @@ Index values per related pin and output edge replaced one grid per cell. On the 
 Over all 32 jobs the entries fell from 28592 to 20973 (-27 %) and the transients from 45984 to 33471 (-27 %). The largest check is the largest miss of a centre or edge check as a share of the arc bound, over the four corners. Before, the hooks' largest check was 0.411 over all jobs, and per job it was not kept. After, no job has a check past half the bound (0.5), and the largest is 0.40 (hd inv_8 at tt_m40). The per-job figures are in `reports/cells.md`, which `mostrain summary` writes.
 
 An axis now holds up to 24 index values where it held 16 (`doc/method.rst`, Grid). In the main job of a2b29eb against that of e99e0af this changed inv_8 alone among the cells above, whose fall grids had stopped at sixteen loads. Its entries over the four corners rose from 1629 to 1994 in hd and from 1684 to 1842 in hdll, and its transients from 2663 to 2865 and from 2562 to 2675. The other cells ran the same entries and transients. einvp_2 took 4911 entries and 6850 transients in hd and 3871 and 5395 in hdll, with no check past half the bound.
+
+## Paths
+
+The path step of the CI sample times the six-cell design on hd and the pair design on hd and hdll at the four corners, 10 paths of each six-cell library and 2 of each pair library, 56 paths in all. In the CI run of 27b19d4 it took 177 s on two cores, 10 % of the run. Its 56 ngspice processes held a core for 333 s, 67 to 95 s for each six-cell library and 2 to 4 s for each pair library. The rest of the step is Yosys, OpenSTA and the SDF sessions of the 12 nominal mappings and the mapping of the 12 hooked libraries, about a second each. Commit 3ce5452 reads the SDF of the hooked libraries back as well. In the main job of commit 27b19d4 the 96 paths of the 16 nominal libraries and designs took 135 s on six cores, 663 core-seconds of ngspice, and a six-cell path of several stages took 6.8 to 13.6 s. The count of 10 paths per design and library was fixed from these runs, which leave CI 31 minutes short of its 60.
 
 ## Tests
 
