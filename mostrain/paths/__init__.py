@@ -195,19 +195,20 @@ def run(kit, libraries, corners, build, jobs=1, hooks=("nominal", "mulu0", "delv
                 work.append((library, hook, corner, design))
             else:
                 mapped.append((library, hook, corner, design))
-    if not work:
-        raise Failure("no written nominal library holds the cells of a design")
+    if not work and not mapped:
+        raise Failure("no written library holds the cells of a design")
 
     # hooked libraries are mapped and their SDF read back here, and their paths are timed by the next release's path step
-    hooked = []
-    for library, hook, corner, design in mapped:
+    def read_hooked(item):
+        library, hook, corner, design = item
         own = folder(build, hook, corner, library, design)
         written = liberty.target(build, library, hook, corner)
         netlist = mapping.map_design(design, written, library, own)
         read_back = sdf.compare(written, netlist, design.top, design.constraints, design.clock, time.PATHS, own / "sdf")
-        hooked.append({"library": library.name, "hook": hook, "corner": corner.name, "design": design.name, "sdf": read_back})
+        return {"library": library.name, "hook": hook, "corner": corner.name, "design": design.name, "sdf": read_back}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        hooked = list(pool.map(read_hooked, mapped))
         prepared = list(pool.map(lambda item: prepare(kit, *item, build), work))
         decks = [job for jobs_of_one, _ in prepared for job in jobs_of_one]
         results = list(pool.map(simulate, decks))
