@@ -194,3 +194,34 @@ def test_a_yosys_error_fails_and_names_the_log(tmp_path):
     with pytest.raises(Failure, match=r"yosys stopped with code 1 .*ERROR.*garbled\.yosys\.log"):
         mapping.map_design(garbled, SAMPLE, HD, tmp_path)
     assert not (tmp_path / "garbled.v").exists()
+
+
+def test_an_output_that_drives_nothing_fails(tmp_path):
+    # the capture flop of the bus reads another net, so the two einvp_2 drive nothing
+    path = changed(tmp_path, ".D(bus)", ".D(wide)")
+    fails(path, "drives bus, which nothing reads")
+
+
+def test_an_output_that_drives_a_port_alone_passes():
+    netlist = mapping.read_netlist(CASES / "six.v")
+    port_drivers = [instance for instance in netlist.instances.values() if instance.pins.get("Q") in netlist.ports]
+    assert port_drivers and all(len(netlist.pins(instance.pins["Q"])) == 1 for instance in port_drivers)
+    mapping.check(netlist, SIX, LIBRARY)
+
+
+def test_the_techmap_replaces_each_of_yosys_gates_by_the_cell_of_its_function_with_its_pins_matched():
+    text = mapping.techmap(LIBRARY)
+    modules = dict(re.findall(r"module \\(\S+) \([^)]*\);\n(.*?)endmodule", text, re.S))
+    assert sorted(modules) == ["$_NMUX_", "$_NOT_", "$_XNOR_"]
+    assert f"{HD.full('inv_8')} _TECHMAP_REPLACE_ (.A(A), .Y(Y));" in modules["$_NOT_"]
+    assert f"{HD.full('xnor2_1')} _TECHMAP_REPLACE_ (.A(A), .B(B), .Y(Y));" in modules["$_XNOR_"]
+    assert f"{HD.full('mux2i_1')} _TECHMAP_REPLACE_ (.A0(A), .A1(B), .S(S), .Y(Y));" in modules["$_NMUX_"]
+
+
+def test_the_techmap_matches_a_cell_whose_inputs_come_in_another_order(tmp_path):
+    content = SAMPLE.read_text().replace('function : "(!((A0 & !S) | (A1 & S)))"', 'function : "(!((A1 & !S) | (A0 & S)))"')
+    assert content != SAMPLE.read_text()
+    swapped = tmp_path / "swapped.lib"
+    swapped.write_text(content)
+    text = mapping.techmap(mapping.read_library(swapped))
+    assert f"{HD.full('mux2i_1')} _TECHMAP_REPLACE_ (.A1(A), .A0(B), .S(S), .Y(Y));" in text

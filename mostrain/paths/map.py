@@ -459,7 +459,11 @@ def check(netlist, cells, library):
         if instance.cell not in library:
             continue
         for pin, net in instance.pins.items():
-            if library[instance.cell].directions.get(pin) == "output" and net not in netlist.ports and len(netlist.pins(net)) < 2:
+            if library[instance.cell].directions.get(pin) != "output" or net in netlist.ports:
+                continue
+            readers = [(other, name) for other, name in netlist.pins(net)
+                       if other.cell not in library or library[other.cell].directions.get(name) not in ("output", "inout")]
+            if not readers:
                 problems.append(f"instance {instance.name} ({instance.cell}) drives {net}, which nothing reads")
     used = {instance.cell for instance in netlist.instances.values()}
     missing = [cell for cell in cells if cell not in used]
