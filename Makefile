@@ -18,7 +18,7 @@ $(VENV)/installed: pyproject.toml
 build: $(VENV)/installed
 	$(MOSTRAIN) -j $(JOBS) run
 
-# the path step alone on the main job's build, as the last steps of mostrain run
+# the path step alone on the main job's build
 paths: $(VENV)/installed
 	$(MOSTRAIN) -j $(JOBS) paths
 

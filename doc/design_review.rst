@@ -102,7 +102,7 @@ Second review
      - OpenSTA's delay for an arc without ``when`` comes from the slowest side state, while a path deck may hold another state, such as a2bb2oi_1 A1_N to Y with B1 and B2 both low.
      - medium
      - The table file records which side state gave each value, and the path deck holds each stage's side inputs in that state.
-     - The case holds. On hd a2bb2oi_1 at tt_025, A1_N rising into 30.4 fF at a 10 ps slew, Y rises after 407 ps with B1 and B2 low and after 563 ps with B2 high, the state that the table holds. These figures are from the transients of ``tests/test_side_states.py`` run on 2026-12-19, which keeps the case as a test. Screening keeps the state with B2 high for this arc, and the table files record the kept states (``kept_rise`` and ``kept_fall``) and which of them gave each value (``cell_rise_state`` and ``cell_fall_state``). The path deck holds each stage's side inputs in the state that its table kept at the entry nearest to OpenSTA's slew and load (``doc/paths.rst``, Decks), and ``tests/test_paths_units.py`` picks that entry on both axes and picks the table by sense. In the main job of commit 27b19d4 every stage alone of the 96 paths lay within 1.9 ps and 1.3 % of ``report_dcalc`` (``reports/paths.md``).
+     - The case holds. On hd a2bb2oi_1 at tt_025, A1_N rising into 30.4 fF at a 10 ps slew, Y rises after 407 ps with B1 and B2 low and after 563 ps with B2 high, the state that the table holds. These figures are from the transients of ``tests/test_side_states.py`` run on 2026-12-19, which keeps the case as a test. Screening keeps the state with B2 high for this arc, and the table files record the kept states (``kept_rise`` and ``kept_fall``) and which of them gave each value (``cell_rise_state`` and ``cell_fall_state``). The path deck holds each stage's side inputs in the state that its table kept at the entry nearest to OpenSTA's slew and load (``doc/paths.rst``, Decks), and ``tests/test_paths_units.py`` picks that entry on both axes and picks the table by sense. In the main job of commit 27b19d4 every stage alone of the 96 paths lay within 1.9 ps and 1.3 % of ``report_dcalc`` (``reports/paths.md``, from the same step at commit 3ce5452, which gave the same figures).
 
 Review of the cost revision
 ---------------------------
@@ -201,4 +201,4 @@ A probe of the path level on the CI build of commit 9a997b8 mapped a small regis
    * - RD5
      - OpenSTA adds a three-state driver's own Z capacitance to its net, so a stage reads slow against the table at the load outside the driver, and a deck that adds every pin that OpenSTA counts holds Z twice.
      - The tables stay indexed by the load outside the cell, as ``signoff`` simulates them. The Liberty header states that OpenSTA adds Z's capacitance on top, with the figures of a bus. The deck adds no driver pin twice, and the three-state stage runs at both loads.
-     - ``tcl/bus_load.tcl`` at commit 23a8a75 on the main job's hd nominal library at tt_025 counted 27.69 fF on a bus of two einvp_2 into inv_8 where 23.42 fF lie outside the driver, and ``report_dcalc`` gave A rising to Z falling 121.9 ps against 110.4 ps at the outside load, 10.4 % slow (``reports/bus_load.md``). The header of every library that holds einvp_2 gives these figures, and ``tests/test_liberty.py`` checks that it does. The path deck adds the other pins of a net and never the driving pin again, and ``tests/test_paths_flow.py`` checks a bus path's deck. In the main job of commit 27b19d4 the three-state stage alone at OpenSTA's load gave 156.8 ps against 156.8 ps from ``report_dcalc`` at hd tt_025, and 117.6 ps at that load less its own Z. In the path, where its input is inv_8's real edge, it gave 96.6 ps, and the bus path through it was the worst of every six-cell library, 5.9 to 7.1 % faster in ngspice than in OpenSTA (``reports/paths.md``).
+     - ``tcl/bus_load.tcl`` at commit 23a8a75 on the main job's hd nominal library at tt_025 counted 27.69 fF on a bus of two einvp_2 into inv_8 where 23.42 fF lie outside the driver, and ``report_dcalc`` gave A rising to Z falling 121.9 ps against 110.4 ps at the outside load, 10.4 % slow (``reports/bus_load.md``). The header of every library that holds einvp_2 gives these figures, and ``tests/test_liberty.py`` checks that it does. The path deck adds the other pins of a net and never the driving pin again, and ``tests/test_paths_flow.py`` checks a bus path's deck. In the main job of commit 27b19d4 the three-state stage alone at OpenSTA's load gave 156.8 ps against 156.8 ps from ``report_dcalc`` at hd tt_025, and 117.6 ps at that load less its own Z. In the path, where its input is inv_8's real edge, it gave 96.6 ps, and the bus path through it was the worst of every six-cell library, 5.9 to 7.1 % faster in ngspice than in OpenSTA (``reports/paths.md``, from the same step at commit 3ce5452, which gave the same figures).

@@ -76,7 +76,7 @@ paths per design          10          worst paths to distinct endpoints in each 
 ``LEAD``                  0.2 ns      first edge of the run
 ``SETTLE``                1 ns        least time from the storing clock edge to the launch; 1.5 path delays where longer
 run length                            the launch, two path delays and 0.3 ns
-``HOLD_SIEMENS``          1 mS        hold of an enabled output before the launch, let go over 0.1 ns
+``HOLD_SIEMENS``          1 mS        hold of an enabled output before the launch, the enable tables' own, let go over 0.1 ns
 ========================= =========== ==============================================================================
 
 Runs
@@ -126,4 +126,4 @@ The plan of the path level rests on a probe of the CI build of commit 9a997b8. T
 * Hold checks come back as the max field, which moves hold times alone and no max arrival. Among the 10 worst hold paths of each library, which all start at ports, no hold time moved.
 * A six-cell path with its stages alone took 6.8 to 13.6 s of one core in the main job of commit 27b19d4, against 16 to 25 s in the probe, which loaded the kit's whole library section.
 
-``write_path_spice`` stopped with a segmentation fault (exit 139) on the enable path of ``designs/bus.v`` at hd tt_025, as the probe found. The SDF figures are from ``reports/paths.md``, run at commit 27b19d4.
+In an OpenSTA session run by hand at commit 27b19d4 on the main job's hd nominal library at tt_025, ``write_path_spice`` stopped with a segmentation fault (exit 139) on the enable path of ``designs/bus.v``, as the probe found. The SDF figures are from the main job's path step at commit 3ce5452, whose report is ``reports/paths.md``.

@@ -10,7 +10,6 @@ from mostrain import kit as kits
 from mostrain.errors import Failure
 
 HOOKS = ("nominal", "mulu0", "delvto", "idmult")
-NOT_BUILT = {}
 # milliseconds per transient of each variant alone on one core (reports/timing.md, Jobs), which rank the jobs
 COST = {"nominal": 48, "mulu0": 51, "delvto": 51, "idmult": 70}
 # transients of arcs, checks and pins per side state of hd dfrtp_1 at tt_025, 470 for six states (reports/timing.md, Jobs)
@@ -71,15 +70,11 @@ def main(argv=None):
                   "library timed by OpenSTA and ngspice", cells=False, corners=True, hooks=True)
     step("report", "the delay change of each hook against nominal per arc and corner", hooks=True)
     step("summary", "kit medians, arc errors, transients per entry and job times of the nominal cells, read after sign-off")
-    for name in NOT_BUILT:
-        step(name, f"{name} (not built yet)")
     arguments = parser.parse_args(argv)
 
     started = time.monotonic()
     try:
         kit = kits.load(arguments.cells_file)
-        if arguments.step in NOT_BUILT:
-            raise Failure(f"step {arguments.step} is not built yet; it stands in signoff/pending as {NOT_BUILT[arguments.step]}")
         if arguments.step == "pending":
             show_pending()
         else:

@@ -6,7 +6,6 @@ import time as clock
 from pathlib import Path
 
 from mostrain import characterise, conventions as conventions_module, disable, files, liberty, spice
-from mostrain import kit as kits
 from mostrain.errors import Failure
 from mostrain.paths import compare, deck, map as mapping, sdf, time
 
@@ -54,7 +53,7 @@ def written_cells(kit, library, hook, corner, build):
         except ValueError as error:
             raise Failure(f"{tables_path} cannot be read: {error}") from None
         found[full] = deck.Cell(full, netlist, characterise.subckt_ports(netlist, full), tuple(spec.inputs), tuple(spec.outputs), tables,
-                                dict(spec.three_state), spec.clock or None)
+                                dict(spec.three_state))
     return found
 
 

@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 from mostrain import spice
+from mostrain.characterise import HOLD_EDGE, HOLD_SIEMENS, SEED
 from mostrain.errors import Failure
 
 # net resistors; 1e-4 ohm, as write_path_spice writes them, makes ngspice's operating point singular
@@ -11,12 +12,7 @@ STEP = 2e-12
 LEAD = 0.2e-9
 SETTLE = 1e-9
 TAIL = 0.3e-9
-SEED = 1
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-# An enabled three-state output floats until its enable arrives, so it is held at its old level through a conductance
-# that is let go just before the launch, as the enable tables hold it (doc/method.rst, Three-state outputs).
-HOLD_SIEMENS = 1e-3
-HOLD_EDGE = 0.1e-9
 # levels of the pins of cells that are only loads: reset released, three-state drivers off, everything else low
 LOAD_LEVELS = {"RESET_B": 1, "TE": 0}
 GATE = re.compile(r"^\*\s*Gate\s+(\S+)\s+(\S+)\s+->\s+(\S+)\s*$")
@@ -34,7 +30,6 @@ class Cell:
     outputs: tuple
     tables: dict
     three_state: dict = dataclasses.field(default_factory=dict)
-    clock: str = None
 
     def body(self):
         text = self.netlist.read_text()
@@ -128,8 +123,8 @@ def pwl(points):
 
 
 class Builder:
-    def __init__(self, cells, conventions, corner, vdd):
-        self.cells, self.conventions, self.corner, self.vdd = cells, conventions, corner, vdd
+    def __init__(self, cells, conventions, vdd):
+        self.cells, self.conventions, self.vdd = cells, conventions, vdd
         self.subckts, self.lines, self.measures = {}, [], []
         self.sources = 0
 
@@ -166,7 +161,8 @@ class Builder:
         self.lines.append(f"v{self.sources} {at} 0 {value}")
 
     def hold(self, at, edge, release):
-        """The old level of an output that an enable arc drives, held until release."""
+        """The old level of an output that an enable arc drives, held until release. The output floats until its enable
+        arrives, so it is held through the conductance of the enable tables (doc/method.rst, Three-state outputs)."""
         level = 0.0 if edge == "rise" else self.vdd
         self.lines += [f"bhold_{at} {at} 0 i=v(hold_{at})*(v({at})-{level:g})",
                        f"vhold_{at} hold_{at} 0 {pwl([(0.0, HOLD_SIEMENS), (release - HOLD_EDGE, HOLD_SIEMENS), (release, 0.0)])}"]
@@ -184,7 +180,7 @@ def deck(path, nets, cells, conventions, corner, library, hook, includes=(), z_c
 
     nets maps each net of the path, by the pin that drives it on the path, to its pins as report_net lists them."""
     vdd = corner.vdd
-    build = Builder(cells, conventions, corner, vdd)
+    build = Builder(cells, conventions, vdd)
     where = f"path {path.startpoint} to {path.endpoint}"
     first = path.points[0]
     register = not first.port
