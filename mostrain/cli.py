@@ -58,8 +58,8 @@ def main(argv=None):
     step("liberty", "Liberty files from the tables", corners=True, hooks=True)
     step("disable", "three-state disable tables against direct runs, and the output's capacitance with the driver off against a "
                     "second simulation", corners=True, hooks=True)
-    step("constraints", "the setup and hold of each flip-flop's data pin at one entry against a sweep of the separation in a second "
-                        "simulation, nominal at tt_025 unless a hook or corner is given", corners=True, hooks=True)
+    step("constraints", "the setup and hold of each flip-flop's data pin against a sweep or a bisection of the separation in a "
+                        "second simulation, nominal at tt_025 unless a hook or corner is given", corners=True, hooks=True)
     step("playback", "each hooked finger's current against its derate", hooks=True)
     step("capacitance", "Cgg, Cgd, Cdd and Css of each hook by AC analysis", cells=False)
     step("stress", "the LOD and well-proximity parameters of each model bin in use, read by ngspice", cells=False)
@@ -308,7 +308,7 @@ class Flow:
     def constraints(self):
         from mostrain import constraints
 
-        # one setup and one hold entry of each library, nominal at tt_025, unless a hook or corner is asked for
+        # each library nominal at tt_025, unless a hook or corner is asked for
         hooks = self.hooks if self.asked_hooks else ["nominal"]
         cells = {(library.name, hook): self.cells("characterised" if hook == "nominal" else "hooked", library)
                  for library in self.libraries for hook in hooks}

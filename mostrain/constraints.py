@@ -7,11 +7,18 @@ import shutil
 from pathlib import Path
 
 from mostrain import characterise, conventions, files, liberty, sequential, spice, states
+from mostrain import kit as kits
 from mostrain.disable import LOAD_UNITS, TIME_UNITS, one, text, written
 from mostrain.errors import Failure
 
-TABLES = (sequential.SETUP, sequential.HOLD)
 CORNER = "tt_025"
+# The items: each table of the rising data pin at its middle entry, judged by a sweep around the table value, and each of
+# the falling data pin at its middle entry and at the first entry of both axes, judged by a bisection against the arc
+# bound.
+MIDDLE, FIRST = "middle", "first"
+ITEMS = ((sequential.SETUP, "rise", MIDDLE), (sequential.HOLD, "rise", MIDDLE), (sequential.SETUP, "fall", MIDDLE),
+         (sequential.HOLD, "fall", MIDDLE), (sequential.SETUP, "fall", FIRST), (sequential.HOLD, "fall", FIRST))
+SWEPT = "rise"
 # The sweep runs the separations from REACH before the table's value to REACH after it, SPACING apart. The settled
 # clock-to-Q delay of a member that moves Q is that of one run whose data pin leads the clock by SETTLED for a setup and
 # follows it by SETTLED for a hold.
@@ -45,8 +52,9 @@ def stated_load(content):
     return float(found[1]) * LOAD_UNITS[found[2].lower()] if found else None
 
 
-def middle_entry(group, library, time, where):
-    """(related slew, constrained slew, value) of a constraint table at the middle of both axes, in seconds."""
+def entry(group, library, time, where, place):
+    """(related slew, constrained slew, value) of a constraint table at the middle or the first entry of both axes, in
+    seconds."""
     try:
         template = one([found for found in library.get_groups("lu_table_template") if text(found.args[0]) == text(group.args[0])],
                        f"template {text(group.args[0])}", where)
@@ -61,33 +69,35 @@ def middle_entry(group, library, time, where):
         raise Failure(f"{where} is not {len(axes[0])} by {len(axes[1])}")
     if not all(math.isfinite(value) for row in rows for value in row + axes[0] + axes[1]):
         raise Failure(f"{where} holds an index or a value that is not finite")
-    i, j = len(axes[0]) // 2, len(axes[1]) // 2
+    i, j = (len(axes[0]) // 2, len(axes[1]) // 2) if place == MIDDLE else (0, 0)
     slews = {variables[0]: axes[0][i], variables[1]: axes[1][j]}
     return slews["related_pin_transition"], slews["constrained_pin_transition"], rows[i][j]
 
 
 def read_cell(path, full, data, clock):
-    """The rise_constraint of the setup and the hold of the data pin at the middle entry, and the stated load or None."""
+    """{(timing_type, edge, place): entry} of the data pin's setup and hold at each item's entry, and the stated load or
+    None."""
     content, library, cell = written(path, full)
     time = time_unit(library, str(path))
     pin = one([group for group in cell.get_groups("pin") if text(group.args[0]) == data], f"pin {data}", f"{path} {full}")
     where = f"{path} {full} pin {data}"
     found = {}
-    for timing_type in TABLES:
+    for timing_type, edge, place in ITEMS:
         timing = one([group for group in pin.get_groups("timing")
                       if text(group.get("timing_type")) == timing_type and text(group.get("related_pin")) == clock],
                      f"{timing_type} group from {clock}", where)
-        table = one(timing.get_groups("rise_constraint"), "rise_constraint", f"{where} {timing_type}")
-        found[timing_type] = middle_entry(table, library, time, f"{where} {timing_type} rise_constraint")
+        table = one(timing.get_groups(f"{edge}_constraint"), f"{edge}_constraint", f"{where} {timing_type}")
+        found[(timing_type, edge, place)] = entry(table, library, time, f"{where} {timing_type} {edge}_constraint", place)
     return found, stated_load(content)
 
 
 @dataclasses.dataclass(frozen=True)
 class Member:
-    """The runs of a table from one stored level, and whether a passing run moves Q to the other level as a setup's does
-    or keeps Q where it stood."""
+    """The runs of a table of one data edge from one stored level, and whether a passing run moves Q to the other level
+    as a setup's does or keeps Q where it stood."""
 
     timing_type: str
+    edge: str
     stored: int
     reaches: bool
 
@@ -96,14 +106,21 @@ class Member:
         return 1 - self.stored
 
     @property
+    def before(self):
+        """The data pin's level before its edge."""
+        return 0 if self.edge == "rise" else 1
+
+    @property
     def prefix(self):
-        return f"{self.timing_type[0]}{self.stored}"
+        return f"{self.timing_type[0]}{self.edge[0]}{self.stored}"
 
 
-# A setup moves Q from the zero to the one that D takes. A hold from a stored zero keeps the zero that D leaves, and from
-# a stored one moves Q to that zero. The table holds the larger answer (doc/method.rst, Sequential cells).
-MEMBERS = {sequential.SETUP: (Member(sequential.SETUP, 0, True),),
-           sequential.HOLD: (Member(sequential.HOLD, 0, False), Member(sequential.HOLD, 1, True))}
+# A setup moves Q to the level that D takes. A hold from the level that D leaves keeps it, and from the other level moves
+# Q to it. The table holds the larger answer (doc/method.rst, Sequential cells).
+MEMBERS = {(sequential.SETUP, "rise"): (Member(sequential.SETUP, "rise", 0, True),),
+           (sequential.HOLD, "rise"): (Member(sequential.HOLD, "rise", 0, False), Member(sequential.HOLD, "rise", 1, True)),
+           (sequential.SETUP, "fall"): (Member(sequential.SETUP, "fall", 1, True),),
+           (sequential.HOLD, "fall"): (Member(sequential.HOLD, "fall", 1, False), Member(sequential.HOLD, "fall", 0, True))}
 
 
 class Sweep:
@@ -113,40 +130,45 @@ class Sweep:
         self.send, self.flop, self.conventions, self.vdd, self.fastest, self.load = send, flop, conventions, vdd, fastest, load
         self.begin = characterise.LEAD + sequential.SET
 
-    def ramp(self, slew):
-        return self.conventions.ramp(slew, "rise")
+    def ramp(self, slew, edge="rise"):
+        return self.conventions.ramp(slew, edge)
+
+    def reach(self, edge):
+        """The share of an input's ramp before it crosses the input threshold."""
+        share = self.conventions.input_threshold[edge]
+        return share if edge == "rise" else 1 - share
 
     def block(self, name, member, separation, clock_slew, data_slew, tail):
-        """One run of a rising data pin: it leads the clock's rising edge by separation for a setup and follows it by
+        """One run of the data pin's edge: it leads the clock's rising edge by separation for a setup and follows it by
         separation for a hold, both measured between the input threshold crossings. Edges before the events set the
-        flip-flop to store the member's level with the data pin at zero, a route to the stored state of its own. Q's
-        crossing is its last one toward the other level."""
-        flop, vdd = self.flop, self.vdd
+        flip-flop to store the member's level with the data pin at its level before the edge, a route to the stored state
+        of its own. Q's crossing is its last one toward the other level."""
+        flop, vdd, edge = self.flop, self.vdd, member.edge
         _, idle = flop.idle()
-        stimulus = sequential.Stimulus(flop, self.conventions, self.fastest).setting(member.stored,
-                                                                                     {flop.clock: 0, flop.data: 0, flop.clear: idle})
+        stimulus = sequential.Stimulus(flop, self.conventions, self.fastest).setting(
+            member.stored, {flop.clock: 0, flop.data: member.before, flop.clear: idle})
         points = {pin: list(wave.points) for pin, wave in stimulus.waves.items()}
 
         # crossings with the clock's at zero, then the earlier start moved to the beginning of the events
-        share = self.conventions.input_threshold["rise"]
         data = -separation if member.timing_type == sequential.SETUP else separation
-        starts = {flop.clock: -share * self.ramp(clock_slew), flop.data: data - share * self.ramp(data_slew)}
+        starts = {flop.clock: -self.reach("rise") * self.ramp(clock_slew), flop.data: data - self.reach(edge) * self.ramp(data_slew, edge)}
         shift = self.begin - min(starts.values())
-        for pin, slew in ((flop.clock, clock_slew), (flop.data, data_slew)):
+        for pin, slew, pin_edge in ((flop.clock, clock_slew, "rise"), (flop.data, data_slew, edge)):
             start = starts[pin] + shift
             if start < points[pin][-1][0]:
                 raise Failure(f"the edge of {pin} at {start:.4g} s would start before its setting ends")
-            points[pin] += [(start, 0.0), (start + self.ramp(slew), 1.0)]
-        last = max(starts[flop.clock] + self.ramp(clock_slew), starts[flop.data] + self.ramp(data_slew)) + shift
+            was = 0.0 if pin_edge == "rise" else 1.0
+            points[pin] += [(start, was), (start + self.ramp(slew, pin_edge), 1.0 - was)]
+        last = max(starts[flop.clock] + self.ramp(clock_slew), starts[flop.data] + self.ramp(data_slew, edge)) + shift
         stop = last + tail
         output = flop.output.lower()
-        threshold = self.conventions.input_threshold["rise"] * vdd
+        thresholds = {pin_edge: self.conventions.input_threshold[pin_edge] * vdd for pin_edge in ("rise", edge)}
         toward = "rise" if member.new else "fall"
         lines = [f"alter @v{pin.lower()}[pwl] = [ {' '.join(f'{at:.9g} {level * vdd:.6g}' for at, level in wave + [(1.0, wave[-1][1])])} ]"
                  for pin, wave in points.items()]
         lines += [f"alter c{output} = {self.load:.6g}", f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g}",
-                  f"meas tran {name}_clock when v({flop.clock.lower()})={threshold:.6g} rise=1 td={self.begin:.6g}",
-                  f"meas tran {name}_data when v({flop.data.lower()})={threshold:.6g} rise=1 td={self.begin:.6g}",
+                  f"meas tran {name}_clock when v({flop.clock.lower()})={thresholds['rise']:.6g} rise=1 td={self.begin:.6g}",
+                  f"meas tran {name}_data when v({flop.data.lower()})={thresholds[edge]:.6g} {edge}=1 td={self.begin:.6g}",
                   f"meas tran {name}_reached when v({output})={self.conventions.output_threshold[toward] * vdd:.6g} {toward}=LAST",
                   f"meas tran {name}_high max v({output}) from={self.begin:.6g} to={stop:.6g}",
                   f"meas tran {name}_low min v({output}) from={self.begin:.6g} to={stop:.6g}",
@@ -194,26 +216,46 @@ class Sweep:
                           f"store {member.new}")
         return found["delay"]
 
-    def run(self, member, table, clock_slew, data_slew, settled, tail):
-        """The separations around a table value, each with its verdict and delay."""
-        separations = [table - REACH + at * SPACING for at in range(round(2 * REACH / SPACING) + 1)]
+    def trials(self, member, separations, clock_slew, data_slew, settled, tail, first=0):
+        """The runs at the given separations, sent together and named from first, each with its verdict and delay."""
         blocks, placed = [], []
-        for at, separation in enumerate(separations):
+        for at, separation in enumerate(separations, first):
             block, clock, data = self.block(f"{member.prefix}_{at}", member, separation, clock_slew, data_slew, tail)
             blocks.append(block)
             placed.append((clock, data))
         values = self.send("\n".join(blocks))
-        sweep = []
-        for at, (separation, (clock, data)) in enumerate(zip(separations, placed)):
-            found = self.figures(f"{member.prefix}_{at}", member, values, clock, data)
-            sweep.append({"separation": separation, "passed": self.judge(member, found, settled), "delay": found["delay"]})
-        return sweep
+        found = []
+        for at, (separation, (clock, data)) in enumerate(zip(separations, placed), first):
+            figures = self.figures(f"{member.prefix}_{at}", member, values, clock, data)
+            found.append({"separation": separation, "passed": self.judge(member, figures, settled), "delay": figures["delay"]})
+        return found
+
+    def run(self, member, table, clock_slew, data_slew, settled, tail):
+        """The separations around a table value, each with its verdict and delay."""
+        separations = [table - REACH + at * SPACING for at in range(round(2 * REACH / SPACING) + 1)]
+        return self.trials(member, separations, clock_slew, data_slew, settled, tail)
+
+    def bisect(self, member, clock_slew, data_slew, settled, tail):
+        """The runs of a bisection of the separation over the characterisation's bracket, its two ends first and then its
+        halvings, each with its verdict and delay. A bracket whose ends do not fail and pass in that order ends there."""
+        failing, passing = sequential.BRACKET
+        runs = self.trials(member, [failing, passing], clock_slew, data_slew, settled, tail)
+        if runs[0]["passed"] or not runs[1]["passed"]:
+            return runs
+        for _ in range(sequential.HALVINGS):
+            [found] = self.trials(member, [(failing + passing) / 2], clock_slew, data_slew, settled, tail, len(runs))
+            runs.append(found)
+            if found["passed"]:
+                passing = found["separation"]
+            else:
+                failing = found["separation"]
+        return runs
 
 
-def answer(sweep):
-    """(separation, None) where the sweep's verdicts change once from fail to pass, the smallest passing separation above
-    the largest failing one; (None, reason) where they do not."""
-    ordered = sorted(sweep, key=lambda run: run["separation"])
+def answer(runs):
+    """(separation, None) where the verdicts of the runs change once from fail to pass, the smallest passing separation
+    above the largest failing one; (None, reason) where they do not."""
+    ordered = sorted(runs, key=lambda run: run["separation"])
     verdicts = [run["passed"] for run in ordered]
     if all(verdicts):
         return None, PASSES
@@ -228,27 +270,37 @@ def answer(sweep):
     return min(run["separation"] for run in ordered if run["passed"] and run["separation"] > largest), None
 
 
-def swept(member, sweep, settled):
-    found, reason = answer(sweep)
-    return {"stored": member.stored, "reaches": member.reaches, "settled": settled, "sweep": sweep, "answer": found, "reason": reason}
+def swept(member, runs, settled):
+    found, reason = answer(runs)
+    return {"stored": member.stored, "reaches": member.reaches, "settled": settled, "runs": runs, "answer": found, "reason": reason}
 
 
-def judge(table, members):
-    """The largest answer of the members against the table. A member whose runs all pass stands below the sweep and
-    adds nothing, and any other member without an answer leaves the item without one."""
+def arc_bound(answer, limits):
+    """The arc bound at an answer: (percent, seconds) of the sign-off's limits, whichever is larger."""
+    percent, seconds = limits
+    return max(percent / 100 * abs(answer), seconds)
+
+
+def judge(table, members, limits=None):
+    """The largest answer of the members against the table, within BOUND for a sweep, or within the arc bound of limits
+    for a bisection, where they are given. A swept member whose runs all pass stands below the sweep and adds nothing. Any
+    other member without an answer leaves the item without one, since a bisection's runs span the whole bracket."""
     for member in members:
-        if member["answer"] is None and member["reason"] != PASSES:
-            return {"answer": None, "difference": None, "passed": False, "reason": f"{member['reason']} from Q stored {member['stored']}"}
+        if member["answer"] is None and (member["reason"] != PASSES or limits is not None):
+            return {"answer": None, "difference": None, "bound": None, "passed": False,
+                    "reason": f"{member['reason']} from Q stored {member['stored']}"}
     answers = [member["answer"] for member in members if member["answer"] is not None]
     if not answers:
-        return {"answer": None, "difference": None, "passed": False, "reason": PASSES}
+        return {"answer": None, "difference": None, "bound": None, "passed": False, "reason": PASSES}
     found = max(answers)
-    return {"answer": found, "difference": table - found, "passed": abs(table - found) <= BOUND, "reason": None}
+    bound = BOUND if limits is None else arc_bound(found, limits)
+    return {"answer": found, "difference": table - found, "bound": bound, "passed": abs(table - found) <= bound, "reason": None}
 
 
 def check(kit, library, cell, hook, corner, build, path=None):
     """The setup and hold of one flip-flop in one written library, the build's own unless path names another, against
-    sweeps around each table value from each stored level of its definition, in a session of its own."""
+    sweeps around each rising table value and bisections of each falling one, from each stored level of its definition,
+    in a session of its own."""
     spec = kit.cell(cell)
     flop = states.register(spec)
     full = library.full(cell)
@@ -258,20 +310,27 @@ def check(kit, library, cell, hook, corner, build, path=None):
     load = load if load is not None else kit.grid["lightest_pf"] * 1e-12
     folder = Path(build, "work", "constraints", library.name, hook, corner.name, full)
     shutil.rmtree(folder, ignore_errors=True)
+    limits = kits.arc_bound(library.name)
     found = {"library": library.name, "hook": hook, "corner": corner.name, "cell": cell, "liberty": str(path), "load": load,
-             "load_from": source, "bound": BOUND, "time_step": TIME_STEP, "items": []}
+             "load_from": source, "time_step": TIME_STEP, "items": []}
     try:
         with spice.Session(folder, characterise.variant_deck(library, spec, hook, corner, build)[2]) as session:
             sweep = Sweep(session.send, flop, conventions.read(library), corner.vdd, kit.grid["fastest_ns"] * 1e-9, load)
-            for timing_type in TABLES:
-                clock_slew, data_slew, table = tables[timing_type]
-                settled = {member: sweep.settled(member, clock_slew, data_slew) for member in MEMBERS[timing_type] if member.reaches}
+            for timing_type, edge, place in ITEMS:
+                clock_slew, data_slew, table = tables[(timing_type, edge, place)]
+                chosen = MEMBERS[(timing_type, edge)]
+                settled = {member: sweep.settled(member, clock_slew, data_slew) for member in chosen if member.reaches}
                 tail = TAIL * max(settled.values())
-                members = [swept(member, sweep.run(member, table, clock_slew, data_slew, settled.get(member), tail), settled.get(member))
-                           for member in MEMBERS[timing_type]]
-                found["items"].append({"timing_type": timing_type, "pin": flop.data, "related_pin": flop.clock, "edge": "rise",
-                                       "related_slew": clock_slew, "constrained_slew": data_slew, "table": table, "members": members,
-                                       **judge(table, members)})
+                if edge == SWEPT:
+                    members = [swept(member, sweep.run(member, table, clock_slew, data_slew, settled.get(member), tail), settled.get(member))
+                               for member in chosen]
+                else:
+                    members = [swept(member, sweep.bisect(member, clock_slew, data_slew, settled.get(member), tail), settled.get(member))
+                               for member in chosen]
+                found["items"].append({"timing_type": timing_type, "pin": flop.data, "related_pin": flop.clock, "edge": edge,
+                                       "entry": place, "method": "sweep" if edge == SWEPT else "bisection", "related_slew": clock_slew,
+                                       "constrained_slew": data_slew, "table": table, "members": members,
+                                       **judge(table, members, None if edge == SWEPT else limits)})
     except Failure as error:
         raise Failure(f"constraints {library.name} {hook} {corner.name} {cell}: {error}") from None
     return found
@@ -285,74 +344,85 @@ def signed(seconds):
 def outcome(member):
     if member["answer"] is None:
         return f"{member['reason']} from Q stored {member['stored']}"
-    return f"the sweep first passes at {member['answer'] * 1e12:.4g} ps from Q stored {member['stored']}"
+    return f"the runs first pass at {member['answer'] * 1e12:.4g} ps from Q stored {member['stored']}"
 
 
 def lines(result):
     said = []
     head = f"constraints {result['library']} {result['hook']} {result['corner']} {result['cell']}"
     for item in result["items"]:
-        sweep = item["members"][0]["sweep"]
-        where = (f"table {item['table'] * 1e12:.4g} ps, sweep {sweep[0]['separation'] * 1e12:.4g} to {sweep[-1]['separation'] * 1e12:.4g} ps "
-                 f"at slews {item['related_slew'] * 1e12:.4g} ps ({item['related_pin']}) and {item['constrained_slew'] * 1e12:.4g} ps "
-                 f"({item['pin']}), where {' and '.join(outcome(member) for member in item['members'])}")
+        runs = item["members"][0]["runs"]
+        ends = (runs[0], runs[1] if item["method"] == "bisection" else runs[-1])
+        where = (f"table {item['table'] * 1e12:.4g} ps, {item['method']} {ends[0]['separation'] * 1e12:.4g} to "
+                 f"{ends[1]['separation'] * 1e12:.4g} ps at slews {item['related_slew'] * 1e12:.4g} ps ({item['related_pin']}) and "
+                 f"{item['constrained_slew'] * 1e12:.4g} ps ({item['pin']}), where {' and '.join(outcome(member) for member in item['members'])}")
         if item["answer"] is None:
             ending = f"{where}, so the item has no answer"
         else:
-            ending = f"{where}; {signed(item['difference'])} ps against {result['bound'] * 1e12:.3f} ps"
-        said.append(f"{head} {item['timing_type']} {item['pin']} {item['edge']}: {'pass' if item['passed'] else 'fail'}, {ending}")
+            ending = f"{where}; {signed(item['difference'])} ps against {item['bound'] * 1e12:.3f} ps"
+        said.append(f"{head} {item['timing_type']} {item['pin']} {item['edge']} at the {item['entry']} entry: "
+                    f"{'pass' if item['passed'] else 'fail'}, {ending}")
     return said
 
 
 def change(member):
-    """The last failing and the first passing run where a member's sweep crosses the criterion once, or None."""
+    """The last failing and the first passing run where a member's runs cross the criterion once, or None."""
     if member["answer"] is None:
         return None
-    ordered = sorted(member["sweep"], key=lambda run: run["separation"])
+    ordered = sorted(member["runs"], key=lambda run: run["separation"])
     at = [run["separation"] for run in ordered].index(member["answer"])
     return ordered[at - 1], ordered[at]
 
 
-def shown(run):
+def shown(run, member):
     where = f"{run['separation'] * 1e12:.2f} ps, "
     if run["delay"] is not None:
         return where + f"Q at {run['delay'] * 1e12:.2f} ps"
-    return where + ("Q stays low" if run["passed"] else "Q does not cross")
+    return where + (f"Q stays {'high' if member['stored'] else 'low'}" if run["passed"] else "Q does not cross")
 
 
 def report(results):
-    """One row per stored level of each item of every written library: the table value, the sweep's answer, and the two
-    runs on either side of the change of criterion, which can be read against the settled delay."""
+    """One row per stored level of each item of every written library: the table value, the answer of its runs, and the
+    two runs on either side of the change of criterion, which can be read against the settled delay."""
     rows = ["# Constraint check", "",
             f"Written by `mostrain constraints` in the build{files.revision()}. The setup and the hold of each flip-flop's data "
-            "pin, rising, are read from every written library at the middle entry of their tables. Each is compared with a "
-            f"sweep of the separation from {REACH * 1e12:g} ps below the table value to {REACH * 1e12:g} ps above it, "
-            f"{SPACING * 1e12:g} ps apart, in a session of its own. A setup run starts from Q stored 0. It passes where Q "
-            f"crosses its output threshold within {1 + sequential.PUSH_OUT:g} times the settled delay, that of a run whose data "
-            f"pin leads by {SETTLED * 1e9:g} ns, and ends within {sequential.MOVE * 100:g} % of the swing from the high rail. A "
-            "hold is run from both stored levels. From Q stored 0 a run passes where Q never moves more than "
-            f"{sequential.MOVE * 100:g} % of the swing. From Q stored 1 the clock must capture the 0 that D leaves, "
-            "and a run passes as a setup's does with Q moving to 0, against the settled delay of a run whose data pin follows "
-            f"by {SETTLED * 1e9:g} ns. Q's times run from the clock's crossing of its input threshold.", "",
+            "pin are read from every written library. The rising data pin's tables are read at their middle entry, and each is "
+            f"compared with a sweep of the separation from {REACH * 1e12:g} ps below the table value to {REACH * 1e12:g} ps above "
+            f"it, {SPACING * 1e12:g} ps apart. The falling data pin's tables are read at their middle entry and at the first entry "
+            "of both axes, and each is compared with a bisection of the separation from "
+            f"{sequential.BRACKET[0] * 1e9:g} to {sequential.BRACKET[1] * 1e9:g} ns in {sequential.HALVINGS} halvings. Every run "
+            "sets the stored level with edges and makes its events as the setting ends, in a session of its own. A setup moves "
+            f"Q to the level that D takes. It passes where Q crosses its output threshold within {1 + sequential.PUSH_OUT:g} "
+            f"times the settled delay, that of a run whose data pin leads by {SETTLED * 1e9:g} ns, and ends within "
+            f"{sequential.MOVE * 100:g} % of the swing from the new rail. A hold is run from both stored levels. From the level "
+            f"that D leaves, a run passes where Q never moves more than {sequential.MOVE * 100:g} % of the swing. From the other "
+            "level the clock must capture the level that D leaves, and a run passes as a setup's does, against the settled "
+            f"delay of a run whose data pin follows by {SETTLED * 1e9:g} ns. Q's times run from the clock's crossing of its "
+            "input threshold.", "",
             "Each row is one stored level of an item. Its answer is its smallest passing separation above its largest failing "
-            "one, and its difference is the table value less that answer. The item's answer is the largest of its rows', and a "
-            "stored level whose runs all pass lies below the sweep and adds nothing. The table value must lie within "
-            f"{BOUND * 1e12:.3f} ps of the item's answer, the sweep's spacing and the bisection's last interval, and the "
-            "verdict is the item's. Every run is in build/constraints/LIB/HOOK.json.", "",
-            "| library | hook | corner | cell | item | Q stored | table | sweep | difference | last failing run | first passing run | settled delay | verdict |",
-            "|---|---|---|---|---|---:|---:|---:|---:|---|---|---:|---|"]
+            "one, and its difference is the table value less that answer. The item's answer is the largest of its rows'. A "
+            "swept stored level whose runs all pass lies below the sweep and adds nothing, and a bisected one fails the item. "
+            "A swept table value must lie within "
+            f"{BOUND * 1e12:.3f} ps of the item's answer, the sweep's spacing and the bisection's last interval. A bisected one "
+            "must lie within the arc bound of the item's answer. The verdict is the item's. Every run is in "
+            "build/constraints/LIB/HOOK.json.", "",
+            "| library | hook | corner | cell | item | CLK and D slews | Q stored | table | answer | difference | bound | last failing run "
+            "| first passing run | settled delay | verdict |",
+            "|---|---|---|---|---|---|---:|---:|---:|---:|---:|---|---|---:|---|"]
     for result in results:
         for item in result["items"]:
+            bound = "none" if item["bound"] is None else f"{item['bound'] * 1e12:.3f} ps"
             for member in item["members"]:
                 found = change(member)
                 if found is None:
-                    figures = f"none | {member['reason']} | none | none"
+                    figures = f"none | {member['reason']} | {bound} | none | none"
                 else:
-                    figures = (f"{member['answer'] * 1e12:.2f} ps | {signed(item['table'] - member['answer'])} ps | "
-                               f"{shown(found[0])} | {shown(found[1])}")
+                    figures = (f"{member['answer'] * 1e12:.2f} ps | {signed(item['table'] - member['answer'])} ps | {bound} | "
+                               f"{shown(found[0], member)} | {shown(found[1], member)}")
                 settled = "none" if member["settled"] is None else f"{member['settled'] * 1e12:.2f} ps"
                 rows.append(f"| {result['library']} | {result['hook']} | {result['corner']} | {result['cell']} | "
-                            f"{item['timing_type']} {item['pin']} {item['edge']} | {member['stored']} | {item['table'] * 1e12:.2f} ps | "
+                            f"{item['timing_type']} {item['pin']} {item['edge']} at the {item['entry']} entry | {item['related_slew'] * 1e12:.4g} and "
+                            f"{item['constrained_slew'] * 1e12:.4g} ps | {member['stored']} | {item['table'] * 1e12:.2f} ps | "
                             f"{figures} | {settled} | {'pass' if item['passed'] else 'fail'} |")
     return "\n".join(rows) + "\n"
 

@@ -9,7 +9,7 @@ import pytest
 
 from mostrain import constraints, conventions, liberty, sequential, states
 from mostrain import kit as kits
-from mostrain.constraints import BOUND, MEMBERS, SPACING
+from mostrain.constraints import BOUND, FIRST, MEMBERS, MIDDLE, SPACING
 from mostrain.errors import Failure
 from mostrain.sequential import HOLD, SETUP
 
@@ -24,10 +24,18 @@ FLOP = states.register(DFRTP)
 VDD = 1.8
 DELAY = 340e-12
 FALL = 290e-12
-# the middle entries of the case library, and the answer of the hold from a stored zero that lies below its sweep
+# the middle entries of the case library's rise_constraint tables, and the answer of the hold from a stored zero that lies
+# below its sweep
 TABLE = {SETUP: 76.416e-12, HOLD: -47.6074e-12}
 KEPT = -55.2e-12
-SETUP_MEMBER, KEEPING, FALLING = MEMBERS[SETUP][0], *MEMBERS[HOLD]
+# the middle and the first entries of its fall_constraint tables, each at equal slews of both pins
+SLEWS = {MIDDLE: 122.5e-12, FIRST: 10e-12}
+FALL_TABLE = {(SETUP, MIDDLE): 146.973e-12, (HOLD, MIDDLE): -47.8516e-12, (SETUP, FIRST): 112.793e-12, (HOLD, FIRST): -32.7148e-12}
+SETUP_MEMBER, KEEPING, FALLING = MEMBERS[(SETUP, "rise")][0], *MEMBERS[(HOLD, "rise")]
+FALL_SETUP, FALL_KEEPING, FALL_REACHING = MEMBERS[(SETUP, "fall")][0], *MEMBERS[(HOLD, "fall")]
+# the arc bound of the hd sign-off, with which the tests judge a bisected table
+LIMITS = (5.0, 2e-12)
+INTERVAL = (sequential.BRACKET[1] - sequential.BRACKET[0]) / 2 ** sequential.HALVINGS
 # thresholds away from half the swing and a slew derate of 0.75, so that a ramp is not its slew
 CONVENTIONS = conventions.Conventions(
     source="made up", time=1e-9, capacitance=1e-12, voltage=1.0, leakage=1e-9,
@@ -44,25 +52,49 @@ def sources(block):
     return found
 
 
-def crossing(points, after):
-    """The first rise of a source through the input threshold in a segment that starts at or after after."""
-    level = CONVENTIONS.input_threshold["rise"]
+def crossing(points, after, edge="rise"):
+    """The first crossing of a source through the input threshold of edge in that direction, in a segment that starts at
+    or after after."""
+    level = CONVENTIONS.input_threshold[edge]
     for (start, was), (end, becomes) in zip(points, points[1:]):
-        if start >= after and was < level <= becomes:
+        if start >= after and (was < level <= becomes if edge == "rise" else was > level >= becomes):
             return start + (level - was) / (becomes - was) * (end - start)
     return None
 
 
-class Flop:
-    """Control text answered as ngspice would on a flip-flop that stores the level at which its data pin starts. From a
-    stored zero the rising data pin is taken within the settled delay where it leads the clock by setup or more, is kept
-    out where it follows by kept or more, and is taken late in between. From a stored one Q falls to the zero within its
-    settled delay where the data pin follows by falls or more, keeps the one where it leads by setup or more, and falls
-    after late times the settled delay in between. Q's crossing is answered only where the control text asks for the edge
-    and the threshold of Q's move."""
+def level_at(points, time):
+    """The share of the supply at which a source stands at time."""
+    for (start, was), (end, becomes) in zip(points, points[1:]):
+        if start <= time <= end:
+            return was if end == start else was + (becomes - was) * (time - start) / (end - start)
+    return points[-1][1]
 
-    def __init__(self, setup=TABLE[SETUP] - 0.1e-12, kept=KEPT, falls=TABLE[HOLD] - 0.1e-12, late=1.5, change=None):
+
+def falling(timing_type, offset):
+    """{data slew: separation} of the fall_constraint entries of a table moved by offset."""
+    return {SLEWS[place]: FALL_TABLE[(timing_type, place)] + offset for place in SLEWS}
+
+
+class Flop:
+    """Control text answered as ngspice would on a flip-flop. A clock pulse in the setting stores the level that the data
+    pin then holds, and a setting without one stores the clear's zero. The data pin's level as the events begin gives the
+    direction of its edge.
+
+    From the level that the data pin leaves, its new level is taken within the settled delay where it leads the clock by
+    setup or more, is kept out where it follows by kept or more, and is taken after 1.5 times the settled delay in
+    between. From the other level Q moves to the level that the data pin leaves within its settled delay where the data
+    pin follows by falls or more, stays where it leads by setup or more, and moves after late times the settled delay in
+    between. The rising data pin takes setup, kept and falls. The falling one takes fall_setup, fall_kept and rises, each
+    by the data pin's slew, with defaults just below the case library's fall_constraint entries and the kept one 8 ps
+    below the hold. Q rises after DELAY and falls after FALL. Q's crossing is answered only where the control text asks
+    for the edge and the threshold of Q's move."""
+
+    def __init__(self, setup=TABLE[SETUP] - 0.1e-12, kept=KEPT, falls=TABLE[HOLD] - 0.1e-12, late=1.5, change=None,
+                 fall_setup=None, fall_kept=None, rises=None):
         self.setup, self.kept, self.falls, self.late, self.change = setup, kept, falls, late, change
+        self.fall_setup = fall_setup or falling(SETUP, -0.1e-12)
+        self.fall_kept = fall_kept or falling(HOLD, -8e-12)
+        self.rises = rises or falling(HOLD, -0.1e-12)
 
     def __call__(self, text):
         values = {}
@@ -74,21 +106,33 @@ class Flop:
         name = re.search(r"meas tran (\w+)_clock", block)[1]
         begin = float(re.search(r" td=(\S+)", block)[1])
         waves = sources(block)
-        stored = round(waves["d"][0][1])
-        clock, data = crossing(waves["clk"], begin - 1e-12), crossing(waves["d"], begin - 1e-12)
-        if stored == 0:
-            if clock - data >= self.setup:
-                level, delay = 1, DELAY
-            elif data - clock >= self.kept:
-                level, delay = 0, None
-            else:
-                level, delay = 1, 1.5 * DELAY
-        elif data - clock >= self.falls:
-            level, delay = 0, FALL
-        elif clock - data >= self.setup:
-            level, delay = 1, None
+        captures = [end for (start, was), (end, becomes) in zip(waves["clk"], waves["clk"][1:]) if end < begin - 1e-12 and becomes > was]
+        stored = round(level_at(waves["d"], captures[0])) if captures else 0
+        edge = "fall" if level_at(waves["d"], begin) > 0.5 else "rise"
+        clock, data = crossing(waves["clk"], begin - 1e-12), crossing(waves["d"], begin - 1e-12, edge)
+        if edge == "rise":
+            setup, kept, moves = self.setup, self.kept, self.falls
         else:
-            level, delay = 0, self.late * FALL
+            [ramp] = [end - start for (start, was), (end, becomes) in zip(waves["d"], waves["d"][1:])
+                      if start >= begin - 1e-12 and becomes != was]
+            [slew] = [slew for slew in self.fall_setup if CONVENTIONS.ramp(slew, "fall") == pytest.approx(ramp, rel=1e-6)]
+            setup, kept, moves = self.fall_setup[slew], self.fall_kept[slew], self.rises[slew]
+
+        old = 0 if edge == "rise" else 1
+        delays = {0: FALL, 1: DELAY}
+        if stored == old:
+            if clock - data >= setup:
+                level, delay = 1 - old, delays[1 - old]
+            elif data - clock >= kept:
+                level, delay = old, None
+            else:
+                level, delay = 1 - old, 1.5 * delays[1 - old]
+        elif data - clock >= moves:
+            level, delay = old, delays[old]
+        elif clock - data >= setup:
+            level, delay = stored, None
+        else:
+            level, delay = old, self.late * delays[old]
         values = {f"{name}_clock": clock, f"{name}_data": data, f"{name}_before": stored * VDD, f"{name}_high": max(level, stored) * VDD,
                   f"{name}_low": min(level, stored) * VDD, f"{name}_final": level * VDD}
         toward = "rise" if stored == 0 else "fall"
@@ -105,11 +149,23 @@ def sweep(model=None):
 def swept(timing_type, table, model=None):
     """The members of one item at the middle slews and the item's verdict."""
     running = sweep(model)
-    settled = {member: running.settled(member, 122.5e-12, 122.5e-12) for member in MEMBERS[timing_type] if member.reaches}
+    chosen = MEMBERS[(timing_type, "rise")]
+    settled = {member: running.settled(member, 122.5e-12, 122.5e-12) for member in chosen if member.reaches}
     tail = constraints.TAIL * max(settled.values())
     members = [constraints.swept(member, running.run(member, table, 122.5e-12, 122.5e-12, settled.get(member), tail), settled.get(member))
-               for member in MEMBERS[timing_type]]
+               for member in chosen]
     return members, constraints.judge(table, members)
+
+
+def bisected(timing_type, place=MIDDLE, model=None):
+    """The members of one falling item at the slews of its entry and the item's verdict against the arc bound."""
+    running, slew = sweep(model), SLEWS[place]
+    chosen = MEMBERS[(timing_type, "fall")]
+    settled = {member: running.settled(member, slew, slew) for member in chosen if member.reaches}
+    tail = constraints.TAIL * max(settled.values())
+    members = [constraints.swept(member, running.bisect(member, slew, slew, settled.get(member), tail), settled.get(member))
+               for member in chosen]
+    return members, constraints.judge(FALL_TABLE[(timing_type, place)], members, LIMITS)
 
 
 def read(path=LIBRARY):
@@ -119,10 +175,19 @@ def read(path=LIBRARY):
 def test_the_middle_entries_and_the_stated_load_are_read_in_seconds_and_farads():
     tables, load = read()
     for timing_type, value in TABLE.items():
-        related, constrained, table = tables[timing_type]
+        related, constrained, table = tables[(timing_type, "rise", MIDDLE)]
         assert related == pytest.approx(122.5e-12) and constrained == pytest.approx(122.5e-12)
         assert table == pytest.approx(value, rel=1e-9, abs=0)
     assert load == pytest.approx(0.5e-15)
+
+
+def test_the_fall_constraints_are_read_at_the_middle_and_at_the_first_entry_in_seconds():
+    tables, _ = read()
+    assert sorted(tables) == sorted(constraints.ITEMS)
+    for (timing_type, place), value in FALL_TABLE.items():
+        related, constrained, table = tables[(timing_type, "fall", place)]
+        assert (related, constrained) == (pytest.approx(SLEWS[place]), pytest.approx(SLEWS[place]))
+        assert table == pytest.approx(value, rel=1e-9, abs=0)
 
 
 def test_the_axes_are_taken_as_the_template_names_them(tmp_path):
@@ -133,8 +198,9 @@ def test_the_axes_are_taken_as_the_template_names_them(tmp_path):
                               'index_1("0.01, 0.1225, 1.5");\n                    index_2("0.02, 0.25, 3");')
     path = tmp_path / LIBRARY.name
     path.write_text(content)
-    related, constrained, _ = read(path)[0][SETUP]
-    assert (related, constrained) == (pytest.approx(0.25e-9), pytest.approx(0.1225e-9))
+    tables = read(path)[0]
+    assert tables[(SETUP, "rise", MIDDLE)][:2] == (pytest.approx(0.25e-9), pytest.approx(0.1225e-9))
+    assert tables[(HOLD, "fall", FIRST)][:2] == (pytest.approx(0.02e-9), pytest.approx(0.01e-9))
 
 
 @pytest.mark.parametrize("stated, load", [("runs drive 2 fF", 2e-15), ("runs\n       drive 0.0007 pF", 0.7e-15), ("runs use 2 fF", None)])
@@ -158,6 +224,9 @@ def within(timing_type, change):
     (within(SETUP, lambda group: group.replace(SETUP, "setup_falling")), "0 setup_rising group from CLK"),
     (within(HOLD, lambda group: group.replace('related_pin : "CLK"', 'related_pin : "RESET_B"')), "0 hold_rising group from CLK"),
     (within(SETUP, lambda group: group.replace("rise_constraint", "rise_transition")), "0 rise_constraint"),
+    (within(SETUP, lambda group: group.replace("fall_constraint", "fall_transition")), "setup_rising holds 0 fall_constraint"),
+    (within(HOLD, lambda group: group.replace("fall_constraint", "fall_transition")), "hold_rising holds 0 fall_constraint"),
+    (within(HOLD, lambda group: group.replace("0.000488281", "nan")), "hold_rising fall_constraint holds an index or a value that is not finite"),
     (within(HOLD, lambda group: re.sub(r"\s*index_2\([^)]*\);", "", group, count=1)), "garbles its template, index_1, index_2 or values"),
     (within(SETUP, lambda group: re.sub(r'values\("', 'values("fast, ', group, count=1)), "garbles"),
     (within(HOLD, lambda group: re.sub(r'values\("[^"]*"', 'values("1, 2"', group, count=1)), "garbles"),
@@ -186,10 +255,10 @@ def test_a_missing_library_fails(tmp_path):
 
 def test_the_members_are_the_stored_levels_and_criteria_of_the_characterisation():
     shapes = sequential.shapes(FLOP)
-    for timing_type, members in MEMBERS.items():
-        found = shapes[(timing_type, "D", "rise")]
+    for (timing_type, edge), members in MEMBERS.items():
+        found = shapes[(timing_type, "D", edge)]
         assert [(shape.old, shape.reach) for shape in found] == [(member.stored, member.reaches) for member in members]
-        assert {dict(shape.levels)["D"] for shape in found} == {0}
+        assert {dict(shape.levels)["D"] for shape in found} == {member.before for member in members} == {0 if edge == "rise" else 1}
 
 
 @pytest.mark.parametrize("member, sign", [(SETUP_MEMBER, -1), (KEEPING, 1), (FALLING, 1)])
@@ -220,9 +289,33 @@ def test_the_data_pin_leads_for_a_setup_and_follows_for_a_hold(member, sign, clo
     assert re.search(rf"meas tran k0_reached when v\(q\)={CONVENTIONS.output_threshold[toward] * VDD:.6g} {toward}=LAST\n", block)
 
 
+@pytest.mark.parametrize("member, sign", [(FALL_SETUP, -1), (FALL_KEEPING, 1), (FALL_REACHING, 1)])
+@pytest.mark.parametrize("clock_slew, data_slew", [(10e-12, 1.5e-9), (1.5e-9, 10e-12)])
+@pytest.mark.parametrize("separation", [-300e-12, 80e-12])
+def test_the_falling_data_pin_falls_once_from_its_level_before_the_edge(member, sign, clock_slew, data_slew, separation):
+    running = sweep()
+    block, clock, data = running.block("k0", member, separation, clock_slew, data_slew, 1e-9)
+    waves = sources(block)
+    assert crossing(waves["clk"], running.begin - 1e-12) == pytest.approx(clock, abs=1e-17)
+    assert crossing(waves["d"], running.begin - 1e-12, "fall") == pytest.approx(data, abs=1e-17)
+    assert data - clock == pytest.approx(sign * separation, abs=1e-17)
+
+    # one fall of the data pin on the fall ramp of its slew, after it has stood at its level before the edge throughout
+    ramps = [(start, end) for (start, was), (end, becomes) in zip(waves["d"], waves["d"][1:])
+             if start >= running.begin - 1e-15 and becomes != was]
+    assert [end - start for start, end in ramps] == [pytest.approx(1.875 * data_slew)]
+    assert {level for time, level in waves["d"] if time <= ramps[0][0]} == {member.before} == {1}
+    assert level_at(waves["d"], ramps[0][1]) == 0
+    assert re.search(rf"meas tran k0_data when v\(d\)={CONVENTIONS.input_threshold['fall'] * VDD:.6g} fall=1 td={running.begin:.6g}\n", block)
+
+    # Q's last crossing toward the member's new level
+    toward = "rise" if member.new else "fall"
+    assert re.search(rf"meas tran k0_reached when v\(q\)={CONVENTIONS.output_threshold[toward] * VDD:.6g} {toward}=LAST\n", block)
+
+
 def test_the_sweep_runs_around_the_table_value_at_its_spacing():
     [member], _ = swept(SETUP, 100e-12, Flop(setup=100e-12))
-    runs = member["sweep"]
+    runs = member["runs"]
     assert [run["separation"] for run in runs] == pytest.approx([95e-12 + at * SPACING for at in range(21)], abs=1e-18)
     assert [run["passed"] for run in runs] == [False] * 10 + [True] * 11
     assert [run["delay"] for run in runs] == [pytest.approx(1.5 * DELAY)] * 10 + [pytest.approx(DELAY)] * 11
@@ -255,7 +348,7 @@ def test_a_table_value_passes_one_spacing_from_the_sweep_and_fails_two(member, o
 ])
 def test_a_doubled_or_exchanged_table_does_not_cross_and_fails(timing_type, table, reason):
     _, found = swept(timing_type, table)
-    assert found == {"answer": None, "difference": None, "passed": False, "reason": reason}
+    assert found == {"answer": None, "difference": None, "bound": None, "passed": False, "reason": reason}
 
 
 @pytest.mark.parametrize("kept, falls", [(TABLE[HOLD] - 0.1e-12, TABLE[HOLD] - 2.1e-12), (TABLE[HOLD] - 2.1e-12, TABLE[HOLD] - 0.1e-12)])
@@ -278,7 +371,7 @@ def test_a_stored_level_whose_runs_all_pass_adds_nothing(kept, falls):
                                                   (KEPT, TABLE[HOLD] + 6e-12, 1)])
 def test_a_stored_level_that_fails_at_every_run_fails_the_item(kept, falls, stored):
     _, found = swept(HOLD, TABLE[HOLD], Flop(kept=kept, falls=falls))
-    assert found == {"answer": None, "difference": None, "passed": False, "reason": f"every run fails from Q stored {stored}"}
+    assert found == {"answer": None, "difference": None, "bound": None, "passed": False, "reason": f"every run fails from Q stored {stored}"}
 
 
 @pytest.mark.parametrize("late, reason, passed", [(1.1 - 1e-6, "every run passes", False), (1.1 + 1e-6, None, True)])
@@ -289,6 +382,62 @@ def test_a_fall_from_a_stored_one_passes_within_the_push_out_of_its_settled_dela
     assert members[1]["reason"] == reason
     assert found["answer"] == pytest.approx(TABLE[HOLD] - (1e-12 if reason else 0.0), abs=1e-18)
     assert found["passed"] is passed
+
+
+def truth(model, member, slew):
+    return {FALL_SETUP: model.fall_setup, FALL_KEEPING: model.fall_kept, FALL_REACHING: model.rises}[member][slew]
+
+
+@pytest.mark.parametrize("member", [FALL_SETUP, FALL_KEEPING, FALL_REACHING])
+@pytest.mark.parametrize("place", [MIDDLE, FIRST])
+def test_a_bisection_runs_its_ends_together_and_then_its_halvings_one_at_a_time(member, place):
+    model, sent = Flop(), []
+
+    def send(text):
+        sent.append(re.findall(r"meas tran (\w+)_clock", text))
+        return model(text)
+
+    running, slew = sweep(send), SLEWS[place]
+    settled = running.settled(member, slew, slew) if member.reaches else None
+    sent.clear()
+    found = running.bisect(member, slew, slew, settled, 1e-9)
+    assert sent == [[f"{member.prefix}_0", f"{member.prefix}_1"]] + [[f"{member.prefix}_{at}"] for at in range(2, 2 + sequential.HALVINGS)]
+    assert [run["separation"] for run in found[:2]] == list(sequential.BRACKET)
+
+    # the passing end of the last interval
+    answer, reason = constraints.answer(found)
+    true = truth(model, member, slew)
+    assert reason is None and true <= answer <= true + INTERVAL
+    ordered = [run["passed"] for run in sorted(found, key=lambda run: run["separation"])]
+    assert ordered == [False] * ordered.count(False) + [True] * ordered.count(True)
+
+
+@pytest.mark.parametrize("setup, reason", [(-2.5e-9, "every run passes"), (2.5e-9, "every run fails")])
+def test_a_bracket_that_does_not_fail_below_and_pass_above_stops_at_its_ends(setup, reason):
+    slew = SLEWS[MIDDLE]
+    found = sweep(Flop(fall_setup={slew: setup})).bisect(FALL_SETUP, slew, slew, FALL, 1e-9)
+    assert [run["separation"] for run in found] == list(sequential.BRACKET)
+    assert constraints.answer(found) == (None, reason)
+
+
+@pytest.mark.parametrize("setup, kept, reason", [(2.5e-9, -2.5e-9, "every run passes"), (None, 2.5e-9, "every run fails")])
+def test_a_bisected_stored_level_without_an_answer_fails_the_item_even_where_every_run_passes(setup, kept, reason):
+    # a kept level that passes across the whole bracket would add nothing to a sweep, but a bisection spans the bracket
+    slew = SLEWS[MIDDLE]
+    members, found = bisected(HOLD, MIDDLE, Flop(fall_setup={slew: setup} if setup else None, fall_kept={slew: kept}))
+    assert members[0]["reason"] == reason and members[1]["answer"] is not None
+    assert found == {"answer": None, "difference": None, "bound": None, "passed": False, "reason": f"{reason} from Q stored 1"}
+
+
+@pytest.mark.parametrize("kept, rises", [(-0.1e-12, -1.5e-12), (-1.5e-12, -0.1e-12)])
+def test_the_falling_hold_is_the_larger_answer_of_its_stored_levels_in_either_order(kept, rises):
+    table, slew = FALL_TABLE[(HOLD, MIDDLE)], SLEWS[MIDDLE]
+    members, found = bisected(HOLD, MIDDLE, Flop(fall_kept={slew: table + kept}, rises={slew: table + rises}))
+    for member, true in zip(members, (table + kept, table + rises)):
+        assert true <= member["answer"] <= true + INTERVAL
+    assert found["answer"] == max(member["answer"] for member in members)
+    assert table + max(kept, rises) <= found["answer"] <= table + max(kept, rises) + INTERVAL
+    assert found["passed"]
 
 
 def runs(verdicts, first=-5e-12):
@@ -341,10 +490,38 @@ def test_a_table_value_passes_within_the_bound_of_the_answer_and_fails_just_past
     found = constraints.judge(table, [entry(verdicts("FFFPPP"))])
     assert found["passed"] is passed
     assert found["difference"] == pytest.approx(table + 3.5e-12, abs=1e-18)
+    assert found["bound"] == BOUND
 
 
 def test_the_bound_is_the_spacing_and_the_last_interval_of_the_bisection():
     assert BOUND == pytest.approx(0.5e-12 + 4e-9 / 2 ** 14, rel=1e-12)
+
+
+def test_the_limits_of_these_tests_are_the_arc_bound_of_the_hd_sign_off():
+    assert kits.arc_bound("hd") == (pytest.approx(LIMITS[0]), pytest.approx(LIMITS[1]))
+
+
+@pytest.mark.parametrize("answer, limits, bound", [
+    (100e-12, (5, 1e-12), 5e-12), (100e-12, (1, 2e-12), 2e-12), (-100e-12, (5, 1e-12), 5e-12), (-100e-12, (1, 2e-12), 2e-12)])
+def test_the_arc_bound_is_the_larger_of_its_limits_in_either_order(answer, limits, bound):
+    assert constraints.arc_bound(answer, limits) == pytest.approx(bound, rel=1e-12)
+
+
+def bisection(answer):
+    """A falling setup's member whose runs fail one last interval below answer and pass at it."""
+    runs = [{"separation": answer - INTERVAL, "passed": False, "delay": None}, {"separation": answer, "passed": True, "delay": FALL}]
+    return constraints.swept(FALL_SETUP, runs, FALL)
+
+
+# 5 % of the answer exceeds 2 ps from 40 ps on
+@pytest.mark.parametrize("answer, bound", [(100e-12, 5e-12), (-100e-12, 5e-12), (41e-12, 2.05e-12), (39e-12, 2e-12), (-20e-12, 2e-12)])
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("past, passed", [(-1e-16, True), (1e-16, False)])
+def test_a_bisected_table_passes_within_the_arc_bound_of_its_answer_and_fails_just_past_it(answer, bound, side, past, passed):
+    found = constraints.judge(answer + side * (bound + past), [bisection(answer)], LIMITS)
+    assert found["answer"] == answer
+    assert found["bound"] == pytest.approx(bound, rel=1e-12)
+    assert found["passed"] is passed
 
 
 @pytest.mark.parametrize("delay, final, passed", [
@@ -379,7 +556,7 @@ def changed(name, key, value):
     return change
 
 
-@pytest.mark.parametrize("name", ["s0_settled", "h1_settled", "s0_7", "h0_20", "h1_20"])
+@pytest.mark.parametrize("name", ["sr0_settled", "hr1_settled", "sr0_7", "hr0_20", "hr1_20"])
 @pytest.mark.parametrize("key", ["final", "high", "low", "before", "clock", "data"])
 @pytest.mark.parametrize("value", [None, math.nan, math.inf])
 def test_a_missing_or_infinite_figure_fails(name, key, value):
@@ -387,22 +564,30 @@ def test_a_missing_or_infinite_figure_fails(name, key, value):
         swept(HOLD if name[0] == "h" else SETUP, TABLE[HOLD if name[0] == "h" else SETUP], Flop(change=changed(name, key, value)))
 
 
+@pytest.mark.parametrize("name", ["sf1_settled", "sf1_3", "hf1_0", "hf0_settled", "hf0_15"])
+@pytest.mark.parametrize("key", ["final", "high", "low", "before", "clock", "data"])
+@pytest.mark.parametrize("value", [None, math.nan, math.inf])
+def test_a_missing_or_infinite_figure_of_a_falling_run_fails(name, key, value):
+    with pytest.raises(Failure, match=f"run {name}: ngspice gave no {key} figure"):
+        bisected(HOLD if name[0] == "h" else SETUP, MIDDLE, Flop(change=changed(name, key, value)))
+
+
 @pytest.mark.parametrize("value", [None, math.nan, -math.inf, "early"])
 def test_a_missing_or_garbled_fall_from_a_stored_one_fails_its_runs(value):
     def garble(values):
         found = dict(values)
-        for key in [key for key in values if re.fullmatch(r"h1_\d+_reached", key)]:
+        for key in [key for key in values if re.fullmatch(r"hr1_\d+_reached", key)]:
             found.pop(key)
             if value is not None:
                 found[key] = values[key.replace("reached", "clock")] - 1e-12 if value == "early" else value
         return found
 
     members, found = swept(HOLD, TABLE[HOLD], Flop(change=garble))
-    assert [run["delay"] for run in members[1]["sweep"]] == [None] * 21
-    assert found == {"answer": None, "difference": None, "passed": False, "reason": "every run fails from Q stored 1"}
+    assert [run["delay"] for run in members[1]["runs"]] == [None] * 21
+    assert found == {"answer": None, "difference": None, "bound": None, "passed": False, "reason": "every run fails from Q stored 1"}
 
 
-@pytest.mark.parametrize("name", ["s0_3", "h0_3", "h1_3"])
+@pytest.mark.parametrize("name", ["sr0_3", "hr0_3", "hr1_3"])
 @pytest.mark.parametrize("key", ["clock", "data"])
 @pytest.mark.parametrize("shift", [2e-15, -2e-15])
 def test_an_input_that_crosses_away_from_its_placed_crossing_fails(name, key, shift):
@@ -414,26 +599,26 @@ def test_an_input_that_crosses_away_from_its_placed_crossing_fails(name, key, sh
 
 
 @pytest.mark.parametrize("name, before, fails", [
-    ("h0_5", 0.1 * VDD + 1e-6, True), ("h0_5", 0.1 * VDD - 1e-6, False), ("h0_5", -0.1 * VDD - 1e-6, True),
-    ("h1_5", 0.0, True), ("h1_5", 0.9 * VDD - 1e-6, True), ("h1_5", 0.9 * VDD + 1e-6, False), ("h1_5", 1.1 * VDD + 1e-6, True),
-    ("h1_settled", 0.0, True)])
+    ("hr0_5", 0.1 * VDD + 1e-6, True), ("hr0_5", 0.1 * VDD - 1e-6, False), ("hr0_5", -0.1 * VDD - 1e-6, True),
+    ("hr1_5", 0.0, True), ("hr1_5", 0.9 * VDD - 1e-6, True), ("hr1_5", 0.9 * VDD + 1e-6, False), ("hr1_5", 1.1 * VDD + 1e-6, True),
+    ("hr1_settled", 0.0, True)])
 def test_a_run_whose_output_does_not_stand_at_its_stored_level_before_the_events_fails(name, before, fails):
     def lift(values):
         return values | ({f"{name}_before": before} if f"{name}_before" in values else {})
 
     if fails:
-        with pytest.raises(Failure, match=f"run {name}: the output stood at .* V before the events, so the setting did not store {name[1]}$"):
+        with pytest.raises(Failure, match=f"run {name}: the output stood at .* V before the events, so the setting did not store {name[2]}$"):
             swept(HOLD, TABLE[HOLD], Flop(change=lift))
     else:
         assert swept(HOLD, TABLE[HOLD], Flop(change=lift))[1]["passed"]
 
 
 @pytest.mark.parametrize("timing_type, model, message", [
-    (SETUP, Flop(setup=2.5e-9, kept=-2.2e-9), "run s0_settled: the setup_rising run whose data pin leads the clock by 2 ns did not store 1"),
-    (HOLD, Flop(setup=-2.5e-9, falls=2.5e-9), "run h1_settled: the hold_rising run whose data pin follows the clock by 2 ns did not store 0"),
-    (HOLD, Flop(change=changed("h1_settled", "reached", None)), "run h1_settled: .* did not store 0"),
-    (HOLD, Flop(change=changed("h1_settled", "reached", math.nan)), "run h1_settled: .* did not store 0"),
-    (HOLD, Flop(change=changed("h1_settled", "final", 0.1 * VDD + 1e-6)), "run h1_settled: .* did not store 0"),
+    (SETUP, Flop(setup=2.5e-9, kept=-2.2e-9), "run sr0_settled: the setup_rising run whose data pin leads the clock by 2 ns did not store 1"),
+    (HOLD, Flop(setup=-2.5e-9, falls=2.5e-9), "run hr1_settled: the hold_rising run whose data pin follows the clock by 2 ns did not store 0"),
+    (HOLD, Flop(change=changed("hr1_settled", "reached", None)), "run hr1_settled: .* did not store 0"),
+    (HOLD, Flop(change=changed("hr1_settled", "reached", math.nan)), "run hr1_settled: .* did not store 0"),
+    (HOLD, Flop(change=changed("hr1_settled", "final", 0.1 * VDD + 1e-6)), "run hr1_settled: .* did not store 0"),
 ])
 def test_a_settled_run_that_does_not_store_the_new_level_fails(timing_type, model, message):
     with pytest.raises(Failure, match=message):
@@ -465,23 +650,37 @@ def checked(tmp_path, path=LIBRARY):
     return constraints.check(KIT, KIT.library("hd"), "dfrtp_1", "nominal", kits.corners("hd")["tt_025"], tmp_path, path)
 
 
-def test_a_right_library_passes_both_items(tmp_path, fake_session):
+def test_a_right_library_passes_every_item(tmp_path, fake_session):
     result = checked(tmp_path)
-    assert [(item["timing_type"], item["passed"], [member["settled"] for member in item["members"]]) for item in result["items"]] == [
-        (SETUP, True, [pytest.approx(DELAY)]), (HOLD, True, [None, pytest.approx(FALL)])]
+    assert [(item["timing_type"], item["edge"], item["entry"], item["method"]) for item in result["items"]] == [
+        (SETUP, "rise", MIDDLE, "sweep"), (HOLD, "rise", MIDDLE, "sweep"), (SETUP, "fall", MIDDLE, "bisection"),
+        (HOLD, "fall", MIDDLE, "bisection"), (SETUP, "fall", FIRST, "bisection"), (HOLD, "fall", FIRST, "bisection")]
+    assert [(item["passed"], [member["settled"] for member in item["members"]]) for item in result["items"]] == [
+        (True, [pytest.approx(DELAY)]), (True, [None, pytest.approx(FALL)])] + [
+        (True, [pytest.approx(FALL)]), (True, [None, pytest.approx(DELAY)])] * 2
     assert result["load"] == pytest.approx(0.5e-15) and result["load_from"] == "the library's header"
     assert constraints.lines(result) == [
-        "constraints hd nominal tt_025 dfrtp_1 setup_rising D rise: pass, table 76.42 ps, sweep 71.42 to 81.42 ps at slews "
-        "122.5 ps (CLK) and 122.5 ps (D), where the sweep first passes at 76.42 ps from Q stored 0; +0.000 ps against 0.744 ps",
-        "constraints hd nominal tt_025 dfrtp_1 hold_rising D rise: pass, table -47.61 ps, sweep -52.61 to -42.61 ps at slews "
-        "122.5 ps (CLK) and 122.5 ps (D), where every run passes from Q stored 0 and the sweep first passes at -47.61 ps from "
-        "Q stored 1; +0.000 ps against 0.744 ps"]
+        "constraints hd nominal tt_025 dfrtp_1 setup_rising D rise at the middle entry: pass, table 76.42 ps, sweep 71.42 to 81.42 ps at slews "
+        "122.5 ps (CLK) and 122.5 ps (D), where the runs first pass at 76.42 ps from Q stored 0; +0.000 ps against 0.744 ps",
+        "constraints hd nominal tt_025 dfrtp_1 hold_rising D rise at the middle entry: pass, table -47.61 ps, sweep -52.61 to -42.61 ps at slews "
+        "122.5 ps (CLK) and 122.5 ps (D), where every run passes from Q stored 0 and the runs first pass at -47.61 ps from "
+        "Q stored 1; +0.000 ps against 0.744 ps",
+        "constraints hd nominal tt_025 dfrtp_1 setup_rising D fall at the middle entry: pass, table 147 ps, bisection -2000 to 2000 ps at slews "
+        "122.5 ps (CLK) and 122.5 ps (D), where the runs first pass at 147 ps from Q stored 1; +0.000 ps against 7.349 ps",
+        "constraints hd nominal tt_025 dfrtp_1 hold_rising D fall at the middle entry: pass, table -47.85 ps, bisection -2000 to 2000 ps at slews "
+        "122.5 ps (CLK) and 122.5 ps (D), where the runs first pass at -55.66 ps from Q stored 1 and the runs first pass at "
+        "-47.85 ps from Q stored 0; +0.000 ps against 2.393 ps",
+        "constraints hd nominal tt_025 dfrtp_1 setup_rising D fall at the first entry: pass, table 112.8 ps, bisection -2000 to 2000 ps at slews "
+        "10 ps (CLK) and 10 ps (D), where the runs first pass at 112.8 ps from Q stored 1; +0.000 ps against 5.640 ps",
+        "constraints hd nominal tt_025 dfrtp_1 hold_rising D fall at the first entry: pass, table -32.71 ps, bisection -2000 to 2000 ps at slews "
+        "10 ps (CLK) and 10 ps (D), where the runs first pass at -40.53 ps from Q stored 1 and the runs first pass at "
+        "-32.71 ps from Q stored 0; +0.000 ps against 2.000 ps"]
 
 
 def test_a_stored_level_without_an_answer_is_named_in_the_line(tmp_path, fake_session):
     fake_session.falls = TABLE[HOLD] + 6e-12
-    [_, hold] = constraints.lines(checked(tmp_path))
-    assert hold == ("constraints hd nominal tt_025 dfrtp_1 hold_rising D rise: fail, table -47.61 ps, sweep -52.61 to -42.61 ps at "
+    hold = constraints.lines(checked(tmp_path))[1]
+    assert hold == ("constraints hd nominal tt_025 dfrtp_1 hold_rising D rise at the middle entry: fail, table -47.61 ps, sweep -52.61 to -42.61 ps at "
                     "slews 122.5 ps (CLK) and 122.5 ps (D), where every run passes from Q stored 0 and every run fails from Q stored 1, "
                     "so the item has no answer")
 
@@ -494,8 +693,8 @@ def test_a_library_that_states_no_load_is_run_into_the_lightest_load_of_the_grid
 
 
 def test_a_failure_in_the_session_names_its_library_and_cell(tmp_path, fake_session):
-    fake_session.change = changed("h1_4", "low", math.nan)
-    with pytest.raises(Failure, match="^constraints hd nominal tt_025 dfrtp_1: run h1_4: ngspice gave no low figure$"):
+    fake_session.change = changed("hr1_4", "low", math.nan)
+    with pytest.raises(Failure, match="^constraints hd nominal tt_025 dfrtp_1: run hr1_4: ngspice gave no low figure$"):
         checked(tmp_path)
 
 
@@ -518,10 +717,12 @@ def faulted(tmp_path, name):
     return path
 
 
-@pytest.mark.parametrize("name, failing", [("constraints_doubled", [SETUP]), ("constraints_exchanged", [SETUP, HOLD])])
+@pytest.mark.parametrize("name, failing", [
+    ("constraints_doubled", [(SETUP, "rise", MIDDLE), (SETUP, "fall", MIDDLE), (SETUP, "fall", FIRST)]),
+    ("constraints_exchanged", list(constraints.ITEMS))])
 def test_each_planted_fault_fails_with_the_line_that_its_fault_entries_expect(tmp_path, fake_session, name, failing):
     result = checked(tmp_path, faulted(tmp_path, name))
-    assert [item["timing_type"] for item in result["items"] if not item["passed"]] == failing
+    assert [(item["timing_type"], item["edge"], item["entry"]) for item in result["items"] if not item["passed"]] == failing
     said = "\n".join(constraints.lines(result))
     entries = [entry for configuration in ("ci_hd", "hd", "hdll")
                for entry in tomllib.loads((ROOT / "signoff" / f"{configuration}.toml").read_text()).get("fault", [])
@@ -542,8 +743,11 @@ def result(library, items):
     return {"library": library, "hook": "nominal", "corner": "tt_025", "cell": "dfrtp_1", "items": items}
 
 
-def item(timing_type, table, members):
-    return {"timing_type": timing_type, "pin": "D", "edge": "rise", "table": table, "members": members, **constraints.judge(table, members)}
+def item(timing_type, table, members, edge="rise", place=MIDDLE):
+    rising = edge == constraints.SWEPT
+    return {"timing_type": timing_type, "pin": "D", "related_pin": "CLK", "edge": edge, "entry": place,
+            "method": "sweep" if rising else "bisection", "related_slew": SLEWS[place], "constrained_slew": SLEWS[place], "table": table,
+            "members": members, **constraints.judge(table, members, None if rising else LIMITS)}
 
 
 def delayed(sweep, first, step):
@@ -557,7 +761,7 @@ HEAD = "| hd | nominal | tt_025 | dfrtp_1 |"
 def test_the_report_shows_the_runs_on_either_side_of_the_change_in_either_order(order):
     sweep = delayed(verdicts("FFFPPP"), 380e-12, -1e-12)[::order]
     rows = constraints.report([result("hd", [item(SETUP, -3.2e-12, [entry(sweep)])])]).splitlines()
-    assert rows[-1] == (f"{HEAD} setup_rising D rise | 0 | -3.20 ps | -3.50 ps | +0.300 ps | "
+    assert rows[-1] == (f"{HEAD} setup_rising D rise at the middle entry | 122.5 and 122.5 ps | 0 | -3.20 ps | -3.50 ps | +0.300 ps | 0.744 ps | "
                         "-4.00 ps, Q at 378.00 ps | -3.50 ps, Q at 377.00 ps | 340.00 ps | pass |")
 
 
@@ -565,15 +769,28 @@ def test_a_hold_reports_a_row_for_each_stored_level():
     members = [entry(verdicts("FFPPPP"), KEEPING), entry(delayed(verdicts("FFFFPP"), 400e-12, -2e-12), FALLING)]
     rows = constraints.report([result("hd", [item(HOLD, -2.9e-12, members)])]).splitlines()
     assert rows[-2:] == [
-        f"{HEAD} hold_rising D rise | 0 | -2.90 ps | -4.00 ps | +1.100 ps | -4.50 ps, Q does not cross | -4.00 ps, Q stays low | none | pass |",
-        f"{HEAD} hold_rising D rise | 1 | -2.90 ps | -3.00 ps | +0.100 ps | -3.50 ps, Q at 394.00 ps | -3.00 ps, Q at 392.00 ps | 340.00 ps | pass |"]
+        f"{HEAD} hold_rising D rise at the middle entry | 122.5 and 122.5 ps | 0 | -2.90 ps | -4.00 ps | +1.100 ps | 0.744 ps | -4.50 ps, Q does not cross | "
+        "-4.00 ps, Q stays low | none | pass |",
+        f"{HEAD} hold_rising D rise at the middle entry | 122.5 and 122.5 ps | 1 | -2.90 ps | -3.00 ps | +0.100 ps | 0.744 ps | -3.50 ps, Q at 394.00 ps | "
+        "-3.00 ps, Q at 392.00 ps | 340.00 ps | pass |"]
+
+
+def test_a_falling_hold_reports_its_slews_its_arc_bound_and_a_kept_run_as_high():
+    members = [entry(verdicts("FFPPPP"), FALL_KEEPING), entry(delayed(verdicts("FFFFPP"), 400e-12, -2e-12), FALL_REACHING)]
+    rows = constraints.report([result("hd", [item(HOLD, -2.9e-12, members, "fall", FIRST)])]).splitlines()
+    assert rows[-2:] == [
+        f"{HEAD} hold_rising D fall at the first entry | 10 and 10 ps | 1 | -2.90 ps | -4.00 ps | +1.100 ps | 2.000 ps | -4.50 ps, Q does not cross | "
+        "-4.00 ps, Q stays high | none | pass |",
+        f"{HEAD} hold_rising D fall at the first entry | 10 and 10 ps | 0 | -2.90 ps | -3.00 ps | +0.100 ps | 2.000 ps | -3.50 ps, Q at 394.00 ps | "
+        "-3.00 ps, Q at 392.00 ps | 340.00 ps | pass |"]
 
 
 def test_a_sweep_without_an_answer_is_reported_with_its_reason():
     members = [entry(verdicts("PPPPPP"), KEEPING), entry(verdicts("FFFFFF"), FALLING)]
     rows = constraints.report([result("hd", [item(HOLD, 0.0, members)])]).splitlines()
-    assert rows[-2:] == [f"{HEAD} hold_rising D rise | 0 | 0.00 ps | none | every run passes | none | none | none | fail |",
-                         f"{HEAD} hold_rising D rise | 1 | 0.00 ps | none | every run fails | none | none | 340.00 ps | fail |"]
+    assert rows[-2:] == [
+        f"{HEAD} hold_rising D rise at the middle entry | 122.5 and 122.5 ps | 0 | 0.00 ps | none | every run passes | none | none | none | none | fail |",
+        f"{HEAD} hold_rising D rise at the middle entry | 122.5 and 122.5 ps | 1 | 0.00 ps | none | every run fails | none | none | none | 340.00 ps | fail |"]
 
 
 def test_the_results_are_written_per_library_and_hook(tmp_path):
@@ -600,8 +817,9 @@ def test_the_built_library_passes_a_short_sweep(tmp_path, monkeypatch):
         pytest.fail(f"{path} is missing or holds no {FULL}; the flow tests read the build")
     build = tmp_path / "build"
     shutil.copytree(BUILD / "netlists" / "hd" / "nominal", build / "netlists" / "hd" / "nominal")
-    # two spacings either side of the table value, where a right table crosses
+    # the rising items alone, two spacings either side of the table value, where a right table crosses
+    monkeypatch.setattr(constraints, "ITEMS", constraints.ITEMS[:2])
     monkeypatch.setattr(constraints, "REACH", 2 * SPACING)
     result = constraints.check(KIT, library, "dfrtp_1", "nominal", kits.corners("hd")["tt_025"], build, path)
-    assert [[len(member["sweep"]) for member in item["members"]] for item in result["items"]] == [[5], [5, 5]]
+    assert [[len(member["runs"]) for member in item["members"]] for item in result["items"]] == [[5], [5, 5]]
     assert all(item["passed"] for item in result["items"]), constraints.lines(result)
