@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before it was built and twice when it was revised for cost. The first review's findings are DR1 to DR11, the cases of the second review, which were found by reading alone, are R1 to R4, those of the review of the cost revision are RC1 to RC5, those of the review of the second cost revision are RB1 to RB4, and those of the review of the path plan are RD1 to RD5. Each row states the failing case in short, the fix that the design now carries, and the test or run that covers it. A row whose part is not built yet names the part that will carry its test and the row of ``signoff/pending`` that keeps it open.
+The plan was reviewed twice before it was built and twice when it was revised for cost. The first review's findings are DR1 to DR11, the cases of the second review, which were found by reading alone, are R1 to R4, those of the review of the cost revision are RC1 to RC5, those of the review of the second cost revision are RB1 to RB4, and those of the review of the path plan are RD1 to RD5. Cases found on the built libraries are RE1 on. Each row states the failing case in short, the fix that the design now carries, and the test or run that covers it. A row whose part is not built yet names the part that will carry its test and the row of ``signoff/pending`` that keeps it open.
 
 First review
 ------------
@@ -202,3 +202,19 @@ A probe of the path level on the CI build of commit 9a997b8 mapped a small regis
      - OpenSTA adds a three-state driver's own Z capacitance to its net, so a stage reads slow against the table at the load outside the driver, and a deck that adds every pin that OpenSTA counts holds Z twice.
      - The tables stay indexed by the load outside the cell, as ``signoff`` simulates them. The Liberty header states that OpenSTA adds Z's capacitance on top, with the figures of a bus. The deck adds no driver pin twice, and the three-state stage runs at both loads.
      - ``tcl/bus_load.tcl`` at commit 23a8a75 on the main job's hd nominal library at tt_025 counted 27.69 fF on a bus of two einvp_2 into inv_8 where 23.42 fF lie outside the driver, and ``report_dcalc`` gave A rising to Z falling 121.9 ps against 110.4 ps at the outside load, 10.4 % slow (``reports/bus_load.md``). The header of every library that holds einvp_2 gives these figures, and ``tests/test_liberty.py`` checks that it does. The path deck adds the other pins of a net and never the driving pin again, and ``tests/test_paths_flow.py`` checks a bus path's deck. In the main job of commit 27b19d4 the three-state stage alone at OpenSTA's load gave 156.8 ps against 156.8 ps from ``report_dcalc`` at hd tt_025, and 117.6 ps at that load less its own Z. In the path, where its input is inv_8's real edge, it gave 96.6 ps, and the bus path through it was the worst of every six-cell library, 5.9 to 7.1 % faster in ngspice than in OpenSTA (``reports/paths.md``, from the same step at commit 3ce5452, which gave the same figures).
+
+Built libraries
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - RE1
+     - dfrtp_1's D-falling setup and hold ran from a DC operating point that takes a floating latch net to its leakage level, up to 16.6 ps optimistic.
+     - Nets off both rails start at their setting voltage.
+     - ``mostrain constraints`` bisects D falling.

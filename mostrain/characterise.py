@@ -619,7 +619,7 @@ def pin_power(toggled, slews):
 
 def register_figures(job):
     """The settings of a flip-flop's runs, which the written library states."""
-    return {"set_seconds": sequential.SET, "gap_seconds": sequential.GAP, "still_seconds": sequential.STILL,
+    return {"set_seconds": sequential.SET, "gap_seconds": sequential.GAP, "still_seconds": sequential.STILL, "railed": sequential.RAILED,
             "bracket_seconds": list(sequential.BRACKET), "pulse_bracket_seconds": list(sequential.PULSES),
             "halvings": sequential.HALVINGS, "push_out": sequential.PUSH_OUT, "move": sequential.MOVE,
             "constraint_step_seconds": sequential.STEP, "finer": sequential.FINER,

@@ -269,9 +269,10 @@ def register_comment(figures):
     bracket, pulses = figures["bracket_seconds"], figures["pulse_bracket_seconds"]
     text = (f"Flip-flop arcs and constraints. Each stored state is set once by input edges {figures['gap_seconds'] * 1e9:g} ns apart up "
             f"to {figures['set_seconds'] * 1e9:g} ns, and the voltages of the cell's nets {figures['still_seconds'] * 1e9:g} ns later are "
-            "nodesets from which ngspice finds the state's DC operating point. Every run of that state starts from that operating "
-            "point, the state after an unbounded rest. A run that rests a finite time after setting edges comes out slower, most "
-            "at low temperature, where internal nets creep long after the edges. "
+            "nodesets of the state's circuit. A net that stands more than "
+            f"{figures['railed'] * 100:g} % of the swing from both rails there, which no conducting device holds, also takes its "
+            "voltage as an initial condition. Every run of that state starts in the state that the setting edges leave, as a "
+            "clocked flip-flop is in it, and not at the DC operating point, which takes such a net to its leakage level. "
             f"setup_rising, recovery_rising and min_pulse_width pass where the output reaches the new level within "
             f"{figures['push_out'] * 100:g} % of the delay that it settles to at the passing end of the bracket, and removal_rising "
             f"where it never moves more than {figures['move'] * 100:g} % of the swing. hold_rising is the larger of two answers: the "

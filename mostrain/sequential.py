@@ -8,8 +8,8 @@ from mostrain.errors import Failure
 
 # Each stored state is set once by edges on the fastest slew, one every GAP from FIRST: the clear pin lets go, the clock
 # captures the old level, the data pin and then the clock move to the levels of the state, and the clear pin takes its
-# own. The nets' voltages STILL after SET become the nodesets of a circuit of that state, from whose operating point
-# every later run of the state starts.
+# own. The nets' voltages STILL after SET become the nodesets of a circuit of that state, and the initial conditions of
+# the nets that stand off both rails there, and every later run of the state starts from that circuit.
 GAP = 0.5e-9
 FIRST = 0.1e-9
 SET = FIRST + 5 * GAP
@@ -530,9 +530,10 @@ def toggles(job, slews, load, leakage):
 
 class Stored:
     """The stored states of a flip-flop's job. Each is set once by a run of edges, and ngspice reports every net's voltage
-    at its end. Each becomes a circuit of its own in every variant's session, the deck with those voltages as nodesets,
-    so that the operating point of a later run holds the state and the run needs no edges to set it. Runs choose their
-    circuit with setcirc. ngspice numbers its circuits from the newest, so all are loaded before any run."""
+    at its end. Each becomes a circuit of its own in every variant's session, the deck with those voltages as nodesets
+    and as initial conditions of the nets off the rails, so that a later run starts in the state that the edges left and
+    needs no edges to set it. Runs choose their circuit with setcirc. ngspice numbers its circuits from the newest, so all
+    are loaded before any run."""
 
     def __init__(self, job):
         self.job = job
@@ -591,8 +592,8 @@ class Stored:
                     if text.count(source) != 1:
                         raise Failure(f"{session.folder / 'deck.sp'} holds the source line {source!r} {text.count(source)} times, not once")
                     text = text.replace(source, f"v{pin.lower()} {pin.lower()} 0 pwl(0 {level * job.vdd:g} 1 {level * job.vdd:g})")
-                nodes = nodesets(job.nets, self.ended[variant], at, "")
-                (session.folder / f"state{at}.sp").write_text(text + "\n".join(nodes) + "\n.end" + end)
+                lines = starting(job.nets, self.ended[variant], at, job.vdd)
+                (session.folder / f"state{at}.sp").write_text(text + "\n".join(lines) + "\n.end" + end)
             loads[variant] = "\n".join(f"source state{at}.sp" for at in range(count))
         job.send_each(loads)
         self.numbers = {(old, tuple(sorted(levels.items()))): count - at for at, (old, levels) in enumerate(self.states)}
@@ -656,15 +657,21 @@ def extrapolated(conductances, powers):
     return at_low - low * (at_high - at_low) / (high - low)
 
 
-def nodesets(nets, values, at, instance):
-    """The voltages of the cell's nets at the end of state at's setting run, as nodesets of the copy of the cell under
-    instance (empty for the deck's own)."""
+def starting(nets, values, at, vdd):
+    """The lines that start a circuit of stored state at where its setting run left it: a nodeset of every net at its
+    voltage STILL after the edges, and an initial condition of every net that stood off both rails there.
+
+    No conducting device holds such a net, so the DC operating point would take it to its leakage level, which it reaches
+    only long after any clock period. The initial condition holds it in the operating point of a transient and lets it go
+    at the run's start. The operating points of the check and of the leakage take no initial condition."""
     found = []
     for number, net in enumerate(nets):
         value = values.get(f"s{at}_net{number}")
         if value is None or not np.isfinite(value):
             raise Failure(f"the setting run of stored state {at} gave no voltage of net {net}")
-        found.append(f".nodeset v({instance}xdut.{net.lower()})={value:.6g}")
+        found.append(f".nodeset v(xdut.{net.lower()})={value:.6g}")
+        if min(abs(value), abs(value - vdd)) > RAILED * vdd:
+            found.append(f".ic v(xdut.{net.lower()})={value:.6g}")
     if not found:
         raise Failure("the cell has no internal net to set")
     return found

@@ -196,8 +196,9 @@ def test_the_header_states_the_flip_flop_definitions(written):
                   f"within {figures['push_out'] * 100:g} % of the delay", f"more than {figures['move'] * 100:g} % of the swing",
                   "takes 1 halving of the separation from -2 to 2 ns", "pulse widths from 0 to 4 ns",
                   f"drive {figures['constraint_load'] * 1e15:g} fF with a largest time step of {figures['constraint_step_seconds'] * 1e12:g} ps",
-                  f"{figures['finer']} times finer", "nodesets from which ngspice finds the state's DC operating point",
-                  "the state after an unbounded rest", " ".join(liberty.CLEAR_CLOCK_HIGH.split())):
+                  f"{figures['finer']} times finer", "are nodesets of the state's circuit",
+                  f"more than {figures['railed'] * 100:g} % of the swing from both rails there",
+                  "also takes its voltage as an initial condition", "starts in the state that the setting edges leave", " ".join(liberty.CLEAR_CLOCK_HIGH.split())):
         assert words in comment
 
 
@@ -283,6 +284,7 @@ def unknown_edge(tables):
     (lambda tables: tables.pop("pin_power"), "lacks 'pin_power'"),
     (lambda tables: tables.pop("register"), "lacks 'register'"),
     (lambda tables: tables["register"].pop("still_seconds"), "lacks 'still_seconds'"),
+    (lambda tables: tables["register"].pop("railed"), "lacks 'railed'"),
     (garble_row, "the fall_constraint table of D hold_rising from CLK is not 3 by 3"),
     (garble_rows, "the rise_constraint table of CLK min_pulse_width from CLK is not 1 by 3"),
     (garble_value, "the rise_constraint table of RESET_B recovery_rising from CLK holds a value that is not a finite number"),

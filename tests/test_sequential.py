@@ -504,9 +504,27 @@ def test_prepare_writes_and_loads_a_circuit_of_every_state(tmp_path):
             lines = (session.folder / f"state{at}.sp").read_text().splitlines()
             assert [line for line in lines if line.startswith("v")] == ["vvpwr vpwr 0 1.8", "vvgnd vgnd 0 0"] + [
                 f"v{pin.lower()} {pin.lower()} 0 pwl(0 {level * VDD:g} 1 {level * VDD:g})" for pin, level in levels.items()]
-            assert lines[-4:] == [f".nodeset v(xdut.a)={old * VDD:g}", f".nodeset v(xdut.b)={(1 - old) * VDD:g}", ".nodeset v(xdut.c)=0.9",
-                                  ".end"]
+            # c stands between the rails, so it also starts at its voltage
+            assert lines[-5:] == [f".nodeset v(xdut.a)={old * VDD:g}", f".nodeset v(xdut.b)={(1 - old) * VDD:g}", ".nodeset v(xdut.c)=0.9",
+                                  ".ic v(xdut.c)=0.9", ".end"]
             assert stored.circuit(old, levels) == f"setcirc {12 - at}"
+
+
+@pytest.mark.parametrize("value, held", [
+    (0.0, False), (VDD, False), (sequential.RAILED * VDD - 1e-6, False), (sequential.RAILED * VDD + 1e-6, True),
+    ((1 - sequential.RAILED) * VDD + 1e-6, False), ((1 - sequential.RAILED) * VDD - 1e-6, True),
+    (-sequential.RAILED * VDD + 1e-6, False), (-sequential.RAILED * VDD - 1e-6, True),
+    ((1 + sequential.RAILED) * VDD - 1e-6, False), ((1 + sequential.RAILED) * VDD + 1e-6, True)])
+def test_a_net_that_the_setting_left_off_both_rails_starts_at_its_voltage(value, held):
+    lines = sequential.starting(["A_651_413#"], {"s3_net0": value}, 3, VDD)
+    assert lines[0] == f".nodeset v(xdut.a_651_413#)={value:.6g}"
+    assert lines[1:] == ([f".ic v(xdut.a_651_413#)={value:.6g}"] if held else [])
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf])
+def test_a_net_without_a_voltage_from_its_setting_run_fails(value):
+    with pytest.raises(Failure, match="the setting run of stored state 3 gave no voltage of net b"):
+        sequential.starting(["a", "b"], {"s3_net0": 0.0} | ({} if value is None else {"s3_net1": value}), 3, VDD)
 
 
 def test_circuits_are_numbered_from_the_newest(tmp_path):
@@ -657,3 +675,30 @@ def test_setup_of_dfrtp_1_passes_a_nanosecond_early_and_fails_a_nanosecond_late(
     assert job.transients == len(job.stored.states) == 12
     assert found[1e-9][0] and 50e-12 < found[1e-9][1] < 1e-9
     assert found[-1e-9] == (False, None)
+
+
+@pytest.mark.flow
+def test_the_latch_net_that_a_capture_of_a_one_leaves_floating_starts_where_the_edges_left_it(tmp_path):
+    # With D high and CLK low, a_651_413# lies between three pull-ups that are all off. Its DC operating point is its
+    # leakage level, far from where a capture of a one leaves it.
+    library = KIT.library("hd")
+    corner = kits.corners("hd")["tt_025"]
+    netlist = BUILD / "netlists" / "hd" / "nominal" / f"{library.full('dfrtp_1')}.spice"
+    assert netlist.is_file(), f"{netlist} is missing; the flow tests read what the build wrote"
+    ports = characterise.subckt_ports(netlist, library.full("dfrtp_1"))
+    deck = characterise.cell_deck(library, DFRTP, "nominal", corner, netlist, ports)
+    nets = characterise.internal_nets(netlist, library.full("dfrtp_1"), ports)
+    number = [net.lower() for net in nets].index("a_651_413#")
+    levels = {"CLK": 0, "D": 1, "RESET_B": 1}
+
+    with spice.Session(tmp_path / "run", deck) as session:
+        job = characterise.Job(session, DFRTP, conventions.read(library), corner, KIT.grid, kits.arc_bound("hd"), nets=nets)
+        stored = job.stored = sequential.Stored(job).prepare()
+        at = stored.states.index((1, levels))
+        left = stored.ended["nominal"][f"s{at}_net{number}"]
+        found = session.send("\n".join([stored.circuit(1, levels), "op", "let rest = v(xdut.a_651_413#)", "print rest",
+                                        "tran 1p 20p 0 1p", "meas tran start find v(xdut.a_651_413#) at=1p"]))
+
+    assert 0.1 * VDD < left < 0.9 * VDD
+    assert abs(found["start"] - left) < 0.01
+    assert abs(found["rest"] - left) > 0.3 * VDD
