@@ -140,7 +140,7 @@ class Job:
     @staticmethod
     def lead(sensitisation):
         """The time before the input's ramp starts, which holds an enable's output at its rail first. A flip-flop's runs
-        start from the operating point of a stored state, its constraint runs with no sensitisation."""
+        start from the circuit of a stored state, its constraint runs with no sensitisation."""
         if sensitisation is None or sensitisation.kind in states.CLOCKED:
             return LEAD
         return LEAD + (HELD if sensitisation.kind == states.ENABLE else 0.0)

@@ -261,16 +261,23 @@ def test_the_members_are_the_stored_levels_and_criteria_of_the_characterisation(
         assert {dict(shape.levels)["D"] for shape in found} == {member.before for member in members} == {0 if edge == "rise" else 1}
 
 
-@pytest.mark.parametrize("member, sign", [(SETUP_MEMBER, -1), (KEEPING, 1), (FALLING, 1)])
-@pytest.mark.parametrize("clock_slew, data_slew", [(10e-12, 1.5e-9), (1.5e-9, 10e-12)])
-@pytest.mark.parametrize("separation", [-300e-12, 80e-12])
-def test_the_data_pin_leads_for_a_setup_and_follows_for_a_hold(member, sign, clock_slew, data_slew, separation):
+def placed(member, sign, separation, clock_slew, data_slew):
+    """The sweep, control block and sources of one run, whose inputs cross where the block placed them, the data pin sign
+    times the separation after the clock."""
     running = sweep()
     block, clock, data = running.block("k0", member, separation, clock_slew, data_slew, 1e-9)
     waves = sources(block)
     assert crossing(waves["clk"], running.begin - 1e-12) == pytest.approx(clock, abs=1e-17)
-    assert crossing(waves["d"], running.begin - 1e-12) == pytest.approx(data, abs=1e-17)
+    assert crossing(waves["d"], running.begin - 1e-12, member.edge) == pytest.approx(data, abs=1e-17)
     assert data - clock == pytest.approx(sign * separation, abs=1e-17)
+    return running, block, waves
+
+
+@pytest.mark.parametrize("member, sign", [(SETUP_MEMBER, -1), (KEEPING, 1), (FALLING, 1)])
+@pytest.mark.parametrize("clock_slew, data_slew", [(10e-12, 1.5e-9), (1.5e-9, 10e-12)])
+@pytest.mark.parametrize("separation", [-300e-12, 80e-12])
+def test_the_data_pin_leads_for_a_setup_and_follows_for_a_hold(member, sign, clock_slew, data_slew, separation):
+    running, block, waves = placed(member, sign, separation, clock_slew, data_slew)
 
     # each input makes one ramp at its slew after the setting, the earlier of them from where the events begin
     ramps = {pin: [(start, end) for (start, was), (end, becomes) in zip(waves[pin], waves[pin][1:]) if start >= running.begin - 1e-15
@@ -293,12 +300,7 @@ def test_the_data_pin_leads_for_a_setup_and_follows_for_a_hold(member, sign, clo
 @pytest.mark.parametrize("clock_slew, data_slew", [(10e-12, 1.5e-9), (1.5e-9, 10e-12)])
 @pytest.mark.parametrize("separation", [-300e-12, 80e-12])
 def test_the_falling_data_pin_falls_once_from_its_level_before_the_edge(member, sign, clock_slew, data_slew, separation):
-    running = sweep()
-    block, clock, data = running.block("k0", member, separation, clock_slew, data_slew, 1e-9)
-    waves = sources(block)
-    assert crossing(waves["clk"], running.begin - 1e-12) == pytest.approx(clock, abs=1e-17)
-    assert crossing(waves["d"], running.begin - 1e-12, "fall") == pytest.approx(data, abs=1e-17)
-    assert data - clock == pytest.approx(sign * separation, abs=1e-17)
+    running, block, waves = placed(member, sign, separation, clock_slew, data_slew)
 
     # one fall of the data pin on the fall ramp of its slew, after it has stood at its level before the edge throughout
     ramps = [(start, end) for (start, was), (end, becomes) in zip(waves["d"], waves["d"][1:])

@@ -650,17 +650,21 @@ def test_extrapolated_fails_without_two_distinct_conductances(conductances, powe
         sequential.extrapolated(conductances, powers)
 
 
-@pytest.mark.flow
-def test_setup_of_dfrtp_1_passes_a_nanosecond_early_and_fails_a_nanosecond_late(tmp_path):
+def built():
+    """The library, corner, deck and internal nets of the built hd dfrtp_1 nominal at tt_025."""
     library = KIT.library("hd")
     corner = kits.corners("hd")["tt_025"]
     netlist = BUILD / "netlists" / "hd" / "nominal" / f"{library.full('dfrtp_1')}.spice"
     assert netlist.is_file(), f"{netlist} is missing; the flow tests read what the build wrote"
     ports = characterise.subckt_ports(netlist, library.full("dfrtp_1"))
     deck = characterise.cell_deck(library, DFRTP, "nominal", corner, netlist, ports)
-    fastest = KIT.grid["fastest_ns"] * 1e-9
+    return library, corner, deck, characterise.internal_nets(netlist, library.full("dfrtp_1"), ports)
 
-    nets = characterise.internal_nets(netlist, library.full("dfrtp_1"), ports)
+
+@pytest.mark.flow
+def test_setup_of_dfrtp_1_passes_a_nanosecond_early_and_fails_a_nanosecond_late(tmp_path):
+    library, corner, deck, nets = built()
+    fastest = KIT.grid["fastest_ns"] * 1e-9
 
     with spice.Session(tmp_path / "run", deck) as session:
         job = characterise.Job(session, DFRTP, conventions.read(library), corner, KIT.grid, kits.arc_bound("hd"), nets=nets)
@@ -681,13 +685,7 @@ def test_setup_of_dfrtp_1_passes_a_nanosecond_early_and_fails_a_nanosecond_late(
 def test_the_latch_net_that_a_capture_of_a_one_leaves_floating_starts_where_the_edges_left_it(tmp_path):
     # With D high and CLK low, a_651_413# lies between three pull-ups that are all off. Its DC operating point is its
     # leakage level, far from where a capture of a one leaves it.
-    library = KIT.library("hd")
-    corner = kits.corners("hd")["tt_025"]
-    netlist = BUILD / "netlists" / "hd" / "nominal" / f"{library.full('dfrtp_1')}.spice"
-    assert netlist.is_file(), f"{netlist} is missing; the flow tests read what the build wrote"
-    ports = characterise.subckt_ports(netlist, library.full("dfrtp_1"))
-    deck = characterise.cell_deck(library, DFRTP, "nominal", corner, netlist, ports)
-    nets = characterise.internal_nets(netlist, library.full("dfrtp_1"), ports)
+    library, corner, deck, nets = built()
     number = [net.lower() for net in nets].index("a_651_413#")
     levels = {"CLK": 0, "D": 1, "RESET_B": 1}
 

@@ -52,7 +52,7 @@ A job is one library, cell and corner. Its variants run in ngspice sessions of t
 
 In the CI run of 06e2f34 the four nominal jobs of hd einvp_2 took 60.2, 60.6, 65.2 and 71.7 s on one core each, 258 core-seconds with their loads, and its 28 jobs took 1205 s of characterisation on two cores. With the disable that holds Z at the output threshold, the same jobs took 46.1, 55.0, 73.7 and 81.4 s in the CI run of e4a156a, 256 core-seconds, for 1540 to 1928 transients. In the main job of a2b29eb the four jobs of hd einvp_2 under nominal and the three hooks took 484 s and those of hdll einvp_2 442 s, summed over their corners on two to four cores each (`reports/cells.md`).
 
-dfrtp_1's jobs run 1922 to 1985 transients a variant at each corner: 12 setting runs of its stored states, 287 to 333 runs of its two arcs and their checks, 48 drift runs in a job with hooks, 128 to 136 runs of its inputs' own edges, 1440 constraint runs (90 bisections of 16 runs) and 18 runs at the finer step. The constraint runs are three quarters of the job. Every run starts from the operating point of a stored state, which halved the cost of a run against setting the state with edges in each (`doc/method.rst`, Sequential cells).
+dfrtp_1's jobs run 1922 to 1985 transients a variant at each corner: 12 setting runs of its stored states, 287 to 333 runs of its two arcs and their checks, 48 drift runs in a job with hooks, 128 to 136 runs of its inputs' own edges, 1440 constraint runs (90 bisections of 16 runs) and 18 runs at the finer step. The constraint runs are three quarters of the job. Every run starts from the circuit of a stored state, which halved the cost of a run against setting the state with edges in each (`doc/method.rst`, Sequential cells).
 
 | jobs of dfrtp_1 | cores | seconds a corner |
 |---|---:|---|
