@@ -1,6 +1,6 @@
 # Delay derate drift with temperature
 
-Delay derate of each hook against nominal, hooked over nominal less one, on the fixed points of the drift study. Every corner runs the same points directly, each of the slews 0.01, 0.1 and 1 ns into each of the loads 0.5, 5 and 50 fF. The drift of a derate is its value at the corner less its value at tt_025 on the same arc, edge and point, so drifts are differences of percentages. Median, least and greatest are taken over every arc and point of one edge. The drift median is the median size of the drifts, and the largest drift is the one largest in size, with its sign. A point whose nominal delay is under 2 ps gives no derate, and a point without a derate at the corner or at tt_025 gives no drift. The last two columns count these points over both edges. Written by `mostrain report` from the tables of the build at commit 56650d9.
+Delay derate of each hook against nominal, hooked over nominal less one, on the fixed points of the drift study. Every corner runs the same points directly, each of the slews 0.01, 0.1 and 1 ns into each of the loads 0.5, 5 and 50 fF. The drift of a derate is its value at the corner less its value at tt_025 on the same arc, edge and point, so drifts are differences of percentages. Median, least and greatest are taken over every arc and point of one edge. The drift median is the median size of the drifts, and the largest drift is the one largest in size, with its sign. A point whose nominal delay is under 2 ps gives no derate, and a point without a derate at the corner or at tt_025 gives no drift. The last two columns count these points over both edges. Written by `mostrain report` from the tables of the build at commit 33f402d.
 
 | library | cell | hook | corner | rise median % | rise least % | rise greatest % | rise drift median % | rise largest drift % | fall median % | fall least % | fall greatest % | fall drift median % | fall largest drift % | under 2 ps | no drift |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -64,18 +64,18 @@ Delay derate of each hook against nominal, hooked over nominal less one, on the 
 | hd | einvp_2 | idmult | tt_025 | +2.37 | +0.75 | +4.22 | 0.00 | +0.00 | +0.00 | -0.50 | +0.26 | 0.00 | +0.00 | 2 | 2 |
 | hd | einvp_2 | idmult | tt_100 | +2.62 | -0.14 | +4.23 | 0.07 | -0.88 | +0.00 | -21.01 | +0.25 | 0.01 | -0.94 | 1 | 2 |
 | hd | einvp_2 | idmult | tt_125 | +2.65 | -0.51 | +4.23 | 0.08 | -1.26 | -0.00 | -14.04 | +0.22 | 0.01 | -1.25 | 1 | 2 |
-| hd | dfrtp_1 | mulu0 | tt_m40 | +3.17 | +1.47 | +7.54 | 0.21 | +0.48 | +1.74 | +0.58 | +3.92 | 0.11 | +0.29 | 0 | 0 |
-| hd | dfrtp_1 | mulu0 | tt_025 | +2.96 | +1.38 | +7.06 | 0.00 | +0.00 | +1.65 | +0.50 | +3.63 | 0.00 | +0.00 | 0 | 0 |
-| hd | dfrtp_1 | mulu0 | tt_100 | +2.81 | +1.16 | +6.56 | 0.22 | -0.51 | +1.45 | +0.67 | +3.30 | 0.21 | -0.33 | 0 | 0 |
-| hd | dfrtp_1 | mulu0 | tt_125 | +2.77 | +1.06 | +6.37 | 0.32 | -0.69 | +1.38 | +0.67 | +3.19 | 0.27 | -0.45 | 0 | 0 |
-| hd | dfrtp_1 | delvto | tt_m40 | +3.59 | +1.59 | +8.89 | 0.80 | +1.98 | +1.65 | +0.58 | +4.34 | 0.44 | +0.94 | 0 | 0 |
-| hd | dfrtp_1 | delvto | tt_025 | +2.80 | +1.06 | +6.91 | 0.00 | +0.00 | +1.29 | +0.46 | +3.40 | 0.00 | +0.00 | 0 | 0 |
-| hd | dfrtp_1 | delvto | tt_100 | +2.19 | +0.36 | +5.34 | 0.69 | -1.57 | +0.88 | +0.35 | +2.58 | 0.46 | -0.91 | 0 | 0 |
-| hd | dfrtp_1 | delvto | tt_125 | +2.04 | +0.15 | +4.91 | 0.90 | -2.00 | +0.75 | +0.25 | +2.36 | 0.59 | -1.18 | 0 | 0 |
-| hd | dfrtp_1 | idmult | tt_m40 | +2.85 | +1.28 | +7.10 | 0.19 | +0.36 | +1.64 | +0.49 | +3.66 | 0.09 | +0.23 | 0 | 0 |
-| hd | dfrtp_1 | idmult | tt_025 | +2.66 | +1.20 | +6.76 | 0.00 | +0.00 | +1.56 | +0.42 | +3.44 | 0.00 | +0.00 | 0 | 0 |
-| hd | dfrtp_1 | idmult | tt_100 | +2.54 | +1.03 | +6.44 | 0.16 | -0.31 | +1.43 | +0.56 | +3.21 | 0.16 | -0.23 | 0 | 0 |
-| hd | dfrtp_1 | idmult | tt_125 | +2.51 | +0.96 | +6.32 | 0.24 | -0.43 | +1.37 | +0.57 | +3.15 | 0.20 | -0.30 | 0 | 0 |
+| hd | dfrtp_1 | mulu0 | tt_m40 | +3.21 | +1.51 | +7.54 | 0.22 | +0.48 | +1.74 | +0.53 | +3.92 | 0.11 | +0.29 | 0 | 0 |
+| hd | dfrtp_1 | mulu0 | tt_025 | +3.00 | +1.41 | +7.08 | 0.00 | +0.00 | +1.64 | +0.53 | +3.62 | 0.00 | +0.00 | 0 | 0 |
+| hd | dfrtp_1 | mulu0 | tt_100 | +2.83 | +1.18 | +6.55 | 0.22 | -0.53 | +1.45 | +0.69 | +3.29 | 0.20 | -0.33 | 0 | 0 |
+| hd | dfrtp_1 | mulu0 | tt_125 | +2.79 | +1.08 | +6.39 | 0.33 | -0.69 | +1.38 | +0.60 | +3.18 | 0.26 | -0.45 | 0 | 0 |
+| hd | dfrtp_1 | delvto | tt_m40 | +3.65 | +1.64 | +8.85 | 0.82 | +1.93 | +1.64 | +0.58 | +4.33 | 0.42 | +0.93 | 0 | 0 |
+| hd | dfrtp_1 | delvto | tt_025 | +2.83 | +1.09 | +6.91 | 0.00 | +0.00 | +1.29 | +0.46 | +3.39 | 0.00 | +0.00 | 0 | 0 |
+| hd | dfrtp_1 | delvto | tt_100 | +2.21 | +0.39 | +5.34 | 0.70 | -1.58 | +0.88 | +0.35 | +2.58 | 0.45 | -0.91 | 0 | 0 |
+| hd | dfrtp_1 | delvto | tt_125 | +2.05 | +0.17 | +4.93 | 0.92 | -1.99 | +0.75 | +0.25 | +2.35 | 0.59 | -1.18 | 0 | 0 |
+| hd | dfrtp_1 | idmult | tt_m40 | +2.88 | +1.30 | +7.08 | 0.20 | +0.32 | +1.63 | +0.44 | +3.66 | 0.09 | +0.23 | 0 | 0 |
+| hd | dfrtp_1 | idmult | tt_025 | +2.69 | +1.22 | +6.77 | 0.00 | +0.00 | +1.56 | +0.45 | +3.43 | 0.00 | +0.00 | 0 | 0 |
+| hd | dfrtp_1 | idmult | tt_100 | +2.55 | +1.05 | +6.44 | 0.17 | -0.33 | +1.43 | +0.57 | +3.20 | 0.15 | -0.23 | 0 | 0 |
+| hd | dfrtp_1 | idmult | tt_125 | +2.52 | +0.97 | +6.34 | 0.25 | -0.42 | +1.37 | +0.57 | +3.14 | 0.20 | -0.29 | 0 | 0 |
 | hdll | inv_8 | mulu0 | tt_m40 | +0.99 | +0.89 | +2.25 | 0.16 | -0.27 | +0.03 | -0.26 | +0.16 | 0.01 | +1.27 | 0 | 1 |
 | hdll | inv_8 | mulu0 | tt_025 | +1.19 | +1.10 | +2.32 | 0.00 | +0.00 | +0.06 | -1.29 | +0.17 | 0.00 | +0.00 | 1 | 1 |
 | hdll | inv_8 | mulu0 | tt_100 | +1.50 | +1.32 | +2.36 | 0.19 | +0.31 | +0.07 | -3.79 | +0.15 | 0.02 | -2.50 | 1 | 1 |
@@ -136,15 +136,15 @@ Delay derate of each hook against nominal, hooked over nominal less one, on the 
 | hdll | einvp_2 | idmult | tt_025 | +2.31 | +0.94 | +3.67 | 0.00 | +0.00 | +0.00 | -2.08 | +0.26 | 0.00 | +0.00 | 0 | 0 |
 | hdll | einvp_2 | idmult | tt_100 | +2.31 | +0.66 | +3.68 | 0.04 | +0.40 | +0.00 | -5.01 | +0.26 | 0.01 | -2.93 | 0 | 0 |
 | hdll | einvp_2 | idmult | tt_125 | +2.31 | +0.50 | +3.68 | 0.05 | +0.48 | +0.00 | -5.61 | +0.25 | 0.01 | -3.53 | 1 | 1 |
-| hdll | dfrtp_1 | mulu0 | tt_m40 | +2.69 | +1.35 | +6.42 | 0.03 | +0.06 | +1.62 | +0.46 | +3.53 | 0.07 | +0.20 | 0 | 0 |
-| hdll | dfrtp_1 | mulu0 | tt_025 | +2.66 | +1.37 | +6.38 | 0.00 | +0.00 | +1.57 | +0.51 | +3.34 | 0.00 | +0.00 | 0 | 0 |
-| hdll | dfrtp_1 | mulu0 | tt_100 | +2.60 | +1.33 | +6.25 | 0.06 | -0.14 | +1.48 | +0.43 | +3.10 | 0.11 | -0.23 | 0 | 0 |
-| hdll | dfrtp_1 | mulu0 | tt_125 | +2.57 | +1.30 | +6.14 | 0.09 | -0.24 | +1.44 | +0.46 | +3.03 | 0.14 | -0.31 | 0 | 0 |
-| hdll | dfrtp_1 | delvto | tt_m40 | +3.04 | +1.53 | +7.41 | 0.44 | +1.08 | +1.57 | +0.52 | +3.97 | 0.33 | +0.81 | 0 | 0 |
-| hdll | dfrtp_1 | delvto | tt_025 | +2.60 | +1.29 | +6.33 | 0.00 | +0.00 | +1.24 | +0.42 | +3.15 | 0.00 | +0.00 | 0 | 0 |
-| hdll | dfrtp_1 | delvto | tt_100 | +2.20 | +0.95 | +5.35 | 0.40 | -0.98 | +0.91 | +0.30 | +2.43 | 0.38 | -0.72 | 0 | 0 |
-| hdll | dfrtp_1 | delvto | tt_125 | +2.08 | +0.84 | +5.03 | 0.54 | -1.31 | +0.82 | +0.29 | +2.23 | 0.51 | -0.93 | 0 | 0 |
-| hdll | dfrtp_1 | idmult | tt_m40 | +2.69 | +1.33 | +6.54 | 0.07 | +0.18 | +1.61 | +0.44 | +3.47 | 0.06 | +0.20 | 0 | 0 |
-| hdll | dfrtp_1 | idmult | tt_025 | +2.59 | +1.32 | +6.36 | 0.00 | +0.00 | +1.56 | +0.47 | +3.27 | 0.00 | +0.00 | 0 | 0 |
-| hdll | dfrtp_1 | idmult | tt_100 | +2.50 | +1.27 | +6.16 | 0.09 | -0.21 | +1.47 | +0.39 | +3.05 | 0.10 | -0.21 | 0 | 0 |
-| hdll | dfrtp_1 | idmult | tt_125 | +2.47 | +1.24 | +6.06 | 0.12 | -0.29 | +1.43 | +0.42 | +2.99 | 0.13 | -0.28 | 0 | 0 |
+| hdll | dfrtp_1 | mulu0 | tt_m40 | +2.72 | +1.39 | +6.39 | 0.03 | +0.06 | +1.62 | +0.46 | +3.53 | 0.07 | +0.20 | 0 | 0 |
+| hdll | dfrtp_1 | mulu0 | tt_025 | +2.69 | +1.40 | +6.40 | 0.00 | +0.00 | +1.58 | +0.43 | +3.33 | 0.00 | +0.00 | 0 | 0 |
+| hdll | dfrtp_1 | mulu0 | tt_100 | +2.62 | +1.35 | +6.24 | 0.07 | -0.16 | +1.48 | +0.45 | +3.10 | 0.10 | -0.23 | 0 | 0 |
+| hdll | dfrtp_1 | mulu0 | tt_125 | +2.59 | +1.31 | +6.16 | 0.10 | -0.24 | +1.44 | +0.48 | +3.02 | 0.14 | -0.31 | 0 | 0 |
+| hdll | dfrtp_1 | delvto | tt_m40 | +3.08 | +1.57 | +7.41 | 0.45 | +1.05 | +1.56 | +0.52 | +3.97 | 0.33 | +0.81 | 0 | 0 |
+| hdll | dfrtp_1 | delvto | tt_025 | +2.63 | +1.32 | +6.37 | 0.00 | +0.00 | +1.24 | +0.42 | +3.15 | 0.00 | +0.00 | 0 | 0 |
+| hdll | dfrtp_1 | delvto | tt_100 | +2.22 | +0.97 | +5.36 | 0.41 | -1.01 | +0.91 | +0.32 | +2.43 | 0.38 | -0.72 | 0 | 0 |
+| hdll | dfrtp_1 | delvto | tt_125 | +2.10 | +0.85 | +5.05 | 0.55 | -1.31 | +0.82 | +0.29 | +2.22 | 0.51 | -0.93 | 0 | 0 |
+| hdll | dfrtp_1 | idmult | tt_m40 | +2.71 | +1.36 | +6.53 | 0.08 | +0.16 | +1.61 | +0.43 | +3.47 | 0.07 | +0.21 | 0 | 0 |
+| hdll | dfrtp_1 | idmult | tt_025 | +2.62 | +1.34 | +6.38 | 0.00 | +0.00 | +1.56 | +0.39 | +3.26 | 0.00 | +0.00 | 0 | 0 |
+| hdll | dfrtp_1 | idmult | tt_100 | +2.52 | +1.28 | +6.14 | 0.10 | -0.24 | +1.47 | +0.41 | +3.05 | 0.09 | -0.21 | 0 | 0 |
+| hdll | dfrtp_1 | idmult | tt_125 | +2.49 | +1.25 | +6.06 | 0.13 | -0.32 | +1.43 | +0.44 | +2.99 | 0.13 | -0.28 | 0 | 0 |

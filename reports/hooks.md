@@ -1,6 +1,6 @@
 # Delay derate by hook
 
-Delay change of each hook against nominal, hooked over nominal less one, at every table entry of every arc whose nominal delay is 2 ps or more. Nominal and the hook share their index values, so every change is the ratio of two runs at the same point. Written by `mostrain report` from the tables of the build at commit 56650d9; the figures per arc are in build/report/arcs.md.
+Delay change of each hook against nominal, hooked over nominal less one, at every table entry of every arc whose nominal delay is 2 ps or more. Nominal and the hook share their index values, so every change is the ratio of two runs at the same point. Written by `mostrain report` from the tables of the build at commit 33f402d; the figures per arc are in build/report/arcs.md.
 
 | library | cell | hook | corner | rise median % | rise least % | rise greatest % | fall median % | fall least % | fall greatest % | entries |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|
@@ -64,18 +64,18 @@ Delay change of each hook against nominal, hooked over nominal less one, at ever
 | hd | einvp_2 | mulu0 | tt_125 | +3.44 | -2.45 | +4.78 | -0.00 | -122.60 | +0.31 | 915 |
 | hd | einvp_2 | delvto | tt_125 | +3.22 | -6.89 | +7.14 | -0.07 | -229.59 | +0.01 | 915 |
 | hd | einvp_2 | idmult | tt_125 | +2.79 | -1.82 | +4.25 | -0.00 | -90.44 | +0.27 | 915 |
-| hd | dfrtp_1 | mulu0 | tt_m40 | +3.08 | +1.28 | +9.15 | +0.94 | +0.43 | +3.92 | 204 |
-| hd | dfrtp_1 | delvto | tt_m40 | +3.49 | +1.31 | +10.87 | +0.83 | +0.40 | +4.34 | 204 |
-| hd | dfrtp_1 | idmult | tt_m40 | +2.77 | +1.11 | +8.64 | +0.89 | +0.39 | +3.66 | 204 |
-| hd | dfrtp_1 | mulu0 | tt_025 | +2.92 | +1.15 | +8.84 | +0.86 | +0.41 | +3.63 | 214 |
-| hd | dfrtp_1 | delvto | tt_025 | +2.75 | +0.60 | +8.77 | +0.72 | +0.28 | +3.40 | 214 |
-| hd | dfrtp_1 | idmult | tt_025 | +2.62 | +1.01 | +8.58 | +0.82 | +0.37 | +3.44 | 214 |
-| hd | dfrtp_1 | mulu0 | tt_100 | +3.12 | +0.78 | +8.48 | +0.92 | +0.37 | +3.30 | 211 |
-| hd | dfrtp_1 | delvto | tt_100 | +2.30 | -0.37 | +6.92 | +0.62 | +0.18 | +2.58 | 211 |
-| hd | dfrtp_1 | idmult | tt_100 | +2.92 | +0.74 | +8.44 | +0.88 | +0.33 | +3.21 | 211 |
-| hd | dfrtp_1 | mulu0 | tt_125 | +2.75 | +0.61 | +8.46 | +0.90 | +0.37 | +3.19 | 219 |
-| hd | dfrtp_1 | delvto | tt_125 | +1.95 | -0.62 | +6.58 | +0.52 | +0.18 | +2.37 | 219 |
-| hd | dfrtp_1 | idmult | tt_125 | +2.58 | +0.61 | +8.56 | +0.87 | +0.33 | +3.15 | 219 |
+| hd | dfrtp_1 | mulu0 | tt_m40 | +3.13 | +1.32 | +9.13 | +0.94 | +0.43 | +3.92 | 204 |
+| hd | dfrtp_1 | delvto | tt_m40 | +3.54 | +1.36 | +10.90 | +0.83 | +0.39 | +4.33 | 204 |
+| hd | dfrtp_1 | idmult | tt_m40 | +2.79 | +1.14 | +8.69 | +0.89 | +0.38 | +3.66 | 204 |
+| hd | dfrtp_1 | mulu0 | tt_025 | +2.95 | +1.18 | +8.93 | +0.86 | +0.42 | +3.62 | 214 |
+| hd | dfrtp_1 | delvto | tt_025 | +2.78 | +0.63 | +8.83 | +0.72 | +0.27 | +3.39 | 214 |
+| hd | dfrtp_1 | idmult | tt_025 | +2.65 | +1.03 | +8.64 | +0.82 | +0.37 | +3.43 | 214 |
+| hd | dfrtp_1 | mulu0 | tt_100 | +3.14 | +0.79 | +8.51 | +0.92 | +0.38 | +3.29 | 211 |
+| hd | dfrtp_1 | delvto | tt_100 | +2.31 | -0.35 | +6.90 | +0.63 | +0.20 | +2.58 | 211 |
+| hd | dfrtp_1 | idmult | tt_100 | +2.94 | +0.75 | +8.49 | +0.88 | +0.35 | +3.20 | 211 |
+| hd | dfrtp_1 | mulu0 | tt_125 | +2.77 | +0.63 | +8.44 | +0.90 | +0.37 | +3.18 | 219 |
+| hd | dfrtp_1 | delvto | tt_125 | +1.96 | -0.61 | +6.55 | +0.52 | +0.16 | +2.36 | 219 |
+| hd | dfrtp_1 | idmult | tt_125 | +2.60 | +0.62 | +8.55 | +0.87 | +0.34 | +3.14 | 219 |
 | hdll | inv_8 | mulu0 | tt_m40 | +1.29 | +0.87 | +2.39 | +0.02 | -1.33 | +0.14 | 428 |
 | hdll | inv_8 | delvto | tt_m40 | +2.12 | +1.33 | +3.52 | -0.02 | -17.99 | +0.07 | 428 |
 | hdll | inv_8 | idmult | tt_m40 | +1.27 | +0.73 | +2.45 | +0.02 | -1.02 | +0.13 | 428 |
@@ -136,18 +136,18 @@ Delay change of each hook against nominal, hooked over nominal less one, at ever
 | hdll | einvp_2 | mulu0 | tt_125 | +2.46 | -0.23 | +3.77 | -0.00 | -63.94 | +0.24 | 710 |
 | hdll | einvp_2 | delvto | tt_125 | +2.73 | -2.44 | +4.33 | -0.05 | -151.11 | +0.01 | 710 |
 | hdll | einvp_2 | idmult | tt_125 | +2.36 | -0.08 | +3.68 | -0.00 | -55.08 | +0.24 | 710 |
-| hdll | dfrtp_1 | mulu0 | tt_m40 | +2.43 | +1.21 | +7.50 | +0.80 | +0.40 | +3.53 | 173 |
-| hdll | dfrtp_1 | delvto | tt_m40 | +2.77 | +1.35 | +8.65 | +0.67 | +0.40 | +3.97 | 173 |
-| hdll | dfrtp_1 | idmult | tt_m40 | +2.43 | +1.19 | +7.63 | +0.81 | +0.38 | +3.47 | 173 |
-| hdll | dfrtp_1 | mulu0 | tt_025 | +2.43 | +1.23 | +7.47 | +0.81 | +0.42 | +3.34 | 173 |
-| hdll | dfrtp_1 | delvto | tt_025 | +2.37 | +1.07 | +7.49 | +0.58 | +0.32 | +3.15 | 173 |
-| hdll | dfrtp_1 | idmult | tt_025 | +2.37 | +1.18 | +7.47 | +0.80 | +0.40 | +3.27 | 173 |
-| hdll | dfrtp_1 | mulu0 | tt_100 | +2.38 | +1.13 | +7.42 | +0.80 | +0.44 | +3.10 | 182 |
-| hdll | dfrtp_1 | delvto | tt_100 | +1.98 | +0.62 | +6.38 | +0.44 | +0.25 | +2.43 | 182 |
-| hdll | dfrtp_1 | idmult | tt_100 | +2.30 | +1.09 | +7.36 | +0.78 | +0.41 | +3.05 | 182 |
-| hdll | dfrtp_1 | mulu0 | tt_125 | +2.36 | +1.07 | +7.36 | +0.74 | +0.44 | +3.03 | 193 |
-| hdll | dfrtp_1 | delvto | tt_125 | +1.87 | +0.45 | +6.02 | +0.39 | +0.22 | +2.23 | 193 |
-| hdll | dfrtp_1 | idmult | tt_125 | +2.27 | +1.04 | +7.27 | +0.74 | +0.41 | +2.99 | 193 |
+| hdll | dfrtp_1 | mulu0 | tt_m40 | +2.46 | +1.25 | +7.49 | +0.80 | +0.40 | +3.53 | 173 |
+| hdll | dfrtp_1 | delvto | tt_m40 | +2.80 | +1.39 | +8.69 | +0.67 | +0.39 | +3.97 | 173 |
+| hdll | dfrtp_1 | idmult | tt_m40 | +2.45 | +1.22 | +7.65 | +0.82 | +0.38 | +3.47 | 173 |
+| hdll | dfrtp_1 | mulu0 | tt_025 | +2.45 | +1.25 | +7.54 | +0.81 | +0.42 | +3.33 | 173 |
+| hdll | dfrtp_1 | delvto | tt_025 | +2.40 | +1.10 | +7.51 | +0.58 | +0.32 | +3.15 | 173 |
+| hdll | dfrtp_1 | idmult | tt_025 | +2.39 | +1.20 | +7.53 | +0.80 | +0.40 | +3.26 | 173 |
+| hdll | dfrtp_1 | mulu0 | tt_100 | +2.40 | +1.15 | +7.42 | +0.75 | +0.44 | +3.10 | 193 |
+| hdll | dfrtp_1 | delvto | tt_100 | +2.00 | +0.64 | +6.37 | +0.43 | +0.25 | +2.43 | 193 |
+| hdll | dfrtp_1 | idmult | tt_100 | +2.31 | +1.11 | +7.35 | +0.74 | +0.41 | +3.05 | 193 |
+| hdll | dfrtp_1 | mulu0 | tt_125 | +2.37 | +1.08 | +7.36 | +0.74 | +0.44 | +3.02 | 193 |
+| hdll | dfrtp_1 | delvto | tt_125 | +1.89 | +0.47 | +6.05 | +0.39 | +0.22 | +2.22 | 193 |
+| hdll | dfrtp_1 | idmult | tt_125 | +2.28 | +1.05 | +7.28 | +0.74 | +0.41 | +2.99 | 193 |
 
 Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew into the largest load. The slow-input entries take the largest slew and gate nothing.
 
@@ -183,8 +183,8 @@ Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew i
 | hd | mulu0 | einvp_2 | A to Z negative_unate | fall |  |  |  | +0.01 | +0.00 | pass | under 2 ps | -0.01 |
 | hd | mulu0 | einvp_2 | TE to Z positive_unate | rise | 0.9590 | a_27_47# | +0.0 | +4.70 | +4.18 | pass | +0.43 | +4.06 |
 | hd | mulu0 | einvp_2 | TE to Z positive_unate | fall |  |  |  | -0.00 | +0.00 | pass | under 2 ps | +0.01 |
-| hd | mulu0 | dfrtp_1 | CLK to Q non_unate | rise | 0.9023 | a_1283_21# | +3.9 | +8.84 | +9.01 | pass | +1.15 | +7.45 |
-| hd | mulu0 | dfrtp_1 | CLK to Q non_unate | fall |  | a_1283_21# | +12.0 | +1.91 | +1.50 | pass | +2.12 | +1.44 |
+| hd | mulu0 | dfrtp_1 | CLK to Q non_unate | rise | 0.9023 | a_1283_21# | +4.1 | +8.93 | +9.01 | pass | +1.18 | +7.46 |
+| hd | mulu0 | dfrtp_1 | CLK to Q non_unate | fall |  | a_1283_21# | +12.0 | +1.91 | +1.50 | pass | +2.12 | +1.43 |
 | hd | delvto | inv_8 | A to Y negative_unate | rise | 0.9750 |  |  | +2.62 | +2.57 | pass | +4.58 | +1.96 |
 | hd | delvto | inv_8 | A to Y negative_unate | fall |  |  |  | -0.02 | +0.00 | pass | under 2 ps | +0.03 |
 | hd | delvto | xnor2_1 | A to Y negative_unate | rise | 0.9830 |  |  | +1.90 | +1.73 | pass | +2.57 | +1.62 |
@@ -215,8 +215,8 @@ Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew i
 | hd | delvto | einvp_2 | A to Z negative_unate | fall |  |  |  | -0.03 | +0.00 | pass | under 2 ps | -0.05 |
 | hd | delvto | einvp_2 | TE to Z positive_unate | rise | 0.9590 | a_27_47# | -0.2 | +4.59 | +4.16 | pass | -2.30 | +3.56 |
 | hd | delvto | einvp_2 | TE to Z positive_unate | fall |  |  |  | -0.00 | +0.00 | pass | under 2 ps | +0.01 |
-| hd | delvto | dfrtp_1 | CLK to Q non_unate | rise | 0.9023 | a_1283_21# | +2.3 | +8.77 | +8.88 | pass | +0.60 | +7.17 |
-| hd | delvto | dfrtp_1 | CLK to Q non_unate | fall |  | a_1283_21# | +11.7 | +1.70 | +1.47 | pass | +1.74 | +1.14 |
+| hd | delvto | dfrtp_1 | CLK to Q non_unate | rise | 0.9023 | a_1283_21# | +2.5 | +8.83 | +8.88 | pass | +0.63 | +7.18 |
+| hd | delvto | dfrtp_1 | CLK to Q non_unate | fall |  | a_1283_21# | +11.7 | +1.70 | +1.47 | pass | +1.74 | +1.13 |
 | hd | idmult | inv_8 | A to Y negative_unate | rise | 0.9750 |  |  | +2.56 | +2.57 | pass | +1.14 | +1.57 |
 | hd | idmult | inv_8 | A to Y negative_unate | fall |  |  |  | +0.00 | +0.00 | pass | under 2 ps | -0.00 |
 | hd | idmult | xnor2_1 | A to Y negative_unate | rise | 0.9830 |  |  | +1.72 | +1.73 | pass | +0.79 | +1.14 |
@@ -247,8 +247,8 @@ Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew i
 | hd | idmult | einvp_2 | A to Z negative_unate | fall |  |  |  | +0.00 | +0.00 | pass | under 2 ps | -0.00 |
 | hd | idmult | einvp_2 | TE to Z positive_unate | rise | 0.9590 | a_27_47# | +0.0 | +4.10 | +4.18 | pass | +0.38 | +3.55 |
 | hd | idmult | einvp_2 | TE to Z positive_unate | fall |  |  |  | -0.01 | +0.00 | pass | under 2 ps | +0.01 |
-| hd | idmult | dfrtp_1 | CLK to Q non_unate | rise | 0.9023 | a_1283_21# | +3.6 | +8.58 | +8.98 | pass | +1.01 | +7.21 |
-| hd | idmult | dfrtp_1 | CLK to Q non_unate | fall |  | a_1283_21# | +11.4 | +1.82 | +1.42 | pass | +1.96 | +1.34 |
+| hd | idmult | dfrtp_1 | CLK to Q non_unate | rise | 0.9023 | a_1283_21# | +3.7 | +8.64 | +8.98 | pass | +1.03 | +7.20 |
+| hd | idmult | dfrtp_1 | CLK to Q non_unate | fall |  | a_1283_21# | +11.3 | +1.82 | +1.42 | pass | +1.96 | +1.34 |
 | hdll | mulu0 | inv_8 | A to Y negative_unate | rise | 0.9761 |  |  | +2.44 | +2.45 | pass | +1.16 | +1.53 |
 | hdll | mulu0 | inv_8 | A to Y negative_unate | fall |  |  |  | -0.00 | +0.00 | pass | under 2 ps | -0.02 |
 | hdll | mulu0 | xnor2_1 | A to Y negative_unate | rise | 0.9830 |  |  | +1.74 | +1.73 | pass | +0.86 | +1.18 |
@@ -279,8 +279,8 @@ Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew i
 | hdll | mulu0 | einvp_2 | A to Z negative_unate | fall |  |  |  | -0.00 | +0.00 | pass | under 2 ps | +0.01 |
 | hdll | mulu0 | einvp_2 | TE to Z positive_unate | rise | 0.9643 | a_27_47# | +0.0 | +3.55 | +3.60 | pass | +0.87 | +3.06 |
 | hdll | mulu0 | einvp_2 | TE to Z positive_unate | fall |  |  |  | +0.00 | +0.00 | pass | under 2 ps | -0.01 |
-| hdll | mulu0 | dfrtp_1 | CLK to Q non_unate | rise | 0.9073 | a_1323_21# | +3.6 | +7.47 | +8.01 | pass | +1.23 | +6.25 |
-| hdll | mulu0 | dfrtp_1 | CLK to Q non_unate | fall |  | a_1323_21# | +12.4 | +2.14 | +1.72 | pass | +2.15 | +1.63 |
+| hdll | mulu0 | dfrtp_1 | CLK to Q non_unate | rise | 0.9073 | a_1323_21# | +3.7 | +7.54 | +8.01 | pass | +1.25 | +6.28 |
+| hdll | mulu0 | dfrtp_1 | CLK to Q non_unate | fall |  | a_1323_21# | +12.4 | +2.13 | +1.71 | pass | +2.15 | +1.63 |
 | hdll | delvto | inv_8 | A to Y negative_unate | rise | 0.9761 |  |  | +2.43 | +2.45 | pass | +3.42 | +1.73 |
 | hdll | delvto | inv_8 | A to Y negative_unate | fall |  |  |  | -0.02 | +0.00 | pass | under 2 ps | -0.03 |
 | hdll | delvto | xnor2_1 | A to Y negative_unate | rise | 0.9830 |  |  | +1.76 | +1.73 | pass | +1.94 | +1.47 |
@@ -311,8 +311,8 @@ Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew i
 | hdll | delvto | einvp_2 | A to Z negative_unate | fall |  |  |  | -0.04 | +0.00 | pass | under 2 ps | -0.02 |
 | hdll | delvto | einvp_2 | TE to Z positive_unate | rise | 0.9643 | a_27_47# | -0.2 | +3.64 | +3.58 | pass | +0.09 | +3.00 |
 | hdll | delvto | einvp_2 | TE to Z positive_unate | fall |  |  |  | +0.01 | +0.00 | pass | under 2 ps | -0.01 |
-| hdll | delvto | dfrtp_1 | CLK to Q non_unate | rise | 0.9073 | a_1323_21# | +2.3 | +7.49 | +7.89 | pass | +1.07 | +6.18 |
-| hdll | delvto | dfrtp_1 | CLK to Q non_unate | fall |  | a_1323_21# | +12.2 | +1.93 | +1.69 | pass | +2.02 | +1.47 |
+| hdll | delvto | dfrtp_1 | CLK to Q non_unate | rise | 0.9073 | a_1323_21# | +2.4 | +7.51 | +7.88 | pass | +1.10 | +6.19 |
+| hdll | delvto | dfrtp_1 | CLK to Q non_unate | fall |  | a_1323_21# | +12.2 | +1.92 | +1.69 | pass | +2.02 | +1.46 |
 | hdll | idmult | inv_8 | A to Y negative_unate | rise | 0.9761 |  |  | +2.44 | +2.45 | pass | +0.95 | +1.48 |
 | hdll | idmult | inv_8 | A to Y negative_unate | fall |  |  |  | +0.00 | +0.00 | pass | under 2 ps | -0.02 |
 | hdll | idmult | xnor2_1 | A to Y negative_unate | rise | 0.9830 |  |  | +1.72 | +1.73 | pass | +0.74 | +1.14 |
@@ -343,8 +343,8 @@ Derate audit at 25 C (`mostrain audit`). The judged entry is the smallest slew i
 | hdll | idmult | einvp_2 | A to Z negative_unate | fall |  |  |  | -0.00 | +0.00 | pass | under 2 ps | +0.01 |
 | hdll | idmult | einvp_2 | TE to Z positive_unate | rise | 0.9643 | a_27_47# | +0.0 | +3.51 | +3.60 | pass | +0.82 | +3.02 |
 | hdll | idmult | einvp_2 | TE to Z positive_unate | fall |  |  |  | -0.00 | +0.00 | pass | under 2 ps | -0.01 |
-| hdll | idmult | dfrtp_1 | CLK to Q non_unate | rise | 0.9073 | a_1323_21# | +3.6 | +7.47 | +8.01 | pass | +1.18 | +6.24 |
-| hdll | idmult | dfrtp_1 | CLK to Q non_unate | fall |  | a_1323_21# | +12.1 | +2.12 | +1.68 | pass | +2.07 | +1.60 |
+| hdll | idmult | dfrtp_1 | CLK to Q non_unate | rise | 0.9073 | a_1323_21# | +3.7 | +7.53 | +8.01 | pass | +1.20 | +6.27 |
+| hdll | idmult | dfrtp_1 | CLK to Q non_unate | fall |  | a_1323_21# | +12.1 | +2.11 | +1.68 | pass | +2.07 | +1.59 |
 
 Labelled-arc check at 25 C (`mostrain labelled`): the arcs that the labelled asymmetric finger drives alone, re-simulated with hooks built from the labelled distances, against the hooked table.
 
