@@ -215,6 +215,6 @@ Built libraries
      - fix
      - covered by
    * - RE1
-     - dfrtp_1's D-falling setup and hold ran from a DC operating point that takes a floating latch net to its leakage level, up to 16.6 ps optimistic.
-     - Nets off both rails start at their setting voltage.
+     - dfrtp_1's D-falling setup and hold started where the DC operating point puts a floating latch net, its leakage level, and the sample of 56650d9 was 16.6 ps optimistic.
+     - Floating nets start at their setting voltage.
      - ``mostrain constraints`` bisects D falling.
