@@ -13,8 +13,8 @@ from mostrain.errors import Failure
 
 CORNER = "tt_025"
 # The items: each table of the rising data pin at its middle entry, judged by a sweep around the table value, and each of
-# the falling data pin at its middle entry and at the first entry of both axes, judged by a bisection against the arc
-# bound.
+# the falling data pin at its middle entry and at the first entry of both axes, judged by a bisection around the table
+# value against the arc bound.
 MIDDLE, FIRST = "middle", "first"
 ITEMS = ((sequential.SETUP, "rise", MIDDLE), (sequential.HOLD, "rise", MIDDLE), (sequential.SETUP, "fall", MIDDLE),
          (sequential.HOLD, "fall", MIDDLE), (sequential.SETUP, "fall", FIRST), (sequential.HOLD, "fall", FIRST))
@@ -26,7 +26,11 @@ REACH = 5e-12
 SPACING = 0.5e-12
 SETTLED = 2e-9
 # A right table and a right sweep can be apart by the sweep's spacing and the bisection's last interval, no more.
-BOUND = SPACING + (sequential.BRACKET[1] - sequential.BRACKET[0]) / 2 ** sequential.HALVINGS
+INTERVAL = (sequential.BRACKET[1] - sequential.BRACKET[0]) / 2 ** sequential.HALVINGS
+BOUND = SPACING + INTERVAL
+# A bisection runs from REACHES arc bounds at the table value below it to as many above, and halves until its interval is
+# no wider than the characterisation's last one.
+REACHES = 2
 # The runs take a largest time step of their own rather than the bisection's, so that the sweep does not repeat its
 # numerics. Each runs TAIL times the table's longest settled delay past its last edge, and a settled run SETTLED_TAIL.
 TIME_STEP = 1e-12
@@ -235,14 +239,15 @@ class Sweep:
         separations = [table - REACH + at * SPACING for at in range(round(2 * REACH / SPACING) + 1)]
         return self.trials(member, separations, clock_slew, data_slew, settled, tail)
 
-    def bisect(self, member, clock_slew, data_slew, settled, tail):
-        """The runs of a bisection of the separation over the characterisation's bracket, its two ends first and then its
-        halvings, each with its verdict and delay. A bracket whose ends do not fail and pass in that order ends there."""
-        failing, passing = sequential.BRACKET
+    def bisect(self, member, table, bound, clock_slew, data_slew, settled, tail):
+        """The runs of a bisection of the separation from REACHES times bound below the table value to as many above, its
+        two ends first and then its halvings, each with its verdict and delay. A bracket whose ends do not fail and pass
+        in that order ends there."""
+        failing, passing = table - REACHES * bound, table + REACHES * bound
         runs = self.trials(member, [failing, passing], clock_slew, data_slew, settled, tail)
         if runs[0]["passed"] or not runs[1]["passed"]:
             return runs
-        for _ in range(sequential.HALVINGS):
+        for _ in range(math.ceil(math.log2((passing - failing) / INTERVAL))):
             [found] = self.trials(member, [(failing + passing) / 2], clock_slew, data_slew, settled, tail, len(runs))
             runs.append(found)
             if found["passed"]:
@@ -283,10 +288,10 @@ def arc_bound(answer, limits):
 
 def judge(table, members, limits=None):
     """The largest answer of the members against the table, within BOUND for a sweep, or within the arc bound of limits
-    for a bisection, where they are given. A swept member whose runs all pass stands below the sweep and adds nothing. Any
-    other member without an answer leaves the item without one, since a bisection's runs span the whole bracket."""
+    for a bisection, where they are given. A member whose runs all pass stands below them and adds nothing, and any other
+    member without an answer leaves the item without one."""
     for member in members:
-        if member["answer"] is None and (member["reason"] != PASSES or limits is not None):
+        if member["answer"] is None and member["reason"] != PASSES:
             return {"answer": None, "difference": None, "bound": None, "passed": False,
                     "reason": f"{member['reason']} from Q stored {member['stored']}"}
     answers = [member["answer"] for member in members if member["answer"] is not None]
@@ -299,7 +304,7 @@ def judge(table, members, limits=None):
 
 def check(kit, library, cell, hook, corner, build, path=None):
     """The setup and hold of one flip-flop in one written library, the build's own unless path names another, against
-    sweeps around each rising table value and bisections of each falling one, from each stored level of its definition,
+    sweeps around each rising table value and bisections around each falling one, from each stored level of its definition,
     in a session of its own."""
     spec = kit.cell(cell)
     flop = states.register(spec)
@@ -325,8 +330,9 @@ def check(kit, library, cell, hook, corner, build, path=None):
                     members = [swept(member, sweep.run(member, table, clock_slew, data_slew, settled.get(member), tail), settled.get(member))
                                for member in chosen]
                 else:
-                    members = [swept(member, sweep.bisect(member, clock_slew, data_slew, settled.get(member), tail), settled.get(member))
-                               for member in chosen]
+                    bound = arc_bound(table, limits)
+                    members = [swept(member, sweep.bisect(member, table, bound, clock_slew, data_slew, settled.get(member), tail),
+                                     settled.get(member)) for member in chosen]
                 found["items"].append({"timing_type": timing_type, "pin": flop.data, "related_pin": flop.clock, "edge": edge,
                                        "entry": place, "method": "sweep" if edge == SWEPT else "bisection", "related_slew": clock_slew,
                                        "constrained_slew": data_slew, "table": table, "members": members,
@@ -389,8 +395,9 @@ def report(results):
             "pin are read from every written library. The rising data pin's tables are read at their middle entry, and each is "
             f"compared with a sweep of the separation from {REACH * 1e12:g} ps below the table value to {REACH * 1e12:g} ps above "
             f"it, {SPACING * 1e12:g} ps apart. The falling data pin's tables are read at their middle entry and at the first entry "
-            "of both axes, and each is compared with a bisection of the separation from "
-            f"{sequential.BRACKET[0] * 1e9:g} to {sequential.BRACKET[1] * 1e9:g} ns in {sequential.HALVINGS} halvings. Every run "
+            f"of both axes, and each is compared with a bisection of the separation from {REACHES:g} arc bounds at the table "
+            "value below it to as many above, halved until its interval is no wider than the characterisation's last one, "
+            f"{INTERVAL * 1e12:.3f} ps. Every run "
             "sets the stored level with edges and makes its events as the setting ends, in a session of its own. A setup moves "
             f"Q to the level that D takes. It passes where Q crosses its output threshold within {1 + sequential.PUSH_OUT:g} "
             f"times the settled delay, that of a run whose data pin leads by {SETTLED * 1e9:g} ns, and ends within "
@@ -400,9 +407,8 @@ def report(results):
             f"delay of a run whose data pin follows by {SETTLED * 1e9:g} ns. Q's times run from the clock's crossing of its "
             "input threshold.", "",
             "Each row is one stored level of an item. Its answer is its smallest passing separation above its largest failing "
-            "one, and its difference is the table value less that answer. The item's answer is the largest of its rows'. A "
-            "swept stored level whose runs all pass lies below the sweep and adds nothing, and a bisected one fails the item. "
-            "A swept table value must lie within "
+            "one, and its difference is the table value less that answer. The item's answer is the largest of its rows', and a "
+            "stored level whose runs all pass lies below them and adds nothing. A swept table value must lie within "
             f"{BOUND * 1e12:.3f} ps of the item's answer, the sweep's spacing and the bisection's last interval. A bisected one "
             "must lie within the arc bound of the item's answer. The verdict is the item's. Every run is in "
             "build/constraints/LIB/HOOK.json.", "",

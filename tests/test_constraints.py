@@ -163,9 +163,11 @@ def bisected(timing_type, place=MIDDLE, model=None):
     chosen = MEMBERS[(timing_type, "fall")]
     settled = {member: running.settled(member, slew, slew) for member in chosen if member.reaches}
     tail = constraints.TAIL * max(settled.values())
-    members = [constraints.swept(member, running.bisect(member, slew, slew, settled.get(member), tail), settled.get(member))
+    table = FALL_TABLE[(timing_type, place)]
+    bound = constraints.arc_bound(table, LIMITS)
+    members = [constraints.swept(member, running.bisect(member, table, bound, slew, slew, settled.get(member), tail), settled.get(member))
                for member in chosen]
-    return members, constraints.judge(FALL_TABLE[(timing_type, place)], members, LIMITS)
+    return members, constraints.judge(table, members, LIMITS)
 
 
 def read(path=LIBRARY):
@@ -393,7 +395,8 @@ def truth(model, member, slew):
 @pytest.mark.parametrize("member", [FALL_SETUP, FALL_KEEPING, FALL_REACHING])
 @pytest.mark.parametrize("place", [MIDDLE, FIRST])
 def test_a_bisection_runs_its_ends_together_and_then_its_halvings_one_at_a_time(member, place):
-    model, sent = Flop(), []
+    # the kept level 1 ps below the hold, inside the bracket
+    model, sent = Flop(fall_kept=falling(HOLD, -1e-12)), []
 
     def send(text):
         sent.append(re.findall(r"meas tran (\w+)_clock", text))
@@ -402,9 +405,12 @@ def test_a_bisection_runs_its_ends_together_and_then_its_halvings_one_at_a_time(
     running, slew = sweep(send), SLEWS[place]
     settled = running.settled(member, slew, slew) if member.reaches else None
     sent.clear()
-    found = running.bisect(member, slew, slew, settled, 1e-9)
-    assert sent == [[f"{member.prefix}_0", f"{member.prefix}_1"]] + [[f"{member.prefix}_{at}"] for at in range(2, 2 + sequential.HALVINGS)]
-    assert [run["separation"] for run in found[:2]] == list(sequential.BRACKET)
+    table = FALL_TABLE[(member.timing_type, place)]
+    bound = constraints.arc_bound(table, LIMITS)
+    found = running.bisect(member, table, bound, slew, slew, settled, 1e-9)
+    halvings = math.ceil(math.log2(4 * bound / INTERVAL))
+    assert sent == [[f"{member.prefix}_0", f"{member.prefix}_1"]] + [[f"{member.prefix}_{at}"] for at in range(2, 2 + halvings)]
+    assert [run["separation"] for run in found[:2]] == [pytest.approx(table - 2 * bound, abs=1e-18), pytest.approx(table + 2 * bound, abs=1e-18)]
 
     # the passing end of the last interval
     answer, reason = constraints.answer(found)
@@ -414,21 +420,40 @@ def test_a_bisection_runs_its_ends_together_and_then_its_halvings_one_at_a_time(
     assert ordered == [False] * ordered.count(False) + [True] * ordered.count(True)
 
 
+# The bracket is twice the arc bound at the table value on either side, 5 % of it from 40 ps on and 2 ps below, halved
+# until it is no wider than the characterisation's last interval.
+@pytest.mark.parametrize("table, bound, halvings", [(100e-12, 5e-12, 7), (-100e-12, 5e-12, 7), (30e-12, 2e-12, 6), (-30e-12, 2e-12, 6)])
+def test_a_bisection_runs_from_twice_the_arc_bound_below_the_table_to_twice_above(table, bound, halvings):
+    slew = SLEWS[MIDDLE]
+    found = sweep(Flop(fall_setup={slew: table + 0.3e-12})).bisect(FALL_SETUP, table, constraints.arc_bound(table, LIMITS), slew, slew,
+                                                                    FALL, 1e-9)
+    assert [run["separation"] for run in found[:2]] == [pytest.approx(table - 2 * bound, abs=1e-18), pytest.approx(table + 2 * bound, abs=1e-18)]
+    assert len(found) == 2 + halvings
+    assert table + 0.3e-12 <= constraints.answer(found)[0] <= table + 0.3e-12 + INTERVAL
+
+
 @pytest.mark.parametrize("setup, reason", [(-2.5e-9, "every run passes"), (2.5e-9, "every run fails")])
 def test_a_bracket_that_does_not_fail_below_and_pass_above_stops_at_its_ends(setup, reason):
-    slew = SLEWS[MIDDLE]
-    found = sweep(Flop(fall_setup={slew: setup})).bisect(FALL_SETUP, slew, slew, FALL, 1e-9)
-    assert [run["separation"] for run in found] == list(sequential.BRACKET)
+    slew, table = SLEWS[MIDDLE], FALL_TABLE[(SETUP, MIDDLE)]
+    bound = constraints.arc_bound(table, LIMITS)
+    found = sweep(Flop(fall_setup={slew: setup})).bisect(FALL_SETUP, table, bound, slew, slew, FALL, 1e-9)
+    assert [run["separation"] for run in found] == [pytest.approx(table - 2 * bound, abs=1e-18), pytest.approx(table + 2 * bound, abs=1e-18)]
     assert constraints.answer(found) == (None, reason)
 
 
-@pytest.mark.parametrize("setup, kept, reason", [(2.5e-9, -2.5e-9, "every run passes"), (None, 2.5e-9, "every run fails")])
-def test_a_bisected_stored_level_without_an_answer_fails_the_item_even_where_every_run_passes(setup, kept, reason):
-    # a kept level that passes across the whole bracket would add nothing to a sweep, but a bisection spans the bracket
+@pytest.mark.parametrize("kept", [-2.5e-9, FALL_TABLE[(HOLD, MIDDLE)] - 8e-12])
+def test_a_bisected_stored_level_whose_runs_all_pass_adds_nothing(kept):
     slew = SLEWS[MIDDLE]
-    members, found = bisected(HOLD, MIDDLE, Flop(fall_setup={slew: setup} if setup else None, fall_kept={slew: kept}))
-    assert members[0]["reason"] == reason and members[1]["answer"] is not None
-    assert found == {"answer": None, "difference": None, "bound": None, "passed": False, "reason": f"{reason} from Q stored 1"}
+    members, found = bisected(HOLD, MIDDLE, Flop(fall_kept={slew: kept}))
+    assert members[0]["reason"] == "every run passes" and members[1]["answer"] is not None
+    assert found["answer"] == members[1]["answer"] and found["passed"]
+
+
+def test_a_bisected_stored_level_whose_runs_all_fail_fails_the_item():
+    slew = SLEWS[MIDDLE]
+    members, found = bisected(HOLD, MIDDLE, Flop(fall_kept={slew: FALL_TABLE[(HOLD, MIDDLE)] + 8e-12}))
+    assert members[0]["reason"] == "every run fails"
+    assert found == {"answer": None, "difference": None, "bound": None, "passed": False, "reason": "every run fails from Q stored 1"}
 
 
 @pytest.mark.parametrize("kept, rises", [(-0.1e-12, -1.5e-12), (-1.5e-12, -0.1e-12)])
@@ -566,7 +591,7 @@ def test_a_missing_or_infinite_figure_fails(name, key, value):
         swept(HOLD if name[0] == "h" else SETUP, TABLE[HOLD if name[0] == "h" else SETUP], Flop(change=changed(name, key, value)))
 
 
-@pytest.mark.parametrize("name", ["sf1_settled", "sf1_3", "hf1_0", "hf0_settled", "hf0_15"])
+@pytest.mark.parametrize("name", ["sf1_settled", "sf1_3", "hf1_0", "hf0_settled", "hf0_5"])
 @pytest.mark.parametrize("key", ["final", "high", "low", "before", "clock", "data"])
 @pytest.mark.parametrize("value", [None, math.nan, math.inf])
 def test_a_missing_or_infinite_figure_of_a_falling_run_fails(name, key, value):
@@ -667,16 +692,16 @@ def test_a_right_library_passes_every_item(tmp_path, fake_session):
         "constraints hd nominal tt_025 dfrtp_1 hold_rising D rise at the middle entry: pass, table -47.61 ps, sweep -52.61 to -42.61 ps at slews "
         "122.5 ps (CLK) and 122.5 ps (D), where every run passes from Q stored 0 and the runs first pass at -47.61 ps from "
         "Q stored 1; +0.000 ps against 0.744 ps",
-        "constraints hd nominal tt_025 dfrtp_1 setup_rising D fall at the middle entry: pass, table 147 ps, bisection -2000 to 2000 ps at slews "
-        "122.5 ps (CLK) and 122.5 ps (D), where the runs first pass at 147 ps from Q stored 1; +0.000 ps against 7.349 ps",
-        "constraints hd nominal tt_025 dfrtp_1 hold_rising D fall at the middle entry: pass, table -47.85 ps, bisection -2000 to 2000 ps at slews "
-        "122.5 ps (CLK) and 122.5 ps (D), where the runs first pass at -55.66 ps from Q stored 1 and the runs first pass at "
-        "-47.85 ps from Q stored 0; +0.000 ps against 2.393 ps",
-        "constraints hd nominal tt_025 dfrtp_1 setup_rising D fall at the first entry: pass, table 112.8 ps, bisection -2000 to 2000 ps at slews "
-        "10 ps (CLK) and 10 ps (D), where the runs first pass at 112.8 ps from Q stored 1; +0.000 ps against 5.640 ps",
-        "constraints hd nominal tt_025 dfrtp_1 hold_rising D fall at the first entry: pass, table -32.71 ps, bisection -2000 to 2000 ps at slews "
-        "10 ps (CLK) and 10 ps (D), where the runs first pass at -40.53 ps from Q stored 1 and the runs first pass at "
-        "-32.71 ps from Q stored 0; +0.000 ps against 2.000 ps"]
+        "constraints hd nominal tt_025 dfrtp_1 setup_rising D fall at the middle entry: pass, table 147 ps, bisection 132.3 to 161.7 ps at "
+        "slews 122.5 ps (CLK) and 122.5 ps (D), where the runs first pass at 147 ps from Q stored 1; +0.000 ps against 7.349 ps",
+        "constraints hd nominal tt_025 dfrtp_1 hold_rising D fall at the middle entry: pass, table -47.85 ps, bisection -52.64 to -43.07 ps at "
+        "slews 122.5 ps (CLK) and 122.5 ps (D), where every run passes from Q stored 1 and the runs first pass at -47.85 ps from Q stored 0; "
+        "+0.000 ps against 2.393 ps",
+        "constraints hd nominal tt_025 dfrtp_1 setup_rising D fall at the first entry: pass, table 112.8 ps, bisection 101.5 to 124.1 ps at "
+        "slews 10 ps (CLK) and 10 ps (D), where the runs first pass at 112.8 ps from Q stored 1; +0.000 ps against 5.640 ps",
+        "constraints hd nominal tt_025 dfrtp_1 hold_rising D fall at the first entry: pass, table -32.71 ps, bisection -36.71 to -28.71 ps at "
+        "slews 10 ps (CLK) and 10 ps (D), where every run passes from Q stored 1 and the runs first pass at -32.71 ps from Q stored 0; "
+        "+0.000 ps against 2.000 ps"]
 
 
 def test_a_stored_level_without_an_answer_is_named_in_the_line(tmp_path, fake_session):
