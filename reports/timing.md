@@ -24,8 +24,9 @@
 | main job of commit 27b19d4, paths | `make paths` on six cores on the build of the main job above, while the CI run below held the other two | 135 s |
 | CI run of commit 27b19d4 on two cores | as the first, with the path step in the build, while the main job's paths held the other six cores for about two of its minutes | 1745 s, about 29 minutes, green |
 | main job of commit 3ce5452, paths | `make paths` on six cores, with the SDF of the 48 hooked mappings read back as well, on an otherwise idle machine | 137 s, which wrote `reports/paths.md` |
-| main job of commit 33f402d | the steps up to `hook`, then `mostrain -j 7 characterise` of the five cells other than dfrtp_1 while a run of one dfrtp_1 job and of the constraint check held one or two cores, on the working tree of b32353a with this commit's change to the stored states, which those cells do not use; then `mostrain -j 8 characterise --cell dfrtp_1` at 33f402d while the CI run below held two cores, the steps from `liberty` to `report` and `make signoff`, and beside the sign-off `mostrain -j 4 constraints` at every hook and corner of both libraries | 1998 s for the 40 jobs of the five cells and 2438 s for the eight jobs of dfrtp_1, 568 to 659 s a job on four cores; the steps took 701 s, of which the paths 402 s and the constraint check 254 s, and the eight full configurations ended in SIGNOFF PASS; the constraint check of 32 libraries took 2593 s and wrote `reports/constraints.md` |
+| main job of commit 33f402d | the steps up to `hook`, then `mostrain -j 7 characterise` of the five cells other than dfrtp_1 while a run of one dfrtp_1 job and of the constraint check held one or two cores, on the working tree of b32353a with this commit's change to the stored states, which those cells do not use; then `mostrain -j 8 characterise --cell dfrtp_1` at 33f402d while the CI run below held two cores, the steps from `liberty` to `report` and `make signoff`, and then `mostrain -j 6 constraints` at every hook and corner of both libraries at commit 770556c | 1998 s for the 40 jobs of the five cells and 2438 s for the eight jobs of dfrtp_1, 568 to 659 s a job on four cores; the steps took 701 s, of which the paths 402 s and the constraint check 254 s, and the eight full configurations ended in SIGNOFF PASS; the constraint check of 32 libraries took 1218 s on six cores, while the CI run of d5b01b5 held the other two, and wrote `reports/constraints.md` |
 | CI run of commit 33f402d on two cores | as the first, while the main job above held all eight cores | 3984 s, about 66 minutes, green: install 60 s, build 3000 s (characterisation 2207 s, constraint check 262 s, paths 467 s), 1650 tests and one listed miss in 382 s beside a sign-off of 924 s, of which the four faults of `ci_hd` took 757 s; the main job's load made it run past the hour |
+| CI run of commit d5b01b5 on two cores | as the first, with the falling items of the constraint check bisected over the whole bracket, on an otherwise idle machine until the constraint check of 770556c took the other six cores for its last 15 minutes | 3701 s, about 62 minutes, green: install 55 s, build 2713 s (characterisation 1949 s, constraint check 229 s, paths 480 s), 1650 tests and one listed miss in 430 s beside a sign-off of 932 s, of which the four faults of `ci_hd` took 736 s |
 
 | stage | CI of f5a60f4, two cores | CI of f5a60f4, eight cores | CI of e99e0af, two cores | CI of 06e2f34, two cores | CI of e4edc5a, two cores | CI of e4a156a, two cores | CI of 27b19d4, two cores |
 |---|---:|---:|---:|---:|---:|---:|---:|
