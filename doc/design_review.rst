@@ -197,11 +197,11 @@ A probe of the path level on the CI build of commit 9a997b8 mapped a small regis
    * - RD4
      - The worst six-cell path was a disable, on which ``write_path_spice`` crashes, and the plan let such a path stand on the pending list.
      - Disable edges are excluded from data paths with the reason written in the constraints, enable paths are decked by the project's own deck, and no timed path stands on the pending list.
-     - The disable now holds tens to hundreds of picoseconds (RD3). ``designs/six.sdc`` leaves the disable edges out with ``set_false_path -fall_through`` on TE and gives the reason beside it. A path through a three-state enable is decked from OpenSTA's stage list, and ``tests/test_paths_flow.py`` runs such a path on a bus into inv_8. Its stages alone pass, and its whole path, 11.6 % faster in ngspice than OpenSTA's 327.8 ps because of RD5, is a listed miss of that test. No enable path is among the worst of either design. ``mostrain pending`` fails a row that names a timed path.
+     - The disable now holds tens to hundreds of picoseconds (RD3). ``designs/six.sdc`` leaves the disable edges out with ``set_false_path -fall_through`` on TE and gives the reason beside it. A path through a three-state enable is decked from OpenSTA's stage list, and ``tests/test_paths_flow.py`` runs such a path on a bus into inv_8, whose stages alone and whole path pass. No enable path is among the worst of any design. ``mostrain pending`` fails a row that names a timed path.
    * - RD5
      - OpenSTA adds a three-state driver's own Z capacitance to its net, so a stage reads slow against the table at the load outside the driver, and a deck that adds every pin that OpenSTA counts holds Z twice.
-     - The tables stay indexed by the load outside the cell, as ``signoff`` simulates them. The Liberty header states that OpenSTA adds Z's capacitance on top, with the figures of a bus. The deck adds no driver pin twice, and the three-state stage runs at both loads.
-     - ``tcl/bus_load.tcl`` at commit 23a8a75 on the main job's hd nominal library at tt_025 counted 27.69 fF on a bus of two einvp_2 into inv_8 where 23.42 fF lie outside the driver, and ``report_dcalc`` gave A rising to Z falling 121.9 ps against 110.4 ps at the outside load, 10.4 % slow (``reports/bus_load.md``). The header of every library that holds einvp_2 gives these figures, and ``tests/test_liberty.py`` checks that it does. The path deck adds the other pins of a net and never the driving pin again, and ``tests/test_paths_flow.py`` checks a bus path's deck. In the main job of commit 27b19d4 the three-state stage alone at OpenSTA's load gave 156.8 ps against 156.8 ps from ``report_dcalc`` at hd tt_025, and 117.6 ps at that load less its own Z. In the path, where its input is inv_8's real edge, it gave 96.6 ps, and the bus path through it was the worst of every six-cell library, 5.9 to 7.1 % faster in ngspice than in OpenSTA (``reports/paths.md``, from the same step at commit 3ce5452, which gave the same figures).
+     - Z's delay, transition and energy tables are indexed by the whole load on the net, Z's own capacitance included, as OpenSTA counts it (RE2). The deck adds no driver pin twice, and the three-state stage alone runs at the load outside the cell.
+     - ``tcl/bus_load.tcl`` on the main job's hd nominal library at tt_025 counts 27.69 fF on a bus of two einvp_2 into inv_8, where 23.42 fF lie outside the driver, and ``report_dcalc`` gives A rising to Z falling 110.4 ps, the entry run at the load outside the driver (``reports/bus_load.md``). The header of every library that holds einvp_2 gives these figures, and ``tests/test_liberty.py`` checks that it does and that each index value is the load outside the cell plus Z's capacitance of its edge. The path deck adds the other pins of a net and never the driving pin again, and ``tests/test_paths_flow.py`` checks a bus path's deck. The bus design's path through one einvp_2 is gated in every nominal library that holds it (``doc/paths.rst``, ``reports/paths.md``).
 
 Built libraries
 ---------------
@@ -218,3 +218,7 @@ Built libraries
      - dfrtp_1's D-falling setup and hold started where the DC operating point puts a floating latch net, its leakage level, and the sample of 56650d9 was 16.6 ps optimistic.
      - Floating nets start at their setting voltage.
      - ``mostrain constraints`` bisects D falling.
+   * - RE2
+     - Z's tables stood on the load outside einvp_2 while OpenSTA adds Z's own capacitance, so the bus design's path missed ngspice by -19.9 % at hd tt_025.
+     - Index values include Z's capacitance.
+     - The bus design's gated path.

@@ -119,7 +119,7 @@ The disable times the driver turning off. A figure read from Z's voltage against
 
 The enable needs a pull that can bring Z to the rail in a few nanoseconds. The enable delay depends on how long Z stood at the opposite rail before the edge, because the node between a data device and an enable device creeps after Z through the data device in subthreshold. For hd einvp_2 falling at tt_100 (slew 685.6 ps, load 4.932 fF) the delay is 71.20 ps after 5 ns of hold, 73.03 ps after 50 ns, 74.40 ps after 500 ns and 76.21 ps from the operating point with Z held at its rail, and for hdll einvp_2 falling at tt_125 (slew 507.4 ps, load 1.391 fF) 43.01, 44.99, 46.40 and 47.48 ps. ``signoff`` pulls Z to the rail for a few nanoseconds from an operating point where it floats and lets it go before the edge. It gave 71.49 and 43.44 ps at these points, where a first build held Z at its rail from the operating point on and missed it by 6.5 and 7.8 %. The 5 ns hold stands for a bus handed over within a few cycles. Both figures come from runs on the working tree of commit f48e48b. An enable run's largest time step is a fiftieth of the whole run, the hold included. Against runs with a step of a five-thousandth, that gave delays within 0.33 % and transitions within 0.23 % at eight points of hd einvp_2 at tt_100 on the same working tree.
 
-Z's tables are indexed by the load outside the cell, as ``signoff`` simulates them. OpenSTA adds Z's own capacitance with the driver off to the net on top, so a three-state driver's stage reads slow in OpenSTA by the table's slope times that capacitance. The kit's index values start at 0.5 fF plus Z's capacitance, so its tables follow OpenSTA. ``reports/bus_load.md`` gives the figures of a bus of two einvp_2 into inv_8, and the header of every library that holds einvp_2 repeats them.
+Z's delay, transition and energy tables are indexed by the whole load on its net, Z's own capacitance with the driver off included, because OpenSTA counts that pin on the net as it counts every other. Each index value is the load outside the cell at which the entry was run plus Z's capacitance of that edge, and ``max_capacitance`` is the heaviest load outside the cell plus the smaller of the two. The kit's index values start at 0.5 fF plus Z's capacitance in the same way. The disable's tables, which do not depend on the load, keep the load outside the cell. ``signoff`` runs each index value as the load outside the cell, so it judges Z's other tables one capacitance too heavy. Those items stand on the pending list with a reason that starts with 'tool:', and the path step's three-state stage alone, run at OpenSTA's load less Z's capacitance, stands in for them (``doc/paths.rst``). ``reports/bus_load.md`` gives the figures of a bus of two einvp_2 into inv_8, and the header of every library that holds einvp_2 repeats them.
 
 Z's capacitance with the driver off is the charge through the pull resistor, set to 1 Ω, from a ramp of its source over the whole swing, at the middle slew of Z's first index values and with no load, divided by the supply. The largest over the input states that turn the driver off is kept for each edge, and ``capacitance`` is their mean. It holds the inner nodes that follow Z through conducting devices, which is why it is about twice the kit's figure. The disable check below compares it with a second simulation.
 

@@ -1,7 +1,7 @@
 Paths
 =====
 
-The path level times two small designs twice, by OpenSTA on the written Liberty and by ngspice on the netlists that the libraries were characterised from. ``mostrain paths`` maps both designs onto every written library that holds their cells, and times the worst paths of each nominal library. It is the last timing step of ``mostrain run`` and runs alone as ``make paths``. Everything it writes lies under ``build/paths/HOOK/CORNER/LIB/DESIGN/``, and its summary is ``build/paths/paths.json`` with the report ``build/report/paths.md``.
+The path level times three small designs twice, by OpenSTA on the written Liberty and by ngspice on the netlists that the libraries were characterised from. ``mostrain paths`` maps every design onto every written library that holds its cells, and times the worst paths of each nominal library. It is the last timing step of ``mostrain run`` and runs alone as ``make paths``. Everything it writes lies under ``build/paths/HOOK/CORNER/LIB/DESIGN/``, and its summary is ``build/paths/paths.json`` with the report ``build/report/paths.md``.
 
 Designs
 -------
@@ -17,9 +17,12 @@ six      a registered datapath of 21 dfrtp_1 with their reset from a port: a    
          einvp_2 instantiated by name that hand over an internal bus under
          registered enables
 pair     a chain of xnor2_1 and inv_8 between ports                               virtual   techmap
+bus      two einvp_2 instantiated by name that hand a net over to inv_8 between   virtual   techmap
+         ports, the first enabled and the second disabled by case analysis, so
+         that the three-state stage sets the path's delay
 ======== ======================================================================= ========= ========
 
-No instance of either design has two pins on one net, since a cell that switches two inputs at once is not what NLDM describes, and no function needs a constant or a bare AND or OR. Every combinational net carries ``keep``. The constraints set the clock's transition equal to its port's input transition, a transition on every input, an input and output delay of zero and 5 fF on every output. They leave einvp_2's disable edges out of every data path (``set_false_path -fall_through`` on TE), since a disable ends in high impedance, which no ngspice crossing times, and ``mostrain disable`` judges those tables.
+No instance of any design has two pins on one net, since a cell that switches two inputs at once is not what NLDM describes, and no function needs a constant or a bare AND or OR. Every combinational net carries ``keep``. The constraints set the clock's transition equal to its port's input transition, a transition on every input, an input and output delay of zero and 5 fF on every output. They leave einvp_2's disable edges out of every data path (``set_false_path -fall_through`` on TE), since a disable ends in high impedance, which no ngspice crossing times, and ``mostrain disable`` judges those tables. The bus design holds its enables at constants by ``set_case_analysis`` instead.
 
 Mapping
 -------
@@ -27,7 +30,7 @@ Mapping
 ``tcl/map.tcl`` runs Yosys's ``synth -noabc`` and ``dfflibmap -liberty`` on the written library, and then maps the combinational logic in one of two ways.
 
 * ABC (the six-cell design) takes a gate library made from the written library's ``function`` and ``area`` attributes, and the script ``tcl/map.abc``. ABC's mapper stops unless its library holds both constants, a buffer and a two-input AND, which none of the six functions gives on distinct nets, so the gate library also declares these as coverage gates with an area of 100000 (design review RD1). ABC's default script and ``map -a`` placed coverage gates or restructured the kept functions. ``&nf`` maps each kept function onto its one cell.
-* ``techmap`` (the pair design) replaces each of Yosys's own gates by the library's cell of the same function, matched by truth table. ABC cancelled the two inverters of the pair's chain through the xnor2_1 between them and left one inv_8 driving nothing.
+* ``techmap`` (the pair and the bus designs) replaces each of Yosys's own gates by the library's cell of the same function, matched by truth table. ABC cancelled the two inverters of the pair's chain through the xnor2_1 between them and left one inv_8 driving nothing.
 
 einvp_2 is instantiated by name in the RTL and renamed to the library's cell after mapping, since Yosys drops the enable of a behavioural three-state driver (design review DR4). The step fails when Yosys stops or warns, when a generic cell, a constant, an ``assign``, a buffer or a coverage gate remains, when a cell of the design is missing or is not in the library, when an instance has two pins on one net, or when an output drives nothing. The one warning allowed is Yosys's "multiple conflicting drivers" on a net that three-state outputs alone drive.
 
@@ -65,7 +68,7 @@ The step writes its own deck for each path from OpenSTA's report and nets, and c
 
 The largest time step of 2 ps is small against every stage. The deck of the worst hd path at tt_025, run once more at commit 27b19d4 with a largest step of 1 ps and of 0.5 ps, moved the path and every stage alone and in the path by 0.04 ps at most, and took 11, 19 and 29 s.
 
-The deck also holds each stage alone: the same instance driven by the library's ramp at the input slew of ``report_dcalc``, into a capacitor of its load, with the side inputs at the kept levels. A three-state driver's stage is run a second time at that load less its own Z capacitance, since OpenSTA counts the driver's own pin on its net.
+The deck also holds each stage alone: the same instance driven by the library's ramp at the input slew of ``report_dcalc``, into a capacitor of its load, with the side inputs at the kept levels. A three-state driver's tables are indexed by the whole load on its net, its own capacitance with the driver off included, as OpenSTA counts it (``doc/method.rst``, Three-state outputs), so its stage alone runs at OpenSTA's load less that capacitance, the load outside the cell. This run stands in for ``signoff``'s own runs of those tables, which take each index value as the load outside the cell.
 
 ========================= =========== ==============================================================================
 parameter                 value       use
@@ -95,7 +98,6 @@ figure                  against                                                 
 whole path in ngspice   OpenSTA's arrival less the start's                      10 %
 each stage alone        ``report_dcalc`` of the stage's arc                     5 % or 2 ps
 each stage in the path  ``report_dcalc``                                        reported
-three-state stage alone ``report_dcalc``, at OpenSTA's load less own Z          reported
 kit's library           the written library's arrival                           reported
 ======================= ======================================================= ===========================
 

@@ -24,9 +24,9 @@ CLEAR_CLOCK_HIGH = ("The clear table keeps a side state with CLK low. With CLK h
                     "to 11.7 %, 2.3 times the arc bound (hd tt_025, slew 1.5 ns, 31.8 fF), in both libraries at the four corners "
                     "(python -m mostrain.clear_study, reports/clear_clock_high.md).")
 # what OpenSTA counts on a three-state bus, from the run of tcl/bus_load.tcl that reports/bus_load.md names
-BUS_LOAD = ("On a bus of two einvp_2 into inv_8 in hd at tt_025 it counts 27.69 fF for Z falling where 23.42 fF lie outside the "
-            "driver, so A rising to Z falling reads 121.9 ps against 110.4 ps, 10.4 % slow, at a 0.1 ns input transition "
-            "(tcl/bus_load.tcl, reports/bus_load.md).")
+BUS_LOAD = ("On a bus of two einvp_2 into inv_8 in hd at tt_025 OpenSTA counts 27.69 fF for Z falling, of which 23.42 fF lie "
+            "outside the driver, and A rising to Z falling reads 110.4 ps, the entry run at the load outside the driver, at a "
+            "0.1 ns input transition (tcl/bus_load.tcl, reports/bus_load.md).")
 
 
 def library_name(library, hook, corner):
@@ -135,10 +135,14 @@ class Writer:
             lines.append("        }")
         for pin, function in cell.outputs.items():
             axes = tables["outputs"][pin]
+            # A three-state output's tables are indexed by the whole load on its net, its own capacitance with the
+            # driver off included, since OpenSTA counts that pin on the net as it counts the others.
+            own = tables["off_capacitance"][pin] if pin in cell.three_state else {edge: 0.0 for edge in EDGES}
             # a stored state is named bare, as the kit names it
             shown = function if flop and pin == flop.output else f"({function})"
+            heaviest = axes["max_capacitance"] + min(own.values())
             lines += [f'        pin ("{pin}") {{', '            direction : "output";', f'            function : "{shown}";',
-                      f"            max_capacitance : {number(axes['max_capacitance'] / self.conventions.capacitance)};",
+                      f"            max_capacitance : {number(heaviest / self.conventions.capacitance)};",
                       '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
             if pin in cell.three_state:
                 farads = {edge: tables["off_capacitance"][pin][edge] / self.conventions.capacitance for edge in ("rise", "fall")}
@@ -152,7 +156,9 @@ class Writer:
                           f'                timing_sense : "{arc["timing_sense"]}";', f'                timing_type : "{arc["timing_type"]}";']
                 for edge in edges(arc["index"], where):
                     index = arc["index"][edge]
-                    axes = (index["slews"], index["loads"])
+                    # a disable lets the output go, and its tables do not depend on the load
+                    shift = 0.0 if arc["timing_type"] == DISABLE else own[edge]
+                    axes = (index["slews"], [load + shift for load in index["loads"]])
                     lines += self.table(f"cell_{edge}", "delay", axes, arc[f"cell_{edge}"], self.conventions.time, " " * 16, where)
                     if arc["timing_type"] == DISABLE:
                         # an output let go has no transition, which the kit writes as a scalar zero
@@ -166,8 +172,8 @@ class Writer:
                 lines += ["            internal_power () {", f'                related_pin : "{entry["related_pin"]}";']
                 for edge in edges(entry["index"], where):
                     index = entry["index"][edge]
-                    lines += self.table(f"{edge}_power", "energy", (index["slews"], index["loads"]), entry[f"{edge}_power"], energy,
-                                        " " * 16, where)
+                    loads = [load + own[edge] for load in index["loads"]]
+                    lines += self.table(f"{edge}_power", "energy", (index["slews"], loads), entry[f"{edge}_power"], energy, " " * 16, where)
                 lines.append("            }")
             lines.append("        }")
         return lines + ["    }"]
@@ -259,9 +265,11 @@ def three_state_comment(pulls):
             f"{gap:g} ps before the enable pin's ramp starts. three_state_disable holds the output at its output threshold through "
             f"{pulls['stiff_ohms'] * 1e3:g} mohm and runs from the enable pin at its input threshold to the last time the driver's current "
             f"into the output falls to {pulls['share'] * 100:g} % of its value before the edge, so its tables do not depend on the load. "
-            "Its cell_rise lets go of a low output and its cell_fall of a high one. The output's tables are indexed by the load "
-            "outside the cell. OpenSTA adds the output's own capacitance to its net on top. "
-            f"{BUS_LOAD} */")
+            "Its cell_rise lets go of a low output and its cell_fall of a high one. The output's delay, transition and energy "
+            "tables are indexed by the whole load on its net, the output's own capacitance with the driver off included, as "
+            "OpenSTA counts it, and its max_capacitance is the heaviest load outside the cell plus the smaller of those "
+            "capacitances. The three_state_disable tables, which do not depend on the load, are indexed by the load outside the "
+            f"cell. {BUS_LOAD} */")
     return textwrap.wrap(text, 124, initial_indent="    /* ", subsequent_indent="       ", break_on_hyphens=False)
 
 

@@ -337,7 +337,11 @@ def test_a_three_state_output_is_written_as_the_kit_writes_it(tmp_path):
     assert "goes off over 0.1 ns, which ends 10 ps before the enable pin's ramp starts" in header
     assert "holds the output at its output threshold through 10 mohm" in header
     assert "falls to 10 % of its value before the edge" in header
-    assert "indexed by the load outside the cell" in header and liberty.BUS_LOAD in header
+    assert ("The output's delay, transition and energy tables are indexed by the whole load on its net, the output's own "
+            "capacitance with the driver off included, as OpenSTA counts it, and its max_capacitance is the heaviest load outside "
+            "the cell plus the smaller of those capacitances.") in header
+    assert "The three_state_disable tables, which do not depend on the load, are indexed by the load outside the cell." in header
+    assert liberty.BUS_LOAD in header
     (cell,) = parse_liberty(content).get_groups("cell")
     (output,) = [pin for pin in cell.get_groups("pin") if text(pin.args[0]) == "Z"]
     assert (text(output["function"]), text(output["three_state"])) == ("(!A)", "(!TE)")
@@ -372,3 +376,88 @@ def test_a_three_state_cell_without_its_pulls_is_refused(tmp_path):
     place(build, "hd", "sky130_fd_sc_hd__inv_8.json", cell="einvp_2").write_text(json.dumps(tables))
     with pytest.raises(Failure, match="lacks 'share'"):
         write(build, "hd", ["einvp_2"])
+
+
+# Z's index values in pF by hand: inv_8's loads, 0.0005, 0.04 and 1.1 pF rising and 0.0005, 0.2 and 1.1 pF falling, plus Z's
+# own capacitance of that edge. Each order of the unequal capacitances gives max_capacitance 1.1 + 0.0042 pF.
+SHIFTED = [
+    ({"rise": 4.8e-15, "fall": 4.2e-15}, {"rise": [0.0053, 0.0448, 1.1048], "fall": [0.0047, 0.2042, 1.1042]}),
+    ({"rise": 4.2e-15, "fall": 4.8e-15}, {"rise": [0.0047, 0.0442, 1.1042], "fall": [0.0053, 0.2048, 1.1048]}),
+]
+OUTSIDE = {"rise": [0.0005, 0.04, 1.1], "fall": [0.0005, 0.2, 1.1]}
+
+
+def written_output(tmp_path, tables, cell, pin):
+    build = tmp_path / "build"
+    place(build, "hd", "sky130_fd_sc_hd__inv_8.json", cell=cell).write_text(json.dumps(tables))
+    path, kept, _ = write(build, "hd", [cell])
+    assert kept == [cell]
+    (group,) = parse_liberty(path.read_text()).get_groups("cell")
+    (output,) = [one for one in group.get_groups("pin") if text(one.args[0]) == pin]
+    return output
+
+
+@pytest.fixture(params=SHIFTED, ids=["rise_larger", "fall_larger"])
+def three_state(request, tmp_path):
+    own, loads = request.param
+    return written_output(tmp_path, einvp_2_tables() | {"off_capacitance": {"Z": own}}, "einvp_2", "Z"), loads
+
+
+def index_2(group, name):
+    (table,) = group.get_groups(name)
+    return list(table.get_array("index_2")[0])
+
+
+def test_three_state_delay_and_transition_tables_are_indexed_by_the_load_with_own_z(three_state):
+    output, loads = three_state
+    driven = [group for group in output.get_groups("timing") if text(group["timing_type"]) != "three_state_disable"]
+    assert [text(group["timing_type"]) for group in driven] == ["combinational", "three_state_enable"]
+    for group in driven:
+        for edge in ("rise", "fall"):
+            assert index_2(group, f"cell_{edge}") == pytest.approx(loads[edge], rel=1e-6, abs=0)
+            assert index_2(group, f"{edge}_transition") == pytest.approx(loads[edge], rel=1e-6, abs=0)
+
+
+def test_three_state_disable_tables_keep_the_load_outside_the_cell(three_state):
+    output, _ = three_state
+    (disable,) = [group for group in output.get_groups("timing") if text(group["timing_type"]) == "three_state_disable"]
+    for edge in ("rise", "fall"):
+        assert index_2(disable, f"cell_{edge}") == pytest.approx(OUTSIDE[edge], rel=1e-6, abs=0)
+
+
+def test_three_state_energy_tables_are_indexed_by_the_load_with_own_z(three_state):
+    output, loads = three_state
+    powers = output.get_groups("internal_power")
+    assert [text(group["related_pin"]) for group in powers] == ["A", "TE"]
+    for group in powers:
+        for edge in ("rise", "fall"):
+            assert index_2(group, f"{edge}_power") == pytest.approx(loads[edge], rel=1e-6, abs=0)
+
+
+def test_three_state_max_capacitance_adds_the_smaller_own_z(three_state):
+    output, _ = three_state
+    assert float(output["max_capacitance"]) == pytest.approx(1.1042, rel=1e-6, abs=0)
+
+
+def test_an_output_that_is_not_three_state_keeps_its_index_values_beside_an_off_capacitance(tmp_path):
+    tables = json.loads((TABLES / "sky130_fd_sc_hd__inv_8.json").read_text())
+    output = written_output(tmp_path, tables | {"off_capacitance": {"Y": {"rise": 4.8e-15, "fall": 4.2e-15}}}, "inv_8", "Y")
+    (timing,), (power,) = output.get_groups("timing"), output.get_groups("internal_power")
+    for edge in ("rise", "fall"):
+        for group, name in ((timing, f"cell_{edge}"), (timing, f"{edge}_transition"), (power, f"{edge}_power")):
+            assert index_2(group, name) == pytest.approx(OUTSIDE[edge], rel=1e-6, abs=0)
+    assert float(output["max_capacitance"]) == pytest.approx(1.1, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("off_capacitance, missing", [(None, "off_capacitance"), ({}, "Z")])
+def test_a_three_state_output_without_its_own_capacitance_fails(tmp_path, off_capacitance, missing):
+    tables = einvp_2_tables()
+    if off_capacitance is None:
+        del tables["off_capacitance"]
+    else:
+        tables["off_capacitance"] = off_capacitance
+    build = tmp_path / "build"
+    place(build, "hd", "sky130_fd_sc_hd__inv_8.json", cell="einvp_2").write_text(json.dumps(tables))
+    with pytest.raises(Failure, match=re.escape(f"sky130_fd_sc_hd__einvp_2.json lacks '{missing}'")):
+        write(build, "hd", ["einvp_2"])
+    assert not (build / "lib").exists()

@@ -54,7 +54,7 @@ def test_the_six_cell_design_is_timed_on_every_corner_of_hd_and_the_pair_design_
         assert results("hdll", corner, "pair")["paths"]
 
 
-def test_both_designs_map_onto_every_written_library_that_holds_their_cells():
+def test_every_design_maps_onto_every_written_library_that_holds_its_cells():
     written = sorted(BUILD.glob("lib/*/*/*.lib"))
     assert written
     for liberty in written:
@@ -119,8 +119,22 @@ def test_an_enable_path_is_decked_by_the_project_s_own_deck_and_its_stages_alone
     assert "bhold_u0_z" in job["deck"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: OpenSTA counts einvp_2's own Z capacitance on its net (design review "
-                                       "RD5), and on this bus into inv_8 ngspice runs the enable path 11.6 % faster")
 def test_an_enable_path_into_inv_8_is_within_ten_percent_of_opensta(tmp_path):
     _, found = enable_path(tmp_path)
     assert found["passes"]
+
+
+def test_the_bus_design_is_timed_through_einvp_2_on_every_nominal_library_that_holds_its_cells():
+    (design,) = [design for design in paths.designs() if design.name == "bus"]
+    timed = 0
+    for liberty in sorted(BUILD.glob("lib/*/nominal/*.lib")):
+        library, corner = liberty.parent.parent.name, liberty.stem.split("__")[-1]
+        full = {cell: KIT.library(library).full(cell) for cell in design.cells}
+        if not set(full.values()) <= set(mapping.read_library(liberty)):
+            continue
+        (path,) = results(library, corner, "bus")["paths"]
+        assert path["startpoint"] == "a0", f"{liberty}"
+        assert path["stages"][0]["cell"] == full["einvp_2"] and path["stages"][0]["arc"].startswith("A "), f"{liberty}"
+        assert path["passes"] and abs(path["error"]) <= compare.PATH_BOUND, f"{liberty}: {100 * path['error']:+.2f} %"
+        timed += 1
+    assert timed

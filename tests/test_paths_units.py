@@ -1,9 +1,11 @@
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from mostrain import characterise
+from mostrain import characterise, spice
+from mostrain.conventions import Conventions
 from mostrain.errors import Failure
 from mostrain.paths import compare, deck, sdf, time
 
@@ -400,8 +402,8 @@ def hand_path():
 
 META = {"kept": [{"state": "", "slew": 100e-12, "load": 20e-15}, {"state": "TE", "slew": 40e-12, "load": 10e-15}]}
 VALUES = {"path_start": 1.0e-9, "path_end": 1.21e-9, "s1_in": 1.0e-9, "s1_out": 1.031e-9, "s2_in": 1.031e-9,
-          "s2_out": 1.21e-9, "a1_in": 1.0e-9, "a1_out": 1.0315e-9, "a2_in": 1.0e-9, "a2_out": 1.1795e-9,
-          "b2_in": 1.0e-9, "b2_out": 1.15e-9}
+          "s2_out": 1.21e-9, "a1_in": 1.0e-9, "a1_out": 1.0315e-9, "a2_in": 1.0e-9, "a2_out": 1.1795e-9}
+STAGE_FIGURES = {"instance", "cell", "arc", "slew", "load", "state", "dcalc", "in_path", "alone", "alone_passes"}
 
 
 def test_stages_pair_each_cell_input_with_its_output():
@@ -414,17 +416,17 @@ def test_result_gives_the_path_and_stage_figures():
     found = compare.result(hand_path(), VALUES, META, kit=205e-12, where="path 1")
     assert (found["startpoint"], found["endpoint"], found["edge"], found["kit"]) == ("a", "y", "rise", 205e-12)
     assert found["opensta"] == near(200e-12)
-    assert found["ngspice"] == pytest.approx(210e-12)
-    assert found["error"] == pytest.approx(0.05) and found["passes"]
+    assert found["ngspice"] == near(210e-12)
+    assert found["error"] == near(0.05) and found["passes"]
     first, second = found["stages"]
     assert first["arc"] == "A rise to Y fall" and first["state"] == "" and first["cell"] == INV
-    assert (first["dcalc"], first["in_path"], first["alone"]) == (30e-12, pytest.approx(31e-12), pytest.approx(31.5e-12))
-    assert first["alone_passes"] and "alone_less_own" not in first
+    assert (first["dcalc"], first["in_path"], first["alone"]) == (30e-12, near(31e-12), near(31.5e-12))
+    assert first["alone_passes"]
     assert second["arc"] == "A fall to Z rise" and second["state"] == "TE"
     assert (second["slew"], second["load"]) == (40e-12, 10e-15)
-    assert (second["in_path"], second["alone"]) == (pytest.approx(179e-12), pytest.approx(179.5e-12))
+    assert (second["in_path"], second["alone"]) == (near(179e-12), near(179.5e-12))
     assert not second["alone_passes"]
-    assert second["alone_less_own"] == pytest.approx(150e-12)
+    assert set(first) == set(second) == STAGE_FIGURES
 
 
 def test_result_fails_on_a_missing_stage_measurement():
@@ -456,10 +458,14 @@ def test_report_names_every_library_with_its_worst_figures():
          "sdf": {"hand": hand, "paths": [moved], "holds": []}}]}
     lines = compare.report(summary)
     assert lines[2].startswith("Written by `mostrain paths`. Each nominal library holds the worst 10 paths")
-    assert "| hd | tt_025 | six | 1 | +5.00 % | +9.50 ps (einvp_2 A fall to Z rise) | 170.0 to 150.0 | 12 |" in lines
-    assert "| hdll | tt_100 | pair | 1 | -5.00 % | +9.50 ps (einvp_2 A fall to Z rise) | 170.0 to 150.0 | 7 |" in lines
+    assert "A three-state stage alone runs at OpenSTA's load less its own capacitance with the driver off" in lines[2]
+    assert "| library | corner | design | paths | worst path | worst stage alone | seconds |" in lines
+    assert "| hd | tt_025 | six | 1 | +5.00 % | +9.50 ps (einvp_2 A fall to Z rise) | 12 |" in lines
+    assert "| hdll | tt_100 | pair | 1 | -5.00 % | +9.50 ps (einvp_2 A fall to Z rise) | 7 |" in lines
+    assert not any("less own" in line for line in lines)
     assert "## hd tt_025 six" in lines and "## hdll tt_100 pair" in lines
     assert "| a | y | rise | 200.0 | 210.0 | +5.00 % | 205.0 |" in lines
+    assert "| u0 | einvp_2 | A fall to Z rise | TE | 40.0 | 10.00 | 170.0 | 179.5 | 179.0 |" in lines
     assert "No worst arrival moved on reading." in lines
     assert f"| max | a | y | rise | 200.0 | 201.0 | {sdf.SPLIT} (xnor2_1 A to Y) |" in lines
 
@@ -598,3 +604,54 @@ def test_enables_marks_only_the_three_state_enable_arc():
     cell = netlist_cell()
     assert deck.enables(cell, stage(EINVP, "TE", "Z", "rise", "rise"))
     assert not deck.enables(cell, stage(EINVP, "A", "Z", "fall", "rise"))
+
+
+# Z's own capacitance with the driver off, unequal on the two edges so that a swapped edge shows
+Z_CAPACITANCE = {(EINVP, "Z"): {"rise": 3e-15, "fall": 2e-15}}
+HALF = {"rise": 0.5, "fall": 0.5}
+DECK_CONVENTIONS = Conventions(source="test", time=1e-9, capacitance=1e-12, voltage=1.0, leakage=1e-9, input_threshold=HALF,
+                               output_threshold=HALF, slew_lower={"rise": 0.2, "fall": 0.2},
+                               slew_upper={"rise": 0.8, "fall": 0.8}, slew_derate=1.0)
+
+
+def three_state_path(output_edge):
+    input_edge = "fall" if output_edge == "rise" else "rise"
+    points = [time.Point("a", "in", input_edge, 40e-12, 0.0, 0.0, 5e-15),
+              time.Point("u0/A", EINVP, input_edge, 40e-12, 0.0, 0.0),
+              time.Point("u0/Z", EINVP, output_edge, 150e-12, 170e-12, 170e-12, 10e-15),
+              time.Point("y", "out", output_edge, 150e-12, 0.0, 170e-12)]
+    path = time.TimingPath("a", "y", 0.0, 170e-12, points)
+    path.stages = time.stages(path, "hand")
+    path.stages[0].dcalc = {"slew": 40e-12, "load": 10e-15, "delay": 170e-12, "transition": 150e-12}
+    return path
+
+
+def three_state_deck(monkeypatch, output_edge, z_capacitance):
+    # the deck's text is read here, not run, so the kit's models are left out
+    monkeypatch.setattr(spice, "models", lambda corner: "* models")
+    netlist = CASES / f"{EINVP}.spice"
+    tables = {"arcs": [arc("Z", "A", "negative_unate", ["TE"], [[0] * 3] * 3)]}
+    cells = {EINVP: deck.Cell(EINVP, netlist, characterise.subckt_ports(netlist, EINVP), ("A", "TE"), ("Z",), tables, {"Z": "!TE"})}
+    corner = SimpleNamespace(name="tt_025", vdd=1.8, temp=25.0)
+    return deck.deck(three_state_path(output_edge), {}, cells, DECK_CONVENTIONS, corner, SimpleNamespace(name="hd"), "nominal",
+                     z_capacitance=z_capacitance)
+
+
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_a_three_state_stage_alone_runs_once_at_opensta_s_load_less_own_z(monkeypatch, output_edge):
+    text, control, _ = three_state_deck(monkeypatch, output_edge, Z_CAPACITANCE)
+    lines = text.splitlines()
+    alone = lines[lines.index("* stages alone") + 1:]
+    capacitors = [line.split() for line in alone if line.startswith("c")]
+    assert [(name, net, ground) for name, net, ground, _ in capacitors] == [("ca1", "a1_z", "0")]
+    assert float(capacitors[0][3]) == pytest.approx(10e-15 - Z_CAPACITANCE[(EINVP, "Z")][output_edge], rel=1e-6, abs=0)
+    (instance,) = [line.split() for line in alone if line.startswith("xa1 ")]
+    assert "a1_z" in instance
+    assert [line.split()[2] for line in control.splitlines() if line.startswith("meas ")] == [
+        "s1_in", "s1_out", "path_start", "path_end", "a1_in", "a1_out"]
+
+
+@pytest.mark.parametrize("z_capacitance", [None, {}, {("sky130_fd_sc_hd__einvn_1", "Z"): {"rise": 3e-15, "fall": 2e-15}}])
+def test_a_three_state_stage_without_its_own_z_capacitance_fails(monkeypatch, z_capacitance):
+    fails(lambda: three_state_deck(monkeypatch, "rise", z_capacitance),
+          f"path a to y: no capacitance of {EINVP} Z with the driver off")

@@ -50,8 +50,6 @@ def result(path, values, meta, kit=None, where=""):
         one = {"instance": stage.instance, "cell": stage.cell, "arc": f"{stage.input} {stage.input_edge} to {stage.output} {stage.output_edge}",
                "slew": stage.dcalc["slew"], "load": stage.dcalc["load"], "state": entry["state"], "dcalc": dcalc,
                "in_path": delay(values, f"s{number}", where), "alone": alone, "alone_passes": stage_passes(dcalc, alone)}
-        if f"b{number}_out" in values:
-            one["alone_less_own"] = delay(values, f"b{number}", where)
         stages.append(one)
     return {"startpoint": path.startpoint, "endpoint": path.endpoint, "edge": path.points[-1].edge, "opensta": path.delay,
             "ngspice": ngspice, "error": error, "passes": path_passes(error), "kit": kit, "stages": stages}
@@ -101,17 +99,16 @@ def report(summary):
     lines = ["# Paths", "", f"Written by `mostrain paths`{summary['revision']}. Each nominal library holds the worst "
              f"{summary['paths_per_design']} paths to distinct endpoints of each design that it can hold. A whole path passes "
              f"within {100 * PATH_BOUND:g} % of OpenSTA's delay and a stage alone within {100 * STAGE_SHARE:g} % or "
-             f"{STAGE_FLOOR * 1e12:g} ps of `report_dcalc`. Delays are in ps.", "",
-             "| library | corner | design | paths | worst path | worst stage alone | three-state stage alone less own Z | seconds |",
-             "|---|---|---|---|---|---|---|---|"]
+             f"{STAGE_FLOOR * 1e12:g} ps of `report_dcalc`. A three-state stage alone runs at OpenSTA's load less its own "
+             "capacitance with the driver off, the load outside the cell. Delays are in ps.", "",
+             "| library | corner | design | paths | worst path | worst stage alone | seconds |",
+             "|---|---|---|---|---|---|---|"]
     for one in summary["results"]:
         worst = worst_path(one["paths"])
         stage = worst_stage(one["paths"])
-        three = [entry for path in one["paths"] for entry in path["stages"] if "alone_less_own" in entry]
-        less = ", ".join(sorted({f"{entry['dcalc'] * 1e12:.1f} to {entry['alone_less_own'] * 1e12:.1f}" for entry in three})) or "none"
         lines.append(f"| {one['library']} | {one['corner']} | {one['design']} | {len(one['paths'])} | "
                      f"{100 * worst['error']:+.2f} % | {(stage['alone'] - stage['dcalc']) * 1e12:+.2f} ps "
-                     f"({stage['cell'].split('__')[-1]} {stage['arc']}) | {less} | {sum(path['seconds'] for path in one['paths']):.0f} |")
+                     f"({stage['cell'].split('__')[-1]} {stage['arc']}) | {sum(path['seconds'] for path in one['paths']):.0f} |")
     if summary.get("hooked"):
         lines += ["", "The hooked libraries are mapped and their SDF is read back, and their paths are not timed in this release.", "",
                   "| library | hook | corner | design | arrivals moved on reading | hand check of one IOPATH |", "|---|---|---|---|---|---|"]
@@ -135,8 +132,6 @@ def report(summary):
                     continue
                 seen.add(key)
                 alone = picoseconds(stage["alone"])
-                if "alone_less_own" in stage:
-                    alone += f" ({picoseconds(stage['alone_less_own'])} less own Z)"
                 lines.append(f"| {stage['instance']} | {stage['cell'].split('__')[-1]} | {stage['arc']} | {stage['state'] or 'none'} | "
                              f"{picoseconds(stage['slew'])} | {stage['load'] * 1e15:.2f} | {picoseconds(stage['dcalc'])} | {alone} | "
                              f"{picoseconds(stage['in_path'])} |")

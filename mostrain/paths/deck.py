@@ -254,32 +254,31 @@ def deck(path, nets, cells, conventions, corner, library, hook, includes=(), z_c
     build.crossing("path_start", node(first.pin), conventions.input_threshold[first.edge], first.edge, start)
     build.crossing("path_end", node(last.pin), conventions.output_threshold[last.edge], last.edge, start)
 
-    # each stage alone at OpenSTA's slew and load
+    # Each stage alone at OpenSTA's slew and load. A three-state output's tables are indexed by the whole load on its
+    # net, its own capacitance with the driver off included, so its stage runs at the load outside the cell.
     build.lines.append("* stages alone")
     for number, (stage, (levels, _)) in enumerate(zip(path.stages, kept), 1):
         cell = members[stage.instance][1]
         load = stage.dcalc["load"]
-        loads_alone = [("a", load)]
         if stage.output in cell.three_state:
             if z_capacitance is None or (stage.cell, stage.output) not in z_capacitance:
                 raise Failure(f"{where}: no capacitance of {stage.cell} {stage.output} with the driver off")
-            loads_alone.append(("b", load - z_capacitance[(stage.cell, stage.output)][stage.output_edge]))
+            load -= z_capacitance[(stage.cell, stage.output)][stage.output_edge]
         slew = stage.dcalc["slew"]
-        for letter, load in loads_alone:
-            name = f"{letter}{number}"
-            input_node, output_node = node(name, stage.input), node(name, stage.output)
-            own = {stage.input: input_node, stage.output: output_node}
-            if stage is launch:
-                build.source(input_node, clocked(build, slew, middle, start))
-                own["D"] = data(build, node(name, "D"), levels, slew, middle + build.edge_ramp(slew, "fall"), where)
-            else:
-                build.source(input_node, pwl(ramp(start, 0.0, vdd, stage.input_edge == "rise", build.edge_ramp(slew, stage.input_edge))))
-            build.lines.append(f"c{name} {output_node} 0 {load:.6g}")
-            build.place(name, stage.instance, cell, own, levels)
-            if enables(cell, stage):
-                build.hold(output_node, stage.output_edge, start)
-            build.crossing(f"{name}_in", input_node, conventions.input_threshold[stage.input_edge], stage.input_edge, start)
-            build.crossing(f"{name}_out", output_node, conventions.output_threshold[stage.output_edge], stage.output_edge, start)
+        name = f"a{number}"
+        input_node, output_node = node(name, stage.input), node(name, stage.output)
+        own = {stage.input: input_node, stage.output: output_node}
+        if stage is launch:
+            build.source(input_node, clocked(build, slew, middle, start))
+            own["D"] = data(build, node(name, "D"), levels, slew, middle + build.edge_ramp(slew, "fall"), where)
+        else:
+            build.source(input_node, pwl(ramp(start, 0.0, vdd, stage.input_edge == "rise", build.edge_ramp(slew, stage.input_edge))))
+        build.lines.append(f"c{name} {output_node} 0 {load:.6g}")
+        build.place(name, stage.instance, cell, own, levels)
+        if enables(cell, stage):
+            build.hold(output_node, stage.output_edge, start)
+        build.crossing(f"{name}_in", input_node, conventions.input_threshold[stage.input_edge], stage.input_edge, start)
+        build.crossing(f"{name}_out", output_node, conventions.output_threshold[stage.output_edge], stage.output_edge, start)
 
     solver = "" if hook == "idmult" else "klu "
     text = "\n".join([f"* mostrain path {path.startpoint} to {path.endpoint}, {library.name} {hook} {corner.name}",

@@ -49,7 +49,7 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | stress | `mostrain stress` | `build/checks/stress_cards.json` and `.md`, the LOD and well-proximity parameters of each model bin in use and the terms active in the cells as extracted; fails when a model file, netlist or parameter cannot be read, or when the second reading of one bin differs from ngspice |
 | audit | `mostrain audit` | `build/audit/LIB/HOOK.json`; fails when a hooked arc moves against its derate and inner stages |
 | labelled | `mostrain labelled` | `build/labelled/LIB/HOOK.json`; fails when a labelled finger's distances or the arc of the labelled asymmetric finger miss |
-| paths | `mostrain paths` | `build/paths/HOOK/CORNER/LIB/DESIGN/`, `build/paths/paths.json` and `build/report/paths.md`; maps both designs onto every written library that holds their cells, times the worst paths of each nominal library in OpenSTA and ngspice and reads its SDF back (`doc/paths.rst`); fails when a whole path misses OpenSTA by more than 10 % or a stage alone misses `report_dcalc` by more than 5 % and 2 ps |
+| paths | `mostrain paths` | `build/paths/HOOK/CORNER/LIB/DESIGN/`, `build/paths/paths.json` and `build/report/paths.md`; maps every design onto every written library that holds its cells, times the worst paths of each nominal library in OpenSTA and ngspice and reads its SDF back (`doc/paths.rst`); fails when a whole path misses OpenSTA by more than 10 % or a stage alone misses `report_dcalc` by more than 5 % and 2 ps |
 | report | `mostrain report` | `build/report/hooks.md`, the delay change of each hook per arc and corner, and `build/report/drift.md`, the drift study |
 | summary | `mostrain summary` | `build/report/cells.md`, kit medians, arc errors, transients per entry and job times of the characterised cells, and the checks of each hook's jobs; reads the reports of `make signoff` and is not part of `mostrain run` |
 | size | `mostrain size` | K in `models/derate.toml`; not part of `mostrain run` |
