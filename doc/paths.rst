@@ -124,8 +124,8 @@ Against the plan
 The plan of the path level rests on a probe of the CI build of commit 9a997b8. These of its facts came out otherwise on the runs of this release.
 
 * ABC's mapper stopped without either constant or without the buffer as well as without the two-input AND, so the gate library declares all four coverage gates.
-* OpenSTA writes a split-sense arc as one IOPATH per timing group, not as one IOPATH, and ``read_sdf`` applies the last of them to both senses. The figure read back is that of the negative_unate group, which is faster for some edges: hd xnor2_1 B falling to Y falling goes from 134.0 to 58.8 ps at tt_025, and the two paths through it arrive 75.2 ps earlier after reading.
+* OpenSTA writes a split-sense arc as one IOPATH per timing group, not as one IOPATH, and ``read_sdf`` applies the last of them to both senses. The figure read back is that of the negative_unate group, which is faster for some edges: hd xnor2_1 B falling to Y falling goes from 134.0 to 58.8 ps at tt_025, and the two paths through it arrive 75.1 ps earlier after reading.
 * Hold checks come back as the max field, which moves hold times alone and no max arrival. Among the 10 worst hold paths of each library, which all start at ports, no hold time moved.
 * A six-cell path with its stages alone took 6.8 to 13.6 s of one core in the main job of commit 27b19d4, against 16 to 25 s in the probe, which loaded the kit's whole library section.
 
-In an OpenSTA session run by hand at commit 27b19d4 on the main job's hd nominal library at tt_025, ``write_path_spice`` stopped with a segmentation fault (exit 139) on the enable path of ``designs/bus.v``, as the probe found. The SDF figures are from the main job's path step at commit 3ce5452, whose report is ``reports/paths.md``.
+In an OpenSTA session run by hand at commit 27b19d4 on the main job's hd nominal library at tt_025, ``write_path_spice`` stopped with a segmentation fault (exit 139) on the enable path of ``designs/bus.v``, as the probe found. The SDF figures are from the main job's path step at commit a9ea8cb, whose report is ``reports/paths.md``.

@@ -2,7 +2,7 @@
 
 Two einvp_2 drive the net `bus` into one inv_8 (`designs/bus.v`, module `bus`). OpenSTA counts the pin capacitance of both drivers' Z and of inv_8's A on that net, where only the other driver's Z and inv_8's A lie outside the driving cell. The module `bus_one` holds one einvp_2 into the same inv_8. Both einvp_2 are the same cell, so the load that OpenSTA counts there is the load outside u0 on the bus.
 
-The run is `tcl/bus_load.tcl` with OpenSTA 3.1.0 on the hd nominal library at tt_025 of the main job, written by `mostrain liberty` on the working tree of commit 61d7123 with the index change of Z's tables. Its command was
+The run is `tcl/bus_load.tcl` with OpenSTA 3.1.0 on the hd nominal library at tt_025 of the main job, written by `mostrain liberty` at commit a9ea8cb. Its command was
 
     env LIBERTY=build/lib/hd/nominal/mostrain_hd_nominal__tt_025.lib sta -no_init -no_splash -exit tcl/bus_load.tcl
 

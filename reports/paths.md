@@ -1,113 +1,149 @@
 # Paths
 
-Written by `mostrain paths` at commit 3ce5452. Each nominal library holds the worst 10 paths to distinct endpoints of each design that it can hold. A whole path passes within 10 % of OpenSTA's delay and a stage alone within 5 % or 2 ps of `report_dcalc`. Delays are in ps.
+Written by `mostrain paths` at commit a9ea8cb. Each nominal library holds the worst 10 paths to distinct endpoints of each design that it can hold. A whole path passes within 10 % of OpenSTA's delay and a stage alone within 5 % or 2 ps of `report_dcalc`. A three-state stage alone runs at OpenSTA's load less its own capacitance with the driver off, the load outside the cell. Delays are in ps.
 
-| library | corner | design | paths | worst path | worst stage alone | three-state stage alone less own Z | seconds |
-|---|---|---|---|---|---|---|---|
-| hd | tt_m40 | six | 10 | -6.59 % | +0.64 ps (inv_8 A rise to Y fall) | 165.8 to 125.6 | 75 |
-| hd | tt_m40 | pair | 2 | +1.49 % | +0.41 ps (inv_8 A rise to Y fall) | none | 3 |
-| hd | tt_025 | six | 10 | -6.79 % | +0.52 ps (inv_8 A rise to Y fall) | 156.8 to 117.6 | 68 |
-| hd | tt_025 | pair | 2 | +1.23 % | +0.27 ps (inv_8 A rise to Y fall) | none | 2 |
-| hd | tt_100 | six | 10 | -7.09 % | +0.31 ps (inv_8 A rise to Y fall) | 147.7 to 109.6 | 72 |
-| hd | tt_100 | pair | 2 | +0.74 % | +0.16 ps (inv_8 A rise to Y fall) | none | 3 |
-| hd | tt_125 | six | 10 | -7.11 % | +0.24 ps (inv_8 A rise to Y fall) | 144.5 to 107.1 | 67 |
-| hd | tt_125 | pair | 2 | +0.57 % | +0.14 ps (inv_8 A rise to Y fall) | none | 3 |
-| hdll | tt_m40 | six | 10 | -5.86 % | +0.66 ps (inv_8 A rise to Y fall) | 184.9 to 139.7 | 65 |
-| hdll | tt_m40 | pair | 2 | +2.61 % | +0.57 ps (inv_8 A rise to Y fall) | none | 3 |
-| hdll | tt_025 | six | 10 | -6.30 % | +0.60 ps (inv_8 A rise to Y fall) | 189.7 to 141.8 | 72 |
-| hdll | tt_025 | pair | 2 | +2.56 % | +0.49 ps (inv_8 A rise to Y fall) | none | 2 |
-| hdll | tt_100 | six | 10 | -6.74 % | +0.53 ps (inv_8 A rise to Y fall) | 188.9 to 139.5 | 77 |
-| hdll | tt_100 | pair | 2 | +2.28 % | +0.41 ps (inv_8 A rise to Y fall) | none | 3 |
-| hdll | tt_125 | six | 10 | -6.78 % | +0.50 ps (inv_8 A rise to Y fall) | 187.0 to 137.9 | 85 |
-| hdll | tt_125 | pair | 2 | +2.15 % | +0.39 ps (inv_8 A rise to Y fall) | none | 3 |
+| library | corner | design | paths | worst path | worst stage alone | seconds |
+|---|---|---|---|---|---|---|
+| hd | tt_m40 | six | 10 | -3.83 % | +0.64 ps (inv_8 A rise to Y fall) | 297 |
+| hd | tt_m40 | pair | 2 | +1.49 % | +0.41 ps (inv_8 A rise to Y fall) | 7 |
+| hd | tt_m40 | bus | 1 | -9.14 % | +0.16 ps (inv_8 A rise to Y fall) | 1 |
+| hd | tt_025 | six | 10 | -3.97 % | +0.52 ps (inv_8 A rise to Y fall) | 282 |
+| hd | tt_025 | pair | 2 | +1.23 % | +0.27 ps (inv_8 A rise to Y fall) | 6 |
+| hd | tt_025 | bus | 1 | -9.41 % | +0.22 ps (inv_8 A rise to Y fall) | 1 |
+| hd | tt_100 | six | 10 | -4.25 % | +0.31 ps (inv_8 A rise to Y fall) | 285 |
+| hd | tt_100 | pair | 2 | +0.74 % | +0.16 ps (inv_8 A rise to Y fall) | 7 |
+| hd | tt_100 | bus | 1 | -9.68 % | +0.21 ps (inv_8 A rise to Y fall) | 1 |
+| hd | tt_125 | six | 10 | -4.29 % | +0.24 ps (inv_8 A rise to Y fall) | 274 |
+| hd | tt_125 | pair | 2 | +0.57 % | +0.14 ps (inv_8 A rise to Y fall) | 7 |
+| hd | tt_125 | bus | 1 | -9.52 % | +0.21 ps (inv_8 A rise to Y fall) | 1 |
+| hdll | tt_m40 | six | 10 | -3.00 % | +0.66 ps (inv_8 A rise to Y fall) | 273 |
+| hdll | tt_m40 | pair | 2 | +2.61 % | +0.57 ps (inv_8 A rise to Y fall) | 8 |
+| hdll | tt_m40 | bus | 1 | -8.50 % | +0.09 ps (inv_8 A rise to Y fall) | 1 |
+| hdll | tt_025 | six | 10 | -3.30 % | +0.60 ps (inv_8 A rise to Y fall) | 310 |
+| hdll | tt_025 | pair | 2 | +2.56 % | +0.49 ps (inv_8 A rise to Y fall) | 8 |
+| hdll | tt_025 | bus | 1 | -8.74 % | +0.15 ps (inv_8 A rise to Y fall) | 1 |
+| hdll | tt_100 | six | 10 | -3.65 % | +0.53 ps (inv_8 A rise to Y fall) | 310 |
+| hdll | tt_100 | pair | 2 | +2.28 % | +0.41 ps (inv_8 A rise to Y fall) | 7 |
+| hdll | tt_100 | bus | 1 | -9.18 % | +0.17 ps (inv_8 A rise to Y fall) | 1 |
+| hdll | tt_125 | six | 10 | -3.71 % | +0.50 ps (inv_8 A rise to Y fall) | 316 |
+| hdll | tt_125 | pair | 2 | +2.15 % | +0.39 ps (inv_8 A rise to Y fall) | 7 |
+| hdll | tt_125 | bus | 1 | -9.16 % | +0.16 ps (inv_8 A rise to Y fall) | 1 |
 
 The hooked libraries are mapped and their SDF is read back, and their paths are not timed in this release.
 
 | library | hook | corner | design | arrivals moved on reading | hand check of one IOPATH |
 |---|---|---|---|---|---|
-| hd | mulu0 | tt_m40 | six | 0 | _04_ A1_N to Y rise 503.402 ps against 503.402 ps |
+| hd | mulu0 | tt_m40 | six | 2 | _04_ A1_N to Y rise 503.402 ps against 503.402 ps |
 | hd | mulu0 | tt_m40 | pair | 4 | _0_ A to Y rise 575.802 ps against 575.803 ps |
-| hd | mulu0 | tt_025 | six | 2 | _04_ A1_N to Y rise 467.484 ps against 467.484 ps |
+| hd | mulu0 | tt_m40 | bus | 0 | u0 A to Z rise 289.926 ps against 289.926 ps |
+| hd | mulu0 | tt_025 | six | 4 | _04_ A1_N to Y rise 467.484 ps against 467.484 ps |
 | hd | mulu0 | tt_025 | pair | 4 | _0_ A to Y rise 520.762 ps against 520.762 ps |
-| hd | mulu0 | tt_100 | six | 2 | _04_ A1_N to Y rise 438.931 ps against 438.931 ps |
+| hd | mulu0 | tt_025 | bus | 0 | u0 A to Z rise 267.478 ps against 267.478 ps |
+| hd | mulu0 | tt_100 | six | 4 | _04_ A1_N to Y rise 438.931 ps against 438.931 ps |
 | hd | mulu0 | tt_100 | pair | 4 | _0_ B to Y rise 469.726 ps against 469.726 ps |
-| hd | mulu0 | tt_125 | six | 2 | _04_ A1_N to Y rise 431.712 ps against 431.712 ps |
+| hd | mulu0 | tt_100 | bus | 0 | u0 A to Z rise 247.930 ps against 247.930 ps |
+| hd | mulu0 | tt_125 | six | 4 | _04_ A1_N to Y rise 431.712 ps against 431.712 ps |
 | hd | mulu0 | tt_125 | pair | 4 | _0_ B to Y rise 456.909 ps against 456.909 ps |
-| hd | delvto | tt_m40 | six | 0 | _04_ A1_N to Y rise 506.236 ps against 506.236 ps |
+| hd | mulu0 | tt_125 | bus | 0 | u0 A to Z rise 242.244 ps against 242.244 ps |
+| hd | delvto | tt_m40 | six | 2 | _04_ A1_N to Y rise 506.236 ps against 506.236 ps |
 | hd | delvto | tt_m40 | pair | 4 | _0_ A to Y rise 577.579 ps against 577.579 ps |
-| hd | delvto | tt_025 | six | 2 | _04_ A1_N to Y rise 464.890 ps against 464.890 ps |
+| hd | delvto | tt_m40 | bus | 0 | u0 A to Z rise 291.934 ps against 291.934 ps |
+| hd | delvto | tt_025 | six | 3 | _04_ A1_N to Y rise 464.890 ps against 464.890 ps |
 | hd | delvto | tt_025 | pair | 4 | _0_ A to Y rise 520.790 ps against 520.790 ps |
-| hd | delvto | tt_100 | six | 2 | _04_ A1_N to Y rise 432.664 ps against 432.664 ps |
+| hd | delvto | tt_025 | bus | 0 | u0 A to Z rise 267.017 ps against 267.017 ps |
+| hd | delvto | tt_100 | six | 4 | _04_ A1_N to Y rise 432.664 ps against 432.664 ps |
 | hd | delvto | tt_100 | pair | 4 | _0_ B to Y rise 468.419 ps against 468.419 ps |
-| hd | delvto | tt_125 | six | 2 | _04_ A1_N to Y rise 424.597 ps against 424.597 ps |
+| hd | delvto | tt_100 | bus | 0 | u0 A to Z rise 245.783 ps against 245.783 ps |
+| hd | delvto | tt_125 | six | 4 | _04_ A1_N to Y rise 424.597 ps against 424.597 ps |
 | hd | delvto | tt_125 | pair | 4 | _0_ B to Y rise 455.313 ps against 455.313 ps |
-| hd | idmult | tt_m40 | six | 0 | _04_ A1_N to Y rise 499.904 ps against 499.904 ps |
+| hd | delvto | tt_125 | bus | 0 | u0 A to Z rise 239.685 ps against 239.685 ps |
+| hd | idmult | tt_m40 | six | 2 | _04_ A1_N to Y rise 499.904 ps against 499.904 ps |
 | hd | idmult | tt_m40 | pair | 4 | _0_ A to Y rise 574.492 ps against 574.492 ps |
-| hd | idmult | tt_025 | six | 2 | _04_ A1_N to Y rise 464.478 ps against 464.478 ps |
+| hd | idmult | tt_m40 | bus | 0 | u0 A to Z rise 288.318 ps against 288.318 ps |
+| hd | idmult | tt_025 | six | 4 | _04_ A1_N to Y rise 464.478 ps against 464.478 ps |
 | hd | idmult | tt_025 | pair | 4 | _0_ A to Y rise 519.552 ps against 519.552 ps |
-| hd | idmult | tt_100 | six | 2 | _04_ A1_N to Y rise 436.458 ps against 436.458 ps |
+| hd | idmult | tt_025 | bus | 0 | u0 A to Z rise 266.045 ps against 266.045 ps |
+| hd | idmult | tt_100 | six | 4 | _04_ A1_N to Y rise 436.458 ps against 436.458 ps |
 | hd | idmult | tt_100 | pair | 4 | _0_ B to Y rise 468.769 ps against 468.769 ps |
-| hd | idmult | tt_125 | six | 2 | _04_ A1_N to Y rise 429.406 ps against 429.406 ps |
+| hd | idmult | tt_100 | bus | 0 | u0 A to Z rise 246.689 ps against 246.689 ps |
+| hd | idmult | tt_125 | six | 4 | _04_ A1_N to Y rise 429.406 ps against 429.406 ps |
 | hd | idmult | tt_125 | pair | 4 | _0_ B to Y rise 455.988 ps against 455.988 ps |
-| hdll | mulu0 | tt_m40 | six | 0 | _04_ A1_N to Y rise 554.480 ps against 554.480 ps |
+| hd | idmult | tt_125 | bus | 0 | u0 A to Z rise 241.065 ps against 241.065 ps |
+| hdll | mulu0 | tt_m40 | six | 2 | _04_ A1_N to Y rise 554.480 ps against 554.480 ps |
 | hdll | mulu0 | tt_m40 | pair | 4 | _0_ A to Y rise 587.532 ps against 587.532 ps |
-| hdll | mulu0 | tt_025 | six | 0 | _04_ A1_N to Y rise 558.470 ps against 558.470 ps |
+| hdll | mulu0 | tt_m40 | bus | 0 | u0 A to Z rise 310.127 ps against 310.127 ps |
+| hdll | mulu0 | tt_025 | six | 2 | _04_ A1_N to Y rise 558.470 ps against 558.470 ps |
 | hdll | mulu0 | tt_025 | pair | 4 | _0_ A to Y rise 576.943 ps against 576.943 ps |
-| hdll | mulu0 | tt_100 | six | 2 | _04_ A1_N to Y rise 552.710 ps against 552.710 ps |
+| hdll | mulu0 | tt_025 | bus | 0 | u0 A to Z rise 309.952 ps against 309.952 ps |
+| hdll | mulu0 | tt_100 | six | 4 | _04_ A1_N to Y rise 552.710 ps against 552.710 ps |
 | hdll | mulu0 | tt_100 | pair | 4 | _0_ A to Y rise 553.877 ps against 553.877 ps |
-| hdll | mulu0 | tt_125 | six | 2 | _04_ A1_N to Y rise 549.039 ps against 549.039 ps |
+| hdll | mulu0 | tt_100 | bus | 0 | u0 A to Z rise 303.502 ps against 303.502 ps |
+| hdll | mulu0 | tt_125 | six | 4 | _04_ A1_N to Y rise 549.039 ps against 549.039 ps |
 | hdll | mulu0 | tt_125 | pair | 4 | _0_ A to Y rise 544.589 ps against 544.589 ps |
+| hdll | mulu0 | tt_125 | bus | 0 | u0 A to Z rise 300.133 ps against 300.133 ps |
 | hdll | delvto | tt_m40 | six | 0 | _04_ A1_N to Y rise 558.126 ps against 558.126 ps |
 | hdll | delvto | tt_m40 | pair | 4 | _0_ A to Y rise 588.833 ps against 588.833 ps |
-| hdll | delvto | tt_025 | six | 0 | _04_ A1_N to Y rise 557.888 ps against 557.888 ps |
+| hdll | delvto | tt_m40 | bus | 0 | u0 A to Z rise 311.532 ps against 311.532 ps |
+| hdll | delvto | tt_025 | six | 2 | _04_ A1_N to Y rise 557.889 ps against 557.889 ps |
 | hdll | delvto | tt_025 | pair | 4 | _0_ A to Y rise 576.936 ps against 576.936 ps |
-| hdll | delvto | tt_100 | six | 2 | _04_ A1_N to Y rise 548.490 ps against 548.490 ps |
+| hdll | delvto | tt_025 | bus | 0 | u0 A to Z rise 309.757 ps against 309.757 ps |
+| hdll | delvto | tt_100 | six | 4 | _04_ A1_N to Y rise 548.490 ps against 548.490 ps |
 | hdll | delvto | tt_100 | pair | 4 | _0_ A to Y rise 552.739 ps against 552.739 ps |
-| hdll | delvto | tt_125 | six | 2 | _04_ A1_N to Y rise 543.830 ps against 543.830 ps |
+| hdll | delvto | tt_100 | bus | 0 | u0 A to Z rise 301.895 ps against 301.895 ps |
+| hdll | delvto | tt_125 | six | 4 | _04_ A1_N to Y rise 543.830 ps against 543.830 ps |
 | hdll | delvto | tt_125 | pair | 4 | _0_ A to Y rise 543.154 ps against 543.154 ps |
-| hdll | idmult | tt_m40 | six | 0 | _04_ A1_N to Y rise 554.690 ps against 554.690 ps |
+| hdll | delvto | tt_125 | bus | 0 | u0 A to Z rise 298.131 ps against 298.131 ps |
+| hdll | idmult | tt_m40 | six | 2 | _04_ A1_N to Y rise 554.690 ps against 554.690 ps |
 | hdll | idmult | tt_m40 | pair | 4 | _0_ A to Y rise 587.502 ps against 587.502 ps |
-| hdll | idmult | tt_025 | six | 0 | _04_ A1_N to Y rise 558.194 ps against 558.194 ps |
+| hdll | idmult | tt_m40 | bus | 0 | u0 A to Z rise 310.151 ps against 310.151 ps |
+| hdll | idmult | tt_025 | six | 2 | _04_ A1_N to Y rise 558.194 ps against 558.194 ps |
 | hdll | idmult | tt_025 | pair | 4 | _0_ A to Y rise 576.753 ps against 576.753 ps |
-| hdll | idmult | tt_100 | six | 2 | _04_ A1_N to Y rise 552.213 ps against 552.213 ps |
+| hdll | idmult | tt_025 | bus | 0 | u0 A to Z rise 309.781 ps against 309.781 ps |
+| hdll | idmult | tt_100 | six | 4 | _04_ A1_N to Y rise 552.213 ps against 552.213 ps |
 | hdll | idmult | tt_100 | pair | 4 | _0_ A to Y rise 553.611 ps against 553.611 ps |
-| hdll | idmult | tt_125 | six | 2 | _04_ A1_N to Y rise 548.517 ps against 548.517 ps |
+| hdll | idmult | tt_100 | bus | 0 | u0 A to Z rise 303.258 ps against 303.258 ps |
+| hdll | idmult | tt_125 | six | 4 | _04_ A1_N to Y rise 548.517 ps against 548.517 ps |
 | hdll | idmult | tt_125 | pair | 4 | _0_ A to Y rise 544.307 ps against 544.307 ps |
+| hdll | idmult | tt_125 | bus | 0 | u0 A to Z rise 299.878 ps against 299.878 ps |
 
 ## hd tt_m40 six
 
 | startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
 |---|---|---|---|---|---|---|
-| _27_ | _18_ | rise | 1407.5 | 1314.8 | -6.59 % | none |
-| _27_ | _25_ | rise | 1409.4 | 1374.0 | -2.51 % | none |
-| _27_ | _26_ | rise | 1409.4 | 1374.0 | -2.51 % | none |
-| _27_ | _19_ | rise | 1395.0 | 1362.8 | -2.31 % | none |
-| _27_ | _20_ | rise | 1395.0 | 1362.8 | -2.31 % | none |
-| _27_ | _21_ | rise | 1395.0 | 1362.8 | -2.31 % | none |
-| _27_ | _22_ | rise | 1395.0 | 1362.8 | -2.31 % | none |
-| _27_ | _23_ | rise | 1393.8 | 1360.8 | -2.37 % | none |
-| _27_ | _24_ | rise | 1393.8 | 1361.6 | -2.31 % | none |
-| _23_ | p[0] | fall | 417.9 | 416.9 | -0.24 % | none |
+| _27_ | _25_ | rise | 1409.1 | 1374.0 | -2.49 % | none |
+| _27_ | _26_ | rise | 1409.1 | 1374.0 | -2.49 % | none |
+| _27_ | _24_ | fall | 1377.5 | 1347.9 | -2.15 % | none |
+| _27_ | _23_ | fall | 1377.5 | 1346.9 | -2.23 % | none |
+| _27_ | _19_ | rise | 1394.7 | 1362.8 | -2.29 % | none |
+| _27_ | _20_ | rise | 1394.7 | 1362.8 | -2.29 % | none |
+| _27_ | _21_ | rise | 1394.7 | 1362.8 | -2.29 % | none |
+| _27_ | _22_ | rise | 1394.7 | 1362.8 | -2.29 % | none |
+| _27_ | _18_ | rise | 1367.2 | 1314.7 | -3.83 % | none |
+| _23_ | p[0] | fall | 417.7 | 416.9 | -0.19 % | none |
 
 | instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
 |---|---|---|---|---|---|---|---|---|
-| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 9.38 | 438.6 | 439.0 | 429.8 |
-| _00_ | xnor2_1 | A fall to Y rise | !B | 64.8 | 6.71 | 235.0 | 235.4 | 231.9 |
-| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 221.8 | 18.71 | 477.0 | 477.6 | 458.1 |
-| _05_ | inv_8 | A rise to Y fall | none | 490.6 | 33.07 | 91.2 | 91.9 | 88.2 |
-| drive0 | einvp_2 | A fall to Z rise | TE | 91.0 | 11.00 | 165.8 | 165.7 (125.6 less own Z) | 106.7 |
+| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 9.38 | 438.4 | 439.0 | 429.8 |
+| _00_ | xnor2_1 | A fall to Y rise | !B | 64.8 | 6.71 | 235.0 | 235.3 | 231.9 |
+| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 221.8 | 18.71 | 477.0 | 477.6 | 458.5 |
+| _05_ | inv_8 | A rise to Y fall | none | 490.6 | 33.07 | 91.2 | 91.9 | 85.9 |
 | _07_ | xnor2_1 | A fall to Y rise | !B | 91.0 | 2.13 | 167.6 | 167.8 | 167.8 |
 | _16_ | xnor2_1 | A fall to Y rise | !B | 91.0 | 2.13 | 167.6 | 167.8 | 167.8 |
+| _08_ | xnor2_1 | B fall to Y fall | A | 91.0 | 2.13 | 136.0 | 136.1 | 141.1 |
+| _09_ | xnor2_1 | B fall to Y fall | A | 91.0 | 2.13 | 136.0 | 136.0 | 140.8 |
 | _14_ | mux2i_1 | A1 fall to Y rise | A0&S | 91.0 | 2.13 | 153.2 | 153.0 | 156.1 |
 | _12_ | mux2i_1 | A1 fall to Y rise | A0&S | 91.0 | 2.13 | 153.2 | 153.0 | 156.1 |
 | _10_ | mux2i_1 | A1 fall to Y rise | A0&S | 91.0 | 2.13 | 153.2 | 153.0 | 156.1 |
 | _17_ | mux2i_1 | A1 fall to Y rise | A0&S | 91.0 | 2.13 | 153.2 | 153.0 | 156.1 |
-| _09_ | xnor2_1 | B fall to Y rise | !A | 91.0 | 2.13 | 152.0 | 151.9 | 155.4 |
-| _08_ | xnor2_1 | B fall to Y rise | !A | 91.0 | 2.13 | 152.0 | 151.9 | 155.4 |
-| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 417.9 | 416.9 | 416.9 |
+| drive0 | einvp_2 | A fall to Z rise | TE | 91.0 | 11.00 | 125.6 | 125.6 | 106.7 |
+| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 417.7 | 416.9 | 416.9 |
 
 SDF read back: the IOPATH of _04_ A1_N to Y rise is 476.965 ps against 476.965 ps from `report_dcalc`.
-No worst arrival moved on reading.
+
+| kind | startpoint | endpoint | edge | before | after | cause |
+|---|---|---|---|---|---|---|
+| max | _27_/CLK | _24_/D | fall | 1377.5 | 1294.9 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _23_/D | fall | 1377.5 | 1294.9 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 
 ## hd tt_m40 pair
 
@@ -134,44 +170,60 @@ SDF read back: the IOPATH of _0_ A to Y rise is 567.378 ps against 567.378 ps fr
 | min | e | w | fall | 269.1 | 127.9 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 | min | d | y | fall | 269.1 | 127.9 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 
+## hd tt_m40 bus
+
+| startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
+|---|---|---|---|---|---|---|
+| a0 | y | fall | 314.4 | 285.7 | -9.14 % | none |
+
+| instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
+|---|---|---|---|---|---|---|---|---|
+| u0 | einvp_2 | A fall to Z rise | TE | 100.0 | 27.57 | 278.4 | 278.3 | 245.9 |
+| _0_ | inv_8 | A rise to Y fall | none | 298.9 | 5.00 | 36.0 | 36.1 | 39.8 |
+
+SDF read back: the IOPATH of u0 A to Z rise is 278.440 ps against 278.440 ps from `report_dcalc`.
+No worst arrival moved on reading.
+
 ## hd tt_025 six
 
 | startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
 |---|---|---|---|---|---|---|
-| _27_ | _18_ | rise | 1341.1 | 1250.1 | -6.79 % | 1214.4 |
-| _27_ | _25_ | rise | 1337.7 | 1303.5 | -2.56 % | 1269.7 |
-| _27_ | _26_ | rise | 1337.7 | 1303.5 | -2.56 % | 1269.7 |
-| _27_ | _24_ | fall | 1318.3 | 1288.1 | -2.29 % | 1250.9 |
-| _27_ | _23_ | fall | 1318.3 | 1287.0 | -2.37 % | 1250.9 |
-| _27_ | _19_ | rise | 1324.2 | 1296.8 | -2.07 % | 1248.9 |
-| _27_ | _20_ | rise | 1324.2 | 1296.8 | -2.07 % | 1248.9 |
-| _27_ | _21_ | rise | 1324.2 | 1296.8 | -2.07 % | 1248.9 |
-| _27_ | _22_ | rise | 1324.2 | 1296.8 | -2.07 % | 1248.9 |
-| _23_ | p[0] | fall | 412.9 | 412.9 | +0.00 % | 386.0 |
+| _27_ | _26_ | fall | 1320.3 | 1292.0 | -2.15 % | 1253.4 |
+| _27_ | _24_ | fall | 1318.0 | 1288.1 | -2.27 % | 1250.9 |
+| _27_ | _23_ | fall | 1318.0 | 1287.0 | -2.36 % | 1250.9 |
+| _27_ | _25_ | fall | 1320.3 | 1292.0 | -2.15 % | 1253.4 |
+| _27_ | _19_ | rise | 1324.0 | 1296.8 | -2.05 % | 1248.9 |
+| _27_ | _20_ | rise | 1324.0 | 1296.8 | -2.05 % | 1248.9 |
+| _27_ | _21_ | rise | 1324.0 | 1296.8 | -2.05 % | 1248.9 |
+| _27_ | _22_ | rise | 1324.0 | 1296.8 | -2.05 % | 1248.9 |
+| _27_ | _18_ | rise | 1301.7 | 1250.0 | -3.97 % | 1214.4 |
+| _23_ | p[0] | fall | 412.7 | 412.9 | +0.05 % | 386.0 |
 
 | instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
 |---|---|---|---|---|---|---|---|---|
-| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 9.62 | 436.2 | 436.6 | 426.5 |
-| _00_ | xnor2_1 | A fall to Y rise | !B | 70.8 | 6.90 | 218.1 | 218.5 | 215.6 |
-| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 209.8 | 19.15 | 443.6 | 444.1 | 431.0 |
-| _05_ | inv_8 | A rise to Y fall | none | 460.5 | 33.75 | 86.4 | 87.0 | 80.4 |
-| drive0 | einvp_2 | A fall to Z rise | TE | 93.7 | 11.81 | 156.8 | 156.8 (117.6 less own Z) | 96.6 |
-| _07_ | xnor2_1 | A fall to Y rise | !B | 93.7 | 2.15 | 153.4 | 153.6 | 152.1 |
-| _16_ | xnor2_1 | A fall to Y rise | !B | 93.7 | 2.15 | 153.4 | 153.6 | 152.1 |
+| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 9.62 | 436.0 | 436.6 | 426.5 |
+| _00_ | xnor2_1 | A fall to Y rise | !B | 70.8 | 6.90 | 218.0 | 218.5 | 215.6 |
+| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 209.8 | 19.15 | 443.6 | 444.1 | 431.4 |
+| _05_ | inv_8 | A rise to Y fall | none | 460.5 | 33.75 | 86.4 | 87.0 | 77.9 |
+| _16_ | xnor2_1 | A fall to Y fall | B | 93.7 | 2.15 | 136.2 | 136.3 | 140.6 |
 | _08_ | xnor2_1 | B fall to Y fall | A | 93.7 | 2.15 | 134.0 | 134.0 | 136.0 |
 | _09_ | xnor2_1 | B fall to Y fall | A | 93.7 | 2.15 | 134.0 | 134.0 | 135.6 |
+| _07_ | xnor2_1 | A fall to Y fall | B | 93.7 | 2.15 | 136.2 | 136.3 | 140.6 |
 | _14_ | mux2i_1 | A1 fall to Y rise | A0&S | 93.7 | 2.15 | 139.9 | 139.7 | 141.7 |
 | _12_ | mux2i_1 | A1 fall to Y rise | A0&S | 93.7 | 2.15 | 139.9 | 139.7 | 141.7 |
 | _10_ | mux2i_1 | A1 fall to Y rise | A0&S | 93.7 | 2.15 | 139.9 | 139.7 | 141.7 |
 | _17_ | mux2i_1 | A1 fall to Y rise | A0&S | 93.7 | 2.15 | 139.9 | 139.7 | 141.7 |
-| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 412.9 | 412.9 | 412.9 |
+| drive0 | einvp_2 | A fall to Z rise | TE | 93.7 | 11.81 | 117.7 | 117.6 | 96.6 |
+| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 412.7 | 412.9 | 412.9 |
 
 SDF read back: the IOPATH of _04_ A1_N to Y rise is 443.603 ps against 443.603 ps from `report_dcalc`.
 
 | kind | startpoint | endpoint | edge | before | after | cause |
 |---|---|---|---|---|---|---|
-| max | _27_/CLK | _24_/D | fall | 1318.3 | 1243.1 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
-| max | _27_/CLK | _23_/D | fall | 1318.3 | 1243.1 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _26_/D | fall | 1320.3 | 1250.2 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 A to Y) |
+| max | _27_/CLK | _24_/D | fall | 1318.0 | 1242.9 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _23_/D | fall | 1318.0 | 1242.9 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _25_/D | fall | 1320.3 | 1250.2 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 A to Y) |
 
 ## hd tt_025 pair
 
@@ -198,44 +250,60 @@ SDF read back: the IOPATH of _0_ A to Y rise is 513.015 ps against 513.015 ps fr
 | min | e | w | fall | 247.3 | 128.4 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 | min | d | y | fall | 247.3 | 128.4 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 
+## hd tt_025 bus
+
+| startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
+|---|---|---|---|---|---|---|
+| a0 | y | fall | 289.2 | 262.0 | -9.41 % | 259.8 |
+
+| instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
+|---|---|---|---|---|---|---|---|---|
+| u0 | einvp_2 | A fall to Z rise | TE | 100.0 | 28.80 | 256.9 | 256.9 | 227.2 |
+| _0_ | inv_8 | A rise to Y fall | none | 284.2 | 5.00 | 32.3 | 32.5 | 34.7 |
+
+SDF read back: the IOPATH of u0 A to Z rise is 256.891 ps against 256.891 ps from `report_dcalc`.
+No worst arrival moved on reading.
+
 ## hd tt_100 six
 
 | startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
 |---|---|---|---|---|---|---|
-| _27_ | _18_ | rise | 1289.3 | 1197.9 | -7.09 % | 1184.2 |
-| _27_ | _26_ | rise | 1281.0 | 1245.7 | -2.76 % | 1233.8 |
-| _27_ | _25_ | rise | 1281.0 | 1245.7 | -2.76 % | 1233.8 |
-| _27_ | _24_ | fall | 1273.8 | 1241.1 | -2.56 % | 1227.2 |
-| _27_ | _23_ | fall | 1273.8 | 1239.9 | -2.66 % | 1227.2 |
-| _27_ | _19_ | rise | 1269.0 | 1237.3 | -2.49 % | 1214.9 |
-| _27_ | _20_ | rise | 1269.0 | 1237.3 | -2.49 % | 1214.9 |
-| _27_ | _21_ | rise | 1269.0 | 1237.3 | -2.49 % | 1214.9 |
-| _27_ | _22_ | rise | 1269.0 | 1237.3 | -2.49 % | 1214.9 |
-| _23_ | p[0] | fall | 408.1 | 408.1 | +0.01 % | 390.7 |
+| _27_ | _26_ | fall | 1273.9 | 1243.4 | -2.39 % | 1227.7 |
+| _27_ | _24_ | fall | 1273.6 | 1241.1 | -2.55 % | 1227.2 |
+| _27_ | _23_ | fall | 1273.6 | 1239.9 | -2.64 % | 1227.2 |
+| _27_ | _25_ | fall | 1273.9 | 1243.4 | -2.39 % | 1227.7 |
+| _27_ | _19_ | rise | 1268.8 | 1237.3 | -2.48 % | 1214.9 |
+| _27_ | _20_ | rise | 1268.8 | 1237.3 | -2.48 % | 1214.9 |
+| _27_ | _21_ | rise | 1268.8 | 1237.3 | -2.48 % | 1214.9 |
+| _27_ | _22_ | rise | 1268.8 | 1237.3 | -2.48 % | 1214.9 |
+| _27_ | _18_ | rise | 1251.1 | 1197.9 | -4.25 % | 1184.2 |
+| _23_ | p[0] | fall | 407.9 | 408.1 | +0.05 % | 390.7 |
 
 | instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
 |---|---|---|---|---|---|---|---|---|
-| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 9.89 | 434.4 | 434.9 | 424.1 |
-| _00_ | xnor2_1 | A fall to Y rise | !B | 77.9 | 7.10 | 203.2 | 203.3 | 199.9 |
-| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 201.4 | 19.67 | 417.3 | 417.6 | 406.5 |
-| _05_ | inv_8 | A rise to Y fall | none | 439.3 | 34.54 | 86.8 | 87.1 | 80.4 |
-| drive0 | einvp_2 | A fall to Z rise | TE | 95.2 | 12.62 | 147.7 | 147.7 (109.6 less own Z) | 87.0 |
-| _16_ | xnor2_1 | A fall to Y rise | !B | 95.2 | 2.18 | 139.4 | 139.5 | 136.4 |
-| _07_ | xnor2_1 | A fall to Y rise | !B | 95.2 | 2.18 | 139.4 | 139.5 | 136.4 |
+| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 9.89 | 434.3 | 434.9 | 424.1 |
+| _00_ | xnor2_1 | A fall to Y rise | !B | 77.8 | 7.10 | 203.1 | 203.3 | 199.9 |
+| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 201.4 | 19.67 | 417.3 | 417.6 | 406.7 |
+| _05_ | inv_8 | A rise to Y fall | none | 439.3 | 34.54 | 86.8 | 87.1 | 78.4 |
+| _16_ | xnor2_1 | A fall to Y fall | B | 95.2 | 2.18 | 132.5 | 132.6 | 134.3 |
 | _08_ | xnor2_1 | B fall to Y fall | A | 95.2 | 2.18 | 132.1 | 132.2 | 131.2 |
 | _09_ | xnor2_1 | B fall to Y fall | A | 95.2 | 2.18 | 132.1 | 132.2 | 130.8 |
+| _07_ | xnor2_1 | A fall to Y fall | B | 95.2 | 2.18 | 132.5 | 132.6 | 134.3 |
 | _14_ | mux2i_1 | A1 fall to Y rise | A0&S | 95.2 | 2.18 | 127.3 | 127.1 | 127.4 |
 | _12_ | mux2i_1 | A1 fall to Y rise | A0&S | 95.2 | 2.18 | 127.3 | 127.1 | 127.4 |
 | _10_ | mux2i_1 | A1 fall to Y rise | A0&S | 95.2 | 2.18 | 127.3 | 127.1 | 127.4 |
 | _17_ | mux2i_1 | A1 fall to Y rise | A0&S | 95.2 | 2.18 | 127.3 | 127.1 | 127.4 |
-| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 408.1 | 408.1 | 408.1 |
+| drive0 | einvp_2 | A fall to Z rise | TE | 95.2 | 12.62 | 109.7 | 109.6 | 87.0 |
+| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 407.9 | 408.1 | 408.1 |
 
 SDF read back: the IOPATH of _04_ A1_N to Y rise is 417.276 ps against 417.276 ps from `report_dcalc`.
 
 | kind | startpoint | endpoint | edge | before | after | cause |
 |---|---|---|---|---|---|---|
-| max | _27_/CLK | _24_/D | fall | 1273.8 | 1206.7 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
-| max | _27_/CLK | _23_/D | fall | 1273.8 | 1206.7 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _26_/D | fall | 1273.9 | 1216.0 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 A to Y) |
+| max | _27_/CLK | _24_/D | fall | 1273.6 | 1206.5 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _23_/D | fall | 1273.6 | 1206.5 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _25_/D | fall | 1273.9 | 1216.0 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 A to Y) |
 
 ## hd tt_100 pair
 
@@ -262,44 +330,60 @@ SDF read back: the IOPATH of _0_ B to Y rise is 463.039 ps against 463.039 ps fr
 | min | e | w | fall | 225.6 | 128.9 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 | min | d | y | fall | 225.6 | 128.9 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 
+## hd tt_100 bus
+
+| startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
+|---|---|---|---|---|---|---|
+| a0 | y | fall | 270.7 | 244.5 | -9.68 % | 245.8 |
+
+| instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
+|---|---|---|---|---|---|---|---|---|
+| u0 | einvp_2 | A fall to Z rise | TE | 100.0 | 30.11 | 238.1 | 238.1 | 209.4 |
+| _0_ | inv_8 | A rise to Y fall | none | 274.4 | 5.00 | 32.6 | 32.8 | 35.1 |
+
+SDF read back: the IOPATH of u0 A to Z rise is 238.103 ps against 238.103 ps from `report_dcalc`.
+No worst arrival moved on reading.
+
 ## hd tt_125 six
 
 | startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
 |---|---|---|---|---|---|---|
-| _27_ | _18_ | rise | 1276.0 | 1185.3 | -7.11 % | none |
-| _27_ | _26_ | rise | 1266.6 | 1231.3 | -2.79 % | none |
-| _27_ | _25_ | rise | 1266.6 | 1231.3 | -2.79 % | none |
-| _27_ | _24_ | fall | 1263.3 | 1230.1 | -2.63 % | none |
-| _27_ | _23_ | fall | 1263.3 | 1228.9 | -2.72 % | none |
-| _27_ | _19_ | rise | 1255.2 | 1223.5 | -2.52 % | none |
-| _27_ | _20_ | rise | 1255.2 | 1223.5 | -2.52 % | none |
-| _27_ | _21_ | rise | 1255.2 | 1223.5 | -2.52 % | none |
-| _27_ | _22_ | rise | 1255.2 | 1223.5 | -2.52 % | none |
-| _23_ | p[0] | fall | 406.9 | 407.0 | +0.03 % | none |
+| _27_ | _24_ | fall | 1263.1 | 1230.1 | -2.62 % | none |
+| _27_ | _23_ | fall | 1263.1 | 1228.9 | -2.71 % | none |
+| _27_ | _26_ | fall | 1262.9 | 1231.9 | -2.46 % | none |
+| _27_ | _25_ | fall | 1262.9 | 1231.9 | -2.46 % | none |
+| _27_ | _19_ | rise | 1255.0 | 1223.5 | -2.51 % | none |
+| _27_ | _20_ | rise | 1255.0 | 1223.5 | -2.51 % | none |
+| _27_ | _21_ | rise | 1255.0 | 1223.5 | -2.51 % | none |
+| _27_ | _22_ | rise | 1255.0 | 1223.5 | -2.51 % | none |
+| _27_ | _18_ | rise | 1238.5 | 1185.3 | -4.29 % | none |
+| _23_ | p[0] | fall | 406.8 | 407.0 | +0.07 % | none |
 
 | instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
 |---|---|---|---|---|---|---|---|---|
-| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 9.98 | 434.2 | 434.7 | 423.8 |
-| _00_ | xnor2_1 | A fall to Y rise | !B | 80.3 | 7.17 | 198.6 | 198.7 | 195.3 |
-| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 199.5 | 19.84 | 410.7 | 411.0 | 400.0 |
-| _05_ | inv_8 | A rise to Y fall | none | 434.5 | 34.80 | 88.0 | 88.2 | 81.8 |
-| drive0 | einvp_2 | A fall to Z rise | TE | 95.9 | 12.77 | 144.5 | 144.5 (107.1 less own Z) | 84.4 |
-| _16_ | xnor2_1 | A fall to Y rise | !B | 95.9 | 2.19 | 135.1 | 135.2 | 132.0 |
-| _07_ | xnor2_1 | A fall to Y rise | !B | 95.9 | 2.19 | 135.1 | 135.2 | 132.0 |
+| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 9.98 | 434.1 | 434.7 | 423.8 |
+| _00_ | xnor2_1 | A fall to Y rise | !B | 80.2 | 7.17 | 198.6 | 198.7 | 195.3 |
+| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 199.5 | 19.84 | 410.7 | 411.0 | 400.1 |
+| _05_ | inv_8 | A rise to Y fall | none | 434.5 | 34.80 | 88.0 | 88.2 | 80.7 |
 | _08_ | xnor2_1 | B fall to Y fall | A | 95.9 | 2.19 | 131.8 | 131.9 | 130.2 |
 | _09_ | xnor2_1 | B fall to Y fall | A | 95.9 | 2.19 | 131.8 | 131.9 | 129.7 |
+| _16_ | xnor2_1 | A fall to Y fall | B | 95.9 | 2.19 | 131.6 | 131.8 | 132.7 |
+| _07_ | xnor2_1 | A fall to Y fall | B | 95.9 | 2.19 | 131.6 | 131.8 | 132.7 |
 | _14_ | mux2i_1 | A1 fall to Y rise | A0&S | 95.9 | 2.19 | 123.7 | 123.7 | 123.6 |
 | _12_ | mux2i_1 | A1 fall to Y rise | A0&S | 95.9 | 2.19 | 123.7 | 123.7 | 123.6 |
 | _10_ | mux2i_1 | A1 fall to Y rise | A0&S | 95.9 | 2.19 | 123.7 | 123.7 | 123.6 |
 | _17_ | mux2i_1 | A1 fall to Y rise | A0&S | 95.9 | 2.19 | 123.7 | 123.7 | 123.6 |
-| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 406.9 | 407.0 | 407.0 |
+| drive0 | einvp_2 | A fall to Z rise | TE | 95.9 | 12.77 | 107.2 | 107.1 | 84.4 |
+| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 406.8 | 407.0 | 407.0 |
 
 SDF read back: the IOPATH of _04_ A1_N to Y rise is 410.680 ps against 410.680 ps from `report_dcalc`.
 
 | kind | startpoint | endpoint | edge | before | after | cause |
 |---|---|---|---|---|---|---|
-| max | _27_/CLK | _24_/D | fall | 1263.3 | 1198.4 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
-| max | _27_/CLK | _23_/D | fall | 1263.3 | 1198.4 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _24_/D | fall | 1263.1 | 1198.2 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _23_/D | fall | 1263.1 | 1198.2 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _26_/D | fall | 1262.9 | 1208.4 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 A to Y) |
+| max | _27_/CLK | _25_/D | fall | 1262.9 | 1208.4 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 A to Y) |
 
 ## hd tt_125 pair
 
@@ -326,40 +410,58 @@ SDF read back: the IOPATH of _0_ B to Y rise is 450.381 ps against 450.381 ps fr
 | min | e | w | fall | 219.3 | 129.2 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 | min | d | y | fall | 219.3 | 129.2 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 
+## hd tt_125 bus
+
+| startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
+|---|---|---|---|---|---|---|
+| a0 | y | fall | 266.1 | 240.7 | -9.52 % | none |
+
+| instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
+|---|---|---|---|---|---|---|---|---|
+| u0 | einvp_2 | A fall to Z rise | TE | 100.0 | 30.43 | 232.6 | 232.7 | 204.6 |
+| _0_ | inv_8 | A rise to Y fall | none | 271.9 | 5.00 | 33.4 | 33.6 | 36.1 |
+
+SDF read back: the IOPATH of u0 A to Z rise is 232.636 ps against 232.636 ps from `report_dcalc`.
+No worst arrival moved on reading.
+
 ## hdll tt_m40 six
 
 | startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
 |---|---|---|---|---|---|---|
-| _27_ | _18_ | rise | 1540.8 | 1450.4 | -5.86 % | none |
-| _27_ | _25_ | rise | 1535.9 | 1513.4 | -1.46 % | none |
-| _27_ | _26_ | rise | 1535.9 | 1513.4 | -1.46 % | none |
-| _27_ | _19_ | rise | 1519.5 | 1498.9 | -1.36 % | none |
-| _27_ | _20_ | rise | 1519.5 | 1498.9 | -1.36 % | none |
-| _27_ | _21_ | rise | 1519.5 | 1498.9 | -1.36 % | none |
-| _27_ | _22_ | rise | 1519.5 | 1498.9 | -1.36 % | none |
-| _27_ | _23_ | rise | 1519.0 | 1498.5 | -1.35 % | none |
-| _27_ | _24_ | rise | 1519.0 | 1498.3 | -1.36 % | none |
-| _23_ | p[0] | fall | 444.9 | 443.2 | -0.38 % | none |
+| _27_ | _25_ | rise | 1535.7 | 1513.4 | -1.45 % | none |
+| _27_ | _26_ | rise | 1535.7 | 1513.4 | -1.45 % | none |
+| _27_ | _24_ | fall | 1502.6 | 1486.2 | -1.09 % | none |
+| _27_ | _23_ | fall | 1502.6 | 1486.1 | -1.10 % | none |
+| _27_ | _19_ | rise | 1519.2 | 1498.9 | -1.34 % | none |
+| _27_ | _20_ | rise | 1519.2 | 1498.9 | -1.34 % | none |
+| _27_ | _21_ | rise | 1519.2 | 1498.9 | -1.34 % | none |
+| _27_ | _22_ | rise | 1519.2 | 1498.9 | -1.34 % | none |
+| _27_ | _18_ | rise | 1495.3 | 1450.4 | -3.00 % | none |
+| _23_ | p[0] | fall | 444.7 | 443.2 | -0.33 % | none |
 
 | instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
 |---|---|---|---|---|---|---|---|---|
-| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 10.12 | 468.8 | 469.5 | 458.7 |
-| _00_ | xnor2_1 | A fall to Y rise | !B | 90.9 | 7.29 | 259.3 | 259.7 | 262.0 |
-| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 320.2 | 20.33 | 529.3 | 531.1 | 517.6 |
-| _05_ | inv_8 | A rise to Y fall | none | 715.4 | 35.60 | 98.4 | 99.1 | 92.6 |
-| drive0 | einvp_2 | A fall to Z rise | TE | 131.4 | 11.63 | 184.9 | 184.9 (139.7 less own Z) | 119.5 |
+| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 10.12 | 468.6 | 469.5 | 458.7 |
+| _00_ | xnor2_1 | A fall to Y rise | !B | 90.8 | 7.29 | 259.3 | 259.6 | 262.0 |
+| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 320.2 | 20.33 | 529.3 | 531.1 | 517.8 |
+| _05_ | inv_8 | A rise to Y fall | none | 715.4 | 35.60 | 98.4 | 99.1 | 91.0 |
 | _07_ | xnor2_1 | A fall to Y rise | !B | 131.4 | 2.06 | 180.0 | 180.2 | 183.9 |
 | _16_ | xnor2_1 | A fall to Y rise | !B | 131.4 | 2.06 | 180.0 | 180.2 | 183.9 |
+| _08_ | xnor2_1 | B fall to Y fall | A | 131.4 | 2.06 | 147.0 | 147.1 | 155.9 |
+| _09_ | xnor2_1 | B fall to Y fall | A | 131.4 | 2.06 | 147.0 | 147.1 | 155.7 |
 | _14_ | mux2i_1 | A1 fall to Y rise | A0&S | 131.4 | 2.06 | 163.6 | 163.6 | 168.6 |
 | _12_ | mux2i_1 | A1 fall to Y rise | A0&S | 131.4 | 2.06 | 163.6 | 163.6 | 168.6 |
 | _10_ | mux2i_1 | A1 fall to Y rise | A0&S | 131.4 | 2.06 | 163.6 | 163.6 | 168.6 |
 | _17_ | mux2i_1 | A1 fall to Y rise | A0&S | 131.4 | 2.06 | 163.6 | 163.6 | 168.6 |
-| _09_ | xnor2_1 | B fall to Y rise | !A | 131.4 | 2.06 | 163.1 | 163.1 | 168.8 |
-| _08_ | xnor2_1 | B fall to Y rise | !A | 131.4 | 2.06 | 163.1 | 163.1 | 168.7 |
-| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 444.9 | 443.2 | 443.2 |
+| drive0 | einvp_2 | A fall to Z rise | TE | 131.4 | 11.63 | 139.7 | 139.7 | 119.5 |
+| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 444.7 | 443.2 | 443.2 |
 
 SDF read back: the IOPATH of _04_ A1_N to Y rise is 529.324 ps against 529.324 ps from `report_dcalc`.
-No worst arrival moved on reading.
+
+| kind | startpoint | endpoint | edge | before | after | cause |
+|---|---|---|---|---|---|---|
+| max | _27_/CLK | _24_/D | fall | 1502.6 | 1410.0 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _23_/D | fall | 1502.6 | 1410.0 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 
 ## hdll tt_m40 pair
 
@@ -386,40 +488,58 @@ SDF read back: the IOPATH of _0_ A to Y rise is 579.565 ps against 579.565 ps fr
 | min | e | w | fall | 246.4 | 115.1 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 | min | d | y | fall | 246.4 | 115.1 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 
+## hdll tt_m40 bus
+
+| startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
+|---|---|---|---|---|---|---|
+| a0 | y | fall | 338.0 | 309.3 | -8.50 % | none |
+
+| instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
+|---|---|---|---|---|---|---|---|---|
+| u0 | einvp_2 | A fall to Z rise | TE | 100.0 | 29.91 | 300.4 | 300.3 | 268.3 |
+| _0_ | inv_8 | A rise to Y fall | none | 440.4 | 5.00 | 37.6 | 37.7 | 41.0 |
+
+SDF read back: the IOPATH of u0 A to Z rise is 300.421 ps against 300.421 ps from `report_dcalc`.
+No worst arrival moved on reading.
+
 ## hdll tt_025 six
 
 | startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
 |---|---|---|---|---|---|---|
-| _27_ | _18_ | rise | 1553.3 | 1455.5 | -6.30 % | 1329.9 |
-| _27_ | _25_ | rise | 1543.8 | 1515.9 | -1.80 % | 1391.5 |
-| _27_ | _26_ | rise | 1543.8 | 1515.9 | -1.80 % | 1391.5 |
-| _27_ | _19_ | rise | 1526.6 | 1503.6 | -1.51 % | 1368.4 |
-| _27_ | _20_ | rise | 1526.6 | 1503.6 | -1.51 % | 1368.4 |
-| _27_ | _21_ | rise | 1526.6 | 1503.6 | -1.51 % | 1368.4 |
-| _27_ | _22_ | rise | 1526.6 | 1503.6 | -1.51 % | 1368.4 |
-| _27_ | _23_ | rise | 1525.8 | 1501.9 | -1.57 % | 1371.2 |
-| _27_ | _24_ | rise | 1525.8 | 1502.6 | -1.52 % | 1371.2 |
-| _23_ | p[0] | fall | 447.3 | 445.8 | -0.34 % | 402.7 |
+| _27_ | _25_ | rise | 1543.4 | 1515.9 | -1.78 % | 1391.5 |
+| _27_ | _26_ | rise | 1543.4 | 1515.9 | -1.78 % | 1391.5 |
+| _27_ | _24_ | fall | 1516.8 | 1494.7 | -1.46 % | 1367.8 |
+| _27_ | _23_ | fall | 1516.8 | 1493.7 | -1.53 % | 1367.8 |
+| _27_ | _19_ | rise | 1526.3 | 1503.6 | -1.49 % | 1368.4 |
+| _27_ | _20_ | rise | 1526.3 | 1503.6 | -1.49 % | 1368.4 |
+| _27_ | _21_ | rise | 1526.3 | 1503.6 | -1.49 % | 1368.4 |
+| _27_ | _22_ | rise | 1526.3 | 1503.6 | -1.49 % | 1368.4 |
+| _27_ | _18_ | rise | 1505.1 | 1455.4 | -3.30 % | 1329.9 |
+| _23_ | p[0] | fall | 447.1 | 445.8 | -0.29 % | 402.7 |
 
 | instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
 |---|---|---|---|---|---|---|---|---|
-| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 10.35 | 474.7 | 475.0 | 463.7 |
-| _00_ | xnor2_1 | A fall to Y rise | !B | 101.6 | 7.46 | 262.0 | 262.4 | 261.8 |
-| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 331.7 | 20.77 | 532.8 | 534.7 | 528.3 |
-| _05_ | inv_8 | A rise to Y fall | none | 734.9 | 36.27 | 94.0 | 94.6 | 84.9 |
-| drive0 | einvp_2 | A fall to Z rise | TE | 143.6 | 12.46 | 189.7 | 189.7 (141.8 less own Z) | 116.8 |
+| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 10.35 | 474.4 | 475.0 | 463.7 |
+| _00_ | xnor2_1 | A fall to Y rise | !B | 101.4 | 7.46 | 262.0 | 262.4 | 261.8 |
+| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 331.7 | 20.77 | 532.8 | 534.7 | 528.8 |
+| _05_ | inv_8 | A rise to Y fall | none | 734.9 | 36.27 | 94.0 | 94.6 | 82.1 |
 | _07_ | xnor2_1 | A fall to Y rise | !B | 143.6 | 2.08 | 180.2 | 180.4 | 179.4 |
 | _16_ | xnor2_1 | A fall to Y rise | !B | 143.6 | 2.08 | 180.2 | 180.4 | 179.4 |
+| _08_ | xnor2_1 | B fall to Y fall | A | 143.6 | 2.08 | 153.6 | 153.7 | 157.5 |
+| _09_ | xnor2_1 | B fall to Y fall | A | 143.6 | 2.08 | 153.6 | 153.7 | 157.1 |
 | _14_ | mux2i_1 | A1 fall to Y rise | A0&S | 143.6 | 2.08 | 163.0 | 163.0 | 166.4 |
 | _12_ | mux2i_1 | A1 fall to Y rise | A0&S | 143.6 | 2.08 | 163.0 | 163.0 | 166.4 |
 | _10_ | mux2i_1 | A1 fall to Y rise | A0&S | 143.6 | 2.08 | 163.0 | 163.0 | 166.4 |
 | _17_ | mux2i_1 | A1 fall to Y rise | A0&S | 143.6 | 2.08 | 163.0 | 163.0 | 166.4 |
-| _09_ | xnor2_1 | B fall to Y rise | !A | 143.6 | 2.08 | 162.3 | 162.3 | 166.0 |
-| _08_ | xnor2_1 | B fall to Y rise | !A | 143.6 | 2.08 | 162.3 | 162.3 | 166.2 |
-| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 447.3 | 445.8 | 445.8 |
+| drive0 | einvp_2 | A fall to Z rise | TE | 143.6 | 12.46 | 141.8 | 141.8 | 116.8 |
+| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 447.1 | 445.8 | 445.8 |
 
 SDF read back: the IOPATH of _04_ A1_N to Y rise is 532.842 ps against 532.842 ps from `report_dcalc`.
-No worst arrival moved on reading.
+
+| kind | startpoint | endpoint | edge | before | after | cause |
+|---|---|---|---|---|---|---|
+| max | _27_/CLK | _24_/D | fall | 1516.8 | 1424.0 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _23_/D | fall | 1516.8 | 1424.0 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 
 ## hdll tt_025 pair
 
@@ -446,44 +566,60 @@ SDF read back: the IOPATH of _0_ A to Y rise is 568.756 ps against 568.756 ps fr
 | min | e | w | fall | 241.4 | 117.5 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 | min | d | y | fall | 241.4 | 117.5 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 
+## hdll tt_025 bus
+
+| startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
+|---|---|---|---|---|---|---|
+| a0 | y | fall | 332.5 | 303.5 | -8.74 % | 281.2 |
+
+| instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
+|---|---|---|---|---|---|---|---|---|
+| u0 | einvp_2 | A fall to Z rise | TE | 100.0 | 31.14 | 299.9 | 299.9 | 269.5 |
+| _0_ | inv_8 | A rise to Y fall | none | 455.7 | 5.00 | 32.6 | 32.7 | 33.9 |
+
+SDF read back: the IOPATH of u0 A to Z rise is 299.945 ps against 299.945 ps from `report_dcalc`.
+No worst arrival moved on reading.
+
 ## hdll tt_100 six
 
 | startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
 |---|---|---|---|---|---|---|
-| _27_ | _18_ | rise | 1548.0 | 1443.7 | -6.74 % | none |
-| _27_ | _25_ | rise | 1533.1 | 1501.8 | -2.04 % | none |
-| _27_ | _26_ | rise | 1533.1 | 1501.8 | -2.04 % | none |
-| _27_ | _24_ | fall | 1515.8 | 1488.6 | -1.79 % | none |
-| _27_ | _23_ | fall | 1515.8 | 1487.4 | -1.87 % | none |
-| _27_ | _19_ | rise | 1516.4 | 1490.3 | -1.72 % | none |
-| _27_ | _20_ | rise | 1516.4 | 1490.3 | -1.72 % | none |
-| _27_ | _21_ | rise | 1516.4 | 1490.3 | -1.72 % | none |
-| _27_ | _22_ | rise | 1516.4 | 1490.3 | -1.72 % | none |
-| _23_ | p[0] | fall | 448.8 | 447.7 | -0.23 % | none |
+| _27_ | _26_ | fall | 1516.1 | 1491.3 | -1.64 % | none |
+| _27_ | _24_ | fall | 1515.5 | 1488.6 | -1.77 % | none |
+| _27_ | _23_ | fall | 1515.5 | 1487.4 | -1.86 % | none |
+| _27_ | _25_ | fall | 1516.1 | 1491.3 | -1.64 % | none |
+| _27_ | _19_ | rise | 1516.2 | 1490.3 | -1.70 % | none |
+| _27_ | _20_ | rise | 1516.2 | 1490.3 | -1.70 % | none |
+| _27_ | _21_ | rise | 1516.2 | 1490.3 | -1.70 % | none |
+| _27_ | _22_ | rise | 1516.2 | 1490.3 | -1.70 % | none |
+| _27_ | _18_ | rise | 1498.4 | 1443.7 | -3.65 % | none |
+| _23_ | p[0] | fall | 448.6 | 447.7 | -0.19 % | none |
 
 | instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
 |---|---|---|---|---|---|---|---|---|
-| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 10.62 | 480.3 | 480.6 | 468.2 |
-| _00_ | xnor2_1 | A fall to Y rise | !B | 114.1 | 7.67 | 258.6 | 258.8 | 257.3 |
-| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 338.4 | 21.28 | 527.5 | 528.3 | 524.8 |
-| _05_ | inv_8 | A rise to Y fall | none | 744.7 | 37.05 | 92.8 | 93.3 | 82.4 |
-| drive0 | einvp_2 | A fall to Z rise | TE | 151.2 | 13.31 | 188.9 | 188.9 (139.5 less own Z) | 111.2 |
-| _07_ | xnor2_1 | A fall to Y rise | !B | 151.2 | 2.11 | 174.0 | 174.2 | 171.3 |
-| _16_ | xnor2_1 | A fall to Y rise | !B | 151.2 | 2.11 | 174.0 | 174.2 | 171.3 |
+| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 10.62 | 480.0 | 480.6 | 468.2 |
+| _00_ | xnor2_1 | A fall to Y rise | !B | 114.0 | 7.67 | 258.6 | 258.8 | 257.2 |
+| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 338.4 | 21.28 | 527.5 | 528.3 | 525.2 |
+| _05_ | inv_8 | A rise to Y fall | none | 744.7 | 37.05 | 92.8 | 93.3 | 79.8 |
+| _16_ | xnor2_1 | A fall to Y fall | B | 151.2 | 2.11 | 157.3 | 157.4 | 160.9 |
 | _08_ | xnor2_1 | B fall to Y fall | A | 151.2 | 2.11 | 156.7 | 156.8 | 157.5 |
 | _09_ | xnor2_1 | B fall to Y fall | A | 151.2 | 2.11 | 156.7 | 156.8 | 157.0 |
+| _07_ | xnor2_1 | A fall to Y fall | B | 151.2 | 2.11 | 157.3 | 157.4 | 160.9 |
 | _14_ | mux2i_1 | A1 fall to Y rise | A0&S | 151.2 | 2.11 | 157.3 | 157.2 | 159.1 |
 | _12_ | mux2i_1 | A1 fall to Y rise | A0&S | 151.2 | 2.11 | 157.3 | 157.2 | 159.1 |
 | _10_ | mux2i_1 | A1 fall to Y rise | A0&S | 151.2 | 2.11 | 157.3 | 157.2 | 159.1 |
 | _17_ | mux2i_1 | A1 fall to Y rise | A0&S | 151.2 | 2.11 | 157.3 | 157.2 | 159.1 |
-| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 448.8 | 447.7 | 447.7 |
+| drive0 | einvp_2 | A fall to Z rise | TE | 151.2 | 13.31 | 139.5 | 139.5 | 111.2 |
+| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 448.6 | 447.7 | 447.7 |
 
 SDF read back: the IOPATH of _04_ A1_N to Y rise is 527.519 ps against 527.519 ps from `report_dcalc`.
 
 | kind | startpoint | endpoint | edge | before | after | cause |
 |---|---|---|---|---|---|---|
-| max | _27_/CLK | _24_/D | fall | 1515.8 | 1426.9 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
-| max | _27_/CLK | _23_/D | fall | 1515.8 | 1426.9 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _26_/D | fall | 1516.1 | 1437.1 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 A to Y) |
+| max | _27_/CLK | _24_/D | fall | 1515.5 | 1426.6 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _23_/D | fall | 1515.5 | 1426.6 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _25_/D | fall | 1516.1 | 1437.1 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 A to Y) |
 
 ## hdll tt_100 pair
 
@@ -510,44 +646,60 @@ SDF read back: the IOPATH of _0_ A to Y rise is 545.723 ps against 545.723 ps fr
 | min | e | w | fall | 233.8 | 119.7 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 | min | d | y | fall | 233.8 | 119.7 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 
+## hdll tt_100 bus
+
+| startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
+|---|---|---|---|---|---|---|
+| a0 | y | fall | 324.4 | 294.6 | -9.18 % | none |
+
+| instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
+|---|---|---|---|---|---|---|---|---|
+| u0 | einvp_2 | A fall to Z rise | TE | 100.0 | 32.48 | 293.5 | 293.5 | 262.7 |
+| _0_ | inv_8 | A rise to Y fall | none | 465.7 | 5.00 | 30.9 | 31.1 | 31.9 |
+
+SDF read back: the IOPATH of u0 A to Z rise is 293.508 ps against 293.508 ps from `report_dcalc`.
+No worst arrival moved on reading.
+
 ## hdll tt_125 six
 
 | startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
 |---|---|---|---|---|---|---|
-| _27_ | _18_ | rise | 1542.8 | 1438.2 | -6.78 % | none |
-| _27_ | _25_ | rise | 1526.7 | 1495.1 | -2.07 % | none |
-| _27_ | _26_ | rise | 1526.7 | 1495.1 | -2.07 % | none |
-| _27_ | _24_ | fall | 1513.0 | 1485.0 | -1.85 % | none |
-| _27_ | _23_ | fall | 1513.0 | 1483.7 | -1.93 % | none |
-| _27_ | _19_ | rise | 1510.7 | 1484.2 | -1.75 % | none |
-| _27_ | _20_ | rise | 1510.7 | 1484.2 | -1.75 % | none |
-| _27_ | _21_ | rise | 1510.7 | 1484.2 | -1.75 % | none |
-| _27_ | _22_ | rise | 1510.7 | 1484.2 | -1.75 % | none |
-| _23_ | p[0] | fall | 449.2 | 448.3 | -0.20 % | none |
+| _27_ | _24_ | fall | 1512.7 | 1485.0 | -1.83 % | none |
+| _27_ | _26_ | fall | 1512.9 | 1487.2 | -1.69 % | none |
+| _27_ | _23_ | fall | 1512.7 | 1483.7 | -1.92 % | none |
+| _27_ | _25_ | fall | 1512.9 | 1487.2 | -1.69 % | none |
+| _27_ | _19_ | rise | 1510.5 | 1484.2 | -1.74 % | none |
+| _27_ | _20_ | rise | 1510.5 | 1484.2 | -1.74 % | none |
+| _27_ | _21_ | rise | 1510.5 | 1484.2 | -1.74 % | none |
+| _27_ | _22_ | rise | 1510.5 | 1484.2 | -1.74 % | none |
+| _27_ | _18_ | rise | 1493.5 | 1438.1 | -3.71 % | none |
+| _23_ | p[0] | fall | 449.1 | 448.3 | -0.16 % | none |
 
 | instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
 |---|---|---|---|---|---|---|---|---|
-| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 10.71 | 482.1 | 482.4 | 469.7 |
-| _00_ | xnor2_1 | A fall to Y rise | !B | 118.3 | 7.73 | 256.2 | 256.3 | 254.6 |
-| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 339.7 | 21.45 | 524.1 | 524.8 | 521.6 |
-| _05_ | inv_8 | A rise to Y fall | none | 746.4 | 37.31 | 93.4 | 93.9 | 83.2 |
-| drive0 | einvp_2 | A fall to Z rise | TE | 153.2 | 13.48 | 187.0 | 187.0 (137.9 less own Z) | 109.1 |
-| _07_ | xnor2_1 | A fall to Y rise | !B | 153.2 | 2.12 | 171.0 | 171.2 | 167.9 |
-| _16_ | xnor2_1 | A fall to Y rise | !B | 153.2 | 2.12 | 171.0 | 171.2 | 167.9 |
+| _27_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 10.71 | 481.9 | 482.4 | 469.7 |
+| _00_ | xnor2_1 | A fall to Y rise | !B | 118.2 | 7.73 | 256.2 | 256.3 | 254.6 |
+| _04_ | a2bb2oi_1 | A1_N rise to Y rise | !A2_N&!B1&B2 | 339.7 | 21.45 | 524.1 | 524.8 | 521.7 |
+| _05_ | inv_8 | A rise to Y fall | none | 746.4 | 37.31 | 93.4 | 93.9 | 81.9 |
 | _08_ | xnor2_1 | B fall to Y fall | A | 153.2 | 2.12 | 157.2 | 157.4 | 157.1 |
+| _16_ | xnor2_1 | A fall to Y fall | B | 153.2 | 2.12 | 157.3 | 157.4 | 160.1 |
 | _09_ | xnor2_1 | B fall to Y fall | A | 153.2 | 2.12 | 157.2 | 157.4 | 156.6 |
+| _07_ | xnor2_1 | A fall to Y fall | B | 153.2 | 2.12 | 157.3 | 157.4 | 160.1 |
 | _14_ | mux2i_1 | A1 fall to Y rise | A0&S | 153.2 | 2.12 | 154.9 | 154.8 | 156.2 |
 | _12_ | mux2i_1 | A1 fall to Y rise | A0&S | 153.2 | 2.12 | 154.9 | 154.8 | 156.2 |
 | _10_ | mux2i_1 | A1 fall to Y rise | A0&S | 153.2 | 2.12 | 154.9 | 154.8 | 156.2 |
 | _17_ | mux2i_1 | A1 fall to Y rise | A0&S | 153.2 | 2.12 | 154.9 | 154.8 | 156.2 |
-| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 449.2 | 448.3 | 448.3 |
+| drive0 | einvp_2 | A fall to Z rise | TE | 153.2 | 13.48 | 137.9 | 137.9 | 109.1 |
+| _23_ | dfrtp_1 | CLK rise to Q fall | !D&RESET_B | 100.0 | 5.00 | 449.1 | 448.3 | 448.3 |
 
 SDF read back: the IOPATH of _04_ A1_N to Y rise is 524.076 ps against 524.076 ps from `report_dcalc`.
 
 | kind | startpoint | endpoint | edge | before | after | cause |
 |---|---|---|---|---|---|---|
-| max | _27_/CLK | _24_/D | fall | 1513.0 | 1425.5 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
-| max | _27_/CLK | _23_/D | fall | 1513.0 | 1425.5 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _24_/D | fall | 1512.7 | 1425.3 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _26_/D | fall | 1512.9 | 1436.5 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 A to Y) |
+| max | _27_/CLK | _23_/D | fall | 1512.7 | 1425.3 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+| max | _27_/CLK | _25_/D | fall | 1512.9 | 1436.5 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 A to Y) |
 
 ## hdll tt_125 pair
 
@@ -573,3 +725,17 @@ SDF read back: the IOPATH of _0_ A to Y rise is 536.479 ps against 536.479 ps fr
 | max | a | w | rise | 559.3 | 782.5 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 A to Y) |
 | min | e | w | fall | 231.1 | 120.3 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
 | min | d | y | fall | 231.1 | 120.3 | split-sense arc, the last IOPATH of the pin pair read back for both senses (xnor2_1 B to Y) |
+
+## hdll tt_125 bus
+
+| startpoint | endpoint | edge | OpenSTA | ngspice | difference | kit's library |
+|---|---|---|---|---|---|---|
+| a0 | y | fall | 321.4 | 292.0 | -9.16 % | none |
+
+| instance | cell | arc | kept state | slew | load (fF) | report_dcalc | alone | in the path |
+|---|---|---|---|---|---|---|---|---|
+| u0 | einvp_2 | A fall to Z rise | TE | 100.0 | 32.81 | 290.2 | 290.2 | 259.6 |
+| _0_ | inv_8 | A rise to Y fall | none | 467.1 | 5.00 | 31.2 | 31.4 | 32.4 |
+
+SDF read back: the IOPATH of u0 A to Z rise is 290.206 ps against 290.206 ps from `report_dcalc`.
+No worst arrival moved on reading.

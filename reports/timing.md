@@ -90,7 +90,7 @@ An axis now holds up to 24 index values where it held 16 (`doc/method.rst`, Grid
 
 ## Paths
 
-The path step of the CI sample times the six-cell design on hd and the pair design on hd and hdll at the four corners, 10 paths of each six-cell library and 2 of each pair library, 56 paths in all. In the CI run of 27b19d4 it took 177 s on two cores, 10 % of the run. Its 56 ngspice processes held a core for 333 s, 67 to 95 s for each six-cell library and 2 to 4 s for each pair library. The rest of the step is Yosys, OpenSTA and the SDF sessions of the 12 nominal mappings and the mapping of the 12 hooked libraries, about a second each. Commit 3ce5452 reads the SDF of the hooked libraries back as well. In the main job of commit 27b19d4 the 96 paths of the 16 nominal libraries and designs took 135 s on six cores, 663 core-seconds of ngspice, and a six-cell path of several stages took 6.8 to 13.6 s. The count of 10 paths per design and library was fixed from these runs, which leave CI 31 minutes short of its 60.
+The path step of the CI sample times the six-cell design on hd and the pair design on hd and hdll at the four corners, 10 paths of each six-cell library and 2 of each pair library, 56 paths in all, and since commit 61d7123 the bus design's one path on hd at each corner as well. In the CI run of 27b19d4 it took 177 s on two cores, 10 % of the run. Its 56 ngspice processes held a core for 333 s, 67 to 95 s for each six-cell library and 2 to 4 s for each pair library. The rest of the step is Yosys, OpenSTA and the SDF sessions of the 12 nominal mappings and the mapping of the 12 hooked libraries, about a second each. Commit 3ce5452 reads the SDF of the hooked libraries back as well. In the main job of commit 27b19d4 the 96 paths of the 16 nominal libraries and designs took 135 s on six cores, 663 core-seconds of ngspice, and a six-cell path of several stages took 6.8 to 13.6 s. The count of 10 paths per design and library was fixed from these runs, which leave CI 31 minutes short of its 60.
 
 ## Tests
 
