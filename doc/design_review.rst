@@ -219,6 +219,6 @@ Built libraries
      - Floating nets start at their setting voltage.
      - ``mostrain constraints`` bisects D falling.
    * - RE2
-     - Z's tables stood on the load outside einvp_2 while OpenSTA adds Z's own capacitance, so the bus design's path missed ngspice by -19.9 % at hd tt_025.
+     - Z's tables stood on the load outside einvp_2 while OpenSTA adds Z's own capacitance, so the bus path missed ngspice by -19.9 % (hd tt_025, main job of 33f402d).
      - Index values include Z's capacitance.
      - The bus design's gated path.

@@ -27,6 +27,8 @@
 | main job of commit 33f402d | the steps up to `hook`, then `mostrain -j 7 characterise` of the five cells other than dfrtp_1 while a run of one dfrtp_1 job and of the constraint check held one or two cores, on the working tree of b32353a with this commit's change to the stored states, which those cells do not use; then `mostrain -j 8 characterise --cell dfrtp_1` at 33f402d while the CI run below held two cores, the steps from `liberty` to `report` and `make signoff`, and then `mostrain -j 6 constraints` at every hook and corner of both libraries at commit 770556c | 1998 s for the 40 jobs of the five cells and 2438 s for the eight jobs of dfrtp_1, 568 to 659 s a job on four cores; the steps took 701 s, of which the paths 402 s and the constraint check 254 s, and the eight full configurations ended in SIGNOFF PASS; the constraint check of 32 libraries took 1218 s on six cores, while the CI run of d5b01b5 held the other two, and wrote `reports/constraints.md` |
 | CI run of commit 33f402d on two cores | as the first, while the main job above held all eight cores | 3984 s, about 66 minutes, green: install 60 s, build 3000 s (characterisation 2207 s, constraint check 262 s, paths 467 s), 1650 tests and one listed miss in 382 s beside a sign-off of 924 s, of which the four faults of `ci_hd` took 757 s; the main job's load made it run past the hour |
 | CI run of commit d5b01b5 on two cores | as the first, with the falling items of the constraint check bisected over the whole bracket, on an otherwise idle machine until the constraint check of 770556c took the other six cores for its last 15 minutes | 3701 s, about 62 minutes, green: install 55 s, build 2713 s (characterisation 1949 s, constraint check 229 s, paths 480 s), 1650 tests and one listed miss in 430 s beside a sign-off of 932 s, of which the four faults of `ci_hd` took 736 s |
+| main job of commit a9ea8cb | the steps from `liberty` to `report` on the tables of the main job of 33f402d, on six cores (`taskset -c 2-7`), then `make signoff`, and hd and hdll signed off again at 2704e54 with the mended disable faults | liberty 13 s, constraint check 176 s, paths 473 s; the eight full configurations ended in SIGNOFF OPEN with the arcs of einvp_2 under their tool rows, and the faults of hd and hdll passed in 374 and 379 s |
+| CI run of commit 2704e54 on two cores | as the first, on an otherwise idle machine | 3598 s, about 60 minutes, green: install 90 s, build 2966 s (characterisation 2221 s, constraint check 152 s, paths 537 s for 60 paths), 1676 tests in 337 s beside a sign-off of 542 s. A path of the CI run of 63ccc8a (hd tt_025 six, path 1), whose ngspice session took 14.8 s with its model load in that run, took 29.7 s on an idle core after this one, from the same deck and control lines |
 
 | stage | CI of f5a60f4, two cores | CI of f5a60f4, eight cores | CI of e99e0af, two cores | CI of 06e2f34, two cores | CI of e4edc5a, two cores | CI of e4a156a, two cores | CI of 27b19d4, two cores |
 |---|---:|---:|---:|---:|---:|---:|---:|
