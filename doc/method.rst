@@ -173,7 +173,7 @@ Leakage is given for every input state and stored level, twelve states, since a 
 
 Energy follows the kit's grouping. Each input pin has an ``internal_power`` of its own edges in the states where they leave the stored level as it is, the largest over those states, on the slews of the arcs that the pin starts (D on those of its constraints). Q's ``internal_power`` from CLK and from RESET_B holds the energy of the runs that move Q, less leakage and the load's charge as for the other cells, less the energy of the related pin's own edge at that slew. An input's capacitance is the charge of its own edges over the swing, from the same runs, at the middle slew.
 
-``signoff`` runs each constraint at one grid point, where the cell must work at the table's value and fail 30 % short of it, so it compares constraints only roughly. ``mostrain constraints`` proves setup and hold entries of each library, nominal at tt_025, against a second simulation written apart from the bisection. It reads ``setup_rising`` and ``hold_rising`` of D from the written library, at a largest time step of 1 ps, in the items below. Its runs set the stored state with edges rather than from a stored circuit, and make their events as the setting ends. A hold is run from both stored levels, and its answer is the larger. A stored level whose runs all pass lies below them and adds nothing. An item's answer is its smallest passing separation above its largest failing one, and runs that do not change their verdict exactly once fail. The check writes ``build/constraints/LIB/HOOK.json`` with every run, and ``build/checks/constraints.md``.
+``signoff`` runs each constraint at one grid point, where the cell must work at the table's value and fail 30 % short of it, so it compares constraints only roughly. ``mostrain constraints`` proves the constraint tables of each library, nominal at tt_025, against a second simulation written apart from the bisection. It reads the tables from the written library and runs at a largest time step of 1 ps, in the items below. Its runs set the stored state with edges rather than from a stored circuit, and make their events as the setting ends. A table that holds the larger answer of several side states is run from each of them, and a side state whose runs all pass lies below them and adds nothing. An item's answer is its smallest passing separation above its largest failing one, and runs that do not change their verdict exactly once fail. The grid entries run in one ngspice session per library and cell, and each table between its points in one of its own. The check writes ``build/constraints/LIB/HOOK.json`` with every run, and ``build/checks/constraints.md``.
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +186,9 @@ Energy follows the kit's grouping. Each input pin has an ``internal_power`` of i
      - 0.744 ps, the sweep's spacing and the bisection's last interval
    * - setup and hold of D, fall
      - the written table at its middle entry and at the first entry of both axes against a bisection of the separation from twice the arc bound at the table's value below it to twice above it, halved until its interval is no wider than the bisection's last interval of 0.244 ps
+     - the arc bound of the locked limits at the bisection's answer
+   * - every constraint and pulse-width table, between points
+     - the written table read by bilinear interpolation at the geometric middle of its last interval along the related pin's axis, along the constrained pin's axis and along both, an axis that stays on the grid at the start of that interval, and a pulse width at the middle of its last interval, against a bisection as for the falling items; a bracket whose ends both pass or both fail is widened to the characterisation's bracket on that side, so that a large miss is measured
      - the arc bound of the locked limits at the bisection's answer
 
 Two planted faults of the Liberty step guard the check, each a patch under ``tests/faults/`` and a ``[[fault]]`` entry of ``signoff/ci_hd.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. ``constraints_doubled`` writes every ``setup_rising`` value at twice its value, and ``constraints_exchanged`` writes the setup tables under ``hold_rising`` and the hold tables under ``setup_rising``. Their build rewrites the library at tt_025 (``make constraints-rebuild``) and their command runs the check there (``make constraints``).

@@ -58,8 +58,9 @@ def main(argv=None):
     step("liberty", "Liberty files from the tables", corners=True, hooks=True)
     step("disable", "three-state disable tables against direct runs, and the output's capacitance with the driver off against a "
                     "second simulation", corners=True, hooks=True)
-    step("constraints", "the setup and hold of each flip-flop's data pin against a sweep or a bisection of the separation in a "
-                        "second simulation, nominal at tt_025 unless a hook or corner is given", corners=True, hooks=True)
+    step("constraints", "the setup and hold of each flip-flop's data pin at grid entries, and every constraint and pulse-width "
+                        "table between its points, against a sweep or a bisection of the separation in a second simulation, "
+                        "nominal at tt_025 unless a hook or corner is given", corners=True, hooks=True)
     step("playback", "each hooked finger's current against its derate", hooks=True)
     step("capacitance", "Cgg, Cgd, Cdd and Css of each hook by AC analysis", cells=False)
     step("stress", "the LOD and well-proximity parameters of each model bin in use, read by ngspice", cells=False)

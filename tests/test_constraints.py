@@ -9,9 +9,9 @@ import pytest
 
 from mostrain import constraints, conventions, liberty, sequential, states
 from mostrain import kit as kits
-from mostrain.constraints import BOUND, FIRST, MEMBERS, MIDDLE, SPACING
+from mostrain.constraints import BOTH, BOUND, CONSTRAINED, FIRST, MEMBERS, MIDDLE, RELATED, SPACING
 from mostrain.errors import Failure
-from mostrain.sequential import HOLD, SETUP
+from mostrain.sequential import HOLD, PULSE, RECOVERY, REMOVAL, SETUP
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "constraints"
@@ -103,7 +103,7 @@ class Flop:
         return self.change(values) if self.change else values
 
     def answer(self, block):
-        name = re.search(r"meas tran (\w+)_clock", block)[1]
+        name = re.search(r"meas tran (\w+)_related", block)[1]
         begin = float(re.search(r" td=(\S+)", block)[1])
         waves = sources(block)
         captures = [end for (start, was), (end, becomes) in zip(waves["clk"], waves["clk"][1:]) if end < begin - 1e-12 and becomes > was]
@@ -133,7 +133,7 @@ class Flop:
             level, delay = stored, None
         else:
             level, delay = old, self.late * delays[old]
-        values = {f"{name}_clock": clock, f"{name}_data": data, f"{name}_before": stored * VDD, f"{name}_high": max(level, stored) * VDD,
+        values = {f"{name}_related": clock, f"{name}_constrained": data, f"{name}_before": stored * VDD, f"{name}_high": max(level, stored) * VDD,
                   f"{name}_low": min(level, stored) * VDD, f"{name}_final": level * VDD}
         toward = "rise" if stored == 0 else "fall"
         asked = re.search(rf"meas tran {name}_reached when v\(q\)=(\S+) {toward}=LAST\n", block)
@@ -267,7 +267,9 @@ def placed(member, sign, separation, clock_slew, data_slew):
     """The sweep, control block and sources of one run, whose inputs cross where the block placed them, the data pin sign
     times the separation after the clock."""
     running = sweep()
-    block, clock, data = running.block("k0", member, separation, clock_slew, data_slew, 1e-9)
+    block, crossings, timed = running.block("k0", member, separation, clock_slew, data_slew, 1e-9)
+    clock, data = crossings["related"], crossings["constrained"]
+    assert timed == clock
     waves = sources(block)
     assert crossing(waves["clk"], running.begin - 1e-12) == pytest.approx(clock, abs=1e-17)
     assert crossing(waves["d"], running.begin - 1e-12, member.edge) == pytest.approx(data, abs=1e-17)
@@ -310,7 +312,7 @@ def test_the_falling_data_pin_falls_once_from_its_level_before_the_edge(member, 
     assert [end - start for start, end in ramps] == [pytest.approx(1.875 * data_slew)]
     assert {level for time, level in waves["d"] if time <= ramps[0][0]} == {member.before} == {1}
     assert level_at(waves["d"], ramps[0][1]) == 0
-    assert re.search(rf"meas tran k0_data when v\(d\)={CONVENTIONS.input_threshold['fall'] * VDD:.6g} fall=1 td={running.begin:.6g}\n", block)
+    assert re.search(rf"meas tran k0_constrained when v\(d\)={CONVENTIONS.input_threshold['fall'] * VDD:.6g} fall=1 td={running.begin:.6g}\n", block)
 
     # Q's last crossing toward the member's new level
     toward = "rise" if member.new else "fall"
@@ -399,7 +401,7 @@ def test_a_bisection_runs_its_ends_together_and_then_its_halvings_one_at_a_time(
     model, sent = Flop(fall_kept=falling(HOLD, -1e-12)), []
 
     def send(text):
-        sent.append(re.findall(r"meas tran (\w+)_clock", text))
+        sent.append(re.findall(r"meas tran (\w+)_related", text))
         return model(text)
 
     running, slew = sweep(send), SLEWS[place]
@@ -584,7 +586,7 @@ def changed(name, key, value):
 
 
 @pytest.mark.parametrize("name", ["sr0_settled", "hr1_settled", "sr0_7", "hr0_20", "hr1_20"])
-@pytest.mark.parametrize("key", ["final", "high", "low", "before", "clock", "data"])
+@pytest.mark.parametrize("key", ["final", "high", "low", "before", "related", "constrained"])
 @pytest.mark.parametrize("value", [None, math.nan, math.inf])
 def test_a_missing_or_infinite_figure_fails(name, key, value):
     with pytest.raises(Failure, match=f"run {name}: ngspice gave no {key} figure"):
@@ -592,7 +594,7 @@ def test_a_missing_or_infinite_figure_fails(name, key, value):
 
 
 @pytest.mark.parametrize("name", ["sf1_settled", "sf1_3", "hf1_0", "hf0_settled", "hf0_5"])
-@pytest.mark.parametrize("key", ["final", "high", "low", "before", "clock", "data"])
+@pytest.mark.parametrize("key", ["final", "high", "low", "before", "related", "constrained"])
 @pytest.mark.parametrize("value", [None, math.nan, math.inf])
 def test_a_missing_or_infinite_figure_of_a_falling_run_fails(name, key, value):
     with pytest.raises(Failure, match=f"run {name}: ngspice gave no {key} figure"):
@@ -606,7 +608,7 @@ def test_a_missing_or_garbled_fall_from_a_stored_one_fails_its_runs(value):
         for key in [key for key in values if re.fullmatch(r"hr1_\d+_reached", key)]:
             found.pop(key)
             if value is not None:
-                found[key] = values[key.replace("reached", "clock")] - 1e-12 if value == "early" else value
+                found[key] = values[key.replace("reached", "related")] - 1e-12 if value == "early" else value
         return found
 
     members, found = swept(HOLD, TABLE[HOLD], Flop(change=garble))
@@ -615,7 +617,7 @@ def test_a_missing_or_garbled_fall_from_a_stored_one_fails_its_runs(value):
 
 
 @pytest.mark.parametrize("name", ["sr0_3", "hr0_3", "hr1_3"])
-@pytest.mark.parametrize("key", ["clock", "data"])
+@pytest.mark.parametrize("key", ["related", "constrained"])
 @pytest.mark.parametrize("shift", [2e-15, -2e-15])
 def test_an_input_that_crosses_away_from_its_placed_crossing_fails(name, key, shift):
     def move(values):
@@ -652,10 +654,8 @@ def test_a_settled_run_that_does_not_store_the_new_level_fails(timing_type, mode
         swept(timing_type, TABLE[timing_type], model)
 
 
-@pytest.fixture
-def fake_session(monkeypatch):
-    """check() on a session that the model answers, with the made-up conventions."""
-    model = Flop()
+def faked(monkeypatch, model):
+    """check() on a session that model answers, with the made-up conventions."""
 
     class Session:
         def __init__(self, folder, deck):
@@ -671,6 +671,11 @@ def fake_session(monkeypatch):
     monkeypatch.setattr(constraints.characterise, "variant_deck", lambda *arguments: (None, None, "deck"))
     monkeypatch.setattr(constraints.conventions, "read", lambda library: CONVENTIONS)
     return model
+
+
+@pytest.fixture
+def fake_session(monkeypatch):
+    return faked(monkeypatch, Flop())
 
 
 def checked(tmp_path, path=LIBRARY):
@@ -834,6 +839,545 @@ def test_a_build_without_a_flip_flop_has_nothing_to_judge(tmp_path):
     said = constraints.run(KIT, [KIT.library("hd")], {("hd", "nominal"): ["inv_8", "einvp_2"]},
                                lambda library: list(kits.corners(library.name).values()), tmp_path)
     assert said == "no flip-flop is written here, so there is nothing to judge"
+
+
+EVERY = CASES / "every_table.lib"
+TABLES = constraints.table_members(FLOP)
+RECOVERY_KEY, REMOVAL_KEY = (RECOVERY, "RESET_B", "rise", "CLK"), (REMOVAL, "RESET_B", "rise", "CLK")
+HIGH_KEY, LOW_KEY, CLEAR_KEY = (PULSE, "CLK", "rise", "CLK"), (PULSE, "CLK", "fall", "CLK"), (PULSE, "RESET_B", "fall", "RESET_B")
+(RECOVERING,), (REMOVING,) = TABLES[RECOVERY_KEY], TABLES[REMOVAL_KEY]
+HIGH_FROM_ZERO, HIGH_FROM_ONE = TABLES[HIGH_KEY]
+LOW_FROM_ZERO, LOW_FROM_ONE = TABLES[LOW_KEY]
+CLEAR_CLOCK_LOW, CLEAR_CLOCK_HIGH = TABLES[CLEAR_KEY]
+NAMED = {member.prefix: key for key, members in TABLES.items() for member in members}
+# A table whose corners all differ and which no plane fits, on axes whose last intervals have their geometric middles at
+# 0.3 and 0.8 ns, a quarter and a third of the way along.
+RELATED_AXIS, CONSTRAINED_AXIS = [0.01e-9, 0.1e-9, 0.9e-9], [0.02e-9, 0.4e-9, 1.6e-9]
+ROWS = [[10e-12, 20e-12, 40e-12], [30e-12, 50e-12, 90e-12], [60e-12, 100e-12, 170e-12]]
+# The answers in ns of each table of the case library at the related and the constrained pin's slews in ns, which its
+# entries hold. A second member of a pulse width lies below by BELOW.
+PLANES = {RECOVERY_KEY: lambda related, constrained: 0.12 + 0.2 * related + 0.1 * constrained,
+          REMOVAL_KEY: lambda related, constrained: -0.05 + 0.1 * related - 0.08 * constrained,
+          HIGH_KEY: lambda related, constrained: 0.2 + 0.1 * related,
+          LOW_KEY: lambda related, constrained: 0.25 + 0.15 * related,
+          CLEAR_KEY: lambda related, constrained: 0.3 + 0.2 * related}
+BELOW = {HIGH_FROM_ONE: -10e-12, LOW_FROM_ZERO: -10e-12, CLEAR_CLOCK_HIGH: -20e-12}
+# the points between the case library's index values and its values there, in ns, and the settled delay of each member
+POINTS = {RECOVERY_KEY: [(0.3, 0.4, 0.22), (0.1, 0.8, 0.22), (0.3, 0.8, 0.26)],
+          REMOVAL_KEY: [(0.3, 0.4, -0.052), (0.1, 0.8, -0.104), (0.3, 0.8, -0.084)],
+          HIGH_KEY: [(0.3, None, 0.23)], LOW_KEY: [(0.3, None, 0.295)], CLEAR_KEY: [(0.3, None, 0.36)]}
+SETTLED = {RECOVERY_KEY: [DELAY], REMOVAL_KEY: [None], HIGH_KEY: [DELAY, FALL], LOW_KEY: [DELAY, FALL], CLEAR_KEY: [FALL, FALL]}
+
+
+@pytest.mark.parametrize("transposed", [False, True])
+@pytest.mark.parametrize("place, related, constrained, value", [
+    (RELATED, 0.3e-9, 0.4e-9, 0.75 * 50e-12 + 0.25 * 100e-12),
+    (CONSTRAINED, 0.1e-9, 0.8e-9, 2 / 3 * 50e-12 + 1 / 3 * 90e-12),
+    (BOTH, 0.3e-9, 0.8e-9, 0.75 * 2 / 3 * 50e-12 + 0.25 * 2 / 3 * 100e-12 + 0.75 / 3 * 90e-12 + 0.25 / 3 * 170e-12)])
+def test_a_constraint_table_is_read_between_the_points_of_its_last_interval(transposed, place, related, constrained, value):
+    axes = {"related_pin_transition": RELATED_AXIS, "constrained_pin_transition": CONSTRAINED_AXIS}
+    rows = ROWS
+    if transposed:
+        axes, rows = dict(reversed(axes.items())), [list(column) for column in zip(*ROWS)]
+    found = constraints.between(axes, rows, place)
+    assert found == (pytest.approx(related, rel=1e-12), pytest.approx(constrained, rel=1e-12), pytest.approx(value, rel=1e-12))
+
+
+@pytest.mark.parametrize("at, value", [(0.3e-9, 170e-12), (1.3e-9, 270e-12), (0.005e-9, 100e-12 - 50e-12 / 18), (0.1e-9, 150e-12)])
+def test_a_pulse_width_is_read_on_the_line_of_its_interval_or_the_nearest_one(at, value):
+    assert constraints.linear(RELATED_AXIS, [100e-12, 150e-12, 230e-12], at) == pytest.approx(value, rel=1e-12)
+
+
+def test_a_pulse_width_table_is_read_at_the_middle_of_its_last_interval():
+    assert constraints.between({"related_pin_transition": RELATED_AXIS}, [[100e-12, 150e-12, 230e-12]], RELATED) == (
+        pytest.approx(0.3e-9, rel=1e-12), None, pytest.approx(170e-12, rel=1e-12))
+
+
+def test_the_middle_is_geometric_and_rounded_to_four_digits_in_ns():
+    assert constraints.middle(0.1225e-9, 1.5e-9) == pytest.approx(0.4287e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("axes, rows, place, message", [
+    ({"related_pin_transition": [0.1e-9]}, [[100e-12]], RELATED, "a pulse-width table of 1 index values has no related point"),
+    ({"related_pin_transition": RELATED_AXIS}, [[100e-12, 150e-12, 230e-12]], CONSTRAINED, "has no constrained point"),
+    ({"related_pin_transition": RELATED_AXIS}, [[100e-12, 150e-12, 230e-12]], BOTH, "has no both point"),
+    ({"related_pin_transition": RELATED_AXIS, "constrained_pin_transition": [0.4e-9]}, [[50e-12]] * 3, BOTH,
+     "needs two index values on each axis"),
+    ({"constrained_pin_transition": CONSTRAINED_AXIS, "related_pin_transition": [0.1e-9]}, [[50e-12]] * 3, RELATED,
+     "needs two index values on each axis")])
+def test_a_table_without_two_index_values_on_an_axis_has_no_point_between_them(axes, rows, place, message):
+    with pytest.raises(Failure, match=message):
+        constraints.between(axes, rows, place)
+
+
+def read_every(keys, path=EVERY):
+    return constraints.read_tables(path, FULL, keys)
+
+
+def test_every_table_of_the_flip_flop_is_read_with_its_axes_named_by_its_template():
+    tables, load = read_every(list(TABLES))
+    assert list(tables) == [key[:3] for key in TABLES] and load == pytest.approx(0.5e-15)
+    axes, rows = tables[RECOVERY_KEY[:3]]
+    assert list(axes) == ["constrained_pin_transition", "related_pin_transition"]
+    assert axes["related_pin_transition"] == pytest.approx(RELATED_AXIS, rel=1e-12)
+    assert axes["constrained_pin_transition"] == pytest.approx(CONSTRAINED_AXIS, rel=1e-12)
+    assert rows[0] == pytest.approx([0.124e-9, 0.142e-9, 0.302e-9], rel=1e-12)
+    axes, rows = tables[CLEAR_KEY[:3]]
+    assert axes == {"related_pin_transition": pytest.approx(RELATED_AXIS, rel=1e-12)}
+    assert rows == [pytest.approx([0.302e-9, 0.32e-9, 0.48e-9], rel=1e-12)]
+
+
+@pytest.mark.parametrize("key", list(POINTS))
+def test_the_case_tables_read_between_their_points_give_their_planes(key):
+    axes, rows = read_every([key])[0][key[:3]]
+    for place, (related, constrained, value) in zip(constraints.BETWEEN["pulse" if key[0] == PULSE else "constraint"], POINTS[key]):
+        assert PLANES[key](related, constrained) == pytest.approx(value, abs=1e-12)
+        assert constraints.between(axes, rows, place) == (pytest.approx(related * 1e-9, rel=1e-12),
+                                                          None if constrained is None else pytest.approx(constrained * 1e-9, rel=1e-12),
+                                                          pytest.approx(value * 1e-9, rel=1e-9))
+
+
+def timing(pin, timing_type, change):
+    """A change of the text of one timing group of one pin alone."""
+    def apply(content):
+        at = content.index(f'timing_type : "{timing_type}"', content.index(f'pin ("{pin}")'))
+        start, end = content.rindex("timing () {", 0, at), content.index("\n            }\n", at)
+        return content[:start] + change(content[start:end]) + content[end:]
+
+    return apply
+
+
+def template(name, change):
+    """A change of the text of one template alone."""
+    def apply(content):
+        start = content.index(f'lu_table_template ("{name}")')
+        end = content.index("\n    }\n", start)
+        return content[:start] + change(content[start:end]) + content[end:]
+
+    return apply
+
+
+@pytest.mark.parametrize("key, change, message", [
+    (RECOVERY_KEY, lambda content: content.replace('pin ("RESET_B")', 'pin ("RESET")'), "holds 0 pin RESET_B where one was expected"),
+    (REMOVAL_KEY, timing("RESET_B", REMOVAL, lambda group: group.replace('related_pin : "CLK"', 'related_pin : "D"')),
+     "pin RESET_B holds 0 removal_rising group from CLK"),
+    (CLEAR_KEY, timing("RESET_B", PULSE, lambda group: group.replace('related_pin : "RESET_B"', 'related_pin : "CLK"')),
+     "pin RESET_B holds 0 min_pulse_width group from RESET_B"),
+    (LOW_KEY, timing("CLK", PULSE, lambda group: group.replace("fall_constraint", "fall_transition")), "min_pulse_width holds 0 fall_constraint"),
+    (RECOVERY_KEY, timing("RESET_B", RECOVERY, lambda group: group.replace("rise_constraint", "fall_constraint")),
+     "recovery_rising holds 0 rise_constraint"),
+    (HIGH_KEY, timing("CLK", PULSE, lambda group: group.replace('index_1("0.01, 0.1, 0.9")', 'index_1("0.01, 0.9, 0.1")', 1)),
+     "min_pulse_width rise_constraint has an axis that does not rise"),
+    (REMOVAL_KEY, timing("RESET_B", REMOVAL, lambda group: group.replace('index_2("0.02, 0.4, 1.6")', 'index_2("0.02, 0.4, 0.4")')),
+     "removal_rising rise_constraint has an axis that does not rise"),
+    (CLEAR_KEY, template("pulse_3_1", lambda text: text.replace("related_pin_transition", "constrained_pin_transition")),
+     "is indexed by constrained_pin_transition, not by the related pin's transition"),
+    (RECOVERY_KEY, template("constraint_3x3_2", lambda text: text.replace('"constrained_pin_transition"', '"related_pin_transition"')),
+     "is indexed by related_pin_transition and related_pin_transition, not by the related and the constrained pin's transitions"),
+    (REMOVAL_KEY, template("constraint_3x3_3", lambda text: text.replace('"constrained_pin_transition"', '"input_net_transition"')),
+     "not by the related and the constrained pin's transitions"),
+    (CLEAR_KEY, timing("RESET_B", PULSE, lambda group: group.replace("0.32,", "fast,")), "lacks or garbles its template, index_1 or values"),
+    (RECOVERY_KEY, timing("RESET_B", RECOVERY, lambda group: group.replace("0.18,", "fast,")),
+     "lacks or garbles its template, index_1, index_2 or values"),
+    (HIGH_KEY, timing("CLK", PULSE, lambda group: group.replace('values("0.201, 0.21, 0.29")', 'values("0.201, 0.21")')), "is not 1 by 3"),
+    (HIGH_KEY, timing("CLK", PULSE, lambda group: group.replace('values("0.201, 0.21, 0.29")', 'values("0.201, 0.21, 0.29", "1, 2, 3")')),
+     "is not 1 by 3"),
+    (LOW_KEY, timing("CLK", PULSE, lambda group: group.replace("0.265", "nan")), "not finite"),
+    (CLEAR_KEY, timing("RESET_B", PULSE, lambda group: group.replace('fall_constraint ("pulse_3_1")', 'fall_constraint ("pulse_3_9")')),
+     "holds 0 template pulse_3_9")])
+def test_a_missing_or_garbled_table_fails(tmp_path, key, change, message):
+    path = tmp_path / EVERY.name
+    path.write_text(change(EVERY.read_text()))
+    with pytest.raises(Failure, match=message):
+        read_every([key], path)
+
+
+PULSE_ON_TWO_AXES = timing("CLK", PULSE, lambda group: group.replace(
+    'rise_constraint ("pulse_3_1") {\n                    index_1("0.01, 0.1, 0.9");\n',
+    'rise_constraint ("constraint_3x3_3") {\n                    index_1("0.01, 0.1, 0.9");\n                    index_2("0.02, 0.4, 1.6");\n'
+).replace('values("0.201, 0.21, 0.29")', 'values("0.201, 0.201, 0.201", "0.21, 0.21, 0.21", "0.29, 0.29, 0.29")'))
+RECOVERY_ON_ONE_AXIS = timing("RESET_B", RECOVERY, lambda group: re.sub(
+    r'rise_constraint \("constraint_3x3_2"\) \{[^}]*\}', 'rise_constraint ("pulse_3_1") {\n                    index_1("0.01, 0.1, 0.9");\n'
+    '                    values("0.142, 0.18, 0.34");\n                }', group))
+
+
+# A pulse width stands on the related pin's slew alone and a constraint on both pins' slews (doc/method.rst, Sequential
+# cells), so a table on the other family's axes is garbled.
+@pytest.mark.parametrize("key, change", [(HIGH_KEY, PULSE_ON_TWO_AXES), (RECOVERY_KEY, RECOVERY_ON_ONE_AXIS)])
+def test_a_table_on_the_axes_of_the_other_family_fails_naming_the_table(tmp_path, register_session, key, change):
+    path = tmp_path / EVERY.name
+    path.write_text(change(EVERY.read_text()))
+    assert path.read_text() != EVERY.read_text()
+    with pytest.raises(Failure, match=f"{key[0]} {key[2]}_constraint"):
+        register_checked(tmp_path, key, path)
+
+
+def test_the_table_members_are_the_shapes_of_the_characterisation():
+    shapes = sequential.shapes(FLOP)
+    assert {key[:3] for key in TABLES} == set(shapes)
+    for key, members in TABLES.items():
+        assert [(shape.old, shape.reach, dict(shape.levels), shape.related) for shape in shapes[key[:3]]] == [
+            (member.stored, member.reaches, member.levels(FLOP), key[3]) for member in members]
+        assert {(member.timing_type, member.pin(FLOP), member.edge) for member in members} == {key[:3]}
+        assert len({member.prefix for member in members}) == len(members)
+
+
+def stored(waves, begin):
+    """The level that the setting of a run leaves stored: zero where the clear pin stands low as the events begin, else
+    the data pin's level at the clock's last rise before them, or the clear's zero where the clock has not risen."""
+    if level_at(waves["reset_b"], begin) < 0.5:
+        return 0
+    captures = [end for (start, was), (end, becomes) in zip(waves["clk"], waves["clk"][1:]) if end < begin - 1e-12 and becomes > was]
+    return round(level_at(waves["d"], captures[-1])) if captures else 0
+
+
+def moving(points, after):
+    """The segments of a source that move, from after on, as (start, end, share moved)."""
+    return [(start, end, abs(becomes - was)) for (start, was), (end, becomes) in zip(points, points[1:]) if start >= after and becomes != was]
+
+
+def slew(points, after, edge):
+    """The slew in ns of the first move of a source from after on, from its slope."""
+    start, end, share = moving(points, after)[0]
+    return (end - start) / share / CONVENTIONS.ramp(1e-9, edge)
+
+
+def pulse(points, after):
+    """The width of a pulse from a source's level at after, between its crossing away and its crossing back or zero where
+    it does not cross both ways, and the time of its crossing away."""
+    edge = "rise" if level_at(points, after) < 0.5 else "fall"
+    away = crossing(points, after, edge)
+    back = crossing(points, away, "fall" if edge == "rise" else "rise") if away is not None else None
+    return (back - away if back is not None else 0.0), (away or after)
+
+
+class Register:
+    """Control text answered as ngspice would on a flip-flop's recovery, removal and pulse-width runs. Each member passes
+    from its answer on: the plane of its table at the run's slews (PLANES), times factor, moved by moved (BELOW unless
+    given). The setting stores as stored finds.
+
+    Where the clear pin lets go at least the recovery before the clock's edge, the clock stores D's one. Where it lets
+    go at least the removal after the edge, Q keeps the cleared zero, and in between Q rises after late times DELAY. A
+    pulse at least as wide as its answer moves Q, a clock's to D's level from its rising crossing and a clear's to zero
+    from its falling one. A narrower pulse leaves Q where it stood. Q rises after DELAY and falls after FALL, and its
+    crossing is answered only where the control text asks for the edge and the threshold of Q's move."""
+
+    def __init__(self, moved=None, factor=1.0, late=1.5, change=None):
+        self.moved, self.factor, self.late, self.change = BELOW | (moved or {}), factor, late, change
+
+    def __call__(self, text):
+        values = {}
+        for block in text.split("destroy all")[:-1]:
+            values |= self.answer(block)
+        return self.change(values) if self.change else values
+
+    def truth(self, member, related, constrained=0.0):
+        return self.factor * PLANES[NAMED[member.prefix]](related, constrained) * 1e-9 + self.moved.get(member, 0.0)
+
+    def answer(self, block):
+        name = re.search(r"meas tran (\w+)_reached", block)[1]
+        begin = float(re.search(r" from=(\S+)", block)[1])
+        waves = sources(block)
+        old, after, values = stored(waves, begin), begin - 1e-12, {}
+        level, at = old, None
+        if moving(waves["clk"], after) and moving(waves["reset_b"], after):
+            clock, clear = crossing(waves["clk"], after), crossing(waves["reset_b"], after)
+            related, constrained = slew(waves["clk"], after, "rise"), slew(waves["reset_b"], after, "rise")
+            values = {f"{name}_related": clock, f"{name}_constrained": clear}
+            if clock - clear >= self.truth(RECOVERING, related, constrained):
+                level, at = 1, clock + DELAY
+            elif clear - clock < self.truth(REMOVING, related, constrained):
+                level, at = 1, clock + self.late * DELAY
+        elif moving(waves["clk"], after):
+            high = level_at(waves["clk"], after) > 0.5
+            member = {(0, 0): HIGH_FROM_ZERO, (0, 1): HIGH_FROM_ONE, (1, 0): LOW_FROM_ZERO, (1, 1): LOW_FROM_ONE}[(high, old)]
+            width, away = pulse(waves["clk"], after)
+            if width >= self.truth(member, slew(waves["clk"], after, "fall" if high else "rise")):
+                level, at = 1 - old, away + (width if high else 0.0) + (FALL if old else DELAY)
+        elif moving(waves["reset_b"], after):
+            member = CLEAR_CLOCK_HIGH if level_at(waves["clk"], after) > 0.5 else CLEAR_CLOCK_LOW
+            width, away = pulse(waves["reset_b"], after)
+            if width >= self.truth(member, slew(waves["reset_b"], after, "fall")):
+                level, at = 0, away + FALL
+        values |= {f"{name}_before": old * VDD, f"{name}_high": max(level, old) * VDD, f"{name}_low": min(level, old) * VDD,
+                   f"{name}_final": level * VDD}
+        toward = "rise" if old == 0 else "fall"
+        asked = re.search(rf"meas tran {name}_reached when v\(q\)=(\S+) {toward}=LAST\n", block)
+        if at is not None and asked and float(asked[1]) == pytest.approx(CONVENTIONS.output_threshold[toward] * VDD, abs=1e-6):
+            values[f"{name}_reached"] = at
+        return values
+
+
+def levels(waves, begin):
+    """The pins' levels just before the events begin."""
+    return {pin: level_at(waves[pin.lower()], begin - 1e-12) for pin in (FLOP.clock, FLOP.data, FLOP.clear)}
+
+
+@pytest.mark.parametrize("member, sign", [(RECOVERING, -1), (REMOVING, 1)])
+@pytest.mark.parametrize("related_slew, constrained_slew", [(10e-12, 1.5e-9), (1.5e-9, 10e-12)])
+@pytest.mark.parametrize("separation", [-300e-12, 80e-12])
+def test_the_clear_pin_lets_go_before_the_clock_for_a_recovery_and_after_it_for_a_removal(member, sign, related_slew, constrained_slew,
+                                                                                          separation):
+    running = sweep()
+    block, placed, timed = running.block("k0", member, separation, related_slew, constrained_slew, 1e-9)
+    waves = sources(block)
+    assert crossing(waves["clk"], running.begin - 1e-12) == pytest.approx(placed["related"], abs=1e-17)
+    assert crossing(waves["reset_b"], running.begin - 1e-12) == pytest.approx(placed["constrained"], abs=1e-17)
+    assert placed["constrained"] - placed["related"] == pytest.approx(sign * separation, abs=1e-17)
+    assert timed == placed["related"]
+    assert re.search(rf"meas tran k0_constrained when v\(reset_b\)={CONVENTIONS.input_threshold['rise'] * VDD:.6g} rise=1 "
+                     rf"td={running.begin:.6g}\n", block)
+
+    # one rise of each at its slew, the earlier from where the events begin, from a cleared zero with D high
+    ramps = {pin: moving(waves[pin], running.begin - 1e-15) for pin in ("clk", "reset_b", "d")}
+    assert [end - start for start, end, _ in ramps["clk"]] == [pytest.approx(1.25 * related_slew)]
+    assert [end - start for start, end, _ in ramps["reset_b"]] == [pytest.approx(1.25 * constrained_slew)]
+    assert ramps["d"] == []
+    assert min(ramps["clk"][0][0], ramps["reset_b"][0][0]) == pytest.approx(running.begin, abs=1e-17)
+    assert levels(waves, running.begin) == member.levels(FLOP) == {"CLK": 0, "D": 1, "RESET_B": 0}
+    assert stored(waves, running.begin) == member.stored == 0
+
+
+PULSES = [HIGH_FROM_ZERO, HIGH_FROM_ONE, LOW_FROM_ZERO, LOW_FROM_ONE, CLEAR_CLOCK_LOW, CLEAR_CLOCK_HIGH]
+
+
+@pytest.mark.parametrize("member", PULSES)
+@pytest.mark.parametrize("related_slew, separation", [(10e-12, 300e-12), (1.5e-9, 3.5e-9)])
+def test_a_pulse_crosses_away_as_the_events_begin_and_back_after_its_width(member, related_slew, separation):
+    running = sweep()
+    block, placed, timed = running.block("k0", member, separation, related_slew, None, 1e-9)
+    waves = sources(block)
+    pin, away = member.pin(FLOP).lower(), member.edge
+    back = "fall" if away == "rise" else "rise"
+    first = crossing(waves[pin], running.begin - 1e-12, away)
+    assert first == pytest.approx(running.begin + running.reach(away) * CONVENTIONS.ramp(related_slew, away), abs=1e-17)
+    assert crossing(waves[pin], first, back) == pytest.approx(first + separation, abs=1e-17)
+    assert [end - start for start, end, _ in moving(waves[pin], running.begin - 1e-15)] == [
+        pytest.approx(CONVENTIONS.ramp(related_slew, away)), pytest.approx(CONVENTIONS.ramp(related_slew, back))]
+    assert moving(waves[pin], running.begin - 1e-15)[0][0] == pytest.approx(running.begin, abs=1e-17)
+
+    # timed from the clock's rising crossing or the clear's falling one, with no input crossing measured
+    assert placed == {}
+    assert timed == pytest.approx(first + (separation if member.part == "clock" and away == "fall" else 0.0), abs=1e-17)
+    assert "_related" not in block and "_constrained" not in block
+
+    # the other pins stand still at the member's levels from before the events
+    assert levels(waves, running.begin) == member.levels(FLOP)
+    assert stored(waves, running.begin) == member.stored
+    assert all(moving(waves[other], running.begin - 1e-15) == [] for other in ("clk", "d", "reset_b") if other != pin)
+    toward = "rise" if member.new else "fall"
+    assert re.search(rf"meas tran k0_reached when v\(q\)={CONVENTIONS.output_threshold[toward] * VDD:.6g} {toward}=LAST\n", block)
+
+
+@pytest.mark.parametrize("member", PULSES)
+@pytest.mark.parametrize("related_slew", [10e-12, 1.5e-9])
+def test_a_pulse_shorter_than_its_ramps_is_a_triangle_that_peaks_short_of_the_other_rail(member, related_slew):
+    running = sweep()
+    separation = 0.8 * related_slew
+    block, _, timed = running.block("k0", member, separation, related_slew, None, 1e-9)
+    points, base = sources(block)[member.pin(FLOP).lower()], member.before
+    after = [level for time, level in points if running.begin - 1e-15 <= time < 1.0]
+    assert len(after) == 3 and after[0] == after[2] == base and 0.0 < after[1] < 1.0
+    away, back = member.edge, "fall" if member.edge == "rise" else "rise"
+    first = crossing(points, running.begin - 1e-12, away)
+    assert crossing(points, first, back) == pytest.approx(first + separation, abs=1e-17)
+    assert timed == pytest.approx(first + (separation if member.part == "clock" and away == "fall" else 0.0), abs=1e-17)
+
+
+@pytest.mark.parametrize("member, table, runs", [
+    (HIGH_FROM_ZERO, 1e-12, [(0.0, False), (5e-12, False), (4e-9, True)]),
+    (RECOVERING, 1.99e-9, [(1.791e-9, True), (2e-9, True), (-2e-9, False)])])
+def test_a_bisection_between_points_keeps_its_bracket_within_the_characterisations(member, table, runs):
+    whole = sequential.PULSES if member.timing_type == PULSE else sequential.BRACKET
+    found = sweep(Register()).bisect(member, table, constraints.arc_bound(table, LIMITS), 0.3e-9, 0.4e-9, DELAY, 1e-9, whole)
+    assert [(run["separation"], run["passed"]) for run in found[:3]] == [(pytest.approx(separation, abs=1e-18), passed) for separation, passed in runs]
+    assert near(constraints.answer(found)[0], Register().truth(member, 0.3, 0.4))
+
+
+def test_a_bracket_already_at_the_end_that_it_would_widen_to_stops_there():
+    found = sweep(Register(moved={HIGH_FROM_ZERO: -1e-9})).bisect(HIGH_FROM_ZERO, 1e-12, 2e-12, 0.3e-9, None, DELAY, 1e-9, sequential.PULSES)
+    assert [(run["separation"], run["passed"]) for run in found] == [(0.0, True), (pytest.approx(5e-12, abs=1e-18), True)]
+
+
+def register_checked(tmp_path, key, path=EVERY):
+    return constraints.check(KIT, KIT.library("hd"), "dfrtp_1", "nominal", kits.corners("hd")["tt_025"], tmp_path, path, key)
+
+
+@pytest.fixture
+def register_session(monkeypatch):
+    return faked(monkeypatch, Register())
+
+
+def near(answer, true):
+    """Whether a bisection's answer is the passing end of its last interval above the true answer."""
+    return true - 1e-16 <= answer <= true + INTERVAL + 1e-16
+
+
+@pytest.mark.parametrize("key", list(POINTS))
+def test_a_right_table_passes_between_its_points(tmp_path, register_session, key):
+    result = register_checked(tmp_path, key)
+    assert result["load"] == pytest.approx(0.5e-15)
+    places = constraints.BETWEEN["pulse" if key[0] == PULSE else "constraint"]
+    assert [(item["timing_type"], item["pin"], item["edge"], item["related_pin"], item["entry"], item["method"]) for item in result["items"]] == [
+        (*key, place, "bisection") for place in places]
+    for item, (related, constrained, table) in zip(result["items"], POINTS[key]):
+        assert item["related_slew"] == pytest.approx(related * 1e-9, rel=1e-12)
+        assert item["constrained_slew"] == (None if constrained is None else pytest.approx(constrained * 1e-9, rel=1e-12))
+        assert item["table"] == pytest.approx(table * 1e-9, rel=1e-9)
+        assert near(item["answer"], item["table"]) and item["passed"]
+        assert [member["settled"] for member in item["members"]] == [None if delay is None else pytest.approx(delay) for delay in SETTLED[key]]
+
+
+def shifted(key, shift):
+    return {member: BELOW.get(member, 0.0) + shift for member in TABLES[key]}
+
+
+# An answer a passes a table value T above it where T - a is at most 5 % of a, so where a >= T / 1.05, and one below it
+# where a <= T / 0.95. The bisection's answer lies within its last interval above the model's.
+@pytest.mark.parametrize("key", [RECOVERY_KEY, HIGH_KEY])
+@pytest.mark.parametrize("factor, shift, passed", [
+    (1 / 1.05, 1e-15, True), (1 / 1.05, -INTERVAL - 1e-15, False), (1 / 0.95, -INTERVAL - 1e-15, True), (1 / 0.95, 1e-15, False)])
+def test_a_table_between_points_passes_within_the_arc_bound_and_fails_just_past_it(tmp_path, register_session, key, factor, shift, passed):
+    register_session.factor = factor
+    register_session.moved |= shifted(key, shift)
+    for item in register_checked(tmp_path, key)["items"]:
+        assert near(item["answer"], factor * item["table"] + shift)
+        assert item["bound"] == pytest.approx(0.05 * item["answer"], rel=1e-12)
+        assert item["passed"] is passed
+
+
+@pytest.mark.parametrize("key, shift, far", [(RECOVERY_KEY, -1e-9, -2e-9), (RECOVERY_KEY, 1e-9, 2e-9), (HIGH_KEY, -0.15e-9, 0.0),
+                                             (HIGH_KEY, 1e-9, 4e-9)])
+def test_an_answer_far_outside_the_bracket_is_found_by_widening_to_the_whole_bracket(tmp_path, register_session, key, shift, far):
+    register_session.moved |= shifted(key, shift)
+    result = register_checked(tmp_path, key)
+    for item in result["items"]:
+        for member in item["members"]:
+            assert [run["passed"] for run in member["runs"][:3]] == [shift < 0, shift < 0, shift > 0]
+            assert member["runs"][2]["separation"] == far
+        assert near(item["answer"], item["table"] + shift)
+        assert -shift - INTERVAL - 1e-16 <= item["difference"] <= -shift + 1e-16
+        assert not item["passed"]
+    assert all(f"; {constraints.signed(item['difference'])} ps against" in line for item, line in zip(result["items"], constraints.lines(result)))
+
+
+@pytest.mark.parametrize("key, shift, reason", [(RECOVERY_KEY, -3e-9, "every run passes"), (REMOVAL_KEY, 3e-9, "every run fails from Q stored 0"),
+                                                (HIGH_KEY, -1e-9, "every run passes")])
+def test_a_far_end_with_the_same_verdict_leaves_the_item_without_an_answer(tmp_path, register_session, key, shift, reason):
+    register_session.moved |= shifted(key, shift)
+    result = register_checked(tmp_path, key)
+    for item in result["items"]:
+        assert [len(member["runs"]) for member in item["members"]] == [3] * len(item["members"])
+        assert {name: item[name] for name in ("answer", "difference", "bound", "passed", "reason")} == {
+            "answer": None, "difference": None, "bound": None, "passed": False, "reason": reason}
+    assert all(line.endswith(", so the item has no answer") and ": fail, " in line for line in constraints.lines(result))
+
+
+@pytest.mark.parametrize("key", [HIGH_KEY, LOW_KEY, CLEAR_KEY])
+@pytest.mark.parametrize("moves", [(0.0, -3e-12), (-3e-12, 0.0)])
+def test_a_pulse_width_is_the_larger_answer_of_its_members_in_either_order(tmp_path, register_session, key, moves):
+    register_session.moved |= dict(zip(TABLES[key], moves))
+    [item] = register_checked(tmp_path, key)["items"]
+    for member, move in zip(item["members"], moves):
+        assert near(member["answer"], item["table"] + move)
+    assert item["answer"] == max(member["answer"] for member in item["members"])
+    assert near(item["answer"], item["table"]) and item["passed"]
+    assert [member["state"] for member in item["members"]] == (["1, clock 0", "1, clock 1"] if key == CLEAR_KEY else ["0", "1"])
+
+
+@pytest.mark.parametrize("name, figure", [("rec_clear_r00_settled", "related"), ("rec_clear_r00_3", "constrained"), ("rem_clear_r00_1", "high"),
+                                          ("min_clock_r10_settled", "final"), ("min_clock_f00_4", "low"), ("min_clear_f11_2", "before")])
+@pytest.mark.parametrize("value", [None, math.nan, -math.inf])
+def test_a_missing_or_infinite_figure_between_points_fails(tmp_path, register_session, name, figure, value):
+    register_session.change = changed(name, figure, value)
+    with pytest.raises(Failure, match=f"^constraints hd nominal tt_025 dfrtp_1: run {name}: ngspice gave no {figure} figure$"):
+        register_checked(tmp_path, NAMED[name.rsplit("_", 1)[0]])
+
+
+@pytest.mark.parametrize("key, moved, change, message", [
+    (HIGH_KEY, {HIGH_FROM_ZERO: 5e-9}, None, "run min_clock_r00_settled: the min_pulse_width run whose clock pulse lasts 4 ns did not store 1"),
+    (LOW_KEY, {LOW_FROM_ONE: 5e-9}, None, "run min_clock_f10_settled: the min_pulse_width run whose clock pulse lasts 4 ns did not store 0"),
+    (CLEAR_KEY, {CLEAR_CLOCK_HIGH: 5e-9}, None, "run min_clear_f11_settled: the min_pulse_width run whose clear pulse lasts 4 ns did not store 0"),
+    (CLEAR_KEY, {}, changed("min_clear_f10_settled", "final", 0.1 * VDD + 1e-6), "run min_clear_f10_settled: .* did not store 0"),
+    (RECOVERY_KEY, {RECOVERING: 3e-9, REMOVING: -3e-9}, None,
+     "run rec_clear_r00_settled: the recovery_rising run whose clear pin leads the clock by 2 ns did not store 1")])
+def test_a_settled_run_between_points_that_does_not_store_the_new_level_fails(tmp_path, register_session, key, moved, change, message):
+    register_session.moved |= moved
+    register_session.change = change
+    with pytest.raises(Failure, match=f"^constraints hd nominal tt_025 dfrtp_1: {message}$"):
+        register_checked(tmp_path, key)
+
+
+def test_a_pulse_item_is_reported_with_one_slew_and_the_clock_level_of_a_clear(tmp_path, register_session):
+    result = register_checked(tmp_path, CLEAR_KEY)
+    rows = constraints.report([result]).splitlines()
+    where = f"{HEAD} min_pulse_width RESET_B fall between points along the related pin's axis | 300 ps"
+    assert rows[-2:] == [
+        f"{where} | 1, clock 0 | 360.00 ps | 360.00 ps | +0.000 ps | 18.000 ps | 359.86 ps, Q does not cross | 360.00 ps, Q at 290.00 ps | "
+        "290.00 ps | pass |",
+        f"{where} | 1, clock 1 | 360.00 ps | 340.03 ps | +19.969 ps | 18.000 ps | 339.89 ps, Q does not cross | 340.03 ps, Q at 290.00 ps | "
+        "290.00 ps | pass |"]
+
+    # the line tells the two members apart by the clock's level, as the report does
+    [line] = constraints.lines(result)
+    assert line.startswith("constraints hd nominal tt_025 dfrtp_1 min_pulse_width RESET_B fall between points along the related pin's axis: "
+                           "pass, table 360 ps, bisection 324 to 396 ps at slew 300 ps (RESET_B), where the runs first pass at 360 ps ")
+    assert "from Q stored 1, clock 0 and " in line and "from Q stored 1, clock 1; +0.000 ps against 18.000 ps" in line
+
+
+class Serial:
+    """A pool that runs its work in this process, in order."""
+
+    def __init__(self, workers):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def map(self, function, *arguments):
+        return list(map(function, *arguments))
+
+
+def parted(failing=None):
+    """A check() that returns one item of each part, named by its table, the grid part's setup where table is None. The
+    grid part alone names its Liberty file, and the table failing fails."""
+    def check(kit, library, cell, hook, corner, build, path, table):
+        timing_type, pin, edge, related = table or (SETUP, "D", "rise", "CLK")
+        members = [entry(verdicts("FFFPPP"))]
+        value = 10e-12 if failing and table == failing else -3.5e-12
+        found = item(timing_type, value, members) | {"pin": pin, "edge": edge, "related_pin": related}
+        return {"library": library.name, "hook": hook, "corner": corner.name, "cell": cell, "liberty": "grid" if table is None else "table",
+                "items": [found]}
+
+    return check
+
+
+def merged(tmp_path, monkeypatch, failing=None):
+    monkeypatch.setattr(constraints.concurrent.futures, "ProcessPoolExecutor", Serial)
+    monkeypatch.setattr(constraints, "check", parted(failing))
+    corners = kits.corners("hd")
+    return constraints.run(KIT, [KIT.library("hd")], {("hd", "nominal"): ["dfrtp_1", "inv_8"], ("hd", "idmult"): ["dfrtp_1"]},
+                           lambda library: [corners["tt_025"], corners["tt_100"]], tmp_path)
+
+
+def test_each_table_runs_apart_and_is_merged_into_one_result_per_library_hook_corner_and_cell(tmp_path, monkeypatch):
+    assert merged(tmp_path, monkeypatch) == f"{4 * (1 + len(TABLES))} items pass"
+    for hook in ("nominal", "idmult"):
+        results = json.loads((tmp_path / "constraints" / "hd" / f"{hook}.json").read_text())
+        assert [(result["hook"], result["corner"], result["cell"], result["liberty"]) for result in results] == [
+            (hook, "tt_025", "dfrtp_1", "grid"), (hook, "tt_100", "dfrtp_1", "grid")]
+        for result in results:
+            assert [(item["timing_type"], item["pin"], item["edge"], item["related_pin"]) for item in result["items"]] == [
+                (SETUP, "D", "rise", "CLK"), *TABLES]
+
+
+def test_a_failing_table_fails_the_run_naming_its_line(tmp_path, monkeypatch):
+    with pytest.raises(Failure, match=f"^the constraint check fails 4 of {4 * (1 + len(TABLES))} items, first constraints hd nominal tt_025 "
+                                      "dfrtp_1 min_pulse_width RESET_B fall at the middle entry: fail, "):
+        merged(tmp_path, monkeypatch, CLEAR_KEY)
 
 
 @pytest.mark.flow

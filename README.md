@@ -43,7 +43,7 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | characterise | `mostrain characterise` | `build/tables/LIB/HOOK/CORNER/CELL.json`; one job per library, cell and corner runs nominal and its hooks side by side on shared index values |
 | liberty | `mostrain liberty` | `build/lib/LIB/HOOK/mostrain_LIB_HOOK__CORNER.lib` |
 | disable | `mostrain disable` | `build/checks/disable.json` and `.md`; fails when a three-state disable table misses a second simulation or spreads along its load axis, or when the output's capacitance with the driver off misses a second simulation |
-| constraints | `mostrain constraints` | `build/constraints/LIB/HOOK.json`; fails when a flip-flop's setup or hold entry misses a sweep or a bisection of the separation in a second simulation |
+| constraints | `mostrain constraints` | `build/constraints/LIB/HOOK.json`; fails when a flip-flop's setup or hold entry, or any of its constraint and pulse-width tables between its points, misses a sweep or a bisection of the separation in a second simulation |
 | playback | `mostrain playback` | `build/checks/playback/LIB.json`; fails when a hooked finger misses its derate |
 | capacitance | `mostrain capacitance` | `build/checks/capacitance.json` and `.md`; fails when idmult or the replica carries capacitance |
 | stress | `mostrain stress` | `build/checks/stress_cards.json` and `.md`, the LOD and well-proximity parameters of each model bin in use and the terms active in the cells as extracted; fails when a model file, netlist or parameter cannot be read, or when the second reading of one bin differs from ngspice |
