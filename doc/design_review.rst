@@ -222,3 +222,7 @@ Built libraries
      - Z's tables stood on the load outside einvp_2 while OpenSTA adds Z's own capacitance, so the bus path missed ngspice by -19.9 % (hd tt_025, main job of 33f402d).
      - Index values include Z's capacitance.
      - The bus design's gated path.
+   * - RE3
+     - dfrtp_1's constraint tables stood on three slews, and between them missed direct runs by up to 54 ps (hd nominal sample of a9ea8cb).
+     - Index values placed per table.
+     - ``mostrain constraints`` between points.

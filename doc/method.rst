@@ -148,7 +148,7 @@ Two planted faults of the Liberty step guard the check, each a patch under ``tes
 Sequential cells
 ----------------
 
-dfrtp_1 stores D on the rising edge of CLK and clears while RESET_B is low (``ff`` in ``cells.toml``). Its arcs follow the kit. CLK to Q is ``rising_edge`` (``non_unate``) with one side state per output edge, D high for rise and D low for fall. RESET_B to Q is ``clear`` (``positive_unate``), with a fall table alone. Both tables follow the grid rule of the other cells. Setup, hold, recovery and removal stand on 3 by 3 tables of the related pin's slew (CLK) and the constrained pin's slew, and the pulse widths on the related pin's slew alone. The slews of these tables run geometrically from the fastest slew to the maximum transition, and their runs drive Q into the lightest load of the grid.
+dfrtp_1 stores D on the rising edge of CLK and clears while RESET_B is low (``ff`` in ``cells.toml``). Its arcs follow the kit. CLK to Q is ``rising_edge`` (``non_unate``) with one side state per output edge, D high for rise and D low for fall. RESET_B to Q is ``clear`` (``positive_unate``), with a fall table alone. Both tables follow the grid rule of the other cells. Setup, hold, recovery and removal stand on tables of the related pin's slew (CLK) and the constrained pin's slew, and the pulse widths on the related pin's slew alone. Each table has index values of its own, which start from the five slews of the first grid and are placed by steps 1 and 2 of the grid rule (Grid), with the related pin's slew in the place of the slew and the constrained pin's in the place of the load, until no interval's estimated miss passes half the arc bound. A pulse-width table is placed in the same way along its one axis. An axis holds at most 16 values. The rule's checks of step 3 are left out and its target is half the bound rather than a quarter, since every added point costs a bisection of each side state. The constraint check below reads every table between its points instead. The runs of every table drive Q into the lightest load of the grid.
 
 An operating point cannot choose between the two states of a latch, so each of the twelve states of the inputs and the stored level is set once by a run of edges. The run starts with RESET_B low, so its operating point is cleared. A state that stores a zero with the clock low only lets RESET_B go. Any other lets RESET_B go, captures the old level on a CLK edge, and then moves D and the clock to the levels of the state, D while the clock is high. The edges come every 0.5 ns on the fastest slew, from 0.1 ns on, and ngspice reports every internal net's voltage 3 ns after the last. Each state then becomes a circuit of its own in every variant's session, the deck with its sources at the state's levels and those voltages as nodesets. A net that the setting run left more than 1 % of the swing from both rails also takes its voltage as an initial condition. No conducting device holds such a net, so a DC operating point takes it to its leakage level, which it reaches only long after any clock period. Examples are the node between two devices in series that are both off, which an edge can kick beyond a rail, and in hd dfrtp_1 with D high and CLK low the node between the feedback pull-up gated by the inverted clock and the two pull-ups gated by the master's output and by RESET_B. A transient's operating point holds each such net at its initial condition and lets it go as the run starts, so every run starts in the state that the setting edges leave, as a clocked flip-flop is in it within a clock period of them. The check of each circuit and the leakage take plain operating points, which no initial condition holds. A circuit whose operating point does not hold the stored level, or moves a net that the run left within 1 % of the swing from a rail by more than 10 % of the swing, fails the job. Every later run of an arc, a constraint or an input's own edge chooses the circuit of its state (``setcirc``) and starts from it, with its first edge 10 ps in. Setting the state with edges in every run instead cost about half of each run. Constraint runs of hd dfrtp_1 at tt_025 took 0.40 s each that way, in runs on the working tree before commit 16cc5ab, against 0.18 s from stored circuits in the step study below.
 
@@ -165,7 +165,7 @@ constraint                       a run passes when
 ``min_pulse_width`` of RESET_B   Q reaches zero as for setup, timed from the falling edge of a low pulse (``fall_constraint``)
 ================================ ==========================================================================================
 
-Each entry is found by bisection of the separation. The bracket runs from -2 to 2 ns, and from 0 to 4 ns for a pulse width. Both ends are run first, and a bracket whose passing end fails or whose failing end passes fails the job. The end that stores the new level gives the settled delay. Fourteen halvings follow, and the table holds the passing end, within 0.244 ps of the change of criterion. A pulse shorter than its ramps is the triangle that the two ramps make, and it still crosses the threshold at both asked times. Where an entry has more than one side state, the table holds the largest answer and records the state. The clock's pulse widths take both stored levels, and RESET_B's pulse width both clock levels.
+Each entry is found by bisection of the separation. The whole bracket runs from -2 to 2 ns, and from 0 to 4 ns for a pulse width. Its end that stores the new level runs first and gives the settled delay. On the first grid the other end runs next, and a bracket whose passing end fails or whose failing end passes fails the job. Fourteen halvings follow, and the table holds the passing end, within 0.244 ps of the change of criterion. A point that placement adds is bisected from a narrower bracket, four arc bounds below and above the value that the table's last grid gives there by its own interpolation, kept inside the whole bracket. A narrow end with the verdict of the other end moves outward by twice the bracket's width until the two differ, and halvings follow until the bracket is no wider than an eighth of the arc bound at that value, at least 0.25 ps. The table holds the passing end, which lies on the side that a timing run can trust. A pulse shorter than its ramps is the triangle that the two ramps make, and it still crosses the threshold at both asked times. Where an entry has more than one side state, the table holds the largest answer and records the state. The clock's pulse widths take both stored levels, and RESET_B's pulse width both clock levels.
 
 The ends of one entry of every table are run again at a tenth of the largest time step, and a verdict that changes there fails the job, since such a step would move the answer by more than the last interval. The largest step of the constraint runs, 100 ps at the deck's reltol of 1e-5, is chosen by the bisection answers at the corners of the tables against a fine reference (design review RB3). ``python -m mostrain.sequential_study`` runs the study and writes ``reports/sequential_step_hd_tt_025.md``, where every corner answer of hd at tt_025 under the chosen setting lies within the last interval of the reference's.
 
@@ -240,12 +240,12 @@ timing tables        the characterised tables, each with the index values of its
 CI sample
 ---------
 
-CI builds and signs off a fixed sample, which ``cells.toml`` names under ``[sample]`` and ``mostrain --sample`` builds. The sample is the same method on fewer cells, with its own configurations and locked limits.
+CI builds and signs off a fixed sample, which ``cells.toml`` names under ``[sample]`` and ``mostrain --sample`` builds. The sample is the same method on fewer cells and, for hd, at tt_025 alone, with its own configurations and locked limits. ``signoff/ci_hd.toml`` includes the locked limits of that one corner, ``signoff/ci_hd_tt_025.limits.toml``.
 
 ======================================= ==========================================================
 configuration                           cells
 ======================================= ==========================================================
-``signoff/ci_hd.toml``                  all six cells of hd, nominal, with the planted faults of the disable and constraint checks
+``signoff/ci_hd.toml``                  all six cells of hd, nominal, at tt_025, with the planted faults of the disable and constraint checks
 ``signoff/ci_hdll.toml``                inv_8 and xnor2_1 of hdll, nominal
 ``signoff/ci_hdll_hooked.toml``         inv_8 and xnor2_1 of hdll under each hook, with F1, F2 and F3
 ======================================= ==========================================================

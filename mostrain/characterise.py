@@ -621,7 +621,7 @@ def register_figures(job):
     """The settings of a flip-flop's runs, which the written library states."""
     return {"set_seconds": sequential.SET, "gap_seconds": sequential.GAP, "still_seconds": sequential.STILL, "railed": sequential.RAILED,
             "bracket_seconds": list(sequential.BRACKET), "pulse_bracket_seconds": list(sequential.PULSES),
-            "halvings": sequential.HALVINGS, "push_out": sequential.PUSH_OUT, "move": sequential.MOVE,
+            "halvings": sequential.HALVINGS, "narrow_bounds": sequential.NARROW, "resolution": sequential.RESOLUTION, "push_out": sequential.PUSH_OUT, "move": sequential.MOVE,
             "constraint_step_seconds": sequential.STEP, "finer": sequential.FINER,
             "constraint_load": job.settings["lightest_pf"] * 1e-12}
 

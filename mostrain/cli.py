@@ -90,14 +90,14 @@ def main(argv=None):
     return 0
 
 
-def cost(cell, variants):
-    """The rank of a job: its side states, and for a flip-flop its constraint runs counted as side states, times the cost
-    of a transient of each variant."""
+def cost(cell, variants, settings):
+    """The rank of a job: its side states, and for a flip-flop its constraint runs on the first grid counted as side
+    states, times the cost of a transient of each variant."""
     from mostrain import sequential, states
 
     arcs = len(states.sensitisations(cell))
     if cell.ff:
-        arcs += sequential.runs(cell) / TRANSIENTS_PER_STATE
+        arcs += sequential.runs(cell, settings) / TRANSIENTS_PER_STATE
     return arcs * sum(COST[variant] for variant in variants)
 
 
@@ -151,7 +151,7 @@ class Flow:
         return {library.name: self.cells(kind, library) for library in self.libraries}
 
     def corners(self, library):
-        known = kits.corners(library.name)
+        known = self.kit.corners(library.name, self.sample)
         for name in self.corner_names or ():
             if name not in known:
                 raise Failure(f"unknown corner {name} (known: {', '.join(known)})")
@@ -254,7 +254,7 @@ class Flow:
                 for corner in self.corners(library):
                     label = f"{library.name} {cell} {corner.name} {'+'.join(variants)}"
                     work.append((label, characterise.characterise, (self.kit, library, cell, variants, corner, self.build, self.checks,
-                                                                    entries), len(variants), cost(self.kit.cell(cell), variants)))
+                                                                    entries), len(variants), cost(self.kit.cell(cell), variants, self.kit.grid)))
         self.scheduled("characterise", work)
 
     def scheduled(self, title, work):

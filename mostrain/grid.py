@@ -125,9 +125,10 @@ def widen(axis, wanted, most):
     return sorted(set(axis) | set(added))
 
 
-def parts_needed(largest_share):
-    """Parts that bring an interval's estimate within a quarter of the bound, since the error falls with the square of the step."""
-    return max(2, math.ceil(math.sqrt(largest_share / QUARTER)))
+def parts_needed(largest_share, target=QUARTER):
+    """Parts that bring an interval's estimate within target, a quarter of the bound unless given, since the error falls
+    with the square of the step."""
+    return max(2, math.ceil(math.sqrt(largest_share / target)))
 
 
 def centre(slews, loads, i, j):
@@ -147,8 +148,8 @@ class Grid:
     source runs (slew, load) points with run(points, purpose), names its tables in keys and gives the
     written figure of a table at a point with value(key, slew, load)."""
 
-    def __init__(self, source, bound, rounds=ROUNDS, most=MOST_INDICES):
-        self.source, self.bound, self.rounds, self.most = source, bound, rounds, most
+    def __init__(self, source, bound, rounds=ROUNDS, most=MOST_INDICES, target=QUARTER):
+        self.source, self.bound, self.rounds, self.most, self.target = source, bound, rounds, most, target
         self.estimated, self.untrusted = 0, 0
 
     def table(self, key, slews, loads):
@@ -161,7 +162,8 @@ class Grid:
         return {key: estimate(slews, loads, self.table(key, slews, loads), self.bound) for key in self.source.keys}
 
     def place(self, slews, loads):
-        """Split every interval whose estimated error on some table passes a quarter of the bound."""
+        """Split every interval whose estimated error on some table passes the target, a quarter of the bound unless
+        given."""
         slew_shares, load_shares = {}, {}
         for found in self.estimates(slews, loads).values():
             for i, row in enumerate(found.along_slew):
@@ -169,8 +171,8 @@ class Grid:
             for i, row in enumerate(found.along_load):
                 for j, value in enumerate(row):
                     load_shares[j] = max(load_shares.get(j, 0.0), abs(value))
-        return (widen(slews, {i: parts_needed(value) for i, value in slew_shares.items() if value > QUARTER}, self.most),
-                widen(loads, {j: parts_needed(value) for j, value in load_shares.items() if value > QUARTER}, self.most))
+        return (widen(slews, {i: parts_needed(value, self.target) for i, value in slew_shares.items() if value > self.target}, self.most),
+                widen(loads, {j: parts_needed(value, self.target) for j, value in load_shares.items() if value > self.target}, self.most))
 
     def measured(self, key, slews, loads, i, j):
         """The miss of interpolation at the centre of cell (i, j), signed as direct less interpolated, as a share of the bound."""
@@ -267,7 +269,56 @@ class Grid:
         self.run(slews, loads)
         return slews, loads, self.check(slews, loads)[0]
 
+    def placed(self, slews, loads):
+        """Place index values by the estimates alone, within the round limit, and return the axes."""
+        for _ in range(self.rounds):
+            self.run(slews, loads)
+            placed = self.place(slews, loads)
+            if placed == (slews, loads):
+                return slews, loads
+            slews, loads = placed
+        self.run(slews, loads)
+        return slews, loads
+
     def judge(self, slews, loads):
         """The findings of every check on fixed index values."""
         self.run(slews, loads)
         return self.check(slews, loads)[0]
+
+
+class Line:
+    """Index values of tables of one axis, placed by the estimates of Grid along that axis alone.
+
+    source runs values with run(values, purpose), names its tables in keys and gives the written figure of a table at a
+    value with value(key, at)."""
+
+    def __init__(self, source, bound, rounds=ROUNDS, most=MOST_INDICES, target=QUARTER):
+        self.source, self.bound, self.rounds, self.most, self.target = source, bound, rounds, most, target
+
+    def estimates(self, axis):
+        """{key: [estimated miss at the middle of each interval, as a signed share of the bound]}."""
+        found = {}
+        for key in self.source.keys:
+            values = [self.source.value(key, at) for at in axis]
+            found[key] = [math.copysign(share(error, (values[i] + values[i + 1]) / 2, self.bound), error)
+                          for i, error in enumerate(interval_errors(axis, values))]
+        return found
+
+    def place(self, axis):
+        """Split every interval whose estimated error on some table passes the target."""
+        shares = {}
+        for found in self.estimates(axis).values():
+            for i, value in enumerate(found):
+                shares[i] = max(shares.get(i, 0.0), abs(value))
+        return widen(axis, {i: parts_needed(value, self.target) for i, value in shares.items() if value > self.target}, self.most)
+
+    def placed(self, axis):
+        """Place index values by the estimates alone, within the round limit, and return the axis."""
+        for _ in range(self.rounds):
+            self.source.run(axis, "grid")
+            placed = self.place(axis)
+            if placed == axis:
+                return axis
+            axis = placed
+        self.source.run(axis, "grid")
+        return axis

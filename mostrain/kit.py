@@ -70,6 +70,7 @@ class Kit:
     grid: dict
     sample: dict = dataclasses.field(default_factory=dict)
     drift: dict = dataclasses.field(default_factory=dict)
+    sample_corners: dict = dataclasses.field(default_factory=dict)
 
     def library(self, name):
         if name not in self.libraries:
@@ -88,6 +89,20 @@ class Kit:
             return list(every)
         return [name for name in every if name in self.sample.get(kind, {}).get(library, ())]
 
+    def corners(self, library, sample=False):
+        """{name: corner} of a library, or of its CI sample, which keeps the corners that the cell table names for it."""
+        known = corners(library)
+        if not sample or library not in self.sample_corners:
+            return known
+        return {name: known[name] for name in self.sample_corners[library]}
+
+
+def listed(names, what):
+    """A list of names from the cell table, which TOML could also give as one string."""
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise ValueError(f"{what} is not a list of names")
+    return tuple(names)
+
 
 def load(path=CELLS):
     path = Path(path)
@@ -101,10 +116,12 @@ def load(path=CELLS):
         hooked = tuple(table["hooked"])
         grid = {key: float(table["grid"][key]) for key in ("fastest_ns", "max_transition_ns", "lightest_pf")}
         grid |= {key: int(table["grid"][key]) for key in ("slews", "loads")}
-        sample = {kind: {library: tuple(names) for library, names in table["sample"][kind].items()}
+        sample = {kind: {library: listed(names, f"the sample's {kind} cells of {library}") for library, names in table["sample"][kind].items()}
                   for kind in ("characterised", "hooked")} if "sample" in table else {}
         drift = {key: [float(value) for value in table["drift"][key]] for key in ("slews_ns", "loads_pf")} if "drift" in table else {}
-    except (KeyError, TypeError, ValueError) as error:
+        sample_corners = {library: listed(names, f"the sample's corners of {library}")
+                          for library, names in table.get("sample", {}).get("corners", {}).items()}
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise Failure(f"{path} lacks or misstates {error}") from None
     named = [(characterised, cells, "characterised", "is no cell"), (hooked, characterised, "hooked", "is not characterised")]
     for kind, libraries_named in sample.items():
@@ -117,7 +134,13 @@ def load(path=CELLS):
         for name in names:
             if name not in within:
                 raise Failure(f"{path}: {label} names {name}, which {reason}")
-    return Kit(libraries, cells, characterised, hooked, grid, sample, drift)
+    for library, names in sample_corners.items():
+        if library not in libraries:
+            raise Failure(f"{path}: the sample's corners name library {library}, which the cell table lacks")
+        unknown = [name for name in names if name not in corners(library)]
+        if unknown or not names:
+            raise Failure(f"{path}: the sample's corners of {library} name {', '.join(unknown) or 'none'}, not corners of its locked limits")
+    return Kit(libraries, cells, characterised, hooked, grid, sample, drift, sample_corners)
 
 
 def locked(library, root=ROOT):

@@ -285,10 +285,12 @@ def register_comment(figures):
             f"{figures['push_out'] * 100:g} % of the delay that it settles to at the passing end of the bracket, and removal_rising "
             f"where it never moves more than {figures['move'] * 100:g} % of the swing. hold_rising is the larger of two answers: the "
             f"output storing the level that the data pin leaves never moves more than {figures['move'] * 100:g} % of the swing, and "
-            "from the other level it reaches that level as a setup's output does. Each constraint entry takes "
+            "from the other level it reaches that level as a setup's output does. Each constraint entry of the first grid takes "
             f"{figures['halvings']} {'halving' if figures['halvings'] == 1 else 'halvings'} of the separation from "
             f"{bracket[0] * 1e9:g} to {bracket[1] * 1e9:g} ns (pulse widths from {pulses[0] * 1e9:g} to {pulses[1] * 1e9:g} ns) and "
-            "keeps the passing end. The constraint runs drive "
+            "keeps the passing end. A point that the placement of a table's index values adds is bisected from "
+            f"{figures['narrow_bounds']:g} arc bounds below the value that the table gave there before to as many above, halved "
+            f"until the bracket is no wider than {figures['resolution']:g} of the arc bound there. The constraint runs drive "
             f"{figures['constraint_load'] * 1e15:g} fF with a largest time step of {figures['constraint_step_seconds'] * 1e12:g} ps, and one "
             f"entry of each table is run again at a step {figures['finer']:g} times finer. {CLEAR_CLOCK_HIGH} */")
     return textwrap.wrap(text, 124, initial_indent="    /* ", subsequent_indent="       ", break_on_hyphens=False)

@@ -20,14 +20,23 @@ RAILED = 0.01
 # Constraints: bisection of the separation within BRACKET (pulse widths within PULSES), HALVINGS times, the passing end
 # kept. A run reaches the new level when the output crosses its threshold within PUSH_OUT of the settled delay and ends
 # within MOVE of the swing from the new rail; it keeps the old level when it never moves past MOVE of the swing. A run
-# lasts TAIL settled delays past its last edge. The tables have SLEWS index values on each axis.
+# lasts TAIL settled delays past its last edge. The index values of each table start from the arcs' first grid and are
+# placed by the estimates of the arcs' grid rule until no interval's estimated miss passes TARGET of the arc bound, at
+# most MOST on an axis. The rule's checks are left out and its target is half the bound rather than a quarter, since each
+# added point costs a bisection of every side state; the constraint check reads every table between its points.
 BRACKET = (-2e-9, 2e-9)
 PULSES = (0.0, 4e-9)
 HALVINGS = 14
 PUSH_OUT = 0.1
 MOVE = 0.1
 TAIL = 3
-SLEWS = 3
+MOST = 16
+TARGET = 0.5
+# A point placed after the first grid is bisected from NARROW arc bounds below the entry that the last grid gives there
+# to as many above, and halved until its bracket is no wider than RESOLUTION of the arc bound there, or than the last
+# interval of a whole bracket where that is wider.
+NARROW = 4
+RESOLUTION = 1 / 8
 
 # The largest time step of the constraint runs (doc/method.rst, Sequential cells), the finer step that the ends of one
 # entry of each table are run at again, and the deck's reltol, which a study of other tolerances restores.
@@ -219,13 +228,16 @@ def shapes(flop):
     return found
 
 
-def runs(cell):
-    """The constraint runs of a flip-flop's job for one variant: both ends and every halving of each bisection."""
-    return sum(len(members) * SLEWS ** (1 if key[0] == PULSE else 2) for key, members in shapes(states.register(cell)).items()) * (HALVINGS + 2)
+def runs(cell, settings):
+    """The constraint runs of a flip-flop's job for one variant on the first grid: both ends and every halving of each
+    bisection. Refinement adds to them."""
+    slews = int(settings["slews"])
+    return sum(len(members) * slews ** (1 if key[0] == PULSE else 2) for key, members in shapes(states.register(cell)).items()) * (HALVINGS + 2)
 
 
 def constraint_slews(settings):
-    return grid.geometric(settings["fastest_ns"] * 1e-9, settings["max_transition_ns"] * 1e-9, SLEWS)
+    """The first index values of every constraint table on each axis, those of the arcs' first grid."""
+    return grid.geometric(settings["fastest_ns"] * 1e-9, settings["max_transition_ns"] * 1e-9, int(settings["slews"]))
 
 
 class Run:
@@ -295,7 +307,8 @@ def verdict(job, shape, name, values, settled, timed):
 
 @dataclasses.dataclass
 class Bisection:
-    """The bracket of one constraint entry of one side state: the separation that fails and the one that passes."""
+    """The bracket of one constraint entry of one side state: the separation that fails and the one that passes. guess is
+    the entry that the table already gives at the point, where it has one."""
 
     shape: Shape
     related_slew: float
@@ -304,22 +317,68 @@ class Bisection:
     passing: float
     settled: float = None
     halvings: int = 0
+    guess: float = None
+    margin: float = None
+    resolution: float = 0.0
 
     @property
     def middle(self):
         return (self.failing + self.passing) / 2
 
 
-class Constraints:
-    """The constraint tables of a flip-flop for every variant of a job, each entry by bisection of its separation."""
+class Table:
+    """One constraint or pulse-width table of every variant as a source of grid.Grid or grid.Line. Its points are the
+    related pin's slews, with the constrained pin's as the second axis of a constraint table, and each is bisected for
+    every side state. A point that the last grid does not hold is bisected around the entry that the last grid gives
+    there."""
 
-    def __init__(self, job, load, step=STEP, tolerance=None, corners=False):
+    def __init__(self, constraints, key):
+        self.constraints, self.key = constraints, key
+        self.keys = list(constraints.job.variants)
+        self.pulse = key[0] == PULSE
+        self.lattice = None
+
+    def run(self, points, purpose):
+        named = [(point, None) if self.pulse else point for point in points]
+        guesses = {}
+        if self.lattice:
+            for variant in self.keys:
+                for at in range(len(self.constraints.shapes[self.key])):
+                    for related, constrained in named:
+                        guesses[(variant, self.key, at, related, constrained)] = self.guess(variant, at, related, constrained)
+        self.constraints.solve([(self.key, related, constrained) for related, constrained in named], purpose, guesses)
+        if purpose == "grid":
+            self.lattice = (sorted({related for related, _ in named}), None if self.pulse else sorted({constrained for _, constrained in named}))
+
+    def guess(self, variant, at, related, constrained):
+        """The answer of one side state at a point, read from the last grid by the table's own interpolation."""
+        rows, columns = self.lattice
+        answer = self.constraints.answer
+        if self.pulse:
+            values = [answer(variant, self.key, at, slew, None) for slew in rows]
+            i = min(max(int(np.searchsorted(rows, related)) - 1, 0), len(rows) - 2)
+            share = (related - rows[i]) / (rows[i + 1] - rows[i])
+            return (1 - share) * values[i] + share * values[i + 1]
+        table = [[answer(variant, self.key, at, row, column) for column in columns] for row in rows]
+        return grid.interpolate(rows, columns, table, related, constrained)
+
+    def value(self, variant, related, constrained=None):
+        return self.constraints.value(variant, self.key, related, constrained)
+
+
+class Constraints:
+    """The constraint tables of a flip-flop for every variant of a job, each entry by bisection of its separation, and the
+    index values of each table placed by the estimates of the arcs' grid rule (doc/method.rst, Grid)."""
+
+    def __init__(self, job, load, step=STEP, tolerance=None, corners=False, most=MOST):
         """step is the largest time step of the runs, and tolerance their reltol where it is not the deck's. corners
-        bisects only the entries at the ends of each table's axes, as the study of the step does."""
-        self.job, self.load, self.step, self.tolerance, self.corners = job, load, step, tolerance, corners
+        bisects only the entries at the ends of each table's first axes, as the study of the step does."""
+        self.job, self.load, self.step, self.tolerance, self.corners, self.most = job, load, step, tolerance, corners, most
         self.flop = states.register(job.cell)
         self.slews = constraint_slews(job.settings)
         self.shapes = shapes(self.flop)
+        self.bound = job.bound
+        self.solved = {}
         self.runs = 0
 
     def stop(self, run, bisection):
@@ -346,69 +405,140 @@ class Constraints:
                           for (bisection, _), (name, timed) in zip(items, names[variant])]
                 for variant, items in batches.items()}
 
-    def bisections(self):
+    def solve(self, points, purpose="grid", guesses=None):
+        """Bisect every side state of every variant at each (table key, related slew, constrained slew or None) point
+        that is not bisected yet, from a bracket around its guess where guesses holds one. A bracket whose ends do not
+        straddle the criterion fails the job."""
         found = {}
-        for key, members in self.shapes.items():
-            timing_type = key[0]
-            low, high = PULSES if timing_type == PULSE else BRACKET
-            related = self.slews
-            constrained = [None] if timing_type == PULSE else self.slews
+        for key, related, constrained in points:
+            low, high = PULSES if key[0] == PULSE else BRACKET
             for variant in self.job.variants:
-                for (i, related_slew), (j, constrained_slew), member in itertools.product(enumerate(related), enumerate(constrained),
-                                                                                          enumerate(members)):
-                    if self.corners and (i == 1 or j == 1):
-                        continue
-                    found[(variant, key, i, j, member[0])] = Bisection(member[1], related_slew, constrained_slew or related_slew, low, high)
-        return found
+                for at, shape in enumerate(self.shapes[key]):
+                    name = (variant, key, at, related, constrained)
+                    if name not in self.solved and name not in found:
+                        guess = (guesses or {}).get(name)
+                        bound = None if guess is None else max(self.bound[0] / 100 * abs(guess), self.bound[1])
+                        found[name] = Bisection(shape, related, constrained or related, low, high, guess=guess,
+                                                margin=None if bound is None else NARROW * bound,
+                                                resolution=0.0 if bound is None else RESOLUTION * bound)
+        if not found:
+            return
+        walks = {name: self.walk(bisection) for name, bisection in found.items()}
+        asked = {name: next(walk) for name, walk in walks.items()}
+        runs = 0
+        while asked:
+            by_variant = {variant: [name for name in asked if name[0] == variant] for variant in self.job.variants}
+            results = self.send({variant: [(found[name], asked[name]) for name in chosen] for variant, chosen in by_variant.items() if chosen},
+                                self.step)
+            runs += len(asked)
+            following = {}
+            for variant, chosen in by_variant.items():
+                for name, result in zip(chosen, results.get(variant, ())):
+                    try:
+                        following[name] = walks[name].send(result)
+                    except StopIteration:
+                        pass
+            asked = following
+        spent = "constraints" if purpose == "grid" else "constraint checks"
+        self.job.spent[spent] = self.job.spent.get(spent, 0) + runs // len(self.job.variants)
+        self.solved |= found
+
+    def walk(self, bisection):
+        """The runs of one bisection, a generator that yields each separation and is sent the run's (passes, delay).
+
+        The end of the whole bracket at which Q moves to the new level runs first and gives the settled delay. Without a
+        guess the other end runs next. With one, the bracket is the guess within its margin, kept inside the whole bracket,
+        and a narrow end whose verdict is the other end's moves outward by twice the bracket's width until the verdicts
+        differ. Halvings follow until the bracket is no wider than its resolution or the last interval of the whole one,
+        whichever is wider."""
+        shape = bisection.shape
+        low, high = bisection.failing, bisection.passing
+        interval = (high - low) / 2 ** HALVINGS
+        moving = high if shape.reach else low
+        passes, delay = yield moving
+        if passes != shape.reach:
+            end = "passing" if shape.reach else "failing"
+            raise Failure(f"{describe(bisection)}: the bracket {low * 1e9:g} to {high * 1e9:g} ns does not straddle the criterion; its {end} "
+                          f"end {'fails' if shape.reach else 'passes'}")
+        if delay is None:
+            raise Failure(f"{describe(bisection)}: no end of the bracket stored the new level, so there is no settled delay")
+        bisection.settled = delay
+
+        if bisection.guess is None:
+            other = low if shape.reach else high
+            passes, _ = yield other
+            if passes == shape.reach:
+                end = "failing" if shape.reach else "passing"
+                raise Failure(f"{describe(bisection)}: the bracket {low * 1e9:g} to {high * 1e9:g} ns does not straddle the criterion; its "
+                              f"{end} end {'passes' if shape.reach else 'fails'}")
+        else:
+            failing = min(max(bisection.guess - bisection.margin, low), high)
+            passing = max(min(bisection.guess + bisection.margin, high), low)
+            if passing <= failing:
+                # a guess that lies beyond the whole bracket leaves no narrow one
+                failing, passing = low, high
+            known = {moving: shape.reach}
+            while True:
+                if failing not in known:
+                    known[failing] = (yield failing)[0]
+                if known[failing]:
+                    if failing <= low:
+                        raise Failure(f"{describe(bisection)}: the bracket {low * 1e9:g} to {high * 1e9:g} ns does not straddle the "
+                                      "criterion; its failing end passes")
+                    failing, passing = max(failing - 2 * (passing - failing), low), failing
+                    continue
+                if passing not in known:
+                    known[passing] = (yield passing)[0]
+                if not known[passing]:
+                    if passing >= high:
+                        raise Failure(f"{describe(bisection)}: the bracket {low * 1e9:g} to {high * 1e9:g} ns does not straddle the "
+                                      "criterion; its passing end fails")
+                    failing, passing = passing, min(passing + 2 * (passing - failing), high)
+                    continue
+                break
+            bisection.failing, bisection.passing = failing, passing
+
+        while bisection.passing - bisection.failing > max(interval, bisection.resolution) * (1 + 1e-9):
+            middle = bisection.middle
+            passes, _ = yield middle
+            if passes:
+                bisection.passing = middle
+            else:
+                bisection.failing = middle
+            bisection.halvings += 1
+
+    def answer(self, variant, key, at, related, constrained=None):
+        return self.solved[(variant, key, at, related, constrained)].passing
+
+    def value(self, variant, key, related, constrained=None):
+        """The table's entry at a point: the largest answer of its side states."""
+        return max(self.answer(variant, key, at, related, constrained) for at in range(len(self.shapes[key])))
 
     def run(self):
-        """{variant: constraint tables}. A bracket whose ends do not straddle the criterion fails the job."""
-        found = self.bisections()
-        keys = list(found)
-        by_variant = {variant: [key for key in keys if key[0] == variant] for variant in self.job.variants}
-
-        # the two ends, the reaching one of which gives the settled delay
-        for end in ("passing", "failing"):
-            results = self.send({variant: [(found[key], getattr(found[key], end)) for key in chosen] for variant, chosen in by_variant.items()},
-                                self.step)
-            for variant, chosen in by_variant.items():
-                for key, (passes, delay) in zip(chosen, results[variant]):
-                    bisection = found[key]
-                    if passes != (end == "passing"):
-                        raise Failure(f"{describe(bisection)}: the bracket {bisection.failing * 1e9:g} to {bisection.passing * 1e9:g} ns does not "
-                                      f"straddle the criterion; its {end} end {'fails' if end == 'passing' else 'passes'}")
-                    if delay is not None and (bisection.shape.reach == (end == "passing")):
-                        bisection.settled = delay
-        for key in keys:
-            if found[key].settled is None:
-                raise Failure(f"{describe(found[key])}: no end of the bracket stored the new level, so there is no settled delay")
-        self.job.spent["constraints"] = self.job.spent.get("constraints", 0) + 2 * len(keys) // len(self.job.variants)
-
-        for _ in range(HALVINGS):
-            results = self.send({variant: [(found[key], found[key].middle) for key in chosen] for variant, chosen in by_variant.items()}, self.step)
-            for variant, chosen in by_variant.items():
-                for key, (passes, _) in zip(chosen, results[variant]):
-                    bisection = found[key]
-                    middle = bisection.middle
-                    if passes:
-                        bisection.passing = middle
-                    else:
-                        bisection.failing = middle
-                    bisection.halvings += 1
-        self.job.spent["constraints"] += HALVINGS * len(keys) // len(self.job.variants)
-        self.found = found
+        """{variant: constraint tables}, and the findings of the checks of every table's index values."""
         if self.corners:
+            ends = (self.slews[0], self.slews[-1])
+            self.solve([(key, related, None if key[0] == PULSE else constrained) for key in self.shapes
+                        for related in ends for constrained in ends])
             return None
-        self.finer(found)
-        return {variant: self.tables(found, variant) for variant in self.job.variants}
+        self.axes = {}
+        for key in self.shapes:
+            table = Table(self, key)
+            if key[0] == PULSE:
+                self.axes[key] = (grid.Line(table, self.bound, most=self.most, target=TARGET).placed(list(self.slews)), None)
+            else:
+                self.axes[key] = grid.Grid(table, self.bound, most=self.most, target=TARGET).placed(list(self.slews), list(self.slews))
+        self.finer()
+        return {variant: self.tables(variant) for variant in self.job.variants}
 
-    def finer(self, found):
-        """The ends of one entry of each table, run again at a tenth of the step: a step that changes the verdict at either
-        end changes the answer by more than the bisection's last interval, and fails the job."""
-        variant, middle = self.job.variants[0], len(self.slews) // 2
-        chosen = [key for key in found if key[0] == variant and key[2] == middle and key[3] == (0 if key[1][0] == PULSE else middle)
-                  and key[4] == 0]
-        items = [(found[key], end) for key in chosen for end in ("passing", "failing")]
+    def finer(self):
+        """The ends of the middle entry of each table, run again at a tenth of the step: a step that changes the verdict at
+        either end changes the answer by more than the bisection's last interval, and fails the job."""
+        variant = self.job.variants[0]
+        items = []
+        for key, (related, constrained) in self.axes.items():
+            name = (variant, key, 0, related[len(related) // 2], None if constrained is None else constrained[len(constrained) // 2])
+            items += [(self.solved[name], end) for end in ("passing", "failing")]
         results = self.send({variant: [(bisection, getattr(bisection, end)) for bisection, end in items]}, self.step / FINER)[variant]
         self.job.spent["finer step"] = self.job.spent.get("finer step", 0) + len(items)
         for (bisection, end), (passes, _) in zip(items, results):
@@ -417,18 +547,16 @@ class Constraints:
                               f"({getattr(bisection, end) * 1e12:.3f} ps) {'fails' if end == 'passing' else 'passes'}, so the step "
                               f"changes the answer by more than the bisection's last interval")
 
-    def tables(self, found, variant):
+    def tables(self, variant):
         tables = []
         for key, members in self.shapes.items():
             timing_type, pin, edge = key
-            pulse = timing_type == PULSE
-            rows = range(len(self.slews))
-            columns = [0] if pulse else range(len(self.slews))
+            related, constrained = self.axes[key]
             values, state, failing, settled = [], [], [], []
-            for i in rows:
+            for slew in related:
                 row, row_state, row_failing, row_settled = [], [], [], []
-                for j in columns:
-                    entries = [found[(variant, key, i, j, at)] for at in range(len(members))]
+                for other in constrained or [None]:
+                    entries = [self.solved[(variant, key, at, slew, other)] for at in range(len(members))]
                     worst, at = states.largest([entry.passing for entry in entries])
                     row.append(worst)
                     row_state.append(at)
@@ -438,9 +566,10 @@ class Constraints:
                 state.append(row_state)
                 failing.append(row_failing)
                 settled.append(row_settled)
+            pulse = constrained is None
             entry = {"timing_type": timing_type, "pin": pin, "related_pin": members[0].related, "edge": edge,
                      "states": [when(member) for member in members],
-                     "index": {"related": self.slews} | ({} if pulse else {"constrained": self.slews}),
+                     "index": {"related": related} | ({} if pulse else {"constrained": constrained}),
                      "values": [[row[0] for row in values]] if pulse else values,
                      "state": [[row[0] for row in state]] if pulse else state,
                      "failing": [[row[0] for row in failing]] if pulse else failing,

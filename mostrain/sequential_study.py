@@ -31,8 +31,9 @@ def answers(library_name, corner_name, setting, build, folder):
         constraints = sequential.Constraints(job, kit.grid["lightest_pf"] * 1e-12, step, tolerance, corners=True)
         constraints.run()
     seconds = time.monotonic() - began
-    found = {"/".join(str(part) for part in (key[1][0], key[1][1], key[1][2], key[2], key[3], key[4])): bisection.passing
-             for key, bisection in constraints.found.items()}
+    slews = constraints.slews
+    found = {"/".join(str(part) for part in (*key[1], slews.index(key[3]), 0 if key[4] is None else slews.index(key[4]), key[2])):
+             bisection.passing for key, bisection in constraints.solved.items()}
     return {"setting": name, "step": step, "reltol": tolerance, "answers": found, "runs": constraints.runs,
             "seconds_per_run": seconds / constraints.runs}
 

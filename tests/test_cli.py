@@ -115,3 +115,101 @@ def test_a_scheduled_failure_is_raised_after_every_item_ran(tmp_path):
     with pytest.raises(Failure, match="test failing: failing failed"):
         scheduler(1).scheduled("test", work)
     assert (tmp_path / "later").is_file()
+
+
+def cell_table(tmp_path, old, new):
+    """The project's cell table with one line changed, written to tmp_path."""
+    text = (ROOT / "cells.toml").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+SAMPLE_CORNERS = '[sample.corners]\nhd = ["tt_025"]\n'
+
+
+@pytest.mark.parametrize("new, message", [
+    ('[sample.corners]\nhd = ["tt_025", "tt_999"]\n', "the sample's corners of hd name tt_999, not corners of its locked limits"),
+    ('[sample.corners]\nnokit = ["tt_025"]\n', "the sample's corners name library nokit, which the cell table lacks"),
+    ('[sample.corners]\nhd = []\n', "the sample's corners of hd name none, not corners of its locked limits"),
+    ('[sample.corners]\nhd = 25\n', "lacks or misstates"),
+    ('[sample]\ncorners = "tt_025"\n', "lacks or misstates"),
+], ids=["unknown corner", "unknown library", "no corner", "not a list", "not a table"])
+def test_sample_corners_must_be_locked_corners_of_a_library_of_the_table(tmp_path, new, message):
+    from mostrain import kit as kits
+    from mostrain.errors import Failure
+
+    with pytest.raises(Failure, match=message):
+        kits.load(cell_table(tmp_path, SAMPLE_CORNERS, new))
+
+
+def test_sample_corners_narrow_the_sample_alone():
+    from mostrain import kit as kits
+
+    kit = kits.load()
+    every = kits.corners("hd")
+    assert len(every) == 4
+    assert kit.corners("hd", sample=True) == {"tt_025": every["tt_025"]}
+    assert kit.corners("hd", sample=False) == kit.corners("hd") == every
+    # a library without sample corners keeps all of them
+    assert kit.corners("hdll", sample=True) == kits.corners("hdll")
+
+
+def test_a_table_without_sample_corners_keeps_every_corner(tmp_path):
+    from mostrain import kit as kits
+
+    kit = kits.load(cell_table(tmp_path, SAMPLE_CORNERS, ""))
+    assert kit.sample_corners == {}
+    assert kit.corners("hd", sample=True) == kits.corners("hd")
+
+
+def test_the_sample_corners_of_hd_are_those_of_the_limits_that_its_signoff_includes():
+    from mostrain import files
+    from mostrain import kit as kits
+
+    configuration = files.toml(ROOT / "signoff" / "ci_hd.toml")
+    limits = files.toml(ROOT / configuration["include"])
+    assert list(kits.load().sample_corners["hd"]) == [corner["name"] for corner in limits["corner"]]
+    assert [corner["name"] for corner in configuration["corner"]] == [corner["name"] for corner in limits["corner"]]
+
+
+@pytest.mark.parametrize("sample, names", [(True, ["tt_025"]), (False, ["tt_m40", "tt_025", "tt_100", "tt_125"])])
+def test_the_flow_runs_the_sample_at_its_corners(sample, names):
+    from mostrain import cli
+
+    class Arguments:
+        build, library, jobs, corner = Path("build"), None, 1, None
+
+    Arguments.sample = sample
+    flow = cli.Flow(cli.kits.load(), Arguments)
+    assert [corner.name for corner in flow.corners(flow.kit.library("hd"))] == names
+    assert len(flow.corners(flow.kit.library("hdll"))) == 4
+
+
+def test_a_corner_outside_the_sample_is_refused_under_sample():
+    from mostrain import cli
+    from mostrain.errors import Failure
+
+    class Arguments:
+        build, library, jobs, corner, sample = Path("build"), None, 1, ["tt_100"], True
+
+    flow = cli.Flow(cli.kits.load(), Arguments)
+    with pytest.raises(Failure, match=r"unknown corner tt_100 \(known: tt_025\)"):
+        flow.corners(flow.kit.library("hd"))
+
+
+def test_a_flip_flop_is_ranked_by_its_constraint_runs_on_the_first_grid():
+    from mostrain import cli, sequential
+
+    kit = cli.kits.load()
+    flop = kit.cell("dfrtp_1")
+    fewer = kit.grid | {"slews": 3}
+    # each constraint side state runs slews squared bisections and each pulse side state slews
+    assert sequential.runs(flop, kit.grid) == (8 * 25 + 6 * 5) * (sequential.HALVINGS + 2)
+    assert sequential.runs(flop, fewer) == (8 * 9 + 6 * 3) * (sequential.HALVINGS + 2)
+    difference = cli.cost(flop, ["nominal"], kit.grid) - cli.cost(flop, ["nominal"], fewer)
+    assert difference == pytest.approx((sequential.runs(flop, kit.grid) - sequential.runs(flop, fewer)) / cli.TRANSIENTS_PER_STATE
+                                       * cli.COST["nominal"], rel=1e-12)
+    inverter = kit.cell("inv_8")
+    assert cli.cost(inverter, ["nominal"], kit.grid) == cli.cost(inverter, ["nominal"], fewer)

@@ -287,3 +287,105 @@ def test_each_edge_takes_the_estimate_of_its_own_side(cell, slew_edges, load_edg
     i, j = cell
     assert [at[1] for at in grid.edge_middles(slews, loads, i, j, "slew")] == [loads[j], loads[j + 1]]
     assert [at[0] for at in grid.edge_middles(slews, loads, i, j, "load")] == [slews[i], slews[i + 1]]
+
+
+class Curves:
+    """A source of one-axis tables from functions of the index value, recording each run."""
+
+    def __init__(self, *functions):
+        self.functions = functions
+        self.keys = list(range(len(functions)))
+        self.runs = []
+
+    def run(self, values, purpose):
+        self.runs.append((list(values), purpose))
+
+    def value(self, key, at):
+        assert any(at in values for values, _ in self.runs), f"{at} was read before it was run"
+        return self.functions[key](at)
+
+
+def bowl(curvature):
+    """f = a (s - 2)^2, which on [1, 2, 3] misses by a/4 at both middles, a/8 ps of the 2 ps floor of the bound."""
+    return lambda at: curvature * (at - 2.0) ** 2
+
+
+THREE = [1.0, 2.0, 3.0]
+
+
+def test_a_straight_line_keeps_its_axis():
+    curves = Curves(lambda at: 3e-12 + 5e-12 * at)
+    line = grid.Line(curves, BOUND)
+    assert line.placed([1.0, 2.0, 4.0, 8.0]) == [1.0, 2.0, 4.0, 8.0]
+    assert curves.runs == [([1.0, 2.0, 4.0, 8.0], "grid")]
+    assert line.estimates([1.0, 2.0, 4.0, 8.0]) == {0: pytest.approx([0.0, 0.0, 0.0], abs=1e-9)}
+
+
+def test_line_estimates_are_signed_shares_of_the_bound():
+    curves = Curves(bowl(2.4e-12), lambda at: -bowl(1.6e-12)(at))
+    line = grid.Line(curves, BOUND)
+    curves.run(THREE, "grid")
+    # a bowl lies below its chords, so direct less interpolated is negative
+    assert line.estimates(THREE) == {0: pytest.approx([-0.3, -0.3], rel=1e-9), 1: pytest.approx([0.2, 0.2], rel=1e-9)}
+
+
+# A quarter of the bound lies at a = 2 ps; two parts bring a share up to 1.0 within it, so three are needed past a = 8 ps.
+@pytest.mark.parametrize("curvature, placed", [
+    (1.96e-12, THREE),
+    (2.04e-12, [1.0, 1.414, 2.0, 2.449, 3.0]),
+    (7.84e-12, [1.0, 1.414, 2.0, 2.449, 3.0]),
+    (8.16e-12, [1.0, 1.26, 1.587, 2.0, 2.289, 2.621, 3.0]),
+])
+def test_line_splits_an_interval_past_a_quarter_of_the_bound_into_the_parts_it_needs(curvature, placed):
+    curves = Curves(bowl(curvature))
+    curves.run(THREE, "grid")
+    assert grid.Line(curves, BOUND).place(THREE) == placed
+
+
+def test_line_splits_only_the_interval_whose_estimate_passes():
+    # f = 1 ps s^2 misses by h^2/4 ps, so the interval of 2 passes a quarter of the bound and those of 1 do not, and
+    # its halves of 0.873 and 1.127 then miss by less
+    curves = Curves(lambda at: 1e-12 * at * at)
+    assert grid.Line(curves, BOUND).placed([1.0, 2.0, 3.0, 5.0]) == [1.0, 2.0, 3.0, 3.873, 5.0]
+    assert curves.runs == [([1.0, 2.0, 3.0, 5.0], "grid"), ([1.0, 2.0, 3.0, 3.873, 5.0], "grid")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_line_takes_the_larger_estimate_of_its_tables_in_either_order(order):
+    curves = Curves(*[bowl(2.04e-12), bowl(8.16e-12)][::order])
+    curves.run(THREE, "grid")
+    assert grid.Line(curves, BOUND).place(THREE) == [1.0, 1.26, 1.587, 2.0, 2.289, 2.621, 3.0]
+
+
+# a = 60 ps asks for six parts, MOST_PARTS gives four, and the next round splits again
+def test_line_places_within_its_round_limit():
+    once = [1.0, 1.189, 1.414, 1.682, 2.0, 2.213, 2.449, 2.711, 3.0]
+    curves = Curves(bowl(60e-12))
+    assert grid.Line(curves, BOUND, rounds=1).placed(THREE) == once
+    assert curves.runs == [(THREE, "grid"), (once, "grid")]
+    curves = Curves(bowl(60e-12))
+    placed = grid.Line(curves, BOUND, rounds=2).placed(THREE)
+    assert len(curves.runs) == 3 and set(once) < set(placed)
+
+
+@pytest.mark.parametrize("most, placed", [(4, [1.0, 1.414, 2.0, 3.0]), (5, [1.0, 1.414, 2.0, 2.449, 3.0])])
+def test_line_keeps_the_count_limit(most, placed):
+    curves = Curves(bowl(2.04e-12))
+    assert grid.Line(curves, BOUND, most=most).placed(THREE) == placed
+    assert all(len(values) <= most for values, _ in curves.runs)
+
+
+def test_grid_placed_returns_the_axes_once_placement_is_stable():
+    surface = Surface(lambda slew, load: 2.04e-12 * slew ** 2)
+    placer = grid.Grid(surface, BOUND)
+    assert placer.placed([1.0, 2.0, 3.0], [1.0, 2.0, 3.0]) == ([1.0, 1.414, 2.0, 2.449, 3.0], [1.0, 2.0, 3.0])
+    # by the estimates alone: every point of the last grid was run, and no centre or edge middle
+    assert surface.count("grid") == 15 and surface.count("centres") == surface.count("edges") == 0
+    # the bowl of a = 60 ps along the slew is split once within one round
+    surface = Surface(lambda slew, load: bowl(60e-12)(slew))
+    once = [1.0, 1.189, 1.414, 1.682, 2.0, 2.213, 2.449, 2.711, 3.0]
+    assert grid.Grid(surface, BOUND, rounds=1).placed([1.0, 2.0, 3.0], [1.0, 2.0, 3.0]) == (once, [1.0, 2.0, 3.0])
+    assert surface.count("grid") == 3 * len(once)
+    surface = Surface(lambda slew, load: 1e-12 * slew + 2e-12 * load)
+    assert grid.Grid(surface, BOUND).placed([1.0, 2.0, 3.0], [1.0, 2.0, 3.0]) == ([1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
+    assert surface.count("grid") == 9

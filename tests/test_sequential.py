@@ -1,4 +1,6 @@
 import dataclasses
+import functools
+import itertools
 import math
 import re
 import types
@@ -6,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from mostrain import characterise, conventions, sequential, spice, states
+from mostrain import characterise, conventions, grid, sequential, spice, states
 from mostrain import kit as kits
 from mostrain.errors import Failure
 from mostrain.sequential import HALVINGS, HOLD, PULSE, RECOVERY, REMOVAL, SETUP
@@ -22,6 +24,8 @@ SHAPES = sequential.shapes(FLOP)
 VDD = 1.8
 LOAD = 0.5e-15
 DELAY = 300e-12
+# the last interval of a whole bracket, 4 ns for a separation and for a pulse width alike
+INTERVAL = (sequential.BRACKET[1] - sequential.BRACKET[0]) / 2 ** HALVINGS
 # thresholds away from half the swing, with a rise whose threshold share (0.4) and ramp (1.25 slews) differ from the
 # fall's (0.45 and 1.875 slews)
 CONVENTIONS = conventions.Conventions(
@@ -248,8 +252,9 @@ class Flop:
     stored state, takes the new level where the data pin or the clear's release leads the clock by the setup or recovery
     separation, takes the level that the data pin leaves, or stays cleared, where it follows by the hold or removal
     separation, and stands half-way between. A
-    pulse at least as wide as its side state's width makes the new level. At a step finer than sequential.STEP every
-    separation and width grows by shift."""
+    pulse at least as wide as its side state's width makes the new level. A separation or a set of widths may be a
+    function of the slews that the sources ramp at: the related and constrained slews of a constraint, the one slew of a
+    pulse. At a step finer than sequential.STEP every separation and width grows by shift."""
 
     def __init__(self, true, stored, shift=0.0):
         self.true, self.shift = true, shift
@@ -280,53 +285,419 @@ class Flop:
             after = 1 - levels[pin] if pin == "D" else 1
             if pin == "RESET_B":
                 before = 0
-            captured = after if lead >= self.true[(reach, pin, edge)] + shift else before if -lead >= self.true[(keep, pin, edge)] + shift else None
+            slews = (slew_of(waves["CLK"], begin - 1e-12), slew_of(waves[pin], begin - 1e-12))
+            reaching, keeping = self.separation((reach, pin, edge), *slews), self.separation((keep, pin, edge), *slews)
+            captured = after if lead >= reaching + shift else before if -lead >= keeping + shift else None
             new = 0.5 if captured is None else float(captured != old)
         else:
             pin = "CLK" if moved["CLK"] else "RESET_B"
             found = moved[pin]
             member = old if pin == "CLK" else round(waves["CLK"][-1][1])
             width = found[1][0] - found[0][0] if len(found) == 2 else -1.0
-            new = 1 if width >= self.true[(PULSE, pin, found[0][1])][member] + shift else 0
+            widths = self.separation((PULSE, pin, found[0][1]), slew_of(waves[pin], begin - 1e-12))
+            new = 1 if width >= widths[member] + shift else 0
             timed = found[-1][0] if pin == "CLK" and found[0][1] == "fall" else found[0][0]
         level = old + new * (1 - 2 * old)
         values = {f"{name}_high": max(old, level) * VDD, f"{name}_low": min(old, level) * VDD, f"{name}_final": level * VDD}
         return values | ({f"{name}_reached": timed + DELAY} if new == 1 else {})
 
+    def separation(self, key, *slews):
+        true = self.true[key]
+        return true(*slews) if callable(true) else true
 
-def constraints(true, shift=0.0, keys=None):
+
+def slew_of(points, after):
+    """The slew of the first ramp of a source that starts at or after after, from its slope, to the four digits of the
+    index values."""
+    for (start, was), (end, becomes) in zip(points, points[1:]):
+        if start >= after and becomes != was:
+            ramp = (end - start) / abs(becomes - was)
+            return grid.rounded(ramp / CONVENTIONS.ramp(1.0, "rise" if becomes > was else "fall"))
+    raise AssertionError("the source does not ramp")
+
+
+def constraints(true, shift=0.0, keys=None, most=sequential.MOST):
     job = types.SimpleNamespace(cell=DFRTP, conventions=CONVENTIONS, settings=KIT.grid, vdd=VDD, variants=["nominal"], transients=0,
-                                spent={}, lead=characterise.Job.lead, send_each=None)
+                                spent={}, lead=characterise.Job.lead, send_each=None, bound=(5.0, 2e-12))
     job.stored = numbered(sequential.Stored(job))
     model = Flop(true, job.stored, shift)
     job.send_each = lambda texts: {variant: model(text) for variant, text in texts.items()}
-    found = sequential.Constraints(job, LOAD)
+    found = sequential.Constraints(job, LOAD, most=most)
     if keys:
         found.shapes = {key: found.shapes[key] for key in keys}
     return found
 
 
+NS = 1e-9
+FIRST_GRID = sequential.constraint_slews(KIT.grid)
+# Separations that depend on the related slew r and the constrained slew c. Setup of a rising D bends along r alone, so
+# that only the last interval of r passes a quarter of the bound, setup of a falling D bends along both, the hold of a
+# falling D along c alone, and the rest are straight. The first width of a clock's rising pulse bends along its slew
+# and stays the larger; the other widths are straight and apart.
+BENT = {(SETUP, "D", "rise"): lambda r, c: 120e-12 + 0.05 * r * r / NS + 0.02 * c,
+        (SETUP, "D", "fall"): lambda r, c: 90e-12 + 0.05 * r * r / NS + 0.05 * c * c / NS,
+        (HOLD, "D", "rise"): lambda r, c: -30e-12 + 0.05 * r - 0.02 * c,
+        (HOLD, "D", "fall"): lambda r, c: 10e-12 - 0.02 * r + 0.01 * c * c / NS,
+        (RECOVERY, "RESET_B", "rise"): lambda r, c: 200e-12 + 0.1 * c,
+        (REMOVAL, "RESET_B", "rise"): lambda r, c: -50e-12 - 0.02 * r + 0.01 * c}
+BENT_WIDTHS = {(PULSE, "CLK", "rise"): lambda s: (510e-12 + 0.05 * s * s / NS, 450e-12 + 0.02 * s),
+               (PULSE, "CLK", "fall"): lambda s: (480e-12 + 0.1 * s, 455e-12 + 0.1 * s),
+               (PULSE, "RESET_B", "fall"): lambda s: (530e-12, 460e-12)}
+
+
+def bent(order):
+    return BENT | {key: (lambda s, widths=widths: widths(s)[::order]) for key, widths in BENT_WIDTHS.items()}
+
+
+@functools.cache
+def ran(order):
+    """The constraints and written tables of a run on the bent separations, with the widths in the given order, and the
+    (bisection, separation) items that it ran again at the finer step."""
+    running = constraints(bent(order))
+    send, finer = running.send, []
+
+    def recorded(batches, step):
+        if step < sequential.STEP:
+            finer.extend(batches["nominal"])
+        return send(batches, step)
+
+    running.send = recorded
+    return running, running.run()["nominal"], finer
+
+
+def truth(true, key, at, related, constrained):
+    """The separation at which side state at of a table changes its verdict at a point."""
+    found = true[key]
+    if callable(found):
+        found = found(related) if key[0] == PULSE else found(related, constrained)
+    return found[at] if key[0] == PULSE else found
+
+
+def added(axis):
+    return [value for value in axis if value not in FIRST_GRID]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_bisection_ends_within_its_last_interval_of_the_true_separation(order):
-    true = SEPARATIONS | {key: widths[::order] for key, widths in WIDTHS.items()}
-    running = constraints(true)
-    tables = running.run()["nominal"]
+    true = bent(order)
+    running, tables, finer = ran(order)
 
-    for bisection in running.found.values():
-        low, high = sequential.PULSES if bisection.shape.timing_type == PULSE else sequential.BRACKET
-        assert bisection.halvings == HALVINGS
-        assert bisection.passing - bisection.failing == pytest.approx((high - low) / 2 ** HALVINGS, rel=1e-6)
+    guessed = 0
+    for (_, key, at, related, constrained), bisection in running.solved.items():
+        assert bisection.failing < truth(true, key, at, related, constrained) <= bisection.passing
         assert bisection.settled == pytest.approx(DELAY, abs=1e-15)
+        if related in FIRST_GRID and constrained in (*FIRST_GRID, None):
+            # the first grid is bisected over the whole bracket
+            low, high = sequential.PULSES if key[0] == PULSE else sequential.BRACKET
+            assert bisection.guess is None and bisection.halvings == HALVINGS
+            assert bisection.passing - bisection.failing == pytest.approx((high - low) / 2 ** HALVINGS, rel=1e-6, abs=0)
+        else:
+            guessed += 1
+            assert bisection.guess is not None and bisection.halvings < HALVINGS
+            bound = max(0.05 * abs(bisection.guess), 2e-12)
+            assert bisection.resolution == pytest.approx(sequential.RESOLUTION * bound, rel=1e-12, abs=0)
+            assert bisection.passing - bisection.failing <= max(INTERVAL, bisection.resolution) * (1 + 1e-9)
+    assert guessed > 0
     assert len(tables) == len(SHAPES)
     for table in tables:
         key = (table["timing_type"], table["pin"], table["edge"])
-        separation, at = states.largest(list(true[key])) if key in WIDTHS else (true[key], 0)
-        passing = [entry for row in table["values"] for entry in row]
-        failing = [entry for row in table["failing"] for entry in row]
-        assert len(passing) == (3 if key in WIDTHS else 9)
-        assert all(low < separation <= high for low, high in zip(failing, passing)), key
-        assert {state for row in table["state"] for state in row} == {at}
+        related, constrained = table["index"]["related"], table["index"].get("constrained")
+        for i, slew in enumerate(related):
+            for j, other in enumerate(constrained or [None]):
+                separation, at = states.largest([truth(true, key, member, slew, other) for member in range(len(SHAPES[key]))])
+                row, column = (0, i) if constrained is None else (i, j)
+                assert table["failing"][row][column] < separation <= table["values"][row][column], (key, slew, other)
+                assert table["state"][row][column] == at
+    # both ends of the first side state's middle entry of each table
+    middles = [running.solved[("nominal", key, 0, related[len(related) // 2], constrained and constrained[len(constrained) // 2])]
+               for key, (related, constrained) in running.axes.items()]
+    assert finer == [(bisection, end) for bisection in middles for end in (bisection.passing, bisection.failing)]
     assert running.job.spent["finer step"] == 2 * len(SHAPES)
+
+
+def test_straight_tables_keep_the_first_grid_and_cost_the_runs_that_a_job_is_ranked_by():
+    running = constraints(SEPARATIONS | WIDTHS)
+    tables = running.run()["nominal"]
+    assert all(running.axes[key] == (FIRST_GRID, None if key[0] == PULSE else FIRST_GRID) for key in SHAPES)
+    assert all(len(table["values"]) == (1 if table["timing_type"] == PULSE else len(FIRST_GRID)) for table in tables)
+    assert running.job.spent["constraints"] == sequential.runs(DFRTP, KIT.grid)
+
+
+# The index values follow the larger width of a clock's rising pulse in either order of its side states.
+@pytest.mark.parametrize("order", [1, -1])
+def test_index_values_are_added_where_the_estimate_asks_and_written_with_each_table(order):
+    running, tables, _ = ran(order)
+    # bent along the related slew in the last interval alone
+    related, constrained = running.axes[(SETUP, "D", "rise")]
+    assert added(related) and all(FIRST_GRID[-2] < value < FIRST_GRID[-1] for value in added(related)) and constrained == FIRST_GRID
+    related, constrained = running.axes[(HOLD, "D", "fall")]
+    assert related == FIRST_GRID and added(constrained)
+    assert all(added(axis) for axis in running.axes[(SETUP, "D", "fall")])
+    for key in [(HOLD, "D", "rise"), (RECOVERY, "RESET_B", "rise"), (REMOVAL, "RESET_B", "rise")]:
+        assert running.axes[key] == (FIRST_GRID, FIRST_GRID)
+    # a pulse table along its one axis
+    related, constrained = running.axes[(PULSE, "CLK", "rise")]
+    assert constrained is None and added(related) and all(FIRST_GRID[-2] < value < FIRST_GRID[-1] for value in added(related))
+    assert running.axes[(PULSE, "CLK", "fall")] == running.axes[(PULSE, "RESET_B", "fall")] == (FIRST_GRID, None)
+
+    for table in tables:
+        key = (table["timing_type"], table["pin"], table["edge"])
+        related, constrained = running.axes[key]
+        assert set(FIRST_GRID) <= set(related) and related == sorted(related) and len(related) <= sequential.MOST
+        if constrained is None:
+            assert table["index"] == {"related": related}
+            assert [len(row) for row in table["values"]] == [len(related)]
+            assert {(name[3], name[4]) for name in running.solved if name[1] == key} == {(slew, None) for slew in related}
+        else:
+            assert table["index"] == {"related": related, "constrained": constrained} and len(constrained) <= sequential.MOST
+            assert [len(row) for row in table["values"]] == [len(constrained)] * len(related)
+            assert {(name[3], name[4]) for name in running.solved if name[1] == key} == set(itertools.product(related, constrained))
+
+
+# Setup of a falling D asks for two parts of the last interval of each axis, and in the next round for two parts of the
+# upper of them. A limit of five keeps the first grid, six takes the first split alone and seven both.
+@pytest.mark.parametrize("most, axis", [
+    (5, FIRST_GRID),
+    (6, sorted(FIRST_GRID + grid.subdivide(FIRST_GRID[3], FIRST_GRID[4], 2))),
+    (7, sorted(FIRST_GRID + grid.subdivide(FIRST_GRID[3], FIRST_GRID[4], 2) + grid.subdivide(grid.subdivide(FIRST_GRID[3], FIRST_GRID[4], 2)[0], FIRST_GRID[4], 2))),
+])
+def test_index_values_keep_the_count_limit(most, axis):
+    key = (SETUP, "D", "fall")
+    running = constraints(BENT, keys=[key], most=most)
+    table, = running.run()["nominal"]
+    assert running.axes[key] == (axis, axis)
+    assert table["index"] == {"related": axis, "constrained": axis}
+
+
+def test_corners_bisect_only_the_ends_of_the_first_grid():
+    running = constraints(BENT | BENT_WIDTHS)
+    running.corners = True
+    assert running.run() is None
+    ends = {FIRST_GRID[0], FIRST_GRID[-1]}
+    assert {name[3] for name in running.solved} == ends and {name[4] for name in running.solved} == ends | {None}
+    assert len(running.solved) == sum(len(members) * (2 if key[0] == PULSE else 4) for key, members in SHAPES.items())
+    assert all(bisection.halvings == HALVINGS for bisection in running.solved.values())
+
+
+def walked(shape, true, guess=None, margin=None):
+    """The separations that one bisection runs on a flip-flop whose verdict changes at true, and the bisection. A run in
+    which Q moves to the new level gives its delay, DELAY plus a picosecond for each run before it."""
+    low, high = sequential.PULSES if shape.timing_type == PULSE else sequential.BRACKET
+    bisection = sequential.Bisection(shape, FIRST_GRID[0], FIRST_GRID[0], low, high, guess=guess, margin=margin)
+    walk = constraints(SEPARATIONS | WIDTHS).walk(bisection)
+    separations = [next(walk)]
+    while True:
+        passes = separations[-1] >= true
+        try:
+            separations.append(walk.send((passes, DELAY + (len(separations) - 1) * 1e-12 if passes == shape.reach else None)))
+        except StopIteration:
+            return separations, bisection
+
+
+# every reaching and keeping shape of a table, and a pulse
+WALKED = [SETUP_RISE, HOLD_RISE, SHAPES[(HOLD, "D", "rise")][1], SHAPES[(RECOVERY, "RESET_B", "rise")][0],
+          SHAPES[(REMOVAL, "RESET_B", "rise")][0], SHAPES[(PULSE, "CLK", "fall")][1]]
+
+
+@pytest.mark.parametrize("shape", WALKED, ids=lambda shape: f"{shape.timing_type}-{shape.reach}")
+def test_walk_without_a_guess_runs_the_end_that_moves_q_first_then_the_other_and_every_halving(shape):
+    low, high = sequential.PULSES if shape.timing_type == PULSE else sequential.BRACKET
+    separations, bisection = walked(shape, 123.4e-12)
+    # a reaching shape moves Q at its passing end, a keeping one at its failing end
+    assert separations[:2] == ([high, low] if shape.reach else [low, high])
+    assert len(separations) == 2 + HALVINGS and bisection.halvings == HALVINGS
+    assert bisection.settled == DELAY
+    assert bisection.failing < 123.4e-12 <= bisection.passing
+
+
+# A margin of 64 last intervals makes a bracket of 128, which seven halvings bring to one. Each widening doubles the
+# bracket and adds a halving.
+@pytest.mark.parametrize("offset, narrow, halvings", [
+    (0.3, [-1, 1], 7),
+    (-0.3, [-1, 1], 7),
+    (3.3, [-1, 1, 5], 8),
+    (-3.3, [-1, -5], 8),
+    (7.3, [-1, 1, 5, 13], 9),
+    (-9.3, [-1, -5, -13], 9),
+])
+@pytest.mark.parametrize("shape", [SETUP_RISE, HOLD_RISE], ids=["reaching", "keeping"])
+def test_walk_from_a_guess_widens_outward_until_its_ends_straddle_and_halves_to_the_last_interval(shape, offset, narrow, halvings):
+    guess, margin = 100e-12, 64 * INTERVAL
+    true = guess + offset * margin
+    separations, bisection = walked(shape, true, guess, margin)
+    assert separations[0] == (sequential.BRACKET[1] if shape.reach else sequential.BRACKET[0])
+    assert separations[1:1 + len(narrow)] == pytest.approx([guess + step * margin for step in narrow], abs=1e-18)
+    assert len(separations) == 1 + len(narrow) + halvings and bisection.halvings == halvings
+    assert bisection.failing < true <= bisection.passing
+    assert bisection.passing - bisection.failing <= INTERVAL * (1 + 1e-9)
+    assert bisection.settled == DELAY
+
+
+def test_walk_from_a_guess_near_the_end_that_moves_q_does_not_run_it_again():
+    high = sequential.BRACKET[1]
+    separations, bisection = walked(SETUP_RISE, 1.999e-9, 1.95e-9, 8e-12)
+    # the passing end widens from 1.958 to 1.99 ns and then to the whole bracket's, which has already passed
+    assert separations[:4] == pytest.approx([high, 1.942e-9, 1.958e-9, 1.99e-9], abs=1e-18)
+    assert separations.count(high) == 1 and all(separation > 1.99e-9 for separation in separations[4:])
+    assert bisection.failing < 1.999e-9 <= bisection.passing <= high
+
+
+# A margin of 8 ps around a guess 5 ps inside the whole bracket ends 3 ps outside it, and is kept at its end. The
+# settled end has run already where the narrow end falls on it.
+@pytest.mark.parametrize("shape, guess, true, narrow", [
+    (SETUP_RISE, -1.995e-9, -1.99e-9, [-2e-9, -1.987e-9]),
+    (HOLD_RISE, 1.995e-9, 1.99e-9, [1.987e-9, 2e-9]),
+    (SETUP_RISE, 1.995e-9, 1.99e-9, [1.987e-9]),
+    (HOLD_RISE, -1.995e-9, -1.99e-9, [-1.987e-9]),
+])
+def test_walk_keeps_its_narrow_bracket_inside_the_whole_bracket(shape, guess, true, narrow):
+    separations, bisection = walked(shape, true, guess, 8e-12)
+    assert separations[1:1 + len(narrow)] == pytest.approx(narrow, abs=1e-18)
+    assert all(-2e-9 <= separation <= 2e-9 for separation in separations) and separations.count(separations[0]) == 1
+    assert bisection.failing < true <= bisection.passing
+
+
+# The failing end widens down to the whole bracket's and still passes, or the passing end widens up to it and still
+# fails. Just inside the bracket the widening straddles at its end.
+@pytest.mark.parametrize("shape, guess, true, end", [
+    (SETUP_RISE, -1.99e-9, -2e-9 - 1e-13, "failing end passes"),
+    (SETUP_RISE, -1.99e-9, -2e-9 + 1e-13, None),
+    (HOLD_RISE, -1.99e-9, -2e-9 + 1e-13, None),
+    (HOLD_RISE, 1.99e-9, 2e-9 + 1e-13, "passing end fails"),
+    (HOLD_RISE, 1.99e-9, 2e-9 - 1e-13, None),
+    (SETUP_RISE, 1.99e-9, 2e-9 - 1e-13, None),
+])
+def test_walk_that_widens_to_the_whole_bracket_fails_unless_it_straddles_there(shape, guess, true, end):
+    if end is None:
+        _, bisection = walked(shape, true, guess, 8e-12)
+        assert bisection.failing < true <= bisection.passing
+        return
+    with pytest.raises(Failure, match=re.escape(f"related slew 0.01 ns, constrained slew 0.01 ns, {sequential.when(shape)}: the bracket -2 "
+                                                f"to 2 ns does not straddle the criterion; its {end}")):
+        walked(shape, true, guess, 8e-12)
+
+
+@pytest.mark.parametrize("shape, true, message", [
+    (HOLD_RISE, -2.5e-9, "the bracket -2 to 2 ns does not straddle the criterion; its failing end passes"),
+    (SHAPES[(REMOVAL, "RESET_B", "rise")][0], -2.5e-9, "the bracket -2 to 2 ns does not straddle the criterion; its failing end passes"),
+    (SETUP_RISE, 2.5e-9, "the bracket -2 to 2 ns does not straddle the criterion; its passing end fails"),
+])
+@pytest.mark.parametrize("guess", [None, 0.0])
+def test_walk_whose_first_end_does_not_move_q_fails(shape, true, message, guess):
+    with pytest.raises(Failure, match=re.escape(message)):
+        walked(shape, true, guess, None if guess is None else 8e-12)
+
+
+@pytest.mark.parametrize("shape", [SETUP_RISE, HOLD_RISE], ids=["reaching", "keeping"])
+def test_walk_whose_first_end_gives_no_delay_fails(shape):
+    walk = constraints(SEPARATIONS | WIDTHS).walk(sequential.Bisection(shape, FIRST_GRID[0], FIRST_GRID[0], *sequential.BRACKET))
+    next(walk)
+    with pytest.raises(Failure, match="no end of the bracket stored the new level, so there is no settled delay"):
+        walk.send((shape.reach, None))
+
+
+# NARROW arc bounds at the guess, each 5 % of it above 40 ps and 2 ps below
+@pytest.mark.parametrize("guess, bound", [(100e-12, 5e-12), (-41e-12, 2.05e-12), (-39e-12, 2e-12), (10e-12, 2e-12)])
+def test_solve_brackets_a_guess_by_narrow_arc_bounds(guess, bound):
+    key = (SETUP, "D", "rise")
+    running = constraints(SEPARATIONS | {key: guess + 1.23e-12}, keys=[key])
+    name = ("nominal", key, 0, FIRST_GRID[1], FIRST_GRID[2])
+    running.solve([(key, FIRST_GRID[1], FIRST_GRID[2])], "grid", {name: guess})
+    bisection = running.solved[name]
+    assert (bisection.guess, bisection.margin) == (guess, pytest.approx(sequential.NARROW * bound, rel=1e-12, abs=0))
+    assert bisection.failing < guess + 1.23e-12 <= bisection.passing
+    # the settled end, the two narrow ends and the halvings of the narrow bracket down to its resolution
+    assert bisection.resolution == pytest.approx(sequential.RESOLUTION * bound, rel=1e-12, abs=0)
+    halvings = math.ceil(math.log2(2 * sequential.NARROW * bound / max(INTERVAL, sequential.RESOLUTION * bound)) - 1e-9)
+    assert running.job.spent["constraints"] == 3 + halvings == 3 + bisection.halvings
+
+
+def test_solve_shares_each_send_among_its_bisections_and_solves_a_point_once():
+    key = (HOLD, "D", "rise")
+    running = constraints(SEPARATIONS, keys=[key])
+    sent = []
+    send = running.job.send_each
+    running.job.send_each = lambda texts: sent.append(texts["nominal"].count("destroy all")) or send(texts)
+    points = [(key, related, FIRST_GRID[0]) for related in FIRST_GRID[:3]]
+    running.solve(points)
+    # three points of two side states each, one send for every run of a bisection
+    assert sent == [6] * (2 + HALVINGS)
+    running.solve(points)
+    assert len(sent) == 2 + HALVINGS and len(running.solved) == 6
+
+
+class Answers:
+    """Constraints whose solved answers are given, for a Table to read, recording what it asks to solve."""
+
+    def __init__(self, answers):
+        self.answers, self.asked = answers, []
+        self.job = types.SimpleNamespace(variants=["nominal"])
+        self.shapes = SHAPES
+
+    def answer(self, variant, key, at, related, constrained=None):
+        return self.answers[(at, related, constrained)]
+
+    def solve(self, points, purpose, guesses):
+        self.asked.append((points, purpose, guesses))
+
+
+ROWS, COLUMNS = [1.0, 2.0, 4.0], [10.0, 20.0, 50.0, 100.0]
+LATTICE = [[1.0, 2.0, 3.0, 4.0],
+           [5.0, 7.0, 11.0, 13.0],
+           [17.0, 19.0, 23.0, 29.0]]
+
+
+# Worked by hand from the four entries around each point, with u the share along the related slew and v along the
+# constrained one; the second side state's lattice is ten times the first's.
+@pytest.mark.parametrize("related, constrained, value", [
+    # last interval of both axes, u 0.75, v 0.2: 0.25*0.8*11 + 0.75*0.8*23 + 0.25*0.2*13 + 0.75*0.2*29
+    (3.5, 60.0, 21.0),
+    # first interval of both, u 0.5, v 0.2: 0.5*0.8*1 + 0.5*0.8*5 + 0.5*0.2*2 + 0.5*0.2*7
+    (1.5, 12.0, 3.3),
+    # last related interval, first constrained one, u 0.25, v 0.5: 0.75*0.5*5 + 0.25*0.5*17 + 0.75*0.5*7 + 0.25*0.5*19
+    (2.5, 15.0, 9.0),
+    # on the lattice
+    (2.0, 50.0, 11.0),
+])
+def test_table_guesses_a_point_by_bilinear_interpolation_of_the_last_grid(related, constrained, value):
+    key = (HOLD, "D", "rise")
+    found = Answers({(at, row, column): 10 ** at * LATTICE[i][j]
+                     for at in (0, 1) for i, row in enumerate(ROWS) for j, column in enumerate(COLUMNS)})
+    table = sequential.Table(found, key)
+    table.run(list(itertools.product(ROWS, COLUMNS)), "grid")
+    table.run([(related, constrained)], "grid")
+    (points, purpose, guesses), (_, _, later) = found.asked
+    # the first grid has nothing to guess from
+    assert points == [(key, row, column) for row, column in itertools.product(ROWS, COLUMNS)] and (purpose, guesses) == ("grid", {})
+    assert later.keys() == {("nominal", key, at, related, constrained) for at in (0, 1)}
+    assert later[("nominal", key, 0, related, constrained)] == pytest.approx(value, rel=1e-12)
+    assert later[("nominal", key, 1, related, constrained)] == pytest.approx(10 * value, rel=1e-12)
+
+
+def test_table_guesses_from_its_last_grid():
+    # r^2 + c read at r = 3 between 1 and 4 gives 11 + c, between 2 and 4 gives 10 + c
+    key = (SETUP, "D", "rise")
+    found = Answers({(0, row, column): row * row + column for row in (1.0, 2.0, 4.0) for column in (10.0, 100.0)})
+    table = sequential.Table(found, key)
+    table.run(list(itertools.product([1.0, 4.0], [10.0, 100.0])), "grid")
+    table.run([(3.0, 10.0)], "centres")
+    table.run(list(itertools.product([1.0, 2.0, 4.0], [10.0, 100.0])), "grid")
+    table.run([(3.0, 10.0)], "centres")
+    assert [guesses[("nominal", key, 0, 3.0, 10.0)] for _, _, guesses in (found.asked[1], found.asked[3])] == pytest.approx([21.0, 20.0])
+
+
+# the first side state's widths 5, 7 and 13, the second's 17, 11 and 2
+@pytest.mark.parametrize("slew, widths", [(1.5, (6.0, 14.0)), (3.0, (10.0, 6.5)), (3.5, (11.5, 4.25)), (2.0, (7.0, 11.0))])
+def test_table_guesses_a_pulse_width_linearly_along_its_slew(slew, widths):
+    key = (PULSE, "CLK", "rise")
+    found = Answers({(at, row, None): value for at, values in enumerate(([5.0, 7.0, 13.0], [17.0, 11.0, 2.0]))
+                     for row, value in zip(ROWS, values)})
+    table = sequential.Table(found, key)
+    table.run(ROWS, "grid")
+    table.run([slew], "grid")
+    (points, _, guesses), (_, _, later) = found.asked
+    assert points == [(key, row, None) for row in ROWS] and guesses == {}
+    assert [later[("nominal", key, at, slew, None)] for at in (0, 1)] == pytest.approx(widths, rel=1e-12)
 
 
 @pytest.mark.parametrize("key, true, message", [

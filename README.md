@@ -11,7 +11,7 @@ This release carries inv_8, xnor2_1, a2bb2oi_1, mux2i_1, the three-state einvp_2
 | the main job on the built-in default (both libraries, all corners) | `make` |
 | the tests, as CI runs them | `make check` |
 
-Both create `.venv` and install the package into it on first use. `.ci/run` installs the system packages that are missing and then runs `make check`, which builds the CI sample (`mostrain --sample run`), runs the tests, signs the sample off and prints the pending list. The CI sample holds the characterised cells of hd nominal, and inv_8 and xnor2_1 of hdll nominal and under the three hooks. `make signoff` signs off the rest, the full libraries of both kits, on the main job.
+Both create `.venv` and install the package into it on first use. `.ci/run` installs the system packages that are missing and then runs `make check`, which builds the CI sample (`mostrain --sample run`), runs the tests, signs the sample off and prints the pending list. The CI sample holds the characterised cells of hd nominal at tt_025, and inv_8 and xnor2_1 of hdll nominal and under the three hooks at all four corners. `make signoff` signs off the rest, the full libraries of both kits, on the main job.
 
 ## Tools
 
@@ -73,12 +73,12 @@ The studies read a main job's build and are not part of `mostrain run`.
 | configuration | judges | run by |
 |---|---|---|
 | `signoff/hd.toml`, `signoff/hdll.toml` | the nominal libraries of all six cells, with the planted faults of the disable and constraint checks | `make signoff`, which then writes `build/report/cells.md` |
-| `signoff/ci_hd.toml` | the CI sample of hd, all six cells, with the planted faults of the disable and constraint checks | `make check` |
+| `signoff/ci_hd.toml` | the CI sample of hd, all six cells at tt_025, with the planted faults of the disable and constraint checks | `make check` |
 | `signoff/ci_hdll.toml` | the CI sample of hdll, inv_8 and xnor2_1 | `make check` |
 | `signoff/hd_hooked.toml`, `signoff/hdll_hooked.toml`, with `-D hook=mulu0`, `delvto` or `idmult` | the hooked libraries of all six cells, with the planted faults | `make signoff` |
 | `signoff/ci_hdll_hooked.toml`, with `-D hook=...` | the hooked CI sample, inv_8 and xnor2_1 of hdll, with the three planted faults | `make check` |
 
-Each includes its locked limits file, which is copied unchanged from the shared lock. The lock still holds `signoff/ci_hd_hooked.limits.toml`, which no configuration includes since the hooked CI sample left hd. Each names the netlist of its hook under `build/netlists/`, so `signoff` simulates the very netlist that was characterised. A cell that is not characterised yet is left out of the written library and stands in `signoff/pending` by name.
+Each includes its locked limits file, which is copied unchanged from the shared lock. The lock also holds `signoff/ci_hd_hooked.limits.toml` and `signoff/ci_hd.limits.toml`, which no configuration includes, since the hooked CI sample left hd and hd's sample runs at tt_025 alone under `signoff/ci_hd_tt_025.limits.toml`. Each names the netlist of its hook under `build/netlists/`, so `signoff` simulates the very netlist that was characterised. A cell that is not characterised yet is left out of the written library and stands in `signoff/pending` by name.
 
 ## Documents
 
