@@ -171,9 +171,9 @@ The ends of one entry of every table are run again at a tenth of the largest tim
 
 Leakage is given for every input state and stored level, twelve states, since a cleared flip-flop stores zero. It is read at the operating point of each state's circuit, at a gmin of 1e-14 S and of 1e-13 S, and taken to zero gmin on the line through the two, since gmin's own currents grow with it. At 1e-15 S Newton's method does not converge in some states at -40 C, and the gmin stepping that follows forgets the nodesets and may find the other stored state. An operating point that loses its stored level fails the job. In the sign-off of hd at commit e4edc5a the written figures lay within 0.5 % of ``signoff``'s own operating points at 1e-15 S in the six states that it ran at tt_m40 and tt_025, for example 23.55 against 23.6 pW for CLK&D&RESET_B&Q at tt_025.
 
-Energy follows the kit's grouping. Each input pin has an ``internal_power`` of its own edges in the states where they leave the stored level as it is, the largest over those states, on the slews of the arcs that the pin starts (D on those of its constraints). Q's ``internal_power`` from CLK and from RESET_B holds the energy of the runs that move Q, less leakage and the load's charge as for the other cells, less the energy of the related pin's own edge at that slew. An input's capacitance is the charge of its own edges over the swing, from the same runs, at the middle slew.
+Energy follows the kit's grouping. Each input pin has an ``internal_power`` of its own edges in the states where they leave the stored level as it is, the largest over those states, on the slews of the arcs that the pin starts (D on the five slews of the first grid, where its constraint tables start). Q's ``internal_power`` from CLK and from RESET_B holds the energy of the runs that move Q, less leakage and the load's charge as for the other cells, less the energy of the related pin's own edge at that slew. An input's capacitance is the charge of its own edges over the swing, from the same runs, at the middle slew.
 
-``signoff`` runs each constraint at one grid point, where the cell must work at the table's value and fail 30 % short of it, so it compares constraints only roughly. ``mostrain constraints`` proves the constraint tables of each library, nominal at tt_025, against a second simulation written apart from the bisection. It reads the tables from the written library and runs at a largest time step of 1 ps, in the items below. Its runs set the stored state with edges rather than from a stored circuit, and make their events as the setting ends. A table that holds the larger answer of several side states is run from each of them, and a side state whose runs all pass lies below them and adds nothing. An item's answer is its smallest passing separation above its largest failing one, and runs that do not change their verdict exactly once fail. The grid entries run in one ngspice session per library and cell, and each table between its points in one of its own. The check writes ``build/constraints/LIB/HOOK.json`` with every run, and ``build/checks/constraints.md``.
+``signoff`` runs each constraint at one grid point, where the cell must work at the table's value and fail 30 % short of it, so it compares constraints only roughly. ``mostrain constraints`` proves the constraint tables of each library, nominal at tt_025, against a second simulation written apart from the bisection. It reads the tables from the written library and runs at a largest time step of 1 ps, in the items below. Its runs set the stored state with edges rather than from a stored circuit, and make their events as the setting ends. A table that holds the larger answer of several side states is run from each of them, and a side state whose runs all pass lies below them and adds nothing. An item's answer is its smallest passing separation above its largest failing one, and runs that do not change their verdict exactly once fail. The grid entries run in one ngspice session per library and cell, and each table between its points in one of its own. The check writes ``build/constraints/LIB/HOOK.json`` with every run, and ``build/checks/constraints.md``, which also counts the index values of every table that it reads between points.
 
 .. list-table::
    :header-rows: 1

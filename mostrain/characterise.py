@@ -533,7 +533,7 @@ class Job:
         table_transients = self.transients - self.spent.get("drift", 0)
         if flop:
             # inputs toggled with the stored level left as it is, at the slews of the arcs they start and, for the data
-            # pin, at the slews of its constraints; and the constraints themselves, into the lightest load
+            # pin, at the first slews of its constraint tables; and the constraints themselves, into the lightest load
             lightest = self.settings["lightest_pf"] * 1e-12
             slews = {pin: sorted({value for key, axes in grids.items() if key[1] == pin for value in axes["slews"]})
                      or sequential.constraint_slews(self.settings) for pin in self.cell.inputs}

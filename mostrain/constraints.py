@@ -476,7 +476,7 @@ def check(kit, library, cell, hook, corner, build, path=None, table=None):
     shutil.rmtree(folder, ignore_errors=True)
     limits = kits.arc_bound(library.name)
     found = {"library": library.name, "hook": hook, "corner": corner.name, "cell": cell, "liberty": str(path), "load": load,
-             "load_from": source, "time_step": TIME_STEP, "items": []}
+             "load_from": source, "time_step": TIME_STEP, "items": [], "index": []}
     try:
         with spice.Session(folder, characterise.variant_deck(library, spec, hook, corner, build)[2]) as session:
             sweep = Sweep(session.send, flop, conventions.read(library), corner.vdd, kit.grid["fastest_ns"] * 1e-9, load)
@@ -488,6 +488,9 @@ def check(kit, library, cell, hook, corner, build, path=None, table=None):
             else:
                 axes, rows = tables[table[:3]]
                 pulse = table[0] == sequential.PULSE
+                found["index"].append({"timing_type": table[0], "pin": table[1], "edge": table[2],
+                                       "related": axes["related_pin_transition"],
+                                       "constrained": axes.get("constrained_pin_transition")})
                 for place in BETWEEN["pulse" if pulse else "constraint"]:
                     related_slew, constrained_slew, value = between(axes, rows, place)
                     found["items"].append(item(sweep, table_members(flop)[table], table, place, related_slew, constrained_slew, value,
@@ -614,7 +617,7 @@ def report(results):
             "stored level whose runs all pass lies below them and adds nothing. A swept table value must lie within "
             f"{BOUND * 1e12:.3f} ps of the item's answer, the sweep's spacing and the bisection's last interval. A bisected one "
             "must lie within the arc bound of the item's answer. The verdict is the item's. Every run is in "
-            "build/constraints/LIB/HOOK.json.", "",
+            "build/constraints/LIB/HOOK.json.", "", *index_rows(results),
             "| library | hook | corner | cell | item | slews of the related and the constrained pin | Q stored | table | answer | "
             "difference | bound | last failing run "
             "| first passing run | settled delay | verdict |",
@@ -635,6 +638,29 @@ def report(results):
                             f"{item['table'] * 1e12:.2f} ps | "
                             f"{figures} | {settled} | {'pass' if item['passed'] else 'fail'} |")
     return "\n".join(rows) + "\n"
+
+
+def index_rows(results):
+    """The number of index values of every table read between its points, related by constrained, one row per written
+    library."""
+    tables = list(dict.fromkeys((table["timing_type"], table["pin"], table["edge"]) for result in results for table in result["index"]))
+    if not tables:
+        return []
+    rows = ["The number of index values of each table that was read between its points, the related pin's by the constrained "
+            "pin's:", "",
+            "| library | hook | corner | cell | " + " | ".join(f"{timing_type} {pin} {edge}" for timing_type, pin, edge in tables) + " |",
+            "|---|---|---|---|" + "---:|" * len(tables)]
+    for result in results:
+        found = {(table["timing_type"], table["pin"], table["edge"]): table for table in result["index"]}
+        cells = []
+        for key in tables:
+            table = found.get(key)
+            if table is None:
+                cells.append("none")
+            else:
+                cells.append(f"{len(table['related'])}" + ("" if table["constrained"] is None else f" by {len(table['constrained'])}"))
+        rows.append(f"| {result['library']} | {result['hook']} | {result['corner']} | {result['cell']} | " + " | ".join(cells) + " |")
+    return rows + ["", "Each item of every table:", ""]
 
 
 def write(results, build):
@@ -662,7 +688,8 @@ def run(kit, libraries, cells, corners, build, jobs=1):
     results = []
     for library, cell, hook, corner in work:
         mine = [result for result, part in zip(found, parts) if part[:4] == (library, cell, hook, corner)]
-        results.append(mine[0] | {"items": [one for result in mine for one in result["items"]]})
+        results.append(mine[0] | {"items": [one for result in mine for one in result["items"]],
+                                  "index": [one for result in mine for one in result["index"]]})
     said = [line for result in results for line in lines(result)]
     print("\n".join(said), flush=True)
     write(results, build)

@@ -772,7 +772,7 @@ def test_the_patches_say_first_that_they_are_deliberate_test_bugs():
 
 
 def result(library, items):
-    return {"library": library, "hook": "nominal", "corner": "tt_025", "cell": "dfrtp_1", "items": items}
+    return {"library": library, "hook": "nominal", "corner": "tt_025", "cell": "dfrtp_1", "items": items, "index": []}
 
 
 def item(timing_type, table, members, edge="rise", place=MIDDLE):
@@ -1350,7 +1350,8 @@ def parted(failing=None):
         value = 10e-12 if failing and table == failing else -3.5e-12
         found = item(timing_type, value, members) | {"pin": pin, "edge": edge, "related_pin": related}
         return {"library": library.name, "hook": hook, "corner": corner.name, "cell": cell, "liberty": "grid" if table is None else "table",
-                "items": [found]}
+                "items": [found], "index": [] if table is None else [{"timing_type": timing_type, "pin": pin, "edge": edge,
+                                                                         "related": [1e-11, 1.5e-9], "constrained": None}]}
 
     return check
 
@@ -1394,3 +1395,19 @@ def test_the_built_library_passes_a_short_sweep(tmp_path, monkeypatch):
     result = constraints.check(KIT, library, "dfrtp_1", "nominal", kits.corners("hd")["tt_025"], build, path)
     assert [[len(member["runs"]) for member in item["members"]] for item in result["items"]] == [[5], [5, 5]]
     assert all(item["passed"] for item in result["items"]), constraints.lines(result)
+
+
+def test_the_report_counts_the_index_values_of_each_table_read_between_points():
+    pulse = {"timing_type": PULSE, "pin": "CLK", "edge": "rise", "related": [1e-11, 1.225e-10, 1.5e-9], "constrained": None}
+    setup = {"timing_type": SETUP, "pin": "D", "edge": "rise", "related": [1e-11, 1.225e-10, 4.286e-10, 1.5e-9],
+             "constrained": [1e-11, 1.5e-9]}
+    both = result("hd", []) | {"index": [setup, pulse]}
+    alone = result("hdll", []) | {"index": [setup]}
+    rows = constraints.report([both, alone]).splitlines()
+    head = rows.index("| library | hook | corner | cell | setup_rising D rise | min_pulse_width CLK rise |")
+    assert rows[head + 2:head + 4] == ["| hd | nominal | tt_025 | dfrtp_1 | 4 by 2 | 3 |", "| hdll | nominal | tt_025 | dfrtp_1 | 4 by 2 | none |"]
+
+
+def test_a_report_without_a_table_read_between_points_has_no_count_of_index_values():
+    rows = constraints.report([result("hd", [])]).splitlines()
+    assert not [row for row in rows if "index values" in row]
