@@ -148,7 +148,7 @@ Two planted faults of the Liberty step guard the check, each a patch under ``tes
 Sequential cells
 ----------------
 
-dfrtp_1 stores D on the rising edge of CLK and clears while RESET_B is low (``ff`` in ``cells.toml``). Its arcs follow the kit. CLK to Q is ``rising_edge`` (``non_unate``) with one side state per output edge, D high for rise and D low for fall. RESET_B to Q is ``clear`` (``positive_unate``), with a fall table alone. Both tables follow the grid rule of the other cells. Setup, hold, recovery and removal stand on tables of the related pin's slew (CLK) and the constrained pin's slew, and the pulse widths on the related pin's slew alone. Each table has index values of its own, which start from the five slews of the first grid and are placed by steps 1 and 2 of the grid rule (Grid), with the related pin's slew in the place of the slew and the constrained pin's in the place of the load, until no interval's estimated miss passes half the arc bound. A pulse-width table is placed in the same way along its one axis. An axis holds at most 16 values. The rule's checks of step 3 are left out and its target is half the bound rather than a quarter, since every added point costs a bisection of each side state. The constraint check below reads every table between its points instead. The runs of every table drive Q into the lightest load of the grid.
+dfrtp_1 stores D on the rising edge of CLK and clears while RESET_B is low (``ff`` in ``cells.toml``). Its arcs follow the kit. CLK to Q is ``rising_edge`` (``non_unate``) with one side state per output edge, D high for rise and D low for fall. RESET_B to Q is ``clear`` (``positive_unate``), with a fall table alone. Both tables follow the grid rule of the other cells. Setup, hold, recovery and removal stand on tables of the related pin's slew (CLK) and the constrained pin's slew, and the pulse widths on the related pin's slew alone. Each table has index values of its own, which start from the five slews of the first grid and are placed by steps 1 and 2 of the grid rule (Grid), with the related pin's slew in the place of the slew and the constrained pin's in the place of the load, until no interval's estimated miss passes half the arc bound. A pulse-width table is placed in the same way along its one axis. An axis holds at most 16 values. The rule's checks of step 3 are left out and its target is half the bound rather than a quarter, since every added point costs a bisection of each side state. The constraint check below reads every table between its points instead. Hooks run alone keep the index values of the nominal tables already written and bisect every entry from the narrow bracket below around the nominal entry. The runs of every table drive Q into the lightest load of the grid.
 
 An operating point cannot choose between the two states of a latch, so each of the twelve states of the inputs and the stored level is set once by a run of edges. The run starts with RESET_B low, so its operating point is cleared. A state that stores a zero with the clock low only lets RESET_B go. Any other lets RESET_B go, captures the old level on a CLK edge, and then moves D and the clock to the levels of the state, D while the clock is high. The edges come every 0.5 ns on the fastest slew, from 0.1 ns on, and ngspice reports every internal net's voltage 3 ns after the last. Each state then becomes a circuit of its own in every variant's session, the deck with its sources at the state's levels and those voltages as nodesets. A net that the setting run left more than 1 % of the swing from both rails also takes its voltage as an initial condition. No conducting device holds such a net, so a DC operating point takes it to its leakage level, which it reaches only long after any clock period. Examples are the node between two devices in series that are both off, which an edge can kick beyond a rail, and in hd dfrtp_1 with D high and CLK low the node between the feedback pull-up gated by the inverted clock and the two pull-ups gated by the master's output and by RESET_B. A transient's operating point holds each such net at its initial condition and lets it go as the run starts, so every run starts in the state that the setting edges leave, as a clocked flip-flop is in it within a clock period of them. The check of each circuit and the leakage take plain operating points, which no initial condition holds. A circuit whose operating point does not hold the stored level, or moves a net that the run left within 1 % of the swing from a rail by more than 10 % of the swing, fails the job. Every later run of an arc, a constraint or an input's own edge chooses the circuit of its state (``setcirc``) and starts from it, with its first edge 10 ps in. Setting the state with edges in every run instead cost about half of each run. Constraint runs of hd dfrtp_1 at tt_025 took 0.40 s each that way, in runs on the working tree before commit 16cc5ab, against 0.18 s from stored circuits in the step study below.
 

@@ -72,7 +72,7 @@ class Job:
     Every point is run on every variant, so the variants share their index values and each hooked entry has a
     nominal run at the same point (design review RC3). A bare session stands for the single variant nominal."""
 
-    def __init__(self, sessions, cell, conventions, corner, settings, bound, inner=(), lanes=1, windows=None, nets=()):
+    def __init__(self, sessions, cell, conventions, corner, settings, bound, inner=(), lanes=1, windows=None, nets=(), constraints=None):
         self.sessions = sessions if isinstance(sessions, dict) else {"nominal": sessions}
         self.lanes = max(1, min(lanes, len(self.sessions)))
         self.variants = list(self.sessions)
@@ -91,6 +91,8 @@ class Job:
         self.spent = {}
         self.windows = windows or {}
         self.share = SHARE
+        # the nominal constraint tables that hooks run alone keep
+        self.constraints = constraints
 
     def send(self, text):
         """{variant: values} of one control block sent to every variant's session, up to lanes of them at once."""
@@ -538,7 +540,7 @@ class Job:
             slews = {pin: sorted({value for key, axes in grids.items() if key[1] == pin for value in axes["slews"]})
                      or sequential.constraint_slews(self.settings) for pin in self.cell.inputs}
             toggled = sequential.toggles(self, slews, lightest, means)
-            constraints = {} if entries or not checks else sequential.Constraints(self, lightest).run()
+            constraints = {} if entries or not checks else sequential.Constraints(self, lightest, fixed=self.constraints).run()
         results = {}
         for variant in self.variants:
             mean_leakage = means[variant]
@@ -695,18 +697,36 @@ def netlist_path(build, library, hook, cell):
 
 def nominal_axes(build, library, corner, cell):
     """The nominal table's index values per (output, related pin, output edge), which a hooked job keeps so that every
-    hooked entry has a nominal run at the same point, and the window of each of its entries."""
+    hooked entry has a nominal run at the same point, the window of each of its entries, and the index values and entries
+    of its constraint tables."""
     path = table_path(build, library, "nominal", corner, cell)
     try:
         tables = json.loads(path.read_text())
         if tables.get("partial"):
             raise ValueError(f"it holds the {tables['partial']} entries alone")
         axes = {(axes["pin"], axes["related_pin"], axes["edge"]): {key: axes[key] for key in ("slews", "loads")} for axes in tables["grids"]}
-        return axes, recorded_windows(tables)
+        return axes, recorded_windows(tables), constraint_axes(tables)
     except FileNotFoundError:
         raise Failure(f"{path} is missing; a hooked job takes its index values from the nominal job") from None
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise Failure(f"{path} holds no index values ({error})") from None
+
+
+def constraint_axes(tables):
+    """{(timing_type, pin, edge): (related slews, constrained slews or None, {(related, constrained or None): entry})} of
+    a flip-flop's table file, or None for another cell."""
+    if not tables.get("constraints"):
+        return None
+    found = {}
+    for entry in tables["constraints"]:
+        related, constrained = entry["index"]["related"], entry["index"].get("constrained")
+        if constrained is None:
+            values = {(slew, None): value for slew, value in zip(related, entry["values"][0], strict=True)}
+        else:
+            values = {(slew, other): value for slew, row in zip(related, entry["values"], strict=True)
+                      for other, value in zip(constrained, row, strict=True)}
+        found[(entry["timing_type"], entry["pin"], entry["edge"])] = (related, constrained, values)
+    return found
 
 
 def internal_nets(netlist, full, ports):
@@ -752,9 +772,9 @@ def characterise(kit, library, cell, hooks, corner, build, checks=True, entries=
         decks[hook] = (netlist, text)
     inner = inner_nets(netlist_path(build, library, "nominal", cell), full, ports)
     nets = internal_nets(netlist_path(build, library, "nominal", cell), full, ports)
-    fixed, windows = None, None
+    fixed, windows, constraints = None, None, None
     if "nominal" not in hooks:
-        fixed, windows = nominal_axes(build, library, corner, cell)
+        fixed, windows, constraints = nominal_axes(build, library, corner, cell)
     elif not checks or entries:
         raise Failure(f"{full}: nominal places the index values, which it cannot do without its checks or on some entries alone")
     drift = drift_points(kit) if "nominal" in hooks and len(hooks) > 1 else None
@@ -778,7 +798,7 @@ def characterise(kit, library, cell, hooks, corner, build, checks=True, entries=
             raise failed
         loaded = round(time.monotonic() - began, 1)
         started = time.monotonic()
-        job = Job(sessions, spec, found, corner, kit.grid, bound, inner, lanes, windows, nets)
+        job = Job(sessions, spec, found, corner, kit.grid, bound, inner, lanes, windows, nets, constraints)
         results = job.run(fixed, drift, checks, entries)
         seconds = round(time.monotonic() - started, 1)
     for hook, result in results.items():

@@ -370,10 +370,13 @@ class Constraints:
     """The constraint tables of a flip-flop for every variant of a job, each entry by bisection of its separation, and the
     index values of each table placed by the estimates of the arcs' grid rule (doc/method.rst, Grid)."""
 
-    def __init__(self, job, load, step=STEP, tolerance=None, corners=False, most=MOST):
+    def __init__(self, job, load, step=STEP, tolerance=None, corners=False, most=MOST, fixed=None):
         """step is the largest time step of the runs, and tolerance their reltol where it is not the deck's. corners
-        bisects only the entries at the ends of each table's first axes, as the study of the step does."""
+        bisects only the entries at the ends of each table's first axes, as the study of the step does. fixed, the
+        nominal tables that hooks run alone keep, maps each table key to its related and constrained slews and its entry
+        at each point; every point is then bisected around the nominal entry and nothing is placed."""
         self.job, self.load, self.step, self.tolerance, self.corners, self.most = job, load, step, tolerance, corners, most
+        self.fixed = fixed
         self.flop = states.register(job.cell)
         self.slews = constraint_slews(job.settings)
         self.shapes = shapes(self.flop)
@@ -515,19 +518,29 @@ class Constraints:
         return max(self.answer(variant, key, at, related, constrained) for at in range(len(self.shapes[key])))
 
     def run(self):
-        """{variant: constraint tables}, and the findings of the checks of every table's index values."""
+        """{variant: constraint tables}."""
         if self.corners:
             ends = (self.slews[0], self.slews[-1])
             self.solve([(key, related, None if key[0] == PULSE else constrained) for key in self.shapes
                         for related in ends for constrained in ends])
             return None
         self.axes = {}
+        if self.fixed is not None:
+            missing = [" ".join(key) for key in self.shapes if key not in self.fixed]
+            if missing:
+                raise Failure(f"the nominal constraint tables have none for {', '.join(missing)}")
         for key in self.shapes:
-            table = Table(self, key)
-            if key[0] == PULSE:
-                self.axes[key] = (grid.Line(table, self.bound, most=self.most, target=TARGET).placed(list(self.slews)), None)
+            if self.fixed is not None:
+                related, constrained, entries = self.fixed[key]
+                self.solve([(key, *point) for point in entries],
+                           "grid", {(variant, key, at, *point): value for point, value in entries.items()
+                                    for variant in self.job.variants for at in range(len(self.shapes[key]))})
+                self.axes[key] = (list(related), None if constrained is None else list(constrained))
+            elif key[0] == PULSE:
+                self.axes[key] = (grid.Line(Table(self, key), self.bound, most=self.most, target=TARGET).placed(list(self.slews)), None)
             else:
-                self.axes[key] = grid.Grid(table, self.bound, most=self.most, target=TARGET).placed(list(self.slews), list(self.slews))
+                self.axes[key] = grid.Grid(Table(self, key), self.bound, most=self.most, target=TARGET).placed(list(self.slews),
+                                                                                                              list(self.slews))
         self.finer()
         return {variant: self.tables(variant) for variant in self.job.variants}
 

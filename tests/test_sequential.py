@@ -316,13 +316,13 @@ def slew_of(points, after):
     raise AssertionError("the source does not ramp")
 
 
-def constraints(true, shift=0.0, keys=None, most=sequential.MOST):
-    job = types.SimpleNamespace(cell=DFRTP, conventions=CONVENTIONS, settings=KIT.grid, vdd=VDD, variants=["nominal"], transients=0,
+def constraints(true, shift=0.0, keys=None, most=sequential.MOST, fixed=None, variants=("nominal",)):
+    job = types.SimpleNamespace(cell=DFRTP, conventions=CONVENTIONS, settings=KIT.grid, vdd=VDD, variants=list(variants), transients=0,
                                 spent={}, lead=characterise.Job.lead, send_each=None, bound=(5.0, 2e-12))
     job.stored = numbered(sequential.Stored(job))
     model = Flop(true, job.stored, shift)
     job.send_each = lambda texts: {variant: model(text) for variant, text in texts.items()}
-    found = sequential.Constraints(job, LOAD, most=most)
+    found = sequential.Constraints(job, LOAD, most=most, fixed=fixed)
     if keys:
         found.shapes = {key: found.shapes[key] for key in keys}
     return found
@@ -1071,3 +1071,58 @@ def test_the_latch_net_that_a_capture_of_a_one_leaves_floating_starts_where_the_
     assert 0.1 * VDD < left < 0.9 * VDD
     assert abs(found["start"] - left) < 0.01
     assert abs(found["rest"] - left) > 0.3 * VDD
+
+
+def written_nominal(order=1):
+    """The constraint tables of the run on the bent separations as a nominal table file holds them, read back as the
+    index values and entries that hooks run alone keep."""
+    _, tables, _ = ran(order)
+    return characterise.constraint_axes({"constraints": tables})
+
+
+def test_the_nominal_constraint_tables_are_read_back_at_every_point():
+    running, tables, _ = ran(1)
+    found = written_nominal()
+    assert set(found) == set(SHAPES)
+    for table in tables:
+        key = (table["timing_type"], table["pin"], table["edge"])
+        related, constrained, entries = found[key]
+        assert (related, constrained) == (running.axes[key][0], running.axes[key][1])
+        assert len(entries) == len(related) * (1 if constrained is None else len(constrained))
+        assert all(entries[point] == running.value("nominal", key, *point) for point in entries)
+
+
+def test_a_file_without_constraint_tables_has_none_to_keep():
+    assert characterise.constraint_axes({"arcs": []}) is None
+
+
+def test_a_table_whose_rows_do_not_match_its_index_fails():
+    _, tables, _ = ran(1)
+    broken = [dict(table, values=table["values"][:-1]) for table in tables]
+    with pytest.raises(ValueError):
+        characterise.constraint_axes({"constraints": broken})
+
+
+def test_hooks_alone_keep_the_nominal_index_values_and_bisect_around_the_nominal_entries():
+    fixed = written_nominal()
+    # the hook's separations lie 3 ps above nominal's, within the narrow bracket of every entry
+    shifted = {key: (lambda *slews, value=value: tuple(one + 3e-12 for one in value(*slews)) if isinstance(value(*slews), tuple)
+                     else value(*slews) + 3e-12) for key, value in bent(1).items()}
+    running = constraints(shifted, fixed=fixed, variants=("mulu0",))
+    tables = running.run()["mulu0"]
+    for table in tables:
+        key = (table["timing_type"], table["pin"], table["edge"])
+        related, constrained, entries = fixed[key]
+        assert running.axes[key] == (related, constrained)
+        assert table["index"] == {"related": related} | ({} if constrained is None else {"constrained": constrained})
+    for (_, key, at, related, constrained), bisection in running.solved.items():
+        assert bisection.guess == fixed[key][2][(related, constrained)]
+        assert bisection.failing < truth(shifted, key, at, related, constrained) <= bisection.passing
+        assert bisection.halvings < HALVINGS
+
+
+def test_hooks_alone_fail_where_the_nominal_file_lacks_a_table():
+    fixed = dict(written_nominal())
+    fixed.pop((PULSE, "RESET_B", "fall"))
+    with pytest.raises(Failure, match="the nominal constraint tables have none for min_pulse_width RESET_B fall"):
+        constraints(bent(1), fixed=fixed, variants=("mulu0",)).run()
