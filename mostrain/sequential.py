@@ -545,12 +545,14 @@ class Constraints:
         return {variant: self.tables(variant) for variant in self.job.variants}
 
     def finer(self):
-        """The ends of the middle entry of each table, run again at a tenth of the step: a step that changes the verdict at
-        either end changes the answer by more than the bisection's last interval, and fails the job."""
+        """The ends of each table's entry at the middle of the first grid, run again at a tenth of the step: a step that
+        changes the verdict at either end changes the answer by more than the bisection's last interval, and fails the
+        job. The study of the step judged the first grid's entries (doc/method.rst, Sequential cells)."""
         variant = self.job.variants[0]
+        middle = self.slews[len(self.slews) // 2]
         items = []
-        for key, (related, constrained) in self.axes.items():
-            name = (variant, key, 0, related[len(related) // 2], None if constrained is None else constrained[len(constrained) // 2])
+        for key in self.axes:
+            name = (variant, key, 0, middle, None if key[0] == PULSE else middle)
             items += [(self.solved[name], end) for end in ("passing", "failing")]
         results = self.send({variant: [(bisection, getattr(bisection, end)) for bisection, end in items]}, self.step / FINER)[variant]
         self.job.spent["finer step"] = self.job.spent.get("finer step", 0) + len(items)

@@ -408,9 +408,11 @@ def test_bisection_ends_within_its_last_interval_of_the_true_separation(order):
                 row, column = (0, i) if constrained is None else (i, j)
                 assert table["failing"][row][column] < separation <= table["values"][row][column], (key, slew, other)
                 assert table["state"][row][column] == at
-    # both ends of the first side state's middle entry of each table
-    middles = [running.solved[("nominal", key, 0, related[len(related) // 2], constrained and constrained[len(constrained) // 2])]
-               for key, (related, constrained) in running.axes.items()]
+    # both ends of the first side state's entry of each table at the middle of the first grid, which placement keeps
+    middle = FIRST_GRID[len(FIRST_GRID) // 2]
+    middles = [running.solved[("nominal", key, 0, middle, constrained and middle)] for key, (related, constrained) in running.axes.items()]
+    # some table's own middle lies elsewhere, so that the run tells the two apart
+    assert any(related[len(related) // 2] != middle for related, _ in running.axes.values())
     assert finer == [(bisection, end) for bisection in middles for end in (bisection.passing, bisection.failing)]
     assert running.job.spent["finer step"] == 2 * len(SHAPES)
 
