@@ -167,7 +167,7 @@ constraint                       a run passes when
 
 Each entry is found by bisection of the separation. The whole bracket runs from -2 to 2 ns, and from 0 to 4 ns for a pulse width. Its end that stores the new level runs first and gives the settled delay. On the first grid the other end runs next, and a bracket whose passing end fails or whose failing end passes fails the job. Fourteen halvings follow, and the table holds the passing end, within 0.244 ps of the change of criterion. A point that placement adds is bisected from a narrower bracket, four arc bounds below and above the value that the table's last grid gives there by its own interpolation, kept inside the whole bracket. A narrow end with the verdict of the other end moves outward by twice the bracket's width until the two differ, and halvings follow until the bracket is no wider than an eighth of the arc bound at that value, at least 0.25 ps. The table holds the passing end, which lies on the side that a timing run can trust. A pulse shorter than its ramps is the triangle that the two ramps make, and it still crosses the threshold at both asked times. Where an entry has more than one side state, the table holds the largest answer and records the state. The clock's pulse widths take both stored levels, and RESET_B's pulse width both clock levels.
 
-The ends of one entry of every table are run again at a tenth of the largest time step, and a verdict that changes there fails the job, since such a step would move the answer by more than the last interval. The largest step of the constraint runs, 100 ps at the deck's reltol of 1e-5, is chosen by the bisection answers at the corners of the tables against a fine reference (design review RB3). ``python -m mostrain.sequential_study`` runs the study and writes ``reports/sequential_step_hd_tt_025.md``, where every corner answer of hd at tt_025 under the chosen setting lies within the last interval of the reference's.
+The ends of each table's entry at the middle of the first grid, 0.1225 ns on both axes, are run again at a tenth of the largest time step, and a verdict that changes there fails the job, since such a step would move the answer by more than the last interval. At slower slews the step moves some answers by more than that, and ``signoff/pending`` names the two entries where the main job of commit d11b1f4 found it. The largest step of the constraint runs, 100 ps at the deck's reltol of 1e-5, is chosen by the bisection answers at the corners of the tables against a fine reference (design review RB3). ``python -m mostrain.sequential_study`` runs the study and writes ``reports/sequential_step_hd_tt_025.md``, where every corner answer of hd at tt_025 under the chosen setting lies within the last interval of the reference's.
 
 Leakage is given for every input state and stored level, twelve states, since a cleared flip-flop stores zero. It is read at the operating point of each state's circuit, at a gmin of 1e-14 S and of 1e-13 S, and taken to zero gmin on the line through the two, since gmin's own currents grow with it. At 1e-15 S Newton's method does not converge in some states at -40 C, and the gmin stepping that follows forgets the nodesets and may find the other stored state. An operating point that loses its stored level fails the job. In the sign-off of hd at commit e4edc5a the written figures lay within 0.5 % of ``signoff``'s own operating points at 1e-15 S in the six states that it ran at tt_m40 and tt_025, for example 23.55 against 23.6 pW for CLK&D&RESET_B&Q at tt_025.
 

@@ -6,8 +6,6 @@ import re
 import shutil
 from pathlib import Path
 
-import numpy as np
-
 from mostrain import characterise, conventions, files, grid, liberty, sequential, spice, states
 from mostrain import kit as kits
 from mostrain.disable import LOAD_UNITS, TIME_UNITS, one, text, written
@@ -117,7 +115,7 @@ def between(axes, rows, place):
         if place != RELATED or len(related) < 2:
             raise Failure(f"a pulse-width table of {len(related)} index values has no {place} point between them")
         slew = middle(related[-2], related[-1])
-        return slew, None, linear(related, rows[0], slew)
+        return slew, None, grid.linear(related, rows[0], slew)
     constrained = axes["constrained_pin_transition"]
     if len(related) < 2 or len(constrained) < 2:
         raise Failure("a constraint table needs two index values on each axis to be read between them")
@@ -125,13 +123,6 @@ def between(axes, rows, place):
     constrained_slew = middle(constrained[-2], constrained[-1]) if place in (CONSTRAINED, BOTH) else constrained[-2]
     table = rows if list(axes)[0] == "related_pin_transition" else [list(column) for column in zip(*rows)]
     return related_slew, constrained_slew, grid.interpolate(related, constrained, table, related_slew, constrained_slew)
-
-
-def linear(axis, values, at):
-    """A one-axis table read by linear interpolation in the interval that holds at, or the nearest one outside the axis."""
-    i = min(max(int(np.searchsorted(axis, at)) - 1, 0), len(axis) - 2)
-    share = (at - axis[i]) / (axis[i + 1] - axis[i])
-    return (1 - share) * values[i] + share * values[i + 1]
 
 
 def read_cell(path, full, data, clock):

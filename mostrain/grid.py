@@ -43,6 +43,13 @@ def interpolate(slews, loads, table, slew, load):
             + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
 
 
+def linear(axis, values, at):
+    """A one-axis table read by linear interpolation in the interval that holds at, or the nearest one outside the axis."""
+    i = min(max(int(np.searchsorted(axis, at)) - 1, 0), len(axis) - 2)
+    part = (at - axis[i]) / (axis[i + 1] - axis[i])
+    return (1 - part) * values[i] + part * values[i + 1]
+
+
 def share(error, value, bound):
     """An error as a share of the arc bound at a figure: the larger of its percentage of the figure and its seconds."""
     percent, seconds = bound

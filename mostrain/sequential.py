@@ -355,10 +355,7 @@ class Table:
         rows, columns = self.lattice
         answer = self.constraints.answer
         if self.pulse:
-            values = [answer(variant, self.key, at, slew, None) for slew in rows]
-            i = min(max(int(np.searchsorted(rows, related)) - 1, 0), len(rows) - 2)
-            share = (related - rows[i]) / (rows[i + 1] - rows[i])
-            return (1 - share) * values[i] + share * values[i + 1]
+            return grid.linear(rows, [answer(variant, self.key, at, slew, None) for slew in rows], related)
         table = [[answer(variant, self.key, at, row, column) for column in columns] for row in rows]
         return grid.interpolate(rows, columns, table, related, constrained)
 

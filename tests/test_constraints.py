@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from mostrain import constraints, conventions, liberty, sequential, states
+from mostrain import constraints, conventions, grid, liberty, sequential, states
 from mostrain import kit as kits
 from mostrain.constraints import BOTH, BOUND, CONSTRAINED, FIRST, MEMBERS, MIDDLE, RELATED, SPACING
 from mostrain.errors import Failure
@@ -885,7 +885,7 @@ def test_a_constraint_table_is_read_between_the_points_of_its_last_interval(tran
 
 @pytest.mark.parametrize("at, value", [(0.3e-9, 170e-12), (1.3e-9, 270e-12), (0.005e-9, 100e-12 - 50e-12 / 18), (0.1e-9, 150e-12)])
 def test_a_pulse_width_is_read_on_the_line_of_its_interval_or_the_nearest_one(at, value):
-    assert constraints.linear(RELATED_AXIS, [100e-12, 150e-12, 230e-12], at) == pytest.approx(value, rel=1e-12)
+    assert grid.linear(RELATED_AXIS, [100e-12, 150e-12, 230e-12], at) == pytest.approx(value, rel=1e-12)
 
 
 def test_a_pulse_width_table_is_read_at_the_middle_of_its_last_interval():

@@ -55,7 +55,7 @@ Both create `.venv` and install the package into it on first use. `.ci/run` inst
 | size | `mostrain size` | K in `models/derate.toml`; not part of `mostrain run` |
 | pending | `mostrain pending` | prints the open items and fails if an accuracy gate stands among them |
 
-The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, and `--sample` takes the cells of the CI sample that `cells.toml` names under `[sample]`. `-j` sets the number of cores, against which `mostrain characterise` counts each ngspice process of a job. `mostrain calibrate --cell` calibrates the fingers of the named cells again and keeps the other rows of the table. `mostrain characterise --no-checks` runs hooks alone on the nominal index values without their centre and edge checks, and with `--entries audit` or `--entries labelled` it runs only the entries that that check reads, as the rebuilds of the planted faults do. Liberty is not written from such tables. CELL in a file name is the kit's full name, such as `sky130_fd_sc_hd__inv_8`. `make paths` runs the path step alone on a main job's build, and `reports/paths.md` is the report that it wrote on the main job.
+The options `--library`, `--cell`, `--corner` and `--hook` narrow a step, and `--sample` takes the cells and corners of the CI sample that `cells.toml` names under `[sample]`. `-j` sets the number of cores, against which `mostrain characterise` counts each ngspice process of a job. `mostrain calibrate --cell` calibrates the fingers of the named cells again and keeps the other rows of the table. `mostrain characterise --no-checks` runs hooks alone on the nominal index values without their centre and edge checks, and with `--entries audit` or `--entries labelled` it runs only the entries that that check reads, as the rebuilds of the planted faults do. Liberty is not written from such tables. CELL in a file name is the kit's full name, such as `sky130_fd_sc_hd__inv_8`. `make paths` runs the path step alone on a main job's build, and `reports/paths.md` is the report that it wrote on the main job.
 
 ## Studies
 
