@@ -161,7 +161,7 @@ The CI run of the four combinational cells took 74 minutes on two cores, and the
      - ``cells.toml`` (``[sample]``) and ``signoff/ci_hdll_hooked.toml``, whose three faults were caught under every hook in the CI run named under RB1. ``signoff/ci_hd_hooked.toml`` is gone. Every written library is mapped by the path step, the hooked CI libraries onto the pair design (DR3). The hooked CI path is not built yet (``mostrain:paths:hooked``).
    * - RB3
      - dfrtp_1 lost its own step study, and a step chosen on the combinational cells would fail its own bisection check.
-     - dfrtp_1's step is chosen by its own figure, the bisection answers at the corners of its 3 by 3 tables against a fine reference.
+     - dfrtp_1's step is chosen by its own figure, the bisection answers at the corners of its tables' first grid against a fine reference.
      - ``python -m mostrain.sequential_study`` bisected the corner entries of every constraint table of hd dfrtp_1 at tt_025, holds from both stored levels, under four settings against a reference at a largest step of 1 ps and reltol 1e-6 (``reports/sequential_step_hd_tt_025.md``, run at commit e4edc5a, whose local changes were documents). A largest step of 100 ps with the deck's reltol of 1e-5 kept all 44 answers within the last interval, 0.244 ps, and so did 20 ps, while 50 ps with reltol 1e-4 missed one by 0.73 ps. The constraint runs take 100 ps, and in every job the ends of one entry of every table are run again at 10 ps, which fails the job when a verdict changes (``doc/method.rst``, Sequential cells). The same study of hdll stopped where its reference run at reltol 1e-6 found its time step too small, so only hd has one. A run from the circuit of a stored state costs about 0.2 s, and the budget of dfrtp_1 is its measured jobs in ``reports/timing.md``.
    * - RB4
      - F3 was caught on the arc by 0.154 % past a 1 % bound, so a small change of options or grid could hide it.

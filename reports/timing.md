@@ -30,8 +30,9 @@
 | main job of commit a9ea8cb | the steps from `liberty` to `report` on the tables of the main job of 33f402d, on six cores (`taskset -c 2-7`), then `make signoff`, and hd and hdll signed off again at 2704e54 with the mended disable faults | liberty 13 s, constraint check 176 s, paths 473 s; the eight full configurations ended in SIGNOFF OPEN with the arcs of einvp_2 under their tool rows, and the faults of hd and hdll passed in 374 and 379 s |
 | CI run of commit 2704e54 on two cores | as the first, on an otherwise idle machine | 3598 s, about 60 minutes, green: install 90 s, build 2966 s (characterisation 2221 s, constraint check 152 s, paths 537 s for 60 paths), 1676 tests in 337 s beside a sign-off of 542 s. A path of the CI run of 63ccc8a (hd tt_025 six, path 1), whose ngspice session took 14.8 s with its model load in that run, took 29.7 s on an idle core after this one, from the same deck and control lines |
 | CI run of commit 6714bd6 on two cores | as the first, with hd's sample at tt_025 alone and dfrtp_1's constraint tables placed per table, while the main job of dfrtp_1 below held the other six cores | 2292 s, about 38 minutes, green: install 24 s, build 1222 s (characterisation 888 s, of which hd dfrtp_1 at tt_025 887 s on one core; constraint check 253 s for 27 items; paths 55 s), 1888 tests in 398 s beside a sign-off of 1046 s, of which the four faults of `ci_hd` took 1016 s |
-| main job of commit 977ebfa | the tables of the five other cells from the steps up to `characterise` at 2e3a4ae, whose code for them no later commit changes, on five cores; then dfrtp_1 on six cores (`taskset -c 2-7`) while two CI runs held the other two: nominal and the three hooks together at tt_025 of both libraries, nominal alone at the other corners, and the hooks alone on those nominal tables. The nominal jobs of hd at tt_m40 and of hdll at tt_m40, tt_100 and tt_125 ran at 6714bd6, whose code for them differs only in where the finer-step check runs. The hooks alone of hd at tt_m40, tt_100 and tt_125 were stopped unfinished (`signoff/pending`). Then `mostrain liberty`, `mostrain constraints` of the eight nominal libraries, of the six hooked ones at tt_025 in a build folder of its own that links the libraries, and `make signoff` | 1130 s for the 40 jobs of the five cells on five cores. dfrtp_1 at tt_025 with its hooks took 2915 s (hd) and 2617 s (hdll) on four cores a job, nominal alone 1279 to 1517 s (hd) and 856 to 966 s (hdll) on one core a job, and the hooks of hdll alone 4078 to 4199 s on three cores a job, all sharing six cores with every other job. The constraint check of the nominal libraries took 1521 s on five cores and wrote `reports/constraints.md`, and that of the six hooked libraries at tt_025 took 855 s on four cores and wrote `reports/constraints_hooked.md`. The two nominal configurations took 13.1 minutes with their faults and the six hooked ones 2.6 minutes, hd's three again in 0.8 minutes once `signoff/pending` named the missing dfrtp_1, and all eight ended in SIGNOFF OPEN, with einvp_2's arcs under their tool rows and hd dfrtp_1 missing from the hooked libraries at tt_m40, tt_100 and tt_125 under its row |
+| main job of commit 977ebfa | the tables of the five other cells from the steps up to `characterise` at 2e3a4ae, whose code for them no later commit changes, on five cores; then dfrtp_1 on six cores (`taskset -c 2-7`) while two CI runs held the other two: nominal and the three hooks together at tt_025 of both libraries, nominal alone at the other corners, and the hooks alone on those nominal tables. The nominal jobs of hd at tt_m40 and of hdll at tt_m40, tt_100 and tt_125 ran at 6714bd6, whose code for them differs only in where the finer-step check runs. The hooks alone of hd at tt_m40, tt_100 and tt_125 were stopped unfinished and run again from the start at 385f943, whose code for them is that of 977ebfa. Then `mostrain liberty`, `mostrain constraints` of the eight nominal libraries, and of the hooked ones in build folders of their own that link the libraries (at tt_025, then hdll and hd at the other three corners), and `make signoff` | 1130 s for the 40 jobs of the five cells on five cores. dfrtp_1 at tt_025 with its hooks took 2915 s (hd) and 2617 s (hdll) on four cores a job, nominal alone 1279 to 1517 s (hd) and 856 to 966 s (hdll) on one core a job, the hooks of hdll alone 4078 to 4199 s and those of hd 1570 to 1713 s on three cores a job, all sharing six cores with every other job. The constraint check of the nominal libraries took 1521 s on five cores and wrote `reports/constraints.md`, and that of the six hooked libraries at tt_025 took 855 s on four cores and wrote `reports/constraints_hooked.md`. The two nominal configurations took 13.1 minutes with their faults and the six hooked ones 2.6 minutes, hd's three again once hd dfrtp_1 was written under the hooks at every corner. All eight ended in SIGNOFF OPEN, with einvp_2's arcs under their tool rows, and `mostrain summary` wrote `reports/cells.md` |
 | CI run of commit 64d4a01 on two cores | as the first, with the finer-step check at the middle of the first grid, while the main job above held the other six cores | 2245 s, about 37 minutes, green: install 35 s, build 1155 s (characterisation 854 s, constraint check 232 s, paths 40 s), 1916 tests in 440 s beside a sign-off of 1055 s, of which the four faults of `ci_hd` took 1029 s |
+| CI run of commit 385f943 on two cores | as the first, while the main job's last jobs and checks held the other six cores | 2112 s, about 35 minutes, green: install 26 s, build 1117 s (characterisation 846 s, constraint check 207 s, paths 39 s), 1916 tests in 364 s beside a sign-off of 969 s |
 
 | stage | CI of f5a60f4, two cores | CI of f5a60f4, eight cores | CI of e99e0af, two cores | CI of 06e2f34, two cores | CI of e4edc5a, two cores | CI of e4a156a, two cores | CI of 27b19d4, two cores |
 |---|---:|---:|---:|---:|---:|---:|---:|
@@ -60,7 +61,7 @@ A job is one library, cell and corner. Its variants run in ngspice sessions of t
 
 In the CI run of 06e2f34 the four nominal jobs of hd einvp_2 took 60.2, 60.6, 65.2 and 71.7 s on one core each, 258 core-seconds with their loads, and its 28 jobs took 1205 s of characterisation on two cores. With the disable that holds Z at the output threshold, the same jobs took 46.1, 55.0, 73.7 and 81.4 s in the CI run of e4a156a, 256 core-seconds, for 1540 to 1928 transients. In the main job of a2b29eb the four jobs of hd einvp_2 under nominal and the three hooks took 484 s and those of hdll einvp_2 442 s, summed over their corners on two to four cores each (`reports/cells.md`).
 
-In the main job of commit 977ebfa, dfrtp_1's jobs with nominal ran 8263 to 10537 transients a variant at each corner, 94 to 95 % of them constraint runs. Placement gave each constraint table 5 to 16 index values on an axis, 684 to 929 bisections a variant counting every side state, and a point that it added took 9.0 to 9.1 runs against the 16 of an entry of the first grid. Hooks run alone on the nominal tables took 9.3 runs an entry, 6818 transients a variant for hdll at tt_125. Every run starts from the circuit of a stored state, which halved the cost of a run against setting the state with edges in each (`doc/method.rst`, Sequential cells).
+In the main job of commit 977ebfa, dfrtp_1's jobs with nominal ran 8263 to 10537 transients a variant at each corner, 94 to 95 % of them constraint runs. Placement gave each constraint table 5 to 16 index values on an axis, 684 to 929 bisections a variant counting every side state, and a point that it added took 9.0 to 9.1 runs against the 16 of an entry of the first grid. Hooks run alone on the nominal tables took 9.3 runs an entry of each side state, 6818 to 7241 transients a variant for hdll and 8910 to 9101 for hd. Every run starts from the circuit of a stored state, which halved the cost of a run against setting the state with edges in each (`doc/method.rst`, Sequential cells).
 
 | jobs of dfrtp_1 | cores | seconds a corner |
 |---|---:|---|
