@@ -30,7 +30,7 @@
 | main job of commit a9ea8cb | the steps from `liberty` to `report` on the tables of the main job of 33f402d, on six cores (`taskset -c 2-7`), then `make signoff`, and hd and hdll signed off again at 2704e54 with the mended disable faults | liberty 13 s, constraint check 176 s, paths 473 s; the eight full configurations ended in SIGNOFF OPEN with the arcs of einvp_2 under their tool rows, and the faults of hd and hdll passed in 374 and 379 s |
 | CI run of commit 2704e54 on two cores | as the first, on an otherwise idle machine | 3598 s, about 60 minutes, green: install 90 s, build 2966 s (characterisation 2221 s, constraint check 152 s, paths 537 s for 60 paths), 1676 tests in 337 s beside a sign-off of 542 s. A path of the CI run of 63ccc8a (hd tt_025 six, path 1), whose ngspice session took 14.8 s with its model load in that run, took 29.7 s on an idle core after this one, from the same deck and control lines |
 | CI run of commit 6714bd6 on two cores | as the first, with hd's sample at tt_025 alone and dfrtp_1's constraint tables placed per table, while the main job of dfrtp_1 below held the other six cores | 2292 s, about 38 minutes, green: install 24 s, build 1222 s (characterisation 888 s, of which hd dfrtp_1 at tt_025 887 s on one core; constraint check 253 s for 27 items; paths 55 s), 1888 tests in 398 s beside a sign-off of 1046 s, of which the four faults of `ci_hd` took 1016 s |
-| main job of commit 977ebfa | the tables of the five other cells from the steps up to `characterise` at 2e3a4ae, whose code for them no later commit changes, on five cores; then dfrtp_1 on six cores (`taskset -c 2-7`) while two CI runs held the other two: nominal and the three hooks together at tt_025 of both libraries, nominal alone at the other corners, and the hooks alone on those nominal tables. The nominal jobs of hd at tt_m40 and of hdll at tt_m40, tt_100 and tt_125 ran at 6714bd6, whose code for them differs only in where the finer-step check runs. The hooks alone of hd at tt_m40, tt_100 and tt_125 were stopped unfinished and run again from the start at 385f943, whose code for them is that of 977ebfa. Then `mostrain liberty`, `mostrain constraints` of the eight nominal libraries, and of the hooked ones in build folders of their own that link the libraries (at tt_025, then hdll and hd at the other three corners), and `make signoff` | 1130 s for the 40 jobs of the five cells on five cores. dfrtp_1 at tt_025 with its hooks took 2915 s (hd) and 2617 s (hdll) on four cores a job, nominal alone 1279 to 1517 s (hd) and 856 to 966 s (hdll) on one core a job, the hooks of hdll alone 4078 to 4199 s and those of hd 1570 to 1713 s on three cores a job, all sharing six cores with every other job. The constraint check of the nominal libraries took 1521 s on five cores and wrote `reports/constraints.md`, and that of the six hooked libraries at tt_025 took 855 s on four cores and wrote `reports/constraints_hooked.md`. The two nominal configurations took 13.1 minutes with their faults and the six hooked ones 2.6 minutes, hd's three again once hd dfrtp_1 was written under the hooks at every corner. All eight ended in SIGNOFF OPEN, with einvp_2's arcs under their tool rows, and `mostrain summary` wrote `reports/cells.md` |
+| main job of commit 977ebfa | the tables of the five other cells from the steps up to `characterise` at 2e3a4ae, whose code for them no later commit changes, on five cores; then dfrtp_1 on six cores (`taskset -c 2-7`) while two CI runs held the other two: nominal and the three hooks together at tt_025 of both libraries, nominal alone at the other corners, and the hooks alone on those nominal tables. The nominal jobs of hd at tt_m40 and of hdll at tt_m40, tt_100 and tt_125 ran at 6714bd6, whose code for them differs only in where the finer-step check runs. The hooks alone of hd at tt_m40, tt_100 and tt_125 were stopped unfinished and run again from the start at 385f943, whose code for them is that of 977ebfa. Then `mostrain liberty`, `mostrain constraints` of the eight nominal libraries, and of the hooked ones in build folders of their own that link the libraries (at tt_025, then hdll and hd at the other three corners), and `make signoff` | 1130 s for the 40 jobs of the five cells on five cores. dfrtp_1 at tt_025 with its hooks took 2915 s (hd) and 2617 s (hdll) on four cores a job, nominal alone 1279 to 1517 s (hd) and 856 to 966 s (hdll) on one core a job, the hooks of hdll alone 4078 to 4199 s and those of hd 1570 to 1713 s on three cores a job, all sharing six cores with every other job. The constraint check of the nominal libraries took 1521 s on five cores and wrote `reports/constraints.md`, and that of the six hooked libraries at tt_025 took 855 s on four cores and wrote `reports/constraints_hooked.md`. The hooked libraries at the other three corners were checked at 385f943, hdll's nine in 2549 s and hd's nine in 1114 s, sharing the cores, and all 243 items of each passed, the worst between points at 0.38 (hdll) and 0.40 (hd) of the arc bound. The two nominal configurations took 13.1 minutes with their faults and the six hooked ones 2.6 minutes, hd's three again once hd dfrtp_1 was written under the hooks at every corner. All eight ended in SIGNOFF OPEN, with einvp_2's arcs under their tool rows, and `mostrain summary` wrote `reports/cells.md` |
 | CI run of commit 64d4a01 on two cores | as the first, with the finer-step check at the middle of the first grid, while the main job above held the other six cores | 2245 s, about 37 minutes, green: install 35 s, build 1155 s (characterisation 854 s, constraint check 232 s, paths 40 s), 1916 tests in 440 s beside a sign-off of 1055 s, of which the four faults of `ci_hd` took 1029 s |
 | CI run of commit 385f943 on two cores | as the first, while the main job's last jobs and checks held the other six cores | 2112 s, about 35 minutes, green: install 26 s, build 1117 s (characterisation 846 s, constraint check 207 s, paths 39 s), 1916 tests in 364 s beside a sign-off of 969 s |
 
