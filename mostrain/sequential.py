@@ -346,7 +346,7 @@ class Table:
                 for at in range(len(self.constraints.shapes[self.key])):
                     for related, constrained in named:
                         guesses[(variant, self.key, at, related, constrained)] = self.guess(variant, at, related, constrained)
-        self.constraints.solve([(self.key, related, constrained) for related, constrained in named], purpose, guesses)
+        self.constraints.solve([(self.key, related, constrained) for related, constrained in named], guesses)
         if purpose == "grid":
             self.lattice = (sorted({related for related, _ in named}), None if self.pulse else sorted({constrained for _, constrained in named}))
 
@@ -405,7 +405,7 @@ class Constraints:
                           for (bisection, _), (name, timed) in zip(items, names[variant])]
                 for variant, items in batches.items()}
 
-    def solve(self, points, purpose="grid", guesses=None):
+    def solve(self, points, guesses=None):
         """Bisect every side state of every variant at each (table key, related slew, constrained slew or None) point
         that is not bisected yet, from a bracket around its guess where guesses holds one. A bracket whose ends do not
         straddle the criterion fails the job."""
@@ -439,8 +439,7 @@ class Constraints:
                     except StopIteration:
                         pass
             asked = following
-        spent = "constraints" if purpose == "grid" else "constraint checks"
-        self.job.spent[spent] = self.job.spent.get(spent, 0) + runs // len(self.job.variants)
+        self.job.spent["constraints"] = self.job.spent.get("constraints", 0) + runs // len(self.job.variants)
         self.solved |= found
 
     def walk(self, bisection):
@@ -530,7 +529,7 @@ class Constraints:
             if self.fixed is not None:
                 related, constrained, entries = self.fixed[key]
                 self.solve([(key, *point) for point in entries],
-                           "grid", {(variant, key, at, *point): value for point, value in entries.items()
+                           {(variant, key, at, *point): value for point, value in entries.items()
                                     for variant in self.job.variants for at in range(len(self.shapes[key]))})
                 self.axes[key] = (list(related), None if constrained is None else list(constrained))
             elif key[0] == PULSE:

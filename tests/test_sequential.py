@@ -604,7 +604,7 @@ def test_solve_brackets_a_guess_by_narrow_arc_bounds(guess, bound):
     key = (SETUP, "D", "rise")
     running = constraints(SEPARATIONS | {key: guess + 1.23e-12}, keys=[key])
     name = ("nominal", key, 0, FIRST_GRID[1], FIRST_GRID[2])
-    running.solve([(key, FIRST_GRID[1], FIRST_GRID[2])], "grid", {name: guess})
+    running.solve([(key, FIRST_GRID[1], FIRST_GRID[2])], {name: guess})
     bisection = running.solved[name]
     assert (bisection.guess, bisection.margin) == (guess, pytest.approx(sequential.NARROW * bound, rel=1e-12, abs=0))
     assert bisection.failing < guess + 1.23e-12 <= bisection.passing
@@ -639,8 +639,8 @@ class Answers:
     def answer(self, variant, key, at, related, constrained=None):
         return self.answers[(at, related, constrained)]
 
-    def solve(self, points, purpose, guesses):
-        self.asked.append((points, purpose, guesses))
+    def solve(self, points, guesses):
+        self.asked.append((points, guesses))
 
 
 ROWS, COLUMNS = [1.0, 2.0, 4.0], [10.0, 20.0, 50.0, 100.0]
@@ -668,9 +668,9 @@ def test_table_guesses_a_point_by_bilinear_interpolation_of_the_last_grid(relate
     table = sequential.Table(found, key)
     table.run(list(itertools.product(ROWS, COLUMNS)), "grid")
     table.run([(related, constrained)], "grid")
-    (points, purpose, guesses), (_, _, later) = found.asked
+    (points, guesses), (_, later) = found.asked
     # the first grid has nothing to guess from
-    assert points == [(key, row, column) for row, column in itertools.product(ROWS, COLUMNS)] and (purpose, guesses) == ("grid", {})
+    assert points == [(key, row, column) for row, column in itertools.product(ROWS, COLUMNS)] and guesses == {}
     assert later.keys() == {("nominal", key, at, related, constrained) for at in (0, 1)}
     assert later[("nominal", key, 0, related, constrained)] == pytest.approx(value, rel=1e-12)
     assert later[("nominal", key, 1, related, constrained)] == pytest.approx(10 * value, rel=1e-12)
@@ -685,7 +685,7 @@ def test_table_guesses_from_its_last_grid():
     table.run([(3.0, 10.0)], "centres")
     table.run(list(itertools.product([1.0, 2.0, 4.0], [10.0, 100.0])), "grid")
     table.run([(3.0, 10.0)], "centres")
-    assert [guesses[("nominal", key, 0, 3.0, 10.0)] for _, _, guesses in (found.asked[1], found.asked[3])] == pytest.approx([21.0, 20.0])
+    assert [guesses[("nominal", key, 0, 3.0, 10.0)] for _, guesses in (found.asked[1], found.asked[3])] == pytest.approx([21.0, 20.0])
 
 
 # the first side state's widths 5, 7 and 13, the second's 17, 11 and 2
@@ -697,7 +697,7 @@ def test_table_guesses_a_pulse_width_linearly_along_its_slew(slew, widths):
     table = sequential.Table(found, key)
     table.run(ROWS, "grid")
     table.run([slew], "grid")
-    (points, _, guesses), (_, _, later) = found.asked
+    (points, guesses), (_, later) = found.asked
     assert points == [(key, row, None) for row in ROWS] and guesses == {}
     assert [later[("nominal", key, at, slew, None)] for at in (0, 1)] == pytest.approx(widths, rel=1e-12)
 
