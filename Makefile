@@ -34,7 +34,7 @@ ci-sample: $(VENV)/installed
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q --durations=10 tests
 
-CI_CONFIGS := ci_hd ci_hdll $(addprefix ci_hdll_hooked-,$(HOOKS))
+CI_CONFIGS := ci_hd_tt_025 ci_hdll $(addprefix ci_hdll_hooked-,$(HOOKS))
 FULL_CONFIGS := hd hdll $(addprefix hd_hooked-,$(HOOKS)) $(addprefix hdll_hooked-,$(HOOKS))
 
 # Configurations are signed off two at a time, each with its output held until it ends, and every one runs before a

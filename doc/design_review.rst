@@ -49,7 +49,7 @@ First review
      - Three hooked runs under one name emptied each other's report folder, and a CI configuration would share a full one's pending key.
      - medium
      - Hooked configurations are named per hook, and the CI sample has its own configurations and locked limits.
-     - The nominal CI configurations ``ci_hd`` and ``ci_hdll`` and the hooked ``ci_hd_hooked`` and ``ci_hdll_hooked`` run in CI under their own names, the hooked ones once per hook as ``ci_LIB_hooked-HOOK``.
+     - The nominal CI configurations ``ci_hd_tt_025`` and ``ci_hdll`` and the hooked ``ci_hd_hooked`` and ``ci_hdll_hooked`` run in CI under their own names, the hooked ones once per hook as ``ci_LIB_hooked-HOOK``.
    * - DR8
      - A LOD fault read as an exchange of sides moves no arc under the symmetric model, and a re-sized K would hide a far-edge fault.
      - high
@@ -59,7 +59,7 @@ First review
      - Nothing checked einvp_2's disable tables or Z's capacitance with the driver off.
      - medium
      - The disable delay is defined with Z held at a stated level and checked against a second simulation, and Z's capacitance against a second simulation (the definition was revised under RD3).
-     - ``mostrain disable`` reads each ``three_state_disable`` table of every written library that holds einvp_2 at its middle grid point and at a point between index values on both axes and compares it with a second simulation of the project's definition, within the arc bound, and judges every row of each table for flatness along the load axis. It compares Z's ``rise_capacitance`` and ``fall_capacitance`` with a second simulation from a source of its own on Z over a 1 ns ramp, within 5 % (``doc/method.rst``, Three-state outputs). ``tests/test_disable.py`` holds cases just past each bound, a table scaled by two, one with rise and fall exchanged, exchanged capacitances, and garbled or missing libraries. The Liberty-step faults ``disable_doubled`` and ``disable_exchanged`` are ``[[fault]]`` entries of ``signoff/ci_hd.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. The figures of the main job of commit 56650d9 are under RD3 (``reports/disable.md``).
+     - ``mostrain disable`` reads each ``three_state_disable`` table of every written library that holds einvp_2 at its middle grid point and at a point between index values on both axes and compares it with a second simulation of the project's definition, within the arc bound, and judges every row of each table for flatness along the load axis. It compares Z's ``rise_capacitance`` and ``fall_capacitance`` with a second simulation from a source of its own on Z over a 1 ns ramp, within 5 % (``doc/method.rst``, Three-state outputs). ``tests/test_disable.py`` holds cases just past each bound, a table scaled by two, one with rise and fall exchanged, exchanged capacitances, and garbled or missing libraries. The Liberty-step faults ``disable_doubled`` and ``disable_exchanged`` are ``[[fault]]`` entries of ``signoff/ci_hd_tt_025.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. The figures of the main job of commit 56650d9 are under RD3 (``reports/disable.md``).
    * - DR10
      - ``write_path_spice`` builds its ramp from the thresholds alone and ignores the slew derate, so an hdll deck drives a ramp 33 % slower than the table means.
      - medium
@@ -69,7 +69,7 @@ First review
      - dfrtp_1 hooked in CI alone would take 80 minutes on two cores.
      - high
      - The hooked CI sample holds inv_8 and xnor2_1 only, and the decks are made faster until CI fits 30 minutes on two cores.
-     - dfrtp_1 is nominal in ``signoff/ci_hd.toml`` and hooked only in the full configurations that ``make signoff`` runs (``cells.toml``, ``[sample]``). Its runs start from the circuit of a stored state, about 0.2 s a constraint run (``doc/method.rst``, Sequential cells). In the CI run of commit e4edc5a its four nominal jobs took 1131 core-seconds, 258 to 306 s a corner on one core, and the whole CI run took 37.1 minutes on two cores. The jobs of dfrtp_1 with nominal and the three hooks took 448 to 915 s a corner on two or four cores in the main job of commit 9f905fc. These figures and the stage times are in ``reports/timing.md``.
+     - dfrtp_1 is nominal in ``signoff/ci_hd_tt_025.toml`` and hooked only in the full configurations that ``make signoff`` runs (``cells.toml``, ``[sample]``). Its runs start from the circuit of a stored state, about 0.2 s a constraint run (``doc/method.rst``, Sequential cells). In the CI run of commit e4edc5a its four nominal jobs took 1131 core-seconds, 258 to 306 s a corner on one core, and the whole CI run took 37.1 minutes on two cores. The jobs of dfrtp_1 with nominal and the three hooks took 448 to 915 s a corner on two or four cores in the main job of commit 9f905fc. These figures and the stage times are in ``reports/timing.md``.
 
 Second review
 -------------

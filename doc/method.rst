@@ -143,7 +143,7 @@ The enable's energy is TE's ``internal_power``, with the state that the enable's
      - ``rise_capacitance`` and ``fall_capacitance`` of Z in the written library against the charge from a source of its own on Z, with no pull resistor, over a 1 ns ramp, the largest over the states that turn the driver off
      - 5 %
 
-Two planted faults of the Liberty step guard the check, each a patch under ``tests/faults/`` and a ``[[fault]]`` entry of ``signoff/ci_hd.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. ``disable_doubled`` writes every disable delay at twice its value, and ``disable_exchanged`` writes each disable table under the other output edge. Their build rewrites the library at tt_025 (``make disable-rebuild``) and their command runs the check there (``make disable``).
+Two planted faults of the Liberty step guard the check, each a patch under ``tests/faults/`` and a ``[[fault]]`` entry of ``signoff/ci_hd_tt_025.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. ``disable_doubled`` writes every disable delay at twice its value, and ``disable_exchanged`` writes each disable table under the other output edge. Their build rewrites the library at tt_025 (``make disable-rebuild``) and their command runs the check there (``make disable``).
 
 Sequential cells
 ----------------
@@ -191,7 +191,7 @@ Energy follows the kit's grouping. Each input pin has an ``internal_power`` of i
      - the written table read by bilinear interpolation at the geometric middle of its last interval along the related pin's axis, along the constrained pin's axis and along both, an axis that stays on the grid at the start of that interval, and a pulse width at the middle of its last interval, against a bisection as for the falling items; a bracket whose ends both pass or both fail is widened to the characterisation's bracket on that side, so that a large miss is measured
      - the arc bound of the locked limits at the bisection's answer
 
-Two planted faults of the Liberty step guard the check, each a patch under ``tests/faults/`` and a ``[[fault]]`` entry of ``signoff/ci_hd.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. ``constraints_doubled`` writes every ``setup_rising`` value at twice its value, and ``constraints_exchanged`` writes the setup tables under ``hold_rising`` and the hold tables under ``setup_rising``. Their build rewrites the library at tt_025 (``make constraints-rebuild``) and their command runs the check there (``make constraints``).
+Two planted faults of the Liberty step guard the check, each a patch under ``tests/faults/`` and a ``[[fault]]`` entry of ``signoff/ci_hd_tt_025.toml``, ``signoff/hd.toml`` and ``signoff/hdll.toml``. ``constraints_doubled`` writes every ``setup_rising`` value at twice its value, and ``constraints_exchanged`` writes the setup tables under ``hold_rising`` and the hold tables under ``setup_rising``. Their build rewrites the library at tt_025 (``make constraints-rebuild``) and their command runs the check there (``make constraints``).
 
 Grid
 ----
@@ -240,12 +240,12 @@ timing tables        the characterised tables, each with the index values of its
 CI sample
 ---------
 
-CI builds and signs off a fixed sample, which ``cells.toml`` names under ``[sample]`` and ``mostrain --sample`` builds. The sample is the same method on fewer cells and, for hd, at tt_025 alone, with its own configurations and locked limits. ``signoff/ci_hd.toml`` includes the locked limits of that one corner, ``signoff/ci_hd_tt_025.limits.toml``.
+CI builds and signs off a fixed sample, which ``cells.toml`` names under ``[sample]`` and ``mostrain --sample`` builds. The sample is the same method on fewer cells and, for hd, at tt_025 alone, with its own configurations and locked limits. ``signoff/ci_hd_tt_025.toml`` includes the locked limits of that one corner, ``signoff/ci_hd_tt_025.limits.toml``, and takes its name from them, since ``signoff`` requires each configuration to include the locked limits of its own name.
 
 ======================================= ==========================================================
 configuration                           cells
 ======================================= ==========================================================
-``signoff/ci_hd.toml``                  all six cells of hd, nominal, at tt_025, with the planted faults of the disable and constraint checks
+``signoff/ci_hd_tt_025.toml``           all six cells of hd, nominal, at tt_025, with the planted faults of the disable and constraint checks
 ``signoff/ci_hdll.toml``                inv_8 and xnor2_1 of hdll, nominal
 ``signoff/ci_hdll_hooked.toml``         inv_8 and xnor2_1 of hdll under each hook, with F1, F2 and F3
 ======================================= ==========================================================

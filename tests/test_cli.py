@@ -168,7 +168,7 @@ def test_the_sample_corners_of_hd_are_those_of_the_limits_that_its_signoff_inclu
     from mostrain import files
     from mostrain import kit as kits
 
-    configuration = files.toml(ROOT / "signoff" / "ci_hd.toml")
+    configuration = files.toml(ROOT / "signoff" / "ci_hd_tt_025.toml")
     limits = files.toml(ROOT / configuration["include"])
     assert list(kits.load().sample_corners["hd"]) == [corner["name"] for corner in limits["corner"]]
     assert [corner["name"] for corner in configuration["corner"]] == [corner["name"] for corner in limits["corner"]]

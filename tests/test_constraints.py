@@ -756,7 +756,7 @@ def test_each_planted_fault_fails_with_the_line_that_its_fault_entries_expect(tm
     result = checked(tmp_path, faulted(tmp_path, name))
     assert [(item["timing_type"], item["edge"], item["entry"]) for item in result["items"] if not item["passed"]] == failing
     said = "\n".join(constraints.lines(result))
-    entries = [entry for configuration in ("ci_hd", "hd", "hdll")
+    entries = [entry for configuration in ("ci_hd_tt_025", "hd", "hdll")
                for entry in tomllib.loads((ROOT / "signoff" / f"{configuration}.toml").read_text()).get("fault", [])
                if entry.get("patch") == f"tests/faults/{name}.patch"]
     assert len(entries) == 3

@@ -73,7 +73,7 @@ The studies read a main job's build and are not part of `mostrain run`.
 | configuration | judges | run by |
 |---|---|---|
 | `signoff/hd.toml`, `signoff/hdll.toml` | the nominal libraries of all six cells, with the planted faults of the disable and constraint checks | `make signoff`, which then writes `build/report/cells.md` |
-| `signoff/ci_hd.toml` | the CI sample of hd, all six cells at tt_025, with the planted faults of the disable and constraint checks | `make check` |
+| `signoff/ci_hd_tt_025.toml` | the CI sample of hd, all six cells at tt_025, with the planted faults of the disable and constraint checks | `make check` |
 | `signoff/ci_hdll.toml` | the CI sample of hdll, inv_8 and xnor2_1 | `make check` |
 | `signoff/hd_hooked.toml`, `signoff/hdll_hooked.toml`, with `-D hook=mulu0`, `delvto` or `idmult` | the hooked libraries of all six cells, with the planted faults | `make signoff` |
 | `signoff/ci_hdll_hooked.toml`, with `-D hook=...` | the hooked CI sample, inv_8 and xnor2_1 of hdll, with the three planted faults | `make check` |
