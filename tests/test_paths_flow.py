@@ -51,7 +51,7 @@ def test_every_timed_path_and_every_stage_alone_of_the_build_is_within_its_bound
 def test_the_six_cell_design_is_timed_on_every_written_corner_of_hd_and_the_pair_design_on_every_corner_of_hdll():
     # the CI sample writes hd at tt_025 alone, and the main job at every corner
     written = [corner for corner in kits.corners("hd") if liberty.target(BUILD, KIT.library("hd"), "nominal", kits.corners("hd")[corner]).is_file()]
-    assert "tt_025" in written
+    assert written in (list(KIT.corners("hd", sample=True)), list(kits.corners("hd"))), written
     for corner in written:
         assert len(results("hd", corner, "six")["paths"]) == paths.time.PATHS
     for corner in kits.corners("hdll"):
